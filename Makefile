@@ -1,0 +1,56 @@
+# Obrix receive lane. `make help` lists the targets.
+#
+# Variables (override on the command line, e.g. `make lane CORNER=slow`):
+#   CORNER   corner of `make lane` and `make deser` (typ slow slow_cold fast)   default typ
+#   PDK_ROOT where the IHP SG13G2 kit is installed                               default /opt/pdk
+
+SHELL      := /bin/bash
+ROOT       := $(abspath .)
+BUILD      := $(ROOT)/build
+PYTHON     := /usr/bin/python3
+CORNER     ?= typ
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+
+APT_PACKAGES := build-essential python3-numpy
+
+.PHONY: help setup tools test lane deser code-scan plots scaffold-lane signoff clean
+
+help:            ## this list
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
+
+setup:           ## install the Debian packages the build uses (as root), and check the tools
+	@missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" = 0 ]; then apt-get update -q && apt-get install -y -q $$missing; \
+	  else echo "setup: please install:$$missing" >&2; exit 1; fi; fi
+	@for t in ngspice g++ signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+tools: setup     ## build the measurement tool build/bin/obrix-meas
+	$(MAKE) -C tools/meas BUILD=$(BUILD)
+
+test: tools      ## the project's own tests (measurements, channel); last line 'N passed, N failed'
+	@bash tests/run.sh $(BUILD)
+
+lane: tools      ## the whole transistor lane at CORNER: bit count, errors, eye, energy
+	signoff sim signoff/obrix.toml lane --corner $(CORNER)
+
+deser: tools     ## the deserialiser's transistor bench at CORNER
+	signoff sim signoff/obrix.toml deser --corner $(CORNER)
+
+code-scan: tools ## scan of the data-clock code on the lane at typ (slow: about an hour on 8 cores)
+	bash benches/lane/code_scan.sh $(BUILD)/code-scan
+
+plots: tools     ## remake the committed PNGs in docs/plots (needs matplotlib)
+	$(PYTHON) benches/parts/plot_channel.py docs/plots/channel_loss.png
+	$(PYTHON) benches/lane/plot_eye.py $(BUILD)/signoff/obrix.sim.lane/spec/lane/typ docs/plots/eye_ctle_typ.png
+
+scaffold-lane: tools  ## the lane bench on the behavioural scaffold (bring-up only, not IP)
+	bash scaffold/run.sh $(BUILD)/scaffold
+
+signoff: tools   ## signoff run on every configuration, as CI does
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c; done
+
+clean:
+	rm -rf $(BUILD)

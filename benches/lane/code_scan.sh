@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Scan of the data-clock interpolator code on the transistor lane at the typical corner,
+# to choose the fixed CODE_DATA of benches/lane/run.sh (the edge code follows at +16).
+# Each code is one run of the lane bench, with the same transmitter pattern, over a
+# shorter window (OBRIX_TSTOP, default 15 ns) to save time; up to JOBS runs at once
+# (default 8, one ngspice thread each).
+#   benches/lane/code_scan.sh OUTDIR [CODE ...]     default: every fourth code, 0..60
+# Prints one row a code (code, data bits wrong, bits compared, eye height and width at
+# the CTLE output, which do not depend on the code) and writes OUTDIR/scan.csv. Runs that
+# fail are listed as failed, never dropped.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+out=$(realpath -m "${1:?usage: code_scan.sh OUTDIR [CODE ...]}"); shift
+codes=${*:-$(seq 0 4 60)}
+jobs=${JOBS:-8}
+mkdir -p "$out"
+bash "$root/benches/common/kit.sh" header typ > "$out/header.spice"
+for b in rx_term ctle cml_sampler phase_interp clk_buf cml_demux4 cml2cmos deser8 bias; do
+  cat "$root/cells/$b.spice"; echo
+done > "$out/cells.spice"
+run() {
+  local c=$1 d=$out/code_$1
+  mkdir -p "$d"
+  ( cd "$root" && OBRIX_CODE_DATA=$c OBRIX_TSTOP=${OBRIX_TSTOP:-15e-9} SIGNOFF_CORNER=typ \
+      SIGNOFF_HEADER=$out/header.spice SIGNOFF_NETLIST=$out/cells.spice SIGNOFF_DIR=$d \
+      bash benches/lane/run.sh > "$d/figures.txt" 2> "$d/stderr.txt" ) || echo failed > "$d/failed"
+}
+export -f run; export out root
+printf '%s\n' $codes | xargs -P "$jobs" -I{} bash -c 'run {}'
+echo "code,prbs_errors,prbs_bits,eye_height_mv,eye_width_ui" > "$out/scan.csv"
+for c in $codes; do
+  d=$out/code_$c
+  if [ -e "$d/failed" ]; then echo "$c,failed,,," >> "$out/scan.csv"; continue; fi
+  g() { awk -v k="$1" '$1 == k { print $3 }' "$d/figures.txt"; }
+  echo "$c,$(g prbs_errors),$(g prbs_bits),$(g eye_height_mv),$(g eye_width_ui)" >> "$out/scan.csv"
+done
+column -s, -t "$out/scan.csv"

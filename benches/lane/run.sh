@@ -1,0 +1,161 @@
+#!/usr/bin/env bash
+# Bench `lane`: the whole transistor lane at one corner, pad to the sixteen 2 Gb/s
+# CMOS outputs, carrying a seeded PRBS7 from the bench transmitter through the channel.
+#
+# Run by signoff as a command bench (signoff/obrix.toml) once for each corner and
+# mismatch sample. It reads $SIGNOFF_HEADER (the corner's kit sections, temperature,
+# .param vdd and vcc) and $SIGNOFF_NETLIST (every leaf block's subcircuit), works in
+# $SIGNOFF_DIR, and prints on stdout, as "name = number":
+#   prbs_errors        data bits wrong at the demultiplexer outputs (eight data streams)
+#   prbs_bits          data bits compared after settling
+#   eye_height_mv      vertical opening of the differential eye at the CTLE output
+#   eye_width_ui       its horizontal opening at 0 V
+#   energy_pj_per_bit  lane supplies (vcc and vdd, clock buffers included) over the
+#                      compared window, per 16 Gb/s bit, plus the deserialiser bench's
+#                      share, which this script runs too (benches share no results)
+#   cpu_s_per_bit      CPU seconds of the lane's ngspice run per simulated bit
+# and a few more figures that no row judges (lane_power_mw, deser_energy_pj_per_bit,
+# the eye's latency and phase, each stream's latency). It exits non-zero when a
+# simulation fails or a figure can't be measured.
+#
+# Fixed codes. The interpolator and trim codes are fixed here, not trained: the logic
+# that trains them on the model comes later and replaces them. How they were chosen:
+#   CODE_DATA  the data-clock code from the recorded scan of the data-clock code on
+#              this bench at the typical corner (docs/runs/code-scan.md, `make code-scan`);
+#   CODE_EDGE  CODE_DATA + 16, a quarter clock period (half a UI) later, as the
+#              contract in docs/blocks.md sets;
+#   TRIM       the middle code 32 for all four samplers, which adds no offset by design;
+#              with no mismatch (the corners) a sampler has no offset to trim;
+#   BOOST      the CTLE code of the best eye at typ in the CTLE's own bench
+#              (docs/notes/ctle-*.md).
+# The bench may be pointed at another code by the environment (OBRIX_CODE_DATA,
+# OBRIX_BOOST) only for the recorded scan; signoff sets neither.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
+meas=$root/build/bin/obrix-meas
+[ -x "$meas" ] || { echo "lane: $meas is not built (make tools)" >&2; exit 2; }
+
+CODE_DATA=${OBRIX_CODE_DATA:-8}
+CODE_EDGE=$(( (CODE_DATA + 16) % 64 ))
+TRIM=32
+BOOST=${OBRIX_BOOST:-7}
+
+# Timing of the run. 16 Gb/s: UI 62.5 ps. The transmitter starts at T0; the bits are
+# compared from SETTLE on, once the clocks, dividers and equaliser have settled.
+UI=62.5e-12
+T0=0.2e-9
+TSTOP=${OBRIX_TSTOP:-25e-9}
+SETTLE=5e-9
+EYE_FROM=4e-9
+NBITS=$(awk -v t="$TSTOP" -v u="$UI" 'BEGIN { printf "%d", t / u + 16 }')
+
+dir=$SIGNOFF_DIR
+cd "$dir"
+bash "$root/benches/common/kit.sh" spiceinit "$dir"
+
+vdd=$(awk 'tolower($1) == ".param" && $2 ~ /^vdd=/ { sub(/^vdd=/, "", $2); print $2 }' "$SIGNOFF_HEADER")
+vcc=$(awk 'tolower($1) == ".param" && $2 ~ /^vcc=/ { sub(/^vcc=/, "", $2); print $2 }' "$SIGNOFF_HEADER")
+[ -n "$vdd" ] && [ -n "$vcc" ] || { echo "lane: no .param vdd or vcc in $SIGNOFF_HEADER" >&2; exit 2; }
+
+# A code as the levels of its pins: vdd for a 1, vss for a 0, LSB first.
+pins() { local v=$1 n=$2 i out=""; for ((i = 0; i < n; i++)); do
+  if (( (v >> i) & 1 )); then out+=" vdd"; else out+=" vss"; fi; done; echo "$out"; }
+
+# The transmitter's pattern: PRBS7 from seed 1, 1.6 V open-circuit differential swing
+# (800 mVppd into 100 ohm), 20 ps edges.
+"$meas" pwl --order 7 --seed 1 --bits "$NBITS" --ui "$UI" --edge 20e-12 --vcm 0 \
+  --vdiff 1.6 --delay "$T0" --name tx --nodes "txe_p txe_n" --bitsout sent.txt > tx_pwl.spice
+
+trims=$(pins $TRIM 6)
+cat > lane.cir <<EOF
+* Obrix lane bench, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}: PRBS7 through the channel, pad to CMOS outputs
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include levels/lane.spice
+.include benches/parts/tx.spice
+.include benches/parts/channel.spice
+.include benches/parts/clocks.spice
+.include tx_pwl.spice
+
+* Supplies (bench): the lane's only power sources, measured for energy.
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+
+* Transmitter, channel, bench clocks
+xtx txe_p txe_n txo_p txo_n tx
+xch txo_p txo_n pad_p pad_n channel
+xclk cki_p cki_n ckq_p ckq_n bench_clocks vcm={vcc-0.3}
+
+* The lane: calibration short off, bias on, codes tied to vdd or vss (the logic's
+* CMOS levels): boost $BOOST, data clock $CODE_DATA, edge clock $CODE_EDGE, trims $TRIM.
+xlane pad_p pad_n cki_p cki_n ckq_p ckq_n 0 vdd $(pins $BOOST 3)
++ $(pins $CODE_DATA 6) $(pins $CODE_EDGE 6)
++ $trims $trims
++ $trims $trims
++ de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3
++ wde wdo wee weo vcc vdd 0 lane
+
+* Each CMOS output is loaded by the deserialiser input it drives: one deser8 input
+* (estimate 5 fF) and 10 fF of wire.
+EOF
+for n in de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 wde wdo wee weo; do
+  echo "cld_$n $n 0 15f" >> lane.cir
+done
+cat >> lane.cir <<EOF
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 1p $TSTOP 0 2p
+linearize v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(wde) v(wdo) v(xlane.ctl_p) v(xlane.ctl_n) i(vcc) i(vdd)
+wrdata lane.txt v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(wde) v(wdo) v(xlane.ctl_p) v(xlane.ctl_n) i(vcc) i(vdd)
+.endc
+.end
+EOF
+
+# The deserialiser bench runs beside the lane (its energy is part of the lane's figure).
+mkdir -p deser
+( SIGNOFF_DIR=$dir/deser bash "$root/benches/deser/run.sh" > deser/figures.txt 2> deser/stderr.txt; echo $? > deser/rc ) &
+deser_pid=$!
+
+TIMEFORMAT='%U %S'
+{ time ngspice -b lane.cir > lane.log 2>&1; } 2> cpu.txt || {
+  echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?}; see $dir/lane.log" >&2; tail -20 lane.log >&2; wait $deser_pid || true; exit 1; }
+grep -qiE '^(error|.*fatal)' lane.log && { echo "lane: ngspice reported an error; see $dir/lane.log" >&2; exit 1; }
+[ -s lane.txt ] || { echo "lane: ngspice wrote no waveforms" >&2; exit 1; }
+
+th=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+"$meas" bits --wave lane.txt --sent sent.txt --ui "$UI" --t0 "$T0" --settle "$SETTLE" \
+  --threshold "$th" --clock 'v(wde)' --data 'v(de0),v(de1),v(de2),v(de3)' \
+  --clock 'v(wdo)' --data 'v(do0),v(do1),v(do2),v(do3)' --positions 8 > bits.txt
+"$meas" eye --wave lane.txt --p 'v(xlane.ctl_p)' --n 'v(xlane.ctl_n)' --sent sent.txt \
+  --ui "$UI" --t0 "$T0" --from "$EYE_FROM" --to "$TSTOP" --csv eye.csv > eye.txt
+"$meas" energy --wave lane.txt --from "$SETTLE" --to "$TSTOP" --rate 16e9 \
+  --supply "i(vcc):$vcc" --supply "i(vdd):$vdd" > energy.txt
+
+wait $deser_pid || true
+rc=$(cat deser/rc)
+[ "$rc" = 0 ] || { echo "lane: the deserialiser bench failed ($rc); see $dir/deser" >&2; cat deser/stderr.txt >&2; exit 1; }
+
+fig() { awk -v k="$1" '$1 == k && $2 == "=" { print $3; n++ } END { if (n != 1) exit 1 }' "$2" \
+  || { echo "lane: no single '$1' in $2" >&2; exit 1; }; }
+errors=$(fig bit_errors bits.txt); bits=$(fig bits bits.txt)
+e_lane=$(fig energy_pj_per_bit energy.txt); p_lane=$(fig power_mw energy.txt)
+e_deser=$(fig deser_energy_pj_per_bit deser/figures.txt)
+read -r cu cs < cpu.txt
+
+echo "prbs_errors = $errors"
+echo "prbs_bits = $bits"
+echo "eye_height_mv = $(fig eye_height_mv eye.txt)"
+echo "eye_width_ui = $(fig eye_width_ui eye.txt)"
+awk -v a="$e_lane" -v b="$e_deser" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", a + b }'
+awk -v u="$cu" -v s="$cs" -v t="$TSTOP" -v ui="$UI" 'BEGIN { printf "cpu_s_per_bit = %.4f\n", (u + s) / (t / ui) }'
+echo "lane_power_mw = $p_lane"
+echo "lane_energy_pj_per_bit = $e_lane"
+echo "deser_energy_pj_per_bit = $e_deser"
+echo "eye_latency_ui = $(fig eye_latency_ui eye.txt)"
+echo "eye_phase_ui = $(fig eye_phase_ui eye.txt)"
+grep -E '^(latency|errors)_[0-9]+ = ' bits.txt | sed 's/^/stream_/'

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# The project's own tests: each suite prints a last line 'N passed, N failed' and exits
+# non-zero on a failure. This script runs them all, sums their counts and prints the sum
+# as its own last line. A suite that crashes, or ends without that line, counts as a
+# failure: a test that can't run never passes.
+set -uo pipefail
+build=${1:?usage: tests/run.sh BUILD_DIR}
+cd "$(dirname "$0")/.."
+export PYTHONDONTWRITEBYTECODE=1
+
+suites=(
+  "measurements|make -s -C tools/meas test BUILD=$build"
+  "channel|/usr/bin/python3 tests/channel/test_channel.py"
+)
+passed=0 failed=0
+for s in "${suites[@]}"; do
+  name=${s%%|*} cmd=${s#*|}
+  echo "== $name: $cmd"
+  out=$(bash -c "$cmd" 2>&1); rc=$?
+  printf '%s\n' "$out"
+  last=$(printf '%s\n' "$out" | grep -E '^[0-9]+ passed, [0-9]+ failed' | tail -1)
+  if [ -z "$last" ]; then
+    echo "-- $name: no 'N passed, N failed' line (exit $rc): counted as one failure"
+    failed=$((failed + 1)); continue
+  fi
+  p=${last%% passed*}; f=${last#*, }; f=${f%% failed*}
+  passed=$((passed + p)); failed=$((failed + f))
+  if [ "$rc" != 0 ] && [ "$f" = 0 ]; then
+    echo "-- $name: exit $rc with no failure counted: counted as one failure"; failed=$((failed + 1))
+  fi
+done
+echo "$passed passed, $failed failed"
+[ "$failed" = 0 ]

@@ -1,0 +1,86 @@
+# Obrix blocks: ports and the electrical contract between them
+
+Each leaf block is one subcircuit in `cells/NAME.spice`, named as its file. This page gives
+each block's ports in the order its subcircuit has them, and the levels, currents and timing
+that every block assumes of its neighbours. A block whose port list changes changes this
+page in the same commit.
+
+## Supplies and device limits
+
+| net | nominal | range | devices |
+|---|---|---|---|
+| `vcc` | 2.5 V | 2.375 to 2.625 V | npn13G2 CML stages, their load resistors |
+| `vdd` | 1.2 V | 1.14 to 1.26 V | sg13_lv CMOS: bias, switches, codes, converters' CMOS side, deserialiser |
+| `vss` | 0 V | | substrate, every bulk of sg13_lv_nmos |
+
+Junction temperature -20 to 100 C. At every corner, in DC and in transient:
+- every sg13_lv MOS keeps |Vgs|, |Vgd| and |Vds| at or below 1.5 V (the kit's range);
+- every npn13G2 keeps VCE at or below 1.5 V (BVCEO is 1.6 V) and stays out of
+  saturation (VBC below +0.3 V), with collector current below 3 mA an emitter.
+
+## Bias currents
+
+Every `ibias` port takes a DC current of **100 uA sourced into it** by one output of `bias`
+(a PMOS current source from `vdd`, with compliance from 0.3 to 0.9 V). The block ends the
+current in a diode-connected sg13_lv_nmos to `vss` and mirrors it to its tails and DACs, so
+the port sits at one NMOS gate-source voltage (0.45 to 0.85 V over corners). One `bias`
+output feeds one `ibias` port. `bias` derives the current from an rppd reference, so that
+tail current times rppd load, the CML swing, holds over the resistor corners.
+
+## CML signals between blocks
+
+Differential, referred to `vcc`: common mode between vcc-0.45 V and vcc-0.10 V,
+single-ended swing 150 to 400 mV peak to peak. Every CML input accepts any signal in that
+window and shifts it itself (emitter followers inside the block) where it drives a lower
+level of a stack. Every CML output drives its next stage's input and the estimated wire
+load named in `levels/lane.spice`.
+
+The one exception is the pad side: `rx_term` sets the input common mode of `ctle` (see below).
+
+## Codes and CMOS signals
+
+Codes (`boost*`, `trim*`, `code*`) and `cal`, `en`, `rst` are CMOS levels at `vdd`, LSB
+first, driven by the logic (in benches: tied to `vdd` or `vss`). Outputs of `cml2cmos` and
+`deser8` are CMOS levels at `vdd`.
+
+## Clocks and timing
+
+- The bench's I and Q clocks are 8 GHz; Q lags I by a quarter period (31.25 ps).
+- `phase_interp`: code 0 gives an output in phase with I, code 16 with Q, 32 with -I,
+  48 with -Q; each code step delays the output by 1/64 of the period (1.95 ps).
+  The edge clock's code is the data clock's plus 16 (a quarter period, half a UI).
+- `cml_sampler` captures `d` at the rising edge of `ck` (ck_p - ck_n crossing up) and holds
+  that bit on `q` for one clock period, changing a clock-to-q delay after that edge. The
+  odd samplers get the clock with p and n swapped at the level above.
+- `cml_demux4` takes the sampler's `q` and the same clock as that sampler; it captures each
+  bit away from the sampler's transitions (its own choice of edge, stated in its comments),
+  and presents four consecutive input bits on q0..q3 (q0 the earliest) that change together,
+  with a 2 GHz word clock `ckw` whose rising edge falls in the middle of the word.
+- `cml2cmos` is non-inverting (out high when in_p > in_n); data and word clock go through
+  the same cell, so their delays match.
+- `deser8` captures `d` at the rising edge of `ck` (the converted 2 GHz word clock) and
+  presents eight consecutive bits on q0..q7 (q0 the earliest), changing on the rising edge
+  of its 250 MHz `ckw`.
+
+## Ports
+
+| block | ports, in subcircuit order |
+|---|---|
+| `rx_term` | `pad_p pad_n out_p out_n cal vcc vdd vss` |
+| `ctle` | `in_p in_n out_p out_n boost0 boost1 boost2 ibias vcc vdd vss` |
+| `cml_sampler` | `d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n ibias vcc vdd vss` |
+| `phase_interp` | `i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 out_p out_n ibias vcc vdd vss` |
+| `clk_buf` | `in_p in_n out_p out_n ibias vcc vss` |
+| `cml_demux4` | `d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n ibias vcc vss` |
+| `cml2cmos` | `in_p in_n out ibias vcc vdd vss` |
+| `deser8` | `d ck rst q0 q1 q2 q3 q4 q5 q6 q7 ckw vdd vss` |
+| `bias` | see its section below |
+
+The sections below hold what each block's own subcircuit says of its ports.
+
+### bias
+
+`ib_ctle ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pi0 ib_pi1 ib_clk0 ib_clk1 ib_clk2 ib_clk3 ib_demux0 ib_demux1 ib_demux2 ib_demux3 ib_conv0 ... ib_conv19 en vcc vdd vss`
+(thirty-five outputs, one for each `ibias` port of the lane: one ctle, four samplers, two
+interpolators, four clock buffers, four demultiplexers and twenty converters; `en` high
+turns the generator on).
