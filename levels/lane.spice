@@ -16,7 +16,9 @@
 * samplers and two demultiplexers 300 um, demultiplexer to converter 75 um, bias
 * lines 100 um. These are estimates, not extraction.
 *
-* Ports:
+* Ports (the supplies first: ngspice 45 can take a late port named like a .param, such as
+* vdd, for that parameter in a long port list; docs/notes/deser8-level-ports.md):
+*   vcc vdd vss
 *   pad_p pad_n            the receiver pads
 *   cki_p cki_n ckq_p ckq_n  the bench's 8 GHz I and Q clocks
 *   cal en                 calibration short, bias enable (CMOS at vdd)
@@ -26,12 +28,11 @@
 *   de0..3 do0..3 ee0..3 eo0..3       the sixteen 2 Gb/s CMOS outputs (demux q0..q3 of
 *                          the data even, data odd, edge even and edge odd samplers)
 *   wde wdo wee weo        the four 2 GHz CMOS word clocks of those demultiplexers
-*   vcc vdd vss
 
-.subckt lane pad_p pad_n cki_p cki_n ckq_p ckq_n cal en boost0 boost1 boost2 cd0 cd1 cd2 cd3 cd4 cd5
-+ ce0 ce1 ce2 ce3 ce4 ce5 tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3 tdo4 tdo5 tee0
-+ tee1 tee2 tee3 tee4 tee5 teo0 teo1 teo2 teo3 teo4 teo5 de0 de1 de2 de3 do0 do1 do2 do3
-+ ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 wde wdo wee weo vcc vdd vss
+.subckt lane vcc vdd vss pad_p pad_n cki_p cki_n ckq_p ckq_n cal en boost0 boost1 boost2 cd0 cd1 cd2
++ cd3 cd4 cd5 ce0 ce1 ce2 ce3 ce4 ce5 tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3
++ tdo4 tdo5 tee0 tee1 tee2 tee3 tee4 tee5 teo0 teo1 teo2 teo3 teo4 teo5 de0 de1 de2 de3
++ do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 wde wdo wee weo
 
 * Pads and termination
 xterm pad_p pad_n rin_p rin_n cal vcc vdd vss rx_term

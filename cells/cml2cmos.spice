@@ -1,0 +1,122 @@
+* cml2cmos: CML to 1.2 V CMOS converter (first cut)
+*
+* Ports: in_p in_n out ibias vcc vdd vss
+*   in_p in_n  CML input from a cml_demux4 output: common mode vcc-0.45 .. vcc-0.10 V,
+*              150 .. 400 mV single-ended peak to peak
+*   out        CMOS at vdd, high when in_p > in_n; drives one deser8 input (d or ck)
+*   ibias      100 uA sourced into it (bias); ends in a diode-connected sg13_lv_nmos and is
+*              mirrored to every current source here (port at about 0.63 V at typ)
+*
+* Topology
+*   1. Emitter followers Q1/Q2 (npn13G2 Nx=1), 100 uA each. Their collectors sit 0.1 V
+*      under vcc (rppd Rce, 500 ohm, carrying the followers' constant 200 uA): VBC stays
+*      at 0.2 V with an input at vcc+0.1 V and VCE at or below 1.4 V with one at vcc-0.65 V.
+*      Each sink is an rppd of 5 kohm (0.5 V) over an NMOS mirror, so that the NMOS stays
+*      under 1.5 V with the follower at vcc+0.1-Vbe (1.9 V at the fast corner).
+*   2. HBT pair Q3/Q4 (Nx=4, for a low Vbe), 300 uA tail (NMOS mirror, m=3 of the unit),
+*      700 ohm rppd loads to vtop: 0.21 V swing; a common rppd Rc (1.45 kohm, 450 uA) holds
+*      vtop 0.65 V under vcc. The pair gives a common mode referred to vcc whatever the
+*      input's. Its window is narrow: with the input at vcc-0.45 V and 150 mV (emitters two
+*      Vbe under vcc-0.375 V) VCE reaches 1.50 V at slow_cold, and with vcc-0.10 V and
+*      400 mV (bases at vcc+0.1-Vbe) VBC reaches 0.29 V at slow (drop + swing must stay
+*      under about 0.9 V, drop over about 0.62 V).
+*   3. Emitter followers Q5/Q6 (Nx=1, collectors at vtop so that VCE stays near 1 V,
+*      75 uA each) shift the pair's outputs into the vdd domain: fp follows c4 (high when
+*      in_p > in_n), fn follows c3; common mode vcc-0.76 V-Vbe, 0.75 V at slow_cold to
+*      1.0 V at fast.
+*   4. Two NMOS pairs (W 2u, L 0.13u), each with an rppd tail resistor (1.2 kohm; no
+*      transistor tail, which had no headroom at that common mode) and a PMOS mirror
+*      load (W 3u): one gives o2 (high when in_p > in_n), the other, with its inputs
+*      swapped, the complement o2b. A mirror output rises through the mirror and falls
+*      directly, so each alone skews the duty cycle; the pair of them does not.
+*   5. Inverters o3 = !o2 and o3b = !o2b, tied by a weak cross-coupled pair (0.6u/0.3u),
+*      so that each edge is the average of a direct and a mirrored edge; out comes from
+*      o3b through two inverters (1u/2u, then 4u/8u for four deser8 ck inputs and 30 fF),
+*      so that every edge of out passes one pull-up and one pull-down; a dummy first
+*      inverter on o3 keeps o3 and o3b equally loaded.
+*
+* Operating point and figures (schematic; benches/cml2cmos/clk.spice and prbs.spice, run
+* with benches/common/kit.sh, the bias as 1 V over an rppd of 10 kohm into ibias):
+*   vcc current 0.65 .. 0.68 mA at typ (0.75 .. 0.78 mA at fast, where the bias follows
+*   the lower resistors), vdd current about 0.7 mA at typ with the clock load.
+*   Delay (input crossing to out at vdd/2) 0.28 ns at typ into the clock load, 0.25 ns
+*   into a data load; duty cycle of a 2 GHz clock 48.7 .. 53.4% over the four corners
+*   and the five input cases.
+*
+* Sizes: NMOS current sources L = 1 um, unit W = 4 um per 100 uA, repeated with m (a
+* single wide device gave a 17% higher current than m copies); the ibias diode is one
+* unit. Junction areas as in the kit's standard cells: ad = as = w*0.34u,
+* pd = ps = 2*(w+0.34u). Estimated wire loads of the inner nets are plain C, commented.
+
+.subckt cml2cmos in_p in_n out ibias vcc vdd vss
+* bias diode (100 uA)
+xmb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 1. emitter followers (collectors 0.1 V under vcc) and their sinks (100 uA each)
+xq1 vc1 in_p e1p vss npn13G2 Nx=1
+xq2 vc1 in_n e1n vss npn13G2 Nx=1
+xrce vcc vc1 vss rppd w=2u l=3.8u b=0
+xr1p e1p s1p vss rppd w=1u l=19u b=0
+xr1n e1n s1n vss rppd w=1u l=19u b=0
+xm1p s1p ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm1n s1n ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 2. HBT pair, tail 300 uA, loads to vtop
+xq3 c3 e1p t1 vss npn13G2 Nx=4
+xq4 c4 e1n t1 vss npn13G2 Nx=4
+xmt t1 ibias vss vss sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrl3 vtop c3 vss rppd w=2u l=5.3u b=0
+xrl4 vtop c4 vss rppd w=2u l=5.3u b=0
+xrc vcc vtop vss rppd w=4u l=21.5u b=0
+* 3. second emitter followers into the vdd domain (collectors at vtop), 75 uA each
+*    (sinks W 3u, three quarters of the unit):
+*    fp follows c4 (high when in_p > in_n), fn follows c3
+xq5 vtop c4 fp vss npn13G2 Nx=1
+xq6 vtop c3 fn vss npn13G2 Nx=1
+xm5p fp ibias vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5n fn ibias vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 4. two NMOS pairs with rppd tail resistors and PMOS mirror loads, at vdd, the second with
+*    its inputs swapped: o2 is high when in_p > in_n, o2b the complement
+xm1 o1 fp t2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm2 o2 fn t2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrs t2 vss vss rppd w=2u l=9.2u b=0
+xm3 o1 o1 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm4 o2 o1 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm1b o1b fn t2b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm2b o2b fp t2b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrsb t2b vss vss rppd w=2u l=9.2u b=0
+xm3b o1b o1b vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm4b o2b o1b vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 5. inverters: o3 = !o2 and o3b = !o2b, tied by a weak cross-coupled pair so that each
+*    edge of out is the average of a fast (direct) and a slow (mirrored) edge; then out
+xmi1p o3 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi1n o3 o2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi1bp o3b o2b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi1bn o3b o2b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmxp o3 o3b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmxn o3 o3b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmxbp o3b o3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmxbn o3b o3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* output: two inverters from o3b (one pull-up and one pull-down in each edge), and the
+* same first inverter on o3 as a dummy, so that o3 and o3b carry equal loads
+xmi2p o4 o3b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi2n o4 o3b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi2bp o4b o3 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi2bn o4b o3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi3p out o4 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmi3n out o4 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* estimated wire loads of the inner nets (plain C, estimates)
+cwe1p e1p vss 2f
+cwe1n e1n vss 2f
+cwc3 c3 vss 3f
+cwc4 c4 vss 3f
+cwfp fp vss 2f
+cwfn fn vss 2f
+cwt2 t2 vss 1f
+cwt2b t2b vss 1f
+cwo1b o1b vss 2f
+cwo2b o2b vss 2f
+cwo3b o3b vss 2f
+cwo4 o4 vss 2f
+cwo1 o1 vss 2f
+cwo2 o2 vss 2f
+cwo3 o3 vss 2f
+.ends cml2cmos

@@ -1,0 +1,183 @@
+// obrix-meas: bit comparison (definitions in bits.hpp).
+#include "bits.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+
+#include "util.hpp"
+
+namespace obrix::meas {
+
+std::vector<Crossing> rising_crossings(const std::vector<double>& t, const std::vector<double>& clk,
+                                       double threshold, double settle) {
+    std::vector<Crossing> out;
+    const std::size_t n = std::min(t.size(), clk.size());
+    for (std::size_t i = 0; i + 1 < n; ++i) {
+        if (clk[i] < threshold && clk[i + 1] >= threshold) {
+            const double f = (threshold - clk[i]) / (clk[i + 1] - clk[i]);
+            const double tc = t[i] + f * (t[i + 1] - t[i]);
+            if (tc >= settle) out.push_back({tc, i, f});
+        }
+    }
+    return out;
+}
+
+double median_phase(const std::vector<double>& x) {
+    if (x.empty()) throw Error("median_phase: no samples");
+    const double two_pi = 2 * std::acos(-1.0);
+    double s = 0, c = 0;
+    for (double v : x) {
+        const double f = v - std::floor(v);
+        s += std::sin(two_pi * f);
+        c += std::cos(two_pi * f);
+    }
+    const double centre = std::atan2(s, c) / two_pi;  // in (-0.5, 0.5]
+    std::vector<double> u;
+    u.reserve(x.size());
+    for (double v : x) {
+        double g = (v - std::floor(v)) - centre;
+        g -= std::round(g);  // now within [-0.5, 0.5] of the circular mean
+        u.push_back(centre + g);
+    }
+    std::sort(u.begin(), u.end());
+    const std::size_t m = u.size();
+    double med = (m % 2) ? u[m / 2] : 0.5 * (u[m / 2 - 1] + u[m / 2]);
+    med -= std::floor(med);
+    if (med >= 1) med = 0;
+    return med;
+}
+
+StreamResult compare_stream(const std::vector<double>& sample_times,
+                            const std::vector<std::uint8_t>& decisions,
+                            const std::vector<std::uint8_t>& sent, double ui, double t0,
+                            int max_latency) {
+    if (!(ui > 0)) throw Error("bits: --ui must be positive");
+    if (max_latency < 0) throw Error("bits: --max-latency must not be negative");
+    if (sample_times.empty()) throw Error("bits: no samples");
+    if (sample_times.size() != decisions.size()) throw Error("bits: sample count mismatch");
+    if (sent.empty()) throw Error("bits: no sent bits");
+
+    StreamResult r;
+    r.samples = sample_times.size();
+    std::vector<double> x(sample_times.size());
+    for (std::size_t k = 0; k < x.size(); ++k) x[k] = (sample_times[k] - t0) / ui;
+    r.phase_ui = median_phase(x);
+    std::vector<long long> slot(x.size());
+    long long smin = std::numeric_limits<long long>::max();
+    long long smax = std::numeric_limits<long long>::min();
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        slot[k] = static_cast<long long>(std::floor(x[k] - r.phase_ui + 0.5));
+        smin = std::min(smin, slot[k]);
+        smax = std::max(smax, slot[k]);
+    }
+    const long long nsent = static_cast<long long>(sent.size());
+    // Valid L: smin - L >= 0 and smax - L <= nsent - 1.
+    const long long lo = std::max<long long>(0, smax - nsent + 1);
+    const long long hi = std::min<long long>(max_latency, smin);
+    for (long long L = 0; L <= max_latency; ++L)
+        if (L < lo || L > hi) r.skipped_latencies.push_back(static_cast<int>(L));
+    if (lo > hi)
+        throw Error("bits: for every latency 0.." + std::to_string(max_latency) +
+                    " some samples fall outside the sent sequence (sample slots " +
+                    std::to_string(smin) + ".." + std::to_string(smax) + " from t0, " +
+                    std::to_string(nsent) + " bits sent)");
+    std::size_t best = std::numeric_limits<std::size_t>::max();
+    long long best_l = lo;
+    for (long long L = lo; L <= hi; ++L) {
+        std::size_t err = 0;
+        for (std::size_t k = 0; k < slot.size(); ++k)
+            if (decisions[k] != sent[static_cast<std::size_t>(slot[k] - L)]) ++err;
+        if (err < best) {
+            best = err;
+            best_l = L;
+        }
+    }
+    r.latency = static_cast<int>(best_l);
+    r.errors = best;
+    return r;
+}
+
+BitsResult compare_bits(const Wave& wave, const std::vector<std::uint8_t>& sent,
+                        const BitsConfig& cfg) {
+    if (!(cfg.ui > 0)) throw Error("bits: --ui must be positive");
+    if (cfg.groups.empty()) throw Error("bits: no --clock/--data given");
+    if (cfg.positions < 0) throw Error("bits: --positions must not be negative");
+    const auto& t = wave.time();
+    BitsResult res;
+    // Slot of every sample at the best latency, kept for the position check.
+    std::vector<std::vector<long long>> bit_index;
+    for (const BitsGroup& g : cfg.groups) {
+        if (g.data.empty()) throw Error("bits: clock '" + g.clock + "' has no --data");
+        const auto& clk = wave.column(g.clock);
+        const std::vector<Crossing> cr = rising_crossings(t, clk, cfg.threshold, cfg.settle);
+        if (cr.empty())
+            throw Error("bits: clock '" + g.clock + "' has no rising crossing of " +
+                        format_number(cfg.threshold) + " V after " + format_number(cfg.settle) +
+                        " s in " + wave.source);
+        std::vector<double> times(cr.size());
+        for (std::size_t k = 0; k < cr.size(); ++k) times[k] = cr[k].time;
+        for (const std::string& dname : g.data) {
+            const auto& d = wave.column(dname);
+            std::vector<std::uint8_t> dec(cr.size());
+            for (std::size_t k = 0; k < cr.size(); ++k) {
+                const std::size_t i = cr[k].row;
+                const double v = d[i] + cr[k].frac * (d[i + 1] - d[i]);
+                dec[k] = v > cfg.data_threshold ? 1 : 0;
+            }
+            StreamResult s = compare_stream(times, dec, sent, cfg.ui, cfg.t0, cfg.max_latency);
+            s.clock = g.clock;
+            s.data = dname;
+            res.bit_errors += s.errors;
+            res.bits += s.samples;
+            if (cfg.positions > 0) {
+                std::vector<long long> idx(times.size());
+                for (std::size_t k = 0; k < times.size(); ++k)
+                    idx[k] = static_cast<long long>(
+                                 std::floor((times[k] - cfg.t0) / cfg.ui - s.phase_ui + 0.5)) -
+                             s.latency;
+                bit_index.push_back(std::move(idx));
+            }
+            res.streams.push_back(std::move(s));
+        }
+    }
+    if (cfg.positions > 0) {
+        const long long P = cfg.positions;
+        std::string clash;
+        std::map<int, std::vector<std::size_t>> by_pos;
+        for (std::size_t i = 0; i < res.streams.size(); ++i) {
+            const auto& idx = bit_index[i];
+            const long long p0 = ((idx[0] % P) + P) % P;
+            for (long long n : idx) {
+                const long long p = ((n % P) + P) % P;
+                if (p != p0) {
+                    clash += "stream " + std::to_string(i) + " (" + res.streams[i].data +
+                             ") carries more than one position mod " + std::to_string(P) +
+                             " (" + std::to_string(p0) + " and " + std::to_string(p) + "); ";
+                    break;
+                }
+            }
+            res.streams[i].position = static_cast<int>(p0);
+            by_pos[static_cast<int>(p0)].push_back(i);
+        }
+        for (const auto& [pos, list] : by_pos) {
+            if (list.size() > 1) {
+                clash += "position " + std::to_string(pos) + " is carried by streams";
+                for (std::size_t i : list)
+                    clash += " " + std::to_string(i) + " (" + res.streams[i].data + ")";
+                clash += "; ";
+            }
+        }
+        for (long long p = 0; p < P; ++p)
+            if (!by_pos.count(static_cast<int>(p)))
+                clash += "position " + std::to_string(p) + " is carried by no stream; ";
+        if (!clash.empty()) {
+            clash.resize(clash.size() - 2);
+            res.clash = "positions mod " + std::to_string(P) + ": " + clash;
+        }
+    }
+    return res;
+}
+
+}  // namespace obrix::meas

@@ -1,0 +1,325 @@
+// obrix-meas: the command line (definitions of the figures are in the library headers).
+#include "cli.hpp"
+
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <utility>
+
+#include "bits.hpp"
+#include "energy.hpp"
+#include "eye.hpp"
+#include "prbs.hpp"
+#include "pwl.hpp"
+#include "util.hpp"
+#include "wave.hpp"
+
+namespace obrix::meas {
+
+const char* const usage_text =
+    "usage: obrix-meas SUBCOMMAND OPTIONS\n"
+    "  prbs   --order 7|31 --seed S --bits N\n"
+    "  pwl    --order 7|31 --seed S --bits N --ui T --edge T --vcm V --vdiff V\n"
+    "         [--delay T] [--lead first|idle] --name NAME --nodes \"NP NN\" [--bitsout FILE]\n"
+    "  bits   --wave FILE --sent FILE --ui T --t0 T --settle T --threshold V\n"
+    "         --clock NAME --data NAME[,NAME...] [--clock NAME --data ...]\n"
+    "         [--data-threshold V] [--positions N] [--max-latency K]\n"
+    "  eye    --wave FILE --p NAME --n NAME --sent FILE --ui T --t0 T --from T --to T\n"
+    "         [--max-latency K] [--bins B] [--csv FILE]\n"
+    "  energy --wave FILE --from T --to T --rate BITS_PER_S --supply NAME:VOLTS [--supply ...]\n"
+    "Numbers may carry a SPICE scale suffix (62.5p, 1n, 16g). Exit: 0 ok, 2 error, 3 position clash.\n"
+    "Definitions: tools/meas/README.md.\n";
+
+namespace {
+
+using Options = std::vector<std::pair<std::string, std::string>>;
+
+// Parse "--key value" pairs; every option takes a value. Only keys in `allowed` are
+// accepted, and only keys in `repeatable` may appear more than once.
+Options parse_options(const std::vector<std::string>& args, const std::set<std::string>& allowed,
+                      const std::set<std::string>& repeatable) {
+    Options opts;
+    std::set<std::string> seen;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& a = args[i];
+        if (a.size() < 3 || a.compare(0, 2, "--") != 0)
+            throw Error(args[0] + ": unexpected argument '" + a + "'");
+        const std::string key = a.substr(2);
+        if (!allowed.count(key)) throw Error(args[0] + ": unknown option '" + a + "'");
+        if (i + 1 >= args.size()) throw Error(args[0] + ": option '" + a + "' needs a value");
+        if (seen.count(key) && !repeatable.count(key))
+            throw Error(args[0] + ": option '" + a + "' given twice");
+        seen.insert(key);
+        opts.emplace_back(key, args[++i]);
+    }
+    return opts;
+}
+
+struct Lookup {
+    const Options& opts;
+    std::string cmd;
+    bool has(const std::string& key) const {
+        for (const auto& kv : opts)
+            if (kv.first == key) return true;
+        return false;
+    }
+    std::string str(const std::string& key) const {
+        for (const auto& kv : opts)
+            if (kv.first == key) return kv.second;
+        throw Error(cmd + ": missing --" + key);
+    }
+    double num(const std::string& key) const { return parse_number(str(key), cmd + " --" + key); }
+    double num(const std::string& key, double def) const { return has(key) ? num(key) : def; }
+    long long integer(const std::string& key) const {
+        return parse_integer(str(key), cmd + " --" + key);
+    }
+    long long integer(const std::string& key, long long def) const {
+        return has(key) ? integer(key) : def;
+    }
+};
+
+void figure(std::ostream& out, const std::string& name, double value) {
+    out << name << " = " << format_number(value) << '\n';
+}
+void figure(std::ostream& out, const std::string& name, long long value) {
+    out << name << " = " << value << '\n';
+}
+
+std::vector<std::uint8_t> prbs_from(const Lookup& o) {
+    const long long order = o.integer("order");
+    const std::uint64_t seed = parse_unsigned(o.str("seed"), o.cmd + " --seed");
+    const long long n = o.integer("bits");
+    if (n < 1 || n > 100000000) throw Error(o.cmd + ": --bits must be in 1..100000000");
+    return prbs_bits(static_cast<int>(order), seed, static_cast<std::size_t>(n));
+}
+
+int cmd_prbs(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(args, {"order", "seed", "bits"}, {});
+    const Lookup o{opts, "prbs"};
+    out << bits_to_string(prbs_from(o)) << '\n';
+    return 0;
+}
+
+int cmd_pwl(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(
+        args,
+        {"order", "seed", "bits", "ui", "edge", "vcm", "vdiff", "delay", "lead", "name", "nodes",
+         "bitsout"},
+        {});
+    const Lookup o{opts, "pwl"};
+    const std::vector<std::uint8_t> bits = prbs_from(o);
+    PwlConfig cfg;
+    cfg.ui = o.num("ui");
+    cfg.edge = o.num("edge");
+    cfg.vcm = o.num("vcm");
+    cfg.vdiff = o.num("vdiff");
+    cfg.delay = o.num("delay", 0.0);
+    if (o.has("lead")) {
+        const std::string lead = o.str("lead");
+        if (lead != "first" && lead != "idle")
+            throw Error("pwl: --lead must be 'first' or 'idle', not '" + lead + "'");
+        cfg.idle_lead = lead == "idle";
+    }
+    cfg.name = o.str("name");
+    std::istringstream nodes(o.str("nodes"));
+    std::string extra;
+    if (!(nodes >> cfg.node_p >> cfg.node_n) || (nodes >> extra))
+        throw Error("pwl: --nodes must be two node names, as \"NP NN\"");
+    const std::string text = pwl_netlist(bits, cfg);
+    if (o.has("bitsout")) write_bits_file(o.str("bitsout"), bits);
+    out << text;
+    return 0;
+}
+
+int cmd_bits(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    const Options opts = parse_options(args,
+                                       {"wave", "sent", "ui", "t0", "settle", "threshold",
+                                        "data-threshold", "clock", "data", "positions",
+                                        "max-latency"},
+                                       {"clock", "data"});
+    const Lookup o{opts, "bits"};
+    BitsConfig cfg;
+    cfg.ui = o.num("ui");
+    cfg.t0 = o.num("t0");
+    cfg.settle = o.num("settle");
+    cfg.threshold = o.num("threshold");
+    cfg.data_threshold = o.num("data-threshold", cfg.threshold);
+    const long long k = o.integer("max-latency", 64);
+    if (k < 0 || k > 1000000) throw Error("bits: --max-latency must be in 0..1000000");
+    cfg.max_latency = static_cast<int>(k);
+    const long long p = o.integer("positions", 0);
+    if (p < 0 || p > 4096) throw Error("bits: --positions must be in 1..4096");
+    cfg.positions = static_cast<int>(p);
+    for (const auto& [key, value] : opts) {
+        if (key == "clock") {
+            if (!cfg.groups.empty() && cfg.groups.back().data.empty())
+                throw Error("bits: --clock " + cfg.groups.back().clock + " has no --data");
+            cfg.groups.push_back({value, {}});
+        } else if (key == "data") {
+            if (cfg.groups.empty()) throw Error("bits: --data before any --clock");
+            if (!cfg.groups.back().data.empty())
+                throw Error("bits: two --data after --clock " + cfg.groups.back().clock +
+                            " (list the columns as one comma-separated --data)");
+            std::size_t s = 0;
+            while (true) {
+                const std::size_t e = value.find(',', s);
+                const std::string name = value.substr(s, e == std::string::npos ? e : e - s);
+                if (name.empty()) throw Error("bits: empty name in --data '" + value + "'");
+                cfg.groups.back().data.push_back(name);
+                if (e == std::string::npos) break;
+                s = e + 1;
+            }
+        }
+    }
+    if (cfg.groups.empty()) throw Error("bits: missing --clock");
+    if (cfg.groups.back().data.empty())
+        throw Error("bits: --clock " + cfg.groups.back().clock + " has no --data");
+    const std::string wave_path = o.str("wave");
+    const std::string sent_path = o.str("sent");
+    const Wave wave = read_wave(wave_path);
+    const std::vector<std::uint8_t> sent = read_bits_file(sent_path);
+    const BitsResult r = compare_bits(wave, sent, cfg);
+    if (!r.clash.empty()) {
+        err << "obrix-meas bits: " << r.clash << '\n';
+        for (std::size_t i = 0; i < r.streams.size(); ++i) {
+            const StreamResult& s = r.streams[i];
+            err << "  stream " << i << " " << s.data << " on " << s.clock << ": latency "
+                << s.latency << " errors " << s.errors << " position " << s.position << '\n';
+        }
+        return 3;
+    }
+    for (std::size_t i = 0; i < r.streams.size(); ++i) {
+        const StreamResult& s = r.streams[i];
+        if (s.errors > 0 && !s.skipped_latencies.empty())
+            err << "obrix-meas bits: note: stream " << i << " (" << s.data << ") has " << s.errors
+                << " errors at latency " << s.latency << "; latencies " << s.skipped_latencies.size()
+                << " of 0.." << cfg.max_latency
+                << " were not tried as they map samples outside the sent bits\n";
+    }
+    figure(out, "bit_errors", static_cast<long long>(r.bit_errors));
+    figure(out, "bits", static_cast<long long>(r.bits));
+    for (std::size_t i = 0; i < r.streams.size(); ++i) {
+        const StreamResult& s = r.streams[i];
+        const std::string n = std::to_string(i);
+        figure(out, "latency_" + n, static_cast<long long>(s.latency));
+        figure(out, "errors_" + n, static_cast<long long>(s.errors));
+        figure(out, "bits_" + n, static_cast<long long>(s.samples));
+        figure(out, "phase_ui_" + n, s.phase_ui);
+        if (cfg.positions > 0) figure(out, "position_" + n, static_cast<long long>(s.position));
+    }
+    return 0;
+}
+
+int cmd_eye(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(
+        args, {"wave", "p", "n", "sent", "ui", "t0", "from", "to", "max-latency", "bins", "csv"},
+        {});
+    const Lookup o{opts, "eye"};
+    EyeConfig cfg;
+    cfg.ui = o.num("ui");
+    cfg.t0 = o.num("t0");
+    cfg.from = o.num("from");
+    cfg.to = o.num("to");
+    const long long k = o.integer("max-latency", 64);
+    if (k < 0 || k > 1000000) throw Error("eye: --max-latency must be in 0..1000000");
+    cfg.max_latency = static_cast<int>(k);
+    const long long b = o.integer("bins", 128);
+    if (b < 4 || b > 100000) throw Error("eye: --bins must be in 4..100000");
+    cfg.bins = static_cast<int>(b);
+    const std::string pname = o.str("p"), nname = o.str("n");
+    const std::string wave_path = o.str("wave");
+    const std::string sent_path = o.str("sent");
+    const Wave wave = read_wave(wave_path);
+    const auto& p = wave.column(pname);
+    const auto& n = wave.column(nname);
+    if (wave.index(pname) == wave.index(nname)) throw Error("eye: --p and --n are the same column");
+    const std::vector<std::uint8_t> sent = read_bits_file(sent_path);
+    std::vector<double> v(p.size());
+    for (std::size_t i = 0; i < v.size(); ++i) v[i] = p[i] - n[i];
+    const EyeResult r = measure_eye(wave.time(), v, sent, cfg);
+    if (o.has("csv")) {
+        const std::string path = o.str("csv");
+        std::ofstream csv(path);
+        if (!csv) throw Error("eye: cannot write " + path);
+        csv << "phase_ui,min_ones_v,max_zeros_v\n";
+        for (const EyePoint& e : r.folded)
+            csv << format_number(e.phase_ui) << ',' << format_number(e.min_ones) << ','
+                << format_number(e.max_zeros) << '\n';
+        if (!csv) throw Error("eye: cannot write " + path);
+    }
+    figure(out, "eye_height_mv", r.height * 1e3);
+    figure(out, "eye_width_ui", r.width_ui);
+    figure(out, "eye_phase_ui", r.phase_ui);
+    figure(out, "eye_latency_ui", static_cast<long long>(r.latency));
+    figure(out, "eye_bits", static_cast<long long>(r.bits));
+    return 0;
+}
+
+int cmd_energy(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(args, {"wave", "from", "to", "rate", "supply"}, {"supply"});
+    const Lookup o{opts, "energy"};
+    const double from = o.num("from"), to = o.num("to"), rate = o.num("rate");
+    std::vector<Supply> supplies;
+    for (const auto& [key, value] : opts) {
+        if (key != "supply") continue;
+        const std::size_t colon = value.rfind(':');
+        if (colon == std::string::npos || colon == 0 || colon + 1 == value.size())
+            throw Error("energy: --supply '" + value + "' is not NAME:VOLTS");
+        supplies.push_back({value.substr(0, colon),
+                            parse_number(value.substr(colon + 1), "energy --supply " + value)});
+    }
+    if (supplies.empty()) throw Error("energy: missing --supply");
+    const Wave wave = read_wave(o.str("wave"));
+    const EnergyResult r = measure_energy(wave, supplies, from, to, rate);
+    for (const SupplyPower& s : r.supplies) figure(out, "power_mw_" + s.label, s.power_w * 1e3);
+    figure(out, "power_mw", r.power_w * 1e3);
+    figure(out, "energy_pj_per_bit", r.pj_per_bit);
+    return 0;
+}
+
+}  // namespace
+
+int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    if (args.empty()) {
+        err << usage_text;
+        return 2;
+    }
+    const std::string& cmd = args[0];
+    if (cmd == "help" || cmd == "--help" || cmd == "-h") {
+        out << usage_text;
+        return 0;
+    }
+    // Figures are built in a buffer and written only on success, so an error never
+    // leaves a partial set of figures on stdout.
+    std::ostringstream buf;
+    int rc = 2;
+    try {
+        if (cmd == "prbs") rc = cmd_prbs(args, buf);
+        else if (cmd == "pwl") rc = cmd_pwl(args, buf);
+        else if (cmd == "bits") rc = cmd_bits(args, buf, err);
+        else if (cmd == "eye") rc = cmd_eye(args, buf);
+        else if (cmd == "energy") rc = cmd_energy(args, buf);
+        else {
+            err << "obrix-meas: unknown subcommand '" << cmd << "'\n" << usage_text;
+            return 2;
+        }
+    } catch (const std::exception& e) {
+        std::string msg = e.what();
+        const std::string own = cmd + ": ";
+        if (msg.compare(0, own.size(), own) == 0) msg = msg.substr(own.size());
+        err << "obrix-meas " << cmd << ": error: " << msg << '\n';
+        return 2;
+    }
+    if (rc == 0) {
+        out << buf.str();
+        out.flush();
+        if (!out) {
+            err << "obrix-meas " << cmd << ": error: cannot write stdout\n";
+            return 2;
+        }
+    }
+    return rc;
+}
+
+}  // namespace obrix::meas

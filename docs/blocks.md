@@ -84,3 +84,27 @@ The sections below hold what each block's own subcircuit says of its ports.
 (thirty-five outputs, one for each `ibias` port of the lane: one ctle, four samplers, two
 interpolators, four clock buffers, four demultiplexers and twenty converters; `en` high
 turns the generator on).
+
+## Levels
+
+| level | ports, in subcircuit order |
+|---|---|
+| `lane` (`levels/lane.spice`) | `vcc vdd vss pad_p pad_n cki_p cki_n ckq_p ckq_n cal en boost0..2 cd0..5 ce0..5 tde0..5 tdo0..5 tee0..5 teo0..5 de0..3 do0..3 ee0..3 eo0..3 wde wdo wee weo` (its header says what each is) |
+| `deser` (`levels/deser.spice`) | `vdd vss rst ck_de ck_do ck_ee ck_eo d0..d7 e0..e7 ckw data0..data63 edge0..edge63` (its header gives the bit mapping) |
+
+Both levels put the supplies first: with a supply port late in a long port list, ngspice
+45 read the port `vdd` as the parameter of the same name that the kit header sets
+(docs/notes/deser8-level-ports.md).
+
+## What each block presents and draws (first cut, schematic, typ)
+
+Figures from each block's own bench decks in `benches/BLOCK/`, as their notes in
+`docs/notes/` record; they are the schematic's, at typ unless said.
+
+| block | input load it presents | supply current at typ |
+|---|---|---|
+| rx_term | about 285 to 300 fF per pad at 8 GHz (pad estimate 154 fF, ESD 46 fF, termination and switch) | 0.17 mA from vcc (cal low) |
+| cml_sampler | d: 10 to 20 fF per side; ck: about 6 fF per side | 5.3 mA from vcc, clocked |
+| cml2cmos | about 2 fF per input side | 0.65 to 0.68 mA from vcc, 0.7 mA from vdd (2 GHz clock) |
+| deser8 | d and ck about 9 fF each | see the deser bench |
+| bias | | 3.66 mA from vdd, its 35 outputs included |

@@ -1,0 +1,96 @@
+# Obrix: a 16 Gb/s NRZ receive lane in IHP SG13G2
+
+Obrix is the host-side receive lane of a 16 Gb/s NRZ optical-module retimer, delivered as
+IP for IHP's open SG13G2 BiCMOS process. It takes the host's signal from the pads through a
+100 ohm termination with a calibration short, a two-stage CTLE with a 3-bit boost code,
+four half-rate CML samplers with 6-bit offset trims (data and edge: an Alexander phase
+detector), two CML phase interpolators on 8 GHz I/Q clocks, four CML 1:4 demultiplexers and
+twenty CML-to-CMOS converters to sixteen 2 Gb/s CMOS streams, and on through a CMOS 1:8
+deserialiser to 64 data and 64 edge bits at 250 MHz. The high-speed path is npn13G2 CML at
+2.5 V; bias, switches and the deserialiser are sg13_lv CMOS at 1.2 V. Every block is a
+hand-written ngspice subcircuit of the kit's devices in `cells/`, joined in `levels/`.
+
+**State of this release.** The whole lane exists as transistors (the schematic, with
+estimated wire loads) and carries PRBS7 from the bench transmitter through a 15 dB channel
+to the demultiplexer outputs at the typical corner. Its codes are fixed in the bench, not
+yet trained. The SystemVerilog logic (sequencer, digital CDR loop, PRBS checker,
+registers), the C++ model, the drawn interpolator, the block and sampler benches, the modes
+and the datasheet are not built yet: `signoff/pending` lists each of them, and each
+specification row not met yet, with its best figure.
+
+## Block diagram
+
+```
+                        pads                                                    16 x 2 Gb/s CMOS
+ TX ─► channel ─► rx_term ─► ctle ──┬─► cml_sampler data even ─► cml_demux4 ─► 4+1 cml2cmos ─┐
+ (bench)          100 ohm,  2 stages├─► cml_sampler data odd  ─► cml_demux4 ─► 4+1 cml2cmos ─┤
+                  ESD, cal  boost   ├─► cml_sampler edge even ─► cml_demux4 ─► 4+1 cml2cmos ─┼─► deser (16 deser8)
+                  short     0..7    └─► cml_sampler edge odd  ─► cml_demux4 ─► 4+1 cml2cmos ─┘   64 data + 64 edge
+                                          ▲ trim0..5 each                                        at 250 MHz
+ I/Q 8 GHz ─► clk_buf x2 ─┬─► phase_interp data ─► clk_buf ─► data samplers, data demuxes
+ (bench)                  └─► phase_interp edge ─► clk_buf ─► edge samplers, edge demuxes
+                                    ▲ code0..5 each
+ bias ─► one 100 uA output for every ibias port (35)
+```
+
+Ports, levels, currents and timing between the blocks: [docs/blocks.md](docs/blocks.md).
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool that the project needs and that is installed
+on its machines (`signoff help`); the project writes no runner, parser or judge for what it
+checks. `signoff run signoff/obrix.toml` runs the benches at the specification's corners
+(typ; slow hot and cold; fast) and mismatch samples, and holds each figure to the locked
+limits in `signoff/obrix.limits.toml`. Its last line is the verdict: **only SIGNOFF PASS is
+signed off.** SIGNOFF OPEN means that everything that failed is on the pending list,
+`signoff/pending`, which says for each row why and with what best figure.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind (Debian with ngspice 45,
+the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
+
+    make lane     # the whole transistor lane at the typical corner: bits compared, errors, eye, energy
+    make test     # the project's own tests (measurements, channel); .ci/run calls it
+
+`make help` lists the other targets (`make lane CORNER=slow`, `make deser`,
+`make code-scan`, `make plots`, `make scaffold-lane`). `.ci/run` is what CI runs: set-up,
+`make test`, `signoff run` on every configuration in `signoff/`, and `signoff/pending`.
+
+## The lane bench
+
+`benches/lane/run.sh` (the signoff bench `lane`) builds the deck for the corner from
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the bench transmitter (`benches/parts/tx.spice`,
+seeded PRBS7 as PWL, 800 mVppd into 100 ohm, 20 ps edges, 50 ohm per side, 200 fF of pad),
+the channel (`benches/parts/channel.spice`, the project's own RLGC ladder with skin and
+dielectric branches and a lumped edge connector, 15 dB at 8 GHz, checked against an FFT of
+its S21 by `tests/channel/`), the bench I/Q clocks (`benches/parts/clocks.spice`, 50 ohm per
+side, 20 ps edges) and the lane (`levels/lane.spice`), each CMOS output loaded by a
+deserialiser input. It then measures with `build/bin/obrix-meas` (`tools/meas/`, with its
+tests in `tests/meas/`): the bits at the eight data outputs, sampled at their own converted
+word clocks and compared with those sent after an alignment search; the eye at the CTLE
+output; the energy from the supplies. It runs the deserialiser bench alongside for that
+bench's share of the energy.
+
+CODES_SECTION
+
+BENCHMARK_SECTION
+
+## Repository
+
+| path | what |
+|---|---|
+| `cells/` | the leaf blocks, one subcircuit a file |
+| `levels/` | `lane.spice` (pads to the twenty converter outputs), `deser.spice` (16 deser8) |
+| `benches/` | the signoff benches (`lane/`, `deser/`), each block's own design decks, the bench parts (`parts/`) |
+| `tools/meas/` | `obrix-meas`, the measurements, in C++ |
+| `tests/` | the project's tests (`run.sh` runs them all); `cases/` inputs written here |
+| `signoff/` | the configuration, the locked limits' copy, the pending list |
+| `scaffold/` | behavioural stand-ins used to bring the bench up; not IP, in no signoff bench |
+| `docs/` | `blocks.md`, notes on each design failure (`notes/`), recorded runs (`runs/`), plots |
+
+No package named by the specification was missing; nothing was replaced.

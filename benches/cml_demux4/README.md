@@ -1,0 +1,38 @@
+# cml_demux4 benches
+
+Hand-run decks for `cells/cml_demux4.spice` (schematic). Run each one with
+
+    benches/common/kit.sh run benches/cml_demux4/DECK CORNER RUNDIR [SEED]
+
+and read its outputs in RUNDIR with the two scripts below. Every deck drives the block as
+the lane does: d from a source through 100 ohm a side (the sampler's load resistors) with
+20 ps edges, ck from a source through 50 ohm a side with 30 ps edges, 100 uA into ibias from
+a vdd-side current source, and 25 fF a side on every output (one cml2cmos input, estimated
+at 10 fF, plus 15 fF of wire).
+
+| deck | what it measures | outputs |
+|---|---|---|
+| `tran_prbs.spice` | 8 Gb/s PRBS7 (launched `tl` = 30 ps after each rising ck crossing) for 36 ns: 67 or 68 words after 2 ns, and the average vcc current from 4 to 36 ns | `words.txt`; `ivcc` in the log |
+| `tran_window.spice` | the same for 10 ns at each data launch `tl` in its list (one period): where the captured bit changes | `words_TL.txt` |
+| `tran_levels.spice` | 8 ns at three input cases at the edges of the CML window (lowest and smallest, largest, highest common mode) | `levels_N.raw`, `words_N.txt` |
+| `tran_limits.spice` | 6 ns with every node kept, for the device limits and the inner clock timing | `limits.raw` |
+| `tran_sampler.spice` | `tran_prbs.spice` with the real `cells/cml_sampler.spice` (trim code 32) as the driver of d, on the same ck (with `rshunt=1e10`, which the sampler's operating point needs) | `words.txt`; `ivcc`, `ivcc_sampler` |
+| `ac_cin.spice` | per-side capacitance of d and ck under differential drive, at the DC operating point | log |
+
+Scripts (each has `--selftest`: a known answer, swapped and reversed outputs, a word clock
+at half the rate, too few words, a garbled file; and for the limits: a clean case, a
+saturation and a VCE excess at one time point, a missing net, a garbled raw file):
+
+- `check_words.py WORDS [--skip NS] [--tl PS] [--min-words N]`: samples q0..q3 at every
+  rising ckw crossing after `--skip`, and passes only if at least N words are all four
+  consecutive PRBS7 bits at one alignment, q0 the earliest. It also prints the smallest |q|
+  at the sampling instants, where q changes against the nearest falling ckw crossing, and
+  the latency from the launch of a word's last bit (for `tran_prbs.spice`, `--tl` is the
+  deck's `tl`).
+- `check_limits.py RAW cells/cml_demux4.spice xdut PORTNETS...`: flattens the block to its
+  kit devices and prints the worst VCE and VBC of every npn13G2 and |Vgs|, |Vgd|, |Vds| of
+  every MOS over all time points, against the limits of docs/blocks.md.
+- `prbs7_pwl.py`: prints the PRBS7 PWL that the decks carry inline.
+
+Not covered here: noise and jitter (ngspice's transient is noiseless), mismatch beyond one
+seed, supply ramps, and the real cml2cmos as the load.
