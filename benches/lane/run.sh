@@ -20,16 +20,19 @@
 #
 # Fixed codes. The interpolator and trim codes are fixed here, not trained: the logic
 # that trains them on the model comes later and replaces them. How they were chosen:
-#   CODE_DATA  the data-clock code from the recorded scan of the data-clock code on
-#              this bench at the typical corner (docs/runs/code-scan.md, `make code-scan`);
-#   CODE_EDGE  CODE_DATA + 16, a quarter clock period (half a UI) later, as the
-#              contract in docs/blocks.md sets;
-#   TRIM       the middle code 32 for all four samplers, which adds no offset by design;
-#              with no mismatch (the corners) a sampler has no offset to trim;
-#   BOOST      the CTLE code of the best eye at typ in the CTLE's own bench
-#              (docs/notes/ctle-*.md).
-# The bench may be pointed at another code by the environment (OBRIX_CODE_DATA,
-# OBRIX_BOOST) only for the recorded scan; signoff sets neither.
+#   CODE_DATA  8: the code at which the lane closed error-free on the behavioural scaffold
+#              (make scaffold-lane, typ), kept for the transistor lane. The recorded scan of
+#              the data-clock code on the transistor lane (make code-scan) has not been run
+#              yet; signoff/pending says so.
+#   CODE_EDGE  CODE_DATA + 16, a quarter clock period (half a UI) later, as the contract in
+#              docs/blocks.md sets.
+#   TRIM       the middle code 32 for all four samplers, which adds no offset by design (the
+#              sampler's own offset deck gives +0.77 mV at code 32, typ); a trim search per
+#              sample comes with the logic.
+#   BOOST      7, the top code, for the channel's 15 dB at 8 GHz; no comparison of the eye
+#              over boost codes on the lane has been run yet.
+# The environment can point the bench at another code (OBRIX_CODE_DATA, OBRIX_BOOST) for
+# that scan only; signoff sets neither.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -75,8 +78,8 @@ pins() { local v=$1 n=$2 i out=""; for ((i = 0; i < n; i++)); do
 # fail: docs/notes/lane-operating-point.md), but it does from a good first guess. So the
 # script first solves two parts of the lane alone, each a copy of levels/lane.spice with
 # some instances left out and bench DC sources on the nets they drove:
-#   part "data":  the data path with bias (the clock path out; the data and edge clocks
-#                 held at a CML level of vcc - 0.15 V, both sides equal), no converters;
+#   part "data":  the data path with bias and the converters (the clock path out; the
+#                 data and edge clocks held at a CML level of vcc - 0.15 V, both sides equal);
 #   part "clock": the clock path with bias, rx_term and ctle (samplers, demultiplexers and
 #                 converters out).
 # Their node voltages become .nodeset values of the whole lane, whose operating point
@@ -138,7 +141,7 @@ done
 for n in wde wdo wee weo; do echo "cld_$n $n 0 66f" >> lane_base.cir; done
 echo ".control" >> lane_base.cir   # the parts' decks end here
 
-part data "xcb[iqde]|xpi[de]|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" \
+part data "xcb[iqde]|xpi[de]" \
   "vhold_ckd_p ckd_p vss {vcc-0.15};vhold_ckd_n ckd_n vss {vcc-0.15};vhold_cke_p cke_p vss {vcc-0.15};vhold_cke_n cke_n vss {vcc-0.15}"
 part clock "xs(de|do|ee|eo)|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" ""
 # clock-path nets from part "clock", every other net from part "data"

@@ -37,7 +37,25 @@ Ports, levels, currents and timing between the blocks: [docs/blocks.md](docs/blo
 
 ## Results
 
-RESULTS_TABLE
+Every figure here is the schematic's (transistors with estimated wire loads; nothing is
+drawn or extracted yet) and names the run that made it. The lane's own figures at each
+corner are what `signoff run signoff/obrix.toml` prints in CI; the last recorded run is in
+[docs/runs/](docs/runs/).
+
+| specification row | limit | figure | run |
+|---|---|---|---|
+| PRBS7 errors at the demultiplexer outputs, typ | 0 | see docs/runs/lane-typ.md | bench `lane` at typ |
+| PRBS7 data bits compared | at least 254 | see docs/runs/lane-typ.md | bench `lane` |
+| eye height / width at the CTLE output, slow | at least 80 mV / 0.5 UI | in CI at slow and slow_cold | bench `lane` |
+| energy per bit, typ | at most 24 pJ/bit | see docs/runs/lane-typ.md | bench `lane` (with the deserialiser bench inside) |
+| CTLE boost at 8 GHz, top code | at least 14 dB | not judged yet: bench `blocks` not built | the CTLE's own ac deck, benches/ctle/ |
+| sampler trim range up / down | at least 40 mV each | +63.5 / -64.4 mV (typ); +55.4 / -58.1 mV (fast) | benches/cml_sampler/offset.spice, each corner; not the signoff bench `sampler`, which is not built |
+| return loss to 8 GHz | at least 8 dB | 9.45 dB typ, 8.95 dB slow, with the CTLE as load | benches/rx_term/rl_ctle.spice; not the signoff bench `blocks` |
+| deserialiser bit errors / bits | 0 / at least 2048 | 0 of 2048 at typ and slow | benches/deser/run.sh by hand; in CI the bench `deser` at every corner |
+
+The interpolator's monotonicity and INL, the offset after trim with mismatch, jitter
+tolerance, the model's agreement, the logic and the flow have no figure yet: their parts
+are not built (signoff/pending).
 
 ## Sign-off
 
@@ -76,9 +94,22 @@ word clocks and compared with those sent after an alignment search; the eye at t
 output; the energy from the supplies. It runs the deserialiser bench alongside for that
 bench's share of the energy.
 
-CODES_SECTION
+### Codes
 
-BENCHMARK_SECTION
+The lane runs with fixed codes, set in `benches/lane/run.sh`, until the logic trains them
+on the model: data-clock code 8 and edge-clock code 24 (a quarter period later), every
+trim at its middle code 32, boost at its top code 7. Code 8 is the code at which the lane
+closed error-free on the behavioural scaffold; the recorded scan of the data-clock code on
+the transistor lane (`make code-scan`) has not been run yet, and the pending list says so.
+
+### Simulation cost
+
+The lane bench prints `cpu_s_per_bit`, the CPU seconds of its ngspice run per simulated
+bit, as a benchmark of the lane's simulation: see docs/runs/lane-typ.md. One lane run simulates 22 ns
+(352 bit times), of which the bits after the first 5 ns are compared. The deserialiser
+bench takes some 18 to 23 minutes a corner (16 streams of 2 Gb/s over 70 ns, its own
+helper's runs). A whole `signoff run` therefore takes about an hour on 8 cores, over the
+30 minutes that CI aims at.
 
 ## Repository
 

@@ -14,13 +14,19 @@ not with cml_demux4, the CTLE and the clock path together.
 latches that has only a metastable DC solution with its clock at the common mode; with the
 whole lane around them Newton's iteration does not find it.
 
-**Fix.** The lane bench does not ask for an operating point: it starts from initial
-conditions (`uic`) with the supplies on, as at power-up. The nodes that would take long to
-settle from 0 V get their values from an operating point of two blocks alone at the same
-corner, computed in the same script: the bias block's inner nodes (its loop settles in
-hundreds of nanoseconds from a cold start, far longer than the run; a start from 0 V with
-a 1 ns supply ramp left every output below 1 uA after 9 ns, scratch run at typ) and the
-pads, at rx_term's common mode, which sets the charge of the channel's 100 nF coupling
-capacitors. Every other node starts at 0 V and settles within the first nanoseconds,
-before the bits are compared; the dividers then start in whatever state they reach,
-which the bit comparison's alignment search allows for.
+**Fix.** Newton's iteration finds the whole lane's operating point when it starts from a
+good guess. The lane bench (benches/lane/run.sh) first solves two parts of the lane alone
+at the same corner, each a copy of levels/lane.spice with some instances left out: the
+data path with bias and the converters, its data and edge clocks held by bench DC sources
+at vcc - 0.15 V on both sides, and the clock path with bias, rx_term and the CTLE. Both
+parts converge; their node voltages become `.nodeset` values of the whole lane (the clock
+path's nets from the clock part, the rest from the data part), and the whole lane's
+operating point then converges with no stepping (the lane bench at typ, schematic, run
+by hand with the kit header of benches/common/kit.sh on 2026-12-19). `.nodeset` only sets where the iteration starts; the answer is
+the whole lane's own operating point.
+
+Tried first and dropped: starting the transient from initial conditions (`uic`) with the
+supplies on. The bias block's loop takes hundreds of nanoseconds to settle from a cold
+start, and with its inner nodes set to their operating point by `.ic` it still fell to
+its zero-current state within 3 ns (bias alone with its diode loads, typ, scratch run),
+so every CML tail stayed off.
