@@ -197,17 +197,19 @@ fig() { awk -v k="$1" '$1 == k && $2 == "=" { print $3; n++ } END { if (n != 1) 
 errors=$(fig bit_errors bits.txt); bits=$(fig bits bits.txt)
 e_lane=$(fig energy_pj_per_bit energy.txt); p_lane=$(fig power_mw energy.txt)
 e_deser=$(fig deser_energy_pj_per_bit deser/figures.txt)
+height=$(fig eye_height_mv eye.txt); width=$(fig eye_width_ui eye.txt)
+latency=$(fig eye_latency_ui eye.txt); phase=$(fig eye_phase_ui eye.txt)
 read -r cu cs < cpu.txt
 
 echo "prbs_errors = $errors"
 echo "prbs_bits = $bits"
-echo "eye_height_mv = $(fig eye_height_mv eye.txt)"
-echo "eye_width_ui = $(fig eye_width_ui eye.txt)"
+echo "eye_height_mv = $height"
+echo "eye_width_ui = $width"
 awk -v a="$e_lane" -v b="$e_deser" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", a + b }'
 awk -v u="$cu" -v s="$cs" -v t="$TSTOP" -v ui="$UI" 'BEGIN { printf "cpu_s_per_bit = %.4f\n", (u + s) / (t / ui) }'
 echo "lane_power_mw = $p_lane"
 echo "lane_energy_pj_per_bit = $e_lane"
 echo "deser_energy_pj_per_bit = $e_deser"
-echo "eye_latency_ui = $(fig eye_latency_ui eye.txt)"
-echo "eye_phase_ui = $(fig eye_phase_ui eye.txt)"
+echo "eye_latency_ui = $latency"
+echo "eye_phase_ui = $phase"
 grep -E '^(latency|errors)_[0-9]+ = ' bits.txt | sed 's/^/stream_/'
