@@ -50,20 +50,21 @@
 *     that the edge currents of a fully steered side (charging its collector node
 *     included) stay near 2 mA an emitter at fast, under the 3 mA limit; Nx=1 lost 1 dB
 *     of gain to its emitter and base resistances.
-*   stage 2: rc 88 ohm (4u x 1.10u): with the 90 fF sampler-plus-wire load and about
-*     15 fF of its own, the output pole is near 17 GHz; rs 153 ohm (2u x 0.92u) sets the
+*   stage 2: rc 88 ohm (4u x 1.10u): with the four samplers and their wire (about
+*     150 fF a side at 8 GHz, typ) and about 15 fF of its own, the output pole is near
+*     11 GHz; rs 153 ohm (2u x 0.92u) sets the
 *     DC gain (rc over rs/2 plus 1/gm and the emitter resistances); rcm 44 ohm
 *     (10u x 1.43u) brings the output common mode to vcc-0.38 V.
 *   stage 1: rc 150 ohm (4u x 2.05u) into stage 2's input (about 40 fF); rs 216 ohm
 *     (2u x 1.40u); rcm 115 ohm (4u x 1.51u) puts the collectors at vcc-0.60 V, which
 *     keeps both stages' VCE near 1.0 to 1.1 V at DC and under 1.45 V in transient.
-*     DC gain of the two stages: -0.9 dB at typ (-1.9 dB slow, -0.9 dB slow_cold,
-*     -0.2 dB fast), chosen a little below 0 dB to keep the equalised output of this
+*     DC gain of the two stages: -1.1 dB at typ (-2.1 dB slow, -1.2 dB slow_cold,
+*     -0.3 dB fast), chosen a little below 0 dB to keep the equalised output of this
 *     lane's channel inside the contract's 400 mV swing (docs/notes/ctle-swing.md).
 *   degeneration caps, per side, binary 1:2:4: stage 1 147 fF unit (9.90u square),
 *     stage 2 210 fF unit (11.83u square). The cap across the emitters is the per-side
 *     cap over two, so the top code puts the zero 1/(2 pi rs C) near 1.4 GHz in both
-*     stages and the peak near 8.5 GHz at typ; code 0 has no switched cap, only the
+*     stages and the peak near 9 GHz at typ; code 0 has no switched cap, only the
 *     emitter nodes' own capacitance.
 *   switches: 5u/0.13u fingers, 3, 6 and 12 for the three bits (about 40, 20 and 10 ohm
 *     on at typ): on resistance times the bit's series cap stays within 3 to 4 ps, so a

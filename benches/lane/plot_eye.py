@@ -5,8 +5,8 @@
 
 RUNDIR is a lane bench folder (benches/lane/run.sh wrote lane.txt, the waveforms, and
 eye.txt, the measured figures, there). The plot folds v(ctl_p) - v(ctl_n) over two UI
-from the eye's own latency and phase (eye.txt), so the eye's centre sits at 1 UI, and
-writes the measured height and width in the title. It measures nothing itself.
+from the eye's own latency and phase (eye.txt), and writes the measured height and
+width in the title. It measures nothing itself.
 """
 import sys
 
@@ -36,17 +36,16 @@ def main(rundir, png):
     t = data[:, 0]
     v = data[:, col["v(xlane.ctl_p)"]] - data[:, col["v(xlane.ctl_n)"]]
     fig_ = figures(f"{rundir}/eye.txt")
-    # Sampling instant of bit n: T0 + (n + L + phase) * UI; put it at 1 UI on the plot.
+    # Fold from the eye's latency and phase as obrix-meas eye reports them.
     centre = T0 + (fig_["eye_latency_ui"] + fig_["eye_phase_ui"]) * UI
     keep = t >= FROM
     x = ((t[keep] - centre + UI) % (2 * UI)) / UI
     y = v[keep] * 1e3
     # break the trace where it wraps, so folding draws no lines across the plot
     wrap = np.where(np.diff(x) < 0)[0] + 1
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
     for seg_x, seg_y in zip(np.split(x, wrap), np.split(y, wrap)):
         ax.plot(seg_x, seg_y, color="tab:blue", lw=0.4, alpha=0.5)
-    ax.axvline(1.0, color="k", lw=0.6, ls=":")
     ax.set_xlim(0, 2)
     ax.set_xlabel("time (UI of 62.5 ps)")
     ax.set_ylabel("v(ctl_p) - v(ctl_n) (mV)")

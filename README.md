@@ -12,8 +12,10 @@ hand-written ngspice subcircuit of the kit's devices in `cells/`, joined in `lev
 
 **State of this release.** The whole lane exists as transistors (the schematic, with
 estimated wire loads) and carries PRBS7 from the bench transmitter through a 15 dB channel
-to the demultiplexer outputs at the typical corner. Its codes are fixed in the bench, not
-yet trained. The SystemVerilog logic (sequencer, digital CDR loop, PRBS checker,
+to the demultiplexer outputs at the typical corner, with no error in 272 bits compared
+(docs/runs/lane-typ.md). At slow, slow_cold and fast, and with mismatch, ngspice finds no
+operating point for the lane yet (docs/notes/lane-corner-operating-point.md). Its codes
+are fixed in the bench, not yet trained. The SystemVerilog logic (sequencer, digital CDR loop, PRBS checker,
 registers), the C++ model, the drawn interpolator, the block and sampler benches, the modes
 and the datasheet are not built yet: `signoff/pending` lists each of them, and each
 specification row not met yet, with its best figure.
@@ -44,14 +46,17 @@ corner are what `signoff run signoff/obrix.toml` prints in CI; the last recorded
 
 | specification row | limit | figure | run |
 |---|---|---|---|
-| PRBS7 errors at the demultiplexer outputs, typ | 0 | see docs/runs/lane-typ.md | bench `lane` at typ |
-| PRBS7 data bits compared | at least 254 | see docs/runs/lane-typ.md | bench `lane` |
-| eye height / width at the CTLE output, slow | at least 80 mV / 0.5 UI | in CI at slow and slow_cold | bench `lane` |
-| energy per bit, typ | at most 24 pJ/bit | see docs/runs/lane-typ.md | bench `lane` (with the deserialiser bench inside) |
-| CTLE boost at 8 GHz, top code | at least 14 dB | not judged yet: bench `blocks` not built | the CTLE's own ac deck, benches/ctle/ |
+| PRBS7 errors at the demultiplexer outputs, typ | 0 | 0 of 272 bits | lane bench at typ by hand, docs/runs/lane-typ.md |
+| PRBS7 data bits compared, every corner | at least 254 | 272 at typ; none at slow, slow_cold, fast (no operating point) | the same; docs/notes/lane-corner-operating-point.md |
+| eye height / width at the CTLE output, slow | at least 80 mV / 0.5 UI | no figure at slow (no operating point); 535 mV / 0.65 UI at typ | the same |
+| energy per bit, typ, clock buffers included | at most 24 pJ/bit | 15.9 pJ/bit (lane 15.3, deserialiser 0.6) | the same |
+| CTLE boost at 8 GHz, top code | at least 14 dB | 18.1 dB typ; 15.6 dB slow, the least of the four corners | benches/ctle/ac.spice at each corner (docs/notes/ctle-design.md); not the signoff bench `blocks`, which is not built |
 | sampler trim range up / down | at least 40 mV each | +63.5 / -64.4 mV (typ); +55.4 / -58.1 mV (fast) | benches/cml_sampler/offset.spice, each corner; not the signoff bench `sampler`, which is not built |
 | return loss to 8 GHz | at least 8 dB | 9.45 dB typ, 8.95 dB slow, with the CTLE as load | benches/rx_term/rl_ctle.spice; not the signoff bench `blocks` |
-| deserialiser bit errors / bits | 0 / at least 2048 | 0 of 2048 at typ and slow | benches/deser/run.sh by hand; in CI the bench `deser` at every corner |
+| deserialiser bit errors / bits | 0 / at least 2048 | 0 of 2048 at typ, slow and fast; no operating point at slow_cold | benches/deser/run.sh by hand, each corner |
+
+Plots: the channel's loss (docs/plots/channel_loss.png, from the channel's own ac run)
+and the eye at the CTLE output at typ (docs/plots/eye_ctle_typ.png, from the run above).
 
 The interpolator's monotonicity and INL, the offset after trim with mismatch, jitter
 tolerance, the model's agreement, the logic and the flow have no figure yet: their parts
@@ -105,7 +110,8 @@ the transistor lane (`make code-scan`) has not been run yet, and the pending lis
 ### Simulation cost
 
 The lane bench prints `cpu_s_per_bit`, the CPU seconds of its ngspice run per simulated
-bit, as a benchmark of the lane's simulation: see docs/runs/lane-typ.md. One lane run simulates 22 ns
+bit, as a benchmark of the lane's simulation; the recorded typ run lost its CPU time
+(docs/runs/lane-typ.md), and took about 34 minutes of wall time on a shared machine. One lane run simulates 22 ns
 (352 bit times), of which the bits after the first 5 ns are compared. The deserialiser
 bench takes some 18 to 23 minutes a corner (16 streams of 2 Gb/s over 70 ns, its own
 helper's runs). A whole `signoff run` therefore takes about an hour on 8 cores, over the
