@@ -35,6 +35,11 @@
 # that scan only; signoff sets neither.
 set -euo pipefail
 
+# The whole bench is one function, read in full before it runs, so that an edit of this
+# file during a run can't change what the running bench does (bash reads a script as it
+# goes).
+main() {
+
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 meas=$root/build/bin/obrix-meas
@@ -95,7 +100,8 @@ part() {  # part NAME "instances to drop (regex)" "extra lines"
   sed -e "s#^\.include levels/lane.spice#.include part_$1.spice#" \
       -e '/^\.control/,$d' lane_base.cir > "part_$1.cir"
   printf '.control\nop\nprint all > part_%s.txt\n.endc\n.end\n' "$1" >> "part_$1.cir"
-  ngspice -b "part_$1.cir" > "part_$1.log" 2>&1
+  ngspice -b "part_$1.cir" > "part_$1.log" 2>&1 \
+    || { echo "lane: the operating point of part $1 failed; see $dir/part_$1.log" >&2; exit 1; }
   [ -s "part_$1.txt" ] || { echo "lane: the operating point of part $1 failed; see $dir/part_$1.log" >&2; exit 1; }
 }
 trims=$(pins $TRIM 6)
@@ -213,3 +219,7 @@ echo "deser_energy_pj_per_bit = $e_deser"
 echo "eye_latency_ui = $latency"
 echo "eye_phase_ui = $phase"
 grep -E '^(latency|errors)_[0-9]+ = ' bits.txt | sed 's/^/stream_/'
+}
+
+main "$@"
+exit
