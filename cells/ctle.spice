@@ -52,9 +52,9 @@
 *     of gain to its emitter and base resistances.
 *   stage 2: rc 88 ohm (4u x 1.10u): with the four samplers and their wire (about
 *     150 fF a side at 8 GHz, typ) and about 15 fF of its own, the output pole is near
-*     11 GHz; rs 153 ohm (2u x 0.92u) sets the
-*     DC gain (rc over rs/2 plus 1/gm and the emitter resistances); rcm 44 ohm
-*     (10u x 1.43u) brings the output common mode to vcc-0.38 V.
+*     11 GHz; rs 153 ohm (2u x 0.92u) sets the DC gain (rc over rs/2 plus 1/gm and
+*     the emitter resistances); rcm 44 ohm (10u x 1.43u) brings the output common mode
+*     to vcc-0.38 V.
 *   stage 1: rc 150 ohm (4u x 2.05u) into stage 2's input (about 40 fF); rs 216 ohm
 *     (2u x 1.40u); rcm 115 ohm (4u x 1.51u) puts the collectors at vcc-0.60 V, which
 *     keeps both stages' VCE near 1.0 to 1.1 V at DC and under 1.45 V in transient.
