@@ -114,8 +114,8 @@ bit, as a benchmark of the lane's simulation; the recorded typ run lost its CPU 
 (docs/runs/lane-typ.md), and took about 34 minutes of wall time on a shared machine. One lane run simulates 22 ns
 (352 bit times), of which the bits after the first 5 ns are compared. The deserialiser
 bench takes some 18 to 23 minutes a corner (16 streams of 2 Gb/s over 70 ns, its own
-helper's runs). A whole `signoff run` therefore takes about an hour on 8 cores, over the
-30 minutes that CI aims at.
+runs by hand). A whole `signoff run` is estimated from these at 40 to 60 minutes on 8
+cores, over the 30 minutes that CI aims at; it was not run whole before this release.
 
 ## Repository
 

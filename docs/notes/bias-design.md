@@ -2,7 +2,7 @@
 
 Every figure is the schematic's, from ngspice 45 runs of the decks in `benches/bias/`
 through `benches/common/kit.sh run DECK CORNER` (a seed where stated). Loads: each of the
-35 outputs drives a diode-connected sg13_lv_nmos w=2u l=1u (the brief's stand-in for a
+35 outputs drives a diode-connected sg13_lv_nmos w=2u l=1u (the bench's stand-in for a
 block's reference) through a 0 V probe and 20 fF of line.
 
 ## Output current and the CML-swing product (bias_dc.spice)
