@@ -13,19 +13,28 @@ PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 
 APT_PACKAGES := build-essential python3-numpy
+PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup tools test lane deser code-scan plots scaffold-lane signoff clean
+.PHONY: help setup plot-setup tools test lane deser code-scan plots scaffold-lane signoff clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
 
-setup:           ## install the Debian packages the build uses (as root), and check the tools
-	@missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+# Installs the Debian packages given that are missing (as root), or names them and fails.
+define apt_need
+	@missing=""; for p in $(1); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then \
 	  if [ "$$(id -u)" = 0 ]; then apt-get update -q && apt-get install -y -q $$missing; \
 	  else echo "setup: please install:$$missing" >&2; exit 1; fi; fi
+endef
+
+setup:           ## install the Debian packages the build uses (as root), and check the tools
+	$(call apt_need,$(APT_PACKAGES))
 	@for t in ngspice g++ signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+plot-setup: setup  ## install what `make plots` needs as well (matplotlib)
+	$(call apt_need,$(PLOT_PACKAGES))
 
 tools: setup     ## build the measurement tool build/bin/obrix-meas
 	$(MAKE) -C tools/meas BUILD=$(BUILD)
@@ -33,16 +42,16 @@ tools: setup     ## build the measurement tool build/bin/obrix-meas
 test: tools      ## the project's own tests (measurements, channel); last line 'N passed, N failed'
 	@bash tests/run.sh $(BUILD)
 
-lane: tools      ## the whole transistor lane at CORNER: bit count, errors, eye, energy
-	signoff sim signoff/obrix.toml lane --corner $(CORNER)
+lane: tools      ## the whole transistor lane at CORNER (no mismatch samples): bit count, errors, eye, energy
+	signoff sim signoff/obrix.toml lane --corner $(CORNER) --samples 0
 
 deser: tools     ## the deserialiser's transistor bench at CORNER
-	signoff sim signoff/obrix.toml deser --corner $(CORNER)
+	signoff sim signoff/obrix.toml deser --corner $(CORNER) --samples 0
 
-code-scan: tools ## scan of the data-clock code on the lane at typ (slow: about an hour on 8 cores)
+code-scan: tools ## scan of the data-clock code on the lane at typ (16 codes: about 50 minutes on 8 cores)
 	bash benches/lane/code_scan.sh $(BUILD)/code-scan
 
-plots: tools     ## remake the committed PNGs in docs/plots (needs matplotlib)
+plots: tools plot-setup  ## remake the committed PNGs in docs/plots (after `make lane` at typ)
 	$(PYTHON) benches/parts/plot_channel.py docs/plots/channel_loss.png
 	$(PYTHON) benches/lane/plot_eye.py $(BUILD)/signoff/obrix.sim.lane/spec/lane/typ docs/plots/eye_ctle_typ.png
 

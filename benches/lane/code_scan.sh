@@ -6,10 +6,14 @@
 # (default 8, one ngspice thread each).
 #   benches/lane/code_scan.sh OUTDIR [CODE ...]     default: every fourth code, 0..60
 # Prints one row a code (code, data bits wrong, bits compared, eye height and width at
-# the CTLE output, which do not depend on the code) and writes OUTDIR/scan.csv. Runs that
-# fail are listed as failed, never dropped.
+# the CTLE output, which do not depend on the code, and the CPU seconds a simulated bit)
+# and writes OUTDIR/scan.csv. Runs that fail are listed as failed with the first line that
+# the bench or the measurement printed about it, never dropped.
 set -euo pipefail
-root=$(cd "$(dirname "$0")/../.." && pwd)
+
+# One function, read in full before it runs (bash reads a script as it goes).
+main() {
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 out=$(realpath -m "${1:?usage: code_scan.sh OUTDIR [CODE ...]}"); shift
 codes=${*:-$(seq 0 4 60)}
 jobs=${JOBS:-8}
@@ -27,11 +31,18 @@ run() {
 }
 export -f run; export out root
 printf '%s\n' $codes | xargs -P "$jobs" -I{} bash -c 'run {}'
-echo "code,prbs_errors,prbs_bits,eye_height_mv,eye_width_ui" > "$out/scan.csv"
+echo "code,prbs_errors,prbs_bits,eye_height_mv,eye_width_ui,cpu_s_per_bit,note" > "$out/scan.csv"
 for c in $codes; do
   d=$out/code_$c
-  if [ -e "$d/failed" ]; then echo "$c,failed,,," >> "$out/scan.csv"; continue; fi
+  if [ -e "$d/failed" ]; then
+    why=$(grep -m1 -E '^(lane|obrix-meas)' "$d/stderr.txt" | tr ',' ';' | cut -c1-160)
+    echo "$c,failed,,,,,${why:-no message}" >> "$out/scan.csv"; continue
+  fi
   g() { awk -v k="$1" '$1 == k { print $3 }' "$d/figures.txt"; }
-  echo "$c,$(g prbs_errors),$(g prbs_bits),$(g eye_height_mv),$(g eye_width_ui)" >> "$out/scan.csv"
+  echo "$c,$(g prbs_errors),$(g prbs_bits),$(g eye_height_mv),$(g eye_width_ui),$(g cpu_s_per_bit)," >> "$out/scan.csv"
 done
 column -s, -t "$out/scan.csv"
+}
+
+main "$@"
+exit

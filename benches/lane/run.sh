@@ -20,10 +20,11 @@
 #
 # Fixed codes. The interpolator and trim codes are fixed here, not trained: the logic
 # that trains them on the model comes later and replaces them. How they were chosen:
-#   CODE_DATA  8: the code at which the lane closed error-free on the behavioural scaffold
-#              (make scaffold-lane, typ), kept for the transistor lane. The recorded scan of
-#              the data-clock code on the transistor lane (make code-scan) has not been run
-#              yet; signoff/pending says so.
+#   CODE_DATA  18: the middle of the error-free codes in the recorded scan of the data-clock
+#              code on this transistor lane at typ (make code-scan, 2026-12-19;
+#              docs/runs/code-scan-typ.md): codes 8 to 27 carried PRBS7 with no error,
+#              codes 7 and 28 gave the first errors, and the window repeats one UI (32
+#              codes) later. The scaffold bring-up had used code 8, the window's edge.
 #   CODE_EDGE  CODE_DATA + 16, a quarter clock period (half a UI) later, as the contract in
 #              docs/blocks.md sets.
 #   TRIM       the middle code 32 for all four samplers, which adds no offset by design (the
@@ -45,7 +46,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 meas=$root/build/bin/obrix-meas
 [ -x "$meas" ] || { echo "lane: $meas is not built (make tools)" >&2; exit 2; }
 
-CODE_DATA=${OBRIX_CODE_DATA:-8}
+CODE_DATA=${OBRIX_CODE_DATA:-18}
 CODE_EDGE=$(( (CODE_DATA + 16) % 64 ))
 TRIM=32
 BOOST=${OBRIX_BOOST:-7}

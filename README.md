@@ -13,9 +13,10 @@ hand-written ngspice subcircuit of the kit's devices in `cells/`, joined in `lev
 **State of this release.** The whole lane exists as transistors (the schematic, with
 estimated wire loads) and carries PRBS7 from the bench transmitter through a 15 dB channel
 to the demultiplexer outputs at the typical corner, with no error in 272 bits compared
-(docs/runs/lane-typ.md). At slow, slow_cold and fast, and with mismatch, ngspice finds no
+(docs/runs/code-scan-typ.md). At slow, slow_cold and fast, and with mismatch, ngspice finds no
 operating point for the lane yet (docs/notes/lane-corner-operating-point.md). Its codes
-are fixed in the bench, not yet trained. The SystemVerilog logic (sequencer, digital CDR loop, PRBS checker,
+are fixed in the bench, not yet trained; the data-clock code is the middle of the
+error-free window of a recorded scan on the transistor lane. The SystemVerilog logic (sequencer, digital CDR loop, PRBS checker,
 registers), the C++ model, the drawn interpolator, the block and sampler benches, the modes
 and the datasheet are not built yet: `signoff/pending` lists each of them, and each
 specification row not met yet, with its best figure.
@@ -46,9 +47,9 @@ corner are what `signoff run signoff/obrix.toml` prints in CI; the last recorded
 
 | specification row | limit | figure | run |
 |---|---|---|---|
-| PRBS7 errors at the demultiplexer outputs, typ | 0 | 0 of 272 bits | lane bench at typ by hand, docs/runs/lane-typ.md |
+| PRBS7 errors at the demultiplexer outputs, typ | 0 | 0 of 272 bits at data-clock code 18 | lane bench at typ by hand, docs/runs/code-scan-typ.md |
 | PRBS7 data bits compared, every corner | at least 254 | 272 at typ; none at slow, slow_cold, fast (no operating point) | the same; docs/notes/lane-corner-operating-point.md |
-| eye height / width at the CTLE output, slow | at least 80 mV / 0.5 UI | no figure at slow (no operating point); 535 mV / 0.65 UI at typ | the same |
+| eye height / width at the CTLE output, slow | at least 80 mV / 0.5 UI | no figure at slow (no operating point); 538 mV / 0.64 UI at typ | the same |
 | energy per bit, typ, clock buffers included | at most 24 pJ/bit | 15.9 pJ/bit (lane 15.3, deserialiser 0.6) | the same |
 | CTLE boost at 8 GHz, top code | at least 14 dB | 18.1 dB typ; 15.6 dB slow, the least of the four corners | benches/ctle/ac.spice at each corner (docs/notes/ctle-design.md); not the signoff bench `blocks`, which is not built |
 | sampler trim range up / down | at least 40 mV each | +63.5 / -64.4 mV (typ); +55.4 / -58.1 mV (fast) | benches/cml_sampler/offset.spice, each corner; not the signoff bench `sampler`, which is not built |
@@ -56,7 +57,8 @@ corner are what `signoff run signoff/obrix.toml` prints in CI; the last recorded
 | deserialiser bit errors / bits | 0 / at least 2048 | 0 of 2048 at typ, slow and fast; no operating point at slow_cold | benches/deser/run.sh by hand, each corner |
 
 Plots: the channel's loss (docs/plots/channel_loss.png, from the channel's own ac run)
-and the eye at the CTLE output at typ (docs/plots/eye_ctle_typ.png, from the run above).
+and the eye at the CTLE output at typ (docs/plots/eye_ctle_typ.png, from the code-18 run of
+docs/runs/code-scan-typ.md).
 
 The interpolator's monotonicity and INL, the offset after trim with mismatch, jitter
 tolerance, the model's agreement, the logic and the flow have no figure yet: their parts
@@ -81,7 +83,7 @@ the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
     make test     # the project's own tests (measurements, channel); .ci/run calls it
 
 `make help` lists the other targets (`make lane CORNER=slow`, `make deser`,
-`make code-scan`, `make plots`, `make scaffold-lane`). `.ci/run` is what CI runs: set-up,
+`make code-scan`, `make plots`, `make scaffold-lane`; `make plots` installs matplotlib). `.ci/run` is what CI runs: set-up,
 `make test`, `signoff run` on every configuration in `signoff/`, and `signoff/pending`.
 
 ## The lane bench
@@ -102,20 +104,29 @@ bench's share of the energy.
 ### Codes
 
 The lane runs with fixed codes, set in `benches/lane/run.sh`, until the logic trains them
-on the model: data-clock code 8 and edge-clock code 24 (a quarter period later), every
-trim at its middle code 32, boost at its top code 7. Code 8 is the code at which the lane
-closed error-free on the behavioural scaffold; the recorded scan of the data-clock code on
-the transistor lane (`make code-scan`) has not been run yet, and the pending list says so.
+on the model and its trained codes replace these: data-clock code 18 and edge-clock code 34
+(a quarter period later), every trim at its middle code 32, boost at its top code 7.
+Code 18 is the middle of the error-free window in the recorded scan of the data-clock code
+on the transistor lane at typ (`make code-scan`; docs/runs/code-scan-typ.md, schematic):
+codes 8 to 27 carried PRBS7 with no error, 7 and 28 gave the first errors, and the window
+repeats one UI (32 codes) later. At codes 6 and 32 the lane bench found no operating point
+(docs/notes/lane-clock-part-op-codes.md). The trims' middle code adds no offset by design
+(the sampler's own offset deck gives +0.77 mV at code 32, typ). No scan of the boost code
+has been run on the lane.
 
 ### Simulation cost
 
 The lane bench prints `cpu_s_per_bit`, the CPU seconds of its ngspice run per simulated
-bit, as a benchmark of the lane's simulation; the recorded typ run lost its CPU time
-(docs/runs/lane-typ.md), and took about 34 minutes of wall time on a shared machine. One lane run simulates 22 ns
-(352 bit times), of which the bits after the first 5 ns are compared. The deserialiser
-bench takes some 18 to 23 minutes a corner (16 streams of 2 Gb/s over 70 ns, its own
-runs by hand). A whole `signoff run` is estimated from these at 40 to 60 minutes on 8
-cores, over the 30 minutes that CI aims at; it was not run whole before this release.
+bit, as a benchmark of the lane's simulation: 4.87 at typ, code 18 (1714 CPU seconds for
+22 ns, 352 bit times, of which the bits after the first 5 ns are compared; about 30
+minutes of wall time with two lanes at once on 8 cores; docs/runs/code-scan-typ.md). The
+first recorded typ run lost its CPU time (docs/runs/lane-typ.md). The deserialiser bench
+takes some 18 to 23 minutes a corner (16 streams of 2 Gb/s over 70 ns, its own runs by
+hand). At slow, slow_cold, fast and with mismatch the lane bench stops at its operating
+point within minutes, so a whole `signoff run` is now about one typical lane run long;
+`.ci/run` prints its own wall time at its end. The 30 minutes that CI aims at will not
+hold once the other corners run their transients, unless the lane's simulation gets
+cheaper.
 
 ## Repository
 

@@ -67,24 +67,95 @@ the ctle and the four clocked samplers. Fold over 254 bits after 40 bits of sett
 height is the inner vertical opening at the best phase (mVppd), width the opening at
 0 V (UI, in steps of 1/32 UI). The pads see 670 mVppd peak to peak at typ.
 
-EYE_TABLE
+Runs: eye.spice at typ (codes 2, 3, 4, 5, 7), slow, slow_cold and fast (codes 3 and 7),
+each from a copy of the deck in the run folder with only its `codes` list changed; every
+transient reached its end at a largest step of 0.8 ps (tran_ok=1, fold_ok=1). "Swing"
+is the output's largest single-ended peak to peak, (vd_max - vd_min)/2, against the
+contract's 400 mV.
+
+| corner | code | height | width | swing a side | largest VCE / VBC / Ic an emitter in the transient |
+|---|---|---|---|---|---|
+| typ | 2 | 398 mVppd | 0.875 UI | 300 mV | 1.35 V / 0.18 V / 1.38 mA |
+| typ | 3 | 503 mVppd | 0.844 UI | 345 mV | 1.35 V / 0.18 V / 1.48 mA |
+| typ | 4 | 535 mVppd | 0.813 UI | 379 mV | 1.36 V / 0.18 V / 1.60 mA |
+| typ | 5 | 540 mVppd | 0.750 UI | 398 mV | 1.36 V / 0.18 V / 1.70 mA |
+| typ | 7 | 536 mVppd | 0.656 UI | 430 mV | 1.36 V / 0.21 V / 1.84 mA |
+| slow | 3 | 439 mVppd | 0.844 UI | 312 mV | 1.29 V / 0.13 V / 1.25 mA |
+| slow | 7 | 414 mVppd | 0.594 UI | 371 mV | 1.30 V / 0.18 V / 1.50 mA |
+| slow_cold | 3 | 526 mVppd | 0.844 UI | 343 mV | 1.38 V / 0.18 V / 1.37 mA |
+| slow_cold | 7 | 516 mVppd | 0.594 UI | 412 mV | 1.38 V / 0.24 V / 1.68 mA |
+| fast | 3 | 507 mVppd | 0.875 UI | 363 mV | 1.42 V / 0.21 V / 1.68 mA |
+| fast | 7 | 574 mVppd | 0.719 UI | 469 mV | 1.45 V / 0.21 V / 2.14 mA |
+
+Codes 0, 1 and 6 were not run with the clocked samplers. An earlier run of every code at
+typ, with the plain 90 fF estimate as the load (an earlier ctle_load, not the committed
+one), gave heights 13, 209, 435, 520, 551, 556, 557 and 555 mVppd and widths 0.19,
+0.72, 0.875, 0.875, 0.84, 0.75, 0.72 and 0.66 UI for codes 0 to 7: the same ordering.
+
+With this channel, codes 5 and up overshoot: at code 7 the swing passes the contract's
+400 mV a side at typ, slow_cold and fast (430, 412, 469 mV).
 
 The specification's eye row (80 mVppd and 0.5 UI at slow and slow_cold, judged later on
 the whole lane) has a wide margin here at the chosen code.
 
-## The code to run the lane at: 3
+## The code that this deck favours: 3 (the lane bench runs 7)
 
-CODE_TEXT
+On this deck, code 3 gives the widest eye of the tall ones at typ: 503 mVppd and 0.844 UI, one
+1/32-UI step narrower than code 2 (0.875 UI) but 26% taller, and 6% lower than code 4
+(535 mVppd) for one step more of width. The margin that this lane needs most is in time
+(a bang-bang phase detector works on the edges; the height is six times the
+specification's 80 mVppd at every code from 2 up), so width is weighed first. It is
+also the code where this channel plus the ctle is flattest (the cascade of the channel
+and the ctle is within about 1 dB from 0.25 to 8 GHz at code 3; codes 4 and up peak at
+4 to 6 GHz), and it keeps the output inside the contract's 400 mV a side at every
+corner (312 to 363 mV). At the slow corners it still gives 439 and 526 mVppd and
+0.844 UI. Code 4 is the close second; it would be the one to try first if the lane's
+samplers or a longer channel take more of the high frequencies.
+
+The lane bench (benches/lane/run.sh) does not run code 3: it runs the top code 7, the
+code at which the lane was brought up and carried PRBS7 error-free at typ
+(docs/runs/lane-typ.md). No comparison of boost codes has been run on the whole lane;
+the choice of the code for a channel belongs to the boost modes, which are not built
+yet (signoff/pending). Until then this section is the ctle deck's view alone.
 
 ## Operating point and limits (benches/ctle/op.spice, and eye.spice over each transient)
 
-OP_TABLE
+Runs: op.spice at typ, slow, slow_cold, fast (DC, codes 0 and 7).
 
-LIMITS_TEXT
+| corner | ibias | tails a side, stage 1 / 2 | input CM | stage-1 collectors | output CM | emitters 1 / 2 | vcc current | VCE max / VBC max (DC) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 101 uA | 1.57 / 2.15 mA | 1.730 V | vcc-0.599 V | vcc-0.380 V | 0.867 / 1.043 V | 7.44 mA | 1.08 / -0.17 V |
+| slow | 86 uA | 1.30 / 1.79 mA | 1.614 V | vcc-0.542 V | vcc-0.344 V | 0.807 / 1.030 V | 6.19 mA | 1.03 / -0.20 V |
+| slow_cold | 88 uA | 1.32 / 1.83 mA | 1.642 V | vcc-0.549 V | vcc-0.351 V | 0.737 / 0.926 V | 6.31 mA | 1.10 / -0.18 V |
+| fast | 120 uA | 1.89 / 2.57 mA | 1.830 V | vcc-0.659 V | vcc-0.419 V | 0.934 / 1.075 V | 8.93 mA | 1.13 / -0.14 V |
+
+The ctle draws nothing from vdd (its vdd pin carries no device; the code pins drive
+gates only). The input common mode is rx_term's 0.7*vcc less the ctle's base currents
+through its 4.2 kohm tap (20 mV at typ, 48 mV at slow, where beta is lowest). The
+output common mode stays inside vcc-0.45 to vcc-0.10 V at every corner; the fast corner
+is nearest its edge (vcc-0.42 V), since the bias block gives 120 uA there.
+
+Every device is inside its limits at every corner, DC and transient (within_limits=1
+in every op.spice and eye.spice run above). The least margins, all at code 7:
+- VCE: 1.45 V in stage 2 at fast (eye.spice), against 1.5 V;
+- VBC: 0.24 V in stage 2 at slow_cold (eye.spice), against 0.3 V;
+- collector current: 2.14 mA an emitter in stage 2 at fast (the terminal current,
+  charging of the collector node included), against 3 mA;
+- MOS: 1.30 V |Vgs| of the stage-2 switches at fast (vdd 1.26 V, the bottom nodes a few
+  tens of mV below vss), against 1.5 V.
+At code 3 the largest are VCE 1.42 V, VBC 0.21 V and 1.68 mA (fast).
 
 ## Linearity
 
-LIN_TEXT
+Run: eye.spice at typ, code 3, with the transmitter at half swing (400 mVppd; a copy
+of the deck with the emf levels halved). Against twice the half-swing run, the full
+swing's eye height is 3% low (503 against 520 mVppd) and its largest swing 15% low
+(689 against 814 mVppd of vd_max - vd_min): the eye opening is linear to a few percent,
+but the edge overshoots are compressed by about 1.4 dB, because stage 2 then runs near
+its full steering (2 x tail x rc = 0.38 V a side at typ). That compression is what holds
+the output inside the contract at this channel's 670 mVppd at the pads (more than the
+500 mVppd first assumed); a more linear ctle at this input would need either less gain
+(about -2.5 dB at DC) or a wider output swing than the contract allows.
 
 ## What was not run
 

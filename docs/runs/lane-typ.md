@@ -34,4 +34,6 @@ several CPU seconds a simulated bit.
 
 A short run proves no low error rate: 272 bits without an error say nothing about a rate.
 
-The eye: docs/plots/eye_ctle_typ.png (made by `benches/lane/plot_eye.py` from this run).
+The eye plot was first made from this run; docs/plots/eye_ctle_typ.png now comes from the
+code-18 run of docs/runs/code-scan-typ.md. That scan moved the bench's data-clock code
+from 8, this run's, to 18: code 8 lies at the lower edge of the error-free window.
