@@ -6,7 +6,8 @@
 # (default 8, one ngspice thread each).
 #   benches/lane/code_scan.sh OUTDIR [CODE ...]     default: every fourth code, 0..60
 # Prints one row a code (code, data bits wrong, bits compared, eye height and width at
-# the CTLE output, which do not depend on the code, and the CPU seconds a simulated bit)
+# the CTLE output, which move only a little with the code, and the CPU seconds a
+# simulated bit)
 # and writes OUTDIR/scan.csv. Runs that fail are listed as failed with the first line that
 # the bench or the measurement printed about it, never dropped.
 set -euo pipefail
