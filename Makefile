@@ -15,7 +15,7 @@ export PDK_ROOT
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools test lane deser code-scan plots scaffold-lane signoff clean
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -30,7 +30,7 @@ endef
 
 setup:           ## install the Debian packages the build uses (as root), and check the tools
 	$(call apt_need,$(APT_PACKAGES))
-	@for t in ngspice g++ signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
+	@for t in ngspice g++ signoff verilator iverilog yosys; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
 plot-setup: setup  ## install what `make plots` needs as well (matplotlib)
@@ -39,7 +39,16 @@ plot-setup: setup  ## install what `make plots` needs as well (matplotlib)
 tools: setup     ## build the measurement tool build/bin/obrix-meas
 	$(MAKE) -C tools/meas BUILD=$(BUILD)
 
-test: tools      ## the project's own tests (measurements, channel); last line 'N passed, N failed'
+model: tools     ## build the C++ lane model around the Verilated logic: build/bin/obrix-model
+	$(MAKE) -C model BUILD=$(BUILD)
+
+model-test: model  ## the model's own tests (tests/model); last line 'N passed, N failed'
+	@$(MAKE) -s -C model test BUILD=$(BUILD)
+
+logic-bench: model  ## the logic bench: every scenario on the synthetic parameters, and the reset test
+	bash benches/logic/run.sh
+
+test: tools model  ## the project's own tests (measurements, channel); last line 'N passed, N failed'
 	@bash tests/run.sh $(BUILD)
 
 lane: tools      ## the whole transistor lane at CORNER (no mismatch samples): bit count, errors, eye, energy
@@ -60,6 +69,17 @@ scaffold-lane: tools  ## the lane bench on the behavioural scaffold (bring-up on
 
 signoff: tools   ## signoff run on every configuration, as CI does
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c; done
+
+# The logic (rtl/, its file list rtl/files.f): lint, synthesis and tests; outputs under
+# build/rtl/.
+rtl-lint:        ## Verilator lint (-Wall) of the logic's top obrix_ctrl (build/rtl/lint.log)
+	@bash tests/logic/lint.sh $(BUILD)/rtl
+
+rtl-synth:       ## Yosys (read_slang) synthesis of obrix_ctrl: no latch, no error (build/rtl/synth.log)
+	@bash tests/logic/synth.sh $(BUILD)/rtl
+
+rtl-test: tools  ## the logic's tests (Icarus benches, reset test, faults); last line 'N passed, N failed'
+	@bash tests/logic/run.sh $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

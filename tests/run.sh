@@ -11,6 +11,8 @@ export PYTHONDONTWRITEBYTECODE=1
 suites=(
   "measurements|make -s -C tools/meas test BUILD=$build"
   "channel|/usr/bin/python3 tests/channel/test_channel.py"
+  "logic|make -s rtl-test BUILD=$build"
+  "model|make -s -C model test BUILD=$build"
 )
 passed=0 failed=0
 for s in "${suites[@]}"; do

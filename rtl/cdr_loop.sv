@@ -1,0 +1,130 @@
+// cdr_loop: second-order bang-bang CDR loop filter and interpolator code generator.
+//
+// Fixed point: the loop's phase is a code with FRAC_BITS fraction bits (an integer of
+// 6 + FRAC_BITS bits that wraps modulo 64 codes); its frequency is in the same units per
+// clk_i cycle. With v the vote sum of a word (vote_i, -128..128, early minus late), every
+// running cycle:
+//   proportional  p    = v * 2^FRAC_BITS >>> kp             (v / 2^kp codes)
+//   integral      f   <= sat(f + (v * 2^FRAC_BITS >>> ki))   (adds v / 2^ki codes per cycle
+//                                                            to the frequency, saturated
+//                                                            at +-4 codes per cycle)
+//   step          s    = clamp(p + f(new), -4, +4) codes
+//   phase         phi <= phi + s   (modulo 64 codes)
+// (>>> an arithmetic right shift, rounding down). The integral path accumulates the vote
+// sum already shifted by ki, so the frequency that acquisition has learnt is kept when the
+// gains change to the tracking ones. kp and ki come from GAINS: the acquisition pair while
+// track_i is low, the tracking pair while it is high.
+//
+// Output: the data code is floor(phi) + code_offset (modulo 64), code_offset two's
+// complement (OVERRIDE.code_offset). The output register code_data_o moves towards that
+// target by at most 4 codes a cycle (by the shorter way round the circle), so no change of
+// code_offset and no clear makes the interpolator jump; while the loop runs and the target
+// moves by at most 4 codes a cycle (always, since |s| <= 4) the output follows it exactly.
+// code_edge_o = code_data_o + 16 (modulo 64), registered with it.
+//
+// Controls:
+//   clear_i  phase and frequency to 0 (the data code then moves to code_offset at up to 4
+//            codes a cycle); has priority over run_i
+//   run_i    the loop integrates the votes; when low phase and frequency hold
+//   hold_i   CTRL.hold_codes: phase and frequency hold even when run_i is high; the
+//            output still follows code_offset (a margin scan holds the loop and moves
+//            the offset)
+//
+// Latency: vote_i is registered by bbpd; a vote sum on vote_i in cycle k (after clk_i
+// edge k) changes phi and code_data_o/code_edge_o at edge k+1 (one cycle).
+//
+// Parameters:
+//   FRAC_BITS  fraction bits of phase and frequency, legal 10..20 (default 16: v = 1 at the
+//              largest shift, 15, still moves the frequency)
+//
+// Ports:
+//   clk_i, rst_ni   125 MHz clock, asynchronous active-low reset (phase, frequency, codes
+//                   to 0; edge code to 16)
+//   vote_i          signed vote sum of a word, -128..128
+//   clear_i, run_i, hold_i, track_i   see above
+//   kp_acq_i, ki_acq_i, kp_trk_i, ki_trk_i   right shifts from GAINS, 0..15
+//   code_offset_i   6-bit two's complement offset added to the data code
+//   code_data_o     data interpolator code
+//   code_edge_o     edge interpolator code, code_data_o + 16 (mod 64)
+module cdr_loop #(
+  parameter int unsigned FRAC_BITS = 16
+) (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic signed [8:0] vote_i,
+  input  logic              clear_i,
+  input  logic              run_i,
+  input  logic              hold_i,
+  input  logic              track_i,
+  input  logic [3:0]        kp_acq_i,
+  input  logic [3:0]        ki_acq_i,
+  input  logic [3:0]        kp_trk_i,
+  input  logic [3:0]        ki_trk_i,
+  input  logic [5:0]        code_offset_i,
+  output logic [5:0]        code_data_o,
+  output logic [5:0]        code_edge_o
+);
+
+  if (FRAC_BITS < 10 || FRAC_BITS > 20) begin : gen_bad_frac_bits
+    $error("cdr_loop: FRAC_BITS must be in 10..20");
+  end
+
+  localparam int unsigned PW = 6 + FRAC_BITS;   // phase width (wraps modulo 64 codes)
+  localparam int unsigned AW = FRAC_BITS + 12;  // arithmetic width: |v| * 2^F < 2^(F+8)
+  localparam logic signed [AW-1:0] StepMax = AW'(4) <<< FRAC_BITS;  // 4 codes
+  localparam logic signed [AW-1:0] StepMin = -StepMax;
+
+  logic [PW-1:0]        phase_q, phase_d;
+  logic signed [AW-1:0] freq_q, freq_d;
+  logic signed [AW-1:0] v_scaled, prop, finc, fsum, step;
+  logic [3:0]           kp, ki;
+  logic [5:0]           target, diff, code_d;
+
+  assign kp = track_i ? kp_trk_i : kp_acq_i;
+  assign ki = track_i ? ki_trk_i : ki_acq_i;
+
+  always_comb begin
+    v_scaled = AW'(vote_i) <<< FRAC_BITS;
+    prop     = v_scaled >>> kp;
+    finc     = v_scaled >>> ki;
+    fsum     = freq_q + finc;       // |freq_q| <= 4 codes, |finc| <= 128 codes: no overflow
+    if (fsum > StepMax)      freq_d = StepMax;
+    else if (fsum < StepMin) freq_d = StepMin;
+    else                     freq_d = fsum;
+    step = prop + freq_d;
+    if (step > StepMax)      step = StepMax;
+    else if (step < StepMin) step = StepMin;
+
+    if (clear_i) begin
+      phase_d = '0;
+      freq_d  = '0;
+    end else if (run_i && !hold_i) begin
+      phase_d = phase_q + PW'(step);
+    end else begin
+      phase_d = phase_q;
+      freq_d  = freq_q;
+    end
+
+    // Output: follow floor(phase) + offset by at most 4 codes a cycle, the short way round.
+    target = phase_d[PW-1 -: 6] + code_offset_i;
+    diff   = target - code_data_o;            // modulo 64, read as -32..31
+    if ($signed(diff) > 6'sd4)       code_d = code_data_o + 6'd4;
+    else if ($signed(diff) < -6'sd4) code_d = code_data_o - 6'd4;
+    else                             code_d = target;
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      phase_q     <= '0;
+      freq_q      <= '0;
+      code_data_o <= 6'd0;
+      code_edge_o <= 6'd16;
+    end else begin
+      phase_q     <= phase_d;
+      freq_q      <= freq_d;
+      code_data_o <= code_d;
+      code_edge_o <= code_d + 6'd16;
+    end
+  end
+
+endmodule

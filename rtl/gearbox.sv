@@ -1,0 +1,74 @@
+// gearbox: 2:1 gearbox from the deserialiser's 250 MHz words to the logic's 125 MHz words.
+//
+// Two successive 250 MHz words of 64 data and 64 edge bits become one 125 MHz word of 128
+// data and 128 edge bits. Bit n of a word is the n-th bit received (n = 0 the earliest), in
+// both domains, so bit n of the 125 MHz word keeps the parity of the sampler that took it
+// (even n: the even samplers, odd n: the odd ones).
+//
+// Clocks: clk_i is clk_250_i divided by two outside the logic and rises with it; so every
+// other rising edge of clk_250_i is a rising edge of clk_i (call these edges R) and the
+// ones between them fall at the falling edges of clk_i (edges F).
+//
+// Capture: the deserialiser's words change a clock-to-q after the rising edges of its word
+// clock and are stable around its falling edge (levels/deser.spice), so the input
+// registers take data_i and edge_i at the FALLING edges of clk_250_i. At each falling edge
+// the word taken one falling edge earlier moves to the low half. The 125 MHz output
+// register takes both halves at the rising edge of clk_i, half a 250 MHz period (2 ns)
+// after they last changed.
+//
+// Which word goes where, fixed by the clocks alone (no divider state in the logic, so the
+// pairing is the same after every reset):
+//   bits 0..63   the 250 MHz word that the deserialiser presented after an edge R
+//                (captured at the falling edge of clk_250_i 2 ns later), the earlier one;
+//   bits 64..127 the word presented after the following edge F (captured 2 ns after it).
+// The output register takes the pair at the next edge R, so a 125 MHz word appears on
+// data_o/edge_o one clk_i cycle after the earlier of its two 250 MHz words appeared on
+// data_i/edge_i.
+//
+// Ports:
+//   clk_250_i  250 MHz word clock (the deserialiser's ckw)
+//   clk_i      125 MHz logic clock, clk_250_i / 2, rising together with it
+//   rst_ni     asynchronous active-low reset (all registers to 0)
+//   data_i     64-bit data word from the deserialiser (250 MHz domain)
+//   edge_i     64-bit edge word of the same 64 UI (250 MHz domain)
+//   data_o     128-bit data word, registered on clk_i
+//   edge_o     128-bit edge word, registered on clk_i
+module gearbox (
+  input  logic         clk_250_i,
+  input  logic         clk_i,
+  input  logic         rst_ni,
+  input  logic [63:0]  data_i,
+  input  logic [63:0]  edge_i,
+  output logic [127:0] data_o,
+  output logic [127:0] edge_o
+);
+
+  // 250 MHz domain: the newest captured word (hi) and the one before it (lo).
+  logic [63:0] data_hi_q, data_lo_q, edge_hi_q, edge_lo_q;
+
+  always_ff @(negedge clk_250_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      data_hi_q <= 64'd0;
+      data_lo_q <= 64'd0;
+      edge_hi_q <= 64'd0;
+      edge_lo_q <= 64'd0;
+    end else begin
+      data_hi_q <= data_i;
+      data_lo_q <= data_hi_q;
+      edge_hi_q <= edge_i;
+      edge_lo_q <= edge_hi_q;
+    end
+  end
+
+  // 125 MHz domain: at an edge R the pair captured after the last two edges R and F.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      data_o <= 128'd0;
+      edge_o <= 128'd0;
+    end else begin
+      data_o <= {data_hi_q, data_lo_q};
+      edge_o <= {edge_hi_q, edge_lo_q};
+    end
+  end
+
+endmodule

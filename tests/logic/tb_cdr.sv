@@ -1,0 +1,213 @@
+// tb_cdr: cdr_loop never steps more than 4 codes a cycle, wraps modulo 64 both ways, keeps
+// the edge code at data + 16, has the gains it claims (a factor of 2 fails), a real
+// integral path (the code keeps moving after the votes stop), hold, offset and a one-cycle
+// latency. Icarus (-g2012).
+`timescale 1ns/1ps
+module tb_cdr;
+`include "tb_check.svh"
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic signed [8:0] vote = '0;
+  logic clear = 1'b0, run = 1'b0, hold = 1'b0, track = 1'b0;
+  logic [3:0] kp_a = 4'd0, ki_a = 4'd15, kp_t = 4'd0, ki_t = 4'd15;
+  logic [5:0] offset = 6'd0;
+  logic [5:0] code_d, code_e;
+
+  cdr_loop dut (
+    .clk_i(clk), .rst_ni(rst_n), .vote_i(vote), .clear_i(clear), .run_i(run), .hold_i(hold),
+    .track_i(track), .kp_acq_i(kp_a), .ki_acq_i(ki_a), .kp_trk_i(kp_t), .ki_trk_i(ki_t),
+    .code_offset_i(offset), .code_data_o(code_d), .code_edge_o(code_e)
+  );
+
+  always #4 clk = ~clk;
+
+  // Watch every cycle: step size and the edge code.
+  logic [5:0] prev_code = 6'd0;
+  int unsigned n_big_step = 0, n_bad_edge = 0, n_cycles = 0;
+  int worst_step = 0;
+  int s;
+  always @(posedge clk) begin
+    #1;
+    if (rst_n) begin
+      s = $signed(6'(code_d - prev_code));
+      n_cycles++;
+      if (s > 4 || s < -4) begin
+        n_big_step++;
+        if ((s < 0 ? -s : s) > worst_step) worst_step = (s < 0 ? -s : s);
+      end
+      if (code_e != 6'(code_d + 6'd16)) n_bad_edge++;
+    end
+    prev_code = code_d;
+  end
+
+  // Signed wrapped difference of two codes, -32..31.
+  function automatic int wdiff(input logic [5:0] a, input logic [5:0] b);
+    return $signed(6'(a - b));
+  endfunction
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk);
+    #2;
+  endtask
+
+  int steps[$];
+  logic [5:0] c0, c1;
+  bit wrapped_up, wrapped_down, all4, all2, ok;
+  int n_moving;
+
+  initial begin
+    #10 rst_n = 1'b1;
+    @(negedge clk);
+    check(code_d == 6'd0 && code_e == 6'd16, "cdr: reset codes 0 and 16",
+          $sformatf("data %0d edge %0d", code_d, code_e));
+
+    // Largest positive vote, kp 0: +4 codes every cycle (clamp), wrapping 60 -> 0.
+    vote = 9'sd128; run = 1'b1; kp_a = 4'd0; ki_a = 4'd15;
+    wrapped_up = 1'b0; all4 = 1'b1;
+    for (int i = 0; i < 40; i++) begin
+      c0 = code_d;
+      cycles(1);
+      if (wdiff(code_d, c0) != 4) all4 = 1'b0;
+      if (code_d < c0) wrapped_up = 1'b1;
+    end
+    check(all4, "cdr: vote +128 at kp 0 steps exactly +4 codes a cycle (clamped)");
+    check(wrapped_up, "cdr: the code wraps from 60..63 to 0..3 going up");
+
+    // Largest negative vote: -4 a cycle, wrapping 0 -> 60 (the integral part is tiny at
+    // ki 15 and the clamp holds it at -4 anyway).
+    vote = -9'sd128;
+    cycles(2);
+    wrapped_down = 1'b0; all4 = 1'b1;
+    for (int i = 0; i < 40; i++) begin
+      c0 = code_d;
+      cycles(1);
+      if (wdiff(code_d, c0) != -4) all4 = 1'b0;
+      if (code_d > c0) wrapped_down = 1'b1;
+    end
+    check(all4, "cdr: vote -128 steps exactly -4 codes a cycle");
+    check(wrapped_down, "cdr: the code wraps from 0..3 to 60..63 going down");
+
+    // Proportional gain: clear, then vote +8 at kp 2: 8 / 4 = 2 codes a cycle.
+    run = 1'b0; clear = 1'b1; vote = '0;
+    cycles(20);
+    check(code_d == 6'd0, "cdr: clear brings the code back to 0", $sformatf("code %0d", code_d));
+    clear = 1'b0; run = 1'b1; kp_a = 4'd2; ki_a = 4'd15; vote = 9'sd8;
+    all2 = 1'b1;
+    for (int i = 0; i < 10; i++) begin
+      c0 = code_d;
+      cycles(1);
+      if (wdiff(code_d, c0) != 2) all2 = 1'b0;
+    end
+    check(all2, "cdr: vote +8 at kp 2 steps +2 codes a cycle");
+    // Tracking gains are used with track high: kp_t 3 gives 1 code a cycle, and -8 moves down.
+    track = 1'b1; kp_t = 4'd3; ki_t = 4'd15; vote = -9'sd8;
+    all2 = 1'b1;
+    for (int i = 0; i < 10; i++) begin
+      c0 = code_d;
+      cycles(1);
+      if (wdiff(code_d, c0) != -1) all2 = 1'b0;
+    end
+    check(all2, "cdr: tracking pair selected by track: vote -8 at kp_trk 3 steps -1 code a cycle");
+
+    // Integral path: kp 15 (proportional 1/2^15 of a code per vote), ki 4: vote +16 adds one
+    // code a cycle to the frequency (saturating at 4); after the votes stop the code goes on
+    // moving at that frequency.
+    run = 1'b0; clear = 1'b1; vote = '0; track = 1'b0;
+    cycles(20);
+    clear = 1'b0; run = 1'b1; kp_a = 4'd15; ki_a = 4'd4; vote = 9'sd16;
+    cycles(1);
+    steps.delete();
+    for (int i = 0; i < 6; i++) begin
+      c0 = code_d;
+      cycles(1);
+      steps.push_back(wdiff(code_d, c0));
+    end
+    // f after cycle n is n codes (saturating at 4): steps 2, 3, 4, 4, ... (the first cycle
+    // already added 1). A first-order loop would give 0.
+    check(steps[0] == 2 && steps[1] == 3 && steps[2] == 4 && steps[3] == 4,
+          "cdr: integral path ramps the step 2, 3, 4, 4 at ki 4, vote 16",
+          $sformatf("steps %0d %0d %0d %0d", steps[0], steps[1], steps[2], steps[3]));
+    vote = '0;
+    cycles(1);
+    n_moving = 0;
+    for (int i = 0; i < 8; i++) begin
+      c0 = code_d;
+      cycles(1);
+      if (wdiff(code_d, c0) == 4) n_moving++;
+    end
+    check(n_moving == 8, "cdr: with the votes at 0 the learnt frequency keeps the code moving",
+          $sformatf("%0d of 8 cycles moved 4 codes", n_moving));
+    // The learnt frequency survives the change to the tracking gains.
+    track = 1'b1; kp_t = 4'd15; ki_t = 4'd12;
+    n_moving = 0;
+    for (int i = 0; i < 8; i++) begin
+      c0 = code_d;
+      cycles(1);
+      if (wdiff(code_d, c0) == 4) n_moving++;
+    end
+    check(n_moving == 8, "cdr: the frequency is kept when the gains change to tracking",
+          $sformatf("%0d of 8 cycles moved 4 codes", n_moving));
+
+    // Hold: nothing moves with the largest vote.
+    track = 1'b0; kp_a = 4'd0; ki_a = 4'd0; vote = 9'sd128; hold = 1'b1;
+    c0 = code_d;
+    cycles(10);
+    check(code_d == c0, "cdr: hold_codes freezes the code", $sformatf("%0d -> %0d", c0, code_d));
+
+    // Offset, loop held: +10 is reached in steps of 4, 4, 2; then -20 (from +10: -30).
+    offset = 6'd10;
+    steps.delete();
+    for (int i = 0; i < 5; i++) begin
+      c1 = code_d;
+      cycles(1);
+      steps.push_back(wdiff(code_d, c1));
+    end
+    check(code_d == 6'(c0 + 6'd10) && steps[0] == 4 && steps[1] == 4 && steps[2] == 2,
+          "cdr: code_offset +10 reached at 4 codes a cycle", $sformatf("steps %0d %0d %0d %0d", steps[0], steps[1], steps[2], steps[3]));
+    offset = 6'(-20);
+    cycles(12);
+    check(code_d == 6'(c0 - 6'd20), "cdr: code_offset -20 (two's complement) reached",
+          $sformatf("code %0d, expected %0d", code_d, 6'(c0 - 6'd20)));
+    offset = 6'd0;
+    cycles(10);
+
+    // Latency: with the loop running, a vote on vote_i after edge k moves the code at k+1.
+    hold = 1'b0; kp_a = 4'd0; ki_a = 4'd15; vote = '0; run = 1'b1;
+    cycles(3);
+    @(negedge clk);
+    c0 = code_d;
+    vote = 9'sd128;
+    @(posedge clk);
+    #1;
+    check(wdiff(code_d, c0) == 4, "cdr: latency one cycle from vote_i to the codes",
+          $sformatf("moved %0d", wdiff(code_d, c0)));
+    vote = '0;
+
+    // Random votes, gains, offsets, holds and clears: no step above 4, edge = data + 16.
+    for (int i = 0; i < 4000; i++) begin
+      @(negedge clk);
+      vote  = 9'($urandom_range(256)) - 9'sd128;
+      if (i % 50 == 0) begin
+        kp_a = 4'($urandom_range(15)); ki_a = 4'($urandom_range(15));
+        kp_t = 4'($urandom_range(15)); ki_t = 4'($urandom_range(15));
+        track = 1'($urandom_range(1));
+        hold  = ($urandom_range(9) == 0);
+      end
+      if (i % 97 == 0) offset = 6'($urandom_range(63));
+      clear = ($urandom_range(199) == 0);
+    end
+    cycles(2);
+    check(n_big_step == 0, "cdr: no step above 4 codes in any cycle of the test",
+          $sformatf("%0d steps above 4 (largest %0d) in %0d cycles", n_big_step, worst_step, n_cycles));
+    check(n_bad_edge == 0, "cdr: edge code = data code + 16 (mod 64) in every cycle",
+          $sformatf("%0d cycles wrong", n_bad_edge));
+    tb_done();
+  end
+
+  initial begin
+    #1000000;
+    $display("FAIL cdr: time limit");
+    $finish;
+  end
+endmodule

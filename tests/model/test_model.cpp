@@ -1,0 +1,491 @@
+// Tests of obrix-model: the front end and the error-rate estimate on signals with a known
+// answer, the worst-of-two picks in both orders, the calibration against known offsets,
+// the loop latency, and the parameter reader on bad files (through the command line).
+//
+//   obrix-model-tests --tool BUILD/bin/obrix-model --cases tests/cases/model --work DIR
+//
+// Last line: "N passed, N failed"; exit 1 on any failure.
+#include <sys/stat.h>
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "estimate.hpp"
+#include "frontend.hpp"
+#include "lane.hpp"
+#include "params.hpp"
+#include "prbs.hpp"
+#include "session.hpp"
+
+using namespace obrix::model;
+
+namespace {
+
+int g_pass = 0, g_fail = 0;
+std::string g_tool, g_cases, g_work;
+
+void check(bool ok, const std::string& what) {
+    if (ok) ++g_pass;
+    else {
+        ++g_fail;
+        std::cout << "FAIL: " << what << "\n";
+    }
+}
+void near(double got, double want, double tol, const std::string& what) {
+    const bool ok = std::fabs(got - want) <= tol;
+    if (!ok) std::cout << "  got " << got << ", want " << want << " +- " << tol << "\n";
+    check(ok, what);
+}
+
+constexpr double kUI = 62.5e-12;
+constexpr double kA = 0.2;  // lossless pulse height, V
+
+// A lossless channel: every boost's pulse response a 1-UI rectangle of height kA, sampled
+// at (i - 1/2) dt so that linear interpolation gives exactly kA between equal bits and a
+// straight crossing of 1 dt between unequal ones. Identity compression, ideal interpolator
+// from 0, offset(c) = 1.5 mV (c - 32) (zero at code 32), no noise, no jitter.
+Params lossless() {
+    Params p;
+    p.source = "lossless";
+    p.ui_s = kUI;
+    p.pulse_dt_s = kUI / 8;
+    p.pulse_t0_s = -kUI / 16;
+    for (int b = 0; b < kBoosts; ++b) {
+        p.pulse[b].assign(32, 0.0);
+        for (int i = 1; i <= 8; ++i) p.pulse[b][i] = kA;
+    }
+    p.sat_lin_v = {-2, 0, 2};
+    p.sat_out_v = {-2, 0, 2};
+    for (int c = 0; c < kCodes; ++c) p.pi_delay_s[c] = c * kUI / 32;
+    p.clk_t0_s = 0;
+    for (int s = 0; s < kSamplers; ++s)
+        for (int c = 0; c < kCodes; ++c) p.offset_mv[s][c] = 1.5 * (c - 32);
+    p.noise_mv_rms = 0;
+    p.rj_clk_s_rms = 0;
+    p.rj_tx_s_rms = 0;
+    p.latency_ui = 50;
+    return p;
+}
+
+std::string join(const std::vector<double>& v) {
+    std::ostringstream os;
+    os.precision(17);
+    for (std::size_t i = 0; i < v.size(); ++i) os << (i ? " " : "") << v[i];
+    return os.str();
+}
+
+std::string to_text(const Params& p) {
+    std::ostringstream os;
+    os.precision(17);
+    os << "# test parameter file\nformat = 1\nui_s = " << p.ui_s << "\npulse_dt_s = " << p.pulse_dt_s
+       << "\npulse_t0_s = " << p.pulse_t0_s << "\n";
+    for (int b = 0; b < kBoosts; ++b) os << "pulse_b" << b << " = " << join(p.pulse[b]) << "\n";
+    os << "sat_lin_v = " << join(p.sat_lin_v) << "\nsat_out_v = " << join(p.sat_out_v) << "\n";
+    os << "pi_delay_s = " << join(std::vector<double>(p.pi_delay_s.begin(), p.pi_delay_s.end())) << "\n";
+    os << "clk_t0_s = " << p.clk_t0_s << "\n";
+    for (int s = 0; s < kSamplers; ++s)
+        os << "offset_mv_" << kSamplerNames[s] << " = "
+           << join(std::vector<double>(p.offset_mv[s].begin(), p.offset_mv[s].end())) << "\n";
+    os << "noise_mv_rms = " << p.noise_mv_rms << "\nrj_clk_s_rms = " << p.rj_clk_s_rms
+       << "\nrj_tx_s_rms = " << p.rj_tx_s_rms << "\nlatency_ui = " << p.latency_ui << "\n";
+    return os.str();
+}
+
+void write_file(const std::string& path, const std::string& text) {
+    std::ofstream f(path);
+    f << text;
+}
+std::string read_all(const std::string& path) {
+    std::ifstream f(path);
+    std::ostringstream ss;
+    ss << f.rdbuf();
+    return ss.str();
+}
+
+struct CliResult {
+    int rc;
+    std::string out, err;
+};
+CliResult cli(const std::string& args) {
+    const std::string o = g_work + "/cli.out", e = g_work + "/cli.err";
+    const std::string cmd = g_tool + " " + args + " >" + o + " 2>" + e;
+    const int st = std::system(cmd.c_str());
+    CliResult r;
+    r.rc = WIFEXITED(st) ? WEXITSTATUS(st) : 255;
+    r.out = read_all(o);
+    r.err = read_all(e);
+    return r;
+}
+std::map<std::string, double> figures(const std::string& out) {
+    std::map<std::string, double> m;
+    std::istringstream in(out);
+    std::string line;
+    while (std::getline(in, line)) {
+        const auto eq = line.find(" = ");
+        if (eq == std::string::npos || line.rfind("note:", 0) == 0) continue;
+        m[line.substr(0, eq)] = std::atof(line.c_str() + eq + 3);
+    }
+    return m;
+}
+
+// ---------------------------------------------------------------- estimate and picks
+void test_estimate() {
+    near(q_tail(0), 0.5, 1e-15, "Q(0) = 1/2");
+    near(q_tail(7.034484), 1e-12, 1e-14, "Q(7.0345) = 1e-12");
+    near(q_tail(-2) + q_tail(2), 1.0, 1e-15, "Q(-x) = 1 - Q(x)");
+    check(error_probability(1e-3, 0) == 0 && error_probability(-1e-3, 0) == 1 &&
+              error_probability(0, 0) == 0.5,
+          "error probability without noise: 0 above, 1 below, 1/2 on the threshold");
+    near(error_probability(0.004, 0.001), q_tail(4), 1e-20, "error probability is Q(d/sigma)");
+    check(worst_of(1, 2) == 1 && worst_of(2, 1) == 1, "worst_of picks the smaller in both orders");
+    check(worst_of(-3, 2) == -3 && worst_of(2, -3) == -3, "worst_of with a negative, both orders");
+    check(std::isnan(worst_of(NAN, 1)) && std::isnan(worst_of(1, NAN)), "worst_of keeps a NaN");
+    BerAccumulator b;
+    b.add(1e-10);
+    b.add(3e-10);
+    near(b.ber(), 2e-10, 1e-25, "estimate is the mean of the probabilities");
+    BerAccumulator z;
+    z.add(0);
+    check(z.log10_ber() == -300, "estimate 0 reads as log10 -300");
+
+    std::vector<int> off = {-3, -2, -1, 0, 1, 2, 3};
+    check(passing_span_codes(off, {false, true, true, true, true, false, false}) == 3,
+          "span of the passing run around 0: -2..1 is 3 codes");
+    check(passing_span_codes(off, {true, true, false, true, true, true, true}) == 3,
+          "span: a run cut at the end of the scan, and a passing island apart");
+    check(passing_span_codes(off, {true, true, true, false, true, true, true}) == -1,
+          "span: offset 0 failing gives -1");
+    check(passing_span_codes({1, 2}, {true, true}) == -1, "span: 0 not scanned gives -1");
+
+    // Bisection: a known threshold is found from below within hi / 2^steps.
+    for (double thr : {0.3, 2.71}) {
+        const Bisection r = bisect_largest([thr](double a) { return a <= thr; }, 8.0, 10);
+        check(r.value <= thr && r.value > thr - 8.0 / 1024 && !r.hit_top,
+              "bisection finds threshold " + std::to_string(thr) + " (got " +
+                  std::to_string(r.value) + ")");
+    }
+    check(bisect_largest([](double) { return false; }, 8.0, 10).value == 0,
+          "bisection: failing at 0 gives 0");
+    const Bisection top = bisect_largest([](double) { return true; }, 8.0, 10);
+    check(top.value == 8.0 && top.hit_top, "bisection: passing at the top gives the top, flagged");
+}
+
+// ---------------------------------------------------------------- front end
+void test_front_end() {
+    Params p = lossless();
+    p.sat_lin_v = {-1, 0, 1};
+    p.sat_out_v = {-0.5, 0, 0.25};
+    FrontEnd fe(p);
+    near(fe.sat(0.5), 0.125, 1e-15, "compression: linear between points");
+    near(fe.sat(-0.5), -0.25, 1e-15, "compression: linear between points (negative)");
+    near(fe.sat(2.0), 0.5, 1e-15, "compression: extended with the upper end slope");
+    near(fe.sat(-2.0), -1.0, 1e-15, "compression: extended with the lower end slope");
+
+    Params pu = lossless();
+    pu.sat_lin_v = {-1, 0, 0.5, 2};  // uneven spacing: the search path
+    pu.sat_out_v = {-0.5, 0, 0.2, 0.5};
+    FrontEnd fu(pu);
+    near(fu.sat(0.25), 0.1, 1e-15, "compression, uneven points: inside a short segment");
+    near(fu.sat(1.25), 0.35, 1e-15, "compression, uneven points: inside a long segment");
+    near(fu.sat(3.0), 0.7, 1e-15, "compression, uneven points: past the end");
+    near(fu.sat(0.5), 0.2, 1e-15, "compression, uneven points: on a point");
+    near(fe.sat(0.0), 0.0, 1e-15, "compression, even points: on the middle point");
+
+    const Params q = lossless();
+    FrontEnd f(q);
+    near(f.cursor_s(), kUI / 2, 1e-18, "cursor of the rectangle is mid-bit");
+    TxConfig c;
+    c.random_jitter = false;
+    Transmitter tx(q, c, 1);
+    const auto ref = obrix::meas::prbs_bits(7, 1, 400);
+    bool all = true, dips = true;
+    for (int k = 10; k < 300; ++k) {
+        const double v = f.v(tx, k * kUI + kUI / 2, false);
+        all = all && std::fabs(v - (ref[k] ? kA : -kA)) < 1e-12;
+        // at the boundary: 0 between unequal bits, kA between equal ones
+        const double vb = f.v(tx, k * kUI, false);
+        const double want = ref[k] == ref[k - 1] ? (ref[k] ? kA : -kA) : 0.0;
+        dips = dips && std::fabs(vb - want) < 1e-12;
+    }
+    check(all, "lossless: mid-bit sample is +-A with the sign of the bit sent (tools/meas PRBS7)");
+    check(dips, "lossless: at a bit boundary 0 between unequal bits, +-A between equal ones");
+
+    // Transmitter: frequency offset, sinusoidal jitter, injected errors.
+    TxConfig c2;
+    c2.random_jitter = false;
+    c2.ppm = 200;
+    Transmitter t2(q, c2, 1);
+    t2.ensure(2000);
+    near(t2.t_det(1500) - t2.t_det(500), 1000 * kUI / (1 + 200e-6), 1e-18,
+         "+200 ppm: 1000 bits take 1000 UI / 1.0002");
+    TxConfig c3;
+    c3.random_jitter = false;
+    Transmitter t3(q, c3, 1);
+    t3.set_sj(0.5, 1e6, 0.0);
+    t3.inject_error(5000);
+    t3.ensure(8100);  // the ring keeps the last 8192 bits
+    // 1 MHz: a quarter period is 4000 UI; the peak shift is A/2 = 0.25 UI.
+    near(t3.t_det(4000) - 4000 * kUI, 0.25 * kUI, 1e-16, "sinusoidal jitter peaks at A/2 a quarter period in");
+    near(t3.t_det(8000) - 8000 * kUI, 0.0, 1e-16, "sinusoidal jitter crosses zero half a period in");
+    const auto r3 = obrix::meas::prbs_bits(7, 1, 8101);
+    check(t3.bit(5000) != r3[5000] && t3.bit(4999) == r3[4999] && t3.bit(5001) == r3[5001],
+          "an injected error inverts that one bit");
+}
+
+// ---------------------------------------------------------------- margin: ideal eye and picks
+void test_margin() {
+    const Params p = lossless();
+    double per[2];
+    double m = deterministic_margin(p, 7, 16, 32, 32, 7, 1016, per);
+    near(m * 1e3, 200, 1e-9, "lossless: margin mid-bit is the pulse height (mV)");
+    near(per[0] * 1e3, 200, 1e-9, "lossless: de margin mid-bit");
+    near(per[1] * 1e3, 200, 1e-9, "lossless: do margin mid-bit");
+    m = deterministic_margin(p, 7, 1, 32, 32, 7, 1016, per);
+    near(m * 1e3, 100, 1e-6, "lossless: a code 1/32 UI past the crossing leaves half the height");
+    m = deterministic_margin(p, 7, 63, 32, 32, 7, 1016, per);
+    near(m * 1e3, 100, 1e-6, "lossless: a code 1/32 UI before the crossing leaves half the height");
+    // Worst of the two data samplers, both orders: trim 36 is +6 mV, trim 30 is -3 mV.
+    m = deterministic_margin(p, 7, 16, 36, 30, 7, 1016, per);
+    near(per[0] * 1e3, 194, 1e-9, "de at +6 mV: 194 mV");
+    near(per[1] * 1e3, 197, 1e-9, "do at -3 mV: 197 mV");
+    near(m * 1e3, 194, 1e-9, "margin is the smaller: de");
+    m = deterministic_margin(p, 7, 16, 30, 36, 7, 1016, per);
+    near(per[0] * 1e3, 197, 1e-9, "de at -3 mV: 197 mV");
+    near(per[1] * 1e3, 194, 1e-9, "do at +6 mV: 194 mV");
+    near(m * 1e3, 194, 1e-9, "margin is the smaller: do");
+}
+
+// ---------------------------------------------------------------- the lane with the logic
+void test_lane() {
+    // Latency: the first word reaches the logic latency_ui after the later of its data and
+    // edge words' last decisions (data-even edges at 0 + 2n UI, edge-even at UI/2 + 2n UI).
+    {
+        const Params p = lossless();
+        Lane lane(p, TxConfig(), 1);
+        lane.run_ticks(1);
+        near(lane.now(), kUI / 2 + 63 * kUI + 50 * kUI, 1e-18, "first tick at 63.5 + 50 UI");
+        Params p2 = lossless();
+        p2.latency_ui = 300;
+        Lane l2(p2, TxConfig(), 1);
+        l2.run_ticks(1);
+        near(l2.now(), kUI / 2 + 63 * kUI + 300 * kUI, 1e-18, "latency_ui 300 moves the tick");
+    }
+    // Known offsets give known trims (no noise: the binary search is exact).
+    {
+        Params p = lossless();
+        const double add[4] = {10, -7, 0.25, 20};
+        const int want[4] = {25, 36, 31, 18};  // largest code with offset <= 0
+        for (int s = 0; s < 4; ++s)
+            for (int c = 0; c < kCodes; ++c) p.offset_mv[s][c] = 1.5 * (c - 32) + add[s];
+        Lane lane(p, TxConfig(), 1);
+        const TrainResult r = train(lane, TrainOptions());
+        for (int s = 0; s < 4; ++s)
+            check(r.trim[s] == want[s], std::string("offset ") + std::to_string(add[s]) +
+                                            " mV gives trim " + std::to_string(want[s]) + " on " +
+                                            kSamplerNames[s] + " (got " + std::to_string(r.trim[s]) + ")");
+        check(r.locked && !r.cal_fail, "lossless lane with offsets locks");
+        // The model's own reset restores everything: the same training again.
+        const TrainResult r2 = train(lane, TrainOptions());
+        check(r2.lock_time_s == r.lock_time_s && r2.code_data == r.code_data,
+              "a second training after reset is identical");
+    }
+    // The estimate on a known case: lossless, 50 mV noise, no jitter. Mid-bit every data
+    // decision has d = A +- offset(trim): the estimate is the mean of Q((A +- o)/sigma).
+    {
+        Params p = lossless();
+        p.noise_mv_rms = 50;
+        Lane lane(p, TxConfig(), 7);
+        const TrainResult r = train(lane, TrainOptions());
+        check(r.locked, "lossless lane with 50 mV noise locks");
+        lane.start_measure();
+        lane.run_ticks(256);
+        const Measure m = lane.stop_measure();
+        double want = 0;
+        for (int s = 0; s < 2; ++s) {
+            const double o = p.offset_mv[s][r.trim[s]];
+            want += 0.25 * (q_tail((200 + o) / 50) + q_tail((200 - o) / 50));
+        }
+        const double got = m.ber.ber();
+        check(got > 0.8 * want && got < 1.25 * want,
+              "estimate at 4 sigma: " + std::to_string(got) + " against " + std::to_string(want));
+        check(m.decisions > 256 * 64 - 128, "every data decision of the window is estimated");
+    }
+}
+
+// ---------------------------------------------------------------- the command line
+void test_cli() {
+    const std::string good = g_work + "/lossless.params";
+    write_file(good, to_text(lossless()));
+    {
+        const Params r = read_params(good);
+        check(r.ui_s == kUI && r.pulse[3].size() == 32 && r.offset_mv[kEO][40] == 12 &&
+                  r.latency_ui == 50,
+              "a good file reads back its values");
+    }
+    const CliResult r = cli("run --params " + good + " --jtol-steps 1");
+    check(r.rc == 0, "run on the lossless file exits 0 (" + r.err + ")");
+    auto f = figures(r.out);
+    near(f["model_margin_mv"], 200, 1e-6, "run: lossless margin is the pulse height");
+    // With 10 mV of noise the crossings themselves fail (d = 0 there) and a code beside them
+    // leaves half the height, 10 sigma: the span is 32 codes less the two crossings.
+    {
+        Params pn = lossless();
+        pn.noise_mv_rms = 10;
+        const std::string noisy = g_work + "/lossless_noise.params";
+        write_file(noisy, to_text(pn));
+        const CliResult rn = cli("run --params " + noisy + " --jtol-steps 1 --scan " + g_work + "/scan.csv");
+        auto fn = figures(rn.out);
+        check(rn.rc == 0, "run on the lossless file with noise exits 0");
+        near(fn["hmargin_codes"], 30, 0, "run: lossless horizontal margin is 30 codes (both crossings excluded)");
+        near(fn["hmargin_ui"], 0.9375, 1e-12, "run: lossless horizontal margin 0.9375 UI");
+        const std::string scan = read_all(g_work + "/scan.csv");
+        int rows = 0;
+        for (char ch : scan) rows += ch == '\n';
+        check(scan.rfind("code_offset,log10_ber\n", 0) == 0 && rows == 65, "--scan writes 64 offsets and a header");
+    }
+    check(f["locked"] == 1 && f["cal_fail"] == 0 && f["trim_de"] == 32 && f["trim_eo"] == 32,
+          "run: locked, calibrated to the zero-offset code");
+    check(f.count("jtol_1mhz_uipp") && f["jtol_1mhz_uipp"] ==
+                                            worst_of(f["jtol_plus200_uipp"], f["jtol_minus200_uipp"]),
+          "run: jtol_1mhz_uipp is the worse of +200 and -200 ppm");
+    check(f.count("bits_per_cpu_s") && f["model_bits"] > 1e6, "run: prints its bit count and speed");
+    check(r.out.find("estimate") != std::string::npos, "run: says the error rate is an estimate");
+    near(f["model_rj_ui_rms"], 0, 0, "run: model_rj_ui_rms from the file (0 here)");
+
+    // Bad files: each must fail with file, line and field on stderr and nothing on stdout.
+    const std::string text = to_text(lossless());
+    auto line_of = [&text](const std::string& name) {
+        std::istringstream in(text);
+        std::string l;
+        int n = 0;
+        while (std::getline(in, l)) {
+            ++n;
+            if (l.rfind(name + " =", 0) == 0) return n;
+        }
+        return -1;
+    };
+    auto replace_line = [&text](const std::string& name, const std::string& with) {
+        std::istringstream in(text);
+        std::ostringstream out;
+        std::string l;
+        while (std::getline(in, l)) {
+            if (l.rfind(name + " =", 0) == 0) {
+                if (!with.empty()) out << with << "\n";
+            } else out << l << "\n";
+        }
+        return out.str();
+    };
+    int nlines = 0;
+    for (char ch : text) nlines += ch == '\n';
+    std::string pi62;
+    for (int c = 0; c < 63; ++c) pi62 += " " + std::to_string(c * 1e-12);
+    std::string short_pulse = "pulse_b3 =";
+    for (int i = 0; i < 20; ++i) short_pulse += " 0.1";
+    struct Bad {
+        std::string name, text, field;
+        int line;
+    };
+    const std::vector<Bad> bad = {
+        {"missing", replace_line("noise_mv_rms", ""), "noise_mv_rms", nlines - 1},
+        {"garbled", replace_line("ui_s", "ui_s = 6.25e-11x"), "ui_s", line_of("ui_s")},
+        {"repeated", text + "format = 1\n", "format", nlines + 1},
+        {"unknown", text + "bogus_field = 1\n", "bogus_field", nlines + 1},
+        {"length", replace_line("pi_delay_s", "pi_delay_s =" + pi62), "pi_delay_s", line_of("pi_delay_s")},
+        {"range_noise", replace_line("noise_mv_rms", "noise_mv_rms = 60"), "noise_mv_rms", line_of("noise_mv_rms")},
+        {"range_ui", replace_line("ui_s", "ui_s = 80e-12"), "ui_s", line_of("ui_s")},
+        {"range_dt", replace_line("pulse_dt_s", "pulse_dt_s = 9e-12"), "pulse_dt_s", line_of("pulse_dt_s")},
+        {"pulse_lengths", replace_line("pulse_b3", short_pulse), "pulse_b3", line_of("pulse_b3")},
+        {"not_increasing", replace_line("sat_lin_v", "sat_lin_v = -2 1 0.5"), "sat_lin_v", line_of("sat_lin_v")},
+        {"no_equals", replace_line("clk_t0_s", "clk_t0_s 0"), "clk_t0_s", line_of("clk_t0_s")},
+        {"nan", replace_line("clk_t0_s", "clk_t0_s = nan"), "clk_t0_s", line_of("clk_t0_s")},
+        {"empty_value", replace_line("latency_ui", "latency_ui ="), "latency_ui", line_of("latency_ui")},
+    };
+    for (const auto& b : bad) {
+        const std::string path = g_work + "/bad_" + b.name + ".params";
+        write_file(path, b.text);
+        const CliResult c = cli("run --params " + path);
+        const std::string want = path + ":" + std::to_string(b.line) + ": field " + b.field;
+        const bool ok = c.rc != 0 && c.out.empty() && c.err.find(want) != std::string::npos;
+        if (!ok) std::cout << "  stderr: " << c.err << "  stdout: " << c.out.substr(0, 200) << "\n";
+        check(ok, "bad file (" + b.name + "): non-zero exit, nothing on stdout, '" + want + "'");
+    }
+    {
+        const CliResult c = cli("run --params " + g_work + "/no_such.params");
+        check(c.rc != 0 && c.out.empty() && c.err.find("no_such.params") != std::string::npos,
+              "a missing file fails with its name");
+        const CliResult s = cli("scenario cal_ok --params " + g_work + "/bad_garbled.params");
+        check(s.rc != 0 && s.out.empty(), "scenario on a bad file fails with nothing on stdout");
+        const CliResult u = cli("scenario no_such_scenario --params " + good);
+        check(u.rc != 0 && u.out.empty(), "an unknown scenario fails");
+        const CliResult o = cli("run --params " + good + " --bogus 1");
+        check(o.rc != 0 && o.out.empty(), "an unknown option fails");
+    }
+    // The logic bench fails (non-zero exit, "could not run") on a file the model rejects,
+    // and on a missing one, rather than printing a figure.
+    for (const std::string& pf : {g_work + "/bad_garbled.params", g_work + "/no_such.params"}) {
+        const std::string cmd = "OBRIX_LOGIC_PARAMS=" + pf + " SIGNOFF_DIR=" + g_work +
+                                "/bench bash " + g_cases + "/../../../benches/logic/run.sh >" +
+                                g_work + "/bench.out 2>" + g_work + "/bench.err";
+        const int st = std::system(cmd.c_str());
+        const std::string err = read_all(g_work + "/bench.err");
+        const std::string out = read_all(g_work + "/bench.out");
+        check(WIFEXITED(st) && WEXITSTATUS(st) != 0 &&
+                  (err.find("could not run") != std::string::npos || err.find("missing") != std::string::npos) &&
+                  out.find("scenario_failures = 0") == std::string::npos,
+              "the logic bench fails on " + pf);
+    }
+    // The committed synthetic file reads, and says it is generated.
+    {
+        const std::string syn = g_cases + "/synthetic.params";
+        bool ok = true;
+        try {
+            read_params(syn);
+        } catch (const std::exception& e) {
+            ok = false;
+            std::cout << "  " << e.what() << "\n";
+        }
+        check(ok, "the committed synthetic parameter file reads");
+        check(read_all(syn).find("GENERATED by tests/cases/model/gen_synthetic.py") != std::string::npos,
+              "the synthetic file says it is generated, and by what");
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    for (int i = 1; i + 1 < argc; i += 2) {
+        const std::string a = argv[i];
+        if (a == "--tool") g_tool = argv[i + 1];
+        else if (a == "--cases") g_cases = argv[i + 1];
+        else if (a == "--work") g_work = argv[i + 1];
+    }
+    if (g_tool.empty() || g_cases.empty() || g_work.empty()) {
+        std::cerr << "usage: obrix-model-tests --tool TOOL --cases DIR --work DIR\n";
+        std::cout << "0 passed, 1 failed\n";
+        return 1;
+    }
+    mkdir(g_work.c_str(), 0755);
+    const std::vector<std::pair<std::string, std::function<void()>>> groups = {
+        {"estimate", test_estimate}, {"front end", test_front_end}, {"margin", test_margin},
+        {"lane", test_lane},         {"command line", test_cli}};
+    for (const auto& g : groups) {
+        const int f0 = g_fail;
+        try {
+            g.second();
+        } catch (const std::exception& e) {
+            check(false, g.first + ": exception " + e.what());
+        }
+        std::cout << g.first << ": " << (g_fail == f0 ? "ok" : "FAILED") << "\n";
+    }
+    std::cout << g_pass << " passed, " << g_fail << " failed\n";
+    return g_fail ? 1 : 0;
+}

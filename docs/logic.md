@@ -11,9 +11,21 @@ register changes this page in the same commit.
 |---|---|---|---|
 | `clk_250_i` | in | 1 | the deserialiser's 250 MHz word clock (`ckw` of levels/deser.spice) |
 | `clk_i` | in | 1 | 125 MHz, `clk_250_i` divided by two outside the logic; both rise together |
-| `rst_ni` | in | 1 | asynchronous assert, active low; released synchronously to `clk_i` by the caller |
+| `rst_ni` | in | 1 | asynchronous assert, active low; released synchronously to `clk_i` by the caller, or while the clocks are stopped (below) |
 
 Everything except the gearbox's input registers runs on `clk_i`.
+
+The lane's word clock, and so `clk_250_i` and `clk_i`, runs only while the bias is on and
+the deserialiser is out of reset: levels/deser.spice holds every divider and keeps `ckw`
+low while its `rst` is high, and the bias enable turns on every block's current, the
+clock path's included. A register on these clocks could neither raise `afe_en_o` nor
+release `div_rst_o` after a reset (the clocks would never start), so these two follow
+`rst_ni` directly: `afe_en_o` = `rst_ni`, `div_rst_o` = not `rst_ni`. In the chip the
+clocks are stopped while `rst_ni` is low and start after its release; the caller keeps
+`rst_ni` low until the supplies are up, and releases it where no 2 GHz group clock of the
+deserialiser falls within about 100 ps (levels/deser.spice, `rst`), which it can do
+because the clocks are stopped. The fixed wait after reset is counted in `clk_i` cycles
+by the RESET state once the clocks run (RESET_WAIT_CYCLES, below).
 
 ## Words from the deserialiser (250 MHz domain)
 
@@ -23,19 +35,29 @@ Everything except the gearbox's input registers runs on `clk_i`.
 | `edge_i` | in | 64 | the edge word of the same 64 UI; edge bit n is sampled half a UI after data bit n, from the edge-even sampler for even n, edge-odd for odd n |
 
 The gearbox joins two successive 250 MHz words into one 125 MHz word of 128 data and 128
-edge bits (the earlier word in bits 0..63).
+edge bits (the earlier word in bits 0..63). The deserialiser's words change a clock-to-q
+after the rising edges of its word clock and are stable around its falling edges
+(levels/deser.spice), so the gearbox takes `data_i` and `edge_i` at the **falling** edges
+of `clk_250_i`. The pairing is fixed by the clocks alone, with no divider state in the
+logic, so it is the same after every reset: with R a rising edge of `clk_250_i` that is a
+rising edge of `clk_i` and F the rising edge of `clk_250_i` after it (a falling edge of
+`clk_i`), bits 0..63 hold the word that the deserialiser presented after R, bits 64..127
+the word presented after F, and the gearbox presents the pair after the next R.
 
 ## Codes and controls to the lane (125 MHz domain, registered outputs)
 
 | port | dir | width | what |
 |---|---|---|---|
-| `afe_en_o` | out | 1 | bias enable (`en` of the lane); low in reset |
-| `div_rst_o` | out | 1 | reset of the CML dividers and deserialisers, high in reset and for a fixed count after it |
+| `afe_en_o` | out | 1 | bias enable (`en` of the lane); low in reset: `rst_ni` itself, no register (see Clocks and reset) |
+| `div_rst_o` | out | 1 | reset of the CML dividers and deserialisers, high in reset: not `rst_ni`, no register (see Clocks and reset) |
 | `cal_o` | out | 1 | calibration short of rx_term (input shorted while high) |
 | `boost_o` | out | 3 | CTLE boost code, from the register CTRL |
 | `trim_de_o`, `trim_do_o`, `trim_ee_o`, `trim_eo_o` | out | 6 each | sampler offset trims |
 | `code_data_o` | out | 6 | data interpolator code |
 | `code_edge_o` | out | 6 | edge interpolator code: code_data_o + 16 (mod 64) |
+
+Every output here but `afe_en_o` and `div_rst_o` comes straight from a register clocked
+by `clk_i`.
 
 ## Register port (125 MHz domain)
 
@@ -54,22 +76,35 @@ All fields are LSB first; reset values in brackets.
 
 | addr | name | fields |
 |---|---|---|
-| 0 | CTRL | [0] start: 1 runs the sequence from RESET (rising edge seen) [0]; [1] prbs31: 0 PRBS7, 1 PRBS31 [0]; [4:2] boost [7]; [5] hold_codes: the loop stops moving the codes [0] |
-| 1 | GAINS | [3:0] kp_acq [3]; [7:4] ki_acq [8]; [11:8] kp_trk [5]; [15:12] ki_trk [11]: each a right shift applied to the vote sum (proportional) and its running sum (integral); larger is lower gain |
+| 0 | CTRL | [0] start: 1 runs the sequence from RESET (rising edge seen: write 0, then 1; from any state) [0]; [1] prbs31: 0 PRBS7, 1 PRBS31 [0]; [4:2] boost [7]; [5] hold_codes: the loop stops moving the codes [0] |
+| 1 | GAINS | [3:0] kp_acq [3]; [7:4] ki_acq [8]; [11:8] kp_trk [5]; [15:12] ki_trk [11]: each a right shift of the vote sum, for the proportional path (kp) and for what the integral path adds to its running sum (ki); larger is lower gain (Phase detector and loop) |
 | 2 | OVERRIDE | [5:0] code_offset, two's complement, added to the data code that leaves the loop (margin scan) [0]; [6] trim_force [0]; [12:7] trim_value, applied to all four trims while trim_force is 1 [32] |
 | 3 | TIMEOUT | [7:0] cal_step_wait in cycles [16]; [15:8] cal_avg_cycles [16]; [23:16] acq_cycles_x64 [64]; [31:24] timeout_x256, the time-out of every state in units of 256 cycles [255] |
-| 4 | STATUS (read) | [3:0] state; [4] lock; [5] cal_done; [6] cal_fail; [10:7] cal_fail_mask (bit 0 de, 1 do, 2 ee, 3 eo); [11] timeout; [15:12] state that timed out |
-| 5 | TRIMS (read) | [5:0] de, [11:6] do, [17:12] ee, [23:18] eo |
-| 6 | CODES (read) | [5:0] code_data, [11:6] code_edge |
-| 7 | ERRORS (read) | PRBS errors counted, saturating |
-| 8 | BITS (read) | PRBS bits checked / 128, saturating |
+| 4 | STATUS (read) | [3:0] state; [4] lock; [5] cal_done (the search ended, passed or failed); [6] cal_fail; [10:7] cal_fail_mask (bit 0 de, 1 do, 2 ee, 3 eo); [11] timeout; [15:12] state that timed out; [16] prbs_sync: the PRBS checker is in sync |
+| 5 | TRIMS (read) | [5:0] de, [11:6] do, [17:12] ee, [23:18] eo: the trim outputs |
+| 6 | CODES (read) | [5:0] code_data, [11:6] code_edge: the code outputs |
+| 7 | ERRORS (read) | PRBS errors counted in words checked in sync, saturating at 2^32-1 |
+| 8 | BITS (read) | PRBS bits checked in sync / 128 (words), saturating at 2^32-1 |
+
+Fields not listed read 0, and so do addresses 9..15; writes to read-only or unused
+addresses are ignored, and a write stores only the listed fields. ERRORS and BITS are
+zeroed in RESET, CAL, ACQ and TRACK and count in CHECK and LOCKED; they hold in CAL_FAIL
+and TIMEOUT.
 
 States: 0 RESET, 1 CAL, 2 ACQ, 3 TRACK, 4 CHECK, 5 LOCKED, 6 CAL_FAIL, 7 TIMEOUT.
 
 ## Sequence
 
-1. RESET: `afe_en_o` high after reset, `div_rst_o` high for a fixed count, codes at their
-   reset values (trims 32, data code 0). CTRL.start moves to CAL.
+Fixed counts are parameters of `obrix_ctrl` (defaults here): RESET_WAIT_CYCLES 256,
+TRACK_CYCLES 1024, LOCK_WORDS 256.
+
+1. RESET: `afe_en_o` high and `div_rst_o` low from the release of `rst_ni`; codes at their
+   reset values (trims 32, data code 0 plus OVERRIDE.code_offset). A rising edge of
+   CTRL.start is kept as pending; when a start is pending and RESET has lasted
+   RESET_WAIT_CYCLES cycles, CAL. A rising edge of CTRL.start in any other state returns
+   to RESET with the start pending, and clears lock, cal_done, cal_fail, cal_fail_mask,
+   timeout and the state that timed out; the loop's phase and frequency clear in RESET
+   and CAL, and the data code moves back at up to 4 codes a cycle.
 2. CAL: `cal_o` high. The four trims are found at once by binary search from the top bit:
    at each of the six steps the trial code (the kept bits plus this bit) is applied,
    cal_step_wait cycles pass (the lane, the deserialiser and the gearbox settle), then
@@ -79,19 +114,96 @@ States: 0 RESET, 1 CAL, 2 ACQ, 3 TRACK, 4 CHECK, 5 LOCKED, 6 CAL_FAIL, 7 TIMEOUT
    rises with the code. After the six steps, a sampler whose code ended at 63 with a
    majority of zeros, or at 0 with a majority of ones, has an offset beyond the trim
    range: CAL_FAIL, with its bit set in cal_fail_mask. Else ACQ.
+   In detail: a sampler's bits are the even data bits (de), odd data bits (do), even
+   edge bits (ee) and odd edge bits (eo) of the 125 MHz word, 64 a word. A step's trims
+   are on the outputs from the `clk_i` edge that starts it; the words of the next
+   cal_step_wait cycles are ignored and those of the following cal_avg_cycles cycles
+   (0 counts as 1) are counted; a tie keeps the bit. The code 0 is never a trial of the
+   six steps, so a seventh step (verify) applies the final codes and counts the same way:
+   a sampler at 63 with more zeros than ones, or at 0 with more ones than zeros, sets its
+   mask bit. CAL thus lasts 7 x (cal_step_wait + max(cal_avg_cycles, 1)) cycles; cal_done
+   is set at its end, cal_fail too with a mask bit set. In CAL_FAIL the trims stay as
+   found. While OVERRIDE.trim_force is 1 the trim outputs are trim_value in every state
+   (the search then measures the forced trims, and its result means nothing).
 3. ACQ: `cal_o` low; the CDR loop runs with the acquisition gains for acq_cycles_x64 x 64
-   cycles, then TRACK.
-4. TRACK: tracking gains; after a fixed count, CHECK.
-5. CHECK: the PRBS checker synchronises and counts; after a fixed number of words with no
-   error, LOCKED (`lock_o` high). Counting goes on in LOCKED.
+   cycles (at least one), then TRACK.
+4. TRACK: tracking gains; after TRACK_CYCLES cycles, CHECK.
+5. CHECK: the PRBS checker synchronises and counts; after LOCK_WORDS consecutive words
+   checked in sync with no error, LOCKED (`lock_o` high). Counting goes on in LOCKED.
+   LOCKED, CAL_FAIL and TIMEOUT are left only by a start.
 6. Every state but LOCKED, CAL_FAIL and TIMEOUT has the time-out of TIMEOUT[31:24]; when
-   it fires, the state is TIMEOUT and STATUS names the state that timed out.
+   it fires, the state is TIMEOUT and STATUS names the state that timed out. The state's
+   cycle count starts at 0 on entry (in RESET it runs only while a start is pending); the
+   time-out fires when the state has lasted timeout_x256 x 256 cycles (at least one)
+   without its exit condition; an exit condition in the same cycle wins. In CAL_FAIL and
+   TIMEOUT the loop and the checker stop (codes and counters hold).
 
 ## Phase detector and loop
 
 For each data bit pair d[n], d[n+1] that differ, the edge bit e[n] between them votes:
 e[n] == d[n+1] means the clock samples late (after the crossing), e[n] == d[n] early. A
 late clock needs a smaller code (each code step delays the interpolator's output by 1/64
-of the 8 GHz period, docs/blocks.md). The vote sum of a word (early minus late, -127 to
-127) feeds a proportional path and an integral path; the code moves by at most 4 codes a
-cycle, modulo 64.
+of the 8 GHz period, docs/blocks.md). The vote sum of a word (early minus late) feeds a
+proportional path and an integral path; the code moves by at most 4 codes a cycle,
+modulo 64.
+
+A word gives 128 pairs: d[127] and e[127] of the previous word with d[0] of this one,
+then d[n], e[n], d[n+1] for n = 0..126. The vote sum therefore runs from -128 to 128
+(not -127 to 127 as this page first said).
+
+The loop, per `clk_i` cycle while it runs (ACQ, TRACK, CHECK, LOCKED, and CTRL.hold_codes
+0), with v the vote sum, phase phi and frequency f in codes held as fixed point with 16
+fraction bits (phi wraps modulo 64 codes), >> an arithmetic right shift (rounding down):
+- proportional: p = v x 2^16 >> kp (v / 2^kp codes);
+- integral: f = f + (v x 2^16 >> ki), saturated at +-4 codes a cycle. The integral path
+  adds the shifted vote sum, so the frequency learnt in ACQ is kept when the gains change
+  to the tracking pair;
+- step: s = p + f (the new f), clamped to -4 .. +4 codes; phi = phi + s.
+kp, ki are the acquisition pair in ACQ, the tracking pair in TRACK, CHECK and LOCKED.
+The data code's target is floor(phi) + OVERRIDE.code_offset (modulo 64); `code_data_o`
+moves towards it by at most 4 codes a cycle, the shorter way round, so a change of the
+offset or a clear never makes the interpolator jump (while the loop runs it follows the
+target exactly). CTRL.hold_codes stops phi and f; the output still follows the offset,
+so a margin scan holds the loop and moves the offset. In RESET and CAL phi and f are 0.
+
+Latency, in `clk_i` edges: the gearbox presents a word after edge j (it took the later
+half at the falling edge of `clk_250_i` a quarter `clk_i` period before edge j); the
+vote sum of that word is registered at edge j+1; phi and `code_data_o`, `code_edge_o`
+change at edge j+2.
+
+## PRBS checker
+
+Bit 0 of the 125 MHz word is the earliest bit; the pattern obeys b[k] = b[k-7] xor b[k-6]
+(PRBS7, x^7+x^6+1) or b[k] = b[k-31] xor b[k-28] (PRBS31, x^31+x^28+1), uninverted: the
+form and bit order of the project's own PRBS generator (obrix-meas prbs). The checker
+synchronises itself: out of sync it predicts each bit from the received bits, and a word
+with no mismatch whose last 7 (31) bits are not all zero loads its last bits into a
+local generator. In sync it compares each word with the local generator, which runs on its
+own, so one wrong bit counts as one error; a word with 32 or more errors drops the sync
+(its errors are counted). A change of CTRL.prbs31 drops the sync.
+
+## Open: alignment of the deserialiser's groups
+
+levels/deser.spice says that its four groups (data even, data odd, edge even, edge odd)
+may start one 2 GHz period apart, and that the logic aligns the groups' words. This page's
+port list instead has `data_i` and `edge_i` already in received order, and the logic
+relies on it (bbpd pairs neighbouring bits, the PRBS checker reads the bits in order, the
+calibration separates the samplers by bit parity). The logic does not align the groups;
+either the release of `div_rst_o` (the caller's, see Clocks and reset) must keep them
+aligned, or a word-alignment search must be added here and to this contract.
+
+## Checks
+
+The logic's own checks (Icarus Verilog 13 runs every bench, `iverilog -g2012`):
+- `make rtl-lint`: `verilator --lint-only -Wall` on `obrix_ctrl`, no waiver (log
+  build/rtl/lint.log).
+- `make rtl-synth`: Yosys with read_slang, `synth -top obrix_ctrl; check -assert; stat`;
+  fails on a latch or an error (log build/rtl/synth.log).
+- `make rtl-test`: the unit benches tests/logic/tb_*.sv (gearbox pairing; bbpd vote sums of
+  hand-made words; cdr_loop steps, wrap, gains, integral path, hold, offset, latency;
+  prbs_check on obrix-meas PRBS7 and PRBS31 with injected errors; the sequence through
+  `obrix_ctrl` with behavioural samplers: known trims, CAL_FAIL masks, time-outs), the
+  reset test (tests/logic/reset_test.sh prints `reset_unknown_outputs = N`, checked at 0
+  on rtl/ and above 0 on a copy with tests/logic/reset_fault.patch), and the fault
+  tests/faults/logic_swapped_vote.patch, which must apply and make the bbpd bench fail.
+  Work in build/rtl/test; last line `N passed, N failed`.

@@ -31,7 +31,7 @@ prints the file, the line and the field, exits non-zero and writes no output.
 | `noise_mv_rms` | 1 | 0 to 50 | input-referred noise at the samplers, from the blocks' noise analysis |
 | `rj_clk_s_rms` | 1 | 0 to 5e-12 | random jitter of the clock path, from its noise analysis |
 | `rj_tx_s_rms` | 1 | 0 to 5e-12 | random jitter assumed of the host transmitter |
-| `latency_ui` | 1 | 0 to 4096 | bits between a sampler's decision and its word leaving the deserialiser |
+| `latency_ui` | 1 | 0 to 4096 | UI from the decision of a word's last bit to the rising edge of the 250 MHz word clock after which the deserialiser presents that word (see below) |
 
 ## What the fields mean to the model
 
@@ -47,3 +47,11 @@ prints the file, the line and the field, exits non-zero and writes no output.
 - Sampling instants: the data-even sampler decides at `clk_t0_s + pi_delay_s[code] + n 2 UI`
   (the 8 GHz clock has a period of two UI), the data-odd one a UI later; the edge pair the
   same at the edge code.
+- Deserialiser latency: 64 successive decisions of the data samplers make a data word and
+  the 64 edge decisions of the same UI an edge word; the pair is on the logic's
+  `data_i`/`edge_i` for the 250 MHz period that starts with a rising edge of `clk_250_i`
+  `latency_ui` UI after the later of the two words' last decisions (the word clock is
+  the deserialiser's, so it moves with the data clock's code). The loop's latency is
+  this, the word's own 64 UI and the logic's pipeline (the logic's page states the latter
+  in clk_i cycles).
+- Ranges "a to b" include both ends; `sat_lin_v` and `sat_out_v` must each be strictly increasing.
