@@ -53,6 +53,16 @@ public:
         while (next_k_ <= k) generate();
     }
     double s(std::int64_t k) const { return s_[k & (kRing - 1)]; }
+    // Bits kb .. kb+63 as one word (bit i = 1 when bit kb+i is a 1); kb >= 0, every one of
+    // them generated and still in the ring.
+    std::uint64_t word_at(std::int64_t kb) const {
+        const std::uint64_t i = static_cast<std::uint64_t>(kb) & (kRing - 1);
+        const std::uint64_t w = i >> 6, o = i & 63;
+        if (o == 0) return bw_[w];
+        return (bw_[w] >> o) | (bw_[(w + 1) & (kRing / 64 - 1)] << (64 - o));
+    }
+    // The last bit generated with s_k = 0 (transmitter off), -1 if none.
+    std::int64_t last_silent() const { return last_silent_; }
     double t_det(std::int64_t k) const { return td_[k & (kRing - 1)]; }
     double t_rnd(std::int64_t k) const { return tr_[k & (kRing - 1)]; }
     int bit(std::int64_t k) const { return s(k) > 0 ? 1 : 0; }
@@ -75,18 +85,60 @@ private:
     double sj_a_ = 0, sj_f_ = 0, sj_on_ = 0;
     std::vector<std::int64_t> flips_;  // sorted, pending
     std::int64_t next_k_ = 0;
+    std::int64_t last_silent_ = -1;
     std::vector<double> s_, td_, tr_;
+    std::vector<std::uint64_t> bw_;  // the ring's bits packed, bit k at (k mod kRing)
 };
 
+// Evaluation cost. A pulse response may be long (the block bench writes up to 8192 samples,
+// 512 UI at UI/16), and the direct sum over every bit of its span costs about 5 ns a bit at
+// each of the 2 to 5 evaluations a UI: a 512-UI pulse ran at 0.17 million bits a CPU second
+// against 1.9 million for the 32-UI synthetic file. A pulse whose kept samples (those of
+// 1 uV or more, above) span more than kDirectUi UI is therefore summed in two parts, split
+// at y_far = cursor + kNearUi UI (y = t - pulse_t0 - T_k, the time since the bit's start
+// less the pulse's first sample):
+//   near  the bits after k1 (y below about y_far): summed one by one as above, each with its
+//         own start T_k, random jitter included;
+//   far   the bits k1 - J + 1 .. k1, J a multiple of 64 covering the rest of the pulse,
+//         taken on the transmitter's grid k UI_tx + c, c the sinusoidal jitter at the far
+//         boundary (their random jitter and the change of the sinusoidal jitter across the
+//         span are left out: there the pulse is a slow tail), and summed from per-phase tap
+//         tables: for the kFarPhases + 1 phases phi_m = y_far + m UI_tx / kFarPhases, taps
+//         h_m[j] = p(phi_m + j UI_tx), grouped by 4 bits into tables of the 16 sums
+//         sum_i (+-1) h_m[j_i] (single precision, 8 kB a phase, so that the phases in use
+//         stay in cache), at the phase nearest phi.
+// Each bit is in exactly one part. Against the direct sum the two parts differ by at most
+// 0.1 % of the pulse's peak at any instant (the model's tests: a 512-UI pulse with a tail
+// of 1 % of its peak decaying over 40 UI and a floor of +-3 uV of numerical noise, at 0 and
+// +-200 ppm and up to 8 UIpp of sinusoidal jitter at 1 MHz; 0.09 % seen); that pulse runs
+// at about 1.1 million bits a CPU second. Pulses of at most kDirectUi UI (the committed
+// synthetic file's 32 UI) are summed directly: their answers are unchanged. While a bit of
+// the far span is silent (before the first bit, or sent with the transmitter off) the
+// direct sum is used. set_exact(true) uses the direct sum always.
 class FrontEnd {
 public:
+    static constexpr int kFarPhases = 32;
+    static constexpr double kNearUi = 8.0;     // y_far = cursor + kNearUi UI
+    static constexpr double kDirectUi = 64.0;  // pulses up to this span: the direct sum
+    // The default of set_exact for FrontEnds made from now on (the command line's
+    // --front-end direct).
+    static void set_default_exact(bool exact) { default_exact_ = exact; }
+
     explicit FrontEnd(const Params& p);
 
     void set_boost(int code);
     int boost() const { return boost_; }
+    void set_exact(bool exact) { exact_ = exact; }
+    bool exact() const { return exact_; }
 
     // Linear output at t from the transmitter's bits (deterministic or random starts).
     double v_lin(Transmitter& tx, double t, bool random) const;
+    // The same by the direct sum over every bit, whatever set_exact says.
+    double v_lin_direct(Transmitter& tx, double t, bool random) const {
+        return sum_direct(tx, t, random, 0);
+    }
+    // Whether the current boost's pulse is summed in two parts (longer than kDirectUi).
+    bool has_far_part() const { return two_part_[boost_]; }
     // The compression curve f.
     double sat(double v_lin) const;
     double v(Transmitter& tx, double t, bool random) const { return sat(v_lin(tx, t, random)); }
@@ -108,6 +160,27 @@ private:
     // sum skips bits whose pulse is all below that at the instant (the leading and trailing
     // samples of a settled response). Nothing else is cut.
     std::int64_t first_[kBoosts], last_[kBoosts];
+    // First sample index of the far part of each pulse (y_far / dt, rounded up).
+    std::int64_t far_first_[kBoosts];
+    bool two_part_[kBoosts];
+    static bool default_exact_;
+    bool exact_ = default_exact_;
+    // The tap tables of one boost code at one transmitter UI (built on first use).
+    struct FarTable {
+        int boost = -1;
+        double ui_tx = 0;
+        double y_far = 0;      // seconds
+        int taps = 0;          // far bits summed: a multiple of 64
+        int groups = 0;        // of 4 bits: taps / 4
+        // [(m * groups + q) * 16 + nibble]: group q holds the bits k_old + 4q .. + 3 (the
+        // oldest first), nibble bit i the bit k_old + 4q + i, tap taps - 1 - 4q - i
+        std::vector<float> sums;
+    };
+    mutable std::vector<FarTable> far_;
+    const FarTable& far_table(double ui_tx) const;
+    // The direct sum over the bits from k_min on (0: all; the near part: the bits after
+    // the far ones).
+    double sum_direct(Transmitter& tx, double t, bool random, std::int64_t k_min) const;
     // sat_lin_v evenly spaced (to 1e-9 of a step): the segment is found by division.
     bool sat_uniform_ = false;
     double sat_inv_step_ = 0;

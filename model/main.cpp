@@ -1,7 +1,8 @@
 // obrix-model: the command line.
 //
 //   obrix-model run --params FILE [--seed S] [--boost K] [--prbs 7|31] [--trace CSV]
-//                   [--scan CSV] [--jtol-steps N]
+//                   [--scan CSV] [--jtol-steps N] [--ppm P] [--gains G]
+//                   [--front-end tables|direct]
 //   obrix-model scenario NAME --params FILE [--seed S]
 //   obrix-model scenario list
 //
@@ -33,7 +34,8 @@ struct UsageError : std::runtime_error {
 const char* const kUsage =
     "usage: obrix-model run --params FILE [--seed S] [--boost K] [--prbs 7|31]\n"
     "                       [--trace CSV] [--scan CSV] [--jtol-steps N] [--ppm P]\n"
-    "                       [--gains G]   (G: the GAINS register, e.g. 0xb583)\n"
+    "                       [--gains G]   (G: the GAINS register, e.g. 0xa372)\n"
+    "                       [--front-end tables|direct]\n"
     "       obrix-model scenario NAME --params FILE [--seed S]\n"
     "       obrix-model scenario list\n";
 
@@ -79,7 +81,7 @@ Options parse(int argc, char** argv, int from, const std::vector<std::string>& k
 int cmd_run(int argc, char** argv) {
     const Options o = parse(argc, argv, 2,
                             {"--params", "--seed", "--boost", "--prbs", "--trace", "--scan",
-                             "--jtol-steps", "--ppm", "--gains"});
+                             "--jtol-steps", "--ppm", "--gains", "--front-end"});
     if (!o.positional.empty()) throw UsageError("unexpected argument " + o.positional[0]);
     if (!o.kv.count("--params")) throw UsageError("run needs --params FILE");
     const std::uint64_t seed =
@@ -92,6 +94,11 @@ int cmd_run(int argc, char** argv) {
     if (o.kv.count("--gains")) {
         to.write_gains = true;
         to.gains_value = static_cast<std::uint32_t>(to_int(o.kv.at("--gains"), "--gains", 0, 0xffff));
+    }
+    if (o.kv.count("--front-end")) {
+        const std::string fe = o.kv.at("--front-end");
+        if (fe != "tables" && fe != "direct") throw UsageError("--front-end: tables or direct");
+        FrontEnd::set_default_exact(fe == "direct");
     }
     const int jsteps = o.kv.count("--jtol-steps")
                            ? static_cast<int>(to_int(o.kv.at("--jtol-steps"), "--jtol-steps", 1, 20))
@@ -149,7 +156,8 @@ int cmd_run(int argc, char** argv) {
         fig("code_data_at_lock", tr.code_data);
         fig("code_data_pp", cs.pp);
         note("code_data is the mean of the locked loop's code over 256 cycles (it dithers over "
-             "code_data_pp codes peak to peak); code_edge is code_data + 16");
+             "code_data_pp codes peak to peak about the ramp of the frequency offset); "
+             "code_edge is code_data + 16");
         // 2. Sampling margin at the trained codes (deterministic).
         double per[2];
         const double mm = deterministic_margin(p, tr.boost, code_data, tr.trim[0], tr.trim[1],
@@ -185,6 +193,11 @@ int cmd_run(int argc, char** argv) {
         fig("jtol_minus200_uipp", jm.uipp);
         fig("jtol_1mhz_uipp", worst_of(jp.uipp, jm.uipp));
         fig("jtol_bits", static_cast<double>(jp.decisions + jm.decisions));
+        fig("code_data_pp_plus200", jp.code_pp_no_sj);
+        fig("code_data_pp_minus200", jm.code_pp_no_sj);
+        note("code_data_pp_plus200 and _minus200: the locked loop's data code at +200 and "
+             "-200 ppm without sinusoidal jitter, peak to peak over 500 cycles about the "
+             "ramp of the offset (the first trial of each jitter-tolerance search)");
         fig("jtol_steps", jsteps);
         if (jp.lock_failed || jm.lock_failed)
             note("a jitter-tolerance trial did not lock at its frequency offset: counted as failing");

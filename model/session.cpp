@@ -5,6 +5,7 @@
 #include <cmath>
 #include <limits>
 #include <stdexcept>
+#include <string>
 
 namespace obrix::model {
 
@@ -105,9 +106,13 @@ JtolTrial jtol_trial(const Params& p, std::uint64_t seed, const TrainOptions& o,
     const std::int64_t big = std::numeric_limits<std::int64_t>::max();
     lane.run_until([&]() { return lane.now() >= t_on + period; }, big);
     const std::uint32_t e0 = lane.logic().read(reg::kErrors);
+    std::vector<int> codes;
+    lane.set_cycle_hook([&]() { codes.push_back(lane.logic().out().code_data); });
     lane.start_measure();
     lane.run_until([&]() { return lane.now() >= t_on + (1 + periods) * period; }, big);
     const Measure m = lane.stop_measure();
+    lane.set_cycle_hook(nullptr);
+    r.code_pp = ramp_removed_pp(codes, ppm_code_ramp(ppm));
     r.errors = lane.logic().read(reg::kErrors) - e0;
     r.ber = m.ber.ber();
     r.log10_ber = m.ber.log10_ber();
@@ -144,6 +149,8 @@ JtolSearch jtol_search(const Params& p, std::uint64_t seed, const TrainOptions& 
             const JtolTrial t = jtol_trial(p, seed, o, ppm, a, kF, kPeriods, st);
             s.decisions += t.decisions;
             if (!t.locked) s.lock_failed = true;
+            if (a == 0.0)
+                s.code_pp_no_sj = t.locked ? t.code_pp : std::numeric_limits<double>::quiet_NaN();
             return t.locked && t.ber <= target;
         },
         hi, steps);
@@ -152,10 +159,33 @@ JtolSearch jtol_search(const Params& p, std::uint64_t seed, const TrainOptions& 
     return s;
 }
 
+double ramp_removed_pp(const std::vector<int>& codes, double ramp) {
+    if (codes.empty()) throw std::invalid_argument("ramp_removed_pp: no codes");
+    double mn = std::numeric_limits<double>::infinity(), mx = -mn;
+    int acc = 0;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        if (codes[i] < 0 || codes[i] >= kCodes)
+            throw std::invalid_argument("ramp_removed_pp: code " + std::to_string(codes[i]) +
+                                        " outside 0..63");
+        if (i == 0) acc = codes[0];
+        else {
+            int d = codes[i] - codes[i - 1];
+            if (d > 32) d -= 64;
+            if (d < -32) d += 64;
+            acc += d;
+        }
+        const double r = acc - ramp * static_cast<double>(i);
+        mn = std::min(mn, r);
+        mx = std::max(mx, r);
+    }
+    return mx - mn;
+}
+
 CodeStats code_stats(Lane& lane, int cycles) {
     Logic& L = lane.logic();
-    int last = L.out().code_data, acc = last, mn = acc, mx = acc;
+    int last = L.out().code_data, acc = last;
     double sum = 0;
+    std::vector<int> codes;
     for (int i = 0; i < cycles; ++i) {
         lane.run_ticks(2);
         int d = L.out().code_data - last;
@@ -164,14 +194,13 @@ CodeStats code_stats(Lane& lane, int cycles) {
         acc += d;
         last = L.out().code_data;
         sum += acc;
-        mn = std::min(mn, acc);
-        mx = std::max(mx, acc);
+        codes.push_back(last);
     }
     CodeStats c;
     c.mean = std::fmod(sum / cycles, 64.0);
     if (c.mean < 0) c.mean += 64;
     c.mean_code = static_cast<int>(std::lround(c.mean)) & 63;
-    c.pp = mx - mn;
+    c.pp = ramp_removed_pp(codes, ppm_code_ramp(lane.tx().config().ppm));
     return c;
 }
 

@@ -85,6 +85,7 @@ struct JtolTrial {
     double log10_ber = 0.0;
     std::int64_t decisions = 0;
     std::uint32_t errors = 0;  // ERRORS register counted during the estimate
+    double code_pp = 0;        // ramp_removed_pp of the data code over the estimate
 };
 JtolTrial jtol_trial(const Params& p, std::uint64_t seed, const TrainOptions& o, double ppm,
                      double a_uipp, double f_hz, int periods, Stats& st);
@@ -106,19 +107,34 @@ struct JtolSearch {
     std::int64_t decisions = 0;
     bool lock_failed = false;
     bool hit_top = false;
+    // The trial without sinusoidal jitter (the bisection's first): the locked loop's dither
+    // at the offset (ramp_removed_pp over its estimate, 500 cycles); NaN if it did not lock.
+    double code_pp_no_sj = 0;
 };
 JtolSearch jtol_search(const Params& p, std::uint64_t seed, const TrainOptions& o, double ppm,
                        double hi, int steps, double target, Stats& st);
 
 // The data code of a locked lane over `cycles` clk_i cycles: its mean (unwrapped modulo 64,
-// rounded, back into 0..63) and its peak-to-peak span in codes. A bang-bang loop dithers;
-// the mean is the code to hand on, not the code of one instant.
+// rounded, back into 0..63) and its peak-to-peak span in codes about the ramp that the
+// transmitter's frequency offset asks for (ramp_pp). A bang-bang loop dithers; the mean is
+// the code to hand on, not the code of one instant (at 0 ppm; at an offset it is the
+// middle of a ramp).
 struct CodeStats {
     int mean_code = 0;
     double mean = 0;  // unrounded, in 0..64
-    int pp = 0;
+    double pp = 0;
 };
 CodeStats code_stats(Lane& lane, int cycles);
+
+// The code ramp of a frequency offset, in codes a clk_i cycle: a transmitter faster by ppm
+// makes the data arrive earlier, a smaller code: -ppm 1e-6 x 128 UI x 32 codes a UI.
+inline double ppm_code_ramp(double ppm) { return -ppm * 1e-6 * 128.0 * 32.0; }
+
+// Peak to peak of a sequence of data codes (one a clk_i cycle, 0..63) unwrapped modulo 64
+// (a step of more than 32 codes either way is read as the shorter way round), less the
+// straight line ramp * i: the loop's dither and wander about the ramp of a frequency
+// offset. Throws std::invalid_argument for an empty sequence or a code outside 0..63.
+double ramp_removed_pp(const std::vector<int>& codes, double ramp);
 
 // Horizontal margin scan on a trained lane: CTRL.hold_codes, then each code offset in
 // [lo, hi] through OVERRIDE, settle, estimate over `words` words. The offsets are then

@@ -4,16 +4,27 @@
 // 6 + FRAC_BITS bits that wraps modulo 64 codes); its frequency is in the same units per
 // clk_i cycle. With v the vote sum of a word (vote_i, -128..128, early minus late), every
 // running cycle:
-//   proportional  p    = v * 2^FRAC_BITS >>> kp             (v / 2^kp codes)
-//   integral      f   <= sat(f + (v * 2^FRAC_BITS >>> ki))   (adds v / 2^ki codes per cycle
-//                                                            to the frequency, saturated
-//                                                            at +-4 codes per cycle)
-//   step          s    = clamp(p + f(new), -4, +4) codes
-//   phase         phi <= phi + s   (modulo 64 codes)
-// (>>> an arithmetic right shift, rounding down). The integral path accumulates the vote
-// sum already shifted by ki, so the frequency that acquisition has learnt is kept when the
-// gains change to the tracking ones. kp and ki come from GAINS: the acquisition pair while
-// track_i is low, the tracking pair while it is high.
+//   saturated vote  u    = clamp(v, -16, +16)
+//   proportional    p    = (u / 16) * 4 codes / 2^kp          (at most 4 >> kp codes)
+//   integral        f   <= sat(f + (u / 16) * 1 code / 2^ki)  (adds at most 2^-ki codes
+//                                                             per cycle per cycle,
+//                                                             saturated at +-2 codes
+//                                                             per cycle: +-488 ppm)
+//   step            s    = clamp(p + f(new), -4, +4) codes
+//   phase           phi <= phi + s   (modulo 64 codes)
+// p and the increment of f are the magnitude |u| shifted right, then given the sign of u
+// (rounded toward zero: a vote sum of either sign below the resolution adds nothing, so
+// rounding never pushes the frequency one way). Saturating the vote sum makes the loop a
+// bang-bang loop whose steps do not depend on the number of transitions of a word: every
+// word with a clear majority (|v| >= 16; a word of a 128-bit PRBS has about 64
+// transitions) moves the phase by the full proportional step and the frequency by the
+// full integral step, and only a word whose votes nearly balance (the clock on the
+// crossing) moves them less. The slew, the dither and the loop's stability are then set by
+// kp and ki alone (the note "CDR loop design: gains, latency and dither" has the analysis
+// and the model's runs that chose the reset gains). The integral path holds what it has
+// learnt when the gains change from the acquisition to the tracking pair. kp and ki come
+// from GAINS: the acquisition pair while track_i is low, the tracking pair while it is
+// high.
 //
 // Output: the data code is floor(phi) + code_offset (modulo 64), code_offset two's
 // complement (OVERRIDE.code_offset). The output register code_data_o moves towards that
@@ -34,8 +45,9 @@
 // edge k) changes phi and code_data_o/code_edge_o at edge k+1 (one cycle).
 //
 // Parameters:
-//   FRAC_BITS  fraction bits of phase and frequency, legal 10..20 (default 16: v = 1 at the
-//              largest shift, 15, still moves the frequency)
+//   FRAC_BITS  fraction bits of phase and frequency, legal 10..20 (default 16). The
+//              smallest nonzero increment of f is 2^-(ki+4) codes a cycle (|u| = 1); below
+//              2^-FRAC_BITS it rounds to 0 (at 16 bits, for ki 13..15 and |u| small)
 //
 // Ports:
 //   clk_i, rst_ni   125 MHz clock, asynchronous active-low reset (phase, frequency, codes
@@ -70,13 +82,19 @@ module cdr_loop #(
   end
 
   localparam int unsigned PW = 6 + FRAC_BITS;   // phase width (wraps modulo 64 codes)
-  localparam int unsigned AW = FRAC_BITS + 12;  // arithmetic width: |v| * 2^F < 2^(F+8)
+  localparam int unsigned AW = FRAC_BITS + 5;   // arithmetic width: |p| + |f| <= 6 codes
   localparam logic signed [AW-1:0] StepMax = AW'(4) <<< FRAC_BITS;  // 4 codes
   localparam logic signed [AW-1:0] StepMin = -StepMax;
+  localparam logic signed [AW-1:0] FreqMax = AW'(2) <<< FRAC_BITS;  // 2 codes a cycle
+  localparam logic signed [AW-1:0] FreqMin = -FreqMax;
+  localparam logic signed [8:0]    VoteSat = 9'sd16;                // saturation of v
 
   logic [PW-1:0]        phase_q, phase_d;
   logic signed [AW-1:0] freq_q, freq_d;
-  logic signed [AW-1:0] v_scaled, prop, finc, fsum, step;
+  logic signed [AW-1:0] prop, finc, fsum, step;
+  logic [AW-1:0]        umag, pmag, fmag;   // |u| as a code, and its shifted magnitudes
+  logic signed [8:0]    u;
+  logic                 uneg;
   logic [3:0]           kp, ki;
   logic [5:0]           target, diff, code_d;
 
@@ -84,14 +102,22 @@ module cdr_loop #(
   assign ki = track_i ? ki_trk_i : ki_acq_i;
 
   always_comb begin
-    v_scaled = AW'(vote_i) <<< FRAC_BITS;
-    prop     = v_scaled >>> kp;
-    finc     = v_scaled >>> ki;
-    fsum     = freq_q + finc;       // |freq_q| <= 4 codes, |finc| <= 128 codes: no overflow
-    if (fsum > StepMax)      freq_d = StepMax;
-    else if (fsum < StepMin) freq_d = StepMin;
+    // Saturated vote sum, then its magnitude (0..16) and sign.
+    if (vote_i > VoteSat)       u = VoteSat;
+    else if (vote_i < -VoteSat) u = -VoteSat;
+    else                        u = vote_i;
+    uneg = u[8];
+    umag = AW'(uneg ? 9'(-u) : u);
+    // (|u| / 16) * 4 codes = |u| * 2^(FRAC_BITS-2); (|u| / 16) * 1 code = |u| * 2^(FRAC_BITS-4).
+    pmag = (umag << (FRAC_BITS - 2)) >> kp;
+    fmag = (umag << (FRAC_BITS - 4)) >> ki;
+    prop = uneg ? -$signed(pmag) : $signed(pmag);
+    finc = uneg ? -$signed(fmag) : $signed(fmag);
+    fsum = freq_q + finc;           // |freq_q| <= 2 codes, |finc| <= 1 code: no overflow
+    if (fsum > FreqMax)      freq_d = FreqMax;
+    else if (fsum < FreqMin) freq_d = FreqMin;
     else                     freq_d = fsum;
-    step = prop + freq_d;
+    step = prop + freq_d;           // |prop| <= 4 codes, |freq_d| <= 2 codes
     if (step > StepMax)      step = StepMax;
     else if (step < StepMin) step = StepMin;
 

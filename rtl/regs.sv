@@ -10,8 +10,9 @@
 // STATUS[16] prbs_sync (the checker is in sync) is a field beyond docs/logic.md's first
 // list, recorded there.
 //
-// Reset values: CTRL start 0, prbs31 0, boost 7, hold_codes 0; GAINS kp_acq 3, ki_acq 8,
-// kp_trk 5, ki_trk 11; OVERRIDE code_offset 0, trim_force 0, trim_value 32; TIMEOUT
+// Reset values: CTRL start 0, prbs31 0, boost 7, hold_codes 0; GAINS kp_acq 2, ki_acq 7,
+// kp_trk 3, ki_trk 10 (0xa372, from the analysis of the note "CDR loop design: gains,
+// latency and dither"); OVERRIDE code_offset 0, trim_force 0, trim_value 32; TIMEOUT
 // cal_step_wait 16, cal_avg_cycles 16, acq_cycles_x64 64, timeout_x256 255.
 //
 // Ports:
@@ -84,10 +85,10 @@ module regs (
       prbs31_o         <= 1'b0;
       boost_o          <= 3'd7;
       hold_codes_o     <= 1'b0;
-      kp_acq_o         <= 4'd3;
-      ki_acq_o         <= 4'd8;
-      kp_trk_o         <= 4'd5;
-      ki_trk_o         <= 4'd11;
+      kp_acq_o         <= 4'd2;
+      ki_acq_o         <= 4'd7;
+      kp_trk_o         <= 4'd3;
+      ki_trk_o         <= 4'd10;
       code_offset_o    <= 6'd0;
       trim_force_o     <= 1'b0;
       trim_value_o     <= 6'd32;

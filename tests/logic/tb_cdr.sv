@@ -1,7 +1,8 @@
 // tb_cdr: cdr_loop never steps more than 4 codes a cycle, wraps modulo 64 both ways, keeps
-// the edge code at data + 16, has the gains it claims (a factor of 2 fails), a real
-// integral path (the code keeps moving after the votes stop), hold, offset and a one-cycle
-// latency. Icarus (-g2012).
+// the edge code at data + 16, saturates the vote sum at +-16, has the gains it claims (a
+// factor of 2 fails), rounds a vote sum below its resolution to nothing, has a real
+// integral path (the code keeps moving after the votes stop) whose frequency saturates at
+// +-2 codes a cycle, hold, offset and a one-cycle latency. Icarus (-g2012).
 `timescale 1ns/1ps
 module tb_cdr;
 `include "tb_check.svh"
@@ -88,66 +89,119 @@ module tb_cdr;
     check(all4, "cdr: vote -128 steps exactly -4 codes a cycle");
     check(wrapped_down, "cdr: the code wraps from 0..3 to 60..63 going down");
 
-    // Proportional gain: clear, then vote +8 at kp 2: 8 / 4 = 2 codes a cycle.
+    // Proportional step: (u / 16) * 4 codes >> kp with u the vote sum saturated at +-16.
+    // Clear, then vote +8 at kp 0: 8 / 16 * 4 = 2 codes a cycle (a factor of 2 either way,
+    // or no saturation, gives 1 or 4).
     run = 1'b0; clear = 1'b1; vote = '0;
     cycles(20);
     check(code_d == 6'd0, "cdr: clear brings the code back to 0", $sformatf("code %0d", code_d));
-    clear = 1'b0; run = 1'b1; kp_a = 4'd2; ki_a = 4'd15; vote = 9'sd8;
+    clear = 1'b0; run = 1'b1; kp_a = 4'd0; ki_a = 4'd15; vote = 9'sd8;
     all2 = 1'b1;
     for (int i = 0; i < 10; i++) begin
       c0 = code_d;
       cycles(1);
       if (wdiff(code_d, c0) != 2) all2 = 1'b0;
     end
-    check(all2, "cdr: vote +8 at kp 2 steps +2 codes a cycle");
-    // Tracking gains are used with track high: kp_t 3 gives 1 code a cycle, and -8 moves down.
-    track = 1'b1; kp_t = 4'd3; ki_t = 4'd15; vote = -9'sd8;
-    all2 = 1'b1;
-    for (int i = 0; i < 10; i++) begin
-      c0 = code_d;
+    check(all2, "cdr: vote +8 at kp 0 steps +2 codes a cycle");
+    // Saturation of the vote sum: +16 and +100 at kp 2 both step 1 code a cycle (a linear
+    // path would step 1 and 6.25, clamped to 4).
+    kp_a = 4'd2;
+    for (int k = 0; k < 2; k++) begin
+      vote = (k == 0) ? 9'sd16 : 9'sd100;
       cycles(1);
-      if (wdiff(code_d, c0) != -1) all2 = 1'b0;
+      all2 = 1'b1;
+      for (int i = 0; i < 10; i++) begin
+        c0 = code_d;
+        cycles(1);
+        if (wdiff(code_d, c0) != 1) all2 = 1'b0;
+      end
+      check(all2, $sformatf("cdr: vote +%0d at kp 2 steps +1 code a cycle (vote saturated at 16)",
+                            (k == 0) ? 16 : 100));
     end
-    check(all2, "cdr: tracking pair selected by track: vote -8 at kp_trk 3 steps -1 code a cycle");
+    // Tracking gains are used with track high: kp_trk 3 (kp_acq 0 would give 4 codes) and
+    // vote -100 give -0.5 codes a cycle: -10 codes in 20 cycles.
+    track = 1'b1; kp_a = 4'd0; kp_t = 4'd3; ki_t = 4'd15; vote = -9'sd100;
+    cycles(1);
+    c0 = code_d;
+    cycles(20);
+    check(wdiff(code_d, c0) == -10,
+          "cdr: tracking pair selected by track: vote -100 at kp_trk 3 moves -10 codes in 20 cycles",
+          $sformatf("moved %0d", wdiff(code_d, c0)));
 
-    // Integral path: kp 15 (proportional 1/2^15 of a code per vote), ki 4: vote +16 adds one
-    // code a cycle to the frequency (saturating at 4); after the votes stop the code goes on
-    // moving at that frequency.
+    // Rounding toward zero: vote -1 at kp 15, ki 15 is below the resolution of both paths
+    // (1/16 * 4 codes >> 15 and 1/16 code >> 15 are under 2^-16) and must add nothing; a
+    // rounding down would add -1 LSB a cycle to the frequency and move the code by about
+    // -7.6 codes in 1000 cycles.
     run = 1'b0; clear = 1'b1; vote = '0; track = 1'b0;
     cycles(20);
-    clear = 1'b0; run = 1'b1; kp_a = 4'd15; ki_a = 4'd4; vote = 9'sd16;
-    cycles(1);
+    clear = 1'b0; run = 1'b1; kp_a = 4'd15; ki_a = 4'd15; vote = -9'sd1;
+    cycles(1000);
+    check(code_d == 6'd0, "cdr: a vote sum below the resolution (-1 at kp 15, ki 15) moves nothing",
+          $sformatf("code %0d after 1000 cycles", code_d));
+
+    // Integral path: kp 15 (proportional step 1/2^15 code), ki 4: a vote sum of +16 adds
+    // 1/16 code a cycle to the frequency each cycle, so after n cycles f = n/16 and the
+    // phase n(n+1)/32 codes: 8.5 after 16 cycles (code 8; ki 3 or 5 gives 17 or 4). A
+    // first-order loop would not move. A vote sum of +100 is saturated: the same.
+    for (int k = 0; k < 2; k++) begin
+      run = 1'b0; clear = 1'b1; vote = '0;
+      cycles(20);
+      clear = 1'b0; run = 1'b1; kp_a = 4'd15; ki_a = 4'd4; vote = (k == 0) ? 9'sd16 : 9'sd100;
+      cycles(16);
+      check(code_d == 6'd8,
+            $sformatf("cdr: integral path at ki 4: vote +%0d for 16 cycles reaches code 8",
+                      (k == 0) ? 16 : 100),
+            $sformatf("code %0d", code_d));
+    end
+    // The frequency saturates at 2 codes a cycle: at ki 0 a saturated vote adds 1 code a
+    // cycle per cycle, so the steps go 1, 2, 2, 2 (a range of 4 would give 1, 2, 3, 4).
+    run = 1'b0; clear = 1'b1; vote = '0;
+    cycles(20);
+    clear = 1'b0; run = 1'b1; kp_a = 4'd15; ki_a = 4'd0; vote = 9'sd16;
     steps.delete();
     for (int i = 0; i < 6; i++) begin
       c0 = code_d;
       cycles(1);
       steps.push_back(wdiff(code_d, c0));
     end
-    // f after cycle n is n codes (saturating at 4): steps 2, 3, 4, 4, ... (the first cycle
-    // already added 1). A first-order loop would give 0.
-    check(steps[0] == 2 && steps[1] == 3 && steps[2] == 4 && steps[3] == 4,
-          "cdr: integral path ramps the step 2, 3, 4, 4 at ki 4, vote 16",
-          $sformatf("steps %0d %0d %0d %0d", steps[0], steps[1], steps[2], steps[3]));
+    check(steps[0] == 1 && steps[1] == 2 && steps[2] == 2 && steps[3] == 2 && steps[5] == 2,
+          "cdr: integral path at ki 0 ramps the step 1, 2, 2, 2 (frequency saturated at 2 codes)",
+          $sformatf("steps %0d %0d %0d %0d %0d %0d", steps[0], steps[1], steps[2], steps[3],
+                    steps[4], steps[5]));
     vote = '0;
     cycles(1);
     n_moving = 0;
     for (int i = 0; i < 8; i++) begin
       c0 = code_d;
       cycles(1);
-      if (wdiff(code_d, c0) == 4) n_moving++;
+      if (wdiff(code_d, c0) == 2) n_moving++;
     end
     check(n_moving == 8, "cdr: with the votes at 0 the learnt frequency keeps the code moving",
-          $sformatf("%0d of 8 cycles moved 4 codes", n_moving));
+          $sformatf("%0d of 8 cycles moved 2 codes", n_moving));
     // The learnt frequency survives the change to the tracking gains.
     track = 1'b1; kp_t = 4'd15; ki_t = 4'd12;
     n_moving = 0;
     for (int i = 0; i < 8; i++) begin
       c0 = code_d;
       cycles(1);
-      if (wdiff(code_d, c0) == 4) n_moving++;
+      if (wdiff(code_d, c0) == 2) n_moving++;
     end
     check(n_moving == 8, "cdr: the frequency is kept when the gains change to tracking",
-          $sformatf("%0d of 8 cycles moved 4 codes", n_moving));
+          $sformatf("%0d of 8 cycles moved 2 codes", n_moving));
+    // And the negative direction: vote -16 at ki 0 brings the frequency to -2 codes a
+    // cycle (from +2: +1, 0, -1, -2 after four cycles), where it saturates.
+    track = 1'b0; ki_a = 4'd0; vote = -9'sd16;
+    cycles(6);
+    vote = '0;
+    cycles(1);
+    n_moving = 0;
+    for (int i = 0; i < 8; i++) begin
+      c0 = code_d;
+      cycles(1);
+      if (wdiff(code_d, c0) == -2) n_moving++;
+    end
+    check(n_moving == 8, "cdr: a negative vote sum saturates the frequency at -2 codes a cycle",
+          $sformatf("%0d of 8 cycles moved -2 codes", n_moving));
 
     // Hold: nothing moves with the largest vote.
     track = 1'b0; kp_a = 4'd0; ki_a = 4'd0; vote = 9'sd128; hold = 1'b1;
@@ -172,8 +226,11 @@ module tb_cdr;
     offset = 6'd0;
     cycles(10);
 
-    // Latency: with the loop running, a vote on vote_i after edge k moves the code at k+1.
-    hold = 1'b0; kp_a = 4'd0; ki_a = 4'd15; vote = '0; run = 1'b1;
+    // Latency: with the loop running, a vote on vote_i after edge k moves the code at k+1
+    // (cleared first: no learnt frequency).
+    hold = 1'b0; run = 1'b0; clear = 1'b1; vote = '0;
+    cycles(20);
+    clear = 1'b0; kp_a = 4'd0; ki_a = 4'd15; run = 1'b1;
     cycles(3);
     @(negedge clk);
     c0 = code_d;

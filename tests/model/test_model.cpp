@@ -1,6 +1,8 @@
 // Tests of obrix-model: the front end and the error-rate estimate on signals with a known
 // answer, the worst-of-two picks in both orders, the calibration against known offsets,
-// the loop latency, and the parameter reader on bad files (through the command line).
+// the loop latency, the two-part sum of a long pulse against the direct one, the locked
+// loop's dither at the reset gains, and the parameter reader on bad files (through the
+// command line).
 //
 //   obrix-model-tests --tool BUILD/bin/obrix-model --cases tests/cases/model --work DIR
 //
@@ -8,6 +10,7 @@
 #include <sys/stat.h>
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -321,6 +324,161 @@ void test_lane() {
     }
 }
 
+// ---------------------------------------------------------------- the two-part front end
+// A long pulse (8192 samples at UI/16: 512 UI, the most the block bench writes): a main
+// pulse of 0.2 V, a tail of 1 % of the peak decaying over 40 UI and a floor of +-3 uV of
+// numerical noise on every sample, so that every sample is kept. The two-part sum must stay
+// within 0.1 % of the peak of the direct sum, at 0 and +-200 ppm, with random jitter and up
+// to 8 UIpp of sinusoidal jitter; the far part must matter (leaving it out is far off).
+Params long_pulse() {
+    Params p = lossless();
+    p.source = "long pulse";
+    p.pulse_dt_s = kUI / 16;
+    p.pulse_t0_s = 0;
+    std::uint64_t z = 12345;
+    for (int b = 0; b < kBoosts; ++b) {
+        p.pulse[b].assign(8192, 0.0);
+        for (int i = 0; i < 8192; ++i) {
+            const double t = i / 16.0;  // UI
+            const double main = t < 4 ? kA * std::sin(3.14159265358979 * t / 4) * std::sin(3.14159265358979 * t / 4) : 0;
+            const double tail = t > 2 ? 0.01 * kA * std::exp(-(t - 2) / 40) * (1 - std::exp(-(t - 2))) : 0;
+            z = z * 6364136223846793005ull + 1442695040888963407ull;
+            const double floor_uv = 3e-6 * (2.0 * static_cast<double>(z >> 11) / 9007199254740992.0 - 1.0);
+            p.pulse[b][i] = main + tail + floor_uv;
+        }
+    }
+    p.rj_tx_s_rms = 0.625e-12;
+    p.rj_clk_s_rms = 0.3e-12;
+    return p;
+}
+
+void test_two_part_front_end() {
+    const Params p = long_pulse();
+    const FrontEnd fe(p);
+    check(fe.has_far_part() && !fe.exact(), "a 512-UI pulse is summed in two parts");
+    Params pn = p;  // the same pulse without its far part
+    for (int b = 0; b < kBoosts; ++b)
+        for (int i = static_cast<int>((0.5 * 4 + FrontEnd::kNearUi + 1) * 16); i < 8192; ++i) pn.pulse[b][i] = 0;
+    const FrontEnd fn(pn);
+    const double tol = 1e-3 * kA;
+    struct Case { double ppm, sj; };
+    for (const Case c : {Case{0, 0}, Case{200, 1}, Case{-200, 8}}) {
+        TxConfig tc;
+        tc.ppm = c.ppm;
+        Transmitter tx(p, tc, 3), tn(p, tc, 3);
+        tx.set_sj(c.sj, 1e6, 0.0);
+        tn.set_sj(c.sj, 1e6, 0.0);
+        double worst = 0, far = 0;
+        for (int i = 0; i < 20000; ++i) {
+            const double t = (1100 + 0.731 * i) * kUI;
+            for (bool rnd : {false, true}) {
+                const double d = fe.v_lin_direct(tx, t, rnd);
+                worst = std::max(worst, std::fabs(fe.v_lin(tx, t, rnd) - d));
+                far = std::max(far, std::fabs(fn.v_lin_direct(tn, t, rnd) - d));
+            }
+        }
+        const std::string what = std::to_string(c.ppm) + " ppm, " + std::to_string(c.sj) + " UIpp";
+        check(worst <= tol, "two-part front end within 0.1 % of the peak of the direct sum at " + what +
+                                " (largest difference " + std::to_string(worst * 1e6) + " uV)");
+        check(far > 10 * tol, "the far part matters at " + what + " (" + std::to_string(far * 1e3) +
+                                  " mV without it)");
+    }
+    // Silent bits (the transmitter off) take the direct sum: 0 V.
+    {
+        TxConfig tc;
+        tc.off = true;
+        Transmitter tx(p, tc, 3);
+        check(fe.v_lin(tx, 2000 * kUI, true) == 0.0, "a silent transmitter gives 0 V through the two-part sum");
+    }
+    // The deterministic margin through either sum.
+    double per[2];
+    const double m_tab = deterministic_margin(p, 7, 16, 32, 32, 7, 1016, per);
+    FrontEnd::set_default_exact(true);
+    const double m_dir = deterministic_margin(p, 7, 16, 32, 32, 7, 1016, per);
+    FrontEnd::set_default_exact(false);
+    near(m_tab, m_dir, tol, "margin of the long pulse: two-part sum against the direct one");
+    // A pulse of at most kDirectUi (the synthetic file) is summed directly: identical.
+    {
+        const Params q = read_params(g_cases + "/synthetic.params");
+        const FrontEnd fq(q);
+        TxConfig tc;
+        tc.ppm = 200;
+        Transmitter tx(q, tc, 3);
+        tx.set_sj(1, 1e6, 0.0);
+        bool same = !fq.has_far_part();
+        for (int i = 0; i < 2000; ++i) {
+            const double t = (300 + 0.377 * i) * kUI;
+            same = same && fq.v_lin(tx, t, true) == fq.v_lin_direct(tx, t, true);
+        }
+        check(same, "the synthetic file's 32-UI pulse is summed directly, unchanged");
+    }
+}
+
+// ---------------------------------------------------------------- the loop's dither
+// ramp_removed_pp on codes with a known answer, then the locked loop at the reset gains on
+// the committed synthetic file: it follows +-200 ppm with a dither of about +-2 codes (the
+// loop's design gives 3 to 5 codes peak to peak; the earlier loop, whose step was the vote
+// sum over 2^kp, dithered over 13), and a doubled tracking step dithers more.
+void test_loop() {
+    {
+        // A ramp of -1 code a cycle wrapping through 0, with a triangle of +-2 codes on it.
+        std::vector<int> c;
+        for (int i = 0; i < 300; ++i) {
+            const int tri = (i % 8) < 4 ? (i % 8) - 2 : 6 - (i % 8);  // -2 -1 0 1 2 1 0 -1
+            c.push_back((((-i + tri) % 64) + 64) % 64);
+        }
+        near(ramp_removed_pp(c, -1.0), 4.0, 1e-12, "ramp_removed_pp: +-2 on a ramp of -1 a cycle is 4");
+        check(ramp_removed_pp(c, +1.0) > 500, "ramp_removed_pp: the ramp of the wrong sign is not removed");
+        check(ramp_removed_pp(c, -0.5) > 100, "ramp_removed_pp: half the ramp is not removed");
+        near(ramp_removed_pp(c, ppm_code_ramp(244.140625)), 4.0, 1e-9,
+             "ppm_code_ramp: 244.14 ppm is -1 code a cycle");
+        bool threw = false;
+        try {
+            ramp_removed_pp({}, 0.0);
+        } catch (const std::invalid_argument&) {
+            threw = true;
+        }
+        check(threw, "ramp_removed_pp: no codes is an error");
+        threw = false;
+        try {
+            ramp_removed_pp({3, 64, 5}, 0.0);
+        } catch (const std::invalid_argument&) {
+            threw = true;
+        }
+        check(threw, "ramp_removed_pp: a code of 64 is an error");
+    }
+    const Params p = read_params(g_cases + "/synthetic.params");
+    double pp_reset = 0;
+    for (double ppm : {0.0, 200.0, -200.0}) {
+        TxConfig c;
+        c.ppm = ppm;
+        Lane lane(p, c, 1);
+        const TrainResult r = train(lane, TrainOptions());
+        check(r.locked, "synthetic file locks at " + std::to_string(ppm) + " ppm");
+        if (!r.locked) continue;
+        const CodeStats cs = code_stats(lane, 256);
+        if (ppm == 0.0) pp_reset = cs.pp;
+        check(cs.pp >= 1 && cs.pp <= 6, "reset gains at " + std::to_string(ppm) +
+                                            " ppm: the locked code's dither about the ramp is 1 to 6 "
+                                            "codes peak to peak (got " + std::to_string(cs.pp) + ")");
+    }
+    {
+        // kp_trk 2 (step 1 code) in place of 3 (0.5 code): about twice the dither.
+        Lane lane(p, TxConfig(), 1);
+        TrainOptions o;
+        o.write_gains = true;
+        o.gains_value = 0xa272;
+        const TrainResult r = train(lane, o);
+        check(r.locked, "synthetic file locks with GAINS 0xa272");
+        if (r.locked) {
+            const CodeStats cs = code_stats(lane, 256);
+            check(cs.pp >= 1.5 * pp_reset, "a tracking step twice the reset one dithers at least 1.5 "
+                                           "times as much (" + std::to_string(cs.pp) + " against " +
+                                           std::to_string(pp_reset) + ")");
+        }
+    }
+}
+
 // ---------------------------------------------------------------- the command line
 void test_cli() {
     const std::string good = g_work + "/lossless.params";
@@ -428,6 +586,9 @@ void test_cli() {
         check(u.rc != 0 && u.out.empty(), "an unknown scenario fails");
         const CliResult o = cli("run --params " + good + " --bogus 1");
         check(o.rc != 0 && o.out.empty(), "an unknown option fails");
+        const CliResult fe = cli("run --params " + good + " --front-end fast");
+        check(fe.rc == 2 && fe.out.empty() && fe.err.find("--front-end") != std::string::npos,
+              "an unknown --front-end fails, naming the option");
     }
     // The logic bench fails (non-zero exit, "could not run") on a file the model rejects,
     // and on a missing one, rather than printing a figure.
@@ -476,7 +637,8 @@ int main(int argc, char** argv) {
     mkdir(g_work.c_str(), 0755);
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
         {"estimate", test_estimate}, {"front end", test_front_end}, {"margin", test_margin},
-        {"lane", test_lane},         {"command line", test_cli}};
+        {"lane", test_lane},         {"two-part front end", test_two_part_front_end},
+        {"loop", test_loop},         {"command line", test_cli}};
     for (const auto& g : groups) {
         const int f0 = g_fail;
         try {

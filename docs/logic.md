@@ -77,7 +77,7 @@ All fields are LSB first; reset values in brackets.
 | addr | name | fields |
 |---|---|---|
 | 0 | CTRL | [0] start: 1 runs the sequence from RESET (rising edge seen: write 0, then 1; from any state) [0]; [1] prbs31: 0 PRBS7, 1 PRBS31 [0]; [4:2] boost [7]; [5] hold_codes: the loop stops moving the codes [0] |
-| 1 | GAINS | [3:0] kp_acq [3]; [7:4] ki_acq [8]; [11:8] kp_trk [5]; [15:12] ki_trk [11]: each a right shift of the vote sum, for the proportional path (kp) and for what the integral path adds to its running sum (ki); larger is lower gain (Phase detector and loop) |
+| 1 | GAINS | [3:0] kp_acq [2]; [7:4] ki_acq [7]; [11:8] kp_trk [3]; [15:12] ki_trk [10]: each a right shift, of the proportional step (4 codes >> kp at a saturated vote sum) and of what the integral path adds to the frequency each cycle (1 code a cycle >> ki at a saturated vote sum); larger is lower gain; reset value 0xa372 (Phase detector and loop) |
 | 2 | OVERRIDE | [5:0] code_offset, two's complement, added to the data code that leaves the loop (margin scan) [0]; [6] trim_force [0]; [12:7] trim_value, applied to all four trims while trim_force is 1 [32] |
 | 3 | TIMEOUT | [7:0] cal_step_wait in cycles [16]; [15:8] cal_avg_cycles [16]; [23:16] acq_cycles_x64 [64]; [31:24] timeout_x256, the time-out of every state in units of 256 cycles [255] |
 | 4 | STATUS (read) | [3:0] state; [4] lock; [5] cal_done (the search ended, passed or failed); [6] cal_fail; [10:7] cal_fail_mask (bit 0 de, 1 do, 2 ee, 3 eo); [11] timeout; [15:12] state that timed out; [16] prbs_sync: the PRBS checker is in sync |
@@ -153,13 +153,27 @@ then d[n], e[n], d[n+1] for n = 0..126. The vote sum therefore runs from -128 to
 
 The loop, per `clk_i` cycle while it runs (ACQ, TRACK, CHECK, LOCKED, and CTRL.hold_codes
 0), with v the vote sum, phase phi and frequency f in codes held as fixed point with 16
-fraction bits (phi wraps modulo 64 codes), >> an arithmetic right shift (rounding down):
-- proportional: p = v x 2^16 >> kp (v / 2^kp codes);
-- integral: f = f + (v x 2^16 >> ki), saturated at +-4 codes a cycle. The integral path
-  adds the shifted vote sum, so the frequency learnt in ACQ is kept when the gains change
-  to the tracking pair;
+fraction bits (phi wraps modulo 64 codes):
+- saturated vote sum: u = v clamped to -16 .. +16;
+- proportional: p = (u / 16) x 4 codes / 2^kp: the full step 4 >> kp codes for every
+  word with a clear majority (|v| >= 16), less only for a word whose votes nearly balance;
+- integral: f = f + (u / 16) x 1 code / 2^ki, saturated at +-2 codes a cycle (+-488 ppm of
+  a 16 Gb/s stream: a code a cycle is 1 / (32 x 128) UI a UI, 244 ppm). The integral path
+  adds the increment, so the frequency learnt in ACQ is kept when the gains change to the
+  tracking pair;
+- p and the increment of f are rounded toward zero at 2^-16 codes (a vote sum too small
+  for the resolution adds nothing of either sign);
 - step: s = p + f (the new f), clamped to -4 .. +4 codes; phi = phi + s.
 kp, ki are the acquisition pair in ACQ, the tracking pair in TRACK, CHECK and LOCKED.
+Saturating the vote sum makes the step independent of the number of transitions in a word
+(a 128-bit PRBS word has about 64), so the loop's slew, dither and stability follow from
+kp, ki and the latency alone. At the reset gains: acquisition step 1 code a cycle (slew
+limit 1 code a cycle, 244 ppm of phase ramp by the proportional path alone), integral
+1/128 code a cycle per cycle; tracking step 0.5 code a cycle, integral 1/1024 code a cycle
+per cycle. A bang-bang loop with a step of delta codes and a latency of d cycles dithers
+over about (2d + 1) delta codes peak to peak; with d about 2.4 (below) the tracking gains
+dither over about 3 to 5 codes (+-2). The design, with the model's runs that chose these
+values, is in the note "CDR loop design: gains, latency and dither".
 The data code's target is floor(phi) + OVERRIDE.code_offset (modulo 64); `code_data_o`
 moves towards it by at most 4 codes a cycle, the shorter way round, so a change of the
 offset or a clear never makes the interpolator jump (while the loop runs it follows the
@@ -169,7 +183,11 @@ so a margin scan holds the loop and moves the offset. In RESET and CAL phi and f
 Latency, in `clk_i` edges: the gearbox presents a word after edge j (it took the later
 half at the falling edge of `clk_250_i` a quarter `clk_i` period before edge j); the
 vote sum of that word is registered at edge j+1; phi and `code_data_o`, `code_edge_o`
-change at edge j+2.
+change at edge j+2. With the deserialiser's latency (`latency_ui` of the model's
+parameter file; 50 UI in the synthetic file) and the word's own length, the code set at
+edge j+2 comes about 64 + 50 + 64 + 256 = 434 UI (3.4 cycles) after the word's middle bit.
+In the bang-bang analysis (the note "CDR loop design: gains, latency and dither") this is
+a delay of d + 1 cycles from a word to the step that it causes, d about 2.4.
 
 ## PRBS checker
 
@@ -200,7 +218,8 @@ The logic's own checks (Icarus Verilog 13 runs every bench, `iverilog -g2012`):
 - `make rtl-synth`: Yosys with read_slang, `synth -top obrix_ctrl; check -assert; stat`;
   fails on a latch or an error (log build/rtl/synth.log).
 - `make rtl-test`: the unit benches tests/logic/tb_*.sv (gearbox pairing; bbpd vote sums of
-  hand-made words; cdr_loop steps, wrap, gains, integral path, hold, offset, latency;
+  hand-made words; cdr_loop steps, wrap, the saturated vote sum, gains, rounding toward
+  zero, integral path and its range, hold, offset, latency;
   prbs_check on obrix-meas PRBS7 and PRBS31 with injected errors; the sequence through
   `obrix_ctrl` with behavioural samplers: known trims, CAL_FAIL masks, time-outs), the
   reset test (tests/logic/reset_test.sh prints `reset_unknown_outputs = N`, checked at 0

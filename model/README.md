@@ -19,6 +19,7 @@ tails of the noise and random jitter that the parameter file states, not a count
 
     build/bin/obrix-model run --params FILE [--seed S] [--boost K] [--prbs 7|31]
                               [--trace TRACE.csv] [--scan SCAN.csv] [--jtol-steps N] [--ppm P]
+                              [--gains G] [--front-end tables|direct]
     build/bin/obrix-model scenario list
     build/bin/obrix-model scenario NAME --params FILE [--seed S]
 
@@ -31,7 +32,10 @@ it generates; it links `build/lib/libobrix_meas.a` (`make tools`) for the PRBS g
 `--seed` seeds the random draws (noise, random jitter); the PRBS itself always starts from
 seed 1 of tools/meas's generator. `--ppm` sets the frequency offset of the first training
 (0 by default; for looking at a training trace at an offset). `--jtol-steps` is the number
-of bisection steps of the jitter-tolerance search (8 by default).
+of bisection steps of the jitter-tolerance search (8 by default). `--gains` writes the
+logic's GAINS register before each training (its reset value 0xa372 otherwise).
+`--front-end direct` sums every bit of a long pulse one by one (below; `tables`, the
+default, uses the two-part sum): for checking the tables, at about a seventh of the speed.
 
 ## The equations (lane.hpp, frontend.hpp, estimate.hpp hold them beside the code)
 
@@ -45,6 +49,15 @@ Front end (a Wiener model): v_lin(t) = sum_k s_k p_B(t - T_k), p_B = `pulse_bB` 
 logic's boost code B, linearly interpolated between its samples and zero outside them;
 v(t) = f(v_lin(t)), f = `sat_lin_v` -> `sat_out_v`, linear between points and extended with
 its end slopes. With `cal_o` high the input is shorted: v = f(0). With `afe_en_o` low, v = 0.
+A pulse whose samples of 1 uV or more span more than 64 UI is summed in two parts (cost: a
+512-UI pulse ran at 0.16 million bits a CPU second summed bit by bit): the bits up to 8 UI
+past its cursor one by one as above, the older bits on the transmitter's grid
+k UI_tx + c (c the sinusoidal jitter at that boundary; their random jitter and the change
+of the sinusoidal jitter over the tail left out) from per-phase tap tables (32 phases a UI,
+4-bit groups of bits, the nearest phase). It differs from the bit-by-bit sum by at most
+0.1 % of the pulse's peak (the tests below: 0.086 % seen with a 1 % tail over 40 UI and a
++-3 uV floor, at 0 and +-200 ppm, up to 8 UIpp of sinusoidal jitter). Pulses of 64 UI or
+less are summed bit by bit.
 
 Clocks and samplers. Each interpolator's edges keep the parameter file's instants
 clk_t0_s + pi_delay_s[code] + n 2 UI: an edge falls one UI after the last one, moved by
@@ -94,7 +107,8 @@ and wander are in the instants.
    `trim_eo`, `boost`, `lock_time_us` (reset to `lock_o`), `code_data` (the mean of the
    locked loop's data code over 256 cycles, since a bang-bang loop dithers),
    `code_edge` (= code_data + 16), `code_data_at_lock`, `code_data_pp` (the dither, peak
-   to peak, codes).
+   to peak, codes, about the ramp of the frequency offset: -ppm x 4.096e-3 codes a cycle,
+   none at 0 ppm).
 2. `model_margin_mv` (with `model_margin_de_mv`, `model_margin_do_mv`): at the trained data
    code and trims, for each data sampler the least signed distance s (v + offset(trim))
    over 1016 successive data decisions of PRBS7 (4096 of PRBS31), no noise, no jitter, no
@@ -113,7 +127,10 @@ and wander are in the instants.
    lets one period pass, and estimates over four periods (64000 data decisions); it passes
    when it locked and the estimate is at or below 1e-12. `jtol_bits` counts the decisions
    estimated over all trials. A top reached or a training that did not lock is said in a
-   `note:` line.
+   `note:` line. `code_data_pp_plus200`, `code_data_pp_minus200`: the first trial of each
+   search (no sinusoidal jitter) gives the locked loop's dither at that offset, the data
+   code's peak to peak over its 500 estimated cycles about the ramp of the offset (nan if
+   it did not lock).
 5. `model_rj_ui_rms` = sqrt(rj_tx_s_rms^2 + rj_clk_s_rms^2) / ui_s and
    `model_noise_mv_rms` = noise_mv_rms, both from the parameter file (a `note:` says so).
 6. `model_bits` (bits sent by every simulated transmitter of the command) and
@@ -168,21 +185,43 @@ exactly 7), `timeout_no_data` (no data: TIMEOUT, naming CHECK, at the programmed
 
 Model figures, not a corner of the lane: `build/bin/obrix-model run --params
 tests/cases/model/synthetic.params --trace trace.csv --scan scan.csv`, run in
-build/h2/final/ on 2026-12-19 with rtl/ as it stood then (default GAINS and TIMEOUT):
-locked, cal_fail 0, trims de 29, do 33, ee 30, eo 35 (ideal 29, 34, 30, 36: each within a
-code), lock_time_us 46.9, code_data 3 (mean; the loop dithers over 13 codes peak to peak
-when locked), model_margin_mv 143.9, hmargin_ui 0.75 (24 codes), jtol_plus200_uipp 2.44,
-jtol_minus200_uipp 2.53, jtol_1mhz_uipp 2.44 (1.28 million decisions estimated),
+build/h9/final2/ (syn.out) on 2026-12-19 with rtl/ at the loop of the note "CDR loop
+design: gains, latency and dither" (reset GAINS 0xa372, default TIMEOUT): locked, cal_fail
+0, trims de 29, do 33, ee 30, eo 35 (ideal 29, 34, 30, 36: each within a code), lock_time_us
+46.9,
+code_data 3 (mean), code_data_pp 3 (the locked loop's dither, codes peak to peak),
+code_data_pp_plus200 4.56 and code_data_pp_minus200 4.56 (at +-200 ppm, about the ramp),
+model_margin_mv 143.9, hmargin_ui 0.75 (24 codes), jtol_plus200_uipp 1.0,
+jtol_minus200_uipp 1.0, jtol_1mhz_uipp 1.0 (1.28 million decisions estimated),
 model_rj_ui_rms 0.0111, model_noise_mv_rms 1 (both from the file), 17.8 million bits at
-1.8 million bits a CPU second (9.6 CPU s). The synthetic file's eye is wide on purpose: these
-figures say that the model and the logic work together, nothing about the transistor lane.
+1.66 million bits a CPU second. The trace (trace.csv there) dithers over 8 codes in ACQ and
+3 in TRACK and CHECK. The synthetic file's eye is wide on purpose: these figures say that
+the model and the logic work together, nothing about the transistor lane.
+
+The earlier loop (steps proportional to the raw vote sum, GAINS 0xb583; build/h2/final/
+and build/h9/base/) gave code_data_pp 13 and jtol_1mhz_uipp 2.44 on the same file: it
+tolerated more jitter on this wide eye but dithered over 0.4 UI, most of a transistor eye of
+about 20 codes. The loop's note has the analysis and the runs between the two.
+
+Cost with a long pulse (the most the block bench writes: 8192 samples at UI/16, 512 UI),
+on the file that `/usr/bin/python3 tests/model/gen_long_pulse.py long.params` writes (the
+synthetic front end with a 1 % tail over 40 UI and a +-3 uV floor on every sample), run in
+build/h9/final2/ on 2026-12-19: with the two-part sum (long_tables.out) 1.06 million bits a
+CPU second; summed bit by bit (`--front-end direct`, long_direct.out) 0.16 million. Three
+more runs each of the long and the synthetic file (build/h9/cost2/, the machine shared, a
+load of 14 to 15 on 8 cores): 1.02, 1.05 and 1.10 million for the long pulse against 1.58
+to 1.70 million for the synthetic file. The figure moves with the machine's load; the two
+files' ratio, about 0.65, less so.
+Their figures agree: model_margin_mv 131.92 and 131.90, hmargin_codes 24, jtol_plus200_uipp
+and jtol_minus200_uipp 1.0, trims and lock time equal (the dither figures differ by a few
+tenths of a code where a decision flips: 4.68 / 4.95 against 4.50 / 4.90).
 
 ## Files
 
 | file | what |
 |---|---|
 | params.hpp/.cpp | the strict reader of the parameter file |
-| frontend.hpp/.cpp | transmitter, pulse superposition, compression |
+| frontend.hpp/.cpp | transmitter, pulse superposition (bit by bit, or in two parts with tap tables for a long pulse), compression |
 | logic.hpp/.cpp | the Verilated obrix_ctrl: clocks, reset, register port |
 | lane.hpp/.cpp | clocks, samplers, deserialisers, the event loop, the measuring window |
 | estimate.hpp | the Gaussian-tail estimate, worst-of-two, the margin span |
@@ -191,8 +230,16 @@ figures say that the model and the logic work together, nothing about the transi
 | main.cpp | the command line |
 | plot.py | PNGs from --trace and --scan |
 | Makefile | Verilator, then the model and its tests |
+| ../tests/model/gen_long_pulse.py | writes the long-pulse parameter file of the cost figures |
 
 Tests: tests/model/test_model.cpp (a lossless channel's ideal eye and margin, known offsets
 giving known trims, worst-of-two picks in both orders, the estimate at a known 4 sigma,
-the loop latency, bad parameter files of each kind). The committed synthetic parameter
+the loop latency; the two-part sum of a 512-UI pulse within 0.1 % of the pulse's peak of the
+bit-by-bit sum at 0, +200 ppm with 1 UIpp and -200 ppm with 8 UIpp of sinusoidal jitter,
+its far part mattering (more than ten times that without it), a silent transmitter, the
+margin through either sum, and the synthetic file's pulse summed bit by bit, unchanged; the
+ramp-removed dither of known codes, with the wrong, half and no ramp, and bad input; the
+locked loop at the reset gains on the synthetic file at 0 and +-200 ppm dithering 1 to 6
+codes, and a doubled tracking step dithering at least 1.5 times as much; bad parameter
+files of each kind and a bad --front-end). The committed synthetic parameter
 file tests/cases/model/synthetic.params is written by tests/cases/model/gen_synthetic.py.
