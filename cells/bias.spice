@@ -3,72 +3,100 @@
 * Ports: ib_ctle ib_samp0..3 ib_pi0 ib_pi1 ib_clk0..3 ib_demux0..3 ib_conv0..19
 *          thirty-five outputs, each sourcing 100 uA from vdd into one block's ibias pin
 *          (a diode-connected sg13_lv_nmos to vss, 0.45 to 0.85 V by the contract)
-*        en   vdd-level CMOS; high turns the generator on, low turns every output off
+*        en   vdd-level CMOS; high turns the outputs on, low turns every output off
 *        vcc  not used inside (kept for the contract); vdd 1.2 V; vss 0 V
 *
 * Principle: I = va/R2, with va a fixed fraction of vdd (an rppd divider) and R2 an rppd.
 *   A block's CML swing is its tail current times an rppd load, so
 *   I x R_load = va x R_load/R2 holds over the resistor corners and over temperature
 *   (same material at the same temperature); what is left is va, which follows vdd
-*   (+-5 %), and the output's drain-voltage dependence.
+*   (+-5 %), and the copies' drain-voltage dependence.
+*
+* Two parts. The core (divider, reference, amplifier, start-up) runs whenever vdd is up and
+* holds the reference gate line pc; en gates only the distribution to the outputs. So the
+* lane's enable waits for no loop: when en rises, a 1 mA copy of the reference charges the
+* output gate line pb through a PMOS diode, and the outputs are up in about 25 ns
+* (benches/bias/bias_startup.spice, below), where the first version, which started its
+* loop from pb at vdd on every enable, took 290 to 574 ns.
 *
 * Topology
-*   divider   vdd -- RD1 (20k) -- va -- RD2 (19.94k) -- MDEN (gate en) -- vss:
+*   divider   vdd -- RD1 (20k) -- va -- RD2 (19.94k) -- MDEN (gate at vdd) -- vss:
 *             va = 0.5*vdd (0.60 V at 1.2 V); MDEN's 60 ohm is counted in RD2.
-*   reference MREF (PMOS, gate pb, one output unit) -- y -- R1 (2k) -- ym -- R2 (6k) -- vss.
+*   reference MREF (PMOS, gate pc, one output unit) -- y -- R1 (2k) -- ym -- R2 (6k) -- vss.
 *             The loop holds ym = va, so MREF carries va/R2 = 100 uA at typ, and y sits
-*             at va x (R1+R2)/R2 = 0.667*vdd = 0.80 V, the level of a block's ibias pin:
-*             MREF and the outputs see nearly the same drain voltage and copy 1:1.
-*             Tapping ym below y keeps the amplifier's input at 0.5*vdd, where its NMOS
-*             pair has room under pb.
-*   amplifier NMOS-input OTA: pair M1 (gate ym, drain m) / M2 (gate va, drain pb), PMOS
-*             mirror M3 (diode at m) / M4 (into pb), tail MT.  Its output is pb, the gate
-*             line of MREF and of all 35 outputs (36 gates of 80u x 1u), which makes the
-*             loop's dominant pole.  ym up -> M1 more current -> M4 pushes pb up -> less
-*             current in MREF -> ym down: negative feedback.  The tail is self-biased:
-*             MTP (gate pb, 1/10 of an output unit) feeds the diode MTD (node nb) that
-*             MT mirrors, so the OTA runs at 10 uA, a tenth of the output current.
-*   start-up  with pb at vdd (all off) the loop could stay dead.  MS1 (weak PMOS, gate
-*             en_b) pulls s up while y is low; MS3 (gate s) then pulls pb down until y
-*             rises and MS2 (gate y) pulls s back to vss, which turns MS3 off.  In
-*             operation only MS1's small current flows (w=0.5u l=10u against MS2).
-*   enable    INV (MIP/MIN) makes en_b.  en low: MPU pulls pb to vdd (every output, MREF
-*             and MTP off at Vgs 0), MMPU pulls m to vdd, MNBOFF pulls nb to vss, MSOFF
-*             pulls s to vss and MS1 is off, MDEN opens the divider (va rises to vdd
-*             through RD1, no current); y and ym sit at vss through R1 and R2.  Every gate
-*             is driven.
+*             at va x (R1+R2)/R2 = 0.667*vdd = 0.80 V, the level of a block's ibias pin.
+*   amplifier NMOS-input OTA: pair M1 (gate ym, drain m) / M2 (gate va, drain pc), PMOS
+*             mirror M3 (diode at m) / M4 (into pc), tail MT, self-biased through MTP
+*             (gate pc, 1/10 of a unit) and the diode MTD (node nb): 10 uA.  ym up -> M1
+*             more current -> M4 pushes pc up -> less current in MREF -> ym down.
+*             MCC, twenty output units of PMOS gate capacitance on pc, makes the dominant
+*             pole that the 35 output gates made in the first version, so the loop keeps
+*             its characterised gain and phase margin.
+*   start-up  MS1 (weak PMOS, always on) pulls s up while y is low; MS3 (gate s) then
+*             pulls pc down until y rises and MS2 (gate y) pulls s back to vss.  With vdd
+*             up the core has no zero-current state: pc at vdd leaves y at vss, so MS3 is
+*             on.  In operation only MS1's small current flows (w=0.5u l=10u against MS2).
+*   copy      MCP (a unit on pc) -- RCP (1.5k) -- nbn: MND, an NMOS diode (its source
+*             through MDUM, the on-drop of the enable switch), makes the line nbn.  RCP
+*             puts MCP's drain near MREF's (0.62 + 0.15 V against y = 0.80 V).
+*   outputs   MNS (ten times MND, gate nbn) -- MNE (enable switch, gate en) -- vss sinks
+*             1 mA from pb; MPD, a PMOS diode of ten output units, sets pb = its gate
+*             voltage at 1 mA, i.e. an output unit's at 100 uA; the 35 outputs (one unit
+*             each, gate pb) copy it.  pb is driven by MPD's 1/gm (about 70 ohm), not by the
+*             amplifier, which is what makes the enable fast.
+*   enable    en low: MNE off (no current into MPD), MPU pulls pb to vdd, so every output
+*             and MPD sit at Vgs 0 and each ibias pin carries no current (0.23 nA typ,
+*             3.2 nA slow, bias_dc.spice).  The core keeps running: 0.21 to 0.30 mA from
+*             vdd with en low.  Every gate is driven in both states: no node floats.
 *
-* Operating point (typ, vdd 1.2 V, schematic; benches/bias/bias_dc.spice at typ with
-*   all 35 outputs into w=2u l=1u diode NMOS, which sit at 0.80 V): va = ym = 0.600 V,
-*   y = 0.800 V, pb = 0.683 V (vdd - 0.52 V), 100.2 uA in MREF and in each output,
-*   10 uA in the OTA and 10 uA in MTP, 30 uA in the divider; 3.66 mA from vdd in all.
-*   Output current over the corners (same deck): 100.2 uA typ, 83.9 slow, 86.8 slow_cold,
-*   118.8 fast; I times a probe rppd at the same corner, normalised to typ: 1.000, 0.925,
-*   0.944, 1.071.  Loop gain 62 to 70 dB, unity gain 2.3 to 5.0 MHz with 87 to 88
-*   degrees of phase margin (a scratch loop-break run at M1's gate, not kept as a
-*   bench: the break has to sit inside the cell).
+* Operating point (schematic; benches/bias/bias_dc.spice, all 35 outputs into w=2u l=1u
+*   diode NMOS at 0.80 V): va = ym = 0.600 V, y = 0.800 V, pc = 0.683 V, pb = 0.683 V,
+*   nbn = 0.62 V, 100.2 uA in each output at typ; 4.77 mA from vdd in all (3.66 mA in the
+*   first version: the 1 mA of MPD and the 100 uA of the copy are the price of the fast
+*   enable).
+*   Output current over the corners (same deck): 100.2 uA typ, 82.1 slow, 84.7 slow_cold,
+*   121.8 fast; I times a probe rppd at the same corner, normalised to typ: 1.000, 0.904,
+*   0.920, 1.098 (first version 0.925, 0.944, 1.071: the copy through MCP, MND, MNS and
+*   MPD adds their drain-voltage differences over the corners; still inside +-10 %).
+*   Loop gain and phase margin: not rerun with MCC in place of the output gates (the
+*   first version's scratch loop-break run gave 62 to 70 dB and 87 to 88 degrees with the
+*   same capacitance on its gate line); the start-up runs below settle without ringing.
+*
+* Start-up and enable (benches/bias/bias_startup.spice: vdd and vcc ramp from 0 in 1 us
+*   with en tied to vdd, en falls at 6 us and rises at 8 us with 50 ps edges; 35 diode
+*   loads with 20 fF of line; within 1 % of the final current):
+*     after the supply ramp ends:  41 ns typ, 147 ns slow, 33 ns slow_cold, 20 ns fast
+*     after en rises (supplies up): 25 ns typ, 30 ns slow, 26 ns slow_cold, 21 ns fast
+*   (the lane pays the second one in every run); peak 3 % over the final current; no
+*   zero-current state at any corner.  The enable time is MNS's 1 mA slewing pb's
+*   capacitance (36 output units and MPD, about 50 pF) by 0.5 V, then MPD's 1/gm settling.
+*
+* Device limits: every node lies between vss and vdd (at most 1.26 V at fast), so no
+*   terminal pair passes 1.5 V; worst margins in the start-up deck (obrix-meas stress over
+*   the whole run): 154 mV at fast (MDUM, Vgd 1.35 V while en rises), 204 mV typ, 248 mV
+*   slow, 277 mV slow_cold.
 *
 * Sizes and their reasons
-*   Outputs and MREF: w=80u l=1u as 16 fingers of 5 um (the kit's valid finger width
-*     is 0.15 to 10 um).  An output must stay in saturation down to |Vds| = 0.24 V
-*     (0.9 V at vdd 1.14 V).  At 100 uA this unit keeps its current within -4.6 % and
-*     +2.0 % of its value at |Vds| 0.5 V from 0.22 V to 0.84 V at slow; 40u/1u loses
-*     7.5 % at 0.22 V, and 160u/2u gains about 1 % for four times the gate area.
-*   MTP: w=8u l=1u (ng=2), the output's density at 10 uA.  MTD, MT: w=8u l=2u (ng=2),
-*     10 uA with a saturation voltage near 0.1 V: the pair's sources sit near 0.3 V.
-*   M1, M2: w=10u l=1u (ng=2), weak inversion at 5 uA, Vgs about 0.3 V.
-*   M3, M4: w=4u l=1u, the output's current density at 5 uA, so m sits at pb's level
-*     (no systematic offset from the mirror).
-*   R1, R2: w=4u (precision; heads 8.75 ohm an end).  RD1, RD2: w=2u.
-*   MDEN: w=10u l=0.13u (60 ohm).  MPU, MMPU: w=2u l=0.13u.  MS1 w=0.5u l=10u, MS2
-*     w=2u l=1u, MS3 w=1u l=1u, MNBOFF and MSOFF w=0.5u l=0.13u; inverter 1u/0.13u
-*     PMOS and 0.5u/0.13u NMOS.
+*   Outputs, MREF, MCP, MCC units: w=80u l=1u as 16 fingers of 5 um (the kit's valid
+*     finger width is 0.15 to 10 um).  An output must stay in saturation down to
+*     |Vds| = 0.24 V (0.9 V at vdd 1.14 V): at 100 uA this unit keeps its current within
+*     -4.6 % and +2.0 % of its value at |Vds| 0.5 V from 0.22 V to 0.84 V at slow (first
+*     version's characterisation); 40u/1u loses 7.5 % at 0.22 V.
+*   MPD: ten output units (800u/1u, 160 fingers) at ten times the current: pb equals a
+*     unit's gate voltage at 100 uA.  MNS: ten MND units (80u/2u, 20 fingers).
+*   MND: w=8u l=2u: Vgs 0.59 to 0.67 V at 100 uA over the corners, so MCP's drain (nbn plus
+*     RCP's 0.15 V) sits near MREF's.  MNE 40u/0.13u and MDUM 4u/0.13u: 11 mV at their
+*     currents, the same in both.  MPU w=4u l=0.13u.
+*   MTP: w=8u l=1u (ng=2), the output's density at 10 uA.  MTD, MT: w=8u l=2u (ng=2).
+*   M1, M2: w=10u l=1u (ng=2), weak inversion at 5 uA.  M3, M4: w=4u l=1u.
+*   R1, R2, RCP: w=4u (precision; heads 8.75 ohm an end).  RD1, RD2: w=2u.
+*   MDEN: w=10u l=0.13u (60 ohm).  MS1 w=0.5u l=10u, MS2 w=2u l=1u, MS3 w=1u l=1u.
 *   Junction areas: single-finger devices ad=as=w*0.34u, pd=ps=2*(w+0.34u); multi-finger
 *     devices the kit's own stripe formula (z1 0.34u outer, z2 0.38u inner stripes).
 *
 * Estimated wire loads (plain C, estimates only): 100 fF on the pb line that runs past the
-* 35 output devices, 2 fF on each inner node.  The lines from the outputs to the blocks
-* belong to the level (levels/lane.spice).
+* 35 output devices, 5 fF on pc and nbn, 2 fF on each inner node.  The lines from the
+* outputs to the blocks belong to the level (levels/lane.spice).
 
 .subckt bias ib_ctle ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pi0 ib_pi1 ib_clk0 ib_clk1
 + ib_clk2 ib_clk3 ib_demux0 ib_demux1 ib_demux2 ib_demux3 ib_conv0 ib_conv1 ib_conv2
@@ -76,39 +104,49 @@
 + ib_conv12 ib_conv13 ib_conv14 ib_conv15 ib_conv16 ib_conv17 ib_conv18 ib_conv19 en vcc
 + vdd vss
 
-* enable inverter
-XMIP en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMIN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* divider: va = 0.5*vdd
+* ---- core (on whenever vdd is up)
+* divider: va = 0.5*vdd (MDEN, gate at vdd, is the 60 ohm counted in RD2)
 XRD1 vdd va vss rppd w=2u l=154.04u b=0
 XRD2 va nd vss rppd w=2u l=153.57u b=0
-XMDEN nd en vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMDEN nd vdd vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
-* reference branch: I = va/R2
-XMREF y pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+* reference branch: I = va/R2 in MREF, gate line pc
+XMREF y pc vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 XR1 y ym vss rppd w=4u l=30.55u b=0
 XR2 ym vss vss rppd w=4u l=92.18u b=0
 
-* amplifier (NMOS input, output = pb) and its self-biased tail
+* amplifier (NMOS input, output = pc) and its self-biased tail
 XM1 m ym t vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XM2 pb va t vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM2 pc va t vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XM3 m m vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM4 pb m vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM4 pc m vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMT t nb vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMTP nb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMTP nb pc vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMTD nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* loop compensation: PMOS gate capacitance on pc, twenty output units' worth (the pole
+* that the 35 output gates made on the line in the first version)
+XMCC vdd pc vdd vdd sg13_lv_pmos w=80u l=1u ng=16 m=20 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 
-* start-up
-XMS1 s en_b vdd vdd sg13_lv_pmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* start-up: MS1 (weak, always on) pulls s up while y is low; MS3 then pulls pc down
+* until y rises and MS2 pulls s back to vss
+XMS1 s vss vdd vdd sg13_lv_pmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMS2 s y vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMS3 pb s vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMS3 pc s vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* enable: off state
-XMPU pb en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMMPU m en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNBOFF nb en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMSOFF s en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* copy of the reference into an NMOS line nbn (MDUM: the same switch drop as MNE)
+XMCP ncp pc vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+XRCP ncp nbn vss rppd w=4u l=22.84u b=0
+XMND nbn nbn ndum vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMDUM ndum vdd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ---- gated distribution (en)
+* ten times the reference from MNS (through the enable switch MNE) into the PMOS diode
+* MPD, whose gate and drain are the output line pb: pb is driven by MPD's 1/gm
+XMNS pb nbn nse vss sg13_lv_nmos w=80u l=2u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
+XMNE nse en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+XMPD pb pb vdd vdd sg13_lv_pmos w=800u l=1u ng=160 ad=152p as=153.5p pd=860.8u ps=871.4u
+* en low: MPU holds pb at vdd, every output off at Vgs 0
+XMPU pb en vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * outputs: one unit each
 XO_CTLE ib_ctle pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
@@ -149,6 +187,9 @@ XO_CONV19 ib_conv19 pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p p
 
 * estimated wire capacitance
 CW_PB pb vss 100f
+CW_PC pc vss 5f
+CW_NBN nbn vss 5f
+CW_NCP ncp vss 2f
 CW_Y y vss 2f
 CW_YM ym vss 2f
 CW_VA va vss 2f

@@ -11,19 +11,44 @@
 *   1. Emitter followers Q1/Q2 (npn13G2 Nx=1), 100 uA each. Their collectors sit 0.1 V
 *      under vcc (rppd Rce, 500 ohm, carrying the followers' constant 200 uA): VBC stays
 *      at 0.2 V with an input at vcc+0.1 V and VCE at or below 1.4 V with one at vcc-0.65 V.
-*      Each sink is an rppd of 5 kohm (0.5 V) over an NMOS mirror, so that the NMOS stays
-*      under 1.5 V with the follower at vcc+0.1-Vbe (1.9 V at the fast corner).
-*   2. HBT pair Q3/Q4 (Nx=4, for a low Vbe), 300 uA tail (NMOS mirror, m=3 of the unit),
-*      700 ohm rppd loads to vtop: 0.21 V swing; a common rppd Rc (1.45 kohm, 450 uA) holds
+*      Each sink is an NMOS mirror under an isolated-NMOS cascode (K1P/K1N: an sg13_lv_nmos
+*      in its own p-well, the kit's isolation box with its n-well at vcc, the well tied to
+*      the cascode's source; gate at vdd).  With ibias at zero (the lane's power-down) the
+*      followers' emitters float to 1.9 to 2.0 V (the demultiplexer's outputs then sit at
+*      vcc); the cascode's source stays near vdd - Vth, so neither device sees more than
+*      about 1.1 V.  The first version's 5 kohm rppd above the mirror, which kept the NMOS
+*      under 1.5 V at the operating point only, is gone (the cascode needs its room).  The
+*      isolation well's junction is a 12 fF estimate to vcc (docs/notes/rx_term-isolbox-op.md).
+*   2. HBT pair Q3/Q4 (Nx=6, for a low Vbe; Nx=10 slowed the first followers' falling
+*      edges into its bases and pushed the duty cycle to 56 % at slow, Nx=8 raised VBC in
+*      transient to 0.31 V at slow), 300 uA tail (NMOS mirror, m=3 of the unit;
+*      two diode-connected npn13G2 in series, D1/D2, clamp the tail node t1 at about
+*      1.35 V when ibias is at zero: the followers ahead have no sink then, so the pair
+*      conducts the clamp's microamperes at a weak Vbe and the tail NMOS stays under 1.5 V;
+*      at the operating point t1 is 0.3 to 1.1 V and the clamp carries nanoamperes to a
+*      few microamperes at 100 C),
+*      660 ohm rppd loads to vtop: 0.20 V swing; a common rppd Rc (1.46 kohm, 450 uA) holds
 *      vtop 0.65 V under vcc. The pair gives a common mode referred to vcc whatever the
 *      input's. Its window is narrow: with the input at vcc-0.45 V and 150 mV (emitters two
 *      Vbe under vcc-0.375 V) VCE reaches 1.50 V at slow_cold, and with vcc-0.10 V and
 *      400 mV (bases at vcc+0.1-Vbe) VBC reaches 0.29 V at slow (drop + swing must stay
-*      under about 0.9 V, drop over about 0.62 V).
+*      under about 0.9 V, drop over about 0.62 V).  VCE + VBC there is about the swing plus
+*      a Vbe, so the two margins trade against each other through vtop; the larger pair
+*      (Vbe) and the 6 % smaller swing (700 to 660 ohm) buy a little of both (clk.spice
+*      figures below).
 *   3. Emitter followers Q5/Q6 (Nx=1, collectors at vtop so that VCE stays near 1 V,
 *      75 uA each) shift the pair's outputs into the vdd domain: fp follows c4 (high when
 *      in_p > in_n), fn follows c3; common mode vcc-0.76 V-Vbe, 0.75 V at slow_cold to
-*      1.0 V at fast.
+*      1.0 V at fast.  Their sinks sit under isolated-NMOS cascodes K5P/K5N with the gate
+*      at vk = 0.85*vdd (an rppd divider, 10 uA; w=6u): at the operating point fp is only
+*      0.7 to 0.9 V, so a gate at vdd would leave no room; with ibias at zero fp floats to
+*      about 2.0 V and the cascode takes about 1.4 V of it.  At 0.75*vdd the sinks lost
+*      about 5 % of their current at their lower Vds, which raised vtop by 40 mV and Q3/Q4's
+*      VCE with it (1.535 V at slow_cold against the first version's 1.495 V).
+*      NOT fixed: with ibias at zero, fp and fn (2.0 V) also reach the gates of the NMOS
+*      pairs of step 4, whose bulk is at vss: Vgb 2.0 V, over the kit card's 1.6 V, in the
+*      power-down state and while the bias starts (benches/cml2cmos/powerdown.spice, four
+*      devices at every corner; docs/notes/cml2cmos-powerdown.md).
 *   4. Two NMOS pairs (W 2u, L 0.13u), each with an rppd tail resistor (1.2 kohm; no
 *      transistor tail, which had no headroom at that common mode) and a PMOS mirror
 *      load (W 3u): one gives o2 (high when in_p > in_n), the other, with its inputs
@@ -35,13 +60,25 @@
 *      so that every edge of out passes one pull-up and one pull-down; a dummy first
 *      inverter on o3 keeps o3 and o3b equally loaded.
 *
-* Operating point and figures (schematic; benches/cml2cmos/clk.spice and prbs.spice, run
-* with benches/common/kit.sh, the bias as 1 V over an rppd of 10 kohm into ibias):
-*   vcc current 0.65 .. 0.68 mA at typ (0.75 .. 0.78 mA at fast, where the bias follows
-*   the lower resistors), vdd current about 0.7 mA at typ with the clock load.
-*   Delay (input crossing to out at vdd/2) 0.28 ns at typ into the clock load, 0.25 ns
-*   into a data load; duty cycle of a 2 GHz clock 48.7 .. 53.4% over the four corners
-*   and the five input cases.
+* Operating point and figures (schematic; benches/cml2cmos/clk.spice, run with
+* benches/common/kit.sh, the bias as 1 V over an rppd of 10 kohm into ibias, five input
+* cases at the corners of the contract's window):
+*   vcc current 0.64 .. 0.66 mA at typ (0.73 .. 0.75 mA at fast), vdd current 0.72 to
+*   0.75 mA at typ with the clock load.
+*   Delay (input crossing to out at vdd/2) 0.29 to 0.30 ns at typ into the clock load
+*   (0.22 fast, 0.38 to 0.41 slow and slow_cold); duty cycle of a 2 GHz clock 49.0 to
+*   54.8% over the four corners and the five cases (the first version: 48.7 to 53.4%;
+*   0.28 ns at typ; prbs.spice not rerun).
+*   Q3/Q4: VCE at most 1.497 V (slow_cold, input vcc-0.45 V and 150 mV; the first
+*   version 1.495 V), VBC at most 0.276 V (slow, vcc-0.10 V and 400 mV; 0.29 V before).
+*   With the lane's bias block and 50 ps input edges (powerdown.spice) both go further:
+*   VBC of Q1/Q2 0.304 to 0.31 V and of Q3 0.309 V (fast) for the highest input, VCE of
+*   Q3/Q4 1.528 V at slow_cold for the lowest: over the limits, not fixed (the window of
+*   step 2 trades VCE against VBC; docs/notes/cml2cmos-powerdown.md).
+* Power-down and start-up (benches/cml2cmos/powerdown.spice, obrix-meas stress): the four
+*   NMOS inputs of step 4 over the kit card's Vgb (1.83 to 2.03 V) at every corner, plus
+*   the pair margins above; every other device inside its limits (the tail xmt:
+*   Vgd -1.42 V typ, -1.44 V fast; the cascodes K5P/K5N: Vds 1.24 to 1.42 V).
 *
 * Sizes: NMOS current sources L = 1 um, unit W = 4 um per 100 uA, repeated with m (a
 * single wide device gave a 17% higher current than m copies); the ibias diode is one
@@ -55,24 +92,37 @@ xmb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.6
 xq1 vc1 in_p e1p vss npn13G2 Nx=1
 xq2 vc1 in_n e1n vss npn13G2 Nx=1
 xrce vcc vc1 vss rppd w=2u l=3.8u b=0
-xr1p e1p s1p vss rppd w=1u l=19u b=0
-xr1n e1n s1n vss rppd w=1u l=19u b=0
+xk1p e1p vdd s1p s1p sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xk1n e1n vdd s1n s1n sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+cik1p s1p vcc 12f
+cik1n s1n vcc 12f
 xm1p s1p ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm1n s1n ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 2. HBT pair, tail 300 uA, loads to vtop
-xq3 c3 e1p t1 vss npn13G2 Nx=4
-xq4 c4 e1n t1 vss npn13G2 Nx=4
+xq3 c3 e1p t1 vss npn13G2 Nx=6
+xq4 c4 e1n t1 vss npn13G2 Nx=6
 xmt t1 ibias vss vss sg13_lv_nmos w=4u l=1u m=3 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrl3 vtop c3 vss rppd w=2u l=5.3u b=0
-xrl4 vtop c4 vss rppd w=2u l=5.3u b=0
-xrc vcc vtop vss rppd w=4u l=21.5u b=0
+* t1 clamp: two diode-connected npn13G2 in series to vss
+xd1 t1 t1 td vss npn13G2 Nx=1
+xd2 td td vss vss npn13G2 Nx=1
+xrl3 vtop c3 vss rppd w=2u l=4.82u b=0
+xrl4 vtop c4 vss rppd w=2u l=4.82u b=0
+xrc vcc vtop vss rppd w=4u l=21.65u b=0
 * 3. second emitter followers into the vdd domain (collectors at vtop), 75 uA each
 *    (sinks W 3u, three quarters of the unit):
 *    fp follows c4 (high when in_p > in_n), fn follows c3
 xq5 vtop c4 fp vss npn13G2 Nx=1
 xq6 vtop c3 fn vss npn13G2 Nx=1
-xm5p fp ibias vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm5n fn ibias vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xk5p fp vk s5p s5p sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xk5n fn vk s5n s5n sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cik5p s5p vcc 12f
+cik5n s5n vcc 12f
+xm5p s5p ibias vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5n s5n ibias vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* gate of the two cascodes: 0.85*vdd from an rppd divider (10 uA), held by cvk
+xrk1 vdd vk vss rppd w=1u l=69u b=0
+xrk2 vk vss vss rppd w=1u l=392u b=0
+xcvk vk vss cap_cmim w=8u l=8u
 * 4. two NMOS pairs with rppd tail resistors and PMOS mirror loads, at vdd, the second with
 *    its inputs swapped: o2 is high when in_p > in_n, o2b the complement
 xm1 o1 fp t2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -197,8 +197,8 @@ print rprobe swing_prod rsh_prod
 let ivdd = -i(vvdd)
 let ivcc = -i(vvcc)
 print ivdd ivcc
-echo "nodes: pb va ym y t m s en_b, and the load voltage range"
-print v(x1.pb) v(x1.va) v(x1.ym) v(x1.y) v(x1.t) v(x1.m) v(x1.s) v(x1.en_b)
+echo "nodes: pb pc nbn nse va ym y t m s, and the load voltage range"
+print v(x1.pb) v(x1.pc) v(x1.nbn) v(x1.nse) v(x1.va) v(x1.ym) v(x1.y) v(x1.t) v(x1.m) v(x1.s)
 print v(ib_ctle) v(ib_conv0)
 let vsd_ref = v(vdd)-v(x1.y)
 let vsd_out = v(vdd)-v(ib_ctle)
@@ -246,7 +246,7 @@ let ioff34 = abs(i(vc19))
 print ioff_max ioff34
 let ivdd_off = -i(vvdd)
 print ivdd_off
-echo "en low nodes: pb va ym y t m nb s en_b"
-print v(x1.pb) v(x1.va) v(x1.ym) v(x1.y) v(x1.t) v(x1.m) v(x1.nb) v(x1.s) v(x1.en_b)
+echo "en low nodes: pb pc nbn nse va ym y t m nb s"
+print v(x1.pb) v(x1.pc) v(x1.nbn) v(x1.nse) v(x1.va) v(x1.ym) v(x1.y) v(x1.t) v(x1.m) v(x1.nb) v(x1.s)
 .endc
 .end

@@ -1,17 +1,23 @@
-* bias bench (start-up): vdd ramps from 0 to its corner value in 1 us (en tied to vdd
-* through 100 ohm, so the generator is enabled as the supply comes up); all 35 outputs
-* drive diode-connected w=2u l=1u NMOS through 0 V probes and 20 fF of line. Then en falls
-* at 6 us (50 ps edge) and rises again at 8 us: the outputs' turn-off and second start.
+* bias bench (start-up): vdd and vcc ramp from 0 to their corner values in 1 us (en tied
+* to vdd through 100 ohm, so the generator is enabled as the supplies come up); all 35
+* outputs drive diode-connected w=2u l=1u NMOS through 0 V probes and 20 fF of line. Then
+* en falls at 6 us (50 ps edge) and rises again at 8 us with the supplies up: the outputs'
+* turn-off and the enable that the lane pays in every run.
+*   benches/common/kit.sh run benches/bias/bias_startup.spice CORNER RUNDIR
+*   build/bin/obrix-meas stress --devices RUNDIR/devices.txt --raw RUNDIR/stress.raw
 * Figures: the time at which the outputs (ib_ctle and ib_conv19 probed) come within 1 % of
 * their final value after the ramp ends and after en rises, the peak output current
-* (overshoot), the current left 1 us after en falls, and the extremes of every node.
+* (overshoot), the current left 1 us after en falls, and the extremes of pb and y. The
+* run also writes devices.txt (ngspice's flattened netlist) and stress.raw (every node
+* over the whole run: supply ramp, en low, en high) for obrix-meas stress.
+* Time step: at most 0.5 ns, so that a settling of a few ns after en is resolved.
 
 * ---- include
 .include header.spice
 .include cells/bias.spice
 
 * ---- supplies: vdd ramp of 1 us, then en low from 6 to 8 us
-Vvcc vcc 0 {vcc}
+Vvcc vcc 0 PWL(0 0 1u {vcc})
 Vvdd vdd 0 PWL(0 0 1u {vdd})
 Ven ensrc 0 PWL(0 0 1u {vdd} 6u {vdd} 6.00005u 0 8u 0 8.00005u {vdd})
 Ren ensrc en 100
@@ -98,7 +104,9 @@ Cw34 ib_conv19 0 20f
 
 * ---- control
 .control
-tran 1n 10u 0 5n
+listing e > devices.txt
+tran 0.1n 10u 0 0.5n
+write stress.raw
 let ia = i(vma)
 let ib = i(vmb)
 * final value of the first start: mean over 5 to 6 us

@@ -13,8 +13,9 @@
 #   benches/common/kit.sh header CORNER [SEED]     prints the header alone
 #   benches/common/kit.sh spiceinit DIR            writes DIR/.spiceinit alone
 #
-# signoff writes its own header ($SIGNOFF_HEADER) for its runs; this script is for
-# designing only, and nothing that signoff judges reads it.
+# signoff writes its own header ($SIGNOFF_HEADER) for its runs, and no signoff run reads
+# the header of this script. The benches that signoff runs do call `kit.sh spiceinit` for
+# the start-up file of their own ngspice runs (benches/lane/run.sh).
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 kit=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2

@@ -82,7 +82,8 @@ foreach code $codes
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
-  * npn13G2 can stop a long transient with 'Timestep too small' (a known kit issue);
+  * npn13G2 can stop a long transient with 'Timestep too small' (the kit's bug report
+  * "Convergence issues in transient simulation with switched HBT devices");
   * here it did so at the transmitter's edge at 8.19 ns with a largest step of 1 ps
   * (docs/notes/ctle-timestep.md), so runs start at 0.8 ps, and a run that ends early
   * is retried with a smaller largest step, at most twice

@@ -33,7 +33,9 @@ Cctle_n out_n 0 35f
 
 * ---- control
 .control
+listing e > devices.txt
 tran 5p 130n 0 5p
+write stress.raw
 let vdo = v(out_p)-v(out_n)
 let vdp = v(pad_p)-v(pad_n)
 let cmo = (v(out_p)+v(out_n))/2

@@ -1,5 +1,14 @@
 # ctle: first-cut figures (schematic)
 
+These are the first version's figures. The second version (stage 2's tails through
+isolated-NMOS cascodes, shunt switches on the bottom nodes, a Schottky common shift in
+stage 1; ctle-powerdown.md) changes them a little; its own figures from the same decks:
+boost at code 7 18.3 dB typ, 15.6 dB slow, 17.7 dB slow_cold, 20.5 dB fast (ac.spice, with
+rx_term as it now is; slow_cold and fast from the run just before the last change of the
+common shift); DC gain -1.21, -2.30, -1.39, -0.40 dB; at typ stage 1's collectors at
+vcc - 0.64 V, stage 2's emitters at 1.00 V and 2.16 mA a side, the output common mode
+vcc - 0.38 V and 7.5 mA from vcc (op.spice). eye.spice and the rest below were not rerun.
+
 Every figure here is the schematic's (cells/ctle.spice), from ngspice 45 runs of the
 decks in benches/ctle/ through `benches/common/kit.sh run DECK CORNER RUNDIR`, with no
 mismatch (no seed). Nothing here is extracted; nothing was run under signoff.

@@ -6,7 +6,8 @@ code 6) the transient's initial point failed in q.xdut.xs1.xq1 instead. 8.1875 n
 breakpoint of the transmitter's PWL, the edge after the 7-bit run of the PRBS7 (the
 pattern's wrap). Seen in benches/ctle/eye.spice at typ, slow, slow_cold and fast
 (schematic), more often once the lane's bias block replaced the ideal bias stand-in.
-The known-traps page lists this kit issue for npn13g2 in long transients.
+The kit's own bug tracker has a report of the same failure with switched npn13G2 devices,
+"Convergence issues in transient simulation with switched HBT devices".
 
 Cause: not found beyond the kit issue. It is tied to that edge, not to the output grid:
 moving every PWL time by 0.31 ps moved the failure with it (8.18781 ns). The same runs

@@ -26,7 +26,16 @@ by hand with the kit header of benches/common/kit.sh on 2026-12-19). `.nodeset` 
 the whole lane's own operating point.
 
 Tried first and dropped: starting the transient from initial conditions (`uic`) with the
-supplies on. The bias block's loop takes hundreds of nanoseconds to settle from a cold
-start, and with its inner nodes set to their operating point by `.ic` it still fell to
-its zero-current state within 3 ns (bias alone with its diode loads, typ, scratch run),
-so every CML tail stayed off.
+supplies on. The bias block does not fall to a zero-current state from there: with en high
+its start-up leaves it none (benches/bias/bias_startup.spice reaches the operating point
+from a supply ramp at typ, slow, slow_cold and fast). What `uic` does to it is different:
+with every node of the bias block and its 35 diode loads set by `.ic` to the block's own
+operating point, the output carried 254 uA at 3 ns (2.5 times its 100 uA; the PSP models'
+internal nodes, which `.ic` does not set, start at 0 V) and came back to within 0.2 % of
+100 uA only after about 1 us (bias alone with its diode loads, typ, schematic; the same
+with the enable-gated bias of today: 224 uA at 3 ns, 100.3 uA at 1 us; runs in
+build/h7/uic). Either way the first microsecond of a `uic` run is not the lane's
+operating point.
+
+**Superseded.** The lane bench no longer seeds the operating point from parts: it solves
+the power-down state (en low, rst high) and starts the lane from it (lane-power-down-start.md).

@@ -1,0 +1,63 @@
+# cml2cmos: the power-down state over the device limits (partly fixed)
+
+What failed: with ibias at zero current (the lane's operating point with the bias block's
+en low) and both inputs at vcc (the demultiplexer's outputs while its tails are off), every
+follower and tail current of the converter is off and its vcc-side nodes float up:
+the first followers' emitters e1p/e1n to 1.98 V, the pair's tail t1 to 1.50 V, the second
+followers' outputs fp/fn to 1.99 V, vtop to vcc (benches/cml2cmos/powerdown.spice, typ,
+first version; 2.04, 1.39 (after the clamp) and 2.02 V at fast). Nine of 34 devices were
+over a limit: the follower sinks xm1p/xm1n and xm5p/xm5n (Vds 1.98 V), the tail xmt (Vds
+1.50 V, 1.6 V at fast) and the four NMOS inputs xm1, xm2, xm1b, xm2b of step 4, whose gates
+take fp/fn: Vgs about 1.6 V (their pair conducts through its tail resistor) and Vgb 1.99 V
+against the kit card's 1.6 V.
+
+Cause: the converter shifts its signal from the vcc domain into the vdd domain by follower
+Vbe drops and load drops, which all vanish with the currents. With the currents off, the
+vdd-side gates see a level near vcc - 0.5 V.
+
+Fix, as far as it went:
+- The first followers' sinks sit under isolated-NMOS cascodes (the kit's isolation box,
+  p-well tied to the cascode's source, n-well at vcc; gate at vdd). The first version's
+  5 kohm resistors above the sinks are removed: they kept the sink under 1.5 V at the
+  operating point only, and the cascode needs the room.
+- The tail node t1 is clamped by two diode-connected npn13G2 in series to vss: with the
+  first followers' sinks off, the pair's bases are soft (a follower sourcing only the
+  pair's base current), so holding t1 at 1.3 to 1.4 V costs about a microampere, not the
+  milliamperes a clamp under a stiff base would draw.
+- The second followers' sinks sit under isolated-NMOS cascodes with the gate at
+  vk = 0.75*vdd (an rppd divider): fp is only 0.8 to 0.9 V at the operating point, so a
+  gate at vdd would leave the cascode no room.
+
+Not fixed: the four NMOS inputs of step 4 still see fp/fn at about 2.0 V on their gates
+with their bulk at vss (Vgb 2.0 V, over the kit card's 1.6 V) in the power-down state and
+while the bias starts. The ways out that were weighed and not taken: an isolated p-well
+for those NMOS (Vgb becomes Vgs, but the pairs then conduct through their 1.2 kohm tail
+resistors, about 1 mA each, 2.3 mA a converter and 46 mA over the lane's 20 converters in
+power-down); resistive sinks for the second followers (fp about 1.4 V in power-down, but
+again the NMOS pairs conduct, and about 0.3 mA a converter more in the vcc branch); a
+clamp of fp under a stiff base (Q5's base is vtop, which sits at vcc with no current: a
+clamp there would draw about 140 uA a side). A fix needs a different shift into the vdd
+domain, one that holds the vdd-side inputs low when the currents are off.
+
+After the fix (powerdown.spice, obrix-meas stress, per converter): 4 devices over at every
+corner for the middle input (the four NMOS inputs, Vgb 1.83 to 2.03 V), 6 for the highest
+input (the same four, and the first followers Q1/Q2 at VBC 0.304 to 0.31 V with the
+pattern: the input's high level vcc + 0.1 V against their collectors at vcc - 0.1 V), and 6
+for the lowest input at slow_cold (the four, and Q3/Q4 at VCE 1.528 V with the pattern;
+4 at the other corners).
+The first version had 9 for every input. Every other device is inside its limits in
+power-down, start-up and operation (the least: the tail xmt at Vgd -1.44 V at fast, the
+cascodes K5P/K5N at Vds 1.42 V typ).
+
+Q3/Q4 at the operating point (clk.spice, with its ideal-source bias): the sinks under
+their cascodes first lost about 5 % of current at vk = 0.75*vdd, which raised vtop and
+Q3/Q4's VCE to 1.535 V at slow_cold (first version 1.495 V); with vk = 0.85*vdd, Q3/Q4 at
+Nx=6 and loads of 660 ohm the final figures are VCE 1.497 V (slow_cold) and VBC 0.276 V
+(slow), duty cycle 49.0 to 54.8 %. Nx=10 gave VCE 1.489 V but a duty cycle of 56 % at
+slow, Nx=8 a VBC of 0.31 V in transient at slow. These margins are not fixed: VCE and VBC
+of that pair sum to about its swing plus a Vbe, so they trade through vtop.
+
+Runs: benches/cml2cmos/powerdown.spice at typ, slow, slow_cold and fast (first version,
+and after each step), obrix-meas stress on each; benches/cml2cmos/clk.spice at the four
+corners for the converter's function after each change, and scratch copies of the cell
+(build/h7/c2cx) for the Q3/Q4 variants at slow and slow_cold.
