@@ -22,6 +22,8 @@
 *   pad_p pad_n            the receiver pads
 *   cki_p cki_n ckq_p ckq_n  the bench's 8 GHz I and Q clocks
 *   cal en                 calibration short, bias enable (CMOS at vdd)
+*   rst                    reset of the demultiplexers' dividers, high in reset (CMOS at vdd,
+*                          the logic's div_rst_o)
 *   boost0..2              CTLE boost code
 *   cd0..5 ce0..5          data and edge interpolator codes
 *   tde0..5 tdo0..5 tee0..5 teo0..5   offset trims: data even, data odd, edge even, edge odd
@@ -29,8 +31,8 @@
 *                          the data even, data odd, edge even and edge odd samplers)
 *   wde wdo wee weo        the four 2 GHz CMOS word clocks of those demultiplexers
 
-.subckt lane vcc vdd vss pad_p pad_n cki_p cki_n ckq_p ckq_n cal en boost0 boost1 boost2 cd0 cd1 cd2
-+ cd3 cd4 cd5 ce0 ce1 ce2 ce3 ce4 ce5 tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3
+.subckt lane vcc vdd vss pad_p pad_n cki_p cki_n ckq_p ckq_n cal en rst boost0 boost1 boost2 cd0 cd1
++ cd2 cd3 cd4 cd5 ce0 ce1 ce2 ce3 ce4 ce5 tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3
 + tdo4 tdo5 tee0 tee1 tee2 tee3 tee4 tee5 teo0 teo1 teo2 teo3 teo4 teo5 de0 de1 de2 de3
 + do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 wde wdo wee weo
 
@@ -81,10 +83,12 @@ cw_seo_p seo_p vss 20f
 cw_seo_n seo_n vss 20f
 
 * Demultiplexers, each on its sampler's clock
-xmde sde_p sde_n ckd_p ckd_n mde0_p mde0_n mde1_p mde1_n mde2_p mde2_n mde3_p mde3_n mwde_p mwde_n ib_demux0 vcc vss cml_demux4
-xmdo sdo_p sdo_n ckd_n ckd_p mdo0_p mdo0_n mdo1_p mdo1_n mdo2_p mdo2_n mdo3_p mdo3_n mwdo_p mwdo_n ib_demux1 vcc vss cml_demux4
-xmee see_p see_n cke_p cke_n mee0_p mee0_n mee1_p mee1_n mee2_p mee2_n mee3_p mee3_n mwee_p mwee_n ib_demux2 vcc vss cml_demux4
-xmeo seo_p seo_n cke_n cke_p meo0_p meo0_n meo1_p meo1_n meo2_p meo2_n meo3_p meo3_n mweo_p mweo_n ib_demux3 vcc vss cml_demux4
+xmde sde_p sde_n ckd_p ckd_n mde0_p mde0_n mde1_p mde1_n mde2_p mde2_n mde3_p mde3_n mwde_p mwde_n rst ib_demux0 vcc vdd vss cml_demux4
+xmdo sdo_p sdo_n ckd_n ckd_p mdo0_p mdo0_n mdo1_p mdo1_n mdo2_p mdo2_n mdo3_p mdo3_n mwdo_p mwdo_n rst ib_demux1 vcc vdd vss cml_demux4
+xmee see_p see_n cke_p cke_n mee0_p mee0_n mee1_p mee1_n mee2_p mee2_n mee3_p mee3_n mwee_p mwee_n rst ib_demux2 vcc vdd vss cml_demux4
+xmeo seo_p seo_n cke_n cke_p meo0_p meo0_n meo1_p meo1_n meo2_p meo2_n meo3_p meo3_n mweo_p mweo_n rst ib_demux3 vcc vdd vss cml_demux4
+* the reset line from the logic to the four demultiplexers (200 um)
+cw_rst rst vss 40f
 cw_mde0_p mde0_p vss 15f
 cw_mde0_n mde0_n vss 15f
 cw_mde1_p mde1_p vss 15f

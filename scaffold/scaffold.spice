@@ -42,18 +42,20 @@ rib ibias vss 5k
 
 * q0..q3: four consecutive bits (q0 earliest), registered on the rising edge of an
 * internal 2 GHz clock; ckw is that clock inverted, so q changes on ckw's falling edge.
-.subckt cml_demux4 d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n ibias vcc vss
+* rst (CMOS at vdd, high in reset) resets the two dividing flip-flops, as the cell's reset does.
+.subckt cml_demux4 d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
 bd dd vss v = v(d_p)-v(d_n)
 bc cc vss v = v(ck_n)-v(ck_p)
-aad [dd cc] [ddig cfall] sc_adc
+br rr vss v = v(rst)-0.5*v(vdd)
+aad [dd cc rr] [ddig cfall rdig] sc_adc
 * shift register on the falling edge of ck (half a period after the sampler launches)
 as0 ddig cfall null null s0 ns0 sc_dff
 as1 s0 cfall null null s1 ns1 sc_dff
 as2 s1 cfall null null s2 ns2 sc_dff
 as3 s2 cfall null null s3 ns3 sc_dff
 * divide by four: two toggling flip-flops
-ad1 nd1 cfall null null d1 nd1 sc_dff
-ad2 nd2 nd1 null null d2 nd2 sc_dff
+ad1 nd1 cfall null rdig d1 nd1 sc_dff
+ad2 nd2 nd1 null rdig d2 nd2 sc_dff
 ao0 s3 d2 null null o0 no0 sc_dff
 ao1 s2 d2 null null o1 no1 sc_dff
 ao2 s1 d2 null null o2 no2 sc_dff

@@ -15,13 +15,17 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 iib vdd ibias 100u
+* rst: the logic's CMOS reset, high through the operating point, released at 0.3 ns
+* (50 ps edge, 200 ohm of driver)
+vrst rst_s 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
+rrst rst_s rst 200
 vdp d_p 0 dc {vcc-dcm} ac 0.5
 vdn d_n 0 dc {vcc-dcm} ac 0.5 180
 vckp ck_p 0 dc {vcc-ckcm} ac 0.5
 vckn ck_n 0 dc {vcc-ckcm} ac 0.5 180
 *
 * DUT and load ---------------------------------------------------------------
-xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n ibias vcc vss
+xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
 + cml_demux4
 cl0p q0_p 0 25f
 cl0n q0_n 0 25f

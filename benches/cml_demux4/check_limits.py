@@ -11,7 +11,9 @@ and TOPNODES are the deck's nets on its ports, in port order. The subcircuits of
 CELLFILE are flattened to the kit devices, and for every device the worst value over
 all time points is printed against the limits of docs/blocks.md:
   npn13G2 (c b e bn): VCE <= 1.5 V, VBC < 0.3 V
-  sg13_lv_nmos / sg13_lv_pmos (d g s b): |Vgs|, |Vgd|, |Vds| <= 1.5 V
+  sg13_lv_nmos / sg13_lv_pmos (d g s b): |Vgs|, |Vgd|, |Vds| <= 1.5 V, |Vdb|, |Vsb| <= 1.6 V
+  sg13_hv_nmos (d g s b): |Vgs|, |Vgd|, |Vds|, |Vdb|, |Vsb| <= 3.3 V (the kit's hv model card:
+    maximum drain-source voltage 3.3 V; its gate oxide is the kit's 3.3 V oxide)
 Exit status 0 only if every device is inside; a device whose nets are not in the raw
 file is an error.
 """
@@ -21,7 +23,9 @@ import sys
 import numpy as np
 
 KIT = {"npn13g2": "npn", "sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos",
-       "rppd": None, "cap_cmim": None}
+       "sg13_hv_nmos": "hvmos", "rppd": None, "cap_cmim": None}
+LIMITS = {"mos": {"Vgs": 1.5, "Vgd": 1.5, "Vds": 1.5, "Vdb": 1.6, "Vsb": 1.6},
+          "hvmos": {"Vgs": 3.3, "Vgd": 3.3, "Vds": 3.3, "Vdb": 3.3, "Vsb": 3.3}}
 
 
 def read_raw(path):
@@ -106,14 +110,16 @@ def check(vecs, devices):
             figs = {"VCE": np.max(c - e), "VBC": np.max(b - c)}
             lim = {"VCE": 1.5, "VBC": 0.3}
         else:
-            d, g, s = (v(n) for n in nets[:3])
+            d, g, s, bk = (v(n) for n in nets[:4])
             figs = {"Vgs": np.max(np.abs(g - s)), "Vgd": np.max(np.abs(g - d)),
-                    "Vds": np.max(np.abs(d - s))}
-            lim = {"Vgs": 1.5, "Vgd": 1.5, "Vds": 1.5}
+                    "Vds": np.max(np.abs(d - s)), "Vdb": np.max(np.abs(d - bk)),
+                    "Vsb": np.max(np.abs(s - bk))}
+            lim = LIMITS[kind]
         for k, x in figs.items():
             x = float(x)
-            if k not in worst or x > worst[k][0]:
-                worst[k] = (x, path)
+            key = k if kind != "hvmos" else "hv " + k
+            if key not in worst or x > worst[key][0]:
+                worst[key] = (x, path)
             if (k == "VBC" and x >= lim[k]) or (k != "VBC" and x > lim[k]):
                 bad.append((path, k, x))
     return worst, bad
@@ -125,6 +131,7 @@ def selftest():
     cell = """.subckt top a b g vcc vss
 xq a b e vss npn13G2 Nx=1
 xm e g vss vss sg13_lv_nmos w=1u l=1u
+xh a g vss vss sg13_hv_nmos w=1u l=0.45u
 .ends top
 """
     with tempfile.TemporaryDirectory() as d:
@@ -146,6 +153,29 @@ xm e g vss vss sg13_lv_nmos w=1u l=1u
         w, b = check(hv, dev)
         if not any(k == "VCE" for _, k, _ in b):
             print("selftest: VCE 1.7 V at the first point missed", w); fails += 1
+        # the hv device sees 2.0 V (inside its 3.3 V); at 3.4 V it must fail, on Vds and Vdb
+        hvx = dict(base, na=np.array([2.0, 3.4]))
+        w, b = check(hvx, dev)
+        if not any(p.endswith("xh") and k == "Vds" for p, k, _ in b) or \
+                not any(p.endswith("xh") and k == "Vdb" for p, k, _ in b):
+            print("selftest: hv Vds/Vdb 3.4 V missed", b); fails += 1
+        if any(p.endswith("xh") for p, _, _ in check(base, dev)[1]):
+            print("selftest: hv device at 2.0 V flagged"); fails += 1
+        # lv drain at 1.55 V: Vds 1.55 (over 1.5) and Vdb 1.55 (under 1.6); at 1.45 V both pass
+        for e, want in ((1.55, {"Vds"}), (1.45, set())):
+            w, b = check(dict(base, **{"xdut.e": np.array([e, e])}, nb=np.array([2.9, 2.9]),
+                              na=np.array([3.0, 3.0])), dev)
+            got = {k for p, k, _ in b if p.endswith("xm")}
+            if got != want:
+                print(f"selftest: lv drain {e} V gave {got}, want {want}"); fails += 1
+        # a device with its source lifted: Vsb 1.7 V (over 1.6) with Vds, Vgs and Vdb inside
+        lifted = [("xdut.xs", "mos", ["nd", "ng2", "ns", "0"])]
+        w, b = check({"nd": np.array([1.55]), "ng2": np.array([2.0]), "ns": np.array([1.7])}, lifted)
+        if {k for _, k, _ in b} != {"Vsb"}:
+            print("selftest: lifted source gave", b); fails += 1
+        w, b = check({"nd": np.array([1.55]), "ng2": np.array([2.0]), "ns": np.array([1.5])}, lifted)
+        if b:
+            print("selftest: source at 1.5 V flagged", b); fails += 1
         try:
             check({"na": base["na"]}, dev)
             print("selftest: missing net accepted"); fails += 1

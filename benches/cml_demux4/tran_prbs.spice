@@ -1,5 +1,11 @@
 * cml_demux4 PRBS7 bench: 8 Gb/s PRBS7 into d, 8 GHz ck, words sampled at ckw (tran_prbs.spice)
 * Writes words.txt (time, ckw, q0..q3 differential) for check_words.py, and the vcc current.
+* Start as in the lane: the operating point is the power-down state (no current into ibias,
+* rst high), the current rises from 0.2 ns, rst falls at 15 ns (the ibias line is within 1 %
+* by 14.4 ns at every corner, tran_startup.spice), and the words are checked from 17 ns:
+* check_words.py words.txt --skip 17. With 100 uA into ibias already in the operating point
+* the typ operating point did not converge with this cell (gmin, source stepping and the
+* transient operating point failed, trouble in xdb.xq1).
 *
 * include -------------------------------------------------------------------
 .include header.spice
@@ -17,7 +23,11 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 * ibias: 100 uA sourced into the port, as one output of the bias block does
-iib vdd ibias 100u
+iib vdd ibias pwl(0 0 0.2n 0 1.2n 100u)
+* rst: the logic's CMOS reset, high through the operating point, released at 15 ns
+* (50 ps edge, 200 ohm of driver)
+vrst rst_s 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
+rrst rst_s rst 200
 * ck: 8 GHz, 30 ps edges, rising ck_p crossing at tck0 + k*125 ps, 50 ohm per side
 vckp ckp_s 0 pulse({vcc-ckhi-cksw} {vcc-ckhi} {tck0-15p} 30p 30p 32.5p 125p)
 vckn ckn_s 0 pulse({vcc-ckhi} {vcc-ckhi-cksw} {tck0-15p} 30p 30p 32.5p 125p)
@@ -50,7 +60,7 @@ rdp dp_s d_p 100
 rdn dn_s d_n 100
 *
 * DUT -----------------------------------------------------------------------
-xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n ibias vcc vss
+xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
 + cml_demux4
 * load: one cml2cmos input (estimated 10 fF a side) plus 15 fF of wire, on every output
 cl0p q0_p 0 25f
@@ -67,7 +77,7 @@ clwn ckw_n 0 25f
 * control -------------------------------------------------------------------
 .options method=gear reltol=1e-3
 .control
-tran 0.5p 36n 0 1p
+tran 0.5p 50n 0 1p
 let ickw = v(ckw_p)-v(ckw_n)
 let iq0 = v(q0_p)-v(q0_n)
 let iq1 = v(q1_p)-v(q1_n)
@@ -76,6 +86,6 @@ let iq3 = v(q3_p)-v(q3_n)
 let idd = -i(vvcc)
 set wr_singlescale
 wrdata words.txt ickw iq0 iq1 iq2 iq3 idd
-meas tran ivcc avg idd from=4n to=36n
+meas tran ivcc avg idd from=18n to=50n
 .endc
 .end

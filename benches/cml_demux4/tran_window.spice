@@ -19,6 +19,10 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 * ibias: 100 uA sourced into the port, as one output of the bias block does
 iib vdd ibias 100u
+* rst: the logic's CMOS reset, high through the operating point, released at 0.3 ns
+* (50 ps edge, 200 ohm of driver)
+vrst rst_s 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
+rrst rst_s rst 200
 * ck: 8 GHz, 30 ps edges, rising ck_p crossing at tck0 + k*125 ps, 50 ohm per side
 vckp ckp_s 0 pulse({vcc-ckhi-cksw} {vcc-ckhi} {tck0-15p} 30p 30p 32.5p 125p)
 vckn ckn_s 0 pulse({vcc-ckhi} {vcc-ckhi-cksw} {tck0-15p} 30p 30p 32.5p 125p)
@@ -51,7 +55,7 @@ rdp dp_s d_p 100
 rdn dn_s d_n 100
 *
 * DUT -----------------------------------------------------------------------
-xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n ibias vcc vss
+xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
 + cml_demux4
 * load: one cml2cmos input (estimated 10 fF a side) plus 15 fF of wire, on every output
 cl0p q0_p 0 25f

@@ -2,7 +2,7 @@
 # Scan of the data-clock interpolator code on the transistor lane at the typical corner,
 # to choose the fixed CODE_DATA of benches/lane/run.sh (the edge code follows at +16).
 # Each code is one run of the lane bench, with the same transmitter pattern, over a
-# shorter window (OBRIX_TSTOP, default 15 ns) to save time; up to JOBS runs at once
+# shorter compared window (OBRIX_WINDOW, default 10 ns after the bench's settling) to save time; up to JOBS runs at once
 # (default 8, one ngspice thread each).
 #   benches/lane/code_scan.sh OUTDIR [CODE ...]     default: every fourth code, 0..60
 # Prints one row a code (code, data bits wrong, bits compared, eye height and width at
@@ -26,7 +26,7 @@ done > "$out/cells.spice"
 run() {
   local c=$1 d=$out/code_$1
   mkdir -p "$d"
-  ( cd "$root" && OBRIX_CODE_DATA=$c OBRIX_TSTOP=${OBRIX_TSTOP:-15e-9} SIGNOFF_CORNER=typ \
+  ( cd "$root" && OBRIX_CODE_DATA=$c OBRIX_WINDOW=${OBRIX_WINDOW:-10e-9} SIGNOFF_CORNER=typ \
       SIGNOFF_HEADER=$out/header.spice SIGNOFF_NETLIST=$out/cells.spice SIGNOFF_DIR=$d \
       bash benches/lane/run.sh > "$d/figures.txt" 2> "$d/stderr.txt" ) || echo failed > "$d/failed"
 }

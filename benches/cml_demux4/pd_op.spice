@@ -1,0 +1,51 @@
+* cml_demux4 power-down state: every tail off (no current into ibias), rst high, inputs at vcc (pd_op.spice)
+* The lane's bias block sources nothing while its en is low, and every CML output in front of
+* this block then sits at vcc (no current in its loads): d and ck are at vcc here, through the
+* same 100 and 50 ohm as in the other decks. Writes pd_op.raw (every node) for check_limits.py;
+* the operating point must converge without help, i.e. the state is unique.
+*
+* include -------------------------------------------------------------------
+.include header.spice
+.include cells/cml_demux4.spice
+*
+* force ---------------------------------------------------------------------
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+* ibias: the bias block's output PMOS off; 1 Gohm stands for its leakage path
+rib ibias vdd 1g
+* rst: held high (the logic holds the reset while en is low), 200 ohm of driver
+vrst rst_s 0 {vdd}
+rrst rst_s rst 200
+vdp dp_s 0 {vcc}
+vdn dn_s 0 {vcc}
+rdp dp_s d_p 100
+rdn dn_s d_n 100
+vckp ckp_s 0 {vcc}
+vckn ckn_s 0 {vcc}
+rckp ckp_s ck_p 50
+rckn ckn_s ck_n 50
+*
+* DUT -----------------------------------------------------------------------
+xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
++ cml_demux4
+cl0p q0_p 0 25f
+cl0n q0_n 0 25f
+cl1p q1_p 0 25f
+cl1n q1_n 0 25f
+cl2p q2_p 0 25f
+cl2n q2_n 0 25f
+cl3p q3_p 0 25f
+cl3n q3_n 0 25f
+clwp ckw_p 0 25f
+clwn ckw_n 0 25f
+*
+* control -------------------------------------------------------------------
+.control
+set filetype=binary
+op
+write pd_op.raw
+let ivcc = -i(vvcc)
+print ivcc v(ibias) v(xdut.xdb.e) v(xdut.xdb.t) v(xdut.xm1.xl.et)
+.endc
+.end

@@ -71,7 +71,7 @@ first, driven by the logic (in benches: tied to `vdd` or `vss`). Outputs of `cml
 | `cml_sampler` | `d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n ibias vcc vdd vss` |
 | `phase_interp` | `i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 out_p out_n ibias vcc vdd vss` |
 | `clk_buf` | `in_p in_n out_p out_n ibias vcc vss` |
-| `cml_demux4` | `d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n ibias vcc vss` |
+| `cml_demux4` | `d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss` (`rst`: the dividers' reset, CMOS at vdd, high in reset, from the logic's `div_rst_o`) |
 | `cml2cmos` | `in_p in_n out ibias vcc vdd vss` |
 | `deser8` | `d ck rst q0 q1 q2 q3 q4 q5 q6 q7 ckw vdd vss` |
 | `bias` | see its section below |
@@ -89,7 +89,7 @@ turns the generator on).
 
 | level | ports, in subcircuit order |
 |---|---|
-| `lane` (`levels/lane.spice`) | `vcc vdd vss pad_p pad_n cki_p cki_n ckq_p ckq_n cal en boost0..2 cd0..5 ce0..5 tde0..5 tdo0..5 tee0..5 teo0..5 de0..3 do0..3 ee0..3 eo0..3 wde wdo wee weo` (its header says what each is) |
+| `lane` (`levels/lane.spice`) | `vcc vdd vss pad_p pad_n cki_p cki_n ckq_p ckq_n cal en rst boost0..2 cd0..5 ce0..5 tde0..5 tdo0..5 tee0..5 teo0..5 de0..3 do0..3 ee0..3 eo0..3 wde wdo wee weo` (its header says what each is) |
 | `deser` (`levels/deser.spice`) | `vdd vss rst ck_de ck_do ck_ee ck_eo d0..d7 e0..e7 ckw data0..data63 edge0..edge63` (its header gives the bit mapping) |
 
 Both levels put the supplies first: with a supply port late in a long port list, ngspice

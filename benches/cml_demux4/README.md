@@ -5,14 +5,18 @@ Hand-run decks for `cells/cml_demux4.spice` (schematic). Run each one with
     benches/common/kit.sh run benches/cml_demux4/DECK CORNER RUNDIR [SEED]
 
 and read its outputs in RUNDIR with the two scripts below. Every deck drives the block as
-the lane does: d from a source through 100 ohm a side (the sampler's load resistors) with
+the lane does (and `rst`, the dividers' reset, from a CMOS source through 200 ohm: high
+through the operating point, released at 0.3 ns in the decks that start with ibias on, at
+15 ns in those that start from power-down): d from a source through 100 ohm a side (the sampler's load resistors) with
 20 ps edges, ck from a source through 50 ohm a side with 30 ps edges, 100 uA into ibias from
 a vdd-side current source, and 25 fF a side on every output (one cml2cmos input, estimated
 at 10 fF, plus 15 fF of wire).
 
 | deck | what it measures | outputs |
 |---|---|---|
-| `tran_prbs.spice` | 8 Gb/s PRBS7 (launched `tl` = 30 ps after each rising ck crossing) for 36 ns: 67 or 68 words after 2 ns, and the average vcc current from 4 to 36 ns | `words.txt`; `ivcc` in the log |
+| `pd_op.spice` | the power-down state: no current into ibias, rst high, d and ck at vcc; the operating point alone (it must converge without help) | `pd_op.raw` for `check_limits.py` |
+| `tran_startup.spice` | from the power-down state: 100 uA into ibias from 0.2 ns, the clock from 1 ns, rst released at 15 ns, PRBS7 on, 22 ns with every node kept | `startup.raw` (limits over power-down, start-up and run), `words.txt` (`--skip 17 --tck0 1000`) |
+| `tran_prbs.spice` | 8 Gb/s PRBS7 (launched `tl` = 30 ps after each rising ck crossing), started from the power-down state as in the lane (current from 0.2 ns, rst released at 15 ns), 50 ns: the words from 17 ns, and the average vcc current from 18 to 50 ns | `words.txt` (`--skip 17`); `ivcc` in the log |
 | `tran_window.spice` | the same for 10 ns at each data launch `tl` in its list (one period): where the captured bit changes | `words_TL.txt` |
 | `tran_levels.spice` | 8 ns at three input cases at the edges of the CML window (lowest and smallest, largest, highest common mode) | `levels_N.raw`, `words_N.txt` |
 | `tran_limits.spice` | 6 ns with every node kept, for the device limits and the inner clock timing | `limits.raw` |
@@ -30,9 +34,15 @@ saturation and a VCE excess at one time point, a missing net, a garbled raw file
   the latency from the launch of a word's last bit (for `tran_prbs.spice`, `--tl` is the
   deck's `tl`).
 - `check_limits.py RAW cells/cml_demux4.spice xdut PORTNETS...`: flattens the block to its
-  kit devices and prints the worst VCE and VBC of every npn13G2 and |Vgs|, |Vgd|, |Vds| of
-  every MOS over all time points, against the limits of docs/blocks.md.
+  kit devices and prints the worst VCE and VBC of every npn13G2, |Vgs|, |Vgd|, |Vds|, |Vdb|,
+  |Vsb| of every sg13_lv MOS (1.5 V, and 1.6 V to the bulk) and of every sg13_hv_nmos (3.3 V,
+  the kit's hv model card) over all time points, against the limits of docs/blocks.md.
 - `prbs7_pwl.py`: prints the PRBS7 PWL that the decks carry inline.
+
+The decks tran_window, tran_levels, tran_limits, tran_sampler and ac_cin were not rerun
+after the reset, the tail cascodes and the smaller mirror units; they still start with
+ibias on at the operating point, which at typ did not converge for tran_prbs with the
+present cell (it now starts from power-down).
 
 Not covered here: noise and jitter (ngspice's transient is noiseless), mismatch beyond one
 seed, supply ramps, and the real cml2cmos as the load.

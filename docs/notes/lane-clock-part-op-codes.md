@@ -24,3 +24,6 @@ code and its edge-clock code were each run in the lane bench and converged. A la
 every latch has a defined DC state, and whose operating point comes the same way at every
 code, corner and mismatch sample, is the repair that the corner rows wait for; it is
 listed in signoff/pending under `corners`.
+
+**Superseded.** The lane bench no longer seeds the operating point from parts: it solves
+the power-down state (en low, rst high) and starts the lane from it (lane-power-down-start.md).

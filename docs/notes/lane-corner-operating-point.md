@@ -20,3 +20,6 @@ signoff/pending with this reason. The next attempts are to seed the parts themse
 from smaller parts (the CTLE with rx_term and bias, the samplers and demultiplexers with
 held inputs), and to look for the node that goes to NaN first with the kit's
 self-heating switched off in a scratch copy.
+
+**Superseded.** The lane bench no longer seeds the operating point from parts: it solves
+the power-down state (en low, rst high) and starts the lane from it (lane-power-down-start.md).
