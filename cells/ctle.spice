@@ -9,7 +9,7 @@
 *   vdd          the gates of stage 2's tail cascodes (no current; the switches take
 *                their gate drive from the code pins)
 *
-* Topology, each stage (ctle_stage; half circuits mirrored):
+* Topology, each stage (ctle_stage1, ctle_stage2 around ctle_core; half circuits mirrored):
 *   vcc -- rcm -- x -- rc -- collector     rcm, common to both sides, sets the common-mode
 *                                          drop without touching the differential gain
 *   base = input, emitter e1 / e2
@@ -138,35 +138,35 @@
 .subckt ctle in_p in_n out_p out_n boost0 boost1 boost2 ibias vcc vdd vss
 * bias diode: one 2u/0.5u unit at 100 uA
 xdb ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xs1 in_p in_n m_p m_n boost0 boost1 boost2 ibias vdd vcc vss ctle_stage
-+ nxq=2 ntail=15 rcl=2.05u rcml=1.51u wrcm=4u rsl=1.40u cu=9.90u casc=0 nsk=12
-xs2 m_p m_n out_p out_n boost0 boost1 boost2 ibias vdd vcc vss ctle_stage
-+ nxq=3 ntail=22 rcl=1.10u rcml=1.43u wrcm=10u rsl=0.92u cu=11.83u casc=1
+xs1 in_p in_n m_p m_n boost0 boost1 boost2 ibias vcc vss ctle_stage1
++ nxq=2 ntail=15 rcl=2.05u rsl=1.40u cu=9.90u nsk=12
+xs2 m_p m_n out_p out_n boost0 boost1 boost2 ibias vdd vcc vss ctle_stage2
++ nxq=3 ntail=22 rcl=1.10u rcml=1.43u wrcm=10u rsl=0.92u cu=11.83u
 cw_m_p m_p vss 5f
 cw_m_n m_n vss 5f
 .ends ctle
 
-* One stage. nxq: emitters of each npn13G2 of the pair; rcl, rcml, rsl: lengths of the
-* load (w 4u), common load (w wrcm) and degeneration (w 2u) rppd; ntail: mirror units
-* a side; cu: side of the square unit degeneration cap (per side; bits are 1, 2 and 4
-* units). The defaults are stage 2's; both instances pass every parameter.
-.subckt ctle_stage inp inn outp outn b0 b1 b2 nb vb vcc vss
-+ params: nxq=3 ntail=20 rcl=1.10u rcml=1.43u wrcm=10u rsl=0.92u cu=11.83u casc=1 nsk=0
-.if (nsk > 0)
+* The two stages share their core (ctle_core: loads, pair, degeneration, the three bits)
+* and differ in what feeds the common load node x and in their tails. They are two
+* subcircuits, not one with .if branches on its parameters: a netlist writer that moves
+* dot lines (signoff's $SIGNOFF_NETLIST does) would keep both branches.
+* Stage 1: x from vcc through a Schottky diode (nsk x nsk) and 14 ohm (the common shift),
+* tails straight from the mirror.
+.subckt ctle_stage1 inp inn outp outn b0 b1 b2 nb vcc vss
++ params: nxq=2 ntail=15 rcl=2.05u rsl=1.40u cu=9.90u nsk=12
 xsk vcc xk vss schottky_nbl1 Nx={nsk} Ny={nsk}
 xrk xk x vss rppd w=14u l=0.5u b=0
-.else
+xcore inp inn outp outn b0 b1 b2 x e1 e2 vcc vss ctle_core nxq={nxq} rcl={rcl} rsl={rsl} cu={cu}
+xt1 e1 nb vss vss sg13_lv_nmos w=2u l=0.5u m={ntail} ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xt2 e2 nb vss vss sg13_lv_nmos w=2u l=0.5u m={ntail} ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends ctle_stage1
+
+* Stage 2: x from vcc through the common rppd load (w wrcm, l rcml), tails under the
+* isolated-NMOS cascodes (gate vb = vdd) that take the power-down voltage.
+.subckt ctle_stage2 inp inn outp outn b0 b1 b2 nb vb vcc vss
++ params: nxq=3 ntail=22 rcl=1.10u rcml=1.43u wrcm=10u rsl=0.92u cu=11.83u
 xrcm vcc x vss rppd w={wrcm} l={rcml} b=0
-.endif
-xrc1 x outn vss rppd w=4u l={rcl} b=0
-xrc2 x outp vss rppd w=4u l={rcl} b=0
-xq1 outn inp e1 vss npn13G2 Nx={nxq}
-xq2 outp inn e2 vss npn13G2 Nx={nxq}
-xrs e1 e2 vss rppd w=2u l={rsl} b=0
-xbit0 e1 e2 b0 vss ctle_bit cw={cu} cl={cu} nsw=3 wsh=1u
-xbit1 e1 e2 b1 vss ctle_bit cw={cu} cl={2*cu} nsw=6 wsh=2u
-xbit2 e1 e2 b2 vss ctle_bit cw={2*cu} cl={2*cu} nsw=12 wsh=4u
-.if (casc == 1)
+xcore inp inn outp outn b0 b1 b2 x e1 e2 vcc vss ctle_core nxq={nxq} rcl={rcl} rsl={rsl} cu={cu}
 xc1 e1 vb te1 te1 sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 xc2 e2 vb te2 te2 sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 ci1 te1 vcc 90f
@@ -175,15 +175,25 @@ xt1 te1 nb vss vss sg13_lv_nmos w=2u l=0.5u m={ntail} ad=0.68p as=0.68p pd=4.68u
 xt2 te2 nb vss vss sg13_lv_nmos w=2u l=0.5u m={ntail} ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cw_te1 te1 vss 3f
 cw_te2 te2 vss 3f
-.else
-xt1 e1 nb vss vss sg13_lv_nmos w=2u l=0.5u m={ntail} ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xt2 e2 nb vss vss sg13_lv_nmos w=2u l=0.5u m={ntail} ad=0.68p as=0.68p pd=4.68u ps=4.68u
-.endif
+.ends ctle_stage2
+
+* The core of a stage. nxq: emitters of each npn13G2 of the pair; rcl, rsl: lengths of the
+* load (w 4u) and degeneration (w 2u) rppd; cu: side of the square unit degeneration cap
+* (per side; bits are 1, 2 and 4 units).
+.subckt ctle_core inp inn outp outn b0 b1 b2 x e1 e2 vcc vss params: nxq=3 rcl=1.10u rsl=0.92u cu=11.83u
+xrc1 x outn vss rppd w=4u l={rcl} b=0
+xrc2 x outp vss rppd w=4u l={rcl} b=0
+xq1 outn inp e1 vss npn13G2 Nx={nxq}
+xq2 outp inn e2 vss npn13G2 Nx={nxq}
+xrs e1 e2 vss rppd w=2u l={rsl} b=0
+xbit0 e1 e2 b0 vss ctle_bit cw={cu} cl={cu} nsw=3 wsh=1u
+xbit1 e1 e2 b1 vss ctle_bit cw={cu} cl={2*cu} nsw=6 wsh=2u
+xbit2 e1 e2 b2 vss ctle_bit cw={2*cu} cl={2*cu} nsw=12 wsh=4u
 cw_e1 e1 vss 5f
 cw_e2 e2 vss 5f
 cw_outp outp vss 5f
 cw_outn outn vss 5f
-.ends ctle_stage
+.ends ctle_core
 
 * One switched degeneration bit: cap cw x cl from each emitter to its bottom node,
 * 10k rppd from each bottom node to vss, nsw nmos fingers 5u/0.13u between the bottom

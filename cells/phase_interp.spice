@@ -1,17 +1,18 @@
 * phase_interp: CML phase interpolator, 8 GHz I/Q clocks, 64 codes a period
-* (npn13G2 mixing pairs at vcc 2.5 V; sg13_lv current DAC, switches and code logic at vdd)
+* (npn13G2 mixing pairs at vcc 2.5 V; sg13_hv_nmos cascodes; sg13_lv current DAC, switches
+* and code logic at vdd)
 *
 * Topology
 *   Four emitter-degenerated npn13G2 differential pairs share one pair of load resistors:
 *     +I, -I (inputs crossed), +Q, -Q. Their tail currents are the weights of the sum
 *     out = wI*(+-I) + wQ*(+-Q), with wI + wQ = the whole DAC current at every code, so the
 *     load current and the output common mode stay fixed.
-*   A 16-unit thermometer current DAC (about 100 uA a unit, mirrored from ibias) puts
-*     units 1..k on bus A and units k+1..16 on bus B, where k = code3..code0 (0..15).
-*     Unit 16 never decodes to bus A, so bus B always keeps at least one unit.
+*   A 16-unit thermometer current DAC puts units 1..k on bus A and units k+1..16 on bus B,
+*     where k = code3..code0 (0..15). Unit 16 never decodes to bus A, so bus B always keeps
+*     at least one unit.
 *   Eight bus switches send bus A and bus B to two of the four pair tails, chosen by the
-*     quadrant (code5 code4); each tail has an always-on cascode NMOS (gate at vdd) between
-*     its switches and the pair:
+*     quadrant (code5 code4); each tail has an always-on sg13_hv_nmos cascode between its
+*     switches and the pair:
 *       quadrant 0 (codes  0..15): A -> +Q, B -> +I   out = B*I  + A*Q
 *       quadrant 1 (codes 16..31): A -> -I, B -> +Q   out = B*Q  - A*I
 *       quadrant 2 (codes 32..47): A -> -Q, B -> -I   out = -B*I - A*Q
@@ -20,47 +21,121 @@
 *     31 -> 32, 47 -> 48 and 63 -> 0 are one-unit steps like the others: bus A swaps its
 *     role at each quadrant edge exactly when k wraps from 15 to 0. Code 0 is +I, 16 is +Q,
 *     32 is -I, 48 is -Q.
+*   Whole fixed fingers. Every current of the cell is a count of one finger, the sg13_lv_nmos
+*     w=0.5u l=1u (12.5 uA at the diode's density): the ibias diode is 8 fingers (100 uA),
+*     DAC unit j is n(j) fingers (its source, and its two switches of w=0.5u l=0.13u, are
+*     n(j) identical slices of source plus switch A plus switch B), each keep-alive bleed
+*     is 1 finger. Current ratios are then finger counts: the PSP model's width dependence
+*     makes width ratios wrong as current ratios (the note "cml2cmos: tail current 17%
+*     high from one wide mirror device"). The 16 counts sum to 128 fingers (1.6 mA).
+*     Each slice's switches carry only its own finger's current, so every slice sees the
+*     same switch drop whatever the size of its unit.
 *   Unequal units straighten the phase curve. Since bus A always holds units 1..k, the
 *     step from code k-1 to k (in every quadrant alike) moves unit k alone, so each unit's
-*     size sets one step. With equal units the phase of two mixed, nearly square clocks
-*     bunches near I and Q (steps 1.8 to 15 deg without degeneration, 3.1 to 10.5 deg with
-*     it, benches/phase_interp at typ); the unit sizes ws (1 = 4u/1u = 100 uA) below were
-*     fitted to the measured curve (in two passes, at typ), from 0.62 in the middle of
-*     the quadrant to 1.59 near its end
-*     (the curve is not symmetric: the waveforms settle faster than they start).
-*     Their sum is 16.
+*     count sets one step. Equal units give a phase that bunches near I and Q (the mixed
+*     clocks are nearly square). The counts below are one set for every corner: they were
+*     chosen by benches/phase_interp/fit_units.py against the phase-against-weight curves
+*     of benches/phase_interp/pi_curve.spice at typ, slow, slow_cold and fast together
+*     (the largest error over the four corners made least), nothing per corner. The
+*     curves differ between corners (the receivers' edges are sharper at fast than at
+*     slow), so one set leaves a few degrees of INL at the corners that differ most; the
+*     note "phase_interp: INL over corners" has the figures.
 *   Degeneration: 150 ohm (rppd w=2u l=0.89u) in each emitter makes a pair's current
 *     follow its input edge (about 30 ps) instead of switching in some 10 ps, which
-*     roughly halves the phase curve's bunching before the unit sizes straighten the rest.
-*   Keep-alive: about 5 uA into every tail (w=0.4u l=2u mirrors of the diode), so that no
-*     tail or emitter node floats; the four equal bleeds cancel in the output.
+*     roughly halves the phase curve's bunching before the unit counts straighten the rest.
+*   No output filter. A cap_cmim on each output smooths the sum of the two nearly square
+*     currents and makes the curves of the corners more alike (50 fF a side: the least
+*     worst quadrant error of one set of counts at fast and slow 3.9 to 4.1 deg, against
+*     5.5 deg without), but it takes swing: with 50 fF and the DAC raised to 2.0 mA the
+*     output swing fell to 0.136 V at slow (below the 0.15 V of the CML contract), and a
+*     larger load to win it back lowers the output common mode and pushes the pairs' VBC
+*     over 0.3 V (250 ohm with 50 fF: 0.306 V at slow_cold). The note "phase_interp: INL
+*     over corners" has those runs.
+*   Cascodes (sg13_hv_nmos, 10 fingers of w=10u l=0.45u each tail). A pair's tail sits at
+*     its input's high level minus Vbe and the degeneration drop: 1.1 to 1.6 V at full
+*     current, about 1.8 V on an idle tail (bleed only), and up to vcc minus a small Vbe
+*     (2.10 V at fast, pi_power.spice) in power-down, when no tail carries current and the emitters float up.
+*     An sg13_lv device there exceeds its 1.6 V drain-to-bulk limit (and its 1.5 V Vds in
+*     power-down), so the device on the tail is the kit's thick-oxide sg13_hv_nmos (the
+*     kit's 3.3 V device: its I/O cells run it at 3.3 V), which takes the whole tail
+*     voltage; every sg13_lv device sits below its source.
+*   Cascode gate vg: rppd (w=1u l=36u, 9.4 kohm) from vcc into a replica stack, one
+*     sg13_hv_nmos finger over an 8-finger sg13_lv diode (about 50 to 100 uA over corners),
+*     with 600 fF of cap_cmim: vg = Vgs(hv) + Vgs(lv), about 1.7 V (1.68 V at slow, the
+*     bench below), so the cascode sources sit near one lv Vgs at full current at every
+*     corner. The replica runs from vcc and stays on in power-down: the cascodes then hold
+*     every lv node under them below vg - Vth(hv), about 1.2 V (figures below).
+*   Keep-alive: one finger (12.5 uA) mirrored from the diode into every tail, so that no
+*     tail floats at the operating point; the four equal bleeds cancel in the output.
+*   Power-down (ibias carries no current): the diode, the DAC, the bleeds and the logic's
+*     outputs are defined (the DAC gates at vss through the diode, the switches' gates at
+*     CMOS levels from the code inputs); the nodes between the cascodes and the off DAC
+*     sources settle where the cascodes' subthreshold current meets the sources' leakage,
+*     under vg - Vth(hv); the tails sit at their bases minus the Vbe of that leakage.
+*     No latch, no loop: the DC state is unique.
 *   Code logic (static CMOS of sg13_lv, at vdd): k = 4m + l, m = code3 code2, l = code1 code0.
 *     G1 = m>=1 = code3+code2, G2 = code3, G3 = code3*code2 (and L1..L3 the same of l);
 *     unit j = 4a+c (j = 1..15) goes to bus A when k >= j, i.e. T = G(a+1) + G(a)*L(c), with
-*     G0 = L0 = 1 and G4 = 0: one AOI21 and one inverter in each unit (a regular array of
-*     sixteen unit cells: gate, inverter, two switches, source).
+*     G0 = L0 = 1 and G4 = 0: one AOI21 and one inverter in each unit.
 *     The quadrant decoder is four NOR2 gates on code5, code4 and their complements.
 *
-* Operating point (typ; figures of the schematic from benches/phase_interp)
-*   DAC 1.6 mA nominal. Loads rl = 185 ohm (w=2u l=1.16u) straight from vcc: output
-*   common mode about vcc-0.14 V; single-ended swing at 8 GHz about 0.21 V at codes 0, 16,
-*   32, 48 and up to 0.28 V between them (the degenerated +I pair at full current does
-*   not switch completely on a 0.26 V input; between I and Q the two clocks add).
-*   Pair tails at the input high level minus Vbe and the degeneration drop (1.1 to 1.6 V
-*   over corners); cascode sources at vdd minus Vgs (0.4 to 0.7 V); unit sources' drains
-*   at 0.3 V or more.
-*   Device voltages: VBC of a pair = its input's high level (vcc-0.064 V from clk_buf)
-*   minus its collector's low level, below 0.3 V. The cascodes keep every switch's drain
-*   below about 0.9 V; a cascode whose tail carries only the bleed has its drain near the
-*   inputs' high level minus about 0.7 V, so its |Vds| stays near 1.2 V.
-*   Current from vcc: about 1.6 mA (budget 8 mA); vdd carries the gates' leakage and the
-*   code edges only.
+* Floorplan that the sizes assume (for the layout to come)
+*   - DAC: one array of 9 rows x 16 columns of identical slices (finger plus its two
+*     switches), with a row of dummies above and below: the 128 DAC fingers, and in the
+*     centre row the 8 diode fingers, the 4 bleeds and 4 dummies. Each unit's n(j) fingers
+*     spread over the array in a common-centroid pattern (placed symmetrically about the
+*     array's centre), so a linear gradient moves every unit's current alike and cancels
+*     to first order in each step. Bus A and bus B run as a matched pair along the rows.
+*   - Mixing pairs: the +I, -I, +Q, -Q pairs side by side in one row, in the order
+*     +I +Q -I -Q (interleaved, so I and Q pairs see the same surroundings), mirror
+*     symmetric about the output pair's centre line; i and q input wires of equal length
+*     and equal neighbours from the two receivers; out_p and out_n routed as a symmetric
+*     pair over the eight collectors. The four cascodes and their emitter resistors in the
+*     same order below their pairs, with the same lengths of tail wire.
+*   - The cascode bias replica and its capacitor beside the cascodes; the code logic at the
+*     array's edge, away from the output pair.
+*
+* Figures (schematic, benches/phase_interp/phase_interp_tb.spice and
+*   benches/phase_interp/pi_power.spice; the run record "phase_interp: schematic runs at
+*   four corners" has the tables)
+*   Code-phase bench (phase_interp_tb.spice, 64 codes, phase after the clk_buf), run
+*   build/h8/final on 2026-12-19, schematic; deg of the 8 GHz period, mean removed:
+*     corner     INL   DNL   steps deg     monotonic  swing se V    icc mA
+*     typ        3.65  1.90  3.83 .. 7.52  1          0.184 .. 0.252 1.664 .. 1.682
+*     slow       7.48  4.52  2.54 .. 10.15 1          0.165 .. 0.224 1.534 .. 1.576
+*     slow_cold  3.81  2.25  3.77 .. 7.87  1          0.196 .. 0.266 1.579 .. 1.596
+*     fast       4.17  2.44  3.43 .. 8.06  1          0.190 .. 0.258 1.744 .. 1.763
+*   Worst device voltages over every code's operating point and transient (same runs):
+*     corner     VBC    VCE    lv |Vgs|,|Vgd|,|Vds|  lv |Vdb|,|Vsb|  hv any  unit source drain min
+*     typ        0.214  1.068  0.883                0.883           1.683   0.390
+*     slow       0.194  1.010  0.900                0.900           1.680   0.324
+*     slow_cold  0.231  1.131  0.841                0.832           1.682   0.299
+*     fast       0.216  1.100  0.875                0.875           1.768   0.454
+*   Power-down (pi_power.spice: every ibias at zero, operating point at all 64 codes, each
+*   converged with no help) and the enable transient (ibias 0 -> 100 uA, code 8, 8 ns):
+*     corner     pd: lv     lv bulk  hv     VCE    VBC     icc uA | en: lv   lv bulk  hv     VCE    VBC
+*     typ        1.189  1.189    2.076  0.538  -0.000   93.5  | 1.205  1.190    2.076  0.914  0.155
+*     slow       1.239  1.239    2.071  0.457  -0.000   67.7  | 1.256  1.239    2.071  0.807  0.118
+*     slow_cold  1.159  1.159    1.905  0.533  -0.000   69.1  | 1.180  1.159    1.905  0.981  0.169
+*     fast       1.133  1.133    2.099  0.609  -0.000  126.4  | 1.146  1.133    2.099  0.995  0.176
+*   Least margins over the four corners and all three states:
+*     sg13_lv |Vgs|,|Vgd|,|Vds| (1.5 V): 1.256 V, margin 0.244 V (slow, enable)
+*     sg13_lv |Vdb|,|Vsb| (1.6 V): 1.239 V, margin 0.361 V (slow, power-down)
+*     sg13_hv (3.3 V): 2.099 V, margin 1.201 V (fast, power-down)
+*     npn13G2 VCE (1.5 V): 1.131 V, margin 0.369 V (slow_cold, operating)
+*     npn13G2 VBC (0.3 V): 0.231 V, margin 0.069 V (slow_cold, operating)
+*   The vdd current is below 0.6 uA in magnitude at every corner (code logic only). The
+*   ibias nodes charge about 1 pF of gates from 100 uA, so at the end of the 8 ns enable
+*   transient the current is still rising (1.36 mA at slow against 1.55 mA steady).
+*   INL: one set of counts for every corner; the slow corner keeps the most (7.5 deg), see
+*   the note "phase_interp: INL over corners".
+*
 * Sizes
-*   npn Nx=1 (at most 1.6 mA an emitter, fT about 300 GHz, small input capacitance).
-*   unit source w=4u*ws l=1u (the diode: w=4u l=1u at 100 uA, Vgs 0.56 V fast .. 0.71 V
-*   slow hot); unit switches w=4u*ws l=0.13u; bus switches 4 x 10u/0.13u, cascodes
-*   6 x 10u/0.13u (lv MOS at most 10 um a device): drops small enough that the unit
-*   sources stay in saturation at slow_cold (drain 0.30 V at the least).
+*   npn Nx=1 (at most 1.6 mA an emitter, below the model's 3 mA, small input capacitance).
+*   Loads rl = 185 ohm (rppd w=2u l=1.16u) straight from vcc: 0.3 V at the full 1.6 mA.
+*   DAC finger w=0.5u l=1u (the unit diode's density: Vgs 0.56 V fast .. 0.71 V slow hot at
+*   12.5 uA a finger), switch fingers w=0.5u l=0.13u; bus switches 4 x 10u/0.13u; cascodes
+*   10 x 10u/0.45u sg13_hv_nmos (160 uA a finger at full current).
 *   logic: NMOS w=0.5u..1u, PMOS w=1u..2u, l=0.13u (static gates; speed is not needed).
 * Estimated wire loads in the netlist: 5 fF on each output (eight collectors), 10 fF on
 *   each bus (it runs along the sixteen units), 2 fF on each tail and cascode node.
@@ -94,25 +169,22 @@ xnb n b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends phase_interp_aoi21
 
-* One DAC unit: T = a*b + c decides bus A (T = 1) or bus B; the source is a copy of the
-* ibias diode (w=4u l=1u), scaled by ws (1 = 100 uA).
-.subckt phase_interp_unit a b c busa busb nb vdd vss ws=1
+* One DAC unit of n fingers: T = a*b + c decides bus A (T = 1) or bus B. Each finger is
+* a slice of source (w=0.5u l=1u, a copy of one diode finger, 12.5 uA) and two switches
+* (w=0.5u l=0.13u); the unit is n identical slices (m = n).
+.subckt phase_interp_unit a b c busa busb nb vdd vss n=8
 xg a b c tn vdd vss phase_interp_aoi21
 xi tn t vdd vss phase_interp_inv
-xsa busa t u vss sg13_lv_nmos w={4u*ws} l=0.13u ad={4u*ws*0.34u} as={4u*ws*0.34u}
-+ pd={2*(4u*ws+0.34u)} ps={2*(4u*ws+0.34u)}
-xsb busb tn u vss sg13_lv_nmos w={4u*ws} l=0.13u ad={4u*ws*0.34u} as={4u*ws*0.34u}
-+ pd={2*(4u*ws+0.34u)} ps={2*(4u*ws+0.34u)}
-xs u nb vss vss sg13_lv_nmos w={4u*ws} l=1u ad={4u*ws*0.34u} as={4u*ws*0.34u}
-+ pd={2*(4u*ws+0.34u)} ps={2*(4u*ws+0.34u)}
+xsa busa t u vss sg13_lv_nmos w=0.5u l=0.13u m={n} ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsb busb tn u vss sg13_lv_nmos w=0.5u l=0.13u m={n} ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xs u nb vss vss sg13_lv_nmos w=0.5u l=1u m={n} ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends phase_interp_unit
 
-.subckt phase_interp i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 out_p out_n
-+ ibias vcc vdd vss
-* ---- bias: ibias ends in the diode; each unit mirrors it in the ratio ws
-xmref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcb ibias vss cap_cmim w=10u l=10u
-* ---- loads: 185 ohm from vcc (0.3 V at the full 1.6 mA, about 0.21..0.28 V at 8 GHz)
+* The mixer core: loads, mixing pairs, cascodes and their bias, keep-alive bleeds, bus
+* switches and the quadrant decoder. busa and busb take the DAC's two currents; nb is the
+* diode's gate (for the bleeds).
+.subckt phase_interp_core i_p i_n q_p q_n code4 code5 busa busb out_p out_n nb vcc vdd vss
+* ---- loads: 185 ohm from vcc
 xrlp vcc out_p vss rppd w=2u l=1.16u b=0
 xrln vcc out_n vss rppd w=2u l=1.16u b=0
 cwop out_p vss 5f
@@ -135,21 +207,25 @@ xreqp1 dqp1 eqp vss rppd w=2u l=0.89u b=0
 xreqp2 dqp2 eqp vss rppd w=2u l=0.89u b=0
 xreqn1 dqn1 eqn vss rppd w=2u l=0.89u b=0
 xreqn2 dqn2 eqn vss rppd w=2u l=0.89u b=0
-* ---- cascodes (gate at vdd): keep the switches' drains low
-xcip eip vdd xip vss sg13_lv_nmos w=10u l=0.13u m=6 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcin ein vdd xin vss sg13_lv_nmos w=10u l=0.13u m=6 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcqp eqp vdd xqp vss sg13_lv_nmos w=10u l=0.13u m=6 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcqn eqn vdd xqn vss sg13_lv_nmos w=10u l=0.13u m=6 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* ---- cascodes (sg13_hv_nmos, gate at vg): take the tail voltage in every state
+xcip eip vg xip vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcin ein vg xin vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcqp eqp vg xqp vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcqn eqn vg xqn vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 cwip eip vss 2f
 cwin ein vss 2f
 cwqp eqp vss 2f
 cwqn eqn vss 2f
-* keep-alive bleeds, about 5 uA into every tail from the ibias mirror (w/l 1/20 of the
-* diode's): no tail ever floats, and the four equal bleeds cancel in the output
-xbip xip ibias vss vss sg13_lv_nmos w=0.4u l=2u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xbin xin ibias vss vss sg13_lv_nmos w=0.4u l=2u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xbqp xqp ibias vss vss sg13_lv_nmos w=0.4u l=2u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xbqn xqn ibias vss vss sg13_lv_nmos w=0.4u l=2u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* ---- cascode gate: rppd from vcc into one hv finger over an 8-finger lv diode
+xrg vcc vg vss rppd w=1u l=36u b=0
+xhg vg vg vr vss sg13_hv_nmos w=10u l=0.45u m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xlg vr vr vss vss sg13_lv_nmos w=0.5u l=1u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcg vg vss cap_cmim w=20u l=20u
+* ---- keep-alive bleeds: one DAC finger (12.5 uA) into every tail
+xbip xip nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbin xin nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbqp xqp nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbqn xqn nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwxip xip vss 2f
 cwxin xin vss 2f
 cwxqp xqp vss 2f
@@ -173,6 +249,15 @@ xd0 code5 code4 s0 vdd vss phase_interp_nor2
 xd1 code5 c4n s1 vdd vss phase_interp_nor2
 xd2 c5n code4 s2 vdd vss phase_interp_nor2
 xd3 c5n c4n s3 vdd vss phase_interp_nor2
+.ends phase_interp_core
+
+.subckt phase_interp i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 out_p out_n
++ ibias vcc vdd vss
+* ---- bias: ibias ends in the diode, 8 fingers of w=0.5u l=1u (12.5 uA a finger)
+xmref ibias ibias vss vss sg13_lv_nmos w=0.5u l=1u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcb ibias vss cap_cmim w=10u l=10u
+* ---- mixer core
+xcore i_p i_n q_p q_n code4 code5 busa busb out_p out_n ibias vcc vdd vss phase_interp_core
 * ---- thermometer row and column signals: G1..G3 of m = code3 code2, L1..L3 of l
 xg1 code3 code2 g1n vdd vss phase_interp_nor2
 xg1i g1n g1 vdd vss phase_interp_inv
@@ -183,21 +268,22 @@ xl1i l1n l1 vdd vss phase_interp_inv
 xl3 code1 code0 l3n vdd vss phase_interp_nand2
 xl3i l3n l3 vdd vss phase_interp_inv
 * ---- sixteen DAC units: unit j = 4a+c takes (a b c) = (G(a) L(c) G(a+1));
-*      G0 = L0 = vdd, G2 = code3, L2 = code1, G4 = vss; unit 16 is tied to bus B
-xu1  vdd  l1   g1   busa busb ibias vdd vss phase_interp_unit ws=1.2900
-xu2  vdd  code1 g1  busa busb ibias vdd vss phase_interp_unit ws=1.2125
-xu3  vdd  l3   g1   busa busb ibias vdd vss phase_interp_unit ws=1.0500
-xu4  g1   vdd  code3 busa busb ibias vdd vss phase_interp_unit ws=0.8850
-xu5  g1   l1   code3 busa busb ibias vdd vss phase_interp_unit ws=0.7500
-xu6  g1   code1 code3 busa busb ibias vdd vss phase_interp_unit ws=0.6625
-xu7  g1   l3   code3 busa busb ibias vdd vss phase_interp_unit ws=0.6175
-xu8  code3 vdd g3   busa busb ibias vdd vss phase_interp_unit ws=0.6175
-xu9  code3 l1  g3   busa busb ibias vdd vss phase_interp_unit ws=0.6425
-xu10 code3 code1 g3 busa busb ibias vdd vss phase_interp_unit ws=0.7075
-xu11 code3 l3  g3   busa busb ibias vdd vss phase_interp_unit ws=0.8125
-xu12 g3   vdd  vss  busa busb ibias vdd vss phase_interp_unit ws=0.9900
-xu13 g3   l1   vss  busa busb ibias vdd vss phase_interp_unit ws=1.2400
-xu14 g3   code1 vss busa busb ibias vdd vss phase_interp_unit ws=1.4750
-xu15 g3   l3   vss  busa busb ibias vdd vss phase_interp_unit ws=1.5900
-xu16 vss  vss  vss  busa busb ibias vdd vss phase_interp_unit ws=1.4575
+*      G0 = L0 = vdd, G2 = code3, L2 = code1, G4 = vss; unit 16 is tied to bus B.
+*      n = the unit's finger count (12.5 uA a finger; 128 in all)
+xu1  vdd  l1   g1   busa busb ibias vdd vss phase_interp_unit n=8
+xu2  vdd  code1 g1  busa busb ibias vdd vss phase_interp_unit n=12
+xu3  vdd  l3   g1   busa busb ibias vdd vss phase_interp_unit n=8
+xu4  g1   vdd  code3 busa busb ibias vdd vss phase_interp_unit n=8
+xu5  g1   l1   code3 busa busb ibias vdd vss phase_interp_unit n=6
+xu6  g1   code1 code3 busa busb ibias vdd vss phase_interp_unit n=6
+xu7  g1   l3   code3 busa busb ibias vdd vss phase_interp_unit n=5
+xu8  code3 vdd g3   busa busb ibias vdd vss phase_interp_unit n=4
+xu9  code3 l1  g3   busa busb ibias vdd vss phase_interp_unit n=4
+xu10 code3 code1 g3 busa busb ibias vdd vss phase_interp_unit n=5
+xu11 code3 l3  g3   busa busb ibias vdd vss phase_interp_unit n=6
+xu12 g3   vdd  vss  busa busb ibias vdd vss phase_interp_unit n=9
+xu13 g3   l1   vss  busa busb ibias vdd vss phase_interp_unit n=11
+xu14 g3   code1 vss busa busb ibias vdd vss phase_interp_unit n=14
+xu15 g3   l3   vss  busa busb ibias vdd vss phase_interp_unit n=11
+xu16 vss  vss  vss  busa busb ibias vdd vss phase_interp_unit n=11
 .ends phase_interp

@@ -4,12 +4,16 @@
 * 25 fF a side each, estimated, plus 60 fF of wire = 160 fF a side).
 * For each code 0..63 it runs a short transient
 * from a fresh operating point and takes the phase of the rising zero crossing of
-* o_p - o_n (the clk_buf after xpi) relative to the bench I clock, averaged over four
+* o_p - o_n (the clk_buf after xpi) relative to the bench I clock, averaged over two
 * periods after the start-up (from 2.5 periods on; the phase settles to 0.01 deg within three
 * periods), and the same at the interpolator's own output p_p - p_n.
 * Then it prints the table code -> phase, the per-code step, monotonicity (63 -> 0
-* included), INL (deg, mean offset removed), DNL, the swing and common mode at the
-* interpolator output, the supply currents and the device limits over all codes.
+* included; 0 also when any code's measure failed), INL (deg, mean offset removed), DNL,
+* the swing and common mode at the interpolator output, the supply currents ("fig" lines)
+* and the device limits of xpi over all codes, operating points and transients included
+* ("lim NAME WORST LIMIT WHERE" lines from benches/phase_interp/pi_limits.ctl).
+* benches/phase_interp/pi_summary.py checks and summarises the printed table.
+* The power-down state and the enable transient are in benches/phase_interp/pi_power.spice.
 * Run: benches/common/kit.sh run benches/phase_interp/phase_interp_tb.spice CORNER RUNDIR
 .include header.spice
 .include cells/clk_buf.spice
@@ -67,7 +71,8 @@ cloen oe_n 0 160f
 set noaskquit
 let per = 125p
 let t0 = 2.5*per
-let tstop = 7.5*per
+* two rising crossings from t0 on: the second comes at t0 + 2 periods at the latest
+let tstop = 4.75*per
 let vddv = @vvdd[dc]
 * codes to run: 0 .. ncode-1
 let ncode = 64
@@ -77,11 +82,23 @@ let swp = vector(64)*0
 let swd = vector(64)*0
 let cmp = vector(64)*0
 let ipi = vector(64)*0
+let idd = vector(64)*0
 let ok = vector(64)*0
+let w_lv = -9
+let w_lvb = -9
+let w_hv = -9
 let w_vce = -9
 let w_vbc = -9
-let w_mos = -9
+let w_lgc = -9
 let w_usrc = 9
+set n_lv = none
+set n_lvb = none
+set n_hv = none
+set n_vce = none
+set n_vbc = none
+set n_lgc = none
+set n_usrc = none
+let nbad = 0
 let c = 0
 while c < ncode
   let b0 = c - 2*floor(c/2)
@@ -111,7 +128,7 @@ while c < ncode
   let tsum = 0
   let tsump = 0
   let k = 1
-  while k < 5
+  while k < 3
     let tk = -1
     let tkp = -1
     meas tran tk when vdo=0 rise=$&k td=t0
@@ -126,8 +143,8 @@ while c < ncode
     let tsump = tsump + tkp - (k - 1)*per
     let k = k + 1
   end
-  let tm = tsum/4
-  let tmp = tsump/4
+  let tm = tsum/2
+  let tmp = tsump/2
   let ph[c] = 360*(tm/per - floor(tm/per))
   let php[c] = 360*(tmp/per - floor(tmp/per))
   let mx = -1
@@ -136,930 +153,281 @@ while c < ncode
   let dmn = 9
   let cma = -1
   let ia = 1
+  let iad = 1
   meas tran mx max v(p_p) from=t0 to=tstop
   meas tran mn min v(p_p) from=t0 to=tstop
   meas tran dmx max vdp from=t0 to=tstop
   meas tran dmn min vdp from=t0 to=tstop
   meas tran cma avg cmpv from=t0 to=tstop
   meas tran ia avg i(vvccpi) from=t0 to=tstop
+  meas tran iad avg i(vvddpi) from=t0 to=tstop
   if mx < 0
+    let good = 0
+  end
+  if ia > 0
     let good = 0
   end
   let swp[c] = mx - mn
   let swd[c] = dmx - dmn
   let cmp[c] = @vvccpi[dc] - cma
   let ipi[c] = -ia
+  let idd[c] = -iad
   let ok[c] = good
 * device limits of xpi over this transient (its first point is the operating point)
-* (the keep-alive bleeds first, then pairs, cascodes, switches, units, diode)
-  let tmp = vecmax(abs(v(xpi.xip)))
-  if tmp > w_mos
-    let w_mos = tmp
+* ---- begin pi_limits (copied from pi_limits.ctl by inline_limits.py)
+* pi_limits.ctl: device limits of the interpolator xpi over the last analysis (sourced by
+* phase_interp_tb.spice and pi_power.spice after each analysis; their node names).
+* Keeps running worsts, each with the expression that set it:
+*   w_lv   largest |Vgs|, |Vgd|, |Vds| of an sg13_lv MOS            (limit 1.5 V)
+*   w_lvb  largest |Vdb|, |Vsb| of an sg13_lv MOS, bulk at vss      (limit 1.6 V)
+*   w_hv   largest |Vgs|, |Vgd|, |Vds|, |Vdb|, |Vsb| of an sg13_hv MOS (3.3 V, the kit's hv
+*          rating)
+*   w_vce  largest VCE of an npn13G2                                 (limit 1.5 V)
+*   w_vbc  largest VBC of an npn13G2                                 (below 0.3 V)
+*   w_usrc least drain voltage of a DAC unit source (saturation headroom)
+*   w_lgc  largest excursion of a logic node outside 0 .. vdd (the static gates' devices
+*          then stay inside the lv limits, since vdd is at most 1.26 V)
+* The deck sets each w_ to -9 (w_usrc to 9), each n_ to "none" and nbad to 0 before its first
+* analysis. A check whose vector does not exist leaves tmp at its sentinel -99 (99 for the
+* least-drain check): it is counted in nbad and named on an "unchecked" line, and the
+* summary (pi_summary.py) fails any log with nbad above 0.
+* ngspice's `source` would replace the circuit, so the decks carry this block inline
+* between the lines "* ---- begin pi_limits" and "* ---- end pi_limits";
+* benches/phase_interp/inline_limits.py copies it there.
+* Nodes: xpi ports ci_p ci_n cq_p cq_n (inputs), p_p p_n (outputs), ibpi (ibias, the diode
+* and every DAC gate), vccpi, vddpi; vss is node 0.
+* ---- sg13_lv, terminal pairs: diode, replica diode, bleeds, bus switches
+foreach d v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xip)-v(ibpi) v(xpi.xcore.xin) v(xpi.xcore.xin)-v(ibpi) v(xpi.xcore.xqp) v(xpi.xcore.xqp)-v(ibpi) v(xpi.xcore.xqn) v(xpi.xcore.xqn)-v(ibpi) v(xpi.xcore.xqp)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.xcore.xqp) v(xpi.xcore.xip)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.xcore.xip) v(xpi.xcore.xin)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.xcore.xin) v(xpi.xcore.xqp)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.xcore.xqp) v(xpi.xcore.xqn)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.xcore.xqn) v(xpi.xcore.xin)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.xcore.xin) v(xpi.xcore.xip)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.xcore.xip) v(xpi.xcore.xqn)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.xcore.xqn)
+  let tmp = -99
+  let tmp = vecmax(abs($d))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs($d)"
   end
-  let tmp = vecmax(abs(v(ibpi)))
-  if tmp > w_mos
-    let w_mos = tmp
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "$d"
   end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xip)))
-  if tmp > w_mos
-    let w_mos = tmp
+end
+* ---- sg13_lv, drain and source to bulk (vss): every lv analog node
+foreach d v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xin) v(xpi.xcore.xqp) v(xpi.xcore.xqn) v(xpi.busa) v(xpi.busb)
+  let tmp = -99
+  let tmp = vecmax(abs($d))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs($d)"
   end
-  let tmp = vecmax(abs(v(xpi.xin)))
-  if tmp > w_mos
-    let w_mos = tmp
+  if tmp > w_lvb
+    let w_lvb = tmp
+    set n_lvb = "$d"
   end
-  let tmp = vecmax(abs(v(ibpi)))
-  if tmp > w_mos
-    let w_mos = tmp
+end
+* ---- the sixteen DAC units: switches A and B and the source (one let a check: ngspice
+*      expands {$u} in a let line, not in a foreach word list)
+foreach u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.busa)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
   end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xin)))
-  if tmp > w_mos
-    let w_mos = tmp
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
   end
-  let tmp = vecmax(abs(v(xpi.xqp)))
-  if tmp > w_mos
-    let w_mos = tmp
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
   end
-  let tmp = vecmax(abs(v(ibpi)))
-  if tmp > w_mos
-    let w_mos = tmp
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
   end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xqp)))
-  if tmp > w_mos
-    let w_mos = tmp
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.busa)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
   end
-  let tmp = vecmax(abs(v(xpi.xqn)))
-  if tmp > w_mos
-    let w_mos = tmp
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
   end
-  let tmp = vecmax(abs(v(ibpi)))
-  if tmp > w_mos
-    let w_mos = tmp
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.busb)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
   end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xqn)))
-  if tmp > w_mos
-    let w_mos = tmp
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
   end
-  let tmp = vecmax(v(p_n) - v(xpi.dip1))
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.busb)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.u))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.u)-v(ibpi)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.u)-v(ibpi))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.u)-v(ibpi))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lvb
+    let w_lvb = tmp
+    set n_lvb = "abs(v(xpi.xu{$u}.u))"
+  end
+  let tmp = 99
+  let tmp = vecmin(v(xpi.xu{$u}.u))
+  if tmp > 50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.u)"
+  end
+  if tmp < w_usrc
+    let w_usrc = tmp
+    set n_usrc = "v(xpi.xu{$u}.u)"
+  end
+  let tmp = -99
+  let tmp = vecmax(v(xpi.xu{$u}.t) - v(vddpi))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.t)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.t)"
+  end
+  let tmp = -99
+  let tmp = vecmax(-v(xpi.xu{$u}.t))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.t)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.t)"
+  end
+  let tmp = -99
+  let tmp = vecmax(v(xpi.xu{$u}.tn) - v(vddpi))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.tn)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.tn)"
+  end
+  let tmp = -99
+  let tmp = vecmax(-v(xpi.xu{$u}.tn))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.tn)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.tn)"
+  end
+end
+* ---- sg13_hv: the four cascodes and the replica (every pair and both bulk voltages)
+foreach d v(xpi.xcore.eip)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xip) v(xpi.xcore.eip)-v(xpi.xcore.xip) v(xpi.xcore.eip) v(xpi.xcore.ein)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xin) v(xpi.xcore.ein)-v(xpi.xcore.xin) v(xpi.xcore.ein) v(xpi.xcore.eqp)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqp) v(xpi.xcore.eqp)-v(xpi.xcore.xqp) v(xpi.xcore.eqp) v(xpi.xcore.eqn)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqn) v(xpi.xcore.eqn)-v(xpi.xcore.xqn) v(xpi.xcore.eqn) v(xpi.xcore.vg)-v(xpi.xcore.vr) v(xpi.xcore.vg)
+  let tmp = -99
+  let tmp = vecmax(abs($d))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs($d)"
+  end
+  if tmp > w_hv
+    let w_hv = tmp
+    set n_hv = "$d"
+  end
+end
+* ---- npn13G2: VCE (collector - emitter), VBC (base - collector)
+foreach d v(p_n)-v(xpi.xcore.dip1) v(p_p)-v(xpi.xcore.dip2) v(p_p)-v(xpi.xcore.din1) v(p_n)-v(xpi.xcore.din2) v(p_n)-v(xpi.xcore.dqp1) v(p_p)-v(xpi.xcore.dqp2) v(p_p)-v(xpi.xcore.dqn1) v(p_n)-v(xpi.xcore.dqn2)
+  let tmp = -99
+  let tmp = vecmax($d)
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked $d"
+  end
   if tmp > w_vce
     let w_vce = tmp
+    set n_vce = "$d"
   end
-  let tmp = vecmax(v(ci_p) - v(p_n))
+end
+foreach d v(ci_p)-v(p_n) v(ci_n)-v(p_p) v(ci_p)-v(p_p) v(ci_n)-v(p_n) v(cq_p)-v(p_n) v(cq_n)-v(p_p) v(cq_p)-v(p_p) v(cq_n)-v(p_n)
+  let tmp = -99
+  let tmp = vecmax($d)
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked $d"
+  end
   if tmp > w_vbc
     let w_vbc = tmp
-  end
-  let tmp = vecmax(v(p_p) - v(xpi.dip2))
-  if tmp > w_vce
-    let w_vce = tmp
-  end
-  let tmp = vecmax(v(ci_n) - v(p_p))
-  if tmp > w_vbc
-    let w_vbc = tmp
-  end
-  let tmp = vecmax(v(p_p) - v(xpi.din1))
-  if tmp > w_vce
-    let w_vce = tmp
-  end
-  let tmp = vecmax(v(ci_p) - v(p_p))
-  if tmp > w_vbc
-    let w_vbc = tmp
-  end
-  let tmp = vecmax(v(p_n) - v(xpi.din2))
-  if tmp > w_vce
-    let w_vce = tmp
-  end
-  let tmp = vecmax(v(ci_n) - v(p_n))
-  if tmp > w_vbc
-    let w_vbc = tmp
-  end
-  let tmp = vecmax(v(p_n) - v(xpi.dqp1))
-  if tmp > w_vce
-    let w_vce = tmp
-  end
-  let tmp = vecmax(v(cq_p) - v(p_n))
-  if tmp > w_vbc
-    let w_vbc = tmp
-  end
-  let tmp = vecmax(v(p_p) - v(xpi.dqp2))
-  if tmp > w_vce
-    let w_vce = tmp
-  end
-  let tmp = vecmax(v(cq_n) - v(p_p))
-  if tmp > w_vbc
-    let w_vbc = tmp
-  end
-  let tmp = vecmax(v(p_p) - v(xpi.dqn1))
-  if tmp > w_vce
-    let w_vce = tmp
-  end
-  let tmp = vecmax(v(cq_p) - v(p_p))
-  if tmp > w_vbc
-    let w_vbc = tmp
-  end
-  let tmp = vecmax(v(p_n) - v(xpi.dqn2))
-  if tmp > w_vce
-    let w_vce = tmp
-  end
-  let tmp = vecmax(v(cq_n) - v(p_n))
-  if tmp > w_vbc
-    let w_vbc = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.eip) - v(xpi.xip)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.xip)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.eip)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.ein) - v(xpi.xin)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.xin)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.ein)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.eqp) - v(xpi.xqp)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.xqp)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.eqp)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.eqn) - v(xpi.xqn)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.xqn)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(vddpi) - v(xpi.eqn)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xqp) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s0) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s0) - v(xpi.xqp)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xip) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s0) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s0) - v(xpi.xip)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xin) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s1) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s1) - v(xpi.xin)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xqp) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s1) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s1) - v(xpi.xqp)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xqn) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s2) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s2) - v(xpi.xqn)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xin) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s2) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s2) - v(xpi.xin)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xip) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s3) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s3) - v(xpi.xip)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xqn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s3) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.s3) - v(xpi.xqn)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu1.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu1.t) - v(xpi.xu1.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu1.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu1.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu1.tn) - v(xpi.xu1.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu1.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu1.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu1.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu2.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu2.t) - v(xpi.xu2.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu2.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu2.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu2.tn) - v(xpi.xu2.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu2.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu2.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu2.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu3.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu3.t) - v(xpi.xu3.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu3.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu3.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu3.tn) - v(xpi.xu3.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu3.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu3.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu3.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu4.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu4.t) - v(xpi.xu4.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu4.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu4.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu4.tn) - v(xpi.xu4.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu4.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu4.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu4.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu5.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu5.t) - v(xpi.xu5.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu5.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu5.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu5.tn) - v(xpi.xu5.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu5.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu5.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu5.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu6.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu6.t) - v(xpi.xu6.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu6.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu6.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu6.tn) - v(xpi.xu6.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu6.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu6.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu6.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu7.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu7.t) - v(xpi.xu7.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu7.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu7.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu7.tn) - v(xpi.xu7.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu7.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu7.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu7.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu8.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu8.t) - v(xpi.xu8.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu8.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu8.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu8.tn) - v(xpi.xu8.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu8.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu8.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu8.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu9.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu9.t) - v(xpi.xu9.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu9.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu9.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu9.tn) - v(xpi.xu9.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu9.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu9.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu9.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu10.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu10.t) - v(xpi.xu10.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu10.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu10.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu10.tn) - v(xpi.xu10.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu10.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu10.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu10.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu11.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu11.t) - v(xpi.xu11.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu11.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu11.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu11.tn) - v(xpi.xu11.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu11.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu11.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu11.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu12.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu12.t) - v(xpi.xu12.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu12.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu12.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu12.tn) - v(xpi.xu12.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu12.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu12.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu12.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu13.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu13.t) - v(xpi.xu13.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu13.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu13.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu13.tn) - v(xpi.xu13.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu13.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu13.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu13.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu14.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu14.t) - v(xpi.xu14.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu14.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu14.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu14.tn) - v(xpi.xu14.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu14.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu14.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu14.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu15.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu15.t) - v(xpi.xu15.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu15.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu15.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu15.tn) - v(xpi.xu15.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu15.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu15.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu15.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busa) - v(xpi.xu16.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu16.t) - v(xpi.xu16.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu16.t) - v(xpi.busa)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.busb) - v(xpi.xu16.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu16.tn) - v(xpi.xu16.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu16.tn) - v(xpi.busb)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(xpi.xu16.u) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(xpi.xu16.u)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - 0))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmax(abs(v(ibpi) - v(ibpi)))
-  if tmp > w_mos
-    let w_mos = tmp
-  end
-  let tmp = vecmin(v(xpi.xu1.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu2.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu3.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu4.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu5.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu6.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu7.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu8.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu9.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu10.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu11.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu12.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu13.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu14.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu15.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
-  let tmp = vecmin(v(xpi.xu16.u))
-  if tmp < w_usrc
-    let w_usrc = tmp
-  end
+    set n_vbc = "$d"
+  end
+end
+* ---- logic nodes of the core and the thermometer decoder
+foreach d v(xpi.xcore.s0) v(xpi.xcore.s1) v(xpi.xcore.s2) v(xpi.xcore.s3) v(xpi.xcore.c4n) v(xpi.xcore.c5n) v(xpi.g1) v(xpi.g1n) v(xpi.g3) v(xpi.g3n) v(xpi.l1) v(xpi.l1n) v(xpi.l3) v(xpi.l3n)
+  let tmp = -99
+  let tmp = vecmax($d - v(vddpi))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked $d - v(vddpi)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "$d"
+  end
+  let tmp = -99
+  let tmp = vecmax(-$d)
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked -$d"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "$d"
+  end
+end
+* ---- end pi_limits
   let c = c + 1
 end
 * ---- table and figures
@@ -1131,9 +499,12 @@ let monotonic = 0
 if minstep > 0
   let monotonic = 1
 end
+if allok < 1
+  let monotonic = 0
+end
 let total = u[ncode-1] - u[0] + wrap_step
 echo "---- code table: phase of o (after clk_buf) and of the interpolator output p, deg"
-echo "---- code phase_o step_o err_o(mean removed) phase_p swing_p_se swing_pd cm_p_below_vcc icc_pi ok"
+echo "---- code phase_o step_o err_o(mean removed) phase_p swing_p_se swing_pd cm_p_below_vcc icc_pi idd_pi ok"
 let c = 0
 while c < ncode
   let a1 = ph[c]
@@ -1144,17 +515,43 @@ while c < ncode
   let a6 = swd[c]
   let a7 = cmp[c]
   let a8 = ipi[c]
-  let a9 = ok[c]
-  echo "row $&c $&a1 $&a2 $&a3 $&a4 $&a5 $&a6 $&a7 $&a8 $&a9"
+  let a9 = idd[c]
+  let a10 = ok[c]
+  echo "row $&c $&a1 $&a2 $&a3 $&a4 $&a5 $&a6 $&a7 $&a8 $&a9 $&a10"
   let c = c + 1
 end
 echo "---- figures (deg of the 8 GHz period; LSB = 5.625 deg)"
-print ncode allok monotonic inl dnl minstep maxstep wrap_step total
 let swmin = vecmin(swp)
 let swmax = vecmax(swp)
-print swmin swmax
-echo "---- device limits of the interpolator over all codes run"
-print w_vce w_vbc w_mos w_usrc
-* ---- input capacitance of an interpolator's i input, small signal at 8 GHz
+let iccmin = vecmin(ipi)
+let iccmax = vecmax(ipi)
+let iddmax = vecmax(idd)
+let cmmin = vecmin(cmp)
+let cmmax = vecmax(cmp)
+echo "fig ncode $&ncode"
+echo "fig allok $&allok"
+echo "fig monotonic $&monotonic"
+echo "fig inl_deg $&inl"
+echo "fig dnl_deg $&dnl"
+echo "fig minstep_deg $&minstep"
+echo "fig maxstep_deg $&maxstep"
+echo "fig wrap_step_deg $&wrap_step"
+echo "fig total_deg $&total"
+echo "fig swing_se_min_v $&swmin"
+echo "fig swing_se_max_v $&swmax"
+echo "fig cm_below_vcc_min_v $&cmmin"
+echo "fig cm_below_vcc_max_v $&cmmax"
+echo "fig icc_min_a $&iccmin"
+echo "fig icc_max_a $&iccmax"
+echo "fig idd_max_a $&iddmax"
+echo "fig lim_unchecked $&nbad"
+echo "---- device limits of the interpolator over all codes run (operating point and transient)"
+echo "lim lv_vgs_vgd_vds $&w_lv 1.5 $n_lv"
+echo "lim lv_vdb_vsb $&w_lvb 1.6 $n_lvb"
+echo "lim hv_any $&w_hv 3.3 $n_hv"
+echo "lim npn_vce $&w_vce 1.5 $n_vce"
+echo "lim npn_vbc $&w_vbc 0.3 $n_vbc"
+echo "lim logic_outside_rails $&w_lgc 0.1 $n_lgc"
+echo "lim unit_source_drain_min $&w_usrc - $n_usrc"
 .endc
 .end

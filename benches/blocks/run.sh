@@ -1,0 +1,797 @@
+#!/usr/bin/env bash
+# Bench `blocks`: every analog block of the lane on transistors at one corner, then the
+# model's parameter file (docs/model.md) written from those figures, then the model run on it.
+#
+# Run by signoff as a command bench (signoff/obrix.toml) once a corner, no mismatch
+# samples. It reads $SIGNOFF_HEADER (the corner's kit sections, temperature, .param vdd and
+# vcc) and $SIGNOFF_NETLIST (every leaf block's subcircuit), works in $SIGNOFF_DIR and prints
+# on stdout, as "name = number", first the block figures, then the model's:
+#   ctle_boost_db      CTLE gain at 8 GHz over its gain at 1 MHz (DC for this circuit) at the
+#                      top boost code 7, rx_term in front, the lane's four samplers and their
+#                      wire as load; ctle_boost_db_b0 .. _b7 for each code
+#   return_loss_db     least differential return loss at the pads, 10 MHz to 8 GHz, cal low,
+#                      the least over the eight boost codes (return_loss_db_b0 .. _b7 each)
+#   pi_monotonic       1 when each of the 64 code steps (63 -> 0 included) moves the sampler
+#                      clock forward, else 0
+#   pi_inl_deg         largest deviation from steps of 360/64 deg, mean removed
+#   pi_dnl_deg, pi_delay_min_s, pi_delay_max_s, clk_t0_s   (extra)
+#   pulse_peak_v_b0 .. _b7   peak of each code's pulse response at full swing (extra)
+#   sat_out_max_v      the CTLE's largest differential output in its DC sweep (extra)
+#   offset_mv_c0 ..    the sampler's input-referred offset at the measured trim codes (extra)
+#   noise_mv_rms       input-referred noise at the samplers (front end .noise)
+#   rj_clk_s_rms       clock-path noise at the sampler clock over its slew at the crossing
+#   rj_tx_s_rms        the host transmitter's random jitter, an assumption (see blocks_params)
+#   latency_ui         bits from a sampler's decision to its word leaving the deserialiser
+# then, from build/bin/obrix-model run --params model.params: jtol_1mhz_uipp,
+# model_rj_ui_rms, model_noise_mv_rms, lock_time_us, hmargin_ui, model_margin_mv and the
+# trained codes (trim_de trim_do trim_ee trim_eo code_data code_edge boost cal_fail).
+# Extra figures that no row judges are printed too (each measurement's details, and
+# blocks_cpu_s, the CPU seconds of all its ngspice runs).
+# It exits non-zero when a simulation fails, a figure can't be measured, or the model is
+# missing or fails (after printing the block figures).
+#
+# The script is a set of functions, one a measurement, each taking the work folder as its
+# argument; `source benches/blocks/run.sh` defines them without running anything, so that
+# another bench (the lane bench's mismatch samples) can call them in its own ngspice work
+# folder. Every function writes its decks, runs them, and leaves its figures in
+# WORK/NAME.fig as "name = value" lines; blocks_params joins them into model.params.
+#
+# The decks are built on the lane's own instances: each one is a copy of the subcircuit
+# `lane` of levels/lane.spice with the instances that it does not need left out (the same
+# method as the lane bench's parts), so a block is loaded by its real neighbours and
+# estimated wires (where a neighbour is left out, the deck's comment says what stands in for
+# it), and the cells come from $SIGNOFF_NETLIST. Bench parts (transmitter, channel, I/Q
+# clocks) are benches/parts/. Up to four ngspice processes run at once (BLOCKS_JOBS, at most
+# 4), each with one thread; the cost of each deck is written in WORK/cpu.txt and stated at
+# each function (slow, this machine).
+#
+# Order (blocks_main): blocks_fe_ac first (its operating point gives the CTLE's output level
+# that the offset and interpolator decks hold), then blocks_offset, blocks_pi, blocks_pulse
+# and blocks_sat at once, then blocks_noise (it takes the clock's slew from blocks_pi),
+# blocks_params and blocks_model.
+# By hand: SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D bash benches/blocks/run.sh, with
+# H from `benches/common/kit.sh header CORNER` and N the cells' subcircuits in one file.
+blocks_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+
+# ---------------------------------------------------------------------------------------
+# Shared helpers
+
+blocks_die() { echo "blocks: $*" >&2; exit 1; }
+
+# blocks_param NAME: the value of .param NAME in $SIGNOFF_HEADER
+blocks_param() {
+  local v
+  v=$(awk -v n="$1" 'tolower($1) == ".param" { for (i = 2; i <= NF; i++) if (index($i, n "=") == 1) { sub(/^[^=]*=/, "", $i); v = $i } }
+                     END { if (v != "") print v }' "$SIGNOFF_HEADER")
+  [ -n "$v" ] || blocks_die "no .param $1 in $SIGNOFF_HEADER"
+  echo "$v"
+}
+
+# blocks_pins VALUE N: a code as the levels of its pins (vdd for a 1, 0 for a 0), LSB first
+blocks_pins() { local v=$1 n=$2 i out=""; for ((i = 0; i < n; i++)); do
+  if (( (v >> i) & 1 )); then out+=" vdd"; else out+=" 0"; fi; done; echo "$out"; }
+
+# blocks_part OUT "instances to drop (regex)" "extra lines;separated;by;semicolons":
+# a copy of levels/lane.spice whose subcircuit lane lacks the dropped instances and has the
+# extra lines (bench sources on nets that the dropped instances drove) before its .ends.
+blocks_part() {
+  awk -v drop="$2" -v extra="$3" '
+    $1 == ".subckt" && $2 == "lane" { inlane = 1 }
+    inlane && $1 ~ ("^(" drop ")$") { skip = 1; dropped++; next }
+    skip && /^\+/ { next }
+    { skip = 0 }
+    inlane && $1 == ".ends" { n = split(extra, e, ";"); for (i = 1; i <= n; i++) print e[i]; inlane = 0; done = 1 }
+    { print }
+    END { if (!done) { print "blocks_part: no subcircuit lane in levels/lane.spice" > "/dev/stderr"; exit 1 } }' \
+    "$blocks_root/levels/lane.spice" > "$1"
+}
+
+# blocks_xlane: the instance line of the lane, each port on the bench net of its own name
+# (vss on ground). The bench names every input it drives after the lane's port; a port that
+# this bench does not know stops it, so that a new port is never left floating unseen.
+blocks_xlane() {
+  awk '
+    $1 == ".subckt" && $2 == "lane" { on = 1; for (i = 3; i <= NF; i++) p[++n] = $i; next }
+    on && /^\+/ { for (i = 2; i <= NF; i++) p[++n] = $i; next }
+    on { exit }
+    END {
+      if (!n) { print "blocks: no port list of lane in levels/lane.spice" > "/dev/stderr"; exit 1 }
+      known = "^(vcc|vdd|vss|pad_[pn]|ck[iq]_[pn]|cal|en|rst|boost[0-2]|c[de][0-5]|t(de|do|ee|eo)[0-5]|(de|do|ee|eo)[0-3]|w(de|do|ee|eo))$"
+      line = "xlane"
+      for (i = 1; i <= n; i++) {
+        if (p[i] !~ known) { print "blocks: the lane has a port " p[i] " that this bench does not drive" > "/dev/stderr"; exit 1 }
+        line = line " " (p[i] == "vss" ? "0" : p[i])
+        if (i % 16 == 0 && i < n) line = line "\n+"
+      }
+      print line " lane"
+    }' "$blocks_root/levels/lane.spice"
+}
+
+# blocks_codes BOOST DATA EDGE TRIM: DC sources on the lane's code and control inputs
+# (CMOS levels, vdd or 0), named v<pin> so that a deck can alter them; cal low, en high, the
+# dividers' reset (when the lane has one) released.
+blocks_codes() {
+  local boost=$1 data=$2 edge=$3 trim=$4 i s
+  lvl() { if (( ($1 >> $2) & 1 )); then echo '{vdd}'; else echo 0; fi; }
+  echo "* codes and controls (CMOS levels from the bench): cal low, en high, reset released"
+  echo "vcal cal 0 0"
+  echo "ven en 0 {vdd}"
+  echo "vrst rst 0 0"
+  for ((i = 0; i < 3; i++)); do echo "vboost$i boost$i 0 $(lvl "$boost" $i)"; done
+  for ((i = 0; i < 6; i++)); do echo "vcd$i cd$i 0 $(lvl "$data" $i)"; echo "vce$i ce$i 0 $(lvl "$edge" $i)"; done
+  for s in de do ee eo; do for ((i = 0; i < 6; i++)); do echo "vt$s$i t$s$i 0 $(lvl "$trim" $i)"; done; done
+}
+
+# blocks_deck WORK NAME PART: the head of deck WORK/NAME.cir (title, kit header, cells, the
+# part, supplies, bench parts); the caller appends the bench and its .control section.
+blocks_deck() {
+  local work=$1 name=$2 part=$3
+  cat > "$work/$name.cir" <<EOF
+* Obrix bench blocks, deck $name, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $part
+.include $blocks_root/benches/parts/tx.spice
+.include $blocks_root/benches/parts/channel.spice
+.include $blocks_root/benches/parts/clocks.spice
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+EOF
+}
+
+# blocks_ng WORK NAME: ngspice -b WORK/NAME.cir (log WORK/NAME.log, CPU seconds appended to
+# WORK/cpu.txt). It takes a slot of the bench's pool of ngspice processes when one is open.
+# Fails on a non-zero exit or on an error line in the log.
+blocks_ng() {
+  local work=$1 name=$2 rc=0 t0 t1
+  if [ -n "${BLOCKS_POOL:-}" ]; then read -r -u 9 tok; fi
+  t0=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat 2>/dev/null || echo 0)
+  TIMEFORMAT='%U %S'
+  { time (cd "$work" && ngspice -b "$name.cir" > "$name.log" 2>&1) ; } 2> "$work/$name.time" || rc=$?
+  if [ -n "${BLOCKS_POOL:-}" ]; then echo t >&9; fi
+  awk -v n="$name" '{ printf "%s %.1f\n", n, $1 + $2 }' "$work/$name.time" >> "$work/cpu.txt"
+  if [ "$rc" != 0 ] || grep -qiE '^(error|.*fatal)|timestep too small|simulation\(s\) aborted|no such vector' "$work/$name.log"; then
+    echo "blocks: ngspice failed on deck $name at ${SIGNOFF_CORNER:-?}; see $work/$name.log" >&2
+    grep -iE '^(error|.*fatal)|timestep too small|aborted|no such vector' "$work/$name.log" | head -5 >&2
+    return 1
+  fi
+}
+
+# blocks_fig FILE NAME: the one value printed as "NAME = value" in FILE
+blocks_fig() {
+  awk -v k="$2" '$1 == k && $2 == "=" { v = $3; n++ } END { if (n != 1) exit 1; print v }' "$1" \
+    || blocks_die "no single '$2' in $1"
+}
+
+# Time base shared by the decks and the lane bench: 16 Gb/s, UI 62.5 ps; the bench I/Q clocks
+# (benches/parts/clocks.spice) start at t = 0 with I crossing up at its sources at k x 125 ps;
+# the lane bench starts its transmitter's first bit at T0 = 0.2 ns. The parameter file's
+# times are on the transmitter's time axis, so clk_t0_s is an I crossing less this T0.
+BLOCKS_UI=62.5e-12
+BLOCKS_TX_T0=0.2e-9
+
+# ---------------------------------------------------------------------------------------
+# 3. The interpolator's 64-code curve, on the lane's own instances: the bench I/Q clocks
+# (benches/parts/clocks.spice, as the lane bench drives them) into the clk_buf receivers
+# xcbi/xcbq, both interpolators xpid (data, measured) and xpie (edge, at data + 16 as in the
+# lane: the receivers' other load), and the data clock driver xcbd, which drives in the lane
+# the clock inputs of the samplers xsde/xsdo and of the demultiplexers xmde/xmdo and 60 fF of
+# wire a side. The two samplers are there as instances; their data inputs ctl_p/ctl_n are
+# held through 88 ohm (the CTLE's load resistors) at the CTLE's output operating point at
+# the corner (from deck fe_ac), 10 mV apart so that each decision is defined. The two
+# demultiplexers are there as their clock inputs' capacitance, a plain C of 2 x 15.8 fF a
+# side: 15.8 fF a side is the largest clock-input load of cml_demux4 over the four corners in
+# its own header (its ac_cin deck, schematic). With the demultiplexer instances in, the
+# operating point of this part did not converge (docs/notes/blocks-pi-demux-load.md). The
+# edge driver xcbe drives its wire only (its samplers and demultiplexers are left out; they
+# load the edge path, not the data path). The converters, rx_term and the CTLE are left out.
+# Each code is a fresh transient from the operating point, 2.6 periods long (the clocks start
+# balanced, benches/parts/clocks.spice), and its delay is (the first rising crossing of
+# ckd_p - ckd_n after 1.5 periods) - (the bench I clock's rising crossing at the lane's pins
+# cki_p - cki_n before it). The phase has settled by then: at typ the crossings after 1.5,
+# 2.5, 3.5, 4.5 and 5.5 periods gave the same delay within 0.01 ps at code 0 and 0.02 ps at
+# code 18, and a 0.5 ps step moved both codes' delays by 0.02 ps against this 1 ps step
+# (scratch runs, typ, schematic, 2026-12-19). The 64 codes run as four decks of 16.
+# Cost: 455 to 515 CPU s a deck of 16 codes at slow (about 30 s a code; build/h3/run_slow,
+# on this machine while other runs shared it).
+BLOCKS_PI_PER=125e-12
+BLOCKS_PI_T0=1.5      # periods before the first measured crossing
+BLOCKS_PI_NX=1        # crossings measured a code
+BLOCKS_PI_STOP=2.6    # periods simulated a code
+BLOCKS_PI_DEMUX_CK=31.6f
+
+# blocks_pi_setup WORK: the part (after deck fe_ac), its bench lines and its seeds. The seed
+# decks: "f", the clock path alone (the samplers left out), and "b", the samplers with ckd and
+# cke held at vcc - 0.19 V; their node voltages are the deck's .nodeset values.
+blocks_pi_setup() {
+  local work=$1 cm hold
+  cm=$(blocks_fig "$work/fe_ac.fig" ctl_cm_v)
+  hold="rhd_p ctl_p hdp 88;vhd_p hdp vss $(awk -v c="$cm" 'BEGIN { printf "%.6f", c + 0.005 }')"
+  hold+=";rhd_n ctl_n hdn 88;vhd_n hdn vss $(awk -v c="$cm" 'BEGIN { printf "%.6f", c - 0.005 }')"
+  hold+=";cmx_p ckd_p vss $BLOCKS_PI_DEMUX_CK;cmx_n ckd_n vss $BLOCKS_PI_DEMUX_CK"
+  {
+    echo "xclk cki_p cki_n ckq_p ckq_n bench_clocks vcm={vcc-0.3}"
+    blocks_codes 7 0 16 32
+    blocks_xlane
+    echo ".option klu rshunt=1e10"
+  } > "$work/pi.body"
+  blocks_part "$work/part_pi.spice" "xterm|xctle|xs(ee|eo)|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" "$hold"
+  blocks_part "$work/part_pi_f.spice" "xterm|xctle|xs(de|do|ee|eo)|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" "$hold"
+  blocks_part "$work/part_pi_b.spice" "xterm|xctle|xcb[iqde]|xpi[de]|xs(ee|eo)|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" \
+    "$hold;vhck_dp ckd_p vss {vcc-0.19};vhck_dn ckd_n vss {vcc-0.19};vhck_ep cke_p vss {vcc-0.19};vhck_en cke_n vss {vcc-0.19}"
+  local s
+  for s in f b; do
+    blocks_deck "$work" "pi_$s" "part_pi_$s.spice"
+    { cat "$work/pi.body"; printf '.control\nop\nprint all > pi_%s.txt\n.endc\n.end\n' "$s"; } >> "$work/pi_$s.cir"
+  done
+  blocks_ng "$work" pi_f & local p1=$!
+  blocks_ng "$work" pi_b & local p2=$!
+  wait $p1 || return 1
+  wait $p2 || return 1
+  blocks_nodeset "$work/pi.nodeset" "$work/pi_f.txt" "$work/pi_b.txt"
+}
+
+# blocks_nodeset OUT FILE...: .nodeset lines from the "print all" files of seed decks, the
+# first file's value where several have a node
+blocks_nodeset() {
+  local out=$1; shift
+  awk '$2 == "=" && $1 ~ /^xlane\./ && $1 !~ /[#(]/ && !($1 in v) { v[$1] = $3 }
+       END { n = 0; for (k in v) { printf "%s v(%s)=%s", (n % 8 ? "" : (n ? "\n" : "") ".nodeset"), k, v[k]; n++ }
+             print ""; if (n < 50) exit 1 }' "$@" > "$out" \
+    || { echo "blocks: too few nodes in the seeds $*" >&2; return 1; }
+}
+
+# blocks_pi_deck WORK NAME "CODES": one deck that runs the listed data codes
+blocks_pi_deck() {
+  local work=$1 name=$2 codes=$3
+  blocks_deck "$work" "$name" part_pi.spice
+  {
+    cat "$work/pi.body"
+    echo ".include pi.nodeset"
+    cat <<EOC
+.control
+set noaskquit
+let per = $BLOCKS_PI_PER
+let t0 = $BLOCKS_PI_T0*per
+let tstop = $BLOCKS_PI_STOP*per
+let vddv = $(blocks_param vdd)
+foreach c $codes
+  let cd = \$c
+  let ce = cd + 16 - 64*floor((cd + 16)/64)
+  foreach b 0 1 2 3 4 5
+    let lv = (cd - 2*floor(cd/2))*vddv
+    alter vcd\$b dc = \$&lv
+    let lv = (ce - 2*floor(ce/2))*vddv
+    alter vce\$b dc = \$&lv
+    let cd = floor(cd/2)
+    let ce = floor(ce/2)
+  end
+  tran 1p \$&tstop 0 1p
+  let vck = v(xlane.ckd_p) - v(xlane.ckd_n)
+  let vi = v(cki_p) - v(cki_n)
+  let dck = deriv(vck)
+  let k = 1
+  while k <= $BLOCKS_PI_NX
+    let tck = -1
+    let ti = -1
+    let sl = -1
+    meas tran tck when vck=0 rise=\$&k td=\$&t0
+    meas tran sl find dck when vck=0 rise=\$&k td=\$&t0
+    let tb = tck - per
+    meas tran ti when vi=0 rise=1 td=\$&tb
+    echo "R pi \$c \$&k \$&tck \$&ti \$&sl"
+    let k = k + 1
+  end
+  let hi = -1
+  let lo = -1
+  meas tran hi max vck from=\$&t0 to=\$&tstop
+  meas tran lo min vck from=\$&t0 to=\$&tstop
+  echo "R pisw \$c \$&hi \$&lo"
+  destroy all
+end
+.endc
+.end
+EOC
+  } >> "$work/$name.cir"
+}
+
+# blocks_pi WORK: the whole curve (after blocks_fe_ac). Writes WORK/pi.fig: pi_monotonic,
+# pi_inl_deg, pi_dnl_deg, clk_t0_s, the 64 delays (as pi_delay_s, for the parameter file) and
+# the sampler clock's slew at its rising crossing (for rj_clk_s_rms).
+blocks_pi() {
+  local work=$1 k pids=() lo
+  blocks_pi_setup "$work" || return 1
+  for k in 0 1 2 3; do
+    lo=$((16 * k))
+    blocks_pi_deck "$work" "pi_$k" "$(seq -s ' ' $lo $((lo + 15)))"
+    blocks_ng "$work" "pi_$k" & pids+=($!)
+  done
+  for k in "${pids[@]}"; do wait "$k" || return 1; done
+  cat "$work"/pi_[0-3].log | awk -v per="$BLOCKS_PI_PER" -v t0="$BLOCKS_TX_T0" -v n=64 \
+    -f "$blocks_root/benches/blocks/pi_curve.awk" > "$work/pi.fig"
+}
+
+# ---------------------------------------------------------------------------------------
+# The front-end part: rx_term, the CTLE and the four samplers of the lane with their wire
+# (the CTLE's load as in the lane), and the bias block; the clock path, demultiplexers and
+# converters are left out, and the samplers' clock nets ckd/cke are held on both sides at
+# vcc - 0.19 V, the clock driver's output common mode (the clk_buf header, schematic, typ:
+# vcc-0.195 to vcc-0.210 V over the corners) by bench DC sources. With the clock held, each
+# sampler's master sits half on (its clock reaches it through capacitors), as in the CTLE's
+# own ac deck. The operating point of this part converges by itself (typ, slow, slow_cold,
+# fast; schematic).
+BLOCKS_FE_DROP="xcb[iqde]|xpi[de]|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)"
+BLOCKS_FE_HOLD="vhck_dp ckd_p vss {vcc-0.19};vhck_dn ckd_n vss {vcc-0.19};vhck_ep cke_p vss {vcc-0.19};vhck_en cke_n vss {vcc-0.19}"
+
+# blocks_boost_loop: a control-language loop over the eight boost codes ($code), altering the
+# boost sources; the caller gives the body
+blocks_boost_loop() {
+  cat <<EOC
+foreach code 0 1 2 3 4 5 6 7
+  let cb = \$code
+  foreach b 0 1 2
+    let lv = (cb - 2*floor(cb/2))*$(blocks_param vdd)
+    alter vboost\$b dc = \$&lv
+    let cb = floor(cb/2)
+  end
+$1
+  destroy all
+end
+EOC
+}
+
+# 1 and 2. Boost and return loss: an AC deck of the front-end part. The pads are driven by a
+# balanced AC source behind 50 ohm a side through 100 nF board capacitors (the channel reaches
+# the pads AC-coupled); cal low. At each boost code: the differential gain from the CTLE's
+# input pins (rin_p - rin_n) to its output pins (ctl_p - ctl_n) at 1 MHz and at 8 GHz, and
+# the differential return loss at the pads, -20 log10 |(Zd - 100)/(Zd + 100)| with
+# Zd = (v(pad_p) - v(pad_n)) / i into pad_p, on 20 points a decade from 10 MHz to 8 GHz and
+# at 8 GHz exactly; its least value over the band. ctle_boost_db is code 7's boost;
+# return_loss_db the least over the band and the eight codes (the CTLE's input capacitance
+# grows with the code). Cost: 35 CPU s (slow).
+blocks_fe_ac() {
+  local work=$1
+  {
+    echo "* pads: balanced AC port, 50 ohm a side, through 100 nF board capacitors"
+    echo "vsp sp 0 dc 0 ac 0.5"
+    echo "vsn sn 0 dc 0 ac -0.5"
+    echo "rsp sp bp 50"
+    echo "rsn sn bn 50"
+    echo "cbp bp ip 100n"
+    echo "cbn bn in 100n"
+    echo "vip ip pad_p 0"
+    echo "vin in pad_n 0"
+    blocks_codes 7 0 16 32
+    blocks_xlane
+    echo ".option klu rshunt=1e10"
+  } > "$work/fe_ac.body"
+  blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
+  blocks_deck "$work" fe_ac part_fe.spice
+  {
+    cat "$work/fe_ac.body"
+    echo ".control"
+    echo "op"
+    echo "let cp = v(xlane.ctl_p)"
+    echo "let cn = v(xlane.ctl_n)"
+    echo 'echo "R ctl $&cp $&cn"'
+    blocks_boost_loop '  ac lin 1 1e6 1e6
+  let gdc = db((v(xlane.ctl_p) - v(xlane.ctl_n))/(v(xlane.rin_p) - v(xlane.rin_n)))
+  set gdcs = "$&gdc"
+  ac lin 1 8e9 8e9
+  let g8 = db((v(xlane.ctl_p) - v(xlane.ctl_n))/(v(xlane.rin_p) - v(xlane.rin_n)))
+  let zd = (v(pad_p) - v(pad_n))/i(vip)
+  let rl8 = -db((zd - 100)/(zd + 100))
+  set g8s = "$&g8"
+  set rl8s = "$&rl8"
+  ac dec 20 1e7 8e9
+  let zd = (v(pad_p) - v(pad_n))/i(vip)
+  let rl = -db((zd - 100)/(zd + 100))
+  let rlmin = vecmin(rl)
+  let f0 = frequency[0]
+  let n = length(rl)
+  let f1 = frequency[n - 1]
+  echo "R fe $code $gdcs $g8s $&rlmin $rl8s $&f0 $&f1"'
+    echo ".endc"
+    echo ".end"
+  } >> "$work/fe_ac.cir"
+  blocks_ng "$work" fe_ac || return 1
+  awk -f "$blocks_root/benches/blocks/fe_ac.awk" "$work/fe_ac.log" > "$work/fe_ac.fig"
+}
+
+# ---------------------------------------------------------------------------------------
+# 4a. The front end's pulse response at each boost code: the bench transmitter
+# (benches/parts/tx.spice, 50 ohm a side and 200 fF of pad) and the channel
+# (benches/parts/channel.spice, AC-coupled) into the front-end part. Its emf sends one 1
+# (s = +1) in a run of 0s at an eighth of the full swing: +-50 mV a side against the full
+# +-0.4 V (1.6 Vppd open circuit, as the lane bench's transmitter), 20 ps linear edges
+# centred on the bit's boundaries as `obrix-meas pwl` makes them; the bit starts at
+# BLOCKS_PULSE_T0 on the simulation's axis. The response to the run of 0s alone is the
+# operating point's constant (the transmitter sits at its 0 level from the operating point
+# on, and the part is time-invariant with its clocks held), taken as the mean of the output
+# before the bit arrives; p = (v - v0) / 2 x 8 (docs/model.md "What the fields mean to the
+# model"). The output ctl_p - ctl_n is sampled every UI/16 (linearized) and the pulse file
+# keeps BLOCKS_PULSE_N samples from 6 UI before the code's peak (the same start for every
+# code: the earliest). Cost: 104 and 128 CPU s for the two decks of four codes (slow).
+BLOCKS_PULSE_T0=0.1e-9
+BLOCKS_PULSE_STOP=6.2e-9
+BLOCKS_PULSE_SCALE=8
+BLOCKS_PULSE_N=1024
+
+blocks_pulse_deck() {
+  local work=$1 name=$2 codes=$3 a
+  a=$(awk -v s="$BLOCKS_PULSE_SCALE" 'BEGIN { printf "%.6g", 0.4 / s }')
+  local t0=$BLOCKS_PULSE_T0 ui=$BLOCKS_UI
+  local ta tb tc td
+  ta=$(awk -v t="$t0" 'BEGIN { printf "%.6e", t - 10e-12 }'); tb=$(awk -v t="$t0" 'BEGIN { printf "%.6e", t + 10e-12 }')
+  tc=$(awk -v t="$t0" -v u="$ui" 'BEGIN { printf "%.6e", t + u - 10e-12 }'); td=$(awk -v t="$t0" -v u="$ui" 'BEGIN { printf "%.6e", t + u + 10e-12 }')
+  blocks_deck "$work" "$name" part_fe.spice
+  {
+    echo "* transmitter emf: one 1 in a run of 0s, +-$a V a side"
+    echo "vtx_p txe_p 0 pwl(0 -$a $ta -$a $tb $a $tc $a $td -$a)"
+    echo "vtx_n txe_n 0 pwl(0 $a $ta $a $tb -$a $tc -$a $td $a)"
+    echo "xtx txe_p txe_n txo_p txo_n tx"
+    echo "xch txo_p txo_n pad_p pad_n channel"
+    blocks_codes 7 0 16 32
+    blocks_xlane
+    echo ".option klu rshunt=1e10"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=10"
+    local dt
+    dt=$(awk -v u="$ui" 'BEGIN { printf "%.8e", u / 16 }')
+    local vdd; vdd=$(blocks_param vdd)
+    cat <<EOC
+foreach code $codes
+  let cb = \$code
+  foreach b 0 1 2
+    let lv = (cb - 2*floor(cb/2))*$vdd
+    alter vboost\$b dc = \$&lv
+    let cb = floor(cb/2)
+  end
+  tran $dt $BLOCKS_PULSE_STOP 0 2p
+  linearize v(xlane.ctl_p) v(xlane.ctl_n)
+  let vo = v(xlane.ctl_p) - v(xlane.ctl_n)
+  wrdata pulse_b\$code vo
+  echo "R pulse \$code done"
+  destroy all
+end
+.endc
+.end
+EOC
+  } >> "$work/$name.cir"
+}
+
+blocks_pulse() {
+  local work=$1 p1 p2 k
+  blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
+  blocks_pulse_deck "$work" pulse_a "0 1 2 3"
+  blocks_pulse_deck "$work" pulse_b "4 5 6 7"
+  blocks_ng "$work" pulse_a & p1=$!
+  blocks_ng "$work" pulse_b & p2=$!
+  wait $p1 || return 1
+  wait $p2 || return 1
+  for k in 0 1 2 3 4 5 6 7; do [ -s "$work/pulse_b$k" ] || { echo "blocks: no waveform pulse_b$k" >&2; return 1; }; done
+  awk -v t0="$BLOCKS_PULSE_T0" -v ui="$BLOCKS_UI" -v scale="$BLOCKS_PULSE_SCALE" -v n="$BLOCKS_PULSE_N" \
+    -f "$blocks_root/benches/blocks/pulse.awk" "$work"/pulse_b[0-7] > "$work/pulse.fig"
+}
+
+# 4b. The CTLE's large-signal curve at boost 7: a DC sweep of the front-end part, a floating
+# bench source across the pads through 50 ohm a side (rx_term sets the common mode), from
+# -2 V to +2 V in 50 mV steps (the pads then see up to +-1 V differential; the CTLE's output
+# is fully steered well before). The linear prediction is the small-signal slope at 0 times
+# the input; both curves are taken relative to the output at 0 V. Cost: 5 CPU s.
+blocks_sat() {
+  local work=$1
+  blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
+  blocks_deck "$work" sat part_fe.spice
+  {
+    echo "rsp pad_p sp 50"
+    echo "vsd sp sn dc 0"
+    echo "rsn sn pad_n 50"
+    blocks_codes 7 0 16 32
+    blocks_xlane
+    echo ".option klu rshunt=1e10"
+    cat <<'EOC'
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+dc vsd -2 2 0.05
+let vo = v(xlane.ctl_p) - v(xlane.ctl_n)
+wrdata sat.txt vo
+.endc
+.end
+EOC
+  } >> "$work/sat.cir"
+  blocks_ng "$work" sat || return 1
+  awk -f "$blocks_root/benches/blocks/sat.awk" "$work/sat.txt" > "$work/sat.fig"
+}
+
+# ---------------------------------------------------------------------------------------
+# 5. The samplers' offset at each trim code. The four samplers of the lane with their wire
+# (xsde, xsdo, xsee, xseo), their data inputs ctl_p/ctl_n held through 88 ohm a side (the
+# CTLE's load resistors) by bench sources at the CTLE's output common mode at the corner
+# (from deck fe_ac), their clocks ckd/cke from bench clocks inside the part at the clock
+# driver's output level (vcc - 0.19 V common mode, 0.26 V peak to peak a side, 35 ps edges,
+# 50 ohm: the clk_buf header's figures after an interpolator, schematic). Each sampler's
+# output carries its wire and 15.8 fF a side for its demultiplexer's data input (the largest
+# of cml_demux4's header over the corners), a plain C: the demultiplexer instances are left
+# out (with them in, no operating point: docs/notes/blocks-pi-demux-load.md). Without
+# mismatch the four samplers are one cell, so the data-even sampler's curve is measured and
+# copied to all four (blocks_params says so in the file).
+# The offset at a code, as the cell's own offset deck measures it: a bisection of the DC
+# differential input vid = d_p - d_n at which the data-even sampler's q flips, in
+# BLOCKS_OFF_STEPS steps over +-100 mV, each a fresh 0.37 ns transient: the input sits at the
+# opposite of the searched side (-sgn x 50 mV) at the operating point and over the decision
+# at 125 ps, steps to vid at 150-160 ps, is captured at the clock's rising crossing at
+# 250 ps, and q is read at 360 ps (the slave holds it until the next rising edge). The
+# search runs after a run of 0s and after a run of 1s. The offset is docs/model.md's (the
+# sampler decides 1 when v_in + offset > 0): the negative of the two thresholds' mean. A
+# higher code must give a higher offset (docs/logic.md, CAL). Every transient starts from an
+# operating point solved from .nodeset values of seed deck off_seed (the same part with the
+# input at 0): from scratch, some pre-levels' operating points failed (slow, schematic,
+# 2026-12-19). Measured codes: BLOCKS_OFF_CODES, the two ends and the middle; the other 61
+# come from a straight line fitted to them (offset = a + k c, least squares;
+# benches/blocks/offset_fit.awk), since the DAC steers 2 (c - 32) equal units by design. How
+# far that line is from measured codes: the bench prints offset_fit_resid_max_mv (the three
+# measured codes: 0.58 mV at slow), and codes 15, 31, 47 and 56, measured once with this deck
+# at slow, lie within 1.72 mV of the line (code 56; -0.20 to +0.62 mV at the others; one
+# step of the line is 1.94 mV): docs/runs/blocks.md, schematic, 2026-12-19. Cost: 10 to 13 CPU s a transient on this machine, 167
+# to 234 CPU s a code (slow). The whole bench: 2864 CPU s at slow, 32 minutes of wall time
+# on four processes while other runs shared the machine.
+BLOCKS_OFF_CODES="0 32 63"
+BLOCKS_OFF_STEPS=9
+
+blocks_offset_deck() {
+  local work=$1 name=$2 codes=$3 pres=${4:--0.05 0.05} cm vdd
+  cm=$(blocks_fig "$work/fe_ac.fig" ctl_cm_v)
+  vdd=$(blocks_param vdd)
+  blocks_deck "$work" "$name" part_off.spice
+  {
+    echo "* data: bench sources at the CTLE's output common mode ($cm V), reached through 88 ohm a side"
+    echo "vdp blk_dp 0 pwl(0 $cm 0.15n $cm 0.16n $cm)"
+    echo "vdn blk_dn 0 pwl(0 $cm 0.15n $cm 0.16n $cm)"
+    blocks_codes 7 0 16 32
+    blocks_xlane
+    echo ".option klu rshunt=1e10"
+    [ "$name" = off_seed ] || echo ".include off.nodeset"
+    [ "$name" != off_seed ] || { printf '.control\nop\nprint all > off_seed.txt\n.endc\n.end\n'; return 0; }
+    cat <<EOC
+.control
+foreach code $codes
+  let cb = \$code
+  foreach b 0 1 2 3 4 5
+    let lv = (cb - 2*floor(cb/2))*$vdd
+    alter vtde\$b dc = \$&lv
+    let cb = floor(cb/2)
+  end
+  foreach pre $pres
+    let lo = -0.1
+    let hi = 0.1
+    let k = 0
+    while k < $BLOCKS_OFF_STEPS
+      let mid = (lo + hi)/2
+      let pp = $cm + \$pre/2
+      let pn = $cm - \$pre/2
+      let mp = $cm + mid/2
+      let mn = $cm - mid/2
+      alter @vdp[pwl] = [ 0 \$&pp 0.15e-9 \$&pp 0.16e-9 \$&mp ]
+      alter @vdn[pwl] = [ 0 \$&pn 0.15e-9 \$&pn 0.16e-9 \$&mn ]
+      tran 2p 0.37n 0 2p
+      let qd = v(xlane.sde_p) - v(xlane.sde_n)
+      let qv = 0
+      meas tran qv find qd at=0.36n
+      echo "R offstep \$code \$pre \$&mid \$&qv"
+      if qv > 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+      destroy all
+      let k = k + 1
+    end
+    let th = 1000*(lo + hi)/2
+    echo "R offth \$code \$pre \$&th"
+  end
+end
+.endc
+.end
+EOC
+  } >> "$work/$name.cir"
+}
+
+blocks_offset() {
+  local work=$1 codes k pids=() i=0 part
+  blocks_part "$work/part_off.spice" "xterm|xctle|xcb[iqde]|xpi[de]|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" \
+    "rhd_p ctl_p blk_dp 88;rhd_n ctl_n blk_dn 88;xckb ckd_p ckd_n cke_p cke_n bench_clocks vcm={vcc-0.19} vsw=0.26 tedge=35p;cq1 sde_p vss 15.8f;cq2 sde_n vss 15.8f;cq3 sdo_p vss 15.8f;cq4 sdo_n vss 15.8f;cq5 see_p vss 15.8f;cq6 see_n vss 15.8f;cq7 seo_p vss 15.8f;cq8 seo_n vss 15.8f"
+  sed -i '1i .global blk_dp blk_dn' "$work/part_off.spice"
+  blocks_offset_deck "$work" off_seed ""
+  blocks_ng "$work" off_seed || return 1
+  blocks_nodeset "$work/off.nodeset" "$work/off_seed.txt" || return 1
+  # one deck a code and a search (after a run of 0s, after a run of 1s)
+  local list=($BLOCKS_OFF_CODES) pre
+  for ((k = 0; k < ${#list[@]}; k++)); do
+    for pre in -0.05 0.05; do
+      blocks_offset_deck "$work" "off_$i" "${list[k]}" "$pre"
+      blocks_ng "$work" "off_$i" & pids+=($!)
+      i=$((i + 1))
+    done
+  done
+  for k in "${pids[@]}"; do wait "$k" || return 1; done
+  cat "$work"/off_[0-9].log | awk -v codes="$BLOCKS_OFF_CODES" -f "$blocks_root/benches/blocks/offset_fit.awk" > "$work/offset.fig"
+}
+
+# ---------------------------------------------------------------------------------------
+# 6. Noise (after blocks_pi). Two .noise analyses at the operating point (the sparse solver: KLU breaks
+# .noise). The rms is ngspice's own integral of the output noise over the band.
+#  Front end (deck noise_fe): the front-end part with the pads' 50 ohm source resistors (the
+#   transmitter's termination, a real noise source); output v(ctl_p) - v(ctl_n), the four
+#   samplers' input, at each boost code; noise_mv_rms is the largest over the codes (the top
+#   code's, in practice). Band BLOCKS_NOISE_FE_BAND: from 1 MHz (slower noise is a drift of
+#   the offset over the model's runs) to 40 GHz, 2.5 times the bit rate: the samplers'
+#   tracking bandwidth (their 10 to 15 ps aperture) passes no more; the deck also prints the
+#   integral to 100 GHz, and the share above 40 GHz is recorded in docs/runs/blocks.md.
+#  Clock path (deck noise_ck): the interpolator part of deck pi at code 0 (the clocks at
+#   their common mode at the operating point: every pair at its crossing point, where the
+#   sampler decides; the noise of a switching stage is highest there, so the figure is an
+#   upper bound); output v(ckd_p) - v(ckd_n), band 10 MHz (the clock and data recovery loop
+#   tracks slower phase noise) to 100 GHz (above the clock buffers' bandwidth). rj_clk_s_rms
+#   is that rms over the slew of ckd_p - ckd_n at its rising crossing (deck pi, the mean
+#   over the codes). Cost: 43 and 35 CPU s (slow). At slow the front end's noise to 100 GHz
+#   is 3% above its noise to 40 GHz at the top code (1.644 against 1.596 mV).
+BLOCKS_NOISE_FE_BAND="1e6 40e9"
+BLOCKS_NOISE_CK_BAND="1e7 100e9"
+
+blocks_noise() {
+  local work=$1 p1 p2 f1 f2 vdd
+  vdd=$(blocks_param vdd)
+  read -r f1 f2 <<< "$BLOCKS_NOISE_FE_BAND"
+  blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
+  blocks_deck "$work" noise_fe part_fe.spice
+  {
+    grep -v '^\.option' "$work/fe_ac.body"
+    echo ".option rshunt=1e10"
+    echo ".control"
+    blocks_boost_loop "  noise v(xlane.ctl_p,xlane.ctl_n) vsp dec 20 $f1 $f2
+  echo \"R noisefe \$code \$&onoise_total\"
+  noise v(xlane.ctl_p,xlane.ctl_n) vsp dec 20 $f1 100e9
+  echo \"R noisefe100 \$code \$&onoise_total\""
+    echo ".endc"
+    echo ".end"
+  } >> "$work/noise_fe.cir"
+  read -r f1 f2 <<< "$BLOCKS_NOISE_CK_BAND"
+  blocks_deck "$work" noise_ck part_pi.spice
+  {
+    grep -v '^\.option' "$work/pi.body"
+    echo ".include pi.nodeset"
+    echo "* the noise analysis's input reference (the output noise does not depend on it)"
+    echo "vnref nref 0 dc 0 ac 1"
+    echo "rnref nref 0 1k"
+    echo ".option rshunt=1e10"
+    echo ".control"
+    echo "noise v(xlane.ckd_p,xlane.ckd_n) vnref dec 20 $f1 $f2"
+    echo 'echo "R noiseck $&onoise_total"'
+    echo ".endc"
+    echo ".end"
+  } >> "$work/noise_ck.cir"
+  blocks_ng "$work" noise_fe & p1=$!
+  blocks_ng "$work" noise_ck & p2=$!
+  wait $p1 || return 1
+  wait $p2 || return 1
+  cat "$work/noise_fe.log" "$work/noise_ck.log" | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" \
+    -f "$blocks_root/benches/blocks/noise.awk" > "$work/noise.fig"
+}
+
+# ---------------------------------------------------------------------------------------
+# 6b. rj_tx_s_rms: the specification names no jitter of the host transmitter, so this bench
+# assumes 0.625 ps rms (0.01 UI at 16 Gb/s) as an operating condition of this IP; it is an
+# assumption, not a measurement.
+BLOCKS_RJ_TX=0.625e-12
+# latency_ui: from a word's last decision to the word leaving the deserialiser (the model
+# adds it after a 64-decision word's last decision: docs/model.md). From the structure and
+# the lane's recorded run: the lane bench at typ recorded stream latencies of 47 to 53 UI from
+# the transmitted bit to the demultiplexers' CMOS outputs (the 6 UI between them are the
+# demultiplexer's word of four of its sampler's bits, 2 UI apart: 47 UI is the word's last
+# bit; docs/runs/lane-typ.md); its decision falls about 34 UI after the bit is sent (the
+# channel's 2.03 ns and the front end: the pulse's main cursor, pulse_peak_t_ui below); so
+# 13 UI from the decision to the converter's output. deser8 then captures the word on the
+# rising edge of the 2 GHz word clock, in the middle of the word (4 UI), and its 64-bit word
+# leaves on the next rising edge of the 250 MHz clock, at most one 2 GHz period later
+# (8 UI): 13 + 4 + 8 = 25 UI, rounded up to whole UI.
+BLOCKS_LATENCY_UI=25
+
+# 7. The parameter file (docs/model.md, format 1) from the figures, then the model.
+# blocks_params WORK: writes WORK/model.params; fails when a figure is missing.
+blocks_params() {
+  local work=$1 f k
+  f=$work/model.params
+  {
+    echo "# Obrix model parameters, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}, written by benches/blocks/run.sh"
+    echo "# from ngspice runs of the lane's blocks on transistors (schematic) at this corner; docs/model.md"
+    echo "format = 1"
+    echo "ui_s = $BLOCKS_UI"
+    grep -E '^pulse_(dt_s|t0_s|b[0-7]) = ' "$work/pulse.fig"
+    grep -E '^sat_(lin|out)_v = ' "$work/sat.fig"
+    grep -E '^pi_delay_s = ' "$work/pi.fig"
+    echo "clk_t0_s = $(blocks_fig "$work/pi.fig" clk_t0_s)"
+    echo "# the four samplers are one cell without mismatch: the data-even sampler's measured"
+    echo "# curve (its bisection at a few codes and a fit of one weight a bit) for all four"
+    for k in de do ee eo; do grep -E '^offset_mv = ' "$work/offset.fig" | sed "s/^offset_mv =/offset_mv_$k =/"; done
+    echo "noise_mv_rms = $(blocks_fig "$work/noise.fig" noise_mv_rms)"
+    echo "rj_clk_s_rms = $(blocks_fig "$work/noise.fig" rj_clk_s_rms)"
+    echo "# rj_tx_s_rms: an assumption of this IP's operating conditions (the specification names no"
+    echo "# transmitter jitter): 0.625 ps rms, 0.01 UI"
+    echo "rj_tx_s_rms = $BLOCKS_RJ_TX"
+    echo "# latency_ui: from the structure and the lane's recorded stream latencies (benches/blocks/run.sh)"
+    echo "latency_ui = $BLOCKS_LATENCY_UI"
+  } > "$f"
+  local need
+  for need in format ui_s pulse_dt_s pulse_t0_s pulse_b0 pulse_b1 pulse_b2 pulse_b3 pulse_b4 pulse_b5 pulse_b6 pulse_b7 \
+              sat_lin_v sat_out_v pi_delay_s clk_t0_s offset_mv_de offset_mv_do offset_mv_ee offset_mv_eo \
+              noise_mv_rms rj_clk_s_rms rj_tx_s_rms latency_ui; do
+    [ "$(grep -cE "^$need = [-+.0-9]" "$f")" = 1 ] && [ "$(grep -c "^$need = " "$f")" = 1 ] \
+      || blocks_die "the parameter file lacks $need, or has it without a value or twice"
+  done
+}
+
+# blocks_model WORK: runs the model on WORK/model.params; its figures in WORK/model.fig
+blocks_model() {
+  local work=$1 bin=$blocks_root/build/bin/obrix-model
+  [ -x "$bin" ] || { echo "blocks: the model $bin is not built (make model); the block figures are above" >&2; return 1; }
+  (cd "$work" && "$bin" run --params model.params > model.txt 2> model.err) \
+    || { echo "blocks: the model failed on $work/model.params; see $work/model.err" >&2; cat "$work/model.err" >&2; return 1; }
+  local k
+  for k in jtol_1mhz_uipp model_rj_ui_rms model_noise_mv_rms lock_time_us hmargin_ui model_margin_mv; do
+    echo "$k = $(blocks_fig "$work/model.txt" "$k")"
+  done > "$work/model.fig"
+  for k in trim_de trim_do trim_ee trim_eo code_data code_edge boost cal_fail; do
+    if grep -q "^$k = " "$work/model.txt"; then echo "$k = $(blocks_fig "$work/model.txt" "$k")"; fi
+  done >> "$work/model.fig"
+}
+
+# ---------------------------------------------------------------------------------------
+# The bench: the measurements in order of their dependences, up to BLOCKS_JOBS ngspice
+# processes at once (a pool of tokens on file descriptor 9).
+blocks_main() {
+  : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
+  local work=$SIGNOFF_DIR jobs=${BLOCKS_JOBS:-4} i
+  (( jobs >= 1 && jobs <= 4 )) || blocks_die "BLOCKS_JOBS must be 1 to 4"
+  mkdir -p "$work"
+  work=$(cd "$work" && pwd)
+  bash "$blocks_root/benches/common/kit.sh" spiceinit "$work"
+  : > "$work/cpu.txt"
+  rm -f "$work/pool"; mkfifo "$work/pool"; exec 9<>"$work/pool"; rm -f "$work/pool"
+  for ((i = 0; i < jobs; i++)); do echo t >&9; done
+  export BLOCKS_POOL=1
+  # fe_ac first (the others take the CTLE's output level from it), then the rest at once
+  blocks_fe_ac "$work" || blocks_die "deck fe_ac failed"
+  local pids=() names=() rc=0 k
+  blocks_offset "$work" & pids+=($!); names+=(offset)
+  sleep 1
+  blocks_pi "$work" & pids+=($!); names+=(pi)
+  blocks_pulse "$work" & pids+=($!); names+=(pulse)
+  blocks_sat "$work" & pids+=($!); names+=(sat)
+  for k in "${!pids[@]}"; do wait "${pids[$k]}" || { echo "blocks: measurement ${names[$k]} failed" >&2; rc=1; }; done
+  [ "$rc" = 0 ] || exit 1
+  blocks_noise "$work" || blocks_die "the noise decks failed"
+  # the block figures
+  grep -hE '^(ctle_boost_db|ctle_boost_db_b[0-7]|return_loss_db|return_loss_db_b[0-7]) = ' "$work/fe_ac.fig"
+  grep -hE '^(pi_monotonic|pi_inl_deg|pi_dnl_deg|pi_step_min_deg|pi_step_max_deg|pi_delay_min_s|pi_delay_max_s|clk_t0_s|ckd_slew_v_per_s|ckd_swing_min_v) = ' "$work/pi.fig"
+  grep -hE '^(pulse_peak_v_b[0-7]|pulse_tail_v_b[0-7]|pulse_dt_s|pulse_t0_s) = ' "$work/pulse.fig"
+  grep -hE '^(sat_gain|sat_out_max_v|sat_out_min_v|sat_points) = ' "$work/sat.fig"
+  grep -hE '^(offset_mv_c[0-9]+|offset_hys_mv_c[0-9]+|offset_fit_resid_max_mv|offset_span_mv) = ' "$work/offset.fig"
+  grep -hE '^(noise_mv_rms|noise_mv_rms_b[0-7]|noise_mv_rms_100g|ck_noise_mv_rms|rj_clk_s_rms) = ' "$work/noise.fig"
+  echo "rj_tx_s_rms = $BLOCKS_RJ_TX"
+  echo "latency_ui = $BLOCKS_LATENCY_UI"
+  awk '{ s += $2 } END { printf "blocks_cpu_s = %.1f\n", s }' "$work/cpu.txt"
+  blocks_params "$work"
+  blocks_model "$work" || exit 1
+  cat "$work/model.fig"
+}
+
+if [[ "${BASH_SOURCE[0]}" == "$0" ]]; then
+  set -euo pipefail
+  blocks_main "$@"
+  exit
+fi

@@ -1,0 +1,252 @@
+* pi_limits.ctl: device limits of the interpolator xpi over the last analysis (sourced by
+* phase_interp_tb.spice and pi_power.spice after each analysis; their node names).
+* Keeps running worsts, each with the expression that set it:
+*   w_lv   largest |Vgs|, |Vgd|, |Vds| of an sg13_lv MOS            (limit 1.5 V)
+*   w_lvb  largest |Vdb|, |Vsb| of an sg13_lv MOS, bulk at vss      (limit 1.6 V)
+*   w_hv   largest |Vgs|, |Vgd|, |Vds|, |Vdb|, |Vsb| of an sg13_hv MOS (3.3 V, the kit's hv
+*          rating)
+*   w_vce  largest VCE of an npn13G2                                 (limit 1.5 V)
+*   w_vbc  largest VBC of an npn13G2                                 (below 0.3 V)
+*   w_usrc least drain voltage of a DAC unit source (saturation headroom)
+*   w_lgc  largest excursion of a logic node outside 0 .. vdd (the static gates' devices
+*          then stay inside the lv limits, since vdd is at most 1.26 V)
+* The deck sets each w_ to -9 (w_usrc to 9), each n_ to "none" and nbad to 0 before its first
+* analysis. A check whose vector does not exist leaves tmp at its sentinel -99 (99 for the
+* least-drain check): it is counted in nbad and named on an "unchecked" line, and the
+* summary (pi_summary.py) fails any log with nbad above 0.
+* ngspice's `source` would replace the circuit, so the decks carry this block inline
+* between the lines "* ---- begin pi_limits" and "* ---- end pi_limits";
+* benches/phase_interp/inline_limits.py copies it there.
+* Nodes: xpi ports ci_p ci_n cq_p cq_n (inputs), p_p p_n (outputs), ibpi (ibias, the diode
+* and every DAC gate), vccpi, vddpi; vss is node 0.
+* ---- sg13_lv, terminal pairs: diode, replica diode, bleeds, bus switches
+foreach d v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xip)-v(ibpi) v(xpi.xcore.xin) v(xpi.xcore.xin)-v(ibpi) v(xpi.xcore.xqp) v(xpi.xcore.xqp)-v(ibpi) v(xpi.xcore.xqn) v(xpi.xcore.xqn)-v(ibpi) v(xpi.xcore.xqp)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.xcore.xqp) v(xpi.xcore.xip)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.xcore.xip) v(xpi.xcore.xin)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.xcore.xin) v(xpi.xcore.xqp)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.xcore.xqp) v(xpi.xcore.xqn)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.xcore.xqn) v(xpi.xcore.xin)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.xcore.xin) v(xpi.xcore.xip)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.xcore.xip) v(xpi.xcore.xqn)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.xcore.xqn)
+  let tmp = -99
+  let tmp = vecmax(abs($d))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs($d)"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "$d"
+  end
+end
+* ---- sg13_lv, drain and source to bulk (vss): every lv analog node
+foreach d v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xin) v(xpi.xcore.xqp) v(xpi.xcore.xqn) v(xpi.busa) v(xpi.busb)
+  let tmp = -99
+  let tmp = vecmax(abs($d))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs($d)"
+  end
+  if tmp > w_lvb
+    let w_lvb = tmp
+    set n_lvb = "$d"
+  end
+end
+* ---- the sixteen DAC units: switches A and B and the source (one let a check: ngspice
+*      expands {$u} in a let line, not in a foreach word list)
+foreach u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.busa)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.busa)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.busb)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.busb)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.u))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.u)-v(ibpi)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.u)-v(ibpi))"
+  end
+  if tmp > w_lv
+    let w_lv = tmp
+    set n_lv = "abs(v(xpi.xu{$u}.u)-v(ibpi))"
+  end
+  let tmp = -99
+  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs(v(xpi.xu{$u}.u))"
+  end
+  if tmp > w_lvb
+    let w_lvb = tmp
+    set n_lvb = "abs(v(xpi.xu{$u}.u))"
+  end
+  let tmp = 99
+  let tmp = vecmin(v(xpi.xu{$u}.u))
+  if tmp > 50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.u)"
+  end
+  if tmp < w_usrc
+    let w_usrc = tmp
+    set n_usrc = "v(xpi.xu{$u}.u)"
+  end
+  let tmp = -99
+  let tmp = vecmax(v(xpi.xu{$u}.t) - v(vddpi))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.t)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.t)"
+  end
+  let tmp = -99
+  let tmp = vecmax(-v(xpi.xu{$u}.t))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.t)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.t)"
+  end
+  let tmp = -99
+  let tmp = vecmax(v(xpi.xu{$u}.tn) - v(vddpi))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.tn)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.tn)"
+  end
+  let tmp = -99
+  let tmp = vecmax(-v(xpi.xu{$u}.tn))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked v(xpi.xu{$u}.tn)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "v(xpi.xu{$u}.tn)"
+  end
+end
+* ---- sg13_hv: the four cascodes and the replica (every pair and both bulk voltages)
+foreach d v(xpi.xcore.eip)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xip) v(xpi.xcore.eip)-v(xpi.xcore.xip) v(xpi.xcore.eip) v(xpi.xcore.ein)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xin) v(xpi.xcore.ein)-v(xpi.xcore.xin) v(xpi.xcore.ein) v(xpi.xcore.eqp)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqp) v(xpi.xcore.eqp)-v(xpi.xcore.xqp) v(xpi.xcore.eqp) v(xpi.xcore.eqn)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqn) v(xpi.xcore.eqn)-v(xpi.xcore.xqn) v(xpi.xcore.eqn) v(xpi.xcore.vg)-v(xpi.xcore.vr) v(xpi.xcore.vg)
+  let tmp = -99
+  let tmp = vecmax(abs($d))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs($d)"
+  end
+  if tmp > w_hv
+    let w_hv = tmp
+    set n_hv = "$d"
+  end
+end
+* ---- npn13G2: VCE (collector - emitter), VBC (base - collector)
+foreach d v(p_n)-v(xpi.xcore.dip1) v(p_p)-v(xpi.xcore.dip2) v(p_p)-v(xpi.xcore.din1) v(p_n)-v(xpi.xcore.din2) v(p_n)-v(xpi.xcore.dqp1) v(p_p)-v(xpi.xcore.dqp2) v(p_p)-v(xpi.xcore.dqn1) v(p_n)-v(xpi.xcore.dqn2)
+  let tmp = -99
+  let tmp = vecmax($d)
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked $d"
+  end
+  if tmp > w_vce
+    let w_vce = tmp
+    set n_vce = "$d"
+  end
+end
+foreach d v(ci_p)-v(p_n) v(ci_n)-v(p_p) v(ci_p)-v(p_p) v(ci_n)-v(p_n) v(cq_p)-v(p_n) v(cq_n)-v(p_p) v(cq_p)-v(p_p) v(cq_n)-v(p_n)
+  let tmp = -99
+  let tmp = vecmax($d)
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked $d"
+  end
+  if tmp > w_vbc
+    let w_vbc = tmp
+    set n_vbc = "$d"
+  end
+end
+* ---- logic nodes of the core and the thermometer decoder
+foreach d v(xpi.xcore.s0) v(xpi.xcore.s1) v(xpi.xcore.s2) v(xpi.xcore.s3) v(xpi.xcore.c4n) v(xpi.xcore.c5n) v(xpi.g1) v(xpi.g1n) v(xpi.g3) v(xpi.g3n) v(xpi.l1) v(xpi.l1n) v(xpi.l3) v(xpi.l3n)
+  let tmp = -99
+  let tmp = vecmax($d - v(vddpi))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked $d - v(vddpi)"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "$d"
+  end
+  let tmp = -99
+  let tmp = vecmax(-$d)
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked -$d"
+  end
+  if tmp > w_lgc
+    let w_lgc = tmp
+    set n_lgc = "$d"
+  end
+end

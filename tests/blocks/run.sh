@@ -1,0 +1,203 @@
+#!/usr/bin/env bash
+# Tests of the blocks bench's measurement steps (benches/blocks/*.awk and the parameter-file
+# writer of benches/blocks/run.sh): signals with known answers, worst-of picks in both orders,
+# and missing or garbled inputs, which must fail. Last line: "N passed, N failed"; exit
+# non-zero on a failure.
+set -uo pipefail
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+b=$root/benches/blocks
+tmp=$(mktemp -d)
+trap 'rm -rf "$tmp"' EXIT
+pass=0 fail=0
+ok() { pass=$((pass + 1)); echo "ok   $1"; }
+bad() { fail=$((fail + 1)); echo "FAIL $1${2:+: $2}"; }
+# fig FILE NAME: the value of "NAME = v" in FILE (first field only)
+fig() { awk -v k="$2" '$1 == k && $2 == "=" { print $3; exit }' "$1"; }
+# near NAME GOT WANT TOL
+near() { if awk -v g="$2" -v w="$3" -v t="$4" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(g != "" && d <= t) }'; then ok "$1"; else bad "$1" "got '$2', want $3 +- $4"; fi; }
+# fails NAME CMD...: the command must exit non-zero and say why on stderr
+fails() { local n=$1; shift; if "$@" > "$tmp/out" 2> "$tmp/err"; then bad "$n" "exit 0"; elif [ ! -s "$tmp/err" ]; then bad "$n" "no message"; else ok "$n"; fi; }
+
+# ---- fe_ac.awk
+fe() {  # fe RL8_AT_CODE: eight codes, boost 2c dB, least return loss 9 + c/10 in the sweep,
+        # the 8 GHz point 8.5 dB at the given code
+  { echo "R ctl 2.12 2.10"
+    for c in 7 3 0 1 2 4 5 6; do
+      awk -v c="$c" -v w="$1" 'BEGIN { printf "R fe %d -1.0 %g %g %g 1E+07 8E+09\n", c, -1 + 2 * c, 9 + c / 10, (c == w) ? 8.5 : 20 }'
+    done; }
+}
+fe 0 | awk -f "$b/fe_ac.awk" > "$tmp/f" 2>&1
+near "fe_ac: boost at code 7 is g8 - gdc" "$(fig "$tmp/f" ctle_boost_db)" 14 1e-9
+near "fe_ac: boost at code 3" "$(fig "$tmp/f" ctle_boost_db_b3)" 6 1e-9
+near "fe_ac: output common mode" "$(fig "$tmp/f" ctl_cm_v)" 2.11 1e-9
+near "fe_ac: least return loss, worst at code 0 (8 GHz point)" "$(fig "$tmp/f" return_loss_db)" 8.5 1e-9
+fe 7 | awk -f "$b/fe_ac.awk" > "$tmp/f" 2>&1
+near "fe_ac: least return loss, worst at code 7" "$(fig "$tmp/f" return_loss_db)" 8.5 1e-9
+fe 99 | awk -f "$b/fe_ac.awk" > "$tmp/f" 2>&1
+near "fe_ac: least return loss from the sweep at code 0" "$(fig "$tmp/f" return_loss_db)" 9 1e-9
+fe 0 | grep -v "^R fe 5 " > "$tmp/in"; fails "fe_ac: a missing code fails" awk -f "$b/fe_ac.awk" "$tmp/in"
+{ fe 0; echo "R fe 5 -1 9 9 9 1E+07 8E+09"; } > "$tmp/in"; fails "fe_ac: a repeated code fails" awk -f "$b/fe_ac.awk" "$tmp/in"
+fe 0 | sed 's/^R fe 4 -1.0/R fe 4 nan/' > "$tmp/in"; fails "fe_ac: a garbled number fails" awk -f "$b/fe_ac.awk" "$tmp/in"
+fe 0 | sed 's/^\(R fe 2 .*\) 8E+09$/\1 4E+09/' > "$tmp/in"; fails "fe_ac: a sweep short of 8 GHz fails" awk -f "$b/fe_ac.awk" "$tmp/in"
+fe 0 | grep -v "^R ctl" > "$tmp/in"; fails "fe_ac: no operating point line fails" awk -f "$b/fe_ac.awk" "$tmp/in"
+fails "fe_ac: an empty log fails" awk -f "$b/fe_ac.awk" /dev/null
+
+# ---- pi_curve.awk
+# picurve DELAY_AWK_EXPR: 64 codes, two crossings each; the I clock crosses at k*per + 1 ps
+# and the sampler clock d(c) later (d taken modulo the period, as the deck measures it)
+picurve() {
+  awk -v expr="$1" 'BEGIN { per = 125e-12; lsb = per / 64
+    for (c = 63; c >= 0; c--) {
+      d = 20e-12 + c * lsb
+      if (expr == "back" && c == 40) d -= 1.5 * lsb
+      if (expr == "bump" && c == 20) d += 3 / 360 * per
+      if (expr == "half") d = 20e-12 + c * lsb / 2
+      if (expr == "reverse") d = 20e-12 + (63 - c) * lsb
+      d -= per * int(d / per)
+      for (k = 1; k <= 2; k++) { ti = (k + 1) * per + 1e-12; printf "R pi %d %d %.9e %.9e 2.5E+10\n", c, k, ti + d, ti }
+      printf "R pisw %d 0.26 -0.26\n", c
+    } }'
+}
+run_pi() { awk -v per=125e-12 -v t0=0.2e-9 -v n=64 -f "$b/pi_curve.awk" "$@"; }
+picurve ideal > "$tmp/in"; run_pi "$tmp/in" > "$tmp/f" 2>&1
+near "pi_curve: ideal steps are monotonic" "$(fig "$tmp/f" pi_monotonic)" 1 0
+near "pi_curve: ideal steps have no INL" "$(fig "$tmp/f" pi_inl_deg)" 0 1e-3
+near "pi_curve: ideal steps have no DNL" "$(fig "$tmp/f" pi_dnl_deg)" 0 1e-3
+near "pi_curve: the 63 -> 0 step is one LSB" "$(fig "$tmp/f" pi_wrap_step_deg)" 5.625 1e-3
+near "pi_curve: code 0's delay" "$(fig "$tmp/f" pi_delay_min_s)" 20e-12 1e-15
+near "pi_curve: code 63's delay, unwrapped past the period" "$(fig "$tmp/f" pi_delay_max_s)" 143.046875e-12 1e-15
+near "pi_curve: clk_t0 is the I crossing less t0, in [0, period)" "$(fig "$tmp/f" clk_t0_s)" 51e-12 1e-16
+near "pi_curve: slew" "$(fig "$tmp/f" ckd_slew_v_per_s)" 2.5e10 1
+[ "$(grep -c '^pi_delay_s = ' "$tmp/f")" = 1 ] && [ "$(awk '/^pi_delay_s = / { print NF - 2 }' "$tmp/f")" = 64 ] \
+  && ok "pi_curve: 64 delays on one line" || bad "pi_curve: 64 delays on one line"
+picurve back > "$tmp/in"; run_pi "$tmp/in" > "$tmp/f" 2>&1
+near "pi_curve: a step backwards is not monotonic" "$(fig "$tmp/f" pi_monotonic)" 0 0
+picurve reverse > "$tmp/in"; run_pi "$tmp/in" > "$tmp/f" 2>&1
+near "pi_curve: a reversed curve (swapped sign) is not monotonic" "$(fig "$tmp/f" pi_monotonic)" 0 0
+picurve bump > "$tmp/in"; run_pi "$tmp/in" > "$tmp/f" 2>&1
+near "pi_curve: a 3 deg bump at one code gives 3 - 3/64 deg of INL" "$(fig "$tmp/f" pi_inl_deg)" 2.953125 1e-3
+picurve half > "$tmp/in"; run_pi "$tmp/in" > "$tmp/f" 2>&1
+near "pi_curve: half steps give 31.5 x 2.8125 deg of INL" "$(fig "$tmp/f" pi_inl_deg)" 88.59375 1e-3
+near "pi_curve: half steps leave the 63 -> 0 step non-monotonic" "$(fig "$tmp/f" pi_monotonic)" 0 0
+picurve ideal | grep -v "^R pi 17 " > "$tmp/in"; fails "pi_curve: a missing code fails" run_pi "$tmp/in"
+picurve ideal | sed 's/^R pi 9 1 [^ ]*/R pi 9 1 -1/' > "$tmp/in"; fails "pi_curve: a failed crossing (-1) fails" run_pi "$tmp/in"
+picurve ideal | sed 's/^R pi 9 2 \([^ ]*\) /R pi 9 2 9.9e-10 /' > "$tmp/in"; fails "pi_curve: a delay beyond a period fails" run_pi "$tmp/in"
+picurve ideal | sed 's/^R pi 5 2 \([^ ]*\) \([^ ]*\) .*/R pi 5 2 \1 \2 xyz/' > "$tmp/in"; fails "pi_curve: a garbled field fails" run_pi "$tmp/in"
+fails "pi_curve: an empty log fails" run_pi /dev/null
+
+# ---- pulse.awk
+# pulsefiles DIR [MODE]: eight waveforms 0..7.5 ns on a 3.90625 ps grid: v0 = 0.01 V, then a
+# triangle of height h = 0.01 (c + 1) V peaking at sample 589 + 3c (UI 62.5 ps, t0 0.1 ns)
+pulsefiles() {
+  local d=$1 mode=${2:-} c
+  mkdir -p "$d"; rm -f "$d"/pulse_b*
+  for c in 0 1 2 3 4 5 6 7; do
+    [ "$mode" = missing ] && [ $c = 4 ] && continue
+    awk -v c="$c" -v mode="$mode" 'BEGIN { dt = 62.5e-12 / 16; print " time vo"
+      np = (mode == "short" && c == 3) ? 700 : 1920
+      for (i = 0; i < np; i++) { t = i * dt; if (mode == "jitter" && c == 2 && i == 50) t += dt / 3
+        tp = (589 + 3 * c) * dt; h = 0.01 * (c + 1); v = 0.01
+        a = 1 - ((t - tp) < 0 ? tp - t : t - tp) / 100e-12; if (a > 0) v += h * a
+        if (mode == "early" && c == 6 && i == 30) v += 0.5 * h
+        printf "%.10e %.10e\n", t, v } }' > "$d/pulse_b$c"
+  done
+}
+run_pulse() { awk -v t0=0.1e-9 -v ui=62.5e-12 -v scale=8 -v n=1024 -f "$b/pulse.awk" "$@"; }
+pulsefiles "$tmp/p"; run_pulse "$tmp"/p/pulse_b[0-7] > "$tmp/f" 2>&1
+near "pulse: peak = (v - v0)/2 x scale, code 0" "$(fig "$tmp/f" pulse_peak_v_b0)" 0.04 1e-9
+near "pulse: peak, code 7" "$(fig "$tmp/f" pulse_peak_v_b7)" 0.32 1e-9
+near "pulse: dt is UI/16" "$(fig "$tmp/f" pulse_dt_s)" 3.90625e-12 1e-20
+near "pulse: the window starts 6 UI before the earliest peak, less t0" "$(fig "$tmp/f" pulse_t0_s)" 1.82578125e-9 1e-16
+[ "$(awk '/^pulse_b3 = / { print NF - 2 }' "$tmp/f")" = 1024 ] && ok "pulse: 1024 samples a code" || bad "pulse: 1024 samples a code"
+awk '/^pulse_b7 = / { m = 0; for (i = 3; i <= NF; i++) if ($i > m) { m = $i; k = i - 3 } print m, k }' "$tmp/f" > "$tmp/pk"
+read -r pm pk < "$tmp/pk"
+near "pulse: code 7's peak sits 96 + 21 samples into the window" "$pk" 117 0
+pulsefiles "$tmp/p" missing; fails "pulse: a missing code fails" run_pulse "$tmp"/p/pulse_b*
+pulsefiles "$tmp/p" short; fails "pulse: a waveform too short for the window fails" run_pulse "$tmp"/p/pulse_b[0-7]
+pulsefiles "$tmp/p" early; fails "pulse: a waveform that moves before the bit arrives fails" run_pulse "$tmp"/p/pulse_b[0-7]
+pulsefiles "$tmp/p" jitter; fails "pulse: a non-uniform grid fails" run_pulse "$tmp"/p/pulse_b[0-7]
+pulsefiles "$tmp/p"; sed -i '40s/.*/1.5e-10 abc/' "$tmp/p/pulse_b1"; fails "pulse: a garbled row fails" run_pulse "$tmp"/p/pulse_b[0-7]
+
+# ---- sat.awk
+# satfile MODE: y = 0.4 tanh(x) + 3 mV from -2 to 2 in 50 mV steps
+satfile() { awk -v mode="${1:-}" 'BEGIN { print " v-sweep vo"
+  for (i = -40; i <= 40; i++) { x = i * 0.05; y = 0.4 * (exp(2 * x) - 1) / (exp(2 * x) + 1) + 0.003
+    if (mode == "flat" && i >= 38) y = 0.4 * (exp(2 * 1.85) - 1) / (exp(2 * 1.85) + 1) + 0.003
+    if (mode == "nozero" && i == 0) continue
+    printf "%.6f %.10e\n", x, y } }'; }
+satfile > "$tmp/in"; awk -f "$b/sat.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "sat: slope at 0 of 0.4 tanh(x) by central difference" "$(fig "$tmp/f" sat_gain)" 0.399667 1e-6
+near "sat: the output's top, relative to x = 0" "$(fig "$tmp/f" sat_out_max_v)" 0.385611 1e-6
+near "sat: the output's bottom, relative to x = 0" "$(fig "$tmp/f" sat_out_min_v)" -0.385611 1e-6
+near "sat: 81 points" "$(fig "$tmp/f" sat_points)" 81 0
+awk '/^sat_lin_v = / { print $3 }' "$tmp/f" > "$tmp/v"; near "sat: the linear prediction at x = -2" "$(cat "$tmp/v")" -0.799334 1e-6
+satfile flat > "$tmp/in"; awk -f "$b/sat.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "sat: a flat end is cut where the output stops rising" "$(fig "$tmp/f" sat_points)" 78 0
+satfile nozero > "$tmp/in"; fails "sat: no row at 0 fails" awk -f "$b/sat.awk" "$tmp/in"
+satfile | awk 'NR == 10 { $2 = "x" } { print }' > "$tmp/in"; fails "sat: a garbled row fails" awk -f "$b/sat.awk" "$tmp/in"
+satfile | awk 'NR == 1 { print; next } { $2 = -$2; print }' > "$tmp/in"; fails "sat: a falling curve (swapped sign) fails" awk -f "$b/sat.awk" "$tmp/in"
+fails "sat: an empty file fails" awk -f "$b/sat.awk" /dev/null
+
+# ---- offset_fit.awk
+# offlog MODE: thresholds (the input at which q flips, the negative of the offset) of a linear
+# DAC, offset = 2 + 1.8 (c - 32) mV, hysteresis +-3 mV, at the codes 0 16 32 48 63; MODE "bend"
+# adds 1 mV at code 32; "neg" flips the sign
+codes="0 16 32 48 63"
+offlog() { awk -v mode="${1:-}" -v codes="$codes" 'BEGIN { n = split(codes, cl, " ")
+  for (i = 1; i <= n; i++) { c = cl[i]; o = 2 + 1.8 * (c - 32); if (mode == "bend" && c == 32) o += 1
+    if (mode == "neg") o = -o
+    if (mode == "lack" && c == 48) { printf "R offth %d -0.05 %.4f\n", c, -o + 3; continue }
+    printf "R offstep %d -0.05 0 %s\n", c, (mode == "nomeas" && c == 16) ? "0" : "0.36"
+    printf "R offth %d -0.05 %.4f\nR offth %d 0.05 %.4f\n", c, -o + 3, c, -o - 3 } }'; }
+run_off() { awk -v codes="$codes" -f "$b/offset_fit.awk" "$@"; }
+offlog > "$tmp/in"; run_off "$tmp/in" > "$tmp/f" 2>&1
+near "offset: the measured code 32 (the negative of the thresholds' mean)" "$(fig "$tmp/f" offset_mv_c32)" 2 1e-6
+near "offset: its hysteresis" "$(fig "$tmp/f" offset_hys_mv_c32)" 3 1e-6
+near "offset: a linear DAC fits with no residual" "$(fig "$tmp/f" offset_fit_resid_max_mv)" 0 1e-3
+near "offset: a step" "$(fig "$tmp/f" offset_fit_k_mv)" 1.8 1e-6
+awk '/^offset_mv = / { print $3 + 0, $(3 + 45) + 0, NF - 2 }' "$tmp/f" > "$tmp/v"; read -r o0 o45 nn < "$tmp/v"
+near "offset: code 0 of the curve" "$o0" -55.6 1e-3
+near "offset: code 45 (not measured) from the fit" "$o45" 25.4 1e-3
+near "offset: 64 codes" "$nn" 64 0
+offlog bend > "$tmp/in"; run_off "$tmp/in" > "$tmp/f" 2>&1
+near "offset: 1 mV off the line at code 32 leaves 0.8 mV of residual" "$(fig "$tmp/f" offset_fit_resid_max_mv)" 0.8 1e-3
+near "offset: the measured code keeps its value" "$(fig "$tmp/f" offset_mv_c32)" 3 1e-6
+offlog neg > "$tmp/in"; fails "offset: a curve falling with the code (swapped sign) fails" run_off "$tmp/in"
+offlog lack > "$tmp/in"; fails "offset: a code with one threshold fails" run_off "$tmp/in"
+offlog nomeas > "$tmp/in"; fails "offset: an undecided step (failed measure) fails" run_off "$tmp/in"
+offlog | grep -v "^R offth 16 " > "$tmp/in"; fails "offset: a code without thresholds fails" run_off "$tmp/in"
+offlog | grep "^R offth 32 " > "$tmp/in"; fails "offset: one code is too few to fit" awk -v codes="32" -f "$b/offset_fit.awk" "$tmp/in"
+offlog | sed 's/^R offth 0 0.05 .*/R offth 0 0.05 1..2/' > "$tmp/in"; fails "offset: a garbled threshold fails" run_off "$tmp/in"
+
+# ---- noise.awk
+noiselog() { for c in 0 1 2 3 4 5 6 7; do
+    awk -v c="$c" -v top="$1" 'BEGIN { v = (c == top) ? 0.003 : 0.001 + c * 1e-4; printf "R noisefe %d %g\nR noisefe100 %d %g\n", c, v, c, v * 1.05 }'
+  done; echo "R noiseck 0.005"; }
+noiselog 0 > "$tmp/in"; awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "noise: the largest over the codes (code 0)" "$(fig "$tmp/f" noise_mv_rms)" 3 1e-6
+near "noise: rj_clk = clock noise over slew" "$(fig "$tmp/f" rj_clk_s_rms)" 2e-13 1e-18
+noiselog 7 > "$tmp/in"; awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "noise: the largest over the codes (code 7)" "$(fig "$tmp/f" noise_mv_rms)" 3 1e-6
+near "noise: code 3's own figure" "$(fig "$tmp/f" noise_mv_rms_b3)" 1.3 1e-6
+noiselog 7 | grep -v "R noisefe 2 " > "$tmp/in"; fails "noise: a missing code fails" awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in"
+noiselog 7 | grep -v "R noiseck" > "$tmp/in"; fails "noise: no clock line fails" awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in"
+noiselog 7 > "$tmp/in"; fails "noise: no slew fails" awk -f "$b/noise.awk" "$tmp/in"
+noiselog 7 | sed 's/^R noiseck .*/R noiseck -0.005/' > "$tmp/in"; fails "noise: a negative rms fails" awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in"
+
+# ---- blocks_params (run.sh): every field present once, or it fails
+w=$tmp/params
+mkdir -p "$w"
+{ echo "pulse_dt_s = 3.9e-12"; echo "pulse_t0_s = 1.8e-9"; for c in 0 1 2 3 4 5 6 7; do echo "pulse_b$c = 0 0.1 0"; done; } > "$w/pulse.fig"
+printf 'sat_lin_v = -1 0 1\nsat_out_v = -0.4 0 0.4\n' > "$w/sat.fig"
+printf 'pi_delay_s = 1e-12 2e-12\nclk_t0_s = 5e-11\n' > "$w/pi.fig"
+printf 'offset_mv = 1 2 3\n' > "$w/offset.fig"
+printf 'noise_mv_rms = 2\nrj_clk_s_rms = 2e-13\n' > "$w/noise.fig"
+if (source "$b/run.sh"; blocks_params "$w") > /dev/null 2>&1 && [ "$(grep -c '^offset_mv_[de][eo] = 1 2 3$' "$w/model.params")" = 4 ] \
+   && grep -q '^rj_tx_s_rms = 0.625e-12$' "$w/model.params" && grep -q '^format = 1$' "$w/model.params"; then
+  ok "params: every field once, the one sampler curve for all four"
+else bad "params: every field once, the one sampler curve for all four"; fi
+printf 'noise_mv_rms = 2\n' > "$w/noise.fig"
+fails "params: a missing figure (rj_clk_s_rms) fails" bash -c "source '$b/run.sh'; blocks_params '$w'"
+
+echo "$pass passed, $fail failed"
+[ "$fail" = 0 ]

@@ -24,6 +24,8 @@ through one pole, scratch script) gave the same 14 to 16 deg.
    The fit to the measured curve gave INL 0.6 deg; after the headroom fix of
    `phase_interp-unit-headroom.md` and 185 ohm loads (for VBC margin) a second fit gave
    0.38 deg over the quadrant, steps 5.44 to 5.75 deg (typ).
-The fitted sizes are a typ fit: over one quadrant the slow corner came out over-corrected
-(INL 4.9 deg) and fast under-corrected (5.1 deg) with the first fit. The full-period figures
-at every corner are in the report of the final runs.
+The fitted sizes were a typ fit: over one quadrant the slow corner came out over-corrected
+(INL 4.9 deg) and fast under-corrected (5.1 deg) with the first fit. The DAC is now built of
+whole fingers with one set of counts chosen over all four corners: the note
+"phase_interp: INL over corners", and the run record "phase_interp: schematic runs at four
+corners" for the full-period figures.
