@@ -32,32 +32,86 @@
 *  Clock: emitter followers XQEP/XQEN (Nx=2, 0.45 mA into 3.3k; 300 ohm collector
 *   resistors keep VCE below 1.5 V) drive the four clock bases through 120 fF cap_cmim
 *   couplings. The master clock bases are biased through 5k from vckm = input common mode
-*   (20k/20k tap XRCM1/2) minus one VBE (XQRM) minus 0.1 V (XRDM), so the master clock pair
-*   follows the input common mode over vcc-0.45..vcc-0.10 V and its VBC stays near 0.1 V.
+*   (20k/20k tap XRCM1/2) minus one VBE (XQRM, 48k sink), so the master clock pair follows
+*   the input common mode over vcc-0.45..vcc-0.10 V. (A further 0.1 V drop, XRDM, held the
+*   clock pair's VBC near 0.1 V but left the master tail 0.25 V at slow_cold at the lane's
+*   common mode; without it the tail gains 80 mV and the clock pair's VBC stays under the
+*   cell's worst, docs/notes/cml_sampler-lane-headroom.md.)
 *   The slave clock bases are biased from vcks, one VBE under a 0.872*vcc divider tap.
-*  Offset DAC: six binary-weighted NMOS units (w=1.5u l=4u, 13.4 uA a unit) steered by
-*   the trim bits (NMOS switches, inverters at vdd) to dacp or dacn, plus one fixed unit to
-*   dacp and two to dacn: code c gives i(dacp) - i(dacn) = 2*Iu*(c-32), zero at code 32.
-*   The DAC current reaches the master outputs only while the master tracks: XQGTP/XQGTN
-*   (bases on the slave clock node that is high while ck is low) pass it through the
-*   cascodes XQCP/XQCN to mp/mn; while the master latches, XQGHP/XQGHN dump it through XQCD
-*   into vcc (docs/notes/cml_sampler-dac-gating.md). The cascodes (base vcas = 0.928*vcc)
-*   keep every DAC device below 1.5 V.
-*  Trim sign: a higher code pulls more current from mp, so q flips at a higher d_p - d_n.
-*   Code 63 gives the most positive threshold, code 0 the most negative, code 32 none.
+*  Offset DAC: six binary-weighted NMOS units (w=1.5u l=4u, 13.4 uA a unit at 100 uA)
+*   steered by the trim bits (NMOS switches, inverters at vdd) to dacp or dacn, plus one
+*   fixed unit to dacp and two to dacn: code c gives i(dacp) - i(dacn) = 2*Iu*(c-32), zero
+*   at code 32. The DAC current reaches the master outputs only while the master tracks:
+*   XQGTP/XQGTN (bases on the slave clock node that is high while ck is low) pass it
+*   through the cascodes XQCP (into mn) and XQCN (into mp); while the master latches,
+*   XQGHP/XQGHN dump it through XQCD into vcc (docs/notes/cml_sampler-dac-gating.md). The
+*   cascodes (base vcas = 0.928*vcc) keep every DAC device below 1.5 V.
+*  Trim sign (docs/logic.md Sequence, docs/model.md): a higher code pulls more current
+*   from mn, so the sampler decides 1 at a lower d_p - d_n: the input-referred offset vos
+*   (decision 1 when d_p - d_n + vos > 0) rises with the code, zero at code 32 by design
+*   (docs/notes/cml_sampler-trim-sign.md).
 *
-* Operating point (limits.spice case op, typ): vcc current 5.25 mA (master 1.56, slave
-* 1.66, clock followers 0.91, DAC 0.89, bias taps and dividers 0.24); 5.30 mA mean while
-* clocked (tran.spice, typ). The cell draws no vdd current of its own beyond the trim
-* inverters' leakage (the 0.10 mA the benches show at vdd is their ibias source).
-* Master tail node 0.55 V, slave tail node 0.57 V, vckm 1.39 V (input common mode
-* vcc-0.25 V), vcks 1.42 V, vcas 2.32 V, DAC switch nodes 0.59 V; q high vcc-0.01 V,
-* q low vcc-0.36 V.
-* Headroom: at slow_cold with the input common mode at vcc-0.45 V the master tail node falls
-* to 0.16 V and its NMOS leaves saturation (limits.spice case low, slow_cold); the sampler
-* still samples correctly there.
-* Benches run this cell with `option rshunt=1e10`; the operating point at slow_cold does
-* not converge without it (docs/notes/cml_sampler-op-convergence.md).
+* Sizing at the lane's levels. The CTLE drives d at its output common mode, vcc-0.380 V
+* typ, vcc-0.344 V slow, vcc-0.351 V slow_cold, vcc-0.419 V fast (benches/ctle/op.spice,
+* schematic); the lane's bias block feeds ibias 101 uA typ, 84 uA slow, 86 uA slow_cold,
+* 123 uA fast (its current follows vdd over the rppd corner, so tail current times load
+* holds). Figures of the schematic with that drive (the sampler bench's circuit), code 32,
+* input at zero, 2026-12-19:
+*  Tail headroom, master tail node (drain of XMTM) at the operating point: 0.523 V typ,
+*   0.559 V slow, 0.334 V slow_cold, 0.529 V fast (benches/cml_sampler/gain.sh); lowest
+*   over the last ns of a clocked transient with the lane's 0.38 V data, code 63: 0.521,
+*   0.557, 0.331, 0.526 V (benches/cml_sampler/stress.sh, case lane). Slave tail node
+*   0.571, 0.579, 0.368, 0.602 V. At the contract's bottom (input common mode vcc-0.45 V,
+*   case lo) the master tail falls to 0.238 V at slow_cold.
+*  Regeneration, half-clocked master loop gain gm*RL (the regenerative pair's mean gm
+*   at the balanced DC state, in which the capacitor-coupled clock splits the tail
+*   equally, times the load the operating point shows; gain.sh): 0.91 at slow (100 C),
+*   1.32 at slow_cold, 1.75 at fast; at typ the iteration lands on a latched state, where
+*   it reads 1.27 (the balanced state lies higher). The slave's (with its 72/77 divider):
+*   1.88 slow, 2.50 typ, 2.88 slow_cold, 3.55 fast. The half-clocked gain is
+*   swing/(4 VT): it falls at 100 C and could be raised only with more master swing, which
+*   the data pair's VBC at the contract's top input with the whole DAC current on one side
+*   does not allow (0.295 V at fast, stress.sh case hi), nor a smaller DAC (its range at
+*   slow is 55 mV, docs/notes/cml_sampler-regeneration.md), so the loads stay 90 ohm and
+*   the DAC unit 1.5u. Fully clocked (the whole tail in the regenerative pair) the gain
+*   is about twice the half-clocked one, about 1.8 at slow (an estimate from the same
+*   figures).
+*
+* DC states. Clock held or balanced is the same DC state here: the clock reaches the
+* clock pairs only through the 120 fF couplings, so their bases sit at vckm and vcks.
+*  With every ibias at zero (the lane's power-down, the bias block's en low) no tail,
+*   follower, DAC or tap current flows and no latch has gain: the state is unique; the
+*   master tail node is held by the clock pair's base-emitter junctions from vckm
+*   (1.21 V typ, 1.01 V slow_cold), mp, mn, q_p and q_n sit at vcc through their loads,
+*   the DAC nodes under the gating bases (0.68 to 0.90 V). Its operating point
+*   converges without rshunt at all four corners (stress.sh case pd).
+*  With the bias on, each latch is half-clocked: the master's loop gain is above 1 at
+*   typ, slow_cold and fast and the slave's at every corner, so the DC state is not
+*   unique (the master and the slave may each sit latched either way or metastable). The
+*   lane therefore reaches its operating point from the power-down state; the sampler's
+*   ibias then reaches 99% of its final value 60 ns after en rises at typ and 70 ns at
+*   slow, the bias block starting from its own power-down (stress.sh case up).
+*
+* Power-down and device stress (stress.sh, schematic, every device of the cell from its
+* netlist, 2026-12-19; limits of docs/blocks.md: VBC < 0.3 V, VCE <= 1.5 V, MOS |Vgs|,
+* |Vgd|, |Vds| <= 1.5 V, |Vdb|, |Vsb| <= 1.6 V). Worst over the cases pd (en low, d and ck at
+* vcc), up (en rising, the CTLE and clock levels coming up, then data), hi (contract top,
+* code 63), lo (contract bottom, code 0) and lane (the lane's levels, code 63):
+*  VBC 0.295 V (XQMD1, hi, fast; 0.276 V XQML1, lane, fast), margin 5 mV;
+*  VCE 1.32 V (XQMC2, lane, fast), margin 0.18 V;
+*  MOS |V| 1.33 V (xdac5.xin, hi, fast), margin 0.17 V;
+*  MOS |Vdb|,|Vsb| 1.28 V (xdac5.xip, fast), margin 0.32 V.
+*  In the power-down state the worst are VBC 0.16 V (XQEP), VCE 1.14 V (XQRS) and the
+*  master tail NMOS XMTM at |Vds| 1.21 V (typ; 1.22 V slow): the tails sit under the clock
+*  pairs, whose bases are one VBE under the input common mode, not under a pair whose
+*  emitters can float to vcc-0.6 V, so no tail sees more than 1.23 V with its current off.
+*
+* Offset after trim with the kit's mismatch, the trim search of docs/logic.md and the trim
+* range: benches/sampler/run.sh (bench `sampler`); its figures at the four corners are in
+* docs/runs/sampler.md.
+*
+* Benches run this cell with `option rshunt=1e10` once the bias is on; the operating point
+* at slow_cold does not converge without it (docs/notes/cml_sampler-op-convergence.md).
 *
 * Estimated wire loads (schematic estimates for a compact layout) are the C elements at the
 * end; the rppd models carry their own substrate capacitance; the cap_cmim model has none,
@@ -122,11 +176,10 @@ XRB1 vckm cbm_l vss rppd w=0.5u l=9.346u b=0
 XRB2 vckm cbm_d vss rppd w=0.5u l=9.346u b=0
 XRB3 vcks cbs_d vss rppd w=0.5u l=9.346u b=0
 XRB4 vcks cbs_l vss rppd w=0.5u l=9.346u b=0
-* ---- master clock bias: input common mode (20k taps) minus one VBE minus 0.1 V (3.2k, 48k)
+* ---- master clock bias: input common mode (20k taps) minus one VBE (48k sink)
 XRCM1 d_p dcm vss rppd w=0.5u l=38.19u b=0
 XRCM2 d_n dcm vss rppd w=0.5u l=38.19u b=0
-XQRM vcc dcm erm vss npn13G2 Nx=1
-XRDM erm vckm vss rppd w=1u l=12.04u b=0
+XQRM vcc dcm vckm vss npn13G2 Nx=1
 XRSM vckm vss vss rppd w=0.5u l=92.04u b=0
 XCDM vckm vss cap_cmim w=11.55u l=11.55u
 * ---- divider from vcc (3.6k, 2.8k, 43.6k): vcas = 0.928*vcc, vbs = 0.872*vcc
@@ -139,8 +192,8 @@ XRSS vcks vss vss rppd w=0.5u l=92.04u b=0
 XCDS vcks vss cap_cmim w=11.55u l=11.55u
 XCDC vcas vss cap_cmim w=11.55u l=11.55u
 * ---- offset DAC: cascodes to mp / mn / vcc and clock gating
-XQCP mp vcas cpe vss npn13G2 Nx=1
-XQCN mn vcas cne vss npn13G2 Nx=1
+XQCP mn vcas cpe vss npn13G2 Nx=1
+XQCN mp vcas cne vss npn13G2 Nx=1
 XQCD vcc vcas dme vss npn13G2 Nx=1
 XQGTP cpe cbs_l dacp vss npn13G2 Nx=1
 XQGHP dme cbs_d dacp vss npn13G2 Nx=1

@@ -13,6 +13,8 @@
 * For every device of the cell (23 npn13G2, 35 sg13_lv MOS) the deck prints the largest
 * VBC and VCE (npn) or |Vgs|, |Vgd|, |Vds| (MOS) over the analysis, then the worst of each.
 * Limits (docs/blocks.md): VBC < 0.3 V, VCE <= 1.5 V, MOS |V| <= 1.5 V.
+* The device list here is written by hand; benches/cml_sampler/stress.sh generates its
+* list from the cell, adds |Vdb| and |Vsb|, the power-down state and the lane's levels.
 * Run: benches/common/kit.sh run benches/cml_sampler/limits.spice CORNER RUNDIR
 .include header.spice
 .include cells/cml_sampler.spice
@@ -178,7 +180,7 @@ foreach case 1 2 3 4
   let wbc = wbc + (x1 - wbc) * (x1 gt wbc)
   let wce = wce + (x2 - wce) * (x2 gt wce)
   let x1 = vecmax(v(xs.dcm) - v(vcc))
-  let x2 = vecmax(v(vcc) - v(xs.erm))
+  let x2 = vecmax(v(vcc) - v(xs.vckm))
   echo "xs.xqrm npn: max VBC $&x1 max VCE $&x2"
   let wbc = wbc + (x1 - wbc) * (x1 gt wbc)
   let wce = wce + (x2 - wce) * (x2 gt wce)
@@ -187,13 +189,13 @@ foreach case 1 2 3 4
   echo "xs.xqrs npn: max VBC $&x1 max VCE $&x2"
   let wbc = wbc + (x1 - wbc) * (x1 gt wbc)
   let wce = wce + (x2 - wce) * (x2 gt wce)
-  let x1 = vecmax(v(xs.vcas) - v(xs.mp))
-  let x2 = vecmax(v(xs.mp) - v(xs.cpe))
+  let x1 = vecmax(v(xs.vcas) - v(xs.mn))
+  let x2 = vecmax(v(xs.mn) - v(xs.cpe))
   echo "xs.xqcp npn: max VBC $&x1 max VCE $&x2"
   let wbc = wbc + (x1 - wbc) * (x1 gt wbc)
   let wce = wce + (x2 - wce) * (x2 gt wce)
-  let x1 = vecmax(v(xs.vcas) - v(xs.mn))
-  let x2 = vecmax(v(xs.mn) - v(xs.cne))
+  let x1 = vecmax(v(xs.vcas) - v(xs.mp))
+  let x2 = vecmax(v(xs.mp) - v(xs.cne))
   echo "xs.xqcn npn: max VBC $&x1 max VCE $&x2"
   let wbc = wbc + (x1 - wbc) * (x1 gt wbc)
   let wce = wce + (x2 - wce) * (x2 gt wce)

@@ -9,7 +9,9 @@
 * th_up) and after a run of ones (th_dn); the offset is their mean, the hysteresis half
 * their difference. Data and clock through 50 ohm a side; clock 8 GHz sine, 0.3 V peak
 * to peak a side; input common mode vcc-0.25 V; q loaded with 35 fF a side.
-* Sign: the offset is the value of d_p - d_n at which q flips; a higher code moves it up.
+* Sign: the offset here is the value of d_p - d_n at which q flips (minus the input-referred
+* offset of docs/model.md); a higher code moves it down (more ones at zero input), so
+* trim_up_mv below is negative and trim_down_mv positive in this sign.
 * Run: benches/common/kit.sh run benches/cml_sampler/offset.spice CORNER RUNDIR [SEED]
 .include header.spice
 .include cells/cml_sampler.spice

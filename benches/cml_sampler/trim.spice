@@ -11,10 +11,11 @@
 * q is read at 0.61 ns. The search is made twice, after a run of zeros (threshold
 * th_up) and after a run of ones (th_dn); the offset is their mean, the hysteresis half
 * their difference. The code search is a binary search for the largest code whose offset
-* is at or below zero (the offset rises with the code), then the better of it and the
-* next code is kept; a sample whose offset lies outside the trim range is reported. Data and clock through 50 ohm a side; clock 8 GHz sine, 0.3 V peak
+* is at or above zero (the threshold falls as the code rises), then the better of it and
+* the next code is kept; a sample whose offset lies outside the trim range is reported. Data and clock through 50 ohm a side; clock 8 GHz sine, 0.3 V peak
 * to peak a side; input common mode vcc-0.25 V; q loaded with 35 fF a side.
-* Sign: the offset is the value of d_p - d_n at which q flips; a higher code moves it up.
+* Sign: the offset here is the value of d_p - d_n at which q flips (minus the input-referred
+* offset of docs/model.md); a higher code moves it down (more ones at zero input).
 * Run: benches/common/kit.sh run benches/cml_sampler/trim.spice CORNER RUNDIR SEED
 .include header.spice
 .include cells/cml_sampler.spice
@@ -120,7 +121,7 @@ foreach it 1 2 3 4 5 6 7 8 9 10
     end
     if $it > 1
       if $it < 9
-        if off <= 0
+        if off >= 0
           set lo = $code
         else
           set hi = $code
@@ -143,11 +144,11 @@ if alo <= ahi
 else
   echo "RESULT trimmed: code $hi, offset $offhi mV (previous code $lo: $offlo mV)"
 end
-if $offlo > 0
-  echo "RESULT offset below the trim range (code 0 still above zero)"
+if $offlo < 0
+  echo "RESULT offset beyond the trim range (code 0 still below zero)"
 end
-if $offhi < 0
-  echo "RESULT offset above the trim range (code 63 still below zero)"
+if $offhi > 0
+  echo "RESULT offset beyond the trim range (code 63 still above zero)"
 end
 echo "RESULT failed measures: $nfail"
 .endc

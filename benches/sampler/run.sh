@@ -1,0 +1,419 @@
+#!/usr/bin/env bash
+# Bench `sampler`: one cml_sampler with the kit's mismatch, its offset trimmed by the
+# sequencer's binary search and the offset left after trim measured, in ONE ngspice
+# session (the mismatch draw is the same for every step of a sample).
+#
+# Run by signoff as a command bench (signoff/obrix.toml) once for each corner and each
+# mismatch sample: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR
+# and prints on stdout, as "name = number":
+#   offset_after_trim_mv  |vos| at the code that the search found (the row's figure)
+#   trim_up_mv            vos(63) - vos(32): what the DAC adds at its top code
+#   trim_down_mv          |vos(0) - vos(32)|: what it removes at its bottom code
+#   raw_offset_mv         vos(32), the untrimmed offset (signed)
+#   trim_code             the code that the search found
+#   cal_fail              1 when the search ended at 63 with a majority of zeros or at 0
+#                         with a majority of ones (offset beyond the trim range), else 0
+#   offset_at_0_mv, offset_at_63_mv   vos at the end codes (signed)
+#   hysteresis_after_trim_mv  half the difference of the thresholds after runs of ones
+#                         and of zeros, at the found code (self-heating memory)
+#   weak_decisions        decisions read with |q_p - q_n| under 50 mV (slow regeneration)
+#   retried_steps         bisection transients run a second time, and a search whose
+#                         first operating point failed and was started again (below)
+# where vos is the input-referred offset in the sense of the model's parameter file: the
+# sampler decides 1 when (d_p - d_n) + vos > 0, so vos is minus the input at which the
+# decisions flip. It exits non-zero when ngspice fails, a measure fails, a bisection ends
+# at the edge of its range, or a figure is missing (benches/sampler/figures.py).
+#
+# By hand:  benches/sampler/run.sh CORNER RUNDIR [SEED]   (kit sections of
+#           benches/common/kit.sh, cells from cells/; SEED turns on mismatch)
+# Signoff:  signoff sim signoff/obrix.toml sampler --corner typ -j 1
+#           (the nominal run and the 8 samples; without -j signoff runs them at once)
+#
+# The bench (the circuit is in the deck below and benches/sampler/parts.spice):
+#   bias   the lane's bias block (cells/bias.spice) with en high: its ib_samp0 output
+#          feeds the sampler, as in levels/lane.spice, so the sampler's tail and DAC
+#          currents follow the corner as in the lane (101 uA typ, 84 uA slow, 86 uA
+#          slow_cold, 123 uA fast into the sampler's ibias diode, schematic, 2026-12-19).
+#   data   the lane's calibration short: rx_term's cal pin shorts the pads, so the CTLE
+#          output, which drives the sampler, sits at its output common mode on both
+#          sides. Here each d input is driven from that common mode through 88 ohm (the
+#          CTLE's stage-2 collector resistor, its output resistance) with the 150 um
+#          route of levels/lane.spice (30 fF a side). The common mode is the CTLE's output
+#          at the corner (benches/ctle/op.spice, schematic, 2026-12-19): vcc-0.380 V typ,
+#          vcc-0.344 V slow, vcc-0.351 V slow_cold, vcc-0.419 V fast. The bisection of the
+#          offset adds +-vid/2 to the two sides.
+#   clock  the lane's clock driver (clk_buf: 0.26 V peak to peak a side at vcc-0.20 V,
+#          78 ohm loads) as an 8 GHz sine of 0.26 V a side at vcc-0.20 V through 80 ohm,
+#          with the 300 um route of levels/lane.spice (60 fF a side).
+#   load   q drives the lane's 100 um route (20 fF a side) and the input of a
+#          cml_demux4: its input buffer, its bias diode and port wire, taken at run time
+#          from cells/cml_demux4.spice (the lines of the cml_demux4 subcircuit that touch
+#          d_p or d_n, and those that touch ibias and only supplies), fed by the bias
+#          block's ib_demux0 (the run fails if they are not found); the rest of
+#          the demultiplexer (dividers, latches) is left out, since it loads only its own
+#          internal nodes and would cost eight times the sampler's devices.
+#   trims  the six trim pins at vdd or vss through 2 kohm, as the logic drives them.
+# One decision is the sign of q_p - q_n read 100 ps after a rising clock crossing (q is
+# settled then and holds until the next crossing). The clock's rising crossings fall at
+# k x 125 ps from the start of each transient.
+#
+# The procedure (one session, so the mismatch draw is the same throughout):
+#   1. trim search, as docs/logic.md (Sequence, CAL) and as the lane's calibration runs
+#      it: ONE continuous transient from the operating point at code 32 with the input at
+#      zero; 16 clock periods pass; then six steps, each paused and changed in place
+#      (stop when / alter / resume): the trial code (kept bits + this bit, from the top)
+#      is applied at a crossing + 110 ps, the next two decisions are flushed and the
+#      following NDEC = 8 are counted; more ones than zeros means offset plus trim above
+#      zero, and the bit is cleared; otherwise (a tie included) it is kept. The operating
+#      point at zero input is that of half-clocked latches and has several solutions; if
+#      Newton's iteration finds none, the transient starts again with 1 mV of input for
+#      its first 20 ps, which picks one.
+#   2. the offset vos at the found code, then at codes 32, 63 and 0, by bisection of the
+#      input: each step is a fresh 0.62 ns transient from its own operating point with the
+#      input preset at -150 mV (a long run of zeros before the sample) or +150 mV (of
+#      ones); the input steps to the bisected vid at 430..440 ps, 60 ps before the rising
+#      crossing at 500 ps that samples it, and the one decision is read at 610 ps. The
+#      threshold after zeros and the one after ones are found apart; vos is minus their
+#      mean, the hysteresis half their difference. Ranges: +-32 mV in 8 steps (0.25 mV)
+#      at the found code, +-128 mV in 9 steps (0.5 mV) at 32, 63 and 0. A threshold at the
+#      edge of its range fails the run. The presets exceed the DAC's DC effect at every
+#      code, so each operating point is a latched, unique state. A step whose transient
+#      stops short (the kit's npn13G2 can end one with "timestep too small") is run once
+#      more with a 1 ps step (counted as retried_steps); a second failure fails the run
+#      (docs/notes/cml_sampler-bench-history.md says why the search and the offsets are
+#      measured these two ways).
+#   Cost: about 80 s of one CPU a sample at typ (signoff runs 8 samples and the nominal).
+#
+# Recipe for the lane bench (each of its four samplers trimmed in its own ngspice
+# session, the samplers in place in levels/lane.spice):
+#   - input short: the lane's `cal` pin at vdd (rx_term shorts the pads) with the bench
+#     transmitter idle, so the CTLE output sits at its common mode with its own offset
+#     (which the trim takes up too, as on the chip).
+#   - trim pins: the sampler's six lane ports (data even tde0..5, data odd tdo0..5, edge
+#     even tee0..5, edge odd teo0..5), each from its own DC source through about 2 kohm;
+#     a step changes them with `alter vtde3 dc = V` (V = vdd or 0) while the transient is
+#     paused (`stop when time > T`, then `resume`; `delete all` clears the pause before
+#     the next one); the other samplers' trims stay at 32 until their own session.
+#   - decisions: that sampler's q in the lane (xlane.sde_p - xlane.sde_n; sdo, see or seo
+#     for the others), read 100 ps after each rising crossing of its own clock (the odd
+#     samplers take the swapped clock: their crossings are the falling ones of ckd or
+#     cke); the code changes 110 ps after a crossing, two decisions are flushed, NDEC = 8
+#     are counted, six steps from the top bit, one continuous transient after the lane's
+#     own start (the lane reaches its operating point from its power-down state, so the
+#     search starts once the bias has settled).
+#   - the offset left: with the found code, bisect a DC differential drive at the pads
+#     (a bench source across the idle transmitter) in the same session; where a fresh
+#     operating point of the whole lane per step is too costly, precede each step by a
+#     run of about 16 decisions at the preset (+-150 mV at the sampler input, divided by
+#     the CTLE's DC gain at the boost code when driven at the pads) in the same paused
+#     transient; measure after zeros and after ones and take the mean. (That shorter
+#     preset was not tried here: it leaves a smaller hysteresis than a long run, with
+#     the same mean if the memory is symmetric.)
+set -euo pipefail
+
+main() {
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+NDEC=8
+NBIS=9
+VRANGE=0.128
+# the found code: its offset is small when the trim worked; a narrower range, as finely
+NBISF=8
+VRANGEF=0.032
+TSTEP=${OBRIX_SAMPLER_TSTEP:-5p}
+
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+  : "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}"
+  dir=$SIGNOFF_DIR corner=$SIGNOFF_CORNER header=$SIGNOFF_HEADER netlist=$SIGNOFF_NETLIST
+  mkdir -p "$dir"
+else
+  corner=${1:?usage: benches/sampler/run.sh CORNER RUNDIR [SEED]}
+  dir=${2:?usage: benches/sampler/run.sh CORNER RUNDIR [SEED]}
+  seed=${3:-}
+  mkdir -p "$dir"
+  dir=$(cd "$dir" && pwd)
+  bash "$root/benches/common/kit.sh" header "$corner" "$seed" > "$dir/header.spice"
+  cat "$root/cells/cml_sampler.spice" > "$dir/cells.spice"
+  header=$dir/header.spice netlist=$dir/cells.spice
+fi
+cd "$dir"
+bash "$root/benches/common/kit.sh" spiceinit "$dir"
+
+case $corner in
+  typ) cmdrop=0.380 ;; slow) cmdrop=0.344 ;; slow_cold) cmdrop=0.351 ;; fast) cmdrop=0.419 ;;
+  *) echo "sampler: no CTLE output common mode known for corner '$corner'" >&2; exit 2 ;;
+esac
+vdd=$(awk 'tolower($1) == ".param" && $2 ~ /^vdd=/ { sub(/^vdd=/, "", $2); print $2 }' "$header")
+[ -n "$vdd" ] || { echo "sampler: no .param vdd in $header" >&2; exit 2; }
+
+# The demultiplexer's input stage, from its cell: continuation lines joined, then the
+# element lines of the cml_demux4 subcircuit that touch d_p or d_n, and those that touch
+# ibias and only supplies (its bias diode and decoupling).
+awk '
+  /^\+/ { line = line " " substr($0, 2); next }
+  { if (line != "") emit(line); line = $0 }
+  END { if (line != "") emit(line); if (found < 2) exit 1 }
+  function emit(l,   n, t, i, k, d, b, other) {
+    n = split(l, t, /[ \t]+/)
+    if (tolower(t[1]) == ".subckt" && t[2] == "cml_demux4") { insub = 1; return }
+    if (tolower(t[1]) == ".ends") { insub = 0; return }
+    if (!insub || t[1] ~ /^\*/ || l ~ /^[ \t]*$/) return
+    for (k = 2; k <= n && t[k] !~ /=/; k++) ;
+    d = 0; b = 0; other = 0
+    for (i = 2; i < k - 1; i++) {
+      if (t[i] == "d_p" || t[i] == "d_n") d = 1
+      else if (t[i] == "ibias") b = 1
+      else if (t[i] != "vss" && t[i] != "vcc" && t[i] != "vdd") other = 1
+    }
+    if (d || (b && !other)) { print l; found++ }
+  }
+' "$root/cells/cml_demux4.spice" > demux_in.body || {
+  echo "sampler: no input stage of cml_demux4 found in cells/cml_demux4.spice" >&2; exit 2; }
+grep -q -E '(^| )d_p( |$)' demux_in.body && grep -q -E '(^| )d_n( |$)' demux_in.body &&
+  grep -q -E '^[^ ]+ ibias ibias ' demux_in.body || {
+  echo "sampler: the cml_demux4 input stage lacks d_p, d_n or its ibias diode" >&2; exit 2; }
+vcc=$(awk 'tolower($1) == ".param" && $2 ~ /^vcc=/ { sub(/^vcc=/, "", $2); print $2 }' "$header")
+[ -n "$vcc" ] || { echo "sampler: no .param vcc in $header" >&2; exit 2; }
+vcm=$(awk -v c="$vcc" -v d="$cmdrop" 'BEGIN { printf "%.4f", c - d }')
+
+# The timeline of the one transient: 8 GHz clock, rising crossings at k*T. The deck
+# starts at code 32 with the input at zero and lets KSET crossings pass; then each step
+# applies its code and input at k*T + 110 ps, lets the crossings k+1 and k+2 pass, and
+# counts the decisions at k+3 .. k+2+NDEC (q read at crossing + 100 ps); the next step
+# starts NDEC+2 crossings later.
+T=125e-12
+KSET=16
+# The offset steps (one transient each, from its own operating point at the preset
+# input): the input steps from the preset to vid at TSW1..TSW2, 60 ps before the rising
+# crossing at 500 ps that samples it; q is read at TREAD.
+TSW1=0.43e-9
+TSW2=0.44e-9
+TREAD=0.61e-9
+TREAD2=0.62e-9
+TSTEP2=${OBRIX_SAMPLER_TSTEP2:-5p}
+NSTEP=6
+tstop=$(awk -v k=$KSET -v n=$NSTEP -v d=$NDEC -v t=$T 'BEGIN { printf "%.6e", (k + n * (d + 2) + 2) * t }')
+count_block="  let qdv = v(q_p) - v(q_n)
+  let ones = 0
+  let nf = \$nfail
+  let wk = \$weak
+  foreach d $(seq -s ' ' 3 $((NDEC + 2)))
+    let tk = (\$kidx + \$d) * $T + 100e-12
+    let qk = 99
+    meas tran qk find qdv at=\$&tk
+    if qk = 99
+      let nf = nf + 1
+    end
+    if qk > 0
+      let ones = ones + 1
+    end
+    if abs(qk) < 0.05
+      let wk = wk + 1
+    end
+  end
+  set nfail = \"\$&nf\"
+  set weak = \"\$&wk\"
+  let zeros = $NDEC - ones
+  let kn = \$kidx + $((NDEC + 2))
+  set kidx = \"\$&kn\""
+# Runs the step: pause at the end of its last decision's read, then count.
+run_block="  let te = (\$kidx + $((NDEC + 2))) * $T + 110e-12
+  delete all
+  stop when time > \$&te
+  resume"
+
+cat > sampler.spice <<EOF
+sampler bench: offset trim search and offset after trim, one sample
+.include $header
+.include $netlist
+.include $root/cells/bias.spice
+.include $root/cells/cml_demux4.spice
+.include $root/benches/sampler/parts.spice
+.subckt sampler_demux_in d_p d_n ibias vcc vdd vss
+$(cat demux_in.body)
+.ends sampler_demux_in
+.param vcm={vcc-$cmdrop} ckcm={vcc-0.2} ack=0.26
+VCC vcc 0 {vcc}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+xbias is0 id0 en vcc vdd 0 sampler_bias
+VDP sdp 0 PWL(0 {vcm} 1n {vcm})
+VDN sdn 0 PWL(0 {vcm} 1n {vcm})
+RDP sdp d_p 88
+RDN sdn d_n 88
+CWDP d_p 0 30f
+CWDN d_n 0 30f
+VCP sckp 0 SIN({ckcm} {ack/2} 8G 0 0 0)
+VCN sckn 0 SIN({ckcm} {ack/2} 8G 0 0 180)
+RCP sckp ck_p 80
+RCN sckn ck_n 80
+CWCP ck_p 0 60f
+CWCN ck_n 0 60f
+VT0 st0 0 DC 0
+RT0 st0 trim0 2k
+VT1 st1 0 DC 0
+RT1 st1 trim1 2k
+VT2 st2 0 DC 0
+RT2 st2 trim2 2k
+VT3 st3 0 DC 0
+RT3 st3 trim3 2k
+VT4 st4 0 DC 0
+RT4 st4 trim4 2k
+VT5 st5 0 DC 0
+RT5 st5 trim5 2k
+XS d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n is0 vcc vdd 0 cml_sampler
+CWQP q_p 0 20f
+CWQN q_n 0 20f
+XL q_p q_n id0 vcc vdd 0 sampler_demux_in
+.save v(q_p) v(q_n)
+.control
+set noaskquit
+option rshunt=1e10
+set vcmv = $vcm
+set vddv = $vdd
+set nfail = 0
+set weak = 0
+set kept = 0
+* code 32 and the input at zero at the operating point, then KSET crossings
+alter vt5 dc = \$vddv
+set kidx = $KSET
+let te = $KSET * $T + 110e-12
+let okv = 0
+stop when time > \$&te
+tran $TSTEP $tstop
+let okv = length(v(q_p))
+if okv = 0
+* the operating point at zero input (a half-clocked latch, not unique) was not found:
+* start again from 1 mV of input for the first 20 ps, which picks one of its states
+  echo "SAMPLER search start retried"
+  let pp = \$vcmv + 0.0005
+  let pn = \$vcmv - 0.0005
+  alter @vdp[pwl] = [ 0 \$&pp 20e-12 \$vcmv 1e-9 \$vcmv ]
+  alter @vdn[pwl] = [ 0 \$&pn 20e-12 \$vcmv 1e-9 \$vcmv ]
+  delete all
+  stop when time > \$&te
+  tran $TSTEP $tstop
+end
+* 1. trim search from the top bit, input at zero
+foreach w 32 16 8 4 2 1
+  let tr = \$kept + \$w
+  set trial = "\$&tr"
+  set c = \$trial
+  foreach p 0 1 2 3 4 5
+    let lvl = (\$c - 2 * floor(\$c / 2)) * \$vddv
+    alter vt\$p dc = \$&lvl
+    let cn = floor(\$c / 2)
+    set c = "\$&cn"
+  end
+$run_block
+$count_block
+  if ones > zeros
+    echo "SAMPLER search weight \$w trial \$trial ones \$&ones cleared"
+  else
+    set kept = \$trial
+    echo "SAMPLER search weight \$w trial \$trial ones \$&ones kept"
+  end
+end
+echo "SAMPLER code \$kept"
+* 2. the offset by bisection of the input: at the found code (-1), then 32, 63, 0; at each
+*    code twice, after a long run of zeros (pre -150 mV) and of ones (pre +150 mV)
+delete all
+foreach which -1 32 63 0
+  if \$which < 0
+    set code = \$kept
+  else
+    set code = \$which
+  end
+  set c = \$code
+  foreach p 0 1 2 3 4 5
+    let lvl = (\$c - 2 * floor(\$c / 2)) * \$vddv
+    alter vt\$p dc = \$&lvl
+    let cn = floor(\$c / 2)
+    set c = "\$&cn"
+  end
+  if \$which < 0
+    set vr = $VRANGEF
+    set ks = ( $(seq -s ' ' 1 $NBISF) )
+  else
+    set vr = $VRANGE
+    set ks = ( $(seq -s ' ' 1 $NBIS) )
+  end
+  foreach pre -0.15 0.15
+    set lo = -\$vr
+    set hi = \$vr
+    foreach k \$ks
+      let mid = (\$lo + \$hi) / 2
+      set midv = "\$&mid"
+      let pp = \$vcmv + \$pre / 2
+      let pn = \$vcmv - \$pre / 2
+      let xp = \$vcmv + mid / 2
+      let xn = \$vcmv - mid / 2
+      alter @vdp[pwl] = [ 0 \$&pp $TSW1 \$&pp $TSW2 \$&xp ]
+      alter @vdn[pwl] = [ 0 \$&pn $TSW1 \$&pn $TSW2 \$&xn ]
+      tran $TSTEP2 $TREAD2
+      let qdv = v(q_p) - v(q_n)
+      let qk = 99
+      meas tran qk find qdv at=$TREAD
+      if qk = 99
+*       the transient stopped short (the kit's npn13G2 can end a transient with
+*       "timestep too small"): the same step once more with a 1 ps time step
+        destroy all
+        tran 1p $TREAD2
+        let qdv = v(q_p) - v(q_n)
+        let qk = 99
+        meas tran qk find qdv at=$TREAD
+        echo "SAMPLER retry code \$code pre \$pre vid \$midv"
+      end
+      let nf = \$nfail
+      let wk = \$weak
+      if qk = 99
+        let nf = nf + 1
+      end
+      if abs(qk) < 0.05
+        let wk = wk + 1
+      end
+      set nfail = "\$&nf"
+      set weak = "\$&wk"
+      if qk > 0
+        set hi = \$midv
+      else
+        set lo = \$midv
+      end
+      destroy all
+    end
+    let th = (\$lo + \$hi) / 2
+    let edge = ((\$lo + \$vr) lt 1e-9) + ((\$vr - \$hi) lt 1e-9)
+    if \$pre < 0
+      set thup = "\$&th"
+      set edup = "\$&edge"
+    else
+      set thdn = "\$&th"
+      set eddn = "\$&edge"
+    end
+  end
+  let vos = -1000 * (\$thup + \$thdn) / 2
+  let hys = 1000 * (\$thup - \$thdn) / 2
+  let edge = \$edup + \$eddn
+  echo "SAMPLER offset \$which code \$code vos_mv \$&vos hysteresis_mv \$&hys edge \$&edge"
+end
+echo "SAMPLER failed_measures \$nfail weak_decisions \$weak"
+echo "SAMPLER done"
+.endc
+.end
+EOF
+
+# The environment can stop the bench after writing its deck (for a look at it by hand);
+# signoff never sets this.
+[ -n "${OBRIX_SAMPLER_DECK_ONLY:-}" ] && { echo "sampler: deck written to $dir/sampler.spice" >&2; exit 0; }
+set +e
+PDK=ihp-sg13g2 ngspice -b sampler.spice > sampler.log 2>&1
+rc=$?
+set -e
+if [ $rc -ne 0 ]; then
+  echo "sampler: ngspice exited $rc (see $dir/sampler.log)" >&2; exit 1
+fi
+python3 "$root/benches/sampler/figures.py" sampler.log
+}
+
+# main and exit on one line: bash reads a script as it runs, so nothing after this line
+# is read even if the file is edited during a run.
+main "$@"; exit $?

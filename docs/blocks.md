@@ -14,7 +14,12 @@ page in the same commit.
 | `vss` | 0 V | | substrate, every bulk of sg13_lv_nmos |
 
 Junction temperature -20 to 100 C. At every corner, in DC and in transient:
-- every sg13_lv MOS keeps |Vgs|, |Vgd| and |Vds| at or below 1.5 V (the kit's range);
+- every sg13_lv MOS keeps |Vgs|, |Vgd| and |Vds| at or below 1.5 V (the kit's range), and
+  |Vgb|, |Vdb| and |Vsb| at or below 1.6 V (the limit in the kit's model card, VDB_MAX and
+  its kin); a MOS in its own isolated p-well (the kit's isolation box) has its bulk at
+  the well, tied to its source;
+- every sg13_hv MOS keeps |Vgs|, |Vgd| and |Vds| at or below 3.0 V and the same 1.6 V to
+  its bulk (the kit's card gives sg13_hv the same drain-to-bulk limit as sg13_lv);
 - every npn13G2 keeps VCE at or below 1.5 V (BVCEO is 1.6 V) and stays out of
   saturation (VBC below +0.3 V), with collector current below 3 mA an emitter.
 
@@ -107,4 +112,4 @@ Figures from each block's own bench decks in `benches/BLOCK/`, as their notes in
 | cml_sampler | d: 10 to 20 fF per side; ck: about 6 fF per side | 5.3 mA from vcc, clocked |
 | cml2cmos | about 2 fF per input side | 0.65 to 0.68 mA from vcc, 0.7 mA from vdd (2 GHz clock) |
 | deser8 | d and ck about 9 fF each | see the deser bench |
-| bias | | 3.66 mA from vdd, its 35 outputs included |
+| bias | | 4.77 mA from vdd, its 35 outputs included (benches/bias/bias_dc.spice, typ; 0.25 mA with en low) |
