@@ -14,12 +14,15 @@
 *   ck_de ck_do ck_ee ck_eo   the four converted 2 GHz word clocks of the demultiplexer
 *            groups data even, data odd, edge even, edge odd. Each clocks the four
 *            deser8 of its group's streams.
-*   rst      shared, CMOS active high, synchronous in each deser8 (sampled at the falling
-*            edges of that deser8's ck, a buffer delay later). While it is high every
-*            divider is held; each group starts at the first falling edge of its own ck
-*            after rst falls. Release it where no group's ck falls within about 100 ps, or
-*            groups (or, for a release right at an edge, deser8s of one group) may start
-*            one ck period apart.
+*   rst      shared, CMOS active high. While it is high every deser8 is held in its set
+*            state (each flip-flop set, every divider at 1111, the internal clocks held;
+*            cells/deser8.spice "Reset and the DC state"): the level's DC state is then
+*            defined whatever the clocks and streams do, as in the power-down state. Each
+*            group starts at the first falling edge of its own ck after rst falls, if rst
+*            falls while that ck is low, early in its low phase (each deser8's rstb must
+*            rise before its ck rises); released while ck is high, or late in the low
+*            phase, a group or a deser8 of it may start one ck period later (seen at
+*            slow_cold in the deser bench). Release it while every group's ck is low.
 *   data(8k+i) = output q(k) of the deser8 of d(i); edge(8k+i) = q(k) of that of e(i).
 *            Within a group the four streams' words are aligned (same ck, same rst).
 *   ckw      the word clock: the ckw of the deser8 of d0 (data-even group), 250 MHz.

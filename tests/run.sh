@@ -2,7 +2,8 @@
 # The project's own tests: each suite prints a last line 'N passed, N failed' and exits
 # non-zero on a failure. This script runs them all, sums their counts and prints the sum
 # as its own last line. A suite that crashes, or ends without that line, counts as a
-# failure: a test that can't run never passes.
+# failure: a test that can't run never passes. A checker whose --selftest prints one
+# verdict (the cml_demux4 checkers) counts as one test, passed when it exits 0.
 set -uo pipefail
 build=${1:?usage: tests/run.sh BUILD_DIR}
 cd "$(dirname "$0")/.."
@@ -11,8 +12,13 @@ export PYTHONDONTWRITEBYTECODE=1
 suites=(
   "measurements|make -s -C tools/meas test BUILD=$build"
   "channel|/usr/bin/python3 tests/channel/test_channel.py"
+  "cml_demux4 check_words|/usr/bin/python3 benches/cml_demux4/check_words.py --selftest && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
+  "cml_demux4 check_limits|/usr/bin/python3 benches/cml_demux4/check_limits.py --selftest && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
+  "sampler|/usr/bin/python3 tests/sampler/test_sampler.py"
   "logic|make -s rtl-test BUILD=$build"
   "model|make -s -C model test BUILD=$build"
+  "blocks|bash tests/blocks/run.sh"
+  "lane scripts|p=0; f=0; for t in benches/lane/test_*.sh; do if bash \"\$t\"; then p=\$((p + 1)); else f=\$((f + 1)); fi; done; echo \"\$p passed, \$f failed\"; [ \$f = 0 ]"
 )
 passed=0 failed=0
 for s in "${suites[@]}"; do

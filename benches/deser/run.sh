@@ -4,18 +4,30 @@
 # Reads  $SIGNOFF_HEADER   kit sections, temperature, .param vdd (and vcc) of the corner
 #        $SIGNOFF_NETLIST  the cells' subcircuits (cells/deser8.spice)
 # Works  in $SIGNOFF_DIR   (writes its own .spiceinit, the deck, the log and the waveforms)
+# Uses   build/bin/obrix-meas (make tools): nrz writes the streams, words compares
 # Prints bit_errors = N, bits = N, deser_energy_pj_per_bit = X
 #
 # Stimulus (ideal sources, each through a real source impedance with real edges):
-#   sixteen 2 Gb/s streams, each its own segment of one PRBS15 (x^15+x^14+1, seed 1; stream
-#   k from bit 2000k+100; fixed, no random seed), and the four 2 GHz group clocks, each from a source with 60 ps linear edges through 1 kohm (about a
-#   cml2cmos output); each bit centred on its clock's rising edge. By default the four
+#   sixteen 2 Gb/s streams, each its own segment of one PRBS15 (x^15+x^14+1, seed 1, as
+#   obrix-meas prbs --order 15 writes it; stream k is bits 2000k+85 .. 2000k+224 of it; fixed,
+#   no random seed), written by obrix-meas nrz (0 to vdd, 60 ps linear edges) through 1 kohm
+#   (about a cml2cmos output), and the four 2 GHz group clocks, each from a source with 60 ps
+#   linear edges through 1 kohm; each bit centred on its clock's rising edge. By default the four
 #   group clocks are in phase (each deser8 works on its own clock alone; in phase, the run
 #   takes about half the time steps). DESER_PHASES=lane gives the lane's offsets instead:
 #   data even 0, edge even +31.25 ps, data odd +62.5 ps, edge odd +93.75 ps (written for
 #   that case, which needs about twice the run time).
-#   rst through 200 ohm with 100 ps edges, released in the gap between the groups'
-#   falling clock edges, so every deser8 starts at the same numbered edge.
+#   rst through 200 ohm with 100 ps edges, released while the clocks are low, early in
+#   that phase (crossing vdd/2 at nrel*ui + 75 ps, 75 ps after the falling edges of the
+#   in-phase clocks at their sources), so every deser8 starts at the next falling edge,
+#   F1 = (nrel+1)*ui. Releases 160 ps before a falling edge (clock high) and 125 ps after
+#   one were too late for deser8's set state at slow_cold: the divider started one ck
+#   period later (docs/notes/deser8-slow-cold-op.md). With DESER_PHASES=lane this release
+#   falls 19 ps before the falling edge of the edge-odd group's clock, while it is still
+#   high: that case has not been run with the present cell and release.
+# Operating point: the power-down state, with rst high (every deser8 held in its set state,
+#   docs/notes/deser8-slow-cold-op.md), the clocks low and the data static: ngspice's own
+#   op, with no nodeset, no initial condition and no option of this bench's making.
 # Loads: the level's own wire estimates, plus the logic's input, estimated at 2 fF on each
 #   data/edge output and 5 fF on ckw.
 # Check: at each falling edge of the level's ckw (the middle of the word for every group)
@@ -23,7 +35,7 @@
 #   counts as an error) and compared with the bits sent: output data(8k+i) of word m must
 #   be bit N+8m-7+k of stream d(i), N being the number of whole ck periods before the
 #   release of rst (deser8's documented word timing). Words 1..16 are compared: 16 x 8 x 16
-#   = 2048 bits. The comparison is the awk step benches/deser/compare.awk.
+#   = 2048 bits. The comparison is obrix-meas words (tools/meas/README.md).
 # Energy: from the vdd source over the compared word periods (sixteen: 64 ns) in the compared stretch,
 #   divided by the bits that the lane carries in that time at 16 Gb/s (1024): the
 #   deserialiser's share of the lane's energy per bit.
@@ -38,7 +50,8 @@ main() {
 
 
   root=$(pwd)
-  here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+  meas=$root/build/bin/obrix-meas
+  [ -x "$meas" ] || fail "$meas is not built (make tools)"
   : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
   : "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
   : "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
@@ -73,10 +86,67 @@ main() {
   tstop=$(( ui*(nrel + 8*words + 5) + 1000 ))
   e_from=$(( ui*(nrel + 5) )); e_to=$(( ui*(nrel + 5 + 8*words) ))
 
-  awk -v vdd="$vdd" -v ui=$ui -v nrel=$nrel -v nbits=$nbits -v tstop=$tstop -v phases="$phases" \
-      -v e_from=$e_from -v e_to=$e_to -v header="$header" -v netlist="$netlist" \
-      -v level="$root/levels/deser.spice" -v bitsfile="$dir/sent.txt" \
-      -f "$here/stimulus.awk" > "$dir/deser_bench.spice"
+  # The deck: the streams' sources and the bits sent come from obrix-meas nrz, the rest
+  # is written here.
+  local ph_de=0 ph_do=0 ph_ee=0 ph_eo=0
+  if [ "$phases" = lane ]; then ph_do=62.5; ph_ee=31.25; ph_eo=93.75; fi
+  {
+    echo "* deser bench: sixteen deser8 of levels/deser.spice, 2 Gb/s PRBS15 streams"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/levels/deser.spice"
+    echo "vvdd vdd 0 $vdd"
+    local k kind i grp ph
+    for k in $(seq 0 15); do
+      if [ "$k" -lt 8 ]; then kind=d; else kind=e; fi
+      i=$(( k % 8 ))
+      if [ $(( i % 2 )) = 0 ]; then grp=${kind}e; else grp=${kind}o; fi
+      ph=$(eval echo "\$ph_$grp")
+      # stream k: bits 2000k + 85 .. of the PRBS15 from seed 1
+      "$meas" nrz --order 15 --seed 1 --skip $(( 2000*k + 85 )) --bits $nbits --ui ${ui}p \
+        --edge 60p --low 0 --high "$vdd" --delay ${ph}p --name "$kind$i" --node "s$kind$i" \
+        --bitsout "$dir/sent_$kind$i.txt" || fail "obrix-meas nrz failed for stream $kind$i"
+      echo "r$kind$i s$kind$i $kind$i 1k"
+    done
+    for grp in de do ee eo; do
+      ph=$(eval echo "\$ph_$grp")
+      echo "vck_$grp sck_$grp 0 pulse(0 $vdd $(awk -v u=$ui -v p=$ph 'BEGIN { printf "%g", u/2 + p - 30 }')p 60p 60p 190p ${ui}p)"
+      echo "rck_$grp sck_$grp ck_$grp 1k"
+    done
+    local t1=$(( nrel*ui + 25 ))
+    echo "vrst srst 0 pwl(0 $vdd ${t1}p $vdd $(( t1 + 100 ))p 0)"
+    echo "rrst srst rst 200"
+    echo "xdeser vdd 0 rst ck_de ck_do ck_ee ck_eo d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ckw"
+    echo "+$(for n in $(seq 0 63); do printf ' data%d' $n; done)"
+    echo "+$(for n in $(seq 0 63); do printf ' edge%d' $n; done)"
+    echo "+ deser"
+    echo "* the logic's inputs (estimates): 2 fF on each output, 5 fF on ckw"
+    for n in $(seq 0 63); do echo "cldata$n data$n 0 2f"; echo "cledge$n edge$n 0 2f"; done
+    echo "clckw ckw 0 5f"
+    echo ".tran 20p ${tstop}p"
+    echo ".control"
+    echo "run"
+    echo "meas tran qvdd integ i(vvdd) from=${e_from}p to=${e_to}p"
+    local v1="v(ckw)$(for n in $(seq 0 31); do printf ' v(data%d)' $n; done)"
+    local v2="$(for n in $(seq 32 63); do printf ' v(data%d)' $n; done)"
+    local v3="$(for n in $(seq 0 31); do printf ' v(edge%d)' $n; done)"
+    local v4="$(for n in $(seq 32 63); do printf ' v(edge%d)' $n; done)"
+    echo "linearize $v1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata out1.dat $v1"
+    echo "setplot tran1"
+    echo "linearize $v2"
+    echo "wrdata out2.dat $v2"
+    echo "setplot tran1"
+    echo "linearize $v3"
+    echo "wrdata out3.dat $v3"
+    echo "setplot tran1"
+    echo "linearize $v4"
+    echo "wrdata out4.dat $v4"
+    echo ".endc"
+    echo ".end"
+  } > "$dir/deser_bench.spice"
 
   rm -f "$dir"/out*.dat
   set +e
@@ -91,12 +161,30 @@ main() {
   paste -d ' ' "$dir/out1.dat" "$dir/out2.dat" "$dir/out3.dat" "$dir/out4.dat" > "$dir/out.dat"
 
   # energy: the measure must be there and not failed
-  grep -q 'meas.*evdd.*failed' "$dir/run.log" && fail "the energy measure failed"
+  grep -qiE 'qvdd.*fail' "$dir/run.log" && fail "the energy measure failed"
   q=$(sed -n 's/^ *qvdd *= *\([-+0-9.eE]*\).*/\1/p' "$dir/run.log" | tail -n 1)
   [[ "$q" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "can't read the vdd charge"
 
-  res=$(awk -v vdd="$vdd" -v ui=$ui -v nrel=$nrel -v words=$words -v sent="$dir/sent.txt" \
-        -f "$here/compare.awk" "$dir/out.dat") || fail "the comparison failed"
+  # Word m (1..words) is read at the first falling crossing of ckw (vdd/2) in the 1 ns
+  # after its nominal falling edge, ui*(nrel + 8m + 5); output data(8k+i) of word m must be
+  # bit nrel + 8m - 7 + k of stream d(i) (edge(8k+i): of e(i)), i.e. bit offset nrel - 7.
+  local streams=() kind i k cols
+  for kind in d e; do
+    for i in $(seq 0 7); do
+      cols=""
+      for k in $(seq 0 7); do
+        if [ $kind = d ]; then cols+=",v(data$(( 8*k + i )))"; else cols+=",v(edge$(( 8*k + i )))"; fi
+      done
+      streams+=(--stream "$dir/sent_$kind$i.txt=${cols#,}")
+    done
+  done
+  local th guard
+  th=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+  guard=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 10 }')
+  res=$("$meas" words --wave "$dir/out.dat" --clock 'v(ckw)' --sample-on falling \
+        --threshold "$th" --guard "$guard" --first $(( ui*(nrel + 13) ))p --period $(( 8*ui ))p \
+        --window 1n --count "$words" --bit-offset $(( nrel - 7 )) "${streams[@]}") \
+    || fail "the comparison failed"
   errors=$(echo "$res" | sed -n 's/^bit_errors = //p')
   bits=$(echo "$res" | sed -n 's/^bits = //p')
   [[ "$errors" =~ ^[0-9]+$ && "$bits" =~ ^[0-9]+$ ]] || fail "the comparison gave no counts"
@@ -113,5 +201,6 @@ main() {
   echo "deser_energy_pj_per_bit = $energy"
 }
 
-main "$@"
-exit
+# One line: bash has read it whole before main runs, so an edit of this file during a
+# run can't feed the shell a piece of the new text when main returns.
+main "$@"; exit

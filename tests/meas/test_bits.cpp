@@ -23,11 +23,20 @@ const double T0 = 40e-12;
 //   d1:   on clka, sample j carries sent bit 2j - 5 (latency 5, odd bits), flipped at j in F1;
 //   e1:   on clkb, sample j (x = 2j + 1.3, slot 2j + 1) carries sent bit 2j - 5 (latency 6),
 //         flipped at j in FE.
+//   clke: clka half a UI later, rising at x = 2j + 0.8 (an edge clock);
+//   ed:   on clke, sample j is the edge between sent bits 2j - 6 and 2j - 5 (latency 6):
+//         where they are equal it carries their value, flipped at j in FED; where they
+//         differ (not determined) it carries bit j of a PRBS7 from seed 0x25, as a sampler
+//         at the crossing gives either bit (never counted);
+//   edn:  ed with every undetermined edge inverted;
+//   ed2:  as ed, flipped at j in FED2 only.
 // Data change halfway between their clock's rising edges, with 0.4 UI edges.
 // The table runs to x = 282; the sent bits are 300 bits of PRBS7 from seed 0x7f.
 const std::set<long> F0{20, 50, 90};
 const std::set<long> F1{15, 33, 60, 61, 120};
 const std::set<long> FE{40, 41};
+const std::set<long> FED{10, 11, 12, 30, 31, 77, 100, 101, 102, 103};
+const std::set<long> FED2{50, 51};
 
 struct Bench {
     Wave wave;
@@ -40,7 +49,8 @@ Bench make_bench() {
     const double dt = UI / 17;
     const double t_end = T0 + 282 * UI;
     const std::size_t n = static_cast<std::size_t>(t_end / dt) + 1;
-    std::vector<double> clk_levels, d0, d1, e1;
+    std::vector<double> clk_levels, d0, d1, e1, ed, edn, ed2;
+    const std::vector<std::uint8_t> coin = prbs_bits(7, 0x25, 150);
     for (long k = 0; k < 300; ++k) clk_levels.push_back(k % 2 == 0 ? 1.2 : 0.0);
     auto bit = [&](long idx, const std::set<long>& flips, long j) {
         int v = idx >= 0 ? b.sent[static_cast<std::size_t>(idx)] : 0;
@@ -51,10 +61,24 @@ Bench make_bench() {
         d0.push_back(bit(2 * j - 6, F0, j));
         d1.push_back(bit(2 * j - 5, F1, j));
         e1.push_back(bit(2 * j - 5, FE, j));
+        const long a = 2 * j - 6;
+        const int b0 = a >= 0 ? b.sent[static_cast<std::size_t>(a)] : 0;
+        const int b1 = a + 1 >= 0 ? b.sent[static_cast<std::size_t>(a + 1)] : 0;
+        if (b0 == b1) {
+            ed.push_back(1.2 * (b0 ^ (FED.count(j) ? 1 : 0)));
+            edn.push_back(ed.back());
+            ed2.push_back(1.2 * (b0 ^ (FED2.count(j) ? 1 : 0)));
+        } else {
+            const int x = coin[static_cast<std::size_t>(j)];
+            ed.push_back(1.2 * x);
+            edn.push_back(1.2 * (x ^ 1));
+            ed2.push_back(1.2 * x);
+        }
     }
     b.wave.source = "synthetic";
-    b.wave.names = {"time", "v(clka)", "v(clkb)", "v(d0)", "v(d1)", "v(e1)"};
-    b.wave.cols.assign(6, std::vector<double>(n));
+    b.wave.names = {"time", "v(clka)", "v(clkb)", "v(d0)", "v(d1)", "v(e1)",
+                    "v(clke)", "v(ed)", "v(edn)", "v(ed2)"};
+    b.wave.cols.assign(10, std::vector<double>(n));
     for (std::size_t i = 0; i < n; ++i) {
         const double t = static_cast<double>(i) * dt;
         const double x = (t - T0) / UI;
@@ -65,6 +89,10 @@ Bench make_bench() {
         b.wave.cols[3][i] = nrz(x, d0, -0.7, 2.0, 0.4);
         b.wave.cols[4][i] = nrz(x, d1, -0.7, 2.0, 0.4);
         b.wave.cols[5][i] = nrz(x, e1, 0.3, 2.0, 0.4);
+        b.wave.cols[6][i] = nrz(x - 0.5, clk_levels, -1.7, 1.0, 0.2);
+        b.wave.cols[7][i] = nrz(x, ed, -0.2, 2.0, 0.4);
+        b.wave.cols[8][i] = nrz(x, edn, -0.2, 2.0, 0.4);
+        b.wave.cols[9][i] = nrz(x, ed2, -0.2, 2.0, 0.4);
     }
     return b;
 }
@@ -200,6 +228,80 @@ TEST(bits_latency_ties_take_the_smallest) {
     CHECK_EQ(r.streams[0].errors, std::size_t{1});  // only the flip at j = 90 is after settle
 }
 
+TEST(bits_best_latency_at_the_top_of_the_search_range) {
+    // d0's latency is 6 and d1's 5: with max_latency 6, 6 is the top of the range and must
+    // still be tried; with 5, d0's latency is out of reach and its count is high.
+    BitsConfig c = config({{"clka", {"d0", "d1"}}});
+    c.max_latency = 6;
+    auto r = compare_bits(bench().wave, bench().sent, c);
+    CHECK_EQ(r.streams[0].latency, 6);
+    CHECK_EQ(r.streams[0].errors, std::size_t{3});
+    CHECK_EQ(r.streams[1].latency, 5);
+    c.max_latency = 5;
+    r = compare_bits(bench().wave, bench().sent, c);
+    CHECK_EQ(r.streams[1].latency, 5);
+    CHECK_EQ(r.streams[1].errors, std::size_t{5});
+    CHECK(r.streams[0].latency != 6);
+    CHECK(r.streams[0].errors > 30);
+    // compare_stream alone: latency 8 at the top of 0..8
+    std::vector<std::uint8_t> sent = prbs_bits(7, 1, 60);
+    std::vector<double> times;
+    std::vector<std::uint8_t> dec;
+    for (int s = 20; s < 50; ++s) {
+        times.push_back(1e-9 + (s + 0.5) * 1e-10);
+        dec.push_back(sent[static_cast<std::size_t>(s - 8)]);
+    }
+    auto q = compare_stream(times, dec, sent, 1e-10, 1e-9, 8);
+    CHECK_EQ(q.latency, 8);
+    CHECK_EQ(q.errors, std::size_t{0});
+    q = compare_stream(times, dec, sent, 1e-10, 1e-9, 7);
+    CHECK(q.errors > 5);
+}
+
+namespace {
+// The bench with d0 moved to levels 0.9 V / 1.5 V (middle 1.2 V) as column v(d0hi); the
+// clocks keep 0 / 1.2 V (middle 0.6 V).
+Wave shifted_wave() {
+    Wave w = bench().wave;
+    w.names.push_back("v(d0hi)");
+    std::vector<double> c = w.cols[3];
+    for (double& v : c) v = 0.9 + v * 0.5;
+    w.cols.push_back(c);
+    return w;
+}
+}  // namespace
+
+TEST(bits_data_threshold_apart_from_clock_threshold) {
+    const Wave w = shifted_wave();
+    BitsConfig c = config({{"clka", {"d0hi"}}});
+    c.data_threshold = 1.25;  // data read at 1.25 V, clock at 0.6 V
+    auto r = compare_bits(w, bench().sent, c);
+    CHECK_EQ(r.streams[0].errors, std::size_t{3});
+    CHECK_EQ(r.streams[0].latency, 6);
+    CHECK_NEAR(r.streams[0].phase_ui, 0.3, 1e-6);  // the clock still crosses at 0.6 V
+    // the clock threshold used for data: every sample reads 1, about half are wrong
+    c.data_threshold = 0.6;
+    r = compare_bits(w, bench().sent, c);
+    CHECK(r.streams[0].errors > 40);
+    // the data threshold used for the clock: clka (0..1.2 V) never reaches 1.25 V
+    c.threshold = 1.25;
+    c.data_threshold = 1.25;
+    CHECK_THROWS(compare_bits(w, bench().sent, c), "no rising crossing");
+    // and on the command line
+    const std::string path = meas_test::tmp_path("bits_shifted.txt");
+    meas_test::write_wave(path, w.names, w.cols);
+    std::vector<std::string> a = cli_args({"--clock", "clka", "--data", "d0hi", "--data-threshold", "1.25"});
+    a[2] = path;
+    auto q = meas_test::run_cli(a);
+    CHECK_EQ(q.code, 0);
+    CHECK_EQ(q.fig("bit_errors"), 3.0);
+    a = cli_args({"--clock", "clka", "--data", "d0hi"});
+    a[2] = path;
+    q = meas_test::run_cli(a);
+    CHECK_EQ(q.code, 0);
+    CHECK(q.fig("bit_errors") > 40);
+}
+
 TEST(bits_compare_stream_counts_against_a_known_latency) {
     // Samples at slots 10..29, phase 0.5; decision = sent[slot - 3] except two flips.
     std::vector<std::uint8_t> sent = prbs_bits(7, 1, 40);
@@ -233,7 +335,113 @@ TEST(bits_errors_on_bad_input) {
     CHECK_THROWS(compare_bits(b.wave, b.sent, config({{"clkz", {"d0"}}})), "no column 'clkz'");
     // sent sequence too short for the samples
     std::vector<std::uint8_t> short_sent(b.sent.begin(), b.sent.begin() + 100);
-    CHECK_THROWS(compare_bits(b.wave, short_sent, config({{"clka", {"d0"}}})), "outside the sent");
+    CHECK_THROWS(compare_bits(b.wave, short_sent, config({{"clka", {"d0"}}})), "too short");
+}
+
+TEST(bits_sent_too_short_for_the_window_is_an_error) {
+    // The last sample is at x = 280.3 (j = 140), slot 280; d0 carries bit slot - 6.
+    // With 270 bits sent, latency 6 no longer fits (280 - 6 = 274 >= 270), but latencies
+    // 11..14 still do: the comparison must refuse, not count errors at them.
+    const Bench& b = bench();
+    std::vector<std::uint8_t> s270(b.sent.begin(), b.sent.begin() + 270);
+    CHECK_THROWS(compare_bits(b.wave, s270, config({{"clka", {"d0"}}})), "too short");
+    // 281 bits cover every sample slot (up to 280) at latency 0: accepted
+    std::vector<std::uint8_t> s281(b.sent.begin(), b.sent.begin() + 281);
+    const auto r = compare_bits(b.wave, s281, config({{"clka", {"d0"}}}));
+    CHECK_EQ(r.streams[0].latency, 6);
+    CHECK_EQ(r.streams[0].errors, std::size_t{3});
+    // 280 bits: slot 280 has no sent bit even at latency 0
+    std::vector<std::uint8_t> s280(b.sent.begin(), b.sent.begin() + 280);
+    CHECK_THROWS(compare_bits(b.wave, s280, config({{"clka", {"d0"}}})), "too short");
+}
+
+namespace {
+// Determined edges among samples j = 7..140 of ed (between bits 2j - 6 and 2j - 5), and
+// how many of them are flipped by `flips`.
+std::pair<std::size_t, std::size_t> determined(const std::set<long>& flips) {
+    std::size_t n = 0, wrong = 0;
+    for (long j = 7; j <= 140; ++j) {
+        const auto& s = bench().sent;
+        if (s[static_cast<std::size_t>(2 * j - 6)] != s[static_cast<std::size_t>(2 * j - 5)]) continue;
+        ++n;
+        if (flips.count(j)) ++wrong;
+    }
+    return {n, wrong};
+}
+}  // namespace
+
+TEST(bits_edge_streams_count_wrong_determined_edges_only) {
+    const auto [n, wrong] = determined(FED);
+    CHECK(wrong >= 4 && wrong < FED.size());  // some planted flips fall on undetermined edges
+    CHECK(n > 50 && n < 90);
+    BitsConfig c = config({{"clka", {"d0"}}});
+    c.edge_groups = {{"clke", {"ed"}}};
+    auto r = compare_bits(bench().wave, bench().sent, c);
+    CHECK_EQ(r.bit_errors, std::size_t{3});  // the data streams as before
+    CHECK_EQ(r.edges.size(), std::size_t{1});
+    CHECK_EQ(r.edge_errors, wrong);
+    CHECK_EQ(r.edge_bits, n);
+    CHECK_EQ(r.edges[0].latency, 6);
+    CHECK_NEAR(r.edges[0].phase_ui, 0.8, 1e-6);
+    // undetermined edges inverted: the same count (they are never counted)
+    c.edge_groups = {{"clke", {"edn"}}};
+    r = compare_bits(bench().wave, bench().sent, c);
+    CHECK_EQ(r.edge_errors, wrong);
+    CHECK_EQ(r.edge_bits, n);
+    // two edge streams, two groups, in both orders
+    const std::size_t wrong2 = determined(FED2).second;
+    c.edge_groups = {{"clke", {"ed", "ed2"}}};
+    r = compare_bits(bench().wave, bench().sent, c);
+    CHECK_EQ(r.edges[0].errors, wrong);
+    CHECK_EQ(r.edges[1].errors, wrong2);
+    CHECK_EQ(r.edge_errors, wrong + wrong2);
+    c.edge_groups = {{"clke", {"ed2"}}, {"v(clke)", {"ed"}}};
+    r = compare_bits(bench().wave, bench().sent, c);
+    CHECK_EQ(r.edges[0].errors, wrong2);
+    CHECK_EQ(r.edges[1].errors, wrong);
+    CHECK_EQ(r.edge_bits, 2 * n);
+    // a data stream read as an edge stream: its samples (mid-bit on clka) compared with
+    // the edges gives latency 6 or 7 and errors about where its bit changes
+    c.edge_groups = {{"clka", {"d0"}}};
+    r = compare_bits(bench().wave, bench().sent, c);
+    CHECK(r.edge_errors <= 3);
+}
+
+TEST(bits_edge_streams_compare_stream_with_known_edges) {
+    // Edges at slots 10..39 between bits slot - 2 and slot - 1; two wrong determined ones;
+    // the undetermined ones carry bits of another PRBS (either bit, as at a crossing).
+    const std::vector<std::uint8_t> sent = prbs_bits(7, 0x33, 50);
+    const std::vector<std::uint8_t> coin = prbs_bits(7, 0x25, 50);
+    std::vector<double> times;
+    std::vector<std::uint8_t> dec;
+    std::size_t det = 0, planted = 0;
+    for (int s = 10; s < 40; ++s) {
+        times.push_back(1e-9 + (s + 0.25) * 1e-10);
+        const std::uint8_t a = sent[static_cast<std::size_t>(s - 2)], b = sent[static_cast<std::size_t>(s - 1)];
+        std::uint8_t d = a == b ? a : coin[static_cast<std::size_t>(s)];
+        if (a == b) {
+            ++det;
+            if (det == 3 || det == 7) {
+                d ^= 1;
+                ++planted;
+            }
+        }
+        dec.push_back(d);
+    }
+    const auto r = compare_edge_stream(times, dec, sent, 1e-10, 1e-9, 8);
+    CHECK_EQ(r.latency, 2);
+    CHECK_EQ(r.errors, planted);
+    CHECK_EQ(planted, std::size_t{2});
+    CHECK_EQ(r.samples, det);
+    // the sent bits must reach bit slot + 1 at latency 0: slot 39 needs 41 bits
+    std::vector<std::uint8_t> s40(sent.begin(), sent.begin() + 40);
+    CHECK_THROWS(compare_edge_stream(times, dec, s40, 1e-10, 1e-9, 8), "too short");
+    std::vector<std::uint8_t> s41(sent.begin(), sent.begin() + 41);
+    CHECK_EQ(compare_edge_stream(times, dec, s41, 1e-10, 1e-9, 8).errors, planted);
+    // no determined edge at all: an error, not a zero
+    const std::vector<std::uint8_t> alt{0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1};
+    const std::vector<double> t2{1.05e-9 + 4e-10, 1.05e-9 + 6e-10};
+    CHECK_THROWS(compare_edge_stream(t2, {0, 1}, alt, 1e-10, 1e-9, 2), "no edge sample");
 }
 
 TEST(cli_bits_prints_the_figures) {
@@ -262,6 +470,35 @@ TEST(cli_bits_prints_the_figures) {
     while (std::getline(lines, line)) CHECK(line.find(" = ") != std::string::npos);
 }
 
+TEST(cli_bits_edge_figures) {
+    const auto [n, wrong] = determined(FED);
+    auto r = meas_test::run_cli(cli_args({"--clock", "clka", "--data", "d0,d1", "--edge-clock", "clke",
+                                          "--edge-data", "ed,ed2"}));
+    CHECK_EQ(r.code, 0);
+    CHECK_EQ(r.fig("bit_errors"), 8.0);
+    CHECK_EQ(r.fig("edge_errors"), static_cast<double>(wrong + determined(FED2).second));
+    CHECK_EQ(r.fig("edge_bits"), 2.0 * static_cast<double>(n));
+    CHECK_EQ(r.fig("edge_latency_0"), 6.0);
+    CHECK_EQ(r.fig("edge_errors_0"), static_cast<double>(wrong));
+    CHECK_EQ(r.fig("edge_bits_1"), static_cast<double>(n));
+    CHECK_NEAR(r.fig("edge_phase_ui_1"), 0.8, 1e-6);
+    // no edge figure without edge streams
+    r = meas_test::run_cli(cli_args({"--clock", "clka", "--data", "d0"}));
+    CHECK(std::isnan(r.fig("edge_errors")));
+    // errors
+    for (const auto& extra : std::vector<std::vector<std::string>>{
+             {"--clock", "clka", "--data", "d0", "--edge-clock", "clke"},
+             {"--clock", "clka", "--data", "d0", "--edge-data", "ed"},
+             {"--clock", "clka", "--data", "d0", "--edge-clock", "clke", "--edge-data", "ed9"},
+             {"--clock", "clka", "--data", "d0", "--edge-clock", "clke", "--edge-data", "ed",
+              "--edge-data", "ed2"},
+             {"--edge-clock", "clke", "--edge-data", "ed"}}) {
+        r = meas_test::run_cli(cli_args(extra));
+        CHECK_EQ(r.code, 2);
+        CHECK_EQ(r.out, std::string());
+    }
+}
+
 TEST(cli_bits_exit_codes) {
     auto r = meas_test::run_cli(cli_args({"--clock", "clka", "--data", "d0,d0", "--positions", "2"}));
     CHECK_EQ(r.code, 3);
@@ -279,7 +516,7 @@ TEST(cli_bits_exit_codes) {
     a[4] = meas_test::tmp_path("bits_sent_short.txt");
     r = meas_test::run_cli(a);
     CHECK_EQ(r.code, 2);
-    CHECK(r.err.find("outside the sent") != std::string::npos);
+    CHECK(r.err.find("too short") != std::string::npos);
     a[4] = meas_test::tmp_path("no_such_sent.txt");
     CHECK_EQ(meas_test::run_cli(a).code, 2);
     a = cli_args({"--clock", "clka", "--data", "d0"});
@@ -288,5 +525,16 @@ TEST(cli_bits_exit_codes) {
     CHECK_EQ(meas_test::run_cli(cli_args({"--data", "d0"})).code, 2);            // no clock
     CHECK_EQ(meas_test::run_cli(cli_args({"--clock", "clka"})).code, 2);         // no data
     CHECK_EQ(meas_test::run_cli(cli_args({"--clock", "clka", "--data", "d0,"})).code, 2);
-    CHECK_EQ(meas_test::run_cli(cli_args({"--clock", "clka", "--data", "d0", "--settle", "1"})).code, 2);
+    // every clock edge before settle (settle 1 s, in place of the 915p of cli_args)
+    a = cli_args({"--clock", "clka", "--data", "d0"});
+    CHECK_EQ(a[9], std::string("--settle"));
+    a[10] = "1";
+    r = meas_test::run_cli(a);
+    CHECK_EQ(r.code, 2);
+    CHECK_EQ(r.out, std::string());
+    CHECK(r.err.find("no rising crossing") != std::string::npos);
+    // --settle given twice is refused as such
+    r = meas_test::run_cli(cli_args({"--clock", "clka", "--data", "d0", "--settle", "1"}));
+    CHECK_EQ(r.code, 2);
+    CHECK(r.err.find("given twice") != std::string::npos);
 }

@@ -16,10 +16,12 @@ namespace {
 //   i(vdd):  -5 mA flat.
 //   i(vramp): -(1 + t/10ns) mA: mean over [a, b] = -(1 + (a + b)/20ns) mA.
 //   i(vsink): +1 mA (a source that absorbs power).
+//   i(vidle): 0 everywhere (a source that carries no current: the wrong source, or an
+//             unsupplied block); i(vlate): 0 up to 5 ns, then -1 mA.
 Wave make_wave() {
     Wave w;
     w.source = "synthetic";
-    w.names = {"time", "i(vcc)", "i(vdd)", "i(vramp)", "i(vsink)", "v(x)"};
+    w.names = {"time", "i(vcc)", "i(vdd)", "i(vramp)", "i(vsink)", "v(x)", "i(vidle)", "i(vlate)"};
     const std::size_t n = 1001;
     w.cols.assign(w.names.size(), std::vector<double>(n));
     for (std::size_t i = 0; i < n; ++i) {
@@ -32,6 +34,8 @@ Wave make_wave() {
         w.cols[3][i] = -(1e-3 + 1e-3 * t / 10e-9);
         w.cols[4][i] = 1e-3;
         w.cols[5][i] = 0.5;
+        w.cols[6][i] = 0.0;
+        w.cols[7][i] = i > 500 ? -1e-3 : 0.0;
     }
     return w;
 }
@@ -89,6 +93,17 @@ TEST(energy_rejects_an_absorbing_supply_and_bad_input) {
     CHECK_THROWS(measure_energy(wave(), {}, 0, 10e-9, 16e9), "no --supply");
 }
 
+TEST(energy_rejects_a_supply_with_no_current) {
+    // A zero current gives zero power, which would pass a lone max: it must be an error.
+    CHECK_THROWS(measure_energy(wave(), {{"vcc", 2.5}, {"vidle", 1.2}}, 0, 10e-9, 16e9), "no current");
+    CHECK_THROWS(measure_energy(wave(), {{"vidle", 1.2}, {"vcc", 2.5}}, 0, 10e-9, 16e9), "no current");
+    // zero over the window only (the current flows after it)
+    CHECK_THROWS(measure_energy(wave(), {{"vlate", 1.2}}, 1e-9, 4.9e-9, 16e9), "no current");
+    // current in part of the window: measured, 1.2 V * 1 mA * (10 - 5.01 + 0.005) / 8 ns
+    const auto r = measure_energy(wave(), {{"vlate", 1.2}}, 2e-9, 10e-9, 16e9);
+    CHECK_NEAR(r.power_w, 1.2e-3 * (10 - 5.01 + 0.005) / 8, 1e-12);
+}
+
 TEST(energy_supply_labels) {
     CHECK_EQ(supply_label("i(xlane.vcc)"), std::string("xlane_vcc"));
     CHECK_EQ(supply_label("VDD"), std::string("vdd"));
@@ -123,6 +138,10 @@ TEST(cli_energy_exit_codes) {
     CHECK_EQ(r.code, 2);
     CHECK_EQ(r.out, std::string());
     CHECK(r.err.find("absorbs") != std::string::npos);
+    r = with({"--supply", "vcc:2.5", "--supply", "vidle:1.2"});
+    CHECK_EQ(r.code, 2);
+    CHECK_EQ(r.out, std::string());
+    CHECK(r.err.find("no current") != std::string::npos);
     CHECK_EQ(with({"--supply", "vcc"}).code, 2);
     CHECK_EQ(with({"--supply", "vcc:two"}).code, 2);
     CHECK_EQ(with({"--supply", "vnone:1.2"}).code, 2);

@@ -70,6 +70,26 @@ double two_humps(double u, const std::vector<double>& s, bool mirror) {
     return s[static_cast<std::size_t>(n)] * hump(w - std::floor(w), mirror);
 }
 
+// Two open runs of unequal length: v = s_n * g(phase) on slot n + 3, g through (0, 0),
+// (0.05, 0), (0.2, 0.10), (0.3, -0.05), (0.6, 0.15), (0.95, 0), (1, 0): g > 0 on
+// (0.05, 0.2667) and (0.375, 0.95), so the open runs are 0.2167 and 0.575 UI long (closed
+// for 0.1 UI around the bit boundary, where g = 0), the inner eye 2 g peaks at 300 mV at
+// 0.6. `mirror` (phase 1 - p) puts the long run first: (0.05, 0.625) and (0.7333, 0.95).
+double runs(double p, bool mirror) {
+    if (mirror) p = 1 - p;
+    const double xs[] = {0, 0.05, 0.2, 0.3, 0.6, 0.95, 1.0};
+    const double ys[] = {0, 0, 0.10, -0.05, 0.15, 0, 0};
+    for (int i = 0; i < 6; ++i)
+        if (p <= xs[i + 1]) return ys[i] + (p - xs[i]) / (xs[i + 1] - xs[i]) * (ys[i + 1] - ys[i]);
+    return 0;
+}
+double two_runs(double u, const std::vector<double>& s, bool mirror) {
+    const double w = u - 3;
+    long n = static_cast<long>(std::floor(w));
+    if (n < 0 || n >= static_cast<long>(s.size())) return 0;
+    return s[static_cast<std::size_t>(n)] * runs(w - std::floor(w), mirror);
+}
+
 // Closed eye: v = A*x(u) + 0.12*x(u-1) + 0.12*x(u-2), 0.3 UI edges, boundaries at
 // u = n + 2.2 (latency 2). Flat part [0.35, 1.05]: ones >= 0.2 - 0.24 = -0.04 V,
 // zeros <= +0.04 V: inner eye -80 mV, centre phase 0.7, never open.
@@ -150,6 +170,64 @@ TEST(eye_best_phase_picked_from_two_openings_in_both_orders) {
     CHECK_EQ(rb.latency, 3);
 }
 
+TEST(eye_width_is_the_longest_open_run_in_both_orders) {
+    const EyeBench a = make([](double u, const std::vector<double>& s) { return two_runs(u, s, false); });
+    const EyeResult ra = measure_eye(a.t, a.v, a.sent, cfg());
+    CHECK_NEAR(ra.width_ui, 0.575, 1.5 / 128);
+    CHECK_NEAR(ra.height, 0.300, 0.005);
+    CHECK_NEAR(ra.phase_ui, 0.60, 0.01);
+    CHECK_EQ(ra.latency, 3);
+    const EyeBench b = make([](double u, const std::vector<double>& s) { return two_runs(u, s, true); });
+    const EyeResult rb = measure_eye(b.t, b.v, b.sent, cfg());
+    CHECK_NEAR(rb.width_ui, 0.575, 1.5 / 128);
+    CHECK_NEAR(rb.height, 0.300, 0.005);
+    CHECK_NEAR(rb.phase_ui, 0.40, 0.01);
+    // the open phases of the folded eye: the long run is where the reported width says
+    std::size_t open_a = 0, open_b = 0;
+    for (const EyePoint& e : ra.folded) open_a += (e.min_ones > 0 && e.max_zeros < 0);
+    for (const EyePoint& e : rb.folded) open_b += (e.min_ones > 0 && e.max_zeros < 0);
+    CHECK_NEAR(static_cast<double>(open_a) / 128, 0.575 + 0.2167, 2.5 / 128);  // both runs
+    CHECK_NEAR(static_cast<double>(open_b) / 128, 0.575 + 0.2167, 2.5 / 128);
+}
+
+TEST(eye_crossing_nearest_the_middle) {
+    // v crosses 0 upward at t = 1, 4.2 and 8 and downward at 4.9 (rows every 0.1):
+    // nearest to tm = 5 among the upward ones is 4.2 (not the first or the last), and
+    // the downward one is 4.9; with tm = 6.5 the upward one nearest is 8.
+    std::vector<double> t, v;
+    auto f = [](double x) {
+        if (x < 1) return -1.0;
+        if (x < 4) return 1.0;
+        if (x < 4.2) return -1.0 + (x - 4) * 5;  // up through 0 at 4.2
+        if (x < 4.9) return 0.4;
+        if (x < 6) return -0.5;  // down at 4.9
+        if (x < 8) return -0.2;  // no crossing at 6: still below 0
+        return 1.0;
+    };
+    for (int i = 0; i <= 100; ++i) {
+        t.push_back(i * 0.1);
+        v.push_back(f(i * 0.1 + 1e-9));
+    }
+    double tc = 0;
+    CHECK(nearest_crossing(t, v, 0, 0, 10, true, 5, tc));
+    CHECK_NEAR(tc, 4.2, 0.051);
+    CHECK(nearest_crossing(t, v, 0, 0, 10, false, 5, tc));
+    CHECK_NEAR(tc, 4.9, 0.1);
+    CHECK(nearest_crossing(t, v, 0, 0, 10, true, 6.5, tc));
+    CHECK_NEAR(tc, 8.0, 0.1);
+    CHECK(nearest_crossing(t, v, 0, 0, 10, true, 1.5, tc));
+    CHECK_NEAR(tc, 1.0, 0.1);
+    // only the rows that start in [ta, tb) count
+    CHECK(nearest_crossing(t, v, 0, 4.5, 10, true, 5, tc));
+    CHECK_NEAR(tc, 8.0, 0.1);
+    CHECK(!nearest_crossing(t, v, 0, 8.5, 10, true, 9, tc));
+    // through the eye: the trapezoid eye's transitions sit at phase 0.3 of the slot, so
+    // the folded eye is cut there (its first phase is 0.3 plus half a bin)
+    const EyeBench& b = trapezoid_bench();
+    const EyeResult r0 = measure_eye(b.t, b.v, b.sent, cfg());
+    CHECK_NEAR(r0.folded.front().phase_ui, 0.30 + 0.5 / 128, 0.02);
+}
+
 TEST(eye_closed_by_isi_reports_negative_height) {
     const EyeBench b = make(closed);
     const EyeResult r = measure_eye(b.t, b.v, b.sent, cfg());
@@ -165,6 +243,13 @@ TEST(eye_circular_runs) {
     // wraps: indices 5, 6, 0, 1
     CHECK((longest_circular_run({true, true, false, false, true, true, true}) ==
            std::pair<std::size_t, std::size_t>{4, 5}));
+    // the same runs in the other order: the run of 3 comes first
+    CHECK((longest_circular_run({true, true, true, false, true, true, false}) ==
+           std::pair<std::size_t, std::size_t>{0, 3}));
+    CHECK((longest_circular_run({false, true, true, true, false, true, true, false, false}) ==
+           std::pair<std::size_t, std::size_t>{1, 3}));
+    CHECK((longest_circular_run({false, true, true, false, true, true, true, false, false}) ==
+           std::pair<std::size_t, std::size_t>{4, 3}));
     CHECK((longest_circular_run({false, false}) == std::pair<std::size_t, std::size_t>{0, 0}));
     CHECK((longest_circular_run({true, true, true}) == std::pair<std::size_t, std::size_t>{0, 3}));
 }
@@ -178,7 +263,15 @@ TEST(eye_errors_on_bad_input) {
     c.to = c.from + 0.5 * UI;
     CHECK_THROWS(measure_eye(b.t, b.v, b.sent, c), "no whole UI");
     std::vector<std::uint8_t> short_sent(b.sent.begin(), b.sent.begin() + 100);
-    CHECK_THROWS(measure_eye(b.t, b.v, short_sent, cfg()), "fall outside");
+    CHECK_THROWS(measure_eye(b.t, b.v, short_sent, cfg()), "too short");
+    // too short for the window (slots up to 279) although latencies 10..20 still fit:
+    // the true latency 5 would go untried, so it must be an error, not a closed eye
+    std::vector<std::uint8_t> s270(b.sent.begin(), b.sent.begin() + 270);
+    CHECK_THROWS(measure_eye(b.t, b.v, s270, cfg()), "too short");
+    std::vector<std::uint8_t> s280(b.sent.begin(), b.sent.begin() + 280);
+    CHECK_NEAR(measure_eye(b.t, b.v, s280, cfg()).height, 0.300, 0.0005);
+    std::vector<std::uint8_t> s279(b.sent.begin(), b.sent.begin() + 279);
+    CHECK_THROWS(measure_eye(b.t, b.v, s279, cfg()), "too short");
     std::vector<std::uint8_t> ones(300, 1);
     CHECK_THROWS(measure_eye(b.t, b.v, ones, cfg()), "no bit sent as 0");
     c = cfg();

@@ -141,6 +141,28 @@ TEST(prbs31_period_is_2_pow_31_minus_1) {
     CHECK(!back);
 }
 
+// PRBS15, x^15 + x^14 + 1, seed 1: b[k] = b[k-15] XOR b[k-14]; the seed gives b[-1] = 1
+// and b[-15..-2] = 0. b0..b12 = 0 (both taps are zero seed bits); b13 = b-2^b-1 = 1;
+// b14 = b-1^b0 = 1; b15..b26 = b(k-15)^b(k-14) over b0..b12 = 0; b27 = b12^b13 = 1;
+// b28 = b13^b14 = 0; b29 = b14^b15 = 1.
+TEST(prbs15_first_30_bits_from_seed_1_and_its_period) {
+    CHECK_EQ(bits_to_string(prbs_bits(15, 1, 30)), std::string("000000000000011000000000000101"));
+    Prbs g(15, 1);
+    int ones = 0, back_at = 0;
+    for (int k = 1; k <= 32767; ++k) {
+        ones += g.next();
+        if (g.state() == 1 && back_at == 0) back_at = k;
+    }
+    CHECK_EQ(back_at, 32767);
+    CHECK_EQ(ones, 16384);
+    const auto b = prbs_bits(15, 0x1234, 2000);
+    int bad = 0;
+    for (std::size_t k = 15; k < b.size(); ++k)
+        if (b[k] != (b[k - 15] ^ b[k - 14])) ++bad;
+    CHECK_EQ(bad, 0);
+    CHECK_THROWS(Prbs(15, 0x8000), "seed");
+}
+
 TEST(prbs_rejects_bad_order_and_seed) {
     CHECK_THROWS(Prbs(7, 0), "seed");
     CHECK_THROWS(Prbs(7, 0x80), "seed");

@@ -175,3 +175,52 @@ TEST(cli_pwl_writes_sources_and_bits) {
         CHECK_EQ(r.out, std::string());
     }
 }
+
+TEST(nrz_single_ended_levels_edges_and_skip) {
+    // PRBS15 from seed 1, bits 85..224 (skip 85), 500 ps UI, 60 ps edges, 0 / 1.2 V.
+    const std::vector<std::uint8_t> all = prbs_bits(15, 1, 225);
+    const std::vector<std::uint8_t> bits(all.begin() + 85, all.end());
+    const std::string bf = meas_test::tmp_path("nrz_bits.txt");
+    auto r = meas_test::run_cli({"nrz", "--order", "15", "--seed", "1", "--skip", "85", "--bits", "140",
+                                 "--ui", "500p", "--edge", "60p", "--low", "0", "--high", "1.2", "--name",
+                                 "d0", "--node", "sd0", "--bitsout", bf});
+    CHECK_EQ(r.code, 0);
+    CHECK_EQ(meas_test::read_text(bf), bits_to_string(bits) + "\n");
+    const auto src = parse_sources(r.out);
+    CHECK_EQ(src.size(), std::size_t{1});
+    CHECK_EQ(src[0].inst, std::string("Vd0"));
+    CHECK_EQ(src[0].node_p, std::string("sd0"));
+    CHECK_EQ(src[0].node_m, std::string("0"));
+    // mid-bit levels, and the crossing of 0.6 V exactly at each boundary k * ui
+    for (std::size_t k = 0; k < bits.size(); ++k) {
+        CHECK_NEAR(eval(src[0].pts, (k + 0.5) * 500e-12), bits[k] ? 1.2 : 0.0, 1e-12);
+        if (k > 0 && bits[k] != bits[k - 1]) {
+            CHECK_NEAR(eval(src[0].pts, k * 500e-12), 0.6, 1e-9);
+            CHECK_NEAR(eval(src[0].pts, k * 500e-12 - 30e-12), bits[k - 1] ? 1.2 : 0.0, 1e-9);
+            CHECK_NEAR(eval(src[0].pts, k * 500e-12 + 30e-12), bits[k] ? 1.2 : 0.0, 1e-9);
+        }
+    }
+    // a delay moves every boundary
+    r = meas_test::run_cli({"nrz", "--order", "15", "--seed", "1", "--skip", "85", "--bits", "140",
+                            "--ui", "500p", "--edge", "60p", "--low", "0", "--high", "1.2", "--delay",
+                            "62.5p", "--name", "d1", "--node", "sd1"});
+    CHECK_EQ(r.code, 0);
+    const auto s2 = parse_sources(r.out);
+    for (std::size_t k = 1; k < bits.size(); ++k)
+        if (bits[k] != bits[k - 1]) CHECK_NEAR(eval(s2[0].pts, k * 500e-12 + 62.5e-12), 0.6, 1e-9);
+    for (const auto& args : std::vector<std::vector<std::string>>{
+             {"nrz", "--order", "15", "--seed", "1", "--bits", "10", "--ui", "500p", "--edge", "60p",
+              "--low", "1.2", "--high", "0", "--name", "d0", "--node", "sd0"},
+             {"nrz", "--order", "15", "--seed", "1", "--bits", "10", "--ui", "500p", "--edge", "600p",
+              "--low", "0", "--high", "1.2", "--name", "d0", "--node", "sd0"},
+             {"nrz", "--order", "15", "--seed", "1", "--skip", "-1", "--bits", "10", "--ui", "500p",
+              "--edge", "60p", "--low", "0", "--high", "1.2", "--name", "d0", "--node", "sd0"},
+             {"nrz", "--order", "9", "--seed", "1", "--bits", "10", "--ui", "500p", "--edge", "60p",
+              "--low", "0", "--high", "1.2", "--name", "d0", "--node", "sd0"},
+             {"nrz", "--order", "15", "--seed", "1", "--bits", "10", "--ui", "500p", "--edge", "60p",
+              "--low", "0", "--high", "1.2", "--name", "d0", "--node", "a b"}}) {
+        r = meas_test::run_cli(args);
+        CHECK_EQ(r.code, 2);
+        CHECK_EQ(r.out, std::string());
+    }
+}

@@ -44,9 +44,28 @@ TEST(wave_rejects_garbled_files) {
     CHECK_THROWS(read_wave(case_file("empty.txt")), "empty file");
     CHECK_THROWS(read_wave(case_file("blank.txt")), "empty file");
     CHECK_THROWS(read_wave(case_file("truncated.txt")), "truncated.txt:6");
+    // cut inside the last field, where what is left still reads as a number (-3.0 of
+    // -3.00000000e-03) and the row has all its fields: only the missing line end shows it
+    CHECK_THROWS(read_wave(case_file("truncated_field.txt")), "truncated_field.txt:6: ");
+    CHECK_THROWS(read_wave(case_file("truncated_field.txt")), "no line end");
     CHECK_THROWS(read_wave(case_file("no_such_file.txt")), "cannot open");
     const Wave w = read_wave(case_file("repeated_name.txt"));
     CHECK_THROWS(w.column("v(a)"), "more than once");
+}
+
+TEST(wave_accepts_blanks_without_a_line_end_after_the_last_row) {
+    // Blanks after the last line end hold no field, so no field was cut.
+    const Wave w = read_wave(case_file("unterminated_blank.txt"));
+    CHECK_EQ(w.rows(), std::size_t{2});
+    CHECK_NEAR(w.column("a")[1], 2.0, 1e-15);
+}
+
+TEST(cli_refuses_a_file_cut_inside_its_last_field) {
+    auto r = meas_test::run_cli({"energy", "--wave", case_file("truncated_field.txt"), "--from", "0",
+                                 "--to", "40p", "--rate", "16g", "--supply", "vcc:1.2"});
+    CHECK_EQ(r.code, 2);
+    CHECK_EQ(r.out, std::string());
+    CHECK(r.err.find("no line end") != std::string::npos);
 }
 
 TEST(wave_error_names_file_and_line) {

@@ -73,6 +73,14 @@ StreamResult compare_stream(const std::vector<double>& sample_times,
         smax = std::max(smax, slot[k]);
     }
     const long long nsent = static_cast<long long>(sent.size());
+    // The sent bits must reach every sample's slot (latency 0, a path without delay, is
+    // a candidate): a shorter sequence would leave the right latency untried and count
+    // errors at another one.
+    if (smax > nsent - 1)
+        throw Error("bits: the sent bits are too short for the compared window: the samples "
+                    "reach slot " + std::to_string(smax) + " from t0, " +
+                    std::to_string(nsent) + " bits were sent (at least " +
+                    std::to_string(smax + 1) + " are needed)");
     // Valid L: smin - L >= 0 and smax - L <= nsent - 1.
     const long long lo = std::max<long long>(0, smax - nsent + 1);
     const long long hi = std::min<long long>(max_latency, smin);
@@ -96,6 +104,66 @@ StreamResult compare_stream(const std::vector<double>& sample_times,
     }
     r.latency = static_cast<int>(best_l);
     r.errors = best;
+    return r;
+}
+
+StreamResult compare_edge_stream(const std::vector<double>& sample_times,
+                                 const std::vector<std::uint8_t>& decisions,
+                                 const std::vector<std::uint8_t>& sent, double ui, double t0,
+                                 int max_latency) {
+    if (!(ui > 0)) throw Error("bits: --ui must be positive");
+    if (max_latency < 0) throw Error("bits: --max-latency must not be negative");
+    if (sample_times.empty()) throw Error("bits: no edge samples");
+    if (sample_times.size() != decisions.size()) throw Error("bits: sample count mismatch");
+    if (sent.size() < 2) throw Error("bits: fewer than two sent bits");
+    StreamResult r;
+    std::vector<double> x(sample_times.size());
+    for (std::size_t k = 0; k < x.size(); ++k) x[k] = (sample_times[k] - t0) / ui;
+    r.phase_ui = median_phase(x);
+    std::vector<long long> slot(x.size());
+    long long smin = std::numeric_limits<long long>::max();
+    long long smax = std::numeric_limits<long long>::min();
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        slot[k] = static_cast<long long>(std::floor(x[k] - r.phase_ui + 0.5));
+        smin = std::min(smin, slot[k]);
+        smax = std::max(smax, slot[k]);
+    }
+    const long long nsent = static_cast<long long>(sent.size());
+    // Sample k lies between bits slot - L and slot - L + 1: at L = 0 they must exist.
+    if (smax + 1 > nsent - 1)
+        throw Error("bits: the sent bits are too short for the compared window: the edge "
+                    "samples reach slot " + std::to_string(smax) + " from t0 (between bits " +
+                    std::to_string(smax) + " and " + std::to_string(smax + 1) + "), " +
+                    std::to_string(nsent) + " bits were sent");
+    const long long hi = std::min<long long>(max_latency, smin);
+    for (long long L = hi + 1; L <= max_latency; ++L)
+        r.skipped_latencies.push_back(static_cast<int>(L));
+    if (hi < 0)
+        throw Error("bits: edge samples fall before the first sent bit for every latency "
+                    "(sample slots from " + std::to_string(smin) + " from t0)");
+    std::size_t best = std::numeric_limits<std::size_t>::max();
+    std::size_t best_n = 0;
+    long long best_l = 0;
+    for (long long L = 0; L <= hi; ++L) {
+        std::size_t err = 0, n = 0;
+        for (std::size_t k = 0; k < slot.size(); ++k) {
+            const std::size_t a = static_cast<std::size_t>(slot[k] - L);
+            if (sent[a] != sent[a + 1]) continue;  // not determined
+            ++n;
+            if (decisions[k] != sent[a]) ++err;
+        }
+        if (err < best) {
+            best = err;
+            best_n = n;
+            best_l = L;
+        }
+    }
+    if (best_n == 0)
+        throw Error("bits: no edge sample lies between two equal sent bits (no determined "
+                    "edge to compare)");
+    r.latency = static_cast<int>(best_l);
+    r.errors = best;
+    r.samples = best_n;
     return r;
 }
 
@@ -140,6 +208,33 @@ BitsResult compare_bits(const Wave& wave, const std::vector<std::uint8_t>& sent,
                 bit_index.push_back(std::move(idx));
             }
             res.streams.push_back(std::move(s));
+        }
+    }
+    for (const BitsGroup& g : cfg.edge_groups) {
+        if (g.data.empty()) throw Error("bits: edge clock '" + g.clock + "' has no --edge-data");
+        const auto& clk = wave.column(g.clock);
+        const std::vector<Crossing> cr = rising_crossings(t, clk, cfg.threshold, cfg.settle);
+        if (cr.empty())
+            throw Error("bits: edge clock '" + g.clock + "' has no rising crossing of " +
+                        format_number(cfg.threshold) + " V after " + format_number(cfg.settle) +
+                        " s in " + wave.source);
+        std::vector<double> times(cr.size());
+        for (std::size_t k = 0; k < cr.size(); ++k) times[k] = cr[k].time;
+        for (const std::string& dname : g.data) {
+            const auto& d = wave.column(dname);
+            std::vector<std::uint8_t> dec(cr.size());
+            for (std::size_t k = 0; k < cr.size(); ++k) {
+                const std::size_t i = cr[k].row;
+                const double v = d[i] + cr[k].frac * (d[i + 1] - d[i]);
+                dec[k] = v > cfg.data_threshold ? 1 : 0;
+            }
+            StreamResult s =
+                compare_edge_stream(times, dec, sent, cfg.ui, cfg.t0, cfg.max_latency);
+            s.clock = g.clock;
+            s.data = dname;
+            res.edge_errors += s.errors;
+            res.edge_bits += s.samples;
+            res.edges.push_back(std::move(s));
         }
     }
     if (cfg.positions > 0) {

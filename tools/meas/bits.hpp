@@ -18,6 +18,15 @@
 // - positions P > 0: every stream must carry one position (n_k mod P the same for all
 //   its samples) and the streams' positions must be distinct and cover 0..P-1; when they
 //   are not, BitsResult::clash describes the clash (the command line then exits with 3).
+// - The sent bits must reach every sample's slot (latency 0 is a candidate); a shorter
+//   sequence is an Error, since it would leave the right latency untried.
+// - Edge streams (edge_groups): the edge sampler's outputs, each sample taken half a UI
+//   after a data sample, between two sent bits. Edge sample k gets its slot r_k as above
+//   (from its own median phase) and lies between sent bits n_k = r_k - L and n_k + 1.
+//   Where those two bits are equal, the edge is determined and must equal them; where
+//   they differ, the edge is not determined and is never counted. L is searched over
+//   0..max_latency for the fewest wrong determined edges (ties: the smallest L); the sent
+//   bits must reach bit r_k + 1 for every sample. Positions are not checked for edges.
 #pragma once
 
 #include <cstdint>
@@ -52,6 +61,7 @@ struct BitsConfig {
     int max_latency = 64;
     int positions = 0;          // 0: no position check
     std::vector<BitsGroup> groups;
+    std::vector<BitsGroup> edge_groups;  // edge streams (see above)
 };
 
 struct StreamResult {
@@ -69,6 +79,9 @@ struct BitsResult {
     std::vector<StreamResult> streams;
     std::size_t bit_errors = 0;
     std::size_t bits = 0;
+    std::vector<StreamResult> edges;  // samples = determined edges compared
+    std::size_t edge_errors = 0;
+    std::size_t edge_bits = 0;
     std::string clash;  // empty unless the position check failed
 };
 
@@ -77,6 +90,13 @@ StreamResult compare_stream(const std::vector<double>& sample_times,
                             const std::vector<std::uint8_t>& decisions,
                             const std::vector<std::uint8_t>& sent, double ui, double t0,
                             int max_latency);
+
+// One edge stream (the core of the edge comparison): `samples` of the result counts the
+// determined edges compared, `errors` the wrong ones.
+StreamResult compare_edge_stream(const std::vector<double>& sample_times,
+                                 const std::vector<std::uint8_t>& decisions,
+                                 const std::vector<std::uint8_t>& sent, double ui, double t0,
+                                 int max_latency);
 
 // Circular median of the fractional parts of x, in [0, 1).
 double median_phase(const std::vector<double>& x);

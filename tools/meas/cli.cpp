@@ -10,24 +10,35 @@
 #include "bits.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "margin.hpp"
 #include "prbs.hpp"
 #include "pwl.hpp"
 #include "util.hpp"
 #include "wave.hpp"
+#include "words.hpp"
+#include "stress.hpp"
 
 namespace obrix::meas {
 
 const char* const usage_text =
     "usage: obrix-meas SUBCOMMAND OPTIONS\n"
-    "  prbs   --order 7|31 --seed S --bits N\n"
-    "  pwl    --order 7|31 --seed S --bits N --ui T --edge T --vcm V --vdiff V\n"
+    "  prbs   --order 7|15|31 --seed S --bits N\n"
+    "  pwl    --order 7|15|31 --seed S --bits N --ui T --edge T --vcm V --vdiff V\n"
     "         [--delay T] [--lead first|idle] --name NAME --nodes \"NP NN\" [--bitsout FILE]\n"
     "  bits   --wave FILE --sent FILE --ui T --t0 T --settle T --threshold V\n"
     "         --clock NAME --data NAME[,NAME...] [--clock NAME --data ...]\n"
+    "         [--edge-clock NAME --edge-data NAME[,NAME...] ...]\n"
     "         [--data-threshold V] [--positions N] [--max-latency K]\n"
     "  eye    --wave FILE --p NAME --n NAME --sent FILE --ui T --t0 T --from T --to T\n"
     "         [--max-latency K] [--bins B] [--csv FILE]\n"
     "  energy --wave FILE --from T --to T --rate BITS_PER_S --supply NAME:VOLTS [--supply ...]\n"
+    "  nrz    --order 7|15|31 --seed S [--skip K] --bits N --ui T --edge T --low V --high V\n"
+    "         [--delay T] --name NAME --node NODE [--bitsout FILE]\n"
+    "  words  --wave FILE --clock NAME --sample-on rising|falling --threshold V --guard V\n"
+    "         --first T --period T --window T --count M --bit-offset K\n"
+    "         --stream SENTFILE=NAME[,NAME...] [--stream ...]\n"
+    "  margin --wave FILE --p NAME --n NAME --sent FILE --ui T --t0 T --from T --to T\n"
+    "         --clock NAME --even-offset-mv MV --odd-offset-mv MV [--max-latency K]\n"
     "Numbers may carry a SPICE scale suffix (62.5p, 1n, 16g). Exit: 0 ok, 2 error, 3 position clash.\n"
     "Definitions: tools/meas/README.md.\n";
 
@@ -91,7 +102,12 @@ std::vector<std::uint8_t> prbs_from(const Lookup& o) {
     const std::uint64_t seed = parse_unsigned(o.str("seed"), o.cmd + " --seed");
     const long long n = o.integer("bits");
     if (n < 1 || n > 100000000) throw Error(o.cmd + ": --bits must be in 1..100000000");
-    return prbs_bits(static_cast<int>(order), seed, static_cast<std::size_t>(n));
+    const long long skip = o.integer("skip", 0);
+    if (skip < 0 || skip > 100000000) throw Error(o.cmd + ": --skip must be in 0..100000000");
+    std::vector<std::uint8_t> bits =
+        prbs_bits(static_cast<int>(order), seed, static_cast<std::size_t>(skip + n));
+    bits.erase(bits.begin(), bits.begin() + skip);
+    return bits;
 }
 
 int cmd_prbs(const std::vector<std::string>& args, std::ostream& out) {
@@ -132,12 +148,27 @@ int cmd_pwl(const std::vector<std::string>& args, std::ostream& out) {
     return 0;
 }
 
+int cmd_nrz(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(args,
+                                       {"order", "seed", "skip", "bits", "ui", "edge", "low", "high",
+                                        "delay", "name", "node", "bitsout"},
+                                       {});
+    const Lookup o{opts, "nrz"};
+    const std::vector<std::uint8_t> bits = prbs_from(o);
+    const std::string text =
+        nrz_netlist(bits, o.num("ui"), o.num("edge"), o.num("delay", 0.0), o.num("low"),
+                    o.num("high"), o.str("name"), o.str("node"));
+    if (o.has("bitsout")) write_bits_file(o.str("bitsout"), bits);
+    out << text;
+    return 0;
+}
+
 int cmd_bits(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     const Options opts = parse_options(args,
                                        {"wave", "sent", "ui", "t0", "settle", "threshold",
                                         "data-threshold", "clock", "data", "positions",
-                                        "max-latency"},
-                                       {"clock", "data"});
+                                        "max-latency", "edge-clock", "edge-data"},
+                                       {"clock", "data", "edge-clock", "edge-data"});
     const Lookup o{opts, "bits"};
     BitsConfig cfg;
     cfg.ui = o.num("ui");
@@ -151,30 +182,40 @@ int cmd_bits(const std::vector<std::string>& args, std::ostream& out, std::ostre
     const long long p = o.integer("positions", 0);
     if (p < 0 || p > 4096) throw Error("bits: --positions must be in 1..4096");
     cfg.positions = static_cast<int>(p);
-    for (const auto& [key, value] : opts) {
-        if (key == "clock") {
-            if (!cfg.groups.empty() && cfg.groups.back().data.empty())
-                throw Error("bits: --clock " + cfg.groups.back().clock + " has no --data");
-            cfg.groups.push_back({value, {}});
-        } else if (key == "data") {
-            if (cfg.groups.empty()) throw Error("bits: --data before any --clock");
-            if (!cfg.groups.back().data.empty())
-                throw Error("bits: two --data after --clock " + cfg.groups.back().clock +
-                            " (list the columns as one comma-separated --data)");
-            std::size_t s = 0;
-            while (true) {
-                const std::size_t e = value.find(',', s);
-                const std::string name = value.substr(s, e == std::string::npos ? e : e - s);
-                if (name.empty()) throw Error("bits: empty name in --data '" + value + "'");
-                cfg.groups.back().data.push_back(name);
-                if (e == std::string::npos) break;
-                s = e + 1;
-            }
+    // --clock/--data and --edge-clock/--edge-data groups, each list after its clock
+    auto add_list = [](std::vector<BitsGroup>& groups, const std::string& ck, const std::string& dk,
+                       const std::string& value) {
+        if (groups.empty()) throw Error("bits: --" + dk + " before any --" + ck);
+        if (!groups.back().data.empty())
+            throw Error("bits: two --" + dk + " after --" + ck + " " + groups.back().clock +
+                        " (list the columns as one comma-separated --" + dk + ")");
+        std::size_t s = 0;
+        while (true) {
+            const std::size_t e = value.find(',', s);
+            const std::string name = value.substr(s, e == std::string::npos ? e : e - s);
+            if (name.empty()) throw Error("bits: empty name in --" + dk + " '" + value + "'");
+            groups.back().data.push_back(name);
+            if (e == std::string::npos) break;
+            s = e + 1;
         }
+    };
+    auto add_clock = [](std::vector<BitsGroup>& groups, const std::string& ck,
+                        const std::string& dk, const std::string& value) {
+        if (!groups.empty() && groups.back().data.empty())
+            throw Error("bits: --" + ck + " " + groups.back().clock + " has no --" + dk);
+        groups.push_back({value, {}});
+    };
+    for (const auto& [key, value] : opts) {
+        if (key == "clock") add_clock(cfg.groups, "clock", "data", value);
+        else if (key == "data") add_list(cfg.groups, "clock", "data", value);
+        else if (key == "edge-clock") add_clock(cfg.edge_groups, "edge-clock", "edge-data", value);
+        else if (key == "edge-data") add_list(cfg.edge_groups, "edge-clock", "edge-data", value);
     }
     if (cfg.groups.empty()) throw Error("bits: missing --clock");
     if (cfg.groups.back().data.empty())
         throw Error("bits: --clock " + cfg.groups.back().clock + " has no --data");
+    if (!cfg.edge_groups.empty() && cfg.edge_groups.back().data.empty())
+        throw Error("bits: --edge-clock " + cfg.edge_groups.back().clock + " has no --edge-data");
     const std::string wave_path = o.str("wave");
     const std::string sent_path = o.str("sent");
     const Wave wave = read_wave(wave_path);
@@ -207,6 +248,26 @@ int cmd_bits(const std::vector<std::string>& args, std::ostream& out, std::ostre
         figure(out, "bits_" + n, static_cast<long long>(s.samples));
         figure(out, "phase_ui_" + n, s.phase_ui);
         if (cfg.positions > 0) figure(out, "position_" + n, static_cast<long long>(s.position));
+    }
+    if (!cfg.edge_groups.empty()) {
+        for (std::size_t i = 0; i < r.edges.size(); ++i) {
+            const StreamResult& s = r.edges[i];
+            if (s.errors > 0 && !s.skipped_latencies.empty())
+                err << "obrix-meas bits: note: edge stream " << i << " (" << s.data << ") has "
+                    << s.errors << " errors at latency " << s.latency << "; latencies "
+                    << s.skipped_latencies.size() << " of 0.." << cfg.max_latency
+                    << " were not tried as they map samples before the first sent bit\n";
+        }
+        figure(out, "edge_errors", static_cast<long long>(r.edge_errors));
+        figure(out, "edge_bits", static_cast<long long>(r.edge_bits));
+        for (std::size_t i = 0; i < r.edges.size(); ++i) {
+            const StreamResult& s = r.edges[i];
+            const std::string n = std::to_string(i);
+            figure(out, "edge_latency_" + n, static_cast<long long>(s.latency));
+            figure(out, "edge_errors_" + n, static_cast<long long>(s.errors));
+            figure(out, "edge_bits_" + n, static_cast<long long>(s.samples));
+            figure(out, "edge_phase_ui_" + n, s.phase_ui);
+        }
     }
     return 0;
 }
@@ -256,6 +317,109 @@ int cmd_eye(const std::vector<std::string>& args, std::ostream& out) {
     return 0;
 }
 
+int cmd_words(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    const Options opts = parse_options(args,
+                                       {"wave", "clock", "sample-on", "threshold", "guard", "first",
+                                        "period", "window", "count", "bit-offset", "stream"},
+                                       {"stream"});
+    const Lookup o{opts, "words"};
+    WordsConfig cfg;
+    cfg.clock = o.str("clock");
+    const std::string on = o.str("sample-on");
+    if (on != "falling" && on != "rising")
+        throw Error("words: --sample-on must be 'falling' or 'rising', not '" + on + "'");
+    cfg.falling = on == "falling";
+    cfg.threshold = o.num("threshold");
+    cfg.guard = o.num("guard");
+    cfg.first = o.num("first");
+    cfg.period = o.num("period");
+    cfg.window = o.num("window");
+    const long long count = o.integer("count");
+    if (count < 1 || count > 1000000) throw Error("words: --count must be in 1..1000000");
+    cfg.count = static_cast<int>(count);
+    cfg.bit_offset = o.integer("bit-offset");
+    for (const auto& [key, value] : opts) {
+        if (key != "stream") continue;
+        const std::size_t eq = value.rfind('=');
+        if (eq == std::string::npos || eq == 0 || eq + 1 == value.size())
+            throw Error("words: --stream '" + value + "' is not SENTFILE=NAME[,NAME...]");
+        WordStream st;
+        st.name = value.substr(0, eq);
+        const std::string list = value.substr(eq + 1);
+        std::size_t s = 0;
+        while (true) {
+            const std::size_t e = list.find(',', s);
+            const std::string name = list.substr(s, e == std::string::npos ? e : e - s);
+            if (name.empty()) throw Error("words: empty name in --stream '" + value + "'");
+            st.columns.push_back(name);
+            if (e == std::string::npos) break;
+            s = e + 1;
+        }
+        cfg.streams.push_back(std::move(st));
+    }
+    if (cfg.streams.empty()) throw Error("words: missing --stream");
+    const Wave wave = read_wave(o.str("wave"));
+    for (WordStream& st : cfg.streams) st.sent = read_bits_file(st.name);
+    const WordsResult r = compare_words(wave, cfg);
+    for (int m : r.missing_words)
+        err << "obrix-meas words: word " << m << ": no " << on << " crossing of " << cfg.clock
+            << " in " << format_number(cfg.first + (m - 1) * cfg.period) << " to "
+            << format_number(cfg.first + (m - 1) * cfg.period + cfg.window)
+            << " s: its bits count as errors\n";
+    figure(out, "bit_errors", static_cast<long long>(r.bit_errors));
+    figure(out, "bits", static_cast<long long>(r.bits));
+    figure(out, "words", static_cast<long long>(r.words_read));
+    for (std::size_t i = 0; i < cfg.streams.size(); ++i) {
+        const std::string n = std::to_string(i);
+        figure(out, "errors_" + n, static_cast<long long>(r.stream_errors[i]));
+        figure(out, "bits_" + n, static_cast<long long>(r.stream_bits[i]));
+    }
+    return 0;
+}
+
+int cmd_margin(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(args,
+                                       {"wave", "p", "n", "sent", "ui", "t0", "from", "to", "clock",
+                                        "threshold", "even-offset-mv", "odd-offset-mv",
+                                        "max-latency"},
+                                       {});
+    const Lookup o{opts, "margin"};
+    MarginConfig cfg;
+    cfg.ui = o.num("ui");
+    cfg.t0 = o.num("t0");
+    cfg.from = o.num("from");
+    cfg.to = o.num("to");
+    cfg.threshold = o.num("threshold", 0.0);
+    cfg.even_offset = o.num("even-offset-mv") * 1e-3;
+    cfg.odd_offset = o.num("odd-offset-mv") * 1e-3;
+    const long long k = o.integer("max-latency", 64);
+    if (k < 0 || k > 1000000) throw Error("margin: --max-latency must be in 0..1000000");
+    cfg.max_latency = static_cast<int>(k);
+    const std::string pname = o.str("p"), nname = o.str("n"), cname = o.str("clock");
+    const Wave wave = read_wave(o.str("wave"));
+    const auto& p = wave.column(pname);
+    const auto& n = wave.column(nname);
+    const auto& clk = wave.column(cname);
+    if (wave.index(pname) == wave.index(nname))
+        throw Error("margin: --p and --n are the same column");
+    if (wave.index(cname) == wave.index(pname) || wave.index(cname) == wave.index(nname))
+        throw Error("margin: --clock is the column of --p or --n");
+    const std::vector<std::uint8_t> sent = read_bits_file(o.str("sent"));
+    std::vector<double> v(p.size());
+    for (std::size_t i = 0; i < v.size(); ++i) v[i] = p[i] - n[i];
+    const MarginResult r = measure_margin(wave.time(), v, clk, sent, cfg);
+    figure(out, "margin_mv", r.margin * 1e3);
+    figure(out, "margin_even_mv", r.even.margin * 1e3);
+    figure(out, "margin_odd_mv", r.odd.margin * 1e3);
+    figure(out, "margin_decisions_even", static_cast<long long>(r.even.decisions));
+    figure(out, "margin_decisions_odd", static_cast<long long>(r.odd.decisions));
+    figure(out, "margin_worst_even_ns", r.even.worst_time * 1e9);
+    figure(out, "margin_worst_odd_ns", r.odd.worst_time * 1e9);
+    figure(out, "margin_latency_ui", static_cast<long long>(r.latency));
+    figure(out, "margin_phase_ui", r.phase_ui);
+    return 0;
+}
+
 int cmd_energy(const std::vector<std::string>& args, std::ostream& out) {
     const Options opts = parse_options(args, {"wave", "from", "to", "rate", "supply"}, {"supply"});
     const Lookup o{opts, "energy"};
@@ -300,6 +464,10 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         else if (cmd == "bits") rc = cmd_bits(args, buf, err);
         else if (cmd == "eye") rc = cmd_eye(args, buf);
         else if (cmd == "energy") rc = cmd_energy(args, buf);
+        else if (cmd == "nrz") rc = cmd_nrz(args, buf);
+        else if (cmd == "words") rc = cmd_words(args, buf, err);
+        else if (cmd == "margin") rc = cmd_margin(args, buf);
+        else if (cmd == "stress") rc = cmd_stress(args, buf, err);
         else {
             err << "obrix-meas: unknown subcommand '" << cmd << "'\n" << usage_text;
             return 2;

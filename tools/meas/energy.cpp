@@ -35,6 +35,19 @@ double mean_over(const std::vector<double>& t, const std::vector<double>& y, dou
     return area / (to - from);
 }
 
+bool carries_current(const std::vector<double>& t, const std::vector<double>& y, double from,
+                     double to) {
+    if (t.size() < 2 || y.size() != t.size()) throw Error("energy: bad waveform");
+    if (interpolate(t, y, from) != 0 || interpolate(t, y, to) != 0) return true;
+    const std::size_t a =
+        static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), from) - t.begin());
+    const std::size_t b =
+        static_cast<std::size_t>(std::lower_bound(t.begin(), t.end(), to) - t.begin());
+    for (std::size_t i = a; i < b; ++i)
+        if (y[i] != 0) return true;
+    return false;
+}
+
 std::string supply_label(const std::string& name) {
     std::string s = to_lower(name);
     if (s.size() > 3 && s.compare(0, 2, "i(") == 0 && s.back() == ')') s = s.substr(2, s.size() - 3);
@@ -58,7 +71,13 @@ EnergyResult measure_energy(const Wave& wave, const std::vector<Supply>& supplie
         p.column = wave.names[c];
         for (const SupplyPower& q : r.supplies)
             if (q.label == p.label) throw Error("energy: supply '" + s.name + "' given twice");
-        p.power_w = -s.volts * mean_over(wave.time(), wave.cols[c], from, to);
+        const double mean = mean_over(wave.time(), wave.cols[c], from, to);  // checks the window
+        if (!carries_current(wave.time(), wave.cols[c], from, to))
+            throw Error("energy: supply '" + s.name + "' (column " + p.column +
+                        ") carries no current over " + format_number(from) + " to " +
+                        format_number(to) +
+                        " s (every value is 0): the wrong source, or a block left unsupplied");
+        p.power_w = -s.volts * mean;
         if (p.power_w < 0)
             throw Error("energy: supply '" + s.name + "' (column " + p.column + ", " +
                         format_number(s.volts) + " V) absorbs " +

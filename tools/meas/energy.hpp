@@ -6,7 +6,9 @@
 //     power = -V * mean(I),  mean(I) = (1/(to - from)) * integral of I over [from, to],
 // integrated by the trapezoidal rule with the end points interpolated linearly.
 // A supply whose power comes out negative (it absorbs power) is an Error: it signals a
-// swapped sign or a wrong source.
+// swapped sign or a wrong source. So is a supply whose current is exactly 0 at every row
+// of the window and at its interpolated ends (it carries no current): its power of 0 would
+// pass a lone max silently.
 #pragma once
 
 #include <string>
@@ -19,6 +21,11 @@ namespace obrix::meas {
 // Mean of y over [from, to] (trapezoidal; from < to, both inside the waveform).
 double mean_over(const std::vector<double>& t, const std::vector<double>& y, double from,
                  double to);
+
+// True when y is not exactly 0 somewhere in [from, to] (rows inside and interpolated
+// ends; the window must lie inside the waveform).
+bool carries_current(const std::vector<double>& t, const std::vector<double>& y, double from,
+                     double to);
 
 struct Supply {
     std::string name;  // column or source name, looked up as NameKind::Current

@@ -36,6 +36,28 @@ std::pair<std::size_t, std::size_t> longest_circular_run(const std::vector<bool>
     return {best_start, best_len};
 }
 
+bool nearest_crossing(const std::vector<double>& t, const std::vector<double>& v, double level,
+                      double ta, double tb, bool rising, double tm, double& tc) {
+    if (t.size() < 2 || v.size() != t.size()) throw Error("eye: bad waveform");
+    std::size_t i =
+        static_cast<std::size_t>(std::lower_bound(t.begin(), t.end(), ta) - t.begin());
+    bool found = false;
+    double best_d = std::numeric_limits<double>::infinity();
+    for (; i + 1 < t.size() && t[i] < tb; ++i) {
+        const double y0 = v[i] - level, y1 = v[i + 1] - level;
+        const bool hit = rising ? (y0 < 0 && y1 >= 0) : (y0 > 0 && y1 <= 0);
+        if (!hit) continue;
+        const double c = t[i] + (t[i + 1] - t[i]) * (y0 / (y0 - y1));
+        const double d = std::fabs(c - tm);
+        if (d < best_d) {
+            best_d = d;
+            tc = c;
+            found = true;
+        }
+    }
+    return found;
+}
+
 EyeResult measure_eye(const std::vector<double>& t, const std::vector<double>& v,
                       const std::vector<std::uint8_t>& sent, const EyeConfig& cfg) {
     if (!(cfg.ui > 0)) throw Error("eye: --ui must be positive");
@@ -70,6 +92,12 @@ EyeResult measure_eye(const std::vector<double>& t, const std::vector<double>& v
             mean += val;
         }
     mean /= static_cast<double>(M * B);
+    // The sent bits must reach every slot of the window at latency 0 (a candidate): a
+    // shorter sequence would leave the right latency untried.
+    if (m_hi > nsent - 1)
+        throw Error("eye: the sent bits are too short for the window: its UI slots reach " +
+                    std::to_string(m_hi) + " from t0, " + std::to_string(nsent) +
+                    " bits were sent (at least " + std::to_string(m_hi + 1) + " are needed)");
     const long long l_lo = std::max<long long>(0, m_hi - nsent + 1);
     const long long l_hi = std::min<long long>(cfg.max_latency, m_lo);
     if (l_lo > l_hi)
@@ -126,22 +154,9 @@ EyeResult measure_eye(const std::vector<double>& t, const std::vector<double>& v
             if (b1 == b2) continue;
             const double ua = static_cast<double>(n + L0) + c - 1, ub = ua + 1;
             const double ta = cfg.t0 + ua * cfg.ui, tb = cfg.t0 + ub * cfg.ui;
-            std::size_t i = static_cast<std::size_t>(
-                std::lower_bound(t.begin(), t.end(), ta) - t.begin());
-            double best_u = 0, best_d = std::numeric_limits<double>::infinity();
-            for (; i + 1 < t.size() && t[i] < tb; ++i) {
-                const double y0 = v[i] - mid, y1 = v[i + 1] - mid;
-                const bool hit = b2 ? (y0 < 0 && y1 >= 0) : (y0 > 0 && y1 <= 0);
-                if (!hit) continue;
-                const double tc = t[i] + (t[i + 1] - t[i]) * (y0 / (y0 - y1));
-                const double uc = (tc - cfg.t0) / cfg.ui;
-                const double d = std::fabs(uc - (ua + 0.5));
-                if (d < best_d) {
-                    best_d = d;
-                    best_u = uc;
-                }
-            }
-            if (best_d < 1) cross.push_back(best_u - static_cast<double>(n + L0));
+            double tc = 0;
+            if (nearest_crossing(t, v, mid, ta, tb, b2 != 0, 0.5 * (ta + tb), tc))
+                cross.push_back((tc - cfg.t0) / cfg.ui - static_cast<double>(n + L0));
         }
     }
     // Bit n's UI runs from u = n + L0 + s to n + L0 + s + 1.

@@ -63,6 +63,13 @@ struct EyeResult {
 EyeResult measure_eye(const std::vector<double>& t, const std::vector<double>& v,
                       const std::vector<std::uint8_t>& sent, const EyeConfig& cfg);
 
+// The crossing of v through `level` in one direction (rising: a row pair with
+// v[i] < level <= v[i+1]; falling: v[i] > level >= v[i+1]), time interpolated linearly,
+// over the row pairs that start in [ta, tb), nearest to tm (the first of equals). Returns
+// false when there is none. Step 2 uses it with tm halfway between the two bit centres.
+bool nearest_crossing(const std::vector<double>& t, const std::vector<double>& v, double level,
+                      double ta, double tb, bool rising, double tm, double& tc);
+
 // Longest circular run of true flags: (start, length); (0, 0) when there is none and
 // (0, size) when all are true. Ties: the first run met going round from the first false.
 std::pair<std::size_t, std::size_t> longest_circular_run(const std::vector<bool>& flags);

@@ -9,8 +9,9 @@ namespace obrix::meas {
 
 Prbs::Prbs(int order, std::uint64_t seed) : order_(order), tap_(0), mask_(0), state_(seed) {
     if (order == 7) tap_ = 6;
+    else if (order == 15) tap_ = 14;
     else if (order == 31) tap_ = 28;
-    else throw Error("PRBS order must be 7 or 31, not " + std::to_string(order));
+    else throw Error("PRBS order must be 7, 15 or 31, not " + std::to_string(order));
     mask_ = (std::uint64_t{1} << order) - 1;
     if (seed == 0 || seed > mask_)
         throw Error("PRBS" + std::to_string(order) + " seed must be in 1.." +

@@ -3,7 +3,7 @@
 // Form: a Fibonacci LFSR over the last `order` output bits. With polynomial
 // x^order + x^tap + 1 the output sequence obeys
 //     b[k] = b[k - order] XOR b[k - tap]
-// (PRBS7: order 7, tap 6; PRBS31: order 31, tap 28).
+// (PRBS7: order 7, tap 6; PRBS15: order 15, tap 14; PRBS31: order 31, tap 28).
 // The state is an integer of `order` bits; bit 0 holds the most recent bit b[k-1] and
 // bit (order-1) the oldest, b[k-order]. One step computes
 //     new = ((state >> (order-1)) ^ (state >> (tap-1))) & 1
@@ -21,7 +21,7 @@ namespace obrix::meas {
 
 class Prbs {
 public:
-    // order 7 or 31; seed nonzero and below 2^order. Anything else is an Error.
+    // order 7, 15 or 31; seed nonzero and below 2^order. Anything else is an Error.
     Prbs(int order, std::uint64_t seed);
 
     // Next output bit (0 or 1).

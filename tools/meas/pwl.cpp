@@ -88,4 +88,15 @@ std::string pwl_netlist(const std::vector<std::uint8_t>& bits, const PwlConfig& 
     return out.str();
 }
 
+std::string nrz_netlist(const std::vector<std::uint8_t>& bits, double ui, double edge,
+                        double delay, double low, double high, const std::string& name,
+                        const std::string& node) {
+    if (!valid_token(name)) throw Error("nrz: --name must be one word");
+    if (!valid_token(node)) throw Error("nrz: --node must be one node name");
+    if (!(high > low)) throw Error("nrz: --high must be above --low");
+    std::ostringstream out;
+    write_source(out, "V" + name, node, pwl_points(bits, ui, edge, delay, high, low));
+    return out.str();
+}
+
 }  // namespace obrix::meas

@@ -44,4 +44,11 @@ std::vector<std::pair<double, double>> pwl_points(const std::vector<std::uint8_t
 // The two source lines with '+' continuation lines, ending in a newline.
 std::string pwl_netlist(const std::vector<std::uint8_t>& bits, const PwlConfig& cfg);
 
+// One single-ended NRZ source `V<name> node 0 PWL(...)` (the command line's `nrz`): `high`
+// for a 1 and `low` for a 0, with the timing of pwl_points (no idle lead). For a CMOS
+// level stream, as the deserialiser bench drives through its own source resistor.
+std::string nrz_netlist(const std::vector<std::uint8_t>& bits, double ui, double edge,
+                        double delay, double low, double high, const std::string& name,
+                        const std::string& node);
+
 }  // namespace obrix::meas

@@ -126,6 +126,12 @@ Wave parse_wave(std::string_view text, const std::string& source) {
             ++field;
             q = r.ptr;
         }
+        // ngspice ends every row with a line end. A last row without one was cut off,
+        // perhaps inside its last field, where what is left can still read as a number.
+        if (field != 0 && eol == end)
+            throw Error(where(source, line) +
+                        "the last row has no line end: the file was cut off (a cut last "
+                        "field can still read as a number)");
         if (field != 0 && field != ncols)
             throw Error(where(source, line) + "short row: " + std::to_string(field) +
                         " fields, the header has " + std::to_string(ncols));

@@ -5,8 +5,10 @@
 // one row of numbers per time point, as many fields as names. Blank lines are skipped.
 // Every one of these is an Error: missing or empty file, no header, first name not
 // `time`, a repeated name, no data rows (at least two are needed), a row with fewer or
-// more fields than the header, a field that is not a number, a NaN or infinity, and a
-// time that does not increase strictly from row to row. The time step need not be uniform.
+// more fields than the header, a field that is not a number, a NaN or infinity, a time
+// that does not increase strictly from row to row, and a last row without a line end
+// (ngspice ends every row with one: a file cut inside its last field can still read as
+// numbers; blanks after the last line end are accepted). The time step need not be uniform.
 #pragma once
 
 #include <string>

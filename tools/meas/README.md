@@ -1,8 +1,10 @@
 # obrix-meas
 
 `obrix-meas` turns ngspice waveforms into the figures that the Obrix benches report:
-bit errors at the demultiplexer outputs, the eye at the CTLE output, and supply power
-and energy per bit. It also writes the PRBS stimulus. It is product code: the benches
+bit errors at the demultiplexer outputs (data streams, and the determined edges of the
+edge streams), the eye and the samplers' margin at the CTLE output, the deserialiser's
+words, and supply power and energy per bit. It also writes the PRBS stimulus (`pwl`
+for the differential transmitter, `nrz` for single-ended CMOS streams). It is product code: the benches
 run it after ngspice, and the C++ model can link the same library.
 
 - Sources: `tools/meas/` (C++17, standard library only). Tests: `tests/meas/`, with
@@ -16,7 +18,8 @@ run it after ngspice, and the C++ model can link the same library.
   then adds its own error line after it). `NGSPICE=...` names the simulator of the
   round-trip test (default `ngspice` on PATH).
 - Library use: `-I tools/meas -L BUILD/lib -lobrix_meas`; headers `prbs.hpp`,
-  `wave.hpp`, `bits.hpp`, `eye.hpp`, `energy.hpp`, `pwl.hpp`, `util.hpp`, all in
+  `wave.hpp`, `bits.hpp`, `eye.hpp`, `energy.hpp`, `pwl.hpp`, `words.hpp`, `margin.hpp`,
+  `util.hpp`, all in
   namespace `obrix::meas`. Errors are thrown as `obrix::meas::Error`. Each header
   states the definitions it implements; this page repeats them.
 
@@ -31,7 +34,7 @@ measurement succeeded. Messages go to stderr.
 | code | meaning |
 |------|---------|
 | 0 | figures printed |
-| 2 | any error: unknown subcommand or option, missing or repeated option, bad number, missing or garbled input file, missing column, a measurement that cannot be made (clock with no edges, sent bits too short, window outside the waveform, a supply that absorbs power). Message on stderr, nothing on stdout. |
+| 2 | any error: unknown subcommand or option, missing or repeated option, bad number, missing or garbled input file, missing column, a measurement that cannot be made (clock with no edges, sent bits too short for the compared window, window outside the waveform, a supply that absorbs power or carries no current, no determined edge). Message on stderr, nothing on stdout. |
 | 3 | `bits --positions`: the streams do not carry distinct bit positions covering 0..N-1 (a wiring error). The clash and each stream's latency, errors and position go to stderr, nothing to stdout. |
 
 **Numbers.** Plain decimals or exponents (`62.5e-12`), optionally with one SPICE
@@ -53,8 +56,11 @@ non-blank line is one row with exactly as many numbers as names. Each of these i
 error (exit 2), with the file (and the line, where there is one) in the message: missing or empty file, a header
 name that looks like a number (no `wr_vecnames`), first column not `time`, fewer
 than two data rows, a short row, a row with extra fields, a field that is not a
-number (also a number cut off at the end of a truncated file), NaN or infinity, and
-a time that does not increase strictly. The time step need not be uniform: sampling
+number (also a number cut off at the end of a truncated file), NaN or infinity, a
+time that does not increase strictly, and a last row without a line end. ngspice ends
+every row with one, so a last row without it was cut off, perhaps inside its last field
+(`-3.0` left of `-3.00000000e-03` still reads as a number); blanks after the last line
+end hold no field and are accepted. The time step need not be uniform: sampling
 uses linear interpolation between rows, power the trapezoidal rule.
 
 **Column names** are matched ignoring case (ngspice writes lower case). A name given
@@ -71,13 +77,13 @@ line ends are skipped, any other character is an error, and an empty file is an 
 ## prbs
 
 ```
-obrix-meas prbs --order 7|31 --seed S --bits N
+obrix-meas prbs --order 7|15|31 --seed S --bits N
 ```
 
 Prints N bits (1 to 10^8) as one line of `0`/`1`.
 
 Form: a Fibonacci LFSR over the last `order` output bits. With polynomial
-x^order + x^tap + 1 (PRBS7: x^7 + x^6 + 1; PRBS31: x^31 + x^28 + 1) the output obeys
+x^order + x^tap + 1 (PRBS7: x^7 + x^6 + 1; PRBS15: x^15 + x^14 + 1; PRBS31: x^31 + x^28 + 1) the output obeys
 `b[k] = b[k-order] XOR b[k-tap]`. The state is an `order`-bit integer whose bit 0 is
 the most recent bit and bit `order-1` the oldest. One step:
 
@@ -90,7 +96,9 @@ output new
 The seed is the initial state, nonzero and below 2^order (else exit 2). The seed's
 own bits are the `order` bits before the first output, so the first bit printed is
 the first new bit. PRBS7 from seed `0x7f` starts `00000010000011000010100011110010`
-(hand-stepped in `tests/meas/test_prbs.cpp`); it has period 127 with 64 ones. PRBS31
+(hand-stepped in `tests/meas/test_prbs.cpp`); it has period 127 with 64 ones. PRBS15
+from seed 1 starts `000000000000011000000000000101` (hand-stepped there too; period
+32767 with 16384 ones). PRBS31
 from `0x7fffffff` starts with 28 zeros, `111`, 25 zeros, `111111`. No claim is made
 that this matches a particular standard's bit order or inversion; a checker that
 locks onto the sequence by itself does not depend on either.
@@ -98,7 +106,7 @@ locks onto the sequence by itself does not depend on either.
 ## pwl
 
 ```
-obrix-meas pwl --order 7|31 --seed S --bits N --ui T --edge T --vcm V --vdiff V
+obrix-meas pwl --order 7|15|31 --seed S --bits N --ui T --edge T --vcm V --vdiff V
                [--delay T] [--lead first|idle] --name NAME --nodes "NP NN" [--bitsout FILE]
 ```
 
@@ -124,11 +132,29 @@ bits sent, one line of 0/1, for `bits` and `eye`. The bench must still drive the
 through its real source impedance (for example 50 ohm per side to the pad); these
 are ideal sources.
 
+## nrz
+
+```
+obrix-meas nrz --order 7|15|31 --seed S [--skip K] --bits N --ui T --edge T --low V --high V
+               [--delay T] --name NAME --node NODE [--bitsout FILE]
+```
+
+Writes one single-ended source `V<NAME> NODE 0 PWL(...)` (four time-value pairs per `+`
+line, closed by `+ )`) for the PRBS bits K .. K+N-1 (the first K bits are skipped,
+default 0): `high` for a 1, `low` for a 0, bit k from `delay + k*ui` to
+`delay + (k+1)*ui`, edges of `edge` seconds centred on the boundaries (crossing the
+middle level exactly at `delay + k*ui`), the first bit's level held from time 0, the
+last point at `delay + N*ui`. Requires `0 < edge < ui`, `delay >= 0`, `high > low`.
+`--bitsout FILE` writes the N bits sent. This is the deserialiser bench's stream source
+(CMOS levels 0 to vdd, driven through its own source resistor): stream k of that bench
+is `--order 15 --seed 1 --skip 2000k+85 --bits 140`.
+
 ## bits
 
 ```
 obrix-meas bits --wave FILE --sent FILE --ui T --t0 T --settle T --threshold V
                 --clock NAME --data NAME[,NAME...] [--clock NAME --data NAME[,...]] ...
+                [--edge-clock NAME --edge-data NAME[,NAME...]] ...
                 [--data-threshold V] [--positions N] [--max-latency K]
 ```
 
@@ -148,9 +174,11 @@ Each `--data` list goes with the `--clock` before it (a group). For each data co
    median sampling phase, away from where the clock edges fall, and a sample at the
    median phase gets the slot `[t0 + r*ui, t0 + (r+1)*ui)` that it falls in.
 5. **Latency.** Sample k is compared with sent bit `n_k = r_k - L`. L is searched over
-   0..K (default 64) for the fewest mismatches; ties go to the smallest L. A latency
-   that maps any sample outside the sent sequence is not tried; if none is left, that
-   is an error. With this slot, L is the number of whole UI between the slot in which
+   0..K (default 64) for the fewest mismatches; ties go to the smallest L. The sent
+   bits must reach every sample's slot (`nsent > max r_k`: latency 0, a path without
+   delay, is a candidate), else it is an error: a shorter sequence would leave the right
+   latency untried and count errors at another. A latency above the smallest slot
+   (a bit sent before t0) is not tried; if none is left, that is an error. With this slot, L is the number of whole UI between the slot in which
    a bit is sent (from t0) and the slot in which it is sampled, so a causal path has
    L >= 0 and a path without delay, sampled in mid-bit, has L = 0.
 6. **Positions** (`--positions N`). Each stream must carry one position, `n_k mod N`
@@ -172,9 +200,36 @@ Figures:
 | `position_<i>` | stream i's position (only with `--positions`) |
 
 Streams are numbered from 0 in the order given, across groups. When a stream has
-errors and some latencies of 0..K were not tried, a note says so on stderr (a
-sequence that stops before the samples do can hide the right latency; the error
-count then stays high, it is never hidden).
+errors and some latencies of 0..K were not tried (they would put samples before the
+first sent bit: `--settle` too early for so large a latency), a note says so on stderr.
+
+**Edge streams** (`--edge-clock NAME --edge-data NAME[,...]` groups, sampled and read as
+the data groups are, with the same thresholds and settle). An edge sampler decides half
+a UI after the data sampler, between two sent bits. Edge sample k gets its slot r_k as in
+step 4 (from its own median phase) and lies between sent bits `n_k = r_k - L` and
+`n_k + 1`. Where those two bits are equal the edge is determined and must equal them;
+where they differ it is not determined and is never counted, whatever it reads. L is
+searched over 0..K for the fewest wrong determined edges (ties: the smallest L); the
+sent bits must reach bit `r_k + 1` for every sample. No determined edge at all is an
+error. `--positions` checks the data streams only. The edge figures, printed only when
+edge groups are given:
+
+| figure | meaning |
+|--------|---------|
+| `edge_errors` | sum over the edge streams of the wrong determined edges at each one's best latency |
+| `edge_bits` | determined edges compared, over all edge streams |
+| `edge_latency_<i>`, `edge_errors_<i>`, `edge_bits_<i>`, `edge_phase_ui_<i>` | edge stream i (numbered from 0 in the order given, across edge groups) |
+
+A limit of the edge latency search: an edge sampler that sits well past the crossing
+reads the later bit at every transition, and then latency L - 1 fits its determined
+edges as well as L (both pairs hold the same bit); the search takes the smaller. A bench
+that knows how its edge streams follow its data streams should check `edge_latency_<i>`
+against `latency_<i>`. A sampler at the crossing reads either bit at a transition and
+the search finds L (the tests use such a stream).
+
+For the lane (outputs ee0..ee3 on wee, eo0..eo3 on weo, written with the data columns),
+the edge groups are
+`--edge-clock 'v(wee)' --edge-data 'v(ee0),v(ee1),v(ee2),v(ee3)' --edge-clock 'v(weo)' --edge-data 'v(eo0),v(eo1),v(eo2),v(eo3)'`.
 
 The sample is taken at the clock crossing itself. A demultiplexer output that
 changes on the same clock edge is a race: sample it on the opposite phase of its
@@ -231,8 +286,9 @@ rows in phase order, phases relative to `t0 + eye_latency_ui * ui` (they run fro
 about s to s + 1, so they may go below 0 or above 1), levels in volts.
 
 Errors (exit 2): window not inside the waveform, `--to` not after `--from`, no whole UI
-or bit in the window, no bit sent as 1 or as 0 in it, sent bits too short for every
-latency, `--p` and `--n` the same column, missing columns.
+or bit in the window, no bit sent as 1 or as 0 in it, sent bits too short for the window
+(they must reach the window's last whole UI slot, counted from t0: latency 0 is a
+candidate, and a shorter sequence would leave the right latency untried), `--p` and `--n` the same column, missing columns.
 
 ## energy
 
@@ -253,8 +309,77 @@ voltage of its + node over its - node; a negative supply is given with its sign)
 - `power_mw`: the sum; `energy_pj_per_bit = power / rate`, in pJ.
 
 A supply whose power comes out negative (it absorbs power) is an error (exit 2): it
-means a swapped sign, a wrong voltage or the wrong source. So is a supply given twice,
+means a swapped sign, a wrong voltage or the wrong source. So is a supply whose current
+is exactly 0 at every row of the window and at its interpolated ends: it carries no
+current (the wrong source, or a block left unsupplied), and its power of 0 would pass a
+lone max. So is a supply given twice,
 a window outside the waveform, `--rate` not positive, or a `--supply` not `NAME:VOLTS`.
+
+## words
+
+```
+obrix-meas words --wave FILE --clock NAME --sample-on rising|falling --threshold V --guard V
+                 --first T --period T --window T --count M --bit-offset K
+                 --stream SENTFILE=NAME[,NAME...] [--stream ...]
+```
+
+Parallel outputs read once a word, at a word clock, against the bits sent on each
+serial stream (the deserialiser bench's check):
+
+1. **Word instants.** The crossings of the clock through `--threshold` in the direction
+   of `--sample-on` (falling: `clk[i] >= threshold > clk[i+1]`; rising: `clk[i] <
+   threshold <= clk[i+1]`), interpolated linearly. Word m (1..M) is read at the first
+   crossing in `[first + (m-1)*period, first + (m-1)*period + window]`. A word with no
+   crossing there is not read: all its bits count as errors, and stderr names it.
+2. **Streams.** Each `--stream` names a sent-bit file and its W output columns, word bit
+   0 first. At word m, column k must carry sent bit `bit-offset + m*W + k` of that file.
+   Each column is interpolated at the word's instant and read as 1 above the threshold;
+   a level within `--guard` of the threshold (`|v - threshold| < guard`) is an error
+   whatever the bit.
+
+Figures: `bit_errors`, `bits` (over all streams), `words` (words read), and
+`errors_<i>`, `bits_<i>` for stream i (numbered from 0 in the order given).
+Errors (exit 2): a sent-bit index outside its file for any compared word (the sent bits
+too short), a missing column or file, a clock with no crossing at all, `--count` below 1,
+`--period`, `--window` or `--guard` not positive, no `--stream`, and a further column
+named `time` that differs from the first by more than 1 fs at any row: tables written
+in pieces (ngspice `wrdata` of many vectors) and pasted side by side must share their
+rows. For the deserialiser bench (`benches/deser/run.sh`): clock `v(ckw)` falling at
+vdd/2, guard vdd/10, first `ui*(nrel+13)`, period `8*ui`, window 1 ns, bit offset
+`nrel - 7`, and per stream d(i) the columns `v(data(8k+i))`, k = 0..7.
+
+## margin
+
+```
+obrix-meas margin --wave FILE --p NAME --n NAME --sent FILE --ui T --t0 T --from T --to T
+                  --clock NAME --even-offset-mv MV --odd-offset-mv MV
+                  [--threshold V] [--max-latency K]
+```
+
+The sampling margin of the two data samplers, with v = p - n (the CTLE output):
+
+1. **Bit alignment** as `eye` finds it over [from, to] (same steps, B = 128): latency L
+   and best phase c, so that the best instant of bit n is `t0 + (n + L + c)*ui`.
+2. **Decisions.** The clock column is the data clock at the samplers, differential
+   (`v(xlane.ckd_p)-v(xlane.ckd_n)` written by `wrdata`, or a `let` vector). The even
+   sampler decides at its rising crossings of `--threshold` (default 0 V), the odd one at
+   its falling crossings, inside [from, to], times interpolated linearly. A decision at
+   u = (t - t0)/ui carries bit `n = round(u - L - c)`.
+3. **Margin** of a decision: `s_n * (v + offset)`, s_n = +1 for a sent 1 and -1 for a 0,
+   offset the sampler's residual input-referred offset (given in mV; the sampler decides
+   1 when v + offset > 0). A wrong decision has a negative margin.
+
+| figure | meaning |
+|--------|---------|
+| `margin_mv` | the smaller of the two samplers' least margins |
+| `margin_even_mv`, `margin_odd_mv` | each sampler's least margin over its decisions |
+| `margin_decisions_even`, `margin_decisions_odd` | decisions counted |
+| `margin_worst_even_ns`, `margin_worst_odd_ns` | the instant of each least margin |
+| `margin_latency_ui`, `margin_phase_ui` | the alignment used (as `eye_latency_ui`, `eye_phase_ui`) |
+
+Errors (exit 2): a sampler with no decision in the window, a decision whose bit lies
+outside the sent bits, `--clock` equal to `--p` or `--n`, a missing offset, and all that
+`eye` refuses.
 
 ## Worked example
 
@@ -346,35 +471,56 @@ and `eye` (128 bins, 768 bits) 0.32 s: the reading dominates.
 
 ## Tests
 
-`tests/meas/` holds 47 tests, run by `make -C tools/meas test`. Each measurement has a
-signal with a known answer tight enough to catch a factor of 2, a swapped edge or a
-swapped sign:
+`tests/meas/` holds the tests, run by `make -C tools/meas test` (the last line counts
+them). Each measurement has a signal with a known answer tight enough to catch a factor
+of 2, a swapped edge or a swapped sign:
 
-- PRBS: hand-stepped first 32 bits of PRBS7 and 63 of PRBS31; period 127 with 64 ones
-  and every state once; the recurrence over 2*10^5 PRBS31 bits; the full PRBS31 period
-  2^31 - 1 shown from the generator's own state matrix (its power 2^31 - 1 is the
-  identity, 2^31 - 1 is prime and no nonzero state maps to itself), plus 10^6 steps
-  without return.
-- PWL: levels at every bit centre, an edge centred on its boundary (quarter points),
-  the level held before the delay, p + n = 2 vcm.
+- PRBS: hand-stepped first 32 bits of PRBS7, 30 of PRBS15 and 63 of PRBS31; period 127
+  with 64 ones and every state once; PRBS15's period 32767 with 16384 ones; the
+  recurrences; the full PRBS31 period 2^31 - 1 shown from the generator's own state
+  matrix (its power 2^31 - 1 is the identity, 2^31 - 1 is prime and no nonzero state
+  maps to itself), plus 10^6 steps without return.
+- PWL and NRZ: levels at every bit centre, an edge centred on its boundary (quarter
+  points), the level held before the delay, p + n = 2 vcm; `nrz` with a skip, a delay,
+  and the bits it writes.
 - bits: a half-rate clock with known edges and two data streams with 3 and 5 planted
   errors and latencies 6 and 5, listed in both orders; two clock groups in both orders;
   position clashes (same stream twice, a missing position, 4 positions on a 2-UI clock);
-  a latency tie (PRBS7 period) taking the smallest; the wrong clock edge giving errors.
+  a latency tie (PRBS7 period) taking the smallest; the best latency at the top of the
+  search range (found at K, out of reach at K - 1); `--data-threshold` apart from
+  `--threshold` (data at 0.9/1.5 V read at 1.25 V, the clock at 0.6 V, and each
+  threshold in the other's place failing); the wrong clock edge giving errors; sent
+  bits too short for the window (an error, also where some latency still fits); edge
+  streams with a known count of wrong determined edges, the undetermined ones inverted
+  without changing the count, two edge streams in both orders, and no determined edge.
 - eye: a trapezoid eye with a post-cursor and an offset (300 mV, 0.85 UI, phase 0.8,
   latency 5, all derived in the test's comments); the same eye past a slot boundary
   (latency 6, phase 0.1); p and n swapped (closed); a two-humped eye (200 and 300 mV
   openings) and its mirror image, so the best phase is picked in both orders; an eye
-  closed by ISI (-80 mV, width 0).
+  with two open runs of 0.2167 and 0.575 UI and its mirror image (the width is the longer
+  run in both orders); the crossing nearest the middle picked among several in each
+  direction; an eye closed by ISI (-80 mV, width 0).
 - energy: a pulsed current with a known mean, a linear current between rows, two
-  supplies in both orders, an absorbing supply and a negative voltage refused.
+  supplies in both orders, an absorbing supply and a negative voltage refused, a supply
+  with no current (over the whole table, or over the window only) refused.
+- words: a word clock with a missing edge, two streams (4 and 2 columns) with planted
+  wrong bits and a level inside the guard, in both orders; a wrong bit offset, the wrong
+  clock edge and reversed columns giving errors; sent bits too short; a pasted time
+  column that differs.
+- margin: known levels at the sampling instants with known offsets (each sampler's
+  least margin and the smaller, in both orders), an offset that turns a decision wrong,
+  p and n swapped (negative), the clock inverted (the samplers swap), offsets read in mV.
 - Garbled inputs that must fail, in the library and through the built command line
   with its exit codes: missing column, NaN, infinity, short row, extra field, empty
   and blank file, header only, one row, time going backwards or repeated, non-numeric
-  field, truncated file, no `time` column, no header, clock with no edges, sent file
-  too short or with a bad character, window outside the waveform.
+  field, truncated file, a last row cut inside its last field, no `time` column, no
+  header, clock with no edges, every edge before `--settle`, an option given twice,
+  sent file too short or with a bad character, window outside the waveform.
 - A round trip through ngspice (`pwl` -> ngspice `wrdata` -> `bits`, `eye`, `energy`),
   which fails when ngspice cannot be run.
+
+Each test of a repair (a cut last row, a supply with no current, sent bits too short)
+was seen to fail before the repair and to pass after it.
 
 Each of these deliberate bugs, planted one at a time in a scratch copy of the tool,
 made at least one test fail (a wrong PRBS tap, falling instead of rising clock edges, a
@@ -383,4 +529,9 @@ height, an eye "open" test by inner eye or with "or", no phase normalisation, no
 re-centring, the first instead of the middle best phase, power with the wrong sign,
 half the mean current, the last partial segment dropped, a pJ scale error, PWL edges
 starting instead of centred on the boundary, n with p's polarity, NaN or short rows
-or repeated times accepted, interpolation off by one row). Those copies are not kept.
+or repeated times accepted, interpolation off by one row). So did each of these, planted
+the same way for the later parts: the even and odd samplers' crossings swapped, the margin's
+sign turned, its bit one off, the word clock's edge turned, no guard, undetermined edges
+counted, a supply with no current accepted, a cut last row accepted, the sent-bit check
+of bits or of the edges one bit short, the last or the first crossing taken instead of the
+nearest, and the top latency of the range left out.
