@@ -9,6 +9,8 @@ ROOT       := $(abspath .)
 BUILD      := $(ROOT)/build
 PYTHON     := /usr/bin/python3
 CORNER     ?= typ
+# the lane run whose folder `make plots` reads (override: make plots PLOT_RUN=DIR)
+PLOT_RUN   ?= $(BUILD)/signoff/obrix.sim.lane/spec/lane/slow_cold
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 
@@ -60,9 +62,14 @@ deser: tools     ## the deserialiser's transistor bench at CORNER
 code-scan: tools ## scan of the data-clock code on the lane at typ (16 codes: about 50 minutes on 8 cores)
 	bash benches/lane/code_scan.sh $(BUILD)/code-scan
 
-plots: tools plot-setup  ## remake the committed PNGs in docs/plots (after `make lane` at typ)
+plots: tools model plot-setup  ## remake the committed PNGs in docs/plots (after `make lane CORNER=slow_cold`)
 	$(PYTHON) benches/parts/plot_channel.py docs/plots/channel_loss.png
-	$(PYTHON) benches/lane/plot_eye.py $(BUILD)/signoff/obrix.sim.lane/spec/lane/typ docs/plots/eye_ctle_typ.png
+	$(PYTHON) benches/lane/plot_eye.py $(PLOT_RUN) docs/plots/eye_ctle_slow_cold.png "slow_cold, schematic"
+	mkdir -p $(BUILD)/plots
+	$(BUILD)/bin/obrix-model run --params $(PLOT_RUN)/blocks/model.params \
+	  --trace $(BUILD)/plots/trace.csv --scan $(BUILD)/plots/scan.csv > $(BUILD)/plots/model.txt
+	$(PYTHON) model/plot.py trace $(BUILD)/plots/trace.csv docs/plots/training_trace.png
+	$(PYTHON) model/plot.py scan $(BUILD)/plots/scan.csv docs/plots/bathtub.png
 
 scaffold-lane: tools  ## the lane bench on the behavioural scaffold (bring-up only, not IP)
 	bash scaffold/run.sh $(BUILD)/scaffold

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the differential eye at the CTLE output from a lane bench run.
 
-    plot_eye.py RUNDIR OUT.png
+    plot_eye.py RUNDIR OUT.png [LABEL]
 
 RUNDIR is a lane bench folder (benches/lane/run.sh wrote lane.txt, the waveforms, and
 eye.txt, the measured figures, there). The plot folds v(ctl_p) - v(ctl_n) over two UI
@@ -17,7 +17,7 @@ import numpy as np
 
 UI = 62.5e-12
 T0 = 0.2e-9
-FROM = 4e-9
+FROM = T0 + 4e-9   # the lane bench's EYE_FROM: one channel delay plus 2 ns after the first bit
 
 
 def figures(path):
@@ -29,7 +29,7 @@ def figures(path):
     return out
 
 
-def main(rundir, png):
+def main(rundir, png, label=""):
     names = open(f"{rundir}/lane.txt").readline().split()
     data = np.loadtxt(f"{rundir}/lane.txt", skiprows=1)
     col = {n: i for i, n in enumerate(names)}
@@ -49,7 +49,7 @@ def main(rundir, png):
     ax.set_xlim(0, 2)
     ax.set_xlabel("time (UI of 62.5 ps)")
     ax.set_ylabel("v(ctl_p) - v(ctl_n) (mV)")
-    ax.set_title(f"CTLE output eye: height {fig_['eye_height_mv']:.0f} mV, "
+    ax.set_title(f"{label + ': ' if label else ''}CTLE output eye: height {fig_['eye_height_mv']:.0f} mV, "
                  f"width {fig_['eye_width_ui']:.2f} UI", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -57,6 +57,6 @@ def main(rundir, png):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:])

@@ -10,34 +10,38 @@
 #   prbs_bits          data bits compared after settling
 #   eye_height_mv      vertical opening of the differential eye at the CTLE output
 #   eye_width_ui       its horizontal opening at 0 V
-#   energy_pj_per_bit  lane supplies (vcc and vdd, clock buffers included) over the
-#                      compared window, per 16 Gb/s bit, plus the deserialiser bench's
-#                      share, which this script runs too (benches share no results)
-#   cpu_s_per_bit      CPU seconds of the lane's two ngspice runs per simulated bit (the bit
-#                      times of both runs' simulated spans, settling included)
+#   energy_pj_per_bit  (typ only, the energy row's corner) lane supplies (vcc and vdd, clock
+#                      buffers included) over the compared window, per 16 Gb/s bit, plus the
+#                      deserialiser bench's share, which this script runs too at typ
+#   edge_errors, edge_bits   the eight edge streams compared where the two sent bits around
+#                      an edge are equal (the edge sample is determined there)
+#   device_overstress  devices over a kit limit at any time of the clocked run, its
+#                      operating point included (obrix-meas stress names each limit's source)
+#   margin_error_pct   100 |model - lane| / lane of the data samplers' sampling margin (below)
+#   cpu_s_per_bit      CPU seconds of the lane's ngspice runs per simulated bit time (the bit
+#                      times of all runs' simulated spans, the 80 ns of settling included)
 # and a few more figures that no row judges (lane_power_mw, deser_energy_pj_per_bit,
-# cpu_s_per_bit_run: the clocked run alone over its own span, the eye's latency and phase,
-# each stream's latency, and settle_power_change_pct: the lane's power over the first 2 ns
-# of the compared window against its last 2 ns, which shows whether the lane had settled). It exits non-zero when a simulation fails, the
-# operating point was not found as described below, or a figure can't be measured.
+# cpu_s_per_bit_run: the clocked run alone over its own span, lane_margin_mv and
+# model_margin_mv, the trained codes, the eye's latency and phase, each stream's latency,
+# and settle_power_change_pct: the lane's power over the first 2 ns of the compared window
+# against its last 2 ns, which shows whether the lane had settled). It exits non-zero when a
+# simulation fails, the operating point was not found as described below, the logic's
+# calibration fails on the model, or a figure can't be measured.
 #
-# Fixed codes. The interpolator and trim codes are fixed here, not trained: the logic
-# that trains them on the model comes later and replaces them. They are chosen in one
-# place, the block "Codes" in main() below. How they were chosen:
-#   CODE_DATA  18: the middle of the error-free codes in the recorded scan of the data-clock
-#              code on this transistor lane at typ (make code-scan, 2026-12-19;
-#              docs/runs/code-scan-typ.md): codes 8 to 27 carried PRBS7 with no error,
-#              codes 7 and 28 gave the first errors, and the window repeats one UI (32
-#              codes) later. The scaffold bring-up had used code 8, the window's edge.
-#   CODE_EDGE  CODE_DATA + 16, a quarter clock period (half a UI) later, as the contract in
-#              docs/blocks.md sets.
-#   TRIM       the middle code 32 for all four samplers, which adds no offset by design (the
-#              sampler's own offset deck gives +0.77 mV at code 32, typ); a trim search per
-#              sample comes with the logic.
-#   BOOST      7, the top code, for the channel's 15 dB at 8 GHz; no comparison of the eye
-#              over boost codes on the lane has been run yet.
-# The environment can point the bench at another code (OBRIX_CODE_DATA, OBRIX_BOOST) for
-# that scan only; signoff sets neither.
+# Codes. The lane runs with the codes that its logic finds on the model ("Training" in
+# main() below): bench blocks, the same script as the signoff bench of that name, measures
+# every block at this corner or sample and runs the model (model/, around the Verilated
+# logic), whose sequencer trims the four samplers by binary search with the input shorted
+# and whose loop trains the data and edge interpolator codes; the boost code is the
+# register's (7, the top code, for the channel's 15 dB at 8 GHz). For a mismatch sample the
+# samplers' offsets are first measured in this lane's own devices (the run "cal"). The
+# sampling margin: at the trained codes, the least distance from zero of the CTLE output
+# plus each data sampler's residual offset at its trained trim, signed by the sent bit, at
+# the data clock's own crossings: the model's prediction (model_margin_mv) against the
+# transistor lane's (lane_margin_mv).
+# For the recorded code scan only (make code-scan), OBRIX_CODE_DATA and OBRIX_BOOST fix the
+# codes instead (every trim 32, the edge code 16 later); signoff sets neither. The scan
+# chose code 18 at typ before the logic existed (docs/runs/code-scan-typ.md).
 #
 # Operating point and start-up (docs/notes/lane-power-down-start.md). The lane's DC
 # operating point is solved in its power-down state: the bias block's en held low, so
@@ -62,10 +66,14 @@ meas=$root/build/bin/obrix-meas
 [ -x "$meas" ] || { echo "lane: $meas is not built (make tools)" >&2; exit 2; }
 
 # ---- Codes: the one place where the bench chooses them (see the header) ----
-CODE_DATA=${OBRIX_CODE_DATA:-18}
-CODE_EDGE=$(( (CODE_DATA + 16) % 64 ))
-TRIM=32
+# The lane runs with the codes that the logic finds on the model ("Training" below): the
+# four trims, the data and edge interpolator codes and the boost code. OBRIX_CODE_DATA
+# (with OBRIX_BOOST) fixes the codes instead, for the recorded code scan only (make
+# code-scan; every trim then 32); signoff sets neither.
+CODE_DATA=${OBRIX_CODE_DATA:-}
 BOOST=${OBRIX_BOOST:-7}
+TRIM_DE=32 TRIM_DO=32 TRIM_EE=32 TRIM_EO=32
+CODE_EDGE=
 
 # ---- Start-up timing (16 Gb/s: UI 62.5 ps) ----
 # The lane is simulated in two ngspice runs, one start-up split where nothing moves:
@@ -153,10 +161,41 @@ pins() { local v=$1 n=$2 i out=""; for ((i = 0; i < n; i++)); do
 "$meas" pwl --order 7 --seed 1 --bits "$NBITS" --ui "$UI" --edge 20e-12 --vcm 0 \
   --vdiff 0.8 --delay "$T0" --lead idle --name tx --nodes "txe_p txe_n" --bitsout sent.txt > tx_pwl.spice
 
-trims=$(pins $TRIM 6)
-# deck MODE: the lane deck of one run ("settle" or "run"), without its .control
+# codesrc MODE TARGET: the DC sources of the lane's code and calibration inputs (the logic's
+# CMOS levels, vdd for a 1 and 0 for a 0, LSB first), one source a pin, named v<pin>. Every
+# run has the same sources, so that its devices draw the same mismatch as the others'
+# (ngspice draws follow the deck's elements, not their values). In the run "cal" the
+# calibration short is on and the four trims step through the codes of the calibration scan
+# (below); otherwise cal is low and every code is the one set in "Codes". A settle run holds
+# the codes of the run it settles for (TARGET: cal, with the trims at the scan's first code,
+# or run): its last point is the .nodeset of that run, whose operating point must then be
+# the settled state itself.
+codesrc() {
+  local mode=$1 target=$2 i s v code
+  lvl() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
+  for i in 0 1 2; do echo "vboost$i boost$i 0 dc $(lvl "$BOOST" $i)"; done
+  for i in 0 1 2 3 4 5; do echo "vcd$i cd$i 0 dc $(lvl "$CODE_DATA" $i)"; done
+  for i in 0 1 2 3 4 5; do echo "vce$i ce$i 0 dc $(lvl "$CODE_EDGE" $i)"; done
+  for s in de do ee eo; do
+    case $s in de) code=$TRIM_DE ;; do) code=$TRIM_DO ;; ee) code=$TRIM_EE ;; eo) code=$TRIM_EO ;; esac
+    [ "$target" = cal ] && code=$CAL_LO
+    for i in 0 1 2 3 4 5; do
+      if [ "$mode" = cal ]; then
+        echo "vt$s$i t$s$i 0 $(awk -v b="$i" -v lo="$CAL_LO" -v hi="$CAL_HI" -v t0="$T_CAL0" -v st="$T_STEP" '
+          BEGIN { lv = int(lo / 2 ^ b) % 2; printf "pwl(0 %s", lv ? "{vdd}" : 0
+                  for (c = lo + 1; c <= hi; c++) { nv = int(c / 2 ^ b) % 2; if (nv == lv) continue
+                    t = t0 + (c - lo) * st; printf " %.6g %s %.6g %s", t, lv ? "{vdd}" : 0, t + 20e-12, nv ? "{vdd}" : 0; lv = nv }
+                  print ")" }')"
+      else echo "vt$s$i t$s$i 0 dc $(lvl "$code" $i)"; fi
+    done
+  done
+  if [ "$target" = cal ]; then echo "vcal cal 0 dc {vdd}"; else echo "vcal cal 0 dc 0"; fi
+}
+
+# deck MODE TARGET: the lane deck of one run ("settle", "cal" or "run"; TARGET: the run
+# that a settle run settles for, else the mode itself), without its .control
 deck() {
-  local mode=$1 en rst ck
+  local mode=$1 target=${2:-$1} en rst ck
   if [ "$mode" = settle ]; then
     en="pwl(0 0 $T_EN 0 $(awk -v t="$T_EN" 'BEGIN { print t + 100e-12 }') {vdd})"
     rst="{vdd}"; ck=1
@@ -173,8 +212,8 @@ deck() {
 .include benches/parts/channel.spice
 .include benches/parts/clocks.spice
 EOF
-  if [ "$mode" = run ]; then echo ".include tx_pwl.spice"; echo ".include settled.spice"
-  else printf 'vtx_p txe_p 0 0\nvtx_n txe_n 0 0\n'; fi
+  if [ "$mode" = run ]; then echo ".include tx_pwl.spice"; else printf 'vtx_p txe_p 0 0\nvtx_n txe_n 0 0\n'; fi
+  [ "$mode" = settle ] || echo ".include settled_$mode.spice"
   cat <<EOF
 
 * KLU (about 1.7 times faster here than the default solver) and 1e10 ohm from every node
@@ -199,12 +238,13 @@ xtx txe_p txe_n txo_p txo_n tx
 xch txo_p txo_n pad_p pad_n channel
 xclk cki_p cki_n ckq_p ckq_n bench_clocks_sine vcm={vcc-0.3} tstart=$ck
 
-* The lane: calibration short off, codes tied to vdd or vss (the logic's CMOS levels):
-* boost $BOOST, data clock $CODE_DATA, edge clock $CODE_EDGE, trims $TRIM.
-xlane vcc vdd 0 pad_p pad_n cki_p cki_n ckq_p ckq_n 0 en rst $(pins $BOOST 3)
-+ $(pins $CODE_DATA 6) $(pins $CODE_EDGE 6)
-+ $trims $trims
-+ $trims $trims
+* The lane and its code inputs: boost $BOOST, data clock $CODE_DATA, edge clock $CODE_EDGE,
+* trims $TRIM_DE $TRIM_DO $TRIM_EE $TRIM_EO (de do ee eo)$([ "$mode" = cal ] && echo ", here replaced by the calibration scan, with the input shorted" || true).
+$(codesrc "$mode" "$target")
+xlane vcc vdd 0 pad_p pad_n cki_p cki_n ckq_p ckq_n cal en rst boost0 boost1 boost2
++ cd0 cd1 cd2 cd3 cd4 cd5 ce0 ce1 ce2 ce3 ce4 ce5
++ tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3 tdo4 tdo5
++ tee0 tee1 tee2 tee3 tee4 tee5 teo0 teo1 teo2 teo3 teo4 teo5
 + de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3
 + wde wdo wee weo lane
 
@@ -216,24 +256,147 @@ EOF
   for n in wde wdo wee weo; do echo "cld_$n $n 0 66f"; done
 }
 
-# Run "settle": every node kept, but only over its last 50 ps (tstart); its last point
-# becomes the .nodeset of the run "run".
-{ deck settle; cat <<EOF
+# settle TARGET: the run "settle" for the run TARGET (cal or run), with its codes: every node
+# kept, but only over its last 50 ps (tstart); its last point becomes the .nodeset of
+# TARGET's deck (settled_TARGET.spice), and its vcc current the check of TARGET's start.
+settle() {
+  local target=$1
+  { deck settle "$target"; cat <<EOF
 
 .control
 set filetype=ascii
 option numdgt=10
 tran $TMAX_SETTLE $T_SET $(awk -v t="$T_SET" 'BEGIN { print t - 50e-12 }') $TMAX_SETTLE
-write settled.raw
+write settled_$target.raw
 .endc
 .end
 EOF
-} > settle.cir
+  } > "settle_$target.cir"
+  spice "settle_$target.cir" "settle_$target.log"
+  # (benches/lane/settled.awk; tests: benches/lane/test_settled.sh)
+  awk -v want=nodeset -v min=100 -f "$root/benches/lane/settled.awk" "settled_$target.raw" > "settled_$target.spice" \
+    || { echo "lane: no settled state from the settle run; see $dir/settle_$target.log" >&2; waitall; exit 1; }
+  ivcc_settled=$(awk -v want='i(vcc)' -f "$root/benches/lane/settled.awk" "settled_$target.raw") \
+    || { echo "lane: no vcc current in settled_$target.raw" >&2; waitall; exit 1; }
+}
 
 # Run "run": only the vectors that the measurements below read are kept (ngspice otherwise
 # keeps every node's waveform of the whole lane in memory): the eight data streams and their
-# two word clocks (bits), the CTLE output (eye), the two supply currents (energy).
-vecs="v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(wde) v(wdo) v(xlane.ctl_p) v(xlane.ctl_n) i(vcc) i(vdd)"
+# two word clocks (bits), the eight edge streams and theirs (edge bits), the CTLE output
+# (eye, margin), the data clock at the samplers (margin), the two supply currents (energy).
+vecs="v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(wde) v(wdo)"
+vecs+=" v(ee0) v(ee1) v(ee2) v(ee3) v(eo0) v(eo1) v(eo2) v(eo3) v(wee) v(weo)"
+vecs+=" v(xlane.ctl_p) v(xlane.ctl_n) v(xlane.ckd_p) v(xlane.ckd_n) i(vcc) i(vdd)"
+
+# The deserialiser bench runs beside the lane at typ for its share of the energy (the energy
+# row is the typical corner's), over 4 words (512 bits) instead of its own 16 to save time;
+# its energy per bit is a steady figure.
+deser_pid=
+if [ "${SIGNOFF_CORNER:-}" = typ ]; then
+  mkdir -p deser
+  ( cd "$root"; rc=0; DESER_WORDS=4 SIGNOFF_DIR=$dir/deser bash benches/deser/run.sh > "$dir/deser/figures.txt" \
+      2> "$dir/deser/stderr.txt" || rc=$?; echo $rc > "$dir/deser/rc" ) &
+  deser_pid=$!
+fi
+waitall() { [ -z "$deser_pid" ] || wait "$deser_pid" || true; [ -z "${blocks_pid:-}" ] || wait "$blocks_pid" || true; }
+
+# ---- Training, part 1: bench blocks ----
+# The same script as the bench `blocks` (benches/blocks/run.sh) measures every block at this
+# corner or sample in $dir/blocks, writes the model's parameter file and runs the model,
+# whose logic calibrates the samplers and trains the loop (its codes in blocks/model.txt).
+# The settle runs wait for it: each holds the codes of the run it settles for.
+train=1; [ -n "$CODE_DATA" ] && train=
+blocks_pid=
+if [ -n "$train" ]; then
+  mkdir -p blocks
+  ( cd "$root"; rc=0; SIGNOFF_DIR=$dir/blocks bash benches/blocks/run.sh > "$dir/blocks/figures.txt" \
+      2> "$dir/blocks/stderr.txt" || rc=$?; echo $rc > "$dir/blocks/rc" ) &
+  blocks_pid=$!
+fi
+
+# spice DECK LOG: run one deck and check its log; its CPU seconds go to a line of cpu.txt
+TIMEFORMAT='%U %S'
+spice() {
+  { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt || {
+    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
+    waitall; exit 1; }
+  if grep -qiE '^(error|.*fatal)' "$2"; then echo "lane: ngspice reported an error; see $dir/$2" >&2; waitall; exit 1; fi
+  # The operating point must be found by Newton's iteration (with ngspice's gmin or source
+  # stepping), never by the transient-operating-point fallback, which would start the run
+  # from another state.
+  if grep -qi 'transient op' "$2"; then
+    echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2" >&2; waitall; exit 1; fi
+}
+: > cpu.txt
+
+# mfig FILE NAME: the single value of NAME in a figures file
+mfig() { awk -v k="$2" '$1 == k && $2 == "=" { print $3; n++ } END { if (n != 1) exit 1 }' "$1" \
+  || { echo "lane: no single '$2' in $1" >&2; return 1; }; }
+ncal=0
+if [ -n "$train" ]; then
+  wait "$blocks_pid" || true; blocks_pid=
+  [ "$(cat blocks/rc)" = 0 ] || { echo "lane: bench blocks failed; see $dir/blocks/stderr.txt" >&2
+    tail -20 blocks/stderr.txt >&2; waitall; exit 1; }
+  model_out=blocks/model.txt
+  # ---- Training, part 2 (mismatch samples only): the samplers' offsets in this lane ----
+  # A mismatch sample's devices draw their mismatch in the order of the deck's elements, so
+  # the block decks' samplers are not this lane's. The run "cal" is this lane's deck (the
+  # same elements as the runs "settle" and "run"; only the sources' values differ) with the
+  # input shorted (cal high) and the four trims stepping together through codes CAL_LO to
+  # CAL_HI, two clock periods a code, from T_CAL0, once the clocks run. The code from which
+  # each sampler decides 1 gives its offset to half a trim step (benches/lane/calscan.awk);
+  # the nominal sampler's curve from bench blocks, shifted to cross zero there, stands for
+  # the sample's. The model then trains again on those curves. The scan reads the samplers'
+  # outputs directly; its data clock is the nominal corner's trained code. At a corner
+  # without mismatch the four samplers are the nominal one and this run is not needed.
+  if grep -q '_mismatch' "$SIGNOFF_HEADER"; then
+    CAL_LO=8 CAL_HI=56 T_STEP=250e-12
+    T_CAL0=$(awk -v c="$T_CLK" 'BEGIN { printf "%.6g", c + 1e-9 }')
+    TSTOP_CAL=$(awk -v a="$T_CAL0" -v n=$((CAL_HI - CAL_LO + 1)) -v s="$T_STEP" 'BEGIN { printf "%.6g", a + n * s }')
+    cvecs="v(xlane.sde_p) v(xlane.sde_n) v(xlane.sdo_p) v(xlane.sdo_n) v(xlane.see_p) v(xlane.see_n) v(xlane.seo_p) v(xlane.seo_n)"
+    CODE_DATA=$(mfig "$model_out" code_data) || { waitall; exit 1; }
+    CODE_EDGE=$(mfig "$model_out" code_edge) || { waitall; exit 1; }
+    { deck cal; cat <<EOF
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save $cvecs
+tran $TSTEP $TSTOP_CAL 0 $TMAX
+linearize $cvecs
+wrdata cal.txt $cvecs
+.endc
+.end
+EOF
+    } > cal.cir
+    settle cal
+    spice cal.cir cal.log; ncal=2
+    awk -v mode=flips -v lo=$CAL_LO -v hi=$CAL_HI -v t0="$T_CAL0" -v step="$T_STEP" \
+      -f "$root/benches/lane/calscan.awk" cal.txt > cal_flips.txt \
+      || { echo "lane: the calibration scan failed; see $dir/cal.txt" >&2; waitall; exit 1; }
+    awk -v mode=shift -v flips=cal_flips.txt -f "$root/benches/lane/calscan.awk" blocks/model.params > model_cal.params \
+      || { echo "lane: the sample's offset curves could not be written" >&2; waitall; exit 1; }
+    "$root/build/bin/obrix-model" run --params model_cal.params > model_cal.txt 2> model_cal.err \
+      || { echo "lane: the model failed on model_cal.params; see $dir/model_cal.err" >&2; waitall; exit 1; }
+    model_out=model_cal.txt
+  fi
+  cal_fail=$(mfig "$model_out" cal_fail) || { waitall; exit 1; }
+  [ "$cal_fail" = 0 ] || { echo "lane: the logic's calibration failed on the model ($dir/$model_out)" >&2; waitall; exit 1; }
+  { TRIM_DE=$(mfig "$model_out" trim_de) && TRIM_DO=$(mfig "$model_out" trim_do) &&
+    TRIM_EE=$(mfig "$model_out" trim_ee) && TRIM_EO=$(mfig "$model_out" trim_eo) &&
+    CODE_DATA=$(mfig "$model_out" code_data) && CODE_EDGE=$(mfig "$model_out" code_edge) &&
+    BOOST=$(mfig "$model_out" boost) && model_margin=$(mfig "$model_out" model_margin_mv); } \
+    || { waitall; exit 1; }
+  for v in "$TRIM_DE" "$TRIM_DO" "$TRIM_EE" "$TRIM_EO" "$CODE_DATA" "$CODE_EDGE"; do
+    [[ "$v" =~ ^[0-9]+$ ]] && (( v < 64 )) || { echo "lane: the model gave a code '$v' outside 0..63" >&2; waitall; exit 1; }
+  done
+  [[ "$BOOST" =~ ^[0-7]$ ]] || { echo "lane: the model gave a boost code '$BOOST'" >&2; waitall; exit 1; }
+else
+  TRIM_DE=32 TRIM_DO=32 TRIM_EE=32 TRIM_EO=32
+  CODE_EDGE=$(( (CODE_DATA + 16) % 64 ))
+fi
+
 { deck run; cat <<EOF
 
 .control
@@ -242,41 +405,28 @@ set wr_vecnames
 option numdgt=10
 save $vecs
 tran $TSTEP $TSTOP 0 $TMAX
+write stress.raw
 linearize $vecs
-wrdata lane.txt $vecs
+let ckd = v(xlane.ckd_p) - v(xlane.ckd_n)
+wrdata lane.txt $vecs ckd
 .endc
 .end
 EOF
 } > lane.cir
-
-# The deserialiser bench runs beside the lane for its share of the energy, over 4 words
-# (512 bits) instead of its own 16 to save time; its energy per bit is a steady figure.
-mkdir -p deser
-( cd "$root"; rc=0; DESER_WORDS=4 SIGNOFF_DIR=$dir/deser bash benches/deser/run.sh > "$dir/deser/figures.txt" \
-    2> "$dir/deser/stderr.txt" || rc=$?; echo $rc > "$dir/deser/rc" ) &
-deser_pid=$!
-
-# spice DECK LOG: run one deck and check its log; its CPU seconds go to a line of cpu.txt
-TIMEFORMAT='%U %S'
-spice() {
-  { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt || {
-    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
-    wait $deser_pid || true; exit 1; }
-  if grep -qiE '^(error|.*fatal)' "$2"; then echo "lane: ngspice reported an error; see $dir/$2" >&2; exit 1; fi
-  # The operating point must be found by Newton's iteration (with ngspice's gmin or source
-  # stepping), never by the transient-operating-point fallback, which would start the run
-  # from another state.
-  if grep -qi 'transient op' "$2"; then
-    echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2" >&2; exit 1; fi
-}
-: > cpu.txt
-spice settle.cir settle.log
-# The settle run's last time point as .nodeset lines, and its vcc current
-# (benches/lane/settled.awk; tests: benches/lane/test_settled.sh).
-awk -v want=nodeset -v min=100 -f "$root/benches/lane/settled.awk" settled.raw > settled.spice \
-  || { echo "lane: no settled state from the settle run; see $dir/settle.log" >&2; exit 1; }
-ivcc_settled=$(awk -v want='i(vcc)' -f "$root/benches/lane/settled.awk" settled.raw) \
-  || { echo "lane: no vcc current in settled.raw" >&2; exit 1; }
+settle run
+# Device stress (obrix-meas stress, tools/meas/stress.cpp, whose code names each limit and
+# its source): ngspice's flattened netlist from a parse of the deck alone (no analysis, so
+# ngspice ends non-zero with "incomplete or empty netlist"; the listing is checked), then a
+# .save of every device terminal node, whose waveforms the run writes to stress.raw for the
+# check over its whole span, operating point included (the run "settle" is not checked).
+{ sed '/^\.control/,$d' lane.cir; printf '.control\nlisting e > devices.txt\n.endc\n.end\n'; } > devices.cir
+ngspice -b devices.cir > devices.log 2>&1 || true
+grep -qE '^ *[0-9]+ : [nq]\.' devices.txt 2>/dev/null \
+  || { echo "lane: the netlist listing failed; see $dir/devices.log" >&2; waitall; exit 1; }
+"$meas" stress --devices devices.txt --save-list stress_save.spice > stress_nodes.txt \
+  || { echo "lane: no device list for the stress check" >&2; waitall; exit 1; }
+{ sed '/^\.control/,$d' lane.cir; echo ".include stress_save.spice"; sed -n '/^\.control/,$p' lane.cir; } > lane_s.cir
+mv lane_s.cir lane.cir
 spice lane.cir lane.log
 [ -s lane.txt ] || { echo "lane: ngspice wrote no waveforms" >&2; exit 1; }
 # The run "run" must start where the settle run ended: its vcc current at t = 0 within 1 %.
@@ -285,10 +435,18 @@ ivcc_run0=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vcc)") c = i; 
 awk -v a="$ivcc_settled" -v b="$ivcc_run0" 'BEGIN { d = (a - b) / a; if (d < 0) d = -d; exit !(d <= 0.01) }' || {
   echo "lane: the run did not start from the settled lane: vcc current $ivcc_run0 A at its start against $ivcc_settled A at the end of the settle run" >&2; exit 1; }
 
+"$meas" stress --devices devices.txt --raw stress.raw --top 20 > stress.txt 2> stress_worst.txt \
+  || { echo "lane: the device-stress check failed; see $dir/stress_worst.txt" >&2; waitall; exit 1; }
+rm -f stress.raw
+
 th=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+# The data streams, and the edge streams where the two sent bits around an edge are equal
+# (there the edge sample is determined and must equal them).
 "$meas" bits --wave lane.txt --sent sent.txt --ui "$UI" --t0 "$T0" --settle "$SETTLE" \
   --threshold "$th" --clock 'v(wde)' --data 'v(de0),v(de1),v(de2),v(de3)' \
-  --clock 'v(wdo)' --data 'v(do0),v(do1),v(do2),v(do3)' --positions 8 --max-latency 128 > bits.txt
+  --clock 'v(wdo)' --data 'v(do0),v(do1),v(do2),v(do3)' \
+  --edge-clock 'v(wee)' --edge-data 'v(ee0),v(ee1),v(ee2),v(ee3)' \
+  --edge-clock 'v(weo)' --edge-data 'v(eo0),v(eo1),v(eo2),v(eo3)' --positions 8 --max-latency 128 > bits.txt
 "$meas" eye --wave lane.txt --p 'v(xlane.ctl_p)' --n 'v(xlane.ctl_n)' --sent sent.txt \
   --ui "$UI" --t0 "$T0" --from "$EYE_FROM" --to "$TSTOP" --max-latency 64 --csv eye.csv > eye.txt
 "$meas" energy --wave lane.txt --from "$SETTLE" --to "$TSTOP" --rate 16e9 \
@@ -298,32 +456,74 @@ th=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 "$meas" energy --wave lane.txt --from "$(awk -v s="$TSTOP" 'BEGIN { print s - 2e-9 }')" --to "$TSTOP" \
   --rate 16e9 --supply "i(vcc):$vcc" --supply "i(vdd):$vdd" > energy_last.txt
 
-wait $deser_pid || true
-rc=$(cat deser/rc)
-[ "$rc" = 0 ] || { echo "lane: the deserialiser bench failed ($rc); see $dir/deser" >&2; cat deser/stderr.txt >&2; exit 1; }
+# The sampling margin of the two data samplers on the transistor lane, measured as the model
+# measures its own (model/README.md): at the lane's own data-clock crossings (ckd_p - ckd_n:
+# the even sampler decides at its rising crossings, the odd one at its falling ones), the
+# least distance of the CTLE output plus each sampler's residual offset from zero, signed by
+# the sent bit, over the compared window; the residual offsets are the trained trims' values
+# on the offset curves the model trained on. margin_error_pct = 100 |model - lane| / lane.
+if [ -n "$train" ]; then
+  pfile=${model_out%.txt}.params
+  off() { awk -v k="offset_mv_$1" -v c="$2" '$1 == k && $2 == "=" { print $(c + 3); n++ } END { if (n != 1) exit 1 }' "$pfile" \
+    || { echo "lane: no offset_mv_$1 in $pfile" >&2; return 1; }; }
+  off_de=$(off de "$TRIM_DE") && off_do=$(off do "$TRIM_DO") || { waitall; exit 1; }
+  "$meas" margin --wave lane.txt --p 'v(xlane.ctl_p)' --n 'v(xlane.ctl_n)' --sent sent.txt \
+    --ui "$UI" --t0 "$T0" --from "$SETTLE" --to "$TSTOP" --clock ckd \
+    --even-offset-mv "$off_de" --odd-offset-mv "$off_do" --max-latency 64 > margin.txt \
+    || { echo "lane: the margin measurement failed" >&2; waitall; exit 1; }
+fi
+
+e_deser=
+if [ -n "$deser_pid" ]; then
+  wait $deser_pid || true
+  rc=$(cat deser/rc)
+  [ "$rc" = 0 ] || { echo "lane: the deserialiser bench failed ($rc); see $dir/deser" >&2; cat deser/stderr.txt >&2; exit 1; }
+  e_deser=$(awk '$1 == "deser_energy_pj_per_bit" && $2 == "=" { print $3; n++ } END { if (n != 1) exit 1 }' deser/figures.txt) \
+    || { echo "lane: no single deser_energy_pj_per_bit in deser/figures.txt" >&2; exit 1; }
+fi
 
 fig() { awk -v k="$1" '$1 == k && $2 == "=" { print $3; n++ } END { if (n != 1) exit 1 }' "$2" \
   || { echo "lane: no single '$1' in $2" >&2; exit 1; }; }
 errors=$(fig bit_errors bits.txt); bits=$(fig bits bits.txt)
 e_lane=$(fig energy_pj_per_bit energy.txt); p_lane=$(fig power_mw energy.txt)
 p_first=$(fig power_mw energy_first.txt); p_last=$(fig power_mw energy_last.txt)
-e_deser=$(fig deser_energy_pj_per_bit deser/figures.txt)
+edge_errors=$(fig edge_errors bits.txt); edge_bits=$(fig edge_bits bits.txt)
+overstress=$(fig device_overstress stress.txt)
 height=$(fig eye_height_mv eye.txt); width=$(fig eye_width_ui eye.txt)
 latency=$(fig eye_latency_ui eye.txt); phase=$(fig eye_phase_ui eye.txt)
-cpu=$(awk '{ s += $1 + $2 } END { if (NR != 2) exit 1; print s }' cpu.txt) || { echo "lane: cpu.txt lacks a run" >&2; exit 1; }
+cpu=$(awk -v n=$((2 + ncal)) '{ s += $1 + $2 } END { if (NR != n) exit 1; print s }' cpu.txt) || { echo "lane: cpu.txt lacks a run" >&2; exit 1; }
 
 echo "prbs_errors = $errors"
 echo "prbs_bits = $bits"
 echo "eye_height_mv = $height"
 echo "eye_width_ui = $width"
-awk -v a="$e_lane" -v b="$e_deser" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", a + b }'
-# CPU seconds of both runs over the bit times of both runs' simulated spans
-awk -v c="$cpu" -v a="$T_SET" -v t="$TSTOP" -v ui="$UI" 'BEGIN { printf "cpu_s_per_bit = %.4f\n", c / ((a + t) / ui) }'
-# and the run "run" alone over its own span (the clocked part, without the settling)
-awk -v c="$(awk 'NR == 2 { print $1 + $2 }' cpu.txt)" -v t="$TSTOP" -v ui="$UI" 'BEGIN { printf "cpu_s_per_bit_run = %.4f\n", c / (t / ui) }'
+# energy per bit of the lane run plus the deserialiser bench's share, at typ (the row's corner)
+[ -z "$e_deser" ] || awk -v a="$e_lane" -v b="$e_deser" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", a + b }'
+echo "edge_errors = $edge_errors"
+echo "edge_bits = $edge_bits"
+echo "device_overstress = $overstress"
+if [ -n "$train" ]; then
+  m_lane=$(fig margin_mv margin.txt)
+  echo "lane_margin_mv = $m_lane"
+  echo "model_margin_mv = $model_margin"
+  # a lane margin at or below zero (a wrong decision) has no share to take: the bench then
+  # prints 1000, which fails the row, and says so on stderr
+  awk -v l="$m_lane" 'BEGIN { exit !(l <= 0) }' && echo "lane: the lane's margin is $m_lane mV: margin_error_pct printed as 1000" >&2
+  awk -v m="$model_margin" -v l="$m_lane" 'BEGIN { if (l <= 0) { printf "margin_error_pct = 1000\n"; exit }
+    d = m - l; if (d < 0) d = -d; printf "margin_error_pct = %.3f\n", 100 * d / l }'
+  for k in TRIM_DE TRIM_DO TRIM_EE TRIM_EO CODE_DATA CODE_EDGE BOOST; do echo "trained_${k,,} = ${!k}"; done
+  grep -E '^flip_(de|do|ee|eo) = ' cal_flips.txt 2>/dev/null | sed 's/^/cal_/' || true
+fi
+# CPU seconds of every ngspice run of the lane (settle, cal where it ran, run) over the bit
+# times of all their simulated spans, as the bench has always counted it (the settle run's
+# 80 ns are bit times simulated with the clocks still, and cheap: its steps are 100 ps)
+awk -v c="$cpu" -v a="$(awk -v t="$T_SET" -v n=$((1 + ncal / 2)) 'BEGIN { print n * t }')" -v k="${TSTOP_CAL:-0}" -v t="$TSTOP" -v ui="$UI" \
+  'BEGIN { printf "cpu_s_per_bit = %.4f\n", c / ((a + k + t) / ui) }'
+# and the clocked run "run" alone over its own span, the figure of a clocked bit
+awk -v c="$(tail -n 1 cpu.txt | awk '{ print $1 + $2 }')" -v t="$TSTOP" -v ui="$UI" 'BEGIN { printf "cpu_s_per_bit_run = %.4f\n", c / (t / ui) }'
 echo "lane_power_mw = $p_lane"
 echo "lane_energy_pj_per_bit = $e_lane"
-echo "deser_energy_pj_per_bit = $e_deser"
+[ -z "$e_deser" ] || echo "deser_energy_pj_per_bit = $e_deser"
 awk -v a="$p_first" -v b="$p_last" 'BEGIN { printf "settle_power_change_pct = %.3f\n", 100 * (a - b) / b }'
 echo "eye_latency_ui = $latency"
 echo "eye_phase_ui = $phase"
