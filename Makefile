@@ -53,7 +53,7 @@ logic-bench: model  ## the logic bench: every scenario on the synthetic paramete
 test: tools model  ## the project's own tests (measurements, channel); last line 'N passed, N failed'
 	@bash tests/run.sh $(BUILD)
 
-lane: tools      ## the whole transistor lane at CORNER (no mismatch samples): bit count, errors, eye, energy
+lane: tools model  ## the whole transistor lane at CORNER, trained on the model (no mismatch samples): bits, errors, eye, energy
 	signoff sim signoff/obrix.toml lane --corner $(CORNER) --samples 0
 
 deser: tools     ## the deserialiser's transistor bench at CORNER

@@ -59,6 +59,17 @@
 *      o3b through two inverters (1u/2u, then 4u/8u for four deser8 ck inputs and 30 fF),
 *      so that every edge of out passes one pull-up and one pull-down; a dummy first
 *      inverter on o3 keeps o3 and o3b equally loaded.
+*   6. Power-down side of the output latch. With ibias at zero both pairs of step 4 conduct
+*      alike (fp = fn, about 2.0 V), o2 = o2b = 0.41 V, and the latch of step 5 had three DC
+*      solutions: in the lane's nominal power-down op at typ the twenty converters sat at
+*      o3/o3b = 1.19/0.55 V, 0.55/1.19 V and 0.99/0.99 V (the saddle), whichever Newton met.
+*      XMDET (w=0.3u l=4u, 1/53 of the ibias diode by its W/L) against XMDL (a
+*      weak PMOS load, w=0.15u l=10u, gate at vss) makes pdk: low with the bias on, vdd with
+*      ibias at zero; XMDIP/XMDIN invert it to pdb.  pdb low turns on XMPD (w=0.5u), which
+*      holds o3b at vdd; o3 then falls through the cross-coupled pair (0.54 V) and out is low.
+*      XMPD only fights the weak pull-downs of o3b (xmi1bn at a 0.41 V gate, xmxbn at
+*      o3 = 0.54 V), a few uA.  XMPDD, the same PMOS held off, loads o3 as XMPD loads o3b.
+*      With the bias on pdb is at vdd and XMPD is off.
 *
 * Operating point and figures (schematic; benches/cml2cmos/clk.spice, run with
 * benches/common/kit.sh, the bias as 1 V over an rppd of 10 kohm into ibias, five input
@@ -69,6 +80,14 @@
 *   (0.22 fast, 0.38 to 0.41 slow and slow_cold); duty cycle of a 2 GHz clock 49.0 to
 *   54.8% over the four corners and the five cases (the first version: 48.7 to 53.4%;
 *   0.28 ns at typ; prbs.spice not rerun).
+*   With step 6 (clk.spice and prbs.spice at the four corners, the same deser8 load as the
+*   cell before it, build/h10/c2c): delay 1.7 to 2.5 ps longer in clk.spice (typ 0.295 to
+*   0.301 ns, fast 0.22 to 0.23 ns, slow and slow_cold 0.38 to 0.41 ns), duty cycle within
+*   0.07 points of the cell without it in every case (48.9 to 54.8 % over the corners), vdd
+*   current 1.9 to 3.0 uA higher, vcc current unchanged; prbs.spice delays 0.20 to 0.39 ns,
+*   spread over the pattern at most 0.9 ps (slow_cold), 1.5 to 2.1 ps longer at typ.
+*   In the lane's power-down op (nominal, four corners) every converter's o3b sits at vdd and
+*   out is low (note "cml2cmos: the output latch had three DC states in power-down").
 *   Q3/Q4: VCE at most 1.497 V (slow_cold, input vcc-0.45 V and 150 mV; the first
 *   version 1.495 V), VBC at most 0.276 V (slow, vcc-0.10 V and 400 mV; 0.29 V before).
 *   With the lane's bias block and 50 ps input edges (powerdown.spice) both go further:
@@ -153,6 +172,14 @@ xmi2bp o4b o3 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 xmi2bn o4b o3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmi3p out o4 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmi3n out o4 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 6. power-down side of the output latch: pdk high when ibias carries no current, pdb its
+*    inverse; pdb low turns on XMPD, which holds o3b high (out low); XMPDD loads o3 alike
+xmdet pdk ibias vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmdl pdk vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmdip pdb pdk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmdin pdb pdk vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmpd o3b pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpdd o3 vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * estimated wire loads of the inner nets (plain C, estimates)
 cwe1p e1p vss 2f
 cwe1n e1n vss 2f
