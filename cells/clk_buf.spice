@@ -54,8 +54,9 @@
 *   the tails are m=8 and m=32 copies of it. cb (150 fF) holds the mirror gate quiet.
 *   (m=9 and 34 were tried to win back the swing: stage 2's VBC then reached 0.297 V at
 *   fast in the receiver, 3 mV from the limit.)
-* Device sizes: stage-2 npn Nx=2 carries up to 1.6 mA an emitter at peak (near the
-*   npn13G2's peak fT, 330 GHz at typ); stage-1 Nx=1 carries 0.8 mA.  Cascodes: w=20u
+* Device sizes: stage-2 npn Nx=2 carries up to 1.6 mA an emitter at peak (fT about 333 GHz
+*   there, 95 % of the npn13G2's peak of about 349 GHz at 2.4 to 2.9 mA an emitter,
+*   benches/common/hbt_ft.spice at typ); stage-1 Nx=1 carries 0.8 mA.  Cascodes: w=20u
 *   (stage 1) and 80u (stage 2), l=0.13u, 5 um fingers: about 0.1 V of overdrive at their
 *   currents.
 * Input: one Nx=1 base a side: about 10 fF a side (small signal at 8 GHz, differential

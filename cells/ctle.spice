@@ -87,8 +87,9 @@
 * the drops hold over the resistor corners.
 *
 * Sizes and why:
-*   npn13G2: stage 1 Nx=2 (0.78 mA an emitter at typ, near the current of highest fT,
-*     about 300 GHz typ and 220 GHz at slow hot); stage 2 Nx=3 (0.72 mA an emitter), so
+*   npn13G2: stage 1 Nx=2 (0.78 mA an emitter at typ, where fT is about 280 GHz: below its
+*     peak of about 349 GHz at 2.4 to 2.9 mA an emitter, benches/common/hbt_ft.spice at
+*     typ, for the smaller input capacitance and VBC); stage 2 Nx=3 (0.72 mA an emitter), so
 *     that the edge currents of a fully steered side (charging its collector node
 *     included) stay near 2 mA an emitter at fast, under the 3 mA limit; Nx=1 lost 1 dB
 *     of gain to its emitter and base resistances.

@@ -109,7 +109,7 @@ Figures from each block's own bench decks in `benches/BLOCK/`, as their notes in
 | block | input load it presents | supply current at typ |
 |---|---|---|
 | rx_term | about 285 to 300 fF per pad at 8 GHz (pad estimate 154 fF, ESD 46 fF, termination and switch) | 0.17 mA from vcc (cal low) |
-| cml_sampler | d: 10 to 20 fF per side; ck: about 6 fF per side | 5.3 mA from vcc, clocked |
+| cml_sampler | d: 10.2 and 19.4 fF per pin at 8 GHz (the two sides of a decided input), each driven with the other pin held at its DC level; ck: 5.5 to 5.7 fF per pin (benches/cml_sampler/cin.spice, typ, the cell of 2026-12-19). Not the same measurement as the CTLE's load estimate of about 150 fF a side for four samplers and their wire under differential drive (cells/ctle.spice), which was not measured on this cell | 5.3 mA from vcc, clocked |
 | cml2cmos | about 2 fF per input side | 0.65 to 0.68 mA from vcc, 0.7 mA from vdd (2 GHz clock) |
 | deser8 | d and ck about 9 fF each | see the deser bench |
 | bias | | 4.77 mA from vdd, its 35 outputs included (benches/bias/bias_dc.spice, typ; 0.25 mA with en low) |
