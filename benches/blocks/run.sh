@@ -45,6 +45,11 @@
 # 4), each with one thread; the cost of each deck is written in WORK/cpu.txt and stated at
 # each function (slow, this machine).
 #
+# Operating points: every deck's comes from the power-down state, as the lane bench's does
+# (blocks_settle: an op with the bias block's en low, en rising in an 80 ns transient with
+# the clocks still, its last point as .nodeset of the deck with en high), one settle deck a
+# part (front end, interpolator, offset), the same at every corner
+# (docs/notes/blocks-power-down-op.md).
 # Order (blocks_main): blocks_fe_ac first (its operating point gives the CTLE's output level
 # that the offset and interpolator decks hold), then blocks_offset, blocks_pi, blocks_pulse
 # and blocks_sat at once, then blocks_noise (it takes the clock's slew from blocks_pi),
@@ -136,7 +141,82 @@ blocks_deck() {
 .include $blocks_root/benches/parts/clocks.spice
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
+* bench clocks start at blk_ckstart (0; the settle deck of blocks_settle holds them still)
+.param blk_ckstart=0
 EOF
+}
+
+# Operating point from the power-down state (the lane bench's method: its header and
+# docs/notes/lane-power-down-start.md), one helper for every deck that needs an operating
+# point, the same at every corner.
+# blocks_settle WORK SRC OUT: WORK/SRC.cir holds a deck's head and bench (no .control yet,
+# no .nodeset). The settle deck WORK/SRC_pd.cir is that deck with the bias block's en low
+# through its operating point (every CML tail off, so the DC solution is unique and ngspice
+# finds it by its own iteration) rising at BLOCKS_EN_T, and the bench clocks held at their
+# common mode (blk_ckstart = 1 s); a transient of BLOCKS_SET_T lets the blocks settle (the
+# bias block settles in 21 to 30 ns after en rises: docs/notes/bias-enable-settling.md) at
+# a largest step of BLOCKS_SET_TMAX; its last point (ngspice ascii raw) becomes .nodeset
+# lines for the lane's nodes (benches/lane/settled.awk, then the xlane. nodes only) in
+# WORK/OUT.nodeset, which the deck with en high includes, so that its operating point starts
+# on the settled lane. Decks on the same part share one OUT.nodeset. Cost: 6 to 20 CPU s a
+# settle deck (typ, slow, fast; cpu.txt, *_pd). At slow the decks' operating points from the
+# settled state still need source stepping (20 to 25 CPU s an op; at typ and fast dynamic gmin
+# stepping does): docs/notes/blocks-power-down-op.md.
+BLOCKS_EN_T=0.1e-9
+BLOCKS_SET_T=80e-9
+BLOCKS_SET_TMAX=100e-12
+blocks_settle() {
+  local work=$1 src=$2 out=$3
+  grep -q '^ven en 0 {vdd}$' "$work/$src.cir" || { echo "blocks: deck $src has no source ven to hold low" >&2; return 1; }
+  grep -q '^\.param blk_ckstart=0$' "$work/$src.cir" || { echo "blocks: deck $src has no .param blk_ckstart" >&2; return 1; }
+  ! grep -qiE '^\.(control|nodeset)|^\.include .*\.nodeset' "$work/$src.cir" \
+    || { echo "blocks: deck $src already has its control section or a .nodeset" >&2; return 1; }
+  local e1 e2 t1
+  e1=$(awk -v t="$BLOCKS_EN_T" 'BEGIN { printf "%.6g", t }')
+  e2=$(awk -v t="$BLOCKS_EN_T" 'BEGIN { printf "%.6g", t + 100e-12 }')
+  t1=$(awk -v t="$BLOCKS_SET_T" 'BEGIN { printf "%.6g", t - 50e-12 }')
+  sed -e "s/^ven en 0 {vdd}\$/ven en 0 pwl(0 0 $e1 0 $e2 {vdd})/" -e 's/^\.param blk_ckstart=0$/.param blk_ckstart=1/' \
+    -e "1s/\$/ (settle deck: en low, then rising at $e1 s)/" "$work/$src.cir" > "$work/${src}_pd.cir"
+  cat >> "$work/${src}_pd.cir" <<EOC
+.control
+set filetype=ascii
+option numdgt=10
+tran $BLOCKS_SET_TMAX $BLOCKS_SET_T $t1 $BLOCKS_SET_TMAX
+write ${src}_pd.raw
+.endc
+.end
+EOC
+  blocks_ng "$work" "${src}_pd" || return 1
+  blocks_settled "$work/${src}_pd.raw" "$work/$out" || { echo "blocks: no settled state from deck ${src}_pd" >&2; return 1; }
+}
+
+# blocks_settled RAW OUT: from a settle deck's ascii raw file, OUT.nodeset (.nodeset lines,
+# eight a line, for every node voltage of the last point, device-internal nodes and branches
+# left out: for the decks on the same bench lines as the settle deck), OUT.lane.nodeset (the
+# nodes inside the lane alone, names xlane.*, at least 50 of them: for decks of the same part
+# on other bench lines) and OUT.ivcc (the last point's current of the bench supply vvcc).
+# Fails with a message on a garbled file or too few nodes. With the lane's nodes alone, the
+# operating point of deck fe_ac failed dynamic gmin stepping at slow (its bench nets, the pads
+# among them, then start at 0 V): docs/notes/blocks-power-down-op.md.
+blocks_settled() {
+  local raw=$1 out=$2
+  awk -v want=nodeset -f "$blocks_root/benches/lane/settled.awk" "$raw" > "$out.nodeset" || return 1
+  awk '{ for (i = 2; i <= NF; i++) if ($i ~ /^v\(xlane\./) { printf "%s %s", (n % 8 ? "" : (n ? "\n" : "") ".nodeset"), $i; n++ } }
+       END { if (n) print ""; if (n < 50) { print "blocks: " n + 0 " lane nodes in the settled state, fewer than 50" > "/dev/stderr"; exit 1 } }' \
+    "$out.nodeset" > "$out.lane.nodeset" || return 1
+  awk -v want='i(vvcc)' -f "$blocks_root/benches/lane/settled.awk" "$raw" > "$out.ivcc" || return 1
+}
+
+# blocks_ivcc_check LOG IVCC: the operating point of a deck with en high must be the settled
+# state that its .nodeset came from: the line "R ivcc I" of LOG (the deck's vvcc current at its
+# operating point) within 1 % of the value in file IVCC (the settle deck's last point).
+# Prints op_ivcc_change_pct; fails with a message otherwise, or on a missing or repeated line.
+blocks_ivcc_check() {
+  awk -v a="$(cat "$2" 2>/dev/null)" '$1 == "R" && $2 == "ivcc" { b = $3; n++ }
+    END { if (a == "" || a + 0 == 0 || n != 1) { print "blocks: no single vcc current in " FILENAME " or none in the settled state" > "/dev/stderr"; exit 1 }
+          d = (a - b) / a; if (d < 0) d = -d
+          if (!(d <= 0.01)) { print "blocks: the operating point is not the settled state: vcc current " b " A against " a " A at the end of the settle deck" > "/dev/stderr"; exit 1 }
+          printf "op_ivcc_change_pct = %.4f\n", 100 * d }' "$1"
 }
 
 # blocks_ng WORK NAME: ngspice -b WORK/NAME.cir (log WORK/NAME.log, CPU seconds appended to
@@ -181,28 +261,33 @@ BLOCKS_TX_T0=0.2e-9
 # the corner (from deck fe_ac), 10 mV apart so that each decision is defined. The two
 # demultiplexers are there as their clock inputs' capacitance, a plain C of 2 x 15.8 fF a
 # side: 15.8 fF a side is the largest clock-input load of cml_demux4 over the four corners in
-# its own header (its ac_cin deck, schematic). With the demultiplexer instances in, the
-# operating point of this part did not converge (docs/notes/blocks-pi-demux-load.md). The
+# its own header (its ac_cin deck, schematic) (docs/notes/blocks-pi-demux-load.md). The
 # edge driver xcbe drives its wire only (its samplers and demultiplexers are left out; they
 # load the edge path, not the data path). The converters, rx_term and the CTLE are left out.
-# Each code is a fresh transient from the operating point, 2.6 periods long (the clocks start
-# balanced, benches/parts/clocks.spice), and its delay is (the first rising crossing of
-# ckd_p - ckd_n after 1.5 periods) - (the bench I clock's rising crossing at the lane's pins
-# cki_p - cki_n before it). The phase has settled by then: at typ the crossings after 1.5,
-# 2.5, 3.5, 4.5 and 5.5 periods gave the same delay within 0.01 ps at code 0 and 0.02 ps at
-# code 18, and a 0.5 ps step moved both codes' delays by 0.02 ps against this 1 ps step
-# (scratch runs, typ, schematic, 2026-12-19). The 64 codes run as four decks of 16.
-# Cost: 455 to 515 CPU s a deck of 16 codes at slow (about 30 s a code; build/h3/run_slow,
-# on this machine while other runs shared it).
+# Operating point: blocks_settle on the part at codes 0/16 (deck pi_op, pi.nodeset).
+# Each code is a fresh transient from its own operating point (started from pi.nodeset),
+# 2.6 periods long (the clocks start balanced, benches/parts/clocks.spice), and its delay is
+# (the first rising crossing of ckd_p - ckd_n after 1.5 periods) - (the bench I clock's
+# rising crossing at the lane's pins cki_p - cki_n before it). The phase has settled by
+# then: at typ the crossings after 1.5, 2.5, 3.5, 4.5 and 5.5 periods gave the same delay
+# within 0.01 ps at code 0 and 0.02 ps at code 18 (scratch runs, typ, schematic,
+# 2026-12-19). Largest step BLOCKS_PI_TMAX = 4 ps: against 1 ps the delays of codes 0 to 15
+# moved by 0.26 ps at most (0.76 deg; typ, schematic, build/h11/t2, decks fr_t1 and fr_t4).
+# Not stepped codes in one transient: the interpolator's phase follows a code step over
+# more than 1 ns (code 0 -> 1 moved the phase by 0.3 of its 1.5 ps in 8 periods), so a
+# stepped deck costs more than fresh transients (docs/notes/blocks-pi-code-step.md).
+# The 64 codes run as four decks of 16. Cost: 144 CPU s a deck of 16 codes at typ (about
+# 9 s a code, of which about 5 s the operating point's gmin stepping; build/h11/t2); in the
+# run at typ of docs/runs/blocks.md 126 to 132 CPU s a deck, 519 for the four, and 20 for
+# the settle deck pi_op_pd.
 BLOCKS_PI_PER=125e-12
 BLOCKS_PI_T0=1.5      # periods before the first measured crossing
 BLOCKS_PI_NX=1        # crossings measured a code
 BLOCKS_PI_STOP=2.6    # periods simulated a code
+BLOCKS_PI_TMAX=4e-12  # largest time step
 BLOCKS_PI_DEMUX_CK=31.6f
 
-# blocks_pi_setup WORK: the part (after deck fe_ac), its bench lines and its seeds. The seed
-# decks: "f", the clock path alone (the samplers left out), and "b", the samplers with ckd and
-# cke held at vcc - 0.19 V; their node voltages are the deck's .nodeset values.
+# blocks_pi_setup WORK: the part (after deck fe_ac), its bench lines and its operating point
 blocks_pi_setup() {
   local work=$1 cm hold
   cm=$(blocks_fig "$work/fe_ac.fig" ctl_cm_v)
@@ -210,35 +295,15 @@ blocks_pi_setup() {
   hold+=";rhd_n ctl_n hdn 88;vhd_n hdn vss $(awk -v c="$cm" 'BEGIN { printf "%.6f", c - 0.005 }')"
   hold+=";cmx_p ckd_p vss $BLOCKS_PI_DEMUX_CK;cmx_n ckd_n vss $BLOCKS_PI_DEMUX_CK"
   {
-    echo "xclk cki_p cki_n ckq_p ckq_n bench_clocks vcm={vcc-0.3}"
+    echo "xclk cki_p cki_n ckq_p ckq_n bench_clocks vcm={vcc-0.3} tstart={blk_ckstart}"
     blocks_codes 7 0 16 32
     blocks_xlane
     echo ".option klu rshunt=1e10"
   } > "$work/pi.body"
   blocks_part "$work/part_pi.spice" "xterm|xctle|xs(ee|eo)|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" "$hold"
-  blocks_part "$work/part_pi_f.spice" "xterm|xctle|xs(de|do|ee|eo)|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" "$hold"
-  blocks_part "$work/part_pi_b.spice" "xterm|xctle|xcb[iqde]|xpi[de]|xs(ee|eo)|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" \
-    "$hold;vhck_dp ckd_p vss {vcc-0.19};vhck_dn ckd_n vss {vcc-0.19};vhck_ep cke_p vss {vcc-0.19};vhck_en cke_n vss {vcc-0.19}"
-  local s
-  for s in f b; do
-    blocks_deck "$work" "pi_$s" "part_pi_$s.spice"
-    { cat "$work/pi.body"; printf '.control\nop\nprint all > pi_%s.txt\n.endc\n.end\n' "$s"; } >> "$work/pi_$s.cir"
-  done
-  blocks_ng "$work" pi_f & local p1=$!
-  blocks_ng "$work" pi_b & local p2=$!
-  wait $p1 || return 1
-  wait $p2 || return 1
-  blocks_nodeset "$work/pi.nodeset" "$work/pi_f.txt" "$work/pi_b.txt"
-}
-
-# blocks_nodeset OUT FILE...: .nodeset lines from the "print all" files of seed decks, the
-# first file's value where several have a node
-blocks_nodeset() {
-  local out=$1; shift
-  awk '$2 == "=" && $1 ~ /^xlane\./ && $1 !~ /[#(]/ && !($1 in v) { v[$1] = $3 }
-       END { n = 0; for (k in v) { printf "%s v(%s)=%s", (n % 8 ? "" : (n ? "\n" : "") ".nodeset"), k, v[k]; n++ }
-             print ""; if (n < 50) exit 1 }' "$@" > "$out" \
-    || { echo "blocks: too few nodes in the seeds $*" >&2; return 1; }
+  blocks_deck "$work" pi_op part_pi.spice
+  cat "$work/pi.body" >> "$work/pi_op.cir"
+  blocks_settle "$work" pi_op pi
 }
 
 # blocks_pi_deck WORK NAME "CODES": one deck that runs the listed data codes
@@ -266,7 +331,7 @@ foreach c $codes
     let cd = floor(cd/2)
     let ce = floor(ce/2)
   end
-  tran 1p \$&tstop 0 1p
+  tran 1p \$&tstop 0 $BLOCKS_PI_TMAX
   let vck = v(xlane.ckd_p) - v(xlane.ckd_n)
   let vi = v(cki_p) - v(cki_n)
   let dck = deriv(vck)
@@ -323,11 +388,11 @@ blocks_pi() {
 BLOCKS_FE_DROP="xcb[iqde]|xpi[de]|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)"
 BLOCKS_FE_HOLD="vhck_dp ckd_p vss {vcc-0.19};vhck_dn ckd_n vss {vcc-0.19};vhck_ep cke_p vss {vcc-0.19};vhck_en cke_n vss {vcc-0.19}"
 
-# blocks_boost_loop: a control-language loop over the eight boost codes ($code), altering the
-# boost sources; the caller gives the body
+# blocks_boost_loop BODY [CODES]: a control-language loop over boost codes ($code; all eight
+# unless CODES), altering the boost sources; the caller gives the body
 blocks_boost_loop() {
   cat <<EOC
-foreach code 0 1 2 3 4 5 6 7
+foreach code ${2:-0 1 2 3 4 5 6 7}
   let cb = \$code
   foreach b 0 1 2
     let lv = (cb - 2*floor(cb/2))*$(blocks_param vdd)
@@ -348,7 +413,11 @@ EOC
 # Zd = (v(pad_p) - v(pad_n)) / i into pad_p, on 20 points a decade from 10 MHz to 8 GHz and
 # at 8 GHz exactly; its least value over the band. ctle_boost_db is code 7's boost;
 # return_loss_db the least over the band and the eight codes (the CTLE's input capacitance
-# grows with the code). Cost: 35 CPU s (slow).
+# grows with the code). One deck a code (fe_ac_b0 .. fe_ac_b7), each from its own code's
+# settled state. Cost: 35 CPU s for all eight codes in one deck (slow, before the power-down
+# start); 9 CPU s in one deck and 9 for its settle deck (typ, docs/runs/blocks.md, the
+# bench's state before one deck a code); 2 to 3 CPU s a deck and 7 to 10 a settle deck (typ,
+# build/h11/fault/tree/run_typ).
 blocks_fe_ac() {
   local work=$1
   {
@@ -367,14 +436,38 @@ blocks_fe_ac() {
   } > "$work/fe_ac.body"
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
   blocks_deck "$work" fe_ac part_fe.spice
+  cat "$work/fe_ac.body" >> "$work/fe_ac.cir"
+  # the operating points from the power-down state, one a boost code (fe_b0 .. fe_b7, shared
+  # by the decks on part_fe): from boost 7's state, the operating points at the other codes
+  # failed dynamic and true gmin stepping at slow and fell back to source stepping (a run of
+  # the bench at slow, docs/notes/blocks-power-down-op.md)
+  local c i pids=() rc=0
+  for c in 0 1 2 3 4 5 6 7; do
+    local sedx=()
+    for i in 0 1 2; do
+      if (( (c >> i) & 1 )); then sedx+=(-e "s/^vboost$i boost$i 0 .*/vboost$i boost$i 0 {vdd}/"); else sedx+=(-e "s/^vboost$i boost$i 0 .*/vboost$i boost$i 0 0/"); fi
+    done
+    sed "${sedx[@]}" "$work/fe_ac.cir" > "$work/fe_c$c.cir"
+    blocks_settle "$work" "fe_c$c" "fe_b$c" & pids+=($!)
+  done
+  for i in "${pids[@]}"; do wait "$i" || rc=1; done
+  [ "$rc" = 0 ] || return 1
+  # one deck a code, each from its own code's settled state
+  pids=()
+  for c in 0 1 2 3 4 5 6 7; do
+  cp "$work/fe_ac.cir" "$work/fe_ac_b$c.cir"
   {
-    cat "$work/fe_ac.body"
+    echo ".include fe_b$c.nodeset"
     echo ".control"
-    echo "op"
-    echo "let cp = v(xlane.ctl_p)"
-    echo "let cn = v(xlane.ctl_n)"
-    echo 'echo "R ctl $&cp $&cn"'
-    blocks_boost_loop '  ac lin 1 1e6 1e6
+    blocks_boost_loop '  op
+  let ivcc = i(vvcc)
+  echo "R ivcc $&ivcc"
+  if $code = 7
+    let cp = v(xlane.ctl_p)
+    let cn = v(xlane.ctl_n)
+    echo "R ctl $&cp $&cn"
+  end
+  ac lin 1 1e6 1e6
   let gdc = db((v(xlane.ctl_p) - v(xlane.ctl_n))/(v(xlane.rin_p) - v(xlane.rin_n)))
   set gdcs = "$&gdc"
   ac lin 1 8e9 8e9
@@ -390,12 +483,21 @@ blocks_fe_ac() {
   let f0 = frequency[0]
   let n = length(rl)
   let f1 = frequency[n - 1]
-  echo "R fe $code $gdcs $g8s $&rlmin $rl8s $&f0 $&f1"'
+  echo "R fe $code $gdcs $g8s $&rlmin $rl8s $&f0 $&f1"' "$c"
     echo ".endc"
     echo ".end"
-  } >> "$work/fe_ac.cir"
-  blocks_ng "$work" fe_ac || return 1
-  awk -f "$blocks_root/benches/blocks/fe_ac.awk" "$work/fe_ac.log" > "$work/fe_ac.fig"
+  } >> "$work/fe_ac_b$c.cir"
+  blocks_ng "$work" "fe_ac_b$c" & pids+=($!)
+  done
+  for i in "${pids[@]}"; do wait "$i" || rc=1; done
+  [ "$rc" = 0 ] || return 1
+  cat "$work"/fe_ac_b[0-7].log | awk -f "$blocks_root/benches/blocks/fe_ac.awk" > "$work/fe_ac.fig" || return 1
+  # each operating point must be its settled state: the vcc currents within 1 % (the largest
+  # change over the codes is printed)
+  for c in 0 1 2 3 4 5 6 7; do
+    blocks_ivcc_check "$work/fe_ac_b$c.log" "$work/fe_b$c.ivcc" || return 1
+  done | sort -k3,3g | tail -1 >> "$work/fe_ac.fig"
+  [ "${PIPESTATUS[0]}" = 0 ] || return 1
 }
 
 # ---------------------------------------------------------------------------------------
@@ -411,7 +513,8 @@ blocks_fe_ac() {
 # before the bit arrives; p = (v - v0) / 2 x 8 (docs/model.md "What the fields mean to the
 # model"). The output ctl_p - ctl_n is sampled every UI/16 (linearized) and the pulse file
 # keeps BLOCKS_PULSE_N samples from 6 UI before the code's peak (the same start for every
-# code: the earliest). Cost: 104 and 128 CPU s for the two decks of four codes (slow).
+# code: the earliest). Cost: 104 and 128 CPU s for the two decks of four codes (slow, before
+# the power-down start); 103 and 81 CPU s (typ, docs/runs/blocks.md).
 BLOCKS_PULSE_T0=0.1e-9
 BLOCKS_PULSE_STOP=6.2e-9
 BLOCKS_PULSE_SCALE=8
@@ -434,6 +537,7 @@ blocks_pulse_deck() {
     blocks_codes 7 0 16 32
     blocks_xlane
     echo ".option klu rshunt=1e10"
+    echo ".include fe_b$codes.lane.nodeset"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -465,12 +569,12 @@ EOC
 blocks_pulse() {
   local work=$1 p1 p2 k
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
-  blocks_pulse_deck "$work" pulse_a "0 1 2 3"
-  blocks_pulse_deck "$work" pulse_b "4 5 6 7"
-  blocks_ng "$work" pulse_a & p1=$!
-  blocks_ng "$work" pulse_b & p2=$!
-  wait $p1 || return 1
-  wait $p2 || return 1
+  local pids=()
+  for k in 0 1 2 3 4 5 6 7; do
+    blocks_pulse_deck "$work" "pulse_c$k" "$k"
+    blocks_ng "$work" "pulse_c$k" & pids+=($!)
+  done
+  for k in "${pids[@]}"; do wait "$k" || return 1; done
   for k in 0 1 2 3 4 5 6 7; do [ -s "$work/pulse_b$k" ] || { echo "blocks: no waveform pulse_b$k" >&2; return 1; }; done
   awk -v t0="$BLOCKS_PULSE_T0" -v ui="$BLOCKS_UI" -v scale="$BLOCKS_PULSE_SCALE" -v n="$BLOCKS_PULSE_N" \
     -f "$blocks_root/benches/blocks/pulse.awk" "$work"/pulse_b[0-7] > "$work/pulse.fig"
@@ -480,7 +584,8 @@ blocks_pulse() {
 # bench source across the pads through 50 ohm a side (rx_term sets the common mode), from
 # -2 V to +2 V in 50 mV steps (the pads then see up to +-1 V differential; the CTLE's output
 # is fully steered well before). The linear prediction is the small-signal slope at 0 times
-# the input; both curves are taken relative to the output at 0 V. Cost: 5 CPU s.
+# the input; both curves are taken relative to the output at 0 V. Cost: 5 CPU s (slow), 3
+# (typ).
 blocks_sat() {
   local work=$1
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
@@ -492,6 +597,7 @@ blocks_sat() {
     blocks_codes 7 0 16 32
     blocks_xlane
     echo ".option klu rshunt=1e10"
+    echo ".include fe_b7.lane.nodeset"
     cat <<'EOC'
 .control
 set wr_singlescale
@@ -528,20 +634,23 @@ EOC
 # 250 ps, and q is read at 360 ps (the slave holds it until the next rising edge). The
 # search runs after a run of 0s and after a run of 1s. The offset is docs/model.md's (the
 # sampler decides 1 when v_in + offset > 0): the negative of the two thresholds' mean. A
-# higher code must give a higher offset (docs/logic.md, CAL). Every transient starts from an
-# operating point solved from .nodeset values of seed deck off_seed (the same part with the
-# input at 0): from scratch, some pre-levels' operating points failed (slow, schematic,
-# 2026-12-19). Measured codes: BLOCKS_OFF_CODES, the two ends and the middle; the other 61
+# higher code must give a higher offset (docs/logic.md, CAL). Every transient's operating
+# point starts from off.nodeset, the power-down start (blocks_settle) of deck off_op, the same
+# part with its input at 0: from scratch, some pre-levels' operating points failed (slow,
+# schematic, 2026-12-19). Measured codes: BLOCKS_OFF_CODES, the two ends and the middle; the other 61
 # come from a straight line fitted to them (offset = a + k c, least squares;
 # benches/blocks/offset_fit.awk), since the DAC steers 2 (c - 32) equal units by design. How
 # far that line is from measured codes: the bench prints offset_fit_resid_max_mv (the three
 # measured codes: 0.58 mV at slow), and codes 15, 31, 47 and 56, measured once with this deck
 # at slow, lie within 1.72 mV of the line (code 56; -0.20 to +0.62 mV at the others; one
-# step of the line is 1.94 mV): docs/runs/blocks.md, schematic, 2026-12-19. Cost: 10 to 13 CPU s a transient on this machine, 167
-# to 234 CPU s a code (slow). The whole bench: 2864 CPU s at slow, 32 minutes of wall time
-# on four processes while other runs shared the machine.
+# step of the line is 1.94 mV): docs/runs/blocks.md, schematic, 2026-12-19. Largest step
+# BLOCKS_OFF_TMAX 2 ps: at 5 ps code 0's threshold after a run of 0s moved by 0.39 mV, one
+# bisection step (69.34 against 68.95 mV, typ, build/h11/t2, decks offt5 and offt2) for 13 %
+# less CPU time, so 2 ps is kept. Cost: 23 to 40 CPU s a search of 9 steps, 189 CPU s for the
+# six, and 7 for the settle deck off_op_pd (typ, the run of docs/runs/blocks.md).
 BLOCKS_OFF_CODES="0 32 63"
 BLOCKS_OFF_STEPS=9
+BLOCKS_OFF_TMAX=2e-12
 
 blocks_offset_deck() {
   local work=$1 name=$2 codes=$3 pres=${4:--0.05 0.05} cm vdd
@@ -555,8 +664,8 @@ blocks_offset_deck() {
     blocks_codes 7 0 16 32
     blocks_xlane
     echo ".option klu rshunt=1e10"
-    [ "$name" = off_seed ] || echo ".include off.nodeset"
-    [ "$name" != off_seed ] || { printf '.control\nop\nprint all > off_seed.txt\n.endc\n.end\n'; return 0; }
+    [ "$name" != off_op ] || return 0
+    echo ".include off.nodeset"
     cat <<EOC
 .control
 foreach code $codes
@@ -578,7 +687,7 @@ foreach code $codes
       let mn = $cm - mid/2
       alter @vdp[pwl] = [ 0 \$&pp 0.15e-9 \$&pp 0.16e-9 \$&mp ]
       alter @vdn[pwl] = [ 0 \$&pn 0.15e-9 \$&pn 0.16e-9 \$&mn ]
-      tran 2p 0.37n 0 2p
+      tran 2p 0.37n 0 $BLOCKS_OFF_TMAX
       let qd = v(xlane.sde_p) - v(xlane.sde_n)
       let qv = 0
       meas tran qv find qd at=0.36n
@@ -604,11 +713,10 @@ EOC
 blocks_offset() {
   local work=$1 codes k pids=() i=0 part
   blocks_part "$work/part_off.spice" "xterm|xctle|xcb[iqde]|xpi[de]|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" \
-    "rhd_p ctl_p blk_dp 88;rhd_n ctl_n blk_dn 88;xckb ckd_p ckd_n cke_p cke_n bench_clocks vcm={vcc-0.19} vsw=0.26 tedge=35p;cq1 sde_p vss 15.8f;cq2 sde_n vss 15.8f;cq3 sdo_p vss 15.8f;cq4 sdo_n vss 15.8f;cq5 see_p vss 15.8f;cq6 see_n vss 15.8f;cq7 seo_p vss 15.8f;cq8 seo_n vss 15.8f"
+    "rhd_p ctl_p blk_dp 88;rhd_n ctl_n blk_dn 88;xckb ckd_p ckd_n cke_p cke_n bench_clocks vcm={vcc-0.19} vsw=0.26 tedge=35p tstart={blk_ckstart};cq1 sde_p vss 15.8f;cq2 sde_n vss 15.8f;cq3 sdo_p vss 15.8f;cq4 sdo_n vss 15.8f;cq5 see_p vss 15.8f;cq6 see_n vss 15.8f;cq7 seo_p vss 15.8f;cq8 seo_n vss 15.8f"
   sed -i '1i .global blk_dp blk_dn' "$work/part_off.spice"
-  blocks_offset_deck "$work" off_seed ""
-  blocks_ng "$work" off_seed || return 1
-  blocks_nodeset "$work/off.nodeset" "$work/off_seed.txt" || return 1
+  blocks_offset_deck "$work" off_op ""
+  blocks_settle "$work" off_op off || return 1
   # one deck a code and a search (after a run of 0s, after a run of 1s)
   local list=($BLOCKS_OFF_CODES) pre
   for ((k = 0; k < ${#list[@]}; k++)); do
@@ -638,7 +746,8 @@ blocks_offset() {
 #   upper bound); output v(ckd_p) - v(ckd_n), band 10 MHz (the clock and data recovery loop
 #   tracks slower phase noise) to 100 GHz (above the clock buffers' bandwidth). rj_clk_s_rms
 #   is that rms over the slew of ckd_p - ckd_n at its rising crossing (deck pi, the mean
-#   over the codes). Cost: 43 and 35 CPU s (slow). At slow the front end's noise to 100 GHz
+#   over the codes). Cost: 43 and 35 CPU s (slow, before the power-down start); 7.4 and
+#   2.5 CPU s (typ, docs/runs/blocks.md). At slow the front end's noise to 100 GHz
 #   is 3% above its noise to 40 GHz at the top code (1.644 against 1.596 mV).
 BLOCKS_NOISE_FE_BAND="1e6 40e9"
 BLOCKS_NOISE_CK_BAND="1e7 100e9"
@@ -648,18 +757,22 @@ blocks_noise() {
   vdd=$(blocks_param vdd)
   read -r f1 f2 <<< "$BLOCKS_NOISE_FE_BAND"
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
-  blocks_deck "$work" noise_fe part_fe.spice
+  local c pids=()
+  for c in 0 1 2 3 4 5 6 7; do
+  blocks_deck "$work" "noise_fe_b$c" part_fe.spice
   {
     grep -v '^\.option' "$work/fe_ac.body"
     echo ".option rshunt=1e10"
+    echo ".include fe_b$c.nodeset"
     echo ".control"
     blocks_boost_loop "  noise v(xlane.ctl_p,xlane.ctl_n) vsp dec 20 $f1 $f2
   echo \"R noisefe \$code \$&onoise_total\"
   noise v(xlane.ctl_p,xlane.ctl_n) vsp dec 20 $f1 100e9
-  echo \"R noisefe100 \$code \$&onoise_total\""
+  echo \"R noisefe100 \$code \$&onoise_total\"" "$c"
     echo ".endc"
     echo ".end"
-  } >> "$work/noise_fe.cir"
+  } >> "$work/noise_fe_b$c.cir"
+  done
   read -r f1 f2 <<< "$BLOCKS_NOISE_CK_BAND"
   blocks_deck "$work" noise_ck part_pi.spice
   {
@@ -675,11 +788,10 @@ blocks_noise() {
     echo ".endc"
     echo ".end"
   } >> "$work/noise_ck.cir"
-  blocks_ng "$work" noise_fe & p1=$!
-  blocks_ng "$work" noise_ck & p2=$!
-  wait $p1 || return 1
-  wait $p2 || return 1
-  cat "$work/noise_fe.log" "$work/noise_ck.log" | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" \
+  for c in 0 1 2 3 4 5 6 7; do blocks_ng "$work" "noise_fe_b$c" & pids+=($!); done
+  blocks_ng "$work" noise_ck & pids+=($!)
+  for c in "${pids[@]}"; do wait "$c" || return 1; done
+  cat "$work"/noise_fe_b[0-7].log "$work/noise_ck.log" | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" \
     -f "$blocks_root/benches/blocks/noise.awk" > "$work/noise.fig"
 }
 
@@ -776,7 +888,7 @@ blocks_main() {
   [ "$rc" = 0 ] || exit 1
   blocks_noise "$work" || blocks_die "the noise decks failed"
   # the block figures
-  grep -hE '^(ctle_boost_db|ctle_boost_db_b[0-7]|return_loss_db|return_loss_db_b[0-7]) = ' "$work/fe_ac.fig"
+  grep -hE '^(ctle_boost_db|ctle_boost_db_b[0-7]|return_loss_db|return_loss_db_b[0-7]|op_ivcc_change_pct) = ' "$work/fe_ac.fig"
   grep -hE '^(pi_monotonic|pi_inl_deg|pi_dnl_deg|pi_step_min_deg|pi_step_max_deg|pi_delay_min_s|pi_delay_max_s|clk_t0_s|ckd_slew_v_per_s|ckd_swing_min_v) = ' "$work/pi.fig"
   grep -hE '^(pulse_peak_v_b[0-7]|pulse_tail_v_b[0-7]|pulse_dt_s|pulse_t0_s) = ' "$work/pulse.fig"
   grep -hE '^(sat_gain|sat_out_max_v|sat_out_min_v|sat_points) = ' "$work/sat.fig"

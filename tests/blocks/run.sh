@@ -199,5 +199,45 @@ else bad "params: every field once, the one sampler curve for all four"; fi
 printf 'noise_mv_rms = 2\n' > "$w/noise.fig"
 fails "params: a missing figure (rj_clk_s_rms) fails" bash -c "source '$b/run.sh'; blocks_params '$w'"
 
+# ---- blocks_settled and blocks_ivcc_check (run.sh): the power-down start's state
+# rawfile N LAST: an ascii raw file of two points with N lane nodes (xlane.nK = K/100 V at the
+# last point, 0 at the first), one bench node, one device-internal node and the vvcc current
+# (-0.02 A last, -0.01 A first); LAST "cut" drops the last value
+rawfile() { awk -v n="$1" -v cut="${2:-}" 'BEGIN {
+  nv = n + 4; print "Title: t"; print "Plotname: Transient Analysis"; print "No. Variables: " nv; print "No. Points: 2"; print "Variables:"
+  print "\t0\ttime\ttime"; for (k = 1; k <= n; k++) print "\t" k "\tv(xlane.n" k ")\tvoltage"
+  print "\t" n + 1 "\tv(pad_p)\tvoltage"; print "\t" n + 2 "\tv(xlane.xq1#dint)\tvoltage"; print "\t" n + 3 "\ti(vvcc)\tcurrent"
+  print "Values:"
+  for (p = 0; p < 2; p++) { printf " %d\t%g\n", p, (p + 1) * 1e-9
+    for (k = 1; k <= n; k++) printf "\t%g\n", p ? k / 100 : 0
+    printf "\t%g\n\t%g\n", p ? 1.5 : 0, p ? 0.7 : 0
+    if (!(p && cut)) printf "\t%g\n", p ? -0.02 : -0.01 } }'; }
+sb() { bash -c "source '$b/run.sh'; $1"; }
+rawfile 60 > "$tmp/s.raw"
+if sb "blocks_settled '$tmp/s.raw' '$tmp/s'" > /dev/null 2>&1; then
+  near "settled: 60 lane nodes in the lane's .nodeset" "$(grep -o 'v(xlane\.n[0-9]*)' "$tmp/s.lane.nodeset" | sort -u | wc -l)" 60 0
+  near "settled: the last point's value (xlane.n37 = 0.37 V)" "$(grep -o 'v(xlane\.n37)=[^ ]*' "$tmp/s.lane.nodeset" | sed 's/.*=//')" 0.37 1e-9
+  near "settled: no bench node, no device-internal node in the lane's" "$(grep -cE 'pad_p|#' "$tmp/s.lane.nodeset")" 0 0
+  near "settled: eight a line" "$(head -1 "$tmp/s.lane.nodeset" | grep -o 'v(' | wc -l)" 8 0
+  near "settled: the whole .nodeset has the bench node too (61)" "$(grep -o 'v([^)]*)' "$tmp/s.nodeset" | sort -u | wc -l)" 61 0
+  near "settled: the bench node's last value (pad_p = 1.5 V)" "$(grep -o 'v(pad_p)=[^ ]*' "$tmp/s.nodeset" | sed 's/.*=//')" 1.5 1e-9
+  near "settled: no device-internal node in the whole" "$(grep -c '#' "$tmp/s.nodeset")" 0 0
+  near "settled: the vcc current of the last point" "$(cat "$tmp/s.ivcc")" -0.02 1e-12
+else bad "settled: a good raw file"; fi
+rawfile 20 > "$tmp/s.raw"; fails "settled: fewer than 50 lane nodes fail" sb "blocks_settled '$tmp/s.raw' '$tmp/s'"
+rawfile 60 cut > "$tmp/s.raw"; fails "settled: a truncated last point fails" sb "blocks_settled '$tmp/s.raw' '$tmp/s'"
+: > "$tmp/s.raw"; fails "settled: an empty raw file fails" sb "blocks_settled '$tmp/s.raw' '$tmp/s'"
+echo "-0.0200" > "$tmp/iv"
+echo "R ivcc -0.0201" > "$tmp/l"
+near "ivcc: 0.5 % apart passes" "$(sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'" 2>/dev/null | awk '{ print $3 }')" 0.5 1e-9
+echo "R ivcc -0.0199" > "$tmp/l"
+near "ivcc: 0.5 % apart the other way passes" "$(sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'" 2>/dev/null | awk '{ print $3 }')" 0.5 1e-9
+echo "R ivcc -0.0204" > "$tmp/l"; fails "ivcc: 2 % above fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
+echo "R ivcc -0.0196" > "$tmp/l"; fails "ivcc: 2 % below fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
+echo "R ivcc 0.0200" > "$tmp/l"; fails "ivcc: a swapped sign fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
+printf 'R ivcc -0.02\nR ivcc -0.02\n' > "$tmp/l"; fails "ivcc: a repeated line fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
+: > "$tmp/l"; fails "ivcc: no line fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
+echo "R ivcc -0.02" > "$tmp/l"; fails "ivcc: no settled current fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/none'"
+
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

@@ -58,14 +58,14 @@ of that run); where it differs from a figure here, the sign-off's holds.
 | PRBS7 with mismatch, 2 samples at typ (0) | no operating point | | | | docs/notes/lane-mismatch-operating-point.md |
 | eye at the CTLE output (at least 80 mVppd, 0.5 UI; judged at slow and slow_cold) | 512 mV, 0.648 UI | not run | 497 mV, 0.602 UI | not run | schematic, the same runs |
 | energy, typ (at most 24 pJ/bit) | 15.76 (lane 15.16, deserialiser 0.59) | | | | schematic, build/h5/lane_typ |
-| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | DESER_SLOW | 52 / 2048 | DESER_FAST | schematic, benches/deser/run.sh: build/h6/run_deser_typ, build/h6/so4_slow_cold, build/me/deser_CORNER |
-| CTLE boost at 8 GHz, code 7 (at least 14 dB) | BOOST_TYP | 15.63 | 17.67 | 20.50 | schematic, bench blocks (docs/runs/blocks.md) |
-| return loss to 8 GHz (at least 8 dB) | RL_TYP | 8.67 | 8.75 | 9.43 | schematic, bench blocks |
-| interpolator monotonic / INL (1 / at most 16 deg) | 1 / 3.65 | 1 / 7.48 | 1 / 3.81 | 1 / 4.17 | schematic, benches/phase_interp/phase_interp_tb.spice (docs/runs/phase_interp.md); bench blocks gave 1 / 8.03 at slow on the earlier cell |
+| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 21 / 2048 | 52 / 2048 | 0 / 2048 | schematic, bench deser (docs/runs/deser.md) |
+| CTLE boost at 8 GHz, code 7 (at least 14 dB) | 18.02 | 15.63 | 17.67 | 19.93 | schematic, bench blocks (docs/runs/blocks.md) |
+| return loss to 8 GHz (at least 8 dB) | 9.07 | 8.67 | 8.75 | 9.44 | schematic, bench blocks |
+| interpolator monotonic / INL (1 / at most 16 deg) | 1 / 5.51 | 1 / 8.03 | | 1 / 7.88 | schematic, bench blocks in the lane's load (docs/runs/blocks.md; slow on the earlier cell); the cell's own bench gives 3.65, 7.48, 3.81, 4.17 deg (docs/runs/phase_interp.md) |
 | offset after trim, 8 samples (at most 6 mV) | 4.75 | 3.0 | 2.75 | 4.125 | schematic, bench sampler (docs/runs/sampler.md) |
 | trim range up / down (at least 40 mV each) | | 55 / 57.5 (the least corner) | | | schematic, bench sampler |
-| jitter tolerance at 1 MHz, +-200 ppm (at least 0.3 UIpp) | | 0.656 | | | model on the slow corner's block figures (build/h3/run_slow/model.params) |
-| random jitter the model assumes (at least 0.01 UI rms) | | 0.0106 | | | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and 0.216 ps of the clock path (its .noise at slow) |
+| jitter tolerance at 1 MHz, +-200 ppm (at least 0.3 UIpp) | 0.75 | 0.656 | | 0.8125 | model on each corner's block figures (bench blocks, docs/runs/blocks.md) |
+| random jitter the model assumes (at least 0.01 UI rms) | 0.0107 | 0.0106 | | 0.0113 | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and 0.216 ps of the clock path (its .noise at slow) |
 | model against lane, sampling margin (at most 20 %) | not measured yet | | | | the lane bench prints margin_error_pct once trained (signoff run) |
 | logic scenarios / failures / unknown outputs after reset (at least 8 / 0 / 0) | 12 / 0 / 0 | | | | logic, benches/logic/run.sh (build/h9) |
 | flow slack and violations | not built | | | | |

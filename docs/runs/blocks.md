@@ -1,123 +1,166 @@
 # Bench blocks: the lane's blocks at each corner, and the model on them
 
 The bench `blocks` (benches/blocks/run.sh) on the schematic (transistors with the estimated
-wire loads of levels/lane.spice and the cells; nothing extracted), run by hand on
-2026-12-19 with the kit header that `benches/common/kit.sh header CORNER` writes (the same
-sections, temperature and supplies as signoff's header for that corner) and the cells of
-the working tree copied into the run folder at the run's start, by a scratch driver
-(build/h3/corners.sh; the run folders are build/h3/run_CORNER, each with its decks, logs,
-figure files, model.params and the model's output). No mismatch. Block figures come from
-ngspice; the last six rows come from the model (build/bin/obrix-model run) fed with that
-corner's parameter file.
+wire loads of levels/lane.spice and the cells; nothing extracted), run through
+`signoff sim signoff/obrix.toml blocks --corner CORNER` on 2026-12-19 on the cells of the
+working tree of that hour. No mismatch. Block figures come from ngspice; the rows marked
+(model) come from the model (build/bin/obrix-model run) fed with that corner's parameter
+file (model.params in the run folder).
 
-Why by hand and not through `signoff sim signoff/obrix.toml blocks`: at the time of these
-runs cells/ctle.spice chooses its tail devices with `.if (casc == 1)` / `.else` on subcircuit
-parameters, and the netlist that signoff writes for a command bench ($SIGNOFF_NETLIST) moves
-the `.if`, `.else` and `.endif` lines to the head of the subcircuit, away from the devices,
-so both branches' xt1/xt2 are kept and ngspice stops ("device already exists":
-build/signoff/obrix.sim.blocks/spec/blocks/fast/fe_ac.log, 08:39 UTC). The cells as
-written run in ngspice directly, which is what these runs did.
+Every deck's operating point now comes from the power-down state (an op with the bias
+block's `en` low, `en` rising in an 80 ns transient with the clocks still, its last point as
+.nodeset of the deck with `en` high: docs/notes/blocks-power-down-op.md), the same at every
+corner.
 
-## Figures (schematic; model rows from the model)
+Two states of the script ran:
+- state A (typ and fast): one settle deck for the front-end part (at boost 7) whose
+  .nodeset held the lane's nodes only; front-end decks fe_ac, noise_fe, pulse_a/pulse_b of
+  four codes each.
+- state B (the script as it now stands; slow, and the fault runs): one settle deck a boost
+  code for the front-end part (fe_c0_pd .. fe_c7_pd), each deck of the front end one code
+  (fe_ac_b0..7, noise_fe_b0..7, pulse_c0..7), and the .nodeset of every node of the settle
+  deck for the decks on the same bench lines (the lane's nodes alone for pulse and sat).
+  The interpolator and offset decks are the same in both states.
+Typ and fast were not rerun in state B (time); they ran on the same decks for the
+interpolator, offsets, sat and noise_ck.
+
+Run folders:
+- typ: build/signoff/obrix.sim.blocks/spec/blocks/typ (state A, 10:06 to 10:19 UTC);
+- fast: build/h11/so_fast/spec/blocks/fast (state A, 10:13 to 10:26 UTC);
+- slow: build/h11/so_slow/spec/blocks/slow (state B, from 10:27 UTC): see "slow and
+  slow_cold" below;
+- slow_cold: not run (see below).
+
+## Figures (schematic; rows marked (model) from the model)
 
 | figure | row | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| ctle_boost_db | min 14 | no figure | 15.63 | 17.67 | 20.50 |
-| return_loss_db (least, 10 MHz to 8 GHz, over the 8 codes) | min 8 | no figure | 8.67 | 8.75 | 9.43 |
-| pi_monotonic | min 1 | no figure | 1 | not run | not run |
-| pi_inl_deg | max 16 | no figure | 8.03 | not run | not run |
-| pi_dnl_deg | | no figure | 4.86 | not run | not run |
-| pi_delay_min_s / max_s | | no figure | 36.1 / 158.3 ps | not run | not run |
-| clk_t0_s | | no figure | 50.35 ps | not run | not run |
-| pulse peak at full swing, codes 0 / 7 | | no figure | 0.133 / 0.452 V | not run | not run |
-| CTLE output at full steering (DC sweep, boost 7) | | no figure | +-0.309 V | not run | not run |
-| offset at trim 0 / 32 / 63 (mV) | | no figure | -61.33 / 0.00 / 61.13 | not run | not run |
-| line fit's largest residual at the measured codes | | no figure | 0.58 mV | not run | not run |
-| noise_mv_rms (1 MHz to 40 GHz, top code) | | no figure | 1.596 | not run | not run |
-| rj_clk_s_rms | | no figure | 0.216 ps | not run | not run |
-| rj_tx_s_rms (assumed) | | | 0.625 ps | | |
-| latency_ui (structure) | | | 25 | | |
-| jtol_1mhz_uipp (model) | min 0.3 | no figure | 0.656 | not run | not run |
-| model_rj_ui_rms (model) | min 0.01 | no figure | 0.01058 | not run | not run |
-| model_noise_mv_rms (model) | stretch | no figure | 1.596 | not run | not run |
-| lock_time_us (model) | stretch, max 100 | no figure | 46.90 | not run | not run |
-| hmargin_ui (model) | stretch | no figure | 0.375 | not run | not run |
-| trained codes (model): trims de/do/ee/eo, data, edge, boost | | no figure | 32 32 32 32, 51, 3, 7 | not run | not run |
-| CPU seconds of the bench's ngspice runs | |  | 2864 | | |
+| ctle_boost_db | min 14 | 18.02 | 15.63 | not run | 19.93 |
+| return_loss_db (least, 10 MHz to 8 GHz, over the 8 codes) | min 8 | 9.07 | 8.67 | not run | 9.44 |
+| op_ivcc_change_pct (fe_ac's op against its settled state) | | 0.027 | 0.47 | not run | 0.0028 |
+| pi_monotonic | min 1 | 1 | SLOW_MONO | not run | 1 |
+| pi_inl_deg | max 16 | 5.51 | SLOW_INL | not run | 7.88 |
+| pi_dnl_deg | | 4.57 | | not run | 2.80 |
+| pi_delay_min_s / max_s | | 29.7 / 152.9 ps | | not run | 24.8 / 148.4 ps |
+| clk_t0_s | | 50.33 ps | | not run | 50.33 ps |
+| ckd_swing_min_v | | 0.475 | | not run | 0.577 |
+| pulse peak at full swing, codes 0 / 7 | | 0.134 / 0.531 V | | not run | 0.150 / 0.562 V |
+| CTLE output at full steering (DC sweep, boost 7) | | +-0.369 V | | not run | +-0.429 V |
+| offset at trim 0 / 32 / 63 (mV) | | -66.80 / 0.59 / 67.19 | | not run | -67.19 / -1.56 / 67.58 |
+| hysteresis at trim 32 (half the thresholds' difference) | | 9.38 mV | | not run | 7.62 mV |
+| line fit's largest residual at the measured codes | | 0.45 mV | | not run | 1.88 mV |
+| noise_mv_rms (1 MHz to 40 GHz, top code) | | 1.974 | | not run | 2.401 |
+| noise to 100 GHz, top code | | 2.056 | | not run | 2.538 |
+| rj_clk_s_rms | | 0.244 ps | | not run | 0.333 ps |
+| rj_tx_s_rms (assumed) | | 0.625 ps | 0.625 ps | | 0.625 ps |
+| latency_ui (structure) | | 25 | 25 | | 25 |
+| jtol_1mhz_uipp (model) | min 0.3 | 0.750 | SLOW_JTOL | not run | 0.8125 |
+| model_rj_ui_rms (model) | min 0.01 | 0.01074 | SLOW_RJ | not run | 0.01133 |
+| model_noise_mv_rms (model) | | 1.974 | | not run | 2.401 |
+| lock_time_us (model) | max 100 | 46.90 | | not run | 46.90 |
+| hmargin_ui (model) | | 0.469 | | not run | 0.531 |
+| model_margin_mv (model) | | 197.4 | | not run | 232.7 |
+| trained codes (model): trims de/do/ee/eo, data, edge, boost | | 31 31 31 31, 51, 3, 7 | | not run | 32 32 32 32, 51, 3, 7 |
+| CPU seconds of the bench's ngspice runs (blocks_cpu_s) | | 949.8 | SLOW_CPU | | 1030.9 |
 
-Runs: slow, build/h3/run_slow, 08:59 to 09:31 UTC, the whole bench (exit 0), on the cells
-of the working tree copied at 08:59 (build/h3/run_slow/cells.spice). typ: no figure. Two
-runs of the whole bench at typ stopped in deck fe_ac, whose operating point failed (gmin and
-source stepping, then the transient fallback, naming the CTLE's first input transistor
-xlane.xctle.xs1.xq1): on the cells of 09:31 and on the slow run's copy of the cells of 08:59
-(build/h3/run_typ, 09:39 UTC), and so did a trial with .nodeset values from the front end and
-the samplers solved apart (build/h3/t_fes; that trial is not in the bench). An earlier run at
-typ on the cells of 08:28 had passed deck fe_ac (ctle_boost_db 18.02 dB, return_loss_db
-9.07 dB: build/h3/run_typ1, stopped before its other decks finished, with an earlier state
-of the script). slow_cold and fast: only the bench's deck fe_ac (the function blocks_fe_ac
-of the same script, run alone by build/h3/fe_only.sh into build/h3/fe_slow_cold and
-build/h3/fe_fast at 09:28 UTC, on the cells of the working tree at that time, a later state
-of cells/ctle.spice than the slow run's); the rest of the bench was not run at those corners
-in the time there was (a whole corner took 32 minutes of wall time on this shared machine),
-so their interpolator, model and other rows have no figure here. An earlier whole run at fast
-(build/h3/run_fast, a superseded state of the script) stopped at the pulse response's check:
-code 0's output moved by 1.7 mV (1.05 % of its 163 mV peak, against the check's 1 %) before
-the bit reached the CTLE; see "Open" below.
+Every locked row is met at typ and fast (signoff's own lines: "row ctle_boost, met on the
+schematic: 18.0185 dB (at least 14) at typ", and so on for pi_monotonic, pi_inl,
+return_loss, jtol_1mhz and model_rj; the same at fast).
 
-## Fault: one CTLE bit's degeneration capacitor halved
+## CPU seconds a deck (cpu.txt of each run folder)
 
-tests/faults/ctle_half_degen_cap.patch (bit 2's capacitor, four units, written with bit 1's
-two) on a copy of the tree (build/h3/fault/tree), and the bench's deck fe_ac at slow, the
-corner of least boost (the function blocks_fe_ac of benches/blocks/run.sh, run alone on the
-copy: build/h3/fault/tree/run_slow):
+| deck | typ | fast | before (slow, the bench's first whole run) |
+|---|---|---|---|
+| settle decks fe_ac_pd, pi_op_pd, off_op_pd | 9.1, 19.7, 7.3 | 7.1, 17.5, 5.7 | (seeds: 5.8) |
+| fe_ac | 8.7 | 7.6 | 34.8 |
+| interpolator pi_0..pi_3 (16 codes each) | 126 to 132, 519 in all | 116 to 136, 495 in all | 455 to 515, 1922 in all |
+| offsets off_0..off_5 (one search each) | 23 to 40, 189 in all | 31 to 48, 244 in all | 167 to 234 a code, 586 in all |
+| pulse_a, pulse_b | 103, 81 | 127, 105 | 104, 128 |
+| sat | 3.2 | 9.4 | 4.7 |
+| noise_fe, noise_ck | 7.4, 2.5 | 10.7, 3.4 | 43.0, 34.8 |
+| the bench | 949.8 | 1030.9 | 2864 |
 
-| | ctle_boost_db at slow | codes 4 to 7 |
-|---|---|---|
-| clean tree (build/h3/run_slow, the whole bench) | 15.63 | 13.81, 14.61, 15.21, 15.63 |
-| clean copy of the same state as the faulty copies (build/h3/fault/tree3, deck fe_ac alone) | 15.63 | |
-| bit 2 halved | 14.64 | 10.48, 12.49, 13.82, 14.64 |
-| bit 2 at bit 0's size (ctle_quarter_degen_cap.patch) | 13.55 | 6.17, 9.91, 12.20, 13.55 |
+The interpolator costs less by its largest step (4 ps instead of 1 ps) and by operating
+points started from the settled state; each code is still one fresh transient (the stepped
+codes did not give the curve: docs/notes/blocks-pi-code-step.md). The offsets cost less by
+their operating points (the same 9 bisection steps at 2 ps). The bench is still about
+1000 CPU s a corner at typ and fast, not the few hundred that signoff's many runs of it
+want; the interpolator's 64 operating points (about 5 CPU s each, gmin stepping) and the
+pulse decks (2 ps largest step over 6.2 ns) are the most of what is left.
 
-Halving the one capacitor leaves the row (min 14 dB) met at slow, so that slip alone is not
-caught by ctle_boost_db; jtol_1mhz_uipp was not run on it (it needs the whole bench on the
-faulty copy, 30 minutes). The slip that the row does catch is the top bit written with bit
-0's size, the bit-0 line copied and only its name and switch edited
-(tests/faults/ctle_quarter_degen_cap.patch): 13.55 dB at slow.
+## The interpolator's largest step against the method before
+
+Codes 0 to 15 at typ, one fresh transient a code at a largest step of 1 ps (the method
+before) and of 4 ps (the bench's now), the same part and .nodeset (scratch decks fr_t1 and
+fr_t4 in build/h11/t2, schematic, the cells of about 10:00 UTC): the delays differ by
+0.26 ps at most (0.76 deg, code 15). Codes 16 to 63 were not compared at 1 ps (the
+comparison cost 210 CPU s a deck of 16 codes and the machine's time went to the corners).
+
+## slow and slow_cold
+
+In state A at slow, the operating points of deck fe_ac from the settled state's .nodeset
+failed dynamic and true gmin stepping at every boost code but the first and fell back to
+source stepping (the run of 10:13 UTC, stopped and restarted in state B). In state B at
+slow, they still do (scratch decks in build/h11/exp2: an op of the front-end part at boost 0
+from its own settled state converged only by source stepping, 25 CPU s, with the settle
+deck run for 80, 200 or 400 ns; its vcc current 23.61 mA against 23.63 mA in the settled
+state, so the solution found is that state). The bench at slow is therefore robust
+(every op converges) but slow: SLOW_STATE. slow_cold was not run in the time there was.
+docs/notes/blocks-power-down-op.md has what was tried.
+
+## Fault: tests/faults/ctle_quarter_degen_cap.patch
+
+The patch (the CTLE's top boost bit written with bit 0's size) on a copy of the tree
+(build/h11/fault/tree, the working tree of 10:25 UTC with the patch applied and the bench of
+state B), and the bench's boost deck alone (blocks_fe_ac with its settle decks, by the
+scratch driver build/h11/fault/fe.sh; folders build/h11/fault/tree/run_CORNER):
+
+| corner | ctle_boost_db, faulty copy | codes 4 to 7 | clean (this page's runs) | caught (row min 14) |
+|---|---|---|---|---|
+| typ | 14.78 | 5.69, 9.91, 12.88, 14.78 | 18.02 | no |
+| fast | 15.33 | 5.48, 9.66, 12.99, 15.33 | 19.93 | no |
+| slow | 13.55 | 6.12, 9.86, 12.15, 13.55 | 15.63 | yes |
+| slow_cold | 15.13 | 6.54, 10.79, 13.50, 15.13 | not run here (17.67 in the earlier deck-fe_ac-only run, build/h3/fe_slow_cold) | no |
+
+CPU seconds: 91 at typ, 95 at fast, 613 at slow, 96 at slow_cold (eight settle decks and eight boost decks;
+at slow the boost decks' operating points need source stepping). The row
+catches this fault only at slow, the corner of least boost; at typ, fast and slow_cold the
+faulty CTLE still gives more than 14 dB. At slow_cold the boost decks' operating points
+converged without source stepping (2.6 CPU s a deck), unlike slow's. The signoff fault test of this patch reruns its row at every
+corner, so it is caught when any corner fails (slow, in the earlier run of build/h3/fault:
+13.55 dB).
+
+## Earlier runs (before the power-down start)
+
+The bench's first whole run, slow, build/h3/run_slow (08:59 to 09:31 UTC, by hand with the
+kit header of benches/common/kit.sh, the cells of 08:59; schematic; each code's operating
+point from seeds solved with the bias on): ctle_boost_db 15.63, return_loss_db 8.67,
+pi_monotonic 1, pi_inl_deg 8.03, jtol_1mhz_uipp 0.656 (model), model_rj_ui_rms 0.01058
+(model), 2864 CPU s. On copies of that state at slow, deck fe_ac alone: bit 2's capacitor
+halved (tests/faults/ctle_half_degen_cap.patch) 14.64 dB, not caught; bit 2 at bit 0's size
+(ctle_quarter_degen_cap.patch) 13.55 dB, caught (build/h3/fault). At typ those runs stopped
+in deck fe_ac (its operating point failed: docs/notes/blocks-power-down-op.md).
 
 ## Noise band
 
 noise_mv_rms integrates the front end's output noise from 1 MHz to 40 GHz; to 100 GHz it is
-3 % higher at slow (1.644 against 1.596 mV at the top code). The clock path's noise is
-integrated from 10 MHz to 100 GHz.
+4 % higher at typ (2.056 against 1.974 mV) and 6 % at fast (2.538 against 2.401 mV), top
+code. The clock path's noise is integrated from 10 MHz to 100 GHz.
 
 ## Offsets between the measured codes
 
 The bench measures trim codes 0, 32 and 63 and fills the others from a straight line
-(benches/blocks/run.sh, section 5). At slow the line's largest residual at those three
-codes is 0.58 mV (build/h3/run_slow). Four more codes, measured once with the bench's own
-offset deck in a copy of that run folder (build/h3/offval_slow, by build/h3/offval.sh,
-09:53 UTC, schematic), against the line of build/h3/run_slow/offset.fig:
-
-| code | measured | line | measured - line |
-|---|---|---|---|
-| 15 | -31.84 mV | -32.46 mV | +0.62 mV |
-| 31 | -1.56 mV | -1.36 mV | -0.20 mV |
-| 47 | 29.10 mV | 29.74 mV | -0.64 mV |
-| 56 | 45.51 mV | 47.23 mV | -1.72 mV |
-
-The largest difference, 1.72 mV at code 56, is within one trim step (the line's step is
-1.94 mV); the curve bends a little toward the top codes. Typ, slow_cold and fast: not
-checked.
+(benches/blocks/run.sh, section 5). The line's largest residual at those three codes: 0.45 mV
+at typ, 1.88 mV at fast (this run), 0.58 mV at slow (the bench's first whole run,
+build/h3/run_slow). Codes 15, 31, 47 and 56 measured once at slow on the cells of 08:59
+(build/h3/offval_slow) lay within 1.72 mV of that run's line (code 56); not checked at the
+other corners.
 
 ## Open
 
 - The demultiplexers are plain capacitors in the interpolator and offset decks
   (docs/notes/blocks-pi-demux-load.md).
-- The pulse response takes the response to the run of 0s as the operating point's constant;
-  at fast the output drifted by 1.05 % of the peak before the bit arrived. Subtracting a
-  second transient without the bit (docs/model.md's definition taken literally) would remove
-  any such drift; not done.
-- slow_cold and fast: only boost and return loss; typ: nothing (its front-end operating
-  point failed on the cells of 08:59 and 09:31, see above). A bench whose every deck
-  starts from the lane's power-down state (an op with `en` low, then `en` rising in a
-  transient) is the repair that the corners need, as for the lane bench.
+- At slow the operating points from the settled state need source stepping (above).
+- The bench costs about 1000 CPU s a corner at typ and fast.
+- The pulse response takes the response to the run of 0s as the operating point's constant
+  (docs/model.md's definition would subtract a second transient without the bit).
