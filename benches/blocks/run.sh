@@ -268,7 +268,11 @@ BLOCKS_TX_T0=0.2e-9
 # Each code is a fresh transient from its own operating point (started from pi.nodeset),
 # 2.6 periods long (the clocks start balanced, benches/parts/clocks.spice), and its delay is
 # (the first rising crossing of ckd_p - ckd_n after 1.5 periods) - (the bench I clock's
-# rising crossing at the lane's pins cki_p - cki_n before it). The phase has settled by
+# rising crossing at the lane's pins cki_p - cki_n before it: the first one after 10 ps more
+# than a period before, moved on by a period when it lies a whole period or more before; the
+# bench clock is exactly periodic. Read from exactly a period before, a crossing of the I
+# clock a fraction of a step after that start was missed at 4 ps steps: slow, code 46, a delay
+# of -0.24 ps, build/h11/so_slow). The phase has settled by
 # then: at typ the crossings after 1.5, 2.5, 3.5, 4.5 and 5.5 periods gave the same delay
 # within 0.01 ps at code 0 and 0.02 ps at code 18 (scratch runs, typ, schematic,
 # 2026-12-19). Largest step BLOCKS_PI_TMAX = 4 ps: against 1 ps the delays of codes 0 to 15
@@ -342,8 +346,11 @@ foreach c $codes
     let sl = -1
     meas tran tck when vck=0 rise=\$&k td=\$&t0
     meas tran sl find dck when vck=0 rise=\$&k td=\$&t0
-    let tb = tck - per
+    let tb = tck - per - 10e-12
     meas tran ti when vi=0 rise=1 td=\$&tb
+    if tck - ti >= per
+      let ti = ti + per
+    end
     echo "R pi \$c \$&k \$&tck \$&ti \$&sl"
     let k = k + 1
   end

@@ -27,8 +27,9 @@ interpolator, offsets, sat and noise_ck.
 Run folders:
 - typ: build/signoff/obrix.sim.blocks/spec/blocks/typ (state A, 10:06 to 10:19 UTC);
 - fast: build/h11/so_fast/spec/blocks/fast (state A, 10:13 to 10:26 UTC);
-- slow: build/h11/so_slow/spec/blocks/slow (state B, from 10:27 UTC): see "slow and
-  slow_cold" below;
+- slow: build/h11/so_slow/spec/blocks/slow (state B, 10:29 to 10:52 UTC; exit 1 at the
+  interpolator's measurement, see "slow and slow_cold" below; earlier attempts at slow were
+  stopped, the last of them kept as build/h11/so_slow_try1);
 - slow_cold: not run (see below).
 
 ## Figures (schematic; rows marked (model) from the model)
@@ -38,30 +39,30 @@ Run folders:
 | ctle_boost_db | min 14 | 18.02 | 15.63 | not run | 19.93 |
 | return_loss_db (least, 10 MHz to 8 GHz, over the 8 codes) | min 8 | 9.07 | 8.67 | not run | 9.44 |
 | op_ivcc_change_pct (fe_ac's op against its settled state) | | 0.027 | 0.47 | not run | 0.0028 |
-| pi_monotonic | min 1 | 1 | SLOW_MONO | not run | 1 |
-| pi_inl_deg | max 16 | 5.51 | SLOW_INL | not run | 7.88 |
+| pi_monotonic | min 1 | 1 | no figure (below) | not run | 1 |
+| pi_inl_deg | max 16 | 5.51 | no figure (below) | not run | 7.88 |
 | pi_dnl_deg | | 4.57 | | not run | 2.80 |
 | pi_delay_min_s / max_s | | 29.7 / 152.9 ps | | not run | 24.8 / 148.4 ps |
 | clk_t0_s | | 50.33 ps | | not run | 50.33 ps |
 | ckd_swing_min_v | | 0.475 | | not run | 0.577 |
-| pulse peak at full swing, codes 0 / 7 | | 0.134 / 0.531 V | | not run | 0.150 / 0.562 V |
-| CTLE output at full steering (DC sweep, boost 7) | | +-0.369 V | | not run | +-0.429 V |
-| offset at trim 0 / 32 / 63 (mV) | | -66.80 / 0.59 / 67.19 | | not run | -67.19 / -1.56 / 67.58 |
-| hysteresis at trim 32 (half the thresholds' difference) | | 9.38 mV | | not run | 7.62 mV |
-| line fit's largest residual at the measured codes | | 0.45 mV | | not run | 1.88 mV |
+| pulse peak at full swing, codes 0 / 7 | | 0.134 / 0.531 V | 0.133 / 0.452 V | not run | 0.150 / 0.562 V |
+| CTLE output at full steering (DC sweep, boost 7) | | +-0.369 V | +-0.309 V | not run | +-0.429 V |
+| offset at trim 0 / 32 / 63 (mV) | | -66.80 / 0.59 / 67.19 | -61.33 / 0.00 / 61.13 | not run | -67.19 / -1.56 / 67.58 |
+| hysteresis at trim 32 (half the thresholds' difference) | | 9.38 mV | 6.84 mV | not run | 7.62 mV |
+| line fit's largest residual at the measured codes | | 0.45 mV | 0.58 mV | not run | 1.88 mV |
 | noise_mv_rms (1 MHz to 40 GHz, top code) | | 1.974 | | not run | 2.401 |
 | noise to 100 GHz, top code | | 2.056 | | not run | 2.538 |
 | rj_clk_s_rms | | 0.244 ps | | not run | 0.333 ps |
 | rj_tx_s_rms (assumed) | | 0.625 ps | 0.625 ps | | 0.625 ps |
 | latency_ui (structure) | | 25 | 25 | | 25 |
-| jtol_1mhz_uipp (model) | min 0.3 | 0.750 | SLOW_JTOL | not run | 0.8125 |
-| model_rj_ui_rms (model) | min 0.01 | 0.01074 | SLOW_RJ | not run | 0.01133 |
+| jtol_1mhz_uipp (model) | min 0.3 | 0.750 | no figure | not run | 0.8125 |
+| model_rj_ui_rms (model) | min 0.01 | 0.01074 | no figure | not run | 0.01133 |
 | model_noise_mv_rms (model) | | 1.974 | | not run | 2.401 |
 | lock_time_us (model) | max 100 | 46.90 | | not run | 46.90 |
 | hmargin_ui (model) | | 0.469 | | not run | 0.531 |
 | model_margin_mv (model) | | 197.4 | | not run | 232.7 |
 | trained codes (model): trims de/do/ee/eo, data, edge, boost | | 31 31 31 31, 51, 3, 7 | | not run | 32 32 32 32, 51, 3, 7 |
-| CPU seconds of the bench's ngspice runs (blocks_cpu_s) | | 949.8 | SLOW_CPU | | 1030.9 |
+| CPU seconds of the bench's ngspice runs (blocks_cpu_s) | | 949.8 | 3153 (the decks that ran) | | 1030.9 |
 
 Every locked row is met at typ and fast (signoff's own lines: "row ctle_boost, met on the
 schematic: 18.0185 dB (at least 14) at typ", and so on for pi_monotonic, pi_inl,
@@ -105,7 +106,17 @@ slow, they still do (scratch decks in build/h11/exp2: an op of the front-end par
 from its own settled state converged only by source stepping, 25 CPU s, with the settle
 deck run for 80, 200 or 400 ns; its vcc current 23.61 mA against 23.63 mA in the settled
 state, so the solution found is that state). The bench at slow is therefore robust
-(every op converges) but slow: SLOW_STATE. slow_cold was not run in the time there was.
+(every op converges) but slow: its front-end decks took 35 to 93 CPU s each (fe_ac_b0..7,
+559 in all), the offsets 506, the pulse decks 396, and the interpolator decks 339 to 436 CPU s each (1590 in all; some codes' ops by
+source stepping). The run then stopped: pi_curve.awk found code 46's delay at -0.24 ps, an
+I-clock crossing missed by the deck's measure at 4 ps steps (the crossing searched from
+exactly one period before the clock's crossing, a fraction of a step after the search's
+start). The deck now searches from 10 ps earlier and moves the crossing on by one period
+when it lies a whole period or more before (benches/blocks/run.sh, section 3; checked on
+codes 0 and 46 at typ, build/h11/t2/pifix: 29.75 ps, as before, and 120.0 ps); slow was not
+rerun after that, so slow has no interpolator, noise or model figure here. Its block figures
+that ran: ctle_boost_db 15.63, return_loss_db 8.67 (the same as the bench's first run on the
+cells of 08:59), the offsets, pulse and DC sweep above. slow_cold was not run in the time there was.
 docs/notes/blocks-power-down-op.md has what was tried.
 
 ## Fault: tests/faults/ctle_quarter_degen_cap.patch
