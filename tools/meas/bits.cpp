@@ -167,36 +167,57 @@ StreamResult compare_edge_stream(const std::vector<double>& sample_times,
     return r;
 }
 
+// The samples of one clock group: the clock's rising crossings of the threshold after
+// settle (an error if it has none) and each data column read at them, linearly between
+// rows, as 1 above the data threshold. `kind` names the group in messages ("clock" or
+// "edge clock", with the option that gives its columns).
+struct GroupSamples {
+    std::vector<double> times;
+    std::vector<std::vector<std::uint8_t>> decisions;  // one a data column, in order
+};
+
+static GroupSamples sample_group(const Wave& wave, const BitsGroup& g, const BitsConfig& cfg,
+                          const std::string& kind, const std::string& data_option) {
+    if (g.data.empty()) throw Error("bits: " + kind + " '" + g.clock + "' has no " + data_option);
+    const auto& t = wave.time();
+    const auto& clk = wave.column(g.clock);
+    const std::vector<Crossing> cr = rising_crossings(t, clk, cfg.threshold, cfg.settle);
+    if (cr.empty())
+        throw Error("bits: " + kind + " '" + g.clock + "' has no rising crossing of " +
+                    format_number(cfg.threshold) + " V after " + format_number(cfg.settle) +
+                    " s in " + wave.source);
+    GroupSamples out;
+    out.times.resize(cr.size());
+    for (std::size_t k = 0; k < cr.size(); ++k) out.times[k] = cr[k].time;
+    for (const std::string& dname : g.data) {
+        const auto& d = wave.column(dname);
+        std::vector<std::uint8_t> dec(cr.size());
+        for (std::size_t k = 0; k < cr.size(); ++k) {
+            const std::size_t i = cr[k].row;
+            const double v = d[i] + cr[k].frac * (d[i + 1] - d[i]);
+            dec[k] = v > cfg.data_threshold ? 1 : 0;
+        }
+        out.decisions.push_back(std::move(dec));
+    }
+    return out;
+}
+
 BitsResult compare_bits(const Wave& wave, const std::vector<std::uint8_t>& sent,
                         const BitsConfig& cfg) {
     if (!(cfg.ui > 0)) throw Error("bits: --ui must be positive");
     if (cfg.groups.empty()) throw Error("bits: no --clock/--data given");
     if (cfg.positions < 0) throw Error("bits: --positions must not be negative");
-    const auto& t = wave.time();
     BitsResult res;
     // Slot of every sample at the best latency, kept for the position check.
     std::vector<std::vector<long long>> bit_index;
     for (const BitsGroup& g : cfg.groups) {
-        if (g.data.empty()) throw Error("bits: clock '" + g.clock + "' has no --data");
-        const auto& clk = wave.column(g.clock);
-        const std::vector<Crossing> cr = rising_crossings(t, clk, cfg.threshold, cfg.settle);
-        if (cr.empty())
-            throw Error("bits: clock '" + g.clock + "' has no rising crossing of " +
-                        format_number(cfg.threshold) + " V after " + format_number(cfg.settle) +
-                        " s in " + wave.source);
-        std::vector<double> times(cr.size());
-        for (std::size_t k = 0; k < cr.size(); ++k) times[k] = cr[k].time;
-        for (const std::string& dname : g.data) {
-            const auto& d = wave.column(dname);
-            std::vector<std::uint8_t> dec(cr.size());
-            for (std::size_t k = 0; k < cr.size(); ++k) {
-                const std::size_t i = cr[k].row;
-                const double v = d[i] + cr[k].frac * (d[i + 1] - d[i]);
-                dec[k] = v > cfg.data_threshold ? 1 : 0;
-            }
-            StreamResult s = compare_stream(times, dec, sent, cfg.ui, cfg.t0, cfg.max_latency);
+        const GroupSamples gs = sample_group(wave, g, cfg, "clock", "--data");
+        const std::vector<double>& times = gs.times;
+        for (std::size_t j = 0; j < g.data.size(); ++j) {
+            StreamResult s =
+                compare_stream(times, gs.decisions[j], sent, cfg.ui, cfg.t0, cfg.max_latency);
             s.clock = g.clock;
-            s.data = dname;
+            s.data = g.data[j];
             res.bit_errors += s.errors;
             res.bits += s.samples;
             if (cfg.positions > 0) {
@@ -211,27 +232,12 @@ BitsResult compare_bits(const Wave& wave, const std::vector<std::uint8_t>& sent,
         }
     }
     for (const BitsGroup& g : cfg.edge_groups) {
-        if (g.data.empty()) throw Error("bits: edge clock '" + g.clock + "' has no --edge-data");
-        const auto& clk = wave.column(g.clock);
-        const std::vector<Crossing> cr = rising_crossings(t, clk, cfg.threshold, cfg.settle);
-        if (cr.empty())
-            throw Error("bits: edge clock '" + g.clock + "' has no rising crossing of " +
-                        format_number(cfg.threshold) + " V after " + format_number(cfg.settle) +
-                        " s in " + wave.source);
-        std::vector<double> times(cr.size());
-        for (std::size_t k = 0; k < cr.size(); ++k) times[k] = cr[k].time;
-        for (const std::string& dname : g.data) {
-            const auto& d = wave.column(dname);
-            std::vector<std::uint8_t> dec(cr.size());
-            for (std::size_t k = 0; k < cr.size(); ++k) {
-                const std::size_t i = cr[k].row;
-                const double v = d[i] + cr[k].frac * (d[i + 1] - d[i]);
-                dec[k] = v > cfg.data_threshold ? 1 : 0;
-            }
-            StreamResult s =
-                compare_edge_stream(times, dec, sent, cfg.ui, cfg.t0, cfg.max_latency);
+        const GroupSamples gs = sample_group(wave, g, cfg, "edge clock", "--edge-data");
+        for (std::size_t j = 0; j < g.data.size(); ++j) {
+            StreamResult s = compare_edge_stream(gs.times, gs.decisions[j], sent, cfg.ui, cfg.t0,
+                                                 cfg.max_latency);
             s.clock = g.clock;
-            s.data = dname;
+            s.data = g.data[j];
             res.edge_errors += s.errors;
             res.edge_bits += s.samples;
             res.edges.push_back(std::move(s));
