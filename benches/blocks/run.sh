@@ -54,6 +54,15 @@
 # that the offset and interpolator decks hold), then blocks_offset, blocks_pi, blocks_pulse
 # and blocks_sat at once, then blocks_noise (it takes the clock's slew from blocks_pi),
 # blocks_params and blocks_model.
+# BLOCKS_TRAIN=1 (set by the lane bench only, for its training): the front end's AC and noise
+# decks at the lane's boost code 7 alone, since the model's training on them reads only
+# ctl_cm_v (from code 7's AC deck) and the noise at the code that the lane runs at; then
+# noise_mv_rms is code 7's and not the largest of the eight, and no ctle_boost_db_bK (K < 7) or
+# return_loss_db is printed. The pulses, interpolator, offsets and saturation are measured as
+# in the bench. It saves at slow about 14 of the 16 front-end decks whose operating points
+# need source stepping (35 to 100 CPU s each, build/me/blk_slow, cpu.txt). Signoff's bench
+# blocks never sets it. BLOCKS_FE_CODES (the fault check tests/blocks/boost_corners.sh only)
+# limits the front end's settle and AC decks to the codes listed.
 # By hand: SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D bash benches/blocks/run.sh, with
 # H from `benches/common/kit.sh header CORNER` and N the cells' subcircuits in one file.
 blocks_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -426,7 +435,8 @@ EOC
 # bench's state before one deck a code); 2 to 3 CPU s a deck and 7 to 10 a settle deck (typ,
 # build/h11/fault/tree/run_typ).
 blocks_fe_ac() {
-  local work=$1
+  local work=$1 codes=${BLOCKS_FE_CODES:-0 1 2 3 4 5 6 7} accodes
+  accodes=$codes; [ -n "${BLOCKS_TRAIN:-}" ] && accodes=7
   {
     echo "* pads: balanced AC port, 50 ohm a side, through 100 nF board capacitors"
     echo "vsp sp 0 dc 0 ac 0.5"
@@ -449,7 +459,7 @@ blocks_fe_ac() {
   # failed dynamic and true gmin stepping at slow and fell back to source stepping (a run of
   # the bench at slow, docs/notes/blocks-power-down-op.md)
   local c i pids=() rc=0
-  for c in 0 1 2 3 4 5 6 7; do
+  for c in $codes; do
     local sedx=()
     for i in 0 1 2; do
       if (( (c >> i) & 1 )); then sedx+=(-e "s/^vboost$i boost$i 0 .*/vboost$i boost$i 0 {vdd}/"); else sedx+=(-e "s/^vboost$i boost$i 0 .*/vboost$i boost$i 0 0/"); fi
@@ -461,7 +471,7 @@ blocks_fe_ac() {
   [ "$rc" = 0 ] || return 1
   # one deck a code, each from its own code's settled state
   pids=()
-  for c in 0 1 2 3 4 5 6 7; do
+  for c in $accodes; do
   cp "$work/fe_ac.cir" "$work/fe_ac_b$c.cir"
   {
     echo ".include fe_b$c.nodeset"
@@ -498,10 +508,10 @@ blocks_fe_ac() {
   done
   for i in "${pids[@]}"; do wait "$i" || rc=1; done
   [ "$rc" = 0 ] || return 1
-  cat "$work"/fe_ac_b[0-7].log | awk -f "$blocks_root/benches/blocks/fe_ac.awk" > "$work/fe_ac.fig" || return 1
+  for c in $accodes; do cat "$work/fe_ac_b$c.log"; done | awk -v only="$([ "$accodes" = "0 1 2 3 4 5 6 7" ] || echo "$accodes")" -f "$blocks_root/benches/blocks/fe_ac.awk" > "$work/fe_ac.fig" || return 1
   # each operating point must be its settled state: the vcc currents within 1 % (the largest
   # change over the codes is printed)
-  for c in 0 1 2 3 4 5 6 7; do
+  for c in $accodes; do
     blocks_ivcc_check "$work/fe_ac_b$c.log" "$work/fe_b$c.ivcc" || return 1
   done | sort -k3,3g | tail -1 >> "$work/fe_ac.fig"
   [ "${PIPESTATUS[0]}" = 0 ] || return 1
@@ -764,8 +774,9 @@ blocks_noise() {
   vdd=$(blocks_param vdd)
   read -r f1 f2 <<< "$BLOCKS_NOISE_FE_BAND"
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
-  local c pids=()
-  for c in 0 1 2 3 4 5 6 7; do
+  local c pids=() codes="0 1 2 3 4 5 6 7"
+  [ -n "${BLOCKS_TRAIN:-}" ] && codes=7
+  for c in $codes; do
   blocks_deck "$work" "noise_fe_b$c" part_fe.spice
   {
     grep -v '^\.option' "$work/fe_ac.body"
@@ -795,10 +806,11 @@ blocks_noise() {
     echo ".endc"
     echo ".end"
   } >> "$work/noise_ck.cir"
-  for c in 0 1 2 3 4 5 6 7; do blocks_ng "$work" "noise_fe_b$c" & pids+=($!); done
+  for c in $codes; do blocks_ng "$work" "noise_fe_b$c" & pids+=($!); done
   blocks_ng "$work" noise_ck & pids+=($!)
   for c in "${pids[@]}"; do wait "$c" || return 1; done
-  cat "$work"/noise_fe_b[0-7].log "$work/noise_ck.log" | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" \
+  { for c in $codes; do cat "$work/noise_fe_b$c.log"; done; cat "$work/noise_ck.log"; } \
+    | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" -v only="${BLOCKS_TRAIN:+7}" \
     -f "$blocks_root/benches/blocks/noise.awk" > "$work/noise.fig"
 }
 

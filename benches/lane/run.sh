@@ -304,12 +304,14 @@ waitall() { [ -z "$deser_pid" ] || wait "$deser_pid" || true; [ -z "${blocks_pid
 # The same script as the bench `blocks` (benches/blocks/run.sh) measures every block at this
 # corner or sample in $dir/blocks, writes the model's parameter file and runs the model,
 # whose logic calibrates the samplers and trains the loop (its codes in blocks/model.txt).
+# BLOCKS_TRAIN=1: the front end's AC and noise decks at the lane's boost code 7 alone, the
+# rest as in the bench (benches/blocks/run.sh says what that leaves out and why).
 # The settle runs wait for it: each holds the codes of the run it settles for.
 train=1; [ -n "$CODE_DATA" ] && train=
 blocks_pid=
 if [ -n "$train" ]; then
   mkdir -p blocks
-  ( cd "$root"; rc=0; SIGNOFF_DIR=$dir/blocks bash benches/blocks/run.sh > "$dir/blocks/figures.txt" \
+  ( cd "$root"; rc=0; BLOCKS_TRAIN=1 SIGNOFF_DIR=$dir/blocks bash benches/blocks/run.sh > "$dir/blocks/figures.txt" \
       2> "$dir/blocks/stderr.txt" || rc=$?; echo $rc > "$dir/blocks/rc" ) &
   blocks_pid=$!
 fi

@@ -41,6 +41,14 @@ fe 0 | sed 's/^R fe 4 -1.0/R fe 4 nan/' > "$tmp/in"; fails "fe_ac: a garbled num
 fe 0 | sed 's/^\(R fe 2 .*\) 8E+09$/\1 4E+09/' > "$tmp/in"; fails "fe_ac: a sweep short of 8 GHz fails" awk -f "$b/fe_ac.awk" "$tmp/in"
 fe 0 | grep -v "^R ctl" > "$tmp/in"; fails "fe_ac: no operating point line fails" awk -f "$b/fe_ac.awk" "$tmp/in"
 fails "fe_ac: an empty log fails" awk -f "$b/fe_ac.awk" /dev/null
+# only="7": the fault check's single code (tests/blocks/boost_corners.sh)
+fe 0 | grep -E "^R (ctl|fe 7 )" > "$tmp/in"; awk -v only=7 -f "$b/fe_ac.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "fe_ac only=7: boost at code 7" "$(fig "$tmp/f" ctle_boost_db)" 14 1e-9
+[ -z "$(fig "$tmp/f" return_loss_db)" ] && ok "fe_ac only=7: no return loss from one code" || bad "fe_ac only=7: no return loss from one code"
+fe 0 | grep -E "^R fe 7 " > "$tmp/in"; fails "fe_ac only=7: no operating point line fails" awk -v only=7 -f "$b/fe_ac.awk" "$tmp/in"
+fe 0 | grep -E "^R (ctl|fe [37] )" > "$tmp/in"; fails "fe_ac only=7: an unexpected code fails" awk -v only=7 -f "$b/fe_ac.awk" "$tmp/in"
+fe 0 | grep -E "^R (ctl|fe 3 )" > "$tmp/in"; fails "fe_ac only=\"3 7\": a missing code fails" awk -v only="3 7" -f "$b/fe_ac.awk" "$tmp/in"
+fe 0 > "$tmp/in"; fails "fe_ac only=9: a bad code list fails" awk -v only=9 -f "$b/fe_ac.awk" "$tmp/in"
 
 # ---- pi_curve.awk
 # picurve DELAY_AWK_EXPR: 64 codes, two crossings each; the I clock crosses at k*per + 1 ps
@@ -183,6 +191,13 @@ noiselog 7 | grep -v "R noisefe 2 " > "$tmp/in"; fails "noise: a missing code fa
 noiselog 7 | grep -v "R noiseck" > "$tmp/in"; fails "noise: no clock line fails" awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in"
 noiselog 7 > "$tmp/in"; fails "noise: no slew fails" awk -f "$b/noise.awk" "$tmp/in"
 noiselog 7 | sed 's/^R noiseck .*/R noiseck -0.005/' > "$tmp/in"; fails "noise: a negative rms fails" awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in"
+# only=7: the lane's training run (one code): that code's figure, not the largest of eight
+noiselog 0 | grep -E "^R (noiseck|noisefe(100)? 7 )" > "$tmp/in"; awk -v slew=2.5e10 -v only=7 -f "$b/noise.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "noise only=7: code 7's figure (code 0 is the largest but absent)" "$(fig "$tmp/f" noise_mv_rms)" 1.7 1e-6
+near "noise only=7: code 7's own figure" "$(fig "$tmp/f" noise_mv_rms_b7)" 1.7 1e-6
+noiselog 0 > "$tmp/in"; fails "noise only=7: another code's line fails" awk -v slew=2.5e10 -v only=7 -f "$b/noise.awk" "$tmp/in"
+noiselog 0 | grep -E "^R (noiseck|noisefe 7 )" > "$tmp/in"; fails "noise only=7: a missing 100 GHz line fails" awk -v slew=2.5e10 -v only=7 -f "$b/noise.awk" "$tmp/in"
+noiselog 0 | grep -E "^R (noiseck|noisefe(100)? 7 )" > "$tmp/in"; fails "noise only=8: a bad code fails" awk -v slew=2.5e10 -v only=8 -f "$b/noise.awk" "$tmp/in"
 
 # ---- blocks_params (run.sh): every field present once, or it fails
 w=$tmp/params
