@@ -69,5 +69,23 @@ one settle deck a boost code and the whole .nodeset (the decks on other bench li
 and sat, take the lane's nodes alone), which at typ and fast converge without stepping
 beyond dynamic gmin.
 
+**Why every op at slow needs stepping: one npn13G2 at 100 C.** A deck of one npn13G2
+(Nx=2, base held at 0.9 V, 1 kohm from emitter to ground, collector at 2.375 V; the kit's
+typ sections with `.temp` set, no other device; build/me/vb/t1d.cir, 2026-12-19) fails
+ngspice's plain Newton iteration with "The temperature limiting function received NaN" at
+80, 90 and 100 C and at 73 and 75 C, not at 74 C nor at 27, 40 to 72 C or -20 C (slow_cold
+and fast sections); dynamic gmin stepping then converges. A differential pair of two
+npn13G2 on a MOS tail (build/me/vb/t3.cir, 100 C) does the same from scratch, and converges
+by plain Newton when a .nodeset gives every node its solved value, the HBTs' thermal nodes
+`t` included (t3n.cir; t1n.cir for the single device). In the interpolator's deck at slow,
+whose .nodeset holds all 842 nodes of the settled part (thermal nodes included; the nodes of
+ngspice's table and of the .nodeset agree), plain Newton still gives NaN at its first
+iteration, and dynamic gmin stepping takes 680 to 780 iterations, 16 CPU s of the 22 that a
+code costs (build/me/pi_s005, op_only.cir; with itl1 = 400, `noopiter`, gminfactor = 100,
+gmin = 1e-9 with rshunt = 1e7, or `.ic` in place of `.nodeset`, 5.8 to 38 CPU s, always
+stepping). The device that gives the first NaN in the large decks is not found. This is the
+slow corner's cost: every one of the bench's 230 or so operating points at slow steps,
+about 10 to 25 CPU s each (docs/notes/ci-cost.md).
+
 **Runs.** typ, slow, slow_cold and fast through `signoff sim signoff/obrix.toml blocks`:
 docs/runs/blocks.md.

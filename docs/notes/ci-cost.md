@@ -3,26 +3,41 @@
 **What failed.** `.ci/run` on a clean clone of 8f35f31 with an empty HOME (started 10:54 UTC on
 2026-12-19, 8 cores) passed its build and tests (452 passed, 0 failed) in a few minutes, and
 then `signoff run signoff/obrix.toml` ran every bench at once: the load stood at 30 to 35
-for half an hour. After 35 minutes the lane bench's runs at typ, fast and slow_cold had just
-begun their clocked runs, and its run at slow was still in its bench-blocks phase; the two
-mismatch samples had stopped at their operating point (as signoff/pending says). The run
-had not ended when this note was written, so its wall time is not known; it is well over
-60 minutes.
+for half an hour. A later whole run of `.ci/run` on 5f25a73 (that commit, a note, a pending
+row and a refactor of obrix-meas bits) passed in 5980 s; the limit is 3600 s.
 
-**Cause.** CPU, not wall time, sets it, and the project's benches ask for about 28 000 CPU
-seconds a whole run (an estimate, summed from the costs the benches record), near what 8 cores give in an hour, and more with the time lost to contention:
-- bench `blocks` costs about 950 to 1030 CPU s a corner at typ and fast and over 3000 at slow,
-  where every operating point converges only by source stepping
-  (docs/notes/blocks-power-down-op.md). It runs at four corners as its own bench, again
-  inside each of the six lane runs (the lane trains its codes from it), and again at four
-  corners for the fault ctle_top_bit_cap;
-- the lane's clocked run, about 1300 CPU s a run (cpu_s_per_bit_run 2.62), six runs;
-- the deserialiser bench, 18 to 23 minutes a corner, four corners; the sampler bench, 36
-  runs of about 90 CPU s.
+**Cause.** CPU, not wall time, sets it. The project's benches ask for far more CPU seconds a
+whole run than 8 cores give in an hour, and the slow corner costs most:
+- bench `blocks` costs about 950 to 1030 CPU s a corner at typ and fast (machine idle) and
+  4730 at slow (build/me/blk_slow, 2026-12-19, machine loaded by four other workers: fe 756,
+  noise 782, pulse 552, interpolator 1920, offsets 701, saturation 20). At slow (100 C) every
+  one of its operating points needs gmin or source stepping, 10 to 25 CPU s each, because
+  ngspice's plain Newton iteration gives NaN in the npn13G2's thermal model above about
+  73 C (docs/notes/blocks-power-down-op.md, "Why every op at slow needs stepping"). It runs
+  at four corners as its own bench and again inside each of the six lane runs (the lane
+  trains its codes from it);
+- the fault ctle_top_bit_cap reran bench blocks whole at four corners;
+- the lane's clocked run, about 1300 CPU s a run on an idle machine (cpu_s_per_bit_run
+  2.62), six runs; the deserialiser bench, four corners; the sampler bench, 36 runs of about
+  90 CPU s at typ.
 
-**Fix.** Not made. The next steps, in order of what they save: make the blocks bench's
-operating points at slow converge without source stepping, or solve each settled state once
-and reuse it across that bench's decks; a lane run needs from blocks only the model's
-parameter file, whose most costly part is the interpolator curve (64 transients), which the
-lane could measure in its own settled clocked run instead; shorten the deserialiser bench's
-words where its rows allow (its row wants 2048 bits).
+**Attempts** (each with its run):
+1. The fault ctle_top_bit_cap is checked by its row's own measurement at the top code alone
+   at every corner (tests/blocks/boost_corners.sh: one settle deck and one AC deck a corner,
+   54 s of wall time and 103 CPU s for the four corners on a loaded machine; it gives 18.02,
+   15.63, 17.67 and 19.93 dB clean and 14.78, 13.55, 15.13 and 15.33 dB with the patch), in
+   place of bench blocks whole at four corners (about 8000 to 10000 CPU s). Made.
+2. The lane's training runs the front end's AC and noise decks at the lane's boost code 7
+   alone (BLOCKS_TRAIN, benches/blocks/run.sh); at slow that leaves out 14 decks of about
+   1250 CPU s of the 4730. At typ it gave the same codes and model figures as the full bench
+   (build/me/lane_typ, blocks/figures.txt: jtol 0.75 UIpp, model_margin 197.4 mV, trims 31).
+   Made.
+3. Faster operating points at slow, tried on the interpolator's deck at slow, op alone
+   (build/me/pi_s005): `.option itl1=400`, `noopiter`, gminfactor = 100, gmin = 1e-9 with
+   rshunt = 1e7, `.ic` in place of `.nodeset`: 5.8 to 38 CPU s, every one still stepping (16
+   CPU s as the bench runs it); the offset bisection's nine transients from one operating
+   point with `uic` and `.ic` of every node (build/me/uic): "Timestep too small" at the first
+   time point (the devices' internal nodes start at 0). Not made.
+
+**State.** Not met: the whole run is still expected to take well over 60 minutes on 8 cores.
+signoff/pending keeps the key ci_time with the figure of the last whole run.

@@ -1,4 +1,4 @@
-# lane: the power-down operating point fails with mismatch (cause traced to the CTLE's first pair)
+# lane: the power-down operating point fails with mismatch (cause: the demultiplexers' data latches, not the CTLE)
 
 **What failed.** The lane bench's settle deck (power-down state: the bias block's en low,
 rst high, clocks still, transmitter idle) finds its `op` at typ, slow, slow_cold and fast,
@@ -7,75 +7,107 @@ true gmin stepping, source stepping and the transient operating point all fail. 
 failed run the transient operating point stops with "Timestep too small; trouble with
 xlane.xctle.xs1.xq1", the first input HBT of the CTLE.
 
-**Suspected cause, tested and ruled out: cml2cmos in power-down.** In power-down the
-converter's output latch had three DC solutions, not one. In the nominal op (typ, no
-mismatch) the twenty identical converters sat at o3/o3b = 1.19/0.55 V, 0.55/1.19 V and
-0.993/0.993 V (the saddle), whichever Newton met (build/h10/n_typ). That breaks the rule
-that every latch has one DC state, and cells/cml2cmos.spice now gives the latch a side
-(note "cml2cmos: the output latch had three DC states in power-down"). But that was not what stopped the op with mismatch:
-- with the kit's mismatch drawn only in the twenty converters (mm_ok=0 on every kit device
-  of the other blocks, seed 1), the op converges (bis_A); with it drawn in no block it
-  converges too (bis_0, the check of the method);
-- with the new cml2cmos and full mismatch, seeds 1 and 2 still fail the same way
-  (s1_typ_f2, s2_typ_f2); a weak leak that pulls fp below fn made no difference either
-  (s1_typ_fix).
+**Status: not fixed.** The CTLE is not the cause, and no change in the CTLE (or in rx_term)
+can fix it: with the kit's mismatch drawn everywhere except in the CTLE's four HBTs
+(mm_ok=0 on them), seed 1 still fails every method (build/h1/ctlemm0_s1). The cause is in
+the cml_demux4 cell (note "cml_demux4: the data latches break the lane's power-down
+operating point under any asymmetry"); no cell was changed for this note.
 
-**Where it is: the CTLE's first stage, its input pair xlane.xctle.xs1.xq1 / xq2**
-(the ctle cell, its ctle_stage as xs1; nodes e1, e2 and the pair's bases on rin_p/rin_n).
-Each step below is the lane's settle op, typ, seed 1, with mismatch drawn only in the
-blocks or devices named (mm_ok=0 on all others), runs in build/h10/:
-| mismatch drawn in | op |
-|---|---|
-| the 20 cml2cmos (bis_A) | converges (dynamic gmin) |
-| the 4 cml_demux4 (bis_B1) | fails every method |
-| the 4 cml_sampler (bis_B2) | fails every method |
-| rx_term, ctle, bias, clk_buf, phase_interp (bis_C) | fails every method |
-| ctle alone (bis_C1) | fails every method |
-| the ctle's four HBTs alone (bis_C1h) | fails gmin and source stepping |
-| the ctle's stage-1 pair alone, 2 devices (q1_s1) | fails every method |
-| no block (bis_0) | converges |
+## Mechanism (runs of 2026-12-19 in build/h1/, schematic)
 
-The demultiplexer and sampler rows fail too: the same seed draws other values in other
-devices (the kit's random draws follow the deck's elements), so these rows show that many
-draws break the op, not which devices do. The step that needs no random draw:
-- nominal typ models, the kit's HBT card with its area fixed by hand: stage-1 pair at
-  emitter area 1.1 and 0.9 (a 10 % difference, one sigma of the kit's area mismatch each):
-  the op **fails** every method (qa_n); at 1.1 and 1.1 it **converges** in 16 CPU s (qas_n).
-  A 2 % difference (1.01 and 0.99, qa1pc_n) and the swapped sign (0.9 and 1.1, qasw_n)
-  fail the same way: any difference between the two halves does, not only a large one.
+Every run below is the lane bench's settle deck, written by the bench's own deck
+generation with its `.control` replaced by a bare `op` (build/h1/gen.sh), on the committed
+cells (commit 5f25a73, copied to build/h1/cells_head), typ unless said; "fixed areas"
+means nominal typ models with the CTLE stage-1 pair's emitter area set by hand (a copy of
+the kit's npn13G2 subcircuit with an `area` parameter; at 1.0/1.0 it gives the nominal
+currents to ten digits, qa2_11).
 
-So a difference between the two stage-1 input HBTs of the CTLE alone stops the
-lane's power-down op. The same pair with the same areas in the CTLE's own power-down deck
-(its power-down bench with rx_term, bias and channel; op only) converges (blk/ctle_qa),
-so the lane around it matters too. In power-down the pair's tails are off (ibias at zero),
-its bases sit at rx_term's common mode (1.75 V at typ), its emitters e1/e2 float at
-1.20 V on leakage only, and its collectors sit at vcc.
+1. **The DC solution with mismatch exists and sits next to the nominal one.** With the
+   nominal operating point as `.nodeset`, Newton converges at once (no gmin or source
+   stepping) for seed 1 (s1_ns: vcc 5.731 mA, vdd 14.893 mA, against 5.742 and 14.873 mA
+   nominal, n_base) and for the fixed areas 1.1/0.9 (qa_ns), 31 CPU s each. What fails is
+   ngspice's path from the all-zero start. (The bench may not use a `.nodeset` for this op;
+   these two runs only show that the state is well defined.)
+2. **The asymmetry must reach the demultiplexers.** Fixed areas 1.1/0.9 fail in the whole
+   lane (qa2_n), but converge when the chain is cut behind the CTLE: the front-end part alone
+   (rx_term, CTLE, samplers, bias; qa2_fe), the samplers' inputs held by a DC source at the
+   CTLE's power-down output level (qa2_cutctl), the demultiplexers' inputs held at the
+   samplers' level (qa2_cutsd), or the converters' inputs held at the demultiplexers' level
+   (qa2_cutmc). With nominal models and a symmetric CTLE, 1 mV between the held inputs of
+   the demultiplexers fails (n_sd1m), and 1 uV or 1 mV between those of the converters fails
+   too (n_mc1u, n_mc1m).
+3. **The demultiplexers' data latches are what breaks.** With the cross-coupled hold pair
+   (xq3/xq4) taken out of the fifteen data latches of each cml_demux4 (a diagnosis copy
+   only: the latches then do not hold), the op converges for seed 1 (noxdata_s1: vcc 5.731
+   mA, vdd 14.859 mA, 56 CPU s), seed 2 (noxdata_s2: 5.743 and 14.935 mA, 37 CPU s) and
+   the fixed areas 1.1/0.9 (noxdata_qa, 27 CPU s; no random draw). A copy with the hold
+   pairs taken out of every latch, dividers included, gives the same (nox_s1, nox_s2,
+   nox_qa). Removing the data latches' hold pairs removes kit devices, so the seeds' draws
+   of the devices after them differ from the bench's; noxdata_qa has no draws.
+4. A small deck shows it in seconds (build/h1/dmx_pd: one cml_demux4 with the lane's bias
+   block, en low, rst high, d held at the samplers' power-down level, the clock still):
+   converges with 0 and 1 uV between d_p and d_n, fails with 1 mV ("singular matrix" at
+   the input buffer's tail); converges at 1 mV with the data latches' hold pairs taken out,
+   not with the dividers' taken out, not with self-heating off in all its HBTs, not with
+   1 Mohm from the buffers' emitters to vss.
 
-Tried without effect (typ, seed 1 unless said): 1 Mohm from e1 and from e2 to vss, about
-1.2 uA each in power-down (bl_s1, bl_s2 seed 2, and with the fixed areas 1.1/0.9 and no kit
-mismatch, qabl_n); the channel replaced by its two 100 nF coupling capacitors alone, fixed
-areas 1.1/0.9 (qanc_n: every method fails there too);
-self-heating off (selft=0) on the CTLE's HBTs (st_s1); 2 uA into every ibias line of the
-lane from 300 kohm to vdd, so no tail is at
-zero current (tr_s1, tr_s2); rshunt 1e7 (rs7_s1); itl1=1000 with gminsteps=50 (it_s1).
-All of these are diagnosis changes in copies under build/h10; the bench and the cells use
-none of them.
+Reading of it (not shown step by step): in power-down every latch of the demultiplexer
+has its tail off, so nothing but leakage sets its state. The homotopies that ngspice uses
+from the zero start (gmin stepping puts conductance on every node, source stepping ramps the
+supplies) pass through states in which the latches carry current and their hold pairs
+regenerate. In an exactly symmetric deck Newton's iterates stay symmetric and never see
+that; any asymmetry in front of a latch or inside it (the CTLE's pair, a sampler's or the
+latch's own mismatch) makes the branch turn back, and the stepping fails. The CTLE's pair
+was named only because the last fallback, the transient operating point, stops there: it
+names xlane.xctle.xs1.xcore.xq1 also in the runs where the CTLE is exactly symmetric and the
+only asymmetry is a held 1 mV at the demultiplexers' or the converters' inputs (n_sd1m,
+n_mc1m), and in the run without mismatch in the CTLE (ctlemm0_s1).
 
-**Not found:** why this pair's asymmetry defeats Newton in the lane when the same pair
-converges in the CTLE's own deck. The ctle is not changed here. The two remedies of the
-obvious kind, a bleed on the pair's emitters and a small current in every tail, did not
-help, so a fix needs the mechanism first. The rows with mismatch samples stay without a
-figure.
+The converters (cml2cmos) are fragile in the same way but are not needed to explain seeds
+1 and 2 (note "cml2cmos: the power-down operating point fails with an input offset").
 
-**Runs** (all in build/h10/, schematic, the settle deck written by the lane bench's own
-deck generation with its `.control` replaced by `op`; snap/ holds the cells of the working
-tree at 09:52, fix2/ the new cml2cmos; mm_ok=0 is the kit's own switch that sets a
-device's mismatch draw to zero: with it on every device, seed 1, the op converged with
-15.06 mA from vdd against 15.02 mA with the nominal sections, bis_0 and n_typ):
-- nominal, new cml2cmos: typ (n_typ_f2), slow (n_slow_f2), slow_cold (n_slow_cold_f2),
-  fast (n_fast_f2): each converges by dynamic gmin stepping, 16 to 25 CPU s, with all
-  twenty converters at the same side (o3b at vdd); vdd current with en low 14.87 mA at typ
-  (15.02 mA with the committed cml2cmos, n_typ);
-- with mismatch, new cml2cmos: typ seed 1 (s1_typ_f2) and seed 2 (s2_typ_f2), slow_cold
-  seed 1 (s1_slow_cold_f2) and fast seed 1 (s1_fast_f2) all fail every method, each
-  stopping at xlane.xctle.xs1.xq1. No full lane run with mismatch could be made.
+## Attempts without effect, each with its run (build/h1 unless said)
+
+- A keep-alive on the CTLE's stage-1 emitters (sg13_lv_nmos w=0.15u l=10u, gate at vdd,
+  from e1 and from e2 to vss, a defined microampere bias of the pair in power-down): fails
+  with the fixed areas 1.1/0.9 (a1_qa) and with seed 1 (a1_s1).
+- No mismatch in the CTLE's HBTs, seed 1: fails (ctlemm0_s1).
+- The default sparse solver instead of KLU, seed 1: gmin and source stepping fail (s1_noklu,
+  stopped during the transient operating point).
+- Self-heating off (selft=0, diagnosis only) in the converters' input followers (st12_s1,
+  st12_qa), in all the converters' HBTs (st0_qa), or in every HBT of the lane (st0every_s1):
+  all fail. A 1 Mohm bleed on the converters' follower emitters, seed 1: fails (bl_s1).
+- The cml_demux4 and cml2cmos of the working tree at 13:58 (uncommitted, in
+  build/h1/cells_wt): seed 1 and the fixed areas 1.1/0.9 fail (wt_s1, wt_qa, wtbl_s1); the
+  small deck fails with 1 uV and 1 mV. The working tree's cells at 14:33 (cml_demux4,
+  cml2cmos, cml_sampler and deser8 uncommitted; build/h1/cells_wt2): seeds 1 and 2 fail
+  (wt2_s1, wt2_s2).
+- Earlier (build/h10, no longer on this machine): 1 Mohm from e1 and e2 to vss, 2 uA in
+  every ibias line, selft=0 on the CTLE's HBTs, rshunt 1e7, itl1=1000 with gminsteps=50, the
+  channel replaced by its coupling capacitors: no effect. Those runs also found that
+  mismatch drawn in the four demultiplexers alone fails while mismatch drawn in the twenty
+  converters alone (with the converter cell of that day) converges, which fits the above.
+
+## What is left
+
+A DC state of the demultiplexers' data latches in power-down that does not rest on
+symmetry (a constant microampere pull on each latch's q_n was not enough, in the small
+deck of that note), then the seeds rerun; the converters' fragility
+of the other note. The rows with mismatch samples stay without a figure. Not run: slow,
+slow_cold or fast with mismatch; the full lane bench with mismatch.
+
+## The bench's remedy: the nominal solution as the seed where ngspice's own start fails
+
+Since the solution with mismatch lies next to the nominal one (item 1 above), the lane bench
+(benches/lane/run.sh, settle) now solves every settle run's operating point by one
+procedure, the same at every corner and sample: ngspice's own start first, as before; where
+ngspice finds no solution by Newton's iteration, gmin or source stepping (its log shows the
+transient operating point, which the bench never accepts), the same deck is solved again
+from the .nodeset of a run "seed", the same deck on the corner's nominal kit sections. The
+cells are not changed by it, and the demultiplexers' data latches keep the fragility that
+this note describes. Runs (typ, seed 1, the committed cells of eab17f3, fixed codes for the
+check; 2026-12-19, schematic): build/me/mm3, first try failed (134 CPU s, settle_run_try1.log),
+seed 27 CPU s, settle deck from the seed converged with no stepping (132 CPU s with its
+80 ns); build/me/mm1 and mm2 (an earlier form that always seeded): the same. A seed used
+everywhere was dropped: at slow (nominal) its .nodeset made the settle op take about
+800 CPU s against about 25 from ngspice's own start (build/me/ns_slow).
