@@ -24,10 +24,14 @@
 *   - Input buffers: ck and d each enter one NAND2 of the same size with rstb (PMOS 3u,
 *     series NMOS 3u each: the drive of the former 1.5u/3u inverter, about 12 fF of
 *     input, estimated from the gate areas). ck's gate gives ckn (the divider's clock,
-*     held high while rst is high) and an inverter after it ckp (the shift register's
-*     clock, about 150 ps after ck at typ, held low while rst is high). d passes three
-*     more small inverters (about 110 ps in all), so that it meets ckp much as d met ck
-*     at the port.
+*     held high while rst is high) and three inverters after it ckp (the shift
+*     register's clock, held low while rst is high): 290 ps after ck at the cell at
+*     slow_cold, 180 ps at fast (group deck, below). d passes seven more small inverters
+*     (300 ps at slow_cold, 180 ps at fast from d at the cell), so that it meets ckp much
+*     as d met ck at the port: in the group deck the sent bit's edges fall 239 ps before
+*     and 238 ps after ckp's rising edge at slow_cold, 277 and 215 ps at fast. The two
+*     inverters of ckp's chain beyond the one ckp needs are there for the output register
+*     (below): one inverter, as before, left it no hold time at the slow corners.
 *   - Shift register: eight true single-phase clock (TSPC) flip-flops clocked by ckp:
 *     s0 captures d, s(k+1) takes s(k). After a rising edge of ck, s0 holds the bit just
 *     captured and s7 the bit captured seven edges before.
@@ -38,9 +42,20 @@
 *     clock ckwi). It rises at the first falling edge of ck after rst is released, then
 *     every eight ck periods.
 *   - Output register: eight TSPC flip-flops clocked by ckwi, q(k) takes s(7-k). ckwi
-*     rises half a ck period (plus the divider's delay) after the rising edge of ck, so it
-*     samples the shift register in the middle of its stable time (about 300 ps after it
-*     changed and 200 ps before it changes again at typ).
+*     rises half a ck period plus the divider's path (ckn's NAND rising, Q0's clock-to-q,
+*     ckwi's inverter) after the rising edge of ck; the shift register changes ckp's chain
+*     plus its own clock-to-q after that edge. The two paths are made alike, so that ckwi
+*     rises near the middle of the shift register's stable time at every corner: in the
+*     group deck 192 to 249 ps after the last change of any s(k) and 212 to 223 ps before
+*     the next at slow_cold, 241 and 234 ps at fast, 207 and 211 ps at slow (slow: on the
+*     step with five inverters on d, which does not move ckwi or s). With ckp one
+*     inverter after ckn, ckwi rose only 63 to 76 ps (mid-swing) before the next change at
+*     slow and slow_cold while its own slow edge (about 220 ps, 10 to 90%) was still
+*     rising, and s7 rising then cut short the discharge of xo0's y: q0 held a wrong 1,
+*     full at slow_cold and half-swing at slow (note "deser8: bits wrong at slow and
+*     slow_cold after the reset change"). Group deck: scratch build/h2/grp (four deser8 of
+*     one clock group with the level's wire loads and the deser bench's stimulus,
+*     schematic, two words).
 *   - Word timing: with F1 the first falling edge of ck after rst goes low, and R(n) the
 *     rising edge of ck half a period before F(n), the word presented after the rising
 *     edge of ckw at F(8m+1) holds the bits captured at R(8m-6) .. R(8m+1):
@@ -80,29 +95,37 @@
 *   - power-down state (rst high, ck and d static; the transient's first point): every
 *     node between vss and vdd (typ: 0 to 1.20 V), so no device sees more than vdd across
 *     any two terminals: at least 300 mV inside 1.5 V at typ (240 mV at fast's 1.26 V).
-*   - running (2 GHz clock, 2 Gb/s data, rst released and set again): at typ no device
-*     over a limit, worst margin 14.7 mV (|Vds| = 1.485 V on the stage-1 clock PMOS xp2 of
-*     the divider flip-flops; run build/h6/stress_typ, with the 1u/2u rstb inverter, which
-*     does not bear on it). AT FAST THE CELL FAILS: 16 of 268 devices over 1.5 V, worst
-*     |Vds| = 1.550 V (margin -49.6 mV) on xc0's xp2 (run build/h6/stress_fast). Inner
-*     stack nodes of the TSPC stages are pushed past the rails by gate coupling:
-*     docs/notes/deser8-stack-bootstrap.md, with a proposed fix that is not in this cell.
-*     slow and slow_cold were not run on this deck.
+*   - running (2 GHz clock, 2 Gb/s data, rst released and set again), this cell (runs
+*     build/h2/stress_CORNER, 280 devices): slow 0 over a limit, worst margin 104.4 mV;
+*     slow_cold 0 over, 48.9 mV. AT typ ONE DEVICE IS OVER BY 0.96 mV: |Vds| = 1.501 V on
+*     xs0's xp2 (stage-1 clock PMOS of the first shift stage) at start-up, when di and
+*     ckp first rise together after a release with ck high (0 over, 11.1 mV on the same
+*     device, with the cell before the three-inverter ckp chain: build/h2/stress_orig_typ).
+*     AT fast 16 devices are over, worst |Vds| = 1.554 V (margin -53.8 mV) on the same
+*     device at start-up and 1.549 V on xc0's xp2 running (16 of 268 and -49.6 mV with the
+*     cell before). Inner stack nodes of the TSPC stages are pushed past the rails by gate
+*     coupling: note "deser8: inner stack nodes of the TSPC flip-flops pushed past the
+*     rails" (a proposed fix, not in this cell) and note "deser8: the first shift stage's
+*     clock PMOS 1 mV over 1.5 V at typ, at start-up".
 *
 * Sizes: all L = 0.13 um (minimum, for speed at 2 GHz at the slow corners); NMOS 0.3 to
 * 3 um, PMOS 0.5 to 6 um; clock devices 0.5 to 1 um to keep the clock nets light. Junction
 * areas as in the kit's standard cells: ad = as = w*0.34u, pd = ps = 2*(w+0.34u). Each
 * inner net that crosses the cell has an estimated wire load (plain C, an estimate).
 *
-* Deser bench (2048 bits, schematic): typ 0 errors (before the 3u/6u rstb inverter and the
-* bench's earlier release; build/h6/run_deser_typ); slow_cold 52 errors, cause open
-* (build/h6/so4_slow_cold; docs/notes/deser8-slow-cold-op.md); slow and fast not run.
+* Deser bench (2048 bits, schematic, this cell; `signoff sim ... deser --corner CORNER`,
+* runs build/h2/so_CORNER): 0 errors at typ, slow, slow_cold and fast; 0.6607 pJ/bit at
+* typ, 0.5697 at slow, 0.5669 at slow_cold, 0.7515 at fast (record "Deserialiser bench at
+* the four corners"). The cell before (one inverter from ckn to ckp, three on d) gave 21
+* errors at slow and 52 at slow_cold (note "deser8: bits wrong at slow and slow_cold after
+* the reset change").
 * Figures (schematic): about 0.5 mA from vdd at typ with 2 Gb/s data (one-instance deck,
 * 10 fF on each q; measured on the cell before the set devices and the input NAND gates,
 * not measured again); the deser bench (benches/deser/run.sh, sixteen of them) gives the
 * energy per bit. In the power-down state (rst high, ck and d static at either level; the
 * one-instance op deck of docs/notes/deser8-slow-cold-op.md) the cell draws leakage only:
-* 4.2 nA at typ, 8 nA at slow and fast, 0.26 nA at slow_cold.
+* 4.2 nA at typ, 8 nA at slow and fast, 0.26 nA at slow_cold (measured before the six
+* inverters added to ckp's and d's paths; not measured again).
 
 .subckt deser8_inv a y vdd vss wn=0.5u wp=1u
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
@@ -169,13 +192,29 @@ cwqb qb vss 0.3f
 * after rst at slow_cold in the deser bench's level, too late for the divider's first
 * capture (docs/notes/deser8-slow-cold-op.md)
 xirst rst rstb vdd vss deser8_inv wn=3u wp=6u
-* input buffers (the same first stage on ck and d, each a NAND2 with rstb)
+* input buffers (the same first stage on ck and d, each a NAND2 with rstb). ckp comes
+* from ckn through three inverters (0.5u/1u, 1u/2u, 3u/6u: a fan-out of about 3 each, the
+* last driving the shift register's 20 um of clock gate and its wire), so that the shift
+* register changes about two inverter delays later than with one inverter, and the output
+* register's clock ckwi (from ckn through the divider) rises near the middle of the shift
+* register's stable time at every corner (see "Output register" above). d passes seven
+* small inverters after its gate: two for ckp's added two, and two more since ck's path
+* is the slower of the two beyond that (the group's heavier clock net at the port, ckn's
+* load of the divider): with five, the sent bit's edges fell 310 ps before and 167 ps
+* after ckp's rising edge at slow in the group deck (above), with seven 239 and 238 ps at
+* slow_cold.
 xick1 ck rstb ckn vdd vss deser8_nand2 wn=1.5u wp=3u
-xick2 ckn ckp vdd vss deser8_inv wn=3u wp=6u
+xick2 ckn ck2 vdd vss deser8_inv wn=0.5u wp=1u
+xick3 ck2 ck3 vdd vss deser8_inv wn=1u wp=2u
+xick4 ck3 ckp vdd vss deser8_inv wn=3u wp=6u
 xid1 d rstb d1 vdd vss deser8_nand2 wn=1.5u wp=3u
 xid2 d1 d2 vdd vss deser8_inv wn=0.5u wp=1u
 xid3 d2 d3 vdd vss deser8_inv wn=0.5u wp=1u
-xid4 d3 di vdd vss deser8_inv wn=0.5u wp=1u
+xid4 d3 d4 vdd vss deser8_inv wn=0.5u wp=1u
+xid5 d4 d5 vdd vss deser8_inv wn=0.5u wp=1u
+xid6 d5 d6 vdd vss deser8_inv wn=0.5u wp=1u
+xid7 d6 d7 vdd vss deser8_inv wn=0.5u wp=1u
+xid8 d7 di vdd vss deser8_inv wn=0.5u wp=1u
 * shift register on the rising edges of ck
 xs0 di ckp rst s0 sb0 vdd vss deser8_ffl
 xs1 s0 ckp rst s1 sb1 vdd vss deser8_ffl
