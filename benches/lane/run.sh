@@ -10,7 +10,8 @@
 #   prbs_bits          data bits compared after settling
 #   eye_height_mv      vertical opening of the differential eye at the CTLE output
 #   eye_width_ui       its horizontal opening at 0 V
-#   energy_pj_per_bit  (typ only, the energy row's corner, not its mismatch samples) lane supplies (vcc and vdd, clock
+#   energy_pj_per_bit  (typ only, the energy row's corner; not for its mismatch samples)
+#                      lane supplies (vcc and vdd, clock
 #                      buffers included) over the compared window, per 16 Gb/s bit, plus the
 #                      deserialiser bench's share, which this script runs too at typ
 #   edge_errors, edge_bits   the eight edge streams compared where the two sent bits around
@@ -48,20 +49,8 @@
 # every ibias port carries no current, no CML latch can regenerate and the DC solution is
 # unique; the dividers' reset rst is held high; the bench clocks stand still at their
 # common mode and the transmitter idles at its common mode (so the operating point also
-# charges the channel's AC-coupling capacitors). Every run reaches it by one procedure, the
-# same at every corner and sample, with no per-corner setting: ngspice's own Newton
-# iteration, gmin and source stepping from its own start, with no .nodeset; and where these
-# find no solution (ngspice then falls back to its transient operating point, which the
-# bench never accepts), the same deck again from the solution of the run "seed": the same
-# deck on the corner's nominal kit sections (the _mismatch suffix dropped from the header's
-# .lib lines), whose every node becomes the .nodeset of the settle deck. With the kit's
-# mismatch the DC solution exists and lies next to the nominal one, but ngspice's path from
-# its own start fails at the demultiplexers' data latches under any asymmetry
-# (docs/notes/lane-mismatch-operating-point.md); from the nominal solution it converged
-# without stepping (typ, seed 1: build/h1/s1_ns; the lane bench's own runs: build/me/mm2).
-# The seed is not used where the first try succeeds: at slow its .nodeset made the settle
-# deck's op take about 800 CPU s against about 25 from ngspice's own start (build/me/ns_slow,
-# the nominal slow corner, settle_run.log: 854 CPU s with the 80 ns transient). Then en
+# charges the channel's AC-coupling capacitors). ngspice finds that state by its own
+# Newton iteration and gmin stepping, with no .nodeset and no per-corner setting. Then en
 # rises and the lane settles with the clocks still (run "settle"); from the settled state
 # the clocks start, the data arrive, the reset falls, and the bits are compared (run
 # "run"). The block "Start-up timing" below gives the times and their reasons.
@@ -268,57 +257,23 @@ EOF
   for n in wde wdo wee weo; do echo "cld_$n $n 0 66f"; done
 }
 
-# settle_control TARGET: the settle run's .control section (80 ns with the clocks still,
-# every node of its last 50 ps written)
-settle_control() {
-  cat <<EOF
+# settle TARGET: the run "settle" for the run TARGET (cal or run), with its codes: every node
+# kept, but only over its last 50 ps (tstart); its last point becomes the .nodeset of
+# TARGET's deck (settled_TARGET.spice), and its vcc current the check of TARGET's start.
+settle() {
+  local target=$1
+  { deck settle "$target"; cat <<EOF
 
 .control
 set filetype=ascii
 option numdgt=10
 tran $TMAX_SETTLE $T_SET $(awk -v t="$T_SET" 'BEGIN { print t - 50e-12 }') $TMAX_SETTLE
-write settled_$1.raw
+write settled_$target.raw
 .endc
 .end
 EOF
-}
-
-# settle TARGET: the run "settle" for the run TARGET (cal or run), with its codes: every node
-# kept, but only over its last 50 ps (tstart); its last point becomes the .nodeset of
-# TARGET's deck (settled_TARGET.spice), and its vcc current the check of TARGET's start.
-settle() {
-  local target=$1 rc=0
-  # first try: the settle deck as it stands, its op from ngspice's own start
-  { deck settle "$target"; settle_control "$target"; } > "settle_$target.cir"
-  spice "settle_$target.cir" "settle_$target.log" noop || rc=$?
-  if [ "$rc" = 3 ]; then
-    mv "settle_$target.log" "settle_${target}_try1.log"
-    echo "lane: the settle run's operating point was not found from ngspice's own start; again from the nominal seed (see $dir/settle_${target}_try1.log)" >&2
-    # run "seed": the settle deck's power-down op on the corner's nominal sections (see the
-    # header, "Operating point and start-up"); its solution, every node, is the .nodeset of
-    # the settle deck (seed_$target.spice)
-    sed -E '/^\.lib /s/_mismatch[[:space:]]*$//' "$SIGNOFF_HEADER" > header_nominal.spice
-    ! grep -qE '^\.lib .*_mismatch' header_nominal.spice || { echo "lane: could not drop _mismatch from $SIGNOFF_HEADER" >&2; waitall; exit 1; }
-    { deck settle "$target" | sed "s%^\.include $SIGNOFF_HEADER\$%.include header_nominal.spice%"; cat <<EOF
-
-.control
-set filetype=ascii
-option numdgt=10
-op
-write seed_$target.raw
-.endc
-.end
-EOF
-    } > "seed_$target.cir"
-    grep -q '^\.include header_nominal.spice$' "seed_$target.cir" || { echo "lane: the seed deck does not include the nominal header" >&2; waitall; exit 1; }
-    spice "seed_$target.cir" "seed_$target.log"
-    awk -v want=nodeset -v min=100 -f "$root/benches/lane/settled.awk" "seed_$target.raw" > "seed_$target.spice" \
-      || { echo "lane: no solution from the seed run; see $dir/seed_$target.log" >&2; waitall; exit 1; }
-    { deck settle "$target"; echo ".include seed_$target.spice"; settle_control "$target"; } > "settle_$target.cir"
-    spice "settle_$target.cir" "settle_$target.log"
-  elif [ "$rc" != 0 ]; then
-    echo "lane: the settle run failed ($rc)" >&2; waitall; exit 1
-  fi
+  } > "settle_$target.cir"
+  spice "settle_$target.cir" "settle_$target.log"
   # (benches/lane/settled.awk; tests: benches/lane/test_settled.sh)
   awk -v want=nodeset -v min=100 -f "$root/benches/lane/settled.awk" "settled_$target.raw" > "settled_$target.spice" \
     || { echo "lane: no settled state from the settle run; see $dir/settle_$target.log" >&2; waitall; exit 1; }
@@ -365,14 +320,8 @@ fi
 
 # spice DECK LOG: run one deck and check its log; its CPU seconds go to a line of cpu.txt
 TIMEFORMAT='%U %S'
-# spice DECK LOG noop: the same, but a deck whose operating point ngspice did not find by
-# Newton's iteration (its log shows the transient-operating-point fallback, whatever came of
-# it) returns 3 instead of stopping the bench (the settle run's first try, below)
 spice() {
-  local rc=0
-  { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt || rc=$?
-  if [ "${3:-}" = noop ] && grep -qi 'transient op' "$2"; then return 3; fi
-  [ "$rc" = 0 ] || {
+  { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt || {
     echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
     waitall; exit 1; }
   if grep -qiE '^(error|.*fatal)' "$2"; then echo "lane: ngspice reported an error; see $dir/$2" >&2; waitall; exit 1; fi

@@ -17,7 +17,8 @@ compiled by Verilator, is where training, jitter tolerance and long runs are don
 loads); nothing is drawn or extracted yet, so the rows that want the extracted interpolator
 are judged on its schematic. The lane reaches its operating point from its power-down state
 at typ, slow, slow_cold and fast (docs/notes/lane-power-down-start.md); with the kit's
-mismatch it does not yet (docs/notes/lane-mismatch-operating-point.md). The lane bench
+mismatch it does not yet: ngspice's path from its own start fails at the demultiplexers'
+data latches (docs/notes/lane-mismatch-operating-point.md). The lane bench
 now takes its codes from the logic trained on the model (bench `blocks`, the same script,
 measures the blocks first). The block benches (`blocks`, `sampler`, `deser`) and the logic
 bench run at every corner they are judged at. `signoff/pending` lists every row or part that
@@ -58,7 +59,7 @@ of that run); where it differs from a figure here, the sign-off's holds.
 | PRBS7 with mismatch, 2 samples at typ (0) | no operating point | | | | docs/notes/lane-mismatch-operating-point.md |
 | eye at the CTLE output (at least 80 mVppd, 0.5 UI; judged at slow and slow_cold) | 512 mV, 0.648 UI | not run | 497 mV, 0.602 UI | not run | schematic, the same runs |
 | energy, typ (at most 24 pJ/bit) | 15.76 (lane 15.16, deserialiser 0.59) | | | | schematic, build/h5/lane_typ |
-| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 21 / 2048 | 52 / 2048 | 0 / 2048 | schematic, bench deser (docs/runs/deser.md) |
+| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 0 / 2048 | 0 / 2048 | 0 / 2048 | schematic, bench deser through `signoff sim` on the deser8 of f94b545, build/h2/so_CORNER (docs/runs/deser.md); before that cell's output-register fix 21 and 52 bits wrong at slow and slow_cold |
 | CTLE boost at 8 GHz, code 7 (at least 14 dB) | 18.02 | 15.63 | 17.67 | 19.93 | schematic, bench blocks (docs/runs/blocks.md) |
 | return loss to 8 GHz (at least 8 dB) | 9.07 | 8.67 | 8.75 | 9.44 | schematic, bench blocks |
 | interpolator monotonic / INL (1 / at most 16 deg) | 1 / 5.51 | 1 / 8.03 | | 1 / 7.88 | schematic, bench blocks in the lane's load (docs/runs/blocks.md; slow on the earlier cell); the cell's own bench gives 3.65, 7.48, 3.81, 4.17 deg (docs/runs/phase_interp.md) |
@@ -161,7 +162,8 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   branches and a lumped edge connector, 15 dB at 8 GHz, checked against an FFT of its S21 by
   `tests/channel/`) to the sixteen demultiplexer outputs, each loaded by a deserialiser
   input, on the bench I/Q clocks (`benches/parts/clocks.spice`). First bench `blocks` (the
-  same script) measures the blocks and the model's logic trains the codes; for a mismatch
+  same script, with the front end's AC and noise decks at the lane's boost code alone)
+  measures the blocks and the model's logic trains the codes; for a mismatch
   sample the samplers' offsets are first measured in the lane's own devices, with the input
   shorted and the trims stepped (run "cal", `benches/lane/calscan.awk`). The lane then
   starts from its power-down operating point (en low, dividers in reset), settles 80 ns with

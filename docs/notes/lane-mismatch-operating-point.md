@@ -93,21 +93,28 @@ The converters (cml2cmos) are fragile in the same way but are not needed to expl
 A DC state of the demultiplexers' data latches in power-down that does not rest on
 symmetry (a constant microampere pull on each latch's q_n was not enough, in the small
 deck of that note), then the seeds rerun; the converters' fragility
-of the other note. The rows with mismatch samples stay without a figure. Not run: slow,
-slow_cold or fast with mismatch; the full lane bench with mismatch.
+of the other note. Until then the lane bench reaches the mismatch samples' operating point
+from the nominal seed (the section below). Not run: slow, slow_cold or fast with mismatch.
 
-## The bench's remedy: the nominal solution as the seed where ngspice's own start fails
+## Tried in the lane bench: the nominal solution as the seed where ngspice's own start fails
 
 Since the solution with mismatch lies next to the nominal one (item 1 above), the lane bench
-(benches/lane/run.sh, settle) now solves every settle run's operating point by one
-procedure, the same at every corner and sample: ngspice's own start first, as before; where
-ngspice finds no solution by Newton's iteration, gmin or source stepping (its log shows the
-transient operating point, which the bench never accepts), the same deck is solved again
-from the .nodeset of a run "seed", the same deck on the corner's nominal kit sections. The
-cells are not changed by it, and the demultiplexers' data latches keep the fragility that
-this note describes. Runs (typ, seed 1, the committed cells of eab17f3, fixed codes for the
-check; 2026-12-19, schematic): build/me/mm3, first try failed (134 CPU s, settle_run_try1.log),
-seed 27 CPU s, settle deck from the seed converged with no stepping (132 CPU s with its
-80 ns); build/me/mm1 and mm2 (an earlier form that always seeded): the same. A seed used
-everywhere was dropped: at slow (nominal) its .nodeset made the settle op take about
-800 CPU s against about 25 from ngspice's own start (build/me/ns_slow).
+was given (commit 1b4ded0) one procedure for every settle run: ngspice's own start first; where
+ngspice found no solution (its log showing the transient operating point), the same deck
+again from the .nodeset of a run "seed", the same deck on the corner's nominal kit sections.
+Runs (typ, the committed cells of eab17f3, 2026-12-19, schematic):
+- build/me/mm3 (seed 1, fixed codes): first try failed (134 CPU s), seed 27 CPU s, the
+  settle deck from the seed converged with no stepping (132 CPU s with its 80 ns);
+- build/me/mm2 (seed 1, trained) and build/me/mm4 (seed 2), with an earlier form that always
+  seeded or with the fallback: the settle run for the calibration scan converged, the scan ran
+  (flips at trims 34, 35, 42 and 43 for de, do, ee and eo, seed 1) and the model retrained
+  (trims 31, 34, 41, 42; code 52; model margin 161.5 mV); then the clocked run's own operating
+  point (en high, its settled state as .nodeset) failed dynamic and true gmin stepping and
+  was still in source stepping after 20 minutes (mm2, lane.log);
+- the seed for every run was dropped first: at slow (nominal) its .nodeset made the settle
+  op take about 800 CPU s against about 25 from ngspice's own start (build/me/ns_slow).
+A mismatch sample so reaches its clocked run only after about two hours of CPU on a loaded
+machine, over the lane bench's 90 minutes, so in a whole signoff run it would end in a
+time-out after holding a core for the whole run. The bench therefore keeps its earlier form
+(it stops at the first operating point that ngspice does not find), and the procedure is in
+1b4ded0 for when the demultiplexers' latches are fixed. The row stays without a figure.
