@@ -48,40 +48,52 @@ Ports, levels, currents and timing between the blocks: [docs/blocks.md](docs/blo
 Every figure below names the run that made it and says where it comes from: the schematic
 (ngspice on the transistors, estimated wire loads, nothing extracted), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-The runs are hand runs of 2026-12-19 by the benches named, on the cells of that day (each
-record in `docs/runs/` names its cells and folders). What `signoff run signoff/obrix.toml`
-prints in CI at each corner is the sign-off's own record (`build/signoff/obrix/report.json`
-of that run); where it differs from a figure here, the sign-off's holds.
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 41bf9a2
+(2026-12-19, from 15:47 UTC; its figures are copied in docs/runs/signoff-41bf9a2.md); the
+lane there ran at the codes that its logic trained on the model at each corner. Where a
+later run differs, the sign-off's own record of that run holds.
 
 | row (limit) | typ | slow | slow_cold | fast | source, run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, lane (0 / at least 254) | 0 / 272 | not run | 0 / 208 (from 8.2 ns) | not run | schematic, lane bench with fixed codes 18/34/32/7, build/h5/lane_typ, build/h5/lane_slow_cold (docs/runs/lane-power-down-*.md) |
-| PRBS7 with mismatch, 2 samples at typ (0) | no operating point | | | | docs/notes/lane-mismatch-operating-point.md |
-| eye at the CTLE output (at least 80 mVppd, 0.5 UI; judged at slow and slow_cold) | 512 mV, 0.648 UI | not run | 497 mV, 0.602 UI | not run | schematic, the same runs |
-| energy, typ (at most 24 pJ/bit) | 15.76 (lane 15.16, deserialiser 0.59) | | | | schematic, build/h5/lane_typ |
-| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 0 / 2048 | 0 / 2048 | 0 / 2048 | schematic, bench deser through `signoff sim` on the deser8 of f94b545, build/h2/so_CORNER (docs/runs/deser.md); before that cell's output-register fix 21 and 52 bits wrong at slow and slow_cold |
-| CTLE boost at 8 GHz, code 7 (at least 14 dB) | 18.02 | 15.63 | 17.67 | 19.93 | schematic, bench blocks (docs/runs/blocks.md) |
-| return loss to 8 GHz (at least 8 dB) | 9.07 | 8.67 | 8.75 | 9.44 | schematic, bench blocks |
-| interpolator monotonic / INL (1 / at most 16 deg) | 1 / 5.51 | 1 / 8.03 | | 1 / 7.88 | schematic, bench blocks in the lane's load (docs/runs/blocks.md; slow on the earlier cell); the cell's own bench gives 3.65, 7.48, 3.81, 4.17 deg (docs/runs/phase_interp.md) |
-| offset after trim, 8 samples (at most 6 mV) | 4.75 | 3.0 | 2.75 | 4.125 | schematic, bench sampler (docs/runs/sampler.md) |
-| trim range up / down (at least 40 mV each) | | 55 / 57.5 (the least corner) | | | schematic, bench sampler |
-| jitter tolerance at 1 MHz, +-200 ppm (at least 0.3 UIpp) | 0.75 | 0.656 | | 0.8125 | model on each corner's block figures (bench blocks, docs/runs/blocks.md) |
-| random jitter the model assumes (at least 0.01 UI rms) | 0.0107 | 0.0106 | | 0.0113 | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and 0.216 ps of the clock path (its .noise at slow) |
-| model against lane, sampling margin (at most 20 %) | not measured yet | | | | the lane bench prints margin_error_pct once trained (signoff run) |
-| logic scenarios / failures / unknown outputs after reset (at least 8 / 0 / 0) | 12 / 0 / 0 | | | | logic, benches/logic/run.sh (build/h9) |
+| PRBS7 errors / bits compared, lane (0 / at least 254) | 0 / 272 | 2 / 272 | 0 / 272 | no figure (the clocked run stopped at 14.2 ns, "Timestep too small" in a word-clock converter's npn13G2) | schematic, CI |
+| PRBS7 with mismatch, 2 samples at typ (0) | no operating point | | | | CI; docs/notes/lane-mismatch-operating-point.md |
+| eye at the CTLE output (at least 80 mVppd, 0.5 UI; judged at slow and slow_cold) | 513 mV, 0.648 UI | 383 mV, 0.602 UI | 464 mV, 0.594 UI | no figure | schematic, CI |
+| edge streams, errors / bits where determined | 0 / 134 | 0 / 134 | 0 / 134 | no figure | schematic, CI |
+| energy, typ (at most 24 pJ/bit) | 15.87 (lane 15.22, deserialiser 0.65) | | | | schematic, CI |
+| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 0 / 2048 | 0 / 2048 | 0 / 2048 | schematic, CI (and build/h2/so_CORNER, docs/runs/deser.md); before the deser8's output-register fix, 21 and 52 bits wrong at slow and slow_cold |
+| CTLE boost at 8 GHz, code 7 (at least 14 dB) | 18.02 | 15.63 | 17.67 | 19.93 | schematic, CI (bench blocks) |
+| return loss to 8 GHz (at least 8 dB) | 9.07 | 8.67 | 8.75 | 9.44 | schematic, CI (bench blocks) |
+| interpolator monotonic / INL in the lane's load (1 / at most 16 deg) | 1 / 5.51 | 1 / 7.93 | 1 / 4.34 | 1 / 7.88 | schematic, CI (bench blocks) |
+| offset after trim, 8 samples, worst (at most 6 mV) | 4.75 | 3.0 | 2.75 | 4.125 | schematic, CI (bench sampler) |
+| trim range up / down (at least 40 mV each) | 60 / 62.5 | 55 / 57.5 | 60.5 / 62.5 | 65.5 / 67 | schematic, CI (bench sampler, nominal run) |
+| jitter tolerance at 1 MHz, +-200 ppm (at least 0.3 UIpp) | 0.750 | 0.656 | 0.656 | 0.8125 | model on each corner's block figures, CI |
+| random jitter the model assumes (at least 0.01 UI rms) | 0.0107 | 0.0106 | 0.0108 | 0.0113 | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and the clock path's .noise at the corner |
+| model against lane, sampling margin (at most 20 %) | 73.1 (lane 114.0 mV, model 197.4) | 93.3 (85.8, 165.9) | 48.3 (123.2, 182.7) | no figure | schematic and model, CI |
+| logic scenarios / failures / unknown outputs after reset (at least 8 / 0 / 0) | 12 / 0 / 0 | | | | logic, CI (bench logic) |
 | flow slack and violations | not built | | | | |
+
+The model's sampling margin is 1.5 to 2 times the transistor lane's: the lane samples far
+from its eye's best phase at the trained code (eye_phase_ui 0.81 at typ, 0.03 at slow, 0.97
+at slow_cold: docs/runs/signoff-41bf9a2.md), so the model's time reference between the data
+and the interpolator's clock does not yet match the lane's; not traced yet. The two errors
+at slow come with a positive margin at the CTLE output (85.8 mV), so they arise after it;
+the sampler master's regeneration gain at slow (0.91, signoff/pending) is the first suspect,
+not checked.
 
 Stretch figures: lock time 46.9 us (model, slow parameters: reset to verified lock);
 horizontal margin 0.375 UI (12 codes, model, slow parameters); noise at the samplers 1.60 mV
 rms (the front end's .noise at slow, 1 MHz to 40 GHz, top code).
 
 Device stress (the lane bench's `device_overstress`, the count of devices over a kit limit at
-any time of its clocked run, operating point included, obrix-meas stress): 38 of 2390 at typ
-(build/me/lt, a short run of the lane bench with fixed codes). The worst are the
+any time of its clocked run, operating point included, obrix-meas stress): 38 at typ, 38 at
+slow and 34 at slow_cold in CI (no figure at fast); 38 of 2390 at typ in an earlier short run
+(build/me/lt). The worst are the
 demultiplexers' reset switches (sg13_hv_nmos, drain to bulk 2.51 V against the kit card's
 1.6 V) and their tails in power-down (docs/notes/cml_demux4-reset-power-down.md), and the
 four NMOS inputs of each converter's CMOS stage, whose gates see up to 2.0 V with the bias off
-(docs/notes/cml2cmos-powerdown.md). It was not run at the other corners by hand.
+(docs/notes/cml2cmos-powerdown.md). A redesign of both blocks' power-down states (no device
+over in their own decks, build/h3) is not in the committed cells: the lane's clocked run was
+not made on it (signoff/pending, device_stress).
 
 Plots (docs/plots/): the channel's loss (`channel_loss.png`, the channel's own ac run); the
 eye at the CTLE output at slow_cold (`eye_ctle_slow_cold.png`, build/h5/lane_slow_cold,
@@ -124,7 +136,11 @@ could take the even one's (about 1.9 mA each), its second cannot (its 2 GHz cloc
   (`cpu_s_per_bit_run`). The changes: a 5 ps largest step (a quarter of the 20 ps edges; at
   10 ps an npn13G2 stopped the run), only the measured vectors saved, the settling done with
   the clocks still at a 100 ps step. Both figures were taken on a machine running 10 to 15
-  other simulations.
+  other simulations. In CI (docs/runs/signoff-41bf9a2.md, the machine loaded by the whole
+  run) it was 0.945 at typ (2.18 for the clocked run alone), 1.22 at slow (4.22) and 0.748 at
+  slow_cold (2.52): the typical corner's, the figure of the aim, stays under 1.0.
+- The whole `.ci/run`: 5509 s on a clean clone of 41bf9a2 (5980 s on 5f25a73; docs/notes/ci-cost.md: not under the 60 minutes yet; the
+  slow corner's operating points and bench blocks run again inside every lane run cost most).
 - The model's `bits_per_cpu_s`: 0.91 million on the slow corner's parameter file
   (build/me/model_slow, 17.8 million bits in 19.6 CPU s, machine loaded), 1.6 million on the
   synthetic file of the logic bench. The aim is 1 million or more.

@@ -39,5 +39,10 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    point with `uic` and `.ic` of every node (build/me/uic): "Timestep too small" at the first
    time point (the devices' internal nodes start at 0). Not made.
 
-**State.** Not met: the whole run is still expected to take well over 60 minutes on 8 cores.
-signoff/pending keeps the key ci_time with the figure of the last whole run.
+**State.** Not met. With attempts 1 and 2 the whole `.ci/run` on a clean clone of 41bf9a2
+took 5509 s (2026-12-19 from 15:47 UTC, nothing else running after its first minutes; its
+signoff spec check 5284 s, faults 85 s), against 5980 s on 5f25a73: bench blocks 1181, 3807,
+1356 and 1317 CPU s at typ, slow, slow_cold and fast (docs/runs/signoff-41bf9a2.md), the
+lane's clocked runs and the deserialiser bench (its four corners started after 56 minutes
+and ran 25 to 36 minutes) set the wall time. signoff/pending keeps the key ci_time with this
+figure.
