@@ -36,6 +36,8 @@ const char* const kOthers =
     "  1889 : vdd vdd 0 1.2\n"
     "  1375 : r.x1.xq.rsub x1.xq.s1 0 r=   4.0e+02\n"
     "   900 : n.x1.xr.nrppd a b 0 x1.xr:res_rppd w=2e-06 l=4e-06\n"
+    "   902 : n.x1.xs.nr1 a b 0 x1.xs.dt x1.xs:rmod_rsil l=2e-06 w=2.5e-06\n"
+    "   903 : n.x1.xh.nr1 a b 0 x1.xh.dt x1.xh:rmod_rhigh l=2e-06 w=1e-06\n"
     "   901 : d.x1.xd.diodevdd_2kv pad vcc diodevdd_mod area=35\n"
     "  1485 : q.x1.xsk.q1 vcc x 0 x1.xsk:mod1_pnp area=    3.0e+01\n";
 
@@ -299,6 +301,9 @@ TEST(stress_rejects_bad_listings) {
                  "does not know");
     CHECK_THROWS(parse_device_listing(std::string(kOthers) +
                      "   13 : q.x1.xq.qnpn13g2v c b e s t x1.xq:npn13g2v_vbic m=1\n", "t"),
+                 "does not know");
+    CHECK_THROWS(parse_device_listing(std::string(kOthers) +
+                     "   17 : n.x1.xr.nr1 a b 0 x1.xr.dt x1.xr:rmod_nokit l=2e-06 w=1e-06\n", "t"),
                  "does not know");
     CHECK_THROWS(parse_device_listing(std::string(kOthers) + "   14 : m1 d g s b nch w=1e-6\n", "t"),
                  "built-in model");

@@ -238,7 +238,9 @@ std::vector<StressDevice> parse_device_listing(const std::string& text, const st
         StressDevice dev;
         dev.name = name;
         if (letter == 'n') {
-            if (starts_with(model, "res_")) continue;  // the kit's OSDI resistors: not judged
+            // the kit's OSDI resistors (r3_cmc: res_rppd, and rmod_rsil and rmod_rhigh of its
+            // resistors_mod.lib): not judged
+            if (starts_with(model, "res_") || model == "rmod_rsil" || model == "rmod_rhigh") continue;
             if (starts_with(model, "sg13g2_lv_nmos_psp") || starts_with(model, "sg13g2_lv_pmos_psp"))
                 dev.kind = StressKind::LvMos;
             else if (starts_with(model, "sg13g2_hv_nmos_psp") || starts_with(model, "sg13g2_hv_pmos_psp"))
