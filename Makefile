@@ -13,6 +13,10 @@ CORNER     ?= typ
 PLOT_RUN   ?= $(BUILD)/signoff/obrix.sim.lane/spec/lane/slow_cold
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
+# cores for the C++ builds of `tools` and `model` (their sub-makes run in parallel even when
+# make itself was started without -j; Verilator's generated model alone is about 8 minutes on
+# one core)
+JOBS       ?= $(shell nproc)
 
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
@@ -39,10 +43,10 @@ plot-setup: setup  ## install what `make plots` needs as well (matplotlib)
 	$(call apt_need,$(PLOT_PACKAGES))
 
 tools: setup     ## build the measurement tool build/bin/obrix-meas
-	$(MAKE) -C tools/meas BUILD=$(BUILD)
+	$(MAKE) -j$(JOBS) -C tools/meas BUILD=$(BUILD)
 
 model: tools     ## build the C++ lane model around the Verilated logic: build/bin/obrix-model
-	$(MAKE) -C model BUILD=$(BUILD)
+	$(MAKE) -j$(JOBS) -C model BUILD=$(BUILD) JOBS=$(JOBS)
 
 model-test: model  ## the model's own tests (tests/model); last line 'N passed, N failed'
 	@$(MAKE) -s -C model test BUILD=$(BUILD)

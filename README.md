@@ -163,6 +163,12 @@ Verilator, Icarus and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`)
     make lane     # the whole transistor lane at the typical corner, trained on the model: bits, errors, eye, energy
     make test     # the project's own tests (measurements, logic, model, benches' scripts); .ci/run calls it
 
+`make lane` prints every figure of the lane bench through `signoff sim`, which exits 1 (and
+make then says "Error 1") whenever a row that it judges at that corner is missed (a row
+that `signoff/pending` lists as unmet, for example); the figures that it printed are still
+the run's. `make tools` and `make model` build with as many jobs as the
+machine has cores (`JOBS=N` to change it).
+
 `make help` lists the other targets: `make lane CORNER=slow`, `make deser`, `make model`,
 `make logic-bench`, `make rtl-lint`, `make rtl-synth`, `make rtl-test`, `make code-scan`,
 `make plots` (it installs matplotlib), `make scaffold-lane`. `.ci/run` is what CI runs:

@@ -125,6 +125,14 @@ TRACK_CYCLES 1024, LOCK_WORDS 256.
    is set at its end, cal_fail too with a mask bit set. In CAL_FAIL the trims stay as
    found. While OVERRIDE.trim_force is 1 the trim outputs are trim_value in every state
    (the search then measures the forced trims, and its result means nothing).
+   **CAL needs the host idle.** rx_term's calibration short is a PMOS switch of finite
+   resistance behind 10 ohm straps across the pads, not a disconnection: with the host's
+   800 mVppd running into the pads it leaves 170 mVppd at the CTLE input at typ (215 at
+   slow, 190 at slow_cold, 129 at fast; schematic, benches/rx_term/short.spice, figures in
+   cells/rx_term.spice's header), about a hundred trim steps (a step is about 1.9 mV). The
+   chip team must hold the host in electrical idle (its common mode only) from the start
+   of CAL to cal_done; the lane bench's calibration scan runs so (its transmitter idles).
+   The logic cannot tell: a trim search on a running host ends on a meaningless code.
 3. ACQ: `cal_o` low; the CDR loop runs with the acquisition gains for acq_cycles_x64 x 64
    cycles (at least one), then TRACK.
 4. TRACK: tracking gains; after TRACK_CYCLES cycles, CHECK.
