@@ -8,15 +8,22 @@
 *              mirrored to every current source here (port at about 0.63 V at typ)
 *
 * Topology
-*   1. Emitter followers Q1/Q2 (npn13G2 Nx=1), 100 uA each. Their collectors sit 0.1 V
-*      under vcc (rppd Rce, 500 ohm, carrying the followers' constant 200 uA): VBC stays
-*      at 0.2 V with an input at vcc+0.1 V and VCE at or below 1.4 V with one at vcc-0.65 V.
+*   1. Emitter followers Q1/Q2 (npn13G2 Nx=1), 100 uA each. Their collectors sit 75 mV
+*      under vcc (rppd Rce, 375 ohm, carrying the followers' constant 200 uA): VBC stays
+*      at 0.18 V with an input at vcc+0.1 V and VCE at or below 1.43 V with one at
+*      vcc-0.65 V; 500 ohm (0.1 V) took VBC past 0.3 V on the highest input's edges.
+*      vc1 is decoupled to vcc by a cap_cmim of 200 fF (XCVC1; Rce times it is 75 ps): the
+*      followers' collector current moves with every input edge, and undecoupled vc1 bounced
+*      61 mV peak to peak with the word clock at fast (wordclk.spice), 17 mV with it.  Q1/Q2's
+*      VBC with the highest input: 0.205 to 0.221 V over the four corners (powerdown.spice,
+*      x2, obrix-meas stress; docs/runs/cml2cmos.md).
 *      Each sink is an NMOS mirror under an isolated-NMOS cascode (K1P/K1N: an sg13_lv_nmos
 *      in its own p-well, the kit's isolation box with its n-well at vcc, the well tied to
 *      the cascode's source; gate at vdd).  With ibias at zero (the lane's power-down) the
-*      followers' emitters float to 1.9 to 2.0 V (the demultiplexer's outputs then sit at
-*      vcc); the cascode's source stays near vdd - Vth, so neither device sees more than
-*      about 1.1 V.  The first version's 5 kohm rppd above the mirror, which kept the NMOS
+*      power-down sinks of step 7 hold the followers' emitters a conducting VBE under the
+*      inputs (1.54 to 1.79 V over the corners with the inputs at vcc); the cascode's source
+*      stays near vdd - Vth, so neither device sees more than about 1.1 V.  The first
+*      version's 5 kohm rppd above the mirror, which kept the NMOS
 *      under 1.5 V at the operating point only, is gone (the cascode needs its room).  The
 *      isolation well's junction is a 12 fF estimate to vcc (docs/notes/rx_term-isolbox-op.md).
 *   2. HBT pair Q3/Q4 (Nx=6, for a low Vbe; Nx=10 slowed the first followers' falling
@@ -27,8 +34,14 @@
 *      conducts the clamp's microamperes at a weak Vbe and the tail NMOS stays under 1.5 V;
 *      at the operating point t1 is 0.3 to 1.1 V and the clamp carries nanoamperes to a
 *      few microamperes at 100 C),
-*      660 ohm rppd loads to vtop: 0.20 V swing; a common rppd Rc (1.46 kohm, 450 uA) holds
-*      vtop 0.65 V under vcc. The pair gives a common mode referred to vcc whatever the
+*      660 ohm rppd loads to vtop: 0.20 V swing; a common rppd Rc holds vtop 0.65 V under
+*      vcc, in two parts with the collector tap vq of step 3 between them: RCA (vcc to vq,
+*      0.87 kohm, the pair's 300 uA and step 3's 150 uA) and RCB (vq to vtop, 0.83 kohm, the
+*      pair's 300 uA alone), so that vtop and the vcc current are those of the single
+*      1.42 kohm that carried all 450 uA before.  vq and vtop are decoupled to vcc by
+*      cap_cmim of 200 fF each (XCVQ, XCVTOP): on the cell before (one Rc, no decoupling)
+*      vtop moved 47 mV peak to peak with the word clock at fast, now 16 mV, vq 12 mV
+*      (wordclk.spice). The pair gives a common mode referred to vcc whatever the
 *      input's. Its window is narrow: with the input at vcc-0.45 V and 150 mV (emitters two
 *      Vbe under vcc-0.375 V) VCE reaches 1.50 V at slow_cold, and with vcc-0.10 V and
 *      400 mV (bases at vcc+0.1-Vbe) VBC reaches 0.29 V at slow (drop + swing must stay
@@ -36,19 +49,26 @@
 *      a Vbe, so the two margins trade against each other through vtop; the larger pair
 *      (Vbe) and the 6 % smaller swing (700 to 660 ohm) buy a little of both (clk.spice
 *      figures below).
-*   3. Emitter followers Q5/Q6 (Nx=1, collectors at vtop so that VCE stays near 1 V,
-*      75 uA each) shift the pair's outputs into the vdd domain: fp follows c4 (high when
-*      in_p > in_n), fn follows c3; common mode vcc-0.76 V-Vbe, 0.75 V at slow_cold to
-*      1.0 V at fast.  Their sinks sit under isolated-NMOS cascodes K5P/K5N with the gate
+*   3. Emitter followers Q5/Q6 (Nx=1, 75 uA each) shift the pair's outputs into the vdd
+*      domain: fp follows c4 (high when in_p > in_n), fn follows c3.  Their collectors sit
+*      at the tap vq of Rc, 0.26 V above vtop at typ, 0.29 V at fast and 0.23 to 0.24 V at
+*      slow and slow_cold (wordclk.spice): on vtop itself, the top of their bases' own loads,
+*      their VBC was 0 whenever their side of the pair carried no current and went to +15 mV
+*      on the word clock's edges at fast (wordclk.spice on the cell before; the lane's clocked
+*      run at fast stopped in Q6 of a word-clock converter, note "cml2cmos: the lane's
+*      clocked run at fast stopped in a word-clock converter"); at vq it is -0.18 V or lower
+*      in every case of clk.spice and wordclk.spice, and VCE is at most 1.34 V (clk.spice,
+*      fast) and 1.38 V (powerdown.spice, fast, as the clock starts).  Their common mode is
+*      vcc-0.76 V-Vbe, 0.75 V at slow_cold to 1.0 V at fast.  Their sinks sit under isolated-NMOS cascodes K5P/K5N with the gate
 *      at vk = 0.85*vdd (an rppd divider, 10 uA; w=6u): at the operating point fp is only
-*      0.7 to 0.9 V, so a gate at vdd would leave no room; with ibias at zero fp floats to
-*      about 2.0 V and the cascode takes about 1.4 V of it.  At 0.75*vdd the sinks lost
+*      0.7 to 0.9 V, so a gate at vdd would leave no room; with ibias at zero the power-down
+*      sinks of step 7 hold fp at 1.25 to 1.45 V (without them it floated to about 2.0 V).
+*      At 0.75*vdd the sinks lost
 *      about 5 % of their current at their lower Vds, which raised vtop by 40 mV and Q3/Q4's
 *      VCE with it (1.535 V at slow_cold against the first version's 1.495 V).
-*      NOT fixed: with ibias at zero, fp and fn (2.0 V) also reach the gates of the NMOS
-*      pairs of step 4, whose bulk is at vss: Vgb 2.0 V, over the kit card's 1.6 V, in the
-*      power-down state and while the bias starts (benches/cml2cmos/powerdown.spice, four
-*      devices at every corner; docs/notes/cml2cmos-powerdown.md).
+*      fp and fn reach the gates of the NMOS pairs of step 4, whose bulk is at vss: with
+*      ibias at zero and no step 7 they floated to 2.0 V (Vgb over the kit card's 1.6 V,
+*      docs/notes/cml2cmos-powerdown.md); step 7 holds them at 1.25 to 1.45 V.
 *   4. Two NMOS pairs (W 2u, L 0.13u), each with an rppd tail resistor (1.2 kohm; no
 *      transistor tail, which had no headroom at that common mode) and a PMOS mirror
 *      load (W 3u): one gives o2 (high when in_p > in_n), the other, with its inputs
@@ -63,42 +83,67 @@
 *      alike (fp = fn, about 2.0 V), o2 = o2b = 0.41 V, and the latch of step 5 had three DC
 *      solutions: in the lane's nominal power-down op at typ the twenty converters sat at
 *      o3/o3b = 1.19/0.55 V, 0.55/1.19 V and 0.99/0.99 V (the saddle), whichever Newton met.
-*      XMDET (w=0.3u l=4u, 1/53 of the ibias diode by its W/L) against XMDL (a
+*      XMDET (w=0.6u l=4u, 1/27 of the ibias diode by its W/L; 0.3u before step 7, see
+*      there) against XMDL (a
 *      weak PMOS load, w=0.15u l=10u, gate at vss) makes pdk: low with the bias on, vdd with
 *      ibias at zero; XMDIP/XMDIN invert it to pdb.  pdb low turns on XMPD (w=0.5u), which
 *      holds o3b at vdd; o3 then falls through the cross-coupled pair (0.54 V) and out is low.
 *      XMPD only fights the weak pull-downs of o3b (xmi1bn at a 0.41 V gate, xmxbn at
 *      o3 = 0.54 V), a few uA.  XMPDD, the same PMOS held off, loads o3 as XMPD loads o3b.
-*      With the bias on pdb is at vdd and XMPD is off.
+*      With the bias on pdb is at vdd and XMPD is off.  (The levels above are those before
+*      step 7; with it, in powerdown.spice's power-down op, o3 is 0.39 to 0.70 V and o3b 1.12
+*      to 1.25 V, within 20 mV of vdd, over the four corners: the same side; out prints at
+*      vdd there, not low as written above.)
+*   7. Power-down sinks (docs/notes/cml2cmos-powerdown.md; note "cml2cmos: the power-down
+*      sinks' handover while the bias starts").
+*      pds (pdk again, through one more inverter XPDSP/XPDSN from pdb) drives four NMOS from
+*      the cascodes' sources to vss: XPD1P/XPD1N (w=0.7u l=1u) under K1P/K1N and XPD5P/XPD5N
+*      (w=1.6u l=1u) under K5P/K5N. With ibias at zero XPD5P/XPD5N draw their current through
+*      the followers of step 3 and RCA (RCB then carries only the clamp's microamperes), so
+*      vq and vtop drop to 2.10 to 2.23 V, fp/fn sit a conducting VBE under vtop (1.25 to
+*      1.45 V) and e1p/e1n one VBE under the inputs; with the bias on pds is at vss and they
+*      carry nothing.  Their current flows in RCA alone (0.87 kohm against the 1.42 kohm of
+*      the single Rc when Q5/Q6's collectors were on vtop), so they are 1.6 times the 1u that
+*      suited the single Rc: the same drop.  The handover while the bias starts: until pds
+*      falls both the mirror and these sinks pull on vtop, which takes Q3/Q4's collectors down
+*      while their bases still sit near vcc - VBE; a converter whose inputs stand apart (a
+*      word-clock converter while the demultiplexer's dividers are held in reset) has one
+*      collector lower still.  The earlier pds falls and the less the sinks draw, the smaller
+*      that dip; the less they draw, the higher fp sits in power-down.  XMDET at 0.6u (the
+*      detector of step 6) and this size meet both (powerdown.spice, four corners): the least
+*      margins are Q3's VBC 0.150 V at fast for the split input (x4) in the handover and the
+*      step-4 NMOS at Vgb 1.446 V at slow in power-down.  pdk itself, which only XMDET's
+*      microamperes pull down, is too slow a gate for them: hence pds.
 *
-* Operating point and figures (schematic; benches/cml2cmos/clk.spice, run with
-* benches/common/kit.sh, the bias as 1 V over an rppd of 10 kohm into ibias, five input
-* cases at the corners of the contract's window):
-*   vcc current 0.64 .. 0.66 mA at typ (0.73 .. 0.75 mA at fast), vdd current 0.72 to
-*   0.75 mA at typ with the clock load.
-*   Delay (input crossing to out at vdd/2) 0.29 to 0.30 ns at typ into the clock load
-*   (0.22 fast, 0.38 to 0.41 slow and slow_cold); duty cycle of a 2 GHz clock 49.0 to
-*   54.8% over the four corners and the five cases (the first version: 48.7 to 53.4%;
-*   0.28 ns at typ; prbs.spice not rerun).
-*   With step 6 (clk.spice and prbs.spice at the four corners, the same deser8 load as the
-*   cell before it, build/h10/c2c): delay 1.7 to 2.5 ps longer in clk.spice (typ 0.295 to
-*   0.301 ns, fast 0.22 to 0.23 ns, slow and slow_cold 0.38 to 0.41 ns), duty cycle within
-*   0.07 points of the cell without it in every case (48.9 to 54.8 % over the corners), vdd
-*   current 1.9 to 3.0 uA higher, vcc current unchanged; prbs.spice delays 0.20 to 0.39 ns,
-*   spread over the pattern at most 0.9 ps (slow_cold), 1.5 to 2.1 ps longer at typ.
-*   In the lane's power-down op (nominal, four corners) every converter's o3b sits at vdd and
-*   out is low (note "cml2cmos: the output latch had three DC states in power-down").
-*   Q3/Q4: VCE at most 1.497 V (slow_cold, input vcc-0.45 V and 150 mV; the first
-*   version 1.495 V), VBC at most 0.276 V (slow, vcc-0.10 V and 400 mV; 0.29 V before).
-*   With the lane's bias block and 50 ps input edges (powerdown.spice) both go further:
-*   VBC of Q1/Q2 0.304 to 0.31 V and of Q3 0.309 V (fast) for the highest input, VCE of
-*   Q3/Q4 1.528 V at slow_cold for the lowest: over the limits, not fixed (the window of
-*   step 2 trades VCE against VBC; docs/notes/cml2cmos-powerdown.md).
-* Power-down and start-up (benches/cml2cmos/powerdown.spice, obrix-meas stress): the four
-*   NMOS inputs of step 4 over the kit card's Vgb (1.83 to 2.03 V) at every corner, plus
-*   the pair margins above; every other device inside its limits (the tail xmt:
-*   Vgd -1.42 V typ, -1.44 V fast; the cascodes K5P/K5N: Vds 1.24 to 1.42 V).
-*
+* Figures (schematic, ngspice on the transistors; each run is in docs/runs/cml2cmos.md, made
+* with benches/common/kit.sh run DECK CORNER RUNDIR on this cell):
+*   clk.spice (bias 1 V over an rppd of 10 kohm into ibias; the five input cases at the
+*   corners of the contract's window; 2 GHz into one deser8 ck input, 30 fF for three more
+*   and 30 fF of wire): delay (input crossing to out at vdd/2) 0.296 to 0.301 ns typ, 0.222
+*   to 0.229 ns fast, 0.388 to 0.412 ns slow, 0.384 to 0.413 ns slow_cold; duty cycle 49.3
+*   to 50.0 % typ, 48.8 to 49.1 % fast, 51.2 to 54.7 % slow, 52.2 to 53.9 % slow_cold; vcc
+*   current 0.64 to 0.66 mA typ (0.73 to 0.75 mA fast), vdd current 0.72 to 0.75 mA typ.
+*   HBTs there: Q3/Q4 VCE at most 1.492 V (slow_cold, vcc-0.45 V and 150 mV) and VBC at
+*   most 0.265 V (slow, vcc-0.10 V and 400 mV); Q1/Q2 VBC at most 0.212 V and VCE at most
+*   1.423 V; Q5/Q6 VBC at most -0.179 V and VCE at most 1.340 V (fast).
+*   wordclk.spice (one converter as the lane's word-clock converters are: the demultiplexer's
+*   word-clock stage as its driver, the lane's bias block, 66 fF, the lane's clocked-run
+*   solver settings, 30 ns with TMAX 5 ps): the transient completes at all four corners;
+*   delay 0.297 to 0.300 ns typ, 0.221 to 0.227 ns fast, 0.391 to 0.419 ns slow, 0.389 to
+*   0.404 ns slow_cold; duty cycle 49.5 % typ, 48.7 % fast, 55.6 % slow, 53.1 % slow_cold;
+*   over 20 to 30 ns vc1, vtop and vq move at most 17, 16 and 12 mV peak to peak (fast).
+*   prbs.spice (2 Gb/s PRBS7 into one deser8 d input and 10 fF): delay 0.272 to 0.277 ns
+*   typ and 0.203 to 0.211 ns fast over the five cases, spread over the pattern at most
+*   0.2 ps; slow and slow_cold not run on this cell.
+*   In the lane's power-down op every converter's latch sits on one side (note "cml2cmos:
+*   the output latch had three DC states in power-down").
+* Power-down and start-up (powerdown.spice, the lane's bias block with en rising at 5 ns,
+*   obrix-meas stress on each of x1 .. x4): no device over a limit in power-down or while the
+*   bias starts at typ, slow, slow_cold and fast (least margins in step 7 above).  Over a
+*   limit in the whole run: only Q3/Q4 of x1 at slow_cold once the clock runs (VCE 1.524 V,
+*   the lowest input: the trade of step 2's window, not fixed); the highest input's Q3
+*   reaches VBC 0.291 V at fast as the clock starts (x2; 9 mV inside the limit).
+
 * Sizes: NMOS current sources L = 1 um, unit W = 4 um per 100 uA, repeated with m (a
 * single wide device gave a 17% higher current than m copies); the ibias diode is one
 * unit. Junction areas as in the kit's standard cells: ad = as = w*0.34u,
@@ -107,10 +152,10 @@
 .subckt cml2cmos in_p in_n out ibias vcc vdd vss
 * bias diode (100 uA)
 xmb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* 1. emitter followers (collectors 0.1 V under vcc) and their sinks (100 uA each)
+* 1. emitter followers (collectors 75 mV under vcc) and their sinks (100 uA each)
 xq1 vc1 in_p e1p vss npn13G2 Nx=1
 xq2 vc1 in_n e1n vss npn13G2 Nx=1
-xrce vcc vc1 vss rppd w=2u l=3.8u b=0
+xrce vcc vc1 vss rppd w=2u l=2.85u b=0
 xk1p e1p vdd s1p s1p sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xk1n e1n vdd s1n s1n sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cik1p s1p vcc 12f
@@ -126,12 +171,19 @@ xd1 t1 t1 td vss npn13G2 Nx=1
 xd2 td td vss vss npn13G2 Nx=1
 xrl3 vtop c3 vss rppd w=2u l=4.82u b=0
 xrl4 vtop c4 vss rppd w=2u l=4.82u b=0
-xrc vcc vtop vss rppd w=4u l=21.65u b=0
-* 3. second emitter followers into the vdd domain (collectors at vtop), 75 uA each
+* Rc in two parts: xrca (vcc to vq, all 450 uA) and xrcb (vq to vtop, the pair's 300 uA);
+* vq is the collector tap of step 3
+xrca vcc vq vss rppd w=4u l=13.1u b=0
+xrcb vq vtop vss rppd w=4u l=12.6u b=0
+* decoupling of the collector lines to vcc (cap_cmim, 1.5 fF/um2)
+xcvc1 vcc vc1 cap_cmim w=11.55u l=11.55u
+xcvq vcc vq cap_cmim w=11.55u l=11.55u
+xcvtop vcc vtop cap_cmim w=11.55u l=11.55u
+* 3. second emitter followers into the vdd domain (collectors at vq), 75 uA each
 *    (sinks W 3u, three quarters of the unit):
 *    fp follows c4 (high when in_p > in_n), fn follows c3
-xq5 vtop c4 fp vss npn13G2 Nx=1
-xq6 vtop c3 fn vss npn13G2 Nx=1
+xq5 vq c4 fp vss npn13G2 Nx=1
+xq6 vq c3 fn vss npn13G2 Nx=1
 xk5p fp vk s5p s5p sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xk5n fn vk s5n s5n sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 cik5p s5p vcc 12f
@@ -174,12 +226,24 @@ xmi3p out o4 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16
 xmi3n out o4 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 6. power-down side of the output latch: pdk high when ibias carries no current, pdb its
 *    inverse; pdb low turns on XMPD, which holds o3b high (out low); XMPDD loads o3 alike
-xmdet pdk ibias vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmdet pdk ibias vss vss sg13_lv_nmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmdl pdk vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmdip pdb pdk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmdin pdb pdk vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmpd o3b pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmpdd o3 vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 7. power-down sinks: while pdk is high (ibias at zero) they draw current through the two
+*    followers of step 1 (s1p s1n) and of step 3 (s5p s5n), under the same cascodes as the
+*    mirror sinks, so that vtop drops by the step-3 current in Rc and fp/fn sit a conducting
+*    VBE under c4/c3 instead of floating towards vcc; with the bias on pdk is low and they
+*    are off. Their gate pds is pdk again after the inverter of step 6 and one more (pdk alone
+*    is too weak to switch their gates in time)
+xpdsp pds pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpdsn pds pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpd1p s1p pds vss vss sg13_lv_nmos w=0.7u l=1u ad=0.24p as=0.24p pd=2.08u ps=2.08u
+xpd1n s1n pds vss vss sg13_lv_nmos w=0.7u l=1u ad=0.24p as=0.24p pd=2.08u ps=2.08u
+xpd5p s5p pds vss vss sg13_lv_nmos w=1.6u l=1u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xpd5n s5n pds vss vss sg13_lv_nmos w=1.6u l=1u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 * estimated wire loads of the inner nets (plain C, estimates)
 cwe1p e1p vss 2f
 cwe1n e1n vss 2f

@@ -13,7 +13,7 @@
 * A measure that fails leaves its sentinel -1, which shows in the printout.
 * Prints per case: delay rise/fall (differential input crossing to out at vdd/2), duty
 *   cycle of out, rise and fall 20-80%, average vcc and vdd currents, and the largest
-*   HBT VCE and VBC and NMOS sink Vds seen in the run.
+*   HBT VCE and VBC and NMOS sink Vds seen in the run (Q1, Q3/Q4 and Q5 of the cell).
 .include header.spice
 .include cells/cml2cmos.spice
 .include cells/deser8.spice
@@ -92,6 +92,12 @@ foreach k 1 2 3 4 5
   meas tran vce4max max vce4 from=1n to=8n
   meas tran vbc3max max vbc3 from=1n to=8n
   meas tran vbc4max max vbc4 from=1n to=8n
+  let vbc1 = v(inp)-v(x1.vc1)
+  let vbc5 = v(x1.c4)-v(x1.vq)
+  let vce5 = v(x1.vq)-v(x1.fp)
+  meas tran vbc1max max vbc1 from=1n to=8n
+  meas tran vbc5max max vbc5 from=1n to=8n
+  meas tran vce5max max vce5 from=1n to=8n
   meas tran vds1max max v(x1.s1p) from=1n to=8n
   meas tran vdstmin min v(x1.t1) from=1n to=8n
   meas tran vdst2min min v(x1.t2) from=1n to=8n
@@ -99,6 +105,7 @@ foreach k 1 2 3 4 5
   print dr df t20 f20 duty per
   print ivcc ivdd
   print vce1max vce3max vce4max vbc3max vbc4max vds1max vdstmin vdst2min
+  print vbc1max vbc5max vce5max
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-# cml2cmos: the power-down state over the device limits (partly fixed)
+# cml2cmos: the power-down state over the device limits
 
 What failed: with ibias at zero current (the lane's operating point with the bias block's
 en low) and both inputs at vcc (the demultiplexer's outputs while its tails are off), every
@@ -60,4 +60,43 @@ of that pair sum to about its swing plus a Vbe, so they trade through vtop.
 Runs: benches/cml2cmos/powerdown.spice at typ, slow, slow_cold and fast (first version,
 and after each step), obrix-meas stress on each; benches/cml2cmos/clk.spice at the four
 corners for the converter's function after each change, and scratch copies of the cell
-(build/h7/c2cx) for the Q3/Q4 variants at slow and slow_cold.
+(not kept) for the Q3/Q4 variants at slow and slow_cold.
+
+## The step-4 gates and Q1/Q2's VBC (fixed)
+
+What was left: the four NMOS inputs of step 4 with fp/fn near 2.0 V on their gates in
+power-down (Vgb over the kit card's 1.6 V), and Q1/Q2's VBC over 0.3 V on the highest input's
+edges with Rce at 500 ohm. In the lane these were the converters' share of the
+device_overstress count.
+
+Cause: fp follows c4 one VBE down, and c4 sits at vtop, which sits at vcc when no current flows
+in Rc. Nothing at fp itself can pull it lower without a current through Q5 and Rc (a clamp at
+fp only raises the current in Q5; its base stays at vcc).
+
+Fix (step 7 of the cell's header): power-down sinks. While pdk is high (ibias at zero) four
+NMOS on a buffered copy of pdk (pds) draw current from the cascodes' sources of steps 1 and 3;
+the current of step 3's pair flows in Rc (now in RCA, above the collector tap vq), so vtop drops
+to 2.10 to 2.23 V and fp/fn sit a conducting VBE under it: 1.25 (slow_cold) to 1.45 V (slow).
+The step-1 followers then also sit a conducting VBE under the inputs instead of floating. Rce
+went from 500 to 375 ohm (Q1/Q2's collectors 75 mV under vcc). The pairs of step 4 conduct in
+power-down as before (their gates now at 1.25 to 1.45 V instead of 2.0 V). The handover while
+the bias starts needed a change of the detector: note "cml2cmos: the power-down sinks' handover
+while the bias starts".
+
+After (benches/cml2cmos/powerdown.spice at typ, slow, slow_cold and fast, obrix-meas stress on
+each of its four converters, schematic; docs/runs/cml2cmos.md): no device over a limit in
+power-down or start-up at any corner. Q1/Q2's VBC with the highest input (x2): 0.214 V typ,
+0.221 V fast, 0.205 V slow_cold (less than Q3/Q4's 0.217 V at slow). Over a limit in the whole
+run, only at the lowest edge of the input window once the clock runs (the trade of step 2, not
+changed here): Q3/Q4 of x1 at VCE 1.522 and 1.524 V at slow_cold (2 devices). The highest
+input's Q3 reaches VBC 0.291 V at fast as the clock starts (x2), inside the limit. The
+demultiplexer's outputs in the lane lie inside the two extremes of the window (its header: high
+level vcc plus up to 30 mV, 0.21 to 0.25 V a side).
+
+The price is power-down current: with en low each converter draws the step-3 sinks' current
+through RCA and the step-1 sinks' through Rce from vcc; the lane's power-down current with the
+present cells was not measured.
+
+Runs: powerdown.spice at the four corners on the present cell, obrix-meas stress on each
+converter (docs/runs/cml2cmos.md). The counts of the cell before step 7 are not repeated here:
+the runs that gave them were made on a scratch copy and are not kept.
