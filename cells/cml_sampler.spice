@@ -17,9 +17,21 @@
 *  Master: data pair XQMD1/2 (Nx=4) with 65 ohm emitter degeneration (XRE1/2), so that a
 *   differential current into the outputs moves the input-referred offset nearly
 *   linearly (Vos ~ dI*(re+RE)); regenerative pair XQML1/2 (Nx=4); clock pair XQMC1/2
-*   (Nx=2); 90 ohm loads: 0.14 V single-ended swing, enough to switch the slave fully, and
-*   small enough that the data transistor keeps VBC below 0.3 V with its base at vcc and
-*   the whole DAC current in its collector (docs/notes/cml_sampler-vbc.md). The master
+*   (Nx=2); loads of rsil, the kit's silicided poly (7 ohm/sq, +3100 ppm/K in its model
+*   card, against +170 ppm/K for rppd): 96 ohm at typ, 133 ohm at slow (100 C), 92 ohm at
+*   slow_cold, 71 ohm at fast (rl_m, the load as the balanced operating point shows it:
+*   benches/cml_sampler/gain.sh, schematic), 0.15 V single-ended swing at typ. The rising load
+*   makes the swing grow with temperature as VT does, so that the half-clocked
+*   regeneration gain swing/(4 VT) holds from -20 to 100 C (Regeneration, below, and the
+*   note "cml_sampler: half-clocked regeneration gain at slow"). Of the values tried (110,
+*   98 and 96 ohm at typ) it is the largest that keeps VBC below 0.3 V for
+*   the data transistor with its base at vcc and for the regenerative transistor with its
+*   base at the high output, with the whole DAC current in the low output (the note
+*   "cml_sampler: VBC of the master pairs at the largest trim current"; stress figures
+*   below). 2.5 um wide: the largest load current, about 3.0 mA (fast, code 63, master
+*   tracking: 1.91 mA of tail and 64 DAC units of about 16 uA), is 1.2 mA per um of width,
+*   under the 2e3 A/m of rsil_ipspec in the kit's PCell technology table (read as a current
+*   per width). The master
 *   pairs are Nx=4 because the model's self-heating (rth 11 kK/W at Nx=1, 5 ns) makes a
 *   latch favour the decisions it has been making: +-15 mV of hysteresis at Nx=1, about
 *   +-6 mV at Nx=4 (docs/notes/cml_sampler-thermal-memory.md).
@@ -61,21 +73,30 @@
 *   0.559 V slow, 0.334 V slow_cold, 0.529 V fast (benches/cml_sampler/gain.sh); lowest
 *   over the last ns of a clocked transient with the lane's 0.38 V data, code 63: 0.521,
 *   0.557, 0.331, 0.526 V (benches/cml_sampler/stress.sh, case lane). Slave tail node
-*   0.571, 0.579, 0.368, 0.602 V. At the contract's bottom (input common mode vcc-0.45 V,
-*   case lo) the master tail falls to 0.238 V at slow_cold.
+*   0.568, 0.576, 0.365, 0.599 V. At the contract's bottom (input common mode vcc-0.45 V,
+*   case lo) the master tail falls to 0.238 V at slow_cold. (The tail figures do not
+*   depend on the master loads.)
 *  Regeneration, half-clocked master loop gain gm*RL (the regenerative pair's mean gm
 *   at the balanced DC state, in which the capacitor-coupled clock splits the tail
-*   equally, times the load the operating point shows; gain.sh): 0.91 at slow (100 C),
-*   1.32 at slow_cold, 1.75 at fast; at typ the iteration lands on a latched state, where
-*   it reads 1.27 (the balanced state lies higher). The slave's (with its 72/77 divider):
-*   1.88 slow, 2.50 typ, 2.88 slow_cold, 3.55 fast. The half-clocked gain is
-*   swing/(4 VT): it falls at 100 C and could be raised only with more master swing, which
-*   the data pair's VBC at the contract's top input with the whole DAC current on one side
-*   does not allow (0.295 V at fast, stress.sh case hi), nor a smaller DAC (its range at
-*   slow is 55 mV, docs/notes/cml_sampler-regeneration.md), so the loads stay 90 ohm and
-*   the DAC unit 1.5u. Fully clocked (the whole tail in the regenerative pair) the gain
-*   is about twice the half-clocked one, about 1.8 at slow (an estimate from the same
-*   figures).
+*   equally, times the load the operating point shows; the balanced state is found for
+*   certain by joining mp to mn and q_p to q_n with 0 V sources, which carry 0.12 uA at
+*   most since the circuit is symmetric at code 32): `bash benches/cml_sampler/gain.sh
+*   CORNER RUNDIR`, schematic, 2026-12-19: 1.37 typ, 1.25 slow (100 C), 1.26 slow_cold,
+*   1.49 fast (master_gain). The same command on the cell with the earlier 90 ohm rppd
+*   master loads (commit 49ea9c7's cell in its place) gave 1.29, 0.91, 1.32, 1.75. The slave's (with its 72/77 divider,
+*   slave_gain): 2.74 typ, 2.01 slow, 2.88 slow_cold, 3.54 fast. The half-clocked gain is
+*   swing/(4 VT); the swing is bounded by VBC = RL (I_tail + I_dac) of the transistor
+*   whose base is high while the whole DAC current (code 63 or 0) and the tail flow into
+*   the other output: the data transistor at the contract's top input, and in the lane
+*   the regenerative transistor, whose base is the high output itself, so the lane's lower
+*   common mode does not lift the bound. Both are worst at slow (0.296 V, 0.280 V,
+*   stress.sh cases hi and lane), where the load is highest: the gain at slow is set by
+*   that bound and the DAC's share of the current, not by the load's value. The same
+*   command's clocked transient (constant input 0.3 mV, code 32, clock periods 4 to 23)
+*   gives the smallest |mp - mn| at the clock source's falling crossings, where the slave
+*   takes the master's decision: 127 mV typ, 92 mV slow, 90 mV slow_cold, 120 mV fast
+*   (min_master_v; 34 mV at slow with the rppd loads), and the smallest |q_p - q_n| at
+*   the sampler bench's read instants: 0.37, 0.32, 0.33, 0.42 V (min_q_v).
 *
 * DC states. Clock held or balanced is the same DC state here: the clock reaches the
 * clock pairs only through the 120 fF couplings, so their bases sit at vckm and vcks.
@@ -85,11 +106,14 @@
 *   (1.21 V typ, 1.01 V slow_cold), mp, mn, q_p and q_n sit at vcc through their loads,
 *   the DAC nodes under the gating bases (0.68 to 0.90 V). Its operating point
 *   converges without rshunt at all four corners (stress.sh case pd).
-*  With the bias on, each latch is half-clocked: the master's loop gain is above 1 at
-*   typ, slow_cold and fast and the slave's at every corner, so the DC state is not
-*   unique (the master and the slave may each sit latched either way or metastable). The
-*   lane therefore reaches its operating point from the power-down state; the sampler's
-*   ibias then reaches 99% of its final value 60 ns after en rises at typ and 70 ns at
+*  With the bias on, each latch is half-clocked: the master's and the slave's loop gains
+*   are above 1 at every corner, so the DC state is not unique (the master and the
+*   slave may each sit latched either way or metastable). The
+*   lane therefore reaches its operating point from the power-down state. A deck that
+*   holds the clock and finds its operating point by source stepping can land on the
+*   masters' balanced state and leave it in its first ns (bench blocks' front-end decks at
+*   slow: the note "cml_sampler: the pulse deck's start at slow"). From the power-down
+*   state the sampler's ibias reaches 99% of its final value 60 ns after en rises at typ and 70 ns at
 *   slow, the bias block starting from its own power-down (stress.sh case up).
 *
 * Power-down and device stress (stress.sh, schematic, every device of the cell from its
@@ -97,34 +121,42 @@
 * |Vgd|, |Vds| <= 1.5 V, |Vdb|, |Vsb| <= 1.6 V). Worst over the cases pd (en low, d and ck at
 * vcc), up (en rising, the CTLE and clock levels coming up, then data), hi (contract top,
 * code 63), lo (contract bottom, code 0) and lane (the lane's levels, code 63):
-*  VBC 0.295 V (XQMD1, hi, fast; 0.276 V XQML1, lane, fast), margin 5 mV;
+*  VBC 0.296 V (XQMD1, hi, slow), margin 4 mV; at the lane's levels 0.280 V (XQML1, lane,
+*   slow), 0.256 V typ, 0.221 V slow_cold, 0.261 V fast (XQSD1), margin 20 mV;
 *  VCE 1.32 V (XQMC2, lane, fast), margin 0.18 V;
 *  MOS |V| 1.33 V (xdac5.xin, hi, fast), margin 0.17 V;
-*  MOS |Vdb|,|Vsb| 1.28 V (xdac5.xip, fast), margin 0.32 V.
+*  MOS |Vdb|,|Vsb| 1.28 V (xdac5.xip, hi, fast), margin 0.32 V.
+*  (`bash benches/cml_sampler/stress.sh CORNER RUNDIR` on this cell, schematic,
+*   2026-12-20.)
 *  In the power-down state the worst are VBC 0.16 V (XQEP), VCE 1.14 V (XQRS) and the
 *  master tail NMOS XMTM at |Vds| 1.21 V (typ; 1.22 V slow): the tails sit under the clock
 *  pairs, whose bases are one VBE under the input common mode, not under a pair whose
 *  emitters can float to vcc-0.6 V, so no tail sees more than 1.23 V with its current off.
 *
 * Offset after trim with the kit's mismatch, the trim search of docs/logic.md and the trim
-* range: benches/sampler/run.sh (bench `sampler`); its figures at the four corners are in
-* docs/runs/sampler.md.
+* range: benches/sampler/run.sh (bench `sampler`, schematic, this cell, 2026-12-19; every
+* run in "Sampler bench at the four corners"). Trim range of the nominal run, up / down (the
+* specification's 40 mV each at least): 61.75 / 64.5 mV slow, 61.5 / 64 mV typ,
+* 59.5 / 62 mV slow_cold, 63.25 / 64.5 mV fast. Offset after trim, worst of 8 samples (the
+* specification's 6 mV at most): 3.5 mV slow, 4.75 mV typ, 3.875 mV slow_cold, 4.5 mV
+* fast.
 *
 * Benches run this cell with `option rshunt=1e10` once the bias is on; the operating point
 * at slow_cold does not converge without it (docs/notes/cml_sampler-op-convergence.md).
 *
 * Estimated wire loads (schematic estimates for a compact layout) are the C elements at the
-* end; the rppd models carry their own substrate capacitance; the cap_cmim model has none,
-* so the bottom-plate capacitance of each coupling cap is counted in its node's wire load.
+* end; the rppd and rsil models carry their own substrate capacitance; the cap_cmim model
+* has none, so the bottom-plate capacitance of each coupling cap is counted in its node's
+* wire load.
 .subckt cml_sampler d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n ibias vcc vdd vss
 * ---- bias mirror: 100 uA into ibias, 100 uA a finger of w=2u l=0.5u
 XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMTM tm ibias vss vss sg13_lv_nmos w=2u l=0.5u m=16 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMTS ts ibias vss vss sg13_lv_nmos w=2u l=0.5u m=17 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * ---- master latch (rppd: R = 260*l/w + 70/w[um] ohm)
-* loads 90 ohm (0.14 V swing at 1.56 mA)
-XRLMP vcc mp vss rppd w=4u l=1.115u b=0
-XRLMN vcc mn vss rppd w=4u l=1.115u b=0
+* loads rsil 96 ohm at typ (R = 7*l/w + 9/w[um]; 0.15 V swing at 1.56 mA), 133 ohm at slow
+XRLMP vcc mp vss rsil w=2.5u l=33u b=0
+XRLMN vcc mn vss rsil w=2.5u l=33u b=0
 XQMD1 mn d_p em1 vss npn13G2 Nx=4
 XQMD2 mp d_n em2 vss npn13G2 Nx=4
 * degeneration 65 ohm

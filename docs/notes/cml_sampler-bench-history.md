@@ -3,16 +3,16 @@
 **What failed.** Three drafts of the sampler bench (benches/sampler/run.sh, typ,
 schematic, no mismatch, 2026-12-19):
 1. Every step (search and bisection) a fresh transient from its own operating point with
-   the input at zero or at the bisected input (run folder build/h4/s3): the operating
+   the input at zero or at the bisected input: the operating
    point needed gmin stepping at every step and failed at one ("Transient op failed,
    timestep too small", then 8 failed measures), and the search ended at code 29 for a
    sampler with no mismatch, whose offset at code 32 is zero by symmetry.
 2. One continuous transient for everything, the code and input changed at pauses
-   (`stop when`, `alter`, `resume`; build/h4/s4): the bisection found the threshold at
+   (`stop when`, `alter`, `resume`): the bisection found the threshold at
    code 31 and at code 32 both within 0.125 mV of zero input, where one code is about
    2 mV.
 3. Bisection steps from operating points preset at +-50 mV (as benches/cml_sampler/
-   offset.spice does): at slow, code 63, nine operating points failed (build/h4/bA_slow).
+   offset.spice does): at slow, code 63, nine operating points failed.
 
 **Cause.** (1) With the bias on, the operating point of a clocked CML latch is that of a
 half-clocked latch: its capacitor-coupled clock leaves both clock pairs balanced, the
@@ -37,15 +37,15 @@ preset: the latch's operating point is metastable again.
   run of that bit), the input steps to the bisected value 60 ps before the sampling edge,
   and q is read 110 ps after it; the offset is the mean of the thresholds after a run of
   zeros and a run of ones, the hysteresis half their difference.
-The same run at slow then had no failed measure (build/h4/bA_slow2): trim up 55.0 mV,
+The same run at slow then had no failed measure (by hand, the bench as it then stood): trim up 55.0 mV,
 down 57.5 mV, hysteresis 6.9 mV at code 32.
 
-**Later.** In the signoff run at typ (build/h4/so2_typ, 2026-12-19) sample 8's first
+**Later.** In a signoff run at typ (2026-12-19, recorded in "Sampler bench at the four corners") sample 8's first
 operating point, at code 32 with the input at zero, was not found ("Transient op failed,
 timestep too small"); the search then ran on an empty plot and 48 measures failed, which
-failed the run, as it must. The same sample by hand reproduced it (build/h4/t8). The
+failed the run, as it must. The same sample by hand (`benches/sampler/run.sh typ RUNDIR 8`) reproduced it. The
 bench now starts that transient again with 1 mV of input for its first 20 ps when the
 first one gives no plot, which picks one of the half-clocked latches' states; sample 8
-then found code 31 with 0.5 mV left (build/h4/t8). Such a restart, like a bisection step
-run again with a 1 ps time step after "timestep too small" (fast, nominal,
-build/h4/so2_fast), is counted in the figure retried_steps.
+then found code 31 with 0.5 mV left (the same command). Such a restart, like a bisection step
+run again with a 1 ps time step after "timestep too small" (fast, nominal, in the
+signoff run of fast recorded there), is counted in the figure retried_steps.

@@ -17,5 +17,5 @@ favours q_n, i.e. a higher threshold.
 **Fix.** XQCP now takes its collector current from mn and XQCN from mp: a higher code
 pulls more current from mn and favours q_p, so the input-referred offset rises with the
 code, zero at code 32 by design. The sampler bench (benches/sampler/run.sh, typ,
-schematic, no mismatch, run folder build/h4/s7, 2026-12-19) then found code 32 with
+schematic, no mismatch, by hand, 2026-12-19) then found code 32 with
 vos(63) - vos(32) = +66.4 mV and vos(32) - vos(0) = +68.5 mV.
