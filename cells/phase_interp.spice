@@ -51,27 +51,57 @@
 *     larger load to win it back lowers the output common mode and pushes the pairs' VBC
 *     over 0.3 V (250 ohm with 50 fF: 0.306 V at slow_cold). The note "phase_interp: INL
 *     over corners" has those runs.
-*   Cascodes (sg13_hv_nmos, 10 fingers of w=10u l=0.45u each tail). A pair's tail sits at
-*     its input's high level minus Vbe and the degeneration drop: 1.1 to 1.6 V at full
-*     current, about 1.8 V on an idle tail (bleed only), and up to vcc minus a small Vbe
-*     (2.10 V at fast, pi_power.spice) in power-down, when no tail carries current and the emitters float up.
-*     An sg13_lv device there exceeds its 1.6 V drain-to-bulk limit (and its 1.5 V Vds in
-*     power-down), so the device on the tail is the kit's thick-oxide sg13_hv_nmos (the
-*     kit's 3.3 V device: its I/O cells run it at 3.3 V), which takes the whole tail
-*     voltage; every sg13_lv device sits below its source.
+*   Cascodes (sg13_hv_nmos, 10 fingers of w=10u l=0.45u each tail, each in its own
+*     isolated p-well tied to its source). A pair's tail sits at its input's high level
+*     minus Vbe and the degeneration drop: 1.1 to 1.6 V at full current, about 1.8 V on an
+*     idle tail (bleed only), and in power-down up to its base minus the Vbe of what the
+*     tail still carries (2.1 V at fast with leakage only, the version before the
+*     keep-downs below), as the emitters float up. The kit's model
+*     cards allow 1.6 V from drain or source to the bulk for sg13_lv and sg13_hv alike
+*     (VDB_MAX = VSB_MAX = 1.6 in both cards); the hv card allows 3.0 V between its
+*     terminals (VGS_MAX = VGD_MAX = VDS_MAX = VGB_MAX = 3.0). So no MOS with its bulk at
+*     vss can sit on a tail: each cascode is an isolated NMOS, an sg13_hv_nmos in its own
+*     p-well (the kit's isolation box: buried n-layer and n-well ring at vcc) with the
+*     p-well tied to the cascode's source, so that its drain-to-bulk voltage is its Vds.
+*     The thick oxide stays for the gate: vg stands up to 1.02 V above the sources
+*     (figures below). Every sg13_lv device sits below a cascode's source.
+*   Isolation wells: each box's p-well to n-well junction is reverse-biased by vcc minus
+*     the source (at least 1.27 V in every state run, figures below). It is modelled by its
+*     junction capacitance alone (the kit's isolbox model gave a non-physical operating
+*     point in rx_term: the note "rx_term: the kit's isolation-box model gave a
+*     non-physical operating point"), an estimate from the kit's box junction figures
+*     (dincaparea: 0.97 fF/um2 of inner area (w - 2.1u) x (l - 2.1u) and 0.44 fF/um of
+*     perimeter, at zero bias, so an upper figure): 160 fF for a cascode's 13.3u x 15.2u
+*     box (the kit's nmosHV PCell of 10 gates, w=100u l=0.45u, is 9.1u x 11.0u; 1 um a
+*     side is assumed for the p-well tap and the spacings) and 60 fF for the replica's
+*     5.8u x 15.2u box (its PCell of one gate, 1.7u x 11.0u), each from the p-well to vcc.
 *   Cascode gate vg: rppd (w=1u l=36u, 9.4 kohm) from vcc into a replica stack, one
-*     sg13_hv_nmos finger over an 8-finger sg13_lv diode (about 50 to 100 uA over corners),
-*     with 600 fF of cap_cmim: vg = Vgs(hv) + Vgs(lv), about 1.7 V (1.68 V at slow, the
-*     bench below), so the cascode sources sit near one lv Vgs at full current at every
-*     corner. The replica runs from vcc and stays on in power-down: the cascodes then hold
-*     every lv node under them below vg - Vth(hv), about 1.2 V (figures below).
+*     sg13_hv_nmos finger (in its own isolated p-well tied to its source vr, as the
+*     cascodes, so that its Vgs tracks theirs) over an 8-finger sg13_lv diode (76 to
+*     137 uA over the corners: the power-down vcc current without the keep-downs),
+*     with 600 fF of cap_cmim: vg = Vgs(hv) + Vgs(lv), so the cascode sources sit near one
+*     lv Vgs at full current at every corner. The replica runs from vcc and stays on in
+*     power-down: the cascodes and their keep-downs then hold every lv node under them
+*     below vg - Vth(hv), at most 1.10 V (figures below).
 *   Keep-alive: one finger (12.5 uA) mirrored from the diode into every tail, so that no
 *     tail floats at the operating point; the four equal bleeds cancel in the output.
+*   Keep-down: a long sg13_lv_nmos (w=0.15u l=10u, gate at vdd) from every cascode
+*     source to vss: 1.4 to 3.5 uA each in power-down (slow to fast: a quarter of the rise
+*     of the power-down vcc current over the version without them, pi_power.spice). In
+*     power-down the bleeds and the DAC carry nothing, and a cascode with no body effect
+*     (its p-well at its source) that carries only leakage lets its source rise to about
+*     vg - Vth: 1.45 V at slow, and 1.48 V on an off bus
+*     switch's gate-to-drain in the enable transient, against the 1.5 V of sg13_lv
+*     (pi_power.spice at slow on the cell without the keep-downs; the note "phase_interp:
+*     sg13_hv cascodes over the kit card's drain-to-bulk limit"). With a few microamperes a
+*     cascode sits a subthreshold Vgs below vg (figures below). At the operating point
+*     each adds a few microamperes to a tail, against the tail's 12.5 uA bleed.
 *   Power-down (ibias carries no current): the diode, the DAC, the bleeds and the logic's
 *     outputs are defined (the DAC gates at vss through the diode, the switches' gates at
 *     CMOS levels from the code inputs); the nodes between the cascodes and the off DAC
-*     sources settle where the cascodes' subthreshold current meets the sources' leakage,
-*     under vg - Vth(hv); the tails sit at their bases minus the Vbe of that leakage.
+*     sources settle where the cascodes' subthreshold current meets the keep-downs'
+*     microamperes, under vg - Vth(hv); the tails sit at their bases minus the Vbe of that
+*     current.
 *     No latch, no loop: the DC state is unique.
 *   Code logic (static CMOS of sg13_lv, at vdd): k = 4m + l, m = code3 code2, l = code1 code0.
 *     G1 = m>=1 = code3+code2, G2 = code3, G3 = code3*code2 (and L1..L3 the same of l);
@@ -94,40 +124,57 @@
 *     same order below their pairs, with the same lengths of tail wire.
 *   - The cascode bias replica and its capacitor beside the cascodes; the code logic at the
 *     array's edge, away from the output pair.
+*   - Five isolation boxes (four cascodes, the replica), each n-well ring and buried layer
+*     tied to vcc and each p-well tap to its device's source; the box's junction
+*     capacitance comes from extraction and replaces the estimates above.
 *
-* Figures (schematic, benches/phase_interp/phase_interp_tb.spice and
-*   benches/phase_interp/pi_power.spice; the run record "phase_interp: schematic runs at
-*   four corners" has the tables)
-*   Code-phase bench (phase_interp_tb.spice, 64 codes, phase after the clk_buf), run
-*   build/h8/final on 2026-12-19, schematic; deg of the 8 GHz period, mean removed:
-*     corner     INL   DNL   steps deg     monotonic  swing se V    icc mA
-*     typ        3.65  1.90  3.83 .. 7.52  1          0.184 .. 0.252 1.664 .. 1.682
-*     slow       7.48  4.52  2.54 .. 10.15 1          0.165 .. 0.224 1.534 .. 1.576
-*     slow_cold  3.81  2.25  3.77 .. 7.87  1          0.196 .. 0.266 1.579 .. 1.596
-*     fast       4.17  2.44  3.43 .. 8.06  1          0.190 .. 0.258 1.744 .. 1.763
+* Figures (schematic: ngspice on the transistors with the estimated loads below; nothing
+*   extracted; no mismatch). Benches benches/phase_interp/phase_interp_tb.spice (code-phase,
+*   64 codes) and benches/phase_interp/pi_power.spice (power-down and enable), each run by
+*   `benches/phase_interp/run_corners.sh RUNDIR CORNER` or `benches/common/kit.sh run DECK
+*   CORNER RUNDIR`; the run record "phase_interp: schematic runs at four corners"
+*   (2026-12-19/20) has the tables and says which cell version each run had.
+*   Code-phase bench, phase after the clk_buf, deg of the 8 GHz period, mean removed:
+*     corner     INL   DNL   steps deg     monotonic  swing se V     icc mA          cell
+*     slow       7.60  4.63  2.53 .. 10.25 1          0.165 .. 0.225 1.551 .. 1.592  this one
+*     typ        3.75  1.97  3.80 .. 7.59  1          0.184 .. 0.252 1.682 .. 1.700  this one
+*     fast       4.09  2.38  3.46 .. 8.01  1          0.190 .. 0.259 1.758 .. 1.776  (a)
+*     slow_cold  3.81  2.25  3.77 .. 7.87  1          0.196 .. 0.266 1.579 .. 1.596  (b)
+*   (a) isolated wells without the keep-downs; (b) the version before, hv bulk at vss (its
+*   slow and typ: INL 7.48 and 3.65 deg; (a) at typ 3.72 deg). The code-phase bench was not
+*   rerun at fast and slow_cold on this cell.
 *   Worst device voltages over every code's operating point and transient (same runs):
-*     corner     VBC    VCE    lv |Vgs|,|Vgd|,|Vds|  lv |Vdb|,|Vsb|  hv any  unit source drain min
-*     typ        0.214  1.068  0.883                0.883           1.683   0.390
-*     slow       0.194  1.010  0.900                0.900           1.680   0.324
-*     slow_cold  0.231  1.131  0.841                0.832           1.682   0.299
-*     fast       0.216  1.100  0.875                0.875           1.768   0.454
+*     corner     VBC    VCE    lv |Vgs|,|Vgd|,|Vds|  lv to bulk  hv terminals  hv to bulk
+*     slow       0.195  1.009  1.140 (vdd)           0.999       1.019         0.909
+*     typ        0.215  1.067  1.200 (vdd)           0.962       0.953         0.891
+*     fast (a)   0.217  1.100  0.950                 0.949       0.877         0.863
+*   isolation wells reverse-biased by at least 1.38 V (slow); unit source drain at least
+*   0.328 V (slow).
 *   Power-down (pi_power.spice: every ibias at zero, operating point at all 64 codes, each
-*   converged with no help) and the enable transient (ibias 0 -> 100 uA, code 8, 8 ns):
-*     corner     pd: lv     lv bulk  hv     VCE    VBC     icc uA | en: lv   lv bulk  hv     VCE    VBC
-*     typ        1.189  1.189    2.076  0.538  -0.000   93.5  | 1.205  1.190    2.076  0.914  0.155
-*     slow       1.239  1.239    2.071  0.457  -0.000   67.7  | 1.256  1.239    2.071  0.807  0.118
-*     slow_cold  1.159  1.159    1.905  0.533  -0.000   69.1  | 1.180  1.159    1.905  0.981  0.169
-*     fast       1.133  1.133    2.099  0.609  -0.000  126.4  | 1.146  1.133    2.099  0.995  0.176
-*   Least margins over the four corners and all three states:
-*     sg13_lv |Vgs|,|Vgd|,|Vds| (1.5 V): 1.256 V, margin 0.244 V (slow, enable)
-*     sg13_lv |Vdb|,|Vsb| (1.6 V): 1.239 V, margin 0.361 V (slow, power-down)
-*     sg13_hv (3.3 V): 2.099 V, margin 1.201 V (fast, power-down)
-*     npn13G2 VCE (1.5 V): 1.131 V, margin 0.369 V (slow_cold, operating)
-*     npn13G2 VBC (0.3 V): 0.231 V, margin 0.069 V (slow_cold, operating)
-*   The vdd current is below 0.6 uA in magnitude at every corner (code logic only). The
+*   converged with no option or nodeset) and the enable transient (ibias 0 -> 100 uA, code
+*   8, 8 ns), this cell:
+*     corner     pd: lv  lv bulk  hv     hv bulk  VCE    icc uA | en: lv  lv bulk  hv     hv bulk  VCE    VBC
+*     typ        1.200  1.026    0.886  0.886    0.668  112.4  | 1.200  1.026    0.934  0.934    0.910  0.154
+*     slow       1.140  1.102    0.904  0.904    0.558   82.0  | 1.140  1.102    0.904  0.904    0.806  0.118
+*     slow_cold  1.140  0.956    0.931  0.931    0.736   85.9  | 1.140  0.957    0.939  0.931    0.975  0.170
+*     fast       1.260  0.985    0.903  0.903    0.736  150.8  | 1.260  1.013    1.014  1.014    0.988  0.179
+*   lv: the largest lv |Vgs|, |Vgd|, |Vds|, which is vdd here (the keep-downs' and the
+*   logic's gates); lv bulk: the cascode sources (the bleeds' and keep-downs' drains);
+*   power-down VBC at most 0.001 V; isolation wells reverse-biased by at least 1.27 V
+*   (slow, power-down). Without the keep-downs the lv node under a cascode reached 1.449 V
+*   in power-down and 1.478 V (an off bus switch's gate to it) in the enable transient at
+*   slow (the run record).
+*   Least margins over the four corners and all three states, this cell:
+*     sg13_lv |Vgs|,|Vgd|,|Vds| (1.5 V): 1.260 V = vdd, margin 0.240 V (fast, power-down)
+*     sg13_lv |Vdb|,|Vsb| (1.6 V): 1.102 V, margin 0.498 V (slow, power-down and enable)
+*     sg13_hv between terminals (3.0 V): 1.019 V, margin 1.98 V (slow, operating)
+*     sg13_hv drain to bulk (1.6 V): 1.014 V, margin 0.586 V (fast, enable)
+*     npn13G2 VCE (1.5 V): 1.009 V at slow; 1.100 V (fast) and 1.131 V (slow_cold) in (a), (b)
+*     npn13G2 VBC (0.3 V): 0.195 V at slow; 0.231 V (slow_cold) in (b)
+*   The vdd current is below 0.6 uA in magnitude at every corner run (code logic only). The
 *   ibias nodes charge about 1 pF of gates from 100 uA, so at the end of the 8 ns enable
-*   transient the current is still rising (1.36 mA at slow against 1.55 mA steady).
-*   INL: one set of counts for every corner; the slow corner keeps the most (7.5 deg), see
+*   transient the current is still rising (1.39 mA at slow against 1.55 to 1.59 mA steady).
+*   INL: one set of counts for every corner; the slow corner keeps the most (7.6 deg), see
 *   the note "phase_interp: INL over corners".
 *
 * Sizes
@@ -135,10 +182,13 @@
 *   Loads rl = 185 ohm (rppd w=2u l=1.16u) straight from vcc: 0.3 V at the full 1.6 mA.
 *   DAC finger w=0.5u l=1u (the unit diode's density: Vgs 0.56 V fast .. 0.71 V slow hot at
 *   12.5 uA a finger), switch fingers w=0.5u l=0.13u; bus switches 4 x 10u/0.13u; cascodes
-*   10 x 10u/0.45u sg13_hv_nmos (160 uA a finger at full current).
+*   10 x 10u/0.45u sg13_hv_nmos (160 uA a finger at full current), each in an isolation
+*   box; keep-downs w=0.15u l=10u sg13_lv_nmos.
 *   logic: NMOS w=0.5u..1u, PMOS w=1u..2u, l=0.13u (static gates; speed is not needed).
 * Estimated wire loads in the netlist: 5 fF on each output (eight collectors), 10 fF on
-*   each bus (it runs along the sixteen units), 2 fF on each tail and cascode node.
+*   each bus (it runs along the sixteen units), 2 fF on each tail and cascode node; and the
+*   isolation wells' junctions, 160 fF from each cascode source and 60 fF from vr to vcc
+*   (estimates, "Isolation wells" above).
 
 .subckt phase_interp_inv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -208,17 +258,24 @@ xreqp2 dqp2 eqp vss rppd w=2u l=0.89u b=0
 xreqn1 dqn1 eqn vss rppd w=2u l=0.89u b=0
 xreqn2 dqn2 eqn vss rppd w=2u l=0.89u b=0
 * ---- cascodes (sg13_hv_nmos, gate at vg): take the tail voltage in every state
-xcip eip vg xip vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcin ein vg xin vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcqp eqp vg xqp vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcqn eqn vg xqn vss sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcip eip vg xip xip sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcin ein vg xin xin sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcqp eqp vg xqp xqp sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcqn eqn vg xqn xqn sg13_hv_nmos w=10u l=0.45u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* isolation wells of the four cascodes: p-well (at the source) to n-well (at vcc), an
+* estimate of the box's junction capacitance (header, "Cascodes")
+cisip xip vcc 160f
+cisin xin vcc 160f
+cisqp xqp vcc 160f
+cisqn xqn vcc 160f
 cwip eip vss 2f
 cwin ein vss 2f
 cwqp eqp vss 2f
 cwqn eqn vss 2f
 * ---- cascode gate: rppd from vcc into one hv finger over an 8-finger lv diode
 xrg vcc vg vss rppd w=1u l=36u b=0
-xhg vg vg vr vss sg13_hv_nmos w=10u l=0.45u m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xhg vg vg vr vr sg13_hv_nmos w=10u l=0.45u m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+cisg vr vcc 60f
 xlg vr vr vss vss sg13_lv_nmos w=0.5u l=1u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcg vg vss cap_cmim w=20u l=20u
 * ---- keep-alive bleeds: one DAC finger (12.5 uA) into every tail
@@ -226,6 +283,12 @@ xbip xip nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1
 xbin xin nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbqp xqp nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbqn xqn nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* ---- keep-downs: a long sg13_lv_nmos (gate vdd, W/L 0.015) from every cascode source to
+*      vss, so that each cascode conducts in power-down (header, "Keep-down")
+xkip xip vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xkin xin vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xkqp xqp vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xkqn xqn vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 cwxip xip vss 2f
 cwxin xin vss 2f
 cwxqp xqp vss 2f

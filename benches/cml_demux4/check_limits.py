@@ -9,11 +9,14 @@ RAW is written by `write FILE.raw` with every node saved; CELLFILE is
 cells/cml_demux4.spice; TOPINST is the instance name of the block in the deck (xdut)
 and TOPNODES are the deck's nets on its ports, in port order. The subcircuits of
 CELLFILE are flattened to the kit devices, and for every device the worst value over
-all time points is printed against the limits of docs/blocks.md:
+all time points is printed against these limits (docs/blocks.md and the kit's cards):
   npn13G2 (c b e bn): VCE <= 1.5 V, VBC < 0.3 V
-  sg13_lv_nmos / sg13_lv_pmos (d g s b): |Vgs|, |Vgd|, |Vds| <= 1.5 V, |Vdb|, |Vsb| <= 1.6 V
-  sg13_hv_nmos (d g s b): |Vgs|, |Vgd|, |Vds|, |Vdb|, |Vsb| <= 3.3 V (the kit's hv model card:
-    maximum drain-source voltage 3.3 V; its gate oxide is the kit's 3.3 V oxide)
+  sg13_lv_nmos / sg13_lv_pmos (d g s b): |Vgs|, |Vgd|, |Vds| <= 1.5 V; |Vgb|, |Vdb|, |Vsb|
+    <= 1.6 V (VGB_MAX, VDB_MAX, VSB_MAX of the kit's lv model card sg13g2_lv_nmos_psp)
+  sg13_hv_nmos (d g s b): |Vgs|, |Vgd|, |Vds|, |Vgb| <= 3.0 V and |Vdb|, |Vsb| <= 1.6 V (the
+    kit's hv model card sg13g2_hv_nmos_psp: VGS_MAX = VGD_MAX = VDS_MAX = VGB_MAX = 3.0,
+    VDB_MAX = VSB_MAX = 1.6; the "maximum drain-source voltage 3.3" of the card's comment
+    header is not what the card's limits say)
 Exit status 0 only if every device is inside; a device whose nets are not in the raw
 file is an error.
 """
@@ -24,8 +27,8 @@ import numpy as np
 
 KIT = {"npn13g2": "npn", "sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos",
        "sg13_hv_nmos": "hvmos", "rppd": None, "cap_cmim": None}
-LIMITS = {"mos": {"Vgs": 1.5, "Vgd": 1.5, "Vds": 1.5, "Vdb": 1.6, "Vsb": 1.6},
-          "hvmos": {"Vgs": 3.3, "Vgd": 3.3, "Vds": 3.3, "Vdb": 3.3, "Vsb": 3.3}}
+LIMITS = {"mos": {"Vgs": 1.5, "Vgd": 1.5, "Vds": 1.5, "Vgb": 1.6, "Vdb": 1.6, "Vsb": 1.6},
+          "hvmos": {"Vgs": 3.0, "Vgd": 3.0, "Vds": 3.0, "Vgb": 3.0, "Vdb": 1.6, "Vsb": 1.6}}
 
 
 def read_raw(path):
@@ -112,7 +115,8 @@ def check(vecs, devices):
         else:
             d, g, s, bk = (v(n) for n in nets[:4])
             figs = {"Vgs": np.max(np.abs(g - s)), "Vgd": np.max(np.abs(g - d)),
-                    "Vds": np.max(np.abs(d - s)), "Vdb": np.max(np.abs(d - bk)),
+                    "Vds": np.max(np.abs(d - s)), "Vgb": np.max(np.abs(g - bk)),
+                    "Vdb": np.max(np.abs(d - bk)),
                     "Vsb": np.max(np.abs(s - bk))}
             lim = LIMITS[kind]
         for k, x in figs.items():
@@ -140,27 +144,52 @@ xh a g vss vss sg13_hv_nmos w=1u l=0.45u
         subs = parse_subckts(p)
         dev = []
         flatten(subs, "top", "xdut", dict(zip(subs["top"]["ports"], ["na", "nb", "ng", "vcc", "0"])), dev)
-        base = {"na": np.array([2.0, 2.0]), "nb": np.array([1.8, 1.8]), "xdut.e": np.array([1.0, 1.0]),
+        base = {"na": np.array([1.5, 1.5]), "nb": np.array([1.3, 1.3]), "xdut.e": np.array([1.0, 1.0]),
                 "ng": np.array([0.6, 0.6])}
         w, b = check(base, dev)
-        if b or abs(w["VCE"][0] - 1.0) > 1e-9 or abs(w["VBC"][0] + 0.2) > 1e-9:
+        if b or abs(w["VCE"][0] - 0.5) > 1e-9 or abs(w["VBC"][0] + 0.2) > 1e-9:
             print("selftest: clean case wrong", w, b); fails += 1
-        sat = dict(base, nb=np.array([1.8, 2.35]))
+        sat = dict(base, nb=np.array([1.3, 1.85]))
         w, b = check(sat, dev)
         if not any(k == "VBC" for _, k, _ in b):
             print("selftest: saturation at the last point missed", w); fails += 1
-        hv = dict(base, **{"xdut.e": np.array([0.3, 1.0])})
+        hv = dict(base, **{"xdut.e": np.array([-0.05, 1.0])})
         w, b = check(hv, dev)
         if not any(k == "VCE" for _, k, _ in b):
-            print("selftest: VCE 1.7 V at the first point missed", w); fails += 1
-        # the hv device sees 2.0 V (inside its 3.3 V); at 3.4 V it must fail, on Vds and Vdb
-        hvx = dict(base, na=np.array([2.0, 3.4]))
-        w, b = check(hvx, dev)
-        if not any(p.endswith("xh") and k == "Vds" for p, k, _ in b) or \
-                not any(p.endswith("xh") and k == "Vdb" for p, k, _ in b):
-            print("selftest: hv Vds/Vdb 3.4 V missed", b); fails += 1
-        if any(p.endswith("xh") for p, _, _ in check(base, dev)[1]):
-            print("selftest: hv device at 2.0 V flagged"); fails += 1
+            print("selftest: VCE 1.55 V at the first point missed", w); fails += 1
+        # the hv device (bulk at vss) with its drain at 2.0 V: Vds inside 3.0 V, Vdb over
+        # 1.6 V; with the drain at 1.55 V it passes
+        got = {k for p, k, _ in check(dict(base, na=np.array([2.0, 2.0]), nb=np.array([1.8, 1.8])),
+                                      dev)[1] if p.endswith("xh")}
+        if got != {"Vdb"}:
+            print(f"selftest: hv drain 2.0 V over a bulk at vss gave {got}, want Vdb"); fails += 1
+        got = {k for p, k, _ in check(dict(base, na=np.array([1.55, 1.55]), nb=np.array([1.3, 1.3]),
+                                            **{"xdut.e": np.array([0.5, 0.5])}), dev)[1]}
+        if got:
+            print(f"selftest: drain 1.55 V gave {got}"); fails += 1
+        # each hv limit alone, just over (3.0 V between terminals, 1.6 V to the bulk), then all
+        # inside; the earlier check (3.3 V on every pair, no Vgb) passed all six
+        hvd = [("xdut.xh2", "hvmos", ["hd", "hg", "hs", "hb"])]
+        for vd, vg, vs, vb, want in ((3.05, 1.5, 0.0, 1.55, {"Vds"}),
+                                     (1.5, 3.05, 0.0, 0.5, {"Vgs"}),
+                                     (0.6, 2.1, 0.6, -0.95, {"Vgb"}),
+                                     (0.0, 3.05, 1.55, 1.55, {"Vgd"}),
+                                     (2.9, 2.0, 1.2, 1.25, {"Vdb"}),
+                                     (0.0, 0.5, -0.4, 1.25, {"Vsb"}),
+                                     (2.95, 2.0, 1.4, 1.4, set())):
+            vec = {"hd": np.array([vd]), "hg": np.array([vg]), "hs": np.array([vs]),
+                   "hb": np.array([vb])}
+            got = {k for _, k, _ in check(vec, hvd)[1]}
+            if got != want:
+                print(f"selftest: hv d g s b = {vd} {vg} {vs} {vb} gave {got}, want {want}")
+                fails += 1
+        # lv gate to bulk: 1.65 V fails (1.6 V), with Vgs and Vgd inside 1.5 V
+        lvg = [("xdut.xg", "mos", ["gd", "gg", "gs", "0"])]
+        for vg, want in ((1.65, {"Vgb"}), (1.55, set())):
+            got = {k for _, k, _ in check({"gd": np.array([0.3]), "gg": np.array([vg]),
+                                          "gs": np.array([0.3])}, lvg)[1]}
+            if got != want:
+                print(f"selftest: lv gate {vg} V to the bulk gave {got}, want {want}"); fails += 1
         # lv drain at 1.55 V: Vds 1.55 (over 1.5) and Vdb 1.55 (under 1.6); at 1.45 V both pass
         for e, want in ((1.55, {"Vds"}), (1.45, set())):
             w, b = check(dict(base, **{"xdut.e": np.array([e, e])}, nb=np.array([2.9, 2.9]),
@@ -170,10 +199,10 @@ xh a g vss vss sg13_hv_nmos w=1u l=0.45u
                 print(f"selftest: lv drain {e} V gave {got}, want {want}"); fails += 1
         # a device with its source lifted: Vsb 1.7 V (over 1.6) with Vds, Vgs and Vdb inside
         lifted = [("xdut.xs", "mos", ["nd", "ng2", "ns", "0"])]
-        w, b = check({"nd": np.array([1.55]), "ng2": np.array([2.0]), "ns": np.array([1.7])}, lifted)
+        w, b = check({"nd": np.array([1.55]), "ng2": np.array([1.55]), "ns": np.array([1.7])}, lifted)
         if {k for _, k, _ in b} != {"Vsb"}:
             print("selftest: lifted source gave", b); fails += 1
-        w, b = check({"nd": np.array([1.55]), "ng2": np.array([2.0]), "ns": np.array([1.5])}, lifted)
+        w, b = check({"nd": np.array([1.55]), "ng2": np.array([1.55]), "ns": np.array([1.5])}, lifted)
         if b:
             print("selftest: source at 1.5 V flagged", b); fails += 1
         try:

@@ -3,8 +3,15 @@
 * Keeps running worsts, each with the expression that set it:
 *   w_lv   largest |Vgs|, |Vgd|, |Vds| of an sg13_lv MOS            (limit 1.5 V)
 *   w_lvb  largest |Vdb|, |Vsb| of an sg13_lv MOS, bulk at vss      (limit 1.6 V)
-*   w_hv   largest |Vgs|, |Vgd|, |Vds|, |Vdb|, |Vsb| of an sg13_hv MOS (3.3 V, the kit's hv
-*          rating)
+*   w_hv   largest |Vgs|, |Vgd|, |Vds| of an sg13_hv MOS (limit 3.0 V: VGS_MAX, VGD_MAX and
+*          VDS_MAX of the kit's hv model card; its VGB_MAX of 3.0 V is |Vgs| here, since
+*          every hv device's bulk is tied to its source)
+*   w_hvb  largest |Vdb|, |Vsb| of an sg13_hv MOS (limit 1.6 V: VDB_MAX and VSB_MAX of the
+*          same card); the bulk of each is its own isolated p-well, tied to its source, so
+*          Vsb is 0 by construction and Vdb is the drain to that node
+*   w_iso  largest forward bias of an isolation well's p-well to n-well junction, p-well
+*          (an hv device's source) minus vcc (the n-well): below 0, since the cell models
+*          the junction by its capacitance alone
 *   w_vce  largest VCE of an npn13G2                                 (limit 1.5 V)
 *   w_vbc  largest VBC of an npn13G2                                 (below 0.3 V)
 *   w_usrc least drain voltage of a DAC unit source (saturation headroom)
@@ -19,8 +26,9 @@
 * benches/phase_interp/inline_limits.py copies it there.
 * Nodes: xpi ports ci_p ci_n cq_p cq_n (inputs), p_p p_n (outputs), ibpi (ibias, the diode
 * and every DAC gate), vccpi, vddpi; vss is node 0.
-* ---- sg13_lv, terminal pairs: diode, replica diode, bleeds, bus switches
-foreach d v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xip)-v(ibpi) v(xpi.xcore.xin) v(xpi.xcore.xin)-v(ibpi) v(xpi.xcore.xqp) v(xpi.xcore.xqp)-v(ibpi) v(xpi.xcore.xqn) v(xpi.xcore.xqn)-v(ibpi) v(xpi.xcore.xqp)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.xcore.xqp) v(xpi.xcore.xip)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.xcore.xip) v(xpi.xcore.xin)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.xcore.xin) v(xpi.xcore.xqp)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.xcore.xqp) v(xpi.xcore.xqn)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.xcore.xqn) v(xpi.xcore.xin)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.xcore.xin) v(xpi.xcore.xip)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.xcore.xip) v(xpi.xcore.xqn)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.xcore.xqn)
+* ---- sg13_lv, terminal pairs: diode, replica diode, bleeds, bus switches, keep-downs (gate
+*      at vdd: Vgs is v(vddpi), Vgd vdd minus a cascode source, Vds that source)
+foreach d v(vddpi) v(vddpi)-v(xpi.xcore.xip) v(vddpi)-v(xpi.xcore.xin) v(vddpi)-v(xpi.xcore.xqp) v(vddpi)-v(xpi.xcore.xqn) v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xip)-v(ibpi) v(xpi.xcore.xin) v(xpi.xcore.xin)-v(ibpi) v(xpi.xcore.xqp) v(xpi.xcore.xqp)-v(ibpi) v(xpi.xcore.xqn) v(xpi.xcore.xqn)-v(ibpi) v(xpi.xcore.xqp)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.xcore.xqp) v(xpi.xcore.xip)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.xcore.xip) v(xpi.xcore.xin)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.xcore.xin) v(xpi.xcore.xqp)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.xcore.xqp) v(xpi.xcore.xqn)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.xcore.xqn) v(xpi.xcore.xin)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.xcore.xin) v(xpi.xcore.xip)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.xcore.xip) v(xpi.xcore.xqn)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.xcore.xqn)
   let tmp = -99
   let tmp = vecmax(abs($d))
   if tmp < -50
@@ -189,8 +197,9 @@ foreach u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     set n_lgc = "v(xpi.xu{$u}.tn)"
   end
 end
-* ---- sg13_hv: the four cascodes and the replica (every pair and both bulk voltages)
-foreach d v(xpi.xcore.eip)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xip) v(xpi.xcore.eip)-v(xpi.xcore.xip) v(xpi.xcore.eip) v(xpi.xcore.ein)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xin) v(xpi.xcore.ein)-v(xpi.xcore.xin) v(xpi.xcore.ein) v(xpi.xcore.eqp)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqp) v(xpi.xcore.eqp)-v(xpi.xcore.xqp) v(xpi.xcore.eqp) v(xpi.xcore.eqn)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqn) v(xpi.xcore.eqn)-v(xpi.xcore.xqn) v(xpi.xcore.eqn) v(xpi.xcore.vg)-v(xpi.xcore.vr) v(xpi.xcore.vg)
+* ---- sg13_hv, terminal pairs: the four cascodes (Vgs, Vgd, Vds) and the replica (drain at
+*      its gate: Vgs = Vds, Vgd = 0)
+foreach d v(xpi.xcore.eip)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xip) v(xpi.xcore.eip)-v(xpi.xcore.xip) v(xpi.xcore.ein)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xin) v(xpi.xcore.ein)-v(xpi.xcore.xin) v(xpi.xcore.eqp)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqp) v(xpi.xcore.eqp)-v(xpi.xcore.xqp) v(xpi.xcore.eqn)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xqn) v(xpi.xcore.eqn)-v(xpi.xcore.xqn) v(xpi.xcore.vg)-v(xpi.xcore.vr)
   let tmp = -99
   let tmp = vecmax(abs($d))
   if tmp < -50
@@ -200,6 +209,33 @@ foreach d v(xpi.xcore.eip)-v(xpi.xcore.vg) v(xpi.xcore.vg)-v(xpi.xcore.xip) v(xp
   if tmp > w_hv
     let w_hv = tmp
     set n_hv = "$d"
+  end
+end
+* ---- sg13_hv, drain to bulk: each bulk is the device's isolated p-well at its source
+*      (xip, xin, xqp, xqn; vr for the replica)
+foreach d v(xpi.xcore.eip)-v(xpi.xcore.xip) v(xpi.xcore.ein)-v(xpi.xcore.xin) v(xpi.xcore.eqp)-v(xpi.xcore.xqp) v(xpi.xcore.eqn)-v(xpi.xcore.xqn) v(xpi.xcore.vg)-v(xpi.xcore.vr)
+  let tmp = -99
+  let tmp = vecmax(abs($d))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked abs($d)"
+  end
+  if tmp > w_hvb
+    let w_hvb = tmp
+    set n_hvb = "$d"
+  end
+end
+* ---- isolation wells: p-well (the hv sources) against the n-well at vcc
+foreach d v(xpi.xcore.xip) v(xpi.xcore.xin) v(xpi.xcore.xqp) v(xpi.xcore.xqn) v(xpi.xcore.vr)
+  let tmp = -99
+  let tmp = vecmax($d - v(vccpi))
+  if tmp < -50
+    let nbad = nbad + 1
+    echo "unchecked $d - v(vccpi)"
+  end
+  if tmp > w_iso
+    let w_iso = tmp
+    set n_iso = "$d"
   end
 end
 * ---- npn13G2: VCE (collector - emitter), VBC (base - collector)

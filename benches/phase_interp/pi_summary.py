@@ -26,11 +26,11 @@ import sys
 
 LSB = 360.0 / 64
 ROW_FIELDS = 11
-TB_LIMS = ["lv_vgs_vgd_vds", "lv_vdb_vsb", "hv_any", "npn_vce", "npn_vbc",
-           "logic_outside_rails", "unit_source_drain_min"]
-PW_LIMS = ["pd_lv_vgs_vgd_vds", "pd_lv_vdb_vsb", "pd_hv_any", "pd_npn_vce", "pd_npn_vbc",
-           "pd_logic_outside_rails", "en_lv_vgs_vgd_vds", "en_lv_vdb_vsb", "en_hv_any",
-           "en_npn_vce", "en_npn_vbc", "en_logic_outside_rails"]
+# the device checks of benches/phase_interp/pi_limits.ctl, each a "lim" line of a log
+LIMS = ["lv_vgs_vgd_vds", "lv_vdb_vsb", "hv_vgs_vgd_vds", "hv_vdb_vsb", "iso_well_forward",
+        "npn_vce", "npn_vbc", "logic_outside_rails"]
+TB_LIMS = LIMS + ["unit_source_drain_min"]
+PW_LIMS = ["pd_" + n for n in LIMS] + ["en_" + n for n in LIMS]
 TB_FIGS = ["ncode", "allok", "monotonic", "inl_deg", "dnl_deg", "minstep_deg", "maxstep_deg",
            "swing_se_min_v", "swing_se_max_v", "icc_min_a", "icc_max_a", "idd_max_a",
            "cm_below_vcc_min_v", "cm_below_vcc_max_v", "lim_unchecked"]

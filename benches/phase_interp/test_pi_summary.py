@@ -29,24 +29,23 @@ def tb_log(phases, ok=None, figs=None, lims=None, drop_row=None, idd=None):
          "cm_below_vcc_min_v": 0.14, "cm_below_vcc_max_v": 0.15, "lim_unchecked": 0}
     f.update(figs or {})
     lines += [f"fig {k} {v}" for k, v in f.items()]
-    lm = {"lv_vgs_vgd_vds": (1.0, "1.5"), "lv_vdb_vsb": (1.2, "1.6"), "hv_any": (2.0, "3.3"),
-          "npn_vce": (1.1, "1.5"), "npn_vbc": (0.25, "0.3"), "logic_outside_rails": (0.01, "0.1"),
-          "unit_source_drain_min": (0.3, "-")}
+    lm = {"lv_vgs_vgd_vds": (1.0, "1.5"), "lv_vdb_vsb": (1.2, "1.6"),
+          "hv_vgs_vgd_vds": (1.4, "3.0"), "hv_vdb_vsb": (1.3, "1.6"),
+          "iso_well_forward": (-1.2, "0"), "npn_vce": (1.1, "1.5"), "npn_vbc": (0.25, "0.3"),
+          "logic_outside_rails": (0.01, "0.1"), "unit_source_drain_min": (0.3, "-")}
     lm.update(lims or {})
     lines += [f"lim {k} {v[0]} {v[1]} v(node_{k})" for k, v in lm.items()]
     return "\n".join(lines) + "\n"
 
 
 def power_log(lims=None, conv=64, unchecked=0):
-    names = ["pd_lv_vgs_vgd_vds", "pd_lv_vdb_vsb", "pd_hv_any", "pd_npn_vce", "pd_npn_vbc",
-             "pd_logic_outside_rails", "en_lv_vgs_vgd_vds", "en_lv_vdb_vsb", "en_hv_any",
-             "en_npn_vce", "en_npn_vbc", "en_logic_outside_rails"]
-    lim = {"lv_vgs_vgd_vds": 1.5, "lv_vdb_vsb": 1.6, "hv_any": 3.3, "npn_vce": 1.5,
-           "npn_vbc": 0.3, "logic_outside_rails": 0.1}
+    lim = {"lv_vgs_vgd_vds": 1.5, "lv_vdb_vsb": 1.6, "hv_vgs_vgd_vds": 3.0, "hv_vdb_vsb": 1.6,
+           "iso_well_forward": 0.0, "npn_vce": 1.5, "npn_vbc": 0.3, "logic_outside_rails": 0.1}
+    names = [p + n for p in ("pd_", "en_") for n in lim]
     lines = ["fig pd_codes 64", f"fig pd_converged {conv}", "fig en_swing_end_v 0.25",
              "fig en_icc_end_a 1.7e-3", "fig pd_icc_a 1e-4", f"fig lim_unchecked {unchecked}"]
     for n in names:
-        worst = (lims or {}).get(n, 0.5 * lim[n.split("_", 1)[1]])
+        worst = (lims or {}).get(n, 0.5 * lim[n.split("_", 1)[1]] - 0.5)
         lines.append(f"lim {n} {worst} {lim[n.split('_', 1)[1]]} v(x_{n})")
     return "\n".join(lines) + "\n"
 
@@ -139,6 +138,50 @@ class Summary(unittest.TestCase):
             self.assertEqual(r.returncode, 0, r.stderr)
             self.assertIn("idd_abs_max_ua 0.50", r.stdout)
 
+    def test_hv_bulk_limit_margin(self):
+        # an hv drain 1.58 V over its bulk is the least margin (0.020 V against 1.6 V), in
+        # either log and wherever it sits; the between-terminals line has the 3.0 V limit
+        ph = [LSB * c for c in range(64)]
+        tb = self.write("tb.log", tb_log(ph, lims={"hv_vdb_vsb": (1.58, "1.6")}))
+        r = self.run_cli(tb)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        last = r.stdout.strip().splitlines()[-1]
+        self.assertIn("hv_vdb_vsb", last)
+        self.assertIn("0.020", last)
+        self.assertIn("lim hv_vgs_vgd_vds worst 1.400 limit 3 margin 1.600", r.stdout)
+        tb = self.write("tb.log", tb_log(ph))
+        pw = self.write("pw.log", power_log({"en_hv_vdb_vsb": 1.59, "pd_hv_vdb_vsb": 1.5}))
+        r = self.run_cli(tb, pw)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        last = r.stdout.strip().splitlines()[-1]
+        self.assertIn("en_hv_vdb_vsb", last)
+        self.assertIn("0.010", last)
+
+    def test_iso_well_margin_sign(self):
+        # the isolation well's junction: worst -1.2 V (reverse) against 0 is a margin of
+        # +1.2 V; a forward 0.05 V is a margin of -0.05 V and the least margin
+        ph = [LSB * c for c in range(64)]
+        r = self.run_cli(self.write("tb.log", tb_log(ph)))
+        self.assertIn("lim iso_well_forward worst -1.200 limit 0 margin 1.200", r.stdout)
+        r = self.run_cli(self.write("tb.log", tb_log(ph, lims={"iso_well_forward": (0.05, "0")})))
+        self.assertEqual(r.returncode, 0, r.stderr)
+        last = r.stdout.strip().splitlines()[-1]
+        self.assertIn("-0.050", last)
+        self.assertIn("iso_well_forward", last)
+
+    def test_each_hv_and_iso_line_required(self):
+        ph = [LSB * c for c in range(64)]
+        for n in ("hv_vgs_vgd_vds", "hv_vdb_vsb", "iso_well_forward"):
+            text = "\n".join(l for l in tb_log(ph).splitlines() if f"lim {n} " not in l)
+            r = self.run_cli(self.write("tb.log", text))
+            self.assertEqual(r.returncode, 1, n)
+            self.assertIn(n, r.stderr)
+            tb = self.write("tb.log", tb_log(ph))
+            text = "\n".join(l for l in power_log().splitlines() if f"lim pd_{n} " not in l)
+            r = self.run_cli(tb, self.write("pw.log", text))
+            self.assertEqual(r.returncode, 1, n)
+            self.assertIn("pd_" + n, r.stderr)
+
     def test_missing_row_fails(self):
         ph = [LSB * c for c in range(64)]
         tb = self.write("tb.log", tb_log(ph, drop_row=17))
@@ -163,7 +206,7 @@ class Summary(unittest.TestCase):
 
     def test_check_never_ran_fails(self):
         ph = [LSB * c for c in range(64)]
-        text = tb_log(ph).replace("v(node_hv_any)", "none")
+        text = tb_log(ph).replace("v(node_hv_vdb_vsb)", "none")
         r = self.run_cli(self.write("tb.log", text))
         self.assertEqual(r.returncode, 1)
         self.assertIn("never ran", r.stderr)

@@ -184,8 +184,28 @@ TEST(stress_limit_values) {
     CHECK_EQ(find(StressKind::LvMos, "vdb").hi, 1.6);
     CHECK_EQ(find(StressKind::LvMos, "vsb").lo, -1.6);
     CHECK_EQ(find(StressKind::LvMos, "vgb").hi, 1.6);
+    // hv: the kit's card (VGS_MAX = VGD_MAX = VDS_MAX = VGB_MAX = 3.0, VDB_MAX = VSB_MAX
+    // = 1.6), both signs; the 3.3 V of the card file's comment header is not a limit
     CHECK_EQ(find(StressKind::HvMos, "vds").hi, 3.0);
+    CHECK_EQ(find(StressKind::HvMos, "vds").lo, -3.0);
+    CHECK_EQ(find(StressKind::HvMos, "vgs").hi, 3.0);
+    CHECK_EQ(find(StressKind::HvMos, "vgs").lo, -3.0);
+    CHECK_EQ(find(StressKind::HvMos, "vgd").hi, 3.0);
+    CHECK_EQ(find(StressKind::HvMos, "vgd").lo, -3.0);
+    CHECK_EQ(find(StressKind::HvMos, "vgb").hi, 3.0);
+    CHECK_EQ(find(StressKind::HvMos, "vgb").lo, -3.0);
     CHECK_EQ(find(StressKind::HvMos, "vdb").hi, 1.6);
+    CHECK_EQ(find(StressKind::HvMos, "vdb").lo, -1.6);
+    CHECK_EQ(find(StressKind::HvMos, "vsb").hi, 1.6);
+    CHECK_EQ(find(StressKind::HvMos, "vsb").lo, -1.6);
+    CHECK_EQ(stress_limits(StressKind::HvMos).size(), std::size_t(6));
+    // hv terminal order: vdb = d - b, vsb = s - b, vgb = g - b (d g s b = 0 1 2 3)
+    CHECK_EQ(find(StressKind::HvMos, "vdb").a, 0);
+    CHECK_EQ(find(StressKind::HvMos, "vdb").b, 3);
+    CHECK_EQ(find(StressKind::HvMos, "vsb").a, 2);
+    CHECK_EQ(find(StressKind::HvMos, "vsb").b, 3);
+    CHECK_EQ(find(StressKind::HvMos, "vgb").a, 1);
+    CHECK_EQ(find(StressKind::HvMos, "vgb").b, 3);
     CHECK_EQ(find(StressKind::Npn, "vce").hi, 1.5);
     CHECK_EQ(find(StressKind::Npn, "vbc").hi, 0.3);
     CHECK(std::isinf(find(StressKind::Npn, "vbc").lo));

@@ -34,9 +34,11 @@ saturation and a VCE excess at one time point, a missing net, a garbled raw file
   the latency from the launch of a word's last bit (for `tran_prbs.spice`, `--tl` is the
   deck's `tl`).
 - `check_limits.py RAW cells/cml_demux4.spice xdut PORTNETS...`: flattens the block to its
-  kit devices and prints the worst VCE and VBC of every npn13G2, |Vgs|, |Vgd|, |Vds|, |Vdb|,
-  |Vsb| of every sg13_lv MOS (1.5 V, and 1.6 V to the bulk) and of every sg13_hv_nmos (3.3 V,
-  the kit's hv model card) over all time points, against the limits of docs/blocks.md.
+  kit devices and prints the worst VCE and VBC of every npn13G2 (docs/blocks.md), and |Vgs|,
+  |Vgd|, |Vds|, |Vgb|, |Vdb|, |Vsb| of every MOS over all time points: sg13_lv 1.5 V between
+  gate, drain and source (docs/blocks.md) and 1.6 V to the bulk; sg13_hv_nmos 3.0 V between
+  its terminals (gate to bulk included) and 1.6 V drain or source to the bulk (the kit's
+  model cards sg13g2_lv_nmos_psp and sg13g2_hv_nmos_psp: VGS_MAX ... VSB_MAX).
 - `prbs7_pwl.py`: prints the PRBS7 PWL that the decks carry inline.
 
 The decks tran_window, tran_levels, tran_limits, tran_sampler and ac_cin were not rerun

@@ -10,7 +10,8 @@ leakage current, 2.0 to 2.1 V, and the cascodes' Vds passes 1.5 V too. The bench
 version (the interpolator's code-phase bench, before this change) checked |Vgs|, |Vgd| and
 |Vds| only, never the drain or source to bulk, so its device check reported a largest MOS
 voltage of 0.86 V at typ while the cascode drains stood near 1.6 V
-(schematic, typ, a three-code run of that bench in build/h8/base).
+(schematic, typ, a three-code run of that bench, 2026-12-19, `benches/common/kit.sh run`
+on a copy with `ncode` at 3).
 
 **Cause.** No sg13_lv device can sit on a node that follows an npn emitter whose base is
 near vcc: the node's voltage is set by the base, not by the device, and no current that
@@ -28,6 +29,12 @@ of benches/phase_interp/pi_limits.ctl). Figures after the fix: the run record of
 block (phase_interp, schematic runs at four corners).
 
 **Runs that showed it.** The operating point of the cell with its cascodes on the tails
-(drain of an lv cascode on a tail at 1.6 V); build/h8/p1 (the power-down deck
+(drain of an lv cascode on a tail at 1.6 V); a run of 2026-12-19 of the power-down deck
 benches/phase_interp/pi_power.spice at slow with the hv cascodes: tails at 2.07 V on the
 hv drains, lv nodes at 1.24 V at most).
+
+**Correction.** The sg13_hv_nmos is not a 3.3 V device to its bulk: the kit's hv model card
+allows 3.0 V between its terminals and 1.6 V drain or source to the bulk (VDB_MAX, VSB_MAX),
+as the lv card does, so these cascodes with their bulk at vss were over the limit too. The
+note "phase_interp: sg13_hv cascodes over the kit card's drain-to-bulk limit" has the fix
+(isolated p-wells tied to the sources).

@@ -14,7 +14,7 @@ on the clocks' edges against the period, and the receivers' edges change with th
 sharp at fast (cold, fast HBTs, low resistors and capacitors), soft at slow (hot, slow
 HBTs, high R and C). Over one quadrant, in steps of 1/16 of the current, the step sizes of
 the curve run from 2.6 to 13.5 deg at fast, 3.3 to 9.8 deg at typ and 4.3 to 7.4 deg at
-slow (benches/phase_interp/pi_curve.spice, build/h8/curve2, schematic). Counts that
+slow (benches/phase_interp/pi_curve.spice at the four corners, 2026-12-19, schematic). Counts that
 straighten one corner's curve bend another's: the typ-only fit, taken to whole fingers
 (11,10,8,7,5,5,5,4,5,5,7,7,11,12,14,12), gives 0.44 deg at typ, 6.0 deg at slow, 1.7 deg
 at slow_cold and 5.7 deg at fast over the quadrant on those curves; equal units give 7.8,
@@ -32,7 +32,7 @@ at slow_cold and 5.7 deg at fast over the quadrant on those curves; equal units 
    about 5.5 deg is the least that one set reaches with these curves.
 3. Tried and not kept: an output filter to make the curves alike. cap_cmim on each output
    makes the summed current smoother, and the curves of fast and slow come closer (fits
-   over fast and slow only, 9 points, build/h8/exp, schematic):
+   over fast and slow only, 9 points, scratch copies of the cell, 2026-12-19, schematic):
 
    | loads, filter, DAC | worst quadrant error, fast and slow | least single-ended swing (slow) | VBC (slow_cold, codes 6 and 7) |
    |---|---|---|---|
@@ -47,16 +47,16 @@ at slow_cold and 5.7 deg at fast over the quadrant on those curves; equal units 
    the swing back lowers the output common mode and raises VBC: no row keeps both the
    0.15 V least swing of the CML contract and VBC below 0.3 V with margin. With 185 ohm,
    50 fF and 2.0 mA in the cell's own bench at slow the swing was 0.136 to 0.155 V over
-   codes 0, 1, 14 and 15 (build/h8/t1). The cell keeps no filter.
+   codes 0, 1, 14 and 15 (a four-code run, 2026-12-19). The cell keeps no filter.
 
 **Result and what is left.** The cell's own bench over the 64 codes gave INL 3.65 deg at
 typ, 7.48 at slow, 3.81 at slow_cold and 4.17 at fast, monotonic at every corner
-(build/h8/final, schematic; the run record "phase_interp: schematic runs at four
-corners"): well inside the 16 deg limit, but slow keeps more than the curves predicted.
+(schematic, 2026-12-19, the version with the hv bulk at vss; the run record
+"phase_interp: schematic runs at four corners"): well inside the 16 deg limit, but slow keeps more than the curves predicted.
 The curves come from the mixer core with two behavioural sinks in place of the DAC, and
 at typ they predicted 2.2 deg over a quadrant against the bench's 3.65 deg: the real steps are 0.4 to 0.8 deg larger than
 predicted for the first five units and 0.4 to 0.8 deg smaller for units 7 to 11, the same
-in all four quadrants (build/h8/final, typ, schematic), so the sinks do not stand for the
+in all four quadrants (the same run, typ, schematic), so the sinks do not stand for the
 DAC closely enough (the buses' capacitance and the fingers' drain voltages are the likely
 causes; not looked into). The next fit should take the curves from the cell's own
 code-phase tables at the four corners (each table gives the phase at its 17 cumulative
@@ -65,8 +65,9 @@ tables the best single set reaches about 5.7 deg at slow and fast, so a refit al
 would not bring the worst corner to the 2 to 3 deg of typ; that needs curves that change
 less with the corner (not found within the swing and VBC limits, item 3).
 
-**Runs.** build/h8/curve2 (pi_curve.spice, typ, slow, slow_cold, fast, the cell without
-filter, 17 points), build/h8/exp (the filter variants, scratch copies of the cell),
-build/h8/curve3 (185 ohm, 50 fF, 2.0 mA, four corners, 9 points: worst 4.1 deg), all
-schematic. The full-period figures of the cell at the four corners are in the run record
+**Runs** (2026-12-19, all schematic): `benches/common/kit.sh run
+benches/phase_interp/pi_curve.spice CORNER RUNDIR` at typ, slow, slow_cold and fast (the
+cell without filter, 17 points); the filter variants (scratch copies of the cell, not
+kept); 185 ohm, 50 fF, 2.0 mA at the four corners, 9 points: worst 4.1 deg (scratch copy,
+not kept). The full-period figures of the cell at the four corners are in the run record
 "phase_interp: schematic runs at four corners".

@@ -2,9 +2,9 @@
 
 **What failed.** The device-limit block was first kept in one control file and read with
 `source benches/phase_interp/pi_limits.ctl` after each analysis of the code loop. In a
-three-code run of benches/phase_interp/phase_interp_tb.spice at slow (build/h8/t1) every
+three-code run of benches/phase_interp/phase_interp_tb.spice at slow (2026-12-19) every
 `source` printed "bad syntax of line" and every limit stayed at its starting sentinel. With
-the file wrapped in `.control` / `.endc`, a small test deck (build/h8/dev/src.spice, typ)
+the file wrapped in `.control` / `.endc`, a small scratch test deck (typ, 2026-12-19, not kept)
 showed the cause.
 
 **Cause.** ngspice reads a sourced file as a new input deck: its first line is the title of
