@@ -4,8 +4,10 @@
 #                             at TCK, the bench I clock's rising crossing before it at TI (s),
 #                             the clock's slope at TCK (V/s)
 #   R pisw CODE HI LO         extremes of ckd_p - ckd_n after the start-up (V)
-# Variables: per (the clock period, s), t0 (the transmitter's start on the simulation's time
-# axis, s), n (the number of codes, 64).
+# Variables: per (the clock period, s), t0 (the start of the transmitter's first bit on the
+# deck's time axis, s: the decks start the lane bench's clocks at 0, TB_CLK_AFTER_T0 after
+# that bit, so t0 is -TB_CLK_AFTER_T0, before the deck's start; benches/parts/timebase.sh),
+# n (the number of codes, 64). All three are required.
 # A code's delay is the mean over its crossings of TCK - TI, which must lie in [0, per).
 # The curve is unwrapped from code 0 on: each step is taken in (-per/2, per/2]; the step
 # from the last code back to code 0 closes the period. Output, as "name = value":
@@ -13,7 +15,8 @@
 #   pi_inl_deg        the largest |phase - (phase0 + c 360/n) - mean| over the codes, degrees
 #   pi_dnl_deg        the largest |step - 360/n|, degrees
 #   pi_step_min_deg, pi_step_max_deg, pi_wrap_step_deg, pi_span_deg (extra)
-#   clk_t0_s          the first code's first I crossing less t0, reduced to [0, per)
+#   clk_t0_s          the first code's first I crossing less t0 (on the transmitter's axis),
+#                     reduced to [0, per)
 #   pi_delay_s        the n unwrapped delays, code 0 first (one line)
 #   pi_delay_min_s, pi_delay_max_s
 #   ckd_slew_v_per_s  the mean slope of the sampler clock at its rising crossings
@@ -22,7 +25,7 @@
 # not a number, a negative (failed) crossing time, or a delay outside [0, per).
 function num(x) { return x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
 function fail(m) { print "pi_curve.awk: " m > "/dev/stderr"; bad = 1; exit 1 }
-BEGIN { if (!(per > 0) || !(n > 1)) fail("needs -v per=PERIOD -v n=CODES (and t0)") }
+BEGIN { if (!(per > 0) || !(n > 1) || t0 == "" || !num(t0)) fail("needs -v per=PERIOD -v n=CODES -v t0=TIME") }
 $1 == "R" && $2 == "pi" {
   if (NF != 7) fail("line " FNR ": expected 7 fields, got " NF)
   for (i = 3; i <= 7; i++) if (!num($i)) fail("line " FNR ": field " i " is not a number: " $i)

@@ -41,9 +41,11 @@
 # method as the lane bench's parts), so a block is loaded by its real neighbours and
 # estimated wires (where a neighbour is left out, the deck's comment says what stands in for
 # it), and the cells come from $SIGNOFF_NETLIST. Bench parts (transmitter, channel, I/Q
-# clocks) are benches/parts/. Up to four ngspice processes run at once (BLOCKS_JOBS, at most
-# 4), each with one thread; the cost of each deck is written in WORK/cpu.txt and stated at
-# each function (slow, this machine).
+# clocks) are benches/parts/. BLOCKS_JOBS ngspice processes run at once (1 to 4, each with
+# one thread; 1 unless set): signoff runs eight benches and corners at once on this machine,
+# so the bench as signoff runs it keeps to one process; the lane bench's training, the
+# longest chain of a whole run, sets 2 (benches/lane/run.sh). The cost of each deck is written
+# in WORK/cpu.txt and stated at each function.
 #
 # Operating points: every deck's comes from the power-down state, as the lane bench's does
 # (blocks_settle: an op with the bias block's en low, en rising in an 80 ns transient with
@@ -61,8 +63,7 @@
 # return_loss_db is printed. The pulses, interpolator, offsets and saturation are measured as
 # in the bench. It saves at slow about 14 of the 16 front-end decks whose operating points
 # need source stepping (35 to 100 CPU s each, build/me/blk_slow, cpu.txt). Signoff's bench
-# blocks never sets it. BLOCKS_FE_CODES (the fault check tests/blocks/boost_corners.sh only)
-# limits the front end's settle and AC decks to the codes listed.
+# blocks never sets it.
 # By hand: SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D bash benches/blocks/run.sh, with
 # H from `benches/common/kit.sh header CORNER` and N the cells' subcircuits in one file.
 blocks_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -168,9 +169,12 @@ EOF
 # lines for the lane's nodes (benches/lane/settled.awk, then the xlane. nodes only) in
 # WORK/OUT.nodeset, which the deck with en high includes, so that its operating point starts
 # on the settled lane. Decks on the same part share one OUT.nodeset. Cost: 6 to 20 CPU s a
-# settle deck (typ, slow, fast; cpu.txt, *_pd). At slow the decks' operating points from the
-# settled state still need source stepping (20 to 25 CPU s an op; at typ and fast dynamic gmin
-# stepping does): docs/notes/blocks-power-down-op.md.
+# settle deck (typ, slow, fast; cpu.txt, *_pd). The settle deck also lists its devices
+# (`listing e`), and blocks_hbt_off (below) starts the HBTs of the rule off at the operating
+# points from OUT: at slow that took the front end's eight AC decks from 573.5 to 21.9 CPU s
+# (every op source or gmin stepping before, none after) and the bench from a time-out at 60
+# minutes to 1793.6 CPU s (one process, schematic: docs/runs/op-cost.md); the interpolator's
+# and offset's transients, each after a change of code or input, still step.
 BLOCKS_EN_T=0.1e-9
 BLOCKS_SET_T=80e-9
 BLOCKS_SET_TMAX=100e-12
@@ -188,6 +192,7 @@ blocks_settle() {
     -e "1s/\$/ (settle deck: en low, then rising at $e1 s)/" "$work/$src.cir" > "$work/${src}_pd.cir"
   cat >> "$work/${src}_pd.cir" <<EOC
 .control
+listing e > ${src}_pd.devices
 set filetype=ascii
 option numdgt=10
 tran $BLOCKS_SET_TMAX $BLOCKS_SET_T $t1 $BLOCKS_SET_TMAX
@@ -197,6 +202,30 @@ write ${src}_pd.raw
 EOC
   blocks_ng "$work" "${src}_pd" || return 1
   blocks_settled "$work/${src}_pd.raw" "$work/$out" || { echo "blocks: no settled state from deck ${src}_pd" >&2; return 1; }
+  blocks_hbt_off "$work" "${src}_pd.devices" "$out" || return 1
+}
+
+# blocks_hbt_off WORK DEVICES OUT: Newton's start at the operating points from the settled
+# state OUT. ngspice 45 starts every npn13G2 (VBIC) at Vbe = tVcrit whatever the .nodeset
+# says, 1.08 to 1.14 V at 100 C, and so needed gmin or source stepping from a complete
+# .nodeset; the `off` flag on every HBT whose settled Vbe is below its tVcrit starts those
+# at the .nodeset instead (the rule and its reason: benches/common/hbt_off.awk, and
+# docs/notes/hbt-off-rule.md). The alter lines of that rule, from WORK/DEVICES (ngspice's
+# flattened list of the settle deck, whose elements are those of every deck on its part) and
+# WORK/OUT.nodeset at the header's temperature, go into a .control section of their own at
+# the end of OUT.nodeset and of OUT.lane.nodeset: every deck includes its .nodeset before its
+# own .control section, and ngspice runs a deck's .control sections in their order, so the
+# flags are set before the deck's first analysis. Fails (with the tool's message) on a
+# missing or garbled listing or state.
+blocks_hbt_off() {
+  local work=$1 dev=$2 out=$3 f
+  awk -v mode=rule -v header="$SIGNOFF_HEADER" -f "$blocks_root/benches/common/hbt_off.awk" \
+    "$work/$dev" "$work/$out.nodeset" > "$work/$out.hbt_off" 2> "$work/$out.hbt_off.log" \
+    || { echo "blocks: no HBT start for the state $out:" >&2; cat "$work/$out.hbt_off.log" >&2; return 1; }
+  for f in "$work/$out.nodeset" "$work/$out.lane.nodeset"; do
+    { echo "* npn13G2 started off where the settled Vbe is below tVcrit ($(cat "$work/$out.hbt_off.log"))"
+      echo ".control"; cat "$work/$out.hbt_off"; echo ".endc"; } >> "$f"
+  done
 }
 
 # blocks_settled RAW OUT: from a settle deck's ascii raw file, OUT.nodeset (.nodeset lines,
@@ -252,16 +281,21 @@ blocks_fig() {
     || blocks_die "no single '$2' in $1"
 }
 
-# Time base shared by the decks and the lane bench: 16 Gb/s, UI 62.5 ps; the bench I/Q clocks
-# (benches/parts/clocks.spice) start at t = 0 with I crossing up at its sources at k x 125 ps;
-# the lane bench starts its transmitter's first bit at T0 = 0.2 ns. The parameter file's
-# times are on the transmitter's time axis, so clk_t0_s is an I crossing less this T0.
-BLOCKS_UI=62.5e-12
-BLOCKS_TX_T0=0.2e-9
+# Time base shared with the lane bench: benches/parts/timebase.sh (16 Gb/s, UI 62.5 ps; the
+# bench I/Q clocks, their source and their start TB_CLK_AFTER_T0 after the transmitter's first
+# bit). The parameter file's times are on the transmitter's time axis. The interpolator decks
+# start the lane bench's clock source at blk_ckstart (0), so their transmitter's axis has its
+# origin at BLOCKS_TX_T0 = blk_ckstart - TB_CLK_AFTER_T0 on the deck's axis, and clk_t0_s is
+# an I crossing less BLOCKS_TX_T0, reduced to one clock period.
+source "$blocks_root/benches/parts/timebase.sh"
+BLOCKS_UI=$TB_UI
+BLOCKS_TX_T0=$(awk -v a="$TB_CLK_AFTER_T0" 'BEGIN { printf "%.6g", 0 - a }')
 
 # ---------------------------------------------------------------------------------------
 # 3. The interpolator's 64-code curve, on the lane's own instances: the bench I/Q clocks
-# (benches/parts/clocks.spice, as the lane bench drives them) into the clk_buf receivers
+# as the lane bench drives them (the one source and start of benches/parts/timebase.sh,
+# tb_clocks: bench_clocks_sine of benches/parts/clocks.spice, started at the deck's 0, which
+# is TB_CLK_AFTER_T0 after the transmitter's first bit, as in the lane) into the clk_buf receivers
 # xcbi/xcbq, both interpolators xpid (data, measured) and xpie (edge, at data + 16 as in the
 # lane: the receivers' other load), and the data clock driver xcbd, which drives in the lane
 # the clock inputs of the samplers xsde/xsdo and of the demultiplexers xmde/xmdo and 60 fF of
@@ -275,25 +309,35 @@ BLOCKS_TX_T0=0.2e-9
 # load the edge path, not the data path). The converters, rx_term and the CTLE are left out.
 # Operating point: blocks_settle on the part at codes 0/16 (deck pi_op, pi.nodeset).
 # Each code is a fresh transient from its own operating point (started from pi.nodeset),
-# 2.6 periods long (the clocks start balanced, benches/parts/clocks.spice), and its delay is
+# 2.6 periods long (the clocks start balanced at the deck's 0, benches/parts/clocks.spice),
+# and its delay is
 # (the first rising crossing of ckd_p - ckd_n after 1.5 periods) - (the bench I clock's
 # rising crossing at the lane's pins cki_p - cki_n before it: the first one after 10 ps more
 # than a period before, moved on by a period when it lies a whole period or more before; the
 # bench clock is exactly periodic. Read from exactly a period before, a crossing of the I
 # clock a fraction of a step after that start was missed at 4 ps steps: slow, code 46, a delay
-# of -0.24 ps, build/h11/so_slow). The phase has settled by
-# then: at typ the crossings after 1.5, 2.5, 3.5, 4.5 and 5.5 periods gave the same delay
-# within 0.01 ps at code 0 and 0.02 ps at code 18 (scratch runs, typ, schematic,
-# 2026-12-19). Largest step BLOCKS_PI_TMAX = 4 ps: against 1 ps the delays of codes 0 to 15
-# moved by 0.26 ps at most (0.76 deg; typ, schematic, build/h11/t2, decks fr_t1 and fr_t4).
+# of -0.24 ps, with the trapezoid clocks of that day). clk_t0_s is the I
+# crossing of the first code less BLOCKS_TX_T0 (-2 ns: the transmitter's first bit on the
+# deck's axis), reduced to one period; the lane bench's clock_phase_error_ui compares it and
+# the curve with the lane's own data clock. With the sinusoidal clocks (schematic, typ,
+# codes 0, 18 and 51, docs/runs/timebase.md): the phase has settled by the first crossing
+# after 1.5 periods (at a 1 ps step the crossings after 1.5 to 5.5 periods gave the same
+# delay within 0.004, 0.015 and 0.017 ps; at 4 ps those after 0.5 to 5.5 periods within the
+# step's own scatter of 0.06 to 0.08 ps); largest step BLOCKS_PI_TMAX = 4 ps: against 1 ps
+# the delays are 0.39, 0.10 and 0.34 ps longer (1.1 deg at most), a near-common shift that
+# moves clk_t0_s + pi_delay_s by 0.006 UI. The sinusoidal clocks have no corners for the
+# steps to land on: a code's transient took 1.6 CPU s at 4 ps against about 5.6 with the
+# trapezoid clocks, and its operating point (gmin stepping from pi.nodeset) 4.9 CPU s, now
+# three quarters of a code's cost (typ, docs/runs/timebase.md). The transient's length
+# (T0, STOP) and step are kept, so that the figures mean what they meant.
 # Not stepped codes in one transient: the interpolator's phase follows a code step over
 # more than 1 ns (code 0 -> 1 moved the phase by 0.3 of its 1.5 ps in 8 periods), so a
 # stepped deck costs more than fresh transients (docs/notes/blocks-pi-code-step.md).
-# The 64 codes run as four decks of 16. Cost: 144 CPU s a deck of 16 codes at typ (about
-# 9 s a code, of which about 5 s the operating point's gmin stepping; build/h11/t2); in the
-# run at typ of docs/runs/blocks.md 126 to 132 CPU s a deck, 519 for the four, and 20 for
-# the settle deck pi_op_pd.
-BLOCKS_PI_PER=125e-12
+# The 64 codes run as four decks of 16. Cost at typ (docs/runs/timebase.md, a machine shared
+# with other runs): 109 to 130 CPU s a deck, 485 for the four, and 30 for the settle deck
+# pi_op_pd; the trapezoid clocks cost 155 to 184 CPU s a deck (670 for the four) in the same
+# hour.
+BLOCKS_PI_PER=$TB_PER
 BLOCKS_PI_T0=1.5      # periods before the first measured crossing
 BLOCKS_PI_NX=1        # crossings measured a code
 BLOCKS_PI_STOP=2.6    # periods simulated a code
@@ -308,7 +352,7 @@ blocks_pi_setup() {
   hold+=";rhd_n ctl_n hdn 88;vhd_n hdn vss $(awk -v c="$cm" 'BEGIN { printf "%.6f", c - 0.005 }')"
   hold+=";cmx_p ckd_p vss $BLOCKS_PI_DEMUX_CK;cmx_n ckd_n vss $BLOCKS_PI_DEMUX_CK"
   {
-    echo "xclk cki_p cki_n ckq_p ckq_n bench_clocks vcm={vcc-0.3} tstart={blk_ckstart}"
+    tb_clocks '{blk_ckstart}'
     blocks_codes 7 0 16 32
     blocks_xlane
     echo ".option klu rshunt=1e10"
@@ -435,7 +479,7 @@ EOC
 # bench's state before one deck a code); 2 to 3 CPU s a deck and 7 to 10 a settle deck (typ,
 # build/h11/fault/tree/run_typ).
 blocks_fe_ac() {
-  local work=$1 codes=${BLOCKS_FE_CODES:-0 1 2 3 4 5 6 7} accodes
+  local work=$1 codes="0 1 2 3 4 5 6 7" accodes
   accodes=$codes; [ -n "${BLOCKS_TRAIN:-}" ] && accodes=7
   {
     echo "* pads: balanced AC port, 50 ohm a side, through 100 nF board capacitors"
@@ -886,7 +930,7 @@ blocks_model() {
 # processes at once (a pool of tokens on file descriptor 9).
 blocks_main() {
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-  local work=$SIGNOFF_DIR jobs=${BLOCKS_JOBS:-4} i
+  local work=$SIGNOFF_DIR jobs=${BLOCKS_JOBS:-1} i
   (( jobs >= 1 && jobs <= 4 )) || blocks_die "BLOCKS_JOBS must be 1 to 4"
   mkdir -p "$work"
   work=$(cd "$work" && pwd)

@@ -27,7 +27,14 @@
 #   high: that case has not been run with the present cell and release.
 # Operating point: the power-down state, with rst high (every deser8 held in its set state,
 #   docs/notes/deser8-slow-cold-op.md), the clocks low and the data static: ngspice's own
-#   op, with no nodeset, no initial condition and no option of this bench's making.
+#   op, with no nodeset and no initial condition. Its one option, noopiter, skips the
+#   plain Newton iteration from zero, which fails here (it ends in dynamic gmin stepping
+#   without the option too; under KLU the failed iteration warns of a singular matrix,
+#   which this bench takes for an error), and starts at gmin stepping.
+# Solver: KLU (.option klu), as the lane's and the blocks' decks: the same waveforms and
+#   energy as the default sparse solver at a third less CPU time (docs/runs/deser.md, "KLU");
+#   the time is then nine tenths device evaluation. The time step stays capped at .tran's
+#   20 ps (a 50 ps cap moved ckw's edges by 2 ps and was not kept).
 # Loads: the level's own wire estimates, plus the logic's input, estimated at 2 fF on each
 #   data/edge output and 5 fF on ckw.
 # Check: at each falling edge of the level's ckw (the middle of the word for every group)
@@ -123,6 +130,7 @@ main() {
     echo "* the logic's inputs (estimates): 2 fF on each output, 5 fF on ckw"
     for n in $(seq 0 63); do echo "cldata$n data$n 0 2f"; echo "cledge$n edge$n 0 2f"; done
     echo "clckw ckw 0 5f"
+    echo ".option klu noopiter"
     echo ".tran 20p ${tstop}p"
     echo ".control"
     echo "run"

@@ -12,22 +12,41 @@
 #   eye_width_ui       its horizontal opening at 0 V
 #   energy_pj_per_bit  (typ only, the energy row's corner; not for its mismatch samples)
 #                      lane supplies (vcc and vdd, clock
-#                      buffers included) over the compared window, per 16 Gb/s bit, plus the
+#                      buffers included) over the energy's window (E_FROM below), per 16 Gb/s bit, plus the
 #                      deserialiser bench's share, which this script runs too at typ
 #   edge_errors, edge_bits   the eight edge streams compared where the two sent bits around
 #                      an edge are equal (the edge sample is determined there)
 #   device_overstress  devices over a kit limit at any time of the clocked run, its
 #                      operating point included (obrix-meas stress names each limit's source)
-#   margin_error_pct   100 |model - lane| / lane of the data samplers' sampling margin (below)
+#   margin_error_pct   100 |model - lane| / lane of the data samplers' sampling margin (below;
+#                      obrix-meas margin-error). A lane margin at or below 0 (a wrong
+#                      decision) has no share to take: the bench then prints no
+#                      margin_error_pct (so its row has no value and fails at that corner),
+#                      says so on stderr and prints the other figures
 #   cpu_s_per_bit      CPU seconds of the lane's ngspice runs per simulated bit time (the bit
 #                      times of all runs' simulated spans, the 80 ns of settling included)
 # and a few more figures that no row judges (lane_power_mw, deser_energy_pj_per_bit,
 # cpu_s_per_bit_run: the clocked run alone over its own span, lane_margin_mv and
-# model_margin_mv, the trained codes, the eye's latency and phase, each stream's latency,
-# and settle_power_change_pct: the lane's power over the first 2 ns of the compared window
-# against its last 2 ns, which shows whether the lane had settled). It exits non-zero when a
-# simulation fails, the operating point was not found as described below, the logic's
-# calibration fails on the model, or a figure can't be measured.
+# model_margin_mv, the trained codes, each stream's latency, and settle_power_change_pct:
+# the lane's power over the first 2 ns of the energy's window against its last 2 ns, which
+# shows whether the lane had settled), and, with trained codes, the time base's checks:
+#   clock_phase_error_ui   the data clock's rising crossings (ckd = v(xlane.ckd_p) -
+#                      v(xlane.ckd_n)) over the compared window, mod 2 UI on the
+#                      transmitter's axis, against the model's prediction at the trained
+#                      data code, clk_t0_s + pi_delay_s[code] from the parameter file the
+#                      model trained on; in UI, wrapped to [-1, 1), positive when the lane's
+#                      clock is later (obrix-meas clockphase; clock_phase_lane_ui and
+#                      clock_phase_model_ui are the two phases in [0, 2) UI)
+#   sample_offset_ui   the lane's sampling instants (the data clock's crossings, both
+#                      samplers) less the eye's best phase at the CTLE output (obrix-meas eye,
+#                      the same alignment as the margin's), in UI, mean over the compared
+#                      window, positive when the samplers decide late (obrix-meas margin;
+#                      sample_offset_even_ui and _odd_ui for each sampler)
+#   eye_latency_ui, eye_best_phase_ui   the eye's alignment on the transmitter's bit grid:
+#                      bit n's best sampling instant is T0 + (n + latency + phase) UI; not a
+#                      phase against the data clock.
+# It exits non-zero when a simulation fails, the operating point was not found as described
+# below, the logic's calibration fails on the model, or a figure can't be measured.
 #
 # Codes. The lane runs with the codes that its logic finds on the model ("Training" in
 # main() below): bench blocks, the same script as the signoff bench of that name, measures
@@ -50,7 +69,9 @@
 # unique; the dividers' reset rst is held high; the bench clocks stand still at their
 # common mode and the transmitter idles at its common mode (so the operating point also
 # charges the channel's AC-coupling capacitors). ngspice finds that state by its own
-# Newton iteration and gmin stepping, with no .nodeset and no per-corner setting. Then en
+# Newton iteration and gmin or source stepping, with no .nodeset and no per-corner setting,
+# every npn13G2 starting off; the runs after it start from the settled state with the HBTs
+# of the rule off (settle(), below; docs/notes/hbt-off-rule.md). Then en
 # rises and the lane settles with the clocks still (run "settle"); from the settled state
 # the clocks start, the data arrive, the reset falls, and the bits are compared (run
 # "run"). The block "Start-up timing" below gives the times and their reasons.
@@ -98,33 +119,53 @@ CODE_EDGE=
 # whether the lane had settled.
 #   DIV_SETTLE   9.5 ns: while rst is high every latch of the demultiplexers is unbiased (its
 #                tail gate line empty); after the release that line fills from the block's
-#                ibias line, and the lane's vcc current rose from 71 mA to within 1 % of its
-#                final 89.9 mA 9.3 ns after the release (typ, build/h5/lane_typ_0845); the words
-#                were right from 2.5 ns after the release, not yet at 1.5 ns (2 of 272 bits).
+#                ibias line, and the lane's power comes within 1 % of its final value about
+#                9.5 ns after the release (typ: 240.8 mW over 10.2 to 12.2 ns on the run's axis
+#                against 243.8 mW at the end; the words are right from 2.5 ns after the release
+#                and not at 1.5 ns (3 of 416 bits wrong): docs/runs/lane-window.md).
+#   BITS_AFTER_RST  4.5 ns: the bits are compared from 4.5 ns after the release, 2 ns after the
+#                words came right at typ (docs/runs/lane-window.md), while the demultiplexers'
+#                currents still rise; the energy waits for them (E_FROM). Comparing from
+#                10.5 ns after the release, as the bench did before, cost 6 ns more of the
+#                clocked run (a fifth of it) for the same 272 bits; the earlier window asks more
+#                of the lane (words right before its currents settle), not less.
 # In the run "run" (its own time base, 0 = the end of the settle run):
-#   T0      0.2 ns: the transmitter's first bit; the channel delays it by 2.02 ns.
-#   T_CLK   T0 + 2 ns: the bench clocks start as the data reach the pads; every clock pair
+#   T0      0.2 ns (TB_T0): the transmitter's first bit; the channel delays it by 2.02 ns.
+#   T_CLK   T0 + TB_CLK_AFTER_T0 (2 ns, 16 clock periods): the bench clocks start as the data
+#           reach the pads, so the I clock's sources cross upwards on multiples of 125 ps from
+#           the first bit; bench blocks measures the interpolators with the same clock source
+#           and the same start relative to the first bit, so that the model's clk_t0_s is this
+#           run's (benches/parts/timebase.sh, both benches' time base); every clock pair
 #           starts balanced at the temperature it runs at.
 #   T_RST   T_CLK + 0.5 ns: the dividers' reset falls when the clock buffers and
 #           interpolators give full swing (four clock periods).
-#   SETTLE  T_RST + DIV_SETTLE + 1 ns: bits (and energy) are compared from here, two words
-#           after the demultiplexers settled.
+#   SETTLE  T_RST + BITS_AFTER_RST: the data and edge bits, the sampling margins and the
+#           clock's phase are compared from here.
+#   E_FROM  T_RST + DIV_SETTLE + 1 ns: the energy (and settle_power_change_pct) from here,
+#           two words after the demultiplexers' currents settled, to the end of the run.
 #   EYE_FROM  T0 + 4 ns: the eye at the CTLE output is read from one channel delay plus 2 ns
 #           (the channel's and equaliser's memory) after the first bit left.
-UI=62.5e-12
+source "$root/benches/parts/timebase.sh"
+UI=$TB_UI
 T_EN=0.1e-9
 T_SET=${OBRIX_T_SET:-80e-9}
 DIV_SETTLE=9.5e-9
-T0=0.2e-9
-T_CLK=$(awk -v t="$T0" 'BEGIN { printf "%.6g", t + 2.0e-9 }')
+BITS_AFTER_RST=4.5e-9
+T0=$TB_T0
+T_CLK=$(awk -v t="$T0" -v a="$TB_CLK_AFTER_T0" 'BEGIN { printf "%.6g", t + a }')
 T_RST=$(awk -v c="$T_CLK" 'BEGIN { printf "%.6g", c + 0.5e-9 }')
-SETTLE=$(awk -v r="$T_RST" -v d="$DIV_SETTLE" 'BEGIN { printf "%.6g", r + d + 1.0e-9 }')
+SETTLE=$(awk -v r="$T_RST" -v b="$BITS_AFTER_RST" 'BEGIN { printf "%.6g", r + b }')
+E_FROM=$(awk -v r="$T_RST" -v d="$DIV_SETTLE" 'BEGIN { printf "%.6g", r + d + 1.0e-9 }')
 EYE_FROM=$(awk -v t="$T0" 'BEGIN { printf "%.6g", t + 4.0e-9 }')
 # The compared window: 17 ns after SETTLE gives 34 words on each of the eight data
 # streams, 272 bits (the row wants 254 or more). OBRIX_WINDOW shortens it for the code scan
 # only (signoff does not set it).
 WINDOW=${OBRIX_WINDOW:-17e-9}
 TSTOP=$(awk -v s="$SETTLE" -v w="$WINDOW" 'BEGIN { printf "%.6g", s + w }')
+# the energy's window (11 ns as signoff runs the bench) must hold at least the 2 ns at its
+# start and the 2 ns at its end that settle_power_change_pct compares
+awk -v e="$E_FROM" -v t="$TSTOP" 'BEGIN { exit !(t - e >= 4e-9) }' \
+  || { echo "lane: the energy window from $E_FROM to $TSTOP is shorter than 4 ns" >&2; exit 2; }
 NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) / u + 16 }')
 
 # ---- Time step ----
@@ -237,7 +278,7 @@ rrst rst_s rst 100
 * common mode until tstart; in the run "settle" they do not start)
 xtx txe_p txe_n txo_p txo_n tx
 xch txo_p txo_n pad_p pad_n channel
-xclk cki_p cki_n ckq_p ckq_n bench_clocks_sine vcm={vcc-0.3} tstart=$ck
+$(tb_clocks "$ck")
 
 * The lane and its code inputs: boost $BOOST, data clock $CODE_DATA, edge clock $CODE_EDGE,
 * trims $TRIM_DE $TRIM_DO $TRIM_EE $TRIM_EO (de do ee eo)$([ "$mode" = cal ] && echo ", here replaced by the calibration scan, with the input shorted" || true).
@@ -262,9 +303,19 @@ EOF
 # TARGET's deck (settled_TARGET.spice), and its vcc current the check of TARGET's start.
 settle() {
   local target=$1
+  # Newton's start (benches/common/hbt_off.awk, its header and docs/notes/hbt-off-rule.md).
+  # The power-down operating point has no .nodeset: every npn13G2 starts off (mode all), where
+  # ngspice's own start (every HBT at Vbe = tVcrit, 0.86 to 1.14 V) failed every method with the
+  # kit's mismatch. The device list comes from a parse of the deck alone (`listing e`; ngspice
+  # ends non-zero without an analysis, the listing is checked), as for the stress check below.
+  { deck settle "$target"; printf '\n.control\nlisting e > settle_%s.devices\n.endc\n.end\n' "$target"; } > "list_$target.cir"
+  ngspice -b "list_$target.cir" > "list_$target.log" 2>&1 || true
+  awk -v mode=all -f "$root/benches/common/hbt_off.awk" "settle_$target.devices" > "settle_$target.hbt_off" 2> "settle_$target.hbt_off.log" \
+    || { echo "lane: no device list of the settle deck; see $dir/list_$target.log" >&2; cat "settle_$target.hbt_off.log" >&2; waitall; exit 1; }
   { deck settle "$target"; cat <<EOF
 
 .control
+$(cat "settle_$target.hbt_off")
 set filetype=ascii
 option numdgt=10
 tran $TMAX_SETTLE $T_SET $(awk -v t="$T_SET" 'BEGIN { print t - 50e-12 }') $TMAX_SETTLE
@@ -279,6 +330,15 @@ EOF
     || { echo "lane: no settled state from the settle run; see $dir/settle_$target.log" >&2; waitall; exit 1; }
   ivcc_settled=$(awk -v want='i(vcc)' -f "$root/benches/lane/settled.awk" "settled_$target.raw") \
     || { echo "lane: no vcc current in settled_$target.raw" >&2; waitall; exit 1; }
+  # TARGET's operating point starts from this .nodeset: the HBTs whose settled Vbe is below
+  # their tVcrit start off (the rule, mode rule), in a .control section of its own at the end
+  # of settled_TARGET.spice, which TARGET's deck includes before its own .control section
+  # (ngspice runs a deck's .control sections in order: the flags are set before the analysis).
+  awk -v mode=rule -v header="$SIGNOFF_HEADER" -f "$root/benches/common/hbt_off.awk" "settle_$target.devices" \
+    "settled_$target.spice" > "settled_$target.hbt_off" 2> "settled_$target.hbt_off.log" \
+    || { echo "lane: no HBT start for the run $target:" >&2; cat "settled_$target.hbt_off.log" >&2; waitall; exit 1; }
+  { echo "* npn13G2 started off where the settled Vbe is below tVcrit ($(cat "settled_$target.hbt_off.log"))"
+    echo ".control"; cat "settled_$target.hbt_off"; echo ".endc"; } >> "settled_$target.spice"
 }
 
 # Run "run": only the vectors that the measurements below read are kept (ngspice otherwise
@@ -308,12 +368,16 @@ waitall() { [ -z "$deser_pid" ] || wait "$deser_pid" || true; [ -z "${blocks_pid
 # whose logic calibrates the samplers and trains the loop (its codes in blocks/model.txt).
 # BLOCKS_TRAIN=1: the front end's AC and noise decks at the lane's boost code 7 alone, the
 # rest as in the bench (benches/blocks/run.sh says what that leaves out and why).
+# BLOCKS_JOBS=2: two of its ngspice processes at once (the bench as signoff runs it keeps to
+# one): the lane is the longest chain of a whole signoff run (its training, then its settle
+# and clocked runs, one after the other), so its training takes a second core where the
+# eight runs that signoff starts at once leave one (docs/notes/ci-cost.md, attempt 9).
 # The settle runs wait for it: each holds the codes of the run it settles for.
 train=1; [ -n "$CODE_DATA" ] && train=
 blocks_pid=
 if [ -n "$train" ]; then
   mkdir -p blocks
-  ( cd "$root"; rc=0; BLOCKS_TRAIN=1 SIGNOFF_DIR=$dir/blocks bash benches/blocks/run.sh > "$dir/blocks/figures.txt" \
+  ( cd "$root"; rc=0; BLOCKS_JOBS=2 BLOCKS_TRAIN=1 SIGNOFF_DIR=$dir/blocks bash benches/blocks/run.sh > "$dir/blocks/figures.txt" \
       2> "$dir/blocks/stderr.txt" || rc=$?; echo $rc > "$dir/blocks/rc" ) &
   blocks_pid=$!
 fi
@@ -453,9 +517,9 @@ th=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
   --edge-clock 'v(weo)' --edge-data 'v(eo0),v(eo1),v(eo2),v(eo3)' --positions 8 --max-latency 128 > bits.txt
 "$meas" eye --wave lane.txt --p 'v(xlane.ctl_p)' --n 'v(xlane.ctl_n)' --sent sent.txt \
   --ui "$UI" --t0 "$T0" --from "$EYE_FROM" --to "$TSTOP" --max-latency 64 --csv eye.csv > eye.txt
-"$meas" energy --wave lane.txt --from "$SETTLE" --to "$TSTOP" --rate 16e9 \
+"$meas" energy --wave lane.txt --from "$E_FROM" --to "$TSTOP" --rate 16e9 \
   --supply "i(vcc):$vcc" --supply "i(vdd):$vdd" > energy.txt
-"$meas" energy --wave lane.txt --from "$SETTLE" --to "$(awk -v s="$SETTLE" 'BEGIN { print s + 2e-9 }')" \
+"$meas" energy --wave lane.txt --from "$E_FROM" --to "$(awk -v s="$E_FROM" 'BEGIN { print s + 2e-9 }')" \
   --rate 16e9 --supply "i(vcc):$vcc" --supply "i(vdd):$vdd" > energy_first.txt
 "$meas" energy --wave lane.txt --from "$(awk -v s="$TSTOP" 'BEGIN { print s - 2e-9 }')" --to "$TSTOP" \
   --rate 16e9 --supply "i(vcc):$vcc" --supply "i(vdd):$vdd" > energy_last.txt
@@ -475,6 +539,12 @@ if [ -n "$train" ]; then
     --ui "$UI" --t0 "$T0" --from "$SETTLE" --to "$TSTOP" --clock ckd \
     --even-offset-mv "$off_de" --odd-offset-mv "$off_do" --max-latency 64 > margin.txt \
     || { echo "lane: the margin measurement failed" >&2; waitall; exit 1; }
+  # The data clock's phase in this lane against the model's prediction for it at the trained
+  # code, clk_t0_s + pi_delay_s[code] on the transmitter's axis (obrix-meas clockphase: the
+  # rising crossings of ckd over the compared window, mod 2 UI, the error wrapped to [-1, 1) UI).
+  "$meas" clockphase --wave lane.txt --clock ckd --ui "$UI" --t0 "$T0" --from "$SETTLE" --to "$TSTOP" \
+    --params "$pfile" --code "$CODE_DATA" > clockphase.txt \
+    || { echo "lane: the clock phase measurement failed" >&2; waitall; exit 1; }
 fi
 
 e_deser=
@@ -510,11 +580,18 @@ if [ -n "$train" ]; then
   m_lane=$(fig margin_mv margin.txt)
   echo "lane_margin_mv = $m_lane"
   echo "model_margin_mv = $model_margin"
-  # a lane margin at or below zero (a wrong decision) has no share to take: the bench then
-  # prints 1000, which fails the row, and says so on stderr
-  awk -v l="$m_lane" 'BEGIN { exit !(l <= 0) }' && echo "lane: the lane's margin is $m_lane mV: margin_error_pct printed as 1000" >&2
-  awk -v m="$model_margin" -v l="$m_lane" 'BEGIN { if (l <= 0) { printf "margin_error_pct = 1000\n"; exit }
-    d = m - l; if (d < 0) d = -d; printf "margin_error_pct = %.3f\n", 100 * d / l }'
+  # obrix-meas margin-error: 100 |model - lane| / lane; a lane margin at or below zero (a
+  # wrong decision) has no share to take: no figure, so that the row model_agreement has no
+  # value at this corner and fails there, while the rows of the other figures are judged
+  if "$meas" margin-error --model-mv "$model_margin" --lane-mv "$m_lane" > margin_error.txt; then
+    v=$(fig margin_error_pct margin_error.txt); echo "margin_error_pct = $v"
+  else
+    echo "lane: no margin_error_pct (the lane's margin is $m_lane mV): the row model_agreement has no value here" >&2
+  fi
+  for k in clock_phase_error_ui clock_phase_lane_ui clock_phase_model_ui; do
+    v=$(fig "$k" clockphase.txt); echo "$k = $v"; done
+  for k in sample_offset_ui sample_offset_even_ui sample_offset_odd_ui; do
+    v=$(fig "margin_$k" margin.txt); echo "$k = $v"; done
   for k in TRIM_DE TRIM_DO TRIM_EE TRIM_EO CODE_DATA CODE_EDGE BOOST; do echo "trained_${k,,} = ${!k}"; done
   grep -E '^flip_(de|do|ee|eo) = ' cal_flips.txt 2>/dev/null | sed 's/^/cal_/' || true
 fi
@@ -530,7 +607,9 @@ echo "lane_energy_pj_per_bit = $e_lane"
 [ -z "$e_deser" ] || echo "deser_energy_pj_per_bit = $e_deser"
 awk -v a="$p_first" -v b="$p_last" 'BEGIN { printf "settle_power_change_pct = %.3f\n", 100 * (a - b) / b }'
 echo "eye_latency_ui = $latency"
-echo "eye_phase_ui = $phase"
+# the eye's best sampling phase on the transmitter's bit grid (not a phase against the data
+# clock: sample_offset_ui above is the data clock's distance from it)
+echo "eye_best_phase_ui = $phase"
 grep -E '^(latency|errors)_[0-9]+ = ' bits.txt | sed 's/^/stream_/'
 }
 

@@ -24,9 +24,7 @@ work=${SIGNOFF_DIR:-$root/build/logic-bench}
 mkdir -p "$work"
 build=$root/build
 model=$build/bin/obrix-model
-# OBRIX_LOGIC_PARAMS names another parameter file (the model's tests use it to check that
-# a bad file makes the bench fail); the bench's own figures come from the synthetic one.
-params=${OBRIX_LOGIC_PARAMS:-$root/tests/cases/model/synthetic.params}
+params=$root/tests/cases/model/synthetic.params
 fail=0
 
 if [ ! -f "$build/lib/libobrix_meas.a" ]; then

@@ -44,6 +44,8 @@ rq_n sq_n q_n 50
 * Start: every side holds vcm until tstart; I then enters its period at its rising zero
 * crossing (the middle of a rising edge, as the trapezoid clock does at t = 0), Q a quarter
 * period later, so every clock pair starts balanced (docs/notes/clk_buf-selfheating-startup.md).
+* The lane bench and bench blocks' interpolator decks take its parameters and their start
+* relative to the transmitter's first bit from one file, benches/parts/timebase.sh.
 .subckt bench_clocks_sine i_p i_n q_p q_n params: vcm=2.2 vsw=0.3 per=125p tstart=0
 vi_p si_p 0 sin({vcm} {vsw/2} {1/per} {tstart} 0 0)
 vi_n si_n 0 sin({vcm} {-vsw/2} {1/per} {tstart} 0 0)

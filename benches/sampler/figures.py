@@ -11,6 +11,10 @@ point was not found and was started again from 1 mV of input).
 vos is the input-referred offset: the sampler decides 1 when (d_p - d_n) + vos > 0.
 trim_up_mv = vos(63) - vos(32); trim_down_mv = |vos(0) - vos(32)|.
 
+With --found-only (a mismatch sample's run, whose deck measures the offset at the found code
+alone) only offset_after_trim_mv, trim_code, cal_fail, hysteresis_after_trim_mv,
+weak_decisions and retried_steps are printed, and an offset at another code is an error.
+
 Fails (exit 1, a message on stderr) when the log lacks the closing line, any of the six
 search steps or the four offsets, when a step's trial code or kept code does not follow
 the binary search of docs/logic.md, when a measure failed, or when a bisection ended at
@@ -51,7 +55,7 @@ def as_float(text, what):
     return value
 
 
-def parse(lines, ndec=8):
+def parse(lines, ndec=8, found_only=False):
     steps, codes, offsets, fails, done, retries = [], [], {}, [], False, 0
     for raw in lines:
         line = raw.strip()
@@ -96,7 +100,11 @@ def parse(lines, ndec=8):
             kept = trial
     if codes != [kept]:
         raise BenchError(f"the deck's code {codes} is not the search's {kept}")
-    for which, code in ((-1, kept), (32, 32), (63, 63), (0, 0)):
+    wanted = ((-1, kept),) if found_only else ((-1, kept), (32, 32), (63, 63), (0, 0))
+    extra = sorted(set(offsets) - {w for w, _ in wanted})
+    if extra:
+        raise BenchError(f"offsets measured at {extra}, which this run does not measure")
+    for which, code in wanted:
         if which not in offsets:
             raise BenchError(f"no offset measured at {'the found code' if which < 0 else which}")
         if offsets[which][0] != code:
@@ -107,6 +115,15 @@ def parse(lines, ndec=8):
     cal_fail = int((kept == 63 and last[2] <= ndec - last[2]) or
                    (kept == 0 and last[2] > ndec - last[2]))
     vos = {w: offsets[w][1] for w in offsets}
+    if found_only:
+        return {
+            "offset_after_trim_mv": abs(vos[-1]),
+            "trim_code": kept,
+            "cal_fail": cal_fail,
+            "hysteresis_after_trim_mv": offsets[-1][3],
+            "weak_decisions": fails[0][1],
+            "retried_steps": retries,
+        }
     return {
         "offset_after_trim_mv": abs(vos[-1]),
         "trim_up_mv": vos[63] - vos[32],
@@ -123,12 +140,15 @@ def parse(lines, ndec=8):
 
 
 def main(argv):
+    found_only = len(argv) == 3 and argv[1] == "--found-only"
+    if found_only:
+        argv = [argv[0], argv[2]]
     if len(argv) != 2:
-        print("usage: figures.py SAMPLER_LOG", file=sys.stderr)
+        print("usage: figures.py [--found-only] SAMPLER_LOG", file=sys.stderr)
         return 2
     try:
         with open(argv[1], errors="replace") as f:
-            figures = parse(f)
+            figures = parse(f, found_only=found_only)
     except OSError as e:
         print(f"sampler figures: {e}", file=sys.stderr)
         return 1

@@ -7,6 +7,8 @@
 # mismatch sample: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR
 # and prints on stdout, as "name = number":
 #   offset_after_trim_mv  |vos| at the code that the search found (the row's figure)
+#   (a mismatch sample prints offset_after_trim_mv, trim_code, cal_fail,
+#   hysteresis_after_trim_mv, weak_decisions and retried_steps alone; the nominal run all:)
 #   trim_up_mv            vos(63) - vos(32): what the DAC adds at its top code
 #   trim_down_mv          |vos(0) - vos(32)|: what it removes at its bottom code
 #   raw_offset_mv         vos(32), the untrimmed offset (signed)
@@ -68,7 +70,9 @@
 #      point at zero input is that of half-clocked latches and has several solutions; if
 #      Newton's iteration finds none, the transient starts again with 1 mV of input for
 #      its first 20 ps, which picks one.
-#   2. the offset vos at the found code, then at codes 32, 63 and 0, by bisection of the
+#   2. the offset vos at the found code, then (the nominal run only; a mismatch sample
+#      stops after the found code, whose offset is the one its row judges) at codes 32, 63
+#      and 0, by bisection of the
 #      input: each step is a fresh 0.62 ns transient from its own operating point with the
 #      input preset at -150 mV (a long run of zeros before the sample) or +150 mV (of
 #      ones); the input steps to the bisected vid at 430..440 ps, 60 ps before the rising
@@ -82,7 +86,8 @@
 #      more with a 1 ps step (counted as retried_steps); a second failure fails the run
 #      (docs/notes/cml_sampler-bench-history.md says why the search and the offsets are
 #      measured these two ways).
-#   Cost: about 80 s of one CPU a sample at typ (signoff runs 8 samples and the nominal).
+#   Cost: 144 CPU s for the nominal run at typ (docs/notes/ci-cost.md, attempt 7), a
+#   mismatch sample about a third of that (signoff runs 8 samples and the nominal).
 #
 # Recipe for the lane bench (each of its four samplers trimmed in its own ngspice
 # session, the samplers in place in levels/lane.spice):
@@ -120,6 +125,12 @@ VRANGE=0.128
 NBISF=8
 VRANGEF=0.032
 TSTEP=${OBRIX_SAMPLER_TSTEP:-5p}
+# Where the offset is measured (step 2): the nominal run at the found code and at 32, 63 and
+# 0 (the trim range rows are the nominal run's); a mismatch sample at the found code alone,
+# the one offset that its row (offset after trim) judges: the three other codes' 54
+# bisection steps were about two thirds of a sample's CPU time (144 CPU s a run at typ, 129 of
+# them the bisections; docs/notes/ci-cost.md, attempt 7) and gave figures that no row reads.
+OFFSET_AT="-1 32 63 0" FOUND_ONLY=
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
   : "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}"
@@ -137,6 +148,8 @@ else
 fi
 cd "$dir"
 bash "$root/benches/common/kit.sh" spiceinit "$dir"
+# a mismatch sample: the header loads the kit's _mismatch sections
+if grep -q '_mismatch' "$header"; then OFFSET_AT="-1" FOUND_ONLY=--found-only; fi
 
 case $corner in
   typ) cmdrop=0.380 ;; slow) cmdrop=0.344 ;; slow_cold) cmdrop=0.351 ;; fast) cmdrop=0.419 ;;
@@ -317,7 +330,7 @@ echo "SAMPLER code \$kept"
 * 2. the offset by bisection of the input: at the found code (-1), then 32, 63, 0; at each
 *    code twice, after a long run of zeros (pre -150 mV) and of ones (pre +150 mV)
 delete all
-foreach which -1 32 63 0
+foreach which $OFFSET_AT
   if \$which < 0
     set code = \$kept
   else
@@ -411,7 +424,7 @@ set -e
 if [ $rc -ne 0 ]; then
   echo "sampler: ngspice exited $rc (see $dir/sampler.log)" >&2; exit 1
 fi
-python3 "$root/benches/sampler/figures.py" sampler.log
+python3 "$root/benches/sampler/figures.py" $FOUND_ONLY sampler.log
 }
 
 # main and exit on one line: bash reads a script as it runs, so nothing after this line

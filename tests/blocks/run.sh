@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Tests of the blocks bench's measurement steps (benches/blocks/*.awk and the parameter-file
-# writer of benches/blocks/run.sh): signals with known answers, worst-of picks in both orders,
+# writer of benches/blocks/run.sh) and of the CTLE fault's step check (tests/blocks/
+# boost_steps.awk): signals with known answers, worst-of picks in both orders,
 # and missing or garbled inputs, which must fail. Last line: "N passed, N failed"; exit
 # non-zero on a failure.
 set -uo pipefail
@@ -41,7 +42,7 @@ fe 0 | sed 's/^R fe 4 -1.0/R fe 4 nan/' > "$tmp/in"; fails "fe_ac: a garbled num
 fe 0 | sed 's/^\(R fe 2 .*\) 8E+09$/\1 4E+09/' > "$tmp/in"; fails "fe_ac: a sweep short of 8 GHz fails" awk -f "$b/fe_ac.awk" "$tmp/in"
 fe 0 | grep -v "^R ctl" > "$tmp/in"; fails "fe_ac: no operating point line fails" awk -f "$b/fe_ac.awk" "$tmp/in"
 fails "fe_ac: an empty log fails" awk -f "$b/fe_ac.awk" /dev/null
-# only="7": the fault check's single code (tests/blocks/boost_corners.sh)
+# only="7": the lane's training run's single code (BLOCKS_TRAIN, benches/blocks/run.sh)
 fe 0 | grep -E "^R (ctl|fe 7 )" > "$tmp/in"; awk -v only=7 -f "$b/fe_ac.awk" "$tmp/in" > "$tmp/f" 2>&1
 near "fe_ac only=7: boost at code 7" "$(fig "$tmp/f" ctle_boost_db)" 14 1e-9
 [ -z "$(fig "$tmp/f" return_loss_db)" ] && ok "fe_ac only=7: no return loss from one code" || bad "fe_ac only=7: no return loss from one code"
@@ -49,6 +50,51 @@ fe 0 | grep -E "^R fe 7 " > "$tmp/in"; fails "fe_ac only=7: no operating point l
 fe 0 | grep -E "^R (ctl|fe [37] )" > "$tmp/in"; fails "fe_ac only=7: an unexpected code fails" awk -v only=7 -f "$b/fe_ac.awk" "$tmp/in"
 fe 0 | grep -E "^R (ctl|fe 3 )" > "$tmp/in"; fails "fe_ac only=\"3 7\": a missing code fails" awk -v only="3 7" -f "$b/fe_ac.awk" "$tmp/in"
 fe 0 > "$tmp/in"; fails "fe_ac only=9: a bad code list fails" awk -v only=9 -f "$b/fe_ac.awk" "$tmp/in"
+
+# ---- boost_steps.awk (the fault check tests/blocks/boost_steps.sh): the boost rises with every code step
+# boostfig "B0 .. B7": a fe_ac.fig with those boosts, written in the order 7 3 0 1 2 4 5 6 among
+# other figures
+bst=$root/tests/blocks/boost_steps.awk
+boostfig() { awk -v l="$1" 'BEGIN { split(l, v, " "); print "ctl_cm_v = 2.110000"; printf "ctle_boost_db = %s\n", v[8]
+  n = split("7 3 0 1 2 4 5 6", o, " "); for (i = 1; i <= n; i++) printf "ctle_boost_db_b%d = %s\n", o[i], v[o[i] + 1]
+  for (c = 0; c < 8; c++) printf "ctle_gdc_db_b%d = -1.0000\n", c; print "return_loss_db = 9.0000" }'; }
+# bsteps FILE: the check run on FILE (its output in $tmp/f, its messages in $tmp/err); prints its exit code
+bsteps() { awk -f "$bst" "$1" > "$tmp/f" 2> "$tmp/err"; echo "$?"; }
+boostfig "1 3 5 7 9 11 13 15" > "$tmp/in"
+near "boost_steps: a rising list passes" "$(bsteps "$tmp/in")" 0 0
+near "boost_steps: step 3 -> 4 is b4 - b3" "$(fig "$tmp/f" boost_step_db_b4)" 2 1e-9
+near "boost_steps: the least step of equal steps" "$(fig "$tmp/f" boost_step_min_db)" 2 1e-9
+[ -z "$(grep 'does not rise' "$tmp/f")" ] && ok "boost_steps: no line of a step that does not rise" || bad "boost_steps: no line of a step that does not rise"
+boostfig "1 1.5 5 7 9 11 13 15" > "$tmp/in"; bsteps "$tmp/in" > /dev/null
+near "boost_steps: the least step, first of unequal steps" "$(fig "$tmp/f" boost_step_min_db)" 0.5 1e-9
+boostfig "1 3 5 7 9 11 13 13.25" > "$tmp/in"; bsteps "$tmp/in" > /dev/null
+near "boost_steps: the least step, last of unequal steps" "$(fig "$tmp/f" boost_step_min_db)" 0.25 1e-9
+boostfig "1 3 5 7 6 11 13 15" > "$tmp/in"
+near "boost_steps: one step down fails (exit 1)" "$(bsteps "$tmp/in")" 1 0
+near "boost_steps: the step down is its least" "$(fig "$tmp/f" boost_step_min_db)" -1 1e-9
+grep -qx 'boost does not rise from code 3 to code 4 (-1.0000 dB)' "$tmp/f" && [ "$(grep -c 'does not rise' "$tmp/f")" = 1 ] \
+  && ok "boost_steps: the step down named, and only it" || bad "boost_steps: the step down named, and only it"
+boostfig "1 3 5 7 9 11 11 15" > "$tmp/in"
+near "boost_steps: a flat step (two equal boosts) fails" "$(bsteps "$tmp/in")" 1 0
+grep -qx 'boost does not rise from code 5 to code 6 (0.0000 dB)' "$tmp/f" && ok "boost_steps: the flat step named" || bad "boost_steps: the flat step named"
+boostfig "15 13 11 9 7 5 3 1" > "$tmp/in"
+near "boost_steps: a falling list (swapped sign) fails" "$(bsteps "$tmp/in")" 1 0
+near "boost_steps: every step of a falling list named" "$(grep -c 'does not rise' "$tmp/f")" 7 0
+boostfig "1 3 5 7 9 11 13 15" | grep -v '^ctle_boost_db_b5 ' > "$tmp/in"
+near "boost_steps: a missing code fails (exit 2)" "$(bsteps "$tmp/in")" 2 0
+[ -s "$tmp/err" ] && ok "boost_steps: a missing code says so" || bad "boost_steps: a missing code says so"
+{ boostfig "1 3 5 7 9 11 13 15"; echo "ctle_boost_db_b2 = 5.0000"; } > "$tmp/in"
+near "boost_steps: a repeated code fails" "$(bsteps "$tmp/in")" 2 0
+boostfig "1 3 5 7 9 11 13 15" | sed 's/^ctle_boost_db_b3 = .*/ctle_boost_db_b3 = 7.0.1/' > "$tmp/in"
+near "boost_steps: a garbled number fails" "$(bsteps "$tmp/in")" 2 0
+boostfig "1 3 5 7 9 11 13 15" | sed 's/^ctle_boost_db_b3 = .*/ctle_boost_db_b3 = nan/' > "$tmp/in"
+near "boost_steps: nan fails" "$(bsteps "$tmp/in")" 2 0
+boostfig "1 3 5 7 9 11 13 15" | sed 's/^ctle_boost_db_b3 = .*/ctle_boost_db_b3 =/' > "$tmp/in"
+near "boost_steps: an empty value fails" "$(bsteps "$tmp/in")" 2 0
+boostfig "1 3 5 7 9 11 13 15" | sed 's/^ctle_boost_db_b6 /ctle_boost_db_b9 /' > "$tmp/in"
+near "boost_steps: a code out of 0..7 fails" "$(bsteps "$tmp/in")" 2 0
+near "boost_steps: an empty file fails" "$(bsteps /dev/null)" 2 0
+fails "boost_steps: a missing file fails" awk -f "$bst" "$tmp/no_such.fig"
 
 # ---- pi_curve.awk
 # picurve DELAY_AWK_EXPR: 64 codes, two crossings each; the I clock crosses at k*per + 1 ps
@@ -78,6 +124,18 @@ near "pi_curve: clk_t0 is the I crossing less t0, in [0, period)" "$(fig "$tmp/f
 near "pi_curve: slew" "$(fig "$tmp/f" ckd_slew_v_per_s)" 2.5e10 1
 [ "$(grep -c '^pi_delay_s = ' "$tmp/f")" = 1 ] && [ "$(awk '/^pi_delay_s = / { print NF - 2 }' "$tmp/f")" = 64 ] \
   && ok "pi_curve: 64 delays on one line" || bad "pi_curve: 64 delays on one line"
+# the decks' time base (benches/parts/timebase.sh): the lane's clocks start at the deck's 0,
+# 2 ns after the transmitter's first bit, so t0 = -2 ns and the I crossings at k per + 1 ps
+# lie 1 ps after a multiple of the period on the transmitter's axis; a first bit 50 ps
+# earlier (t0 = -2.05 ns) puts them 50 ps later (51 ps), not earlier (76 ps)
+picurve ideal > "$tmp/in"
+awk -v per=125e-12 -v t0=-2e-09 -v n=64 -f "$b/pi_curve.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "pi_curve: clk_t0 with the lane's clock start (t0 = -2 ns)" "$(fig "$tmp/f" clk_t0_s)" 1e-12 1e-16
+awk -v per=125e-12 -v t0=-2.05e-9 -v n=64 -f "$b/pi_curve.awk" "$tmp/in" > "$tmp/f" 2>&1
+near "pi_curve: clk_t0 with a first bit 50 ps earlier" "$(fig "$tmp/f" clk_t0_s)" 51e-12 1e-16
+near "pi_curve: the delays do not depend on t0" "$(fig "$tmp/f" pi_delay_min_s)" 20e-12 1e-15
+fails "pi_curve: no t0 fails" awk -v per=125e-12 -v n=64 -f "$b/pi_curve.awk" "$tmp/in"
+fails "pi_curve: a garbled t0 fails" awk -v per=125e-12 -v t0=2ns -v n=64 -f "$b/pi_curve.awk" "$tmp/in"
 picurve back > "$tmp/in"; run_pi "$tmp/in" > "$tmp/f" 2>&1
 near "pi_curve: a step backwards is not monotonic" "$(fig "$tmp/f" pi_monotonic)" 0 0
 picurve reverse > "$tmp/in"; run_pi "$tmp/in" > "$tmp/f" 2>&1
@@ -93,6 +151,16 @@ picurve ideal | sed 's/^R pi 9 2 \([^ ]*\) /R pi 9 2 9.9e-10 /' > "$tmp/in"; fai
 picurve ideal | sed 's/^R pi 5 2 \([^ ]*\) \([^ ]*\) .*/R pi 5 2 \1 \2 xyz/' > "$tmp/in"; fails "pi_curve: a garbled field fails" run_pi "$tmp/in"
 fails "pi_curve: an empty log fails" run_pi /dev/null
 
+# ---- the time base that bench blocks and the lane bench share (benches/parts/timebase.sh)
+if (source "$b/run.sh"; [ "$BLOCKS_TX_T0" = -2e-09 ] && [ "$BLOCKS_PI_PER" = "$TB_PER" ] && [ "$BLOCKS_UI" = "$TB_UI" ] \
+    && [ "$(tb_clocks '{blk_ckstart}')" = 'xclk cki_p cki_n ckq_p ckq_n bench_clocks_sine vcm={vcc-0.3} vsw=0.3 per=125e-12 tstart={blk_ckstart}' ]); then
+  ok "timebase: the interpolator decks' clock line and transmitter origin (-2 ns)"
+else bad "timebase: the interpolator decks' clock line and transmitter origin (-2 ns)"; fi
+near "timebase: neither bench has a clock instance of its own on the lane's clock pins" \
+  "$(cat "$b/run.sh" "$root/benches/lane/run.sh" | grep -cE '^[^#]*cki_p cki_n ckq_p ckq_n bench_clocks')" 0 0
+near "timebase: both benches read it" "$(grep -lE '^ *source "\$(root|blocks_root)/benches/parts/timebase.sh"' "$b/run.sh" "$root/benches/lane/run.sh" | wc -l)" 2 0
+fails "timebase: tb_clocks without a start fails" bash -c "source '$root/benches/parts/timebase.sh'; tb_clocks"
+
 # ---- pulse.awk
 # pulsefiles DIR [MODE]: eight waveforms 0..7.5 ns on a 3.90625 ps grid: v0 = 0.01 V, then a
 # triangle of height h = 0.01 (c + 1) V peaking at sample 589 + 3c (UI 62.5 ps, t0 0.1 ns)
@@ -107,6 +175,9 @@ pulsefiles() {
         tp = (589 + 3 * c) * dt; h = 0.01 * (c + 1); v = 0.01
         a = 1 - ((t - tp) < 0 ? tp - t : t - tp) / 100e-12; if (a > 0) v += h * a
         if (mode == "early" && c == 6 && i == 30) v += 0.5 * h
+        if (mode == "basehi" && c == 0 && i == 450) v += 2e-6
+        if (mode == "baselo" && c == 0 && i == 450) v += 1e-6
+        if (mode == "precursor" && c == 6) { a = 1 - (i < 479 ? 479 - i : i - 479) / 8; if (a > 0) v += 0.05 * h * a }
         printf "%.10e %.10e\n", t, v } }' > "$d/pulse_b$c"
   done
 }
@@ -122,7 +193,15 @@ read -r pm pk < "$tmp/pk"
 near "pulse: code 7's peak sits 96 + 21 samples into the window" "$pk" 117 0
 pulsefiles "$tmp/p" missing; fails "pulse: a missing code fails" run_pulse "$tmp"/p/pulse_b*
 pulsefiles "$tmp/p" short; fails "pulse: a waveform too short for the window fails" run_pulse "$tmp"/p/pulse_b[0-7]
-pulsefiles "$tmp/p" early; fails "pulse: a waveform that moves before the bit arrives fails" run_pulse "$tmp"/p/pulse_b[0-7]
+# the baseline: the mean of the 8 UI before the window (samples 365 to 492 here), each sample
+# within 1% of the peak over the window's 64 cursors: 6.25e-6 V of p for code 0 (peak 0.04)
+pulsefiles "$tmp/p" early; run_pulse "$tmp"/p/pulse_b[0-7] > "$tmp/f" 2>&1
+near "pulse: a kick at the deck's start, over before the baseline stretch, is left out of v0" "$(fig "$tmp/f" pulse_peak_v_b6)" 0.28 1e-9
+near "pulse: the start's movement is reported (0.5 h of code 6 x 8/2)" "$(fig "$tmp/f" pulse_start_move_v_b6)" 0.14 1e-9
+pulsefiles "$tmp/p" baselo; run_pulse "$tmp"/p/pulse_b[0-7] > "$tmp/f" 2>&1
+near "pulse: 1 uV in the baseline stretch (p 3.97e-6 V, under the bound) passes and is reported" "$(fig "$tmp/f" pulse_base_move_v_b0)" 3.96875e-6 1e-10
+pulsefiles "$tmp/p" basehi; fails "pulse: 2 uV in the baseline stretch (p 7.94e-6 V, over the bound) fails" run_pulse "$tmp"/p/pulse_b[0-7]
+pulsefiles "$tmp/p" precursor; fails "pulse: a precursor that starts before the window fails" run_pulse "$tmp"/p/pulse_b[0-7]
 pulsefiles "$tmp/p" jitter; fails "pulse: a non-uniform grid fails" run_pulse "$tmp"/p/pulse_b[0-7]
 pulsefiles "$tmp/p"; sed -i '40s/.*/1.5e-10 abc/' "$tmp/p/pulse_b1"; fails "pulse: a garbled row fails" run_pulse "$tmp"/p/pulse_b[0-7]
 

@@ -32,7 +32,7 @@ struct MarginBench {
     std::vector<std::uint8_t> sent;
 };
 
-MarginBench make(double small_rise, double small_fall) {
+MarginBench make(double small_rise, double small_fall, double clock_shift_ui = 0) {
     MarginBench b;
     b.sent = prbs_bits(7, 0x7f, 300);
     std::vector<double> lv, ck;
@@ -50,7 +50,7 @@ MarginBench make(double small_rise, double small_fall) {
     for (std::size_t i = 0; i < n; ++i) {
         const double u = (b.t[i] - T0) / UI;
         b.v[i] = nrz(u, lv, 3.0, 1.0, 0.1);
-        b.clk[i] = nrz(u, ck, 0.5, 1.0, 0.2);
+        b.clk[i] = nrz(u, ck, 0.5 + clock_shift_ui, 1.0, 0.2);
     }
     return b;
 }
@@ -91,6 +91,35 @@ TEST(margin_known_levels_and_offsets) {
     CHECK_NEAR(z.even.margin, 0.05, 1e-9);
     CHECK_NEAR(z.odd.margin, 0.08, 1e-9);
     CHECK_NEAR(z.margin, 0.05, 1e-9);
+}
+
+TEST(margin_sampling_offset_from_the_eyes_best_phase) {
+    // the clock on the bits' centres: no offset; moved 0.2 UI later and 0.3 UI earlier (the
+    // data stay flat there, so the margins do not move): +0.2 and -0.3 UI
+    const MarginBench a = make(0.05, 0.08);
+    const MarginResult ra = measure_margin(a.t, a.v, a.clk, a.sent, cfg(0, 0));
+    CHECK_NEAR(ra.phase_ui, 0.5, 0.01);
+    CHECK_NEAR(ra.offset_ui, 0, 0.01);
+    const MarginBench b = make(0.05, 0.08, 0.2);
+    const MarginResult rb = measure_margin(b.t, b.v, b.clk, b.sent, cfg(0, 0));
+    CHECK_NEAR(rb.offset_ui, 0.2, 0.01);
+    CHECK_NEAR(rb.even.offset_ui, 0.2, 0.01);
+    CHECK_NEAR(rb.odd.offset_ui, 0.2, 0.01);
+    CHECK_NEAR(rb.margin, 0.05, 1e-9);
+    const MarginBench c = make(0.05, 0.08, -0.3);
+    const MarginResult rc = measure_margin(c.t, c.v, c.clk, c.sent, cfg(0, 0));
+    CHECK_NEAR(rc.offset_ui, -0.3, 0.01);
+    CHECK_NEAR(rc.margin, 0.05, 1e-9);
+    // both samplers' mean, each sampler its own: the rising crossings alone moved 0.2 UI
+    // later (the lower of the two clocks: a duty-cycle error) give the even sampler +0.2,
+    // the odd one 0
+    MarginBench d = make(0.05, 0.08);
+    const MarginBench e = make(0.05, 0.08, 0.2);
+    for (std::size_t i = 0; i < d.clk.size(); ++i) d.clk[i] = std::min(d.clk[i], e.clk[i]);
+    const MarginResult rd = measure_margin(d.t, d.v, d.clk, d.sent, cfg(0, 0));
+    CHECK_NEAR(rd.even.offset_ui, 0.2, 0.01);
+    CHECK_NEAR(rd.odd.offset_ui, 0, 0.01);
+    CHECK_NEAR(rd.offset_ui, 0.1, 0.01);
 }
 
 TEST(margin_picks_the_smaller_sampler_in_both_orders) {
@@ -174,6 +203,9 @@ TEST(cli_margin_prints_the_figures) {
     CHECK_NEAR(r.fig("margin_mv"), std::min(even, odd), 1e-5);
     CHECK_EQ(r.fig("margin_decisions_even"), 130.0);
     CHECK_EQ(r.fig("margin_latency_ui"), 3.0);
+    CHECK_NEAR(r.fig("margin_sample_offset_ui"), 0, 0.01);
+    CHECK(!std::isnan(r.fig("margin_sample_offset_even_ui")));
+    CHECK(!std::isnan(r.fig("margin_sample_offset_odd_ui")));
     // p and n swapped: negative
     r = meas_test::run_cli(margin_args("xlane.ctl_n", "xlane.ctl_p", "v(xlane.ckd_p)-v(xlane.ckd_n)"));
     CHECK_EQ(r.code, 0);

@@ -590,19 +590,50 @@ void test_cli() {
         check(fe.rc == 2 && fe.out.empty() && fe.err.find("--front-end") != std::string::npos,
               "an unknown --front-end fails, naming the option");
     }
-    // The logic bench fails (non-zero exit, "could not run") on a file the model rejects,
-    // and on a missing one, rather than printing a figure.
-    for (const std::string& pf : {g_work + "/bad_garbled.params", g_work + "/no_such.params"}) {
-        const std::string cmd = "OBRIX_LOGIC_PARAMS=" + pf + " SIGNOFF_DIR=" + g_work +
-                                "/bench bash " + g_cases + "/../../../benches/logic/run.sh >" +
-                                g_work + "/bench.out 2>" + g_work + "/bench.err";
-        const int st = std::system(cmd.c_str());
-        const std::string err = read_all(g_work + "/bench.err");
-        const std::string out = read_all(g_work + "/bench.out");
-        check(WIFEXITED(st) && WEXITSTATUS(st) != 0 &&
-                  (err.find("could not run") != std::string::npos || err.find("missing") != std::string::npos) &&
-                  out.find("scenario_failures = 0") == std::string::npos,
-              "the logic bench fails on " + pf);
+    // The logic bench fails (non-zero exit, "could not run") on a parameter file the model
+    // rejects, and on a missing one, rather than printing a figure. It runs on a copy of its
+    // own tree (WORK/bench_tree): the bench script copied, its committed parameter file
+    // (tests/cases/model/synthetic.params) replaced by the garbled file or left out, and the
+    // rest (model/, rtl/, tools/, tests/logic/ and the build folder of --tool) linked to the
+    // project's, so that the model's build finds itself up to date.
+    {
+        char* rp = realpath((g_cases + "/../../..").c_str(), nullptr);
+        const std::string root = rp ? rp : "";
+        std::free(rp);
+        std::string build = g_tool.substr(0, g_tool.find_last_of('/'));  // BUILD/bin
+        build = build.substr(0, build.find_last_of('/'));                  // BUILD
+        char* bp = realpath(build.c_str(), nullptr);
+        build = bp ? bp : "";
+        std::free(bp);
+        const std::string tree = g_work + "/bench_tree";
+        const std::string params = tree + "/tests/cases/model/synthetic.params";
+        const std::string make_tree =
+            "rm -rf " + tree + " && mkdir -p " + tree + "/benches/logic " + tree + "/tests/cases/model" +
+            " && cp " + root + "/benches/logic/run.sh " + tree + "/benches/logic/" + " && ln -s " + root +
+            "/model " + tree + "/model" + " && ln -s " + root + "/rtl " + tree + "/rtl" + " && ln -s " +
+            root + "/tools " + tree + "/tools" + " && ln -s " + root + "/tests/logic " + tree +
+            "/tests/logic" + " && ln -s " + build + " " + tree + "/build";
+        const bool made = !root.empty() && !build.empty() && std::system(make_tree.c_str()) == 0;
+        check(made, "a copy of the logic bench's tree made in " + tree);
+        for (const std::string& bad_file : {g_work + "/bad_garbled.params", std::string()}) {
+            if (!made) break;
+            std::remove(params.c_str());
+            if (!bad_file.empty()) write_file(params, read_all(bad_file));
+            const std::string cmd = "SIGNOFF_DIR=" + g_work + "/bench bash " + tree + "/benches/logic/run.sh >" +
+                                    g_work + "/bench.out 2>" + g_work + "/bench.err";
+            const int st = std::system(cmd.c_str());
+            const std::string err = read_all(g_work + "/bench.err");
+            const std::string out = read_all(g_work + "/bench.out");
+            const std::string what = bad_file.empty() ? "missing" : "garbled";
+            const bool said = bad_file.empty()
+                                  ? err.find("missing " + params) != std::string::npos
+                                  : err.find("could not run") != std::string::npos &&
+                                        err.find(params + ":") != std::string::npos;
+            if (!said) std::cout << "  stderr: " << err.substr(0, 400) << "\n";
+            check(WIFEXITED(st) && WEXITSTATUS(st) != 0 && said &&
+                      out.find("scenario_failures = 0") == std::string::npos,
+                  "the logic bench fails on a " + what + " parameter file, naming it");
+        }
     }
     // The committed synthetic file reads, and says it is generated.
     {

@@ -21,7 +21,7 @@ def check(name, cond, detail=""):
     print(("ok   " if cond else "FAIL ") + name + (f": {detail}" if detail and not cond else ""))
 
 
-def log_for(vos, ndec=8, steps=None, done=True, fails=0, edges=None):
+def log_for(vos, ndec=8, steps=None, done=True, fails=0, edges=None, found_only=False):
     """A log as the deck writes it, for a sampler whose offset at code c is vos(c) (mV),
     with the search decided by the sign of vos at each trial code (input at zero)."""
     lines, kept = ["Circuit: sampler bench", "SAMPLER junk-free noise is not read"][:1], 0
@@ -34,7 +34,7 @@ def log_for(vos, ndec=8, steps=None, done=True, fails=0, edges=None):
             kept = trial
     lines.append(f"SAMPLER code {kept}")
     edges = edges or {}
-    for which, code in ((-1, kept), (32, 32), (63, 63), (0, 0)):
+    for which, code in ((-1, kept),) if found_only else ((-1, kept), (32, 32), (63, 63), (0, 0)):
         lines.append(f"SAMPLER offset {which} code {code} vos_mv {vos(code):.4f} "
                      f"hysteresis_mv 1.5 edge {edges.get(which, 0)}")
     lines.append(f"SAMPLER failed_measures {fails} weak_decisions 0")
@@ -103,6 +103,34 @@ def test_bad_logs():
     swapped = [l.replace("code 63 vos", "code 0 vos") if "offset 63" in l else l for l in good]
     expect_error("an offset at the wrong code fails", swapped)
     expect_error("an empty log fails", [])
+
+
+def test_found_only():
+    # a mismatch sample's log: the offset at the found code alone
+    lines, kept = log_for(linear(-7.3, 2.0), found_only=True)
+    try:
+        f = figures.parse(lines, found_only=True)
+    except figures.BenchError as e:
+        check("found-only: a log of the found code parses", False, e)
+        return
+    check("found-only: code and offset after trim", f["trim_code"] == 35 and
+          abs(f["offset_after_trim_mv"] - 1.3) < 1e-9, f)
+    check("found-only: no trim range printed", "trim_up_mv" not in f and "raw_offset_mv" not in f, f)
+    # the same log is not a whole run's: the nominal run must have all four offsets
+    expect_error("a found-only log read as a whole run fails", lines)
+    # a whole run's log read as a sample's: offsets it does not measure are an error
+    full, _ = log_for(linear(-7.3, 2.0))
+    try:
+        figures.parse(full, found_only=True)
+        check("found-only: offsets at other codes fail", False, "no error raised")
+    except figures.BenchError:
+        check("found-only: offsets at other codes fail", True)
+    missing = [l for l in lines if "SAMPLER offset" not in l]
+    try:
+        figures.parse(missing, found_only=True)
+        check("found-only: no offset fails", False, "no error raised")
+    except figures.BenchError:
+        check("found-only: no offset fails", True)
 
 
 def test_cli():
@@ -199,7 +227,7 @@ def test_worst_in_both_orders():
 
 
 if __name__ == "__main__":
-    for t in (test_known_answers, test_calibration_failure, test_bad_logs, test_cli,
+    for t in (test_known_answers, test_calibration_failure, test_bad_logs, test_found_only, test_cli,
               test_devchecks, test_worst_in_both_orders):
         try:
             t()

@@ -8,6 +8,7 @@
 #include <utility>
 
 #include "bits.hpp"
+#include "clockphase.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
 #include "margin.hpp"
@@ -39,6 +40,9 @@ const char* const usage_text =
     "         --stream SENTFILE=NAME[,NAME...] [--stream ...]\n"
     "  margin --wave FILE --p NAME --n NAME --sent FILE --ui T --t0 T --from T --to T\n"
     "         --clock NAME --even-offset-mv MV --odd-offset-mv MV [--max-latency K]\n"
+    "  margin-error --model-mv MV --lane-mv MV\n"
+    "  clockphase --wave FILE --clock NAME --ui T --t0 T --from T --to T --params FILE\n"
+    "         --code N [--threshold V]\n"
     "Numbers may carry a SPICE scale suffix (62.5p, 1n, 16g). Exit: 0 ok, 2 error, 3 position clash.\n"
     "Definitions: tools/meas/README.md.\n";
 
@@ -417,6 +421,39 @@ int cmd_margin(const std::vector<std::string>& args, std::ostream& out) {
     figure(out, "margin_worst_odd_ns", r.odd.worst_time * 1e9);
     figure(out, "margin_latency_ui", static_cast<long long>(r.latency));
     figure(out, "margin_phase_ui", r.phase_ui);
+    figure(out, "margin_sample_offset_ui", r.offset_ui);
+    figure(out, "margin_sample_offset_even_ui", r.even.offset_ui);
+    figure(out, "margin_sample_offset_odd_ui", r.odd.offset_ui);
+    return 0;
+}
+
+int cmd_margin_error(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(args, {"model-mv", "lane-mv"}, {});
+    const Lookup o{opts, "margin-error"};
+    figure(out, "margin_error_pct", margin_error_pct(o.num("model-mv"), o.num("lane-mv")));
+    return 0;
+}
+
+int cmd_clockphase(const std::vector<std::string>& args, std::ostream& out) {
+    const Options opts = parse_options(
+        args, {"wave", "clock", "ui", "t0", "from", "to", "params", "code", "threshold"}, {});
+    const Lookup o{opts, "clockphase"};
+    ClockPhaseConfig cfg;
+    cfg.ui = o.num("ui");
+    cfg.t0 = o.num("t0");
+    cfg.from = o.num("from");
+    cfg.to = o.num("to");
+    cfg.threshold = o.num("threshold", 0.0);
+    const long long code = o.integer("code");
+    const std::string ppath = o.str("params");
+    prediction_from_params(parse_params(read_file(ppath), ppath), code, ppath, cfg.clk_t0, cfg.delay);
+    const Wave wave = read_wave(o.str("wave"));
+    const ClockPhaseResult r = measure_clock_phase(wave.time(), wave.column(o.str("clock")), cfg);
+    figure(out, "clock_phase_error_ui", r.error_ui);
+    figure(out, "clock_phase_lane_ui", r.lane_ui);
+    figure(out, "clock_phase_model_ui", r.model_ui);
+    figure(out, "clock_phase_spread_ui", r.spread_ui);
+    figure(out, "clock_phase_crossings", static_cast<long long>(r.crossings));
     return 0;
 }
 
@@ -467,6 +504,8 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         else if (cmd == "nrz") rc = cmd_nrz(args, buf);
         else if (cmd == "words") rc = cmd_words(args, buf, err);
         else if (cmd == "margin") rc = cmd_margin(args, buf);
+        else if (cmd == "margin-error") rc = cmd_margin_error(args, buf);
+        else if (cmd == "clockphase") rc = cmd_clockphase(args, buf);
         else if (cmd == "stress") rc = cmd_stress(args, buf, err);
         else {
             err << "obrix-meas: unknown subcommand '" << cmd << "'\n" << usage_text;

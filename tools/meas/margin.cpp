@@ -47,6 +47,9 @@ MarginResult measure_margin(const std::vector<double>& t, const std::vector<doub
         const double m = sent[static_cast<std::size_t>(n)] ? val : -val;
         SamplerMargin& s = *sm[which];
         ++s.decisions;
+        const double where = u - static_cast<double>(r.latency) - r.phase_ui - static_cast<double>(n);
+        s.offset_ui += where;
+        r.offset_ui += where;
         if (m < s.margin) {
             s.margin = m;
             s.worst_time = tc;
@@ -59,7 +62,18 @@ MarginResult measure_margin(const std::vector<double>& t, const std::vector<doub
                     format_number(cfg.threshold) + " V in the window (no decision of the " +
                     (r.even.decisions == 0 ? "even" : "odd") + " sampler)");
     r.margin = std::min(r.even.margin, r.odd.margin);
+    r.offset_ui /= static_cast<double>(r.even.decisions + r.odd.decisions);
+    r.even.offset_ui /= static_cast<double>(r.even.decisions);
+    r.odd.offset_ui /= static_cast<double>(r.odd.decisions);
     return r;
+}
+
+double margin_error_pct(double model, double lane) {
+    if (!std::isfinite(model) || !std::isfinite(lane)) throw Error("margin-error: a margin is not finite");
+    if (!(lane > 0))
+        throw Error("margin-error: the lane's margin is " + format_number(lane) +
+                    ", at or below 0 (a wrong decision): no share to take, no figure");
+    return 100 * std::fabs(model - lane) / lane;
 }
 
 }  // namespace obrix::meas

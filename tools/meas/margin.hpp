@@ -13,8 +13,15 @@
 //    and -1 for a sent 0, and offset the sampler's residual input-referred offset (the
 //    sampler decides 1 when v + offset > 0). A wrong decision has a negative margin.
 // 4. Figures: each sampler's least margin over its decisions, and the smaller of the two.
+// 5. Sampling offset: each decision's distance from its bit's best instant, in UI,
+//    u - L - c - n (in [-1/2, 1/2); positive when the sampler decides after the eye's best
+//    phase), averaged over each sampler's decisions and over all of them.
 // Errors: a sampler with no decision in the window, a decision whose bit lies outside the
 // sent bits, and everything `eye` refuses (window, sent bits too short, ...).
+//
+// margin_error_pct (the lane bench's agreement of the model with the lane):
+// 100 |model - lane| / lane, both margins in the same unit; an Error when the lane's margin
+// is at or below 0 (a wrong or undecided decision in the lane: there is no share to take).
 #pragma once
 
 #include <cstdint>
@@ -38,6 +45,7 @@ struct SamplerMargin {
     std::size_t decisions = 0;
     double worst_time = 0;   // s, instant of the least margin
     long long worst_bit = 0;
+    double offset_ui = 0;    // mean sampling offset (definition 5)
 };
 
 struct MarginResult {
@@ -45,7 +53,10 @@ struct MarginResult {
     double margin = 0;  // V, the smaller of the two
     int latency = 0;    // alignment used (eye_latency_ui)
     double phase_ui = 0;
+    double offset_ui = 0;  // mean sampling offset over both samplers' decisions
 };
+
+double margin_error_pct(double model, double lane);
 
 // t: strictly increasing; v the differential data signal, clk the differential clock.
 MarginResult measure_margin(const std::vector<double>& t, const std::vector<double>& v,

@@ -25,8 +25,8 @@ prints the file, the line and the field, exits non-zero and writes no output.
 | `pulse_b0` .. `pulse_b7` | N each (16 to 8192, all equal) | abs below 2 V | the front end's differential pulse response at the CTLE output (V) for one bit of the transmitter's full swing, at boost code 0..7: transmitter, channel, pads, rx_term and ctle, small-signal (measured at a small amplitude and scaled) |
 | `sat_lin_v` | M (3 to 200) | increasing | the linear prediction of the CTLE's differential output |
 | `sat_out_v` | M | increasing | what the CTLE delivers at that prediction (its measured large-signal curve at the corner, boost 7) |
-| `pi_delay_s` | 64 | 0 to 1e-9 | delay from the bench I clock's rising crossing to the rising crossing of the sampler clock (ckd_p - ckd_n) at each data code, loaded as in the lane; the edge interpolator has the same curve |
-| `clk_t0_s` | 1 | any | time of a rising crossing of the bench I clock, on the transmitter's time axis |
+| `pi_delay_s` | 64 | 0 to 1e-9 | delay from the bench I clock's rising crossing at the lane's clock pins to the rising crossing of the sampler clock (ckd_p - ckd_n) at each data code, loaded as in the lane and driven by the lane bench's clock source (see `clk_t0_s`); the edge interpolator has the same curve |
+| `clk_t0_s` | 1 | any | time of a rising crossing of the bench I clock at the lane's clock pins (cki_p - cki_n), on the transmitter's time axis, reduced to [0, 2 ui): the clock source and start of the lane bench's clocked run, which the interpolator's decks share (the sinusoidal bench clocks, 300 mV peak to peak a side about vcc - 0.3 V through 50 ohm, starting 2 ns, 16 clock periods, after the transmitter's first bit; benches/parts/timebase.sh), so that the lane's data clock at a code falls at `clk_t0_s + pi_delay_s[code]` modulo 2 ui |
 | `offset_mv_de` `offset_mv_do` `offset_mv_ee` `offset_mv_eo` | 64 each | abs below 200 | each sampler's input-referred offset at each trim code: the sampler decides 1 when v_in + offset > 0 |
 | `noise_mv_rms` | 1 | 0 to 50 | input-referred noise at the samplers, from the blocks' noise analysis |
 | `rj_clk_s_rms` | 1 | 0 to 5e-12 | random jitter of the clock path, from its noise analysis |

@@ -26,7 +26,8 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    at every corner (tests/blocks/boost_corners.sh: one settle deck and one AC deck a corner,
    54 s of wall time and 103 CPU s for the four corners on a loaded machine; it gives 18.02,
    15.63, 17.67 and 19.93 dB clean and 14.78, 13.55, 15.13 and 15.33 dB with the patch), in
-   place of bench blocks whole at four corners (about 8000 to 10000 CPU s). Made.
+   place of bench blocks whole at four corners (about 8000 to 10000 CPU s). Made, and
+   replaced by attempt 4 (the script is gone).
 2. The lane's training runs the front end's AC and noise decks at the lane's boost code 7
    alone (BLOCKS_TRAIN, benches/blocks/run.sh); at slow that leaves out 14 decks of about
    1250 CPU s of the 4730. At typ it gave the same codes and model figures as the full bench
@@ -38,6 +39,75 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    CPU s as the bench runs it); the offset bisection's nine transients from one operating
    point with `uic` and `.ic` of every node (build/me/uic): "Timestep too small" at the first
    time point (the devices' internal nodes start at 0). Not made.
+4. The fault ctle_top_bit_cap by a property of the CTLE that no row states. Attempt 1's
+   check read the row ctle_boost's min from the limits file and compared its own figure with
+   it: a judge of a row, which is signoff's alone. Its check is now that the boost at 8 GHz
+   rises with every step of the boost code, 0 to 7, at typ (tests/blocks/boost_steps.sh:
+   bench blocks' front-end decks, one settle deck and one AC deck a code, two ngspice
+   processes at once; the step check tests/blocks/boost_steps.awk, tested in
+   tests/blocks/run.sh). Schematic, `bash tests/blocks/boost_steps.sh` on 2026-12-19, in
+   the working tree (the CTLE as committed in 49ea9c7) and in copies of it with a patch
+   applied (`patch -p1 < tests/faults/NAME.patch`):
+
+   | tree | boost at codes 0 .. 7, dB | least step, dB | exit | CPU s | wall |
+   |---|---|---|---|---|---|
+   | clean (two runs) | 1.97 7.19 11.04 13.51 15.37 16.56 17.47 18.11 | 0.64 (6 to 7) | 0 | 139, 146 | 108 s, 77 s |
+   | ctle_quarter_degen_cap (the fault) | 1.42 6.74 10.72 13.28 5.79 10.01 12.97 14.88 | -7.49 (3 to 4) | 1 | 148 | 118 s |
+   | ctle_half_degen_cap (not a registered fault) | 1.75 7.02 10.92 13.42 10.60 13.28 15.19 16.45 | -2.82 (3 to 4) | 1 | 131 | 99 s |
+
+   One corner, since the slip is structural: the three bits switch one, two and four units
+   of degeneration capacitance, each with its switch scaled alike, and every corner scales
+   all the units alike, so a top bit of fewer than three units gives code 4 less capacitance
+   than code 3 at every corner (typ alone was run). Its cost is of the order of attempt 1's
+   (103 CPU s for four corners of two decks), on a machine loaded by other simulations (load
+   average about 10 on 8 cores). Made.
+5. The deserialiser bench with KLU (`.option klu noopiter`): the same waveforms, errors and
+   energy as the default solver, in about 0.6 of its CPU time at typ on 4 words (533 CPU s
+   before, 304 to 358 after); the whole bench through `signoff sim` 1114 CPU s at typ and
+   1111 at slow_cold (21 minutes each), against 1821 and 1947 (31 and 35 minutes) with the
+   default solver, with the same errors (0 of 2048), energies and output levels
+   (docs/runs/deser.md, "KLU"; slow and fast not run). The lane bench runs the same script
+   on 4 words for its energy share, so each of its runs gains as much (not run). The time is
+   then nine tenths the devices' evaluation; a 50 ps cap on the step in place of 20 ps saved
+   a further sixth but moved the word clock's edges by 2 ps, and was not kept. Made.
+6. Where the sampler bench's time goes (measured only; nothing changed). Its deck at typ,
+   no mismatch, written by `OBRIX_SAMPLER_DECK_ONLY=1 bash benches/sampler/run.sh typ DIR`
+   on 2026-12-20 (cells/cml_sampler.spice of the working tree, edits not yet committed) and
+   run by hand with `rusage all` added after the trim search and at the end: 144 CPU s on a
+   machine with a load average of 6 to 8. The trim search (one transient, 1952 time points,
+   its first start stopped by "Too many iterations without convergence" and started again
+   from 1 mV) 17.5 s; the 70 bisection steps 129 s, each a fresh operating point and a
+   0.62 ns transient. Of the whole run's 145 s of analysis, the 71 operating points take
+   about 51 s (25060 Newton iterations, some 350 an op, each op ending in dynamic gmin
+   stepping) and the transients 94 s (41858 iterations at 11612 time points); 123 s of the
+   145 are the devices' load, 13 s factoring and solving (sparse solver). The bisection
+   transients are set by the 5 ps step cap (0.62 ns / 5 ps = 124 of their about 138 time
+   points each). So a cheaper run must do fewer or cheaper operating points and steps
+   (fewer bisection steps, or an op that needs no gmin stepping); KLU can save at most the
+   13 s, and an HBT operating point can fail under it.
+7. The sampler bench's mismatch samples measure the offset at the found code alone
+   (benches/sampler/run.sh: a run whose header loads the kit's _mismatch sections skips the
+   bisections at codes 32, 63 and 0, 54 of the 70 bisection steps of attempt 6, and
+   benches/sampler/figures.py --found-only prints the figures of that run). Only the
+   offset at the found code is judged for a sample (row offset_after_trim); the trim range
+   rows are the nominal run's, which still measures all four codes. `signoff sim
+   signoff/obrix.toml sampler --corner typ --samples 2 -j 3` on 2026-12-20: 228 CPU s of user
+   time for the nominal run and two samples, 144 s wall (so about 40 CPU s a sample against
+   the nominal run's 144); signoff runs 32 samples in a whole run, so about 3300 CPU s less.
+   Made.
+8. The lane's clocked run compares its 272 bits from 4.5 ns after the dividers' reset falls
+   instead of 10.5 ns (the energy still from 10.5 ns, when the demultiplexers' currents have
+   settled), so the run is 24.2 ns long instead of 30.2 ns: a fifth of its CPU time, about
+   250 CPU s of the 1226 that the clocked run took at typ (docs/runs/lane-window.md, with its
+   check on the same waveforms: 0 wrong bits either way at typ). Made.
+9. How signoff spends the cores (read from its run order, not timed): `signoff run` hands out
+   the runs of every row's bench, corner and sample in the order of the rows in the locked
+   limits, eight at a time (its -j, the machine's cores): the six lane runs and two of bench
+   blocks first, then the other blocks, the sampler's 36 runs, the deserialiser bench's four
+   corners and the logic. The deserialiser bench's corners therefore start last, and its
+   about 1100 CPU s a corner (attempt 5) set the tail of the run, while each lane run's
+   own bench blocks (up to four ngspice processes at once) loads the machine beyond its
+   eight cores early on. The cuts of attempts 7 and 8 bring that tail forward.
 
 **State.** Not met. With attempts 1 and 2 the whole `.ci/run` on a clean clone of 41bf9a2
 took 5509 s (2026-12-19 from 15:47 UTC, nothing else running after its first minutes; its
@@ -45,4 +115,4 @@ signoff spec check 5284 s, faults 85 s), against 5980 s on 5f25a73: bench blocks
 1356 and 1317 CPU s at typ, slow, slow_cold and fast (docs/runs/signoff-41bf9a2.md), the
 lane's clocked runs and the deserialiser bench (its four corners started after 56 minutes
 and ran 25 to 36 minutes) set the wall time. signoff/pending keeps the key ci_time with this
-figure.
+figure. Attempts 4 and 5 came after that run, and no whole `.ci/run` has been made with them.

@@ -2,7 +2,8 @@
 
 `obrix-meas` turns ngspice waveforms into the figures that the Obrix benches report:
 bit errors at the demultiplexer outputs (data streams, and the determined edges of the
-edge streams), the eye and the samplers' margin at the CTLE output, the deserialiser's
+edge streams), the eye and the samplers' margin at the CTLE output, the data clock's phase against
+the model's, the deserialiser's
 words, and supply power and energy per bit. It also writes the PRBS stimulus (`pwl`
 for the differential transmitter, `nrz` for single-ended CMOS streams). It is product code: the benches
 run it after ngspice, and the C++ model can link the same library.
@@ -18,7 +19,7 @@ run it after ngspice, and the C++ model can link the same library.
   then adds its own error line after it). `NGSPICE=...` names the simulator of the
   round-trip test (default `ngspice` on PATH).
 - Library use: `-I tools/meas -L BUILD/lib -lobrix_meas`; headers `prbs.hpp`,
-  `wave.hpp`, `bits.hpp`, `eye.hpp`, `energy.hpp`, `pwl.hpp`, `words.hpp`, `margin.hpp`,
+  `wave.hpp`, `bits.hpp`, `eye.hpp`, `energy.hpp`, `pwl.hpp`, `words.hpp`, `margin.hpp`, `clockphase.hpp`,
   `util.hpp`, all in
   namespace `obrix::meas`. Errors are thrown as `obrix::meas::Error`. Each header
   states the definitions it implements; this page repeats them.
@@ -376,10 +377,57 @@ The sampling margin of the two data samplers, with v = p - n (the CTLE output):
 | `margin_decisions_even`, `margin_decisions_odd` | decisions counted |
 | `margin_worst_even_ns`, `margin_worst_odd_ns` | the instant of each least margin |
 | `margin_latency_ui`, `margin_phase_ui` | the alignment used (as `eye_latency_ui`, `eye_phase_ui`) |
+| `margin_sample_offset_ui` | the decisions' mean distance from their bits' best instants, `u - L - c - n` in [-1/2, 1/2) UI, over both samplers: positive when the samplers decide after the eye's best phase |
+| `margin_sample_offset_even_ui`, `margin_sample_offset_odd_ui` | the same for each sampler's decisions |
 
 Errors (exit 2): a sampler with no decision in the window, a decision whose bit lies
 outside the sent bits, `--clock` equal to `--p` or `--n`, a missing offset, and all that
 `eye` refuses.
+
+## margin-error
+
+```
+obrix-meas margin-error --model-mv MV --lane-mv MV
+```
+
+`margin_error_pct = 100 |model - lane| / lane`: the model's sampling margin against the
+transistor lane's, as a share of the lane's. A lane margin at or below 0 (a wrong decision
+in the lane) has no share to take: exit 2 and no figure. A missing or garbled margin
+(not a finite number) is exit 2 too.
+
+## clockphase
+
+```
+obrix-meas clockphase --wave FILE --clock NAME --ui T --t0 T --from T --to T
+                      --params FILE --code N [--threshold V]
+```
+
+The data clock's phase in a lane run against the model's prediction for it. t0 is the
+transmitter's first bit on the waveform's time axis; the clock's period is 2 ui.
+
+1. **Crossings**: the rising crossings of the clock column (a differential column, e.g.
+   `ckd = v(xlane.ckd_p) - v(xlane.ckd_n)`) through `--threshold` (0 V by default) inside
+   [from, to], times interpolated linearly.
+2. **Prediction**: the model's parameter file (`--params`, its format as the model's
+   parameter page gives it: `name = numbers` lines, `#` comments; any other line, a
+   repeated name or a field that is not a finite number is an error) gives `clk_t0_s` (one
+   value) and `pi_delay_s` (64 values); the model's data-even sampler decides at
+   `clk_t0_s + pi_delay_s[code] + n 2 ui` on the transmitter's axis.
+3. **Error** of a crossing: `wrap(tc - t0 - prediction)`, with `wrap(x) = x - P floor((x +
+   P/2)/P)`, P = 2 ui, in [-ui, ui). The errors are unwrapped about the first one, averaged,
+   and the mean wrapped again.
+
+| figure | meaning |
+|--------|---------|
+| `clock_phase_error_ui` | the mean error in UI, in [-1, 1): positive when the lane's clock is later than the model's |
+| `clock_phase_lane_ui`, `clock_phase_model_ui` | the lane's mean phase and the model's, on the transmitter's axis, in [0, 2) UI |
+| `clock_phase_spread_ui` | the largest less the smallest unwrapped error |
+| `clock_phase_crossings` | the crossings counted |
+
+Errors (exit 2): no rising crossing in the window, a window outside the waveform or empty,
+a spread of half a UI or more (no single phase), a code outside 0..63, a parameter file
+without `clk_t0_s` (one value) or `pi_delay_s` (64 values), and the file and wave faults
+above.
 
 ## Worked example
 
@@ -509,7 +557,17 @@ of 2, a swapped edge or a swapped sign:
   column that differs.
 - margin: known levels at the sampling instants with known offsets (each sampler's
   least margin and the smaller, in both orders), an offset that turns a decision wrong,
-  p and n swapped (negative), the clock inverted (the samplers swap), offsets read in mV.
+  p and n swapped (negative), the clock inverted (the samplers swap), offsets read in mV;
+  the sampling offset with the clock on the bits' centres (0), 0.2 UI late and 0.3 UI
+  early, and with the rising crossings alone moved (each sampler its own).
+- margin-error: a known share (83.4 of 114.0 mV), the model above and below the lane (the
+  share of the lane's margin in both orders: 25 % and 20 %), a lane margin at 0 and below 0
+  (exit 2, no figure), a missing or garbled margin.
+- clockphase: a clock with known crossings against known predictions, the lane late and
+  early, a prediction past the period and a lane phase across the period's end (wrapped),
+  crossings straddling the wrap point (mean -1 UI, not 0), a spread too large, the
+  parameter file's faults (missing, repeated, garbled, a short pi_delay_s, a code outside
+  0..63), and through the command line a missing column and a clock that never crosses.
 - Garbled inputs that must fail, in the library and through the built command line
   with its exit codes: missing column, NaN, infinity, short row, extra field, empty
   and blank file, header only, one row, time going backwards or repeated, non-numeric
@@ -534,4 +592,7 @@ the same way for the later parts: the even and odd samplers' crossings swapped, 
 sign turned, its bit one off, the word clock's edge turned, no guard, undetermined edges
 counted, a supply with no current accepted, a cut last row accepted, the sent-bit check
 of bits or of the edges one bit short, the last or the first crossing taken instead of the
-nearest, and the top latency of the range left out.
+nearest, and the top latency of the range left out. And for margin-error, clockphase and the
+sampling offset (2026-12-20): falling instead of rising clock crossings, the phase error's
+sign turned, the errors averaged without unwrapping, the share taken of the model's margin
+instead of the lane's, and the sampling offset's sign turned.
