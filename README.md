@@ -16,15 +16,19 @@ compiled by Verilator, is where training, jitter tolerance and long runs are don
 **State of this release.** Everything is the schematic (transistors with estimated wire
 loads); nothing is drawn or extracted yet, so the rows that want the extracted interpolator
 are judged on its schematic. The lane reaches its operating point from its power-down state
-at typ, slow, slow_cold and fast (docs/notes/lane-power-down-start.md); with the kit's
-mismatch it does not yet: ngspice's path from its own start fails at the demultiplexers'
-data latches (docs/notes/lane-mismatch-operating-point.md). The lane bench
-now takes its codes from the logic trained on the model (bench `blocks`, the same script,
-measures the blocks first). The block benches (`blocks`, `sampler`, `deser`) and the logic
-bench run at every corner they are judged at. `signoff/pending` lists every row or part that
-is not met or not built, with its best figure. Not built yet: the drawn interpolator, the
-logic's OpenROAD flow, the modes and margin-scan target, two of the four faults, the
-datasheet.
+at every corner and with the kit's mismatch: every npn13G2 starts Newton's iteration off
+there, and at every operating point from a settled state each npn13G2 whose settled Vbe lies
+below ngspice's first guess starts off, one rule at every corner and sample
+(docs/notes/hbt-off-rule.md). Bench blocks measures the interpolator on the lane's own
+clock source and start (benches/parts/timebase.sh), so the codes that the logic trains on
+the model put the lane's samplers where the model puts them (clock_phase_error_ui about
+-0.012 UI at the four corners). In the whole signoff run on 81672c6 every specification row
+that is built is met at every corner, the mismatch samples included (that run's verdict was
+SIGNOFF FAIL only because the pending list of that commit still held four of those rows as
+unmet; the next commit removed them: docs/runs/signoff-81672c6.md); what is not built
+(the drawn interpolator, the logic's OpenROAD flow, the modes and margin-scan target, two of
+the four faults, the datasheet) and what is not met of the project's own aims (CI's 45
+minutes, device stress) stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -48,66 +52,84 @@ Ports, levels, currents and timing between the blocks: [docs/blocks.md](docs/blo
 Every figure below names the run that made it and says where it comes from: the schematic
 (ngspice on the transistors, estimated wire loads, nothing extracted), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 41bf9a2
-(2026-12-19, from 15:47 UTC; its figures are copied in docs/runs/signoff-41bf9a2.md); the
-lane there ran at the codes that its logic trained on the model at each corner. Where a
-later run differs, the sign-off's own record of that run holds.
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 81672c6
+with an empty HOME (2026-12-20, from 01:52 UTC; its figures are copied in
+docs/runs/signoff-81672c6.md); the lane there ran at the codes that its logic trained on the
+model at each corner and sample. Where a later run differs, the sign-off's own record of that
+run holds.
 
 | row (limit) | typ | slow | slow_cold | fast | source, run |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, lane (0 / at least 254) | 0 / 272 | 2 / 272 | 0 / 272 | no figure (the clocked run stopped at 14.2 ns, "Timestep too small" in a word-clock converter's npn13G2) | schematic, CI |
-| PRBS7 with mismatch, 2 samples at typ (0) | no operating point | | | | CI; docs/notes/lane-mismatch-operating-point.md |
-| eye at the CTLE output (at least 80 mVppd, 0.5 UI; judged at slow and slow_cold) | 513 mV, 0.648 UI | 383 mV, 0.602 UI | 464 mV, 0.594 UI | no figure | schematic, CI |
-| edge streams, errors / bits where determined | 0 / 134 | 0 / 134 | 0 / 134 | no figure | schematic, CI |
-| energy, typ (at most 24 pJ/bit) | 15.87 (lane 15.22, deserialiser 0.65) | | | | schematic, CI |
-| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 0 / 2048 | 0 / 2048 | 0 / 2048 | schematic, CI (and build/h2/so_CORNER, docs/runs/deser.md); before the deser8's output-register fix, 21 and 52 bits wrong at slow and slow_cold |
-| CTLE boost at 8 GHz, code 7 (at least 14 dB) | 18.02 | 15.63 | 17.67 | 19.93 | schematic, CI (bench blocks) |
+| PRBS7 errors / bits compared, lane (0 / at least 254) | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 272 | schematic, CI |
+| PRBS7 with mismatch, 2 samples at typ (0) | 0 / 272, 0 / 272 | | | | schematic, CI (seeds 1 and 2) |
+| eye at the CTLE output (at least 80 mVppd, 0.5 UI; judged at slow and slow_cold) | 514 mV, 0.648 UI | 383 mV, 0.602 UI | 468 mV, 0.594 UI | 573 mV, 0.703 UI | schematic, CI |
+| edge streams, errors / bits where determined | 0 / 132 | 0 / 132 | 0 / 131 | 0 / 133 | schematic, CI |
+| energy, typ (at most 24 pJ/bit) | 15.86 (lane 15.21, deserialiser 0.65) | | | | schematic, CI |
+| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 0 / 2048 | 0 / 2048 | 0 / 2048 | schematic, CI (bench deser) |
+| CTLE boost at 8 GHz, code 7 (at least 14 dB) | 18.11 | 15.57 | 17.66 | 19.86 | schematic, CI (bench blocks) |
 | return loss to 8 GHz (at least 8 dB) | 9.07 | 8.67 | 8.75 | 9.44 | schematic, CI (bench blocks) |
-| interpolator monotonic / INL in the lane's load (1 / at most 16 deg) | 1 / 5.51 | 1 / 7.93 | 1 / 4.34 | 1 / 7.88 | schematic, CI (bench blocks) |
-| offset after trim, 8 samples, worst (at most 6 mV) | 4.75 | 3.0 | 2.75 | 4.125 | schematic, CI (bench sampler) |
-| trim range up / down (at least 40 mV each) | 60 / 62.5 | 55 / 57.5 | 60.5 / 62.5 | 65.5 / 67 | schematic, CI (bench sampler, nominal run) |
-| jitter tolerance at 1 MHz, +-200 ppm (at least 0.3 UIpp) | 0.750 | 0.656 | 0.656 | 0.8125 | model on each corner's block figures, CI |
-| random jitter the model assumes (at least 0.01 UI rms) | 0.0107 | 0.0106 | 0.0108 | 0.0113 | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and the clock path's .noise at the corner |
-| model against lane, sampling margin (at most 20 %) | 73.1 (lane 114.0 mV, model 197.4) | 93.3 (85.8, 165.9) | 48.3 (123.2, 182.7) | no figure | schematic and model, CI |
+| interpolator monotonic / INL in the lane's load (1 / at most 16 deg) | 1 / 4.69 | 1 / 8.56 | 1 / 4.50 | 1 / 7.12 | schematic, CI (bench blocks, the lane's sine clocks) |
+| offset after trim, 8 samples, worst (at most 6 mV) | 4.75 | 3.5 | 3.875 | 4.5 | schematic, CI (bench sampler) |
+| trim range up / down (at least 40 mV each) | 61.5 / 64 | 61.75 / 64.5 | 59.5 / 62 | 63.25 / 64.5 | schematic, CI (bench sampler, nominal run) |
+| jitter tolerance at 1 MHz, +-200 ppm (at least 0.3 UIpp) | 0.75 | 0.625 | 0.594 | 0.8125 | model on each corner's block figures, CI |
+| random jitter the model assumes (at least 0.01 UI rms) | 0.0108 | 0.0106 | 0.0108 | 0.0114 | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and the clock path's .noise at the corner |
+| model against lane, sampling margin (at most 20 %) | 19.09 (lane 231.0 mV, model 186.9) | 11.86 (182.9, 161.2) | 17.90 (223.7, 183.7) | 10.50 (283.4, 253.6) | schematic and model, CI |
 | logic scenarios / failures / unknown outputs after reset (at least 8 / 0 / 0) | 12 / 0 / 0 | | | | logic, CI (bench logic) |
 | flow slack and violations | not built | | | | |
 
-The model's sampling margin is 1.5 to 2 times the transistor lane's: the lane samples far
-from its eye's best phase at the trained code (eye_phase_ui 0.81 at typ, 0.03 at slow, 0.97
-at slow_cold: docs/runs/signoff-41bf9a2.md), so the model's time reference between the data
-and the interpolator's clock does not yet match the lane's; not traced yet. The two errors
-at slow come with a positive margin at the CTLE output (85.8 mV), so they arise after it;
-the sampler master's regeneration gain at slow (0.91, signoff/pending) is the first suspect,
-not checked.
+The time base (figures of the lane bench in CI, schematic against the model's prediction):
 
-Stretch figures: lock time 46.9 us (model, slow parameters: reset to verified lock);
-horizontal margin 0.375 UI (12 codes, model, slow parameters); noise at the samplers 1.60 mV
-rms (the front end's .noise at slow, 1 MHz to 40 GHz, top code).
+| figure | typ | slow | slow_cold | fast | typ seed 1 | typ seed 2 |
+|---|---|---|---|---|---|---|
+| trained data code | 13 | 14 | 13 | 9 | 11 | 11 |
+| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.012 | -0.012 | -0.011 | -0.016 | +0.063 | -0.083 |
+| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.088 | -0.032 | -0.046 | +0.097 | +0.035 | +0.005 |
+| margin_error_pct (lane mV, model mV) | 19.1 (231.0, 186.9) | 11.9 (182.9, 161.2) | 17.9 (223.7, 183.7) | 10.5 (283.4, 253.6) | 15.0 (247.5, 210.3) | 3.6 (233.9, 225.4) |
+
+Before the one time base (CI on 41bf9a2, docs/runs/signoff-41bf9a2.md) the model placed the
+data clock about 0.8 UI from the lane's, and the margins differed by 73.1, 93.3 and 48.3 %
+at typ, slow and slow_cold (no figure at fast); the trained data code was 51, now 9 to 14.
+The model's margin is now 10 to 19 % under the lane's at the nominal corners, where the row
+model_agreement is judged (the samples' figures are printed, not judged). The remaining difference is not traced; the
+sampler's hysteresis (the threshold after a run of equal bits moves by 7 to 9 mV,
+hysteresis_after_trim_mv of the sampler bench) and its sampling instant are not in the
+model. The mismatch samples' clock_phase_error_ui (+0.063, -0.083 UI) is larger than the
+nominal corners': their interpolator curve is the nominal one (bench blocks has no mismatch),
+so the model does not see the sample's own interpolator.
+
+Stretch figures (CI): lock time 46.9 us at every corner (model: reset to verified lock);
+horizontal margin 0.469, 0.406, 0.406 and 0.625 UI at typ, slow, slow_cold and fast (model);
+noise at the samplers 1.99, 1.59, 1.79 and 2.40 mV rms (the front end's .noise, 1 MHz to
+40 GHz, top code).
 
 Device stress (the lane bench's `device_overstress`, the count of devices over a kit limit at
-any time of its clocked run, operating point included, obrix-meas stress): 38 at typ, 38 at
-slow and 34 at slow_cold in CI (no figure at fast); 38 of 2390 at typ in an earlier short run
-(build/me/lt). The worst are the
-demultiplexers' reset switches (sg13_hv_nmos, drain to bulk 2.51 V against the kit card's
-1.6 V) and their tails in power-down (docs/notes/cml_demux4-reset-power-down.md), and the
-four NMOS inputs of each converter's CMOS stage, whose gates see up to 2.0 V with the bias off
-(docs/notes/cml2cmos-powerdown.md). A redesign of both blocks' power-down states (no device
-over in their own decks, build/h3) is not in the committed cells: the lane's clocked run was
-not made on it (signoff/pending, device_stress).
+any time of its clocked run, operating point included, obrix-meas stress; the clocked run's
+deck has en high from its start, so the power-down state and the start-up are not in it):
+32 at typ, slow and slow_cold, 76 at fast, 33 and 32 in the two mismatch samples (of 2638
+devices; CI). The worst are the demultiplexers' reset switches (sg13_hv_nmos, drain to bulk
+up to 2.64 V at fast against the kit card's 1.6 V, docs/notes/cml_demux4-reset-power-down.md);
+the 44 more at fast were not listed by that run. The converters and the interpolator now have
+no device over a limit in their own power-down and start-up decks (docs/runs/cml2cmos.md,
+docs/runs/phase_interp.md). A redesign of the demultiplexers' reset sinks and tails is not in
+the committed cells (signoff/pending, device_stress).
 
 Plots (docs/plots/): the channel's loss (`channel_loss.png`, the channel's own ac run); the
-eye at the CTLE output at slow_cold (`eye_ctle_slow_cold.png`, build/h5/lane_slow_cold,
-schematic) and at typ (`eye_ctle_typ.png`, the earlier code-18 run of
-docs/runs/code-scan-typ.md); the training trace (`training_trace.png`: the codes against
-time from reset, model on the slow corner's block figures, build/me/model_slow) and the
-bathtub (`bathtub.png`: the estimated error rate against the data-clock code offset, the
-same run). The model's error rates are estimates from the margin with Gaussian tails of the
-noise and jitter stated above, not counted errors; a run of 272 transistor bits proves no
-low error rate.
+eye at the CTLE output at slow_cold (`eye_ctle_slow_cold.png`) and at typ (`eye_ctle_typ.png`,
+the code-18 run of docs/runs/code-scan-typ.md); the training trace (`training_trace.png`: the
+codes against time from reset) and the bathtub (`bathtub.png`: the estimated error rate against
+the data-clock code offset), the last three from earlier runs of 2026-12-19 whose folders are
+not kept (the lane's eye at slow_cold and the model on the slow corner's parameters, before the
+one time base and the cells of this release); `make plots` remakes them from a lane run at
+slow_cold (`make lane CORNER=slow_cold` first); it was not run for this release. The model's
+error rates are estimates from the margin with Gaussian tails of the noise and jitter stated
+above, not counted errors; a run of 272 transistor bits proves no low error rate.
 
 ### Power per block
 
-At typ, settled (lane bench, build/h5/lane_typ, schematic): 241.5 mW in all.
+At typ, settled (an earlier lane bench run at typ on 2026-12-19 whose folder is not kept,
+schematic, before this release's changes of cml_sampler, cml2cmos and phase_interp; not
+rerun by block): 241.5 mW in all. In CI on 81672c6 the lane's power was 243.3 mW at typ
+(lane_power_mw, over the energy's window).
 
 | block | vcc mA | vdd mA | mW | pJ/bit at 16 Gb/s |
 |---|---|---|---|---|
@@ -128,22 +150,21 @@ could take the even one's (about 1.9 mA each), its second cannot (its 2 GHz cloc
 
 ### Benchmarks
 
-- The lane bench's `cpu_s_per_bit`: 4.69 before (typ, the whole lane at a 2 ps largest
-  step over 22 ns, every node's waveform kept), 0.768 after (build/h5/lane_typ: 87 CPU s of
-  settling and 1268 CPU s of the clocked run over 80 + 30.2 ns). The 0.768 meets the aim of
-  1.0 only because the 80 ns of settling with the clocks still count as simulated bit times,
-  as the bench has always counted its settling; the clocked run alone costs 2.62 CPU s a bit
-  (`cpu_s_per_bit_run`). The changes: a 5 ps largest step (a quarter of the 20 ps edges; at
-  10 ps an npn13G2 stopped the run), only the measured vectors saved, the settling done with
-  the clocks still at a 100 ps step. Both figures were taken on a machine running 10 to 15
-  other simulations. In CI (docs/runs/signoff-41bf9a2.md, the machine loaded by the whole
-  run) it was 0.945 at typ (2.18 for the clocked run alone), 1.22 at slow (4.22) and 0.748 at
-  slow_cold (2.52): the typical corner's, the figure of the aim, stays under 1.0.
-- The whole `.ci/run`: 5509 s on a clean clone of 41bf9a2 (5980 s on 5f25a73; docs/notes/ci-cost.md: not under the 60 minutes yet; the
-  slow corner's operating points and bench blocks run again inside every lane run cost most).
-- The model's `bits_per_cpu_s`: 0.91 million on the slow corner's parameter file
-  (build/me/model_slow, 17.8 million bits in 19.6 CPU s, machine loaded), 1.6 million on the
-  synthetic file of the logic bench. The aim is 1 million or more.
+- The lane bench's `cpu_s_per_bit` (CPU seconds of its ngspice runs over the bit times of
+  their spans, the 80 ns of settling with the clocks still included, as the bench has always
+  counted it) in CI on 81672c6: 0.640 at typ, 0.616 at slow, 0.710 at slow_cold, 0.767 at
+  fast; the clocked run alone (`cpu_s_per_bit_run`) 2.45, 2.32, 2.74 and 2.99 CPU s a bit
+  (on a machine loaded by the whole run). The aim is 1.0: the clocked run alone does not
+  meet it. Before: 4.69 (typ, a 2 ps largest step, every waveform kept), then 0.945 at typ
+  in CI on 41bf9a2 (docs/runs/signoff-41bf9a2.md); the clocked run is now 24.2 ns in place
+  of 30.2 (its bits compared from 4.5 ns after the dividers' release: docs/runs/lane-window.md).
+- The whole `.ci/run`: 4615 s on a clean clone of 81672c6 with an empty HOME (5509 s on
+  41bf9a2, 8381 s in a loaded run of 49ea9c7); the aim is 45 minutes (2700 s), not met:
+  docs/notes/ci-cost.md gives the attempts and where the time goes.
+- The model's `bits_per_cpu_s`: 0.48 to 0.54 million on the four corners' parameter files
+  (bench blocks in CI on 81672c6, a machine loaded by the whole run), 1.6 million earlier on
+  the synthetic file of the logic bench. The aim is 1 million or more: not met on the
+  corners' files under that load (not measured on an idle machine for this release).
 
 ## Sign-off
 

@@ -109,10 +109,17 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    own bench blocks (up to four ngspice processes at once) loads the machine beyond its
    eight cores early on. The cuts of attempts 7 and 8 bring that tail forward.
 
-**State.** Not met. With attempts 1 and 2 the whole `.ci/run` on a clean clone of 41bf9a2
-took 5509 s (2026-12-19 from 15:47 UTC, nothing else running after its first minutes; its
-signoff spec check 5284 s, faults 85 s), against 5980 s on 5f25a73: bench blocks 1181, 3807,
-1356 and 1317 CPU s at typ, slow, slow_cold and fast (docs/runs/signoff-41bf9a2.md), the
-lane's clocked runs and the deserialiser bench (its four corners started after 56 minutes
-and ran 25 to 36 minutes) set the wall time. signoff/pending keeps the key ci_time with this
-figure. Attempts 4 and 5 came after that run, and no whole `.ci/run` has been made with them.
+**State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
+with an empty HOME took 4615 s (2026-12-20 from 01:52 UTC, nothing else running; its spec
+check 4356 s, faults 149 s; docs/runs/signoff-81672c6.md), against 5509 s on 41bf9a2: the
+nominal lane runs took 42 to 47 minutes, the mismatch samples 60, bench blocks 24 to 36
+minutes a corner on one process (1379 to 1468 CPU s), and the deserialiser's four corners,
+started 52 minutes in, ran to 73 minutes alone on four cores. The lane's training costs as
+much as bench blocks itself (1485 to 1639 CPU s: with the front end's operating points now
+cheap, BLOCKS_TRAIN leaves out little), and the interpolator's 64 fresh operating points are
+the largest share of both (about 600 CPU s a run at typ, each op still gmin stepping after
+its code change). Next, in that order: the interpolator's operating points (each code's op
+from the previous code's solution, or the rule's start extended to them), the training's
+pulse decks at the lane's boost code alone (the model's parameter file then needs pulses for
+the codes measured only), and the deserialiser's corners earlier in the run or cheaper.
+signoff/pending keeps the key ci_time with this figure.

@@ -43,3 +43,9 @@ alone needs gmin stepping at fast).
 
 **Not done.** The lane's clocked run at fast (the only test of the failure itself); prbs.spice
 at slow and slow_cold.
+
+**State (2026-12-20).** In the whole signoff run on 81672c6 the lane's clocked run at fast
+ran to its end with this cell (0 of 272 bits wrong; docs/runs/signoff-81672c6.md). The same
+run also had the npn13G2 start of docs/notes/hbt-off-rule.md and the lane's one time base,
+and its clocked run is now 24.2 ns long, so the run does not show which change ended the
+stop; the earlier stop was at 14.2 ns, inside the new run's span.

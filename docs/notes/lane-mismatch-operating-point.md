@@ -118,3 +118,10 @@ machine, over the lane bench's 90 minutes, so in a whole signoff run it would en
 time-out after holding a core for the whole run. The bench therefore keeps its earlier form
 (it stops at the first operating point that ngspice does not find), and the procedure is in
 1b4ded0 for when the demultiplexers' latches are fixed. The row stays without a figure.
+
+**State (2026-12-20).** Mended by the npn13G2 start of docs/notes/hbt-off-rule.md: the
+lane's power-down operating point with every npn13G2 off converged for seeds 1 and 2 (source
+stepping, 100 to 116 CPU s: docs/runs/op-cost.md), and each later operating point from a
+settled state converged with the rule's HBTs off. In the whole signoff run on 81672c6 both
+samples ran to their end: calibration scan, retraining, clocked run, 0 of 272 bits wrong in
+each (docs/runs/signoff-81672c6.md). The row prbs_errors_mismatch is met.

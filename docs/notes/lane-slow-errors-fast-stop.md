@@ -23,3 +23,11 @@ schematic, the lane at the codes its logic trained on the model), the lane bench
 build/h4, schematic) and a power-down redesign of the demultiplexers and converters (build/h3)
 exist as uncommitted cells; the lane was not run on either. The rows prbs_errors, prbs_bits and
 model_agreement stand in signoff/pending with these figures.
+
+**State (2026-12-20).** Both mended in the committed cells: the sampler with rsil master
+loads (half-clocked gain 1.25 at slow, benches/cml_sampler/gain.sh; docs/notes/
+cml_sampler-regeneration.md) and cml2cmos with Q5/Q6 on their own collector tap and its
+supply nodes decoupled (docs/notes/cml2cmos-word-clock-fast-stop.md). In the whole signoff
+run on 81672c6 the lane carried 0 wrong bits in 272 at slow and at fast, the fast run to its
+end (docs/runs/signoff-81672c6.md). Which of the two changes mended the slow errors was not
+separated (the time base changed in the same run: the trained data code went from 51 to 14).
