@@ -210,17 +210,27 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   sample the samplers' offsets are first measured in the lane's own devices, with the input
   shorted and the trims stepped (run "cal", `benches/lane/calscan.awk`). The lane then
   starts from its power-down operating point (en low, dividers in reset), settles 80 ns with
-  the clocks still, and runs 30 ns with the clocks and data; the bits of the eight data
-  streams are compared after 13 ns, the eight edge streams where the edge is determined. It
+  the clocks still, and runs 24.2 ns with the clocks and data (the clocks start 2 ns after
+  the first bit, on the time base that bench `blocks` shares: `benches/parts/timebase.sh`);
+  the bits of the eight data streams are compared from 4.5 ns after the dividers' reset
+  falls (7.2 ns), the eight edge streams where the edge is determined, and the energy from
+  13.2 ns, when the demultiplexers' currents have settled (docs/runs/lane-window.md). It
   prints the errors and bits, the eye, the energy (typ), `device_overstress`, the sampling
-  margin of the transistor lane against the model's (`margin_error_pct`), and its cost.
+  margin of the transistor lane against the model's (`margin_error_pct`), the data clock's
+  phase against the model's prediction (`clock_phase_error_ui`), the trained sampling
+  instant's distance from the eye's best phase (`sample_offset_ui`), and its cost. Every
+  operating point from a settled state starts the rule's npn13G2 off, and the power-down
+  operating point every npn13G2 (`benches/common/hbt_off.awk`, docs/notes/hbt-off-rule.md).
 - `blocks` (`benches/blocks/run.sh`): every analog block on the lane's own instances at the
-  corner: the CTLE's boost, the return loss, the interpolator's 64-code curve, the front end's
+  corner, on one ngspice process: the CTLE's boost, the return loss, the interpolator's
+  64-code curve (on the lane's own sine clocks and start), the front end's
   pulse response at each boost code and its large-signal curve, the samplers' offset curve,
   the noise of the front end and of the clock path; then the model's parameter file
   (`docs/model.md`) and the model's figures (jitter tolerance, lock time, margin).
 - `sampler` (`benches/sampler/run.sh`): one sampler with the kit's mismatch, the sequencer's
-  binary search for its trim and the offset left, in one ngspice session a sample.
+  binary search for its trim and the offset left, in one ngspice session a sample (a
+  mismatch sample measures the offset at the found code alone; the nominal run also at codes
+  32, 63 and 0, for the trim range).
 - `deser` (`benches/deser/run.sh`): the CMOS 1:8 deserialiser after its converters, 2048
   bits at 250 MHz.
 - `logic` (`benches/logic/run.sh`): twelve scenarios of the logic closed around the model
