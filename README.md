@@ -117,9 +117,9 @@ Plots (docs/plots/): the channel's loss (`channel_loss.png`, the channel's own a
 eye at the CTLE output at slow_cold (`eye_ctle_slow_cold.png`) and at typ (`eye_ctle_typ.png`,
 the code-18 run of docs/runs/code-scan-typ.md); the training trace (`training_trace.png`: the
 codes against time from reset) and the bathtub (`bathtub.png`: the estimated error rate against
-the data-clock code offset), the last three from earlier runs of 2026-12-19 whose folders are
-not kept (the lane's eye at slow_cold and the model on the slow corner's parameters, before the
-one time base and the cells of this release); `make plots` remakes them from a lane run at
+the data-clock code offset); the slow_cold eye, the training trace and the bathtub come from
+earlier runs of 2026-12-19 whose folders are not kept (the lane bench at slow_cold and the model
+on the slow corner's parameter file, before the one time base and the cells of this release); `make plots` remakes them from a lane run at
 slow_cold (`make lane CORNER=slow_cold` first); it was not run for this release. The model's
 error rates are estimates from the margin with Gaussian tails of the noise and jitter stated
 above, not counted errors; a run of 272 transistor bits proves no low error rate.
