@@ -5,7 +5,7 @@ its own operating point), the 16 codes of a deck were stepped inside one transie
 pins driven by PWL sources (20 ps edges), each code held 2 or 3 clock periods, the delay read
 at the rising crossing of ckd_p - ckd_n in the last period of each step, from one operating
 point (the bench's part, typ, schematic, the cells of the working tree of 2026-12-19 about
-10:00 UTC; scratch decks build/h11/t2/pi_h2_t1, pi_h2_t4, pi_h3_t4). Against one fresh
+10:00 UTC; scratch decks pi_h2_t1, pi_h2_t4, pi_h3_t4, folder not kept). Against one fresh
 transient a code (the bench's method, decks fr_t1 and fr_t4 of the same folder, same largest
 step), over codes 0 to 15 the stepped delays differed by up to 4.87 ps (14.0 deg) with 2
 periods a code and 3.68 ps (10.6 deg) with 3 periods a code; the stepped curve lagged the

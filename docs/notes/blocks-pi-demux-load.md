@@ -8,7 +8,7 @@ stepping, source stepping and the transient fallback all failed ("Timestep too s
 naming the CTLE's first stage while rx_term and the CTLE were in, then the receiver
 xcbi's first pair once they were left out), with KLU and with the sparse solver, with
 cml_demux4's `rst` low and high, and with `.nodeset` values from parts that converged
-alone (scratch decks under build/h3/t_op and build/h3/t_pi4, typ, schematic, the cells of
+alone (scratch decks t_op and t_pi4, folders not kept, typ, schematic, the cells of
 the working tree of 2026-12-19 around 07:40 UTC). Parts that did converge alone at typ: the
 clock path; the clock path with the two samplers (their data held through 88 ohm); the
 clock path with the two demultiplexers (their data open); the samplers and demultiplexers
@@ -42,7 +42,7 @@ bench clocks on ckd/cke), each bisection step is a fresh transient from its own 
 point. At slow, with the input held at +50 mV before the step (the search after a run of
 1s), the operating point failed at trim codes 1, 2 and 4 ("Timestep too small", naming the
 data-even sampler's master input transistor xsde.xqmd1), so those searches ran to the top of
-their range (build/h3/run_slow, a first run of the bench by hand, 2026-12-19 about 08:50 UTC;
+their range (a first run of the bench by hand, 2026-12-19 about 08:50 UTC, folder not kept;
 the bench's check on undecided steps stopped it).
 
 **Cause.** Newton's iteration from scratch on a half-clocked latch whose input holds it to
@@ -51,4 +51,4 @@ one side; the same part converged at other codes and levels.
 **Fix.** The deck now first solves the same part with its input at 0 (seed deck off_seed)
 and starts every step's operating point from those node voltages (.nodeset); with it the
 failing searches at slow converged (codes 1 and 2 after a run of 1s: 57.2 and 55.3 mV
-thresholds, scratch run build/h3/t_offs).
+thresholds, a scratch run, folder not kept).

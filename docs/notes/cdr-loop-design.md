@@ -99,23 +99,23 @@ is it with rj_tx_s_rms 1.2 ps (hmargin 21 codes, like the transistor lane's eye 
 codes); `lat150` with latency_ui 150. "pp" is code_data_pp at 0 ppm (codes peak to peak
 over 256 locked cycles); jtol is jtol_plus200_uipp / jtol_minus200_uipp.
 
-| file | GAINS | loop | pp | jtol (UIpp) | run folder |
+| file | GAINS | loop | pp | jtol (UIpp) | scratch output (folder not kept) |
 |---|---|---|---|---|---|
-| synthetic | 0xb583 | earlier (vote sum) | 13 | 2.44 / 2.53 | build/h9/base |
-| synthetic | 0xb783 | earlier (vote sum) | 1 | 0 / 0 (no lock at +-200 ppm) | build/h9/b783 |
-| synthetic | 0x8362 | saturated | 4 | 0.97 / 0.94 | build/h9/c8362 |
-| synthetic | 0x9362 | saturated | 3 | 1.00 / 0.97 | build/h9/sweep (f_0x9362.out) |
-| synthetic | 0xa362 | saturated | 3 | 1.00 / 1.03 | build/h9/sweep (f_0xa362.out) |
-| synthetic | 0xa372 | saturated | 3 | 1.00 / 1.00 | build/h9/sweep (f_0xa372.out) |
-| synthetic | 0xb372 | saturated | 3 | 1.03 / 1.03 | build/h9/sweep (f_0xb372.out) |
-| synthetic | 0xa382 | saturated | 3 | 1.00 / 1.00 | build/h9/sweep (f_0xa382.out) |
-| synthetic, 6 steps | 0x7462 (kp_trk 4) | saturated | 2 | 0.50 / 0.50 | build/h9/sweep (r_0x7462.out) |
-| synthetic, 6 steps | 0x8462 (kp_trk 4) | saturated | 1 | 0.63 / 0.63 | build/h9/sweep (r_0x8462.out) |
-| synthetic, 6 steps | 0x6362 (ki_trk 6) | saturated | 4 | 0.75 / 0.75 | build/h9/sweep (r_0x6362.out) |
-| narrow | 0xb583 (kp_trk 5) | saturated | 1 | 0.66 / 0.63 | build/h9/ana (x_narrow_0xb583.out) |
-| narrow | 0xa372 | saturated | 3 | 0.97 / 0.97 | build/h9/ana (x_narrow_0xa372.out) |
-| lat150 | 0xa372 | saturated | 4 | 1.00 / 0.97 | build/h9/ana (x_lat150_0xa372.out) |
-| narrow + lat150 | 0xa372 | saturated | 5 | 0.94 / 0.94 | build/h9/ana (x_narrow_lat150_0xa372.out) |
+| synthetic | 0xb583 | earlier (vote sum) | 13 | 2.44 / 2.53 | base |
+| synthetic | 0xb783 | earlier (vote sum) | 1 | 0 / 0 (no lock at +-200 ppm) | b783 |
+| synthetic | 0x8362 | saturated | 4 | 0.97 / 0.94 | c8362 |
+| synthetic | 0x9362 | saturated | 3 | 1.00 / 0.97 | sweep, f_0x9362.out |
+| synthetic | 0xa362 | saturated | 3 | 1.00 / 1.03 | sweep, f_0xa362.out |
+| synthetic | 0xa372 | saturated | 3 | 1.00 / 1.00 | sweep, f_0xa372.out |
+| synthetic | 0xb372 | saturated | 3 | 1.03 / 1.03 | sweep, f_0xb372.out |
+| synthetic | 0xa382 | saturated | 3 | 1.00 / 1.00 | sweep, f_0xa382.out |
+| synthetic, 6 steps | 0x7462 (kp_trk 4) | saturated | 2 | 0.50 / 0.50 | sweep, r_0x7462.out |
+| synthetic, 6 steps | 0x8462 (kp_trk 4) | saturated | 1 | 0.63 / 0.63 | sweep, r_0x8462.out |
+| synthetic, 6 steps | 0x6362 (ki_trk 6) | saturated | 4 | 0.75 / 0.75 | sweep, r_0x6362.out |
+| narrow | 0xb583 (kp_trk 5) | saturated | 1 | 0.66 / 0.63 | ana, x_narrow_0xb583.out |
+| narrow | 0xa372 | saturated | 3 | 0.97 / 0.97 | ana, x_narrow_0xa372.out |
+| lat150 | 0xa372 | saturated | 4 | 1.00 / 0.97 | ana, x_lat150_0xa372.out |
+| narrow + lat150 | 0xa372 | saturated | 5 | 0.94 / 0.94 | ana, x_narrow_lat150_0xa372.out |
 
 What they say: the tracking step sets both the dither and the tolerance: kp_trk 4 (0.25
 code) dithers 1 to 2 codes but tolerates only 0.5 to 0.63 UIpp, kp_trk 3 (0.5 code) dithers
@@ -124,16 +124,16 @@ UIpp at ki_trk 6, 0.88 at 7, 0.94 to 0.97 at 8: its corner comes near 1 MHz), ki
 11 give 0.97 to 1.03. ki_trk 10 was taken as the slowest integral that still removes a
 frequency error in a few microseconds (delta / alpha = 4.1 us). The acquisition pair (kp 2, ki 7) learns the offset within ACQ at every offset
 tried: the lane locks at +-300, +-400 and +-450 ppm and not at +600 ppm, beyond the
-frequency range (`--ppm P --jtol-steps 1`, build/h9/ana, p_*.out, with the traces tp*.csv:
+frequency range (`--ppm P --jtol-steps 1`, scratch outputs p_*.out with the traces tp*.csv, not kept:
 dither 7.8 to 9.2 codes peak to peak in ACQ, 4.1 to 5.2 in TRACK and CHECK, ramp
 removed, by a script of the run folder that unwraps the trace's code).
 
-At the reset value 0xa372 on the synthetic file (build/h9/final2, syn.out; the same as
-build/h9/final): locked, lock_time_us 46.9, code_data_pp 3, code_data_pp_plus200 4.6 and
+At the reset value 0xa372 on the synthetic file (scratch output syn.out, the same as in
+an earlier scratch run; folders not kept): locked, lock_time_us 46.9, code_data_pp 3, code_data_pp_plus200 4.6 and
 code_data_pp_minus200 4.6 (the locked code over 500 cycles about the ramp of the offset;
 up to one code of it is the integer code against the continuous ramp), hmargin 24 codes,
 jtol_plus200_uipp 1.0, jtol_minus200_uipp 1.0. With PRBS31 and with seeds 2 and 3
-(build/h9/robust): code_data_pp 3 to 4, code_data_pp_plus200 / minus200 4.7 to 5.0, jtol
+(scratch runs, not kept): code_data_pp 3 to 4, code_data_pp_plus200 / minus200 4.7 to 5.0, jtol
 1.0 each. The logic bench's scenarios all pass (ppm_plus200 and ppm_minus200: the code
 moves -819 and +822 codes in 1000 cycles against +-819 expected; sj_1mhz: 10.4 codes peak to
 peak against 9.6, in phase). The spec asks for 0.3 UIpp: the model tolerates 3.3 times that

@@ -4,11 +4,11 @@ What failed. With the earlier loop (proportional step v / 2^kp and integral incr
 v / 2^ki of the raw vote sum v) the model showed, at the reset GAINS 0xb583, a dither of
 about +-14 codes in ACQ and 13 codes peak to peak in LOCKED (0.4 UI, most of a transistor
 eye of about 20 codes): `obrix-model run --params tests/cases/model/synthetic.params`,
-build/h9/base/run.out (code_data_pp 13; model figures, 2026-12-19). Lowering the tracking
+scratch output run.out, not kept (code_data_pp 13; model figures, 2026-12-19). Lowering the tracking
 gain to kp_trk 7 (GAINS 0xb783) brought the dither to 1 code but made every
-jitter-tolerance trial fail: jtol_plus200_uipp = jtol_minus200_uipp = 0 (build/h9/b783,
+jitter-tolerance trial fail: jtol_plus200_uipp = jtol_minus200_uipp = 0 (scratch output
 run.out), because the training at +-200 ppm no longer locked (`--ppm 200`: TIMEOUT in
-CHECK, build/h9/b783/run200.out and trace200.csv, the code running at about -3.6 codes a
+CHECK, scratch outputs run200.out and trace200.csv, the code running at about -3.6 codes a
 cycle against the -0.82 that 200 ppm asks).
 
 Cause. A bang-bang loop with a step of delta codes and a latency of d cycles (d about 2.5
@@ -27,4 +27,4 @@ cycle for a clear word, the frequency range is +-2 codes a cycle (+-488 ppm), an
 GAINS is 0xa372: acquisition step 1 code, integral 2^-7; tracking step 0.5 code, integral
 2^-10. The analysis and the runs that chose them are in the note "CDR loop design: gains,
 latency and dither": dither 3 codes peak to peak at 0 ppm and about 4.6 at +-200 ppm,
-jitter tolerance 1.0 UIpp at +-200 ppm on the synthetic file (build/h9/final2, syn.out).
+jitter tolerance 1.0 UIpp at +-200 ppm on the synthetic file (scratch output syn.out, not kept).

@@ -9,7 +9,7 @@ row and a refactor of obrix-meas bits) passed in 5980 s; the limit is 3600 s.
 **Cause.** CPU, not wall time, sets it. The project's benches ask for far more CPU seconds a
 whole run than 8 cores give in an hour, and the slow corner costs most:
 - bench `blocks` costs about 950 to 1030 CPU s a corner at typ and fast (machine idle) and
-  4730 at slow (build/me/blk_slow, 2026-12-19, machine loaded by four other workers: fe 756,
+  4730 at slow (a scratch run of 2026-12-19, folder not kept, machine loaded by four other workers: fe 756,
   noise 782, pulse 552, interpolator 1920, offsets 701, saturation 20). At slow (100 C) every
   one of its operating points needs gmin or source stepping, 10 to 25 CPU s each, because
   ngspice's plain Newton iteration gives NaN in the npn13G2's thermal model above about
@@ -31,13 +31,13 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
 2. The lane's training runs the front end's AC and noise decks at the lane's boost code 7
    alone (BLOCKS_TRAIN, benches/blocks/run.sh); at slow that leaves out 14 decks of about
    1250 CPU s of the 4730. At typ it gave the same codes and model figures as the full bench
-   (build/me/lane_typ, blocks/figures.txt: jtol 0.75 UIpp, model_margin 197.4 mV, trims 31).
+   (a scratch run, folder not kept; its blocks/figures.txt: jtol 0.75 UIpp, model_margin 197.4 mV, trims 31).
    Made.
 3. Faster operating points at slow, tried on the interpolator's deck at slow, op alone
-   (build/me/pi_s005): `.option itl1=400`, `noopiter`, gminfactor = 100, gmin = 1e-9 with
+   (scratch decks, not kept): `.option itl1=400`, `noopiter`, gminfactor = 100, gmin = 1e-9 with
    rshunt = 1e7, `.ic` in place of `.nodeset`: 5.8 to 38 CPU s, every one still stepping (16
    CPU s as the bench runs it); the offset bisection's nine transients from one operating
-   point with `uic` and `.ic` of every node (build/me/uic): "Timestep too small" at the first
+   point with `uic` and `.ic` of every node (a scratch deck, not kept): "Timestep too small" at the first
    time point (the devices' internal nodes start at 0). Not made.
 4. The fault ctle_top_bit_cap by a property of the CTLE that no row states. Attempt 1's
    check read the row ctle_boost's min from the limits file and compared its own figure with

@@ -4,7 +4,7 @@
 point is found only while its two inputs are equal. In the lane's settle deck with nominal
 models at typ and the twenty converters' inputs held by DC sources at the demultiplexers'
 power-down level, 1 uV or 1 mV between in_p and in_n makes every ngspice method fail
-(build/h1/n_mc1u, n_mc1m; schematic). In the lane with the kit's mismatch this is not the
+(scratch decks n_mc1u, n_mc1m, not kept; schematic). In the lane with the kit's mismatch this is not the
 first thing that breaks (note "cml_demux4: the data latches break the lane's power-down
 operating point under any asymmetry"), but it breaks as soon as that is out of the way in
 the held-input deck.
@@ -17,7 +17,7 @@ series from the input to vss (Q1, Q3, the clamp D1 and D2) and nothing else. Run
 remove the failure, each a diagnosis change: self-heating off in Q1/Q2 only, 1 Mohm from
 e1p and from e1n to vss (about 1.8 uA), or vc1 held at vcc by 1 ohm across xrce.
 
-**Small deck** (build/h1/c2c_pd, three converters on the lane's bias block with en low,
+**Small deck** (scratch, not kept; three converters on the lane's bias block with en low,
 inputs at vcc - 6.8 uV with 0, 1 uV or 1 mV between them; seconds a run, typ):
 | cell | 0 | 1 uV | 1 mV |
 |---|---|---|---|
@@ -33,7 +33,7 @@ inputs at vcc - 6.8 uV with 0, 1 uV or 1 mV between them; seconds a run, typ):
 
 Twenty committed converters on one bias line fail even with equal inputs (op20_head_0),
 and converge at 0 and 1 mV with selft=0 on Q1/Q2 (op20_st0q12_*). One converter with its
-ibias node open or held at 8.66 mV (build/h1/c2c_alone) fails with equal inputs and
+ibias node open or held at 8.66 mV (a scratch deck, not kept) fails with equal inputs and
 converges with selft=0 on Q1/Q2.
 
 **In the lane** (held inputs, 1 mV, typ, nominal models): with selft=0 in all the

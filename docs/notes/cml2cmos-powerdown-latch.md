@@ -4,7 +4,7 @@
 fp and fn float to about 2.0 V, both NMOS pairs of step 4 conduct alike, and o2 = o2b =
 0.41 V. Both inverters of step 5 then sit half on, and with the weak cross-coupled pair
 between them the latch had three DC solutions. In the lane's settle op (typ, no mismatch,
-the cells of the working tree at 09:52; build/h10/n_typ) the twenty identical converters
+the cells of the working tree at 09:52; a scratch run, not kept) the twenty identical converters
 took all three: o3/o3b = 1.19/0.55 V (7 of them), 0.55/1.19 V (5) and 0.993/0.993 V, the
 saddle (8), whichever Newton met. Out was then high, low or at mid rail.
 
@@ -18,7 +18,7 @@ an inverter (XMDIP/XMDIN) makes pdb; pdb low turns on XMPD (PMOS w=0.5u), which 
 vdd, so o3 falls through the cross-coupled pair and out is low. XMPD only works against
 o3b's weak pull-downs. XMPDD, the same PMOS held off, loads o3 as XMPD loads o3b.
 
-**Runs** (schematic; build/h10):
+**Runs** (schematic; scratch runs, folder not kept):
 - lane settle op, nominal, new cell: all twenty converters at o3 = 0.54 V, o3b = 1.194 V, out
   low, pdk = 1.20 V, pdb = 0 V at typ (n_typ_f2); o3b at 1.108, 1.139, 1.251 V at slow,
   slow_cold and fast, the same side everywhere (n_slow_f2, n_slow_cold_f2, n_fast_f2). The

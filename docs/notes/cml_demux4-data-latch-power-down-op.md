@@ -21,7 +21,7 @@ asymmetry (at d, or a device's own mismatch) makes that branch turn back, so the
 fails. Self-heating is not the cause here (the small deck fails with selft=0 in all its
 HBTs, a diagnosis change).
 
-**Small deck** (build/h1/dmx_pd, seconds a run, schematic, typ): one cml_demux4 with the
+**Small deck** (scratch, not kept; seconds a run, schematic, typ): one cml_demux4 with the
 lane's bias block (en low), rst high, d held at the samplers' power-down level
 (2.4928907 V) with 0, 1 uV or 1 mV between d_p and d_n, ck still at 2.4998392 V:
 | cell | 0 | 1 uV | 1 mV |
@@ -41,7 +41,7 @@ latch in power-down and reset that does not rest on symmetry (the constant pull 
 of the table is not one), checked with the small deck at 1 mV and then in the
 lane with seeds 1 and 2.
 
-**Lane runs** (build/h1, typ, the committed cells but the demultiplexer copy): noxdata_s1
+**Lane runs** (scratch, folder not kept; typ, the committed cells but the demultiplexer copy): noxdata_s1
 and noxdata_s2 converge by dynamic gmin stepping (vcc 5.731 and 5.743 mA, vdd 14.859 and
 14.935 mA, 56 and 37 CPU s); noxdata_qa (nominal models, pair areas 1.1/0.9) converges in
 27 CPU s. The copy removes kit devices, so each seed's draws of the devices after them

@@ -3,8 +3,8 @@
 **What failed.** The deser bench (benches/deser/run.sh, sixteen deser8 of levels/deser.spice,
 schematic) found no operating point at slow_cold: plain Newton, dynamic gmin stepping, true
 gmin stepping and source stepping all failed, and the transient operating point that
-ngspice tries last had not ended after 14 minutes (scratch run build/h6/op_sc, the bench's
-deck cut to its `op`, 2026-12-19). A one-instance deck (build/h6/x1: one deser8, rst high,
+ngspice tries last had not ended after 14 minutes (scratch run op_sc, the bench's
+deck cut to its `op`, 2026-12-19, folder not kept). A one-instance scratch deck (x1: one deser8, rst high,
 d and ck held at DC through 1 kohm) failed the same way at slow_cold with ck high
 ("Timestep too small; trouble with node d"), and at typ it converged to a state drawing
 36 uA from vdd with ck low: inner nodes sat between the rails, both devices of a stage
@@ -32,41 +32,41 @@ are left to the off devices' leakage, as in any CMOS gate with stacked devices. 
 divider's reset state is still 1111 and the word timing is unchanged (ckw rises at the
 first falling edge of ck after the release).
 
-**Checked** (schematic; one-instance deck build/h6/x1 with rst high, each of the four
+**Checked** (schematic; one-instance scratch deck x1 with rst high, each of the four
 combinations of d and ck static high or low): the operating point is found at typ, slow,
 slow_cold and fast, and draws 4.2 nA from vdd at typ, 8 nA at slow and fast and 0.26 nA at
 slow_cold (leakage only; it was 36 uA at typ before). ngspice reaches it through its own
 continuation: plain Newton and gmin stepping fail in most of the sixteen cases and source
 stepping then succeeds (so did the former cell at typ); no nodeset or option was used.
-The sixteen-instance level's operating point at slow_cold (build/h6/op_sc): 38 s, by
+The sixteen-instance level's operating point at slow_cold (scratch run op_sc): 38 s, by
 dynamic gmin stepping.
 
 **A second failure met on the way.** With the new cell the deser bench at slow_cold
 compared no word (2048 errors): ckw rose at 3.5 ns instead of about 2.9 ns, one ck period
 late, so no falling ckw edge fell in the compared windows (runs
 build/signoff/obrix.sim.deser/spec/deser/slow_cold, since emptied by a later signoff run, with rst released 160 ps before a
-falling edge of ck, while ck was high, and build/h6/so_slow_cold with rst released 125 ps
+falling edge of ck, while ck was high, and a scratch run (folder not kept) with rst released 125 ps
 after one, 2026-12-19). Cause, seen in the level's first 5 ns at slow_cold (scratch deck
-build/h6/rt/lvl.spice): rst acts on ckn = NAND(ck, rstb) through rstb, which came from a
+lvl.spice, not kept): rst acts on ckn = NAND(ck, rstb) through rstb, which came from a
 1u/2u inverter driving about 14 um of gate and rose at 2.33 ns; ckn then fell only at 2.47
 ns and rose at 2.63 ns, and in those 160 ps stage 1 of Q0 charged its x, held at 0 in
 reset, only to 0.26 V: Q0 missed the edge at 2.5 ns and took the next one. Fix: rstb from
 a 3u/6u inverter and the bench's release 75 ps after the falling edge (rst at vdd/2 at
 2.075 ns): rstb rose at 2.26 ns, ckn fell at 2.42 ns (now set by ck's own rising edge, as
-in every later cycle), x reached 0.94 V by 2.55 ns and ckw rose at 3.0 ns (deck
-build/h6/rt/lvl2.spice). The cell's and the level's headers state the release rule.
+in every later cycle), x reached 0.94 V by 2.55 ns and ckw rose at 3.0 ns (scratch deck
+lvl2.spice, not kept). The cell's and the level's headers state the release rule.
 
 **Bench runs with the fixed cell** (deser bench, 2048 bits, schematic, 2026-12-19):
-- typ: 0 errors in 2048 bits, 0.5937 pJ/bit (build/h6/run_deser_typ, copied from
+- typ: 0 errors in 2048 bits, 0.5937 pJ/bit (a scratch copy, not kept, of
   build/signoff/obrix.sim.deser/spec/deser/typ), run before the last two changes (rstb
   from a 1u/2u inverter, rst released 125 ps after the falling edge); not rerun since.
 - slow_cold: the operating point is found and all 16 words are read at the right instants
   (ckw falls at 5.08, 9.08 ns, ...), but 52 of 2048 bits are wrong, spread over all
-  sixteen streams (1 to 7 each), 0.4761 pJ/bit (build/h6/so4_slow_cold). The wrong bits
+  sixteen streams (1 to 7 each), 0.4761 pJ/bit (a run by hand, scratch folder not kept). The wrong bits
   are clear levels (one level of 2048 sat within the guard band), so data are captured at
   the wrong time somewhere; the cause was not found: THE BENCH STILL FAILS AT slow_cold.
 - slow and fast: not run to the end with the fixed cell (a fast run was stopped to make
   room for slow_cold; two slow_cold runs were ended by a SIGTERM from outside this bench:
   one in build/signoff/obrix.sim.deser, whose folder the next signoff run emptied, and
-  build/h6/so3_slow_cold).
+  one in a scratch folder, not kept).
 

@@ -8,8 +8,8 @@ before that change gave none at typ, slow and fast (it had no operating point at
 slow_cold).
 
 **Where.** Hand runs of the bench's own deck with internal nodes written out (scratch
-copies of the script in build/h2, 4 words, schematic, 2026-12-19): 7 wrong of 512 at slow
-(build/h2/d4_sl) and 11 of 512 at slow_cold (build/h2/d4_sc). Every wrong bit is q0 (the
+copies of the script, folders not kept, 4 words, schematic, 2026-12-19): 7 wrong of 512 at slow
+and 11 of 512 at slow_cold. Every wrong bit is q0 (the
 output flip-flop xo0, which takes s7), and every one is a 0 read as 1: a full 1.14 V at
 slow_cold, 0.51 to 1.07 V at slow. The first capture stage is not the cause: s0 took the
 right bit at every rising edge of ckp in all sixteen streams at both corners (the last
@@ -18,7 +18,7 @@ edge, cut off by the end of the run, excepted), and s1 followed s0.
 **Cause.** A hold race of the output register. ckwi (the output register's clock) comes
 from the falling edge of ck through ckn's NAND, the divider's Q0 and one inverter; the
 shift register changes after the next rising edge of ck through ckn's NAND, one inverter
-(ckp) and its own clock-to-q. At slow (build/h2/w1_sl, 1 word, xd2) ck fell at the cell
+(ckp) and its own clock-to-q. At slow (a scratch run, 1 word, xd2) ck fell at the cell
 at 6.543 ns, ckn rose at 6.671, Q0 fell at 6.889 and ckwi crossed vdd/2 at 7.037 ns; ck
 rose at 6.791, ckp at 6.957 and s7 crossed vdd/2 at 7.101 ns, 64 ps after ckwi (63 to
 76 ps over the four cells of the group deck below, at slow and at slow_cold alike). ckwi's own edge
@@ -42,7 +42,7 @@ slower beyond that: the group's heavier clock net at the port and ckn's load of 
 divider). Nothing in the reset or the divider changed: the set devices, the DC state and the
 release rule are as before, and every added gate is a static inverter.
 
-Scratch group deck (build/h2/grp: four deser8 of one clock group with the level's wire
+Scratch group deck (not kept; four deser8 of one clock group with the level's wire
 loads, the bench's stimulus and rst loaded as in the level, 2 words, schematic):
 
 | deck | corner | sent bit's edges before / after ckp's rise | ckwi after / before the shift register's change | errors |
@@ -57,7 +57,8 @@ loads, the bench's stimulus and rst loaded as in the level, 2 words, schematic):
 from the last s(k) that moved.)
 
 **Bench runs with the fixed cell** (deser bench, 2048 bits, `signoff sim signoff/obrix.toml
-deser --corner CORNER --samples 0 --out build/h2/so_CORNER -j 1`, schematic, 2026-12-19):
+deser --corner CORNER --samples 0 --out build/h2/so_CORNER -j 1`, the --out folders scratch and
+not kept, schematic, 2026-12-19):
 0 wrong of 2048 at typ, slow, slow_cold and fast, every output at full level at every read
 instant; 0.6607, 0.5697, 0.5669 and 0.7515 pJ/bit (record "Deserialiser bench at the four
 corners"). The slow_cold operating point is found with no nodeset, as before.

@@ -2,10 +2,10 @@
 
 **What failed.** deser8's own stress deck (benches/deser/stress.sh: one deser8, its
 power-down state and 12 ns of running, every device checked by obrix-meas stress;
-schematic) at fast (run build/h6/stress_fast, 2026-12-19) found 16 of its 268 devices over
+schematic) at fast (a scratch run of 2026-12-19, folder not kept) found 16 of its 268 devices over
 a limit: |Vds| up to 1.550 V (margin -49.6 mV) on the stage-1 clock PMOS (xp2) of the
 divider flip-flops, and 1.52 to 1.54 V on the same device of other flip-flops, with vdd at
-1.26 V. At typ (run build/h6/stress_typ) no device was over, with a worst margin of
+1.26 V. At typ (a scratch run, folder not kept) no device was over, with a worst margin of
 14.7 mV: |Vds| = 1.485 V on the same device, with vdd at 1.2 V. The node between stage 1's data PMOS and clock
 PMOS (a) rose to 1.49 V, 0.29 V above vdd, while x sat at 0 V; and the node between
 stage 2's two NMOS (b) fell to -0.27 V (shift register stage 0), giving 1.47 V across the
@@ -20,8 +20,8 @@ ground. The cell has had these stacks from its first version; the stress check i
 
 **Fix (proposed, not made).** A capacitor of the kit on each such node, so that the
 coupled charge moves it less: the minimum cap_cmim (1.14 um square, about 2 fF, against
-about 0.5 fF of junctions now) from a to vdd and from b to vss in every flip-flop (scratch
-cell build/h6/deser8_var.spice). It has not been simulated: no stress deck and no deser
+about 0.5 fF of junctions now) from a to vdd and from b to vss in every flip-flop (a scratch
+cell, not kept). It has not been simulated: no stress deck and no deser
 bench ran on it. The caps slow stage 1 (x discharges a's 2 fF through the clock PMOS while
 ck is low) and stage 2, so the 2048-bit deser bench must be rerun at every corner with
 it. Another way is a flip-flop whose stacks have no node that floats while it drives

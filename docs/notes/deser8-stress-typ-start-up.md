@@ -5,13 +5,13 @@ power-down state and 12 ns of running, obrix-meas stress against the kit's limit
 schematic, 2026-12-19) on the cell with ckp's three-inverter chain (note "deser8: bits
 wrong at slow and slow_cold after the reset change") found at typ 1 of 280 devices over a
 limit: |Vds| = 1.501 V (margin -0.96 mV) on xs0's xp2, the stage-1 clock PMOS of the first
-shift stage, at 1.65 ns, 0.35 ns after rst fell (run build/h2/stress_typ). The same deck on
-the cell before, run the same day (build/h2/stress_orig_typ, a copy of the script pointed
+shift stage, at 1.65 ns, 0.35 ns after rst fell (scratch runs, folders not kept, here and below). The same deck on
+the cell before, run the same day (a scratch copy of the script pointed
 at that cell), gave 0 of 268 with the same device worst, 1.489 V (margin 11.1 mV) at
-1.59 ns. The other corners on the new cell: slow 0 of 280, worst margin 104.4 mV
-(build/h2/stress_slow); slow_cold 0 of 280, 48.9 mV (build/h2/stress_slow_cold); fast 16 of
+1.59 ns. The other corners on the new cell: slow 0 of 280, worst margin 104.4 mV;
+slow_cold 0 of 280, 48.9 mV; fast 16 of
 280, worst -53.8 mV on xs0's xp2 at 1.55 ns and -48.6 mV on the divider's xc0 xp2 in the
-running state (build/h2/stress_fast; the cell before gave 16 of 268 and -49.6 mV there).
+running state (the cell before gave 16 of 268 and -49.6 mV there).
 
 **Cause.** The mechanism of note "deser8: inner stack nodes of the TSPC flip-flops pushed
 past the rails": node a between stage 1's data PMOS and clock PMOS floats while both are

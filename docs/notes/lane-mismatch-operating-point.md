@@ -9,15 +9,15 @@ xlane.xctle.xs1.xq1", the first input HBT of the CTLE.
 
 **Status: not fixed.** The CTLE is not the cause, and no change in the CTLE (or in rx_term)
 can fix it: with the kit's mismatch drawn everywhere except in the CTLE's four HBTs
-(mm_ok=0 on them), seed 1 still fails every method (build/h1/ctlemm0_s1). The cause is in
+(mm_ok=0 on them), seed 1 still fails every method (scratch run ctlemm0_s1, not kept). The cause is in
 the cml_demux4 cell (note "cml_demux4: the data latches break the lane's power-down
 operating point under any asymmetry"); no cell was changed for this note.
 
-## Mechanism (runs of 2026-12-19 in build/h1/, schematic)
+## Mechanism (scratch runs of 2026-12-19, folder not kept, schematic)
 
 Every run below is the lane bench's settle deck, written by the bench's own deck
-generation with its `.control` replaced by a bare `op` (build/h1/gen.sh), on the committed
-cells (commit 5f25a73, copied to build/h1/cells_head), typ unless said; "fixed areas"
+generation with its `.control` replaced by a bare `op` (by a scratch script), on the committed
+cells (commit 5f25a73, in a scratch copy), typ unless said; "fixed areas"
 means nominal typ models with the CTLE stage-1 pair's emitter area set by hand (a copy of
 the kit's npn13G2 subcircuit with an `area` parameter; at 1.0/1.0 it gives the nominal
 currents to ten digits, qa2_11).
@@ -44,7 +44,7 @@ currents to ten digits, qa2_11).
    pairs taken out of every latch, dividers included, gives the same (nox_s1, nox_s2,
    nox_qa). Removing the data latches' hold pairs removes kit devices, so the seeds' draws
    of the devices after them differ from the bench's; noxdata_qa has no draws.
-4. A small deck shows it in seconds (build/h1/dmx_pd: one cml_demux4 with the lane's bias
+4. A small deck shows it in seconds (scratch deck dmx_pd: one cml_demux4 with the lane's bias
    block, en low, rst high, d held at the samplers' power-down level, the clock still):
    converges with 0 and 1 uV between d_p and d_n, fails with 1 mV ("singular matrix" at
    the input buffer's tail); converges at 1 mV with the data latches' hold pairs taken out,
@@ -66,7 +66,7 @@ n_mc1m), and in the run without mismatch in the CTLE (ctlemm0_s1).
 The converters (cml2cmos) are fragile in the same way but are not needed to explain seeds
 1 and 2 (note "cml2cmos: the power-down operating point fails with an input offset").
 
-## Attempts without effect, each with its run (build/h1 unless said)
+## Attempts without effect, each with its run (scratch, folders not kept)
 
 - A keep-alive on the CTLE's stage-1 emitters (sg13_lv_nmos w=0.15u l=10u, gate at vdd,
   from e1 and from e2 to vss, a defined microampere bias of the pair in power-down): fails
@@ -78,11 +78,11 @@ The converters (cml2cmos) are fragile in the same way but are not needed to expl
   st12_qa), in all the converters' HBTs (st0_qa), or in every HBT of the lane (st0every_s1):
   all fail. A 1 Mohm bleed on the converters' follower emitters, seed 1: fails (bl_s1).
 - The cml_demux4 and cml2cmos of the working tree at 13:58 (uncommitted, in
-  build/h1/cells_wt): seed 1 and the fixed areas 1.1/0.9 fail (wt_s1, wt_qa, wtbl_s1); the
+  a scratch copy): seed 1 and the fixed areas 1.1/0.9 fail (wt_s1, wt_qa, wtbl_s1); the
   small deck fails with 1 uV and 1 mV. The working tree's cells at 14:33 (cml_demux4,
-  cml2cmos, cml_sampler and deser8 uncommitted; build/h1/cells_wt2): seeds 1 and 2 fail
+  cml2cmos, cml_sampler and deser8 uncommitted; a second scratch copy): seeds 1 and 2 fail
   (wt2_s1, wt2_s2).
-- Earlier (build/h10, no longer on this machine): 1 Mohm from e1 and e2 to vss, 2 uA in
+- Earlier (scratch runs, no longer on this machine): 1 Mohm from e1 and e2 to vss, 2 uA in
   every ibias line, selft=0 on the CTLE's HBTs, rshunt 1e7, itl1=1000 with gminsteps=50, the
   channel replaced by its coupling capacitors: no effect. Those runs also found that
   mismatch drawn in the four demultiplexers alone fails while mismatch drawn in the twenty
@@ -102,17 +102,18 @@ Since the solution with mismatch lies next to the nominal one (item 1 above), th
 was given (commit 1b4ded0) one procedure for every settle run: ngspice's own start first; where
 ngspice found no solution (its log showing the transient operating point), the same deck
 again from the .nodeset of a run "seed", the same deck on the corner's nominal kit sections.
-Runs (typ, the committed cells of eab17f3, 2026-12-19, schematic):
-- build/me/mm3 (seed 1, fixed codes): first try failed (134 CPU s), seed 27 CPU s, the
+Runs (typ, the committed cells of eab17f3, 2026-12-19, schematic; scratch
+folders, not kept):
+- mm3 (seed 1, fixed codes): first try failed (134 CPU s), seed 27 CPU s, the
   settle deck from the seed converged with no stepping (132 CPU s with its 80 ns);
-- build/me/mm2 (seed 1, trained) and build/me/mm4 (seed 2), with an earlier form that always
+- mm2 (seed 1, trained) and mm4 (seed 2), with an earlier form that always
   seeded or with the fallback: the settle run for the calibration scan converged, the scan ran
   (flips at trims 34, 35, 42 and 43 for de, do, ee and eo, seed 1) and the model retrained
   (trims 31, 34, 41, 42; code 52; model margin 161.5 mV); then the clocked run's own operating
   point (en high, its settled state as .nodeset) failed dynamic and true gmin stepping and
   was still in source stepping after 20 minutes (mm2, lane.log);
 - the seed for every run was dropped first: at slow (nominal) its .nodeset made the settle
-  op take about 800 CPU s against about 25 from ngspice's own start (build/me/ns_slow).
+  op take about 800 CPU s against about 25 from ngspice's own start (run ns_slow).
 A mismatch sample so reaches its clocked run only after about two hours of CPU on a loaded
 machine, over the lane bench's 90 minutes, so in a whole signoff run it would end in a
 time-out after holding a core for the whole run. The bench therefore keeps its earlier form

@@ -33,8 +33,8 @@ with every node of the bias block and its 35 diode loads set by `.ic` to the blo
 operating point, the output carried 254 uA at 3 ns (2.5 times its 100 uA; the PSP models'
 internal nodes, which `.ic` does not set, start at 0 V) and came back to within 0.2 % of
 100 uA only after about 1 us (bias alone with its diode loads, typ, schematic; the same
-with the enable-gated bias of today: 224 uA at 3 ns, 100.3 uA at 1 us; runs in
-build/h7/uic). Either way the first microsecond of a `uic` run is not the lane's
+with the enable-gated bias of today: 224 uA at 3 ns, 100.3 uA at 1 us; scratch runs,
+folder not kept). Either way the first microsecond of a `uic` run is not the lane's
 operating point.
 
 **Superseded.** The lane bench no longer seeds the operating point from parts: it solves

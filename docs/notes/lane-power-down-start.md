@@ -33,7 +33,7 @@ state and starts the lane from it, in two ngspice runs of one deck:
 
 The two seeded parts, their awk and the .nodeset from parts are gone from the bench.
 
-**Met on the way** (each a scratch run in build/h5/, typ unless said, schematic):
+**Met on the way** (each a scratch run, folder not kept, typ unless said, schematic):
 - one run with the 40 ns of settling at a 10 ps largest step cost 322 CPU s for the
   settling alone (a run of 07:58, the cells of the working tree), so the settling moved
   to its own run at 100 ps;
@@ -56,7 +56,7 @@ The two seeded parts, their awk and the .nodeset from parts are gone from the be
   A series switch in each latch's tail, with the mirror gates left on the ibias line in
   reset, would make the release immediate; not built.
 
-**Runs** (op of the power-down state; schematic; scratch folders in build/h5/):
+**Runs** (op of the power-down state; schematic; scratch folders, not kept):
 - with the cells committed at 09:08 on 2026-12-19 (bias, rx_term, ctle, clk_buf, cml2cmos
   with their new power-down states) and cml_demux4 as changed (rppd tails, see
   cml_demux4-reset-power-down.md), the bench's own settle deck converges by dynamic gmin
@@ -79,7 +79,7 @@ The two seeded parts, their awk and the .nodeset from parts are gone from the be
   rows with mismatch samples stay without a figure.
 
 **Settling after en rises** (the lane with the clocks still and the transmitter idle, en at
-0.1 ns, op-only decks with a transient, build/h5/op_typ_static and op_slow_cold_static,
+0.1 ns, op-only scratch decks with a transient, op_typ_static and op_slow_cold_static (not kept),
 tmax 20 ps; schematic):
 
 | | typ | slow_cold |

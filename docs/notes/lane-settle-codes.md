@@ -6,7 +6,7 @@ logic's reset codes (data 0, edge 16, trims 32), and then solved the clocked run
 point at the trained codes (data 18, edge 34 in the trial) with the settled state as
 .nodeset. That operating point failed: dynamic gmin stepping, true gmin stepping and source
 stepping ("singular matrix: check node xlane.xsde.cbs_l"), in a trial of the bench at typ
-with fixed codes on 2026-12-19 (build/me/lt, schematic).
+with fixed codes on 2026-12-19 (a scratch run, folder not kept, schematic).
 
 **Cause.** With the clocks still, the samplers' latches sit half-clocked in the settled
 state (their clocks are capacitor-coupled), where
@@ -20,4 +20,4 @@ saddle.
 then the settle run with the trained codes, then the clocked run from its own settled state;
 for a mismatch sample the calibration run "cal" gets a settle run of its own, with cal high
 and the trims at the scan's first code. The same trial with the settle run at the run's codes
-found the clocked run's operating point with no stepping (build/me/lt, second run).
+found the clocked run's operating point with no stepping (that trial's second run).

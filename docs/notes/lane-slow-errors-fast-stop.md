@@ -13,15 +13,15 @@ schematic, the lane at the codes its logic trained on the model), the lane bench
 - Slow: with 85.8 mV at the CTLE output at every decision, the errors arise after it. The
   sampler master's half-clocked regeneration gain is 0.91 at slow in the committed cell
   (docs/notes/cml_sampler-regeneration.md), and its master-to-slave handover with 0.3 mV in
-  carried only 34 mV there (the same note's deck, build/h4); slow decisions that the
+  carried only 34 mV there (the same note's deck, scratch); slow decisions that the
   demultiplexer then reads wrong are the first suspect, not checked in the lane.
 - Fast: the NaN of the npn13G2 thermal model also starts every operating point's stepping at
   slow (docs/notes/blocks-power-down-op.md); why it stops the transient at fast in that device
   is not known.
 
 **Fix.** Not made. A sampler with rsil master loads (gain 1.25 at slow, handover 97 to 118 mV;
-build/h4, schematic) and a power-down redesign of the demultiplexers and converters (build/h3)
-exist as uncommitted cells; the lane was not run on either. The rows prbs_errors, prbs_bits and
+schematic) and a power-down redesign of the demultiplexers and converters
+exist as uncommitted scratch cells; the lane was not run on either. The rows prbs_errors, prbs_bits and
 model_agreement stand in signoff/pending with these figures.
 
 **State (2026-12-20).** Both mended in the committed cells: the sampler with rsil master

@@ -18,7 +18,7 @@ its first edge-clock edge from code 0, a whole 8 GHz period after the first data
 Fix: logic.cpp raises rst_ni and drops it again before the first clock, so the reset
 values are on the outputs from time 0; lane.cpp takes the first edge-even edge within
 (-UI/2, 3 UI/2] of the first data-even edge, so edge bit n is the one half a UI after
-data bit n whatever the start codes. After the fix (obrix-model runs in build/h2/, model,
+data bit n whatever the start codes. After the fix (scratch obrix-model runs, folder not kept, model,
 synthetic file): lock at 0, +200 and -200 ppm in 46.9 us with no error in 1000 words, the
 trained code in the middle of a 24-code eye at 1e-12. The test "first tick at 63.5 + 50
 UI" in tests/model checks the pairing and the latency.

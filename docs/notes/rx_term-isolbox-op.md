@@ -29,5 +29,5 @@ estimate, rx_term's op at typ, slow, slow_cold and fast gives g = 2.05, 1.95, 1.
 2.15 V and n2 = 1.29, 1.22, 1.20 and 1.35 V (scratch runs, schematic). A drawn layout will
 carry the box itself; its extracted junctions replace the estimate.
 
-Runs: scratch decks in build/h7/rxt (rx_term alone, op, the four corners, with and
+Runs: scratch decks, folder not kept (rx_term alone, op, the four corners, with and
 without the box instance; the box alone, DC sweep at typ).

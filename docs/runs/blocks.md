@@ -26,10 +26,10 @@ interpolator, offsets, sat and noise_ck.
 
 Run folders:
 - typ: build/signoff/obrix.sim.blocks/spec/blocks/typ (state A, 10:06 to 10:19 UTC);
-- fast: build/h11/so_fast/spec/blocks/fast (state A, 10:13 to 10:26 UTC);
-- slow: build/h11/so_slow/spec/blocks/slow (state B, 10:29 to 10:52 UTC; exit 1 at the
+- fast: a scratch folder, not kept (state A, 10:13 to 10:26 UTC);
+- slow: a scratch folder, not kept (state B, 10:29 to 10:52 UTC; exit 1 at the
   interpolator's measurement, see "slow and slow_cold" below; earlier attempts at slow were
-  stopped, the last of them kept as build/h11/so_slow_try1);
+  stopped, the last of them in a scratch folder, not kept);
 - slow_cold: not run (see below).
 
 ## Figures (schematic; rows marked (model) from the model)
@@ -93,7 +93,7 @@ pulse decks (2 ps largest step over 6.2 ns) are the most of what is left.
 
 Codes 0 to 15 at typ, one fresh transient a code at a largest step of 1 ps (the method
 before) and of 4 ps (the bench's now), the same part and .nodeset (scratch decks fr_t1 and
-fr_t4 in build/h11/t2, schematic, the cells of about 10:00 UTC): the delays differ by
+fr_t4, folder not kept, schematic, the cells of about 10:00 UTC): the delays differ by
 0.26 ps at most (0.76 deg, code 15). Codes 16 to 63 were not compared at 1 ps (the
 comparison cost 210 CPU s a deck of 16 codes and the machine's time went to the corners).
 
@@ -102,7 +102,7 @@ comparison cost 210 CPU s a deck of 16 codes and the machine's time went to the 
 In state A at slow, the operating points of deck fe_ac from the settled state's .nodeset
 failed dynamic and true gmin stepping at every boost code but the first and fell back to
 source stepping (the run of 10:13 UTC, stopped and restarted in state B). In state B at
-slow, they still do (scratch decks in build/h11/exp2: an op of the front-end part at boost 0
+slow, they still do (scratch decks, folder not kept: an op of the front-end part at boost 0
 from its own settled state converged only by source stepping, 25 CPU s, with the settle
 deck run for 80, 200 or 400 ns; its vcc current 23.61 mA against 23.63 mA in the settled
 state, so the solution found is that state). The bench at slow is therefore robust
@@ -113,7 +113,7 @@ I-clock crossing missed by the deck's measure at 4 ps steps (the crossing search
 exactly one period before the clock's crossing, a fraction of a step after the search's
 start). The deck now searches from 10 ps earlier and moves the crossing on by one period
 when it lies a whole period or more before (benches/blocks/run.sh, section 3; checked on
-codes 0 and 46 at typ, build/h11/t2/pifix: 29.75 ps, as before, and 120.0 ps); slow was not
+codes 0 and 46 at typ, scratch deck, not kept: 29.75 ps, as before, and 120.0 ps); slow was not
 rerun after that, so slow has no interpolator, noise or model figure here. Its block figures
 that ran: ctle_boost_db 15.63, return_loss_db 8.67 (the same as the bench's first run on the
 cells of 08:59), the offsets, pulse and DC sweep above. slow_cold was not run in the time there was.
@@ -122,34 +122,34 @@ docs/notes/blocks-power-down-op.md has what was tried.
 ## Fault: tests/faults/ctle_quarter_degen_cap.patch
 
 The patch (the CTLE's top boost bit written with bit 0's size) on a copy of the tree
-(build/h11/fault/tree, the working tree of 10:25 UTC with the patch applied and the bench of
-state B), and the bench's boost deck alone (blocks_fe_ac with its settle decks, by the
-scratch driver build/h11/fault/fe.sh; folders build/h11/fault/tree/run_CORNER):
+(a scratch copy, not kept: the working tree of 10:25 UTC with the patch applied and the bench of
+state B), and the bench's boost deck alone (blocks_fe_ac with its settle decks, by a
+scratch driver script; run folders scratch, not kept):
 
 | corner | ctle_boost_db, faulty copy | codes 4 to 7 | clean (this page's runs) | caught (row min 14) |
 |---|---|---|---|---|
 | typ | 14.78 | 5.69, 9.91, 12.88, 14.78 | 18.02 | no |
 | fast | 15.33 | 5.48, 9.66, 12.99, 15.33 | 19.93 | no |
 | slow | 13.55 | 6.12, 9.86, 12.15, 13.55 | 15.63 | yes |
-| slow_cold | 15.13 | 6.54, 10.79, 13.50, 15.13 | not run here (17.67 in the earlier deck-fe_ac-only run, build/h3/fe_slow_cold) | no |
+| slow_cold | 15.13 | 6.54, 10.79, 13.50, 15.13 | not run here (17.67 in the earlier deck-fe_ac-only scratch run) | no |
 
 CPU seconds: 91 at typ, 95 at fast, 613 at slow, 96 at slow_cold (eight settle decks and eight boost decks;
 at slow the boost decks' operating points need source stepping). The row
 catches this fault only at slow, the corner of least boost; at typ, fast and slow_cold the
 faulty CTLE still gives more than 14 dB. At slow_cold the boost decks' operating points
 converged without source stepping (2.6 CPU s a deck), unlike slow's. The signoff fault test of this patch reruns its row at every
-corner, so it is caught when any corner fails (slow, in the earlier run of build/h3/fault:
+corner, so it is caught when any corner fails (slow, in the earlier scratch fault run:
 13.55 dB).
 
 ## Earlier runs (before the power-down start)
 
-The bench's first whole run, slow, build/h3/run_slow (08:59 to 09:31 UTC, by hand with the
+The bench's first whole run, slow (08:59 to 09:31 UTC, scratch folder not kept, by hand with the
 kit header of benches/common/kit.sh, the cells of 08:59; schematic; each code's operating
 point from seeds solved with the bias on): ctle_boost_db 15.63, return_loss_db 8.67,
 pi_monotonic 1, pi_inl_deg 8.03, jtol_1mhz_uipp 0.656 (model), model_rj_ui_rms 0.01058
 (model), 2864 CPU s. On copies of that state at slow, deck fe_ac alone: bit 2's capacitor
 halved (tests/faults/ctle_half_degen_cap.patch) 14.64 dB, not caught; bit 2 at bit 0's size
-(ctle_quarter_degen_cap.patch) 13.55 dB, caught (build/h3/fault). At typ those runs stopped
+(ctle_quarter_degen_cap.patch) 13.55 dB, caught (scratch fault run, not kept). At typ those runs stopped
 in deck fe_ac (its operating point failed: docs/notes/blocks-power-down-op.md).
 
 ## Noise band
@@ -163,8 +163,8 @@ code. The clock path's noise is integrated from 10 MHz to 100 GHz.
 The bench measures trim codes 0, 32 and 63 and fills the others from a straight line
 (benches/blocks/run.sh, section 5). The line's largest residual at those three codes: 0.45 mV
 at typ, 1.88 mV at fast (this run), 0.58 mV at slow (the bench's first whole run,
-build/h3/run_slow). Codes 15, 31, 47 and 56 measured once at slow on the cells of 08:59
-(build/h3/offval_slow) lay within 1.72 mV of that run's line (code 56); not checked at the
+above). Codes 15, 31, 47 and 56 measured once at slow on the cells of 08:59
+(a scratch run, not kept) lay within 1.72 mV of that run's line (code 56); not checked at the
 other corners.
 
 ## Open

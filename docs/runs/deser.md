@@ -62,7 +62,7 @@ made at slow or fast.
 The deser8 whose shift register's clock ckp comes from ckn through three inverters and
 whose d passes seven after its input gate (note "deser8: bits wrong at slow and slow_cold
 after the reset change"), run with `signoff sim signoff/obrix.toml deser --corner CORNER
---samples 0 --out build/h2/so_CORNER -j 1` (run folders build/h2/so_CORNER, scratch). CPU
+--samples 0 --out build/h2/so_CORNER -j 1` (the --out folders scratch, not kept). CPU
 is the user time of the whole `signoff sim` process and its children (`/usr/bin/time`),
 on a machine shared with 8 to 10 other simulations (load average about 10 on 8 cores);
 CPU time suffers less from that than wall time, but shared cores and caches still raise it
@@ -82,16 +82,16 @@ made in the order slow and slow_cold together, then typ and fast together, each 
 another bench of the same kind running beside it. The slow_cold operating point was
 found with no nodeset, by ngspice's source stepping after both gmin steppings failed, as
 with the cell before. The energy is 0.08 to 0.10 pJ/bit above the cell before (0.4860 at
-slow and 0.4713 at slow_cold on 4 words, build/h2/d4_sl and build/h2/d4_sc, scratch copies
-of the bench's script that also write internal nodes; 0.5937 at typ in the earlier record):
+slow and 0.4713 at slow_cold on 4 words, from scratch copies
+of the bench's script that also write internal nodes, not kept; 0.5937 at typ in the earlier record):
 the two inverters of ckp's chain switch at 2 GHz and the four added in d's path with the
 data.
 
 ## The cell before (reset holding the TSPC flip-flops' dynamic nodes)
 
 Run on 2026-12-19 with `signoff sim signoff/obrix.toml deser --corner CORNER --samples 0`
-(typ, slow, fast; run folders build/me/deser_CORNER, scratch) and by hand at slow_cold
-(build/h6/so4_slow_cold, scratch).
+(typ, slow, fast; run folders scratch, not kept) and by hand at slow_cold
+(scratch folder, not kept).
 
 | corner | bits wrong | bits compared |
 |---|---|---|

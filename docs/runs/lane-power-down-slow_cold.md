@@ -5,12 +5,12 @@ hand on 2026-12-19 with the kit header of `benches/common/kit.sh header slow_col
 cells as docs/runs/lane-power-down-typ.md (cml_demux4 in its cascode version and bias from
 the working tree of that day, the other cells as committed before 09:08) and the same codes
 (data 18, edge 34, trims 32, boost 7), with DIV_SETTLE = 0.5 ns. Run folder
-build/h5/lane_slow_cold (scratch).
+scratch, not kept.
 
 The bench itself ended with exit status 1: its deserialiser bench (benches/deser/run.sh, run
 beside the lane for the energy share) found no operating point at slow_cold (gmin and source
 stepping failed), so the bench printed no figures. The figures below are the bench's own
-measurement commands run by hand on its waveforms (build/h5/figs.sh, the same arguments).
+measurement commands run by hand on its waveforms (by a scratch script, not kept, with the same arguments).
 
 | figure | value | row |
 |---|---|---|

@@ -8,7 +8,7 @@ cml_demux4 and bias from the working tree of that day (the reset demultiplexer i
 version with npn13G2 tail cascodes, since taken out, cells/cml_demux4.spice; the bias block
 with its new start-up, as committed later that day; its version committed before does not
 settle within 150 ns), every other cell as committed before 09:08. Codes: data clock 18, edge clock 34, trims 32, boost 7. Run folder
-build/h5/lane_typ_0845 (scratch, not kept in the repository).
+scratch, not kept in the repository.
 
 This run used DIV_SETTLE = 0.5 ns (bits compared from 4.2 ns of the run "run", 1.5 ns after
 the reset's release); the bench now waits 9.5 ns, from what this run showed.
@@ -30,7 +30,7 @@ The machine ran 10 to 15 other simulations at the same time (load average 10 to 
 cores); CPU seconds, not wall time, are the figure.
 
 Per-block supply currents (a 6 ns copy of the run "run" with a 0 V probe on each
-instance's vcc and vdd, build/h5/r2test_5e-12/power.cir, averaged over 4 to 6 ns, i.e. 1.3 to
+instance's vcc and vdd, a scratch deck power.cir, not kept, averaged over 4 to 6 ns, i.e. 1.3 to
 3.3 ns after the reset's release, so the demultiplexers are low):
 
 | block | vcc mA | vdd mA | mW | share |
@@ -58,7 +58,7 @@ bits and energy from 13.2 ns of the run "run", 10.5 ns after the reset's release
 steps 100 ps settling, 5 ps running), typ, schematic, kit header of
 `benches/common/kit.sh header typ`, every cell as committed at 09:08 that day (bias, rx_term,
 ctle, clk_buf, cml2cmos with their power-down states) except cml_demux4 from the working
-tree (reset, rppd tails). Run folder build/h5/lane_typ (scratch). The bench's own output:
+tree (reset, rppd tails). Run folder scratch, not kept. The bench's own output:
 
 | figure | value | row and limit |
 |---|---|---|
@@ -77,11 +77,11 @@ old figure counted its whole 22 ns run with its 5 ns of settling. Over the clock
 the cost is 2.62 CPU s a bit against 4.69 to 4.87 before, on a machine loaded with 10 to 15
 other simulations.
 
-The same bench run by scaffold/run.sh on the behavioural stand-ins (build/h5/scaffold):
+The same bench run by scaffold/run.sh on the behavioural stand-ins (scratch folder, not kept):
 0 of 272 bits wrong, eye 506.8 mV and 0.875 UI.
 
 Per-block supply currents of that final run (a 13.5 ns copy of its run "run" with a 0 V probe
-on each instance's vcc and vdd, build/h5/lane_typ/run/power.cir, averaged over 12.5 to
+on each instance's vcc and vdd, a scratch deck power.cir, not kept, averaged over 12.5 to
 13.5 ns, 9.8 to 10.8 ns after the reset's release, clocks and data running; typ):
 
 | block | vcc mA | vdd mA | mW | share of power |
