@@ -21,7 +21,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -60,6 +60,9 @@ test: tools model  ## the project's own tests (measurements, channel); last line
 lane: tools model  ## the whole transistor lane at CORNER, trained on the model (no mismatch samples): bits, errors, eye, energy
 	signoff sim signoff/obrix.toml lane --corner $(CORNER) --samples 0
 
+model-params: tools model  ## bench blocks at every corner (about 25 minutes on 4 cores); writes model/params/CORNER.params, which the lane trains on: commit them
+	bash benches/blocks/make_params.sh
+
 deser: tools     ## the deserialiser's transistor bench at CORNER
 	signoff sim signoff/obrix.toml deser --corner $(CORNER) --samples 0
 
@@ -70,7 +73,7 @@ plots: tools model plot-setup  ## remake the committed PNGs in docs/plots (after
 	$(PYTHON) benches/parts/plot_channel.py docs/plots/channel_loss.png
 	$(PYTHON) benches/lane/plot_eye.py $(PLOT_RUN) docs/plots/eye_ctle_slow_cold.png "slow_cold, schematic"
 	mkdir -p $(BUILD)/plots
-	$(BUILD)/bin/obrix-model run --params $(PLOT_RUN)/blocks/model.params \
+	$(BUILD)/bin/obrix-model run --params $(PLOT_RUN)/model.params \
 	  --trace $(BUILD)/plots/trace.csv --scan $(BUILD)/plots/scan.csv > $(BUILD)/plots/model.txt
 	$(PYTHON) model/plot.py trace $(BUILD)/plots/trace.csv docs/plots/training_trace.png
 	$(PYTHON) model/plot.py scan $(BUILD)/plots/scan.csv docs/plots/bathtub.png

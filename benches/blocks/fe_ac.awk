@@ -5,7 +5,7 @@
 # and one line "R ctl VP VN", the CTLE's output pins at the operating point (boost code 7).
 # Output: ctl_cm_v (their mean), ctle_boost_db (code 7: G8 - GDC), ctle_boost_db_bK, ctle_gdc_db_bK,
 # return_loss_db (the least over the codes of min(RLMIN, RL8)), return_loss_db_bK.
-# With -v only="CODES" (some of the codes, e.g. "7": the lane bench's training, BLOCKS_TRAIN)
+# With -v only="CODES" (some of the codes, e.g. "7", for a run by hand; bench blocks reads all eight)
 # exactly those codes are expected, and only ctle_boost_db (when 7 is among them, with ctl_cm_v)
 # and ctle_boost_db_bK, ctle_gdc_db_bK of those codes are printed: no return_loss_db, which is
 # the least over all eight codes.

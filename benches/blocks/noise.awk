@@ -6,8 +6,8 @@
 # Variable: slew (the sampler clock's slope at its rising crossing, V/s).
 # Output: noise_mv_rms (the largest over the eight codes), noise_mv_rms_bK, noise_mv_rms_100g
 # (the largest to 100 GHz), ck_noise_mv_rms, rj_clk_s_rms (ck noise / slew).
-# With -v only=CODE (the lane bench's training run of this script, BLOCKS_TRAIN: the front end
-# at the lane's boost code alone) only that code's lines are expected, and noise_mv_rms and
+# With -v only=CODE (the front end at one boost code, for a run by hand; bench blocks reads all
+# eight) only that code's lines are expected, and noise_mv_rms and
 # noise_mv_rms_100g are that code's (printed with noise_mv_rms_bCODE), not the largest of eight.
 # Exits non-zero on a missing, repeated or unexpected code, a missing clock line, a field that is not a
 # positive number, or no positive slew.

@@ -43,27 +43,19 @@
 # it), and the cells come from $SIGNOFF_NETLIST. Bench parts (transmitter, channel, I/Q
 # clocks) are benches/parts/. BLOCKS_JOBS ngspice processes run at once (1 to 4, each with
 # one thread; 1 unless set): signoff runs eight benches and corners at once on this machine,
-# so the bench as signoff runs it keeps to one process; the lane bench's training, the
-# longest chain of a whole run, sets 2 (benches/lane/run.sh). The cost of each deck is written
+# so the bench as signoff runs it keeps to one process (a run by hand may set more). The
+# cost of each deck is written
 # in WORK/cpu.txt and stated at each function.
 #
 # Operating points: every deck's comes from the power-down state, as the lane bench's does
 # (blocks_settle: an op with the bias block's en low, en rising in an 80 ns transient with
 # the clocks still, its last point as .nodeset of the deck with en high), one settle deck a
-# part (front end, interpolator, offset), the same at every corner
+# part (front end at boost 7, interpolator, offset), the same at every corner
 # (docs/notes/blocks-power-down-op.md).
 # Order (blocks_main): blocks_fe_ac first (its operating point gives the CTLE's output level
 # that the offset and interpolator decks hold), then blocks_offset, blocks_pi, blocks_pulse
 # and blocks_sat at once, then blocks_noise (it takes the clock's slew from blocks_pi),
 # blocks_params and blocks_model.
-# BLOCKS_TRAIN=1 (set by the lane bench only, for its training): the front end's AC and noise
-# decks at the lane's boost code 7 alone, since the model's training on them reads only
-# ctl_cm_v (from code 7's AC deck) and the noise at the code that the lane runs at; then
-# noise_mv_rms is code 7's and not the largest of the eight, and no ctle_boost_db_bK (K < 7) or
-# return_loss_db is printed. The pulses, interpolator, offsets and saturation are measured as
-# in the bench. It saves at slow about 14 of the 16 front-end decks whose operating points
-# need source stepping (35 to 100 CPU s each, build/me/blk_slow, cpu.txt). Signoff's bench
-# blocks never sets it.
 # By hand: SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D bash benches/blocks/run.sh, with
 # H from `benches/common/kit.sh header CORNER` and N the cells' subcircuits in one file.
 blocks_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -174,7 +166,8 @@ EOF
 # points from OUT: at slow that took the front end's eight AC decks from 573.5 to 21.9 CPU s
 # (every op source or gmin stepping before, none after) and the bench from a time-out at 60
 # minutes to 1793.6 CPU s (one process, schematic: docs/runs/op-cost.md); the interpolator's
-# and offset's transients, each after a change of code or input, still step.
+# transients, each after a change of code, still step (the offset searches start from their
+# own pre-level's operating point: blocks_offset).
 BLOCKS_EN_T=0.1e-9
 BLOCKS_SET_T=80e-9
 BLOCKS_SET_TMAX=100e-12
@@ -473,14 +466,12 @@ EOC
 # Zd = (v(pad_p) - v(pad_n)) / i into pad_p, on 20 points a decade from 10 MHz to 8 GHz and
 # at 8 GHz exactly; its least value over the band. ctle_boost_db is code 7's boost;
 # return_loss_db the least over the band and the eight codes (the CTLE's input capacitance
-# grows with the code). One deck a code (fe_ac_b0 .. fe_ac_b7), each from its own code's
-# settled state. Cost: 35 CPU s for all eight codes in one deck (slow, before the power-down
-# start); 9 CPU s in one deck and 9 for its settle deck (typ, docs/runs/blocks.md, the
-# bench's state before one deck a code); 2 to 3 CPU s a deck and 7 to 10 a settle deck (typ,
-# build/h11/fault/tree/run_typ).
+# grows with the code). One deck a code (fe_ac_b0 .. fe_ac_b7), each from boost 7's settled
+# state (below). Cost: 2 to 3 CPU s an AC deck and 15 for the settle deck fe_c7_pd, against
+# 108 for eight settle decks, one a code, in the same hour (typ, bench blocks whole, 2026-12-20,
+# docs/runs/blocks.md "Cheaper decks").
 blocks_fe_ac() {
-  local work=$1 codes="0 1 2 3 4 5 6 7" accodes
-  accodes=$codes; [ -n "${BLOCKS_TRAIN:-}" ] && accodes=7
+  local work=$1 codes="0 1 2 3 4 5 6 7"
   {
     echo "* pads: balanced AC port, 50 ohm a side, through 100 nF board capacitors"
     echo "vsp sp 0 dc 0 ac 0.5"
@@ -498,27 +489,26 @@ blocks_fe_ac() {
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
   blocks_deck "$work" fe_ac part_fe.spice
   cat "$work/fe_ac.body" >> "$work/fe_ac.cir"
-  # the operating points from the power-down state, one a boost code (fe_b0 .. fe_b7, shared
-  # by the decks on part_fe): from boost 7's state, the operating points at the other codes
-  # failed dynamic and true gmin stepping at slow and fell back to source stepping (a run of
-  # the bench at slow, docs/notes/blocks-power-down-op.md)
+  # the operating point from the power-down state at boost 7 alone (settle deck fe_c7_pd,
+  # state fe_b7), shared by every deck on part_fe at every boost code (AC, pulse, sat and
+  # noise decks). Before the HBT off rule (blocks_hbt_off) the other codes' operating points
+  # from boost 7's state failed gmin stepping at slow and fell back to source stepping
+  # (docs/notes/blocks-power-down-op.md), so each code had a settle deck of its own. With the
+  # rule, every op of the decks fe_ac_bK, noise_fe_bK and pulse_cK (K = 0 to 6) from fe_b7
+  # converged by plain Newton (no gmin or source stepping, no transient op; the pulse decks'
+  # ops 10 to 13 iterations) at typ, slow, slow_cold and fast, and gave the same figures as
+  # from each code's own settle deck: fe_ac.fig and the noise of every code equal to the
+  # printed digits, the pulse decks' operating points within 4 uV at every node
+  # (schematic, 2026-12-20, docs/runs/blocks.md "Cheaper decks"); that leaves out seven
+  # settle decks of about 15 CPU s each at every corner.
+  cp "$work/fe_ac.cir" "$work/fe_c7.cir"
+  blocks_settle "$work" fe_c7 fe_b7 || return 1
   local c i pids=() rc=0
+  # one deck a code, each from boost 7's settled state
   for c in $codes; do
-    local sedx=()
-    for i in 0 1 2; do
-      if (( (c >> i) & 1 )); then sedx+=(-e "s/^vboost$i boost$i 0 .*/vboost$i boost$i 0 {vdd}/"); else sedx+=(-e "s/^vboost$i boost$i 0 .*/vboost$i boost$i 0 0/"); fi
-    done
-    sed "${sedx[@]}" "$work/fe_ac.cir" > "$work/fe_c$c.cir"
-    blocks_settle "$work" "fe_c$c" "fe_b$c" & pids+=($!)
-  done
-  for i in "${pids[@]}"; do wait "$i" || rc=1; done
-  [ "$rc" = 0 ] || return 1
-  # one deck a code, each from its own code's settled state
-  pids=()
-  for c in $accodes; do
   cp "$work/fe_ac.cir" "$work/fe_ac_b$c.cir"
   {
-    echo ".include fe_b$c.nodeset"
+    echo ".include fe_b7.nodeset"
     echo ".control"
     blocks_boost_loop '  op
   let ivcc = i(vvcc)
@@ -552,11 +542,12 @@ blocks_fe_ac() {
   done
   for i in "${pids[@]}"; do wait "$i" || rc=1; done
   [ "$rc" = 0 ] || return 1
-  for c in $accodes; do cat "$work/fe_ac_b$c.log"; done | awk -v only="$([ "$accodes" = "0 1 2 3 4 5 6 7" ] || echo "$accodes")" -f "$blocks_root/benches/blocks/fe_ac.awk" > "$work/fe_ac.fig" || return 1
-  # each operating point must be its settled state: the vcc currents within 1 % (the largest
-  # change over the codes is printed)
-  for c in $accodes; do
-    blocks_ivcc_check "$work/fe_ac_b$c.log" "$work/fe_b$c.ivcc" || return 1
+  for c in $codes; do cat "$work/fe_ac_b$c.log"; done | awk -f "$blocks_root/benches/blocks/fe_ac.awk" > "$work/fe_ac.fig" || return 1
+  # each operating point must be the settled state of boost 7: the vcc currents within 1 %
+  # (the boost code moves the DC current by 0.0005 % at typ; the largest change over the
+  # codes is printed)
+  for c in $codes; do
+    blocks_ivcc_check "$work/fe_ac_b$c.log" "$work/fe_b7.ivcc" || return 1
   done | sort -k3,3g | tail -1 >> "$work/fe_ac.fig"
   [ "${PIPESTATUS[0]}" = 0 ] || return 1
 }
@@ -574,12 +565,21 @@ blocks_fe_ac() {
 # before the bit arrives; p = (v - v0) / 2 x 8 (docs/model.md "What the fields mean to the
 # model"). The output ctl_p - ctl_n is sampled every UI/16 (linearized) and the pulse file
 # keeps BLOCKS_PULSE_N samples from 6 UI before the code's peak (the same start for every
-# code: the earliest). Cost: 104 and 128 CPU s for the two decks of four codes (slow, before
-# the power-down start); 103 and 81 CPU s (typ, docs/runs/blocks.md).
+# code: the earliest). Largest step BLOCKS_PULSE_TMAX 2 ps. At 3 ps every code's pulse
+# agreed with it within 0.23 % of its peak at typ (code 4; 0.28 mV of the 131.5 mV excursion
+# at code 7) and 0.19 % at slow, with the same trained codes from the model at both corners,
+# but the model's figures moved (jtol_1mhz_uipp 0.71875 against 0.75 at typ, one step of the
+# model's search; model_margin_mv 185.9 against 186.9 at typ, 160.6 against 161.2 at slow:
+# the margin that the lane's model_agreement compares, 19.1 % at typ in the whole signoff run
+# on 81672c6 against its 20 %); at 4 ps the pulses moved by up to 0.58 % of the peak (code
+# 4, typ) and the model's trained data code by 2 (11 against 13). So 2 ps is kept, for 322
+# CPU s for the eight decks against 222 at 3 ps (typ, bench blocks whole, two runs at once;
+# schematic, 2026-12-20, docs/runs/blocks.md "Cheaper decks").
 BLOCKS_PULSE_T0=0.1e-9
 BLOCKS_PULSE_STOP=6.2e-9
 BLOCKS_PULSE_SCALE=8
 BLOCKS_PULSE_N=1024
+BLOCKS_PULSE_TMAX=2e-12
 
 blocks_pulse_deck() {
   local work=$1 name=$2 codes=$3 a
@@ -598,7 +598,7 @@ blocks_pulse_deck() {
     blocks_codes 7 0 16 32
     blocks_xlane
     echo ".option klu rshunt=1e10"
-    echo ".include fe_b$codes.lane.nodeset"
+    echo ".include fe_b7.lane.nodeset"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -614,7 +614,7 @@ foreach code $codes
     alter vboost\$b dc = \$&lv
     let cb = floor(cb/2)
   end
-  tran $dt $BLOCKS_PULSE_STOP 0 2p
+  tran $dt $BLOCKS_PULSE_STOP 0 $BLOCKS_PULSE_TMAX
   linearize v(xlane.ctl_p) v(xlane.ctl_n)
   let vo = v(xlane.ctl_p) - v(xlane.ctl_n)
   wrdata pulse_b\$code vo
@@ -695,10 +695,19 @@ EOC
 # 250 ps, and q is read at 360 ps (the slave holds it until the next rising edge). The
 # search runs after a run of 0s and after a run of 1s. The offset is docs/model.md's (the
 # sampler decides 1 when v_in + offset > 0): the negative of the two thresholds' mean. A
-# higher code must give a higher offset (docs/logic.md, CAL). Every transient's operating
-# point starts from off.nodeset, the power-down start (blocks_settle) of deck off_op, the same
-# part with its input at 0: from scratch, some pre-levels' operating points failed (slow,
-# schematic, 2026-12-19). Measured codes: BLOCKS_OFF_CODES, the two ends and the middle; the other 61
+# higher code must give a higher offset (docs/logic.md, CAL). Operating points: one deck a
+# search (a code and a pre-level, off_0 .. off_5), whose nine steps all have one operating
+# point (the input sits at the pre-level from 0 to 0.15 ns; only the PWL's later values
+# change). Deck off_K_op solves it once: the trim code set, the input at the pre-level, an op
+# from off.nodeset, the power-down start (blocks_settle) of deck off_op, the same part with
+# its input at 0 (from scratch, some pre-levels' operating points failed: slow, schematic,
+# 2026-12-19); its solution (an ascii raw, benches/lane/settled.awk as in blocks_settled, and
+# the HBT off rule of blocks_hbt_off) is the .nodeset (off_K_pre.nodeset) of the nine steps of
+# off_K. Each step's op then converges by plain Newton, where 45 of the 54 stepped by
+# dynamic gmin from off.nodeset (typ and slow); every threshold (the R offth lines) and
+# offset.fig equal to the printed digits against the nine ops from off.nodeset, at typ and at
+# slow (bench blocks whole, schematic, 2026-12-20, docs/runs/blocks.md "Cheaper decks").
+# Measured codes: BLOCKS_OFF_CODES, the two ends and the middle; the other 61
 # come from a straight line fitted to them (offset = a + k c, least squares;
 # benches/blocks/offset_fit.awk), since the DAC steers 2 (c - 32) equal units by design. How
 # far that line is from measured codes: the bench prints offset_fit_resid_max_mv (the three
@@ -706,15 +715,18 @@ EOC
 # at slow, lie within 1.72 mV of the line (code 56; -0.20 to +0.62 mV at the others; one
 # step of the line is 1.94 mV): docs/runs/blocks.md, schematic, 2026-12-19. Largest step
 # BLOCKS_OFF_TMAX 2 ps: at 5 ps code 0's threshold after a run of 0s moved by 0.39 mV, one
-# bisection step (69.34 against 68.95 mV, typ, build/h11/t2, decks offt5 and offt2) for 13 %
-# less CPU time, so 2 ps is kept. Cost: 23 to 40 CPU s a search of 9 steps, 189 CPU s for the
-# six, and 7 for the settle deck off_op_pd (typ, the run of docs/runs/blocks.md).
+# bisection step (69.34 against 68.95 mV, typ, scratch decks offt5 and offt2, not kept) for
+# 13 % less CPU time, so 2 ps is kept. Cost (typ, bench blocks whole before and after the
+# operating point a search, the two runs at once, 2026-12-20, docs/runs/blocks.md "Cheaper
+# decks"): 1.3 to 3.7 CPU s an op deck off_K_op, 36 to 39 a search of nine steps (now mostly
+# its nine 0.37 ns transients), 245 for the six with their ops, against 36 to 62 a search and
+# 315 for the six with nine ops each from off.nodeset; 8 to 11 for the settle deck off_op_pd.
 BLOCKS_OFF_CODES="0 32 63"
 BLOCKS_OFF_STEPS=9
 BLOCKS_OFF_TMAX=2e-12
 
 blocks_offset_deck() {
-  local work=$1 name=$2 codes=$3 pres=${4:--0.05 0.05} cm vdd
+  local work=$1 name=$2 code=$3 pre=$4 kind=$5 cm vdd
   cm=$(blocks_fig "$work/fe_ac.fig" ctl_cm_v)
   vdd=$(blocks_param vdd)
   blocks_deck "$work" "$name" part_off.spice
@@ -725,46 +737,57 @@ blocks_offset_deck() {
     blocks_codes 7 0 16 32
     blocks_xlane
     echo ".option klu rshunt=1e10"
-    [ "$name" != off_op ] || return 0
-    echo ".include off.nodeset"
+    [ "$kind" != settle ] || return 0
+    if [ "$kind" = op ]; then echo ".include off.nodeset"; else echo ".include ${name}_pre.nodeset"; fi
     cat <<EOC
 .control
-foreach code $codes
-  let cb = \$code
-  foreach b 0 1 2 3 4 5
-    let lv = (cb - 2*floor(cb/2))*$vdd
-    alter vtde\$b dc = \$&lv
-    let cb = floor(cb/2)
-  end
-  foreach pre $pres
-    let lo = -0.1
-    let hi = 0.1
-    let k = 0
-    while k < $BLOCKS_OFF_STEPS
-      let mid = (lo + hi)/2
-      let pp = $cm + \$pre/2
-      let pn = $cm - \$pre/2
-      let mp = $cm + mid/2
-      let mn = $cm - mid/2
-      alter @vdp[pwl] = [ 0 \$&pp 0.15e-9 \$&pp 0.16e-9 \$&mp ]
-      alter @vdn[pwl] = [ 0 \$&pn 0.15e-9 \$&pn 0.16e-9 \$&mn ]
-      tran 2p 0.37n 0 $BLOCKS_OFF_TMAX
-      let qd = v(xlane.sde_p) - v(xlane.sde_n)
-      let qv = 0
-      meas tran qv find qd at=0.36n
-      echo "R offstep \$code \$pre \$&mid \$&qv"
-      if qv > 0
-        let hi = mid
-      else
-        let lo = mid
-      end
-      destroy all
-      let k = k + 1
-    end
-    let th = 1000*(lo + hi)/2
-    echo "R offth \$code \$pre \$&th"
-  end
+let cb = $code
+foreach b 0 1 2 3 4 5
+  let lv = (cb - 2*floor(cb/2))*$vdd
+  alter vtde\$b dc = \$&lv
+  let cb = floor(cb/2)
 end
+let pp = $cm + $pre/2
+let pn = $cm - $pre/2
+EOC
+    if [ "$kind" = op ]; then
+      cat <<EOC
+alter @vdp[pwl] = [ 0 \$&pp 0.15e-9 \$&pp 0.16e-9 \$&pp ]
+alter @vdn[pwl] = [ 0 \$&pn 0.15e-9 \$&pn 0.16e-9 \$&pn ]
+set filetype=ascii
+option numdgt=10
+op
+write $name.raw
+.endc
+.end
+EOC
+      return 0
+    fi
+    cat <<EOC
+let lo = -0.1
+let hi = 0.1
+let k = 0
+while k < $BLOCKS_OFF_STEPS
+  let mid = (lo + hi)/2
+  let mp = $cm + mid/2
+  let mn = $cm - mid/2
+  alter @vdp[pwl] = [ 0 \$&pp 0.15e-9 \$&pp 0.16e-9 \$&mp ]
+  alter @vdn[pwl] = [ 0 \$&pn 0.15e-9 \$&pn 0.16e-9 \$&mn ]
+  tran 2p 0.37n 0 $BLOCKS_OFF_TMAX
+  let qd = v(xlane.sde_p) - v(xlane.sde_n)
+  let qv = 0
+  meas tran qv find qd at=0.36n
+  echo "R offstep $code $pre \$&mid \$&qv"
+  if qv > 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let k = k + 1
+end
+let th = 1000*(lo + hi)/2
+echo "R offth $code $pre \$&th"
 .endc
 .end
 EOC
@@ -772,18 +795,27 @@ EOC
 }
 
 blocks_offset() {
-  local work=$1 codes k pids=() i=0 part
+  local work=$1 k pids=() i=0 part
   blocks_part "$work/part_off.spice" "xterm|xctle|xcb[iqde]|xpi[de]|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" \
     "rhd_p ctl_p blk_dp 88;rhd_n ctl_n blk_dn 88;xckb ckd_p ckd_n cke_p cke_n bench_clocks vcm={vcc-0.19} vsw=0.26 tedge=35p tstart={blk_ckstart};cq1 sde_p vss 15.8f;cq2 sde_n vss 15.8f;cq3 sdo_p vss 15.8f;cq4 sdo_n vss 15.8f;cq5 see_p vss 15.8f;cq6 see_n vss 15.8f;cq7 seo_p vss 15.8f;cq8 seo_n vss 15.8f"
   sed -i '1i .global blk_dp blk_dn' "$work/part_off.spice"
-  blocks_offset_deck "$work" off_op ""
+  blocks_offset_deck "$work" off_op "" "" settle
   blocks_settle "$work" off_op off || return 1
-  # one deck a code and a search (after a run of 0s, after a run of 1s)
+  # one search a deck (a code, after a run of 0s or of 1s): first its operating point at its
+  # pre-level (deck off_K_op, from off.nodeset), whose solution is the .nodeset of the search.
+  # settled.awk takes a raw file's first vector for its scale: in an op's raw that is v(vcc)
+  # (the deck's first node), which the supply vvcc holds, so the .nodeset lacks only that node.
+  # The device list is the settle deck's (the same elements as every deck on part_off).
   local list=($BLOCKS_OFF_CODES) pre
   for ((k = 0; k < ${#list[@]}; k++)); do
     for pre in -0.05 0.05; do
-      blocks_offset_deck "$work" "off_$i" "${list[k]}" "$pre"
-      blocks_ng "$work" "off_$i" & pids+=($!)
+      ( blocks_offset_deck "$work" "off_${i}_op" "${list[k]}" "$pre" op
+        blocks_ng "$work" "off_${i}_op" || exit 1
+        blocks_settled "$work/off_${i}_op.raw" "$work/off_${i}_pre" \
+          || { echo "blocks: no state from deck off_${i}_op" >&2; exit 1; }
+        blocks_hbt_off "$work" off_op_pd.devices "off_${i}_pre" || exit 1
+        blocks_offset_deck "$work" "off_$i" "${list[k]}" "$pre" search
+        blocks_ng "$work" "off_$i" ) & pids+=($!)
       i=$((i + 1))
     done
   done
@@ -819,13 +851,12 @@ blocks_noise() {
   read -r f1 f2 <<< "$BLOCKS_NOISE_FE_BAND"
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
   local c pids=() codes="0 1 2 3 4 5 6 7"
-  [ -n "${BLOCKS_TRAIN:-}" ] && codes=7
   for c in $codes; do
   blocks_deck "$work" "noise_fe_b$c" part_fe.spice
   {
     grep -v '^\.option' "$work/fe_ac.body"
     echo ".option rshunt=1e10"
-    echo ".include fe_b$c.nodeset"
+    echo ".include fe_b7.nodeset"
     echo ".control"
     blocks_boost_loop "  noise v(xlane.ctl_p,xlane.ctl_n) vsp dec 20 $f1 $f2
   echo \"R noisefe \$code \$&onoise_total\"
@@ -854,7 +885,7 @@ blocks_noise() {
   blocks_ng "$work" noise_ck & pids+=($!)
   for c in "${pids[@]}"; do wait "$c" || return 1; done
   { for c in $codes; do cat "$work/noise_fe_b$c.log"; done; cat "$work/noise_ck.log"; } \
-    | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" -v only="${BLOCKS_TRAIN:+7}" \
+    | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" \
     -f "$blocks_root/benches/blocks/noise.awk" > "$work/noise.fig"
 }
 
@@ -884,6 +915,8 @@ blocks_params() {
   {
     echo "# Obrix model parameters, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}, written by benches/blocks/run.sh"
     echo "# from ngspice runs of the lane's blocks on transistors (schematic) at this corner; docs/model.md"
+    echo "# A generated file: its committed copies, model/params/CORNER.params, are this file as bench"
+    echo "# blocks writes it at each corner, copied by make model-params (benches/blocks/make_params.sh)."
     echo "format = 1"
     echo "ui_s = $BLOCKS_UI"
     grep -E '^pulse_(dt_s|t0_s|b[0-7]) = ' "$work/pulse.fig"
@@ -961,6 +994,12 @@ blocks_main() {
   echo "latency_ui = $BLOCKS_LATENCY_UI"
   awk '{ s += $2 } END { printf "blocks_cpu_s = %.1f\n", s }' "$work/cpu.txt"
   blocks_params "$work"
+  # The lane bench trains on the committed copy of this file (model/params/CORNER.params):
+  # params_changed_lines, the lines in which the two differ, is the figure of the project's row
+  # model_params_current (0: the lane's model has this run's parameters). A missing committed
+  # copy prints no figure (benches/blocks/params_current.awk says so), so the row fails.
+  awk -f "$blocks_root/benches/blocks/params_current.awk" "$work/model.params" \
+    "$blocks_root/model/params/${SIGNOFF_CORNER:-none}.params" || true
   blocks_model "$work" || exit 1
   cat "$work/model.fig"
 }

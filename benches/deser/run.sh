@@ -33,8 +33,21 @@
 #   which this bench takes for an error), and starts at gmin stepping.
 # Solver: KLU (.option klu), as the lane's and the blocks' decks: the same waveforms and
 #   energy as the default sparse solver at a third less CPU time (docs/runs/deser.md, "KLU");
-#   the time is then nine tenths device evaluation. The time step stays capped at .tran's
-#   20 ps (a 50 ps cap moved ckw's edges by 2 ps and was not kept).
+#   the time is then nine tenths device evaluation.
+# Time step: capped at 40 ps (.tran's fourth field); the print step stays 20 ps, so the
+#   written waveforms keep their 20 ps grid and the read instants are found as before. Every
+#   corner of the sources' linear edges (each clock edge's start and end, where the data
+#   edges also fall) is a breakpoint of ngspice, after which the steps start at a few ps, so
+#   the edges and the switching they start are resolved as with the 20 ps cap; the cap sets
+#   the steps between them. Against the 20 ps cap (schematic, the whole bench, 2026-12-20,
+#   run record "Deserialiser bench at the four corners", section "Step cap"): the same bits
+#   wrong (0 of 2048) and output levels (least distance from vdd/2 at a read 0.5994 V at typ,
+#   0.5694 V at slow_cold), energy +0.06 % at typ and -0.16 % at slow_cold, ckw's falling
+#   crossings (the read instants) within 0.6 ps, and 1014 and 932 CPU s against 1252 and
+#   1204 (a fifth less). ckw's rising crossings, which no figure uses, are 2.5 to 6 ps later.
+#   Not kept: a 50 ps cap (read instants 1.9 ps later), and the same edges from B sources'
+#   pwl(time), which set no breakpoints (a fifth fewer Newton iterations on 4 words, but read
+#   instants 1.3 ps later at slow_cold); slow and fast were not run with the 40 ps cap.
 # Loads: the level's own wire estimates, plus the logic's input, estimated at 2 fF on each
 #   data/edge output and 5 fF on ckw.
 # Check: at each falling edge of the level's ckw (the middle of the word for every group)
@@ -131,7 +144,7 @@ main() {
     for n in $(seq 0 63); do echo "cldata$n data$n 0 2f"; echo "cledge$n edge$n 0 2f"; done
     echo "clckw ckw 0 5f"
     echo ".option klu noopiter"
-    echo ".tran 20p ${tstop}p"
+    echo ".tran 20p ${tstop}p 0 40p"
     echo ".control"
     echo "run"
     echo "meas tran qvdd integ i(vvdd) from=${e_from}p to=${e_to}p"

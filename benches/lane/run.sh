@@ -49,12 +49,19 @@
 # below, the logic's calibration fails on the model, or a figure can't be measured.
 #
 # Codes. The lane runs with the codes that its logic finds on the model ("Training" in
-# main() below): bench blocks, the same script as the signoff bench of that name, measures
-# every block at this corner or sample and runs the model (model/, around the Verilated
-# logic), whose sequencer trims the four samplers by binary search with the input shorted
-# and whose loop trains the data and edge interpolator codes; the boost code is the
-# register's (7, the top code, for the channel's 15 dB at 8 GHz). For a mismatch sample the
-# samplers' offsets are first measured in this lane's own devices (the run "cal"). The
+# main() below): the model (model/, around the Verilated logic) runs on the parameter file of
+# this corner, model/params/CORNER.params (typ for a mismatch sample), whose sequencer trims
+# the four samplers by binary search with the input shorted and whose loop trains the data and
+# edge interpolator codes; the boost code is the register's (7, the top code, for the
+# channel's 15 dB at 8 GHz). That file is bench blocks' own parameter file at the corner,
+# committed by `make model-params` (benches/blocks/make_params.sh runs bench blocks through
+# signoff sim at each corner and copies it); bench blocks, which signoff runs at every corner
+# in the same run, prints params_changed_lines, the lines in which its fresh file differs from
+# the committed one, and the project's row model_params_current (signoff/obrix.toml) holds it
+# to 0. So the model takes its parameters from the block simulations of the same run at the
+# same corner, without the lane running them a second time (docs/notes/ci-cost.md). For a
+# mismatch sample the samplers' offsets are first measured in this lane's own devices (the
+# run "cal"). The
 # sampling margin: at the trained codes, the least distance from zero of the CTLE output
 # plus each data sampler's residual offset at its trained trim, signed by the sent bit, at
 # the data clock's own crossings: the model's prediction (model_margin_mv) against the
@@ -175,14 +182,21 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 # default, kept) takes smaller steps wherever the circuit's own edges need them. At 10 ps
 # the run stopped at typ 0.2 ns after the clocks started ("Timestep too small" in an
 # npn13G2 of a converter, after "The temperature limiting function received NaN"), which
-# the same deck passed at 5 ps (build/h5/r2test_5e-12). The bench
-# clocks are sinusoids (no corners, benches/parts/clocks.spice), so their steps too come
-# from the error control. TMAX_SETTLE: 100 ps while the lane settles with the clocks still.
+# the same deck passed at 5 ps. At 7, 8 and 10 ps the clocked run of the whole signoff run
+# on 81672c6 stopped again ("Timestep too small" in xlane.xcweo.xq6, a word-clock converter's
+# npn13G2, after the same NaN) 2.5 to 4.2 ns into the run at typ and fast (docs/notes/
+# ci-cost.md, attempt 10), so 5 ps stays. The bench clocks are sinusoids (no corners, benches/parts/clocks.spice), so their steps too come
+# from the error control. TMAX_SETTLE: 400 ps while the lane settles with the clocks still:
+# against 100 ps, the settle run's last point moved no node by more than 0.54 mV and the vcc
+# current by 0.11 % (typ; 0.50 mV at slow_cold), for 54 CPU s instead of 118 at typ (63 at
+# slow_cold); the run's operating point is solved from that point, which is only its start
+# (scratch reruns of the settle decks of the whole signoff run on 81672c6, 2026-12-20,
+# docs/notes/ci-cost.md, attempt 11).
 # TSTEP sets only the grid of the written waveforms (linearize), on which the bit and eye
 # measurements read crossings.
 TSTEP=1e-12
 TMAX=${OBRIX_TMAX:-5e-12}
-TMAX_SETTLE=100e-12
+TMAX_SETTLE=400e-12
 
 dir=$SIGNOFF_DIR
 mkdir -p "$dir"
@@ -360,26 +374,20 @@ if [ "${SIGNOFF_CORNER:-}" = typ ] && ! grep -q '_mismatch' "$SIGNOFF_HEADER"; t
       2> "$dir/deser/stderr.txt" || rc=$?; echo $rc > "$dir/deser/rc" ) &
   deser_pid=$!
 fi
-waitall() { [ -z "$deser_pid" ] || wait "$deser_pid" || true; [ -z "${blocks_pid:-}" ] || wait "$blocks_pid" || true; }
+waitall() { [ -z "$deser_pid" ] || wait "$deser_pid" || true; [ -z "${model_pid:-}" ] || wait "$model_pid" || true; }
 
-# ---- Training, part 1: bench blocks ----
-# The same script as the bench `blocks` (benches/blocks/run.sh) measures every block at this
-# corner or sample in $dir/blocks, writes the model's parameter file and runs the model,
-# whose logic calibrates the samplers and trains the loop (its codes in blocks/model.txt).
-# BLOCKS_TRAIN=1: the front end's AC and noise decks at the lane's boost code 7 alone, the
-# rest as in the bench (benches/blocks/run.sh says what that leaves out and why).
-# BLOCKS_JOBS=2: two of its ngspice processes at once (the bench as signoff runs it keeps to
-# one): the lane is the longest chain of a whole signoff run (its training, then its settle
-# and clocked runs, one after the other), so its training takes a second core where the
-# eight runs that signoff starts at once leave one (docs/notes/ci-cost.md, attempt 9).
-# The settle runs wait for it: each holds the codes of the run it settles for.
+# ---- Training, part 1: the model on this corner's parameter file ----
+# model/params/CORNER.params (the header says how it is made and checked): copied into the
+# run folder as model.params, so that the run keeps what it trained on, then the model, whose
+# logic calibrates the samplers and trains the loop (its codes in model.txt). About 40 CPU s.
 train=1; [ -n "$CODE_DATA" ] && train=
-blocks_pid=
+model_pid=
 if [ -n "$train" ]; then
-  mkdir -p blocks
-  ( cd "$root"; rc=0; BLOCKS_JOBS=2 BLOCKS_TRAIN=1 SIGNOFF_DIR=$dir/blocks bash benches/blocks/run.sh > "$dir/blocks/figures.txt" \
-      2> "$dir/blocks/stderr.txt" || rc=$?; echo $rc > "$dir/blocks/rc" ) &
-  blocks_pid=$!
+  params_src=$root/model/params/${SIGNOFF_CORNER:?}.params
+  [ -s "$params_src" ] || { echo "lane: no parameter file $params_src for corner $SIGNOFF_CORNER (make model-params)" >&2; exit 2; }
+  cp "$params_src" model.params
+  ( rc=0; "$root/build/bin/obrix-model" run --params model.params > model.txt 2> model.err || rc=$?; echo $rc > model.rc ) &
+  model_pid=$!
 fi
 
 # spice DECK LOG: run one deck and check its log; its CPU seconds go to a line of cpu.txt
@@ -402,20 +410,22 @@ mfig() { awk -v k="$2" '$1 == k && $2 == "=" { print $3; n++ } END { if (n != 1)
   || { echo "lane: no single '$2' in $1" >&2; return 1; }; }
 ncal=0
 if [ -n "$train" ]; then
-  wait "$blocks_pid" || true; blocks_pid=
-  [ "$(cat blocks/rc)" = 0 ] || { echo "lane: bench blocks failed; see $dir/blocks/stderr.txt" >&2
-    tail -20 blocks/stderr.txt >&2; waitall; exit 1; }
-  model_out=blocks/model.txt
+  wait "$model_pid" || true; model_pid=
+  [ "$(cat model.rc)" = 0 ] || { echo "lane: the model failed on model.params; see $dir/model.err" >&2
+    tail -20 model.err >&2; waitall; exit 1; }
+  model_out=model.txt
   # ---- Training, part 2 (mismatch samples only): the samplers' offsets in this lane ----
-  # A mismatch sample's devices draw their mismatch in the order of the deck's elements, so
-  # the block decks' samplers are not this lane's. The run "cal" is this lane's deck (the
+  # The parameter file is the nominal corner's (bench blocks draws no mismatch), so its
+  # offset curves are not this lane's samplers'; nor would a block deck's be with the kit's
+  # mismatch, since a sample's devices draw their mismatch in the order of the deck's
+  # elements. The other blocks' figures stay the nominal ones. The run "cal" is this lane's deck (the
   # same elements as the runs "settle" and "run"; only the sources' values differ) with the
   # input shorted (cal high) and the four trims stepping together through codes CAL_LO to
   # CAL_HI, two clock periods a code, from T_CAL0, once the clocks run. The code from which
   # each sampler decides 1 gives its offset to half a trim step (benches/lane/calscan.awk);
-  # the nominal sampler's curve from bench blocks, shifted to cross zero there, stands for
+  # the nominal sampler's curve of the parameter file, shifted to cross zero there, stands for
   # the sample's. The model then trains again on those curves. The scan reads the samplers'
-  # outputs directly; its data clock is the nominal corner's trained code. At a corner
+  # outputs directly; its data clock is the code trained on the nominal file. At a corner
   # without mismatch the four samplers are the nominal one and this run is not needed.
   if grep -q '_mismatch' "$SIGNOFF_HEADER"; then
     CAL_LO=8 CAL_HI=56 T_STEP=250e-12
@@ -443,7 +453,7 @@ EOF
     awk -v mode=flips -v lo=$CAL_LO -v hi=$CAL_HI -v t0="$T_CAL0" -v step="$T_STEP" \
       -f "$root/benches/lane/calscan.awk" cal.txt > cal_flips.txt \
       || { echo "lane: the calibration scan failed; see $dir/cal.txt" >&2; waitall; exit 1; }
-    awk -v mode=shift -v flips=cal_flips.txt -f "$root/benches/lane/calscan.awk" blocks/model.params > model_cal.params \
+    awk -v mode=shift -v flips=cal_flips.txt -f "$root/benches/lane/calscan.awk" model.params > model_cal.params \
       || { echo "lane: the sample's offset curves could not be written" >&2; waitall; exit 1; }
     "$root/build/bin/obrix-model" run --params model_cal.params > model_cal.txt 2> model_cal.err \
       || { echo "lane: the model failed on model_cal.params; see $dir/model_cal.err" >&2; waitall; exit 1; }

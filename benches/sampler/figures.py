@@ -1,34 +1,47 @@
 #!/usr/bin/env python3
-"""Figures of the sampler bench from its ngspice log.
+"""Figures of the sampler bench from its ngspice logs.
 
-Reads the "SAMPLER ..." lines that benches/sampler/run.sh's deck echoes and prints, as
-"name = number": offset_after_trim_mv, trim_up_mv, trim_down_mv, raw_offset_mv,
-trim_code, cal_fail, offset_at_0_mv, offset_at_63_mv, hysteresis_after_trim_mv,
-weak_decisions (decisions read under 50 mV) and retried_steps (bisection transients that
-stopped short and were run again with a 1 ps step, and a search whose first operating
-point was not found and was started again from 1 mV of input).
+    figures.py [--found-only] SEARCH_LOG STATE_LOG [STATE_LOG ...]
 
-vos is the input-referred offset: the sampler decides 1 when (d_p - d_n) + vos > 0.
+Reads the "SAMPLER ..." lines that benches/sampler/run.sh's decks echo: SEARCH_LOG is the
+search session's (the trim search's six steps, the found code, its count of failed measures
+and weak decisions, and the states of the offset steps that it solved, "SAMPLER state N
+which W code C pre P"), and each STATE_LOG the session of one state's bisection, in the
+order of those state lines ("SAMPLER threshold which W code C pre P th_mv T edge E", its own
+counts). Prints, as "name = number": offset_after_trim_mv, trim_up_mv, trim_down_mv,
+raw_offset_mv, trim_code, cal_fail, offset_at_0_mv, offset_at_63_mv,
+hysteresis_after_trim_mv, weak_decisions (decisions read under 50 mV, every session) and
+retried_steps (bisection transients that stopped short and were run again with a 1 ps
+step, and a search whose first operating point was not found and was started again from
+1 mV of input).
+
+vos is the input-referred offset: the sampler decides 1 when (d_p - d_n) + vos > 0. At each
+code the threshold after a run of zeros (pre -0.15) and the one after a run of ones (pre
++0.15) give vos = -(th_zeros + th_ones) / 2 and the hysteresis (th_zeros - th_ones) / 2.
 trim_up_mv = vos(63) - vos(32); trim_down_mv = |vos(0) - vos(32)|.
 
-With --found-only (a mismatch sample's run, whose deck measures the offset at the found code
+With --found-only (a mismatch sample's run, whose decks measure the offset at the found code
 alone) only offset_after_trim_mv, trim_code, cal_fail, hysteresis_after_trim_mv,
-weak_decisions and retried_steps are printed, and an offset at another code is an error.
+weak_decisions and retried_steps are printed, and a state at another code is an error.
 
-Fails (exit 1, a message on stderr) when the log lacks the closing line, any of the six
-search steps or the four offsets, when a step's trial code or kept code does not follow
-the binary search of docs/logic.md, when a measure failed, or when a bisection ended at
-the edge of its range (the threshold lies outside it).
+Fails (exit 1, a message on stderr) when a log lacks its closing line, when the search log
+lacks any of the six search steps or when a step's trial code or kept code does not follow
+the binary search of docs/logic.md, when the states solved are not both presets at each
+code that the run measures, when the state logs are not one a state in the same order with
+one threshold each at that state, when a measure failed, or when a bisection ended at the
+edge of its range (the threshold lies outside it).
 """
 import re
 import sys
 
 STEP = re.compile(r"^SAMPLER search weight (\d+) trial (\S+) ones (\S+) (kept|cleared)\s*$")
 CODE = re.compile(r"^SAMPLER code (\S+)\s*$")
-OFFS = re.compile(r"^SAMPLER offset (\S+) code (\S+) vos_mv (\S+) hysteresis_mv (\S+) edge (\S+)\s*$")
+STATE = re.compile(r"^SAMPLER state (\S+) which (\S+) code (\S+) pre (\S+)\s*$")
+THRESH = re.compile(r"^SAMPLER threshold which (\S+) code (\S+) pre (\S+) th_mv (\S+) edge (\S+)\s*$")
 RETRY = re.compile(r"^SAMPLER retry code (\S+) pre (\S+) vid (\S+)\s*$")
 FAIL = re.compile(r"^SAMPLER failed_measures (\S+) weak_decisions (\S+)\s*$")
 WEIGHTS = [32, 16, 8, 4, 2, 1]
+PRESETS = (-0.15, 0.15)
 
 
 class BenchError(Exception):
@@ -55,8 +68,24 @@ def as_float(text, what):
     return value
 
 
-def parse(lines, ndec=8, found_only=False):
-    steps, codes, offsets, fails, done, retries = [], [], {}, [], False, 0
+def as_pre(text, what):
+    value = as_float(text, what)
+    for p in PRESETS:
+        if abs(value - p) < 1e-9:
+            return p
+    raise BenchError(f"{what}: {text} is not a preset of the bench ({PRESETS})")
+
+
+def counts(fails, where):
+    if len(fails) != 1:
+        raise BenchError(f"{where}: {len(fails)} counts of failed measures, not one")
+    if fails[0][0] != 0:
+        raise BenchError(f"{where}: {fails[0][0]:g} measures failed")
+    return fails[0][1]
+
+
+def parse_search(lines, ndec):
+    steps, codes, states, fails, done, retries = [], [], [], [], False, 0
     for raw in lines:
         line = raw.strip()
         if not line.startswith("SAMPLER"):
@@ -67,24 +96,18 @@ def parse(lines, ndec=8, found_only=False):
             steps.append((int(m[1]), as_int(m[2], "trial code"), as_int(m[3], "ones"), m[4]))
         elif m := CODE.match(line):
             codes.append(as_int(m[1], "code"))
-        elif m := OFFS.match(line):
-            which = as_int(m[1], "offset code label")
-            if which in offsets:
-                raise BenchError(f"offset at {which} printed twice")
-            offsets[which] = (as_int(m[2], "offset code"), as_float(m[3], "vos_mv"),
-                              as_float(m[5], "edge"), as_float(m[4], "hysteresis_mv"))
-        elif RETRY.match(line) or line == "SAMPLER search start retried":
+        elif m := STATE.match(line):
+            states.append((as_int(m[1], "state number"), as_int(m[2], "state's code label"),
+                           as_int(m[3], "state's code"), as_pre(m[4], "state's preset")))
+        elif line == "SAMPLER search start retried":
             retries += 1
         elif m := FAIL.match(line):
             fails.append((as_float(m[1], "failed measures"), as_float(m[2], "weak decisions")))
         else:
-            raise BenchError(f"unreadable line: {line}")
+            raise BenchError(f"search log: unreadable line: {line}")
     if not done:
-        raise BenchError("the deck did not reach its end (no 'SAMPLER done')")
-    if len(fails) != 1:
-        raise BenchError("no count of failed measures")
-    if fails[0][0] != 0:
-        raise BenchError(f"{fails[0][0]:g} measures failed")
+        raise BenchError("the search deck did not reach its end (no 'SAMPLER done')")
+    weak = counts(fails, "search log")
     if [s[0] for s in steps] != WEIGHTS:
         raise BenchError(f"the search steps are {[s[0] for s in steps]}, not {WEIGHTS}")
     kept = 0
@@ -100,28 +123,74 @@ def parse(lines, ndec=8, found_only=False):
             kept = trial
     if codes != [kept]:
         raise BenchError(f"the deck's code {codes} is not the search's {kept}")
+    return steps, kept, states, weak, retries
+
+
+def parse_state(lines, where):
+    thresholds, fails, done, retries = [], [], False, 0
+    for raw in lines:
+        line = raw.strip()
+        if not line.startswith("SAMPLER"):
+            continue
+        if line == "SAMPLER done":
+            done = True
+        elif m := THRESH.match(line):
+            thresholds.append((as_int(m[1], "threshold's code label"), as_int(m[2], "threshold's code"),
+                               as_pre(m[3], "threshold's preset"), as_float(m[4], "th_mv"),
+                               as_float(m[5], "edge")))
+        elif RETRY.match(line):
+            retries += 1
+        elif m := FAIL.match(line):
+            fails.append((as_float(m[1], "failed measures"), as_float(m[2], "weak decisions")))
+        else:
+            raise BenchError(f"{where}: unreadable line: {line}")
+    if not done:
+        raise BenchError(f"{where}: the deck did not reach its end (no 'SAMPLER done')")
+    weak = counts(fails, where)
+    if len(thresholds) != 1:
+        raise BenchError(f"{where}: {len(thresholds)} thresholds, not one")
+    return thresholds[0], weak, retries
+
+
+def parse(logs, ndec=8, found_only=False):
+    """Figures from the logs: logs[0] the search session's lines, logs[1:] each state
+    session's, in the order of the search log's state lines."""
+    if not logs:
+        raise BenchError("no logs")
+    steps, kept, states, weak, retries = parse_search(logs[0], ndec)
     wanted = ((-1, kept),) if found_only else ((-1, kept), (32, 32), (63, 63), (0, 0))
-    extra = sorted(set(offsets) - {w for w, _ in wanted})
-    if extra:
-        raise BenchError(f"offsets measured at {extra}, which this run does not measure")
-    for which, code in wanted:
-        if which not in offsets:
-            raise BenchError(f"no offset measured at {'the found code' if which < 0 else which}")
-        if offsets[which][0] != code:
-            raise BenchError(f"offset {which}: measured at code {offsets[which][0]}, not {code}")
-        if offsets[which][2] != 0:
-            raise BenchError(f"offset at code {code}: the bisection ended at its range's edge")
+    expect = [(which, code, pre) for which, code in wanted for pre in PRESETS]
+    if [s[0] for s in states] != list(range(1, len(states) + 1)):
+        raise BenchError(f"the states are numbered {[s[0] for s in states]}, not 1 to {len(states)}")
+    if sorted(s[1:] for s in states) != sorted(expect):
+        extra = sorted(set(s[1:] for s in states) - set(expect))
+        raise BenchError(f"the search session solved the states {[s[1:] for s in states]}, not "
+                         f"{expect}" + (f" (not measured in this run: {extra})" if extra else ""))
+    if len(logs) - 1 != len(states):
+        raise BenchError(f"{len(logs) - 1} state logs for {len(states)} states")
+    th = {}
+    for (n, which, code, pre), lines in zip(states, logs[1:]):
+        (twhich, tcode, tpre, thmv, edge), w, r = parse_state(lines, f"state {n} log")
+        if (twhich, tcode, tpre) != (which, code, pre):
+            raise BenchError(f"state {n} log: threshold at which {twhich} code {tcode} pre {tpre}, "
+                             f"not the state's which {which} code {code} pre {pre}")
+        if edge != 0:
+            raise BenchError(f"offset at code {code} (pre {pre}): the bisection ended at its range's edge")
+        th[(which, pre)] = thmv
+        weak += w
+        retries += r
+    vos = {w: -(th[(w, PRESETS[0])] + th[(w, PRESETS[1])]) / 2 for w, _ in wanted}
+    hys = {w: (th[(w, PRESETS[0])] - th[(w, PRESETS[1])]) / 2 for w, _ in wanted}
     last = steps[-1]
     cal_fail = int((kept == 63 and last[2] <= ndec - last[2]) or
                    (kept == 0 and last[2] > ndec - last[2]))
-    vos = {w: offsets[w][1] for w in offsets}
     if found_only:
         return {
             "offset_after_trim_mv": abs(vos[-1]),
             "trim_code": kept,
             "cal_fail": cal_fail,
-            "hysteresis_after_trim_mv": offsets[-1][3],
-            "weak_decisions": fails[0][1],
+            "hysteresis_after_trim_mv": hys[-1],
+            "weak_decisions": weak,
             "retried_steps": retries,
         }
     return {
@@ -133,27 +202,31 @@ def parse(lines, ndec=8, found_only=False):
         "cal_fail": cal_fail,
         "offset_at_0_mv": vos[0],
         "offset_at_63_mv": vos[63],
-        "hysteresis_after_trim_mv": offsets[-1][3],
-        "weak_decisions": fails[0][1],
+        "hysteresis_after_trim_mv": hys[-1],
+        "weak_decisions": weak,
         "retried_steps": retries,
     }
 
 
 def main(argv):
-    found_only = len(argv) == 3 and argv[1] == "--found-only"
+    args = argv[1:]
+    found_only = bool(args) and args[0] == "--found-only"
     if found_only:
-        argv = [argv[0], argv[2]]
-    if len(argv) != 2:
-        print("usage: figures.py [--found-only] SAMPLER_LOG", file=sys.stderr)
+        args = args[1:]
+    if len(args) < 2 or any(a.startswith("--") for a in args):
+        print("usage: figures.py [--found-only] SEARCH_LOG STATE_LOG [STATE_LOG ...]", file=sys.stderr)
         return 2
     try:
-        with open(argv[1], errors="replace") as f:
-            figures = parse(f, found_only=found_only)
+        logs = []
+        for path in args:
+            with open(path, errors="replace") as f:
+                logs.append(f.read().splitlines())
+        figures = parse(logs, found_only=found_only)
     except OSError as e:
         print(f"sampler figures: {e}", file=sys.stderr)
         return 1
     except BenchError as e:
-        print(f"sampler figures: {argv[1]}: {e}", file=sys.stderr)
+        print(f"sampler figures: {e}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if isinstance(value, float):

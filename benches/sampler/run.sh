@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # Bench `sampler`: one cml_sampler with the kit's mismatch, its offset trimmed by the
-# sequencer's binary search and the offset left after trim measured, in ONE ngspice
-# session (the mismatch draw is the same for every step of a sample).
+# sequencer's binary search and the offset left after trim measured: the search in one
+# ngspice session, each bisection of the offset in a session of its own from the state
+# that the first one solved, every session the same deck with the same seed, so the
+# mismatch draw is the same for every step of a sample (checked in each run, below).
 #
 # Run by signoff as a command bench (signoff/obrix.toml) once for each corner and each
 # mismatch sample: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR
@@ -24,7 +26,8 @@
 # where vos is the input-referred offset in the sense of the model's parameter file: the
 # sampler decides 1 when (d_p - d_n) + vos > 0, so vos is minus the input at which the
 # decisions flip. It exits non-zero when ngspice fails, a measure fails, a bisection ends
-# at the edge of its range, or a figure is missing (benches/sampler/figures.py).
+# at the edge of its range, a figure is missing (benches/sampler/figures.py), or a state
+# session's elements or operating point are not the search session's (Sessions, below).
 #
 # By hand:  benches/sampler/run.sh CORNER RUNDIR [SEED]   (kit sections of
 #           benches/common/kit.sh, cells from cells/; SEED turns on mismatch)
@@ -59,7 +62,7 @@
 # settled then and holds until the next crossing). The clock's rising crossings fall at
 # k x 125 ps from the start of each transient.
 #
-# The procedure (one session, so the mismatch draw is the same throughout):
+# The procedure (the mismatch draw is the same throughout: see "Sessions" below):
 #   1. trim search, as docs/logic.md (Sequence, CAL) and as the lane's calibration runs
 #      it: ONE continuous transient from the operating point at code 32 with the input at
 #      zero; 16 clock periods pass; then six steps, each paused and changed in place
@@ -69,7 +72,11 @@
 #      zero, and the bit is cleared; otherwise (a tie included) it is kept. The operating
 #      point at zero input is that of half-clocked latches and has several solutions; if
 #      Newton's iteration finds none, the transient starts again with 1 mV of input for
-#      its first 20 ps, which picks one.
+#      its first 20 ps, which picks one (counted in retried_steps; no run of 2026-12-20
+#      at typ or slow needed it: the line "doAnalyses: Too many iterations without
+#      convergence" that the log shows at the first pause is the message of the
+#      operating point's first Newton try, which dynamic gmin stepping then solved, left
+#      by ngspice and printed with the pause; the search is not started again).
 #   2. the offset vos at the found code, then (the nominal run only; a mismatch sample
 #      stops after the found code, whose offset is the one its row judges) at codes 32, 63
 #      and 0, by bisection of the
@@ -86,9 +93,43 @@
 #      more with a 1 ps step (counted as retried_steps); a second failure fails the run
 #      (docs/notes/cml_sampler-bench-history.md says why the search and the offsets are
 #      measured these two ways).
-#   Cost: 144 CPU s for the nominal run at typ (docs/notes/ci-cost.md, attempt 7), a
-#   mismatch sample about a third of that (signoff runs 8 samples and the nominal).
-#
+# Sessions. The steps of one bisection (one code, one preset) are one circuit state at
+#   their operating point: their input sources differ only from 430 ps on. Each such
+#   state is solved once, by the search session after its search (sampler.spice: an `op`
+#   at the state's code and preset, written as the ascii raw file stateN.raw; two states
+#   in a mismatch sample, eight in the nominal run), and each state's bisection runs in a
+#   session of its own (stateN.spice): the same deck (bench.spice, the same elements in
+#   the same order, the same header and so the same seed) with that state as its .nodeset
+#   (benches/lane/settled.awk) and the npn13G2 whose .nodeset Vbe is under their tVcrit
+#   started off (benches/common/hbt_off.awk, mode rule, as bench blocks starts its
+#   operating points). Each step's operating point then takes about 8 Newton iterations
+#   in place of about 400 ending in dynamic gmin stepping, and the steps' transients save
+#   q alone (in one session the search's `delete all` had removed the deck's .save, so
+#   every bisection transient kept all 807 vectors). Checks in every run, each failing the
+#   run: each state session's flattened listing (`listing e`, which holds every device's
+#   drawn mismatch values) equals the search session's line for line but for the .nodeset
+#   lines and the .end line's number; and each state session first solves its state once
+#   more, and benches/sampler/same_state.py compares that operating point with the search
+#   session's on every node voltage, within twice ngspice's convergence tolerance (1e-3 of
+#   the value plus 1e-6 V: the two start from different points). Those operating points
+#   came within 0.57 of one tolerance at typ, 0.12 at slow and 0.68 at slow_cold (the
+#   nominal run and samples 1 and 2 at each), while sample 2's seed in sample 1's deck (a
+#   scratch deck by hand at typ, not kept) put 231 of 794 node voltages beyond one
+#   tolerance, one 423 times over.
+#   Check of the change against the bench in one session (this script as in commit
+#   710c37d), schematic, 2026-12-20, `signoff sim signoff/obrix.toml sampler --corner typ
+#   --samples 2 -j 2` and `... --corner slow --samples 0 -j 1` on each: every printed
+#   figure equal (not only within a bisection step), and every one of the 102 bisection
+#   decisions at typ and 70 at slow the same, q at the read within 0.6 mV of the
+#   one-session bench's.
+#   Cost (user CPU s, schematic, 2026-12-20, on a machine shared with other runs, which
+#   moves a run's figure by up to a fifth): side by side, the script of 710c37d and this
+#   one started at once by hand (`bash benches/sampler/run.sh CORNER DIR [SEED]`), the
+#   nominal run at typ 103 and 81, again 131 and 101; at slow 171 and 96; seeds 1 and 2
+#   at typ 33 and 27.5, 29 and 25; every run with the same figures. Through signoff, the
+#   typ command above 201 with the old script, 136 to 168 in three runs of this one.
+#   What is left is transient time: in a sample the trim search's transient about 10 s,
+#   each state session about 7 (0.8 of them loading the deck, 0.75 a step).
 # Recipe for the lane bench (each of its four samplers trimmed in its own ngspice
 # session, the samplers in place in levels/lane.spice):
 #   - input short: the lane's `cal` pin at vdd (rx_term shorts the pads) with the bench
@@ -228,13 +269,23 @@ count_block="  let qdv = v(q_p) - v(q_n)
   let zeros = $NDEC - ones
   let kn = \$kidx + $((NDEC + 2))
   set kidx = \"\$&kn\""
+# Sets the six trim pins to the code held in \$c (LSB first, vdd for a 1), as the
+# logic drives them; used at every place that changes the code.
+code_pins_block="  foreach p 0 1 2 3 4 5
+    let lvl = (\$c - 2 * floor(\$c / 2)) * \$vddv
+    alter vt\$p dc = \$&lvl
+    let cn = floor(\$c / 2)
+    set c = \"\$&cn\"
+  end"
 # Runs the step: pause at the end of its last decision's read, then count.
 run_block="  let te = (\$kidx + $((NDEC + 2))) * $T + 110e-12
   delete all
   stop when time > \$&te
   resume"
 
-cat > sampler.spice <<EOF
+# The bench's circuit, the same text in every session of the run: the search session and
+# each state session include it unchanged, so that each draws the same mismatch (Sessions).
+cat > bench.spice <<EOF
 sampler bench: offset trim search and offset after trim, one sample
 .include $header
 .include $netlist
@@ -278,6 +329,10 @@ CWQP q_p 0 20f
 CWQN q_n 0 20f
 XL q_p q_n id0 vcc vdd 0 sampler_demux_in
 .save v(q_p) v(q_n)
+EOF
+
+# The search session: the trim search, then each state of the offset steps solved once.
+{ cat bench.spice; cat <<EOF
 .control
 set noaskquit
 option rshunt=1e10
@@ -311,12 +366,7 @@ foreach w 32 16 8 4 2 1
   let tr = \$kept + \$w
   set trial = "\$&tr"
   set c = \$trial
-  foreach p 0 1 2 3 4 5
-    let lvl = (\$c - 2 * floor(\$c / 2)) * \$vddv
-    alter vt\$p dc = \$&lvl
-    let cn = floor(\$c / 2)
-    set c = "\$&cn"
-  end
+$code_pins_block
 $run_block
 $count_block
   if ones > zeros
@@ -327,9 +377,15 @@ $count_block
   end
 end
 echo "SAMPLER code \$kept"
-* 2. the offset by bisection of the input: at the found code (-1), then 32, 63, 0; at each
-*    code twice, after a long run of zeros (pre -150 mV) and of ones (pre +150 mV)
+echo "SAMPLER failed_measures \$nfail weak_decisions \$weak"
+* 2. the states of the offset steps (Sessions, above): at the found code (-1), then 32, 63,
+*    0, each after a long run of zeros (pre -150 mV) and of ones (pre +150 mV); one op a
+*    state, every vector written (ascii raw) for the .nodeset of the state's own session
 delete all
+save all
+set filetype=ascii
+listing e > sampler.devices
+set ns = 0
 foreach which $OFFSET_AT
   if \$which < 0
     set code = \$kept
@@ -337,94 +393,149 @@ foreach which $OFFSET_AT
     set code = \$which
   end
   set c = \$code
-  foreach p 0 1 2 3 4 5
-    let lvl = (\$c - 2 * floor(\$c / 2)) * \$vddv
-    alter vt\$p dc = \$&lvl
-    let cn = floor(\$c / 2)
-    set c = "\$&cn"
-  end
-  if \$which < 0
-    set vr = $VRANGEF
-    set ks = ( $(seq -s ' ' 1 $NBISF) )
-  else
-    set vr = $VRANGE
-    set ks = ( $(seq -s ' ' 1 $NBIS) )
-  end
+$code_pins_block
   foreach pre -0.15 0.15
-    set lo = -\$vr
-    set hi = \$vr
-    foreach k \$ks
-      let mid = (\$lo + \$hi) / 2
-      set midv = "\$&mid"
-      let pp = \$vcmv + \$pre / 2
-      let pn = \$vcmv - \$pre / 2
-      let xp = \$vcmv + mid / 2
-      let xn = \$vcmv - mid / 2
-      alter @vdp[pwl] = [ 0 \$&pp $TSW1 \$&pp $TSW2 \$&xp ]
-      alter @vdn[pwl] = [ 0 \$&pn $TSW1 \$&pn $TSW2 \$&xn ]
-      tran $TSTEP2 $TREAD2
-      let qdv = v(q_p) - v(q_n)
-      let qk = 99
-      meas tran qk find qdv at=$TREAD
-      if qk = 99
-*       the transient stopped short (the kit's npn13G2 can end a transient with
-*       "timestep too small"): the same step once more with a 1 ps time step
-        destroy all
-        tran 1p $TREAD2
-        let qdv = v(q_p) - v(q_n)
-        let qk = 99
-        meas tran qk find qdv at=$TREAD
-        echo "SAMPLER retry code \$code pre \$pre vid \$midv"
-      end
-      let nf = \$nfail
-      let wk = \$weak
-      if qk = 99
-        let nf = nf + 1
-      end
-      if abs(qk) < 0.05
-        let wk = wk + 1
-      end
-      set nfail = "\$&nf"
-      set weak = "\$&wk"
-      if qk > 0
-        set hi = \$midv
-      else
-        set lo = \$midv
-      end
-      destroy all
-    end
-    let th = (\$lo + \$hi) / 2
-    let edge = ((\$lo + \$vr) lt 1e-9) + ((\$vr - \$hi) lt 1e-9)
-    if \$pre < 0
-      set thup = "\$&th"
-      set edup = "\$&edge"
-    else
-      set thdn = "\$&th"
-      set eddn = "\$&edge"
-    end
+    let pp = \$vcmv + \$pre / 2
+    let pn = \$vcmv - \$pre / 2
+    alter @vdp[pwl] = [ 0 \$&pp $TSW1 \$&pp $TSW2 \$vcmv ]
+    alter @vdn[pwl] = [ 0 \$&pn $TSW1 \$&pn $TSW2 \$vcmv ]
+    let nsn = \$ns + 1
+    set ns = "\$&nsn"
+    op
+    write state{\$ns}.raw
+    echo "SAMPLER state \$ns which \$which code \$code pre \$pre"
+    destroy all
   end
-  let vos = -1000 * (\$thup + \$thdn) / 2
-  let hys = 1000 * (\$thup - \$thdn) / 2
-  let edge = \$edup + \$eddn
-  echo "SAMPLER offset \$which code \$code vos_mv \$&vos hysteresis_mv \$&hys edge \$&edge"
 end
+echo "SAMPLER done"
+.endc
+.end
+EOF
+} > sampler.spice
+
+# state_deck N WHICH CODE PRE: the session of one state's bisection (Sessions, above):
+# bench.spice, stateN.nodeset (the state's node voltages and, in a .control section of its
+# own that runs first, the off flags), the state solved once more and written
+# (stateN.check.raw, compared with stateN.raw), then the bisection's steps, each a fresh
+# transient whose operating point starts from the .nodeset.
+state_deck() {
+  local n=$1 which=$2 code=$3 pre=$4 vr ks
+  if [ "$which" -lt 0 ]; then vr=$VRANGEF ks=$(seq -s ' ' 1 $NBISF); else vr=$VRANGE ks=$(seq -s ' ' 1 $NBIS); fi
+  cat bench.spice
+  cat <<EOF
+.include state$n.nodeset
+.control
+set noaskquit
+listing e > state$n.devices
+option rshunt=1e10
+set vcmv = $vcm
+set vddv = $vdd
+set nfail = 0
+set weak = 0
+set c = $code
+$code_pins_block
+let pp = \$vcmv + $pre / 2
+let pn = \$vcmv - $pre / 2
+alter @vdp[pwl] = [ 0 \$&pp $TSW1 \$&pp $TSW2 \$vcmv ]
+alter @vdn[pwl] = [ 0 \$&pn $TSW1 \$&pn $TSW2 \$vcmv ]
+save all
+op
+set filetype=ascii
+write state$n.check.raw
+destroy all
+* delete all removes every save (save all, and the .save of bench.spice); the steps save q alone
+delete all
+save v(q_p) v(q_n)
+set lo = -$vr
+set hi = $vr
+foreach k $ks
+  let mid = (\$lo + \$hi) / 2
+  set midv = "\$&mid"
+  let xp = \$vcmv + mid / 2
+  let xn = \$vcmv - mid / 2
+  alter @vdp[pwl] = [ 0 \$&pp $TSW1 \$&pp $TSW2 \$&xp ]
+  alter @vdn[pwl] = [ 0 \$&pn $TSW1 \$&pn $TSW2 \$&xn ]
+  tran $TSTEP2 $TREAD2
+  let qdv = v(q_p) - v(q_n)
+  let qk = 99
+  meas tran qk find qdv at=$TREAD
+  if qk = 99
+*   the transient stopped short (the kit's npn13G2 can end a transient with
+*   "timestep too small"): the same step once more with a 1 ps time step
+    destroy all
+    tran 1p $TREAD2
+    let qdv = v(q_p) - v(q_n)
+    let qk = 99
+    meas tran qk find qdv at=$TREAD
+    echo "SAMPLER retry code $code pre $pre vid \$midv"
+  end
+  let nf = \$nfail
+  let wk = \$weak
+  if qk = 99
+    let nf = nf + 1
+  end
+  if abs(qk) < 0.05
+    let wk = wk + 1
+  end
+  set nfail = "\$&nf"
+  set weak = "\$&wk"
+  if qk > 0
+    set hi = \$midv
+  else
+    set lo = \$midv
+  end
+  destroy all
+end
+let thmv = 1000 * (\$lo + \$hi) / 2
+let edge = ((\$lo + $vr) lt 1e-9) + (($vr - \$hi) lt 1e-9)
+echo "SAMPLER threshold which $which code $code pre $pre th_mv \$&thmv edge \$&edge"
 echo "SAMPLER failed_measures \$nfail weak_decisions \$weak"
 echo "SAMPLER done"
 .endc
 .end
 EOF
+}
 
-# The environment can stop the bench after writing its deck (for a look at it by hand);
-# signoff never sets this.
+# The environment can stop the bench after writing its search deck (for a look at it by
+# hand; the state decks follow from the search's result); signoff never sets this.
 [ -n "${OBRIX_SAMPLER_DECK_ONLY:-}" ] && { echo "sampler: deck written to $dir/sampler.spice" >&2; exit 0; }
-set +e
-PDK=ihp-sg13g2 ngspice -b sampler.spice > sampler.log 2>&1
-rc=$?
-set -e
-if [ $rc -ne 0 ]; then
-  echo "sampler: ngspice exited $rc (see $dir/sampler.log)" >&2; exit 1
-fi
-python3 "$root/benches/sampler/figures.py" $FOUND_ONLY sampler.log
+sampler_ng() {
+  local rc
+  set +e
+  PDK=ihp-sg13g2 ngspice -b "$1.spice" < /dev/null > "$1.log" 2>&1
+  rc=$?
+  set -e
+  [ $rc -eq 0 ] || { echo "sampler: ngspice exited $rc on $1.spice (see $dir/$1.log)" >&2; return 1; }
+}
+sampler_ng sampler
+# one state session after the other (one ngspice process, as every bench of the lane)
+logs=(sampler.log)
+nstates=0
+while read -r _ _ n _ which _ code _ pre; do
+  [ -s "state$n.raw" ] || { echo "sampler: the search session wrote no state$n.raw" >&2; exit 1; }
+  awk -v want=nodeset -v min=50 -f "$root/benches/lane/settled.awk" "state$n.raw" > "state$n.nodeset" \
+    || { echo "sampler: no .nodeset from state$n.raw" >&2; exit 1; }
+  awk -v mode=rule -v header="$header" -f "$root/benches/common/hbt_off.awk" \
+    sampler.devices "state$n.nodeset" > "state$n.hbt_off" 2> "state$n.hbt_off.log" \
+    || { echo "sampler: no npn13G2 start for state $n:" >&2; cat "state$n.hbt_off.log" >&2; exit 1; }
+  { echo "* npn13G2 started off where the state's Vbe is below tVcrit ($(cat "state$n.hbt_off.log"))"
+    echo ".control"; cat "state$n.hbt_off"; echo ".endc"; } >> "state$n.nodeset"
+  state_deck "$n" "$which" "$code" "$pre" > "state$n.spice"
+  sampler_ng "state$n"
+  # the same elements with the same drawn values: the session's flattened listing is the
+  # search session's, line for line, but for the .nodeset lines it adds and the line number
+  # of its .end
+  cmp -s <(grep -v -E '^ *[0-9]+ : \.(nodeset |end$)' "state$n.devices") \
+         <(grep -v -E '^ *[0-9]+ : \.end$' sampler.devices) \
+    || { echo "sampler: the session of state $n lists other elements or other drawn values than the search session (state$n.devices, sampler.devices)" >&2; exit 1; }
+  rm -f "state$n.devices"   # 3 MB a session, equal to sampler.devices
+  python3 "$root/benches/sampler/same_state.py" "state$n.raw" "state$n.check.raw" > "state$n.same" \
+    || { echo "sampler: state $n (code $code, pre $pre)" >&2; exit 1; }
+  logs+=("state$n.log")
+  nstates=$((nstates + 1))
+done < <(grep -E '^SAMPLER state [0-9]+ which -?[0-9]+ code [0-9]+ pre -?[0-9.]+$' sampler.log)
+[ $nstates -gt 0 ] || { echo "sampler: the search session solved no state (see $dir/sampler.log)" >&2; exit 1; }
+python3 "$root/benches/sampler/figures.py" $FOUND_ONLY "${logs[@]}"
 }
 
 # main and exit on one line: bash reads a script as it runs, so nothing after this line

@@ -42,7 +42,7 @@ fe 0 | sed 's/^R fe 4 -1.0/R fe 4 nan/' > "$tmp/in"; fails "fe_ac: a garbled num
 fe 0 | sed 's/^\(R fe 2 .*\) 8E+09$/\1 4E+09/' > "$tmp/in"; fails "fe_ac: a sweep short of 8 GHz fails" awk -f "$b/fe_ac.awk" "$tmp/in"
 fe 0 | grep -v "^R ctl" > "$tmp/in"; fails "fe_ac: no operating point line fails" awk -f "$b/fe_ac.awk" "$tmp/in"
 fails "fe_ac: an empty log fails" awk -f "$b/fe_ac.awk" /dev/null
-# only="7": the lane's training run's single code (BLOCKS_TRAIN, benches/blocks/run.sh)
+# only="7": a single code (a run by hand; bench blocks reads all eight)
 fe 0 | grep -E "^R (ctl|fe 7 )" > "$tmp/in"; awk -v only=7 -f "$b/fe_ac.awk" "$tmp/in" > "$tmp/f" 2>&1
 near "fe_ac only=7: boost at code 7" "$(fig "$tmp/f" ctle_boost_db)" 14 1e-9
 [ -z "$(fig "$tmp/f" return_loss_db)" ] && ok "fe_ac only=7: no return loss from one code" || bad "fe_ac only=7: no return loss from one code"
@@ -270,7 +270,7 @@ noiselog 7 | grep -v "R noisefe 2 " > "$tmp/in"; fails "noise: a missing code fa
 noiselog 7 | grep -v "R noiseck" > "$tmp/in"; fails "noise: no clock line fails" awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in"
 noiselog 7 > "$tmp/in"; fails "noise: no slew fails" awk -f "$b/noise.awk" "$tmp/in"
 noiselog 7 | sed 's/^R noiseck .*/R noiseck -0.005/' > "$tmp/in"; fails "noise: a negative rms fails" awk -v slew=2.5e10 -f "$b/noise.awk" "$tmp/in"
-# only=7: the lane's training run (one code): that code's figure, not the largest of eight
+# only=7: one code: that code's figure, not the largest of eight
 noiselog 0 | grep -E "^R (noiseck|noisefe(100)? 7 )" > "$tmp/in"; awk -v slew=2.5e10 -v only=7 -f "$b/noise.awk" "$tmp/in" > "$tmp/f" 2>&1
 near "noise only=7: code 7's figure (code 0 is the largest but absent)" "$(fig "$tmp/f" noise_mv_rms)" 1.7 1e-6
 near "noise only=7: code 7's own figure" "$(fig "$tmp/f" noise_mv_rms_b7)" 1.7 1e-6
@@ -332,6 +332,25 @@ echo "R ivcc 0.0200" > "$tmp/l"; fails "ivcc: a swapped sign fails" sb "blocks_i
 printf 'R ivcc -0.02\nR ivcc -0.02\n' > "$tmp/l"; fails "ivcc: a repeated line fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
 : > "$tmp/l"; fails "ivcc: no line fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
 echo "R ivcc -0.02" > "$tmp/l"; fails "ivcc: no settled current fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/none'"
+
+# ---- params_current.awk: the committed parameter file against the fresh one
+pc=$b/params_current.awk
+printf '# head\nformat = 1\nui_s = 62.5e-12\npi_delay_s = 1e-12 2e-12\nlatency_ui = 40\n' > "$tmp/pa"
+cp "$tmp/pa" "$tmp/pb"
+near "params_current: equal files, 0 lines" "$(awk -f "$pc" "$tmp/pa" "$tmp/pb" | awk '{ print $3 }')" 0 0
+sed 's/^pi_delay_s = .*/pi_delay_s = 1e-12 2.5e-12/' "$tmp/pa" > "$tmp/pb"
+near "params_current: one value changed, 1 line" "$(awk -f "$pc" "$tmp/pa" "$tmp/pb" | awk '{ print $3 }')" 1 0
+near "params_current: the same, files swapped" "$(awk -f "$pc" "$tmp/pb" "$tmp/pa" | awk '{ print $3 }')" 1 0
+awk 'NR == 3 { l = $0; next } NR == 4 { print; print l; next } { print }' "$tmp/pa" > "$tmp/pb"
+near "params_current: two lines swapped, 2 lines" "$(awk -f "$pc" "$tmp/pa" "$tmp/pb" | awk '{ print $3 }')" 2 0
+head -n 4 "$tmp/pa" > "$tmp/pb"
+near "params_current: a line missing at the end, 1 line" "$(awk -f "$pc" "$tmp/pa" "$tmp/pb" | awk '{ print $3 }')" 1 0
+near "params_current: a line added at the end, 1 line" "$(awk -f "$pc" "$tmp/pb" "$tmp/pa" | awk '{ print $3 }')" 1 0
+fails "params_current: a missing committed file fails" awk -f "$pc" "$tmp/pa" "$tmp/none"
+: > "$tmp/pe"; fails "params_current: an empty committed file fails" awk -f "$pc" "$tmp/pa" "$tmp/pe"
+fails "params_current: an empty fresh file fails" awk -f "$pc" "$tmp/pe" "$tmp/pa"
+grep -v '^format' "$tmp/pa" > "$tmp/pb"; fails "params_current: a file with no format line fails" awk -f "$pc" "$tmp/pa" "$tmp/pb"
+fails "params_current: one file alone fails" awk -f "$pc" "$tmp/pa"
 
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

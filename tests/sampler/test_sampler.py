@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of the sampler bench's measurement code: benches/sampler/figures.py (the figures
-from the deck's log) and benches/cml_sampler/devchecks.py (the device-limit lines).
+from the decks' logs), benches/sampler/same_state.py (whether two operating points are the
+same state) and benches/cml_sampler/devchecks.py (the device-limit lines).
 Prints 'N passed, N failed' and exits non-zero on a failure."""
 import os
 import subprocess
@@ -11,6 +12,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches", "sampler"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "cml_sampler"))
 import figures  # noqa: E402
+import same_state  # noqa: E402
 import devchecks  # noqa: E402
 
 RESULTS = []
@@ -21,10 +23,12 @@ def check(name, cond, detail=""):
     print(("ok   " if cond else "FAIL ") + name + (f": {detail}" if detail and not cond else ""))
 
 
-def log_for(vos, ndec=8, steps=None, done=True, fails=0, edges=None, found_only=False):
-    """A log as the deck writes it, for a sampler whose offset at code c is vos(c) (mV),
-    with the search decided by the sign of vos at each trial code (input at zero)."""
-    lines, kept = ["Circuit: sampler bench", "SAMPLER junk-free noise is not read"][:1], 0
+def log_for(vos, ndec=8, steps=None, done=True, fails=0, edges=None, found_only=False, hys=1.5):
+    """The logs as the decks write them (the search session's, then one a state), for a
+    sampler whose offset at code c is vos(c) (mV) and whose hysteresis is hys (mV): the
+    threshold after zeros is -vos + hys, after ones -vos - hys; the search is decided by the
+    sign of vos at each trial code (input at zero)."""
+    lines, kept = ["Circuit: sampler bench"], 0
     for w in [32, 16, 8, 4, 2, 1] if steps is None else steps:
         trial = kept + w
         ones = ndec if vos(trial) > 0 else 0
@@ -33,14 +37,23 @@ def log_for(vos, ndec=8, steps=None, done=True, fails=0, edges=None, found_only=
         if verdict == "kept":
             kept = trial
     lines.append(f"SAMPLER code {kept}")
-    edges = edges or {}
-    for which, code in ((-1, kept),) if found_only else ((-1, kept), (32, 32), (63, 63), (0, 0)):
-        lines.append(f"SAMPLER offset {which} code {code} vos_mv {vos(code):.4f} "
-                     f"hysteresis_mv 1.5 edge {edges.get(which, 0)}")
     lines.append(f"SAMPLER failed_measures {fails} weak_decisions 0")
+    edges = edges or {}
+    states = []
+    for which, code in ((-1, kept),) if found_only else ((-1, kept), (32, 32), (63, 63), (0, 0)):
+        for pre in ("-0.15", "0.15"):
+            states.append((which, code, pre))
+            lines.append(f"SAMPLER state {len(states)} which {which} code {code} pre {pre}")
     if done:
         lines.append("SAMPLER done")
-    return lines, kept
+    logs = [lines]
+    for which, code, pre in states:
+        th = -vos(code) + (hys if pre.startswith("-") else -hys)
+        logs.append(["Circuit: sampler bench",
+                     f"SAMPLER threshold which {which} code {code} pre {pre} th_mv {th:.4f} "
+                     f"edge {edges.get((which, pre), 0)}",
+                     "SAMPLER failed_measures 0 weak_decisions 0", "SAMPLER done"])
+    return logs, kept
 
 
 def linear(raw, lsb):
@@ -49,8 +62,8 @@ def linear(raw, lsb):
 
 
 def test_known_answers():
-    lines, kept = log_for(linear(-7.3, 2.0))
-    f = figures.parse(lines)
+    logs, kept = log_for(linear(-7.3, 2.0))
+    f = figures.parse(logs)
     # vos(c) = -7.3 + 2 (c - 32): zero at c = 35.65, the search keeps the largest code
     # with vos <= 0, 35, whose offset is -1.3 mV
     check("search code from a known offset", f["trim_code"] == 35, f)
@@ -58,31 +71,49 @@ def test_known_answers():
     check("trim up = vos(63) - vos(32)", abs(f["trim_up_mv"] - 62.0) < 1e-9, f)
     check("trim down = |vos(0) - vos(32)|", abs(f["trim_down_mv"] - 64.0) < 1e-9, f)
     check("raw offset signed", abs(f["raw_offset_mv"] + 7.3) < 1e-9, f)
+    check("offsets at the end codes signed", abs(f["offset_at_0_mv"] + 71.3) < 1e-9 and
+          abs(f["offset_at_63_mv"] - 54.7) < 1e-9, f)
+    check("hysteresis at the found code", abs(f["hysteresis_after_trim_mv"] - 1.5) < 1e-9, f)
     check("no calibration failure", f["cal_fail"] == 0, f)
     check("no retried step", f["retried_steps"] == 0, f)
-    retried = lines[:-3] + ["SAMPLER retry code 35 pre -0.15 vid 0.004"] + lines[-3:]
+    retried = [list(l) for l in logs]
+    retried[3].insert(1, "SAMPLER retry code 32 pre 0.15 vid 0.004")
     check("a retried step is counted", figures.parse(retried)["retried_steps"] == 1)
-    restarted = lines[:1] + ["SAMPLER search start retried"] + lines[1:]
+    restarted = [list(l) for l in logs]
+    restarted[0].insert(1, "SAMPLER search start retried")
     check("a restarted search is counted", figures.parse(restarted)["retried_steps"] == 1)
+    weak = [list(l) for l in logs]
+    weak[0] = [l.replace("weak_decisions 0", "weak_decisions 2") for l in weak[0]]
+    weak[5] = [l.replace("weak_decisions 0", "weak_decisions 3") for l in weak[5]]
+    check("weak decisions of every session add up", figures.parse(weak)["weak_decisions"] == 5)
     # an asymmetric DAC: up and down must not be swapped
-    lines, _ = log_for(lambda c: 3.0 + (1.5 if c > 32 else 2.5) * (c - 32))
-    f = figures.parse(lines)
+    logs, _ = log_for(lambda c: 3.0 + (1.5 if c > 32 else 2.5) * (c - 32))
+    f = figures.parse(logs)
     check("asymmetric DAC: up from the top code", abs(f["trim_up_mv"] - 46.5) < 1e-9, f)
     check("asymmetric DAC: down from the bottom code", abs(f["trim_down_mv"] - 80.0) < 1e-9, f)
+    # the hysteresis's sign: after zeros the threshold lies higher (positive hysteresis);
+    # a sampler whose threshold after ones lies higher has a negative one, the offset alike
+    f = figures.parse(log_for(linear(-7.3, 2.0), hys=-2.25)[0])
+    check("hysteresis sign follows the thresholds", abs(f["hysteresis_after_trim_mv"] + 2.25) < 1e-9 and
+          abs(f["offset_after_trim_mv"] - 1.3) < 1e-9, f)
+    # the offset's sign: vos is minus the mean threshold
+    f = figures.parse(log_for(linear(9.0, 2.0))[0])
+    check("offset sign: minus the mean threshold", abs(f["raw_offset_mv"] - 9.0) < 1e-9 and
+          f["trim_code"] == 27, f)
 
 
 def test_calibration_failure():
-    lines, kept = log_for(lambda c: -100.0 + 1.0 * c)   # below the range: every trial zeros
-    f = figures.parse(lines)
+    logs, kept = log_for(lambda c: -100.0 + 1.0 * c)   # below the range: every trial zeros
+    f = figures.parse(logs)
     check("offset beyond the range ends at 63", kept == 63 and f["cal_fail"] == 1, f)
-    lines, kept = log_for(lambda c: 100.0 + 1.0 * c)    # above the range: every trial ones
-    f = figures.parse(lines)
+    logs, kept = log_for(lambda c: 100.0 + 1.0 * c)    # above the range: every trial ones
+    f = figures.parse(logs)
     check("offset beyond the range ends at 0", kept == 0 and f["cal_fail"] == 1, f)
 
 
-def expect_error(name, lines):
+def expect_error(name, logs, found_only=False):
     try:
-        figures.parse(lines)
+        figures.parse(logs, found_only=found_only)
     except figures.BenchError:
         check(name, True)
         return
@@ -91,60 +122,149 @@ def expect_error(name, lines):
 
 def test_bad_logs():
     good, _ = log_for(linear(4.0, 2.0))
-    expect_error("no closing line fails", log_for(linear(4.0, 2.0), done=False)[0])
-    expect_error("a failed measure fails", log_for(linear(4.0, 2.0), fails=1)[0])
-    expect_error("a bisection at its edge fails", log_for(linear(4.0, 2.0), edges={63: 1})[0])
-    expect_error("a missing step fails", [l for l in good if "weight 4 " not in l])
-    expect_error("a missing offset fails", [l for l in good if "offset 0 " not in l])
-    garbled = [l.replace("vos_mv", "vos_mv nan") if "offset 32" in l else l for l in good]
-    expect_error("a garbled offset fails", garbled)
-    wrong = [l.replace("cleared", "kept") if "weight 32 " in l else l for l in good]
+    expect_error("no closing line of the search fails", log_for(linear(4.0, 2.0), done=False)[0])
+    expect_error("no closing line of a state fails", good[:4] + [good[4][:-1]] + good[5:])
+    expect_error("a failed measure in the search fails", log_for(linear(4.0, 2.0), fails=1)[0])
+    failed = [list(l) for l in good]
+    failed[6] = [l.replace("failed_measures 0", "failed_measures 1") for l in failed[6]]
+    expect_error("a failed measure in a state fails", failed)
+    expect_error("a bisection at its edge fails", log_for(linear(4.0, 2.0), edges={(63, "0.15"): 1})[0])
+    expect_error("a missing step fails", [[l for l in good[0] if "weight 4 " not in l]] + good[1:])
+    expect_error("a missing state log fails", good[:-1])
+    expect_error("a state log too many fails", good + [good[-1]])
+    expect_error("a missing state fails", [[l for l in good[0] if "state 8 " not in l]] + good[1:-1])
+    twice = [[l.replace("code 0 pre 0.15", "code 0 pre -0.15") for l in good[0]]] + good[1:]
+    expect_error("a state solved twice fails", twice)
+    garbled = [list(l) for l in good]
+    garbled[3] = [l.replace("th_mv ", "th_mv nan") for l in garbled[3]]
+    expect_error("a garbled threshold fails", garbled)
+    expect_error("a state log without its threshold fails",
+                 good[:2] + [[l for l in good[2] if "threshold" not in l]] + good[3:])
+    expect_error("a state log with two thresholds fails", good[:2] + [good[2] + good[3][1:2]] + good[3:])
+    wrong = [[l.replace("cleared", "kept") if "weight 32 " in l else l for l in good[0]]] + good[1:]
     expect_error("a verdict against the count fails", wrong)
-    swapped = [l.replace("code 63 vos", "code 0 vos") if "offset 63" in l else l for l in good]
-    expect_error("an offset at the wrong code fails", swapped)
-    expect_error("an empty log fails", [])
+    swapped = good[:3] + [good[5], good[6], good[3], good[4]] + good[7:]
+    expect_error("state logs out of the states' order fail", swapped)
+    atcode = [list(l) for l in good]
+    atcode[5] = [l.replace("code 63 pre", "code 0 pre") for l in atcode[5]]
+    expect_error("a threshold at another code than its state fails", atcode)
+    prepre = [list(l) for l in good]
+    prepre[1] = [l.replace("pre -0.15", "pre 0.15") for l in prepre[1]]
+    expect_error("a threshold at the other preset fails", prepre)
+    badpre = [[l.replace("pre -0.15", "pre -0.1") for l in good[0]]] + good[1:]
+    expect_error("a preset the bench does not use fails", badpre)
+    junk = [list(l) for l in good]
+    junk[2].insert(1, "SAMPLER offset -1 code 34 vos_mv 1 hysteresis_mv 1 edge 0")
+    expect_error("an unreadable line fails", junk)
+    expect_error("no logs fail", [])
+    expect_error("an empty search log fails", [[]] + good[1:])
 
 
 def test_found_only():
-    # a mismatch sample's log: the offset at the found code alone
-    lines, kept = log_for(linear(-7.3, 2.0), found_only=True)
+    # a mismatch sample's logs: the offset at the found code alone
+    logs, kept = log_for(linear(-7.3, 2.0), found_only=True)
     try:
-        f = figures.parse(lines, found_only=True)
+        f = figures.parse(logs, found_only=True)
     except figures.BenchError as e:
-        check("found-only: a log of the found code parses", False, e)
+        check("found-only: the logs of the found code parse", False, e)
         return
     check("found-only: code and offset after trim", f["trim_code"] == 35 and
           abs(f["offset_after_trim_mv"] - 1.3) < 1e-9, f)
     check("found-only: no trim range printed", "trim_up_mv" not in f and "raw_offset_mv" not in f, f)
-    # the same log is not a whole run's: the nominal run must have all four offsets
-    expect_error("a found-only log read as a whole run fails", lines)
-    # a whole run's log read as a sample's: offsets it does not measure are an error
+    # the same logs are not a whole run's: the nominal run must have all four codes
+    expect_error("found-only logs read as a whole run fail", logs)
+    # a whole run's logs read as a sample's: states it does not measure are an error
     full, _ = log_for(linear(-7.3, 2.0))
-    try:
-        figures.parse(full, found_only=True)
-        check("found-only: offsets at other codes fail", False, "no error raised")
-    except figures.BenchError:
-        check("found-only: offsets at other codes fail", True)
-    missing = [l for l in lines if "SAMPLER offset" not in l]
-    try:
-        figures.parse(missing, found_only=True)
-        check("found-only: no offset fails", False, "no error raised")
-    except figures.BenchError:
-        check("found-only: no offset fails", True)
+    expect_error("found-only: states at other codes fail", full, found_only=True)
+    expect_error("found-only: no state fails", [[l for l in logs[0] if "SAMPLER state" not in l]],
+                 found_only=True)
 
 
 def test_cli():
     with tempfile.TemporaryDirectory() as d:
-        path = os.path.join(d, "sampler.log")
-        with open(path, "w") as f:
-            f.write("\n".join(log_for(linear(-2.2, 1.8))[0]) + "\n")
-        run = subprocess.run([sys.executable, os.path.join(ROOT, "benches/sampler/figures.py"), path],
-                             capture_output=True, text=True)
+        paths = []
+        for i, lines in enumerate(log_for(linear(-2.2, 1.8))[0]):
+            paths.append(os.path.join(d, f"log{i}.log"))
+            with open(paths[-1], "w") as f:
+                f.write("\n".join(lines) + "\n")
+        tool = os.path.join(ROOT, "benches/sampler/figures.py")
+        run = subprocess.run([sys.executable, tool] + paths, capture_output=True, text=True)
         check("cli prints the row figures", run.returncode == 0 and
               "offset_after_trim_mv = " in run.stdout and "trim_up_mv = " in run.stdout, run.stdout)
-        run = subprocess.run([sys.executable, os.path.join(ROOT, "benches/sampler/figures.py"),
-                              os.path.join(d, "missing.log")], capture_output=True, text=True)
+        run = subprocess.run([sys.executable, tool, paths[0], os.path.join(d, "missing.log")] + paths[2:],
+                             capture_output=True, text=True)
         check("cli fails on a missing log", run.returncode != 0 and run.stdout == "", run.stderr)
+        run = subprocess.run([sys.executable, tool, paths[0]], capture_output=True, text=True)
+        check("cli fails without state logs", run.returncode != 0 and run.stdout == "", run.stderr)
+
+
+def raw_text(values, names=None, points=1):
+    """An ascii raw file of one operating point (as ngspice writes it) with the given values."""
+    names = names or [f"v(n{i})" for i in range(len(values))]
+    lines = ["Title: test", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{n}\t{'current' if '#branch' in n else 'voltage'}" for i, n in enumerate(names)]
+    lines.append("Values:")
+    for p in range(points):
+        lines.append(f" {p}\t{values[0]!r}")
+        lines += [f"\t{v!r}" for v in values[1:]]
+    return "\n".join(lines) + "\n\n"
+
+
+def test_same_state():
+    names = ["v(vcc)", "v(a)", "v(b)", "vcc#branch"]
+    base = [2.5, 2.4, 0.01, -5e-3]
+    tol = lambda v: 1e-3 * abs(v) + 1e-6  # noqa: E731
+    with tempfile.TemporaryDirectory() as d:
+        def put(name, text):
+            path = os.path.join(d, name)
+            with open(path, "w") as f:
+                f.write(text)
+            return path
+        a = put("a.raw", raw_text(base, names))
+        tool = os.path.join(ROOT, "benches/sampler/same_state.py")
+        run = lambda *p: subprocess.run([sys.executable, tool] + list(p), capture_output=True, text=True)  # noqa: E731
+        r = run(a, a)
+        check("same_state: a file against itself passes", r.returncode == 0 and "largest difference 0 " in r.stdout,
+              r.stdout + r.stderr)
+        # v(a) off by 0.8 of its tolerance, v(b) by 0.9 of its own (0.899 of the tolerance on the
+        # larger of the two values): the larger share is v(b)'s
+        near = put("near.raw", raw_text([2.5, 2.4 + 0.8 * tol(2.4), 0.01 + 0.9 * tol(0.01), -5e-3], names))
+        for order in ((a, near), (near, a)):
+            r = run(*order)
+            check(f"same_state: within the tolerance passes, worst node v(b) ({os.path.basename(order[0])} first)",
+                  r.returncode == 0 and " at v(b) " in r.stdout and "difference 0.899 " in r.stdout,
+                  r.stdout + r.stderr)
+        # 1.9 tolerances on v(a) pass (the limit is two: two solutions, each within one of the
+        # exact one); 2.2 fail, in both orders; a current is not compared
+        mid = put("mid.raw", raw_text([2.5, 2.4 + 1.9 * tol(2.4), 0.01, -5e-3], names))
+        r = run(a, mid)
+        check("same_state: 1.9 tolerances pass", r.returncode == 0, r.stdout + r.stderr)
+        far = put("far.raw", raw_text([2.5, 2.4 + 2.2 * tol(2.4), 0.01, -4e-3], names))
+        for order in ((a, far), (far, a)):
+            r = run(*order)
+            check(f"same_state: 2.2 tolerances fail ({os.path.basename(order[0])} first)",
+                  r.returncode == 1 and "v(a)" in r.stderr, r.stdout + r.stderr)
+        cur = put("cur.raw", raw_text([2.5, 2.4, 0.01, -1.0], names))
+        r = run(a, cur)
+        check("same_state: a branch current is not compared", r.returncode == 0, r.stdout + r.stderr)
+        # the known answer of the share: 2e-4 V between 0.01 and 0.0102 V is
+        # 2e-4 / (1e-3 * 0.0102 + 1e-6) = 17.9 times the tolerance (the larger value's)
+        b18 = put("b18.raw", raw_text([2.5, 2.4, 0.0102, -5e-3], names))
+        r = run(a, b18)
+        check("same_state: the share's known answer", r.returncode == 1 and "17.9 times" in r.stderr, r.stderr)
+        for what, text in (("a garbled value", raw_text(base, names).replace("2.4", "2.4x")),
+                           ("a NaN", raw_text([2.5, float("nan"), 0.01, -5e-3], names)),
+                           ("two points", raw_text(base, names, points=2)),
+                           ("other vectors", raw_text(base, ["v(vcc)", "v(a)", "v(c)", "vcc#branch"])),
+                           ("fewer values", raw_text(base, names).replace("\t0.01\n", "")),
+                           ("an empty file", "")):
+            r = run(a, put("bad.raw", text))
+            check(f"same_state: {what} fails", r.returncode == 1 and r.stdout == "", r.stdout + r.stderr)
+        r = run(a, os.path.join(d, "missing.raw"))
+        check("same_state: a missing file fails", r.returncode == 1 and r.stdout == "", r.stdout + r.stderr)
+        r = run(a)
+        check("same_state: one file is a usage error", r.returncode == 2, r.stderr)
 
 
 CELL = """* a small cell with the sampler's name
@@ -228,7 +348,7 @@ def test_worst_in_both_orders():
 
 if __name__ == "__main__":
     for t in (test_known_answers, test_calibration_failure, test_bad_logs, test_found_only, test_cli,
-              test_devchecks, test_worst_in_both_orders):
+              test_same_state, test_devchecks, test_worst_in_both_orders):
         try:
             t()
         except Exception as e:  # a test that crashes is a failure

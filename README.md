@@ -204,9 +204,13 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   (`benches/parts/channel.spice`, the project's own RLGC ladder with skin and dielectric
   branches and a lumped edge connector, 15 dB at 8 GHz, checked against an FFT of its S21 by
   `tests/channel/`) to the sixteen demultiplexer outputs, each loaded by a deserialiser
-  input, on the bench I/Q clocks (`benches/parts/clocks.spice`). First bench `blocks` (the
-  same script, with the front end's AC and noise decks at the lane's boost code alone)
-  measures the blocks and the model's logic trains the codes; for a mismatch
+  input, on the bench I/Q clocks (`benches/parts/clocks.spice`). First the model's logic
+  trains the codes on the corner's parameter file, `model/params/CORNER.params` (typ for a
+  mismatch sample): bench `blocks`' own file at that corner, committed by `make model-params`;
+  bench `blocks` prints in every run how many lines of its fresh file differ from the
+  committed one (`params_changed_lines`, held to 0 by the project's row
+  `model_params_current` in `signoff/obrix.toml`), so the lane's model has the parameters of
+  the same run's block simulations without the lane running them again. For a mismatch
   sample the samplers' offsets are first measured in the lane's own devices, with the input
   shorted and the trims stepped (run "cal", `benches/lane/calscan.awk`). The lane then
   starts from its power-down operating point (en low, dividers in reset), settles 80 ns with
@@ -226,11 +230,17 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   64-code curve (on the lane's own sine clocks and start), the front end's
   pulse response at each boost code and its large-signal curve, the samplers' offset curve,
   the noise of the front end and of the clock path; then the model's parameter file
-  (`docs/model.md`) and the model's figures (jitter tolerance, lock time, margin).
+  (`docs/model.md`) and the model's figures (jitter tolerance, lock time, margin), and
+  `params_changed_lines` against the committed `model/params/CORNER.params`. After a change
+  of a block of the front end, the clock path or bench `blocks`, `make model-params` (bench
+  `blocks` through `signoff sim` at the four corners at once, about 25 minutes on 4 cores)
+  writes the files anew; they are committed with the change.
 - `sampler` (`benches/sampler/run.sh`): one sampler with the kit's mismatch, the sequencer's
-  binary search for its trim and the offset left, in one ngspice session a sample (a
-  mismatch sample measures the offset at the found code alone; the nominal run also at codes
-  32, 63 and 0, for the trim range).
+  binary search for its trim and the offset left: one ngspice session for the search, then
+  one a bisection's starting state, each from that state's own operating point, with the
+  sample's drawn mismatch checked equal in every session (a mismatch sample measures the
+  offset at the found code alone; the nominal run also at codes 32, 63 and 0, for the trim
+  range).
 - `deser` (`benches/deser/run.sh`): the CMOS 1:8 deserialiser after its converters, 2048
   bits at 250 MHz.
 - `logic` (`benches/logic/run.sh`): twelve scenarios of the logic closed around the model

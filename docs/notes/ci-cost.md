@@ -74,9 +74,10 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    no mismatch, written by `OBRIX_SAMPLER_DECK_ONLY=1 bash benches/sampler/run.sh typ DIR`
    on 2026-12-20 (cells/cml_sampler.spice of the working tree, edits not yet committed) and
    run by hand with `rusage all` added after the trim search and at the end: 144 CPU s on a
-   machine with a load average of 6 to 8. The trim search (one transient, 1952 time points,
-   its first start stopped by "Too many iterations without convergence" and started again
-   from 1 mV) 17.5 s; the 70 bisection steps 129 s, each a fresh operating point and a
+   machine with a load average of 6 to 8. The trim search (one transient, 1952 time points;
+   the "Too many iterations without convergence" printed at its first pause is left over from
+   the operating point's first Newton try, which gmin stepping then solved: no step is
+   retried, attempt 13) 17.5 s; the 70 bisection steps 129 s, each a fresh operating point and a
    0.62 ns transient. Of the whole run's 145 s of analysis, the 71 operating points take
    about 51 s (25060 Newton iterations, some 350 an op, each op ending in dynamic gmin
    stepping) and the transients 94 s (41858 iterations at 11612 time points); 123 s of the
@@ -108,6 +109,99 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    about 1100 CPU s a corner (attempt 5) set the tail of the run, while each lane run's
    own bench blocks (up to four ngspice processes at once) loads the machine beyond its
    eight cores early on. The cuts of attempts 7 and 8 bring that tail forward.
+
+10. A larger step cap for the lane's clocked run (measured; not made). The run of 81672c6 at
+   typ has 5957 time points over its 24.2 ns, about 4 ps apart: the 5 ps cap, not the
+   circuit's edges, sets most steps, so a larger cap would cut the run's 950 CPU s. Its deck
+   (lane.cir of that run's folder, the stress .save left out) run again by hand on
+   2026-12-20 with the cap at 10 ps (typ), 8 ps (typ, fast) and 7 ps (typ): every one stopped
+   with "Timestep too small" at xlane.xcweo.xq6 (an npn13G2 of the edge-odd word clock's
+   converter) after "The temperature limiting function received NaN", 2.48 ns (10 ps), 3.10
+   ns (7 ps), 4.23 ns (8 ps, typ) and 3.03 ns (8 ps, fast) into the run, where 5 ps runs to
+   the end. The cap stays 5 ps (benches/lane/run.sh, "Time step").
+11. The lane's settle runs with a 400 ps step cap instead of 100 ps (made). The settle run
+   (80 ns, clocks still) of 81672c6 run again by hand at typ and slow_cold on 2026-12-20 with
+   the cap at 400 ps: 54 and 63 CPU s instead of 118 and about 122; its last point, which
+   becomes the .nodeset of the run that follows, moved no node by more than 0.54 mV (typ,
+   0.50 at slow_cold; the converters' o4b nodes) and the vcc current by 0.11 % (-76.459 mA
+   against -76.372 mA at typ). The run's own operating point is solved from that point, and
+   the bench checks that it agrees with it in vcc current within 1 %. Saves about 60 CPU s a
+   settle run, eight a whole run (the mismatch samples have two each).
+12. The lane trains on committed parameter files (made). The lane's training ran bench blocks
+   at its own corner or sample inside each of the six lane runs (1485 to 1639 CPU s each on
+   81672c6, about 9300 CPU s a whole run, and the first 13 to 15 minutes of every lane
+   run), although bench blocks runs at the same four corners as its own bench. Now bench
+   blocks' parameter file of each corner is committed as model/params/CORNER.params (made by
+   `make model-params`: benches/blocks/make_params.sh runs bench blocks through `signoff sim`
+   at every corner and copies the file unchanged), the lane's model trains on it (about 40
+   CPU s), and bench blocks in every whole run prints params_changed_lines, the lines in
+   which its fresh file differs from the committed one (benches/blocks/params_current.awk,
+   tested in tests/blocks/run.sh), which the project's row model_params_current holds to 0.
+   So the lane's model has the parameters of the same run's block simulations at its corner,
+   and a change of a block that leaves the committed file stale fails that row until the
+   file is made again and committed. A mismatch sample now trains on the typical corner's
+   nominal file with its own samplers' offsets from its calibration scan, as before; the
+   block decks that its training ran with the kit's mismatch drew the mismatch of their own
+   elements, not of the lane's (a sample's devices draw in the deck's element order), so
+   neither those figures nor the nominal ones are the sample's own interpolator or front
+   end; the sample's model now uses the nominal ones. BLOCKS_TRAIN (the training's subset of
+   bench blocks) goes with it.
+
+13. The sampler bench's bisections each start from one operating point a state (made;
+   benches/sampler/run.sh, "Sessions"). The steps of one bisection share their state at
+   t = 0, since their input differs only from 430 ps on. The search session now solves each
+   state once after the trim search (an op written as an ascii raw file: two states in a
+   sample, eight in the nominal run). Each state's bisection runs in its own ngspice session,
+   the same deck with that state as its .nodeset and the npn13G2 of the off rule started off,
+   so each step's op takes 8 Newton iterations instead of about 400 with dynamic gmin
+   stepping; the steps' transients also save q alone (the old deck's `delete all` had
+   dropped its .save, so every bisection transient kept all 807 vectors). Every run checks
+   each state session's element listing (with its drawn mismatch values) against the search
+   session's, and its op against the search session's within twice ngspice's convergence
+   tolerance (benches/sampler/same_state.py, tested in tests/sampler/test_sampler.py).
+   Schematic, 2026-12-20: `signoff sim signoff/obrix.toml sampler --corner typ --samples 2
+   -j 2` took 201 CPU s before and 136 to 168 after (three runs on a shared machine), with
+   every figure and all 102 bisection decisions the same; `--corner slow --samples 0 -j 1`
+   135 before and 79 to 82 after, the same figures. Side by side by hand: nominal typ 103 to
+   81 and 131 to 101, slow 171 to 96, typ samples 33 to 27.5 and 29 to 25, the same figures.
+   slow_cold and slow with two samples passed every check (not compared with the old bench);
+   fast was not run. About 300 CPU s less of a whole run's sampler runs (an estimate from
+   these runs). KLU in a state session saved 3 % and was not kept.
+
+14. Bench blocks' offset searches from one operating point each (made; benches/blocks/run.sh,
+   blocks_offset): every search deck first solves its op once at its pre-level (deck
+   off_K_op, from off.nodeset), and its nine steps start from that solution's .nodeset with
+   the HBT off rule. The steps then converge by Newton (45 of 54 used gmin stepping before),
+   with identical thresholds and offset.fig at typ and slow. Offsets at typ 315 to 245 CPU
+   s, the two runs side by side (`signoff sim signoff/obrix.toml blocks --corner typ
+   --samples 0 -j 1` before and after, 2026-12-20; docs/runs/blocks.md "Cheaper decks").
+15. Bench blocks' pulse decks at a 3 ps largest step instead of 2 ps (tried; not made): the
+   pulses within 0.23 % of the peak at typ and 0.19 % at slow, the same trained codes, 100
+   CPU s less a corner; but jtol_1mhz_uipp moved from 0.75 to 0.71875 at typ and
+   model_margin_mv by 1.0 mV at typ (0.6 at slow), which the lane's model_agreement (19.1 %
+   at typ against its 20 %) compares; 4 ps moved the trained data code by 2. 2 ps stays
+   (same record).
+16. Bench blocks' front end from one settle deck at boost 7 instead of eight (made): with the
+   HBT off rule, every code's AC, noise and pulse op converged by Newton at typ, slow,
+   slow_cold and fast, with identical fe_ac.fig and noise and the pulse ops within 3.6 uV
+   (same record). 108 to 15 CPU s at typ. With attempts 14 and 16 bench blocks costs about
+   170 CPU s less a corner (12 %); the interpolator's 64 operating points and transients,
+   about 600 CPU s, are now half of it.
+
+17. The deserialiser bench's time step capped at 40 ps instead of 20 ps (made; `.tran 20p T 0
+   40p`; the print step and the written 20 ps grid are unchanged). Where its time went (4
+   words at typ, `rusage all`, 2026-12-20): 1563 time points and 6287 Newton iterations; 772
+   steps at the 20 ps cap, and about 490 points added after the corners of the sources'
+   linear edges, which ngspice takes as breakpoints; the truncation error never asked for
+   less than 20 ps. The whole bench at 40 ps through `signoff sim signoff/obrix.toml deser
+   --corner CORNER --samples 0 --out FOLDER -j 1`, beside the 20 ps deck run by hand on the
+   same header, 2026-12-20: 0 of 2048 bits wrong and the same output levels at typ and
+   slow_cold; energy +0.06 % and -0.16 %; the read instants (ckw's falling crossings) within
+   0.6 ps; 1014 against 1252 CPU s at typ and 932 against 1204 at slow_cold, a fifth less
+   (about 1000 CPU s over a whole run's four corners). Not kept: the same edges from B
+   sources' `pwl(time)` (no breakpoints; read instants 1.3 ps later at slow_cold), a 30 ps
+   cap (energy -0.48 % at slow_cold), tighter trtol or chgtol, looser vntol and abstol.
+   docs/runs/deser.md, "Step cap". slow and fast not run with the cap before the whole run.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 with an empty HOME took 4615 s (2026-12-20 from 01:52 UTC, nothing else running; its spec

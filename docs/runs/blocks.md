@@ -167,11 +167,112 @@ above). Codes 15, 31, 47 and 56 measured once at slow on the cells of 08:59
 (a scratch run, not kept) lay within 1.72 mV of that run's line (code 56); not checked at the
 other corners.
 
+## Cheaper decks (2026-12-20)
+
+Three changes to benches/blocks/run.sh, each checked against the bench of commit 710c37d
+(schematic, ngspice on the transistors, nothing extracted; one ngspice process a bench):
+1. Offsets: each search deck off_K (one code, one pre-level) first solves its operating point
+   once at its pre-level (deck off_K_op, from off.nodeset), and its nine bisection steps
+   start from that solution's .nodeset with the HBT off rule; before, each step's op was
+   dynamic gmin stepping from off.nodeset.
+2. Pulses: the largest time step of the eight 6.2 ns pulse transients 3 ps instead of 2 ps
+   (in the after runs below; then taken back, see check 2: the bench keeps 2 ps).
+3. Front end: one settle deck (boost 7) in place of one a boost code; the AC, pulse, sat and
+   noise decks of every code start from boost 7's settled state.
+The variable BLOCKS_TRAIN (the front end at code 7 alone) is gone: the bench measures all
+codes always.
+
+**Runs.** `signoff sim signoff/obrix.toml blocks --corner CORNER --samples 0 -j 1`, on a
+clean copy of 710c37d (before) and on the working tree with the changes (after), typ and
+slow, 2026-12-20 between 04:49 and 06:25 UTC, on this 8-core machine shared with other
+simulations (load average 2 to 6): before at typ and slow at once (04:49 to 05:12), after
+at typ and slow at once (05:28 to 05:51), then before and after at typ at once (05:55 to
+06:25; the same figures as the first runs, to the printed digit). The after runs printed
+every figure of the before runs; they exit 1 on the project's row model_params_current
+(31 lines), since the committed parameter files of model/params are the before runs' (the
+pulse lines differ).
+
+| figure | typ before | typ after | slow before | slow after |
+|---|---|---|---|---|
+| ctle_boost_db / return_loss_db | 18.1124 / 9.0731 | same | 15.5651 / 8.6714 | same |
+| pi_monotonic / pi_inl_deg | 1 / 4.6913 | same | 1 / 8.5613 | same |
+| offset_mv_c0 / c32 / c63, offset_hys_mv_c32 | -68.7500 / 0.3906 / 68.9453, 9.1797 | same | -71.4844 / -0.3906 / 70.1172, 7.6172 | same |
+| noise_mv_rms, rj_clk_s_rms | 1.98517, 0.2496 ps | same | 1.59185, 0.2267 ps | same |
+| sat_out_max_v | 0.369073 | same | 0.309063 | same |
+| pulse_peak_v_b0 / b7 | 0.136835 / 0.526136 | 0.136740 / 0.525318 | 0.127665 / 0.427912 | 0.127668 / 0.427595 |
+| jtol_1mhz_uipp (model) | 0.75 | 0.71875 | 0.625 | same |
+| model_margin_mv (model) | 186.888 | 185.932 | 161.208 | 160.607 |
+| hmargin_ui, model_rj_ui_rms (model) | 0.46875, 0.0107677 | same | 0.40625, 0.0106373 | same |
+| trained trims, data, edge, boost (model) | 31 (all), 13, 29, 7 | same | 32 (all), 14, 30, 7 | same |
+| op_ivcc_change_pct | 0.0275 | 0.0269 | 0.4655 | 0.4633 |
+
+CPU seconds a deck group (cpu.txt of each run folder; the first pair of columns ran at
+once, as did the second and the third; the interpolator decks did not change and show how
+much the load moved the CPU seconds between the pairs):
+
+| decks | typ before, after (run at once) | typ before (with slow) | typ after (with slow) | slow before | slow after |
+|---|---|---|---|---|---|
+| front-end settle decks fe_cK_pd | 108.1 (8), 14.8 (1) | 124.2 | 14.2 | 117.9 | 14.2 |
+| AC decks fe_ac_b0..7 | 20.7, 19.1 | 21.2 | 21.2 | 21.0 | 21.4 |
+| offset settle off_op_pd | 11.3, 7.8 | 11.2 | 11.4 | 12.1 | 12.0 |
+| offset searches off_0..5 (and their op decks off_K_op) | 314.8, 229.2 + 16.0 | 256.3 | 215.8 + 16.2 | 245.3 | 218.1 + 16.0 |
+| pulse decks pulse_c0..7 | 321.6, 222.3 | 268.1 | 211.1 | 267.1 | 212.7 |
+| sat | 9.0, 8.8 | 9.4 | 9.0 | 8.0 | 6.0 |
+| interpolator settle and pi_0..3 (unchanged) | 30.6 + 603.9, 28.3 + 589.1 | 29.1 + 482.2 | 31.8 + 587.6 | 24.1 + 513.5 | 29.7 + 598.6 |
+| noise decks | 20.3, 25.0 | 25.5 | 26.1 | 25.9 | 24.9 |
+| blocks_cpu_s | 1440.3, 1160.4 | 1227.2 | 1144.4 | 1234.9 | 1153.6 |
+
+So, on the same load, about 280 CPU s less at typ (19 %): 93 in the front end's settle
+decks, 73 in the offsets, 99 in the pulses; with the pulses at 2 ps again (check 2), about
+170 CPU s (12 %). The interpolator's 64 operating points and
+transients (about 600 CPU s) are now half the bench.
+
+**Checks** (each change alone, then in the runs above):
+1. Offsets: every R offth line (six thresholds a corner) and offset.fig equal to the printed
+   digits before and after, at typ and at slow; the R offstep lines differ in the sixth
+   digit (the sampler's output at 0.36 ns). No step of the 54 a corner printed "Starting
+   dynamic gmin stepping" after; 45 did before, all but those of code 32 after a run of 0s
+   (off_2), whose ops converged by Newton already; the op decks off_K_op step where their
+   search's steps did (five of six). Checked first in scratch decks on the before runs' own
+   off.nodeset (typ and slow, folder not kept): the same thresholds.
+2. Pulses: the eight pulse decks of the before run at typ, rerun with their largest step at
+   4 ps and at 3 ps (scratch decks on that run's own settled states, folder not kept), the
+   model then run on that run's other figures with each pulse.fig (blocks_params and
+   blocks_model; the before run's own figures give its model figures again, to the digit):
+
+   | largest step | largest pulse change, share of the peak (code) | mV (code 7) | trained codes | jtol_1mhz_uipp | model_margin_mv | CPU s, 8 decks |
+   |---|---|---|---|---|---|---|
+   | 2 ps (before) | - | - | 31 (all), 13, 29, 7 | 0.75 | 186.9 | 268 |
+   | 3 ps | 0.23 % (4) | 0.28 | 31 (all), 13, 29, 7 | 0.71875 | 185.9 | 208 |
+   | 4 ps | 0.58 % (4) | 0.71 | 31 (all), 11, 27, 7 | 0.71875 | 208.6 | 170 |
+
+   (the pulse change is the largest |difference| of the differential output ctl_p - ctl_n
+   over the deck, at an eighth of the full swing, over its largest excursion). 4 ps moved
+   the pulses by more than 0.5 % of the peak and the trained data and edge codes. At slow,
+   the after run's 3 ps pulses lie within 0.19 % of the peak of the before run's (code 3),
+   with the same trained codes. But 3 ps moved jtol_1mhz_uipp by one step of the model's
+   search at typ (0.75 to 0.71875) and model_margin_mv by 1.0 mV at typ and 0.6 mV at slow,
+   the margin that the lane's row model_agreement compares (19.1 % at typ in the whole
+   signoff run on 81672c6, against its 20 %), for 100 CPU s a corner: so 2 ps is kept, and
+   the committed bench's pulse and model figures are the before runs'.
+3. Front end: at typ, slow, slow_cold and fast, the eight settle decks of the present bench
+   (at slow_cold and fast run for this check) and, beside them, every code's AC deck, noise
+   deck and the operating point of its pulse deck, once from its own code's settled state
+   and once from boost 7's (scratch decks of bench blocks' own functions, folders not kept).
+   From boost 7's state, no op printed gmin or source stepping or a transient op at any
+   corner; the pulse decks' ops took 13 (typ), 12 (slow), 11 (slow_cold) and 10 (fast)
+   Newton iterations, as from each code's own state; fe_ac.fig and the noise of every code
+   (to 40 GHz and to 100 GHz) equal to the printed digits at all four corners; the pulse
+   decks' operating points within 0.15 uV at every node at typ and slow, 0.94 uV at
+   slow_cold and 3.6 uV at fast (the largest at HBT thermal nodes). In the after run at typ
+   the pulses differ from 3 ps pulses from each code's own state by 26 nV at most.
+
 ## Open
 
 - The demultiplexers are plain capacitors in the interpolator and offset decks
   (docs/notes/blocks-pi-demux-load.md).
 - At slow the operating points from the settled state need source stepping (above).
-- The bench costs about 1000 CPU s a corner at typ and fast.
+- The bench costs about 1250 CPU s a corner (typ and slow, the runs above with the pulses at
+  2 ps), half of it the interpolator's 64 operating points and transients.
 - The pulse response takes the response to the run of 0s as the operating point's constant
   (docs/model.md's definition would subtract a second transient without the bit).

@@ -4,6 +4,82 @@ The bench `deser` (benches/deser/run.sh: the sixteen deser8 of levels/deser.spic
 their cml2cmos converters, 16 words of 128 bits at 250 MHz). Schematic figures; none from
 the model.
 
+## Step cap (2026-12-20)
+
+The bench's deck now caps the time step at 40 ps (`.tran 20p T 0 40p`; before, `.tran 20p T`,
+whose cap is the 20 ps step); the print step, and so the 20 ps grid of the written waveforms,
+is unchanged (benches/deser/run.sh, "Time step"). Schematic figures; cell and level as in the
+sections below. CPU is the user time of the script (or of `signoff sim`) and its children
+(`/usr/bin/time`); the runs were made two at a time side by side, with other simulations on
+the machine (load average 2 to 6 on 8 cores), so CPU figures of different pairs differ by up
+to a tenth for the same work: the Newton iteration counts are the steadier measure.
+
+**Where the time points go** (4 words at typ, 20 ps cap; `SIGNOFF_HEADER=H SIGNOFF_NETLIST=N
+SIGNOFF_DIR=D DESER_WORDS=4 bash benches/deser/run.sh` from the project root, H from `bash
+benches/common/kit.sh header typ`, N the cat of cells/*.spice, with a scratch copy of the
+bench's script as it was before this change that adds `rusage all` and a write of ckw's raw
+time points after `run`; every row below changes that copy's deck alone, scratch folders).
+1563 time points, none rejected, 6287 Newton iterations in the transient (4.0 a point); of the
+transient's 324 s, the devices' load 293 s, factoring 10 s, solving 3.4 s, the truncation
+error 8.3 s, and reading and expanding the netlist 22 s. 772 steps are at the cap and 790
+below it; 173 points sit on a corner of a source's linear edge (the clocks' four corners a
+500 ps period, where the data edges also fall, over 43 periods, and rst's two), and 693 fall
+within 40 ps after one: after each breakpoint ngspice starts again at a tenth of the last step
+and doubles it. 21.5 ns / 20 ps = 1075, so the breakpoints add about 490 points, a third.
+With the same edges from B sources (`v = pwl(time, ...)`, which set no breakpoints) 1069 of
+the 1088 steps are at the cap: the truncation error never asks for less than 20 ps here.
+
+**The candidates, 4 words** (the same commands; "read instants" are ckw's falling crossings at
+vdd/2 on the 20 ps grid, as obrix-meas words finds them, each run's minus the 20 ps run's; a
+scratch script compared the runs' out.dat):
+
+| corner | deck | points (rejected) | iterations | CPU s | bits wrong | energy, pJ/bit | read instants, ps |
+|---|---|---|---|---|---|---|---|
+| typ | 20 ps cap (before) | 1563 (0) | 6287 | 348 | 0 of 512 | 0.6545 | - |
+| typ | 10 ps cap | 2677 (0) | 9739 | 520 | 0 | 0.6519 | -0.43 |
+| typ | 40 ps cap | 1081 (57) | 5127 | 263 | 0 | 0.6549 | -0.53 to +0.57 |
+| typ | B sources (data and clocks), 20 ps | 1089 (0) | 4909 | 249 | 0 | 0.6535 | +0.94 |
+| typ | B sources, vntol=1e-5 abstol=1e-10 | 1089 (0) | 4838 | 284 | 0 | 0.6535 | +0.94 |
+| typ | B sources, trtol=1 | 1399 (537) | 7695 | 408 | 0 | 0.6522 | -0.01 to +0.47 |
+| typ | B sources for the clocks alone | 1347 (0) | 5663 | 322 | 0 | 0.6570 | +0.39 |
+| slow_cold | 20 ps cap (before) | 1563 (0) | 6251 | 391 | 0 of 512 | 0.5615 | - |
+| slow_cold | 30 ps cap | 1222 (0) | 5145 | 319 | 0 | 0.5588 | -0.04 |
+| slow_cold | 40 ps cap | 1049 (30) | 4657 | 296 | 0 | 0.5600 | +0.01 to +0.14 |
+| slow_cold | B sources, 20 ps | 1089 (0) | 4790 | 307 | 0 | 0.5614 | +1.31 |
+| slow_cold | B sources, trtol=3 | 1089 (0) | 4790 | 302 | 0 | 0.5614 | +1.31 |
+| slow_cold | B sources, chgtol=1e-15 | 1231 (327) | 6343 | 385 | 0 | 0.5613 | +0.71 to +1.30 |
+
+In every row the least distance of an output from vdd/2 at a read instant is that of the 20 ps
+run (0.5994 V at typ, 0.5695 V at slow_cold; 0.5694 V with the 40 ps cap at slow_cold), and no
+output at a read instant differs from the 20 ps run's by more than 50 uV. The 10 ps run shows
+the 20 ps run's own step error: read instants 0.4 ps and energy 0.4 % from it. B sources cut a
+fifth of the iterations but leave the clocks' edges to 20 ps steps, and the read instants move
+by 1.3 ps at slow_cold; a tighter truncation error (trtol, chgtol) only adds rejected points,
+and looser vntol and abstol save nothing. The 30 ps cap moved the energy by 0.48 %; the 40 ps
+cap keeps the breakpoints' short steps at every edge and saves a quarter of the iterations at
+slow_cold and a fifth at typ. Not run: the 50 ps cap again (1.9 ps, section "KLU"), other
+corners on 4 words.
+
+**The whole bench, 40 ps cap against 20 ps.** The 40 ps cap through `signoff sim
+signoff/obrix.toml deser --corner CORNER --samples 0 --out FOLDER -j 1` (the bench's script of
+this change, a scratch FOLDER); beside it, the 20 ps cap by hand as above on 16 words (the
+scratch copy, its header from kit.sh, equal to signoff's but for its comment line), typ first,
+then slow_cold:
+
+| corner | cap | bits wrong | bits compared | energy, pJ/bit | read instants vs 20 ps, ps | ckw rising crossings, ps | least distance from vdd/2 | CPU s | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 20 ps | 0 | 2048 | 0.6607 | - | - | 0.5994 V | 1252 | 21 min |
+| typ | 40 ps | 0 | 2048 | 0.6611 (+0.06 %) | -0.54 to +0.57 | +3.0 to +6.0 | 0.5994 V | 1014 | 17 min |
+| slow_cold | 20 ps | 0 | 2048 | 0.5669 | - | - | 0.5694 V | 1204 | 20 min |
+| slow_cold | 40 ps | 0 | 2048 | 0.5660 (-0.16 %) | +0.01 to +0.24 | +2.5 to +3.3 | 0.5694 V | 932 | 16 min |
+
+The 20 ps runs give the energies and levels of the section "KLU" (0.6607 and 0.5669 pJ/bit).
+Output levels also by obrix-meas words on each run's out.dat with the bench's arguments and
+a wider guard: `--guard 0.599` at typ and `0.569` at slow_cold give 0 bits wrong in all four
+runs; `0.5995` gives 774 (20 ps) and 796 (40 ps) at typ, `0.5695` 104 and 136 at slow_cold.
+ckw's rising crossings feed no figure. Slow and fast were not run with the 40 ps cap, nor
+the lane bench, which runs this script on 4 words at typ.
+
 ## KLU (2026-12-19 and 2026-12-20)
 
 The bench's deck now carries `.option klu noopiter` (benches/deser/run.sh, "Operating point"
