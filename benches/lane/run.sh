@@ -186,17 +186,16 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 # on 81672c6 stopped again ("Timestep too small" in xlane.xcweo.xq6, a word-clock converter's
 # npn13G2, after the same NaN) 2.5 to 4.2 ns into the run at typ and fast (docs/notes/
 # ci-cost.md, attempt 10), so 5 ps stays. The bench clocks are sinusoids (no corners, benches/parts/clocks.spice), so their steps too come
-# from the error control. TMAX_SETTLE: 400 ps while the lane settles with the clocks still:
-# against 100 ps, the settle run's last point moved no node by more than 0.54 mV and the vcc
-# current by 0.11 % (typ; 0.50 mV at slow_cold), for 54 CPU s instead of 118 at typ (63 at
-# slow_cold); the run's operating point is solved from that point, which is only its start
-# (scratch reruns of the settle decks of the whole signoff run on 81672c6, 2026-12-20,
-# docs/notes/ci-cost.md, attempt 11).
+# from the error control. TMAX_SETTLE: 100 ps while the lane settles with the clocks still.
+# At 400 ps the settle runs of the nominal corners took half the CPU time, but the settle
+# runs of both typ mismatch samples stopped ("Timestep too small" at xlane.xsee.xqmd1, 27.9
+# and 33.2 ns in) in the whole signoff run on 2d7e371 (docs/notes/ci-cost.md, attempt 11),
+# so 100 ps stays.
 # TSTEP sets only the grid of the written waveforms (linearize), on which the bit and eye
 # measurements read crossings.
 TSTEP=1e-12
 TMAX=${OBRIX_TMAX:-5e-12}
-TMAX_SETTLE=400e-12
+TMAX_SETTLE=100e-12
 
 dir=$SIGNOFF_DIR
 mkdir -p "$dir"

@@ -119,14 +119,19 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    converter) after "The temperature limiting function received NaN", 2.48 ns (10 ps), 3.10
    ns (7 ps), 4.23 ns (8 ps, typ) and 3.03 ns (8 ps, fast) into the run, where 5 ps runs to
    the end. The cap stays 5 ps (benches/lane/run.sh, "Time step").
-11. The lane's settle runs with a 400 ps step cap instead of 100 ps (made). The settle run
-   (80 ns, clocks still) of 81672c6 run again by hand at typ and slow_cold on 2026-12-20 with
-   the cap at 400 ps: 54 and 63 CPU s instead of 118 and about 122; its last point, which
-   becomes the .nodeset of the run that follows, moved no node by more than 0.54 mV (typ,
-   0.50 at slow_cold; the converters' o4b nodes) and the vcc current by 0.11 % (-76.459 mA
-   against -76.372 mA at typ). The run's own operating point is solved from that point, and
-   the bench checks that it agrees with it in vcc current within 1 %. Saves about 60 CPU s a
-   settle run, eight a whole run (the mismatch samples have two each).
+11. The lane's settle runs with a 400 ps step cap instead of 100 ps (tried; not made). The
+   settle run (80 ns, clocks still) of 81672c6 run again by hand at typ and slow_cold on
+   2026-12-20 with the cap at 400 ps: 54 and 63 CPU s instead of 118 and about 122; its last
+   point, which becomes the .nodeset of the run that follows, moved no node by more than
+   0.54 mV (typ, 0.50 at slow_cold) and the vcc current by 0.11 %. But in the whole signoff
+   run on 2d7e371, which had the 400 ps cap, the settle runs of both typ mismatch samples
+   stopped with "Timestep too small" at xlane.xsee.xqmd1 (an npn13G2 of an edge sampler):
+   seed 2's cal settle run 27.9 ns in (its power-down operating point had needed source
+   stepping) and seed 1's settle run for its clocked run 33.2 ns in, where the 100 ps cap
+   had run to the end on 81672c6. The cap is 100 ps again. (Seed 1's calibration scan in
+   that run, from the 400 ps cal settle, gave flips 42 44 39 46 against 42 44 38 45 on
+   81672c6: the scan's result depends on the state it starts from, as the samplers'
+   hysteresis would make it.)
 12. The lane trains on committed parameter files (made). The lane's training ran bench blocks
    at its own corner or sample inside each of the six lane runs (1485 to 1639 CPU s each on
    81672c6, about 9300 CPU s a whole run, and the first 13 to 15 minutes of every lane
@@ -202,6 +207,13 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    sources' `pwl(time)` (no breakpoints; read instants 1.3 ps later at slow_cold), a 30 ps
    cap (energy -0.48 % at slow_cold), tighter trtol or chgtol, looser vntol and abstol.
    docs/runs/deser.md, "Step cap". slow and fast not run with the cap before the whole run.
+
+18. The mismatch samples' calibration scan shorter (written, not made): the transmitter idles
+   in the run "cal", so its clocks could start at 0.2 ns instead of 2.2 ns, and the scan
+   could cover codes 12 to 52 instead of 8 to 56 (the flips of both samples of 81672c6 lay
+   between 25 and 45): a transient of 11.45 ns instead of 15.45, about 180 CPU s less a
+   sample. Not made: the scan's flips depend on the history it starts from (attempt 11), so
+   a shorter run of 0s before the flips may move them by a code, and no run checked it.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 with an empty HOME took 4615 s (2026-12-20 from 01:52 UTC, nothing else running; its spec
