@@ -22,10 +22,10 @@ below ngspice's first guess starts off, one rule at every corner and sample
 (docs/notes/hbt-off-rule.md). Bench blocks measures the interpolator on the lane's own
 clock source and start (benches/parts/timebase.sh), so the codes that the logic trains on
 the model put the lane's samplers where the model puts them (clock_phase_error_ui about
--0.012 UI at the four corners). In the whole signoff run on 81672c6 every specification row
-that is built is met at every corner, the mismatch samples included (that run's verdict was
-SIGNOFF FAIL only because the pending list of that commit still held four of those rows as
-unmet; the next commit removed them: docs/runs/signoff-81672c6.md); what is not built
+-0.012 UI at the four corners). In the whole signoff run on f27e4e8 every specification row
+that is built is met at every corner, the mismatch samples included, and the verdict is
+SIGNOFF OPEN (docs/runs/signoff-f27e4e8.md; the same figures at the nominal corners as on
+81672c6, docs/runs/signoff-81672c6.md); what is not built
 (the drawn interpolator, the logic's OpenROAD flow, the modes and margin-scan target, two of
 the four faults, the datasheet) and what is not met of the project's own aims (CI's 45
 minutes, device stress) stand in `signoff/pending`.
@@ -52,11 +52,12 @@ Ports, levels, currents and timing between the blocks: [docs/blocks.md](docs/blo
 Every figure below names the run that made it and says where it comes from: the schematic
 (ngspice on the transistors, estimated wire loads, nothing extracted), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 81672c6
-with an empty HOME (2026-12-20, from 01:52 UTC; its figures are copied in
-docs/runs/signoff-81672c6.md); the lane there ran at the codes that its logic trained on the
-model at each corner and sample. Where a later run differs, the sign-off's own record of that
-run holds.
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of f27e4e8
+with an empty HOME (2026-12-20, from 07:31 UTC; SIGNOFF OPEN, 3078 s; its figures are copied
+in docs/runs/signoff-f27e4e8.md); the lane there ran at the codes that its logic trained on
+the model at each corner and sample, on the committed parameter file of the corner, which
+bench blocks of the same run reproduced line for line (row model_params_current). Where a
+later run differs, the sign-off's own record of that run holds.
 
 | row (limit) | typ | slow | slow_cold | fast | source, run |
 |---|---|---|---|---|---|
@@ -75,16 +76,17 @@ run holds.
 | random jitter the model assumes (at least 0.01 UI rms) | 0.0108 | 0.0106 | 0.0108 | 0.0114 | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and the clock path's .noise at the corner |
 | model against lane, sampling margin (at most 20 %) | 19.09 (lane 231.0 mV, model 186.9) | 11.86 (182.9, 161.2) | 17.90 (223.7, 183.7) | 10.50 (283.4, 253.6) | schematic and model, CI |
 | logic scenarios / failures / unknown outputs after reset (at least 8 / 0 / 0) | 12 / 0 / 0 | | | | logic, CI (bench logic) |
+| the committed parameter file against bench blocks' own, lines that differ (project row model_params_current, 0) | 0 | 0 | 0 | 0 | CI (bench blocks) |
 | flow slack and violations | not built | | | | |
 
 The time base (figures of the lane bench in CI, schematic against the model's prediction):
 
 | figure | typ | slow | slow_cold | fast | typ seed 1 | typ seed 2 |
 |---|---|---|---|---|---|---|
-| trained data code | 13 | 14 | 13 | 9 | 11 | 11 |
-| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.012 | -0.012 | -0.011 | -0.016 | +0.063 | -0.083 |
-| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.088 | -0.032 | -0.046 | +0.097 | +0.035 | +0.005 |
-| margin_error_pct (lane mV, model mV) | 19.1 (231.0, 186.9) | 11.9 (182.9, 161.2) | 17.9 (223.7, 183.7) | 10.5 (283.4, 253.6) | 15.0 (247.5, 210.3) | 3.6 (233.9, 225.4) |
+| trained data code | 13 | 14 | 13 | 9 | 13 | 12 |
+| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.012 | -0.012 | -0.011 | -0.016 | +0.025 | -0.035 |
+| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.088 | -0.032 | -0.046 | +0.097 | +0.107 | +0.038 |
+| margin_error_pct (lane mV, model mV) | 19.1 (231.0, 186.9) | 11.9 (182.9, 161.2) | 17.9 (223.7, 183.7) | 10.5 (283.4, 253.6) | 17.0 (225.2, 187.1) | 11.3 (225.1, 199.6) |
 
 Before the one time base (CI on 41bf9a2, docs/runs/signoff-41bf9a2.md) the model placed the
 data clock about 0.8 UI from the lane's, and the margins differed by 73.1, 93.3 and 48.3 %
@@ -93,9 +95,12 @@ The model's margin is now 10 to 19 % under the lane's at the nominal corners, wh
 model_agreement is judged (the samples' figures are printed, not judged). The remaining difference is not traced; the
 sampler's hysteresis (the threshold after a run of equal bits moves by 7 to 9 mV,
 hysteresis_after_trim_mv of the sampler bench) and its sampling instant are not in the
-model. The mismatch samples' clock_phase_error_ui (+0.063, -0.083 UI) is larger than the
-nominal corners': their interpolator curve is the nominal one (bench blocks has no mismatch),
-so the model does not see the sample's own interpolator.
+model. The mismatch samples' clock_phase_error_ui (+0.025, -0.035 UI) is larger than the
+nominal corners': a sample trains on the typical corner's nominal parameter file with its
+own samplers' offsets from its calibration scan (bench blocks has no mismatch), so the model
+does not see the sample's own interpolator. (On 81672c6 each sample's training ran a bench
+blocks of its own with the kit's mismatch in its decks, whose draws are not the lane's
+devices': +0.063 and -0.083 UI, docs/runs/signoff-81672c6.md.)
 
 Stretch figures (CI): lock time 46.9 us at every corner (model: reset to verified lock);
 horizontal margin 0.469, 0.406, 0.406 and 0.625 UI at typ, slow, slow_cold and fast (model);
@@ -128,7 +133,7 @@ above, not counted errors; a run of 272 transistor bits proves no low error rate
 
 At typ, settled (an earlier lane bench run at typ on 2026-12-19 whose folder is not kept,
 schematic, before this release's changes of cml_sampler, cml2cmos and phase_interp; not
-rerun by block): 241.5 mW in all. In CI on 81672c6 the lane's power was 243.3 mW at typ
+rerun by block): 241.5 mW in all. In CI on f27e4e8 the lane's power was 243.3 mW at typ
 (lane_power_mw, over the energy's window).
 
 | block | vcc mA | vdd mA | mW | pJ/bit at 16 Gb/s |
@@ -152,17 +157,18 @@ could take the even one's (about 1.9 mA each), its second cannot (its 2 GHz cloc
 
 - The lane bench's `cpu_s_per_bit` (CPU seconds of its ngspice runs over the bit times of
   their spans, the 80 ns of settling with the clocks still included, as the bench has always
-  counted it) in CI on 81672c6: 0.640 at typ, 0.616 at slow, 0.710 at slow_cold, 0.767 at
-  fast; the clocked run alone (`cpu_s_per_bit_run`) 2.45, 2.32, 2.74 and 2.99 CPU s a bit
-  (on a machine loaded by the whole run). The aim is 1.0: the clocked run alone does not
+  counted it) in CI on f27e4e8: 0.857 at typ, 0.636 at slow, 0.766 at slow_cold, 0.823 at
+  fast; the clocked run alone (`cpu_s_per_bit_run`) 3.40, 2.42, 2.99 and 3.25 CPU s a bit
+  (on a machine loaded by the whole run; 2.45, 2.32, 2.74 and 2.99 on 81672c6). The aim is 1.0: the clocked run alone does not
   meet it. Before: 4.69 (typ, a 2 ps largest step, every waveform kept), then 0.945 at typ
   in CI on 41bf9a2 (docs/runs/signoff-41bf9a2.md); the clocked run is now 24.2 ns in place
   of 30.2 (its bits compared from 4.5 ns after the dividers' release: docs/runs/lane-window.md).
-- The whole `.ci/run`: 4615 s on a clean clone of 81672c6 with an empty HOME (5509 s on
-  41bf9a2, 8381 s in a loaded run of 49ea9c7); the aim is 45 minutes (2700 s), not met:
-  docs/notes/ci-cost.md gives the attempts and where the time goes.
-- The model's `bits_per_cpu_s`: 0.48 to 0.54 million on the four corners' parameter files
-  (bench blocks in CI on 81672c6, a machine loaded by the whole run), 1.6 million earlier on
+- The whole `.ci/run`: 3078 s on a clean clone of f27e4e8 with an empty HOME (4615 s on
+  81672c6, 5509 s on 41bf9a2, 8381 s in a loaded run of 49ea9c7); the aim is 45 minutes
+  (2700 s), not met: docs/notes/ci-cost.md gives the eighteen attempts and where the time
+  goes.
+- The model's `bits_per_cpu_s`: 0.43 to 0.57 million on the four corners' parameter files
+  (bench blocks in CI on f27e4e8, a machine loaded by the whole run), 1.6 million earlier on
   the synthetic file of the logic bench. The aim is 1 million or more: not met on the
   corners' files under that load (not measured on an idle machine for this release).
 

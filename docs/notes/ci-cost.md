@@ -1,10 +1,11 @@
-# CI: the whole signoff run takes well over the 60 minutes it must stay under
+# CI: the whole signoff run takes longer than the 45 minutes it must stay within
 
 **What failed.** `.ci/run` on a clean clone of 8f35f31 with an empty HOME (started 10:54 UTC on
 2026-12-19, 8 cores) passed its build and tests (452 passed, 0 failed) in a few minutes, and
 then `signoff run signoff/obrix.toml` ran every bench at once: the load stood at 30 to 35
 for half an hour. A later whole run of `.ci/run` on 5f25a73 (that commit, a note, a pending
-row and a refactor of obrix-meas bits) passed in 5980 s; the limit is 3600 s.
+row and a refactor of obrix-meas bits) passed in 5980 s; the limit was then 3600 s, and is
+now 45 minutes (2700 s).
 
 **Cause.** CPU, not wall time, sets it. The project's benches ask for far more CPU seconds a
 whole run than 8 cores give in an hour, and the slow corner costs most:
@@ -128,10 +129,7 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    stopped with "Timestep too small" at xlane.xsee.xqmd1 (an npn13G2 of an edge sampler):
    seed 2's cal settle run 27.9 ns in (its power-down operating point had needed source
    stepping) and seed 1's settle run for its clocked run 33.2 ns in, where the 100 ps cap
-   had run to the end on 81672c6. The cap is 100 ps again. (Seed 1's calibration scan in
-   that run, from the 400 ps cal settle, gave flips 42 44 39 46 against 42 44 38 45 on
-   81672c6: the scan's result depends on the state it starts from, as the samplers'
-   hysteresis would make it.)
+   had run to the end on 81672c6. The cap is 100 ps again (docs/runs/signoff-2d7e371.md).
 12. The lane trains on committed parameter files (made). The lane's training ran bench blocks
    at its own corner or sample inside each of the six lane runs (1485 to 1639 CPU s each on
    81672c6, about 9300 CPU s a whole run, and the first 13 to 15 minutes of every lane
@@ -212,20 +210,28 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    in the run "cal", so its clocks could start at 0.2 ns instead of 2.2 ns, and the scan
    could cover codes 12 to 52 instead of 8 to 56 (the flips of both samples of 81672c6 lay
    between 25 and 45): a transient of 11.45 ns instead of 15.45, about 180 CPU s less a
-   sample. Not made: the scan's flips depend on the history it starts from (attempt 11), so
-   a shorter run of 0s before the flips may move them by a code, and no run checked it.
+   sample. Not made: the flips move with the conditions of the scan (seed 1's edge
+   samplers' flips moved by one code, 38 45 to 39 46, when the scan's data and edge codes
+   went from 11 and 27 to 13 and 29: docs/runs/signoff-f27e4e8.md), so a scan that starts
+   earlier and with a shorter run of 0s before the flips may move them too, and no run
+   checked it.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
-with an empty HOME took 4615 s (2026-12-20 from 01:52 UTC, nothing else running; its spec
-check 4356 s, faults 149 s; docs/runs/signoff-81672c6.md), against 5509 s on 41bf9a2: the
-nominal lane runs took 42 to 47 minutes, the mismatch samples 60, bench blocks 24 to 36
-minutes a corner on one process (1379 to 1468 CPU s), and the deserialiser's four corners,
-started 52 minutes in, ran to 73 minutes alone on four cores. The lane's training costs as
-much as bench blocks itself (1485 to 1639 CPU s: with the front end's operating points now
-cheap, BLOCKS_TRAIN leaves out little), and the interpolator's 64 fresh operating points are
-the largest share of both (about 600 CPU s a run at typ, each op still gmin stepping after
-its code change). Next, in that order: the interpolator's operating points (each code's op
-from the previous code's solution, or the rule's start extended to them), the training's
-pulse decks at the lane's boost code alone (the model's parameter file then needs pulses for
-the codes measured only), and the deserialiser's corners earlier in the run or cheaper.
+took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
+11, 15 and 18 tried and not made), the whole `.ci/run` on a clean clone of f27e4e8 with an
+empty HOME took 3078 s, 51.3 minutes (2026-12-20 from 07:31 UTC, nothing else running; spec
+check 2871 s, faults 100 s; SIGNOFF OPEN; docs/runs/signoff-f27e4e8.md), every figure of
+the nominal corners as on 81672c6. Where the 47.9 minutes of the spec check went: the benches
+ask about 20000 CPU s, 87 % of the 8 cores over that time, so the order of the runs no
+longer decides much; the nominal lanes end at 19 to 25 minutes (their clocked runs, 935 to
+1315 CPU s, are set by the 5 ps step cap, attempt 10), the mismatch samples at 37 and 40
+(cal settle, calibration scan, settle, clocked run in a row), bench blocks at slow_cold and
+fast start when the first lanes end and take 22 minutes on one process (half of it the
+interpolator's 64 operating points, each still gmin stepping: in a scratch deck at typ on
+2026-12-20, code 6's operating point from code 5's own solution took 635 Newton iterations
+and dynamic gmin stepping, from its own 6), and the deserialiser's corners start at 29 and end at 43
+to 47. Next, in that order: the interpolator's operating points (Newton fails from any
+other code's solution: what makes it fail is not known), the word-clock converter
+xlane.xcweo whose npn13G2 stops every clocked run above a 5 ps cap (attempt 10), and the
+calibration scan of the mismatch samples (attempt 18, with its check).
 signoff/pending keeps the key ci_time with this figure.
