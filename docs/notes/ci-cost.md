@@ -230,8 +230,23 @@ fast start when the first lanes end and take 22 minutes on one process (half of 
 interpolator's 64 operating points, each still gmin stepping: in a scratch deck at typ on
 2026-12-20, code 6's operating point from code 5's own solution took 635 Newton iterations
 and dynamic gmin stepping, from its own 6), and the deserialiser's corners start at 29 and end at 43
-to 47. Next, in that order: the interpolator's operating points (Newton fails from any
-other code's solution: what makes it fail is not known), the word-clock converter
+to 47. Next, in that order: the interpolator's operating points, the word-clock converter
 xlane.xcweo whose npn13G2 stops every clocked run above a 5 ps cap (attempt 10), and the
 calibration scan of the mismatch samples (attempt 18, with its check).
 signoff/pending keeps the key ci_time with this figure.
+
+**The interpolator's operating points, measured for the next cut** (scratch decks by hand on
+2026-12-20: deck pi_0 of bench blocks at typ from the whole run on 81672c6, one code a deck;
+with its two samplers in, code 6 from code 5's own solution failed Newton too, 635
+iterations; the rest without the samplers; schematic): code 6's
+operating point took 6 Newton iterations from its own solution as .nodeset, failed Newton
+and needed dynamic gmin stepping (288 to 364 iterations) from code 5's own solution, from
+code 5's with the code logic's nodes left out of the .nodeset, and from the settle deck's
+state (codes 0 and 16) with code 6's logic nodes; it took 8 iterations from code 5's own
+solution with the code logic's nodes (the code pins, the decoder and each DAC unit's gate and
+switch nodes, 196 node voltages, rail to rail) taken from code 6's. So what stops Newton is
+the code logic's CMOS nodes starting on the other rail, and the analog nodes must be a
+neighbouring code's: a deck a code (each code's .nodeset its predecessor's solution with its
+own logic levels) would make every op a few iterations, at the cost of parsing a deck a code
+(about 2.3 CPU s against the op's 3.5 to 4.9): about a third of the interpolator decks'
+CPU. Not made.
