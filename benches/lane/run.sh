@@ -383,7 +383,7 @@ train=1; [ -n "$CODE_DATA" ] && train=
 model_pid=
 if [ -n "$train" ]; then
   params_src=$root/model/params/${SIGNOFF_CORNER:?}.params
-  [ -s "$params_src" ] || { echo "lane: no parameter file $params_src for corner $SIGNOFF_CORNER (make model-params)" >&2; exit 2; }
+  [ -s "$params_src" ] || { echo "lane: no parameter file $params_src for corner $SIGNOFF_CORNER (make model-params)" >&2; waitall; exit 2; }
   cp "$params_src" model.params
   ( rc=0; "$root/build/bin/obrix-model" run --params model.params > model.txt 2> model.err || rc=$?; echo $rc > model.rc ) &
   model_pid=$!
