@@ -247,6 +247,8 @@ solution with the code logic's nodes (the code pins, the decoder and each DAC un
 switch nodes, 196 node voltages, rail to rail) taken from code 6's. So what stops Newton is
 the code logic's CMOS nodes starting on the other rail, and the analog nodes must be a
 neighbouring code's: a deck a code (each code's .nodeset its predecessor's solution with its
-own logic levels) would make every op a few iterations, at the cost of parsing a deck a code
-(about 2.3 CPU s against the op's 3.5 to 4.9): about a third of the interpolator decks'
-CPU. Not made.
+own logic levels) would make every op a few iterations, at the cost of reading and
+expanding a deck a code (a one-code deck of this part took 5.17 s in all, 3.57 of them its
+op by gmin stepping, so about 1.6 s; its op from its own solution 0.26 s): about 3.5 CPU s a
+code in place of about 6.5, some 40 % of the interpolator decks' CPU, about 200 CPU s a
+corner (an estimate from these decks; not run). Not made.
