@@ -14,11 +14,11 @@
 #
 #   y 61.7..64.5  vcc rail on TopMetal1 along the whole top edge; vcc enters here. The two
 #                 loads sit under it at the centre line, mirror images of each other.
-#   y 53.4..59.9  the clock input lines, Metal4, in the order (bottom up) vss shield, i_p,
+#   y 54.4..60.9  the clock input lines, Metal4, in the order (bottom up) vss shield, i_p,
 #                 i_n, shield, q_p, q_n, shield: mirror-symmetric about the middle shield, so
 #                 each clock line has a shield on one side and its complement on the other.
-#   y 49.6..52.6  out_n and out_p, Metal4, a parallel pair of equal width and length over
-#                 the eight collectors.
+#   y 48.4..53.6  out_n and out_p, Metal4, a parallel pair of equal width and length over
+#                 the eight collectors, between two vss shields.
 #   y 41.0..48.1  the eight npn13G2 in one row, four pairs in the order +I +Q -I -Q (the
 #                 schematic's header, "Floorplan that the sizes assume": I and Q interleaved,
 #                 so that I and Q pairs see the same surroundings). Each pair is the mirror
@@ -56,17 +56,19 @@
 # 1.46 mA). Each wide path below gives its width, cut count and density.
 #
 # Supplies and ties. vcc enters on the TopMetal1 rail: the loads and the 36 um rppd reach it
-# through Metal1..Metal5 stacks and TopVia1, each isolation box's n-well ring (and so its
-# buried layer) through a Metal1..Metal5 stack on the ring and a Metal5 strap up to the
-# rail, on the row's outer side of each box (mirror images about the centre line). vdd and
+# through Metal1..Metal5 stacks and TopVia1; each isolation box's n-well ring (and so its
+# buried layer) through a Metal1..Metal5 stack on the ring (on the row's outer side of each
+# cascode box, mirror images about the centre line), a Metal5 bus through the five stacks
+# at y 27.6..28.6 and two Metal5 straps from it up to the rail at x = 1 and x = 67. vdd and
 # vss enter at the bottom edge: vss on the Metal1/Metal2 rail over a p+ tie strip, tied to
 # the substrate also by p+ strips between the switch columns (x = 3, 18.5, 34, 49.5, 65),
 # above and below the npn row, and joined by a vss strap along the left edge (which also
 # grounds the clock shields) and one along the right edge (the cap's bottom plate).
 #
-# Symmetry. About x = 34, from the cascode boxes to the output lines (y 21..52.7) every
-# layer is the mirror image of itself but the Metal3 vg line (DC; it runs on to the
-# replica) and each output line's own Via3 at the loads' drops. The switch columns are
+# Symmetry. About x = 34, from the cascode boxes to the output lines (y 21..53.7, x 2.5 to
+# 65.5) every drawn layer is the mirror image of itself but the Metal3 vg line (DC; it runs
+# on to the replica), each output line's own Via3 at the loads' drops, and the pin marks
+# that the kit's PCells put on their first strips (layers 1/2, 5/2, 8/2). The switch columns are
 # translated copies (bus-A switch left, bus-B switch right in each). The clock nets' taps and
 # pin stubs are mirror images with the nets exchanged (i_p <-> q_n, i_n <-> q_p); their
 # lines sit at heights mirrored about the middle shield (see the clock lines below).
@@ -115,10 +117,19 @@ W_CELL = 102.0      # the cell's width
 LINE_W = 0.4        # Metal2 control lines (vdd, s0..s3, nb)
 Y_LINE = {"vdd": 2.4, "s0": 3.3, "s1": 4.2, "s2": 5.1, "s3": 6.0, "nb": 6.9}
 BUS = {"busb": (2.2, 4.2), "busa": (5.0, 7.0)}   # Metal4, 2 um: 1.6 mA at 0.8 mA/um
-OUT = {"out_n": (49.6, 50.8), "out_p": (51.4, 52.6)}  # Metal4, 1.2 um: 1.6 mA, 1.33 mA/um
+# The output lines: Metal4, 1.2 um (1.6 mA, 1.33 mA/um), 1.6 um apart (a first extraction
+# with 0.6 um gave 7.9 fF from out_n to out_p), each with a vss shield 0.75 um off its outer
+# side (sh0 under out_n, sh1 over out_p), so that each line has one shield and the other
+# line beside it. Each line's taps (collectors 1 3 6 8 for out_n, 2 4 5 7 for out_p) are
+# mirror-symmetric about the centre line, and so is each line. (A version in which the two
+# lines exchanged tracks at the centre line gave each 1 fF more and the same 0.6 fF
+# difference between them, so it was not kept.)
+OUT_LO, OUT_HI = (49.6, 50.8), (52.4, 53.6)
+OUT = {"out_n": OUT_LO, "out_p": OUT_HI}
+
 CLK_W = 0.5         # clock input lines (base current only)
-Y_CLK = {"sh1": 53.6, "i_p": 54.6, "i_n": 55.6, "sh2": 56.6,
-         "q_p": 57.6, "q_n": 58.6, "sh3": 59.6}
+Y_CLK = {"sh0": 48.6, "sh1": 54.6, "i_p": 55.6, "i_n": 56.6, "sh2": 57.6,
+         "q_p": 58.6, "q_n": 59.6, "sh3": 60.6}
 # The bases in the row are, left to right, i_p i_n q_p q_n i_p i_n q_p q_n, so the mirror
 # image of i_p's taps about the centre line is q_n's, and of i_n's is q_p's. The lines'
 # heights (mirror images about the middle shield) and the pins' stubs follow the same
@@ -373,8 +384,8 @@ def draw(ly, lib, kit, labels=True):
         d.via(1, x, 0.2, x + 2.0, 1.4)
     pins["vss"] = (10, 0, pya.DBox(0.0, 0.0, W_CELL, 1.6))
     # left vss strap (Metal1 + Metal2) up to the clock shields, joining the row's tie strips
-    d.m(1, 0.5, 0.0, 2.5, 60.0)
-    d.m(2, 0.5, 0.0, 2.5, 60.0)
+    d.m(1, 0.5, 0.0, 2.5, 61.0)
+    d.m(2, 0.5, 0.0, 2.5, 61.0)
     for y in (40.2, 48.4):
         d.via(1, 0.5, y - 0.3, 2.5, y + 0.8)
 
@@ -399,7 +410,7 @@ def draw(ly, lib, kit, labels=True):
 
     for k, pr in enumerate(PAIRS):
         xc = XC[k]
-        side = -1 if k < 2 else 1   # vcc strap on the outer side of the row's half: mirror
+        side = -1 if k < 2 else 1   # ring stack and gate pad on the row's outer side
 
         # ---- the pair: left npn as drawn, right npn mirrored about the pair's centre
         for j, (cnet, bnet) in enumerate(pr["npn"]):
@@ -412,7 +423,7 @@ def draw(ly, lib, kit, labels=True):
             d.via(3, base_x - 0.3, Y_CLK[bnet] - CLK_W / 2, base_x + 0.3, Y_CLK[bnet] + CLK_W / 2)
             # collector stub, Metal3 1.4 um, up under both output lines (the same length for
             # out_n and out_p collectors: a symmetric pair), 6 Via3 onto its own line
-            d.m(3, cx - 0.7, cpad.bottom + 0.05, cx + 0.7, OUT["out_p"][1])
+            d.m(3, cx - 0.7, cpad.bottom + 0.05, cx + 0.7, OUT_HI[1])
             d.via(3, cx - 0.7, OUT[cnet][0], cx + 0.7, OUT[cnet][1])
             # emitter: the kit's Metal2 pad (x +-0.925) continued down, 1.96 um wide (1.6 mA,
             # 0.82 mA/um), to its resistor's upper head
@@ -445,10 +456,6 @@ def draw(ly, lib, kit, labels=True):
         else:
             gate_bar(d, dev, Y_C + 10.18, Y_C + 10.6, m1_x1=ox + 0.4, m1_x2=ox + 9.2)
             d.stack(1, 3, ox + 8.7, Y_C + 10.26, ox + 9.2, Y_C + 10.76)
-        # vcc strap: Metal5 from the ring's stack up to the rail
-        rc = ring.center().x
-        d.m(5, rc - 0.4, ring.bottom, rc + 0.4, Y_TOP - 0.6)
-        d.via(5, rc - 0.4, Y_RAIL_TOP + 0.5, rc + 0.4, Y_TOP - 0.6)
         # source bar down to the switch row's drain bar: Metal2, 6 um wide
         d.m(2, xc - 3.0, Y_S + 10.25, xc + 3.0, Y_C - 0.25)
 
@@ -509,7 +516,7 @@ def draw(ly, lib, kit, labels=True):
                X0 + 4 * PITCH - 0.4, Y_N + 3.73 if y > Y_N else Y_N - 3.28)
 
     # ---- output lines, the loads and the output stubs
-    for name, (y1, y2) in OUT.items():
+    for (y1, y2) in (OUT_LO, OUT_HI):
         d.m(4, 6.5, y1, 2 * XMID - 6.5, y2)
     y_l = 61.1
     for name, lx, drop_x, stub_x in (("out_n", XMID - 3.3, XMID - 3.0, XMID - 1.0),
@@ -526,7 +533,7 @@ def draw(ly, lib, kit, labels=True):
         d.m(2, min(hb.left, stub_x), y_l - 1.0, max(hb.right, stub_x + 0.8), hb.top)
         # drop to its output line: Metal3 1.4 um (1.6 mA, 1.14 mA/um), 6 Via2 and 6 Via3,
         # down under both output lines (out_n's and out_p's drops alike)
-        d.m(3, drop_x, OUT["out_n"][0], drop_x + 1.4, hb.top)
+        d.m(3, drop_x, OUT_LO[0], drop_x + 1.4, hb.top)
         d.via(2, drop_x, y_l - 1.0, drop_x + 1.4, hb.top)
         d.via(3, drop_x, OUT[name][0], drop_x + 1.4, OUT[name][1])
         # the pin stub to the top edge: Metal3 0.8 um (signal current only)
@@ -546,12 +553,12 @@ def draw(ly, lib, kit, labels=True):
     #      for i_n and q_p (mirror images). A net's metal is its line, its pin stub and two
     #      base stubs: a line that sits e um lower (two base stubs 2e shorter, the pin stub e
     #      longer) runs e um longer, half at each end, so that every clock net has the same
-    #      88.2 um of 0.5 to 0.6 um wire (drawn area over width).
+    #      89.2 um of 0.5 to 0.6 um wire (drawn area over width).
     base_lo, base_hi = XC[0] - 1.45 - 0.3, XC[3] + 1.45 + 0.3
     y_hi = max(y for n, y in Y_CLK.items() if not n.startswith("sh"))
     for name, y in Y_CLK.items():
         if name.startswith("sh"):
-            x1, x2 = 0.5, base_hi + 2.0
+            x1, x2 = 0.5, 2 * XMID - 0.5     # mirror-symmetric about the centre line
             d.stack(2, 4, 0.6, y - CLK_W / 2, 2.4, y + CLK_W / 2)   # to the vss strap
         else:
             e = y_hi - y
@@ -611,9 +618,14 @@ def replica(d):
     d.m(1, g.center().x - 0.13, Y_C + 10.26, s_drn.right, Y_C + 10.52)
     d.m(1, s_drn.left, s_drn.bottom, s_drn.right, Y_C + 10.52)
     d.stack(1, 3, s_drn.right - 0.5, Y_C + 10.26, s_drn.right, Y_C + 10.76)
-    rc = ring.center().x
-    d.m(5, rc - 0.4, ring.bottom, rc + 0.4, Y_TOP - 0.6)
-    d.via(5, rc - 0.4, Y_RAIL_TOP + 0.5, rc + 0.4, Y_TOP - 0.6)
+    # the boxes' vcc: a Metal5 bus through all five rings' stacks, and two Metal5 straps up to
+    # the rail at x = 1.0 and x = 67.0 (the replica's ring), mirror images about the centre
+    # line and 5 um or more from the nearest collector (per-box straps over the npn row
+    # coupled vcc to the out_n collectors next to them)
+    d.m(5, 0.6, Y_C + 3.5, ring.right, Y_C + 4.5)
+    for xs in (1.0, 2 * XMID - 1.0):
+        d.m(5, xs - 0.4, Y_C + 3.5, xs + 0.4, Y_TOP - 0.6)
+        d.via(5, xs - 0.4, Y_RAIL_TOP + 0.5, xs + 0.4, Y_TOP - 0.6)
     # vr: the tap (already joined to the source strip) down to the diode on Metal2
     d.stack(1, 2, xr + 0.05, Y_C - 1.35, xr + 1.08, Y_C - 0.85)
     # diode xlg: 8 fingers of 0.5u/1u, Activ 11.34 x 0.5 at (66.0, 12.0)
