@@ -21,7 +21,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-png
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -36,7 +36,7 @@ endef
 
 setup:           ## install the Debian packages the build uses (as root), and check the tools
 	$(call apt_need,$(APT_PACKAGES))
-	@for t in ngspice g++ signoff verilator iverilog yosys; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
+	@for t in ngspice g++ signoff verilator iverilog yosys klayout; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
 plot-setup: setup  ## install what `make plots` needs as well (matplotlib)
@@ -54,7 +54,16 @@ model-test: model  ## the model's own tests (tests/model); last line 'N passed, 
 logic-bench: model  ## the logic bench: every scenario on the synthetic parameters, and the reset test
 	bash benches/logic/run.sh
 
-test: tools model  ## the project's own tests (measurements, channel); last line 'N passed, N failed'
+# The drawn interpolator: layout/phase_interp.py (with layout/pi_core.py and layout/pi_dac.py)
+# through KLayout and the kit's PCells; signoff's checks and the benches read the GDS.
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+layout: setup    ## draw the phase interpolator: build/gds/phase_interp.gds
+	$(KLAYOUT) -r layout/phase_interp.py
+
+layout-png: setup  ## draw it and write its picture docs/plots/phase_interp_layout.png (commit it)
+	$(KLAYOUT) -rd png=docs/plots/phase_interp_layout.png -r layout/phase_interp.py
+
+test: tools model layout  ## the project's own tests (measurements, channel); last line 'N passed, N failed'
 	@bash tests/run.sh $(BUILD)
 
 lane: tools model  ## the whole transistor lane at CORNER, trained on the model (no mismatch samples): bits, errors, eye, energy
