@@ -9,9 +9,9 @@
 #     pins = {port: (layer, datatype, pya.DBox in um)}: where each port's metal is.
 #
 # Floorplan (origin at the lower left, all in um; x to the right, y up; the figures are
-# those of this version, 111.9 x 137.8)
+# those of this version, 112.9 x 139.1)
 #
-#   y 137.8  +---------------------------------------------------------------+
+#   y 139.1  +---------------------------------------------------------------+
 #            |          pins at the top edge (Metal2): ibias busa busb vss   vdd
 #            | ch |  dummy row                          |nb|s| A | B |vss |  |
 #            | a  |  9 rows x 17 columns of slices and  |  |h|   |   |    | cap_cmim
@@ -26,10 +26,9 @@
 #            code0..code3 enter at x = 0 on Metal3, in the thermometer row
 #
 #   x: channel 1.0..15.2, array 16.0..78.1 (with its tie ring), nb / vss shield / busa /
-#   busb / vss verticals 78.4..91.8, cap 97.6..107.6 (MIM), logic vss and vdd verticals
-#   109.2..111.8;
-#   the logic rows run from 17.5 to 101.5 under the array and the verticals, their code and
-#   G/L verticals at 102.0..104.5.
+#   busb / vss verticals 78.4..92.8, cap 98.6..108.6 (MIM), logic vss and vdd verticals
+#   110.2..112.8; the logic rows run from 17.5 to 101.5 under the array and the verticals,
+#   their code and G/L verticals at 102.0..104.5.
 #   The channel at the left holds one Metal2 vertical for each unit's T and TN (32): the
 #   unit logic's outputs reach it on Metal3 from below, the slices' gate lines leave it on
 #   Metal3 to the right, so the logic sits at the array's lower edge, away from the core
@@ -37,7 +36,7 @@
 #   and the vss rails (Metal1) and run to the top edge, where the core takes busa, busb
 #   and ibias; bus A and bus B run there as a pair, side by side, 3.0 um each, between a
 #   vss shield vertical and the vss vertical, so that each has vss on one side and the
-#   other bus on the other, as in the rows.
+#   other bus on the other, as in the rows. The vss vertical carries a Metal3 strap.
 #   vdd (the logic's only supply) enters at the top right and runs down the logic's own
 #   vertical; the logic's vss vertical joins the array's vss vertical by a Metal3 bar
 #   under the top edge.
@@ -69,9 +68,8 @@
 #   Each row carries on Metal3, as horizontal lines across the whole row: nb (the diode's
 #   gate, every source finger's gate), bus A and bus B (a matched pair: equal width, equal
 #   length, the same crossings, side by side between two vss shield lines, in every row),
-#   and a T and TN gate line for
-#   each unit present in the row (6 to 12 lines), which run from the unit's verticals in
-#   the left channel to the unit's last slice in the row.
+#   and a T and TN gate line for each unit present in the row (6 to 12 lines), which run
+#   from the unit's verticals in the left channel to the unit's last slice in the row.
 #   Every slice reaches its lines through Metal2 stubs; its source joins the Metal1 vss
 #   rail at the bottom of its row, which lies on a p+ substrate tie strip: substrate ties
 #   in every row, joined by two vertical tie strips at the array's sides and the dummy
@@ -135,15 +133,20 @@ GRID = 0.005        # the deck's drawing grid (Offgrid checks: 5 nm)
 SLICE_PITCH_X = 3.2   # slice from -0.45 (bus A pad) to 2.46 (bus B pad) + M1.b 0.18, rounded up
 ROW_PITCH = 8.6       # 12th gate line's top at 5.75 + Mn.e 0.24 (rounded to 0.30) to the next row's
                       # nb line at -2.55
-DUMMY_ROW_GAP = 4.4   # a dummy row carries no lines: its rail 0.18 (M1.b) above the row below's top
+DUMMY_ROW_GAP = 4.8   # a dummy row carries no lines: its rail (bottom at -3.55) 0.18 (M1.b, rounded
+                      # up) above the top of the row below (+1.00)
 BUS_LINE_W = 0.5      # per-row bus A/B line: at most 17 x 12.5 uA = 0.21 mA in a row
 NB_LINE_W = 0.5
 # right verticals (Metal2): bus A and bus B carry up to 1.6 mA each (128 x 12.5 uA) and vss
 # returns it. 3.0 um of Metal2 at the kit extraction's 88 mohm/sq (Magic extraction
 # technology of the kit, "resist metal2") keeps a 100 um run under 3 ohm, 5 mV at 1.6 mA,
-# and the current at 0.53 mA per um of width.
+# and the current at 0.53 mA per um of width; a drop on a bus vertical moves no current
+# (the bus feeds cascode sources). The vss vertical sets the rows' source potentials:
+# 4.0 um of Metal2 with a Metal3 strap of the same width (88 mohm/sq each) is 0.9 ohm
+# over the array's 80 um, 0.7 mV from the bottom row to the top one at 1.6 mA, of which
+# the part even about the centre row, which the row pairs do not cancel, is about 0.2 mV.
 BUS_VERT_W = 3.0
-VSS_VERT_W = 3.0
+VSS_VERT_W = 4.0
 NB_VERT_W = 1.0       # ibias: 100 uA
 SH_VERT_W = 1.0       # vss shield between nb and bus A: carries no current
 VDD_VERT_W = 1.0      # vdd: the logic's leakage and switching current only
@@ -325,7 +328,13 @@ TN_STUB_X = 1.505
 BA_STUB_X = -0.405     # bus A stub
 BB_STUB_X = 2.215      # bus B stub
 NB_Y = -2.30           # centre of the nb line (through xs's gate via stack)
-RAIL_Y1, RAIL_Y2 = -3.05, -2.75   # 0.30: Cnt.a 0.16 + 2 x Cnt.c 0.07; its pSD 0.36 (pSD.a 0.31)
+# vss rail (Metal1) on its p+ tie strip (the same 0.80 of Activ, contacts in one row, pSD
+# 0.86 by pSD.c1). Width: a row's sources return up to 17 x 12.5 uA = 0.21 mA along 62 um
+# of rail to the vss vertical at the right; at the kit extraction's 110 mohm/sq for
+# Metal1 ("resist metal1") 0.80 um gives 8.5 ohm, 0.9 mV from end to end, of which the
+# part even about the row's centre, which the common centroid does not cancel, is 0.2 mV.
+# Its top stays at -2.75, 0.30 under the nb gate pad's Metal1 (-2.45; M1.b 0.18).
+RAIL_Y1, RAIL_Y2 = -3.55, -2.75
 # A row's Metal3 lines, bottom to top: nb -2.55..-2.05, vss shield -1.80..-1.60, bus A
 # -1.35..-0.85, bus B -0.60..-0.10, vss shield 0.15..0.35, then the gate lines. The two
 # shields give bus A and bus B the same neighbours (a vss line and each other): without
@@ -649,7 +658,7 @@ def draw(ly, lib, labels=True):
     logic_top = row_tops[-1]
 
     # ---- array rows
-    Y_A = logic_top + 3.5            # bottom dummy row's slice origin (rail at -3.05)
+    Y_A = logic_top + 4.0            # bottom dummy row's slice origin (its rail from -3.55)
     row_y = {-5: Y_A}
     row_y[-4] = Y_A + DUMMY_ROW_GAP
     for yy in range(-3, 5):
@@ -693,7 +702,8 @@ def draw(ly, lib, labels=True):
         # vss rail with its substrate tie strip, across the row to the vss vertical
         d.ptap_strip(rail_x1, ring_r[1], oy + RAIL_Y1, oy + RAIL_Y2)
         d.rect(M1, rail_x1, oy + RAIL_Y1, rail_x2, oy + RAIL_Y2)
-        d.via_row(VIA1, X_VSS + 0.1, X_VSS + VSS_VERT_W - 0.1, oy + (RAIL_Y1 + RAIL_Y2) / 2)
+        for dy in (-0.205, 0.205):
+            d.via_row(VIA1, X_VSS + 0.1, X_VSS + VSS_VERT_W - 0.1, oy + (RAIL_Y1 + RAIL_Y2) / 2 + dy)
         if abs(yy) == 5:
             continue
         # nb, bus A, bus B lines (Metal3) to their verticals
@@ -709,7 +719,6 @@ def draw(ly, lib, labels=True):
         for y1 in (SH1_Y1, SH2_Y1):
             d.rect(M3, X_A - 0.2, oy + y1, X_VSS + VSS_VERT_W, oy + y1 + MN_W)
             d.via_row(VIA2, X_SH + 0.1, X_SH + SH_VERT_W - 0.1, oy + y1 + MN_W / 2)
-            d.via_row(VIA2, X_VSS + 0.1, X_VSS + VSS_VERT_W - 0.1, oy + y1 + MN_W / 2)
         # gate lines from the channel to the unit's last slice in the row
         for u in units:
             for nm in ("t%d" % u, "tn%d" % u):
@@ -750,10 +759,16 @@ def draw(ly, lib, labels=True):
     d.rect(M2, X_BA, row_y[-4] + BA_Y1 - 0.2, X_BA + BUS_VERT_W, Y_TOP)
     d.rect(M2, X_BB, row_y[-4] + BB_Y1 - 0.2, X_BB + BUS_VERT_W, Y_TOP)
     d.rect(M2, X_VSS, y_bot, X_VSS + VSS_VERT_W, Y_TOP)
+    # a Metal3 strap on the vss vertical (every Metal3 line that meets it is vss: the
+    # shields and the logic's join bar), Via2 in a grid between them
+    d.rect(M3, X_VSS, y_bot, X_VSS + VSS_VERT_W, Y_TOP)
+    vy = y_bot + 0.3
+    while vy < Y_TOP - 0.3:
+        d.via_row(VIA2, X_VSS + 0.1, X_VSS + VSS_VERT_W - 0.1, vy)
+        vy += 2 * (VIA + VN_SPACE)
     # logic vss joins the array's vss vertical on Metal3 near the top
     yj = y_top_arr + 0.3
     d.rect(M3, X_VSS, yj, X_LVSS + 1.0, yj + 1.0)
-    d.via_row(VIA2, X_VSS + 0.1, X_VSS + VSS_VERT_W - 0.1, yj + 0.5)
     d.via_row(VIA2, X_LVSS + 0.1, X_LVSS + 0.9, yj + 0.5)
 
     # ---- bias capacitor cap_cmim 10u x 10u on ibias
