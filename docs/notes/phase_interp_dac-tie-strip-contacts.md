@@ -12,7 +12,8 @@ each contact by 0.05 um.
 
 **Fix.** The tie strip is as tall as the rail, 0.30 um (Cnt.a 0.16 plus Cnt.c 0.07 on
 each side), so its pSD is 0.36 um (pSD.a 0.31) and overlaps each contact by 0.10 um
-(Cnt.g2 0.09). The next run had no pSD.a, Cnt.c or Cnt.g2 error on the rails.
+(Cnt.g2 0.09). The next run had no pSD.a, Cnt.c or Cnt.g2 error on the rails. (The rails
+were later widened to 0.80 um for their IR drop; the tie strip still fills the whole rail.)
 
 **Run that showed it.**
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/pi_dac.py`,
