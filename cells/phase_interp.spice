@@ -66,15 +66,17 @@
 *     The thick oxide stays for the gate: vg stands up to 1.02 V above the sources
 *     (figures below). Every sg13_lv device sits below a cascode's source.
 *   Isolation wells: each box's p-well to n-well junction is reverse-biased by vcc minus
-*     the source (at least 1.27 V in every state run, figures below). It is modelled by its
-*     junction capacitance alone (the kit's isolbox model gave a non-physical operating
-*     point in rx_term: the note "rx_term: the kit's isolation-box model gave a
-*     non-physical operating point"), an estimate from the kit's box junction figures
-*     (dincaparea: 0.97 fF/um2 of inner area (w - 2.1u) x (l - 2.1u) and 0.44 fF/um of
-*     perimeter, at zero bias, so an upper figure): 160 fF for a cascode's 13.3u x 15.2u
-*     box (the kit's nmosHV PCell of 10 gates, w=100u l=0.45u, is 9.1u x 11.0u; 1 um a
-*     side is assumed for the p-well tap and the spacings) and 60 fF for the replica's
-*     5.8u x 15.2u box (its PCell of one gate, 1.7u x 11.0u), each from the p-well to vcc.
+*     the source (at least 1.27 V in every state run, figures below). Its junction
+*     capacitance is in neither this netlist nor the extracted one: the kit's Magic deck
+*     has no isolation-box device, so extraction gives no junction, and the kit's isolbox
+*     model gave a non-physical operating point in rx_term (the note "rx_term: the kit's
+*     isolation-box model gave a non-physical operating point"). An estimate from the
+*     kit's box junction figures (dincaparea: 0.97 fF/um2 of inner area (w - 2.1u) x
+*     (l - 2.1u) and 0.44 fF/um of perimeter, at zero bias, so an upper figure) for the
+*     boxes as drawn (12.2u x 15.15u a cascode, 4.73u x 15.15u the replica) is about 150 fF
+*     from each cascode source and 50 fF from vr, to vcc; the version of this cell before
+*     the layout held 160 fF and 60 fF as ideal capacitors, and the run record "phase_interp
+*     without its ideal capacitors" gives the code-phase figures with and without them.
 *   Cascode gate vg: rppd (w=1u l=36u, 9.4 kohm) from vcc into a replica stack, one
 *     sg13_hv_nmos finger (in its own isolated p-well tied to its source vr, as the
 *     cascodes, so that its Vgs tracks theirs) over an 8-finger sg13_lv diode (76 to
@@ -109,28 +111,31 @@
 *     G0 = L0 = 1 and G4 = 0: one AOI21 and one inverter in each unit.
 *     The quadrant decoder is four NOR2 gates on code5, code4 and their complements.
 *
-* Floorplan that the sizes assume (for the layout to come)
-*   - DAC: one array of 9 rows x 16 columns of identical slices (finger plus its two
-*     switches), with a row of dummies above and below: the 128 DAC fingers, and in the
-*     centre row the 8 diode fingers, the 4 bleeds and 4 dummies. Each unit's n(j) fingers
-*     spread over the array in a common-centroid pattern (placed symmetrically about the
-*     array's centre), so a linear gradient moves every unit's current alike and cancels
-*     to first order in each step. Bus A and bus B run as a matched pair along the rows.
-*   - Mixing pairs: the +I, -I, +Q, -Q pairs side by side in one row, in the order
-*     +I +Q -I -Q (interleaved, so I and Q pairs see the same surroundings), mirror
-*     symmetric about the output pair's centre line; i and q input wires of equal length
-*     and equal neighbours from the two receivers; out_p and out_n routed as a symmetric
-*     pair over the eight collectors. The four cascodes and their emitter resistors in the
-*     same order below their pairs, with the same lengths of tail wire.
-*   - The cascode bias replica and its capacitor beside the cascodes; the code logic at the
-*     array's edge, away from the output pair.
+* Floorplan (drawn: layout/phase_interp.py places the core, layout/pi_core.py, above the
+* DAC, layout/pi_dac.py; their comments give the details and the reasons)
+*   - DAC: one array of 9 rows x 17 columns of identical slices (finger plus its two
+*     switches) inside a ring of dummy slices; the 8 diode fingers at the centre of the
+*     centre row. Seventeen columns, not sixteen, so that a unit of an odd count can have
+*     its centroid at the array's centre: every unit's n(j) slices are placed with their
+*     centroid at the centre (the script checks it), so a linear gradient moves every
+*     unit's current alike and cancels to first order in each step. Each slice keeps its
+*     own node u (phase_interp_slice), since a unit's slices lie apart. Bus A and bus B run
+*     as a matched, shielded pair along every row. The code logic lies below the array.
+*     The keep-alive bleeds, which the earlier plan put in the array's centre row, are in
+*     the core beside the cascodes (they belong to phase_interp_core).
+*   - Mixing pairs: the +I, +Q, -I, -Q pairs side by side in one row (interleaved, so I and
+*     Q pairs see the same surroundings), mirror symmetric about the output pair's centre
+*     line; the four clock input lines of equal drawn length with shields; out_p and out_n
+*     as a shielded symmetric pair over the eight collectors. The four cascodes and their
+*     emitter resistors in the same order below their pairs, with the same tail wires.
+*   - The cascode bias replica and its capacitor beside the cascodes; the quadrant decoder
+*     in the core's corner away from the output pair.
 *   - Five isolation boxes (four cascodes, the replica), each n-well ring and buried layer
-*     tied to vcc and each p-well tap to its device's source; the box's junction
-*     capacitance comes from extraction and replaces the estimates above.
+*     tied to vcc and each p-well tap to its device's source.
 *
-* Figures (schematic: ngspice on the transistors with the estimated loads below; nothing
-*   extracted; no mismatch). Benches benches/phase_interp/phase_interp_tb.spice (code-phase,
-*   64 codes) and benches/phase_interp/pi_power.spice (power-down and enable), each run by
+* Figures (schematic, the version before the layout, with its estimated loads as ideal
+*   capacitors (commit 0fd67f3); nothing extracted; no mismatch). Benches
+*   benches/phase_interp/phase_interp_tb.spice (code-phase, 64 codes) and benches/phase_interp/pi_power.spice (power-down and enable), each run by
 *   `benches/phase_interp/run_corners.sh RUNDIR CORNER` or `benches/common/kit.sh run DECK
 *   CORNER RUNDIR`; the run record "phase_interp: schematic runs at four corners"
 *   (2026-12-19/20) has the tables and says which cell version each run had.
@@ -185,10 +190,12 @@
 *   10 x 10u/0.45u sg13_hv_nmos (160 uA a finger at full current), each in an isolation
 *   box; keep-downs w=0.15u l=10u sg13_lv_nmos.
 *   logic: NMOS w=0.5u..1u, PMOS w=1u..2u, l=0.13u (static gates; speed is not needed).
-* Estimated wire loads in the netlist: 5 fF on each output (eight collectors), 10 fF on
-*   each bus (it runs along the sixteen units), 2 fF on each tail and cascode node; and the
-*   isolation wells' junctions, 160 fF from each cascode source and 60 fF from vr to vcc
-*   (estimates, "Isolation wells" above).
+* Wire loads: none in this netlist. The drawn layout's extraction (Magic, capacitance only,
+*   `signoff extract signoff/phase_interp.toml`) gives them; every bench of signoff/obrix.toml
+*   and signoff/phase_interp.toml simulates that extracted netlist. The version of this cell
+*   before the layout held estimates (5 fF an output, 10 fF a bus, 2 fF a tail); the drawn
+*   block has about 21 fF an output and some 450 fF a bus (the run record "phase_interp
+*   without its ideal capacitors").
 
 .subckt phase_interp_inv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
