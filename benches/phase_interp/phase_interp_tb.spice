@@ -1,8 +1,9 @@
 * phase_interp bench: bench I/Q clocks -> two clk_buf receivers -> two phase_interp
 * (the one measured, xpi, and a second one, xpe, as the receivers' other load) -> each
-* into a clk_buf loaded as after an interpolator (two samplers and two demultiplexers,
-* 25 fF a side each, estimated, plus 60 fF of wire = 160 fF a side).
-* For each code 0..63 it runs a short transient
+* into a clk_buf; xpi's clk_buf drives the lane's data-clock load (levels/lane.spice: 60 fF
+* of wire a side, the clock inputs of two cml_sampler instances, one on the swapped clock,
+* and the two demultiplexers' clock-input capacitance), xpe's its 60 fF of wire.
+* For each code it runs a short transient
 * from a fresh operating point and takes the phase of the rising zero crossing of
 * o_p - o_n (the clk_buf after xpi) relative to the bench I clock, averaged over two
 * periods after the start-up (from 2.5 periods on; the phase settles to 0.01 deg within three
@@ -13,11 +14,14 @@
 * and the device limits of xpi over all codes, operating points and transients included
 * ("lim NAME WORST LIMIT WHERE" lines from benches/phase_interp/pi_limits.ctl).
 * benches/phase_interp/pi_summary.py checks and summarises the printed table.
+* The same deck is the signoff bench `pi` (signoff/phase_interp.toml): pi_bench.sh runs it on
+* signoff's header and netlist without the device limits (the "run settings" in .control).
 * The power-down state and the enable transient are in benches/phase_interp/pi_power.spice.
 * Run: benches/common/kit.sh run benches/phase_interp/phase_interp_tb.spice CORNER RUNDIR
 .include header.spice
 .include cells/clk_buf.spice
 .include cells/phase_interp.spice
+.include cells/cml_sampler.spice
 .include benches/clk_buf/iq_clocks.spice
 
 vvdd vdd 0 {vdd}
@@ -53,29 +57,69 @@ vc2 c2 0 dc 0
 vc3 c3 0 dc 0
 vc4 c4 0 dc 0
 vc5 c5 0 dc 0
-* 20 fF of estimated wire a side to its clk_buf
+* 20 fF of estimated wire a side to its clk_buf (the lane's cw_pd_p/n)
 cwpp p_p 0 20f
 cwpn p_n 0 20f
 xob p_p p_n o_p o_n ibo vcco 0 clk_buf
-clop o_p 0 160f
-clon o_n 0 160f
-* the second interpolator (fixed code 8) with its own clk_buf and load
+* ---- the clock driver's load as levels/lane.spice connects the data clock ckd: 60 fF of
+*      estimated wire a side (the lane's cw_ckd_p/n), the clock inputs of the two data
+*      samplers (xsde, and xsdo on the swapped clock) as cell instances, and the clock inputs
+*      of their two demultiplexers (xmde, xmdo) as their capacitance, 2 x 15.8 fF a side
+*      (15.8 fF a side: the largest ck input load of cml_demux4 over the four corners in its
+*      header, from its ac_cin deck, schematic). With the two cml_demux4 instances on the
+*      clock no operating point of this deck converged (from scratch, from a settled
+*      power-down state, from a DC sweep's solution, their data held or from the samplers:
+*      docs/notes/phase_interp-pi-bench-op.md), as bench blocks found
+*      (docs/notes/blocks-pi-demux-load.md), which has the same stand-in.
+*      The samplers run on their own vcc source vccs (so that i(vvccpi) stays the
+*      interpolator's current); each one's data input is held through 88 ohm (the CTLE's
+*      load resistors) at the CTLE's output common mode, vcc-0.38 V (cells/ctle.spice,
+*      header), 10 mV apart so that every decision is defined, as bench blocks holds it;
+*      trims at code 32 (the middle); its output carries the lane's 20 fF of wire a side
+*      (the demultiplexer's data input is not there).
+cwop o_p 0 60f
+cwon o_n 0 60f
+cmxp o_p 0 31.6f
+cmxn o_n 0 31.6f
+vvccs vccs 0 {vcc}
+ibsde 0 ibsde 100u
+ibsdo 0 ibsdo 100u
+rhd_p d_p hdp 88
+vhd_p hdp 0 {vcc-0.38+0.005}
+rhd_n d_n hdn 88
+vhd_n hdn 0 {vcc-0.38-0.005}
+xsde d_p d_n o_p o_n 0 0 0 0 0 vdd sde_p sde_n ibsde vccs vdd 0 cml_sampler
+xsdo d_p d_n o_n o_p 0 0 0 0 0 vdd sdo_p sdo_n ibsdo vccs vdd 0 cml_sampler
+cwsdep sde_p 0 20f
+cwsden sde_n 0 20f
+cwsdop sdo_p 0 20f
+cwsdon sdo_n 0 20f
+* the second interpolator (fixed code 8) with its own clk_buf: its output path loads the
+* receivers only through its input pairs, so its driver carries the lane's 60 fF of wire a
+* side (cw_cke_p/n) and not the edge samplers and demultiplexers
 xpe ci_p ci_n cq_p cq_n 0 0 0 vdd 0 0 pe_p pe_n ibpe vcce vdd 0 phase_interp
 cwep pe_p 0 20f
 cwen pe_n 0 20f
 xoe pe_p pe_n oe_p oe_n ibe vcce 0 clk_buf
-cloep oe_p 0 160f
-cloen oe_n 0 160f
-
+cwoep oe_p 0 60f
+cwoen oe_n 0 60f
 .control
 set noaskquit
+* ---- run settings. By hand the deck runs every code from a fresh operating point each,
+*      with the device limits; benches/phase_interp/pi_bench.sh (the signoff bench pi)
+*      rewrites the line of lim_on (it must stay as it is here):
+*      code_first, ncode  the codes run, code_first .. code_first + ncode - 1 (the figure
+*                         lines only when all 64 run; the rows always)
+*      lim_on             1: the device limits of pi_limits.ctl (on the schematic's inner
+*                         nodes); 0: none, and no "lim" lines
+let code_first = 0
+let ncode = 64
+let lim_on = 1
 let per = 125p
 let t0 = 2.5*per
 * two rising crossings from t0 on: the second comes at t0 + 2 periods at the latest
 let tstop = 4.75*per
 let vddv = @vvdd[dc]
-* codes to run: 0 .. ncode-1
-let ncode = 64
 let ph = vector(64)*0
 let php = vector(64)*0
 let swp = vector(64)*0
@@ -103,8 +147,9 @@ set n_vbc = none
 set n_lgc = none
 set n_usrc = none
 let nbad = 0
-let c = 0
-while c < ncode
+let c = code_first
+let code_end = code_first + ncode
+while c < code_end
   let b0 = c - 2*floor(c/2)
   let b1 = floor(c/2) - 2*floor(c/4)
   let b2 = floor(c/4) - 2*floor(c/8)
@@ -178,6 +223,7 @@ while c < ncode
   let idd[c] = -iad
   let ok[c] = good
 * device limits of xpi over this transient (its first point is the operating point)
+if lim_on > 0
 * ---- begin pi_limits (copied from pi_limits.ctl by inline_limits.py)
 * pi_limits.ctl: device limits of the interpolator xpi over the last analysis (sourced by
 * phase_interp_tb.spice and pi_power.spice after each analysis; their node names).
@@ -206,7 +252,10 @@ while c < ncode
 * between the lines "* ---- begin pi_limits" and "* ---- end pi_limits";
 * benches/phase_interp/inline_limits.py copies it there.
 * Nodes: xpi ports ci_p ci_n cq_p cq_n (inputs), p_p p_n (outputs), ibpi (ibias, the diode
-* and every DAC gate), vccpi, vddpi; vss is node 0.
+* and every DAC gate), vccpi, vddpi; vss is node 0. Inner nodes as the schematic names them:
+* the core's xpi.xcore.*, the buses xpi.busa and xpi.busb, the DAC's xpi.xdac.* (a unit's
+* gate outputs xpi.xdac.xuJ.t and .tn, its slices' source node xpi.xdac.xuJ.xsl.u, one node
+* for the unit's m = n slices in ngspice).
 * ---- sg13_lv, terminal pairs: diode, replica diode, bleeds, bus switches, keep-downs (gate
 *      at vdd: Vgs is v(vddpi), Vgd vdd minus a cascode source, Vds that source)
 foreach d v(vddpi) v(vddpi)-v(xpi.xcore.xip) v(vddpi)-v(xpi.xcore.xin) v(vddpi)-v(xpi.xcore.xqp) v(vddpi)-v(xpi.xcore.xqn) v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xip)-v(ibpi) v(xpi.xcore.xin) v(xpi.xcore.xin)-v(ibpi) v(xpi.xcore.xqp) v(xpi.xcore.xqp)-v(ibpi) v(xpi.xcore.xqn) v(xpi.xcore.xqn)-v(ibpi) v(xpi.xcore.xqp)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.xcore.xqp) v(xpi.xcore.xip)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.xcore.xip) v(xpi.xcore.xin)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.xcore.xin) v(xpi.xcore.xqp)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.xcore.xqp) v(xpi.xcore.xqn)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.xcore.xqn) v(xpi.xcore.xin)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.xcore.xin) v(xpi.xcore.xip)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.xcore.xip) v(xpi.xcore.xqn)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.xcore.xqn)
@@ -238,144 +287,144 @@ end
 *      expands {$u} in a let line, not in a foreach word list)
 foreach u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.busa)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.busa)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.busa)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.busa)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.t)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.t)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.t)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.busa)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.t)-v(xpi.busa)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.t)-v(xpi.busa))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.t)-v(xpi.busa))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.busb)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.busb)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.busb)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.busb)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.busb)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.busb)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.busb))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.busb))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.u)-v(ibpi)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.xsl.u)-v(ibpi)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.u)-v(ibpi))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.xsl.u)-v(ibpi))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.u)-v(ibpi))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.xsl.u)-v(ibpi))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lvb
     let w_lvb = tmp
-    set n_lvb = "abs(v(xpi.xu{$u}.u))"
+    set n_lvb = "abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = 99
-  let tmp = vecmin(v(xpi.xu{$u}.u))
+  let tmp = vecmin(v(xpi.xdac.xu{$u}.xsl.u))
   if tmp > 50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.u)"
+    echo "unchecked v(xpi.xdac.xu{$u}.xsl.u)"
   end
   if tmp < w_usrc
     let w_usrc = tmp
-    set n_usrc = "v(xpi.xu{$u}.u)"
+    set n_usrc = "v(xpi.xdac.xu{$u}.xsl.u)"
   end
   let tmp = -99
-  let tmp = vecmax(v(xpi.xu{$u}.t) - v(vddpi))
+  let tmp = vecmax(v(xpi.xdac.xu{$u}.t) - v(vddpi))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.t)"
+    echo "unchecked v(xpi.xdac.xu{$u}.t)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.t)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.t)"
   end
   let tmp = -99
-  let tmp = vecmax(-v(xpi.xu{$u}.t))
+  let tmp = vecmax(-v(xpi.xdac.xu{$u}.t))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.t)"
+    echo "unchecked v(xpi.xdac.xu{$u}.t)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.t)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.t)"
   end
   let tmp = -99
-  let tmp = vecmax(v(xpi.xu{$u}.tn) - v(vddpi))
+  let tmp = vecmax(v(xpi.xdac.xu{$u}.tn) - v(vddpi))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.tn)"
+    echo "unchecked v(xpi.xdac.xu{$u}.tn)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.tn)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.tn)"
   end
   let tmp = -99
-  let tmp = vecmax(-v(xpi.xu{$u}.tn))
+  let tmp = vecmax(-v(xpi.xdac.xu{$u}.tn))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.tn)"
+    echo "unchecked v(xpi.xdac.xu{$u}.tn)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.tn)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.tn)"
   end
 end
 * ---- sg13_hv, terminal pairs: the four cascodes (Vgs, Vgd, Vds) and the replica (drain at
@@ -445,7 +494,7 @@ foreach d v(ci_p)-v(p_n) v(ci_n)-v(p_p) v(ci_p)-v(p_p) v(ci_n)-v(p_n) v(cq_p)-v(
   end
 end
 * ---- logic nodes of the core and the thermometer decoder
-foreach d v(xpi.xcore.s0) v(xpi.xcore.s1) v(xpi.xcore.s2) v(xpi.xcore.s3) v(xpi.xcore.c4n) v(xpi.xcore.c5n) v(xpi.g1) v(xpi.g1n) v(xpi.g3) v(xpi.g3n) v(xpi.l1) v(xpi.l1n) v(xpi.l3) v(xpi.l3n)
+foreach d v(xpi.xcore.s0) v(xpi.xcore.s1) v(xpi.xcore.s2) v(xpi.xcore.s3) v(xpi.xcore.c4n) v(xpi.xcore.c5n) v(xpi.xdac.g1) v(xpi.xdac.g1n) v(xpi.xdac.g3) v(xpi.xdac.g3n) v(xpi.xdac.l1) v(xpi.xdac.l1n) v(xpi.xdac.l3) v(xpi.xdac.l3n)
   let tmp = -99
   let tmp = vecmax($d - v(vddpi))
   if tmp < -50
@@ -468,13 +517,22 @@ foreach d v(xpi.xcore.s0) v(xpi.xcore.s1) v(xpi.xcore.s2) v(xpi.xcore.s3) v(xpi.
   end
 end
 * ---- end pi_limits
+end
   let c = c + 1
 end
-* ---- table and figures
+* ---- table and figures: the rows of the codes run; the figures only when this session ran
+*      all 64 codes (else pi_summary.py computes them from the rows of several sessions)
 let u = vector(64)*0
 let step = vector(64)*0
 let err = vector(64)*0
 let lsb = 360/64
+let full = 0
+if code_first = 0
+  if ncode = 64
+    let full = 1
+  end
+end
+if full > 0
 let u[0] = ph[0]
 let c = 1
 while c < ncode
@@ -543,10 +601,11 @@ if allok < 1
   let monotonic = 0
 end
 let total = u[ncode-1] - u[0] + wrap_step
+end
 echo "---- code table: phase of o (after clk_buf) and of the interpolator output p, deg"
 echo "---- code phase_o step_o err_o(mean removed) phase_p swing_p_se swing_pd cm_p_below_vcc icc_pi idd_pi ok"
-let c = 0
-while c < ncode
+let c = code_first
+while c < code_end
   let a1 = ph[c]
   let a2 = step[c]
   let a3 = err[c]
@@ -560,6 +619,7 @@ while c < ncode
   echo "row $&c $&a1 $&a2 $&a3 $&a4 $&a5 $&a6 $&a7 $&a8 $&a9 $&a10"
   let c = c + 1
 end
+if full > 0
 echo "---- figures (deg of the 8 GHz period; LSB = 5.625 deg)"
 let swmin = vecmin(swp)
 let swmax = vecmax(swp)
@@ -584,6 +644,8 @@ echo "fig cm_below_vcc_max_v $&cmmax"
 echo "fig icc_min_a $&iccmin"
 echo "fig icc_max_a $&iccmax"
 echo "fig idd_max_a $&iddmax"
+end
+if lim_on > 0
 echo "fig lim_unchecked $&nbad"
 echo "---- device limits of the interpolator over all codes run (operating point and transient)"
 echo "lim lv_vgs_vgd_vds $&w_lv 1.5 $n_lv"
@@ -595,5 +657,6 @@ echo "lim npn_vce $&w_vce 1.5 $n_vce"
 echo "lim npn_vbc $&w_vbc 0.3 $n_vbc"
 echo "lim logic_outside_rails $&w_lgc 0.1 $n_lgc"
 echo "lim unit_source_drain_min $&w_usrc - $n_usrc"
+end
 .endc
 .end

@@ -25,7 +25,10 @@
 * between the lines "* ---- begin pi_limits" and "* ---- end pi_limits";
 * benches/phase_interp/inline_limits.py copies it there.
 * Nodes: xpi ports ci_p ci_n cq_p cq_n (inputs), p_p p_n (outputs), ibpi (ibias, the diode
-* and every DAC gate), vccpi, vddpi; vss is node 0.
+* and every DAC gate), vccpi, vddpi; vss is node 0. Inner nodes as the schematic names them:
+* the core's xpi.xcore.*, the buses xpi.busa and xpi.busb, the DAC's xpi.xdac.* (a unit's
+* gate outputs xpi.xdac.xuJ.t and .tn, its slices' source node xpi.xdac.xuJ.xsl.u, one node
+* for the unit's m = n slices in ngspice).
 * ---- sg13_lv, terminal pairs: diode, replica diode, bleeds, bus switches, keep-downs (gate
 *      at vdd: Vgs is v(vddpi), Vgd vdd minus a cascode source, Vds that source)
 foreach d v(vddpi) v(vddpi)-v(xpi.xcore.xip) v(vddpi)-v(xpi.xcore.xin) v(vddpi)-v(xpi.xcore.xqp) v(vddpi)-v(xpi.xcore.xqn) v(ibpi) v(xpi.xcore.vr) v(xpi.xcore.xip) v(xpi.xcore.xip)-v(ibpi) v(xpi.xcore.xin) v(xpi.xcore.xin)-v(ibpi) v(xpi.xcore.xqp) v(xpi.xcore.xqp)-v(ibpi) v(xpi.xcore.xqn) v(xpi.xcore.xqn)-v(ibpi) v(xpi.xcore.xqp)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.busa) v(xpi.xcore.s0)-v(xpi.xcore.xqp) v(xpi.xcore.xip)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.busb) v(xpi.xcore.s0)-v(xpi.xcore.xip) v(xpi.xcore.xin)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.busa) v(xpi.xcore.s1)-v(xpi.xcore.xin) v(xpi.xcore.xqp)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.busb) v(xpi.xcore.s1)-v(xpi.xcore.xqp) v(xpi.xcore.xqn)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.busa) v(xpi.xcore.s2)-v(xpi.xcore.xqn) v(xpi.xcore.xin)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.busb) v(xpi.xcore.s2)-v(xpi.xcore.xin) v(xpi.xcore.xip)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.busa) v(xpi.xcore.s3)-v(xpi.xcore.xip) v(xpi.xcore.xqn)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.busb) v(xpi.xcore.s3)-v(xpi.xcore.xqn)
@@ -57,144 +60,144 @@ end
 *      expands {$u} in a let line, not in a foreach word list)
 foreach u 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.busa)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.busa)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.busa)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.busa)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.busa)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.t)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.t)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.t)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.t)-v(xpi.busa)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.t)-v(xpi.busa)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.t)-v(xpi.busa))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.t)-v(xpi.busa))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.t)-v(xpi.busa))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.busb)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.busb)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.busb)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.busb)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.busb)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.tn)-v(xpi.busb)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.busb)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.busb))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.tn)-v(xpi.busb))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.tn)-v(xpi.busb))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.u))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.u)-v(ibpi)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.xsl.u)-v(ibpi)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.u)-v(ibpi))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.xsl.u)-v(ibpi))"
   end
   if tmp > w_lv
     let w_lv = tmp
-    set n_lv = "abs(v(xpi.xu{$u}.u)-v(ibpi))"
+    set n_lv = "abs(v(xpi.xdac.xu{$u}.xsl.u)-v(ibpi))"
   end
   let tmp = -99
-  let tmp = vecmax(abs(v(xpi.xu{$u}.u)))
+  let tmp = vecmax(abs(v(xpi.xdac.xu{$u}.xsl.u)))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked abs(v(xpi.xu{$u}.u))"
+    echo "unchecked abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   if tmp > w_lvb
     let w_lvb = tmp
-    set n_lvb = "abs(v(xpi.xu{$u}.u))"
+    set n_lvb = "abs(v(xpi.xdac.xu{$u}.xsl.u))"
   end
   let tmp = 99
-  let tmp = vecmin(v(xpi.xu{$u}.u))
+  let tmp = vecmin(v(xpi.xdac.xu{$u}.xsl.u))
   if tmp > 50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.u)"
+    echo "unchecked v(xpi.xdac.xu{$u}.xsl.u)"
   end
   if tmp < w_usrc
     let w_usrc = tmp
-    set n_usrc = "v(xpi.xu{$u}.u)"
+    set n_usrc = "v(xpi.xdac.xu{$u}.xsl.u)"
   end
   let tmp = -99
-  let tmp = vecmax(v(xpi.xu{$u}.t) - v(vddpi))
+  let tmp = vecmax(v(xpi.xdac.xu{$u}.t) - v(vddpi))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.t)"
+    echo "unchecked v(xpi.xdac.xu{$u}.t)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.t)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.t)"
   end
   let tmp = -99
-  let tmp = vecmax(-v(xpi.xu{$u}.t))
+  let tmp = vecmax(-v(xpi.xdac.xu{$u}.t))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.t)"
+    echo "unchecked v(xpi.xdac.xu{$u}.t)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.t)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.t)"
   end
   let tmp = -99
-  let tmp = vecmax(v(xpi.xu{$u}.tn) - v(vddpi))
+  let tmp = vecmax(v(xpi.xdac.xu{$u}.tn) - v(vddpi))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.tn)"
+    echo "unchecked v(xpi.xdac.xu{$u}.tn)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.tn)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.tn)"
   end
   let tmp = -99
-  let tmp = vecmax(-v(xpi.xu{$u}.tn))
+  let tmp = vecmax(-v(xpi.xdac.xu{$u}.tn))
   if tmp < -50
     let nbad = nbad + 1
-    echo "unchecked v(xpi.xu{$u}.tn)"
+    echo "unchecked v(xpi.xdac.xu{$u}.tn)"
   end
   if tmp > w_lgc
     let w_lgc = tmp
-    set n_lgc = "v(xpi.xu{$u}.tn)"
+    set n_lgc = "v(xpi.xdac.xu{$u}.tn)"
   end
 end
 * ---- sg13_hv, terminal pairs: the four cascodes (Vgs, Vgd, Vds) and the replica (drain at
@@ -264,7 +267,7 @@ foreach d v(ci_p)-v(p_n) v(ci_n)-v(p_p) v(ci_p)-v(p_p) v(ci_n)-v(p_n) v(cq_p)-v(
   end
 end
 * ---- logic nodes of the core and the thermometer decoder
-foreach d v(xpi.xcore.s0) v(xpi.xcore.s1) v(xpi.xcore.s2) v(xpi.xcore.s3) v(xpi.xcore.c4n) v(xpi.xcore.c5n) v(xpi.g1) v(xpi.g1n) v(xpi.g3) v(xpi.g3n) v(xpi.l1) v(xpi.l1n) v(xpi.l3) v(xpi.l3n)
+foreach d v(xpi.xcore.s0) v(xpi.xcore.s1) v(xpi.xcore.s2) v(xpi.xcore.s3) v(xpi.xcore.c4n) v(xpi.xcore.c5n) v(xpi.xdac.g1) v(xpi.xdac.g1n) v(xpi.xdac.g3) v(xpi.xdac.g3n) v(xpi.xdac.l1) v(xpi.xdac.l1n) v(xpi.xdac.l3) v(xpi.xdac.l3n)
   let tmp = -99
   let tmp = vecmax($d - v(vddpi))
   if tmp < -50

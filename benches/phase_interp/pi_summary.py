@@ -2,6 +2,7 @@
 """Check and summarise the phase interpolator's bench logs.
 
   pi_summary.py TB_LOG [POWER_LOG]
+  pi_summary.py --codes LOG [LOG ...]
 
 TB_LOG is the output of benches/phase_interp/phase_interp_tb.spice: 64 "row" lines
 (code phase_o step_o err_o phase_p swing_p_se swing_pd cm_p_below_vcc icc_pi idd_pi ok),
@@ -20,6 +21,14 @@ is missing, a row or figure is absent or garbled, a limit line is missing or nam
 device ("none": its check never ran), a device-limit check could not be evaluated
 (lim_unchecked above 0), or the two computations differ. It judges no
 specification: a figure over its limit is printed, not failed.
+
+With --codes (the signoff bench `pi`, benches/phase_interp/pi_bench.sh) the logs are one or
+more runs of the same deck that together hold each of the 64 codes' "row" line exactly once
+(one session a code, or all codes in one); "fig" and "lim" lines are not read. It prints the
+code-phase figures as "name = value" lines (inl_deg, monotonic, minstep_deg, maxstep_deg,
+dnl_deg) and fails (exit 1, a message on stderr) when a log is missing, a row is garbled,
+missing or repeated, a code's measures failed (its ok column is 0: the figure can't be
+measured), or the 64 steps do not add to one period.
 """
 import math
 import sys
@@ -66,7 +75,12 @@ def read(path):
         if w[0] == "row":
             if len(w) != ROW_FIELDS + 1:
                 raise BadLog(f"{path}: garbled row: {line}")
-            c = int(num(w[1], f"{path}: row code"))
+            code = num(w[1], f"{path}: row code")
+            c = int(code)
+            if c != code:
+                raise BadLog(f"{path}: garbled row (code {w[1]}): {line}")
+            if c in rows:
+                raise BadLog(f"{path}: row {c} again")
             rows[c] = [num(v, f"{path}: row {c}") for v in w[2:]]
         elif w[0] == "fig":
             if len(w) != 3:
@@ -175,7 +189,40 @@ def summarise(tb, power=None):
     return out
 
 
+def codes_summary(paths):
+    """The code-phase figures from the rows of one or more logs, each code exactly once."""
+    rows = {}
+    for path in paths:
+        mine, _, _ = read(path)
+        for c, row in mine.items():
+            if c in rows:
+                raise BadLog(f"{path}: row {c} again (each code must be run once)")
+            if not 0 <= c < 64:
+                raise BadLog(f"{path}: row {c} is no code of 0 .. 63")
+            rows[c] = row
+    m = code_figures(rows)
+    bad = [c for c in range(64) if rows[c][9] != 1]
+    if bad:
+        raise BadLog(f"the measures of code(s) {' '.join(map(str, bad))} failed")
+    if abs(m["total_deg"] - 360.0) > 0.01:
+        raise BadLog(f"the 64 steps add to {m['total_deg']:.3f} deg, not 360")
+    return [f"inl_deg = {m['inl_deg']:.4f}", f"monotonic = {m['monotonic']}",
+            f"minstep_deg = {m['minstep_deg']:.4f}", f"maxstep_deg = {m['maxstep_deg']:.4f}",
+            f"dnl_deg = {m['dnl_deg']:.4f}"]
+
+
 def main(argv):
+    if len(argv) >= 2 and argv[1] == "--codes":
+        if len(argv) < 3:
+            print(__doc__, file=sys.stderr)
+            return 2
+        try:
+            for line in codes_summary(argv[2:]):
+                print(line)
+        except BadLog as e:
+            print(f"pi_summary: {e}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2

@@ -239,5 +239,114 @@ class Summary(unittest.TestCase):
         self.assertIn("63 of 64", r.stderr)
 
 
+def code_rows(phases, codes, ok=None):
+    """The row lines of the listed codes, as a deck of one or more codes prints them."""
+    ok = ok or {}
+    return "".join(f"row {c} {phases[c] % 360:.6f} 0 0 0 0.25 0.5 0.15 0.00165 1e-07 "
+                   f"{ok.get(c, 1)}\n" for c in codes)
+
+
+class Codes(unittest.TestCase):
+    """pi_summary.py --codes: the bench pi's figures from one log a code (or one for all)."""
+
+    def setUp(self):
+        self.dir = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.dir.cleanup()
+
+    def logs(self, phases, groups, ok=None):
+        paths = []
+        for i, codes in enumerate(groups):
+            p = os.path.join(self.dir.name, f"pi_{i}.log")
+            with open(p, "w") as f:
+                f.write("ngspice chatter\n" + code_rows(phases, codes, ok))
+            paths.append(p)
+        return paths
+
+    def run_cli(self, *paths):
+        return subprocess.run([sys.executable, os.path.join(HERE, "pi_summary.py"), "--codes",
+                               *paths], capture_output=True, text=True)
+
+    def figures(self, r):
+        out = {}
+        for line in r.stdout.splitlines():
+            name, eq, value = line.split()
+            self.assertEqual(eq, "=")
+            out[name] = float(value)
+        return out
+
+    def test_known_bump_one_log_a_code(self):
+        # code 20 3 deg late: INL 3 - 3/64, steps LSB-3 .. LSB+3, DNL 3, monotonic; the same
+        # figures from 64 one-code logs (in any order) as from one log of all codes
+        ph = [11.0 + LSB * c for c in range(64)]
+        ph[20] += 3.0
+        one = self.run_cli(*self.logs(ph, [[c] for c in reversed(range(64))]))
+        self.assertEqual(one.returncode, 0, one.stderr)
+        f = self.figures(one)
+        self.assertAlmostEqual(f["inl_deg"], 3.0 - 3.0 / 64, places=3)
+        self.assertAlmostEqual(f["dnl_deg"], 3.0, places=3)
+        self.assertAlmostEqual(f["minstep_deg"], LSB - 3.0, places=3)
+        self.assertAlmostEqual(f["maxstep_deg"], LSB + 3.0, places=3)
+        self.assertEqual(f["monotonic"], 1)
+        for k in ("inl_deg", "monotonic", "minstep_deg", "maxstep_deg", "dnl_deg"):
+            self.assertIn(k, f)
+        all_ = self.run_cli(*self.logs(ph, [range(64)]))
+        self.assertEqual(all_.stdout, one.stdout)
+
+    def test_backward_step_not_monotonic(self):
+        ph = [LSB * c for c in range(64)]
+        ph[40] -= 1.2 * LSB
+        r = self.run_cli(*self.logs(ph, [range(32), range(32, 64)]))
+        self.assertEqual(r.returncode, 0, r.stderr)
+        f = self.figures(r)
+        self.assertEqual(f["monotonic"], 0)
+        self.assertLess(f["minstep_deg"], 0)
+
+    def test_missing_code_fails(self):
+        ph = [LSB * c for c in range(64)]
+        r = self.run_cli(*self.logs(ph, [[c] for c in range(64) if c != 33]))
+        self.assertEqual(r.returncode, 1)
+        self.assertIn("row 33", r.stderr)
+        self.assertEqual(r.stdout, "")
+
+    def test_repeated_code_fails(self):
+        ph = [LSB * c for c in range(64)]
+        r = self.run_cli(*self.logs(ph, [range(64), [7]]))
+        self.assertEqual(r.returncode, 1)
+        self.assertIn("row 7 again", r.stderr)
+        r = self.run_cli(*self.logs(ph, [list(range(64)) + [9]]))
+        self.assertEqual(r.returncode, 1)
+        self.assertIn("row 9 again", r.stderr)
+
+    def test_failed_measure_fails(self):
+        # a code whose crossing was not found (ok 0) fails the bench: no figure from it
+        ph = [LSB * c for c in range(64)]
+        r = self.run_cli(*self.logs(ph, [range(64)], ok={12: 0}))
+        self.assertEqual(r.returncode, 1)
+        self.assertIn("12", r.stderr)
+        self.assertEqual(r.stdout, "")
+
+    def test_garbled_missing_and_empty_fail(self):
+        ph = [LSB * c for c in range(64)]
+        paths = self.logs(ph, [range(64)])
+        with open(paths[0]) as f:
+            text = f.read()
+        for bad in (text.replace("row 5 ", "row 5.5 ", 1), text.replace("row 6 ", "row 6 nan ", 1),
+                    text.replace(" 0.00165 1e-07 1\n", " 0.00165 1\n", 1)):
+            with open(paths[0], "w") as f:
+                f.write(bad)
+            r = self.run_cli(paths[0])
+            self.assertEqual(r.returncode, 1, bad[:200])
+        r = self.run_cli(os.path.join(self.dir.name, "absent.log"))
+        self.assertEqual(r.returncode, 1)
+        empty = os.path.join(self.dir.name, "empty.log")
+        open(empty, "w").close()
+        self.assertEqual(self.run_cli(empty).returncode, 1)
+        r = subprocess.run([sys.executable, os.path.join(HERE, "pi_summary.py"), "--codes"],
+                           capture_output=True, text=True)
+        self.assertNotEqual(r.returncode, 0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -216,6 +216,32 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    earlier and with a shorter run of 0s before the flips may move them too, and no run
    checked it.
 
+19. The interpolator's own bench `pi` (signoff/phase_interp.toml, benches/phase_interp/pi_bench.sh)
+   from a session a code, each code's operating point from its predecessor's (tried; not
+   made). Each session ran one code's transient from a .nodeset and then carried its
+   operating point on to the next code (a DC sweep moving the code pins from this code's
+   levels to the next one's, each point from the one before), so that the next session's
+   .nodeset held the next code's own logic levels and analog state, with the npn13G2 of the
+   off rule started off. On the bench's deck (the lane's data-clock load: the two
+   samplers as instances), typ, schematic of 8ad9352, 2026-12-20 (scratch runs, folders not
+   kept): code 6's operating point from code 5's state so carried still went into dynamic
+   gmin stepping, as the measure above found with the samplers in; its session took 26.0
+   CPU s against 23.0 for code 5 from nothing (each with its carrying sweep). In the first
+   try the sweep ran the bench clocks at 0 V (their PWL sources have no DC value, so a DC
+   analysis does not take their value at t = 0), and the carried state was wrong on the
+   clock path; with a DC value given, the same. Reading the deck costs about 2 CPU s a
+   session (1.9 to 2.5 s for a session that reads it and lists its devices, no analysis),
+   against 2.6 s for the operating point from nothing in one session (dynamic gmin
+   stepping, 475 iterations): a session a code cannot pay even where its operating point
+   converges by Newton. KLU for the same deck (`.option klu`, tried; not made): the same
+   figures at slow and slow_cold in 927 and 989 CPU s against 1116 and 1069, but an
+   operating point failed at typ and at fast ("Transient op failed", singular matrix at a
+   PSP noise node at fast). The bench runs the deck as the schematic bench does, every code
+   in one session from its own operating point with the sparse solver, about 1030 to 1120
+   CPU s a corner (docs/runs/phase_interp-pi-bench.md); it adds nothing to a whole run until
+   the layout exists (its row then errors at once on the missing GDS), and about 4400 CPU s
+   once it does.
+
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
 11, 15 and 18 tried and not made), the whole `.ci/run` on a clean clone of f27e4e8 with an
