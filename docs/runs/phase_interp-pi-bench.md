@@ -47,7 +47,7 @@ solver 46.8 CPU s; `.save` of the measured vectors alone 45.3 s; `.option klu` 4
 interpolator's output, to the six digits printed).
 
 The whole bench with `.option klu` in the deck, `signoff sim signoff/phase_interp.toml pi
---schematic -j 4 --out build/signoff/pi_klu` (10:29 to 10:47 UTC): at slow and slow_cold the
+--schematic -j 4 --out FOLDER` (10:29 to 10:47 UTC): at slow and slow_cold the
 same figures as the sparse solver to every digit printed (slow: inl_deg 6.4488, steps 2.7216
 .. 9.5750, dnl_deg 3.9500; slow_cold: 3.1843, 4.1111 .. 7.3950, 1.7700) in 927.0 and 989.2
 CPU s against 1116.4 and 1068.6; but at typ the operating point of one of the last
