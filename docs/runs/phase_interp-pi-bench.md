@@ -34,6 +34,12 @@ crossings from 2.5 periods on. Degrees of the 8 GHz period (LSB 5.625 deg), mean
 
 signoff: "row pi_inl_extracted, met on the schematic: 6.4488 deg (at most 16) at slow".
 
+Again at typ on the committed bench (6f053e2), `signoff sim signoff/phase_interp.toml pi
+--corner typ --schematic` (10:46 to 11:05 UTC): "pi typ: inl_deg=2.967, monotonic=1,
+minstep_deg=4.3501, maxstep_deg=7.391, dnl_deg=1.766, pi_cpu_s=1133.3", the same figures.
+Without --schematic the same command measures nothing while the GDS is missing ("layout of
+phase_interp: there is no file build/gds/phase_interp.gds", exit 1).
+
 At typ the same schematic with the deck's earlier load (a clk_buf with 160 fF a side after
 each interpolator, no sampler) gave INL 3.20, steps 4.05 .. 7.16 deg
 (docs/runs/phase_interp-no-ideal-caps.md).
