@@ -57,8 +57,14 @@ logic-bench: model  ## the logic bench: every scenario on the synthetic paramete
 # The drawn interpolator: layout/phase_interp.py (with layout/pi_core.py and layout/pi_dac.py)
 # through KLayout and the kit's PCells; signoff's checks and the benches read the GDS.
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
-layout: setup    ## draw the phase interpolator: build/gds/phase_interp.gds
+# The benches simulate build/extracted/phase_interp.merged.spice: Magic's extraction through
+# `signoff extract` with its parallel fingers merged and shorted dummies dropped
+# (layout/merge_parallel.py; both configurations name it as the cell's `extracted` netlist, and
+# signoff's lvs and pex check it against the schematic and Magic's capacitance).
+layout: setup    ## draw the phase interpolator and extract it: build/gds/phase_interp.gds, build/extracted/phase_interp.merged.spice
 	$(KLAYOUT) -r layout/phase_interp.py
+	signoff extract layout/extract.toml phase_interp
+	$(PYTHON) layout/merge_parallel.py build/extracted/phase_interp.spice build/extracted/phase_interp.merged.spice
 
 layout-png: setup  ## draw it and write its picture docs/plots/phase_interp_layout.png (commit it)
 	$(KLAYOUT) -rd png=docs/plots/phase_interp_layout.png -r layout/phase_interp.py
