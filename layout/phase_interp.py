@@ -47,11 +47,10 @@ import pya
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+import pi_common  # noqa: E402
 import pi_core  # noqa: E402
 import pi_dac  # noqa: E402
 
-KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -244,20 +243,8 @@ def draw(ly, lib, kit):
 def main():
     ly = pya.Layout()
     ly.dbu = 0.001
-    lib = pya.Library.library_by_name("SG13_dev")
-    if lib is None:
-        raise RuntimeError("PCell library SG13_dev not found: set KLAYOUT_PATH to the kit's klayout folder")
-    kit = pya.Layout()
-    kit.read(KIT_GDS)
-    top = draw(ly, lib, kit)
-    out = os.path.join(ROOT, "build", "gds")
-    os.makedirs(out, exist_ok=True)
-    path = os.path.join(out, "phase_interp.gds")
-    opt = pya.SaveLayoutOptions()
-    opt.gds2_write_timestamps = False
-    ly.write(path, opt)
-    bb = top.dbbox()
-    print("wrote %s: %.2f x %.2f um" % (path, bb.width(), bb.height()))
+    top = draw(ly, pi_common.library(), pi_common.kit_cells())
+    path = pi_common.write_gds(ly, top, "phase_interp")
     png = globals().get("png")
     if png:
         view = pya.LayoutView()

@@ -8,7 +8,7 @@
 #       pins {port: (layer, datatype, pya.DBox in um)}: the metal of each port's stub
 #   As a script:  KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #                     klayout -zz -t -r layout/pi_core.py
-#       writes build/gds/phase_interp_core.gds (with labels) under the clone's root.
+#       writes build/gds/phase_interp_core.gds (with labels) under the project's root.
 #
 # Floorplan (x to the right, y up; origin at the lower left; about 102 x 64.5 um)
 #
@@ -77,7 +77,12 @@
 # it (xqip1, xreip1, xcip, ...).
 
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pi_common  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # layers (layer, datatype)
@@ -754,22 +759,10 @@ def logic(d, pins):
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    lib = pya.Library.library_by_name("SG13_dev")
-    if lib is None:
-        raise SystemExit("pi_core: the SG13_dev library is not loaded (set KLAYOUT_PATH)")
-    kit = pya.Layout()
-    kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
     ly = pya.Layout()
     ly.dbu = 0.001
-    cell, pins = draw(ly, lib, kit, labels=True)
-    out = os.path.join(root, "build", "gds")
-    os.makedirs(out, exist_ok=True)
-    path = os.path.join(out, "phase_interp_core.gds")
-    # keep only the top cell's tree (library proxies become plain cells)
-    ly.write(path)
-    b = cell.dbbox()
-    print("pi_core: wrote %s, cell %.3f x %.3f um" % (path, b.width(), b.height()))
+    cell, pins = draw(ly, pi_common.library(), pi_common.kit_cells(), labels=True)
+    pi_common.write_gds(ly, cell, "phase_interp_core")
     for name in sorted(pins):
         lay, dt, pb = pins[name]
         print("pin %-6s %d/%d %s" % (name, lay, dt, pb))

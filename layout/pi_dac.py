@@ -94,7 +94,12 @@
 
 import math
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pi_common  # noqa: E402
 
 # ---------------------------------------------------------------- layers (layer, datatype)
 # (a port's pin box goes on the metal's datatype 2, its label on datatype 25)
@@ -826,19 +831,8 @@ def draw(ly, lib, labels=True):
 def main():
     ly = pya.Layout()
     ly.dbu = 0.001
-    lib = pya.Library.library_by_name("SG13_dev")
-    if lib is None:
-        raise RuntimeError("PCell library SG13_dev not found: set KLAYOUT_PATH to the kit's klayout folder")
-    cell, pins = draw(ly, lib, labels=True)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    out = os.path.join(root, "build", "gds")
-    os.makedirs(out, exist_ok=True)
-    path = os.path.join(out, "phase_interp_dac.gds")
-    opt = pya.SaveLayoutOptions()
-    opt.gds2_write_timestamps = False
-    ly.write(path, opt)
-    bb = cell.dbbox()
-    print("wrote %s: %.2f x %.2f um" % (path, bb.width(), bb.height()))
+    cell, pins = draw(ly, pi_common.library(), labels=True)
+    pi_common.write_gds(ly, cell, "phase_interp_dac")
     for name, (ln, dt, box) in sorted(pins.items()):
         print("pin %-6s %d/%d %s" % (name, ln, dt, box))
 
