@@ -21,7 +21,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-png
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-gds layout-png
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -61,8 +61,10 @@ KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz 
 # `signoff extract` with its parallel fingers merged and shorted dummies dropped
 # (layout/merge_parallel.py; both configurations name it as the cell's `extracted` netlist, and
 # signoff's lvs and pex check it against the schematic and Magic's capacitance).
-layout: setup    ## draw the phase interpolator and extract it: build/gds/phase_interp.gds, build/extracted/phase_interp.merged.spice
+layout-gds: setup  ## draw the phase interpolator: build/gds/phase_interp.gds
 	$(KLAYOUT) -r layout/phase_interp.py
+
+layout: layout-gds  ## draw the phase interpolator and extract it: build/extracted/phase_interp.merged.spice too
 	signoff extract layout/extract.toml phase_interp
 	$(PYTHON) layout/merge_parallel.py build/extracted/phase_interp.spice build/extracted/phase_interp.merged.spice
 
