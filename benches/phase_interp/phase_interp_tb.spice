@@ -4,10 +4,10 @@
 * of wire a side, the clock inputs of two cml_sampler instances, one on the swapped clock,
 * and the two demultiplexers' clock-input capacitance), xpe's its 60 fF of wire.
 * For each code it runs a short transient
-* from a fresh operating point and takes the phase of the rising zero crossing of
-* o_p - o_n (the clk_buf after xpi) relative to the bench I clock, averaged over two
-* periods after the start-up (from 2.5 periods on; the phase settles to 0.01 deg within three
-* periods), and the same at the interpolator's own output p_p - p_n.
+* from a fresh operating point and takes the phase of the first rising zero crossing of
+* o_p - o_n (the clk_buf after xpi) after 1.5 periods relative to the bench I clock, and the
+* same at the interpolator's own output p_p - p_n (the run settings in .control say why
+* that one crossing and the 2 ps step suffice).
 * Then it prints the table code -> phase, the per-code step, monotonicity (63 -> 0
 * included; 0 also when any code's measure failed), INL (deg, mean offset removed), DNL,
 * the swing and common mode at the interpolator output, the supply currents ("fig" lines)
@@ -22,7 +22,7 @@
 .include cells/clk_buf.spice
 .include cells/phase_interp.spice
 .include cells/cml_sampler.spice
-.include benches/clk_buf/iq_clocks.spice
+.include benches/parts/clocks.spice
 
 vvdd vdd 0 {vdd}
 vvddpi vddpi 0 {vdd}
@@ -38,10 +38,15 @@ ibpe 0 ibpe 100u
 ibo 0 ibo 100u
 ibe 0 ibe 100u
 
-* bench clock: common mode vcc-0.3 V, 300 mV single-ended, 20 ps edges (0-100%), 50 ohm a
-* side, starting balanced (benches/clk_buf/iq_clocks.spice says why); I crosses rising at
-* t = n*125 ps at its sources, which is the phase reference
-xclk i_p i_n q_p q_n bench_iq_clocks vcm={vcc-0.3}
+* bench clock: the lane's own source, the sine I/Q clocks bench_clocks_sine with the
+* parameters of benches/parts/timebase.sh (TB_CLK_PART, TB_CLK_VCM vcc-0.3 V, TB_CLK_VSW
+* 300 mV single-ended, TB_PER 125 ps), 50 ohm a side, started at 0 balanced (its header
+* says why); I crosses rising at t = n*125 ps at its sources, which is the phase reference.
+* The lane drives its receivers with this source, and bench blocks measures the same curve
+* on it; a sine has no corners for the time steps to land on (with the trapezoid clocks of
+* benches/clk_buf/iq_clocks.spice a code's transient cost 5.6 CPU s against 1.6 at 4 ps,
+* schematic, typ, bench blocks: benches/blocks/run.sh, section 3).
+xclk i_p i_n q_p q_n bench_clocks_sine vcm={vcc-0.3} vsw=0.3 per=125p tstart=0
 * I and Q receivers; each drives the i (q) inputs of two interpolators + 40 fF wire a side
 xri i_p i_n ci_p ci_n ibri vccr 0 clk_buf
 xrq q_p q_n cq_p cq_n ibrq vccr 0 clk_buf
@@ -103,6 +108,13 @@ cwen pe_n 0 20f
 xoe pe_p pe_n oe_p oe_n ibe vcce 0 clk_buf
 cwoep oe_p 0 60f
 cwoen oe_n 0 60f
+* each code's operating point goes straight to gmin stepping: the plain Newton iteration
+* that ngspice tries first (itl1, 100 iterations) does not converge on this deck from
+* nothing (every code of bench pi at each corner on the extracted interpolator went on to
+* gmin stepping with the earlier settings), and skipping it cut code 18's operating point
+* from 475 to 368 iterations with the same solution (bench pi, extracted, typ: every
+* crossing of the 64 codes the same to the digits printed; docs/runs/phase_interp-pi-bench.md)
+.option noopiter
 .control
 set noaskquit
 * ---- run settings. By hand the deck runs every code from a fresh operating point each,
@@ -115,10 +127,47 @@ set noaskquit
 let code_first = 0
 let ncode = 64
 let lim_on = 1
+*      per, t0, tstop, tmx, nx   the period; each code's transient from its own operating
+*                         point, tstop = 2.6 periods long at most tmx = 2 ps a step, and
+*                         its phase the mean of the nx = 1 rising crossings from t0 = 1.5
+*                         periods on: length and crossing as bench blocks measures this
+*                         curve (benches/blocks/run.sh, section 3: with the sine clocks the
+*                         phase has settled by the first crossing after 1.5 periods), but
+*                         half its 4 ps step. At 4 ps single codes land up to 0.57 ps off
+*                         their 1 ps crossing (bench pi, extracted, fast: code 17 0.57 ps
+*                         early, code 16 0.41 ps late, so the step 16 -> 17 read 2.34 deg
+*                         against 5.16 at 1 ps and 5.27 with the earlier settings, and
+*                         the bench's DNL 5.17 against 2.44 deg); at 2 ps the same two codes
+*                         lie within 0.09 ps of 1 ps. The swing, common mode and currents
+*                         are taken over the last whole period, tstop - per .. tstop.
+*                         Against the earlier settings (the trapezoid clocks of
+*                         benches/clk_buf/iq_clocks.spice, 4.75 periods at most 1 ps a
+*                         step, the mean of two crossings from 2.5 periods on), bench pi
+*                         at typ on the extracted interpolator, 2026-12-20: INL 7.3097
+*                         against 7.1073 deg, steps 2.6160 .. 9.8880 against 2.6150 ..
+*                         9.8980 deg, DNL 4.2630 against 4.2730 deg, monotonic both;
+*                         each code's phase moved by 2.735 deg in common and by -0.68 ..
+*                         +1.14 deg about that; 1091 CPU s (990 with noopiter, above)
+*                         against 3405. These are the figures at 4 ps; at 2 ps see below.
+*                         Measured by hand on the same netlist at typ, codes
+*                         0, 18 and 51: the crossings after 1.5 to 4.5 periods agree within
+*                         0.07 ps at 4 ps and at 1 ps (settled); against 1 ps the 4 ps step
+*                         delays them by 0.35, 0.26 and 0.19 ps, 2 ps by 0.08, 0.05 and
+*                         0.04 ps. The whole curve at 2 ps, these settings without
+*                         noopiter (by hand, typ, extracted): INL 7.3569 deg, steps
+*                         2.5870 .. 9.9900, DNL 4.3650 (earlier settings 7.1073, 2.6150 ..
+*                         9.8980, 4.2730), 1383 CPU s against 3405; against
+*                         it the 4 ps step moves the codes by -0.26 .. +0.36 deg about a
+*                         common 0.47 deg, but code 15 by -0.90 deg (one step 1.2 deg off).
+*                         The other corners and the commands:
+*                         docs/runs/phase_interp-pi-bench.md ("Sine clocks, 4 ps and 2 ps").
 let per = 125p
-let t0 = 2.5*per
-* two rising crossings from t0 on: the second comes at t0 + 2 periods at the latest
-let tstop = 4.75*per
+let t0 = 1.5*per
+let tstop = 2.6*per
+let tmx = 2p
+let nx = 1
+* nx rising crossings from t0 on: the last comes at t0 + nx periods at the latest
+let tw = tstop - per
 let vddv = @vvdd[dc]
 let ph = vector(64)*0
 let php = vector(64)*0
@@ -168,7 +217,7 @@ while c < code_end
   alter vc3 dc = $&v3
   alter vc4 dc = $&v4
   alter vc5 dc = $&v5
-  tran 0.25p $&tstop 0 1p
+  tran 1p $&tstop 0 $&tmx
   let vdo = v(o_p) - v(o_n)
   let vdp = v(p_p) - v(p_n)
   let cmpv = (v(p_p) + v(p_n))/2
@@ -177,7 +226,7 @@ while c < code_end
   let tsum = 0
   let tsump = 0
   let k = 1
-  while k < 3
+  while k <= nx
     let tk = -1
     let tkp = -1
     meas tran tk when vdo=0 rise=$&k td=t0
@@ -192,8 +241,8 @@ while c < code_end
     let tsump = tsump + tkp - (k - 1)*per
     let k = k + 1
   end
-  let tm = tsum/2
-  let tmp = tsump/2
+  let tm = tsum/nx
+  let tmp = tsump/nx
   let ph[c] = 360*(tm/per - floor(tm/per))
   let php[c] = 360*(tmp/per - floor(tmp/per))
   let mx = -1
@@ -203,13 +252,13 @@ while c < code_end
   let cma = -1
   let ia = 1
   let iad = 1
-  meas tran mx max v(p_p) from=t0 to=tstop
-  meas tran mn min v(p_p) from=t0 to=tstop
-  meas tran dmx max vdp from=t0 to=tstop
-  meas tran dmn min vdp from=t0 to=tstop
-  meas tran cma avg cmpv from=t0 to=tstop
-  meas tran ia avg i(vvccpi) from=t0 to=tstop
-  meas tran iad avg i(vvddpi) from=t0 to=tstop
+  meas tran mx max v(p_p) from=tw to=tstop
+  meas tran mn min v(p_p) from=tw to=tstop
+  meas tran dmx max vdp from=tw to=tstop
+  meas tran dmn min vdp from=tw to=tstop
+  meas tran cma avg cmpv from=tw to=tstop
+  meas tran ia avg i(vvccpi) from=tw to=tstop
+  meas tran iad avg i(vvddpi) from=tw to=tstop
   if mx < 0
     let good = 0
   end

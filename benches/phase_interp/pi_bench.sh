@@ -2,7 +2,8 @@
 # Bench `pi` (signoff/phase_interp.toml): the interpolator's code-phase curve at one corner,
 # on the netlist that signoff gives (the extracted interpolator once it is drawn, else its
 # schematic), in the deck of the schematic bench, benches/phase_interp/phase_interp_tb.spice:
-# the bench I/Q clocks through 50 ohm with 20 ps edges, the two clk_buf receivers with the
+# the lane's sine I/Q clocks (bench_clocks_sine, benches/parts/timebase.sh's parameters)
+# through 50 ohm, the two clk_buf receivers with the
 # second interpolator as their other load, and after the interpolator its clk_buf driving
 # the lane's data-clock load (60 fF of wire a side, two cml_sampler instances and the two
 # demultiplexers' clock-input capacitance; the deck's header says why not their instances).
@@ -16,8 +17,12 @@
 #   dnl_deg       largest |step - 360/64|
 #   pi_cpu_s      the CPU seconds of its ngspice run
 # The phase is that of o_p - o_n (after the clk_buf) against the bench I clock, each code a
-# transient from its own operating point (the deck's method: docs/notes/ci-cost.md, attempt
-# 19, has why a deck a code from a neighbouring code's state was not kept).
+# transient of 2.6 periods at most 2 ps a step from its own operating point, one crossing
+# after 1.5 periods, as bench blocks times the same curve at half its step (the deck's run
+# settings; the
+# method: docs/notes/ci-cost.md, attempt 19, has why a deck a code from a neighbouring
+# code's state was not kept). Cost and figures against the earlier deck (trapezoid clocks,
+# 1 ps, 4.75 periods): docs/runs/phase_interp-pi-bench.md.
 # The other cells of the deck (clk_buf, cml_sampler) are the project's schematics,
 # cells/NAME.spice, which the deck includes itself: this configuration lists the
 # interpolator alone. The deck's device limits (pi_limits.ctl) are left out: they name the

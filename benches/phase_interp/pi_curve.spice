@@ -3,7 +3,8 @@
 * (out = B*I + A*Q) with its own ibias diode (8 fingers) and two DC current sinks (bench
 * parts, not IP; see below) in place of the DAC: bus A takes x*1.6 mA and bus B (1-x)*1.6 mA, for
 * x = 0, 1/16 .. 1, plus 50 fF on each bus for the DAC's switch junctions (estimate).
-* Front end as in phase_interp_tb.spice (bench I/Q clocks, two clk_buf receivers, a second
+* Front end as phase_interp_tb.spice had it before it took the lane's sine clocks (the
+* trapezoid bench I/Q clocks, two clk_buf receivers, a second
 * interpolator at code 8) and a clk_buf with 160 fF a side after the core (the estimated
 * load that phase_interp_tb.spice had before it took the lane's data-clock load).
 * Prints "curve x phase_o phase_p swing_p_se" for each x: the phase (deg) of the rising zero

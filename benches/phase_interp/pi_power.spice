@@ -1,5 +1,6 @@
-* phase_interp power-down and enable bench: the front end of phase_interp_tb.spice (bench
-* I/Q clocks, two clk_buf receivers, the interpolator xpi, a second interpolator at code 8)
+* phase_interp power-down and enable bench: the front end that phase_interp_tb.spice had
+* before it took the lane's sine clocks (the trapezoid bench I/Q clocks, two clk_buf
+* receivers, the interpolator xpi, a second interpolator at code 8)
 * and a clk_buf with 160 fF a side after each (the estimated load that phase_interp_tb.spice
 * had before it took the lane's data-clock load), with every
 * ibias port of the deck at zero current in the operating point (the bias block's en low).

@@ -105,5 +105,77 @@ class Deck(unittest.TestCase):
         self.assertIn("pi_cpu_s = ", r.stdout)
 
 
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_num(s):
+    """A SPICE number as the deck writes it (125p, 4p, 1.5)."""
+    if s and s[-1] in SI:
+        return float(s[:-1]) * SI[s[-1]]
+    return float(s)
+
+
+def clock_fields(line):
+    """The clock instance line: its nets and subcircuit, and its parameters as numbers
+    (an expression in braces kept as text)."""
+    words = line.split()
+    params = {}
+    for w in words[6:]:
+        k, v = w.split("=", 1)
+        params[k] = v if v.startswith("{") else spice_num(v)
+    return words[:6], params
+
+
+class ClockAndSteps(unittest.TestCase):
+    """The deck drives the interpolator from the lane's own clock source and times each code
+    as bench blocks does, at half its largest step (the deck's run settings say why)."""
+
+    def setUp(self):
+        with open(TB) as f:
+            self.lines = f.read().splitlines()
+
+    def test_clock_is_the_lanes_source(self):
+        ROOT = os.path.dirname(os.path.dirname(HERE))
+        tb = os.path.join(ROOT, "benches", "parts", "timebase.sh")
+        r = subprocess.run(["bash", "-c", f'source "{tb}" && tb_clocks 0'],
+                           capture_output=True, text=True)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        nets, want = clock_fields(r.stdout.strip())
+        self.assertEqual(nets[1:5], ["cki_p", "cki_n", "ckq_p", "ckq_n"])
+        mine = [l for l in self.lines if l.startswith("xclk ")]
+        self.assertEqual(len(mine), 1, mine)
+        got_nets, got = clock_fields(mine[0])
+        self.assertEqual(got_nets, ["xclk", "i_p", "i_n", "q_p", "q_n", nets[5]])
+        self.assertEqual(got, want)
+        self.assertIn(".include benches/parts/clocks.spice", self.lines)
+
+    def test_run_settings_as_bench_blocks(self):
+        ROOT = os.path.dirname(os.path.dirname(HERE))
+        with open(os.path.join(ROOT, "benches", "blocks", "run.sh")) as f:
+            blk = {}
+            for l in f:
+                if l.startswith("BLOCKS_PI_") and "=" in l:
+                    k, v = l.split("#")[0].strip().split("=", 1)
+                    blk[k] = v
+        let = {}
+        for l in self.lines:
+            w = l.split()
+            if len(w) == 4 and w[0] == "let" and w[2] == "=":
+                let[w[1]] = w[3]
+        self.assertEqual(let["t0"], blk["BLOCKS_PI_T0"] + "*per")
+        self.assertEqual(let["tstop"], blk["BLOCKS_PI_STOP"] + "*per")
+        self.assertEqual(let["nx"], blk["BLOCKS_PI_NX"])
+        # half bench blocks' largest step (the deck's run settings say why)
+        self.assertAlmostEqual(spice_num(let["tmx"]), float(blk["BLOCKS_PI_TMAX"]) / 2, delta=1e-18)
+        self.assertIn("  tran 1p $&tstop 0 $&tmx", self.lines)
+        # each code's operating point straight to gmin stepping, before the control block
+        self.assertLess(self.lines.index(".option noopiter"), self.lines.index(".control"))
+        # the averages over one whole period, the last one simulated
+        self.assertIn("let tw = tstop - per", self.lines)
+        for l in self.lines:
+            if l.strip().startswith("meas tran") and (" avg " in l or " max " in l or " min " in l):
+                self.assertIn("from=tw to=tstop", l)
+
+
 if __name__ == "__main__":
     unittest.main()

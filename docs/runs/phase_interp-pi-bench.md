@@ -69,3 +69,134 @@ About 1030 to 1120 CPU s a corner with the sparse solver (the table), a transien
 12 to 16 s and an operating point of about 2.6 s a code (dynamic gmin stepping from nothing);
 a session a code from a neighbouring code's operating point was tried and not kept
 (docs/notes/ci-cost.md, attempt 19).
+
+## Sine clocks, 4 ps and 2 ps, extracted (the bench now: sine clocks, 2 ps)
+
+Runs of 2026-12-20 on branch pi-layout at 5b4ef70 with the deck and bench files of this
+record, on the extracted interpolator (`make layout`, then signoff extracts the GDS), no
+mismatch, one ngspice process a corner, on a machine shared with other runs (load average
+6 to 8 of 8 cores), so the CPU seconds carry the scatter of that load.
+
+What changed in benches/phase_interp/phase_interp_tb.spice (the deck of the hand run and of
+the bench `pi`):
+
+- the clock source: the lane's own, bench_clocks_sine of benches/parts/clocks.spice with the
+  parameters of benches/parts/timebase.sh (common mode vcc - 0.3 V, 300 mV single-ended,
+  125 ps, 50 ohm a side, started balanced at 0), in place of the trapezoid clocks with
+  20 ps edges of benches/clk_buf/iq_clocks.spice; its I sources still cross rising at
+  n x 125 ps, the phase reference;
+- each code's transient 2.6 periods long (was 4.75), its phase the first rising crossing
+  after 1.5 periods (was the mean of two from 2.5 periods on), as bench blocks times the
+  same curve (benches/blocks/run.sh, section 3); at most 2 ps a step (was 1 ps): first
+  run at bench blocks' 4 ps (the tables below), then set to 2 ps for the single codes that
+  4 ps puts 0.3 to 0.6 ps off (typ code 15, fast code 17, slow code 12; below);
+- the swing, common mode and supply currents over the last whole period (was the 2.25
+  periods from 2.5 periods on);
+- `.option noopiter`: each code's operating point, still from nothing and its own, goes
+  straight to dynamic gmin stepping, which every code's operating point reached anyway.
+
+Commands (from the clone's root): `make layout`; `signoff sim signoff/phase_interp.toml pi
+--corner CORNER --out build/sim-CORNER -j 1` for each corner, at most three at a time. The
+earlier deck's figures are the whole run of `signoff/phase_interp.toml` at the four corners on
+the same extracted interpolator, started at 11:06 UTC (its folders
+build/signoff/phase_interp/spec/pi/CORNER/; figures by `pi_summary.py --codes` on its pi.log,
+CPU s from its pi.time).
+
+### Typ
+
+| deck | inl_deg | monotonic | minstep_deg | maxstep_deg | dnl_deg | pi_cpu_s |
+|---|---|---|---|---|---|---|
+| earlier: trapezoid, 1 ps, 4.75 periods, two crossings | 7.1073 | 1 | 2.6150 | 9.8980 | 4.2730 | 3404.6 |
+| sine, 4 ps, 2.6 periods, one crossing (signoff sim, 11:39 to 11:57 UTC) | 7.3097 | 1 | 2.6160 | 9.8880 | 4.2630 | 1091.2 |
+| the same with `.option noopiter` (by hand, 11:45 to 12:01 UTC) | 7.3097 | 1 | 2.6160 | 9.8880 | 4.2630 | 989.8 |
+| sine, 2 ps, 2.6 periods, one crossing, no noopiter (by hand, 11:45 to 12:08 UTC) | 7.3569 | 1 | 2.5870 | 9.9900 | 4.3650 | 1383.4 |
+
+The signoff run printed its figures and then exited 1 ("pi_bench.sh: line 74: work: unbound
+variable"): pi_bench.sh had been edited (comment lines only) while bash was still reading
+it, and bash reads a script as it runs. Its figures are those pi_summary.py printed before
+that. The runs by hand ran ngspice on the signoff run's own pi.cir (typ header, extracted
+netlist), with `.option noopiter` added or the step changed, and pi_summary.py --codes on
+the log, as pi_bench.sh does. With noopiter every crossing of every code was the same as
+without it, to the digits printed.
+
+Per code (typ, the 4 ps deck against the earlier one): the phase moved by 2.735 deg in common
+and by -0.68 to +1.14 deg about that, in a pattern that repeats every quadrant (16 codes:
+largest at its ends, codes 0, 16, 31 to 32, 48; least in its middle, codes 7 to 9, 23, 39,
+56). One step moved by up to 1.18 deg (the step into code 16), while the figures moved by
+0.20 deg (INL) and 0.01 deg (least and largest step, DNL). Against the same deck at 2 ps,
+the 4 ps step moved the codes by 0.471 deg in common and by -0.26 .. +0.36 deg about that,
+except code 15 (-0.90 deg): one step moved by 1.20 deg (into code 16), and the 2 ps deck
+moved no step by more than 0.50 deg against the earlier deck. So most of the per-step
+change is the 4 ps step's, and a single code can sit 0.3 ps off; the figures of the curve
+stay within 0.25 deg of the earlier deck's at either step.
+
+### What the deck's settings cost and move (by hand, typ, extracted, codes 0, 18 and 51)
+
+One ngspice run a code from the signoff run's pi.cir, sine clocks:
+
+| settings | code 0 | code 18 | code 51 |
+|---|---|---|---|
+| first crossing after 1.5 periods, 1 ps (ps) | 287.256 | 199.093 | 264.104 |
+| the same, 2 ps, minus 1 ps | +0.076 | +0.051 | +0.036 |
+| the same, 4 ps, minus 1 ps | +0.350 | +0.264 | +0.187 |
+| spread of the crossings after 1.5, 2.5, 3.5, 4.5 periods, less k periods, 1 ps | 0.011 | 0.067 | 0.009 |
+| the same at 4 ps | 0.049 | 0.070 | 0.029 |
+
+So the phase has settled by the first crossing after 1.5 periods (within 0.07 ps, 0.2 deg),
+and against 1 ps the 4 ps step delays a code's crossing by 0.19 to 0.35 ps (0.5 to 1.0 deg),
+0.16 ps (0.47 deg) apart over these three codes; 2 ps by 0.04 to 0.08 ps.
+
+Where a code's CPU goes (`rusage all`, the same probes): the operating point took 475
+Newton iterations (dynamic gmin stepping after the plain Newton iteration failed) and 7.0 to
+8.8 CPU s; with `.option noopiter` 368 iterations and 5.8 s for code 18, the same solution;
+with `.option noopiter gminfactor=100` 455 iterations and 9.3 s (not kept). The transient of
+2.6 periods took 350 to 360 iterations and 5.5 to 7.4 s at 4 ps, 583 to 588 iterations and
+9.4 to 11.7 s at 2 ps; 5.6 periods at 1 ps took 2174 to 2192 iterations and 37 to 39 s.
+Reading and setting up the deck costs about 4 to 6 s once a session. So the operating point
+is now about half of a code's cost at 4 ps.
+
+### Corners, 4 ps
+
+`signoff sim signoff/phase_interp.toml pi --corner CORNER --out build/sim-CORNER -j 1`
+(slow 11:57 to 12:19, slow_cold 12:01 to 12:19, fast 12:07 to 12:25 UTC), the deck at 4 ps
+with noopiter. The earlier deck at slow and slow_cold gave no figures: their logs stop at
+12:06 UTC, 60 minutes after the start (the bench's time-out, minutes = 60), after 63 of
+the 64 codes, with no pi.time.
+
+| corner | deck | inl_deg | monotonic | minstep_deg | maxstep_deg | dnl_deg | pi_cpu_s |
+|---|---|---|---|---|---|---|---|
+| typ | earlier | 7.1073 | 1 | 2.6150 | 9.8980 | 4.2730 | 3404.6 |
+| typ | sine, 4 ps | 7.3097 | 1 | 2.6160 | 9.8880 | 4.2630 | 1091.2 |
+| slow | earlier | not measured (time-out) | | | | | stopped at 60 min |
+| slow | sine, 4 ps | 12.2906 | 1 | 1.9993 | 11.544 | 5.919 | 1352.6 |
+| slow_cold | earlier | not measured (time-out) | | | | | stopped at 60 min |
+| slow_cold | sine, 4 ps | 7.9902 | 1 | 2.438 | 10.292 | 4.667 | 1108.2 |
+| fast | earlier | 4.4419 | 1 | 3.6120 | 8.0650 | 2.4400 | 3517.1 |
+| fast | sine, 4 ps | 4.2485 | 1 | 2.336 | 10.793 | 5.168 | 1011.8 |
+
+At fast the steps and the DNL moved far: the phase of code 17 sits 2.11 deg below the
+pattern of the other codes (new minus earlier, mean 2.734 deg removed: -0.95 .. +1.06 deg
+for every other code). By hand on the fast run's own pi.cir (one code a run, sine, 2.6
+periods): code 16 crossed at 312.842 ps at 1 ps, 312.933 at 2 ps and 313.250 at 4 ps; code
+17 at 189.633, 189.619 and 189.061 ps. So at 4 ps code 16 is 0.41 ps late and code 17
+0.57 ps early: the step 16 -> 17 reads 2.34 deg at 4 ps against 5.16 deg at 1 ps (5.27 with
+the earlier deck), and the next step 10.79 deg. At slow code 12 sits 2.03 deg off the same
+way against the earlier deck's 63 codes (the others -0.54 .. +1.14 deg). The 4 ps step's
+error is not a common shift for every code; at 2 ps the two fast codes lie within 0.09 ps
+of 1 ps, and at typ the 2 ps curve's figures are within 0.25 deg of the earlier deck's. So
+the deck now runs at most 2 ps a step. Not run yet: the 2 ps deck with noopiter through
+signoff at any corner (the typ figure at 2 ps above is by hand, without noopiter).
+
+### Cost
+
+CPU s a corner (one process each, on a loaded machine): the earlier deck 3404.6 at typ
+and 3517.1 at fast, none at slow and slow_cold (stopped after 60 minutes); at 4 ps
+990 to 1091 at typ, 1011.8 at fast, 1108.2 at slow_cold and 1352.6 at slow (a factor of
+3.1 to 3.5 where both ran); at 2 ps 1383.4 at typ without noopiter (a factor of 2.5; with
+noopiter about 100 s less if it saves there what it saved at 4 ps, not run). About 23
+minutes a corner at 2 ps on this machine against 57.
+
+Not done: the operating point (about half of a code now) is still found from nothing at
+every code; docs/notes/ci-cost.md ("The interpolator's operating points, measured for the
+next cut") has what a neighbouring code's solution with the code's own logic levels would
+take.
