@@ -242,6 +242,24 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    the layout exists (its row then errors at once on the missing GDS), and about 4400 CPU s
    once it does.
 
+20. The bench `pi` on the lane's sine I/Q clocks, 2.6 periods a code, one crossing after 1.5
+   periods, at most 2 ps a step and `.option noopiter` (made; 1386952): on the extracted
+   interpolator (Magic's netlist, 909 device lines) its earlier deck (trapezoid clocks, 4.75
+   periods, two crossings, 1 ps) took 3405 and 3517 CPU s at typ and fast and did not end
+   within 60 minutes at slow and slow_cold; the new deck 1383 CPU s at typ, INL 7.357 against
+   7.107 deg (docs/runs/phase_interp-pi-bench.md, which also has why 2 ps and not bench
+   blocks' 4 ps). In the whole run on 1386952 (merged netlist, attempt 21): 938 to 1242 CPU s
+   a corner, the spec check of signoff/phase_interp.toml 1828 s.
+21. The benches simulate the extracted interpolator with its parallel fingers merged and its
+   shorted dummies dropped (made; layout/merge_parallel.py, `extracted` in both
+   configurations): 909 device lines to 612, the same circuit; one transient at typ 15.5 to
+   12.1 CPU s with the same crossing to the printed digit (docs/runs/phase_interp-merged-netlist.md),
+   and bench pi at typ gave inl_deg 7.3569 on both netlists.
+22. The configurations run side by side in `.ci/run` (made): the lane's leaves about an eighth
+   of the cores idle over its run. On 1386952 the whole `.ci/run` took 2723 s with
+   signoff/phase_interp.toml's 1828 s of spec check beside signoff/obrix.toml's 2604 s (that
+   run failed rows of the lane with the extracted interpolator: docs/runs/signoff-1386952.md).
+
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
 11, 15 and 18 tried and not made), the whole `.ci/run` on a clean clone of f27e4e8 with an
