@@ -13,22 +13,31 @@ SystemVerilog logic in `rtl/` (sequencer, digital CDR loop, PRBS checker, regist
 a 2:1 gearbox at 125 MHz) trains the lane; a C++ model in `model/`, built around that logic
 compiled by Verilator, is where training, jitter tolerance and long runs are done.
 
-**State of this release.** Everything is the schematic (transistors with estimated wire
-loads); nothing is drawn or extracted yet, so the rows that want the extracted interpolator
-are judged on its schematic. The lane reaches its operating point from its power-down state
-at every corner and with the kit's mismatch: every npn13G2 starts Newton's iteration off
-there, and at every operating point from a settled state each npn13G2 whose settled Vbe lies
-below ngspice's first guess starts off, one rule at every corner and sample
-(docs/notes/hbt-off-rule.md). Bench blocks measures the interpolator on the lane's own
-clock source and start (benches/parts/timebase.sh), so the codes that the logic trains on
-the model put the lane's samplers where the model puts them (clock_phase_error_ui about
--0.012 UI at the four corners). In the whole signoff run on f27e4e8 every specification row
-that is built is met at every corner, the mismatch samples included, and the verdict is
-SIGNOFF OPEN (docs/runs/signoff-f27e4e8.md; the same figures at the nominal corners as on
-81672c6, docs/runs/signoff-81672c6.md); what is not built
-(the drawn interpolator, the logic's OpenROAD flow, the modes and margin-scan target, two of
-the four faults, the datasheet) and what is not met of the project's own aims (CI's 45
-minutes, device stress) stand in `signoff/pending`.
+**State of this release.** The phase interpolator is drawn (`layout/`: KLayout Python on
+the kit's PCells and device cells, 118.7 x 218.8 um), clean in the kit's DRC deck and matching
+its schematic in signoff's LVS (Magic extracts, netgen compares); its own configuration
+`signoff/phase_interp.toml` holds its DRC, LVS, a layout fault and its INL row on the extracted
+netlist (capacitance only, its parallel fingers merged: layout/merge_parallel.py), SIGNOFF PASS.
+The lane's configuration still simulates the interpolator's schematic (now without its
+estimated wire loads): with the extracted netlist in both lane instances the whole run on
+1386952 failed the mismatch samples' power-down operating point and model_agreement at
+slow_cold (docs/runs/signoff-1386952.md; signoff/pending, phase_interp_in_lane). The other
+blocks are schematics (transistors, and estimated wire loads where a block's header gives them). The lane reaches its operating point from its
+power-down state at every corner and with the kit's mismatch: every npn13G2 starts Newton's
+iteration off there, and at every operating point from a settled state each npn13G2 whose
+settled Vbe lies below ngspice's first guess starts off, one rule at every corner and sample
+(docs/notes/hbt-off-rule.md). Bench blocks measures the interpolator on the lane's own clock
+source and start (benches/parts/timebase.sh), so the codes that the logic trains on the model
+put the lane's samplers where the model puts them (clock_phase_error_ui, below). The tables below are
+the whole run on f27e4e8 (the interpolator's schematic with its estimated loads). The whole
+runs since the drawing failed: on 1386952 (the extracted interpolator in the lane) the
+mismatch samples and model_agreement at slow_cold, docs/runs/signoff-1386952.md; on a73ee15
+(its schematic without the estimated loads in the lane) the lane at fast, which stopped in the
+word-clock converter xcweo at 3.345 ns, docs/runs/signoff-a73ee15.md (39.3 minutes in all; the
+interpolator's configuration SIGNOFF PASS in both).
+What is not built (the logic's OpenROAD flow, the modes and margin-scan target, a second
+circuit fault, the datasheet) and what is not met of the project's own aims (CI's 45 minutes,
+device stress) stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -118,7 +127,8 @@ no device over a limit in their own power-down and start-up decks (docs/runs/cml
 docs/runs/phase_interp.md). A redesign of the demultiplexers' reset sinks and tails is not in
 the committed cells (signoff/pending, device_stress).
 
-Plots (docs/plots/): the channel's loss (`channel_loss.png`, the channel's own ac run); the
+Plots (docs/plots/): the drawn interpolator (`phase_interp_layout.png`, from the GDS by
+`make layout-png`); the channel's loss (`channel_loss.png`, the channel's own ac run); the
 eye at the CTLE output at slow_cold (`eye_ctle_slow_cold.png`) and at typ (`eye_ctle_typ.png`,
 the code-18 run of docs/runs/code-scan-typ.md); the training trace (`training_trace.png`: the
 codes against time from reset) and the bathtub (`bathtub.png`: the estimated error rate against
@@ -178,8 +188,12 @@ The project's sign-off is `signoff`, a tool that the project needs and that is i
 on its machines (`signoff help`); the project writes no runner, parser or judge for what it
 checks. `signoff run signoff/obrix.toml` runs the benches at the specification's corners
 (typ; slow hot and cold; fast) and mismatch samples, and holds each figure to the locked
-limits in `signoff/obrix.limits.toml`. Its last line is the verdict: **only SIGNOFF PASS is
-signed off.** SIGNOFF OPEN means that everything that failed is on the pending list,
+limits in `signoff/obrix.limits.toml`. `signoff run signoff/phase_interp.toml` is the drawn
+interpolator's own configuration (kind analog, limits `signoff/phase_interp.limits.toml`): the
+kit's DRC deck, LVS against `cells/phase_interp.spice`, the extraction that the benches of both
+configurations simulate, the layout fault (the -I pair's bases on the Q lines, which LVS must
+refuse) and its bench `pi` at the four corners. Each last line is the verdict: **only SIGNOFF
+PASS is signed off.** SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which says for each row why and with what best figure.
 
 ## Use
@@ -196,7 +210,10 @@ that `signoff/pending` lists as unmet, for example); the figures that it printed
 the run's. `make tools` and `make model` build with as many jobs as the
 machine has cores (`JOBS=N` to change it).
 
-`make help` lists the other targets: `make lane CORNER=slow`, `make deser`, `make model`,
+`make layout` draws the interpolator (build/gds/phase_interp.gds, through KLayout with the
+kit's technology) and extracts it (build/extracted/phase_interp.merged.spice); `make test`
+runs it first, and `make layout-png` also writes docs/plots/phase_interp_layout.png from the
+GDS. `make help` lists the other targets: `make lane CORNER=slow`, `make deser`, `make model`,
 `make logic-bench`, `make rtl-lint`, `make rtl-synth`, `make rtl-test`, `make code-scan`,
 `make plots` (it installs matplotlib), `make scaffold-lane`. `.ci/run` is what CI runs:
 set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
@@ -247,6 +264,13 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   sample's drawn mismatch checked equal in every session (a mismatch sample measures the
   offset at the found code alone; the nominal run also at codes 32, 63 and 0, for the trim
   range).
+- `pi` (`benches/phase_interp/pi_bench.sh`, in `signoff/phase_interp.toml`): the extracted
+  interpolator's 64-code curve at the corner, each code a transient from its own operating
+  point on the lane's sine I/Q clocks through the two clk_buf receivers (the second
+  interpolator their other load), its clk_buf loaded with two cml_sampler instances, the
+  demultiplexers' clock-input capacitance and the lane's wire: `inl_deg`, `monotonic`, the
+  smallest and largest step, `dnl_deg` (the deck benches/phase_interp/phase_interp_tb.spice,
+  which the hand run shares; docs/runs/phase_interp-pi-bench.md).
 - `deser` (`benches/deser/run.sh`): the CMOS 1:8 deserialiser after its converters, 2048
   bits at 250 MHz.
 - `logic` (`benches/logic/run.sh`): twelve scenarios of the logic closed around the model
@@ -285,6 +309,7 @@ equations and what it leaves out.
 | path | what |
 |---|---|
 | `cells/` | the leaf blocks, one subcircuit a file |
+| `layout/` | the drawn interpolator: `phase_interp.py` (the top cell) with `pi_core.py` and `pi_dac.py` (its two parts), `merge_parallel.py` (the simulated netlist from Magic's), `extract.toml` (`make layout`'s extraction) |
 | `levels/` | `lane.spice` (pads to the twenty converter outputs), `deser.spice` (16 deser8) |
 | `benches/` | the signoff benches (`lane/`, `blocks/`, `sampler/`, `deser/`, `logic/`), each block's own design decks, the bench parts (`parts/`) |
 | `rtl/` | the SystemVerilog logic |
