@@ -277,7 +277,7 @@ and dynamic gmin stepping, from its own 6), and the deserialiser's corners start
 to 47. Next, in that order: the interpolator's operating points, the word-clock converter
 xlane.xcweo whose npn13G2 stops every clocked run above a 5 ps cap (attempt 10), and the
 calibration scan of the mismatch samples (attempt 18, with its check).
-signoff/pending keeps the key ci_time with this figure.
+Since then (attempts 19 to 22 and the drawn interpolator with its own configuration run beside the lane's): 2723 s on 1386952 and 2359 s on a73ee15, both whole runs that failed (the second's fast lane stopped early in its clocked run, so its time is short of a whole run: docs/runs/signoff-a73ee15.md). signoff/pending keeps the key ci_time with these figures.
 
 **The interpolator's operating points, measured for the next cut** (scratch decks by hand on
 2026-12-20: deck pi_0 of bench blocks at typ from the whole run on 81672c6, one code a deck;
