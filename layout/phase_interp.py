@@ -66,7 +66,7 @@ VIA_S = 0.22        # their spacing (V1.b ..), taken 0.29 centre gap below for m
 VIA_ENC = 0.05      # metal enclosure of a via on every side (the end-of-line rules, Mn.c1)
 TRACK_GAP = 0.6     # between two channel tracks on Metal4 (M4.b is 0.21; wide tracks need more)
 CHANNEL_MARGIN = 1.0  # channel edge to the nearest track, and to either part
-PART_GAP_X = 2.0    # block edge (tie ring) to the parts
+PART_GAP_X = 2.0    # more room at the left edge only, for the code and supply port stubs that leave there
 RING_W = 0.8        # substrate tie ring: Activ width (ptap), contacts in one row
 RING_GAP = 1.0      # ring to the parts
 
