@@ -15,6 +15,7 @@ suites=(
   "cml_demux4 check_words|/usr/bin/python3 benches/cml_demux4/check_words.py --selftest && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
   "cml_demux4 check_limits|/usr/bin/python3 benches/cml_demux4/check_limits.py --selftest && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
   "sampler|/usr/bin/python3 tests/sampler/test_sampler.py"
+  "sampler trim steps|bash tests/sampler/test_trim_steps.sh"
   "logic|make -s rtl-test BUILD=$build"
   "model|make -s -C model test BUILD=$build"
   "blocks|bash tests/blocks/run.sh"
