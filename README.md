@@ -35,8 +35,8 @@ mismatch samples and model_agreement at slow_cold, docs/runs/signoff-1386952.md;
 (its schematic without the estimated loads in the lane) the lane at fast, which stopped in the
 word-clock converter xcweo at 3.345 ns, docs/runs/signoff-a73ee15.md (39.3 minutes in all; the
 interpolator's configuration SIGNOFF PASS in both).
-What is not built (the logic's OpenROAD flow, the modes and margin-scan target, a second
-circuit fault, the datasheet) and what is not met of the project's own aims (CI's 45 minutes,
+What is not built (the logic's OpenROAD flow, the modes and margin-scan target, the
+datasheet) and what is not met of the project's own aims (CI's 45 minutes,
 device stress) stand in `signoff/pending`.
 
 ## Block diagram
@@ -192,7 +192,13 @@ limits in `signoff/obrix.limits.toml`. `signoff run signoff/phase_interp.toml` i
 interpolator's own configuration (kind analog, limits `signoff/phase_interp.limits.toml`): the
 kit's DRC deck, LVS against `cells/phase_interp.spice`, the extraction that the benches of both
 configurations simulate, the layout fault (the -I pair's bases on the Q lines, which LVS must
-refuse) and its bench `pi` at the four corners. Each last line is the verdict: **only SIGNOFF
+refuse) and its bench `pi` at the four corners. The faults that `signoff/obrix.toml` plants,
+each in a copy (`tests/faults/`): the phase detector's early and late votes swapped, which
+the row logic_failures (bench logic) must fail on; the CTLE's top boost bit drawn with one unit of degeneration
+capacitance, which `tests/blocks/boost_steps.sh` must refuse (the boost rising with every
+code step); the sampler's trim DAC legs swapped at its cascodes, which `tests/sampler/trim_steps.sh`
+must refuse (the offset rising with every trim code step, at typ, 34 to 39 CPU s a run).
+Each last line is the verdict: **only SIGNOFF
 PASS is signed off.** SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which says for each row why and with what best figure.
 
