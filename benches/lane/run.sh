@@ -196,6 +196,18 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 TSTEP=1e-12
 TMAX=${OBRIX_TMAX:-5e-12}
 TMAX_SETTLE=100e-12
+# TMAX_RETRY: a clocked run (cal or run) that ngspice stops with "Timestep too small" is run
+# once more from the same settled state with the step cap 4 ps in place of TMAX (function
+# clocked below); a second stop, or any other failure, fails the bench. At 5 ps the clocked
+# run at fast stopped in the eo word-clock converter, xlane.xcweo, in the whole runs on
+# a73ee15 and 1a8ee5c, and in scratch runs of that deck the stop moved between that
+# converter's devices and its driver's, and came and went, with the step cap, the
+# integration method, the solver, rshunt and the devices' self-heating, while the
+# converter's nodes moved by millivolts (note "lane: the clocked run stops in the eo
+# word-clock converter, and the retry at 4 ps"). The figures come from the run that ended;
+# lane_retries says how many clocked runs were run again (its stopped log is kept as
+# *_stopped.log), and their CPU seconds count in cpu_s_per_bit.
+TMAX_RETRY=4e-12
 
 dir=$SIGNOFF_DIR
 mkdir -p "$dir"
@@ -395,12 +407,35 @@ spice() {
   { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt || {
     echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
     waitall; exit 1; }
+  spice_checks "$1" "$2"
+}
+# spice_checks DECK LOG: the checks of an ended run's log
+spice_checks() {
   if grep -qiE '^(error|.*fatal)' "$2"; then echo "lane: ngspice reported an error; see $dir/$2" >&2; waitall; exit 1; fi
   # The operating point must be found by Newton's iteration (with ngspice's gmin or source
   # stepping), never by the transient-operating-point fallback, which would start the run
   # from another state.
   if grep -qi 'transient op' "$2"; then
     echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2" >&2; waitall; exit 1; fi
+}
+# clocked DECK LOG: a clocked run through spice, once more at TMAX_RETRY (above) if ngspice
+# stopped it with "Timestep too small"; any other failure ends the bench as in spice
+retries=0
+clocked() {
+  if { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt; then spice_checks "$1" "$2"; return; fi
+  if [ "$TMAX" = "$TMAX_RETRY" ] || ! grep -q 'Timestep too small' "$2"; then
+    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
+    waitall; exit 1; fi
+  # (in words of its own: signoff voids a run whose output holds ngspice's message, and the
+  # figures come from the run again, not from this one; ngspice's message stays in the kept log)
+  local at dev
+  at=$(grep -o 'time = [0-9.eE+-]*' "$2" | head -1 | sed 's/time = //')
+  dev=$(grep -o 'trouble with [^:]*' "$2" | head -1 | sed 's/trouble with //')
+  echo "lane: the clocked run $1 stopped at ${at:-?} s in ${dev:-?} at the step cap $TMAX (ngspice's message in ${2%.log}_stopped.log); run again at $TMAX_RETRY" >&2
+  mv "$2" "${2%.log}_stopped.log"
+  awk -v r="$TMAX_RETRY" '$1 == "tran" { $NF = r } { print }' "$1" > "$1.retry" && mv "$1.retry" "$1"
+  retries=$((retries + 1))
+  spice "$1" "$2"
 }
 : > cpu.txt
 
@@ -448,7 +483,7 @@ wrdata cal.txt $cvecs
 EOF
     } > cal.cir
     settle cal
-    spice cal.cir cal.log; ncal=2
+    clocked cal.cir cal.log; ncal=2
     awk -v mode=flips -v lo=$CAL_LO -v hi=$CAL_HI -v t0="$T_CAL0" -v step="$T_STEP" \
       -f "$root/benches/lane/calscan.awk" cal.txt > cal_flips.txt \
       || { echo "lane: the calibration scan failed; see $dir/cal.txt" >&2; waitall; exit 1; }
@@ -504,7 +539,7 @@ grep -qE '^ *[0-9]+ : [nq]\.' devices.txt 2>/dev/null \
   || { echo "lane: no device list for the stress check" >&2; waitall; exit 1; }
 { sed '/^\.control/,$d' lane.cir; echo ".include stress_save.spice"; sed -n '/^\.control/,$p' lane.cir; } > lane_s.cir
 mv lane_s.cir lane.cir
-spice lane.cir lane.log
+clocked lane.cir lane.log
 [ -s lane.txt ] || { echo "lane: ngspice wrote no waveforms" >&2; exit 1; }
 # The run "run" must start where the settle run ended: its vcc current at t = 0 within 1 %.
 ivcc_run0=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vcc)") c = i; next }
@@ -574,7 +609,7 @@ edge_errors=$(fig edge_errors bits.txt); edge_bits=$(fig edge_bits bits.txt)
 overstress=$(fig device_overstress stress.txt)
 height=$(fig eye_height_mv eye.txt); width=$(fig eye_width_ui eye.txt)
 latency=$(fig eye_latency_ui eye.txt); phase=$(fig eye_phase_ui eye.txt)
-cpu=$(awk -v n=$((2 + ncal)) '{ s += $1 + $2 } END { if (NR != n) exit 1; print s }' cpu.txt) || { echo "lane: cpu.txt lacks a run" >&2; exit 1; }
+cpu=$(awk -v n=$((2 + ncal + retries)) '{ s += $1 + $2 } END { if (NR != n) exit 1; print s }' cpu.txt) || { echo "lane: cpu.txt lacks a run" >&2; exit 1; }
 
 echo "prbs_errors = $errors"
 echo "prbs_bits = $bits"
@@ -585,6 +620,7 @@ echo "eye_width_ui = $width"
 echo "edge_errors = $edge_errors"
 echo "edge_bits = $edge_bits"
 echo "device_overstress = $overstress"
+echo "lane_retries = $retries"
 if [ -n "$train" ]; then
   m_lane=$(fig margin_mv margin.txt)
   echo "lane_margin_mv = $m_lane"

@@ -260,6 +260,15 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    signoff/phase_interp.toml's 1828 s of spec check beside signoff/obrix.toml's 2604 s (that
    run failed rows of the lane with the extracted interpolator: docs/runs/signoff-1386952.md).
 
+23. A larger step cap for the lane's clocked run, again (measured; not made), now that the
+   converter xlane.xcweo was known to stop the 5 ps run too (note "lane: the clocked run stops
+   in the eo word-clock converter, and the retry at 4 ps"). Scratch copies of the fast and typ
+   clocked runs of the whole run on a73ee15, at 8 and 10 ps, with the trapezoid or gear method,
+   the sparse solver or KLU, and the converter's HBTs with and without self-heating: every one
+   stopped between 2.5 and 4.4 ns in that converter or its driver (the note's table). So 5 ps
+   stays, and a stopped clocked run is run once more at 4 ps (made), which costs the stopped
+   try's CPU seconds and about a quarter more for the run again, only where a stop happens.
+
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
 11, 15 and 18 tried and not made), the whole `.ci/run` on a clean clone of f27e4e8 with an

@@ -8,7 +8,7 @@ with the master's and the slave's outputs joined, a DC sweep of the input at eac
 
 ## The faults check
 
-On commit 528640f, from the clone's root, 2026-12-20 (8 cores, load average 3 to 8 from
+On commit 345071f (its tree; made on a clone as 528640f), from the clone's root, 2026-12-20 (8 cores, load average 3 to 8 from
 other work), with a scratch copy of signoff/obrix.toml that keeps this [[fault]] alone
 (build/cfg/obrix-sampler-fault.toml, not committed: the configuration's other fault
 logic_swapped_vote has `fails = "spec:logic_failures"`, for which signoff runs the whole
