@@ -26,6 +26,7 @@
 #   cpu_s_per_bit      CPU seconds of the lane's ngspice runs per simulated bit time (the bit
 #                      times of all runs' simulated spans, the 80 ns of settling included)
 # and a few more figures that no row judges (lane_power_mw, deser_energy_pj_per_bit,
+# lane_retries: the clocked runs run again at TMAX_RETRY after a stop ("Time step" below),
 # cpu_s_per_bit_run: the clocked run alone over its own span, lane_margin_mv and
 # model_margin_mv, the trained codes, each stream's latency, and settle_power_change_pct:
 # the lane's power over the first 2 ns of the energy's window against its last 2 ns, which

@@ -254,6 +254,10 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   instant's distance from the eye's best phase (`sample_offset_ui`), and its cost. Every
   operating point from a settled state starts the rule's npn13G2 off, and the power-down
   operating point every npn13G2 (`benches/common/hbt_off.awk`, docs/notes/hbt-off-rule.md).
+  A clocked run that ngspice stops ("Timestep too small") is run once more from the same
+  state at a 4 ps step cap instead of 5 ps, and `lane_retries` says so; a second stop fails
+  the bench (docs/notes/lane-clocked-run-stop-retry.md: such stops in the eo word-clock
+  converter at fast, whose cause was not found).
 - `blocks` (`benches/blocks/run.sh`): every analog block on the lane's own instances at the
   corner, on one ngspice process: the CTLE's boost, the return loss, the interpolator's
   64-code curve (on the lane's own sine clocks and start), the front end's
