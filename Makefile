@@ -21,7 +21,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-gds layout-png
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser power-blocks code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-gds layout-png
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -82,6 +82,9 @@ model-params: tools model  ## bench blocks at every corner (about 25 minutes on 
 
 deser: tools     ## the deserialiser's transistor bench at CORNER
 	signoff sim signoff/obrix.toml deser --corner $(CORNER) --samples 0
+
+power-blocks: tools  ## the lane's power and energy per bit by block at typ (schematic; about 20 to 40 minutes): build/power-blocks
+	bash benches/lane/power_blocks.sh $(BUILD)/power-blocks
 
 code-scan: tools ## scan of the data-clock code on the lane at typ (16 codes: about 50 minutes on 8 cores)
 	bash benches/lane/code_scan.sh $(BUILD)/code-scan

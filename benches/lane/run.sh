@@ -26,6 +26,7 @@
 #   cpu_s_per_bit      CPU seconds of the lane's ngspice runs per simulated bit time (the bit
 #                      times of all runs' simulated spans, the 80 ns of settling included)
 # and a few more figures that no row judges (lane_power_mw, deser_energy_pj_per_bit,
+# energy_from_s and energy_to_s: the energy's window on the run's time base,
 # lane_retries: the clocked runs run again at TMAX_RETRY after a stop ("Time step" below),
 # cpu_s_per_bit_run: the clocked run alone over its own span, lane_margin_mv and
 # model_margin_mv, the trained codes, each stream's latency, and settle_power_change_pct:
@@ -67,8 +68,9 @@
 # plus each data sampler's residual offset at its trained trim, signed by the sent bit, at
 # the data clock's own crossings: the model's prediction (model_margin_mv) against the
 # transistor lane's (lane_margin_mv).
-# For the recorded code scan only (make code-scan), OBRIX_CODE_DATA and OBRIX_BOOST fix the
-# codes instead (every trim 32, the edge code 16 later); signoff sets neither. The scan
+# For the recorded code scan (make code-scan) and the power breakdown (make power-blocks)
+# only, OBRIX_CODE_DATA and OBRIX_BOOST fix the codes instead (every trim 32, the edge code 16
+# later); signoff sets neither. The scan
 # chose code 18 at typ before the logic existed (docs/runs/code-scan-typ.md).
 #
 # Operating point and start-up (docs/notes/lane-power-down-start.md). The lane's DC
@@ -98,8 +100,8 @@ meas=$root/build/bin/obrix-meas
 # ---- Codes: the one place where the bench chooses them (see the header) ----
 # The lane runs with the codes that the logic finds on the model ("Training" below): the
 # four trims, the data and edge interpolator codes and the boost code. OBRIX_CODE_DATA
-# (with OBRIX_BOOST) fixes the codes instead, for the recorded code scan only (make
-# code-scan; every trim then 32); signoff sets neither.
+# (with OBRIX_BOOST) fixes the codes instead, for the recorded code scan and the power
+# breakdown only (make code-scan, make power-blocks; every trim then 32); signoff sets neither.
 CODE_DATA=${OBRIX_CODE_DATA:-}
 BOOST=${OBRIX_BOOST:-7}
 TRIM_DE=32 TRIM_DO=32 TRIM_EE=32 TRIM_EO=32
@@ -167,7 +169,7 @@ E_FROM=$(awk -v r="$T_RST" -v d="$DIV_SETTLE" 'BEGIN { printf "%.6g", r + d + 1.
 EYE_FROM=$(awk -v t="$T0" 'BEGIN { printf "%.6g", t + 4.0e-9 }')
 # The compared window: 17 ns after SETTLE gives 34 words on each of the eight data
 # streams, 272 bits (the row wants 254 or more). OBRIX_WINDOW shortens it for the code scan
-# only (signoff does not set it).
+# and the power breakdown only (signoff does not set it).
 WINDOW=${OBRIX_WINDOW:-17e-9}
 TSTOP=$(awk -v s="$SETTLE" -v w="$WINDOW" 'BEGIN { printf "%.6g", s + w }')
 # the energy's window (11 ns as signoff runs the bench) must hold at least the 2 ns at its
@@ -196,6 +198,14 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 # measurements read crossings.
 TSTEP=1e-12
 TMAX=${OBRIX_TMAX:-5e-12}
+
+# ---- The lane level and the kept vectors (make power-blocks only; signoff sets neither) ----
+# OBRIX_LANE_LEVEL: the lane level to include in place of levels/lane.spice (an absolute
+# path: benches/lane/power_blocks.sh gives its copy with a 0 V source in series with every
+# block's supply pin); OBRIX_SAVE: more vectors that the run "run" keeps and writes to
+# lane.txt (those sources' currents).
+LANE_LEVEL=${OBRIX_LANE_LEVEL:-levels/lane.spice}
+SAVE_EXTRA=${OBRIX_SAVE:-}
 TMAX_SETTLE=100e-12
 # TMAX_RETRY: a clocked run (cal or run) that ngspice stops with "Timestep too small" is run
 # once more from the same settled state with the step cap 4 ps in place of TMAX (function
@@ -275,7 +285,7 @@ deck() {
 * Obrix lane bench, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}, run "$mode": PRBS7 through the channel, pad to CMOS outputs
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include levels/lane.spice
+.include $LANE_LEVEL
 .include benches/parts/tx.spice
 .include benches/parts/channel.spice
 .include benches/parts/clocks.spice
@@ -374,6 +384,7 @@ EOF
 vecs="v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(wde) v(wdo)"
 vecs+=" v(ee0) v(ee1) v(ee2) v(ee3) v(eo0) v(eo1) v(eo2) v(eo3) v(wee) v(weo)"
 vecs+=" v(xlane.ctl_p) v(xlane.ctl_n) v(xlane.ckd_p) v(xlane.ckd_n) i(vcc) i(vdd)"
+[ -z "$SAVE_EXTRA" ] || vecs+=" $SAVE_EXTRA"
 
 # The deserialiser bench runs beside the lane at typ for its share of the energy (the energy
 # row is the typical corner's), over 4 words (512 bits) instead of its own 16 to save time;
@@ -650,6 +661,9 @@ awk -v c="$cpu" -v a="$(awk -v t="$T_SET" -v n=$((1 + ncal / 2)) 'BEGIN { print 
 awk -v c="$(tail -n 1 cpu.txt | awk '{ print $1 + $2 }')" -v t="$TSTOP" -v ui="$UI" 'BEGIN { printf "cpu_s_per_bit_run = %.4f\n", c / (t / ui) }'
 echo "lane_power_mw = $p_lane"
 echo "lane_energy_pj_per_bit = $e_lane"
+# the energy's window on the run's own time base (s)
+echo "energy_from_s = $E_FROM"
+echo "energy_to_s = $TSTOP"
 [ -z "$e_deser" ] || echo "deser_energy_pj_per_bit = $e_deser"
 awk -v a="$p_first" -v b="$p_last" 'BEGIN { printf "settle_power_change_pct = %.3f\n", 100 * (a - b) / b }'
 echo "eye_latency_ui = $latency"
