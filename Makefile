@@ -83,7 +83,7 @@ model-params: tools model  ## bench blocks at every corner (about 25 minutes on 
 deser: tools     ## the deserialiser's transistor bench at CORNER
 	signoff sim signoff/obrix.toml deser --corner $(CORNER) --samples 0
 
-power-blocks: tools  ## the lane's power and energy per bit by block at typ (schematic; about 20 to 40 minutes): build/power-blocks
+power-blocks: tools  ## the lane's power and energy per bit by block at typ (schematic; about 30 to 60 minutes): build/power-blocks
 	bash benches/lane/power_blocks.sh $(BUILD)/power-blocks
 
 code-scan: tools ## scan of the data-clock code on the lane at typ (16 codes: about 50 minutes on 8 cores)

@@ -17,7 +17,10 @@
 #    the bench's energy window, two words after the demultiplexers' currents settled). The
 #    codes are the lane bench's OBRIX_CODE_DATA mechanism: data clock OBRIX_CODE_DATA (default
 #    18, the code scan's choice at typ, docs/runs/code-scan-typ.md), edge clock 16 codes later,
-#    every trim 32, boost 7 (OBRIX_BOOST); the model is not run. At typ the bench also runs the
+#    every trim 32, boost 7 (OBRIX_BOOST); the model is not run. The solver is ngspice's sparse
+#    one (OBRIX_SOLVER=sparse), not the bench's KLU, which the 70 0 V sources slow down more
+#    than 17 times (the settle run's first 10 ns: over 392 CPU s under KLU, 37 s under the sparse
+#    solver, 23 s for the lane without the sources under KLU). At typ the bench also runs the
 #    deserialiser bench (benches/deser/run.sh, 4 words) and prints its
 #    deser_energy_pj_per_bit, which is reused here.
 # 3. benches/lane/power_blocks.py summarise reads the waveforms over the bench's energy window
@@ -28,7 +31,7 @@
 #    bench's own lane_power_mw (obrix-meas energy on the same waveforms and window).
 # Writes OUTDIR/power_blocks.txt (the table and the figures) and prints it, with the run's CPU
 # seconds (the lane's ngspice runs, from the bench's cpu.txt). Exits non-zero when a step
-# fails. Takes about 20 to 40 minutes of wall time (about 1,200 CPU s, the clocked run most of
+# fails. Takes about 30 to 60 minutes of wall time (about 1,500 CPU s, the clocked run most of
 # it); at most two ngspice runs at once (the lane's and the deserialiser bench's), one thread
 # each.
 set -euo pipefail
@@ -56,7 +59,7 @@ vcc=$(awk '$1 == ".param" && $2 ~ /^vcc=/ { sub(/^vcc=/, "", $2); print $2 }' "$
 
 echo "power_blocks: lane bench at typ, data code $code, window $window, in $out/lane" >&2
 start=$(date +%s)
-( cd "$root" && OBRIX_CODE_DATA=$code OBRIX_WINDOW=$window OBRIX_LANE_LEVEL=$out/lane_power.spice \
+( cd "$root" && OBRIX_CODE_DATA=$code OBRIX_WINDOW=$window OBRIX_LANE_LEVEL=$out/lane_power.spice OBRIX_SOLVER=sparse \
     OBRIX_SAVE="$save" SIGNOFF_CORNER=typ SIGNOFF_HEADER=$out/header.spice \
     SIGNOFF_NETLIST=$out/cells.spice SIGNOFF_DIR=$out/lane \
     bash benches/lane/run.sh > "$out/lane/figures.txt" 2> "$out/lane/stderr.txt" ) || {

@@ -206,6 +206,13 @@ TMAX=${OBRIX_TMAX:-5e-12}
 # lane.txt (those sources' currents).
 LANE_LEVEL=${OBRIX_LANE_LEVEL:-levels/lane.spice}
 SAVE_EXTRA=${OBRIX_SAVE:-}
+# OBRIX_SOLVER=sparse: ngspice's default sparse solver in place of KLU, for that level copy:
+# with its 70 0 V sources the settle run took over 17 times the CPU time under KLU (over 392
+# CPU s for its first 10 ns against 23 s without them), under the sparse solver 37 s.
+case ${OBRIX_SOLVER:-klu} in
+  klu) SOLVER_OPT=klu ;; sparse) SOLVER_OPT= ;;
+  *) echo "lane: OBRIX_SOLVER is klu or sparse, not '${OBRIX_SOLVER}'" >&2; exit 2 ;;
+esac
 TMAX_SETTLE=100e-12
 # TMAX_RETRY: a clocked run (cal or run) that ngspice stops with "Timestep too small" is run
 # once more from the same settled state with the step cap 4 ps in place of TMAX (function
@@ -296,7 +303,7 @@ EOF
 
 * KLU (about 1.7 times faster here than the default solver) and 1e10 ohm from every node
 * to ground (0.25 nA at 2.5 V).
-.option klu rshunt=1e10
+.option $SOLVER_OPT rshunt=1e10
 
 * Supplies (bench): the lane's only power sources, measured for energy.
 vcc vcc 0 {vcc}
