@@ -141,23 +141,26 @@ above, not counted errors; a run of 272 transistor bits proves no low error rate
 
 ### Power per block
 
-At typ, settled (an earlier lane bench run at typ on 2026-12-19 whose folder is not kept,
-schematic, before this release's changes of cml_sampler, cml2cmos and phase_interp; not
-rerun by block): 241.5 mW in all. In CI on f27e4e8 the lane's power was 243.3 mW at typ
-(lane_power_mw, over the energy's window).
+At typ, settled, on the schematic (ngspice on the transistors of `cells/` with the estimated
+wire loads of `levels/lane.spice`): `make power-blocks` on 2e041b8 (docs/runs/power-blocks.md),
+the lane bench on a copy of the lane level with a 0 V source at every block's vcc and vdd pin,
+data clock code 18, trims 32, over the bench's energy window (6 ns after the demultiplexers'
+currents settled): 243.06 mW in all, the blocks' sum equal to the supplies' total. In CI on
+f27e4e8 the lane's power was 243.3 mW at typ (lane_power_mw, over the energy's window).
 
 | block | vcc mA | vdd mA | mW | pJ/bit at 16 Gb/s |
 |---|---|---|---|---|
-| cml_demux4 x4 | 28.10 | 0 | 70.2 | 4.39 |
-| cml_sampler x4 | 21.16 | 0 | 52.9 | 3.31 |
-| clk_buf x4 | 16.32 | 0 | 40.8 | 2.55 |
-| cml2cmos x16 (data) | 10.65 | 6.71 | 34.7 | 2.17 |
-| ctle | 7.42 | 0 | 18.5 | 1.16 |
-| cml2cmos x4 (word clocks) | 2.66 | 2.86 | 10.1 | 0.63 |
-| phase_interp x2 | 3.19 | 0 | 8.0 | 0.50 |
-| bias | 0 | 4.82 | 5.8 | 0.36 |
-| rx_term | 0.17 | 0 | 0.4 | 0.03 |
-| deserialiser (its own bench) | | | | 0.59 |
+| cml_demux4 x4 | 28.46 | 0 | 71.15 | 4.45 |
+| cml_sampler x4 | 21.32 | 0 | 53.29 | 3.33 |
+| clk_buf x4 | 16.32 | 0 | 40.80 | 2.55 |
+| cml2cmos x16 (data) | 10.66 | 6.34 | 34.25 | 2.14 |
+| ctle | 7.48 | 0 | 18.70 | 1.17 |
+| cml2cmos x4 (word clocks) | 2.66 | 2.85 | 10.07 | 0.63 |
+| phase_interp x2 | 3.42 | 0 | 8.56 | 0.53 |
+| bias | 0 | 4.83 | 5.79 | 0.36 |
+| rx_term | 0.17 | 0 | 0.43 | 0.03 |
+| lane (sum) | 90.50 | 14.02 | 243.06 | 15.19 |
+| deserialiser (its own bench, in the same run) | | | | 0.65 |
 
 The demultiplexers' dividers are not shared yet: the odd demultiplexer's first divider
 could take the even one's (about 1.9 mA each), its second cannot (its 2 GHz clock needs a
@@ -221,6 +224,7 @@ kit's technology) and extracts it (build/extracted/phase_interp.merged.spice); `
 runs it first, and `make layout-png` also writes docs/plots/phase_interp_layout.png from the
 GDS. `make help` lists the other targets: `make lane CORNER=slow`, `make deser`, `make model`,
 `make logic-bench`, `make rtl-lint`, `make rtl-synth`, `make rtl-test`, `make code-scan`,
+`make power-blocks`,
 `make plots` (it installs matplotlib), `make scaffold-lane`. `.ci/run` is what CI runs:
 set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
 `signoff/pending`; it prints its own wall time.
