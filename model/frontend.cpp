@@ -72,6 +72,7 @@ FrontEnd::FrontEnd(const Params& p) : p_(p) {
         sat_inv_step_ = 1.0 / step;
     }
     const std::size_t n = p.pulse[0].size();
+    const double t0 = p.pulse_t0_s + p.fe_delay_s;  // the pulses' first sample, large-signal delay included
     inv_dt_ = 1.0 / p.pulse_dt_s;
     span_ = static_cast<double>(n - 1) * p.pulse_dt_s;
     for (int b = 0; b < kBoosts; ++b) {
@@ -98,14 +99,14 @@ FrontEnd::FrontEnd(const Params& p) : p_(p) {
             }
             hi = static_cast<double>(i + 1);
         }
-        cursor_[b] = p.pulse_t0_s + 0.5 * (lo + hi) * p.pulse_dt_s;
+        cursor_[b] = t0 + 0.5 * (lo + hi) * p.pulse_dt_s;
         std::int64_t f = 0, l = static_cast<std::int64_t>(n) - 1;
         while (f < l && std::fabs(q[static_cast<std::size_t>(f)]) < 1e-6) ++f;
         while (l > f && std::fabs(q[static_cast<std::size_t>(l)]) < 1e-6) --l;
         // keep the neighbours: the interpolation towards them reaches the kept span
         first_[b] = f > 0 ? f - 1 : 0;
         last_[b] = l + 1 < static_cast<std::int64_t>(n) ? l + 1 : l;
-        const double y_far = (cursor_[b] - p.pulse_t0_s) + kNearUi * p.ui_s;
+        const double y_far = (cursor_[b] - t0) + kNearUi * p.ui_s;
         far_first_[b] = static_cast<std::int64_t>(std::ceil(y_far / p.pulse_dt_s));
         two_part_[b] = static_cast<double>(last_[b] - first_[b]) * p.pulse_dt_s >
                            kDirectUi * p.ui_s &&
@@ -121,7 +122,7 @@ void FrontEnd::set_boost(int code) {
 double FrontEnd::sum_direct(Transmitter& tx, double t, bool random, std::int64_t k_min) const {
     const double uit = tx.ui_tx();
     const double slack = 0.5 * tx.sj_amplitude_uipp() * p_.ui_s + 10 * p_.rj_tx_s_rms + 2 * uit;
-    const double x0 = t - p_.pulse_t0_s;  // T_k must lie in [x0 - span, x0]
+    const double x0 = t - (p_.pulse_t0_s + p_.fe_delay_s);  // T_k must lie in [x0 - span, x0]
     const double dt = p_.pulse_dt_s;
     const double a = static_cast<double>(first_[boost_]) * dt;  // kept samples: x in [a, b]
     const double b = static_cast<double>(last_[boost_]) * dt;
@@ -198,7 +199,7 @@ double FrontEnd::v_lin(Transmitter& tx, double t, bool random) const {
     if (exact_ || !has_far_part()) return sum_direct(tx, t, random, 0);
     const double uit = tx.ui_tx();
     const FarTable& f = far_table(uit);
-    const double x0 = t - p_.pulse_t0_s;
+    const double x0 = t - (p_.pulse_t0_s + p_.fe_delay_s);
     // The far bits k_old .. k1 on the grid k UI_tx + c: phi = x0 - c - k1 UI_tx lies in
     // [y_far, y_far + UI_tx).
     const double c = tx.sj_at(x0 - f.y_far);

@@ -10,9 +10,11 @@
 // waveform without its random parts. The pattern is tools/meas's PRBS (Prbs::next), bit
 // k = the k-th output; chosen bits can be inverted (injected errors).
 //
-// Front end. v_lin(t) = sum_k s_k p(t - T_k), p = pulse_bK linearly interpolated between its
-// samples at pulse_t0 + i dt and zero outside them; v(t) = f(v_lin(t)), f = the curve
-// sat_lin_v -> sat_out_v, linear between points and extended with its end slopes. Shifting
+// Front end. v_lin(t) = sum_k s_k p(t - T_k - fe_delay), p = pulse_bK linearly interpolated
+// between its samples at pulse_t0 + i dt and zero outside them; v(t) = f(v_lin(t)), f = the
+// curve sat_lin_v -> sat_out_v, linear between points and extended with its end slopes;
+// fe_delay (fe_delay_s) is the large-signal delay that the small-signal pulse leaves out, so
+// every time below that is written from pulse_t0 is from t0 = pulse_t0 + fe_delay. Shifting
 // each bit's whole pulse by its own T_k is the model's form of edge jitter: two equal
 // neighbours with different shifts leave a small doublet where a real edge-jittered wave
 // has none (of the order of the slope times the difference of the shifts).

@@ -99,6 +99,7 @@ Params parse_params(const std::string& text, const std::string& source) {
         {"ui_s", 1, [](double v) { return v >= 50e-12 && v <= 75e-12; }, "50e-12 to 75e-12"},
         {"pulse_dt_s", 1, [](double v) { return v > 0; }, "above 0 and at most ui_s/8"},
         {"pulse_t0_s", 1, any, "any"},
+        {"fe_delay_s", 1, [](double v) { return v >= -20e-12 && v <= 20e-12; }, "-20e-12 to 20e-12"},
         {"sat_lin_v", 0, any, "increasing"},
         {"sat_out_v", 0, any, "increasing"},
         {"pi_delay_s", kCodes, [](double v) { return v >= 0 && v <= 1e-9; }, "0 to 1e-9"},
@@ -152,6 +153,7 @@ Params parse_params(const std::string& text, const std::string& source) {
         fail(source, entries.at("pulse_dt_s").line, "pulse_dt_s",
              "value 1 (" + fmt(p.pulse_dt_s) + ") is above ui_s/8 (" + fmt(p.ui_s / 8) + ")");
     p.pulse_t0_s = one("pulse_t0_s");
+    p.fe_delay_s = one("fe_delay_s");
     std::size_t n0 = 0;
     for (int b = 0; b < kBoosts; ++b) {
         const std::string n = "pulse_b" + std::to_string(b);

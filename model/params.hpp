@@ -33,6 +33,7 @@ struct Params {
     double ui_s = 0;
     double pulse_dt_s = 0;
     double pulse_t0_s = 0;
+    double fe_delay_s = 0;                       // the front end's large-signal delay
     std::array<std::vector<double>, kBoosts> pulse;  // pulse_b0..b7, V
     std::vector<double> sat_lin_v, sat_out_v;
     std::array<double, kCodes> pi_delay_s{};

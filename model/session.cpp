@@ -70,7 +70,7 @@ double deterministic_margin(const Params& p, int boost, int code_data, int trim_
     const double off[2] = {p.offset_mv[kDE][trim_de] * 1e-3, p.offset_mv[kDO][trim_do] * 1e-3};
     const double t_first = p.clk_t0_s + p.pi_delay_s[code_data];  // a data-even instant
     // Start once every bit that a sample sees has been sent (a full history).
-    const double t_need = fe.span_s() + std::fabs(p.pulse_t0_s) + 8 * ui;
+    const double t_need = fe.span_s() + std::fabs(p.pulse_t0_s + p.fe_delay_s) + 8 * ui;
     const std::int64_t m0 = static_cast<std::int64_t>(std::ceil((t_need - t_first) / (2 * ui)));
     per[0] = per[1] = std::numeric_limits<double>::infinity();
     const double cur = fe.cursor_s();

@@ -19,6 +19,7 @@ suites=(
   "logic|make -s rtl-test BUILD=$build"
   "model|make -s -C model test BUILD=$build"
   "blocks|bash tests/blocks/run.sh"
+  "blocks fe_delay|/usr/bin/python3 tests/blocks/test_fe_delay.py"
   "hbt_off|bash tests/hbt_off/test_hbt_off.sh"
   "phase_interp summary|/usr/bin/python3 benches/phase_interp/test_pi_summary.py > /dev/null 2>&1 && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
   "layout merge_parallel|/usr/bin/python3 tests/layout/test_merge_parallel.py"

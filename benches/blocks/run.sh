@@ -641,6 +641,65 @@ blocks_pulse() {
     -f "$blocks_root/benches/blocks/pulse.awk" "$work"/pulse_b[0-7] > "$work/pulse.fig"
 }
 
+# 4c. The front end's large-signal delay (fe_delay_s, docs/model.md). The model's CTLE output
+# is the small-signal pulses' sum through the static curve of 4b; at the transmitter's full
+# swing the CTLE's output crosses later than that sum says (its stages are driven into
+# compression; the lane bench's CTLE output at typ, slow and slow_cold of the whole run on
+# a73ee15 came 3.5, 3.5 and 4.5 ps after the model's, by the shift of least rms difference,
+# docs/notes/model-front-end-delay.md). The deck fe_prbs: the front-end part as for the pulses
+# (boost 7, clocks held), the bench transmitter sending the lane bench's PRBS7 (seed 1, full
+# swing, 20 ps edges, idle before its first bit) from BLOCKS_PULSE_T0 to BLOCKS_PRBS_STOP at
+# the pulses' step cap; the output on the pulses' grid (UI/16). benches/blocks/fe_delay.py
+# then finds the shift d of least rms difference between the model's output (pulse_b7 and the
+# curve) and this output over BLOCKS_PRBS_FROM to the end: fe_delay_s = d. The window starts
+# 3 ns after the first bit (the channel's 2.02 ns and the front end's main cursor). Cost: one
+# deck of 12.1 ns, about twice a pulse deck.
+BLOCKS_PRBS_STOP=12.1e-9
+BLOCKS_PRBS_FROM=3.1e-9
+blocks_fe_prbs() {
+  local work=$1 meas=$blocks_root/build/bin/obrix-meas nbits
+  # its own copy of the front-end part (the pulse and curve decks write part_fe.spice at the same time)
+  blocks_part "$work/part_fe_prbs.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
+  [ -x "$meas" ] || { echo "blocks: $meas is not built (make tools)" >&2; return 1; }
+  nbits=$(awk -v t="$BLOCKS_PRBS_STOP" -v u="$BLOCKS_UI" 'BEGIN { printf "%d", t / u + 16 }')
+  "$meas" pwl --order 7 --seed 1 --bits "$nbits" --ui "$BLOCKS_UI" --edge 20e-12 --vcm 0 \
+    --vdiff 0.8 --delay "$BLOCKS_PULSE_T0" --lead idle --name tx --nodes "txe_p txe_n" \
+    --bitsout "$work/fe_prbs_sent.txt" > "$work/fe_prbs_tx.spice" \
+    || { echo "blocks: obrix-meas pwl failed for fe_prbs" >&2; return 1; }
+  blocks_deck "$work" fe_prbs part_fe_prbs.spice
+  local dt; dt=$(awk -v u="$BLOCKS_UI" 'BEGIN { printf "%.8e", u / 16 }')
+  {
+    echo "* transmitter: the lane bench's PRBS7 at full swing"
+    echo ".include fe_prbs_tx.spice"
+    echo "xtx txe_p txe_n txo_p txo_n tx"
+    echo "xch txo_p txo_n pad_p pad_n channel"
+    blocks_codes 7 0 16 32
+    blocks_xlane
+    echo ".option klu rshunt=1e10"
+    echo ".include fe_b7.lane.nodeset"
+    cat <<EOC
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran $dt $BLOCKS_PRBS_STOP 0 $BLOCKS_PULSE_TMAX
+linearize v(xlane.ctl_p) v(xlane.ctl_n)
+let vo = v(xlane.ctl_p) - v(xlane.ctl_n)
+wrdata fe_prbs.txt vo
+.endc
+.end
+EOC
+  } >> "$work/fe_prbs.cir"
+  blocks_ng "$work" fe_prbs
+}
+# blocks_fe_delay WORK: the fit, after pulse.fig, sat.fig and the deck fe_prbs
+blocks_fe_delay() {
+  local work=$1
+  /usr/bin/python3 "$blocks_root/benches/blocks/fe_delay.py" --pulse "$work/pulse.fig" --sat "$work/sat.fig" \
+    --sent "$work/fe_prbs_sent.txt" --wave "$work/fe_prbs.txt" --ui "$BLOCKS_UI" --t0 "$BLOCKS_PULSE_T0" \
+    --from "$BLOCKS_PRBS_FROM" --to "$(awk -v t="$BLOCKS_PRBS_STOP" 'BEGIN { print t - 0.1e-9 }')" > "$work/fe_delay.fig"
+}
+
 # 4b. The CTLE's large-signal curve at boost 7: a DC sweep of the front-end part, a floating
 # bench source across the pads through 50 ohm a side (rx_term sets the common mode), from
 # -2 V to +2 V in 50 mV steps (the pads then see up to +-1 V differential; the CTLE's output
@@ -920,6 +979,7 @@ blocks_params() {
     echo "format = 1"
     echo "ui_s = $BLOCKS_UI"
     grep -E '^pulse_(dt_s|t0_s|b[0-7]) = ' "$work/pulse.fig"
+    echo "fe_delay_s = $(blocks_fig "$work/fe_delay.fig" fe_delay_s)"
     grep -E '^sat_(lin|out)_v = ' "$work/sat.fig"
     grep -E '^pi_delay_s = ' "$work/pi.fig"
     echo "clk_t0_s = $(blocks_fig "$work/pi.fig" clk_t0_s)"
@@ -935,7 +995,7 @@ blocks_params() {
     echo "latency_ui = $BLOCKS_LATENCY_UI"
   } > "$f"
   local need
-  for need in format ui_s pulse_dt_s pulse_t0_s pulse_b0 pulse_b1 pulse_b2 pulse_b3 pulse_b4 pulse_b5 pulse_b6 pulse_b7 \
+  for need in format ui_s pulse_dt_s pulse_t0_s fe_delay_s pulse_b0 pulse_b1 pulse_b2 pulse_b3 pulse_b4 pulse_b5 pulse_b6 pulse_b7 \
               sat_lin_v sat_out_v pi_delay_s clk_t0_s offset_mv_de offset_mv_do offset_mv_ee offset_mv_eo \
               noise_mv_rms rj_clk_s_rms rj_tx_s_rms latency_ui; do
     [ "$(grep -cE "^$need = [-+.0-9]" "$f")" = 1 ] && [ "$(grep -c "^$need = " "$f")" = 1 ] \
@@ -980,14 +1040,17 @@ blocks_main() {
   blocks_pi "$work" & pids+=($!); names+=(pi)
   blocks_pulse "$work" & pids+=($!); names+=(pulse)
   blocks_sat "$work" & pids+=($!); names+=(sat)
+  blocks_fe_prbs "$work" & pids+=($!); names+=(fe_prbs)
   for k in "${!pids[@]}"; do wait "${pids[$k]}" || { echo "blocks: measurement ${names[$k]} failed" >&2; rc=1; }; done
   [ "$rc" = 0 ] || exit 1
+  blocks_fe_delay "$work" || blocks_die "the front end's large-signal delay (benches/blocks/fe_delay.py) failed"
   blocks_noise "$work" || blocks_die "the noise decks failed"
   # the block figures
   grep -hE '^(ctle_boost_db|ctle_boost_db_b[0-7]|return_loss_db|return_loss_db_b[0-7]|op_ivcc_change_pct) = ' "$work/fe_ac.fig"
   grep -hE '^(pi_monotonic|pi_inl_deg|pi_dnl_deg|pi_step_min_deg|pi_step_max_deg|pi_delay_min_s|pi_delay_max_s|clk_t0_s|ckd_slew_v_per_s|ckd_swing_min_v) = ' "$work/pi.fig"
   grep -hE '^(pulse_peak_v_b[0-7]|pulse_tail_v_b[0-7]|pulse_dt_s|pulse_t0_s) = ' "$work/pulse.fig"
   grep -hE '^(sat_gain|sat_out_max_v|sat_out_min_v|sat_points) = ' "$work/sat.fig"
+  grep -hE '^(fe_delay_s|fe_fit_rms_mv|fe_fit_rms0_mv|fe_fit_points) = ' "$work/fe_delay.fig"
   grep -hE '^(offset_mv_c[0-9]+|offset_hys_mv_c[0-9]+|offset_fit_resid_max_mv|offset_span_mv) = ' "$work/offset.fig"
   grep -hE '^(noise_mv_rms|noise_mv_rms_b[0-7]|noise_mv_rms_100g|ck_noise_mv_rms|rj_clk_s_rms) = ' "$work/noise.fig"
   echo "rj_tx_s_rms = $BLOCKS_RJ_TX"

@@ -27,6 +27,7 @@
 #                      times of all runs' simulated spans, the 80 ns of settling included)
 # and a few more figures that no row judges (lane_power_mw, deser_energy_pj_per_bit,
 # lane_retries: the clocked runs run again at TMAX_RETRY after a stop ("Time step" below),
+# lane_sparse_settles: the settle runs run again with the sparse solver (settle_spice below),
 # cpu_s_per_bit_run: the clocked run alone over its own span, lane_margin_mv and
 # model_margin_mv, the trained codes, each stream's latency, and settle_power_change_pct:
 # the lane's power over the first 2 ns of the energy's window against its last 2 ns, which
@@ -350,7 +351,7 @@ write settled_$target.raw
 .end
 EOF
   } > "settle_$target.cir"
-  spice "settle_$target.cir" "settle_$target.log"
+  settle_spice "settle_$target.cir" "settle_$target.log"
   # (benches/lane/settled.awk; tests: benches/lane/test_settled.sh)
   awk -v want=nodeset -v min=100 -f "$root/benches/lane/settled.awk" "settled_$target.raw" > "settled_$target.spice" \
     || { echo "lane: no settled state from the settle run; see $dir/settle_$target.log" >&2; waitall; exit 1; }
@@ -418,6 +419,26 @@ spice_checks() {
   # from another state.
   if grep -qi 'transient op' "$2"; then
     echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2" >&2; waitall; exit 1; fi
+}
+# settle_spice DECK LOG: a settle run through spice; if its power-down operating point fails
+# (KLU's solution NaN, or ngspice's gmin and source stepping both failing), the same deck once
+# more with ngspice's sparse solver in place of KLU for that run alone. With the kit's mismatch
+# and the extracted interpolator (whole run on 1386952) both typ samples' second settle run
+# ended that way, and the same deck by the sparse solver converged (note "phase_interp: the
+# extracted netlist in the lane, what stops it"). lane_sparse_settles counts these runs; any
+# other failure, or a second one, ends the bench as in spice.
+sparse_settles=0
+settle_spice() {
+  if { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt; then spice_checks "$1" "$2"; return; fi
+  if ! grep -qE 'Transient op failed|Transient solution failed|initial timepoint|source stepping failed' "$2" \
+     || ! grep -q '^\.option klu ' "$1"; then
+    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
+    waitall; exit 1; fi
+  echo "lane: the operating point of $1 failed with KLU (its log kept as ${2%.log}_klu.log); run again with the sparse solver" >&2
+  mv "$2" "${2%.log}_klu.log"
+  sed 's/^\.option klu /.option sparse /' "$1" > "$1.sparse" && mv "$1.sparse" "$1"
+  sparse_settles=$((sparse_settles + 1))
+  spice "$1" "$2"
 }
 # clocked DECK LOG: a clocked run through spice, once more at TMAX_RETRY (above) if ngspice
 # stopped it with "Timestep too small"; any other failure ends the bench as in spice
@@ -610,7 +631,7 @@ edge_errors=$(fig edge_errors bits.txt); edge_bits=$(fig edge_bits bits.txt)
 overstress=$(fig device_overstress stress.txt)
 height=$(fig eye_height_mv eye.txt); width=$(fig eye_width_ui eye.txt)
 latency=$(fig eye_latency_ui eye.txt); phase=$(fig eye_phase_ui eye.txt)
-cpu=$(awk -v n=$((2 + ncal + retries)) '{ s += $1 + $2 } END { if (NR != n) exit 1; print s }' cpu.txt) || { echo "lane: cpu.txt lacks a run" >&2; exit 1; }
+cpu=$(awk -v n=$((2 + ncal + retries + sparse_settles)) '{ s += $1 + $2 } END { if (NR != n) exit 1; print s }' cpu.txt) || { echo "lane: cpu.txt lacks a run" >&2; exit 1; }
 
 echo "prbs_errors = $errors"
 echo "prbs_bits = $bits"
@@ -622,6 +643,7 @@ echo "edge_errors = $edge_errors"
 echo "edge_bits = $edge_bits"
 echo "device_overstress = $overstress"
 echo "lane_retries = $retries"
+echo "lane_sparse_settles = $sparse_settles"
 if [ -n "$train" ]; then
   m_lane=$(fig margin_mv margin.txt)
   echo "lane_margin_mv = $m_lane"

@@ -286,10 +286,15 @@ printf 'sat_lin_v = -1 0 1\nsat_out_v = -0.4 0 0.4\n' > "$w/sat.fig"
 printf 'pi_delay_s = 1e-12 2e-12\nclk_t0_s = 5e-11\n' > "$w/pi.fig"
 printf 'offset_mv = 1 2 3\n' > "$w/offset.fig"
 printf 'noise_mv_rms = 2\nrj_clk_s_rms = 2e-13\n' > "$w/noise.fig"
+printf 'fe_delay_s = 3.5e-12\nfe_fit_rms_mv = 40\n' > "$w/fe_delay.fig"
 if (source "$b/run.sh"; blocks_params "$w") > /dev/null 2>&1 && [ "$(grep -c '^offset_mv_[de][eo] = 1 2 3$' "$w/model.params")" = 4 ] \
-   && grep -q '^rj_tx_s_rms = 0.625e-12$' "$w/model.params" && grep -q '^format = 1$' "$w/model.params"; then
-  ok "params: every field once, the one sampler curve for all four"
-else bad "params: every field once, the one sampler curve for all four"; fi
+   && grep -q '^rj_tx_s_rms = 0.625e-12$' "$w/model.params" && grep -q '^format = 1$' "$w/model.params" \
+   && grep -q '^fe_delay_s = 3.5e-12$' "$w/model.params"; then
+  ok "params: every field once, the one sampler curve for all four, the large-signal delay"
+else bad "params: every field once, the one sampler curve for all four, the large-signal delay"; fi
+printf 'fe_fit_rms_mv = 40\n' > "$w/fe_delay.fig"
+fails "params: a missing large-signal delay (fe_delay_s) fails" bash -c "source '$b/run.sh'; blocks_params '$w'"
+printf 'fe_delay_s = 3.5e-12\n' > "$w/fe_delay.fig"
 printf 'noise_mv_rms = 2\n' > "$w/noise.fig"
 fails "params: a missing figure (rj_clk_s_rms) fails" bash -c "source '$b/run.sh'; blocks_params '$w'"
 

@@ -90,7 +90,7 @@ std::string to_text(const Params& p) {
     std::ostringstream os;
     os.precision(17);
     os << "# test parameter file\nformat = 1\nui_s = " << p.ui_s << "\npulse_dt_s = " << p.pulse_dt_s
-       << "\npulse_t0_s = " << p.pulse_t0_s << "\n";
+       << "\npulse_t0_s = " << p.pulse_t0_s << "\nfe_delay_s = " << p.fe_delay_s << "\n";
     for (int b = 0; b < kBoosts; ++b) os << "pulse_b" << b << " = " << join(p.pulse[b]) << "\n";
     os << "sat_lin_v = " << join(p.sat_lin_v) << "\nsat_out_v = " << join(p.sat_out_v) << "\n";
     os << "pi_delay_s = " << join(std::vector<double>(p.pi_delay_s.begin(), p.pi_delay_s.end())) << "\n";
@@ -221,6 +221,25 @@ void test_front_end() {
     }
     check(all, "lossless: mid-bit sample is +-A with the sign of the bit sent (tools/meas PRBS7)");
     check(dips, "lossless: at a bit boundary 0 between unequal bits, +-A between equal ones");
+
+    // The large-signal delay moves the whole waveform later by fe_delay_s, cursor included:
+    // with a quarter-UI delay the boundary (0 between unequal bits) is a quarter UI later, and
+    // the sample a quarter UI before it is still the previous bit's +-A.
+    Params qd = lossless();
+    qd.fe_delay_s = kUI / 4;
+    FrontEnd fd(qd);
+    near(fd.cursor_s(), kUI / 2 + kUI / 4, 1e-18, "fe_delay_s: the cursor moves later by the delay");
+    Transmitter txd(qd, c, 1);
+    bool later = true, before = true;
+    for (int k = 10; k < 300; ++k) {
+        const double vb = fd.v(txd, k * kUI + kUI / 4, false);
+        const double want = ref[k] == ref[k - 1] ? (ref[k] ? kA : -kA) : 0.0;
+        later = later && std::fabs(vb - want) < 1e-12;
+        const double va = fd.v(txd, k * kUI + kUI / 8, false);  // inside the previous bit still
+        before = before && std::fabs(va - (ref[k - 1] ? kA : -kA)) < 1e-12;
+    }
+    check(later, "fe_delay_s = UI/4: the bit boundary falls a quarter UI later");
+    check(before, "fe_delay_s = UI/4: an eighth UI after the undelayed boundary is the previous bit's level");
 
     // Transmitter: frequency offset, sinusoidal jitter, injected errors.
     TxConfig c2;

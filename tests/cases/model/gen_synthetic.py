@@ -71,7 +71,7 @@ def main():
             "# Not a corner of the lane: a known front end for the logic bench and the model's tests.\n",
             "# Regenerate with: /usr/bin/python3 tests/cases/model/gen_synthetic.py\n",
             line("format", [1]), line("ui_s", [UI]), line("pulse_dt_s", [DT]),
-            line("pulse_t0_s", [0.0])]
+            line("pulse_t0_s", [0.0]), line("fe_delay_s", [0.0])]
     for b in range(8):
         text.append(line("pulse_b%d" % b, pulse(b)))
     lin = [-1.0 + 2.0 * i / 40 for i in range(41)]

@@ -261,7 +261,9 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
 - `blocks` (`benches/blocks/run.sh`): every analog block on the lane's own instances at the
   corner, on one ngspice process: the CTLE's boost, the return loss, the interpolator's
   64-code curve (on the lane's own sine clocks and start), the front end's
-  pulse response at each boost code and its large-signal curve, the samplers' offset curve,
+  pulse response at each boost code, its large-signal curve and its large-signal delay (a
+  full-swing PRBS7 against the model's output, `benches/blocks/fe_delay.py`), the samplers'
+  offset curve,
   the noise of the front end and of the clock path; then the model's parameter file
   (`docs/model.md`) and the model's figures (jitter tolerance, lock time, margin), and
   `params_changed_lines` against the committed `model/params/CORNER.params`. After a change

@@ -22,6 +22,7 @@ prints the file, the line and the field, exits non-zero and writes no output.
 | `ui_s` | 1 | 50e-12 to 75e-12 | unit interval (62.5 ps at 16 Gb/s) |
 | `pulse_dt_s` | 1 | >0, at most ui_s/8 | sample spacing of the pulse responses |
 | `pulse_t0_s` | 1 | any | time of the first sample, from the start of the transmitted bit |
+| `fe_delay_s` | 1 | -20e-12 to 20e-12 | the front end's large-signal delay: the shift of the model's CTLE output (the pulses and the curve below) that best matches the CTLE's output for the transmitter's full-swing PRBS7 at boost 7, which the small-signal pulses leave out |
 | `pulse_b0` .. `pulse_b7` | N each (16 to 8192, all equal) | abs below 2 V | the front end's differential pulse response at the CTLE output (V) for one bit of the transmitter's full swing, at boost code 0..7: transmitter, channel, pads, rx_term and ctle, small-signal (measured at a small amplitude and scaled) |
 | `sat_lin_v` | M (3 to 200) | increasing | the linear prediction of the CTLE's differential output |
 | `sat_out_v` | M | increasing | what the CTLE delivers at that prediction (its measured large-signal curve at the corner, boost 7) |
@@ -41,9 +42,13 @@ prints the file, the line and the field, exits non-zero and writes no output.
   (k+1) UI there). A writer measures p as half the difference between the response to an
   isolated 1 in a run of 0s and the response to the run of 0s alone, at a small amplitude
   in the linear range, scaled to the transmitter's full swing.
-- The CTLE's output is v(t) = f(v_lin(t)), with f the curve `sat_lin_v` to `sat_out_v`
-  (linear between points, extended with its end slopes): a Wiener model of the front end's
-  measured compression.
+- The CTLE's output is v(t) = f(v_lin(t - `fe_delay_s`)), with f the curve `sat_lin_v` to
+  `sat_out_v` (linear between points, extended with its end slopes): a Wiener model of the
+  front end's measured compression, delayed by the large-signal delay. A writer measures that
+  delay on the full-swing PRBS7 response of the same front end: the shift d that gives the
+  least rms difference between f(v_lin(t - d)) and the response over a window after the
+  channel's memory has filled (its crossings come later than the small-signal pulse's at full
+  swing, where the CTLE's stages are driven into compression).
 - Sampling instants: the data-even sampler decides at `clk_t0_s + pi_delay_s[code] + n 2 UI`
   (the 8 GHz clock has a period of two UI), the data-odd one a UI later; the edge pair the
   same at the edge code.

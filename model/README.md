@@ -159,9 +159,12 @@ exactly 7), `timeout_no_data` (no data: TIMEOUT, naming CHECK, at the programmed
 
 ## Assumptions (what the model leaves out)
 
-- The front end is linear time-invariant (one pulse response a boost code) followed by one
-  static compression curve: no memory in the compression, no pattern-dependent common mode,
-  no supply noise, no crosstalk between the data and clock paths.
+- The front end is linear time-invariant (one pulse response a boost code, measured at an
+  eighth of the full swing) followed by one static compression curve and one delay
+  (`fe_delay_s`, the large-signal delay at full swing, docs/notes/model-front-end-delay.md):
+  no other memory in the compression (the pulse's shape at full swing is not held), no
+  pattern-dependent common mode, no supply noise, no crosstalk between the data and clock
+  paths.
 - Jitter is a shift of each bit's whole pulse: two equal neighbours with different shifts
   leave a small doublet (of the order of slope x shift difference) where a wave with edge
   jitter would have none. Random jitter is white (an independent draw each bit and each
