@@ -21,7 +21,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-gds layout-png
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan hmargin-lane modes plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-gds layout-png
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -86,14 +86,28 @@ deser: tools     ## the deserialiser's transistor bench at CORNER
 code-scan: tools ## scan of the data-clock code on the lane at typ (16 codes: about 50 minutes on 8 cores)
 	bash benches/lane/code_scan.sh $(BUILD)/code-scan
 
-plots: tools model plot-setup  ## remake the committed PNGs in docs/plots (after `make lane CORNER=slow_cold`)
+# The modes (docs/runs/modes.md, generated, with docs/plots/bathtub.png): every boost code,
+# two GAINS settings and the margin scan, from the model on the committed parameter files;
+# MODES_JOBS model runs at once (36 runs of about 25 CPU s each).
+MODES_JOBS ?= 3
+modes: tools model plot-setup  ## the boost and loop-bandwidth modes and the margin scan from the model: docs/runs/modes.md, docs/plots/bathtub.png (commit them)
+	$(PYTHON) model/modes.py --model $(BUILD)/bin/obrix-model --params-dir model/params \
+	  --work $(BUILD)/modes --out docs/runs/modes.md --plot docs/plots/bathtub.png \
+	  --commit "$$(git describe --always --dirty --abbrev=7)" --jobs $(MODES_JOBS) \
+	  $$(test -f docs/runs/hmargin-lane-typ.csv && echo --lane-csv docs/runs/hmargin-lane-typ.csv)
+
+# Too long for CI: each offset is one lane run of about 20 minutes at typ, LANE_JOBS at once.
+LANE_JOBS ?= 3
+hmargin-lane: tools model  ## the margin scan on the transistor lane at typ about its trained code (OFFSETS="-16 -14 ..."; LANE_JOBS runs at once; hours)
+	JOBS=$(LANE_JOBS) bash benches/lane/hmargin_scan.sh $(BUILD)/hmargin-lane $(OFFSETS)
+
+plots: tools model plot-setup  ## remake the committed PNGs in docs/plots but the bathtub, `make modes`' (after `make lane CORNER=slow_cold`)
 	$(PYTHON) benches/parts/plot_channel.py docs/plots/channel_loss.png
 	$(PYTHON) benches/lane/plot_eye.py $(PLOT_RUN) docs/plots/eye_ctle_slow_cold.png "slow_cold, schematic"
 	mkdir -p $(BUILD)/plots
 	$(BUILD)/bin/obrix-model run --params $(PLOT_RUN)/model.params \
-	  --trace $(BUILD)/plots/trace.csv --scan $(BUILD)/plots/scan.csv > $(BUILD)/plots/model.txt
+	  --trace $(BUILD)/plots/trace.csv > $(BUILD)/plots/model.txt
 	$(PYTHON) model/plot.py trace $(BUILD)/plots/trace.csv docs/plots/training_trace.png
-	$(PYTHON) model/plot.py scan $(BUILD)/plots/scan.csv docs/plots/bathtub.png
 
 scaffold-lane: tools  ## the lane bench on the behavioural scaffold (bring-up only, not IP)
 	bash scaffold/run.sh $(BUILD)/scaffold

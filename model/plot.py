@@ -5,6 +5,8 @@
                                     modulo 64) against time, with the sequencer's state
   plot.py scan SCAN.csv OUT.png     bathtub (--scan): estimated log10 BER against code offset,
                                     with the 1e-12 line
+  plot.py scans OUT.png LABEL=SCAN.csv ...   several bathtubs in one plot, one line a LABEL
+                                    (make modes: the four corners)
 
 Both say in their titles that the error rate is the model's estimate. Needs matplotlib
 (`make plot-setup`); run with /usr/bin/python3.
@@ -77,9 +79,30 @@ def scan(src, out):
     fig.savefig(out, dpi=110)
 
 
+def scans(out, pairs):
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for p in pairs:
+        label, sep, src = p.partition("=")
+        if not sep or not label or not src:
+            sys.exit("plot.py: '%s' is not LABEL=SCAN.csv" % p)
+        d = read(src, ["code_offset", "log10_ber"])
+        ax.plot(d["code_offset"], [max(v, -40) for v in d["log10_ber"]], "o-", ms=2, lw=1, label=label)
+    ax.axhline(-12, color="r", lw=0.8, ls="--", label="1e-12")
+    ax.set_xlabel("data-clock code offset from the trained code (1 code = 1/32 UI)")
+    ax.set_ylabel("estimated log10 BER (floored at -40)")
+    ax.set_title("obrix-model bathtub at boost 7: estimate from the margin with Gaussian tails (model)",
+                 fontsize=8)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+
+
 def main():
+    if len(sys.argv) >= 4 and sys.argv[1] == "scans":
+        scans(sys.argv[2], sys.argv[3:])
+        return
     if len(sys.argv) != 4 or sys.argv[1] not in ("trace", "scan"):
-        sys.exit("usage: plot.py trace|scan IN.csv OUT.png")
+        sys.exit("usage: plot.py trace|scan IN.csv OUT.png, or plot.py scans OUT.png LABEL=IN.csv ...")
     {"trace": trace, "scan": scan}[sys.argv[1]](sys.argv[2], sys.argv[3])
 
 

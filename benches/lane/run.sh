@@ -66,8 +66,9 @@
 # plus each data sampler's residual offset at its trained trim, signed by the sent bit, at
 # the data clock's own crossings: the model's prediction (model_margin_mv) against the
 # transistor lane's (lane_margin_mv).
-# For the recorded code scan only (make code-scan), OBRIX_CODE_DATA and OBRIX_BOOST fix the
-# codes instead (every trim 32, the edge code 16 later); signoff sets neither. The scan
+# For the recorded code scan only (make code-scan, and make hmargin-lane's scan about the
+# trained code), OBRIX_CODE_DATA and OBRIX_BOOST fix the codes instead (every trim 32, the
+# edge code 16 later); signoff sets neither. The scan
 # chose code 18 at typ before the logic existed (docs/runs/code-scan-typ.md).
 #
 # Operating point and start-up (docs/notes/lane-power-down-start.md). The lane's DC
@@ -367,7 +368,10 @@ vecs+=" v(xlane.ctl_p) v(xlane.ctl_n) v(xlane.ckd_p) v(xlane.ckd_n) i(vcc) i(vdd
 # its energy per bit is a steady figure. Not for a mismatch sample: the energy row is the
 # nominal typical run's, and the deserialiser bench draws no mismatch of the lane's.
 deser_pid=
-if [ "${SIGNOFF_CORNER:-}" = typ ] && ! grep -q '_mismatch' "$SIGNOFF_HEADER"; then
+# OBRIX_NO_DESER=1 leaves it out (no energy_pj_per_bit then), for the margin scan at fixed
+# codes only (benches/lane/hmargin_scan.sh, so that its lane runs are one process each);
+# signoff does not set it.
+if [ "${SIGNOFF_CORNER:-}" = typ ] && [ -z "${OBRIX_NO_DESER:-}" ] && ! grep -q '_mismatch' "$SIGNOFF_HEADER"; then
   mkdir -p deser
   ( cd "$root"; rc=0; DESER_WORDS=4 SIGNOFF_DIR=$dir/deser bash benches/deser/run.sh > "$dir/deser/figures.txt" \
       2> "$dir/deser/stderr.txt" || rc=$?; echo $rc > "$dir/deser/rc" ) &
