@@ -16,7 +16,7 @@ model's training does not lock (exit 1 with locked = 0) the table says "no lock"
 figure. Any other failure of a run, a figure missing from a locked run or a figure that does
 not parse stops the script (exit 1) with a message, and nothing is written.
 --lane-csv: the transistor lane's scan at typ (benches/lane/hmargin_scan.sh's hmargin.csv, as
-committed), put beside the model's typ scan.
+committed; '#' lines are comments), put beside the model's typ scan.
 """
 import argparse
 import concurrent.futures
@@ -123,7 +123,7 @@ def clean_span(scan):
 def read_lane(path):
     try:
         with open(path, newline="") as f:
-            rows = list(csv.DictReader(f))
+            rows = list(csv.DictReader(line for line in f if not line.startswith("#")))
     except OSError as e:
         raise Bad("%s: %s" % (path, e.strerror))
     need = ["offset", "code", "lane_errors", "lane_bits"]
@@ -212,6 +212,15 @@ def write_md(a, boost, gains, scans, lane, alt):
       "bench itself, which runs at boost 7: its figures (errors, eye, sampling margin against the "
       "model's) are those of the whole signoff run, docs/runs/signoff-f27e4e8.md.")
     w("")
+    other = [c for c in CORNERS if best_boost(boost[c]) not in (None, 7)]
+    if other:
+        w("At %s the model's margin is larger at a lower code than at 7 (the column \"largest "
+          "margin\"). The lane was not run on the transistors at those codes, and the model's "
+          "front end there is a lower code's pulse response through boost 7's compression "
+          "curve, so this is no finding about the lane; a lane run at the lower code "
+          "(benches/lane/run.sh with OBRIX_BOOST and OBRIX_CODE_DATA at the model's trained code "
+          "for it, the second table) would check it." % ", ".join(other))
+        w("")
     w("## Loop-bandwidth modes")
     w("")
     w("GAINS (docs/logic.md): the reset value 0x%04x (kp_trk 3: a tracking step of 0.5 code) and "
@@ -235,6 +244,12 @@ def write_md(a, boost, gains, scans, lane, alt):
                     c, g, r["jtol_1mhz_uipp"], r["jtol_plus200_uipp"], r["jtol_minus200_uipp"],
                     r["lock_time_us"], r["code_data_pp"], r["jtol_bits"]))
     w("")
+    lts = set(gains[c][g]["lock_time_us"] for c in CORNERS for g in (RESET_GAINS, alt) if gains[c][g])
+    if len(lts) == 1:
+        w("The lock time is the same at both settings and every corner (%.1f us): the "
+          "sequencer's fixed counts (the reset wait, calibration, acquisition's acq_cycles_x64, "
+          "TRACK_CYCLES and LOCK_WORDS, docs/logic.md) set it, not the loop's bandwidth." % lts.pop())
+        w("")
     w("The specification's jitter-tolerance row uses the reset value 0x%04x, which bench blocks "
       "runs." % RESET_GAINS)
     w("")
@@ -334,7 +349,8 @@ def main(argv):
         print("modes: %s" % e, file=sys.stderr)
         return 1
     plot = subprocess.run(["/usr/bin/python3", os.path.join(os.path.dirname(os.path.abspath(__file__)), "plot.py"),
-                           "scans", a.plot] + ["%s=%s" % (c, os.path.join(a.work, "%s_scan.csv" % c)) for c in CORNERS])
+                           "scans", "--run", "make modes on commit %s, model/params/CORNER.params" % a.commit,
+                           a.plot] + ["%s=%s" % (c, os.path.join(a.work, "%s_scan.csv" % c)) for c in CORNERS])
     if plot.returncode != 0:
         print("modes: model/plot.py failed", file=sys.stderr)
         return 1

@@ -5,8 +5,9 @@
                                     modulo 64) against time, with the sequencer's state
   plot.py scan SCAN.csv OUT.png     bathtub (--scan): estimated log10 BER against code offset,
                                     with the 1e-12 line
-  plot.py scans OUT.png LABEL=SCAN.csv ...   several bathtubs in one plot, one line a LABEL
-                                    (make modes: the four corners)
+  plot.py scans [--run TEXT] OUT.png LABEL=SCAN.csv ...   several bathtubs in one plot, one
+                                    line a LABEL (make modes: the four corners); TEXT, the run
+                                    that made them, goes under the title
 
 Both say in their titles that the error rate is the model's estimate. Needs matplotlib
 (`make plot-setup`); run with /usr/bin/python3.
@@ -79,7 +80,7 @@ def scan(src, out):
     fig.savefig(out, dpi=110)
 
 
-def scans(out, pairs):
+def scans(out, pairs, run=None):
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for p in pairs:
         label, sep, src = p.partition("=")
@@ -90,16 +91,21 @@ def scans(out, pairs):
     ax.axhline(-12, color="r", lw=0.8, ls="--", label="1e-12")
     ax.set_xlabel("data-clock code offset from the trained code (1 code = 1/32 UI)")
     ax.set_ylabel("estimated log10 BER (floored at -40)")
-    ax.set_title("obrix-model bathtub at boost 7: estimate from the margin with Gaussian tails (model)",
-                 fontsize=8)
+    ax.set_title("obrix-model bathtub at boost 7: estimate from the margin with Gaussian tails (model)"
+                 + ("\n" + run if run else ""), fontsize=8)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(out, dpi=100)
+    fig.savefig(out, dpi=90)
 
 
 def main():
     if len(sys.argv) >= 4 and sys.argv[1] == "scans":
-        scans(sys.argv[2], sys.argv[3:])
+        args, run = sys.argv[2:], None
+        if args[0] == "--run":
+            if len(args) < 4:
+                sys.exit("usage: plot.py scans [--run TEXT] OUT.png LABEL=IN.csv ...")
+            run, args = args[1], args[2:]
+        scans(args[0], args[1:], run)
         return
     if len(sys.argv) != 4 or sys.argv[1] not in ("trace", "scan"):
         sys.exit("usage: plot.py trace|scan IN.csv OUT.png, or plot.py scans OUT.png LABEL=IN.csv ...")

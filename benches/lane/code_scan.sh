@@ -2,8 +2,10 @@
 # Scan of the data-clock interpolator code on the transistor lane at the typical corner,
 # to choose the fixed CODE_DATA of benches/lane/run.sh (the edge code follows at +16).
 # Each code is one run of the lane bench, with the same transmitter pattern, over a
-# shorter compared window (OBRIX_WINDOW, default 10 ns after the bench's settling) to save time; up to JOBS runs at once
-# (default 8, one ngspice thread each).
+# shorter compared window (OBRIX_WINDOW, default 11 ns after the bench's settling) to save time; up to JOBS runs at once
+# (default 8, one ngspice thread each). (At 10 ns, the default before, the lane bench's energy
+# window, 13.2 to 17.2 ns, came out 4 ns less a rounding, and the bench refused every run:
+# "the energy window ... is shorter than 4 ns".)
 #   benches/lane/code_scan.sh OUTDIR [CODE ...]     default: every fourth code, 0..60
 # Prints one row a code (code, data bits wrong, bits compared, eye height and width at
 # the CTLE output, which move only a little with the code, and the CPU seconds a
@@ -26,7 +28,7 @@ done > "$out/cells.spice"
 run() {
   local c=$1 d=$out/code_$1
   mkdir -p "$d"
-  ( cd "$root" && OBRIX_CODE_DATA=$c OBRIX_WINDOW=${OBRIX_WINDOW:-10e-9} SIGNOFF_CORNER=typ \
+  ( cd "$root" && OBRIX_CODE_DATA=$c OBRIX_WINDOW=${OBRIX_WINDOW:-11e-9} SIGNOFF_CORNER=typ \
       SIGNOFF_HEADER=$out/header.spice SIGNOFF_NETLIST=$out/cells.spice SIGNOFF_DIR=$d \
       bash benches/lane/run.sh > "$d/figures.txt" 2> "$d/stderr.txt" ) || echo failed > "$d/failed"
 }

@@ -10,9 +10,8 @@
 # 2. The lane bench at each data code (trained code + offset) mod 64 through the existing code
 #    scan, benches/lane/code_scan.sh (OUTDIR/lane/): the edge code 16 after the data code, as
 #    the logic sets it; boost 7; every trim 32 (the code scan's trims; the model trains 31 at
-#    typ, one trim step, about 2 mV, from 32); the compared window OBRIX_WINDOW (11 ns unless
-#    set: the code scan's own 10 ns leaves the energy's window at 4 ns less a rounding, which
-#    the lane bench refuses); no deserialiser bench beside each run (OBRIX_NO_DESER: the energy is
+#    typ, one trim step, about 2 mV, from 32); the code scan's compared window OBRIX_WINDOW
+#    (11 ns unless set, 176 bits); no deserialiser bench beside each run (OBRIX_NO_DESER: the energy is
 #    not the scan's figure). JOBS runs at once (default 3; each run is one ngspice process of
 #    about 20 minutes at typ): too long for CI.
 # 3. benches/lane/hmargin_join.py: one row an offset, the model's estimate beside the lane's
@@ -43,7 +42,7 @@ for o in $offsets; do codes+=" $(( ((code + o) % 64 + 64) % 64 ))"; done
 dups=$(printf '%s\n' $codes | sort | uniq -d)
 [ -z "$dups" ] || { echo "hmargin_scan: offsets give the same code twice ($dups)" >&2; exit 2; }
 echo "hmargin_scan: trained data code $code at typ (model); lane codes:$codes" >&2
-OBRIX_WINDOW=${OBRIX_WINDOW:-11e-9} OBRIX_NO_DESER=1 JOBS=${JOBS:-3} bash "$root/benches/lane/code_scan.sh" "$out/lane" $codes > "$out/lane_scan.txt"
+OBRIX_NO_DESER=1 JOBS=${JOBS:-3} bash "$root/benches/lane/code_scan.sh" "$out/lane" $codes > "$out/lane_scan.txt"
 /usr/bin/python3 "$root/benches/lane/hmargin_join.py" --model "$out/model.txt" \
   --model-scan "$out/model_scan.csv" --lane-scan "$out/lane/scan.csv" --csv "$out/hmargin.csv" $offsets
 }

@@ -25,6 +25,12 @@ tails of the noise and random jitter that the parameter file states, not a count
 
     /usr/bin/python3 model/plot.py trace TRACE.csv trace.png   # codes against time
     /usr/bin/python3 model/plot.py scan SCAN.csv bathtub.png   # log10 BER against code offset
+    /usr/bin/python3 model/plot.py scans [--run TEXT] OUT.png LABEL=SCAN.csv ...   # several in one
+
+`make modes` (model/modes.py) runs the model at every corner's committed parameter file, at
+each boost code (`--boost`) and at two GAINS settings (`--gains`), and writes
+docs/runs/modes.md and the four corners' bathtub docs/plots/bathtub.png (tests:
+tests/modes/test_modes.py).
 
 The build uses `g++ -std=c++17 -O2 -Wall -Wextra -Werror` for the model's own sources
 (Verilator's headers are included as system headers) and Verilator's own flags for the code
@@ -229,6 +235,7 @@ tenths of a code where a decision flips: 4.68 / 4.95 against 4.50 / 4.90).
 | scenarios.hpp/.cpp | the logic bench's scenarios |
 | main.cpp | the command line |
 | plot.py | PNGs from --trace and --scan |
+| modes.py | `make modes`: the boost and GAINS modes and the bathtubs, docs/runs/modes.md |
 | Makefile | Verilator, then the model and its tests |
 | ../tests/model/gen_long_pulse.py | writes the long-pulse parameter file of the cost figures |
 
