@@ -12,7 +12,8 @@ row is the one at code (code_data + OFFSET) mod 64. Prints one row an offset (of
 model log10 BER estimate, model pass at 1e-12, lane data bits wrong / compared) and writes
 them to OUT.csv, then, as "name = number":
   lane_clean_lo_offset, lane_clean_hi_offset   the least and greatest offsets of the run of
-      scanned offsets about 0 (0 included, every offset between scanned and error-free)
+      scanned offsets about 0 that have no error (0 included; offsets between them that were
+      not scanned are not known)
   lane_clean_span_codes                        hi - lo (a lower bound on the lane's error-free
       span: the next scanned offsets out have errors, or were not scanned)
   lane_err_lo_offset, lane_err_hi_offset       the scanned offsets next outside that run, where

@@ -13,7 +13,7 @@
 #    typ, one trim step, about 2 mV, from 32); the code scan's compared window OBRIX_WINDOW
 #    (11 ns unless set, 176 bits); no deserialiser bench beside each run (OBRIX_NO_DESER: the energy is
 #    not the scan's figure). JOBS runs at once (default 3; each run is one ngspice process of
-#    about 20 minutes at typ): too long for CI.
+#    10 to 15 minutes at typ on a shared machine): too long for CI.
 # 3. benches/lane/hmargin_join.py: one row an offset, the model's estimate beside the lane's
 #    data bits wrong (OUTDIR/hmargin.csv), and the error-free span of the lane's offsets about
 #    0. The lane's figure is a count of errors in a short run of a noiseless transient, not an
