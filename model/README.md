@@ -25,6 +25,12 @@ tails of the noise and random jitter that the parameter file states, not a count
 
     /usr/bin/python3 model/plot.py trace TRACE.csv trace.png   # codes against time
     /usr/bin/python3 model/plot.py scan SCAN.csv bathtub.png   # log10 BER against code offset
+    /usr/bin/python3 model/plot.py scans [--run TEXT] OUT.png LABEL=SCAN.csv ...   # several in one
+
+`make modes` (model/modes.py) runs the model at every corner's committed parameter file, at
+each boost code (`--boost`) and at two GAINS settings (`--gains`), and writes
+docs/runs/modes.md and the four corners' bathtub docs/plots/bathtub.png (tests:
+tests/modes/test_modes.py).
 
 The build uses `g++ -std=c++17 -O2 -Wall -Wextra -Werror` for the model's own sources
 (Verilator's headers are included as system headers) and Verilator's own flags for the code
@@ -159,9 +165,12 @@ exactly 7), `timeout_no_data` (no data: TIMEOUT, naming CHECK, at the programmed
 
 ## Assumptions (what the model leaves out)
 
-- The front end is linear time-invariant (one pulse response a boost code) followed by one
-  static compression curve: no memory in the compression, no pattern-dependent common mode,
-  no supply noise, no crosstalk between the data and clock paths.
+- The front end is linear time-invariant (one pulse response a boost code, measured at an
+  eighth of the full swing) followed by one static compression curve and one delay
+  (`fe_delay_s`, the large-signal delay at full swing, docs/notes/model-front-end-delay.md):
+  no other memory in the compression (the pulse's shape at full swing is not held), no
+  pattern-dependent common mode, no supply noise, no crosstalk between the data and clock
+  paths.
 - Jitter is a shift of each bit's whole pulse: two equal neighbours with different shifts
   leave a small doublet (of the order of slope x shift difference) where a wave with edge
   jitter would have none. Random jitter is white (an independent draw each bit and each
@@ -229,6 +238,7 @@ tenths of a code where a decision flips: 4.68 / 4.95 against 4.50 / 4.90).
 | scenarios.hpp/.cpp | the logic bench's scenarios |
 | main.cpp | the command line |
 | plot.py | PNGs from --trace and --scan |
+| modes.py | `make modes`: the boost and GAINS modes and the bathtubs, docs/runs/modes.md |
 | Makefile | Verilator, then the model and its tests |
 | ../tests/model/gen_long_pulse.py | writes the long-pulse parameter file of the cost figures |
 
