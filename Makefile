@@ -21,7 +21,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-gds layout-png
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser code-scan plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test flow layout layout-gds layout-png
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -111,6 +111,11 @@ rtl-synth:       ## Yosys (read_slang) synthesis of obrix_ctrl: no latch, no err
 
 rtl-test: tools  ## the logic's tests (Icarus benches, reset test, faults); last line 'N passed, N failed'
 	@bash tests/logic/run.sh $(BUILD)
+
+# The logic through Yosys and the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platform
+# ihp-sg13g2, 3 cores): flow/run.sh, outputs under build/flow/ (log build/flow/flow.log).
+flow:            ## the logic through Yosys and the stock ORFS flow to the routed design: slack, route violations, area
+	@bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)

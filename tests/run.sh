@@ -22,6 +22,7 @@ suites=(
   "phase_interp summary|/usr/bin/python3 benches/phase_interp/test_pi_summary.py > /dev/null 2>&1 && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
   "layout merge_parallel|/usr/bin/python3 tests/layout/test_merge_parallel.py"
   "phase_interp bench pi|/usr/bin/python3 benches/phase_interp/test_pi_bench.py > /dev/null 2>&1 && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
+  "flow figures|/usr/bin/python3 tests/flow/test_flow_figures.py"
   "lane scripts|p=0; f=0; for t in benches/lane/test_*.sh; do if bash \"\$t\"; then p=\$((p + 1)); else f=\$((f + 1)); fi; done; echo \"\$p passed, \$f failed\"; [ \$f = 0 ]"
 )
 passed=0 failed=0
