@@ -3,6 +3,7 @@
 # Variables (override on the command line, e.g. `make lane CORNER=slow`):
 #   CORNER   corner of `make lane` and `make deser` (typ slow slow_cold fast)   default typ
 #   PDK_ROOT where the IHP SG13G2 kit is installed                               default /opt/pdk
+#   FLOW_HOME where OpenROAD-flow-scripts' flow/ is installed (make flow)          default /opt/orfs/flow
 
 SHELL      := /bin/bash
 ROOT       := $(abspath .)
@@ -13,6 +14,9 @@ CORNER     ?= typ
 PLOT_RUN   ?= $(BUILD)/signoff/obrix.sim.lane/spec/lane/slow_cold
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
+# where the kit's OpenROAD flow scripts (ORFS) are installed (`make flow`, bench flow)
+FLOW_HOME  ?= /opt/orfs/flow
+export FLOW_HOME
 # cores for the C++ builds of `tools` and `model` (their sub-makes run in parallel even when
 # make itself was started without -j; Verilator's generated model alone is about 8 minutes on
 # one core)
@@ -36,7 +40,8 @@ endef
 
 setup:           ## install the Debian packages the build uses (as root), and check the tools
 	$(call apt_need,$(APT_PACKAGES))
-	@for t in ngspice g++ signoff verilator iverilog yosys klayout; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
+	@for t in ngspice g++ signoff verilator iverilog yosys klayout openroad; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
+	@test -f "$$FLOW_HOME/Makefile" || { echo "setup: no ORFS flow under FLOW_HOME=$$FLOW_HOME (bench flow, make flow)" >&2; exit 1; }
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
 plot-setup: setup  ## install what `make plots` needs as well (matplotlib)
