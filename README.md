@@ -35,9 +35,10 @@ mismatch samples and model_agreement at slow_cold, docs/runs/signoff-1386952.md;
 (its schematic without the estimated loads in the lane) the lane at fast, which stopped in the
 word-clock converter xcweo at 3.345 ns, docs/runs/signoff-a73ee15.md (39.3 minutes in all; the
 interpolator's configuration SIGNOFF PASS in both).
-What is not built (the logic's OpenROAD flow, the modes and margin-scan target, a second
+What is not built (the modes and margin-scan target, a second
 circuit fault, the datasheet) and what is not met of the project's own aims (CI's 45 minutes,
-device stress) stand in `signoff/pending`.
+device stress) stand in `signoff/pending`, and so does the logic's setup slack in the
+kit's OpenROAD flow, missed by 5.2 ns at the slow corner (bench `flow` below).
 
 ## Block diagram
 
@@ -214,7 +215,7 @@ machine has cores (`JOBS=N` to change it).
 kit's technology) and extracts it (build/extracted/phase_interp.merged.spice); `make test`
 runs it first, and `make layout-png` also writes docs/plots/phase_interp_layout.png from the
 GDS. `make help` lists the other targets: `make lane CORNER=slow`, `make deser`, `make model`,
-`make logic-bench`, `make rtl-lint`, `make rtl-synth`, `make rtl-test`, `make code-scan`,
+`make logic-bench`, `make rtl-lint`, `make rtl-synth`, `make rtl-test`, `make flow`, `make code-scan`,
 `make plots` (it installs matplotlib), `make scaffold-lane`. `.ci/run` is what CI runs:
 set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
 `signoff/pending`; it prints its own wall time.
@@ -277,6 +278,18 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   (calibration that succeeds and one that must fail, PRBS7, PRBS31, +-200 ppm, sinusoidal
   jitter, a boost code through the registers, counted errors, a time-out) and the reset test
   in Icarus.
+- `flow` (`flow/run.sh`, `make flow`): the logic (rtl/, top obrix_ctrl) through Yosys
+  (read_slang) and the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2,
+  `flow/config.mk`, `flow/constraint.sdc`) to the routed design, on 3 cores: the Liberty
+  corners slow and fast in every step, clk_i at 125 MHz and clk_250_i at 250 MHz, a 5 %
+  derate early and late on cells and nets, the clock tree held to the fanout of 8. It prints
+  the worst setup and hold slack of the two corners in the final timing after extraction, the
+  detailed router's violations and the core's area (`flow/flow_figures.py`, tests in
+  `tests/flow/`). `time bash flow/run.sh` on 4e948e9 (docs/runs/flow.md): setup -5.210 ns
+  at slow (+1.077 at fast), missed, in prbs_check's one-cycle error count
+  (docs/notes/flow-setup-prbs-check.md); hold +0.070 ns at fast; 0 route violations; core
+  386533 um2 (15850 cells, 198965 um2); 2432 s of wall time and 5458 CPU s on a machine loaded
+  by other work, 70 % of it in detailed routing.
 
 Every bench's script says in its header what it prints and how it drives and loads what it
 simulates. The measurements are `build/bin/obrix-meas` (`tools/meas/`, tests in
@@ -313,6 +326,7 @@ equations and what it leaves out.
 | `levels/` | `lane.spice` (pads to the twenty converter outputs), `deser.spice` (16 deser8) |
 | `benches/` | the signoff benches (`lane/`, `blocks/`, `sampler/`, `deser/`, `logic/`), each block's own design decks, the bench parts (`parts/`) |
 | `rtl/` | the SystemVerilog logic |
+| `flow/` | the logic's ORFS flow: `run.sh` (bench `flow`, `make flow`), `config.mk`, `constraint.sdc`, the track, global-route and per-corner slack scripts, the reports' parser `flow_figures.py` |
 | `model/` | the C++ model around the Verilated logic |
 | `tools/meas/` | `obrix-meas`, the measurements, in C++ |
 | `tests/` | the project's tests (`run.sh` runs them all); `cases/` inputs written here; `faults/` the planted faults |
