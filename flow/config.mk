@@ -50,7 +50,9 @@ export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Floorplan: the core sized from the synthesised cell area at 40 % utilisation (room for
-# the repairs' buffers and the clock tree, and for the router around 270 input ports).
+# the repairs' buffers and the clock tree, and for the router around 169 input ports), and
+# the global placer's target density a little under the platform's 0.65, so that the
+# gearbox's registers on the 128 input bits and prbs_check's logic spread for the router.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
