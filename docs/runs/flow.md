@@ -39,3 +39,12 @@ logs' own times, wall / CPU): synthesis 49 s / 49 s; floorplan 11 s / 13 s; plac
 198 s; clock tree with its repair 107 s / 242 s; global routing with its repair 310 s / 633 s;
 detailed routing 1692 s / 4165 s; fill and final report 54 s / 63 s. Detailed routing is
 70 % of the wall time.
+
+## Through signoff
+
+`time signoff sim signoff/obrix.toml flow` from the root of a clone at e3d2fb5 (flow/ and rtl/
+as on 4e948e9), 2026-12-20, 16:29 to 17:08 UTC, the machine again at a load of 19 to 24: the
+same four figures (setup_slack_ns -5.2098, hold_slack_ns 0.0704, route_violations 0,
+core_area_um2 386533; the detailed router's counts 5252, 2899, 2516, 62, 0 again); rows
+flow_hold_slack and flow_route_violations met, flow_setup_slack missed, logic_area measured.
+Wall 2306 s, CPU 5276 s (user 5053, system 226).
