@@ -3,6 +3,7 @@
 # Variables (override on the command line, e.g. `make lane CORNER=slow`):
 #   CORNER   corner of `make lane` and `make deser` (typ slow slow_cold fast)   default typ
 #   PDK_ROOT where the IHP SG13G2 kit is installed                               default /opt/pdk
+#   FLOW_HOME where OpenROAD-flow-scripts' flow/ is installed (make flow)          default /opt/orfs/flow
 
 SHELL      := /bin/bash
 ROOT       := $(abspath .)
@@ -13,6 +14,9 @@ CORNER     ?= typ
 PLOT_RUN   ?= $(BUILD)/signoff/obrix.sim.lane/spec/lane/slow_cold
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
+# where the kit's OpenROAD flow scripts (ORFS) are installed (`make flow`, bench flow)
+FLOW_HOME  ?= /opt/orfs/flow
+export FLOW_HOME
 # cores for the C++ builds of `tools` and `model` (their sub-makes run in parallel even when
 # make itself was started without -j; Verilator's generated model alone is about 8 minutes on
 # one core)
@@ -21,7 +25,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser power-blocks code-scan hmargin-lane modes plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test layout layout-gds layout-png
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser power-blocks code-scan hmargin-lane modes plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test flow layout layout-gds layout-png
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -36,7 +40,8 @@ endef
 
 setup:           ## install the Debian packages the build uses (as root), and check the tools
 	$(call apt_need,$(APT_PACKAGES))
-	@for t in ngspice g++ signoff verilator iverilog yosys klayout; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
+	@for t in ngspice g++ signoff verilator iverilog yosys klayout openroad; do command -v $$t >/dev/null || { echo "setup: $$t is not on PATH" >&2; exit 1; }; done
+	@test -f "$$FLOW_HOME/Makefile" || { echo "setup: no ORFS flow under FLOW_HOME=$$FLOW_HOME (bench flow, make flow)" >&2; exit 1; }
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
 plot-setup: setup  ## install what `make plots` needs as well (matplotlib)
@@ -128,6 +133,11 @@ rtl-synth:       ## Yosys (read_slang) synthesis of obrix_ctrl: no latch, no err
 
 rtl-test: tools  ## the logic's tests (Icarus benches, reset test, faults); last line 'N passed, N failed'
 	@bash tests/logic/run.sh $(BUILD)
+
+# The logic through Yosys and the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platform
+# ihp-sg13g2, 3 cores): flow/run.sh, outputs under build/flow/ (log build/flow/flow.log).
+flow:            ## the logic through Yosys and the stock ORFS flow to the routed design: slack, route violations, area
+	@bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
