@@ -1,0 +1,174 @@
+# Obrix datasheet: 16 Gb/s NRZ receive lane, IHP SG13G2
+
+The document a chip team integrates Obrix from. Every figure names the run that made it and
+says whether it comes from the model, the schematic (ngspice on the transistors, estimated
+wire loads) or the extracted layout (the phase interpolator only). Nothing here is measured
+silicon. The channel is the project's own model; no compliance with any standard is claimed.
+
+## What it is
+
+The host-side receive lane of a 16 Gb/s NRZ optical-module retimer, as IP for IHP's SG13G2
+BiCMOS process (npn13G2 HBTs, sg13_lv and sg13_hv MOS, rppd resistors, MIM capacitors). From
+two pads to 64 data and 64 edge bits at 250 MHz:
+
+- `rx_term`: 100 ohm differential termination to a set common mode, ESD estimate, and a
+  calibration short across the pads (the `cal` input).
+- `ctle`: two HBT stages with switched emitter degeneration, a 3-bit boost code.
+- four `cml_sampler`: half-rate CML latches (data even, data odd, edge even, edge odd), each
+  with a 6-bit offset trim.
+- two `phase_interp` (data and edge clocks, 6-bit codes, 64 steps over the 8 GHz period) on
+  8 GHz I/Q clocks, each with `clk_buf` stages before and after. The interpolator is drawn
+  (KLayout, the kit's cells), DRC-clean, LVS-matched; its extracted netlist is what the lane
+  simulates.
+- four `cml_demux4`: CML 1:4 demultiplexers, each with its 2 GHz word clock.
+- twenty `cml2cmos`: CML to 1.2 V CMOS (sixteen streams and four word clocks).
+- the CMOS deserialiser (16 `deser8`): 1:8 to 250 MHz words.
+- `bias`: one 100 uA output for each of the 35 `ibias` ports, enabled by `en`.
+- SystemVerilog logic `obrix_ctrl` (rtl/): the sequencer (calibration, acquisition, tracking,
+  PRBS check), a digital bang-bang CDR loop driving the two interpolator codes, a PRBS7/31
+  checker and the registers, at 125 MHz behind a 2:1 gearbox from the 250 MHz words.
+
+## Block diagram
+
+```
+                        pads                                                    16 x 2 Gb/s CMOS
+ host ─► channel ─► rx_term ─► ctle ─┬─► cml_sampler de ─► cml_demux4 ─► 4+1 cml2cmos ─┐
+                    100 ohm,  2 stages├─► cml_sampler do ─► cml_demux4 ─► 4+1 cml2cmos ─┤
+                    cal short boost   ├─► cml_sampler ee ─► cml_demux4 ─► 4+1 cml2cmos ─┼─► deser ─► obrix_ctrl
+                              0..7    └─► cml_sampler eo ─► cml_demux4 ─► 4+1 cml2cmos ─┘  (64+64     (125 MHz,
+                                            ▲ trim 0..63 each                              bits at    registers)
+ I/Q 8 GHz ─► clk_buf x2 ─┬─► phase_interp data ─► clk_buf ─► data samplers, demuxes      250 MHz)      │
+                          └─► phase_interp edge ─► clk_buf ─► edge samplers, demuxes                    │
+                                    ▲ code 0..63 each ◄──────────────────────────────────────────────────┘
+ bias ─► 35 x 100 uA                                          codes, trims, boost, cal, en, rst
+```
+
+## Pins and supplies
+
+| pin | domain | direction | what |
+|---|---|---|---|
+| `vcc` | 2.5 V (2.375 to 2.625 V) | supply | the CML path: npn13G2 stages and their loads |
+| `vdd` | 1.2 V (1.14 to 1.26 V) | supply | sg13_lv CMOS: bias, switches, codes, the converters' CMOS side, deserialiser, logic |
+| `vss` | 0 V | ground | substrate and every sg13_lv NMOS bulk |
+| `pad_p`, `pad_n` | host signal, AC-coupled on the board | in | the lane's input, 100 ohm differential; the termination sets the common mode |
+| `cki_p`, `cki_n`, `ckq_p`, `ckq_n` | CML at vcc | in | 8 GHz I and Q clocks (Q a quarter period after I); the benches drive 300 mV peak to peak a side about vcc - 0.3 V through 50 ohm |
+| `cal` | CMOS at vdd | in | calibration short across the pads (logic's `cal_o`) |
+| `en` | CMOS at vdd | in | the bias generator on (logic's `afe_en_o`); low is the power-down state |
+| `rst` | CMOS at vdd | in | the demultiplexers' dividers in reset while high (logic's `div_rst_o`) |
+| `boost0..2` | CMOS at vdd | in | CTLE boost code (logic's `boost_o`) |
+| `cd0..5`, `ce0..5` | CMOS at vdd | in | data and edge interpolator codes (logic's `code_data_o`, `code_edge_o`) |
+| `tde0..5`, `tdo0..5`, `tee0..5`, `teo0..5` | CMOS at vdd | in | the four samplers' trims (logic's `trim_*_o`) |
+| `de0..3`, `do0..3`, `ee0..3`, `eo0..3` | CMOS at vdd | out | sixteen 2 Gb/s streams into the deserialiser |
+| `wde`, `wdo`, `wee`, `weo` | CMOS at vdd | out | the four 2 GHz word clocks into the deserialiser |
+| deserialiser `d0..7`, `e0..7` (64 + 64 bits), its `rst` | CMOS at vdd | out / in | 250 MHz words to the logic's `data_i`, `edge_i` |
+| logic `clk_i` (125 MHz), `clk_250_i`, `rst_ni`, the register port | CMOS at vdd | in / out | see docs/logic.md |
+
+Levels between the blocks, their ports and currents: docs/blocks.md. Device limits held in
+every state (the kit's): sg13_lv |Vgs|, |Vgd|, |Vds| at most 1.5 V and 1.6 V to the bulk;
+npn13G2 VCE at most 1.5 V and VBC below +0.3 V. Where the lane is over them, see "What is not
+met" below.
+
+## Register map
+
+Word addresses on the logic's register port (docs/logic.md, "Register map", has every bit):
+
+| addr | name | access | fields [reset] |
+|---|---|---|---|
+| 0 | CTRL | rw | start [0], prbs31 [0], boost [7], hold_codes [0] |
+| 1 | GAINS | rw | kp_acq [2], ki_acq [7], kp_trk [3], ki_trk [10] (0xa372): right shifts of the loop's proportional and integral steps |
+| 2 | OVERRIDE | rw | code_offset [0] (two's complement, added to the data code: the margin scan), trim_force [0], trim_value [32] |
+| 3 | TIMEOUT | rw | cal_step_wait [16], cal_avg_cycles [16], acq_cycles_x64 [64], timeout_x256 [255] |
+| 4 | STATUS | r | state, lock, cal_done, cal_fail, cal_fail_mask (de do ee eo), timeout, the state that timed out, prbs_sync |
+| 5 | TRIMS | r | the four trims |
+| 6 | CODES | r | code_data, code_edge |
+| 7 | ERRORS | r | PRBS errors counted in sync (saturating) |
+| 8 | BITS | r | PRBS bits checked in sync / 128 (saturating) |
+
+## Training sequence, time-outs and failure reports
+
+A rising edge of CTRL.start runs, from RESET (docs/logic.md, "Sequence"):
+
+1. RESET: `en` high, the dividers released; 256 cycles.
+2. CAL: `cal` high (the pads shorted); the four trims by binary search from the top bit, six
+   steps and a verify, each cal_step_wait + cal_avg_cycles cycles. **The host must be in
+   electrical idle from CAL's start to cal_done**: the short is a switch of finite resistance,
+   and a running host leaves 129 to 215 mVppd at the CTLE (schematic, cells/rx_term.spice's
+   header), far beyond the trim range. A sampler whose search ends at code 63 or 0 with its
+   offset still on one side sets its bit in cal_fail_mask and the state CAL_FAIL.
+3. ACQ: the loop with the acquisition gains, acq_cycles_x64 x 64 cycles.
+4. TRACK: the tracking gains, 1024 cycles.
+5. CHECK: the PRBS checker synchronises; 256 words in sync without an error give LOCKED
+   (STATUS.lock). ERRORS and BITS count from CHECK on.
+6. Every state but LOCKED, CAL_FAIL and TIMEOUT ends in TIMEOUT after timeout_x256 x 256
+   cycles without its exit; STATUS names the state that timed out. LOCKED, CAL_FAIL and
+   TIMEOUT are left only by another start.
+
+The lock time from reset on the model is the stretch row lock_time (results below).
+
+## Modes
+
+- **Boost** (CTRL.boost, reset value 7). The logic has no boost adaptation: the chip team
+  sets the code for the channel's loss. The lane runs, and every transistor figure below is
+  taken, at boost 7, the top code, for the channel's 15 dB at 8 GHz. The model's margin and
+  horizontal margin at each code and corner are in docs/runs/modes.md (`make modes`, model):
+  there the model's margin is largest at a lower code (3 or 4) than 7 at every corner; the
+  model's front end at those codes is their pulse response through boost 7's compression curve,
+  and no lane run was made at those codes, so this is no transistor finding.
+- **Loop bandwidth** (GAINS). Two settings on the model, docs/runs/modes.md: the reset value
+  0xa372 (the tracking step half a code), which the specification's jitter-tolerance row uses,
+  and 0xa472 (a quarter code: less dither, less jitter tolerance). The lock time is set by the
+  sequencer's counts, not by the loop, and is the same at both.
+- **Horizontal margin scan** (OVERRIDE.code_offset about the trained code): the model's bathtub
+  at each corner (docs/plots/bathtub.png, docs/runs/modes.md) and the same scan on the
+  transistor lane at typ at ten offsets (`make hmargin-lane`, docs/runs/hmargin-lane-typ.md,
+  schematic, an earlier commit: the lane on the interpolator's schematic).
+
+## Energy per bit, by block
+
+At typ, schematic (the interpolator's schematic, not its extracted netlist), the lane settled
+and clocked, `make power-blocks` on 2e041b8 (docs/runs/power-blocks.md): the mean currents over
+6 ns of the lane's clocked run, the deserialiser's share from its own bench.
+
+| block | vcc mA | vdd mA | mW | pJ/bit at 16 Gb/s |
+|---|---|---|---|---|
+| cml_demux4 x4 | 28.461 | 0.000 | 71.15 | 4.447 |
+| cml_sampler x4 | 21.316 | 0.000 | 53.29 | 3.331 |
+| clk_buf x4 | 16.321 | 0.000 | 40.80 | 2.550 |
+| cml2cmos x16 (data) | 10.657 | 6.342 | 34.25 | 2.141 |
+| ctle | 7.480 | 0.001 | 18.70 | 1.169 |
+| cml2cmos x4 (word clocks) | 2.663 | 2.847 | 10.07 | 0.630 |
+| phase_interp x2 | 3.423 | 0.000 | 8.56 | 0.535 |
+| bias | 0.000 | 4.826 | 5.79 | 0.362 |
+| rx_term | 0.174 | 0.000 | 0.43 | 0.027 |
+| lane | 90.496 | 14.015 | 243.06 | 15.191 |
+| deserialiser (its own bench) | | | | 0.655 |
+| lane and deserialiser | | | | 15.846 |
+
+The logic's power was not simulated.
+
+## Area
+
+- The drawn phase interpolator: 25957 um2 (118.66 x 218.75 um), one instance; the lane has
+  two (phase_interp.area_um2 of `signoff run signoff/phase_interp.toml`, the layout of
+  layout/phase_interp.py).
+- The routed logic: a core of 386533 um2 (die 434419 um2; 15850 standard cells of
+  198965 um2), bench `flow` on 4e948e9 (docs/runs/flow.md). Its setup slack at the slow corner
+  is missed (below).
+- No other block is drawn: their areas are not known.
+
+## The channel the figures assume
+
+The project's own model of a host board lane (benches/parts/channel.spice, generated by
+benches/parts/channel_gen.py): a 317.5 mm differential stripline on an FR4-class laminate
+(er 3.8, loss tangent 0.02, skin-effect conductor loss), a lumped edge connector and 100 nF
+AC-coupling capacitors, 15.0 dB of loss at 8 GHz (docs/plots/channel_loss.png); the two sides
+uncoupled. The bench transmitter: PRBS7 from seed 1, 800 mVppd into 100 ohm, 20 ps edges,
+50 ohm a side, 200 fF of pad. No standard's channel is used or claimed.
+
+## Plots
+
+docs/plots/: channel_loss.png (the channel's loss), eye_ctle_typ.png and
+eye_ctle_slow_cold.png (the eye at the CTLE output on the transistor lane), bathtub.png (the
+model's horizontal margin scan at each corner), training_trace.png (the model's training
+trace), phase_interp_layout.png (the drawn interpolator). Each file's generator is named in
+README ("Plots").
