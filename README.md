@@ -17,27 +17,22 @@ compiled by Verilator, is where training, jitter tolerance and long runs are don
 the kit's PCells and device cells, 118.7 x 218.8 um), clean in the kit's DRC deck and matching
 its schematic in signoff's LVS (Magic extracts, netgen compares); its own configuration
 `signoff/phase_interp.toml` holds its DRC, LVS, a layout fault and its INL row on the extracted
-netlist (capacitance only, its parallel fingers merged: layout/merge_parallel.py), SIGNOFF PASS.
-The lane's configuration still simulates the interpolator's schematic (now without its
-estimated wire loads): with the extracted netlist in both lane instances the whole run on
-1386952 failed the mismatch samples' power-down operating point and model_agreement at
-slow_cold (docs/runs/signoff-1386952.md; signoff/pending, phase_interp_in_lane). The other
-blocks are schematics (transistors, and estimated wire loads where a block's header gives them). The lane reaches its operating point from its
-power-down state at every corner and with the kit's mismatch: every npn13G2 starts Newton's
-iteration off there, and at every operating point from a settled state each npn13G2 whose
-settled Vbe lies below ngspice's first guess starts off, one rule at every corner and sample
-(docs/notes/hbt-off-rule.md). Bench blocks measures the interpolator on the lane's own clock
-source and start (benches/parts/timebase.sh), so the codes that the logic trains on the model
-put the lane's samplers where the model puts them (clock_phase_error_ui, below). The tables below are
-the whole run on f27e4e8 (the interpolator's schematic with its estimated loads). The whole
-runs since the drawing failed: on 1386952 (the extracted interpolator in the lane) the
-mismatch samples and model_agreement at slow_cold, docs/runs/signoff-1386952.md; on a73ee15
-(its schematic without the estimated loads in the lane) the lane at fast, which stopped in the
-word-clock converter xcweo at 3.345 ns, docs/runs/signoff-a73ee15.md (39.3 minutes in all; the
-interpolator's configuration SIGNOFF PASS in both).
-What is not built (the datasheet) and what is not met of the project's own aims (CI's 45
-minutes, device stress) stand in `signoff/pending`, and so does the logic's setup slack in
-the kit's OpenROAD flow, missed by 5.2 ns at the slow corner (bench `flow` below).
+netlist (capacitance only, its parallel fingers merged: layout/merge_parallel.py). The lane's
+configuration simulates that extracted netlist in both lane instances, in every bench; the
+other blocks are schematics (transistors, and estimated wire loads where a block's header
+gives them). The model's front end now holds the CTLE's large-signal delay (fe_delay_s, 3.0 to
+4.4 ps over the corners: docs/notes/model-front-end-delay.md), which brought the model's
+sampling margin within 17 % of the lane's at every corner. Two numerical stops of ngspice are
+met by running a run once more: a clocked run stopped in the eo word-clock converter runs again
+at a 4 ps step cap (docs/notes/lane-clocked-run-stop-retry.md), and a settle run whose KLU
+operating point fails (the mismatch samples, with the extracted interpolator) runs again with
+the sparse solver (docs/notes/phase_interp-in-lane-open.md); the lane bench prints both counts.
+The lane reaches its operating point from its power-down state at every corner and with the
+kit's mismatch (docs/notes/hbt-off-rule.md). The figures of the last whole run are in
+[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, RESULTS_RECORD.
+What is not met stands in `signoff/pending`: the logic's setup slack in the kit's OpenROAD
+flow (missed by 5.2 ns at the slow corner), CI's 45 minutes, device stress, the
+demultiplexers' divider sharing, and the parts of the datasheet not yet written.
 
 ## Block diagram
 

@@ -172,3 +172,32 @@ eye_ctle_slow_cold.png (the eye at the CTLE output on the transistor lane), bath
 model's horizontal margin scan at each corner), training_trace.png (the model's training
 trace), phase_interp_layout.png (the drawn interpolator). Each file's generator is named in
 README ("Plots").
+
+## What was not run, and what is not met
+
+- **Not met** (signoff/pending holds each with its figure): the logic's setup slack in the
+  kit's OpenROAD flow (the worst path a cycle of the PRBS checker's error count, bench `flow`,
+  docs/runs/flow.md); devices over a kit limit in the lane's clocked run (the demultiplexers'
+  reset switches and more at fast; `device_overstress` below, docs/notes/cml_demux4-reset-power-down.md);
+  CI's 45 minutes (docs/notes/ci-cost.md); the demultiplexers' dividers are not shared.
+- **Not run**: no layout of any block but the interpolator (no extracted netlist of the rest,
+  no area); no corner beyond the specification's four (ff at 100 C, where leakage and stress
+  are worst, was not run); mismatch of the lane only in two samples at typ, of the sampler in
+  eight a corner, none in bench blocks (so none in the model's parameter files); no
+  transistor run of the lane at a boost code other than 7, at another channel, or with supply
+  noise; the logic's power; the power-down state and the start-up in the lane's stress count
+  (the blocks' own power-down decks instead); noise in the transistor lane (the model's error
+  rates are estimates from its margin with Gaussian tails: the noise and jitter it assumes are
+  printed with them). A short transistor run proves no error rate: the lane compares 272 bits a
+  corner.
+- **Numerical notes**: the lane bench runs a stopped clocked run once more at a 4 ps step cap
+  and a settle run whose KLU operating point fails once more with the sparse solver, and
+  prints lane_retries and lane_sparse_settles (docs/notes/lane-clocked-run-stop-retry.md,
+  docs/notes/phase_interp-in-lane-open.md).
+
+## Release check
+
+`signoff run signoff/obrix.toml --release` and `signoff run signoff/phase_interp.toml --release`
+were not run to their end: the interpolator's release run on 76bc796 was stopped after 40
+minutes (the machine was needed for the whole run below), and the lane's was not started.
+Their verdicts are not known.

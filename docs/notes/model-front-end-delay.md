@@ -36,5 +36,12 @@ folder of bench blocks of the whole run on a73ee15, by hand: fe_delay_s 4.42 ps,
 difference 58.3 mV at it against 70.3 mV at 0 (78 CPU s). The rms difference that stays is the
 pulse's shape at full swing, which this form does not hold.
 
-**After.** The parameter files made by `make model-params` with the field, and the whole run
-on them: docs/runs/ (the run of the commit that brings them).
+**After.** `make model-params` (d43ed06; the extracted interpolator): fe_delay_s 3.46, 3.36,
+4.42 and 2.97 ps at typ, slow, slow_cold and fast. The whole run on d43ed06
+(docs/runs/signoff-d43ed06.md): model_agreement 11.35, 11.71, 16.86 and 7.56 % (lane 226.9,
+188.7, 214.2 and 274.0 mV; model 201.1, 166.6, 178.1 and 253.3 mV), against 18.61, 7.19, 13.60
+and 10.69 % on 76bc796 (the interpolator's schematic, no delay) and 26.18 % at slow_cold on
+1386952 (extracted, no delay). The model's margin is still the lower one at every corner; the
+model's jitter tolerance at 1 MHz fell (0.6875, 0.531, 0.375 and 0.8125 UIpp, against 0.781,
+0.656, 0.625 and 0.8125 on the schematic without the delay; which of the two changes, the
+extracted interpolator or the delay, moved it most was not traced).

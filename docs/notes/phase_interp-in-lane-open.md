@@ -5,8 +5,8 @@
 met every row but two things failed: model_agreement at slow_cold (26.18 %: lane margin 232.2
 mV, model 171.4 mV at the trained data code 11; the row's limit is 20 %), and both typ mismatch
 samples, whose second settle run (the power-down operating point at the trained codes) ended
-with every node NaN. The lane went back to the interpolator's schematic; signoff/pending keeps
-the key phase_interp_in_lane.
+with every node NaN. The lane went back to the interpolator's schematic for a while (signoff/pending
+held the key phase_interp_in_lane).
 
 **The slow_cold agreement: where each eye is** (2026-12-20; `build/bin/obrix-model run --params
 FILE --scan SCAN.csv` on the parameter files that the lane of each whole run trained on, copied
@@ -43,5 +43,12 @@ the same deck with `.option sparse` in place of `klu` converged (290 CPU s). A p
 operating point by the sparse solver, kept as the .nodeset of the KLU settle run, was not
 built.
 
-**Not done.** A model whose front end holds the large-signal timing; the sparse operating point
-for the settle runs; the parameter files made on the merged extracted netlist.
+**Fixes.** The model's front end holds the large-signal delay now (fe_delay_s, note "model:
+the front end's output came 3.5 to 4.5 ps early"), and a settle run whose KLU operating point
+fails runs once more with the sparse solver (benches/lane/run.sh, settle_spice; it prints
+lane_sparse_settles). The parameter files were made on the merged extracted netlist.
+
+**After.** The whole run on d43ed06 (docs/runs/signoff-d43ed06.md), the extracted interpolator in
+both lane instances: model_agreement 11.35, 11.71, 16.86 and 7.56 % at typ, slow, slow_cold and
+fast; both typ samples 0 of 272 bits wrong, each with its two settle runs run again with the
+sparse solver. The pulse's shape at full swing is still outside the model's form.
