@@ -22,14 +22,14 @@ configuration simulates that extracted netlist in both lane instances, in every 
 other blocks are schematics (transistors, and estimated wire loads where a block's header
 gives them). The model's front end now holds the CTLE's large-signal delay (fe_delay_s, 3.0 to
 4.4 ps over the corners: docs/notes/model-front-end-delay.md), which brought the model's
-sampling margin within 17 % of the lane's at every corner. Two numerical stops of ngspice are
+sampling margin within 17 % of the lane's at every corner (16.9 % at slow_cold). Two numerical stops of ngspice are
 met by running a run once more: a clocked run stopped in the eo word-clock converter runs again
 at a 4 ps step cap (docs/notes/lane-clocked-run-stop-retry.md), and a settle run whose KLU
 operating point fails (the mismatch samples, with the extracted interpolator) runs again with
 the sparse solver (docs/notes/phase_interp-in-lane-open.md); the lane bench prints both counts.
 The lane reaches its operating point from its power-down state at every corner and with the
 kit's mismatch (docs/notes/hbt-off-rule.md). The figures of the last whole run are in
-[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, RESULTS_RECORD.
+[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, docs/runs/signoff-d43ed06.md.
 What is not met stands in `signoff/pending`: the logic's setup slack in the kit's OpenROAD
 flow (missed by 5.2 ns at the slow corner), CI's 45 minutes, device stress, the
 demultiplexers' divider sharing, and the parts of the datasheet not yet written.
@@ -53,74 +53,74 @@ Ports, levels, currents and timing between the blocks: [docs/blocks.md](docs/blo
 
 ## Results
 
-Every figure below names the run that made it and says where it comes from: the schematic
-(ngspice on the transistors, estimated wire loads, nothing extracted), the model
+Every figure below names the run that made it and says where it comes from: the extracted
+layout (the phase interpolator: Magic's netlist of the drawn block, capacitance only), the
+schematic (the other blocks: ngspice on the transistors, estimated wire loads), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of f27e4e8
-with an empty HOME (2026-12-20, from 07:31 UTC; SIGNOFF OPEN, 3078 s; its figures are copied
-in docs/runs/signoff-f27e4e8.md); the lane there ran at the codes that its logic trained on
-the model at each corner and sample, on the committed parameter file of the corner, which
-bench blocks of the same run reproduced line for line (row model_params_current). Where a
-later run differs, the sign-off's own record of that run holds.
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of d43ed06
+with an empty HOME (2026-12-20 from 17:45 UTC, SIGNOFF OPEN, 4656 s; its record docs/runs/signoff-d43ed06.md). The lane there ran at the
+codes that its logic trained on the model at each corner and sample, on the committed
+parameter file of the corner, which bench blocks of the same run reproduced line for line
+(row model_params_current). The table is the datasheet's ([docs/datasheet.md](docs/datasheet.md),
+"Results"), where each row's words and margin stand.
 
-| row (limit) | typ | slow | slow_cold | fast | source, run |
-|---|---|---|---|---|---|
-| PRBS7 errors / bits compared, lane (0 / at least 254) | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 272 | schematic, CI |
-| PRBS7 with mismatch, 2 samples at typ (0) | 0 / 272, 0 / 272 | | | | schematic, CI (seeds 1 and 2) |
-| eye at the CTLE output (at least 80 mVppd, 0.5 UI; judged at slow and slow_cold) | 514 mV, 0.648 UI | 383 mV, 0.602 UI | 468 mV, 0.594 UI | 573 mV, 0.703 UI | schematic, CI |
-| edge streams, errors / bits where determined | 0 / 132 | 0 / 132 | 0 / 131 | 0 / 133 | schematic, CI |
-| energy, typ (at most 24 pJ/bit) | 15.86 (lane 15.21, deserialiser 0.65) | | | | schematic, CI |
-| deserialiser errors / bits (0 / at least 2048) | 0 / 2048 | 0 / 2048 | 0 / 2048 | 0 / 2048 | schematic, CI (bench deser) |
-| CTLE boost at 8 GHz, code 7 (at least 14 dB) | 18.11 | 15.57 | 17.66 | 19.86 | schematic, CI (bench blocks) |
-| return loss to 8 GHz (at least 8 dB) | 9.07 | 8.67 | 8.75 | 9.44 | schematic, CI (bench blocks) |
-| interpolator monotonic / INL in the lane's load (1 / at most 16 deg) | 1 / 4.69 | 1 / 8.56 | 1 / 4.50 | 1 / 7.12 | schematic, CI (bench blocks, the lane's sine clocks) |
-| offset after trim, 8 samples, worst (at most 6 mV) | 4.75 | 3.5 | 3.875 | 4.5 | schematic, CI (bench sampler) |
-| trim range up / down (at least 40 mV each) | 61.5 / 64 | 61.75 / 64.5 | 59.5 / 62 | 63.25 / 64.5 | schematic, CI (bench sampler, nominal run) |
-| jitter tolerance at 1 MHz, +-200 ppm (at least 0.3 UIpp) | 0.75 | 0.625 | 0.594 | 0.8125 | model on each corner's block figures, CI |
-| random jitter the model assumes (at least 0.01 UI rms) | 0.0108 | 0.0106 | 0.0108 | 0.0114 | model: 0.625 ps of the host transmitter (an assumption, stated in benches/blocks/run.sh) and the clock path's .noise at the corner |
-| model against lane, sampling margin (at most 20 %) | 19.09 (lane 231.0 mV, model 186.9) | 11.86 (182.9, 161.2) | 17.90 (223.7, 183.7) | 10.50 (283.4, 253.6) | schematic and model, CI |
-| logic scenarios / failures / unknown outputs after reset (at least 8 / 0 / 0) | 12 / 0 / 0 | | | | logic, CI (bench logic) |
-| the committed parameter file against bench blocks' own, lines that differ (project row model_params_current, 0) | 0 | 0 | 0 | 0 | CI (bench blocks) |
-| flow slack and violations | not built | | | | |
+| row | limit | unit | typ | slow | slow_cold | fast | samples | worst (signoff), where | bench, source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| prbs_errors_typ | at most 0 | bits | 0 |  |  |  |  | 0 at typ | lane | met |
+| prbs_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
+| prbs_bits | at least 254 | bits | 272 | 272 | 272 | 272 |  | 272 at typ | lane | met |
+| prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
+| eye_height | at least 80 | mV |  | 383.2 | 468.2 |  |  | 383.23 at slow | lane | met |
+| eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
+| ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
+| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.75 | 4.75 at typ sample 7 | sampler: schematic, mismatch | met |
+| trim_range_up | at least 40 | mV | 61.5 | 61.75 | 59.5 | 63.25 |  | 59.5 at slow_cold | sampler | met |
+| trim_range_down | at least 40 | mV | 64 | 64.5 | 62 | 64.5 |  | 62 at slow_cold | sampler | met |
+| pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
+| pi_inl | at most 16 | deg | 7.225 | 11.26 | 8.706 | 5.152 |  | 11.263 at slow | blocks (extracted interpolator) | met |
+| return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.375 | 0.8125 |  | 0.375 at slow_cold | blocks: model | met |
+| model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
+| energy | at most 24 | pJ/bit | 15.86 |  |  |  |  | 15.864 at typ | lane + deser | met |
+| deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
+| deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
+| model_agreement | at most 20 | % | 11.35 | 11.71 | 16.86 | 7.563 |  | 16.857 at slow_cold | lane and model | met |
+| logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
+| logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
+| flow_setup_slack | at least 0 | ns | -5.21 |  |  |  |  | -5.2098 at typ | flow (routed) | open (pending) |
+| flow_hold_slack | at least 0 | ns | 0.0704 |  |  |  |  | 0.0704 at typ | flow (routed) | met |
+| flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
+| model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
+| pi_inl_extracted | at most 16 | deg | 7.357 | 10.73 | 8.587 | 4.206 |  | 10.73 at slow | pi: extracted layout | met |
 
-The time base (figures of the lane bench in CI, schematic against the model's prediction):
+The time base (figures of the lane bench in CI, against the model's prediction):
 
 | figure | typ | slow | slow_cold | fast | typ seed 1 | typ seed 2 |
 |---|---|---|---|---|---|---|
-| trained data code | 13 | 14 | 13 | 9 | 13 | 12 |
-| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.012 | -0.012 | -0.011 | -0.016 | +0.025 | -0.035 |
-| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.088 | -0.032 | -0.046 | +0.097 | +0.107 | +0.038 |
-| margin_error_pct (lane mV, model mV) | 19.1 (231.0, 186.9) | 11.9 (182.9, 161.2) | 17.9 (223.7, 183.7) | 10.5 (283.4, 253.6) | 17.0 (225.2, 187.1) | 11.3 (225.1, 199.6) |
+| trained data code | 11 | 13 | 13 | 7 | 12 | 12 |
+| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.013 | -0.010 | -0.012 | -0.013 | +0.009 | -0.013 |
+| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.101 | +0.010 | +0.036 | +0.137 | +0.142 | +0.128 |
+| margin_error_pct (lane mV, model mV) | 11.4 (226.9, 201.1) | 11.7 (188.7, 166.6) | 16.9 (214.2, 178.1) | 7.6 (274.0, 253.3) | 10.8 (214.9, 191.7) | 6.1 (204.5, 192.0) |
 
-Before the one time base (CI on 41bf9a2, docs/runs/signoff-41bf9a2.md) the model placed the
-data clock about 0.8 UI from the lane's, and the margins differed by 73.1, 93.3 and 48.3 %
-at typ, slow and slow_cold (no figure at fast); the trained data code was 51, now 9 to 14.
-The model's margin is now 10 to 19 % under the lane's at the nominal corners, where the row
-model_agreement is judged (the samples' figures are printed, not judged). The remaining difference is not traced; the
-sampler's hysteresis (the threshold after a run of equal bits moves by 7 to 9 mV,
-hysteresis_after_trim_mv of the sampler bench) and its sampling instant are not in the
-model. The mismatch samples' clock_phase_error_ui (+0.025, -0.035 UI) is larger than the
-nominal corners': a sample trains on the typical corner's nominal parameter file with its
-own samplers' offsets from its calibration scan (bench blocks has no mismatch), so the model
-does not see the sample's own interpolator. (On 81672c6 each sample's training ran a bench
-blocks of its own with the kit's mismatch in its decks, whose draws are not the lane's
-devices': +0.063 and -0.083 UI, docs/runs/signoff-81672c6.md.)
-
-Stretch figures (CI): lock time 46.9 us at every corner (model: reset to verified lock);
-horizontal margin 0.469, 0.406, 0.406 and 0.625 UI at typ, slow, slow_cold and fast (model);
-noise at the samplers 1.99, 1.59, 1.79 and 2.40 mV rms (the front end's .noise, 1 MHz to
-40 GHz, top code).
+The model's margin is 7 to 17 % under the lane's at the nominal corners, where the row
+model_agreement is judged (the samples' figures are printed, not judged). Before the model
+held the front end's large-signal delay (fe_delay_s) it was 18.6 % at typ on the schematic
+(76bc796) and 26.2 % at slow_cold on the extracted interpolator (1386952): note
+docs/notes/model-front-end-delay.md. What remains is not traced; the pulse's shape at full
+swing, the sampler's hysteresis and its sampling instant are not in the model. A sample
+trains on the typical corner's nominal parameter file with its own samplers' offsets from its
+calibration scan (bench blocks has no mismatch), so the model does not see the sample's own
+interpolator.
 
 Device stress (the lane bench's `device_overstress`, the count of devices over a kit limit at
 any time of its clocked run, operating point included, obrix-meas stress; the clocked run's
 deck has en high from its start, so the power-down state and the start-up are not in it):
-32 at typ, slow and slow_cold, 76 at fast, 33 and 32 in the two mismatch samples (of 2638
-devices; CI). The worst are the demultiplexers' reset switches (sg13_hv_nmos, drain to bulk
-up to 2.64 V at fast against the kit card's 1.6 V, docs/notes/cml_demux4-reset-power-down.md);
-the 44 more at fast were not listed by that run. The converters and the interpolator now have
-no device over a limit in their own power-down and start-up decks (docs/runs/cml2cmos.md,
-docs/runs/phase_interp.md). A redesign of the demultiplexers' reset sinks and tails is not in
-the committed cells (signoff/pending, device_stress).
+32 at typ, slow and slow_cold, 76 at fast, 33 in each of the two mismatch samples (CI). The
+worst are the demultiplexers' reset switches (sg13_hv_nmos, drain to bulk up to 2.64 V at
+fast against the kit card's 1.6 V, docs/notes/cml_demux4-reset-power-down.md). A redesign of
+the demultiplexers' reset sinks and tails is not in the committed cells (signoff/pending,
+device_stress).
 
 ### Modes
 
@@ -138,13 +138,13 @@ At boost 7 and the reset gains the model gives 190.5, 165.8, 188.8 and 239.2 mV 
 0.406, 0.375 and 0.594 UI at typ, slow, slow_cold and fast, and 0.781, 0.656, 0.625 and 0.812
 UIpp of jitter tolerance (0.469, 0.375, 0.344 and 0.500 at 0xa472); the lock time is 46.9 us at
 both, set by the sequencer's fixed counts. These are the model's figures on the parameter
-files committed by 47ecafe (so not the CI figures of f27e4e8 above); its error rates are
-estimates with 1.6 to 2.4 mV rms of noise and 0.0106 to 0.0115 UI rms of random jitter
-(1.6e8 bits a corner over all the runs).
-The model's margin is largest at boost 3 or 4 at every corner, not at 7; the lane has not
+files committed by d43ed06 (those of CI above), `make modes` on 5a24c94; its error rates are
+estimates with the noise and random jitter that docs/runs/modes.md lists for each corner.
+The model's margin is largest at boost 4 (typ, slow, slow_cold) or 6 (fast), not at 7; the lane has not
 been run on the transistors at those codes. `make hmargin-lane` runs the margin scan on the
 transistor lane at typ (the lane bench at the trained code plus each offset, about 10 to 20
-minutes an offset; too long for CI): its run at ten offsets from -14 to +12 found no error
+minutes an offset; too long for CI): its run at ten offsets from -14 to +12 (the lane of 1a8ee5c,
+the interpolator's schematic and the parameter files before fe_delay_s) found no error
 from -11 to +9 and the first errors at +10 (one bit of 176) and -13, against the model's
 1e-12 window of -10 to +6, and a stop of the simulation at -12 in a word-clock converter
 (docs/runs/hmargin-lane-typ.md, the two scans side by side; offsets -9 to -1 and +1 to +7

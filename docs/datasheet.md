@@ -111,7 +111,8 @@ The lock time from reset on the model is the stretch row lock_time (results belo
   sets the code for the channel's loss. The lane runs, and every transistor figure below is
   taken, at boost 7, the top code, for the channel's 15 dB at 8 GHz. The model's margin and
   horizontal margin at each code and corner are in docs/runs/modes.md (`make modes`, model):
-  there the model's margin is largest at a lower code (3 or 4) than 7 at every corner; the
+  there the model's margin is largest at a lower code than 7 (4 at typ, slow and slow_cold, 6
+  at fast); the
   model's front end at those codes is their pulse response through boost 7's compression curve,
   and no lane run was made at those codes, so this is no transistor finding.
 - **Loop bandwidth** (GAINS). Two settings on the model, docs/runs/modes.md: the reset value
@@ -172,6 +173,61 @@ eye_ctle_slow_cold.png (the eye at the CTLE output on the transistor lane), bath
 model's horizontal margin scan at each corner), training_trace.png (the model's training
 trace), phase_interp_layout.png (the drawn interpolator). Each file's generator is named in
 README ("Plots").
+
+## Results: every row at every corner
+
+The whole `signoff run` of `.ci/run` on a clean clone of d43ed06 (2026-12-20, from 17:45 UTC;
+SIGNOFF OPEN for signoff/obrix.toml, SIGNOFF PASS for signoff/phase_interp.toml; its record
+docs/runs/signoff-d43ed06.md). The table is copied from that run's report (each row's limit,
+its figures at each corner and sample, and signoff's worst figure and where; the margin of a
+row is the distance of that worst figure from its limit). Sources: "lane", "blocks", "deser"
+and "sampler" are ngspice on the transistors, with the phase interpolator's extracted netlist
+(Magic, capacitance only) in both lane instances and in bench blocks, and every other block
+a schematic with estimated wire loads (signoff's report calls these rows "met on the
+schematic", since those blocks have no layout); "model" is obrix-model on the parameter file
+that bench blocks wrote at that corner (error rates there are estimates, with the noise and
+random jitter of rows model_rj and the stretch row model_noise); "logic" the logic bench
+(Verilator and Icarus); "flow" the routed logic (the worst of the slow and fast Liberty corners,
+printed under typ). "pi" is the interpolator's own configuration (extracted layout alone, loaded
+as in the lane). A short transistor run proves no low error rate: the lane compares 272 bits a
+corner.
+
+| row | limit | unit | typ | slow | slow_cold | fast | samples | worst (signoff), where | bench, source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| prbs_errors_typ | at most 0 | bits | 0 |  |  |  |  | 0 at typ | lane | met |
+| prbs_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
+| prbs_bits | at least 254 | bits | 272 | 272 | 272 | 272 |  | 272 at typ | lane | met |
+| prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
+| eye_height | at least 80 | mV |  | 383.2 | 468.2 |  |  | 383.23 at slow | lane | met |
+| eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
+| ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
+| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.75 | 4.75 at typ sample 7 | sampler: schematic, mismatch | met |
+| trim_range_up | at least 40 | mV | 61.5 | 61.75 | 59.5 | 63.25 |  | 59.5 at slow_cold | sampler | met |
+| trim_range_down | at least 40 | mV | 64 | 64.5 | 62 | 64.5 |  | 62 at slow_cold | sampler | met |
+| pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
+| pi_inl | at most 16 | deg | 7.225 | 11.26 | 8.706 | 5.152 |  | 11.263 at slow | blocks (extracted interpolator) | met |
+| return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.375 | 0.8125 |  | 0.375 at slow_cold | blocks: model | met |
+| model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
+| energy | at most 24 | pJ/bit | 15.86 |  |  |  |  | 15.864 at typ | lane + deser | met |
+| deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
+| deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
+| model_agreement | at most 20 | % | 11.35 | 11.71 | 16.86 | 7.563 |  | 16.857 at slow_cold | lane and model | met |
+| logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
+| logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
+| flow_setup_slack | at least 0 | ns | -5.21 |  |  |  |  | -5.2098 at typ | flow (routed) | open (pending) |
+| flow_hold_slack | at least 0 | ns | 0.0704 |  |  |  |  | 0.0704 at typ | flow (routed) | met |
+| flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
+| model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
+| pi_inl_extracted | at most 16 | deg | 7.357 | 10.73 | 8.587 | 4.206 |  | 10.73 at slow | pi: extracted layout | met |
+
+Stretch rows (no limit; same run): lock time 46.9 us at every corner (model); horizontal
+margin 0.5, 0.4375, 0.406 and 0.5625 UI at typ, slow, slow_cold and fast (model); noise at the
+samplers 1.99, 1.59, 1.79 and 2.40 mV rms; the routed logic's core 386533 um2; the drawn
+interpolator 25957 um2. The lane's power at typ 243.3 mW (lane_power_mw); devices over a kit
+limit in the lane's clocked run (device_overstress, no row judges it): 32 at typ, slow and
+slow_cold, 76 at fast, 33 in each mismatch sample.
 
 ## What was not run, and what is not met
 

@@ -305,3 +305,13 @@ expanding a deck a code (a one-code deck of this part took 5.17 s in all, 3.57 o
 op by gmin stepping, so about 1.6 s; its op from its own solution 0.26 s): about 3.5 CPU s a
 code in place of about 6.5, some 40 % of the interpolator decks' CPU, about 200 CPU s a
 corner (an estimate from these decks; not run). Not made.
+
+**Since then** (the whole run on d43ed06, docs/runs/signoff-d43ed06.md): 4656 s, green (SIGNOFF
+OPEN and SIGNOFF PASS) but over the 45 minutes by half. New costs in it: bench flow (ORFS,
+3 cores; 1687 s of its own in the run, started late), bench blocks on the extracted
+interpolator (1203 to 1818 CPU s a corner, against 680 to 783 on its schematic), the fast
+lane's clocked run again at 4 ps (1189 CPU s after a stopped try of 373) and the samples'
+settle runs again by the sparse solver (about 300 CPU s each, four of them). The next cuts:
+start the flow first (it is the longest single job of the run and now starts about 50 minutes
+in), the interpolator's operating points in bench blocks (above), and a sparse first try for
+the samples' settle runs (they fail KLU every time with the extracted interpolator).
