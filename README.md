@@ -225,8 +225,8 @@ the row logic_failures (bench logic) must fail on; the CTLE's top boost bit draw
 capacitance, which `tests/blocks/boost_steps.sh` must refuse (the boost rising with every
 code step); the sampler's trim DAC legs swapped at its cascodes, which `tests/sampler/trim_steps.sh`
 must refuse (the offset rising with every trim code step, at typ, 34 to 39 CPU s a run).
-Each last line is the verdict: **only SIGNOFF
-PASS is signed off.** SIGNOFF OPEN means that everything that failed is on the pending list,
+Each last line is the verdict:
+**only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which says for each row why and with what best figure.
 
 ## Use
