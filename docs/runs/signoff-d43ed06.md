@@ -62,3 +62,24 @@ Sampler (schematic): offset after trim worst 4.75 mV over the 32 samples (at mos
 range up / down 61.5 / 64, 61.75 / 64.5, 59.5 / 62 and 63.25 / 64.5 mV at typ, slow, slow_cold
 and fast. Deserialiser: 0 of 2048 bits wrong at every corner. Logic: 12 scenarios, 0 failures,
 0 unknown outputs after reset. Flow (routed logic, ORFS exit 0 after 1687 s in the run): setup slack -5.2098 ns (open, pending), hold slack +0.0704 ns, 0 route violations, core 386533 um2.
+
+## What the extracted interpolator (and the model's delay) moved
+
+Rows whose figures moved from the whole run on a73ee15 (the interpolator's schematic without
+its estimated loads in both lane instances, the model without fe_delay_s;
+docs/runs/signoff-a73ee15.md, and docs/runs/signoff-76bc796.md for the fast lane, which
+stopped on a73ee15) to this one (its extracted netlist, fe_delay_s in the model):
+
+| row | a73ee15 / 76bc796 (schematic) | d43ed06 (extracted) |
+|---|---|---|
+| pi_inl_deg, typ / slow / slow_cold / fast | 2.55 / 8.21 / 4.01 / 6.71 | 7.22 / 11.26 / 8.71 / 5.15 |
+| jtol_1mhz_uipp (model) | 0.781 / 0.656 / 0.625 / 0.8125 | 0.6875 / 0.531 / 0.375 / 0.8125 |
+| margin_error_pct | 18.61 / 7.19 / 13.60 / 10.69 | 11.35 / 11.71 / 16.86 / 7.56 |
+| trained data code | 13 / 14 / 13 / 11 | 11 / 13 / 13 / 7 |
+| eye_height_mv (slow, slow_cold) | 383.2, 468.2 | 383.2, 468.2 |
+| prbs_errors | 0 at every corner | 0 at every corner |
+| energy_pj_per_bit (typ) | 15.863 | 15.864 |
+
+The interpolator's INL and the model's jitter tolerance moved with the extracted netlist and
+the delay together (the run does not part the two); the eye at the CTLE output did not move
+(the interpolator is not on the data path).
