@@ -200,10 +200,13 @@ could take the even one's (about 1.9 mA each), its second cannot (its 2 GHz cloc
   meet it. Before: 4.69 (typ, a 2 ps largest step, every waveform kept), then 0.945 at typ
   in CI on 41bf9a2 (docs/runs/signoff-41bf9a2.md); the clocked run is now 24.2 ns in place
   of 30.2 (its bits compared from 4.5 ns after the dividers' release: docs/runs/lane-window.md).
-- The whole `.ci/run`: 3078 s on a clean clone of f27e4e8 with an empty HOME (4615 s on
-  81672c6, 5509 s on 41bf9a2, 8381 s in a loaded run of 49ea9c7); the aim is 45 minutes
-  (2700 s), not met: docs/notes/ci-cost.md gives the eighteen attempts and where the time
-  goes.
+- The whole `.ci/run`: 4656 s on a clean clone of d43ed06 with an empty HOME (with the flow
+  and the extracted interpolator; docs/runs/signoff-d43ed06.md), 3078 s on f27e4e8 before
+  them (4615 s on 81672c6, 5509 s on 41bf9a2, 8381 s in a loaded run of 49ea9c7); the aim is
+  45 minutes (2700 s), not met: docs/notes/ci-cost.md gives the attempts and where the time
+  goes. On d43ed06 the lane's `cpu_s_per_bit` was 0.716, 0.557, 0.667 and 0.997 at typ, slow,
+  slow_cold and fast, its clocked run alone 2.83, 2.11, 2.59 and 3.07 (fast: the stopped try's
+  CPU seconds included in the first, the run again at 4 ps in the second).
 - The model's `bits_per_cpu_s`: 0.43 to 0.57 million on the four corners' parameter files
   (bench blocks in CI on f27e4e8, a machine loaded by the whole run), 1.6 million earlier on
   the synthetic file of the logic bench. The aim is 1 million or more: not met on the
