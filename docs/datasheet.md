@@ -253,7 +253,10 @@ slow_cold, 76 at fast, 33 in each mismatch sample.
 
 ## Release check
 
-`signoff run signoff/obrix.toml --release` and `signoff run signoff/phase_interp.toml --release`
-were not run to their end: the interpolator's release run on 76bc796 was stopped after 40
-minutes (the machine was needed for the whole run below), and the lane's was not started.
-Their verdicts are not known.
+- `signoff run signoff/phase_interp.toml --release` on a clean clone of 29b17b0 (2026-12-20,
+  19:06 to 19:29 UTC, nothing else running): **SIGNOFF PASS phase_interp** (lock, DRC, LVS,
+  pex, the row pi_inl_extracted at the four corners in 1163 s, the layout fault; inl_deg as
+  in the whole run on d43ed06).
+- `signoff run signoff/obrix.toml --release` was not run (it takes a whole run, about 78
+  minutes, and there was not that time left); its verdict is not known. signoff/pending holds
+  open rows (the flow's setup slack among them), which the release bars do not allow.
