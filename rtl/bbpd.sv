@@ -11,27 +11,31 @@
 //   x == a  early: the edge sample was taken before the crossing (the clock is early and
 //           needs a larger interpolator code, a later clock);
 //   x == b  late:  the edge sample was taken after the crossing (smaller code).
-// A triple with a == b does not vote. vote_o = (early votes) - (late votes) of the word,
-// -128 to 128, registered: it belongs to the word that was on data_i/edge_i one clk_i
-// cycle earlier. A positive sum asks the loop for a larger code.
+// A triple with a == b does not vote. The vote sum of the word is (early votes) - (late
+// votes), -128 to 128; vote_o is that sum saturated at +-16, registered: it belongs to the
+// word that was on data_i/edge_i one clk_i cycle earlier. A positive sum asks the loop for
+// a larger code. The saturation is the loop's own (rtl/cdr_loop.sv saturates its input at
+// +-16 and reads nothing else of the sum), done here and not in front of the loop's
+// arithmetic, whose cycle is the logic's longest; the loop's saturation of a value within
+// +-16 changes nothing.
 //
 // Ports:
 //   clk_i    125 MHz clock
 //   rst_ni   asynchronous active-low reset (previous bits and vote to 0)
 //   data_i   128-bit data word (from the gearbox)
 //   edge_i   128-bit edge word of the same 128 UI
-//   vote_o   signed early minus late vote sum of the word of the previous cycle
+//   vote_o   signed early minus late vote sum of the word of the previous cycle, saturated
+//            at +-16
 module bbpd (
   input  logic               clk_i,
   input  logic               rst_ni,
   input  logic [127:0]       data_i,
   input  logic [127:0]       edge_i,
-  output logic signed [8:0]  vote_o
+  output logic signed [5:0]  vote_o
 );
 
   logic d_prev_q, e_prev_q;
   logic [127:0] early, late;
-  logic [7:0] n_early, n_late;  // popcounts, 0..128 each
 
   always_comb begin
     // triple 0 across the word boundary
@@ -43,25 +47,30 @@ module bbpd (
     end
   end
 
-  // Both sums fit in 8 bits: early + late (at most 128 triples vote) is at most 128.
+  // The sum as one sum of 256 single-bit terms, early added and late subtracted, which
+  // synthesis builds as one carry-save tree (two counts and a subtraction after them
+  // were slower at the slow corner); then saturated at +-16.
+  logic signed [8:0] sum;
+  logic signed [5:0] sum_sat;
   always_comb begin
-    n_early = 8'd0;
-    n_late  = 8'd0;
+    sum = 9'sd0;
     for (int unsigned n = 0; n < 128; n++) begin
-      n_early = n_early + {7'd0, early[n]};
-      n_late  = n_late  + {7'd0, late[n]};
+      sum = sum + $signed({8'd0, early[n]}) - $signed({8'd0, late[n]});
     end
+    if (sum > 9'sd16)       sum_sat = 6'sd16;
+    else if (sum < -9'sd16) sum_sat = -6'sd16;
+    else                    sum_sat = sum[5:0];
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       d_prev_q <= 1'b0;
       e_prev_q <= 1'b0;
-      vote_o   <= 9'sd0;
+      vote_o   <= 6'sd0;
     end else begin
       d_prev_q <= data_i[127];
       e_prev_q <= edge_i[127];
-      vote_o   <= $signed({1'b0, n_early}) - $signed({1'b0, n_late});
+      vote_o   <= sum_sat;
     end
   end
 

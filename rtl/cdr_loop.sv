@@ -44,6 +44,16 @@
 // Latency: vote_i is registered by bbpd; a vote sum on vote_i in cycle k (after clk_i
 // edge k) changes phi and code_data_o/code_edge_o at edge k+1 (one cycle).
 //
+// Implementation: the cycle above, written as a chain (add, saturate, add, saturate, add,
+// then the output's add, compare and step), is about 12 ns deep at the kit's slow corner.
+// The same function is computed here as parallel candidates and one selection: the step's
+// three possible sums (p + f + increment, p + the upper and p + the lower frequency limit)
+// each added to phi in one multi-operand sum, phi plus either step limit, phi held and 0;
+// for each, its output code; then the saturation flags pick one. The conditional
+// negations are written as an XOR with the sign plus the sign, so that each candidate is
+// one carry-save sum. The registers and their next values are those of the chain, bit for
+// bit (tests/logic/cdr_equiv.sh proves it against the chain with Yosys).
+//
 // Parameters:
 //   FRAC_BITS  fraction bits of phase and frequency, legal 10..20 (default 16). The
 //              smallest nonzero increment of f is 2^-(ki+4) codes a cycle (|u| = 1); below
@@ -91,15 +101,32 @@ module cdr_loop #(
 
   logic [PW-1:0]        phase_q, phase_d;
   logic signed [AW-1:0] freq_q, freq_d;
-  logic signed [AW-1:0] prop, finc, fsum, step;
   logic [AW-1:0]        umag, pmag, fmag;   // |u| as a code, and its shifted magnitudes
+  logic signed [AW-1:0] px, fx;             // pmag, fmag XOR the sign: -x - 1 when negative
+  logic signed [AW-1:0] fsum, t0, t1, t2;   // f + increment; the three sums of the step
   logic signed [8:0]    u;
   logic                 uneg;
   logic [3:0]           kp, ki;
-  logic [5:0]           target, diff, code_d;
+  logic                 f_hi, f_lo;         // f + increment beyond the frequency's limits
+  logic                 t0_hi, t0_lo, t1_hi, t2_lo;
+  logic [PW-1:0]        ph0, ph1, ph2, ph_hi, ph_lo;  // phi plus each candidate step
+  logic [5:0]           base;               // code_offset - code_data_o
+  logic [5:0]           cd0, cd1, cd2, cd_hi, cd_lo, cd_hold, cd_clear;
+  logic [5:0]           code_d;
 
   assign kp = track_i ? kp_trk_i : kp_acq_i;
   assign ki = track_i ? ki_trk_i : ki_acq_i;
+
+  // The output register's next value for a phase ph: floor(ph) + offset, reached by at most
+  // 4 codes a cycle the short way round (the difference read as -32..31).
+  function automatic logic [5:0] follow(input logic [5:0] ph_code, input logic [5:0] base_i,
+                                        input logic [5:0] code_i);
+    logic [5:0] diff;
+    diff = ph_code + base_i;                  // target - code_data_o, modulo 64
+    if ($signed(diff) > 6'sd4)       return code_i + 6'd4;
+    else if ($signed(diff) < -6'sd4) return code_i - 6'd4;
+    else                             return code_i + diff;
+  endfunction
 
   always_comb begin
     // Saturated vote sum, then its magnitude (0..16) and sign.
@@ -111,32 +138,59 @@ module cdr_loop #(
     // (|u| / 16) * 4 codes = |u| * 2^(FRAC_BITS-2); (|u| / 16) * 1 code = |u| * 2^(FRAC_BITS-4).
     pmag = (umag << (FRAC_BITS - 2)) >> kp;
     fmag = (umag << (FRAC_BITS - 4)) >> ki;
-    prop = uneg ? -$signed(pmag) : $signed(pmag);
-    finc = uneg ? -$signed(fmag) : $signed(fmag);
-    fsum = freq_q + finc;           // |freq_q| <= 2 codes, |finc| <= 1 code: no overflow
-    if (fsum > FreqMax)      freq_d = FreqMax;
-    else if (fsum < FreqMin) freq_d = FreqMin;
-    else                     freq_d = fsum;
-    step = prop + freq_d;           // |prop| <= 4 codes, |freq_d| <= 2 codes
-    if (step > StepMax)      step = StepMax;
-    else if (step < StepMin) step = StepMin;
+    // prop = px + uneg and finc = fx + uneg: the signed p and increment.
+    px = $signed(pmag ^ {AW{uneg}});
+    fx = $signed(fmag ^ {AW{uneg}});
+    fsum = freq_q + fx + AW'(uneg);
+    f_hi = fsum > FreqMax;
+    f_lo = fsum < FreqMin;
+    // The step before its saturation, for f + increment within its limits and beyond each.
+    t0 = freq_q + fx + px + AW'({uneg, 1'b0});
+    t1 = FreqMax + px + AW'(uneg);
+    t2 = FreqMin + px + AW'(uneg);
+    t0_hi = t0 > StepMax;
+    t0_lo = t0 < StepMin;
+    t1_hi = t1 > StepMax;   // p + 2 codes is never below -4 codes
+    t2_lo = t2 < StepMin;   // p - 2 codes is never above +4 codes
+    ph0   = phase_q + PW'(freq_q) + PW'(fx) + PW'(px) + PW'({uneg, 1'b0});
+    ph1   = phase_q + PW'(FreqMax) + PW'(px) + PW'(uneg);
+    ph2   = phase_q + PW'(FreqMin) + PW'(px) + PW'(uneg);
+    ph_hi = phase_q + PW'(StepMax);
+    ph_lo = phase_q + PW'(StepMin);
+
+    base     = code_offset_i - code_data_o;
+    cd0      = follow(ph0[PW-1 -: 6], base, code_data_o);
+    cd1      = follow(ph1[PW-1 -: 6], base, code_data_o);
+    cd2      = follow(ph2[PW-1 -: 6], base, code_data_o);
+    cd_hi    = follow(ph_hi[PW-1 -: 6], base, code_data_o);
+    cd_lo    = follow(ph_lo[PW-1 -: 6], base, code_data_o);
+    cd_hold  = follow(phase_q[PW-1 -: 6], base, code_data_o);
+    cd_clear = follow(6'd0, base, code_data_o);
 
     if (clear_i) begin
       phase_d = '0;
       freq_d  = '0;
+      code_d  = cd_clear;
     end else if (run_i && !hold_i) begin
-      phase_d = phase_q + PW'(step);
+      if (f_hi) begin
+        freq_d = FreqMax;
+        if (t1_hi) begin phase_d = ph_hi; code_d = cd_hi; end
+        else       begin phase_d = ph1;   code_d = cd1;   end
+      end else if (f_lo) begin
+        freq_d = FreqMin;
+        if (t2_lo) begin phase_d = ph_lo; code_d = cd_lo; end
+        else       begin phase_d = ph2;   code_d = cd2;   end
+      end else begin
+        freq_d = fsum;
+        if (t0_hi)      begin phase_d = ph_hi; code_d = cd_hi; end
+        else if (t0_lo) begin phase_d = ph_lo; code_d = cd_lo; end
+        else            begin phase_d = ph0;   code_d = cd0;   end
+      end
     end else begin
       phase_d = phase_q;
       freq_d  = freq_q;
+      code_d  = cd_hold;
     end
-
-    // Output: follow floor(phase) + offset by at most 4 codes a cycle, the short way round.
-    target = phase_d[PW-1 -: 6] + code_offset_i;
-    diff   = target - code_data_o;            // modulo 64, read as -32..31
-    if ($signed(diff) > 6'sd4)       code_d = code_data_o + 6'd4;
-    else if ($signed(diff) < -6'sd4) code_d = code_data_o - 6'd4;
-    else                             code_d = target;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -25,6 +25,16 @@
 // data_o/edge_o one clk_i cycle after the earlier of its two 250 MHz words appeared on
 // data_i/edge_i.
 //
+// Reset: rst_ni clears every register at once. Its release reaches the 250 MHz domain's
+// 256 registers through rst_250_nq, a register on the falling edge of clk_250_i that
+// rst_ni clears and that takes a 1 at the falling edge after the release: so the release
+// that the caller makes synchronous to clk_i (docs/logic.md, "Clocks and reset") drives
+// one register within the 2 ns to that falling edge, and the 256 registers from a
+// register on their own clock edge, with a whole clk_250_i period for the reset's
+// buffer tree (reaching all of them from rst_ni in 2 ns missed the recovery time at the
+// slow corner). They leave reset one clk_250_i period later than the 125 MHz registers,
+// within the sequencer's RESET wait, in which no word is used.
+//
 // Ports:
 //   clk_250_i  250 MHz word clock (the deserialiser's ckw)
 //   clk_i      125 MHz logic clock, clk_250_i / 2, rising together with it
@@ -46,8 +56,15 @@ module gearbox (
   // 250 MHz domain: the newest captured word (hi) and the one before it (lo).
   logic [63:0] data_hi_q, data_lo_q, edge_hi_q, edge_lo_q;
 
+  // The release of the reset, retimed to the falling edge of clk_250_i.
+  logic rst_250_nq;
   always_ff @(negedge clk_250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+    if (!rst_ni) rst_250_nq <= 1'b0;
+    else         rst_250_nq <= 1'b1;
+  end
+
+  always_ff @(negedge clk_250_i or negedge rst_250_nq) begin
+    if (!rst_250_nq) begin
       data_hi_q <= 64'd0;
       data_lo_q <= 64'd0;
       edge_hi_q <= 64'd0;

@@ -67,7 +67,7 @@ module obrix_ctrl #(
 );
 
   logic [127:0] word_data, word_edge;
-  logic signed [8:0] vote;
+  logic signed [5:0] vote;   // bbpd's vote sum, saturated at +-16
 
   // register fields
   logic       start, prbs31, hold_codes, trim_force;
@@ -108,7 +108,7 @@ module obrix_ctrl #(
   ) u_cdr_loop (
     .clk_i,
     .rst_ni,
-    .vote_i        (vote),
+    .vote_i        (9'(vote)),
     .clear_i       (loop_clear),
     .run_i         (loop_run),
     .hold_i        (hold_codes),

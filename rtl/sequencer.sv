@@ -18,7 +18,11 @@
 //            zeros than ones, or at 0 with more ones than zeros, is beyond the trim range
 //            and sets its bit of cal_fail_mask (bit 0 de, 1 do, 2 ee, 3 eo). Any bit set:
 //            CAL_FAIL; else ACQ. cal_done is set in both cases. A step lasts
-//            cal_step_wait + max(cal_avg_cycles, 1) cycles, CAL 7 such steps.
+//            cal_step_wait + max(cal_avg_cycles, 1) cycles, CAL 7 such steps. Each word's
+//            count is registered before it is added, so the words counted are those of
+//            cycles cal_step_wait - 1 .. cal_step_wait + max(cal_avg_cycles, 1) - 2 of the
+//            step (cal_step_wait - 1 cycles ignored; with cal_step_wait 0 the word of the
+//            step's first cycle and one word fewer).
 //   ACQ      loop runs with the acquisition gains for max(acq_cycles_x64 * 64, 1)
 //            cycles, then TRACK.
 //   TRACK    tracking gains for TRACK_CYCLES cycles, then CHECK.
@@ -51,7 +55,7 @@
 //   state_o            current state (4 bits, 0..7)
 //   cal_o              calibration short, registered, high in CAL
 //   trim_de_o, trim_do_o, trim_ee_o, trim_eo_o   registered sampler trims
-//   loop_clear_o, loop_run_o, loop_track_o        to cdr_loop (from the state register)
+//   loop_clear_o, loop_run_o, loop_track_o        to cdr_loop (registers, decoded from the next state)
 //   prbs_clr_o, prbs_en_o                         to prbs_check (from the state register)
 //   lock_o, cal_done_o, cal_fail_o, cal_fail_mask_o, timeout_o, timeout_state_o
 //                      STATUS flags, registered
@@ -130,6 +134,7 @@ module sequencer #(
   logic [3:0][5:0] trial;               // trims of the current step
   logic [3:0][5:0] trim_q, trim_d;      // registered trim outputs
   logic [3:0][6:0] ones;                // ones of each sampler in this word, 0..64
+  logic [3:0][6:0] ones_q;              // ones of the word of the previous cycle
   logic [3:0]      above, below, fail;
   // flags
   logic            cal_q, lock_q, done_q, fail_q, to_q;
@@ -148,7 +153,10 @@ module sequencer #(
   assign wait_len   = {1'b0, cal_step_wait_i};
   assign cal_last   = wait_len + avg_len - 9'd1;
 
-  // Ones of each sampler in this word.
+  // Ones of each sampler in this word, registered: CAL adds the count of the word of the
+  // previous cycle (ones_q), so that the count and the addition, compare and decision
+  // after it are not in one clk_i cycle (together they missed 125 MHz at the slow corner
+  // after routing). A step keeps its length; the words counted are one cycle earlier.
   always_comb begin
     ones = '0;
     for (int unsigned k = 0; k < 64; k++) begin
@@ -157,6 +165,10 @@ module sequencer #(
       ones[2] = ones[2] + {6'd0, edge_i[2*k]};
       ones[3] = ones[3] + {6'd0, edge_i[2*k+1]};
     end
+  end
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) ones_q <= '0;
+    else         ones_q <= ones;
   end
 
   // Trial codes of the current step.
@@ -204,9 +216,11 @@ module sequencer #(
       Cal_e: begin
         has_timeout = 1'b1;
         ccnt_d = ccnt_q + 9'd1;
-        if (ccnt_q >= wait_len) begin
+        // ones_q holds the word of cycle ccnt_q - 1: words wait_len - 1 .. cal_last - 1 of
+        // the step (never the word of cycle -1, which had the step before's trims).
+        if (ccnt_q >= wait_len && ccnt_q != 9'd0) begin
           for (int unsigned i = 0; i < 4; i++) begin
-            acc_d[i] = acc_q[i] + {8'd0, ones[i], 1'b0} - 16'd64;  // ones - zeros
+            acc_d[i] = acc_q[i] + {8'd0, ones_q[i], 1'b0} - 16'd64;  // ones - zeros
           end
         end
         if (ccnt_q == cal_last) begin
@@ -351,11 +365,23 @@ module sequencer #(
   assign trim_do_o       = trim_q[1];
   assign trim_ee_o       = trim_q[2];
   assign trim_eo_o       = trim_q[3];
-  assign loop_clear_o    = (state_q == Reset_e) || (state_q == Cal_e);
-  assign loop_run_o      = (state_q == Acq_e) || (state_q == Track_e) ||
-                           (state_q == Check_e) || (state_q == Locked_e);
-  assign loop_track_o    = (state_q == Track_e) || (state_q == Check_e) ||
-                           (state_q == Locked_e);
+  // The loop's controls, decoded from state_d into registers of their own: the same
+  // values as a decode of state_q in every cycle (and at reset, state RESET), but each
+  // starts its path into the loop's arithmetic at a register, without the decode and its
+  // fan-out in front (the loop's cycle is the logic's longest: rtl/cdr_loop.sv).
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      loop_clear_o <= 1'b1;
+      loop_run_o   <= 1'b0;
+      loop_track_o <= 1'b0;
+    end else begin
+      loop_clear_o <= (state_d == Reset_e) || (state_d == Cal_e);
+      loop_run_o   <= (state_d == Acq_e) || (state_d == Track_e) ||
+                      (state_d == Check_e) || (state_d == Locked_e);
+      loop_track_o <= (state_d == Track_e) || (state_d == Check_e) ||
+                      (state_d == Locked_e);
+    end
+  end
   assign prbs_clr_o      = (state_q == Reset_e) || (state_q == Cal_e) ||
                            (state_q == Acq_e) || (state_q == Track_e);
   assign prbs_en_o       = (state_q == Check_e) || (state_q == Locked_e);

@@ -14,6 +14,9 @@
 #                     a source that does not compile
 #   fault             tests/faults/logic_swapped_vote.patch applies to a copy, and the
 #                     bbpd bench fails on that copy
+#   cdr_equiv         tests/logic/cdr_equiv.sh: rtl/cdr_loop.sv proven equal to the chain of
+#                     its header (tests/cases/logic/cdr_loop_chain.sv); not proven on a copy
+#                     with tests/logic/cdr_equiv_fault.patch; an error on a missing file
 #
 # usage: tests/logic/run.sh [BUILD_DIR]   (default build; obrix-meas from BUILD_DIR/bin,
 #                                          made by `make tools`; work in BUILD_DIR/rtl/test)
@@ -150,6 +153,29 @@ mkdir -p "$copy/rtl" && cp "$root"/rtl/*.sv "$root"/rtl/files.f "$copy/rtl/" && 
 line=$(bash "$here/reset_test.sh" "$copy/rtl" "$copy/work" 2>/dev/null); rc=$?
 if [ "$rc" != 0 ] && [ -z "$line" ]; then pass "reset: a source that does not compile is an error (exit $rc)"
 else fail "reset: a source that does not compile gave '$line' (exit $rc)"; fi
+
+# ---- the loop's equivalence with the chain of its header ----
+line=$(bash "$here/cdr_equiv.sh" "$root/rtl" "$work/equiv_clean" 2>"$work/equiv_clean.err"); rc=$?
+if [ "$rc" = 0 ] && [ "$line" = "cdr_equiv: proven" ]; then pass "cdr_equiv: rtl/cdr_loop.sv equals the chain"
+else cat "$work/equiv_clean.err"; fail "cdr_equiv: rtl/ gave '$line' (exit $rc)"; fi
+copy=$work/equiv_fault
+mkdir -p "$copy/rtl" && cp "$root"/rtl/*.sv "$root"/rtl/files.f "$copy/rtl/"
+if head -1 "$here/cdr_equiv_fault.patch" | grep -q '^deliberate test bug' &&
+   patch -p1 -s -d "$copy" <"$here/cdr_equiv_fault.patch" >"$copy/patch.log" 2>&1; then
+  line=$(bash "$here/cdr_equiv.sh" "$copy/rtl" "$copy/work" 2>"$copy/equiv.err"); rc=$?
+  if [ "$rc" = 1 ] && [[ "$line" == "cdr_equiv: NOT proven ("* ]]; then
+    pass "cdr_equiv: a copy whose step lacks one +1 is not proven equal"
+  else
+    cat "$copy/equiv.err"; fail "cdr_equiv: the patched copy gave '$line' (exit $rc)"
+  fi
+else
+  cat "$copy/patch.log"; fail "cdr_equiv: tests/logic/cdr_equiv_fault.patch does not apply or lacks its first line"
+fi
+copy=$work/equiv_missing
+mkdir -p "$copy/rtl"
+line=$(bash "$here/cdr_equiv.sh" "$copy/rtl" "$copy/work" 2>/dev/null); rc=$?
+if [ "$rc" = 2 ] && [ -z "$line" ]; then pass "cdr_equiv: a missing cdr_loop.sv is an error (exit 2)"
+else fail "cdr_equiv: a missing cdr_loop.sv gave '$line' (exit $rc)"; fi
 
 # ---- the logic's signoff fault ----
 copy=$work/fault_swapped_vote

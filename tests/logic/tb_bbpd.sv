@@ -1,5 +1,6 @@
 // tb_bbpd: the Alexander vote sum of hand-made words, early and late with unequal sums so
-// that a swapped sign, a lost boundary pair or a halved sum fails. Icarus (-g2012).
+// that a swapped sign, a lost boundary pair or a halved sum fails, and its saturation at
+// +-16 (vote_o is the saturated sum; each case names the whole sum too). Icarus (-g2012).
 `timescale 1ns/1ps
 module tb_bbpd;
 `include "tb_check.svh"
@@ -7,7 +8,7 @@ module tb_bbpd;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic [127:0] d = '0, e = '0;
-  logic signed [8:0] vote;
+  logic signed [5:0] vote;
 
   bbpd dut (.clk_i(clk), .rst_ni(rst_n), .data_i(d), .edge_i(e), .vote_o(vote));
 
@@ -16,12 +17,20 @@ module tb_bbpd;
   // Present one word, take it at the next rising edge and compare the vote sum.
   task automatic word(input logic [127:0] dw, input logic [127:0] ew, input int expect_sum,
                       input string name);
+    int sat;
     d = dw;
     e = ew;
     @(posedge clk);
     #1;
-    check(vote == 9'(expect_sum), name, $sformatf("vote %0d, expected %0d", vote, expect_sum));
+    sat = (expect_sum > 16) ? 16 : (expect_sum < -16) ? -16 : expect_sum;
+    check(vote == 6'(sat), name, $sformatf("vote %0d, expected %0d (the sum %0d saturated)",
+                                           vote, sat, expect_sum));
   endtask
+
+  // Bits 0..k alternate, starting from `first`; bits above k hold bit k.
+  function automatic logic [127:0] run_d(input logic first, input int k);
+    for (int n = 0; n < 128; n++) run_d[n] = (n <= k) ? (first ^ n[0]) : (first ^ k[0]);
+  endfunction
 
   localparam logic [127:0] Alt10 = {64{2'b10}};  // d[0] = 0, d[1] = 1, ... d[127] = 1
   localparam logic [127:0] Alt01 = {64{2'b01}};  // d[0] = 1, ... d[127] = 0
@@ -54,6 +63,16 @@ module tb_bbpd;
     word(128'hF0 | (128'b101 << 100),
          ~((128'd1 << 3) | (128'd1 << 7) | (128'd1 << 99)), 2,
          "bbpd: mixed word: +2");
+    // Saturation at the limits. run(first, k, is_early): bits 0..k alternate from `first`,
+    // the rest hold bit k, so k transitions; the edge equals the earlier bit (early) or the
+    // later one (late). Each word starts with the previous word's last bit, so the boundary
+    // triple never votes (G3 ended d 0, e 1).
+    word(run_d(1'b0, 16), run_d(1'b0, 16), 16, "bbpd: 16 early votes: +16 (within the limit)");
+    word(run_d(1'b1, 17), run_d(1'b1, 17), 17, "bbpd: 17 early votes: saturated at +16");
+    word(run_d(1'b0, 16), run_d(1'b0, 16) >> 1 | (128'd0), -16,
+         "bbpd: 16 late votes: -16 (within the limit)");
+    word(run_d(1'b0, 17), (run_d(1'b0, 17) >> 1) | (128'd1 << 127), -17,
+         "bbpd: 17 late votes: saturated at -16");
     tb_done();
   end
 

@@ -1,7 +1,7 @@
 // tb_gearbox: the 2:1 gearbox pairs the word presented after a rising edge of clk_250_i
 // that is a rising edge of clk_i (R) with the one presented after the next edge (F), the
 // R word in bits 0..63, and presents the pair one clk_i cycle after the R word; the same
-// after a second reset. Icarus (-g2012).
+// after a second reset (from the second pair after each release). Icarus (-g2012).
 `timescale 1ns/1ps
 module tb_gearbox;
 `include "tb_check.svh"
@@ -31,15 +31,21 @@ module tb_gearbox;
 
   int unsigned n_bad, n_seen;
   int unsigned r_prev;
+  int unsigned skip;
   task automatic watch(input int n, input string name);
     n_bad = 0;
     n_seen = 0;
     r_prev = 0;
+    skip = 1;
     repeat (n) begin
       @(posedge clk);
       #0.1;
       // at this R, the pair is the R word of the previous cycle and the F word after it
-      if (r_prev != 0) begin
+      // The first pair after a release is not compared: the 250 MHz registers leave reset
+      // one clk_250_i period after the 125 MHz ones (rtl/gearbox.sv, Reset), so its earlier
+      // half may still be the reset's zeros.
+      if (r_prev != 0 && skip > 0) skip--;
+      else if (r_prev != 0) begin
         n_seen++;
         if (dq[63:0] != 64'(r_prev) || dq[127:64] != 64'(r_prev + 1) ||
             eq[63:0] != ~64'(r_prev) || eq[127:64] != ~64'(r_prev + 1)) n_bad++;

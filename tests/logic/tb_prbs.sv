@@ -157,17 +157,25 @@ module tb_prbs;
   end
 
   task automatic run_lost();
-    int i;
+    int i, n1;
+    logic [127:0] r1;
     @(negedge clk);
     prbs31 = 1'b0; clr = 1'b1; en = 1'b1;
     @(negedge clk);
     clr = 1'b0;
     for (i = 0; i < 20; i++) feed(mem7[i]);
     check(synced && errs == 0, "prbs7: locked again before the loss test");
-    feed({$urandom, $urandom, $urandom, $urandom});
-    feed({$urandom, $urandom, $urandom, $urandom});
-    check(!synced && errs >= 32, "prbs7: random words drop the sync, their errors counted",
-          $sformatf("synced %0d, errors %0d", synced, errs));
+    // Four random words. The first is counted and drops the sync when its count reaches
+    // the third pipeline cycle; the two after it, checked meanwhile, are dropped uncounted;
+    // the fourth is seen out of sync. So ERRORS holds the first word's mismatches against
+    // the pattern (the word mem7[20] that it replaced), exactly.
+    r1 = {$urandom, $urandom, $urandom, $urandom};
+    n1 = $countones(r1 ^ mem7[20]);
+    feed(r1);
+    for (int k = 0; k < 3; k++) feed({$urandom, $urandom, $urandom, $urandom});
+    check(!synced && n1 >= 32 && errs == 32'(n1),
+          "prbs7: random words drop the sync, the first one's errors counted, exactly",
+          $sformatf("synced %0d, errors %0d, the first word's mismatches %0d", synced, errs, n1));
     // en low: the counters hold.
     en = 1'b0;
     i = errs;

@@ -25,7 +25,11 @@ clocks are stopped while `rst_ni` is low and start after its release; the caller
 `rst_ni` low until the supplies are up, and releases it where no 2 GHz group clock of the
 deserialiser falls within about 100 ps (levels/deser.spice, `rst`), which it can do
 because the clocks are stopped. The fixed wait after reset is counted in `clk_i` cycles
-by the RESET state once the clocks run (RESET_WAIT_CYCLES, below).
+by the RESET state once the clocks run (RESET_WAIT_CYCLES, below). The gearbox's input
+registers on the falling edge of `clk_250_i` leave reset one `clk_250_i` period after the
+rest (their release is retimed by a register on that edge, so that the reset's buffer tree
+has a whole period), so the first 125 MHz word after a release may hold zeros in part; the
+RESET wait uses no word.
 
 ## Words from the deserialiser (250 MHz domain)
 
@@ -89,7 +93,7 @@ All fields are LSB first; reset values in brackets.
 Fields not listed read 0, and so do addresses 9..15; writes to read-only or unused
 addresses are ignored, and a write stores only the listed fields. ERRORS and BITS are
 zeroed in RESET, CAL, ACQ and TRACK and count in CHECK and LOCKED; they hold in CAL_FAIL
-and TIMEOUT.
+and TIMEOUT (after the checker's last two words, PRBS checker below).
 
 States: 0 RESET, 1 CAL, 2 ACQ, 3 TRACK, 4 CHECK, 5 LOCKED, 6 CAL_FAIL, 7 TIMEOUT.
 
@@ -121,7 +125,10 @@ TRACK_CYCLES 1024, LOCK_WORDS 256.
    (0 counts as 1) are counted; a tie keeps the bit. The code 0 is never a trial of the
    six steps, so a seventh step (verify) applies the final codes and counts the same way:
    a sampler at 63 with more zeros than ones, or at 0 with more ones than zeros, sets its
-   mask bit. CAL thus lasts 7 x (cal_step_wait + max(cal_avg_cycles, 1)) cycles; cal_done
+   mask bit. CAL thus lasts 7 x (cal_step_wait + max(cal_avg_cycles, 1)) cycles. Each
+   word's count is registered before it is added, so the words counted are those of one
+   cycle earlier than named here (cal_step_wait - 1 ignored; with cal_step_wait 0, from
+   the step's first cycle, one word fewer); cal_done
    is set at its end, cal_fail too with a mask bit set. In CAL_FAIL the trims stay as
    found. While OVERRIDE.trim_force is 1 the trim outputs are trim_value in every state
    (the search then measures the forced trims, and its result means nothing).
@@ -197,6 +204,16 @@ edge j+2 comes about 64 + 50 + 64 + 256 = 434 UI (3.4 cycles) after the word's m
 In the bang-bang analysis (the note "CDR loop design: gains, latency and dither") this is
 a delay of d + 1 cycles from a word to the step that it causes, d about 2.4.
 
+How the cycle is built (no change to what it computes): bbpd saturates the vote sum at +-16
+before its register, so the loop's own saturation of that register changes nothing; the
+loop's controls (clear, run, track) come from registers that the sequencer loads from its
+next state, equal in every cycle to a decode of its state; and rtl/cdr_loop.sv computes
+the cycle as parallel candidates (each possible step added to phi in one carry-save sum,
+with its output code) and one selection by the saturation flags. Written as the chain
+above, the cycle was about 12 ns deep at the slow corner of sg13g2_stdcell, against the
+8 ns period (docs/notes/flow-setup-prbs-check.md); tests/logic/cdr_equiv.sh proves the
+candidates equal to the chain, register for register.
+
 ## PRBS checker
 
 Bit 0 of the 125 MHz word is the earliest bit; the pattern obeys b[k] = b[k-7] xor b[k-6]
@@ -207,6 +224,18 @@ with no mismatch whose last 7 (31) bits are not all zero loads its last bits int
 local generator. In sync it compares each word with the local generator, which runs on its
 own, so one wrong bit counts as one error; a word with 32 or more errors drops the sync
 (its errors are counted). A change of CTRL.prbs31 drops the sync.
+
+The checker is a pipeline of three `clk_i` cycles: a word's mismatches in the first (with
+the decision to enter sync, `prbs_sync` and the clean-word flag that CHECK counts), their
+count in the second, the addition into ERRORS and BITS and the loss decision in the third.
+So ERRORS and BITS show a word two cycles after a single-cycle checker would, and the last
+two words checked before the sequence leaves CHECK or LOCKED are counted in the first two
+cycles after it (then the counters hold); a clear empties the pipeline. A word that drops
+the sync is known two words late: the two words checked in sync meanwhile are not
+counted, and the search for sync starts again from the word after them, so the counters
+hold what a single-cycle checker counts. The reason is timing: in one cycle the three
+steps are about 14 ns long at the slow corner of sg13g2_stdcell, against the 8 ns period
+(docs/notes/flow-setup-prbs-check.md).
 
 ## Open: alignment of the deserialiser's groups
 
@@ -228,9 +257,14 @@ The logic's own checks (Icarus Verilog 13 runs every bench, `iverilog -g2012`):
 - `make rtl-test`: the unit benches tests/logic/tb_*.sv (gearbox pairing; bbpd vote sums of
   hand-made words; cdr_loop steps, wrap, the saturated vote sum, gains, rounding toward
   zero, integral path and its range, hold, offset, latency;
-  prbs_check on obrix-meas PRBS7 and PRBS31 with injected errors; the sequence through
+  prbs_check on obrix-meas PRBS7 and PRBS31 with injected errors, and the exact count of a
+  word that drops the sync; the sequence through
   `obrix_ctrl` with behavioural samplers: known trims, CAL_FAIL masks, time-outs), the
   reset test (tests/logic/reset_test.sh prints `reset_unknown_outputs = N`, checked at 0
-  on rtl/ and above 0 on a copy with tests/logic/reset_fault.patch), and the fault
+  on rtl/ and above 0 on a copy with tests/logic/reset_fault.patch), the loop's
+  equivalence (tests/logic/cdr_equiv.sh: Yosys proves rtl/cdr_loop.sv, which computes its
+  cycle as parallel candidates for timing, equal register for register to the chain of its
+  header, tests/cases/logic/cdr_loop_chain.sv; not proven on a copy with
+  tests/logic/cdr_equiv_fault.patch), and the fault
   tests/faults/logic_swapped_vote.patch, which must apply and make the bbpd bench fail.
   Work in build/rtl/test; last line `N passed, N failed`.

@@ -1,30 +1,64 @@
-# flow: setup missed by 5.2 ns in prbs_check's one-cycle error count
+# flow: setup missed at 125 MHz at the slow corner
 
 **What failed.** Bench `flow` (`time bash flow/run.sh` on 4e948e9, docs/runs/flow.md): the
-routed logic's worst setup slack is -5.210 ns at the slow corner (1.08 V, 125 C; +1.077 ns at
-fast) against the row flow_setup_slack's 0. 197 endpoints violate (total -614.3 ns), all on
-clk_i. The same path was the worst at every step of the run: -4.49 ns at the floorplan (no
-wires), -4.87 ns after the clock tree and its repair, -6.29 ns after global routing, -5.21 ns
-after detailed routing and extraction.
+routed logic's worst setup slack was -5.210 ns at the slow corner (1.08 V, 125 C; +1.077 ns
+at fast) against the row flow_setup_slack's 0. 197 endpoints violated (total -614.3 ns), all
+on clk_i. The same path was the worst at every step of that run: -4.49 ns at the floorplan
+(no wires), -4.87 ns after the clock tree and its repair, -6.29 ns after global routing,
+-5.21 ns after detailed routing and extraction.
 
-**Cause.** The worst path, u_prbs_check.gen_q[0] to u_prbs_check.err_cnt_o[1] (6_finish.rpt
-of that run), arrives at 13.98 ns against the 8 ns period: in one clk_i cycle rtl/prbs_check.sv
-computes, in LOCK,
-1. the 128 expected bits from the generator's 31 bits (`gen_ext`, a recursion through a
-   PRBS7/PRBS31 multiplexer at each of its 128 steps: mux2 cells along the path),
-2. the mismatch count `n_err` of the 128 bits (a loop of 128 additions), and
-3. the saturating 33-bit addition of `n_err` into `err_cnt_o`,
-with about 60 cells in series (xor2, xnor2, mux2, a21oi/o21ai of the adders, and the repair's
-buffers) at 0.1 to 0.4 ns each at the slow corner with the 5 % late derate. No setting of the
-flow shortens this much: timing repair took the path from -6.29 to -5.21 ns.
+**Cause.** The worst path, u_prbs_check.gen_q[0] to u_prbs_check.err_cnt_o[1], arrived at
+13.98 ns against the 8 ns period: in one clk_i cycle rtl/prbs_check.sv computed the 128
+expected bits from the generator by its recursion (a PRBS7/PRBS31 multiplexer at each of
+128 steps), the mismatch count of the 128 bits and its saturating addition into err_cnt_o,
+about 60 cells in series. Behind it, and hidden by it, stood three more cycles that were
+too long at the slow corner with the 5 % late derate: the loop's (rtl/cdr_loop.sv: the
+vote saturated, shifted, two additions each with a saturation, the phase addition, then
+the output's addition, compare and step: about 12 ns at the floorplan, from the
+sequencer's state decode), the calibration's (rtl/sequencer.sv: four 64-bit counts of the
+word, the accumulation, its compare and the next state, about 10 ns after routing) and the
+reset's recovery at the gearbox's falling-edge registers (rst_ni to 256 registers within
+the 2 ns to the next falling edge of clk_250_i).
 
-**Tried.** `n_err` as a balanced tree of additions (64 two-input sums, then 32, ... 1), in a
-scratch copy through ORFS's synthesis and floorplan with the same configuration: worst slack at
-the floorplan -5.86 ns, against -4.49 ns with the loop. Not kept.
+**Tried.** `n_err` as a balanced tree of additions in the one-cycle checker, through ORFS's
+synthesis and floorplan with the same configuration: -5.86 ns at the floorplan, against
+-4.49 ns with the loop. Not kept.
 
-**Fix (not made here).** The logic's change is a register stage: `n_err` registered, then the
-counters, `word_ok_o` and the loss-of-lock decision a clk_i cycle later, and the two
-generators' recursions computed apart (each a fixed XOR of gen_q's bits) with the multiplexer
-after them. That changes the latency that docs/logic.md states and the C++ model counts, so it
-needs the logic's benches and the model's tests with it. The row stays pending with its figure
-(signoff/pending, obrix:spec:flow_setup_slack).
+**Fix, in four recorded attempts** (each a whole `flow/run.sh` or the same ORFS make
+command from a copy of the tree, 8 cores, other runs beside it; slack after extraction at
+the slow corner, the fast corner +1.07 to +1.18 ns):
+1. The checker as a three-cycle pipeline (mismatches, count, addition and loss decision;
+   each expected bit a fixed XOR of the generator's bits, its mask from the recursion at
+   elaboration), the loop as parallel candidates with one selection (proven equal to the
+   chain by tests/logic/cdr_equiv.sh), the loop's controls registered from the sequencer's
+   next state: `signoff sim signoff/obrix.toml flow` on this tree before commit
+   (2026-12-21, 36.4 min, 5476 CPU s): setup -0.8247 ns (worst path bbpd's vote to the
+   loop's code_data_o), hold +0.0379 ns, 0 route violations, core 450572 um2; the reset's
+   recovery at the gearbox -0.27 ns.
+2. As 1, with the reset's release retimed in the gearbox (rst_250_nq, a register on the
+   falling edge of clk_250_i), bbpd's vote saturated at +-16 before its register, and the
+   two vote counts as balanced trees of additions: -1.2226 ns (the calibration's path,
+   gearbox to u_sequencer.tmr_q; bbpd's own cycle -1.77 ns after placement). The recovery:
+   +1.20 ns.
+3. As 2, with bbpd's sum as one sum of 256 single-bit terms (early added, late
+   subtracted) and the checker's count as one sum of 128 terms, both of which synthesis
+   builds as carry-save trees: -0.9460 ns (the calibration's path; with the same routed
+   design and extraction in OpenSTA, the loop's worst -0.93 ns, bbpd's -0.56 ns, the
+   checker's +0.36 ns).
+4. As 3, with the calibration's four word counts registered before the accumulation
+   (rtl/sequencer.sv, ones_q; the words counted one cycle earlier, the steps as long as
+   before, the model's training on the committed parameter files unchanged at typ and
+   slow_cold): the commit that carries this note; its figure is the whole signoff run's
+   (docs/runs/).
+
+Every attempt left the model's results unchanged (`obrix-model run` on
+model/params/typ.params and slow_cold.params: the same trims, codes, margins, lock time
+and jitter tolerance as before), so the lane's training is that of the record
+docs/runs/signoff-d43ed06.md.
+
+**Left.** The loop's cycle, about 0.9 ns over: its vote-to-code path is the sum of the
+saturated vote's shift, one carry-save addition to the phase and the output step. What
+would meet it changes the loop or its timing: a cycle of latency between the vote and the
+code (the loop's dither and tolerance then change, and the model's runs with them), or a
+loop at half the word rate on 256 bits. Not made; the row stays pending with its best
+figure.
