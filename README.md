@@ -29,9 +29,10 @@ operating point fails (the mismatch samples, with the extracted interpolator) ru
 the sparse solver (docs/notes/phase_interp-in-lane-open.md); the lane bench prints both counts.
 The lane reaches its operating point from its power-down state at every corner and with the
 kit's mismatch (docs/notes/hbt-off-rule.md). The figures of the last whole run are in
-[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, docs/runs/signoff-d43ed06.md.
+[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, docs/runs/signoff-6745b2f.md.
 What is not met stands in `signoff/pending`: the logic's setup slack in the kit's OpenROAD
-flow (missed by 5.2 ns at the slow corner), CI's 45 minutes, device stress, the
+flow (missed by 0.97 ns at the slow corner, in the CDR loop's cycle, after four recorded
+attempts from -5.2 ns), CI's 45 minutes, device stress, the
 demultiplexers' divider sharing, and the parts of the datasheet not yet written.
 
 ## Block diagram
@@ -57,8 +58,9 @@ Every figure below names the run that made it and says where it comes from: the 
 layout (the phase interpolator: Magic's netlist of the drawn block, capacitance only), the
 schematic (the other blocks: ngspice on the transistors, estimated wire loads), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of d43ed06
-with an empty HOME (2026-12-20 from 17:45 UTC, SIGNOFF OPEN, 4656 s; its record docs/runs/signoff-d43ed06.md). The lane there ran at the
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 6745b2f
+with an empty HOME (2026-12-21 from 02:34 UTC, SIGNOFF OPEN, 4195 s; its record
+docs/runs/signoff-6745b2f.md; every figure but the flow's as on d43ed06, docs/runs/signoff-d43ed06.md). The lane there ran at the
 codes that its logic trained on the model at each corner and sample, on the committed
 parameter file of the corner, which bench blocks of the same run reproduced line for line
 (row model_params_current). The table is the datasheet's ([docs/datasheet.md](docs/datasheet.md),
@@ -88,8 +90,8 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
-| flow_setup_slack | at least 0 | ns | -5.21 |  |  |  |  | -5.2098 at typ | flow (routed) | open (pending) |
-| flow_hold_slack | at least 0 | ns | 0.0704 |  |  |  |  | 0.0704 at typ | flow (routed) | met |
+| flow_setup_slack | at least 0 | ns | -0.9669 |  |  |  |  | -0.9669 at typ | flow (routed) | open (pending) |
+| flow_hold_slack | at least 0 | ns | 0.0891 |  |  |  |  | 0.0891 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
 | pi_inl_extracted | at most 16 | deg | 7.357 | 10.73 | 8.587 | 4.206 |  | 10.73 at slow | pi: extracted layout | met |
@@ -200,8 +202,9 @@ could take the even one's (about 1.9 mA each), its second cannot (its 2 GHz cloc
   meet it. Before: 4.69 (typ, a 2 ps largest step, every waveform kept), then 0.945 at typ
   in CI on 41bf9a2 (docs/runs/signoff-41bf9a2.md); the clocked run is now 24.2 ns in place
   of 30.2 (its bits compared from 4.5 ns after the dividers' release: docs/runs/lane-window.md).
-- The whole `.ci/run`: 4656 s on a clean clone of d43ed06 with an empty HOME (with the flow
-  and the extracted interpolator; docs/runs/signoff-d43ed06.md), 3078 s on f27e4e8 before
+- The whole `.ci/run`: 4195 s on a clean clone of 6745b2f with an empty HOME (the flow's
+  rows first, so bench flow starts first; docs/runs/signoff-6745b2f.md), 4656 s on d43ed06
+  (with the flow and the extracted interpolator; docs/runs/signoff-d43ed06.md), 3078 s on f27e4e8 before
   them (4615 s on 81672c6, 5509 s on 41bf9a2, 8381 s in a loaded run of 49ea9c7); the aim is
   45 minutes (2700 s), not met: docs/notes/ci-cost.md gives the attempts and where the time
   goes. On d43ed06 the lane's `cpu_s_per_bit` was 0.716, 0.557, 0.667 and 0.997 at typ, slow,
@@ -327,11 +330,13 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   derate early and late on cells and nets, the clock tree held to the fanout of 8. It prints
   the worst setup and hold slack of the two corners in the final timing after extraction, the
   detailed router's violations and the core's area (`flow/flow_figures.py`, tests in
-  `tests/flow/`). `time bash flow/run.sh` on 4e948e9 (docs/runs/flow.md): setup -5.210 ns
-  at slow (+1.077 at fast), missed, in prbs_check's one-cycle error count
-  (docs/notes/flow-setup-prbs-check.md); hold +0.070 ns at fast; 0 route violations; core
-  386533 um2 (15850 cells, 198965 um2); 2432 s of wall time and 5458 CPU s on a machine loaded
-  by other work, 70 % of it in detailed routing.
+  `tests/flow/`). In the whole run on 6745b2f (docs/runs/signoff-6745b2f.md): setup
+  -0.9669 ns at slow (+1.099 at fast), missed, in the CDR loop's cycle (four recorded attempts,
+  docs/notes/flow-setup-prbs-check.md); hold +0.089 ns at fast; 0 route violations; core
+  443236 um2 (15348 cells, 205791 um2); 3204 s of wall time in that run on 3 cores. Before the
+  logic's timing changes, `time bash flow/run.sh` on 4e948e9 (docs/runs/flow.md): setup
+  -5.210 ns in prbs_check's one-cycle error count; 2432 s of wall time and 5458 CPU s, 70 % of
+  it in detailed routing.
 
 Every bench's script says in its header what it prints and how it drives and loads what it
 simulates. The measurements are `build/bin/obrix-meas` (`tools/meas/`, tests in

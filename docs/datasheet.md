@@ -81,7 +81,7 @@ Word addresses on the logic's register port (docs/logic.md, "Register map", has 
 | 4 | STATUS | r | state, lock, cal_done, cal_fail, cal_fail_mask (de do ee eo), timeout, the state that timed out, prbs_sync |
 | 5 | TRIMS | r | the four trims |
 | 6 | CODES | r | code_data, code_edge |
-| 7 | ERRORS | r | PRBS errors counted in sync (saturating) |
+| 7 | ERRORS | r | PRBS errors counted in sync (saturating; a word is counted three clk_i cycles after it reaches the checker) |
 | 8 | BITS | r | PRBS bits checked in sync / 128 (saturating) |
 
 ## Training sequence, time-outs and failure reports
@@ -152,9 +152,9 @@ The logic's power was not simulated.
 - The drawn phase interpolator: 25957 um2 (118.66 x 218.75 um), one instance; the lane has
   two (phase_interp.area_um2 of `signoff run signoff/phase_interp.toml`, the layout of
   layout/phase_interp.py).
-- The routed logic: a core of 386533 um2 (die 434419 um2; 15850 standard cells of
-  198965 um2), bench `flow` on 4e948e9 (docs/runs/flow.md). Its setup slack at the slow corner
-  is missed (below).
+- The routed logic: a core of 443236 um2 (die 492439 um2; 15348 standard cells of
+  205791 um2, fill excluded), bench `flow` in the whole run on 6745b2f
+  (docs/runs/signoff-6745b2f.md). Its setup slack at the slow corner is missed (below).
 - No other block is drawn: their areas are not known.
 
 ## The channel the figures assume
@@ -176,9 +176,10 @@ README ("Plots").
 
 ## Results: every row at every corner
 
-The whole `signoff run` of `.ci/run` on a clean clone of d43ed06 (2026-12-20, from 17:45 UTC;
+The whole `signoff run` of `.ci/run` on a clean clone of 6745b2f (2026-12-21, from 02:34 UTC;
 SIGNOFF OPEN for signoff/obrix.toml, SIGNOFF PASS for signoff/phase_interp.toml; its record
-docs/runs/signoff-d43ed06.md). The table is copied from that run's report (each row's limit,
+docs/runs/signoff-6745b2f.md). Every figure but the flow's equals that of the run on d43ed06
+(docs/runs/signoff-d43ed06.md), the commit before the logic's timing changes. The table is copied from that run's report (each row's limit,
 its figures at each corner and sample, and signoff's worst figure and where; the margin of a
 row is the distance of that worst figure from its limit). Sources: "lane", "blocks", "deser"
 and "sampler" are ngspice on the transistors, with the phase interpolator's extracted netlist
@@ -216,15 +217,15 @@ corner.
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
-| flow_setup_slack | at least 0 | ns | -5.21 |  |  |  |  | -5.2098 at typ | flow (routed) | open (pending) |
-| flow_hold_slack | at least 0 | ns | 0.0704 |  |  |  |  | 0.0704 at typ | flow (routed) | met |
+| flow_setup_slack | at least 0 | ns | -0.9669 |  |  |  |  | -0.9669 at typ | flow (routed) | open (pending) |
+| flow_hold_slack | at least 0 | ns | 0.0891 |  |  |  |  | 0.0891 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
 | pi_inl_extracted | at most 16 | deg | 7.357 | 10.73 | 8.587 | 4.206 |  | 10.73 at slow | pi: extracted layout | met |
 
 Stretch rows (no limit; same run): lock time 46.9 us at every corner (model); horizontal
 margin 0.5, 0.4375, 0.406 and 0.5625 UI at typ, slow, slow_cold and fast (model); noise at the
-samplers 1.99, 1.59, 1.79 and 2.40 mV rms; the routed logic's core 386533 um2; the drawn
+samplers 1.99, 1.59, 1.79 and 2.40 mV rms; the routed logic's core 443236 um2; the drawn
 interpolator 25957 um2. The lane's power at typ 243.3 mW (lane_power_mw); devices over a kit
 limit in the lane's clocked run (device_overstress, no row judges it): 32 at typ, slow and
 slow_cold, 76 at fast, 33 in each mismatch sample.
@@ -232,8 +233,9 @@ slow_cold, 76 at fast, 33 in each mismatch sample.
 ## What was not run, and what is not met
 
 - **Not met** (signoff/pending holds each with its figure): the logic's setup slack in the
-  kit's OpenROAD flow (the worst path a cycle of the PRBS checker's error count, bench `flow`,
-  docs/runs/flow.md); devices over a kit limit in the lane's clocked run (the demultiplexers'
+  kit's OpenROAD flow, -0.97 ns at the slow corner (the worst path the CDR loop's cycle, then
+  the phase detector's at -0.59 ns; four recorded attempts from -5.21 ns,
+  docs/notes/flow-setup-prbs-check.md); devices over a kit limit in the lane's clocked run (the demultiplexers'
   reset switches and more at fast; `device_overstress` below, docs/notes/cml_demux4-reset-power-down.md);
   CI's 45 minutes (docs/notes/ci-cost.md); the demultiplexers' dividers are not shared.
 - **Not run**: no layout of any block but the interpolator (no extracted netlist of the rest,

@@ -48,15 +48,19 @@ the slow corner, the fast corner +1.07 to +1.18 ns):
 4. As 3, with the calibration's four word counts registered before the accumulation
    (rtl/sequencer.sv, ones_q; the words counted one cycle earlier, the steps as long as
    before, the model's training on the committed parameter files unchanged at typ and
-   slow_cold): the commit that carries this note; its figure is the whole signoff run's
-   (docs/runs/).
+   slow_cold): commit 6745b2f, in its whole signoff run (docs/runs/signoff-6745b2f.md,
+   bench flow): -0.9669 ns, the worst path u_sequencer.loop_track_o to
+   u_cdr_loop.phase_q[11]; the routed design's worst endpoint of each block in OpenSTA at
+   the slow corner: cdr_loop -0.97, bbpd -0.59, sequencer +0.01, prbs_check +0.35 ns. Kept:
+   only the loop's and bbpd's cycles miss in it, where attempt 1 also missed the reset's
+   recovery.
 
 Every attempt left the model's results unchanged (`obrix-model run` on
 model/params/typ.params and slow_cold.params: the same trims, codes, margins, lock time
 and jitter tolerance as before), so the lane's training is that of the record
 docs/runs/signoff-d43ed06.md.
 
-**Left.** The loop's cycle, about 0.9 ns over: its vote-to-code path is the sum of the
+**Left.** The loop's cycle, about 1 ns over, and bbpd's, 0.6 ns: its vote-to-code path is the sum of the
 saturated vote's shift, one carry-save addition to the phase and the output step. What
 would meet it changes the loop or its timing: a cycle of latency between the vote and the
 code (the loop's dither and tolerance then change, and the model's runs with them), or a
