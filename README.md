@@ -33,7 +33,9 @@ kit's mismatch (docs/notes/hbt-off-rule.md). The figures of the last whole run a
 What is not met stands in `signoff/pending`: the logic's setup slack in the kit's OpenROAD
 flow (missed by 0.97 ns at the slow corner, in the CDR loop's cycle, after four recorded
 attempts from -5.2 ns), CI's 45 minutes, device stress, the
-demultiplexers' divider sharing, and the parts of the datasheet not yet written.
+demultiplexers' divider sharing. The release checks: SIGNOFF PASS phase_interp (on 29b17b0)
+and SIGNOFF FAIL obrix (on 6745b2f: the flow's setup slack is open, which a release does not
+allow); docs/datasheet.md, "Release check".
 
 ## Block diagram
 

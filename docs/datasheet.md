@@ -258,7 +258,15 @@ slow_cold, 76 at fast, 33 in each mismatch sample.
 - `signoff run signoff/phase_interp.toml --release` on a clean clone of 29b17b0 (2026-12-20,
   19:06 to 19:29 UTC, nothing else running): **SIGNOFF PASS phase_interp** (lock, DRC, LVS,
   pex, the row pi_inl_extracted at the four corners in 1163 s, the layout fault; inl_deg as
-  in the whole run on d43ed06).
-- `signoff run signoff/obrix.toml --release` was not run (it takes a whole run, about 78
-  minutes, and there was not that time left); its verdict is not known. signoff/pending holds
-  open rows (the flow's setup slack among them), which the release bars do not allow.
+  in the whole run on d43ed06). None of its files (layout/, cells/phase_interp.spice,
+  benches/phase_interp/, signoff/phase_interp.toml and its limits) has changed since
+  29b17b0 (`git diff --stat 29b17b0 6745b2f` on them is empty); the whole run on 6745b2f
+  gave SIGNOFF PASS phase_interp without --release.
+- `signoff run signoff/obrix.toml --release` on a clean clone of 6745b2f (/work/rel1, an empty
+  HOME, after `make setup tools model layout`; 2026-12-21, 03:43 to 04:40 UTC, alone on the
+  machine but for the last five minutes of the whole run of docs/runs/signoff-6745b2f.md):
+  **SIGNOFF FAIL obrix** (exit 1 after 3412 s). Lock passed; faults 3 of 3 (67 s); spec 25 of
+  26 items (3301 s): the one failed item is flow_setup_slack, -0.9669 ns against at least 0,
+  which the release bars do not let stand open (the row has no out_of_reach: only a grant from
+  outside the project can give it one). Every figure of that run equals the whole run's on the
+  same commit (its spec/values.csv, line for line).
