@@ -28,7 +28,7 @@ JOBS       ?= $(shell nproc)
 APT_PACKAGES := build-essential python3-numpy
 PLOT_PACKAGES := python3-matplotlib
 
-.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser power-blocks code-scan hmargin-lane modes plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test flow layout layout-gds layout-png
+.PHONY: help setup plot-setup tools model model-test logic-bench test lane model-params deser power-blocks code-scan stress-hot hmargin-lane modes plots scaffold-lane signoff clean rtl-lint rtl-synth rtl-test flow layout layout-check layout-gds layout-png
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -66,17 +66,30 @@ logic-bench: model  ## the logic bench: every scenario on the synthetic paramete
 # through KLayout and the kit's PCells; signoff's checks and the benches read the GDS.
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 # The benches simulate build/extracted/phase_interp.merged.spice: Magic's extraction through
-# `signoff extract` with its parallel fingers merged and shorted dummies dropped
-# (layout/merge_parallel.py; both configurations name it as the cell's `extracted` netlist, and
-# signoff's lvs and pex check it against the schematic and Magic's capacitance).
-layout-gds: setup  ## draw the phase interpolator: build/gds/phase_interp.gds
+# `signoff extract` with its parallel fingers merged and shorted dummies dropped, the isolation
+# boxes' junctions measured from the GDS added, and the GDS's sha256 written in
+# (layout/merge_parallel.py; both configurations name it as the cell's `extracted` netlist,
+# signoff's lvs and pex check it against the schematic and Magic's capacitance, and the benches
+# refuse it when the GDS beside it has another hash: benches/common/netlist_gds.py).
+# Drawing needs KLayout and the kit alone (layout-check); the extraction also signoff, which
+# runs Magic, and KLayout's Python module in $(PYTHON) (merge_parallel.py reads the GDS).
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_PR_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+layout-check:    ## check what drawing the interpolator needs: KLayout and the kit's PCells and device cells
+	@command -v klayout >/dev/null || { echo "layout-check: klayout is not on PATH" >&2; exit 1; }
+	@test -d $(KIT_KLAYOUT)/python/sg13g2_pycell_lib || { echo "layout-check: no PCell library of the IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT) ($(KIT_KLAYOUT)/python/sg13g2_pycell_lib)" >&2; exit 1; }
+	@test -f $(KIT_PR_GDS) || { echo "layout-check: no device cells of the IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT) ($(KIT_PR_GDS))" >&2; exit 1; }
+
+layout-gds: layout-check  ## draw the phase interpolator: build/gds/phase_interp.gds
 	$(KLAYOUT) -r layout/phase_interp.py
 
 layout: layout-gds  ## draw the phase interpolator and extract it: build/extracted/phase_interp.merged.spice too
+	@for t in signoff magic; do command -v $$t >/dev/null || { echo "layout: $$t is not on PATH (signoff extract runs Magic)" >&2; exit 1; }; done
+	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { echo "layout: $(PYTHON) can't import klayout.db (layout/merge_parallel.py reads the GDS)" >&2; exit 1; }
 	signoff extract layout/extract.toml phase_interp
-	$(PYTHON) layout/merge_parallel.py build/extracted/phase_interp.spice build/extracted/phase_interp.merged.spice
+	$(PYTHON) layout/merge_parallel.py build/extracted/phase_interp.spice build/extracted/phase_interp.merged.spice --gds build/gds/phase_interp.gds
 
-layout-png: setup  ## draw it and write its picture docs/plots/phase_interp_layout.png (commit it)
+layout-png: layout-check  ## draw it and write its picture docs/plots/phase_interp_layout.png (commit it)
 	$(KLAYOUT) -rd png=docs/plots/phase_interp_layout.png -r layout/phase_interp.py
 
 test: tools model layout  ## the project's own tests (measurements, channel); last line 'N passed, N failed'
@@ -93,6 +106,9 @@ deser: tools layout  ## the deserialiser's transistor bench at CORNER
 
 power-blocks: tools  ## the lane's power and energy per bit by block at typ (schematic; about 30 to 60 minutes): build/power-blocks
 	bash benches/lane/power_blocks.sh $(BUILD)/power-blocks
+
+stress-hot: tools layout  ## the lane's device-stress counts (power-down, start-up, run) at ff and 100 C, no corner of the specification (about 30 minutes): build/stress-hot; record them in docs/runs/
+	bash benches/lane/stress_hot.sh $(BUILD)/stress-hot
 
 code-scan: tools ## scan of the data-clock code on the lane at typ (16 codes: about 50 minutes on 8 cores)
 	bash benches/lane/code_scan.sh $(BUILD)/code-scan

@@ -67,16 +67,18 @@
 *     (figures below). Every sg13_lv device sits below a cascode's source.
 *   Isolation wells: each box's p-well to n-well junction is reverse-biased by vcc minus
 *     the source (at least 1.27 V in every state run, figures below). Its junction
-*     capacitance is in neither this netlist nor the extracted one: the kit's Magic deck
-*     has no isolation-box device, so extraction gives no junction, and the kit's isolbox
-*     model gave a non-physical operating point in rx_term (the note "rx_term: the kit's
-*     isolation-box model gave a non-physical operating point"). An estimate from the
-*     kit's box junction figures (dincaparea: 0.97 fF/um2 of inner area (w - 2.1u) x
-*     (l - 2.1u) and 0.44 fF/um of perimeter, at zero bias, so an upper figure) for the
-*     boxes as drawn (12.2u x 15.15u a cascode, 4.73u x 15.15u the replica) is about 150 fF
-*     from each cascode source and 50 fF from vr, to vcc; the version of this cell before
-*     the layout held 160 fF and 60 fF as ideal capacitors, and the run record "phase_interp
-*     without its ideal capacitors" gives the code-phase figures with and without them.
+*     capacitance is not in this netlist: the kit's isolbox model gave a non-physical
+*     operating point in rx_term (the note "rx_term: the kit's isolation-box model gave a
+*     non-physical operating point"), and the kit's Magic deck has no isolation-box device.
+*     The extracted netlist that the benches simulate holds it: `make layout`
+*     (layout/merge_parallel.py with layout/iso_wells.py) measures each box in the GDS and
+*     adds its p-well junction to vcc and its well's junction to vss, from the kit's isolbox
+*     diode cards at one bias each (1.5 V and 2.5 V reverse, 27 C; an estimate): about
+*     100 fF from each cascode source and 31 fF from vr to vcc (note "phase_interp:
+*     isolation-well junctions missing from the simulated netlist"). The version of this
+*     cell before the layout held 160 fF and 60 fF as ideal capacitors, and the run record
+*     "phase_interp without its ideal capacitors" gives the code-phase figures with and
+*     without them.
 *   Cascode gate vg: rppd (w=1u l=36u, 9.4 kohm) from vcc into a replica stack, one
 *     sg13_hv_nmos finger (in its own isolated p-well tied to its source vr, as the
 *     cascodes, so that its Vgs tracks theirs) over an 8-finger sg13_lv diode (76 to
@@ -277,6 +279,9 @@ xrg vcc vg vss rppd w=1u l=36u b=0
 xhg vg vg vr vr sg13_hv_nmos w=10u l=0.45u m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xlg vr vr vss vss sg13_lv_nmos w=0.5u l=1u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcg vg vss cap_cmim w=20u l=20u
+* ---- supply decoupling: cap_cmim from vcc to vss in the drawn core's empty corner, about
+*      450 fF (20 x 15 um at 1.5 fF/um2) beside the rails' own capacitance
+xcd vcc vss cap_cmim w=20u l=15u
 * ---- keep-alive bleeds: one DAC finger (12.5 uA) into every tail
 xbip xip nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbin xin nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -21,13 +21,15 @@
 #   |  mixer core (pi_core.py)                |
 #   |                                         |
 #   +----------------------------------------+
-#   |  channel: busa, busb, ibias, vdd, vss   |   one Metal4 track each, joined to both
-#   |  and code4, code5 to the left edge      |   parts' Metal2/Metal3 stubs by via stacks
+#   |  channel: busa, busb, a vss shield,     |   one Metal4 track each, joined to both
+#   |  ibias, vdd; code4, code5 to the left   |   parts' Metal2/Metal3 stubs by via stacks;
+#   |  edge; the DAC's vss stub (Metal2) up   |   the DAC's vss on Metal2 under them
+#   |  into the core's vss rail               |
 #   +----------------------------------------+
 #   |  current DAC (pi_dac.py)                |
 #   |  code0..code3 enter at the left edge    |
 #   +----------------------------------------+
-#   a substrate tie ring at vss around the whole block
+#   a substrate tie ring at vss around the whole block, tied to vss at nine places
 #
 #   - The core sits above the DAC so that the clock inputs and outputs (the fast nets) leave
 #     at the top edge, short and away from the DAC's code logic, and the DAC's two currents
@@ -35,8 +37,13 @@
 #   - The code inputs are CMOS levels that change only when the logic moves the code: they
 #     enter at the left edge, the side away from the clock and output nets.
 #   - The block's supplies: vcc (the mixer's loads, the replica, the isolation boxes) enters
-#     on the core's rail at the top; vdd (code logic, keep-down gates) and vss enter on the
-#     channel's tracks, which reach the left edge as well.
+#     on the core's rail at the top; vdd (code logic, keep-down gates) on the channel's
+#     vdd track, which reaches the left edge; vss at the place where the DAC's return (its
+#     vss stub) enters the core's vss rail, so that the DAC's 1.6 mA does not run along
+#     the core's rail before it meets the block's vss.
+#   - busb and ibias would run side by side along the channel (busa does not meet ibias
+#     there): a vss shield track between them, grounded at both ends (a Metal2 riser into
+#     the core's vss rail at its left end, a via stack on the DAC's vss stub at its right).
 #   - Every port is labelled on metal in this cell, the top cell (signoff help drawn).
 
 import os
@@ -54,117 +61,71 @@ import pi_dac  # noqa: E402
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# ---------------------------------------------------------------- layers (layer, datatype)
-ACTIV, PSD, CONT, M1 = (1, 0), (14, 0), (6, 0), (8, 0)
-M2, M3, M4 = (10, 0), (30, 0), (50, 0)
-VIA = {(M1, M2): (19, 0), (M2, M3): (29, 0), (M3, M4): (49, 0)}
-STACK = [M1, M2, M3, M4]
+# ---------------------------------------------------------------- layers, drawing helper
+# pi_common's: its header names the rules of the contact and via arrays drawn here
+from pi_common import ACTIV, PSD, METAL, level, Drawer  # noqa: E402
+M1, M2, M4 = METAL[1], METAL[2], METAL[4]
 
 # ---------------------------------------------------------------- named dimensions (um)
-VIA_W = 0.19        # Via1..Via3 size (V1.a, V2.a, V3.a)
-VIA_S = 0.22        # their spacing (V1.b ..), taken 0.29 centre gap below for margin
-VIA_ENC = 0.05      # metal enclosure of a via on every side (the end-of-line rules, Mn.c1)
 TRACK_GAP = 0.6     # between two channel tracks on Metal4 (M4.b is 0.21; wide tracks need more)
 CHANNEL_MARGIN = 1.0  # channel edge to the nearest track, and to either part
 PART_GAP_X = 2.0    # more room at the left edge only, for the code and supply port stubs that leave there
-RING_W = 0.8        # substrate tie ring: Activ width (ptap), contacts in one row
+RING_W = 0.8        # substrate tie ring: Activ width (ptap), contacts in two rows
 RING_GAP = 1.0      # ring to the parts
 
 # Widths of the channel tracks: busa and busb carry up to 1.6 mA each (one of them the whole
 # DAC current at codes 0, 16, 32, 48): 2 um of Metal4; the others are bias or CMOS nets.
 TRACK_W = {"busa": 2.0, "busb": 2.0, "vdd": 1.0, "ibias": 0.6,
-           "code4": 0.4, "code5": 0.4}
+           "code4": 0.4, "code5": 0.4, "shb": 0.6}
 
 
-class Top:
-    def __init__(self, ly, cell):
-        self.ly, self.cell = ly, cell
+def stack(t, lo, hi, box):
+    """Metal on every level from layer lo to layer hi over box, with via arrays between."""
+    a, b = sorted((level(lo), level(hi)))
+    t.stack(a, b, box.left, box.bottom, box.right, box.top)
 
-    def li(self, lay):
-        return self.ly.layer(lay[0], lay[1])
 
-    def rect(self, lay, x1, y1, x2, y2):
-        self.cell.shapes(self.li(lay)).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def vias(self, lo, hi, box):
-        """An array of vias from layer lo to hi (adjacent) filling box, with enclosure."""
-        v = VIA[(lo, hi)]
-        pitch = VIA_W + VIA_S + 0.07
-        x1, y1, x2, y2 = box.left + VIA_ENC, box.bottom + VIA_ENC, box.right - VIA_ENC, box.top - VIA_ENC
-        nx = max(1, int((x2 - x1 - VIA_W) / pitch) + 1)
-        ny = max(1, int((y2 - y1 - VIA_W) / pitch) + 1)
-        ox = x1 + (x2 - x1 - (VIA_W + (nx - 1) * pitch)) / 2
-        oy = y1 + (y2 - y1 - (VIA_W + (ny - 1) * pitch)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x, y = ox + i * pitch, oy + j * pitch
-                self.rect(v, x, y, x + VIA_W, y + VIA_W)
-
-    def stack(self, lo, hi, box):
-        """Metal on every layer from lo to hi over box, with via arrays between."""
-        a, b = STACK.index(lo), STACK.index(hi)
-        if a > b:
-            a, b = b, a
-        for k in range(a, b + 1):
-            self.rect(STACK[k], box.left, box.bottom, box.right, box.top)
-        for k in range(a, b):
-            self.vias(STACK[k], STACK[k + 1], box)
-
-    def label(self, name, lay, box):
-        """A port: a pin box on the layer's pin datatype inside the metal, and its text."""
-        self.rect((lay[0], 2), box.left, box.bottom, box.right, box.top)
-        self.cell.shapes(self.li((lay[0], 25))).insert(
-            pya.DText(name, pya.DTrans(box.center().x, box.center().y)))
-
-    def ptap_ring(self, box):
-        """A p+ substrate tie ring at vss just inside box: Activ + pSD, contacts, Metal1."""
-        w = RING_W
-        inner = pya.DBox(box.left + w, box.bottom + w, box.right - w, box.top - w)
-        for (x1, y1, x2, y2) in ((box.left, box.bottom, box.right, inner.bottom),
-                                 (box.left, inner.top, box.right, box.top),
-                                 (box.left, inner.bottom, inner.left, inner.top),
-                                 (inner.right, inner.bottom, box.right, inner.top)):
-            self.rect(ACTIV, x1, y1, x2, y2)
-            # pSD over the ring's Activ only (pSD.c: 0.03 enclosure; 0.1 drawn)
-            self.rect(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-        # Metal1 as one ring 0.08 inside the Activ ring's edges (no notch at the corners, M1.b)
-        m1 = pya.Region(pya.DBox(box.left + 0.08, box.bottom + 0.08, box.right - 0.08,
-                                 box.top - 0.08).to_itype(self.ly.dbu))
-        m1 -= pya.Region(pya.DBox(inner.left - 0.08, inner.bottom - 0.08, inner.right + 0.08,
-                                  inner.top + 0.08).to_itype(self.ly.dbu))
-        self.cell.shapes(self.li(M1)).insert(m1)
-        # contacts (Cont 0.16, Cnt.b 0.18 spacing), one row along each side
-        c, pitch = 0.16, 0.40
-        for (x1, y1, x2, y2, horiz) in ((box.left, box.bottom, box.right, inner.bottom, True),
-                                        (box.left, inner.top, box.right, box.top, True),
-                                        (box.left, inner.bottom + 0.3, inner.left, inner.top - 0.3, False),
-                                        (inner.right, inner.bottom + 0.3, box.right, inner.top - 0.3, False)):
-            if horiz:
-                yc = (y1 + y2) / 2
-                n = int((x2 - x1 - 0.6) / pitch)
-                for i in range(n):
-                    x = x1 + 0.3 + i * pitch
-                    self.rect(CONT, x, yc - c / 2, x + c, yc + c / 2)
-            else:
-                xc = (x1 + x2) / 2
-                n = int((y2 - y1) / pitch)
-                for i in range(n):
-                    y = y1 + i * pitch
-                    self.rect(CONT, xc - c / 2, y, xc + c / 2, y + c)
+def ptap_ring(t, box):
+    """A p+ substrate tie ring at vss just inside box: Activ + pSD, contacts, Metal1."""
+    w = RING_W
+    inner = pya.DBox(box.left + w, box.bottom + w, box.right - w, box.top - w)
+    for (x1, y1, x2, y2) in ((box.left, box.bottom, box.right, inner.bottom),
+                             (box.left, inner.top, box.right, box.top),
+                             (box.left, inner.bottom, inner.left, inner.top),
+                             (inner.right, inner.bottom, box.right, inner.top)):
+        t.rect(ACTIV, x1, y1, x2, y2)
+        # pSD over the ring's Activ only (pSD.c1: 0.03 enclosure; 0.1 drawn)
+        t.rect(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    # Metal1 as one ring 0.08 inside the Activ ring's edges (no notch at the corners, M1.b)
+    m1 = pya.Region(pya.DBox(box.left + 0.08, box.bottom + 0.08, box.right - 0.08,
+                             box.top - 0.08).to_itype(t.ly.dbu))
+    m1 -= pya.Region(pya.DBox(inner.left - 0.08, inner.bottom - 0.08, inner.right + 0.08,
+                              inner.top + 0.08).to_itype(t.ly.dbu))
+    t.cell.shapes(t.li(M1)).insert(m1)
+    # contacts in one row along each side (Cnt.c 0.07 inside the Activ), the sides' rows
+    # 0.3 um short of the corners so that no two rows meet
+    e = 0.32
+    for (x1, y1, x2, y2) in ((box.left + e, box.bottom, box.right - e, inner.bottom),
+                             (box.left + e, inner.top, box.right - e, box.top),
+                             (box.left, inner.bottom + e, inner.left, inner.top - e),
+                             (inner.right, inner.bottom + e, box.right, inner.top - e)):
+        t.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
 
 
 def draw(ly, lib, kit):
     core, cpins = pi_core.draw(ly, lib, kit, labels=False)
-    dac, dpins = pi_dac.draw(ly, lib, labels=False)
+    danchor = {}
+    dac, dpins = pi_dac.draw(ly, lib, labels=False, anchors=danchor)
     top = ly.create_cell("phase_interp")
-    t = Top(ly, top)
+    t = Drawer(ly, top)
     cb, db = core.dbbox(), dac.dbbox()
 
     nets_up = ["busa", "busb", "ibias", "vdd"]               # DAC top <-> core bottom
     core_name = {"ibias": "nb"}                               # the core's name of the net
     to_left = ["code4", "code5"]                              # core bottom -> left edge
-    tracks = nets_up + to_left
+    # channel tracks bottom up; shb is a vss shield between busb and ibias (without it busb
+    # ran beside ibias here and busa did not)
+    tracks = ["busa", "busb", "shb", "ibias", "vdd", "code4", "code5"]
     ch_h = 2 * CHANNEL_MARGIN + sum(TRACK_W[n] for n in tracks) + TRACK_GAP * (len(tracks) - 1)
 
     x0 = RING_W + RING_GAP + PART_GAP_X
@@ -200,22 +161,34 @@ def draw(ly, lib, kit):
             xa = 0.0
             ports[n] = (M4, pya.DBox(0.0, ya, 1.0, yb))
         t.rect(M4, xa, ya, xb, yb)
-        t.stack(ld, M4, pya.DBox(bd.left, ya, bd.right, yb))
-        t.stack(lc, M4, pya.DBox(bc.left, ya, bc.right, yb))
-    # vss: the DAC's vss stub runs straight up on Metal2 into the core's vss rail (Metal2
-    # along the core's bottom edge), under the channel's Metal4 tracks
-    (ld, bd) = moved(dpins["vss"], ox_d, oy_d)
-    (lc, bc) = moved(cpins["vss"], ox_c, oy_c)
-    assert ld == M2 and lc == M2 and bc.left <= bd.left and bd.right <= bc.right
-    t.rect(M2, bd.left, bd.bottom, bd.right, bc.top)
-    ports["vss"] = (M2, pya.DBox(bc.left, bc.bottom, bc.left + 2.0, bc.top))
+        stack(t, ld, M4, pya.DBox(bd.left, ya, bd.right, yb))
+        stack(t, lc, M4, pya.DBox(bc.left, ya, bc.right, yb))
+    # vss: the DAC's vss stub (its array's return) runs straight up on Metal2 into the core's
+    # vss rail (Metal2 along the core's bottom edge), under the channel's Metal4 tracks; the
+    # port is where it enters the rail, so that the block's vss meets the DAC's return and
+    # the core's rail at one place
+    (ld, bv) = moved(dpins["vss"], ox_d, oy_d)
+    (lc, br) = moved(cpins["vss"], ox_c, oy_c)
+    assert ld == M2 and lc == M2 and br.left <= bv.left and bv.right <= br.right
+    t.rect(M2, bv.left, bv.bottom, bv.right, br.top)
+    ports["vss"] = (M2, pya.DBox(bv.left, br.bottom, bv.right, br.top))
+    # the shield track shb: from a Metal2 riser into the core's vss rail, left of the core's
+    # busb stub, over the whole run where busb and ibias lie side by side, to a via stack on
+    # the DAC's vss stub: grounded at both ends
+    (_, bcb) = moved(cpins["busb"], ox_c, oy_c)
+    ya, yb = track_y["shb"]
+    xr = bcb.left - 1.2
+    t.rect(M4, xr, ya, bv.right, yb)
+    stack(t, M2, M4, pya.DBox(xr, ya, xr + 0.6, yb))
+    t.rect(M2, xr, ya, xr + 0.6, br.bottom + 1.0)
+    stack(t, M2, M4, pya.DBox(bv.left, ya, bv.right, yb))
     # code4, code5: from the core's bottom stubs to the left edge
     for n in to_left:
         (lc, bc) = moved(cpins[n], ox_c, oy_c)
         ya, yb = track_y[n]
         t.rect(lc, bc.left, ya, bc.right, bc.top)
         t.rect(M4, 0.0, ya, bc.right, yb)
-        t.stack(lc, M4, pya.DBox(bc.left, ya, bc.right, yb))
+        stack(t, lc, M4, pya.DBox(bc.left, ya, bc.right, yb))
         ports[n] = (M4, pya.DBox(0.0, ya, 1.0, yb))
     # code0..code3: the DAC's own left-edge stubs, carried to the block's left edge
     for k in range(4):
@@ -228,15 +201,34 @@ def draw(ly, lib, kit):
         (lc, bc) = moved(cpins[n], ox_c, oy_c)
         ports[n] = (lc, bc)
 
-    # substrate tie ring at vss around everything, joined on Metal2 to the core's vss rail
+    # substrate tie ring at vss around everything, tied to vss at nine places, four on the
+    # left side and five on the right: the ends of the core's vss rail (Metal2), the core's
+    # left and right vss straps (Metal2, two heights each), the ends of the DAC's logic vss
+    # rail (Metal1) and, on the right, the DAC's logic vss vertical at the bias capacitor's
+    # vss tab (Metal3)
     bb = top.dbbox()
     ring = pya.DBox(0.0, 0.0, bb.right + RING_GAP + RING_W, bb.top + RING_GAP + RING_W)
-    t.ptap_ring(ring)
-    (lc, bc) = moved(cpins["vss"], ox_c, oy_c)
-    t.rect(M2, 0.0, bc.bottom, bc.left + 1.0, bc.top)
-    t.stack(M1, M2, pya.DBox(0.0, bc.bottom, RING_W, bc.top))
+    ptap_ring(t, ring)
+    rl, rr = (ring.left, ring.left + RING_W), (ring.right - RING_W, ring.right)
+
+    def tie(lay, xa, xb, ya, yb, side):
+        """A strap on lay from xa to xb at ya..yb, and a stack down to the ring's side."""
+        t.rect(lay, xa, ya, xb, yb)
+        sx = rl if side < 0 else rr
+        stack(t, M1, lay, pya.DBox(sx[0], ya, sx[1], yb))
+    tie(M2, rl[0], br.left + 1.0, br.bottom, br.top, -1)
+    tie(M2, br.right - 1.0, rr[1], br.bottom, br.top, 1)
+    for yc in (30.0, 52.0):            # the core's left strap (x 0.5 .. 2.5, y 0 .. 61)
+        tie(M2, rl[0], ox_c + 2.5, oy_c + yc, oy_c + yc + 1.0, -1)
+    for yc in (10.0, 25.0):            # the core's right strap (x W_CELL - 2.2 .. - 0.3, y 0 .. 34)
+        tie(M2, ox_c + pi_core.W_CELL - 2.2, rr[1], oy_c + yc, oy_c + yc + 1.0, 1)
+    xa, xb, ya, yb = danchor["logic_vss_rail"]
+    tie(M1, rl[0], ox_d + xa + 0.5, oy_d + ya, oy_d + yb, -1)
+    tie(M1, ox_d + xb - 0.5, rr[1], oy_d + ya, oy_d + yb, 1)
+    xa, ya, xb, yb = danchor["cap_vss_m3"]
+    tie(pi_common.METAL[3], ox_d + xa, rr[1], oy_d + ya, oy_d + yb, 1)
     for n, (lay, box) in ports.items():
-        t.label(n, lay, box)
+        t.label(n, lay, box.left, box.bottom, box.right, box.top)
     return top
 
 

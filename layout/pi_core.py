@@ -26,7 +26,9 @@
 #                 row is mirror-symmetric about the centre line x = 34 (between +Q and -I,
 #                 the output pair's centre line). Collectors from left to right:
 #                 out_n out_p out_n out_p | out_p out_n out_p out_n, also mirror-symmetric.
-#                 Substrate-tie strips (p+ at vss) run above and below the row.
+#                 Substrate-tie strips (p+ at vss) run above and below the row, and an
+#                 n-well guard at vcc over the upper strip (y 49.15..49.93) and down
+#                 both ends of the row to y 37.5 (npn_guard).
 #   y 37.8..39.5  the eight emitter resistors, each under its own npn; each pair's two
 #                 resistors join in one tail bar.
 #   y 21.0..36.2  the four cascodes (sg13_hv_nmos, 10 gates of 10u/0.45u) in the same order
@@ -59,16 +61,21 @@
 # through Metal1..Metal5 stacks and TopVia1; each isolation box's n-well ring (and so its
 # buried layer) through a Metal1..Metal5 stack on the ring (on the row's outer side of each
 # cascode box, mirror images about the centre line), a Metal5 bus through the five stacks
-# at y 27.6..28.6 and two Metal5 straps from it up to the rail at x = 1 and x = 67. vdd and
-# vss enter at the bottom edge: vss on the Metal1/Metal2 rail over a p+ tie strip, tied to
-# the substrate also by p+ strips between the switch columns (x = 3, 18.5, 34, 49.5, 65),
-# above and below the npn row, and joined by a vss strap along the left edge (which also
-# grounds the clock shields) and one along the right edge (the cap's bottom plate).
+# at y 27.6..28.6 and two Metal5 straps from it up to the rail at x = 1 and x = 67; the
+# npn row's n-well guard through Metal5 jogs onto the same two straps. vdd and vss enter at
+# the bottom edge: vss on the Metal1/Metal2 rail over a p+ tie strip, tied to the substrate
+# also by p+ strips between the switch columns (x = 3, 18.5, 34, 49.5, 65), above and below
+# the npn row, and joined by a vss strap along the left edge (x 0.5..2.5, from the rail up
+# to the clock shields), its mirror image at x 65.5..67.5 (from the npn row's lower tie
+# strip up), so that every clock shield reaches vss at both ends, and a strap along the
+# right edge (the cap's bottom plate).
 #
 # Symmetry. About x = 34, from the cascode boxes to the output lines (y 21..53.7, x 2.5 to
 # 65.5) every drawn layer is the mirror image of itself but the Metal3 vg line (DC; it runs
 # on to the replica), each output line's own Via3 at the loads' drops, and the pin marks
-# that the kit's PCells put on their first strips (layers 1/2, 5/2, 8/2). The switch columns are
+# that the kit's PCells put on their first strips (layers 1/2, 5/2, 8/2); above y 39.9 the
+# two vss straps (x 0.5..2.5, 65.5..67.5) with the shields' stacks, and the n-well guard
+# with its Metal5 jogs, are mirror images of each other as well. The switch columns are
 # translated copies (bus-A switch left, bus-B switch right in each). The clock nets' taps and
 # pin stubs are mirror images with the nets exchanged (i_p <-> q_n, i_n <-> q_p); their
 # lines sit at heights mirrored about the middle shield (see the clock lines below).
@@ -85,18 +92,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pi_common  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
-# layers (layer, datatype)
-L_ACTIV, L_POLY, L_CONT, L_PSD = (1, 0), (5, 0), (6, 0), (14, 0)
-L_NWELL = (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-PIN_DT, TEXT_DT = 2, 25
-
-# via cut, space and the metal enclosure used on both metals (V1.a/V1.b, Vn.a/Vn.b; 0.05 all
-# round covers the endcap rules V1.c1 and Vn.c1); TopVia1: TV1.a, TV1.b, TV1.c, TV1.d
-VIA_RULE = {1: (0.19, 0.22, 0.05, 0.05), 2: (0.19, 0.22, 0.05, 0.05),
-            3: (0.19, 0.22, 0.05, 0.05), 4: (0.19, 0.22, 0.05, 0.05),
-            5: (0.42, 0.42, 0.10, 0.42)}
+# layers (layer, datatype) and the drawing helper: pi_common's (its header gives the rule
+# figures of the contact and via arrays, which every cut array here follows)
+from pi_common import (ACTIV as L_ACTIV, GATPOLY as L_POLY, PSD as L_PSD,  # noqa: E402
+                       NWELL as L_NWELL, METAL, PIN_DT, TEXT_DT, Drawer)
 
 # ------------------------------------------------------------------------------------------
 # floorplan constants (um)
@@ -155,94 +154,6 @@ PAIRS = [
 ]
 
 
-class Drawer:
-    """Shapes into one cell, with the few wiring helpers this block needs."""
-
-    def __init__(self, ly, cell, lib):
-        self.ly, self.cell, self.lib = ly, cell, lib
-        self.variants = {}
-
-    def li(self, ld):
-        return self.ly.layer(ld[0], ld[1])
-
-    def rect(self, ld, x1, y1, x2, y2):
-        self.cell.shapes(self.li(ld)).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def m(self, n, x1, y1, x2, y2):
-        self.rect(METAL[n], x1, y1, x2, y2)
-
-    def cuts(self, ld, x1, y1, x2, y2, size, space, space_big=None):
-        """An array of square cuts centred in the box, as many as fit. space_big: the
-        spacing of arrays of more than 3 x 3 cuts (V1.b1..V4.b1, 0.29 um)."""
-        nx = int((x2 - x1 + space + 1e-6) // (size + space))
-        ny = int((y2 - y1 + space + 1e-6) // (size + space))
-        if space_big and nx > 3 and ny > 3:
-            space = space_big
-            nx = int((x2 - x1 + space + 1e-6) // (size + space))
-            ny = int((y2 - y1 + space + 1e-6) // (size + space))
-        if nx < 1 or ny < 1:
-            raise ValueError("no cut fits in %s (%.3f %.3f %.3f %.3f)" % (ld, x1, y1, x2, y2))
-        sx = x1 + (x2 - x1 - (nx * size + (nx - 1) * space)) / 2
-        sy = y1 + (y2 - y1 - (ny * size + (ny - 1) * space)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x = round((sx + i * (size + space)) * 200) / 200   # on the 5 nm grid
-                y = round((sy + j * (size + space)) * 200) / 200
-                self.rect(ld, x, y, x + size, y + size)
-        return nx * ny
-
-    def via(self, n, x1, y1, x2, y2):
-        """Via n (between metal n and n+1) cuts filling the box, less the enclosure."""
-        size, space, enc_lo, enc_hi = VIA_RULE[n]
-        # TopVia1: the box is the Metal5 pad; the TopMetal1 over it is the caller's
-        enc = enc_lo if n == 5 else max(enc_lo, enc_hi)
-        return self.cuts(VIA[n], x1 + enc, y1 + enc, x2 - enc, y2 - enc, size, space,
-                         0.29 if n < 5 else None)
-
-    def stack(self, lo, hi, x1, y1, x2, y2):
-        """Metal lo..hi over the box, with vias between each pair of levels."""
-        for n in range(lo, hi + 1):
-            self.m(n, x1, y1, x2, y2)
-        for n in range(lo, hi):
-            self.via(n, x1, y1, x2, y2)
-
-    def contacts(self, x1, y1, x2, y2):
-        """Cont cuts (Cnt.a 0.16, Cnt.b 0.18) filling the box."""
-        return self.cuts(L_CONT, x1, y1, x2, y2, 0.16, 0.18)
-
-    def pcell(self, name, params, x, y, rot=0, mirror=False):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            decl = self.lib.layout().pcell_declaration(name)
-            self.variants[key] = self.ly.add_pcell_variant(self.lib, decl.id(), params)
-        ci = self.variants[key]
-        t = pya.DCplxTrans(1.0, rot, mirror, x, y)
-        self.cell.insert(pya.DCellInstArray(ci, t))
-        return Placed(self.ly, ci, t)
-
-
-class Placed:
-    """A placed device cell: its layers' shapes in the parent's coordinates."""
-
-    def __init__(self, ly, ci, t):
-        self.ly, self.ci, self.t = ly, ci, t
-
-    def boxes(self, ld):
-        li = self.ly.find_layer(ld[0], ld[1])
-        if li is None:
-            return []
-        r = pya.Region(self.ly.cell(self.ci).begin_shapes_rec(li)).merged()
-        out = [p.bbox().to_dtype(self.ly.dbu).transformed(self.t) for p in r.each()]
-        return sorted(out, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
-
-    def strips(self):
-        return self.boxes(METAL[1])
-
-    def gates(self):
-        return self.boxes(L_POLY)
-
-
 # ------------------------------------------------------------------------------------------
 # device-level pieces
 
@@ -297,12 +208,9 @@ def gate_bar(d, dev, y1, y2, m1_x1=None, m1_x2=None):
 
 
 def p_tap(d, x1, y1, x2, y2, m1=True):
-    """A p+ substrate or p-well tie: Activ, pSD (0.1 over it, pSD.c1), contacts, Metal1."""
-    d.rect(L_ACTIV, x1, y1, x2, y2)
-    d.rect(L_PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    d.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
-    if m1:
-        d.m(1, x1, y1, x2, y2)
+    """A p+ substrate or p-well tie (pi_common's), its pSD 0.1 um beyond the Activ (pSD.c1
+    asks 0.03)."""
+    d.p_tap(x1, y1, x2, y2, psd=0.1, m1=m1)
 
 
 def cascode(d, ox, oy, ng, box_side):
@@ -393,6 +301,12 @@ def draw(ly, lib, kit, labels=True):
     d.m(2, 0.5, 0.0, 2.5, 61.0)
     for y in (40.2, 48.4):
         d.via(1, 0.5, y - 0.3, 2.5, y + 0.8)
+    # right vss strap, the left one's mirror image about the centre line from the npn row's
+    # lower tie strip up: the clock shields reach vss at both ends
+    d.m(1, 2 * XMID - 2.5, 39.9, 2 * XMID - 0.5, 61.0)
+    d.m(2, 2 * XMID - 2.5, 39.9, 2 * XMID - 0.5, 61.0)
+    for y in (40.2, 48.4):
+        d.via(1, 2 * XMID - 2.5, y - 0.3, 2 * XMID - 0.5, y + 0.8)
 
     # ---- horizontal Metal2 lines under the switch row
     line_x = {"vdd": (4.0, 75.4), "nb": (4.0, 63.0)}
@@ -520,6 +434,8 @@ def draw(ly, lib, kit, labels=True):
         d.rect(L_PSD, X0 + 0.4, y - 0.1 if y > Y_N else 40.1,
                X0 + 4 * PITCH - 0.4, Y_N + 3.73 if y > Y_N else Y_N - 3.28)
 
+    npn_guard(d)
+
     # ---- output lines, the loads and the output stubs
     for (y1, y2) in (OUT_LO, OUT_HI):
         d.m(4, 6.5, y1, 2 * XMID - 6.5, y2)
@@ -564,7 +480,8 @@ def draw(ly, lib, kit, labels=True):
     for name, y in Y_CLK.items():
         if name.startswith("sh"):
             x1, x2 = 0.5, 2 * XMID - 0.5     # mirror-symmetric about the centre line
-            d.stack(2, 4, 0.6, y - CLK_W / 2, 2.4, y + CLK_W / 2)   # to the vss strap
+            d.stack(2, 4, 0.6, y - CLK_W / 2, 2.4, y + CLK_W / 2)   # to both vss straps
+            d.stack(2, 4, 2 * XMID - 2.4, y - CLK_W / 2, 2 * XMID - 0.6, y + CLK_W / 2)
         else:
             e = y_hi - y
             x1, x2 = base_lo - e / 2, base_hi + e / 2
@@ -590,6 +507,7 @@ def draw(ly, lib, kit, labels=True):
     pins["nb"] = (30, 0, pya.DBox(47.0, 0.0, 47.5, Y_LINE["nb"] + LINE_W / 2))
 
     replica(d)
+    decap(d)
     logic(d, pins)
 
     # ---- right vss strap (Metal2) up to the cap's bottom plate
@@ -607,6 +525,26 @@ def draw(ly, lib, kit, labels=True):
             top.shapes(ly.layer(lay, PIN_DT)).insert(pb)
             top.shapes(ly.layer(lay, TEXT_DT)).insert(pya.DText(name, pb.center().x, pb.center().y))
     return top, pins
+
+
+def npn_guard(d):
+    """An n-well guard at vcc round the npn row (its tie strips and emitter resistors
+    inside): a strip over the row's upper tie strip, NWell y 49.15..49.93 (NW.f 0.24 from
+    the tie's p+ Activ) holding an n+ tie (Activ, contacts, Metal1 y 49.39..49.69; NW.e
+    0.24), and an NWell side at each end, x 2.64..3.26 and 64.74..65.36 (NW.a 0.62; NW.f
+    0.24 from the tie strips' Activ), down to y 37.5, where their p-well gap to the
+    cascode boxes' buried layer is 2.2 um or more (NBL.d). Below the row the boxes' own
+    n-well rings at vcc stand between it and the switches. The tie reaches vcc at both ends
+    through a Metal1..Metal5 stack and a Metal5 jog onto the vcc straps at x = 1 and 67.
+    Mirror-symmetric about the centre line."""
+    x1, x2 = 2.64, 2 * XMID - 2.64
+    d.rect(L_NWELL, x1, 49.15, x2, 49.93)
+    for sx in (x1, x2 - 0.62):
+        d.rect(L_NWELL, sx, 37.5, sx + 0.62, 49.93)
+    d.n_tap(x1 + 0.24, 49.39, x2 - 0.24, 49.69)
+    for lo, hi, strap in ((x1 + 0.26, x1 + 1.06, 0.6), (x2 - 1.06, x2 - 0.26, 2 * XMID - 0.6)):
+        d.stack(1, 5, lo, 49.39, hi, 49.69)
+        d.m(5, min(lo, strap), 49.39, max(hi, strap), 49.69)
 
 
 def replica(d):
@@ -669,6 +607,17 @@ def replica(d):
     # vss: Metal5 tab to the right, stack down to the right vss strap
     d.m(5, cx + 20.5, 30.0, W_CELL - 0.3, 34.0)
     d.stack(2, 5, W_CELL - 2.2, 30.0, W_CELL - 0.3, 34.0)
+
+
+def decap(d):
+    """xcd: vcc-to-vss decoupling in the core's empty corner above the replica's capacitor,
+    cap_cmim 20 x 15 um (about 450 fF at the kit's 1.5 fF/um2), MIM y 47.3..62.3 at x 77.
+    Its top plate (the PCell's TopMetal1, 0.06 um beyond the MIM) runs into the TopMetal1 vcc
+    rail (from Y_RAIL_TOP = 61.7) and stands 1.79 um above the replica capacitor's TopMetal1
+    (TM1.b 1.64); its bottom plate (Metal5) is joined to the replica capacitor's bottom plate,
+    which is vss, by a Metal5 bridge y 46.0..47.5."""
+    d.pcell("cmim", {"w": "20u", "l": "15u"}, 77.0, 47.3)
+    d.m(5, 76.4, 46.0, 97.6, 47.5)
 
 
 def logic(d, pins):

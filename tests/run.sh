@@ -23,6 +23,8 @@ suites=(
   "hbt_off|bash tests/hbt_off/test_hbt_off.sh"
   "phase_interp summary|/usr/bin/python3 benches/phase_interp/test_pi_summary.py > /dev/null 2>&1 && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
   "layout merge_parallel|/usr/bin/python3 tests/layout/test_merge_parallel.py"
+  "layout isolation wells|/usr/bin/python3 tests/layout/test_iso_wells.py $build/gds/phase_interp.gds"
+  "netlist tied to its GDS|/usr/bin/python3 benches/common/test_netlist_gds.py $build"
   "phase_interp bench pi|/usr/bin/python3 benches/phase_interp/test_pi_bench.py > /dev/null 2>&1 && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
   "modes and margin scan|/usr/bin/python3 tests/modes/test_modes.py"
   "flow figures|/usr/bin/python3 tests/flow/test_flow_figures.py"

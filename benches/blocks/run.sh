@@ -1030,6 +1030,8 @@ blocks_main() {
   if [ "${1:-}" = --jobs ]; then jobs=${2:-}; shift 2 || true; fi
   [ $# -eq 0 ] || blocks_die "unknown argument '$1' (the bench takes --jobs N alone)"
   [[ "$jobs" =~ ^[1-4]$ ]] || blocks_die "--jobs must be 1 to 4"
+  # the extracted interpolator must come from the GDS that signoff's checks read (its hash card)
+  python3 "$blocks_root/benches/common/netlist_gds.py" "$SIGNOFF_NETLIST" "$blocks_root/build/gds/phase_interp.gds" || blocks_die "the netlist's phase_interp is not the extraction of build/gds/phase_interp.gds"
   mkdir -p "$work"
   work=$(cd "$work" && pwd)
   bash "$blocks_root/benches/common/kit.sh" spiceinit "$work"

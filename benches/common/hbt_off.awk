@@ -7,7 +7,7 @@
 #
 # DEVICES is ngspice's flattened device list of the deck (`listing e`, as the lane bench's
 # stress check makes it); NODESET the .nodeset file(s) that the deck includes (lines
-# ".nodeset v(NODE)=VALUE ...", as benches/lane/settled.awk writes them); C the circuit's
+# ".nodeset v(NODE)=VALUE ...", as benches/lane/settled.awk and obrix-meas lastpoint write them); C the circuit's
 # temperature in degrees C, or H a kit header holding one ".temp C" line. Output: one alter
 # line an HBT, in the listing's order; on stderr a summary "hbt_off: N of M HBTs off (...)".
 # With -v table=1 it prints instead "NAME VBE TVCRIT on|off" a device (rule mode), for tests

@@ -82,7 +82,7 @@ awk -v a="$p_sup" -v b="$p_lane" 'BEGIN { d = (a - b) / b; if (d < 0) d = -d; ex
   echo "power_blocks: the supplies' total $p_sup mW is not the lane bench's lane_power_mw $p_lane mW (0.1 %)" >&2; exit 1; }
 {
   echo "lane_power_mw = $p_lane"
-  for k in prbs_errors prbs_bits lane_retries settle_power_change_pct device_overstress; do echo "$k = $(fig $k)"; done
+  for k in prbs_errors prbs_bits settle_power_change_pct device_overstress device_overstress_powerdown device_overstress_startup device_overstress_run; do echo "$k = $(fig $k)"; done
   echo "code_data = $code"
   echo "window_from_s = $e_from"
   echo "window_to_s = $e_to"

@@ -16,8 +16,12 @@
 #                      deserialiser bench's share, which this script runs too at typ
 #   edge_errors, edge_bits   the eight edge streams compared where the two sent bits around
 #                      an edge are equal (the edge sample is determined there)
-#   device_overstress  devices over a kit limit at any time of the clocked run, its
-#                      operating point included (obrix-meas stress names each limit's source)
+#   device_overstress  devices over a device limit in any state (obrix-meas stress names each
+#                      limit's source), each counted once; and by state (below, "Device stress"):
+#                      device_overstress_powerdown (the power-down operating point),
+#                      device_overstress_startup (en rising, the settling, the dividers' reset
+#                      falling) and device_overstress_run (the compared window); every device
+#                      over is listed with its figure in stress_worst.txt
 #   margin_error_pct   100 |model - lane| / lane of the data samplers' sampling margin (below;
 #                      obrix-meas margin-error). A lane margin at or below 0 (a wrong
 #                      decision) has no share to take: the bench then prints no
@@ -133,6 +137,9 @@ done
 [ "$ARG_BOOST" = 7 ] || [ -n "$ARG_CODE_DATA" ] || { echo "lane: --boost goes with --code-data" >&2; exit 2; }
 meas=$root/build/bin/obrix-meas
 [ -x "$meas" ] || { echo "lane: $meas is not built (make tools)" >&2; exit 2; }
+# the extracted interpolator must come from the GDS that signoff's checks read (its hash card,
+# benches/common/netlist_gds.py)
+python3 "$root/benches/common/netlist_gds.py" "$SIGNOFF_NETLIST" "$root/build/gds/phase_interp.gds" || exit 1
 
 # ---- Codes: the one place where the bench chooses them (see the header) ----
 # The lane runs with the codes that the logic finds on the model ("Training" below): the
@@ -393,9 +400,11 @@ EOF
   for n in wde wdo wee weo; do echo "cld_$n $n 0 66f"; done
 }
 
-# settle TARGET: the run "settle" for the run TARGET (cal or run), with its codes: every node
-# kept, but only over its last 50 ps (tstart); its last point becomes the .nodeset of
-# TARGET's deck (settled_TARGET.spice), and its vcc current the check of TARGET's start.
+# settle TARGET: the run "settle" for the run TARGET (cal or run), with its codes: every vector
+# kept over the whole run, from its operating point (the power-down state) on, and written in
+# binary to settle_TARGET.raw; its last point becomes the .nodeset of TARGET's deck
+# (settled_TARGET.spice, obrix-meas lastpoint), its vcc current the check of TARGET's start,
+# and the whole file the stress check of the power-down state and of the start-up (below).
 settle() {
   local target=$1
   # Newton's start (benches/common/hbt_off.awk, its header and docs/notes/hbt-off-rule.md).
@@ -411,20 +420,19 @@ settle() {
 
 .control
 $(cat "settle_$target.hbt_off")
-set filetype=ascii
-option numdgt=10
-tran $TMAX_SETTLE $T_SET $(awk -v t="$T_SET" 'BEGIN { print t - 50e-12 }') $TMAX_SETTLE
-write settled_$target.raw
+set filetype=binary
+tran $TMAX_SETTLE $T_SET 0 $TMAX_SETTLE
+write settle_$target.raw
 .endc
 .end
 EOF
   } > "settle_$target.cir"
   spice "settle_$target.cir" "settle_$target.log"
-  # (benches/lane/settled.awk; tests: benches/lane/test_settled.sh)
-  awk -v want=nodeset -v min=100 -f "$root/benches/lane/settled.awk" "settled_$target.raw" > "settled_$target.spice" \
+  # (obrix-meas lastpoint, tools/meas/settled.hpp; tests: tests/meas/test_settled.cpp)
+  "$meas" lastpoint --raw "settle_$target.raw" --nodeset "settled_$target.spice" --min 100 > "settled_$target.txt" \
     || { echo "lane: no settled state from the settle run; see $dir/settle_$target.log" >&2; waitall; exit 1; }
-  ivcc_settled=$(awk -v want='i(vcc)' -f "$root/benches/lane/settled.awk" "settled_$target.raw") \
-    || { echo "lane: no vcc current in settled_$target.raw" >&2; waitall; exit 1; }
+  ivcc_settled=$("$meas" lastpoint --raw "settle_$target.raw" --value 'i(vcc)' | awk '$1 == "value" { print $3 }') \
+    && [ -n "$ivcc_settled" ] || { echo "lane: no vcc current in settle_$target.raw" >&2; waitall; exit 1; }
   # TARGET's operating point starts from this .nodeset: the HBTs whose settled Vbe is below
   # their tVcrit start off (the rule, mode rule), in a .control section of its own at the end
   # of settled_TARGET.spice, which TARGET's deck includes before its own .control section
@@ -583,9 +591,17 @@ EOF
 settle run
 # Device stress (obrix-meas stress, tools/meas/stress.cpp, whose code names each limit and
 # its source): ngspice's flattened netlist from a parse of the deck alone (no analysis, so
-# ngspice ends non-zero with "incomplete or empty netlist"; the listing is checked), then a
-# .save of every device terminal node, whose waveforms the run writes to stress.raw for the
-# check over its whole span, operating point included (the run "settle" is not checked).
+# ngspice ends non-zero with "incomplete or empty netlist"; the listing is checked; the settle
+# deck has the same elements, so the same devices and nodes), then a .save of every device
+# terminal node, whose waveforms the run "run" writes to stress.raw. Three states are checked
+# (below, after the run), each device over a limit listed with its figure:
+#   power-down  the settle run's operating point (its first point, t = 0): en low, no current
+#               in any ibias port, rst high, clocks still
+#   start-up    the whole settle run (en rising at T_EN, the lane settling with the clocks
+#               still) and the run "run" up to SETTLE (the clocks starting, the dividers'
+#               reset falling at T_RST and the demultiplexers' currents coming up)
+#   run         the run "run" from SETTLE to its end, the compared window
+# device_overstress counts the devices over a limit in any of them, each once.
 { sed '/^\.control/,$d' lane.cir; printf '.control\nlisting e > devices.txt\n.endc\n.end\n'; } > devices.cir
 ngspice -b devices.cir > devices.log 2>&1 || true
 grep -qE '^ *[0-9]+ : [nq]\.' devices.txt 2>/dev/null \
@@ -605,15 +621,28 @@ awk -v a="$ivcc_settled" -v b="$ivcc_run0" 'BEGIN { d = (a - b) / a; if (d < 0) 
 # stress check's .save list) within SETTLED_MAX_MV of the settled state's last point: a latch
 # that had flipped (a CML latch swings 0.2 V and more, a CMOS one the supply) or a line left
 # elsewhere would pass a match of the vcc current alone (obrix-meas settled)
-settled_dv=$("$meas" settled --settled settled_run.raw --run stress.raw --max-mv "$SETTLED_MAX_MV" --min-nodes 1000 \
+settled_dv=$("$meas" settled --settled settle_run.raw --run stress.raw --max-mv "$SETTLED_MAX_MV" --min-nodes 1000 \
   2> settled_check.txt | awk '$1 == "settled_max_dv_mv" { print $3 }') || true
 [ -n "$settled_dv" ] || { echo "lane: the run did not start from the settled lane (node voltages):" >&2
   cat settled_check.txt >&2; waitall; exit 1; }
 
-# (every device over a limit is listed in stress_worst.txt, then the ten nearest to a limit)
-"$meas" stress --devices devices.txt --raw stress.raw --top 10 > stress.txt 2> stress_worst.txt \
-  || { echo "lane: the device-stress check failed; see $dir/stress_worst.txt" >&2; waitall; exit 1; }
-rm -f stress.raw
+# stress_check NAME RAW FROM TO: one state's check (every device over a limit listed in
+# stress_NAME_worst.txt with its figure, then the ten nearest to a limit; their names in
+# over_NAME.txt)
+stress_check() {
+  "$meas" stress --devices devices.txt --raw "$2" --from "$3" --to "$4" --top 10 --over-list "over_$1.txt" \
+    > "stress_$1.txt" 2> "stress_$1_worst.txt" \
+    || { echo "lane: the device-stress check ($1) failed; see $dir/stress_$1_worst.txt" >&2; waitall; exit 1; }
+}
+stress_check powerdown settle_run.raw 0 0
+stress_check startup_settle settle_run.raw 0 "$T_SET"
+stress_check startup_release stress.raw 0 "$SETTLE"
+stress_check run stress.raw "$SETTLE" "$TSTOP"
+rm -f stress.raw settle_run.raw settle_cal.raw
+sort -u over_startup_settle.txt over_startup_release.txt > over_startup.txt
+sort -u over_powerdown.txt over_startup.txt over_run.txt > over_any.txt
+cat stress_powerdown_worst.txt stress_startup_settle_worst.txt stress_startup_release_worst.txt \
+  stress_run_worst.txt > stress_worst.txt
 
 th=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # The data streams, and the edge streams where the two sent bits around an edge are equal
@@ -670,7 +699,10 @@ errors=$(fig bit_errors bits.txt); bits=$(fig bits bits.txt)
 e_lane=$(fig energy_pj_per_bit energy.txt); p_lane=$(fig power_mw energy.txt)
 p_first=$(fig power_mw energy_first.txt); p_last=$(fig power_mw energy_last.txt)
 edge_errors=$(fig edge_errors bits.txt); edge_bits=$(fig edge_bits bits.txt)
-overstress=$(fig device_overstress stress.txt)
+overstress=$(wc -l < over_any.txt)
+over_pd=$(fig device_overstress stress_powerdown.txt)
+over_su=$(wc -l < over_startup.txt)
+over_run=$(fig device_overstress stress_run.txt)
 height=$(fig eye_height_mv eye.txt); width=$(fig eye_width_ui eye.txt)
 latency=$(fig eye_latency_ui eye.txt); phase=$(fig eye_phase_ui eye.txt)
 cpu=$(awk -v n=$((2 + ncal)) '{ s += $1 + $2 } END { if (NR != n) exit 1; print s }' cpu.txt) || { echo "lane: cpu.txt lacks a run" >&2; exit 1; }
@@ -684,6 +716,9 @@ echo "eye_width_ui = $width"
 echo "edge_errors = $edge_errors"
 echo "edge_bits = $edge_bits"
 echo "device_overstress = $overstress"
+echo "device_overstress_powerdown = $over_pd"
+echo "device_overstress_startup = $over_su"
+echo "device_overstress_run = $over_run"
 echo "settled_max_dv_mv = $settled_dv"
 if [ -n "$train" ]; then
   m_lane=$(fig margin_mv margin.txt)

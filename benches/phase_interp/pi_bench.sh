@@ -198,6 +198,8 @@ pi_main() {
   "$root/benches/common/kit.sh" spiceinit "$work" || die "no .spiceinit in $work"
   : > "$work/pi.time"
   python3 "$here/pi_load.py" "$root/cells/phase_interp.spice" "$SIGNOFF_NETLIST" "$work/pi_load.spice" || exit 1
+  # the extracted interpolator must come from the GDS that signoff's checks read (its hash card)
+  python3 "$root/benches/common/netlist_gds.py" "$SIGNOFF_NETLIST" "$root/build/gds/phase_interp.gds" || exit 1
   pi_cin_deck "$work/pi_cin.cir" || exit 1
   pi_ng pi_cin || exit 1
   csp=$(pi_cap "$work/pi_cin.log" csamp_p) || exit 1

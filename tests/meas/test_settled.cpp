@@ -90,3 +90,50 @@ TEST(cli_settled_errors_exit_2) {
     };
     meas_test::expect_exit_2(bad, __FILE__, __LINE__);
 }
+
+TEST(cli_lastpoint_writes_the_last_points_nodeset) {
+    // settled_file(): first point a 1.003, b 1.9, c 0.5; last point a 1.0, b 2.0, c 0.5; the
+    // internal node and ground are left out, and so is the current
+    const std::string ns = meas_test::tmp_path("ns.spice");
+    meas_test::Run r = meas_test::run_cli({"lastpoint", "--raw", settled_file(), "--nodeset", ns, "--min", "3"});
+    CHECK_EQ(r.code, 0);
+    CHECK_EQ(r.fig("lastpoint_nodes"), 3.0);
+    CHECK_NEAR(r.fig("lastpoint_time_s"), 1e-12, 1e-24);
+    CHECK_EQ(meas_test::read_text(ns),
+             std::string(".nodeset v(a)=1.0000000000e+00 v(b)=2.0000000000e+00 v(c)=5.0000000000e-01\n"));
+    // nine nodes: eight a line
+    std::vector<std::string> nine;
+    for (int i = 0; i < 9; ++i) nine.push_back("n" + std::to_string(i));
+    const std::string big = raw("nine.raw", nine, {{0, 0, 0, 0, 0, 0, 0, 0, 0}, {1, 2, 3, 4, 5, 6, 7, 8, 9}});
+    r = meas_test::run_cli({"lastpoint", "--raw", big, "--nodeset", ns, "--min", "9"});
+    CHECK_EQ(r.code, 0);
+    const std::string text = meas_test::read_text(ns);
+    CHECK(text.find(".nodeset v(n0)=1.0000000000e+00") == 0);
+    CHECK(text.find("\n.nodeset v(n8)=9.0000000000e+00\n") != std::string::npos);
+    // the last value of a current
+    r = meas_test::run_cli({"lastpoint", "--raw", settled_file(), "--value", "i(vdd)"});
+    CHECK_EQ(r.code, 0);
+    CHECK_NEAR(r.fig("value"), -1e-3, 1e-15);
+    r = meas_test::run_cli({"lastpoint", "--raw", settled_file(), "--value", "v(b)"});
+    CHECK_NEAR(r.fig("value"), 2.0, 1e-12);
+}
+
+TEST(cli_lastpoint_errors_exit_2) {
+    const std::string s = settled_file(), ns = meas_test::tmp_path("ns2.spice");
+    const std::string garbled = meas_test::tmp_path("garbled2.raw");
+    meas_test::write_text(garbled, "Title: x\nPlotname: p\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+                                   "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t1\n 1\t1e-9\n");
+    const std::vector<std::vector<std::string>> bad = {
+        {"lastpoint"},
+        {"lastpoint", "--raw", s},
+        {"lastpoint", "--raw", s, "--nodeset", ns, "--value", "v(a)"},
+        {"lastpoint", "--raw", s, "--nodeset", ns},  // 3 nodes, fewer than 100
+        {"lastpoint", "--raw", s, "--nodeset", ns, "--min", "0"},
+        {"lastpoint", "--raw", s, "--value", "v(nothing)"},
+        {"lastpoint", "--raw", s, "--value", "v(a)", "--min", "1"},
+        {"lastpoint", "--raw", meas_test::tmp_path("missing.raw"), "--value", "v(a)"},
+        {"lastpoint", "--raw", garbled, "--value", "v(a)"},
+        {"lastpoint", "--raw", s, "--nodeset", meas_test::tmp_path("no/dir/ns.spice"), "--min", "1"},
+    };
+    meas_test::expect_exit_2(bad, __FILE__, __LINE__);
+}

@@ -436,3 +436,64 @@ TEST(cli_stress_lists_every_device_over_a_limit) {
     CHECK_EQ(r.code, 0);
     CHECK(r.err.find("n.x1.xmp.nsg13_lv_pmos") != std::string::npos);
 }
+
+TEST(stress_window_takes_only_its_points) {
+    // One NMOS over at 1 ns only (raw_with: 0.1 V at 0 and 2 ns): a window that holds 1 ns
+    // finds it, one on either side does not; the points counted are the window's.
+    const auto devs = parse_device_listing(std::string(kOthers) + kLvN, "test");
+    for (int binary = 0; binary < 2; ++binary) {
+        const std::string raw = raw_with({"nd", "ng", "ns", "nb"}, {1.7, 0.5, 0, 0}, binary == 1);
+        StressResult r = check_stress(devs, raw, "", StressWindow{0.5e-9, 1.5e-9});
+        CHECK_EQ(r.over, std::size_t(1));
+        CHECK_EQ(r.points, std::size_t(1));
+        CHECK_NEAR(r.worst[0].time, 1e-9, 1e-21);
+        r = check_stress(devs, raw, "", StressWindow{1.5e-9, 3e-9});
+        CHECK_EQ(r.over, std::size_t(0));
+        CHECK_EQ(r.points, std::size_t(1));
+        r = check_stress(devs, raw, "", StressWindow{-1.0, 0.0});  // the first point alone
+        CHECK_EQ(r.over, std::size_t(0));
+        CHECK_EQ(r.points, std::size_t(1));
+        CHECK_NEAR(r.worst[0].time, 0.0, 1e-21);
+        r = check_stress(devs, raw, "", StressWindow{1e-9, 1e-9});  // bounds belong to the window
+        CHECK_EQ(r.over, std::size_t(1));
+        CHECK_THROWS(check_stress(devs, raw, "", StressWindow{1.1e-9, 1.9e-9}), "no point in the window");
+        CHECK_THROWS(check_stress(devs, raw, "", StressWindow{2e-9, 1e-9}), "start is after its end");
+    }
+    // An op plot's point is at t = 0: a window from 0 takes it, one from 1 ps does not.
+    Plot op;
+    op.name = "Operating Point";
+    op.with_time = false;
+    op.nodes = {"nd", "ng", "ns", "nb"};
+    op.rows = {{2.0, 1.0, 0, 0}};
+    const std::string path = meas_test::tmp_path("opw.raw");
+    write_raw(path, {op}, true);
+    CHECK_EQ(check_stress(devs, path, "", StressWindow{0.0, 1e-9}).over, std::size_t(1));
+    CHECK_THROWS(check_stress(devs, path, "", StressWindow{1e-12, 1e-9}), "no point in the window");
+}
+
+TEST(cli_stress_window_and_over_list) {
+    const std::string dev = meas_test::tmp_path("dev3w.txt");
+    meas_test::write_text(dev, std::string(kOthers) + kLvN + kHvN + kLvP);
+    const std::string raw = raw_with({"nd", "ng", "ns", "nb", "hd", "hg", "hs", "hb", "pd", "pg", "ps", "pb"},
+                                     {1.55, 0.5, 0, 0, 1.7, 0, 0, 0, 0.1, 0.1, 0.1, 0.1});
+    const std::string list = meas_test::tmp_path("over.txt");
+    meas_test::Run r = meas_test::run_cli({"stress", "--devices", dev, "--raw", raw, "--over-list", list,
+                                           "--from", "0.5n", "--to", "1.5n"});
+    CHECK_EQ(r.code, 0);
+    CHECK_EQ(r.fig("device_overstress"), 2.0);
+    CHECK_EQ(r.fig("stress_points"), 1.0);
+    // worst first: the hv NMOS's vdb 1.7 V is 100 mV over, the lv NMOS's vds 1.55 V 50 mV
+    CHECK_EQ(meas_test::read_text(list), std::string("n.x1.xmh.nsg13_hv_nmos\nn.x1.xmn.nsg13_lv_nmos\n"));
+    r = meas_test::run_cli({"stress", "--devices", dev, "--raw", raw, "--over-list", list, "--to", "0.5n"});
+    CHECK_EQ(r.code, 0);
+    CHECK_EQ(r.fig("device_overstress"), 0.0);
+    CHECK_EQ(meas_test::read_text(list), std::string(""));
+    const std::vector<std::vector<std::string>> bad = {
+        {"stress", "--devices", dev, "--raw", raw, "--from", "x"},
+        {"stress", "--devices", dev, "--raw", raw, "--from", "2n", "--to", "1n"},
+        {"stress", "--devices", dev, "--raw", raw, "--from", "1.1n", "--to", "1.9n"},
+        {"stress", "--devices", dev, "--raw", raw, "--over-list", meas_test::tmp_path("no/such/dir/x.txt")},
+        {"stress", "--devices", dev, "--save-list", meas_test::tmp_path("s2.txt"), "--to", "1n"},
+    };
+    meas_test::expect_exit_2(bad, __FILE__, __LINE__);
+}

@@ -44,8 +44,9 @@ const char* const usage_text =
     "  margin-error --model-mv MV --lane-mv MV\n"
     "  clockphase --wave FILE --clock NAME --ui T --t0 T --from T --to T --params FILE\n"
     "         --code N [--threshold V]\n"
-    "  stress --devices LISTING (--raw FILE [--prefix P] [--top N] | --save-list FILE)\n"
+    "  stress --devices LISTING (--raw FILE [--prefix P] [--top N] [--from T] [--to T] [--over-list FILE] | --save-list FILE)\n"
     "  settled --settled FILE --run FILE --max-mv X [--min-nodes N]\n"
+    "  lastpoint --raw FILE (--nodeset OUT [--min N] | --value VEC)\n"
     "Numbers may carry a SPICE scale suffix (62.5p, 1n, 16g). Exit: 0 ok, 2 error, 3 position clash.\n"
     "Definitions: tools/meas/README.md.\n";
 
@@ -511,6 +512,7 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         else if (cmd == "clockphase") rc = cmd_clockphase(args, buf);
         else if (cmd == "stress") rc = cmd_stress(args, buf, err);
         else if (cmd == "settled") rc = cmd_settled(args, buf, err);
+        else if (cmd == "lastpoint") rc = cmd_lastpoint(args, buf, err);
         else {
             err << "obrix-meas: unknown subcommand '" << cmd << "'\n" << usage_text;
             return 2;

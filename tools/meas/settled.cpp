@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <fstream>
 #include <map>
 #include <set>
 
@@ -72,6 +74,61 @@ int cmd_settled(const std::vector<std::string>& args, std::ostream& out, std::os
     out << "settled_max_dv_mv = " << format_number(worst_mv) << '\n';
     err << "obrix-meas settled: " << r.nodes << " nodes; the largest change " << w.node << ": "
         << format_number(w.settled) << " V settled, " << format_number(w.run) << " V at the run's start\n";
+    return 0;
+}
+
+int cmd_lastpoint(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    (void)err;
+    const char* usage = "lastpoint --raw FILE (--nodeset OUT [--min N] | --value VEC)";
+    std::map<std::string, std::string> o;
+    const std::set<std::string> allowed = {"raw", "nodeset", "min", "value"};
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& a = args[i];
+        if (a.size() < 3 || a.compare(0, 2, "--") != 0)
+            throw Error("lastpoint: unexpected argument '" + a + "'\nusage: " + usage);
+        const std::string key = a.substr(2);
+        if (!allowed.count(key)) throw Error("lastpoint: unknown option '" + a + "'\nusage: " + usage);
+        if (i + 1 >= args.size()) throw Error("lastpoint: option '" + a + "' needs a value");
+        if (o.count(key)) throw Error("lastpoint: option '" + a + "' given twice");
+        o[key] = args[++i];
+    }
+    if (!o.count("raw")) throw Error(std::string("lastpoint: missing --raw\nusage: ") + usage);
+    if (o.count("nodeset") == o.count("value"))
+        throw Error(std::string("lastpoint: give one of --nodeset and --value\nusage: ") + usage);
+    if (o.count("value")) {
+        if (o.count("min")) throw Error("lastpoint: --min goes with --nodeset");
+        const std::map<std::string, double> all = raw_last_values(o["raw"]);
+        const auto it = all.find(to_lower(o["value"]));
+        if (it == all.end()) throw Error("lastpoint: " + o["raw"] + ": no vector " + o["value"]);
+        char buf[64];
+        std::snprintf(buf, sizeof buf, "%.10e", it->second);
+        out << "value = " << buf << '\n';
+        return 0;
+    }
+    long long min_nodes = 100;
+    if (o.count("min")) {
+        min_nodes = parse_integer(o["min"], "lastpoint --min");
+        if (min_nodes < 1) throw Error("lastpoint: --min must be 1 or more");
+    }
+    const std::map<std::string, double> v = raw_point_voltages(o["raw"], true);
+    if (v.size() < static_cast<std::size_t>(min_nodes))
+        throw Error("lastpoint: " + o["raw"] + ": " + std::to_string(v.size()) + " nodes, fewer than " +
+                    std::to_string(min_nodes));
+    const std::map<std::string, double> all = raw_last_values(o["raw"]);
+    const auto t = all.find("time");
+    std::ofstream f(o["nodeset"]);
+    if (!f) throw Error("lastpoint: cannot write " + o["nodeset"]);
+    std::size_t c = 0;
+    char buf[64];
+    for (const auto& [node, x] : v) {
+        std::snprintf(buf, sizeof buf, "%.10e", x);
+        f << (c % 8 ? " " : (c ? "\n.nodeset " : ".nodeset ")) << "v(" << node << ")=" << buf;
+        ++c;
+    }
+    f << '\n';
+    if (!f) throw Error("lastpoint: cannot write " + o["nodeset"]);
+    out << "lastpoint_nodes = " << c << '\n';
+    if (t != all.end()) out << "lastpoint_time_s = " << format_number(t->second) << '\n';
     return 0;
 }
 

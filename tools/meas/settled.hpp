@@ -38,4 +38,17 @@ SettledResult compare_settled(const std::string& settled_raw, const std::string&
 
 int cmd_settled(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
+// obrix-meas lastpoint: the settled state itself, from the last point of a rawfile (binary or
+// ascii; the settle run of the lane bench writes every vector of its whole span, in binary,
+// which its stress check also reads):
+//
+//   lastpoint --raw FILE --nodeset OUT [--min N]   writes .nodeset lines, eight a line, of every
+//       node voltage of the last point (device-internal nodes, with '#', branch currents and
+//       ground left out) to OUT and prints lastpoint_nodes = N and lastpoint_time_s = T; fails
+//       with fewer than N nodes (default 100)
+//   lastpoint --raw FILE --value VEC               prints "value = X", VEC's last value
+//
+// Exits 2 on a missing or garbled file, an unknown vector or a bad option.
+int cmd_lastpoint(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+
 }  // namespace obrix::meas

@@ -279,7 +279,8 @@ std::vector<StressDevice> read_device_listing(const std::string& path) {
 }
 
 StressResult check_stress(const std::vector<StressDevice>& all, const std::string& raw_path,
-                          const std::string& prefix) {
+                          const std::string& prefix, const StressWindow& window) {
+    if (!(window.from <= window.to)) throw Error("stress: the window's start is after its end");
     std::vector<const StressDevice*> devs;
     for (const StressDevice& d : all) {
         const std::string bare = d.name.size() > 2 ? d.name.substr(2) : d.name;
@@ -340,6 +341,8 @@ StressResult check_stress(const std::vector<StressDevice>& all, const std::strin
                                 "': time does not increase at point " + std::to_string(k));
                 last_t = t;
             }
+            if (t < window.from || t > window.to) continue;
+            ++r.points;
             for (std::size_t i = 0; i < devs.size(); ++i) {
                 const auto& lims = stress_limits(devs[i]->kind);
                 const auto& c = col[i];
@@ -362,7 +365,6 @@ StressResult check_stress(const std::vector<StressDevice>& all, const std::strin
                 }
             }
         }
-        r.points += h.npoints;
         // a binary plot ends right after its data; an ascii one at a line end
         if (!h.binary) {
             std::string rest;
@@ -370,6 +372,9 @@ StressResult check_stress(const std::vector<StressDevice>& all, const std::strin
         }
     }
     if (r.plots == 0) throw Error("stress: " + raw_path + ": empty rawfile (no plot)");
+    if (r.points == 0)
+        throw Error("stress: " + raw_path + ": no point in the window from " + format_number(window.from) +
+                    " to " + format_number(window.to) + " s");
     for (std::size_t i = 0; i < devs.size(); ++i) {
         const auto& lims = stress_limits(devs[i]->kind);
         std::size_t wq = 0;
@@ -415,6 +420,19 @@ std::map<std::string, double> raw_point_voltages(const std::string& raw_path, bo
     return out;
 }
 
+std::map<std::string, double> raw_last_values(const std::string& raw_path) {
+    std::ifstream in(raw_path, std::ios::binary);
+    if (!in) throw Error("lastpoint: cannot read " + raw_path);
+    RawHeader h;
+    if (!read_header(in, h, raw_path)) throw Error("lastpoint: " + raw_path + ": empty rawfile (no plot)");
+    PointReader reader(in, h, raw_path);
+    std::vector<double> values;
+    for (std::size_t k = 0; k < h.npoints; ++k) values = reader.next(k);
+    std::map<std::string, double> out;
+    for (std::size_t i = 0; i < h.nvars; ++i) out[h.names[i]] = values[i];
+    return out;
+}
+
 std::size_t stress_save_lines(const std::vector<StressDevice>& devices, std::string& text) {
     std::set<std::string> nodes;
     for (const StressDevice& d : devices)
@@ -434,10 +452,10 @@ std::size_t stress_save_lines(const std::vector<StressDevice>& devices, std::str
 
 int cmd_stress(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     const char* usage =
-        "stress --devices LISTING --raw RAWFILE [--prefix P] [--top N]\n"
+        "stress --devices LISTING --raw RAWFILE [--prefix P] [--top N] [--from T] [--to T] [--over-list FILE]\n"
         "stress --devices LISTING --save-list FILE";
     std::map<std::string, std::string> o;
-    const std::set<std::string> allowed = {"devices", "raw", "prefix", "top", "save-list"};
+    const std::set<std::string> allowed = {"devices", "raw", "prefix", "top", "save-list", "from", "to", "over-list"};
     for (std::size_t i = 1; i < args.size(); ++i) {
         const std::string& a = args[i];
         if (a.size() < 3 || a.compare(0, 2, "--") != 0)
@@ -451,8 +469,8 @@ int cmd_stress(const std::vector<std::string>& args, std::ostream& out, std::ost
     if (!o.count("devices")) throw Error("stress: missing --devices\nusage: " + std::string(usage));
     const std::vector<StressDevice> devices = read_device_listing(o["devices"]);
     if (o.count("save-list")) {
-        if (o.count("raw") || o.count("prefix") || o.count("top"))
-            throw Error("stress: --save-list takes no --raw, --prefix or --top");
+        for (const char* k : {"raw", "prefix", "top", "from", "to", "over-list"})
+            if (o.count(k)) throw Error("stress: --save-list takes no --raw, --prefix, --top, --from, --to or --over-list");
         std::string text;
         const std::size_t n = stress_save_lines(devices, text);
         std::ofstream f(o["save-list"]);
@@ -469,7 +487,16 @@ int cmd_stress(const std::vector<std::string>& args, std::ostream& out, std::ost
         top = parse_integer(o["top"], "stress --top");
         if (top < 0 || top > 100000) throw Error("stress: --top must be in 0..100000");
     }
-    const StressResult r = check_stress(devices, o["raw"], o.count("prefix") ? o["prefix"] : "");
+    StressWindow window;
+    if (o.count("from")) window.from = parse_number(o["from"], "stress --from");
+    if (o.count("to")) window.to = parse_number(o["to"], "stress --to");
+    const StressResult r = check_stress(devices, o["raw"], o.count("prefix") ? o["prefix"] : "", window);
+    if (o.count("over-list")) {
+        std::ofstream f(o["over-list"]);
+        if (!f) throw Error("stress: cannot write " + o["over-list"]);
+        for (std::size_t i = 0; i < r.over; ++i) f << r.worst[i].device << '\n';
+        if (!f) throw Error("stress: cannot write " + o["over-list"]);
+    }
     out << "device_overstress = " << r.over << '\n';
     out << "devices_checked = " << r.devices << '\n';
     out << "stress_points = " << r.points << '\n';

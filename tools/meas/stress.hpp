@@ -88,11 +88,19 @@ struct StressResult {
     std::vector<StressWorst> worst;  // one entry a device, worst margin first
 };
 
+// The span of a run to check: the points whose time t has from <= t <= to (an op plot's
+// one point counts as t = 0). The default takes every point.
+struct StressWindow {
+    double from = -1e300, to = 1e300;
+};
+
 // Stream the rawfile once and check every device. `prefix`, if not empty, keeps only the
 // devices whose name with its first letter and dot removed starts with it (for one block
-// of a level: "xlane.xctle."); no device left is an error.
+// of a level: "xlane.xctle."); no device left is an error. Only the points inside `window`
+// are judged (every point is still read and checked for being well formed); a window that
+// holds no point of the file is an error.
 StressResult check_stress(const std::vector<StressDevice>& devices, const std::string& raw_path,
-                          const std::string& prefix);
+                          const std::string& prefix, const StressWindow& window = StressWindow{});
 
 // The `.save` lines for every terminal node of the devices (ground excepted), ten
 // vectors a line; returns the number of nodes.
@@ -102,7 +110,14 @@ std::size_t stress_save_lines(const std::vector<StressDevice>& devices, std::str
 // ground left out) of the first plot of a rawfile at its first point, or at its last.
 std::map<std::string, double> raw_point_voltages(const std::string& raw_path, bool last_point);
 
-// The command line: stress --devices FILE (--raw FILE [--prefix P] [--top N] | --save-list FILE)
+// Every vector of the first plot of a rawfile at its last point, by its name as written
+// (lower case): voltages, currents and the scale (time) alike.
+std::map<std::string, double> raw_last_values(const std::string& raw_path);
+
+// The command line: stress --devices FILE (--raw FILE [--prefix P] [--top N] [--from T]
+// [--to T] [--over-list FILE] | --save-list FILE). --over-list writes the name of every
+// device over a limit, one a line (an empty file when none is), so that a bench can count
+// the devices over in more than one run or window once each.
 int cmd_stress(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
 }  // namespace obrix::meas
