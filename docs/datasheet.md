@@ -149,9 +149,10 @@ The logic's power was not simulated.
 
 ## Area
 
-- The drawn phase interpolator: 25957 um2 (118.66 x 218.75 um), one instance; the lane has
-  two (phase_interp.area_um2 of `signoff run signoff/phase_interp.toml`, the layout of
-  layout/phase_interp.py).
+- The drawn phase interpolator: 21103 um2 (118.61 x 177.92 um), one instance; the lane has
+  two (phase_interp.area_um2 of `signoff run signoff/phase_interp.toml --only =lvs,=pex` on
+  c16b007's layout, 2026-12-21, the layout of layout/phase_interp.py; 25957 um2 before its
+  code logic was drawn by hand: docs/runs/phase_interp-layout.md).
 - The routed logic: a core of 443236 um2 (die 492439 um2; 15348 standard cells of
   205791 um2, fill excluded), bench `flow` in the whole run on 6745b2f
   (docs/runs/signoff-6745b2f.md). Its setup slack at the slow corner is missed (below).
