@@ -401,15 +401,22 @@ StressResult check_stress(const std::vector<StressDevice>& all, const std::strin
     return r;
 }
 
-std::map<std::string, double> raw_point_voltages(const std::string& raw_path, bool last_point) {
+// One point of a rawfile's first plot (its first or its last), with the plot's header;
+// `who` names the command in messages.
+static std::vector<double> read_one_point(const std::string& raw_path, bool last_point, const char* who, RawHeader& h) {
     std::ifstream in(raw_path, std::ios::binary);
-    if (!in) throw Error("settled: cannot read " + raw_path);
-    RawHeader h;
-    if (!read_header(in, h, raw_path)) throw Error("settled: " + raw_path + ": empty rawfile (no plot)");
+    if (!in) throw Error(std::string(who) + ": cannot read " + raw_path);
+    if (!read_header(in, h, raw_path)) throw Error(std::string(who) + ": " + raw_path + ": empty rawfile (no plot)");
     PointReader reader(in, h, raw_path);
     std::vector<double> values;
     const std::size_t n = last_point ? h.npoints : 1;
     for (std::size_t k = 0; k < n; ++k) values = reader.next(k);
+    return values;
+}
+
+std::map<std::string, double> raw_point_voltages(const std::string& raw_path, bool last_point) {
+    RawHeader h;
+    const std::vector<double> values = read_one_point(raw_path, last_point, "settled", h);
     std::map<std::string, double> out;
     for (std::size_t i = 0; i < h.nvars; ++i) {
         const std::string node = node_of(h.names[i], h.types[i]);
@@ -421,13 +428,8 @@ std::map<std::string, double> raw_point_voltages(const std::string& raw_path, bo
 }
 
 std::map<std::string, double> raw_last_values(const std::string& raw_path) {
-    std::ifstream in(raw_path, std::ios::binary);
-    if (!in) throw Error("lastpoint: cannot read " + raw_path);
     RawHeader h;
-    if (!read_header(in, h, raw_path)) throw Error("lastpoint: " + raw_path + ": empty rawfile (no plot)");
-    PointReader reader(in, h, raw_path);
-    std::vector<double> values;
-    for (std::size_t k = 0; k < h.npoints; ++k) values = reader.next(k);
+    const std::vector<double> values = read_one_point(raw_path, true, "lastpoint", h);
     std::map<std::string, double> out;
     for (std::size_t i = 0; i < h.nvars; ++i) out[h.names[i]] = values[i];
     return out;
