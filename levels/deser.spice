@@ -14,27 +14,38 @@
 *   ck_de ck_do ck_ee ck_eo   the four converted 2 GHz word clocks of the demultiplexer
 *            groups data even, data odd, edge even, edge odd. Each clocks the four
 *            deser8 of its group's streams.
-*   rst      shared, CMOS active high. While it is high every deser8 is held in its set
-*            state (each flip-flop set, every divider at 1111, the internal clocks held;
-*            cells/deser8.spice "Reset and the DC state"): the level's DC state is then
-*            defined whatever the clocks and streams do, as in the power-down state. Each
-*            group starts at the first falling edge of its own ck after rst falls, if rst
-*            falls while that ck is low, early in its low phase (each deser8's rstb must
-*            rise before its ck rises); released while ck is high, or late in the low
-*            phase, a group or a deser8 of it may start one ck period later (seen at
-*            slow_cold in the deser bench). Release it while every group's ck is low.
+*   rst      shared, CMOS active high, asynchronous. While it is high every deser8 is held
+*            in its set state (each flip-flop set, every divider at 1111, the internal
+*            clocks held; cells/deser8.spice "Reset and the DC state"): the level's DC state
+*            is then defined whatever the clocks and streams do, as in the power-down
+*            state. Each deser8 retimes rst's fall on its own ck (cells/deser8.spice,
+*            "Reset retimer"): it leaves reset just after the first falling edge of its ck
+*            that follows rst's fall by the retimer's set-up time, and its divider starts at
+*            the next falling edge. A fall that crosses vdd/2 50 ps or more before a falling
+*            edge of a group's ck (both at their sources in the cell's release deck,
+*            benches/deser/release.sh) is taken at that edge, one at or after it at the
+*            next, at every corner; in between a cell may take either. So every deser8 of
+*            every group takes the same edge of its own clock when rst falls outside the
+*            interval from 50 ps before the earliest group's falling edge to the latest
+*            group's falling edge; with the group clocks of the deser bench's --phases lane
+*            (0 to 93.75 ps apart) that leaves 356 ps of each 500 ps period. The deser
+*            bench releases rst 275 ps after the data-even clock's falling edges.
 *   data(8k+i) = output q(k) of the deser8 of d(i); edge(8k+i) = q(k) of that of e(i).
 *            Within a group the four streams' words are aligned (same ck, same rst).
 *   ckw      the word clock: the ckw of the deser8 of d0 (data-even group), 250 MHz.
 *            The q outputs of that group change a clock-to-q after its rising edge. Each
-*            other group's words change at its own ckw, which rises within one 2 GHz
-*            period of this one when the groups' 2 GHz clocks are within half a period of
-*            each other and rst was released as above (their phases differ by the 8 GHz
-*            half-rate sampling, the data/edge clock offset and the state of each
-*            demultiplexer's divider). All 128 outputs are then stable around the falling
-*            edge of ckw (2 ns after its rise, more than 1 ns from any group's change):
-*            capture them there. Which 2 Gb/s bit of one group's word goes with which bit
-*            of another's is not fixed by this level; the logic aligns the groups' words.
+*            other group's words change at its own ckw; with rst released as above every
+*            group's divider starts at the same edge of its own clock, so each ckw rises
+*            after this one by the offset of its group's 2 GHz clock (their phases differ
+*            by the 8 GHz half-rate sampling, the data/edge clock offset and the state of
+*            each demultiplexer's divider). All 128 outputs are then stable around the
+*            falling edge of ckw (2 ns after its rise, more than 1 ns from any group's
+*            change when the group clocks are within 1 ns of each other): capture them
+*            there. Which 2 Gb/s word of one group goes with which of another's follows
+*            from those offsets: the groups' words hold the same bit indices of their own
+*            streams only if each group's clock edge k carries the same index k of the
+*            received bits, which this level does not set (the demultiplexers' dividers
+*            and the release of their reset do).
 *
 * Estimated wire loads (plain C, estimates; the level is not drawn):
 *   each d/e net, converter output to its deser8 d input: 10 fF

@@ -14,7 +14,8 @@
 * samplers 150 um, sampler to demultiplexer 100 um, clock receivers to the two
 * interpolators 200 um, interpolator to its driver 100 um, clock drivers to two
 * samplers and two demultiplexers 300 um, demultiplexer to converter 75 um, bias
-* lines 100 um. These are estimates, not extraction.
+* lines 100 um, the 4 GHz clock from an even demultiplexer to the odd one 100 um and back
+* into its own c4 20 um. These are estimates, not extraction.
 *
 * Ports (the supplies first: ngspice 45 can take a late port named like a .param, such as
 * vdd, for that parameter in a long port list; docs/notes/deser8-level-ports.md):
@@ -82,11 +83,31 @@ cw_see_n see_n vss 20f
 cw_seo_p seo_p vss 20f
 cw_seo_n seo_n vss 20f
 
-* Demultiplexers, each on its sampler's clock
-xmde sde_p sde_n ckd_p ckd_n mde0_p mde0_n mde1_p mde1_n mde2_p mde2_n mde3_p mde3_n mwde_p mwde_n rst ib_demux0 vcc vdd vss cml_demux4
-xmdo sdo_p sdo_n ckd_n ckd_p mdo0_p mdo0_n mdo1_p mdo1_n mdo2_p mdo2_n mdo3_p mdo3_n mwdo_p mwdo_n rst ib_demux1 vcc vdd vss cml_demux4
-xmee see_p see_n cke_p cke_n mee0_p mee0_n mee1_p mee1_n mee2_p mee2_n mee3_p mee3_n mwee_p mwee_n rst ib_demux2 vcc vdd vss cml_demux4
-xmeo seo_p seo_n cke_n cke_p meo0_p meo0_n meo1_p meo1_n meo2_p meo2_n meo3_p meo3_n mweo_p mweo_n rst ib_demux3 vcc vdd vss cml_demux4
+* Demultiplexers, each on its sampler's clock. The even one of each pair (shr at vss) divides
+* the 8 GHz clock itself: its first divider's 4 GHz c4m comes back into its own c4. The odd one
+* (shr at vdd) has its first divider and its clock buffers off and takes its 4 GHz c4 from the
+* even one's c4s (the first divider's other latch, half a clock period later: the instants
+* at which the odd one's own divider would have changed); its own c4m and c4s drive nothing.
+xmde sde_p sde_n ckd_p ckd_n mde0_p mde0_n mde1_p mde1_n mde2_p mde2_n mde3_p mde3_n mwde_p mwde_n
++ c4de_p c4de_n c4de_p c4de_n c4dx_p c4dx_n vss rst ib_demux0 vcc vdd vss cml_demux4
+xmdo sdo_p sdo_n ckd_n ckd_p mdo0_p mdo0_n mdo1_p mdo1_n mdo2_p mdo2_n mdo3_p mdo3_n mwdo_p mwdo_n
++ c4dx_p c4dx_n c4mdo_p c4mdo_n c4sdo_p c4sdo_n vdd rst ib_demux1 vcc vdd vss cml_demux4
+xmee see_p see_n cke_p cke_n mee0_p mee0_n mee1_p mee1_n mee2_p mee2_n mee3_p mee3_n mwee_p mwee_n
++ c4ee_p c4ee_n c4ee_p c4ee_n c4ex_p c4ex_n vss rst ib_demux2 vcc vdd vss cml_demux4
+xmeo seo_p seo_n cke_n cke_p meo0_p meo0_n meo1_p meo1_n meo2_p meo2_n meo3_p meo3_n mweo_p mweo_n
++ c4ex_p c4ex_n c4meo_p c4meo_n c4seo_p c4seo_n vdd rst ib_demux3 vcc vdd vss cml_demux4
+* the 4 GHz clocks between the demultiplexers: the even one's c4m to its own c4 (the two
+* pins side by side, 20 um: 4 fF a side) and its c4s to the odd one's c4 (the two
+* demultiplexers of a pair side by side, the pins on their facing edges: 100 um, 20 fF a
+* side, as a sampler-to-demultiplexer route)
+cw_c4de_p c4de_p vss 4f
+cw_c4de_n c4de_n vss 4f
+cw_c4dx_p c4dx_p vss 20f
+cw_c4dx_n c4dx_n vss 20f
+cw_c4ee_p c4ee_p vss 4f
+cw_c4ee_n c4ee_n vss 4f
+cw_c4ex_p c4ex_p vss 20f
+cw_c4ex_n c4ex_n vss 20f
 * the reset line from the logic to the four demultiplexers (200 um)
 cw_rst rst vss 40f
 cw_mde0_p mde0_p vss 15f

@@ -1,9 +1,15 @@
 * cml2cmos bench: 2 GHz CML clock in, CMOS clock out (duty cycle, delay, edges, currents)
 *
 * Run: benches/common/kit.sh run benches/cml2cmos/clk.spice CORNER RUNDIR
-* Source: a differential CML clock, 50 ps linear edges, exactly 50% duty, each side through
-*   100 ohm (a cml_demux4 output), for five input cases: common mode vcc-0.10 and
-*   vcc-0.45 V at 400 and 150 mV single-ended swing, and vcc-0.275 V at 275 mV.
+*      python3 benches/cml2cmos/limits.py --devices RUNDIR/devices.txt --raw RUNDIR/clk_K.raw
+*        --prefix x1.   (K = 1 .. 5, one raw file a case; every device limit of the cell)
+* Source: the word clock of a cml_demux4 as the lane has it (its output stage xbw2: rppd loads
+*   of w=2u l=7.83u to vcc, one to each side, switched by its tail): here a differential
+*   2 GHz clock of exactly 50 % duty, 50 ps linear edges, each side a PWL source through the
+*   same rppd (w=2u l=7.83u, 1.05 kohm at typ), with the lane's 15 fF of wire a side
+*   (levels/lane.spice). Five input cases at the corners and the middle of the converter's
+*   input contract (cells/cml2cmos.spice, Ports): high level vcc+hi, low level vcc+hi-sw, with
+*   (hi, sw) = (+0.01, 0.26), (+0.01, 0.18), (-0.01, 0.26), (-0.01, 0.18) and (0, 0.22) V.
 * Bias: ibias fed from an ideal current source of 1 V / R, R an rppd of 10 kohm nominal,
 *   so 100 uA at typ that follows the resistor corner as the bias block's reference does.
 * Load: the converter of a group clock drives four deser8 ck inputs and 30 fF of wire
@@ -13,21 +19,25 @@
 * A measure that fails leaves its sentinel -1, which shows in the printout.
 * Prints per case: delay rise/fall (differential input crossing to out at vdd/2), duty
 *   cycle of out, rise and fall 20-80%, average vcc and vdd currents, and the largest
-*   HBT VCE and VBC and NMOS sink Vds seen in the run (Q1, Q3/Q4 and Q5 of the cell).
+*   HBT VCE and VBC and NMOS sink Vds seen in the run (Q1, Q3/Q4 and Q5 of the cell); writes
+*   devices.txt (`listing e`) and clk_K.raw for the limits of every device.
 .include header.spice
 .include cells/cml2cmos.spice
 .include cells/deser8.spice
-.param cmo=0.275 sw=0.275 tr=50p
+.param hi=0 sw=0.22 tr=50p
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vrb rbp 0 1
 xrb rbp rbm 0 rppd w=2u l=76.9u b=0
 vsense rbm 0 0
 fib 0 ibias vsense 1
-vip sp 0 pulse({vcc-cmo-sw/2} {vcc-cmo+sw/2} 200p {tr} {tr} {250p-tr} 500p)
-vin sn 0 pulse({vcc-cmo+sw/2} {vcc-cmo-sw/2} 200p {tr} {tr} {250p-tr} 500p)
-rsp sp inp 100
-rsn sn inn 100
+vip sp 0 pulse({vcc+hi-sw} {vcc+hi} 200p {tr} {tr} {250p-tr} 500p)
+vin sn 0 pulse({vcc+hi} {vcc+hi-sw} 200p {tr} {tr} {250p-tr} 500p)
+* the demultiplexer's word-clock loads (w=2u l=7.83u) as the source impedance, and the wire
+xrsp sp inp 0 rppd w=2u l=7.83u b=0
+xrsn sn inn 0 rppd w=2u l=7.83u b=0
+cwip inp 0 15f
+cwin inn 0 15f
 x1 inp inn out ibias vcc vdd 0 cml2cmos
 * load: wire estimate, one real deser8 ck input, three estimated ones
 cwire out 0 30f
@@ -39,13 +49,16 @@ vvddl vddl 0 pwl(0 0 100p 0 300p {vdd})
 vdl dl 0 0
 .tran 5p 8n
 .control
-set cms = ( 0.10 0.45 0.10 0.45 0.275 )
-set sws = ( 0.40 0.40 0.15 0.15 0.275 )
+set filetype=binary
+listing e > devices.txt
+set his = ( 0.01 0.01 -0.01 -0.01 0 )
+set sws = ( 0.26 0.18 0.26 0.18 0.22 )
 foreach k 1 2 3 4 5
-  alterparam cmo = $cms[$k]
+  alterparam hi = $his[$k]
   alterparam sw = $sws[$k]
   reset
   tran 5p 8n
+  write clk_{$k}.raw
   let tin = -1
   let tinf = -1
   let tor = -1
@@ -101,7 +114,7 @@ foreach k 1 2 3 4 5
   meas tran vds1max max v(x1.s1p) from=1n to=8n
   meas tran vdstmin min v(x1.t1) from=1n to=8n
   meas tran vdst2min min v(x1.t2) from=1n to=8n
-  echo "case: common mode vcc-$cms[$k], swing $sws[$k]"
+  echo "case $k: high level vcc+($his[$k]), swing $sws[$k]"
   print dr df t20 f20 duty per
   print ivcc ivdd
   print vce1max vce3max vce4max vbc3max vbc4max vds1max vdstmin vdst2min

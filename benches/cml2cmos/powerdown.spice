@@ -1,28 +1,38 @@
-* cml2cmos power-down and start-up: the lane's sequence on three converters, one at each
-* corner of the input window of docs/blocks.md (CML signals between blocks).
+* cml2cmos power-down and start-up: the lane's sequence on four converters, each driven as a
+* cml_demux4 output drives it in every state (the input contract of cells/cml2cmos.spice,
+* Ports).
 *   benches/common/kit.sh run benches/cml2cmos/powerdown.spice CORNER RUNDIR
+*   python3 benches/cml2cmos/limits.py --devices RUNDIR/devices.txt --raw RUNDIR/stress.raw
+*     --prefix x1. --window pd:0:5n --window startup:5n:40n --window release:40n:45n
+*     --window run:45n:60n            (and --prefix x2., x3., x4.)
 *   build/bin/obrix-meas stress --devices RUNDIR/devices.txt --raw RUNDIR/stress.raw --prefix x1.
-*   (and --prefix x2., --prefix x3., --prefix x4.)
-* Input: a demultiplexer's output as the lane has it. While the lane is powered down the
-* demultiplexer's tails are off and both of its outputs sit at vcc; here they stay at vcc
-* until 20 ns, fall to the common mode by 30 ns (as a demultiplexer's outputs do while its
-* tails come up with the bias: the first version of this deck stepped them in 50 ps, which
-* no demultiplexer does, and drove Q3/Q4 to VCE 1.53 V at slow_cold on that step), then
-* from 40 ns carry a 2 GHz CML clock (50 ps edges, through 100 ohm a side, the
-* demultiplexer's load resistance):
-*   x1 common mode vcc-0.45 V, 150 mV single-ended (the lowest input),
-*   x2 common mode vcc-0.10 V, 400 mV single-ended (the highest input),
-*   x3 common mode vcc-0.275 V, 275 mV single-ended (the middle).
-* and a fourth converter as a word-clock converter of the lane sees its input: the
-* demultiplexer's word-clock stage is biased while its dividers are held in reset, so its
-* outputs split as the bias comes up: x4's in_p stays at vcc and in_n falls to vcc-0.25 V
-* from 5 to 10 ns (with en, sooner than the bias itself: the pessimistic case for the
-* handover of step 7); from 40 ns it carries the clock at common mode vcc-0.125 V, 250 mV.
+* Input: the demultiplexer's outputs as the lane has them (its own decks in benches/cml_demux4
+* at typ, slow, slow_cold and fast, schematic, 2026-12-21; docs/runs/cml2cmos.md, "The input
+* contract"). In power-down (ibias at zero, en low) its tails carry no current and every
+* output sits at vcc (within 2.2 mV: pd_op.spice); while the bias comes up its dividers are
+* held in reset (rst high, the clocks still, the lane's settle run), its data latches carry no
+* current and q0..q3 stay at vcc (within 2.2 mV: tran_settle.spice), but its word-clock stage
+* is biased and ckw splits: ckw_p falls 0.19 to 0.22 V under vcc with ckw_n at vcc
+* (tran_settle.spice; 0.21 to 0.24 V with the dividers clocked in reset,
+* tran_startup.spice). At the release every output carries CML levels (a high level within
+* 10 mV of vcc and up to 6.6 mV over it on the edges, a low level 0.19 to 0.23 V under it:
+* tran_prbs.spice and tran_startup.spice). Here, each side a PWL source through the
+* demultiplexer's own output load (rppd w=2u, l=10.5u for q0..q3, 7.83u for ckw) and the
+* lane's 15 fF of wire:
+*   x1, x2, x3: data converters. Both inputs at vcc until 40 ns (power-down, then the reset
+*     while the bias comes up); from 40 ns, the release, a 2 GHz CML clock (50 ps edges):
+*     x1 high level vcc+0.01 V, swing 0.26 V (the highest level, the largest swing);
+*     x2 high level vcc-0.01 V, swing 0.18 V (the lowest level, the smallest swing);
+*     x3 high level vcc, swing 0.22 V (the middle).
+*   x4: a word-clock converter. in_n stays at vcc; in_p falls to vcc-0.26 V from 5 to 10 ns
+*     (with en, sooner than the bias itself: the pessimistic case for the handover of step
+*     7); from 40 ns the clock at high level vcc+0.01 V and swing 0.26 V, its first edge
+*     in_p rising.
 * Bias: the lane's bias block (en low at the operating point, rising at 5 ns, 50 ps edge,
 * 100 ohm). Load: the ck inputs of four deser8 (about 10 fF each, estimated) and 30 fF
 * of wire on each out.
 * Prints the tails' nodes before en rises and at 59 ns, and writes devices.txt and
-* stress.raw for obrix-meas stress.
+* stress.raw for the limits (limits.py: each state; obrix-meas stress: the whole run).
 .include header.spice
 .include cells/bias.spice
 .include cells/cml2cmos.spice
@@ -32,23 +42,33 @@ vvdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 5n 0 5.05n {vdd})
 ren ens en 100
 xbias ib1 ib2 ib3 u3 u4 en vcc vdd 0 bias_lane
-.param c1=0.45 s1=0.15 c2=0.10 s2=0.40 c3=0.275 s3=0.275
-v1p s1p 0 pwl(0 {vcc} 20n {vcc} 30n {vcc-c1} 40n {vcc-c1} 40.05n {vcc-c1+s1/2} 40.25n {vcc-c1+s1/2} 40.3n {vcc-c1-s1/2} 40.5n {vcc-c1-s1/2} 40.55n {vcc-c1+s1/2}) r=40.05n
-v1n s1n 0 pwl(0 {vcc} 20n {vcc} 30n {vcc-c1} 40n {vcc-c1} 40.05n {vcc-c1-s1/2} 40.25n {vcc-c1-s1/2} 40.3n {vcc-c1+s1/2} 40.5n {vcc-c1+s1/2} 40.55n {vcc-c1-s1/2}) r=40.05n
-v2p s2p 0 pwl(0 {vcc} 20n {vcc} 30n {vcc-c2} 40n {vcc-c2} 40.05n {vcc-c2+s2/2} 40.25n {vcc-c2+s2/2} 40.3n {vcc-c2-s2/2} 40.5n {vcc-c2-s2/2} 40.55n {vcc-c2+s2/2}) r=40.05n
-v2n s2n 0 pwl(0 {vcc} 20n {vcc} 30n {vcc-c2} 40n {vcc-c2} 40.05n {vcc-c2-s2/2} 40.25n {vcc-c2-s2/2} 40.3n {vcc-c2+s2/2} 40.5n {vcc-c2+s2/2} 40.55n {vcc-c2-s2/2}) r=40.05n
-v3p s3p 0 pwl(0 {vcc} 20n {vcc} 30n {vcc-c3} 40n {vcc-c3} 40.05n {vcc-c3+s3/2} 40.25n {vcc-c3+s3/2} 40.3n {vcc-c3-s3/2} 40.5n {vcc-c3-s3/2} 40.55n {vcc-c3+s3/2}) r=40.05n
-v3n s3n 0 pwl(0 {vcc} 20n {vcc} 30n {vcc-c3} 40n {vcc-c3} 40.05n {vcc-c3-s3/2} 40.25n {vcc-c3-s3/2} 40.3n {vcc-c3+s3/2} 40.5n {vcc-c3+s3/2} 40.55n {vcc-c3-s3/2}) r=40.05n
-v4p s4p 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc-0.25} 40.25n {vcc-0.25} 40.3n {vcc} 40.5n {vcc}) r=40n
-v4n s4n 0 pwl(0 {vcc} 5n {vcc} 10n {vcc-0.25} 40n {vcc-0.25} 40.05n {vcc} 40.25n {vcc} 40.3n {vcc-0.25} 40.5n {vcc-0.25}) r=40n
-r4p s4p i4p 100
-r4n s4n i4n 100
-r1p s1p i1p 100
-r1n s1n i1n 100
-r2p s2p i2p 100
-r2n s2n i2n 100
-r3p s3p i3p 100
-r3n s3n i3n 100
+.param h1=0.01 s1=0.26 h2=-0.01 s2=0.18 h3=0 s3=0.22 h4=0.01 s4=0.26 sp4=0.26
+v1p s1p 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc+h1} 40.25n {vcc+h1} 40.3n {vcc+h1-s1} 40.5n {vcc+h1-s1} 40.55n {vcc+h1}) r=40.05n
+v1n s1n 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc+h1-s1} 40.25n {vcc+h1-s1} 40.3n {vcc+h1} 40.5n {vcc+h1} 40.55n {vcc+h1-s1}) r=40.05n
+v2p s2p 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc+h2} 40.25n {vcc+h2} 40.3n {vcc+h2-s2} 40.5n {vcc+h2-s2} 40.55n {vcc+h2}) r=40.05n
+v2n s2n 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc+h2-s2} 40.25n {vcc+h2-s2} 40.3n {vcc+h2} 40.5n {vcc+h2} 40.55n {vcc+h2-s2}) r=40.05n
+v3p s3p 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc+h3} 40.25n {vcc+h3} 40.3n {vcc+h3-s3} 40.5n {vcc+h3-s3} 40.55n {vcc+h3}) r=40.05n
+v3n s3n 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc+h3-s3} 40.25n {vcc+h3-s3} 40.3n {vcc+h3} 40.5n {vcc+h3} 40.55n {vcc+h3-s3}) r=40.05n
+v4p s4p 0 pwl(0 {vcc} 5n {vcc} 10n {vcc-sp4} 40n {vcc-sp4} 40.05n {vcc+h4} 40.25n {vcc+h4} 40.3n {vcc+h4-s4} 40.5n {vcc+h4-s4} 40.55n {vcc+h4}) r=40.05n
+v4n s4n 0 pwl(0 {vcc} 40n {vcc} 40.05n {vcc+h4-s4} 40.25n {vcc+h4-s4} 40.3n {vcc+h4} 40.5n {vcc+h4} 40.55n {vcc+h4-s4}) r=40.05n
+* source impedance: the demultiplexer's output loads (q0..q3: w=2u l=10.5u; ckw: l=7.83u),
+* and the lane's 15 fF of wire a side
+xr1p s1p i1p 0 rppd w=2u l=10.5u b=0
+xr1n s1n i1n 0 rppd w=2u l=10.5u b=0
+xr2p s2p i2p 0 rppd w=2u l=10.5u b=0
+xr2n s2n i2n 0 rppd w=2u l=10.5u b=0
+xr3p s3p i3p 0 rppd w=2u l=10.5u b=0
+xr3n s3n i3n 0 rppd w=2u l=10.5u b=0
+xr4p s4p i4p 0 rppd w=2u l=7.83u b=0
+xr4n s4n i4n 0 rppd w=2u l=7.83u b=0
+cw1p i1p 0 15f
+cw1n i1n 0 15f
+cw2p i2p 0 15f
+cw2n i2n 0 15f
+cw3p i3p 0 15f
+cw3n i3n 0 15f
+cw4p i4p 0 15f
+cw4n i4n 0 15f
 x1 i1p i1n o1 ib1 vcc vdd 0 cml2cmos
 x2 i2p i2n o2 ib2 vcc vdd 0 cml2cmos
 x3 i3p i3n o3 ib3 vcc vdd 0 cml2cmos
@@ -58,6 +78,7 @@ cl2 o2 0 70f
 cl3 o3 0 70f
 cl4 o4 0 70f
 .control
+set filetype=binary
 listing e > devices.txt
 op
 echo "cml2cmos_pd (en low) e1p=$&v(x1.e1p) t1=$&v(x1.t1) fp=$&v(x1.fp) vtop=$&v(x1.vtop) o3=$&v(x1.o3) o3b=$&v(x1.o3b) out=$&v(o1)"

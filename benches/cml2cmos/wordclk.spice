@@ -49,7 +49,7 @@ vw1p w1p 0 pwl(0 {vcc-sw} {t0} {vcc-sw} {t0+50p} {vcc} {t0+250p} {vcc} {t0+300p}
 + {t0+500p} {vcc-sw}) r={t0}
 vw1n w1n 0 pwl(0 {vcc} {t0} {vcc} {t0+50p} {vcc-sw} {t0+250p} {vcc-sw} {t0+300p} {vcc}
 + {t0+500p} {vcc}) r={t0}
-xbw2 w1p w1n ckp ckn ib2 vcc 0 cml_demux4_buf m=4 lr=7.83u lt=15.2u cw=3f
+xbw2 w1p w1n ckp ckn ib2 vcc vdd 0 cml_demux4_buf m=4 lr=7.83u lt=15.2u cw=3f
 cwp ckp 0 15f
 cwn ckn 0 15f
 x1 ckp ckn out ib1 vcc vdd 0 cml2cmos

@@ -10,7 +10,8 @@ cells/cml_demux4.spice; TOPINST is the instance name of the block in the deck (x
 and TOPNODES are the deck's nets on its ports, in port order. The subcircuits of
 CELLFILE are flattened to the kit devices, and for every device the worst value over
 all time points is printed against these limits (docs/blocks.md and the kit's cards):
-  npn13G2 (c b e bn): VCE <= 1.5 V, VBC < 0.3 V
+  npn13G2 (c b e bn): |VCE| <= 1.5 V (docs/blocks.md), VBC < 0.3 V (docs/blocks.md: out of
+    saturation), |VBE| <= 1.6 V (vbe_max of the kit's card npn13g2_nx_vbic)
   sg13_lv_nmos / sg13_lv_pmos (d g s b): |Vgs|, |Vgd|, |Vds| <= 1.5 V; |Vgb|, |Vdb|, |Vsb|
     <= 1.6 V (VGB_MAX, VDB_MAX, VSB_MAX of the kit's lv model card sg13g2_lv_nmos_psp)
   sg13_hv_nmos (d g s b): |Vgs|, |Vgd|, |Vds|, |Vgb| <= 3.0 V and |Vdb|, |Vsb| <= 1.6 V (the
@@ -110,8 +111,9 @@ def check(vecs, devices):
     for path, kind, nets in devices:
         if kind == "npn":
             c, b, e = (v(n) for n in nets[:3])
-            figs = {"VCE": np.max(c - e), "VBC": np.max(b - c)}
-            lim = {"VCE": 1.5, "VBC": 0.3}
+            figs = {"VCE": np.max(np.abs(c - e)), "VBC": np.max(b - c),
+                    "VBE": np.max(np.abs(b - e))}
+            lim = {"VCE": 1.5, "VBC": 0.3, "VBE": 1.6}
         else:
             d, g, s, bk = (v(n) for n in nets[:4])
             figs = {"Vgs": np.max(np.abs(g - s)), "Vgd": np.max(np.abs(g - d)),
@@ -157,6 +159,22 @@ xh a g vss vss sg13_hv_nmos w=1u l=0.45u
         w, b = check(hv, dev)
         if not any(k == "VCE" for _, k, _ in b):
             print("selftest: VCE 1.55 V at the first point missed", w); fails += 1
+        # npn: a reverse VCE of 1.55 V and a reverse VBE of 1.65 V (the emitter over the
+        # collector and the base) must fail; a reverse VBE of 1.55 V passes
+        got = {k for p, k, _ in check(dict(base, **{"xdut.e": np.array([1.0, 3.05])}), dev)[1]
+               if p.endswith("xq")}
+        if got != {"VCE", "VBE"}:
+            print(f"selftest: emitter at 3.05 V (VCE -1.55, VBE -1.75) gave {got}"); fails += 1
+        got = {k for p, k, _ in check(dict(base, na=np.array([2.9, 2.9]), nb=np.array([1.3, 1.3]),
+                                           **{"xdut.e": np.array([2.95, 2.85])}), dev)[1]
+               if p.endswith("xq")}
+        if got != {"VBE"}:
+            print(f"selftest: emitter 1.65 V over the base gave {got}, want VBE"); fails += 1
+        got = {k for p, k, _ in check(dict(base, na=np.array([2.9, 2.9]), nb=np.array([1.3, 1.3]),
+                                           **{"xdut.e": np.array([2.85, 2.85])}), dev)[1]
+               if p.endswith("xq")}
+        if got:
+            print(f"selftest: emitter 1.55 V over the base gave {got}"); fails += 1
         # the hv device (bulk at vss) with its drain at 2.0 V: Vds inside 3.0 V, Vdb over
         # 1.6 V; with the drain at 1.55 V it passes
         got = {k for p, k, _ in check(dict(base, na=np.array([2.0, 2.0]), nb=np.array([1.8, 1.8])),

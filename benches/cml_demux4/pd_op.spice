@@ -27,8 +27,17 @@ rckp ckp_s ck_p 50
 rckn ckn_s ck_n 50
 *
 * DUT -----------------------------------------------------------------------
-xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
-+ cml_demux4
+* the block as the even demultiplexer of a pair (shr at vss: it divides the clock itself):
+* its c4m back into its own c4, and c4s on to the odd one's c4
+xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n
++ c4_p c4_n c4_p c4_n c4s_p c4s_n vss rst ibias vcc vdd vss cml_demux4
+* the lane's loop wire c4m -> c4 (levels/lane.spice: 4 fF a side); on c4s the lane's 20 fF a
+* side to the odd demultiplexer and that one's c4 input, 60 fF a side (an estimate: the
+* charge the odd one's c4 drew a 4 GHz edge in a scratch deck, docs/notes/cml_demux4-shared-divider.md)
+cwlp c4_p 0 4f
+cwln c4_n 0 4f
+ccsp c4s_p 0 80f
+ccsn c4s_n 0 80f
 cl0p q0_p 0 25f
 cl0n q0_n 0 25f
 cl1p q1_p 0 25f
@@ -45,7 +54,7 @@ clwn ckw_n 0 25f
 set filetype=binary
 * every npn13G2 starts off (ngspice's start at Vbe = tVcrit fails the hot power-down
 * operating point: docs/notes/hbt-off-rule.md, the rule for a start from no .nodeset;
-* docs/notes/cml_demux4-reset-tail-switch.md); one line an HBT of the cell, 132
+* docs/notes/cml_demux4-reset-tail-switch.md); one line an HBT of the cell, 134
 alter @q.xdut.xdb.xq1.qnpn13g2[off]=1
 alter @q.xdut.xdb.xq2.qnpn13g2[off]=1
 alter @q.xdut.xcb1.xq1.qnpn13g2[off]=1
@@ -68,6 +77,8 @@ alter @q.xdut.xs1.xl.xc.xq5.qnpn13g2[off]=1
 alter @q.xdut.xs1.xl.xc.xq6.qnpn13g2[off]=1
 alter @q.xdut.xe4.xq1.qnpn13g2[off]=1
 alter @q.xdut.xe4.xq2.qnpn13g2[off]=1
+alter @q.xdut.xe4s.xq1.qnpn13g2[off]=1
+alter @q.xdut.xe4s.xq2.qnpn13g2[off]=1
 alter @q.xdut.xa1.xc.xq1.qnpn13g2[off]=1
 alter @q.xdut.xa1.xc.xq2.qnpn13g2[off]=1
 alter @q.xdut.xa1.xc.xq3.qnpn13g2[off]=1
@@ -181,6 +192,6 @@ alter @q.xdut.xbw2.xq2.qnpn13g2[off]=1
 op
 write pd_op.raw
 let ivcc = -i(vvcc)
-print ivcc v(ibias) v(xdut.xdb.e) v(xdut.xdb.t) v(xdut.xm1.xl.et) v(xdut.vb) v(xdut.xm1.mid)
+print ivcc v(ibias) v(xdut.xdb.e) v(xdut.xdb.t) v(xdut.xdb.s) v(xdut.xm1.xl.et) v(xdut.vb) v(xdut.xm1.mid)
 .endc
 .end

@@ -57,8 +57,17 @@ rdp dp_s d_p 100
 rdn dn_s d_n 100
 *
 * DUT -----------------------------------------------------------------------
-xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
-+ cml_demux4
+* the block as the even demultiplexer of a pair (shr at vss: it divides the clock itself):
+* its c4m back into its own c4, and c4s on to the odd one's c4
+xdut d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n
++ c4_p c4_n c4_p c4_n c4s_p c4s_n vss rst ibias vcc vdd vss cml_demux4
+* the lane's loop wire c4m -> c4 (levels/lane.spice: 4 fF a side); on c4s the lane's 20 fF a
+* side to the odd demultiplexer and that one's c4 input, 60 fF a side (an estimate: the
+* charge the odd one's c4 drew a 4 GHz edge in a scratch deck, docs/notes/cml_demux4-shared-divider.md)
+cwlp c4_p 0 4f
+cwln c4_n 0 4f
+ccsp c4s_p 0 80f
+ccsn c4s_n 0 80f
 * load: one cml2cmos input (estimated 10 fF a side) plus 15 fF of wire, on every output
 cl0p q0_p 0 25f
 cl0n q0_n 0 25f

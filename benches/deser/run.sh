@@ -17,14 +17,17 @@
 #   takes about half the time steps). The argument --phases lane gives the lane's offsets instead:
 #   data even 0, edge even +31.25 ps, data odd +62.5 ps, edge odd +93.75 ps (written for
 #   that case, which needs about twice the run time).
-#   rst through 200 ohm with 100 ps edges, released while the clocks are low, early in
-#   that phase (crossing vdd/2 at nrel*ui + 75 ps, 75 ps after the falling edges of the
-#   in-phase clocks at their sources), so every deser8 starts at the next falling edge,
-#   F1 = (nrel+1)*ui. Releases 160 ps before a falling edge (clock high) and 125 ps after
-#   one were too late for deser8's set state at slow_cold: the divider started one ck
-#   period later (docs/notes/deser8-slow-cold-op.md). With --phases lane this release
-#   falls 19 ps before the falling edge of the edge-odd group's clock, while it is still
-#   high: that case has not been run with the present cell and release.
+#   rst through 200 ohm with 100 ps edges, crossing vdd/2 at nrel*ui + 275 ps at its
+#   source: 275 ps after the falling edges of the data-even clock at its source and 225 ps
+#   before the next, and with --phases lane 181 ps after the edge-odd clock's falling edge
+#   and 225 ps before the data-even one's next. deser8 retimes the release on its own ck
+#   (cells/deser8.spice, "Reset retimer"): a fall 50 ps or more before a falling edge of ck
+#   at the sources is taken at that edge and one at or after it at the next (the cell's
+#   release deck, benches/deser/release.sh, at every corner), so every deser8 of every group
+#   is released at its clock's falling edge F1 = (nrel+1)*ui (plus its group's offset) and
+#   its divider starts at the next, F2. (Before the retimer the release had to fall while
+#   ck was low, early in that phase, at 75 ps after the falling edges; that instant lies
+#   19 ps before the edge-odd clock's falling edge with --phases lane.)
 # Operating point: the power-down state, with rst high (every deser8 held in its set state,
 #   docs/notes/deser8-slow-cold-op.md), the clocks low and the data static: ngspice's own
 #   op, with no nodeset and no initial condition. Its one option, noopiter, skips the
@@ -53,9 +56,12 @@
 # Check: at each falling edge of the level's ckw (the middle of the word for every group)
 #   the 128 outputs are read (threshold vdd/2; a level within 10% of vdd of the threshold
 #   counts as an error) and compared with the bits sent: output data(8k+i) of word m must
-#   be bit N+8m-7+k of stream d(i), N being the number of whole ck periods before the
-#   release of rst (deser8's documented word timing). Words 1..16 are compared: 16 x 8 x 16
-#   = 2048 bits. The comparison is obrix-meas words (tools/meas/README.md).
+#   be bit N+8m-6+k of stream d(i), N being the number of whole ck periods before the
+#   release of rst (deser8's documented word timing: the word after the rise of ckw at
+#   F(8m+2) holds R(8m-5) .. R(8m+2)). Words 1..16 are compared: 16 x 8 x 16 = 2048 bits.
+#   The comparison is obrix-meas words (tools/meas/README.md); its read instants are the
+#   first falling crossing of ckw in the 1 ns after each word's nominal falling edge,
+#   ui*(N + 8m + 6).
 # Energy: from the vdd source over the compared word periods (sixteen: 64 ns) in the compared stretch,
 #   divided by the bits that the lane carries in that time at 16 Gb/s (1024): the
 #   deserialiser's share of the lane's energy per bit.
@@ -112,8 +118,8 @@ main() {
   [[ "$words" =~ ^[0-9]+$ ]] && [ "$words" -ge 1 ] && [ "$words" -le 16 ] || fail "--words must be 1 to 16"
   [ "$phases" = same ] || [ "$phases" = lane ] || fail "--phases is same or lane"
   ui=500; nrel=4; nbits=140
-  tstop=$(( ui*(nrel + 8*words + 5) + 1000 ))
-  e_from=$(( ui*(nrel + 5) )); e_to=$(( ui*(nrel + 5 + 8*words) ))
+  tstop=$(( ui*(nrel + 8*words + 6) + 1000 ))
+  e_from=$(( ui*(nrel + 6) )); e_to=$(( ui*(nrel + 6 + 8*words) ))
 
   # The deck: the streams' sources and the bits sent come from obrix-meas nrz, the rest
   # is written here.
@@ -142,7 +148,7 @@ main() {
       echo "vck_$grp sck_$grp 0 pulse(0 $vdd $(awk -v u=$ui -v p=$ph 'BEGIN { printf "%g", u/2 + p - 30 }')p 60p 60p 190p ${ui}p)"
       echo "rck_$grp sck_$grp ck_$grp 1k"
     done
-    local t1=$(( nrel*ui + 25 ))
+    local t1=$(( nrel*ui + 225 ))
     echo "vrst srst 0 pwl(0 $vdd ${t1}p $vdd $(( t1 + 100 ))p 0)"
     echo "rrst srst rst 200"
     echo "xdeser vdd 0 rst ck_de ck_do ck_ee ck_eo d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ckw"
@@ -196,8 +202,8 @@ main() {
   [[ "$q" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "can't read the vdd charge"
 
   # Word m (1..words) is read at the first falling crossing of ckw (vdd/2) in the 1 ns
-  # after its nominal falling edge, ui*(nrel + 8m + 5); output data(8k+i) of word m must be
-  # bit nrel + 8m - 7 + k of stream d(i) (edge(8k+i): of e(i)), i.e. bit offset nrel - 7.
+  # after its nominal falling edge, ui*(nrel + 8m + 6); output data(8k+i) of word m must be
+  # bit nrel + 8m - 6 + k of stream d(i) (edge(8k+i): of e(i)), i.e. bit offset nrel - 6.
   local streams=() kind i k cols
   for kind in d e; do
     for i in $(seq 0 7); do
@@ -212,8 +218,8 @@ main() {
   th=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
   guard=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 10 }')
   res=$("$meas" words --wave "$dir/out.dat" --clock 'v(ckw)' --sample-on falling \
-        --threshold "$th" --guard "$guard" --first $(( ui*(nrel + 13) ))p --period $(( 8*ui ))p \
-        --window 1n --count "$words" --bit-offset $(( nrel - 7 )) "${streams[@]}") \
+        --threshold "$th" --guard "$guard" --first $(( ui*(nrel + 14) ))p --period $(( 8*ui ))p \
+        --window 1n --count "$words" --bit-offset $(( nrel - 6 )) "${streams[@]}") \
     || fail "the comparison failed"
   errors=$(echo "$res" | sed -n 's/^bit_errors = //p')
   bits=$(echo "$res" | sed -n 's/^bits = //p')

@@ -10,8 +10,9 @@
       source's current as the bench deck, which instantiates the lane as xlane, names it).
       Fails when a block's cell is not in CELLS, when an instance's pin count differs from its
       cell's, when a supply pin is not on the lane's net of the same name, when the net vcc or
-      vdd reaches anything but a block's supply pin (its current would be in no group), or
-      when the groups' instance counts are not the lane's (GROUPS below).
+      vdd reaches anything but a block's supply pin (its current would be in no group) or a
+      static CMOS input tied to vdd (TIE_PINS below: a gate input, no DC current), or when
+      the groups' instance counts are not the lane's (GROUPS below).
 
   power_blocks.py summarise WAVE SOURCES --vcc V --vdd V --from T --to T --rate R
                   [--deser-pj E] [--tolerance-pct 0.5]
@@ -59,6 +60,10 @@ GROUP_LABEL = {
     "bias": "bias",
 }
 SUPPLIES = ("vcc", "vdd")
+# Block pins that the lane may tie to vdd as a static CMOS level: each drives only MOS gates
+# in its cell, so it takes no DC current from vdd and leaves no current outside the groups.
+# cml_demux4 shr: high in the odd demultiplexers, which take the even one's 4 GHz clock.
+TIE_PINS = {("cml_demux4", "shr"): ("vdd",)}
 
 
 class Failure(Exception):
@@ -148,6 +153,8 @@ def rewrite(lane_text, cells_text):
                     new_nets[k] = local
                     body_out.append(f"{src} {port} {local} 0")
                     sources.append((f"i(v.xlane.{src})", name, cell, port, None, dict(zip(cports, nets))))
+                elif net in TIE_PINS.get((cell, port), ()):
+                    pass
                 elif net in SUPPLIES:
                     raise Failure(f"instance {name}: the net {net} is on its pin {port}, not a supply pin")
             body_out.append(wrap([tok[0]] + new_nets + [args[-1]] + params))

@@ -30,10 +30,15 @@ grep -q '^i(v.xlane.vpw_xcwde_vcc) xcwde cml2cmos vcc cml2cmos_word$' "$t/src.tx
 grep -q '^i(v.xlane.vpw_xcde0_vdd) xcde0 cml2cmos vdd cml2cmos_data$' "$t/src.txt" || bad "xcde0 is not a data converter's vdd source"
 grep -q '^vpw_xctle_vcc vcc vcc_xctle 0$' "$t/lane.spice" || bad "no 0 V source of xctle's vcc"
 grep -q '^xterm pad_p pad_n rin_p rin_n cal vcc_xterm vdd_xterm vss rx_term$' "$t/lane.spice" || bad "xterm's pins not rewritten"
-# no element of the copy but the sources is on the nets vcc and vdd (continuations joined)
+# no element of the copy but the sources is on the nets vcc and vdd (continuations joined),
+# but for the odd demultiplexers' shr pins, tied to vdd (the rewrite's TIE_PINS): xmdo and
+# xmeo, once each, at shr's place in the cml_demux4 port list
 left=$(awk '/^\+/ { l = l " " substr($0, 2); next } { if (l != "") print l; l = $0 } END { print l }' "$t/lane.spice" \
-  | awk '!/^\*/ && !/^\.subckt/ && !/^vpw_/ { for (i = 2; i <= NF; i++) if ($i == "vcc" || $i == "vdd") print $1 }')
-[ -z "$left" ] || bad "elements still on vcc or vdd: $left"
+  | awk '!/^\*/ && !/^\.subckt/ && !/^vpw_/ { for (i = 2; i <= NF; i++) if ($i == "vcc" || $i == "vdd") print $1, i - 1 }' | tr '\n' ' ')
+shr=$(awk '/^\+/ { l = l " " substr($0, 2); next } { if (l != "") print l; l = $0 } END { print l }' "$root/cells/cml_demux4.spice" \
+  | awk '$1 == ".subckt" && $2 == "cml_demux4" { for (i = 3; i <= NF; i++) if ($i == "shr") print i - 2 }')
+[ -n "$shr" ] || bad "no pin shr in cells/cml_demux4.spice"
+[ "$left" = "xmdo $shr xmeo $shr " ] || bad "elements on vcc or vdd: '$left' (want the shr pin, $shr, of xmdo and xmeo)"
 printf '.subckt lane vcc vdd vss a\nxa a vcc vdd vss blk\n.ends\n' > "$t/l1.spice"
 printf '.subckt blk a vcc vdd vss\nr1 a vss 1k\n.ends\n' > "$t/c1.spice"
 "$py" "$pb" rewrite "$t/l1.spice" "$t/c1.spice" "$t/o.spice" "$t/o.txt" 2> /dev/null \
@@ -52,6 +57,16 @@ sed 's/^\(xcbi .*\) vcc vss clk_buf$/\1 vdd vss clk_buf/' "$root/levels/lane.spi
 cmp -s "$t/l5.spice" "$root/levels/lane.spice" && bad "test l5: the edit did not apply"
 "$py" "$pb" rewrite "$t/l5.spice" "$t/cells.spice" "$t/o.spice" "$t/o.txt" 2> /dev/null \
   && bad "a vcc pin on the net vdd accepted"
+# the tie pin on vcc (not a CMOS level) fails, and so does another cell's input on vdd
+awk '/^xmdo / { tie = 1 } tie && / vdd rst ib_demux1 / { sub(/ vdd rst ib_demux1 /, " vcc rst ib_demux1 "); tie = 0 } { print }' \
+  "$root/levels/lane.spice" > "$t/l6.spice"
+cmp -s "$t/l6.spice" "$root/levels/lane.spice" && bad "test l6: the edit did not apply"
+"$py" "$pb" rewrite "$t/l6.spice" "$t/cells.spice" "$t/o.spice" "$t/o.txt" 2> /dev/null \
+  && bad "the odd demultiplexer's shr on vcc accepted"
+sed 's/^xcde0 mde0_p mde0_n de0 ib_conv0 /xcde0 mde0_p mde0_n de0 vdd /' "$root/levels/lane.spice" > "$t/l7.spice"
+cmp -s "$t/l7.spice" "$root/levels/lane.spice" && bad "test l7: the edit did not apply"
+"$py" "$pb" rewrite "$t/l7.spice" "$t/cells.spice" "$t/o.spice" "$t/o.txt" 2> /dev/null \
+  && bad "a converter's ibias pin on vdd accepted"
 
 # ---- summarise ----
 # wave.py SRC OUT [SCALE_TOTAL] [FLIP_VEC] [SIGN_TOTAL]: every vcc pin 1 mA, every vdd pin

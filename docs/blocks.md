@@ -17,7 +17,15 @@ Junction temperature -20 to 100 C. At every corner, in DC and in transient:
 - every sg13_lv MOS keeps |Vgs|, |Vgd| and |Vds| at or below 1.5 V (the kit's range), and
   |Vgb|, |Vdb| and |Vsb| at or below 1.6 V (the limit in the kit's model card, VDB_MAX and
   its kin); a MOS in its own isolated p-well (the kit's isolation box) has its bulk at
-  the well, tied to its source;
+  the well, tied to its source. The kit gives two figures for the channel: its model card
+  for the low-voltage MOS (library SG13G2_dev, PSP 103.6 parameters, section "Low Voltage
+  (lv) MOS Transistors") states "Maximum drain-source voltage: 1.5" in its header, as the
+  kit's valid range does (kit note "IHP SG13G2 kit on this machine", section 1,
+  "ngspice"), while the safe-operating-area parameters of the same cards
+  (sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp, at their end) set VGS_MAX, VGD_MAX and
+  VDS_MAX at 1.6 V, like VGB_MAX, VDB_MAX and VSB_MAX. The 1.5 V holds here for |Vgs|,
+  |Vgd| and |Vds|: it is the tighter figure, and no limit is eased (obrix-meas stress checks
+  it);
 - every sg13_hv MOS keeps |Vgs|, |Vgd| and |Vds| at or below 3.0 V and the same 1.6 V to
   its bulk (the kit's card gives sg13_hv the same drain-to-bulk limit as sg13_lv);
 - every npn13G2 keeps VCE at or below 1.5 V (BVCEO is 1.6 V) and stays out of
@@ -41,6 +49,10 @@ level of a stack. Every CML output drives its next stage's input and the estimat
 load named in `levels/lane.spice`.
 
 The one exception is the pad side: `rx_term` sets the input common mode of `ctle` (see below).
+`cml2cmos` does not take the whole window either: its only driver is a `cml_demux4` output, and
+its inputs accept what that block gives (its header, Ports): running, a high level within 10 mV
+of vcc and 0.18 to 0.26 V of single-ended swing; in reset with the clocks still, data at vcc on
+both sides and the word clock split by 0.19 to 0.24 V; in power-down, both sides at vcc.
 
 ## Codes and CMOS signals
 
@@ -61,11 +73,28 @@ first, driven by the logic (in benches: tied to `vdd` or `vss`). Outputs of `cml
   bit away from the sampler's transitions (its own choice of edge, stated in its comments),
   and presents four consecutive input bits on q0..q3 (q0 the earliest) that change together,
   with a 2 GHz word clock `ckw` whose rising edge falls in the middle of the word.
+  The two demultiplexers of a sampler pair share one 8 to 4 GHz divider: the even one's
+  (`shr` low), whose second latch changes half a clock period after its first, at the
+  instants at which the odd one's own divider would change; the odd one (`shr` high) takes
+  its 4 GHz clock from there. So the order of the two words no longer depends on the
+  instant of the reset's release: the odd one's words follow the even one's by one 16 Gb/s
+  UI, its q(j) the bit received right after the even one's q(j) (benches/cml_demux4,
+  tran_pair.spice and check_pair.py).
 - `cml2cmos` is non-inverting (out high when in_p > in_n); data and word clock go through
   the same cell, so their delays match.
 - `deser8` captures `d` at the rising edge of `ck` (the converted 2 GHz word clock) and
   presents eight consecutive bits on q0..q7 (q0 the earliest), changing on the rising edge
-  of its 250 MHz `ckw`.
+  of its 250 MHz `ckw`. Its `rst` is asynchronous: its rise sets the cell at once, and its
+  fall is retimed in each cell on that cell's own `ck` by a static flip-flop on the falling
+  edges of `ck` (cells/deser8.spice, "Reset retimer"). The cell leaves reset just after the
+  first falling edge of `ck` that follows the fall by the retimer's set-up time, and its
+  divider starts at the next falling edge, where `ckw` first rises: one `ck` period (500 ps,
+  one bit of the 2 Gb/s stream) later than the cell before the retimer for the same instant
+  of the fall, whose divider started at the first falling edge. A fall 50 ps or more before
+  a falling edge of `ck` (both at their sources in benches/deser/release.sh, schematic, every
+  corner, 2026-12-21) is taken at that edge, one at or after the edge at the next; only in
+  that last 50 ps may a cell take either. levels/deser.spice gives the rule for its four
+  clock groups.
 
 ## Ports
 
@@ -76,7 +105,7 @@ first, driven by the logic (in benches: tied to `vdd` or `vss`). Outputs of `cml
 | `cml_sampler` | `d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n ibias vcc vdd vss` |
 | `phase_interp` | `i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 out_p out_n ibias vcc vdd vss` |
 | `clk_buf` | `in_p in_n out_p out_n ibias vcc vss` |
-| `cml_demux4` | `d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss` (`rst`: the dividers' reset, CMOS at vdd, high in reset, from the logic's `div_rst_o`) |
+| `cml_demux4` | `d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n c4_p c4_n c4m_p c4m_n c4s_p c4s_n shr rst ibias vcc vdd vss` (`rst`: the dividers' reset, CMOS at vdd, high in reset, from the logic's `div_rst_o`; `c4`: the 4 GHz clock its stage 1 and second divider take, at emitter-follower level; `c4m`, `c4s`: its own first divider's two latches through followers; `shr`: static CMOS, low in the even demultiplexer of a pair, whose `c4m` goes back into its own `c4` and whose `c4s` drives the odd one's `c4`, high in the odd one, whose first divider and clock buffers then carry no current) |
 | `cml2cmos` | `in_p in_n out ibias vcc vdd vss` |
 | `deser8` | `d ck rst q0 q1 q2 q3 q4 q5 q6 q7 ckw vdd vss` |
 | `bias` | see its section below |
@@ -110,6 +139,6 @@ Figures from each block's own bench decks in `benches/BLOCK/`, as their notes in
 |---|---|---|
 | rx_term | about 285 to 300 fF per pad at 8 GHz (pad estimate 154 fF, ESD 46 fF, termination and switch) | 0.17 mA from vcc (cal low) |
 | cml_sampler | d: 10.2 and 19.4 fF per pin at 8 GHz (the two sides of a decided input), each driven with the other pin held at its DC level; ck: 5.5 to 5.7 fF per pin (benches/cml_sampler/cin.spice, typ, the cell of 2026-12-19). Not the same measurement as the CTLE's load estimate of about 150 fF a side for four samplers and their wire under differential drive (cells/ctle.spice), which was not measured on this cell | 5.3 mA from vcc, clocked |
-| cml2cmos | about 2 fF per input side | 0.65 to 0.68 mA from vcc, 0.7 mA from vdd (2 GHz clock) |
-| deser8 | d and ck about 9 fF each | see the deser bench |
+| cml2cmos | about 2 fF per input side (an estimate, not measured on a deck) | 0.656 to 0.657 mA from vcc, 0.723 to 0.725 mA from vdd (2 GHz clock; benches/cml2cmos/clk.spice, typ, schematic, its five input cases, 2026-12-21) |
+| deser8 | ck 1.8 fF, d 4.5 fF: charge over one 60 ps rising edge from an ideal source, over vdd, with the cell running (docs/runs/deser-retimer.md, "Input charge", a scratch deck, typ, schematic, 2026-12-21; 4.8 and 12.3 fF by the same deck for the cell before the reset retimer) | see the deser bench |
 | bias | | 4.77 mA from vdd, its 35 outputs included (benches/bias/bias_dc.spice, typ; 0.25 mA with en low) |

@@ -17,3 +17,9 @@ collectors at vcc gave them 0.65 V + Vbe of VCE at the lowest input.
 0.65 V drop to the loads' top. The same bench then gave at most VBC 0.29 V (slow,
 vcc-0.10 V, 400 mV) and VCE 1.50 V (slow_cold, vcc-0.45 V, 150 mV, on the pair); both are
 at their limits, at the window's corners.
+
+**State (2026-12-21).** The cell no longer takes the general window: its inputs are a
+cml_demux4 output's (high level within 10 mV of vcc, 0.18 to 0.26 V of swing), and over those
+Q3/Q4's VBC is at most 0.178 V and their VCE at most 1.312 V at every corner in the cell's four
+decks (note "cml2cmos: the input contract was the general CML window, which no demultiplexer
+drives"; schematic).

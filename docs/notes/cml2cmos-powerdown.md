@@ -105,3 +105,10 @@ the runs that gave them were made on a scratch copy and are not kept.
 XPDT, a pds-gated sg13_lv_nmos from t1 to vss, holds t1 in power-down instead (note
 "cml2cmos: the tail clamp's near-floating midpoint"; docs/runs/cml2cmos.md, runs of
 2026-12-21).
+
+**State (2026-12-21, the input contract).** The counts and figures of "After the fix" above (the
+step-4 gates at Vgb 1.83 to 2.03 V, Q1/Q2 at VBC 0.304 to 0.31 V, Q3/Q4 at VCE 1.528 V) are of
+the cell before step 7 and the general input window; powerdown.spice on the cell as committed at
+aa07174 showed none of them (its only devices over a limit were x1's Q3/Q4 at slow_cold once the
+clock ran), and with the demultiplexer's inputs none at any corner (note "cml2cmos: the input
+contract was the general CML window, which no demultiplexer drives"; docs/runs/cml2cmos.md).

@@ -21,7 +21,13 @@ edge come out of the reset together: in the new cell ckp crossed vdd/2 rising at
 and di at 1.58 ns, and both edges pushed a at once. The new chain also gives ckn a lighter
 load and faster edges (the divider's xc0 xp2: margin 4.5 mV in the running state at typ).
 
-**Fix.** Not made. The proposed fix of the note on the stack nodes (a kit capacitor on each
-such node, or a flip-flop with no floating stack node) would cover this case too; it
-changes the flip-flops' timing, so the deser bench must then be run again at all four
-corners. THE CELL IS NOT WITHIN THE KIT'S LIMITS AT typ (by 1 mV, at start-up) NOR AT fast.
+**Fix** (made 2026-12-21, cells/deser8.spice): the fix of note "deser8: inner stack nodes of
+the TSPC flip-flops pushed past the rails": node a is now held at vss by an NMOS (gate d)
+whenever the data PMOS is off, so it no longer floats at vdd when d and ckp rise together.
+The cell's reset retimer (cells/deser8.spice, "Reset retimer") also changed this start-up:
+the release now always comes just after a falling edge of ck, and d's path is no longer
+held by the reset, so di and ckp no longer come out of the reset on the same edge.
+Before the fix, the same stress deck on the cell of main at aa07174 gave again 1 of 280
+devices over at typ (|Vds| = 1.5010 V on xs0's xp2 at 1.65 ns; scratch run, 2026-12-21).
+With the fix, benches/deser/stress.sh gives 0 devices over at typ, slow, slow_cold and fast
+(record docs/runs/deser-retimer.md, "Device limits").

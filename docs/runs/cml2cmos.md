@@ -1,5 +1,256 @@
 # cml2cmos: its own benches at the four corners
 
+## Runs of 2026-12-21: the input contract narrowed to the demultiplexer's outputs
+
+What changed (every figure below is the schematic's, ngspice 45 on the transistors, one deck
+at one corner by hand with `benches/common/kit.sh run DECK CORNER RUNDIR`, two runs at a time,
+on a machine loaded to 16 to 20 by other simulations; CPU is ngspice's user time from
+`/usr/bin/time`):
+
+- cells/cml2cmos.spice: its header only (the Ports' input contract, every figure rerun here,
+  Rce's value); not one device line changed, so the runs "after" are of the same circuit as
+  the runs "before".
+- benches/cml2cmos/clk.spice and prbs.spice: the five input cases are the corners and the
+  middle of the new contract (high level vcc+hi, low level vcc+hi-sw, (hi, sw) = (+0.01,
+  0.26), (+0.01, 0.18), (-0.01, 0.26), (-0.01, 0.18), (0, 0.22) V); each side drives through
+  the demultiplexer's own output load (rppd w=2u, l=7.83u for the word clock in clk.spice,
+  10.5u for data in prbs.spice) and the lane's 15 fF of wire, in place of 100 ohm; both now
+  write devices.txt and one raw file a case for the limits.
+- benches/cml2cmos/powerdown.spice: its four converters get the demultiplexer's sequence
+  (below, "powerdown.spice's inputs") through the same loads; it writes what it wrote before.
+- benches/cml2cmos/limits.py (new): the worst margin of every device limit of one instance in
+  each time window (state), from `listing e` and the raw file; `--selftest` passes (known
+  answers for an NMOS over Vgs, a PMOS at -1.45 V, a forward VBC of 0.31 V, VCE, the windows
+  and the prefix; a missing node, a raw file cut short or garbled, a window without a point,
+  a missing listing, an hv device and a prefix without a device each fail).
+- benches/cml2cmos/wordclk.spice: not changed here. Its driver line `xbw2 ... ib2 vcc vdd 0
+  cml_demux4_buf` takes the vdd port that the working tree's cells/cml_demux4.spice gave
+  cml_demux4_buf on 2026-12-21 (a tail cascode xmc in every buffer, not committed when these
+  runs were made); the runs "after" used that cml_demux4.spice (md5 63dfa804...), the runs
+  "before" the committed one (aa07174). cml_demux4_buf was the same in the working tree's
+  later copy of 12:46 UTC.
+- The other files the decks include (cells/bias.spice, cells/deser8.spice,
+  benches/bias/bias_lane.spice) were as committed in aa07174 for every run.
+
+The runs "before" are the decks and the cell as committed at aa07174, with only the `listing`
+and `write` lines of clk.spice and prbs.spice added (so that their limits could be read). Their
+first clk.spice and prbs.spice runs wrote no raw file ("Error: k.raw: no such variable": ngspice
+reads `$k.raw` as a variable of that name) and were set aside; the decks now write
+`clk_{$k}.raw`, and the clk.spice and prbs.spice figures "before" are from the second runs.
+
+Every log (before and after) carries "The temperature limiting function received NaN." once,
+during an operating point's gmin stepping, OSDI vmax warnings of rppd resistors and
+"Warning: output of command 'listing' will be truncated"; no log has an error, "Timestep too
+small" or a transient that stopped before its end. The operating points: powerdown.spice by
+dynamic gmin stepping at every corner, before and after; wordclk.spice by source stepping at
+typ, slow_cold and fast and dynamic gmin stepping at slow before, and by dynamic gmin stepping at
+typ and slow, source stepping at slow_cold and fast after (the driver stage differs).
+
+### The input contract (the demultiplexer's outputs in every state)
+
+The demultiplexer's own decks, unchanged, by the same kit.sh (benches/cml_demux4; pd_op.spice
+and tran_startup.spice on the committed cells/cml_demux4.spice of aa07174; tran_settle.spice
+and a copy of tran_prbs.spice that also writes q0..q3 and ckw single-ended, on the working
+tree's cell of 11:56 UTC, the buffers with their tail cascode). Levels in mV from vcc; a
+"median" is the time-weighted median over the stretches above (high) or below (low) vcc-0.1 V,
+17 to 50 ns of tran_prbs.spice and 17 to 22 ns of tran_startup.spice:
+
+| corner | power-down, all outputs (pd_op) | reset, clocks still: q0..q3 / ckw_p / ckw_n at 80 ns (tran_settle) | reset, dividers clocked: ckw_p lowest (tran_startup) | running q0..q3: high median, highest; low median, lowest (tran_prbs) | running ckw: the same (tran_prbs) | the same, committed cell (tran_startup) q / ckw |
+|---|---|---|---|---|---|---|
+| typ | -1.6 (q), 0.0 (ckw) | -1.6 / -205.7 / -0.1 | -225.6 | -3.5, +5.3; -206.8, -219.9 | -5.9, +2.0; -203.0, -207.2 | -3.7, +5.6; -206.9, -219.1 / -5.6, +2.4; -222.0, -228.2 |
+| slow | -1.1, 0.0 | -1.1 / -219.3 / -0.8 | -236.1 | -5.5, +5.4; -218.2, -232.4 | -9.6, +1.2; -212.4, -220.8 | -5.6, +5.6; -218.1, -232.5 / -9.1, +1.7; -232.3, -243.4 |
+| slow_cold | -1.5, 0.0 | -1.5 / -214.9 / 0.0 | -238.3 | -3.0, +6.2; -216.4, -231.8 | -7.5, +2.5; -210.5, -217.2 | -3.0, +6.6; -216.7, -230.9 / -7.2, +2.8; -231.9, -241.1 |
+| fast | -2.2, 0.0 | -2.2 / -191.5 / 0.0 | -211.4 | -2.4, +4.7; -193.5, -203.9 | -3.5, +2.1; -190.6, -192.8 | -2.5, +4.9; -193.6, -203.2 / -3.4, +2.4; -209.0, -212.8 |
+
+While the bias comes up in tran_settle.spice, ckw_n dips by at most 20.6 (fast) to 32.4 mV
+(slow) before it returns to vcc. tran_prbs.spice's words were right (check_words.py --skip 17:
+66 words, 0 bit errors at every corner; smallest |q| at the word clock 204.8 / 213.9 / 214.7 /
+191.9 mV typ / slow / slow_cold / fast; vcc current 6.66 / 6.40 / 6.37 / 6.92 mA, 18 to 50 ns).
+CPU: pd_op 0.7 to 1.7 s, tran_startup 130 to 176 s, tran_settle 5 to 8 s, tran_prbs 344 to
+433 s.
+
+From these, the converter's contract (its header, Ports): running, high level vcc-0.01 to
+vcc+0.01 V and single-ended swing 0.18 to 0.26 V (both cells of the demultiplexer, all four
+corners, inside it by 0.4 mV at least: the median high of ckw at slow, -9.6 mV); in reset the
+data inputs both at vcc and the word clock's in_p 0.19 to 0.24 V under its in_n at vcc; in
+power-down both at vcc. The general window of docs/blocks.md (common mode vcc-0.45 to
+vcc-0.10 V, 150 to 400 mV, high levels up to vcc+0.1 V and low levels down to vcc-0.65 V) holds
+levels that no demultiplexer output reaches in any state.
+
+powerdown.spice's inputs now: x1, x2, x3 are data converters (both inputs at vcc through
+power-down and the reset, then from 40 ns, the release, a 2 GHz clock: x1 high level
+vcc+0.01 V and swing 0.26 V, x2 vcc-0.01 V and 0.18 V, x3 vcc and 0.22 V); x4 is a word-clock
+converter (in_p falls to vcc-0.26 V from 5 to 10 ns while in_n stays at vcc, then from 40 ns
+the clock at vcc+0.01 V and 0.26 V). Before: x1 at common mode vcc-0.45 V and 150 mV, x2
+vcc-0.10 V and 400 mV, x3 vcc-0.275 V and 275 mV, reached from vcc over 20 to 30 ns with the
+bias on; x4 in_n at vcc-0.25 V from 5 to 10 ns, then vcc-0.125 V and 250 mV; every side through
+100 ohm.
+
+### Worst margin of every device limit, each state, before and after
+
+benches/cml2cmos/limits.py on each run's devices.txt and raw file(s), prefix x1. .. x4. for
+powerdown.spice (the least over the four converters), x1. elsewhere (the least over the five
+cases of clk.spice and prbs.spice). Margins in mV to the limit (sg13_lv: 1.5 V for Vgs, Vgd,
+Vds, 1.6 V for Vgb, Vdb, Vsb; npn13G2: VCE 1.5 V, VBC +0.3 V, VBE 1.6 V); a negative margin is a
+device over its limit. States: powerdown.spice power-down 0 to 5 ns (en low; the first point is
+the operating point), start-up 5 to 40 ns (the bias comes up, the demultiplexer in reset),
+release 40 to 45 ns (the inputs move from their reset levels to running), running 45 to 60 ns;
+wordclk.spice reset 0 to 2.7 ns (the word clock held apart, bias on) and running 2.7 to 30 ns.
+obrix-meas stress (build/bin/obrix-meas of 2026-12-21 11:52 UTC) on the whole of each run gives
+the same count of devices over a limit in every run.
+
+Before (aa07174):
+
+| deck, state | corner | vgs | vgd | vds | vgb | vdb | vsb | vce | vbc | vbe | least margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| powerdown.spice, power-down 0-5 ns | typ | 300 | 300 | 300 | 210 | 400 | 1252 | 378 | 230 | 794 | x4.xm1 vgb 1.391 V |
+| powerdown.spice, power-down 0-5 ns | slow | 358 | 360 | 348 | 158 | 448 | 1300 | 482 | 254 | 872 | x4.xm2 vgb 1.442 V |
+| powerdown.spice, power-down 0-5 ns | slow_cold | 360 | 360 | 360 | 360 | 460 | 1329 | 236 | 234 | 747 | x4.xq1 vbc 0.067 V |
+| powerdown.spice, power-down 0-5 ns | fast | 240 | 240 | 240 | 235 | 340 | 1204 | 358 | 205 | 747 | x4.xq1 vbc 0.095 V |
+| powerdown.spice, start-up 5-40 ns | typ | 253 | 250 | 253 | 207 | 353 | 1252 | 230 | 178 | 787 | x3.xq1 vbc 0.122 V |
+| powerdown.spice, start-up 5-40 ns | slow | 316 | 316 | 316 | 156 | 416 | 1300 | 289 | 209 | 862 | x4.xm1 vgb 1.444 V |
+| powerdown.spice, start-up 5-40 ns | slow_cold | 314 | 310 | 314 | 357 | 414 | 1329 | 32 | 185 | 742 | x1.xq3 vce 1.468 V |
+| powerdown.spice, start-up 5-40 ns | fast | 192 | 192 | 192 | 231 | 292 | 1203 | 150 | 128 | 742 | x4.xq3 vbc 0.172 V |
+| powerdown.spice, release 40-45 ns | typ | 279 | 276 | 252 | 379 | 352 | 1342 | 163 | 67 | 760 | x2.xq3 vbc 0.233 V |
+| powerdown.spice, release 40-45 ns | slow | 340 | 336 | 308 | 440 | 408 | 1355 | 260 | 86 | 813 | x2.xq3 vbc 0.214 V |
+| powerdown.spice, release 40-45 ns | slow_cold | 332 | 324 | 261 | 432 | 361 | 1421 | **-25** | 94 | 711 | **x1.xq4 vce 1.525 V (over)** |
+| powerdown.spice, release 40-45 ns | fast | 212 | 212 | 192 | 312 | 292 | 1318 | 96 | 14 | 728 | x2.xq3 vbc 0.286 V |
+| powerdown.spice, running 45-60 ns | typ | 279 | 278 | 252 | 379 | 352 | 1342 | 163 | 76 | 760 | x2.xq4 vbc 0.224 V |
+| powerdown.spice, running 45-60 ns | slow | 346 | 347 | 309 | 446 | 409 | 1358 | 261 | 87 | 813 | x2.xq4 vbc 0.213 V |
+| powerdown.spice, running 45-60 ns | slow_cold | 340 | 340 | 261 | 440 | 361 | 1422 | **-24** | 99 | 711 | **x1.xq4 vce 1.524 V (over)** |
+| powerdown.spice, running 45-60 ns | fast | 212 | 212 | 192 | 312 | 292 | 1318 | 111 | 29 | 728 | x2.xq4 vbc 0.271 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | typ | 300 | 300 | 300 | 400 | 400 | 1374 | 244 | 214 | 809 | x1.xq4 vbc 0.086 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | slow | 360 | 360 | 360 | 460 | 460 | 1385 | 361 | 224 | 880 | x1.xq4 vbc 0.076 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | slow_cold | 360 | 360 | 360 | 460 | 460 | 1455 | 245 | 227 | 762 | x1.xq2 vbc 0.073 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | fast | 240 | 240 | 240 | 340 | 340 | 1352 | 149 | 167 | 765 | x1.xq5 vce 1.351 V |
+| wordclk.spice, running 2.7-30 ns | typ | 270 | 271 | 251 | 370 | 351 | 1355 | 228 | 197 | 776 | x1.xq3 vbc 0.103 V |
+| wordclk.spice, running 2.7-30 ns | slow | 334 | 335 | 320 | 434 | 420 | 1366 | 349 | 210 | 841 | x1.xq3 vbc 0.090 V |
+| wordclk.spice, running 2.7-30 ns | slow_cold | 321 | 321 | 265 | 421 | 365 | 1439 | 227 | 222 | 731 | x1.xq2 vbc 0.077 V |
+| wordclk.spice, running 2.7-30 ns | fast | 211 | 211 | 194 | 311 | 294 | 1329 | 131 | 150 | 737 | x1.xq6 vce 1.369 V |
+| clk.spice, running 1-8 ns, 5 cases | typ | 279 | 278 | 251 | 379 | 351 | 1324 | 130 | 88 | 760 | x1.xq3 vbc 0.211 V |
+| clk.spice, running 1-8 ns, 5 cases | slow | 344 | 345 | 304 | 444 | 404 | 1368 | 196 | 36 | 811 | x1.xq3 vbc 0.264 V |
+| clk.spice, running 1-8 ns, 5 cases | slow_cold | 340 | 340 | 261 | 440 | 361 | 1427 | 7 | 93 | 710 | x1.xq4 vce 1.493 V |
+| clk.spice, running 1-8 ns, 5 cases | fast | 213 | 213 | 197 | 313 | 297 | 1264 | 67 | 88 | 729 | x1.xq3 vce 1.433 V |
+| prbs.spice, running 1-21 ns, 5 cases | typ | 270 | 271 | 251 | 370 | 351 | 1321 | 131 | 87 | 760 | x1.xq2 vbc 0.213 V |
+| prbs.spice, running 1-21 ns, 5 cases | slow | 331 | 331 | 304 | 431 | 404 | 1364 | 197 | 41 | 811 | x1.xq4 vbc 0.259 V |
+| prbs.spice, running 1-21 ns, 5 cases | slow_cold | 320 | 320 | 259 | 420 | 359 | 1424 | 7 | 87 | 710 | x1.xq4 vce 1.493 V |
+| prbs.spice, running 1-21 ns, 5 cases | fast | 213 | 213 | 194 | 313 | 294 | 1263 | 66 | 87 | 729 | x1.xq3 vce 1.434 V |
+
+After (the narrowed contract):
+
+| deck, state | corner | vgs | vgd | vds | vgb | vdb | vsb | vce | vbc | vbe | least margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| powerdown.spice, power-down 0-5 ns | typ | 300 | 300 | 300 | 210 | 400 | 1252 | 378 | 230 | 794 | x4.xm2 vgb 1.391 V |
+| powerdown.spice, power-down 0-5 ns | slow | 358 | 360 | 349 | 158 | 449 | 1300 | 481 | 254 | 872 | x4.xm1 vgb 1.442 V |
+| powerdown.spice, power-down 0-5 ns | slow_cold | 360 | 360 | 360 | 360 | 460 | 1329 | 236 | 234 | 747 | x4.xq1 vbc 0.066 V |
+| powerdown.spice, power-down 0-5 ns | fast | 240 | 240 | 240 | 235 | 340 | 1204 | 358 | 205 | 747 | x4.xq2 vbc 0.095 V |
+| powerdown.spice, start-up 5-40 ns | typ | 253 | 250 | 253 | 207 | 353 | 1252 | 244 | 178 | 787 | x3.xq1 vbc 0.122 V |
+| powerdown.spice, start-up 5-40 ns | slow | 316 | 316 | 316 | 156 | 416 | 1300 | 363 | 209 | 862 | x4.xm2 vgb 1.444 V |
+| powerdown.spice, start-up 5-40 ns | slow_cold | 314 | 310 | 314 | 357 | 414 | 1329 | 188 | 185 | 742 | x3.xq1 vbc 0.115 V |
+| powerdown.spice, start-up 5-40 ns | fast | 192 | 192 | 192 | 231 | 292 | 1203 | 150 | 127 | 742 | x4.xq4 vbc 0.173 V |
+| powerdown.spice, release 40-45 ns | typ | 271 | 272 | 251 | 371 | 351 | 1351 | 213 | 168 | 772 | x1.xq3 vbc 0.133 V |
+| powerdown.spice, release 40-45 ns | slow | 334 | 335 | 318 | 434 | 418 | 1360 | 335 | 184 | 832 | x1.xq3 vbc 0.117 V |
+| powerdown.spice, release 40-45 ns | slow_cold | 321 | 322 | 266 | 421 | 366 | 1433 | 210 | 211 | 725 | x1.xq6 vce 1.290 V |
+| powerdown.spice, release 40-45 ns | fast | 212 | 213 | 194 | 312 | 294 | 1329 | 118 | 122 | 737 | x1.xq6 vce 1.382 V |
+| powerdown.spice, running 45-60 ns | typ | 280 | 277 | 251 | 380 | 351 | 1353 | 223 | 180 | 773 | x4.xq3 vbc 0.120 V |
+| powerdown.spice, running 45-60 ns | slow | 347 | 347 | 319 | 447 | 419 | 1365 | 342 | 192 | 833 | x4.xq3 vbc 0.108 V |
+| powerdown.spice, running 45-60 ns | slow_cold | 340 | 339 | 267 | 440 | 367 | 1436 | 220 | 212 | 725 | x4.xq2 vbc 0.087 V |
+| powerdown.spice, running 45-60 ns | fast | 212 | 213 | 194 | 312 | 294 | 1331 | 128 | 135 | 737 | x4.xq6 vce 1.372 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | typ | 300 | 300 | 300 | 400 | 400 | 1374 | 244 | 214 | 809 | x1.xq4 vbc 0.086 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | slow | 360 | 360 | 360 | 460 | 460 | 1385 | 361 | 224 | 880 | x1.xq4 vbc 0.076 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | slow_cold | 360 | 360 | 360 | 460 | 460 | 1455 | 245 | 227 | 762 | x1.xq2 vbc 0.073 V |
+| wordclk.spice, reset (split input) 0-2.7 ns | fast | 240 | 240 | 240 | 340 | 340 | 1352 | 149 | 167 | 765 | x1.xq5 vce 1.351 V |
+| wordclk.spice, running 2.7-30 ns | typ | 270 | 271 | 251 | 370 | 351 | 1357 | 230 | 199 | 778 | x1.xq3 vbc 0.101 V |
+| wordclk.spice, running 2.7-30 ns | slow | 334 | 335 | 321 | 434 | 421 | 1368 | 352 | 213 | 844 | x1.xq3 vbc 0.087 V |
+| wordclk.spice, running 2.7-30 ns | slow_cold | 321 | 321 | 265 | 421 | 365 | 1441 | 230 | 222 | 733 | x1.xq2 vbc 0.078 V |
+| wordclk.spice, running 2.7-30 ns | fast | 211 | 211 | 194 | 311 | 294 | 1331 | 133 | 152 | 738 | x1.xq6 vce 1.367 V |
+| clk.spice, running 1-8 ns, 5 cases | typ | 280 | 278 | 252 | 380 | 352 | 1346 | 231 | 192 | 773 | x1.xq3 vbc 0.107 V |
+| clk.spice, running 1-8 ns, 5 cases | slow | 345 | 345 | 311 | 445 | 411 | 1387 | 312 | 141 | 831 | x1.xq3 vbc 0.159 V |
+| clk.spice, running 1-8 ns, 5 cases | slow_cold | 340 | 340 | 263 | 440 | 363 | 1455 | 191 | 209 | 724 | x1.xq6 vce 1.309 V |
+| clk.spice, running 1-8 ns, 5 cases | fast | 213 | 214 | 199 | 313 | 299 | 1287 | 177 | 207 | 739 | x1.xq6 vce 1.323 V |
+| prbs.spice, running 1-21 ns, 5 cases | typ | 271 | 271 | 252 | 371 | 352 | 1346 | 232 | 197 | 776 | x1.xq3 vbc 0.103 V |
+| prbs.spice, running 1-21 ns, 5 cases | slow | 331 | 332 | 311 | 431 | 411 | 1385 | 313 | 145 | 835 | x1.xq3 vbc 0.155 V |
+| prbs.spice, running 1-21 ns, 5 cases | slow_cold | 320 | 321 | 260 | 420 | 360 | 1455 | 192 | 212 | 727 | x1.xq6 vce 1.308 V |
+| prbs.spice, running 1-21 ns, 5 cases | fast | 213 | 213 | 194 | 313 | 294 | 1288 | 178 | 206 | 740 | x1.xq6 vce 1.322 V |
+
+So: before, 2 devices over a limit (x1's Q3/Q4 at VCE 1.525 V at slow_cold, the general
+window's lowest input, once the clock ran); after, none in any state at any corner in the four
+decks. The margins that moved: Q3/Q4's VCE (the lowest input gone: 7 to 32 mV before at
+slow_cold, 188 mV and more after) and VBC (the highest input gone: 14 mV at fast before, 122 mV
+and more after); the least HBT margin is now Q5/Q6's VCE at fast (1.382 V in powerdown.spice at
+the release, 1.367 V in wordclk.spice), which was 1.404 V before (x2, the 400 mV input). The
+power-down and start-up states are the same circuit in the same state before and after
+(inputs at vcc): the step-4 NMOS's Vgb at slow, 1.442 V in power-down and 1.444 V in the
+start-up, stays the least MOS margin of those states (156 mV).
+
+### Printed figures, before and after
+
+| deck | corner | before (aa07174) | after |
+|---|---|---|---|
+| clk.spice delay, ns | typ | 0.2959 to 0.3011 | 0.2945 to 0.2992 |
+| | slow | 0.3882 to 0.4124 | 0.3886 to 0.4036 |
+| | slow_cold | 0.3842 to 0.4134 | 0.3909 to 0.4105 |
+| | fast | 0.2218 to 0.2294 | 0.2203 to 0.2273 |
+| clk.spice duty cycle, % | typ | 49.32 to 50.00 | 49.46 to 49.58 |
+| | slow | 51.18 to 54.71 | 51.82 to 52.42 |
+| | slow_cold | 52.16 to 53.88 | 53.27 to 53.83 |
+| | fast | 48.80 to 49.09 | 48.84 to 48.89 |
+| clk.spice vcc / vdd current, mA | typ | 0.639 to 0.660 / 0.720 to 0.752 | 0.656 to 0.657 / 0.723 to 0.725 |
+| | fast | 0.728 to 0.753 / 0.883 to 0.922 | 0.748 to 0.749 / 0.886 to 0.889 |
+| prbs.spice delay, ns | typ | 0.2717 to 0.2772 | 0.2705 to 0.2756 |
+| | slow | 0.3697 to 0.3866 | 0.3705 to 0.3800 |
+| | slow_cold | 0.3696 to 0.3866 | 0.3763 to 0.3857 |
+| | fast | 0.2034 to 0.2107 | 0.2020 to 0.2089 |
+| prbs.spice spread over the pattern, ps | typ / slow / slow_cold / fast | 0.15 / 0.23 / 1.19 / 0.14 | 0.09 / 0.10 / 0.36 / 0.10 |
+| wordclk.spice delay rise / fall, ns | typ | 0.2998 / 0.2974 | 0.3000 / 0.2977 |
+| | slow | 0.3910 / 0.4192 | 0.3914 / 0.4213 |
+| | slow_cold | 0.3889 / 0.4044 | 0.3886 / 0.4049 |
+| | fast | 0.2272 / 0.2210 | 0.2271 / 0.2209 |
+| wordclk.spice duty cycle, % | typ / slow / slow_cold / fast | 49.50 / 55.64 / 53.10 / 48.74 | 49.53 / 55.98 / 53.25 / 48.76 |
+| wordclk.spice vc1 / vtop / vq p-p 20-30 ns, mV | typ; fast | 15.9 / 14.1 / 8.7; 17.4 / 15.3 / 11.5 | 13.9 / 12.5 / 7.8; 15.6 / 13.8 / 10.5 |
+| wordclk.spice vcc current 20-30 ns (with the driver stage), mA | typ / fast | 0.886 / 1.090 | 0.865 / 1.067 |
+| powerdown.spice out swing 55-60 ns, V | slow | 0.966 (x1) to 1.166 | 1.153 to 1.161 |
+| CPU s, before / after | | powerdown 39 to 50, wordclk 19 to 25, clk 60 to 78, prbs 111 to 146 | powerdown 36 to 45, wordclk 18 to 19, clk 56 to 63, prbs 112 to 141 |
+
+The delays, duty cycles and currents that moved did so because the five cases moved (the
+general window's lowest and smallest inputs, the slowest and the most skewed at slow, are gone)
+and, in prbs.spice and clk.spice, because the source is now the demultiplexer's load instead of
+100 ohm; the circuit is the same. wordclk.spice's inputs are its driver's, as before: its
+figures moved with the driver stage (xbw2 with its tail cascode: the deck's vcc current is 21
+uA lower at typ and 23 uA at fast, and the word clock's swing at the converter smaller), not
+with this cell. The word clock's duty cycle at
+slow, 55.6 % before and 56.0 % after, is over the 55 % of note "cml2cmos: duty cycle out of
+45..55% at slow_cold" while the driver's differential output crosses at 49.99 %: note
+"cml2cmos: the word clock's duty cycle at slow" (not fixed).
+
+### Q5/Q6 in wordclk.spice (the devices named in the lane's stops)
+
+| corner | VBC max before / after, V | VCE max before / after, V |
+|---|---|---|
+| typ | -0.2421 / -0.2459 | 1.2722 / 1.2697 |
+| slow | -0.2254 / -0.2293 | 1.1507 / 1.1477 |
+| slow_cold | -0.2151 / -0.2193 | 1.2734 / 1.2703 |
+| fast | -0.2638 / -0.2671 | 1.3690 / 1.3670 |
+
+The cell's Q5/Q6 and latch did not change; the 3 to 4 mV are the driver's (its lower swing:
+the converter's input low level 0.232 V under vcc before and 0.211 V after at typ, 0.255 and
+0.234 V at fast). The lane's clocked run was not run with these files.
+
+### Rce and the other rppd of the cell
+
+An operating point of each resistor alone (a scratch deck, 0.08 to 1 V across each, the corner
+headers of kit.sh), ohm, typ / slow / slow_cold / fast: Rce (w=2u l=2.85u) 403.3 / 443.6 /
+438.8 / 365.7; the pair's loads (2u, 4.82u) 657.9 / 727.7 / 716.8 / 593.2; RCA (4u, 13.1u)
+866.5 / 963.7 / 945.5 / 776.9; RCB (4u, 12.6u) 834.1 / 927.6 / 910.1 / 748.0; the step-4 tail
+(2u, 9.2u) 1224 / 1359 / 1335 / 1099; the demultiplexer's data load (2u, 10.5u) 1392 / 1547 /
+1519 / 1249 and word-clock load (2u, 7.83u) 1047 / 1162 / 1142 / 941; the benches' bias rppd
+(2u, 76.9u) 9972 / 11123 / 10890 / 8917. By hand from the kit's card (resistors_mod.lib,
+subcircuit rppd, b=0): rsh * l / (w + 0.006 um + 0.006 um) + 2 * 35e-6 / w, the first 0.006 um
+the subcircuit's weff and the second the r3_cmc card's xw, the second term the head resistance
+rc at each end; for Rce 260 * 2.85 / 2.012 + 2 * 17.5 = 368.3 + 35.0 = 403.3 ohm at typ, the
+operating point's figure. The header's earlier 375 ohm and 75 mV were not from this card:
+403 ohm times the followers' 2 x 100 uA is 81 mV, and clk.spice gives 81.0 to 81.1 mV at typ.
+
 ## Runs of 2026-12-21: the tail clamp D1/D2 replaced by XPDT
 
 The cell as changed (cells/cml2cmos.spice, steps 2 and 7 of its header): the two
