@@ -187,7 +187,9 @@
 * than half from the two inverters ahead of each NAND2, the rest from the retimer, xp5 and
 * xn6. With the lane's clock offsets (`--phases lane`: data even 0, edge even +31.25 ps,
 * data odd +62.5 ps, edge odd +93.75 ps):
-* @@LANE@@
+* 0 bits wrong at every corner, 0.9023 pJ/bit at typ, 0.7855 at slow, 0.7868 at slow_cold,
+* 1.0264 at fast (benches/deser/run.sh --phases lane by hand with the same header and cells;
+* schematic, 2026-12-21): every cell of every group took its own clock's edge F1.
 * Figures (schematic): in the power-down state (rst high, ck and d static at either level:
 * the stress deck's four operating points, read from its rawfile by a scratch script) the
 * cell draws leakage only: 6.5 to 6.7 nA from vdd at typ, 12.0 to 12.3 nA at slow, 0.40 to

@@ -26,15 +26,15 @@ simulated; it would have slowed stages 1 and 2 and added 56 capacitors.
 aa07174, schematic, run folders scratch, not kept): 16 of 280 devices over a limit at fast,
 worst |Vds| = 1.5538 V on xs0's xp2 at 1.55 ns (start-up) and 1.5486 V on xc0's xp2 at
 7.20 ns (running), the other fourteen the xp2 of other flip-flops (1.510 to 1.539 V) and
-xs0's stage-2 data NMOS xn2 (1.5172 V, node b at -0.26 V at 2.36 ns, where d's edge meets
-ckp's falling edge); 1 of 280 at typ (1.5010 V, xs0's xp2); 0 at slow (worst margin 104.4
-mV) and slow_cold (48.9 mV).
+xs0's stage-2 data NMOS xn2 (1.5172 V, node b at -0.26 V at 2.36 ns, since d's edge met
+ckp's falling edge at 2.2 ns); 1 of 280 at typ (1.5010 V, xs0's xp2); 0 at slow (worst
+margin 104.4 mV) and slow_cold (48.9 mV).
 
 **Fix (made, cells/deser8.spice, "TSPC flip-flop").** Two devices in every flip-flop, so
 that neither node floats:
 - xn6, an NMOS (0.3u, gate d) from a to vss: while d is high, when the data PMOS is off, a
   is held at vss; the data PMOS and xn6 form an inverter a = !d, and the clock PMOS passes a
-  to x while ck is low, as before. 
+  to x while ck is low, as before.
 - xp5, a PMOS (0.15u, gate ck) from vdd to b: while ck is low, when N ck is off, b is
   precharged with y.
 

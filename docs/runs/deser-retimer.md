@@ -50,11 +50,25 @@ at aa07174 (2026-12-21, scratch folders). After: this change.
 | slow_cold | 0 of 2048 | 0.5660 | 932 | 0 of 2048 | 0.7857 | 886 |
 | fast | 0 of 2048 | 0.7593 | 783 | 0 of 2048 | 1.0236 | 1250 |
 
-@@LANE@@
+With the lane's clock offsets: `SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D bash
+benches/deser/run.sh --phases lane` from the project root (data even 0, edge even +31.25 ps,
+data odd +62.5 ps, edge odd +93.75 ps; rst 275 ps after the data-even clock's falling edges,
+181 ps after the edge-odd one's), H the header of the signoff sim run of the same corner
+above, N the cells (cells/deser8.spice and cells/cml2cmos.spice), scratch folders. Every
+stream's words matched at the same bit offset, so every cell of every group took its own
+clock's edge F1. Before the retimer this case was never run (its release fell 19 ps before
+the edge-odd clock's falling edge).
 
-The energy per bit rose by 0.22 to 0.26 pJ/bit (38 % at typ): a little more than half from the two
-inverters ahead of each NAND2 (ck's toggle at 2 GHz), the rest from the retimer's clocked
-gates, xp5's precharge of b and xn6 (group deck below: 2.32 mA for four cells with the
+| corner | bits wrong | pJ/bit | CPU s |
+|---|---|---|---|
+| typ | 0 of 2048 | 0.9023 | 2142 |
+| slow | 0 of 2048 | 0.7855 | 1820 |
+| slow_cold | 0 of 2048 | 0.7868 | 1846 |
+| fast | 0 of 2048 | 1.0264 | 2312 |
+
+The energy per bit rose by 0.22 to 0.26 pJ/bit (38 % at typ): a little more than half from
+the two inverters ahead of each NAND2 (ck's toggle at 2 GHz), the rest from the retimer's
+clocked gates, xp5's precharge of b and xn6 (group deck below: 2.32 mA for four cells with the
 retimer and the flip-flop devices, 2.74 mA with the inverters, 1.99 mA before, at
 slow_cold). The lane's energy row (at most 24 pJ/bit at typ, lane and deserialiser summed)
 stood at 15.86 pJ/bit with the cell before (docs/datasheet.md); the lane bench runs this
