@@ -394,7 +394,9 @@ xlane vcc vdd 0 pad_p pad_n cki_p cki_n ckq_p ckq_n cal en rst boost0 boost1 boo
 
 * Each CMOS output is loaded by the deserialiser inputs it drives: a stream by one deser8 d
 * input (about 9 fF, charge over an edge at typ, docs/notes/deser8-*) and 10 fF of wire; a
-* word clock by the ck inputs of its group's four deser8 and 30 fF of wire.
+* word clock by the ck inputs of its group's four deser8 and 30 fF of wire. The deser8 of
+* 2026-12-21 (its inputs through an inverter each) takes less: d 4.5 fF and ck 1.8 fF at typ
+* (note "deser8: shift register's clock cut short at slow_cold by the retimer's clock load"): these loads are the heavier estimate, kept.
 EOF
   for n in de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3; do echo "cld_$n $n 0 19f"; done
   for n in wde wdo wee weo; do echo "cld_$n $n 0 66f"; done

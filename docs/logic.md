@@ -23,8 +23,10 @@ release `div_rst_o` after a reset (the clocks would never start), so these two f
 `rst_ni` directly: `afe_en_o` = `rst_ni`, `div_rst_o` = not `rst_ni`. In the chip the
 clocks are stopped while `rst_ni` is low and start after its release; the caller keeps
 `rst_ni` low until the supplies are up, and releases it where no 2 GHz group clock of the
-deserialiser falls within about 100 ps (levels/deser.spice, `rst`), which it can do
-because the clocks are stopped. The fixed wait after reset is counted in `clk_i` cycles
+deserialiser has a falling edge in the 50 ps that follow (each deser8 takes the release at
+the next falling edge of its own clock through its reset retimer, one clock period later, at
+every corner when the release falls 50 ps or more before that edge: cells/deser8.spice,
+docs/notes/deser8-reset-release-groups.md), which it can do because the clocks are stopped. The fixed wait after reset is counted in `clk_i` cycles
 by the RESET state once the clocks run (RESET_WAIT_CYCLES, below). The gearbox's input
 registers on the falling edge of `clk_250_i` leave reset one `clk_250_i` period after the
 rest (their release is retimed by a register on that edge, so that the reset's buffer tree

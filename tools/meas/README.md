@@ -346,8 +346,8 @@ too short), a missing column or file, a clock with no crossing at all, `--count`
 named `time` that differs from the first by more than 1 fs at any row: tables written
 in pieces (ngspice `wrdata` of many vectors) and pasted side by side must share their
 rows. For the deserialiser bench (`benches/deser/run.sh`): clock `v(ckw)` falling at
-vdd/2, guard vdd/10, first `ui*(nrel+13)`, period `8*ui`, window 1 ns, bit offset
-`nrel - 7`, and per stream d(i) the columns `v(data(8k+i))`, k = 0..7.
+vdd/2, guard vdd/10, first `ui*(nrel+14)`, period `8*ui`, window 1 ns, bit offset
+`nrel - 6`, and per stream d(i) the columns `v(data(8k+i))`, k = 0..7.
 
 ## margin
 
