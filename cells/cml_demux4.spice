@@ -29,10 +29,10 @@
 *          buffers' and followers' tail cascodes' gates
 * Outputs are CML loaded by rppd to vcc; each is meant to drive one cml2cmos input plus wire
 * (benched with 25 fF a side). Input load (ac_cin.spice, differential drive at the DC point
-* in reset, 2 to 8 GHz, schematic, 2026-12-21, typ slow slow_cold fast): d @CD@ fF a side;
-* ck @CCK@ fF a side with shr low, @CCKO@ fF a side with shr high (its buffers unbiased).
-* c4, as the odd block's input: @C4IN@ fF a side (the charge it drew a 4 GHz edge, a scratch deck
-* at typ, slow and fast, docs/notes/cml_demux4-shared-divider.md).
+* in reset, 2 to 8 GHz, schematic, 2026-12-21, typ slow slow_cold fast): d 12.3 to 15.3 fF a
+* side; ck 11.5 to 15.3 fF a side with shr low, 6.1 to 7.3 fF a side with shr high (its
+* buffers unbiased). c4, as the odd block's input: 51 to 66 fF a side (the charge it drew a
+* 4 GHz edge, a scratch deck at typ, slow and fast, docs/notes/cml_demux4-shared-divider.md).
 *
 * Topology (every HBT npn13G2 Nx=1; every load rppd w=2u to vcc; every tail an
 * sg13_lv_nmos w=1u l=0.5u unit mirrored from xmref, 50 uA a unit nominal, its gate on ibias,
@@ -69,12 +69,16 @@
 * pair runs on the inverted clock, so its own m1 would be the even one's s1 but for the phase
 * at which it starts; in the lane it takes the even one's s1 (through xe4s, c4s, 100 um of
 * wire) as its c4, and its own first divider and the buffers that fed only it are off
-* (shr high): @SAVED_MA@ mA less from vcc a pair (tran_pair.spice, even + odd against twice
-* tran_prbs.spice's block, typ). The even one's c4 comes back from its own c4m over 20 um.
+* (shr high). From vcc, 1.61 / 1.61 / 1.55 / 1.63 mA less a pair (typ / slow / slow_cold /
+* fast: tran_pair.spice's even and odd block against twice the cell with the tail cascodes
+* and its own divider in tran_prbs.spice, 2026-12-21), 1.7 mA by the design units; the lane
+* at typ drew 8.1 mW less (docs/runs/cml_demux4-2026-12-21.md). The even one's c4 comes back
+* from its own c4m over 20 um.
 * Both roles are inside every limit over power-down, start-up, reset, release and running
-* at every corner (tran_pair.spice, below). The odd one's stage 1 captures where its own
-* divider made it capture, within @DCAP@ ps (c4 crossings after the ck edge, tran_pair.spice
-* against tran_startup.spice of the cell before the change, clock_delay.py), and the order of
+* at every corner (tran_pair.spice, below). The odd one's stage 1 captures 2.6 to 3.6 ps later
+* than its own divider made it capture (c4's crossings after the ck edge, tran_pair.spice
+* against tran_startup.spice on the cell before the cascodes, clock_delay.py; the even one 2.4
+* to 3.8 ps later, of which the cascodes' 1.5 to 2.2 ps), and the order of
 * the two blocks' words is fixed: the odd word's q(j) is the bit received right after the even
 * word's q(j) (check_pair.py: offset +1 at every corner; with two dividers it followed from
 * which half of the clock period the release fell in). xe4s has m=8 (0.4 mA a side) against
@@ -96,24 +100,34 @@
 * rst_b, rst_b's edge lifted their tail nodes to 1.91 V with no current to take the charge,
 * tran_pair.spice, typ). tran_startup.spice (schematic, 2026-12-21), the dividers' latch
 * currents (clock pair collectors) against the start of rst's 50 ps fall, in % of the running
-* value, xm1 / xm2, typ slow slow_cold fast: @REL_TABLE@.
+* value, xm1 / xm2, typ slow slow_cold fast: 0 to 0.10 ns 2/1, 1/1, 2/2, 2/2 %; 0.10 to 0.15 ns
+* 0/0, 0/0, 0/0, 11/27 %; 0.15 to 0.20 ns 56/76, 1/10, 0/6, 104/111 %; 0.20 to 0.25 ns 101/103,
+* 65/88, 61/90, 102/100 %; from 0.25 ns on within 2.8 / 5.6 / 4.1 / 1.4 % in every 125 ps, and
+* within 1 % from 1.5 / 3.75 / 2.0 / 0.375 ns on (the cell before the shared divider: 0.6 /
+* 0.4 / 1.6 / 1.0 ns; at slow both dividers, nb1's and ibias's, come up 3 to 5 % low and
+* creep back: the gate lines are only just within 1 % at the deck's release, below).
 * The words are right from the first word clock edge whose word holds only bits sent after
-* the release: @FIRSTWORD@ ns after the start of rst's fall (tran_startup.spice),
+* the release: 1.33 / 1.36 / 1.34 / 1.30 ns after the start of rst's fall (tran_startup.spice),
 * one alignment at every corner (123 from 17 ns in tran_startup.spice, 3 in tran_prbs.spice).
 * The phase to the 8 GHz clock follows from the instant of the release; the deserialiser finds
 * the word alignment as before.
 * Power-down (ibias at zero, rst high, inputs at vcc; pd_op.spice, schematic, 2026-12-21, every
-* npn13G2 started off as the decks do): one DC state at every corner (dynamic gmin stepping
-* at slow, slow_cold and fast, none at typ; the start of tran_startup.spice, tran_prbs.spice,
-* tran_settle.spice and tran_pair.spice, whose operating points needed dynamic or true gmin
-* stepping at some corners, their logs say which), vcc current @PD_IVCC@ uA (typ / slow /
-* slow_cold / fast: keep-alives, keep-downs and the vb divider). With no tail current the
-* buffers' and followers' emitter nodes sit a VBE under their bases, held there by the
-* cascodes' keep-alives (xdb's @PD_E@ V), and the cascodes' sources at @PD_S@ V (xdb's; typ
-* slow slow_cold fast), so that the cascodes and mirrors keep every figure inside. Every device of the cell is inside every limit of
+* npn13G2 started off as the decks do): one DC state at every corner, found by dynamic gmin
+* stepping at each (the same state starts tran_startup.spice, tran_prbs.spice,
+* tran_settle.spice and tran_pair.spice, whose operating points took dynamic gmin stepping or,
+* after it failed, true gmin stepping at every corner; ac_cin.spice's, with rst high and
+* ibias on, source stepping at typ, slow_cold and fast), vcc current 111 / 68 / 96 / 164 uA
+* (typ / slow / slow_cold / fast: the keep-alives, keep-downs and the vb divider). With no
+* tail current the buffers' and followers' emitter nodes sit a VBE under their bases, held
+* there by the cascodes' keep-alives (xdb's 1.83 / 1.82 / 1.64 / 1.89 V), and the cascodes'
+* sources at 0.90 / 0.86 / 0.73 / 0.96 V (xdb's), so that the cascodes and mirrors keep every
+* figure inside. Every device of the cell is inside every limit of
 * check_limits.py (docs/blocks.md and the kit's cards) in pd_op.spice, tran_startup.spice,
 * tran_settle.spice and tran_prbs.spice at all four corners and in both roles of
-* tran_pair.spice; least margins over all of them: @MARGINS@.
+* tran_pair.spice; least margins over all of them: npn13G2 VBC 0.279 V of
+* 0.3 (the odd block's xs2 in tran_pair.spice at slow_cold), VCE 1.12 V of 1.5, |VBE| 0.92 V
+* of 1.6; sg13_lv Vds and Vdb 1.38 V of 1.5 and 1.6 (a keep-down at fast), Vgs and Vgd 1.35 V
+* of 1.5 (xidp at fast, the edges of rst_d); sg13_hv Vdb 1.46 V of 1.6 (xhc at slow_cold).
 * Before the cascodes (docs/notes/cml_demux4-tail-cascodes.md) the buffers' and followers'
 * tail NMOS saw up to 2.02 V there: 36 limits over at every corner. An npn13G2 cascode with
 * keep-alives had made the lane's power-down operating point fail at typ and fast
@@ -133,8 +147,12 @@
 * block captures at the FALLING edge of ck plus the delay of its clock path (xcb1, xcb2, xe8,
 * xm1, xe4 and c4; in the odd block the even one's xcb1, xcb2, xe8, xs1, xe4s and the wire).
 * c4's crossings after the falling ck crossing (clock_delay.py, schematic, 2026-12-21, typ /
-* slow / slow_cold / fast): @CAPTAB@. Some 100 ps after the rising edge, while d reaches the
-* stage-1 latches through xdb (6 to 9 ps, before reset).
+* slow / slow_cold / fast): the block alone (tran_startup.spice) 43.4 / 55.2 / 47.7 / 34.7 ps;
+* the pair (tran_pair.spice) even 43.4 / 55.1 / 47.7 / 34.7 ps, odd (after its own falling ck
+* crossing, the rising ckd one) 43.4 / 54.9 / 47.7 / 34.9 ps; the committed cell before the
+* cascodes and the shared divider (tran_startup.spice, its e4) 40.4 / 51.3 / 44.7 / 32.3 ps,
+* the cell with the cascodes alone 42.3 / 53.5 / 46.6 / 33.8 ps. That is some 100 ps after the
+* rising edge, while d reaches the stage-1 latches through xdb (6 to 9 ps, before reset).
 *   Window (before reset; tran_window.spice, words checked at 12 data launch times tl over one
 *   period): the captured bit switches, i.e. a data change sits on the capture instant, at
 *     typ:  tl between 84 and 88 ps (all 12 launch times give right words)
@@ -153,9 +171,11 @@
 *   one, and the 68 words were right.
 * PRBS (tran_prbs.spice, present cell in the even role, schematic, 2026-12-21; typ / slow /
 *   slow_cold / fast): 66 of 66 words right from 17 ns; smallest |q| at the word clock
-*   @PRBS_Q@ mV; q changes @PRBS_QC@ ps before the ckw falling crossing; latency from a
-*   word's last bit launch to its ckw edge @PRBS_LAT@ ps. The pair (tran_pair.spice, 26 words
-*   each from 17 ns): @PAIR_SUM@.
+*   203 / 207 / 212 / 192 mV; q changes 2.4 to 5.3 ps before the ckw falling crossing;
+*   latency from a word's last bit launch to its ckw edge 545 / 580 / 558 / 519 ps. The pair
+*   (tran_pair.spice, 26 words each from 17 ns): every word right on both at every corner,
+*   every pair at offset +1 (check_pair.py), the odd ckw 61.3 to 62.7 ps after the even one's,
+*   smallest |q| even / odd 204 / 205, 207 / 215, 214 / 215, 192 / 192 mV.
 *
 * Operating point (typ, tran_limits.spice / ac_cin.spice, schematic; before reset)
 *   swing: tail current x load = 0.22 V nominal; differential amplitude 0.21 to 0.25 V over the
@@ -176,14 +196,15 @@
 *          xbw2 0.2 mA: 7.55 mA nominal with shr low; with shr high xcb1 xcb2 xe8 xm1 xs1 xe4
 *          xe4s (3.3 mA) off: 4.25 mA
 *   simulated vcc current with 100 uA into ibias (present cell, schematic, 2026-12-21):
-*          shr low, running, averaged over 18 to 50 ns (tran_prbs.spice): @IVCC_PRBS@ mA (typ
-*          / slow / slow_cold / fast; the cell before the cascodes and the shared divider:
-*          6.94, 6.67, 6.66, 7.21); the pair over 18 to 30 ns (tran_pair.spice): even
-*          @IVCC_E@ mA, odd @IVCC_O@ mA. In reset with the clock running (tran_startup.spice,
-*          10 to 14.9 ns): @IVCC_RST@ mA from vcc, the latches' current then flowing from vdd
-*          through the steering switches.
-*          The dividers' latch currents running (tran_startup.spice): xm1 xs1 @IXM1@ uA,
-*          xm2 xs2 @IXM2@ uA (typ / slow / slow_cold / fast)
+*          shr low, running, averaged over 18 to 50 ns (tran_prbs.spice): 7.47 / 7.16 / 7.14 /
+*          7.78 mA (typ / slow / slow_cold / fast; the committed cell before the cascodes and
+*          the shared divider: 6.94, 6.67, 6.66, 7.21; with the cascodes alone: 6.66, 6.40,
+*          6.37, 6.92); the pair over 18 to 30 ns (tran_pair.spice): even 7.47 / 7.13 / 7.14 /
+*          7.78 mA, odd 4.24 / 4.06 / 4.05 / 4.43 mA. In reset with the clock running
+*          (tran_startup.spice, 10 to 14.9 ns): 3.57 / 3.06 / 3.27 / 3.95 mA from vcc, the
+*          latches' current then flowing from vdd through the steering switches.
+*          The dividers' latch currents running (tran_startup.spice): xm1 xs1 382 / 366 / 364 /
+*          401 uA, xm2 xs2 244 / 231 / 233 / 256 uA (typ / slow / slow_cold / fast)
 *
 * Sizes and why
 *   latches 8 GHz clocked (xm1 xs1): 0.4 mA, 524 ohm (l=3.80u): the 8 -> 4 GHz toggle needs the
@@ -210,9 +231,13 @@
 *          small stages are there for their delay (about 20 ps each)
 *   all HBTs Nx=1: at most 0.4 mA DC (Ic limit 3 mA an emitter), least capacitance
 *   mirror: w=1u l=0.5u units (Vgs 0.62 to 0.77 V at 50 uA): the W/L of the earlier 2u/1u unit
-*          at a quarter of its gate area, so that the ibias line (about 160 units) charges from
-*          100 uA within 1 % 10.0 to 12.8 ns after the current starts (tran_startup.spice, four
-*          corners, the cell before the shared divider, 2026-12-21) instead of 30 ns or more; its
+*          at a quarter of its gate area, so that the gate lines (about 90 units on ibias, 68
+*          on nb1, behind the transmission gate) charge from 100 uA within 1 % of their level
+*          after the release 14.5 / 14.8 / 14.7 / 12.3 ns after the current starts
+*          (tran_startup.spice, typ / slow / slow_cold / fast, 2026-12-21; the committed cell,
+*          all on ibias, 11.8 ns at typ and 11.4 at slow_cold by the same measure: the gate and
+*          nb1's capacitor add about 0.2 pF) instead of 30 ns or more. The block decks release
+*          rst at 15 ns, just after; the lane releases it after its 80 ns settle run. Its
 *          current against Vds is within 2 % of the 2u/1u unit's from 0.3 to 1.3 V (slow_cold,
 *          fast; a scratch deck) and changes about 8 % between 0.3 and 1.0 V. xcib, 294 fF
 *          cap_cmim on ibias, keeps the clock kick-back off the shared gate line
@@ -341,10 +366,11 @@ xhsd midd vss vss vss sg13_hv_nmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps=1
 * then a cascode xmc, then the mirror NMOS xmt (m units on nb).
 *   xmc: an sg13_lv_nmos in its own isolated p-well (the kit's isolation box, n-well at vcc),
 *   the well tied to its source s, gate at vdd. With no tail current (power-down, or the
-*   block's first divider off) the pair's emitter node e floats up to a leakage VBE under
-*   the higher base, about 2.0 V; xmc's source then stays near vdd less a subthreshold
-*   Vgs (about 0.8 to 1.1 V), so xmc takes the rest (its Vds = its Vdb, the bulk being its
-*   source) and xmt sees the source's level, both inside 1.5 V. Running, s sits at vdd less
+*   block's first divider off) the pair's emitter node e sits a VBE under the higher base
+*   (1.6 to 1.9 V, with xka below; without it, up to 2.0 V on leakage); xmc's source then
+*   stays near vdd less a Vgs at xka's current (0.73 to 0.96 V, xdb's in pd_op.spice), so
+*   xmc takes the rest (its Vds = its Vdb, the bulk being its source) and xmt sees the
+*   source's level, both inside 1.5 V. Running, s sits at vdd less
 *   xmc's Vgs: 2.5 um a 50 uA unit at l=0.13u (m fingers, as the mirror) puts it at 0.47 to
 *   0.69 V over the corners (a scratch deck of one finger at 50 uA, 2026-12-21), and xmt
 *   keeps more than the 0.3 V that the mirror wants. The rppd tail resistor stays: it keeps
@@ -379,8 +405,8 @@ cwn out_n vss {cw}
 
 * cml_demux4_ef: pair of emitter followers (one VBE down) for the clock pairs; each tail an
 * rppd (lt), an isolated-well cascode (gate vdd) with its keep-alive and the mirror NMOS, as in
-* cml_demux4_buf and for the same reasons (the followers' outputs float up to about 2.0 V with
-* no current).
+* cml_demux4_buf and for the same reasons (with no tail current the followers' outputs sit a
+* VBE under their bases, 1.6 to 1.9 V, and would float to 2.0 V without the keep-alives).
 .subckt cml_demux4_ef in_p in_n out_p out_n nb vcc vdd vss m=6 lt=4u cw=10f
 xq1 vcc in_p out_p vss npn13G2 Nx=1
 xq2 vcc in_n out_n vss npn13G2 Nx=1

@@ -43,7 +43,16 @@ rib ibias vss 5k
 * q0..q3: four consecutive bits (q0 earliest), registered on the rising edge of an
 * internal 2 GHz clock; ckw is that clock inverted, so q changes on ckw's falling edge.
 * rst (CMOS at vdd, high in reset) resets the two dividing flip-flops, as the cell's reset does.
-.subckt cml_demux4 d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n rst ibias vcc vdd vss
+* The cell's shared-divider ports (c4 in, c4m and c4s out, shr) are not modelled: each stand-in
+* divides its own clock; the c4 nets get 1 Mohm to vss each so that they have a DC path.
+.subckt cml_demux4 d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n
++ c4_p c4_n c4m_p c4m_n c4s_p c4s_n shr rst ibias vcc vdd vss
+rc4p c4_p vss 1meg
+rc4n c4_n vss 1meg
+rc4mp c4m_p vss 1meg
+rc4mn c4m_n vss 1meg
+rc4sp c4s_p vss 1meg
+rc4sn c4s_n vss 1meg
 bd dd vss v = v(d_p)-v(d_n)
 bc cc vss v = v(ck_n)-v(ck_p)
 br rr vss v = v(rst)-0.5*v(vdd)

@@ -2,8 +2,9 @@
 * Writes words.txt (time, ckw, q0..q3 differential) for check_words.py, the vcc current, and
 * prbs.raw (every node, for check_limits.py over power-down, start-up, release and 35 ns of run).
 * Start as in the lane: the operating point is the power-down state (no current into ibias,
-* rst high), the current rises from 0.2 ns, rst falls at 15 ns (the ibias line is within 1 %
-* by 13.0 ns at every corner, tran_startup.spice, 2026-12-21), and the words are checked from
+* rst high), the current rises from 0.2 ns, rst falls at 15 ns (the gate lines are within 1 %
+* of their final level from 12.5 to 15.0 ns, tran_startup.spice, 2026-12-21), and the words
+* are checked from
 * 17 ns: check_words.py words.txt --skip 17. With 100 uA into ibias already in the operating
 * point the typ operating point did not converge with an earlier cell (gmin, source stepping
 * and the transient operating point failed, trouble in xdb.xq1).

@@ -1,8 +1,9 @@
 * cml_demux4 start-up from power-down and reset release, every node kept (tran_startup.spice)
 * The operating point is the power-down state (no current into ibias, rst high); the current
 * then rises (0.2 to 1.2 ns, as the bias block's output comes up), the clock starts at 1 ns,
-* the reset falls at 15 ns (after the ibias line has charged: within 1 % from 11.6 ns at typ,
-* 13.0 ns at slow, 2026-12-21), and the PRBS7 of tran_prbs.spice runs on. Writes startup.raw
+* the reset falls at 15 ns (after the gate lines have charged: within 1 % of their level after
+* the release from 14.7 ns at typ, 15.0 ns at slow, 12.5 ns at fast with the shared-divider
+* cell, 2026-12-21), and the PRBS7 of tran_prbs.spice runs on. Writes startup.raw
 * (every node: check_limits.py over power-down, start-up, reset with the clock running,
 * release and run), words.txt (check_words.py with --skip 17 --tck0 1000 --min-words 8: the
 * words after the reset, at the alignment that the reset sets) and tails.txt (time and the

@@ -1,5 +1,11 @@
 # cml_demux4: dividers without a reset, tails over their limits in power-down, a slow bias line
 
+**State (2026-12-21).** Both items left open below are closed: the latch tails are switched in
+series at reset (note "cml_demux4: a slow tail start after the reset, a reset sink outside its
+card") and the buffer and follower tails sit under isolated-NMOS cascodes (note "cml_demux4: the
+buffers' and followers' tail NMOS over their limits in power-down"); in the block's decks no device is over a limit at any corner
+(docs/runs/cml_demux4-2026-12-21.md).
+
 **What failed.**
 1. The two CML dividers (xm1 xs1, xm2 xs2) had no reset: in DC their only solution with the
    clock at its common mode is the saddle (a master at 66 uV differential in the lane's typ

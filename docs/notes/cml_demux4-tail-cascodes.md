@@ -35,8 +35,16 @@ obrix-meas stress does): pd_op, tran_settle, tran_startup and tran_prbs at typ, 
 slow_cold and fast: every device of the cell inside every limit, the words right (66 of 66
 in tran_prbs.spice, 10 of 10 in tran_startup.spice, alignments 3 and 123 as before). The
 operating points of tran_startup, tran_prbs and tran_settle, converged before without
-stepping, now take dynamic gmin stepping, or true gmin stepping after a failed dynamic one
-(typ, fast), from the same power-down state. The lane bench at typ (signoff sim, lane,
+stepping, now take dynamic gmin stepping at slow, and true gmin stepping after a failed
+dynamic one at typ and fast (none at slow_cold, nor in tran_settle at fast), from the same
+power-down state. The lane bench at typ (signoff sim, lane,
 --samples 0, this cell, 2026-12-21): its power-down operating point converged (dynamic gmin
 stepping), device_overstress 0 in every state, prbs_errors 0, edge_errors 0 (figures in
-docs/runs/cml_demux4-2026-12-21.md).
+docs/runs/cml_demux4-2026-12-21.md, section 1).
+
+**Later.** Each cascode's source got a keep-alive (w=0.15u l=10u, gate vdd, 1.4 to 3.5 uA),
+so that an emitter node with no tail current sits at a conducting VBE under its bases instead
+of hanging on leakage: with the shared divider the odd block's xcb1 runs unbiased under the
+running clock, and its emitter node had not settled in the lane's 80 ns
+(docs/notes/cml_demux4-shared-divider.md, item 4). The present cell's figures are in its
+header and in that record's section 3.
