@@ -14,15 +14,17 @@ a 2:1 gearbox at 125 MHz) trains the lane; a C++ model in `model/`, built around
 compiled by Verilator, is where training, jitter tolerance and long runs are done.
 
 **State of this release.** The phase interpolator is drawn (`layout/`: KLayout Python on
-the kit's PCells and device cells, 118.7 x 218.8 um), clean in the kit's DRC deck and matching
+the kit's PCells and device cells, 118.6 x 177.9 um), clean in the kit's DRC deck and matching
 its schematic in signoff's LVS (Magic extracts, netgen compares); its own configuration
 `signoff/phase_interp.toml` holds its DRC, LVS, a layout fault and its INL row on the extracted
-netlist (capacitance only, its parallel fingers merged: layout/merge_parallel.py). The lane's
+netlist (capacitance only, its parallel fingers merged, its isolation wells' junctions
+measured from the GDS and added, the GDS's hash written in and checked by every bench that
+reads it: layout/merge_parallel.py, layout/iso_wells.py, benches/common/netlist_gds.py). The lane's
 configuration simulates that extracted netlist in both lane instances, in every bench; the
 other blocks are schematics (transistors, and estimated wire loads where a block's header
 gives them). The model's front end now holds the CTLE's large-signal delay (fe_delay_s, 3.0 to
 4.4 ps over the corners: docs/notes/model-front-end-delay.md), which brought the model's
-sampling margin within 17 % of the lane's at every corner (16.9 % at slow_cold). Every deck of
+sampling margin within 18 % of the lane's at every corner (17.8 % at slow_cold on e0837a8). Every deck of
 every bench runs once, with its settings fixed before it starts: the lane's clocked runs at a
 4 ps step cap under KLU, its settle runs under the sparse solver (with the kit's mismatch
 KLU's power-down operating point fails); a deck that ngspice stops fails its bench
@@ -30,17 +32,20 @@ KLU's power-down operating point fails); a deck that ngspice stops fails its ben
 word-clock converter, runs to its end at 5 ps since the demultiplexers' latch tails are
 switched in series at reset (docs/notes/cml_demux4-reset-tail-switch.md); in the whole run on
 efa90c4 the mismatch sample 1's clocked run still stopped there at 5 ps, which made that run
-red (docs/runs/signoff-efa90c4.md), hence the 4 ps cap, not yet run whole.
+red (docs/runs/signoff-efa90c4.md), hence the 4 ps cap, at which it ran to its end on e0837a8.
 The lane reaches its operating point from its power-down state at every corner and with the
-kit's mismatch (docs/notes/hbt-off-rule.md). The figures of the last green whole run are in
-[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, docs/runs/signoff-6745b2f.md;
-the whole run on efa90c4, red (one mismatch sample's clocked run stopped), is
-docs/runs/signoff-efa90c4.md: 0 of 272 bits wrong at the four corners and in sample 2,
-device_overstress 0 at every corner, the flow's setup slack -0.8674 ns.
+kit's mismatch (docs/notes/hbt-off-rule.md). The figures of the last whole run, green, are in
+[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, docs/runs/signoff-e0837a8.md
+(`.ci/run` on a clean clone of e0837a8: SIGNOFF OPEN obrix, SIGNOFF PASS phase_interp, 4497 s):
+0 of 272 bits wrong at the four corners and in both mismatch samples (typ sample 1, which
+stopped at a 5 ps step cap on efa90c4, runs to its end at the bench's fixed 4 ps), no device
+over a limit in the power-down state, the start-up or the compared window at any corner or
+sample, energy 15.359 pJ/bit at typ, the flow's setup slack -0.8674 ns.
 What is not met stands in `signoff/pending`: the logic's setup slack in the kit's OpenROAD
-flow (missed by 0.97 ns at the slow corner, in the CDR loop's cycle, after four recorded
-attempts from -5.2 ns), CI's 45 minutes, device stress, the
-demultiplexers' divider sharing. The release checks: SIGNOFF PASS phase_interp (on 29b17b0)
+flow (missed by 0.87 ns at the slow corner, in the CDR loop's cycle, after four recorded
+attempts from -5.2 ns), CI's 45 minutes, the stress counts at ff and 100 C (no corner of the
+specification), the word-clock converter's duty cycle at slow, and a few of the model's and
+bench blocks' figures. The release checks: SIGNOFF PASS phase_interp (on 29b17b0)
 and SIGNOFF FAIL obrix (on 6745b2f: the flow's setup slack is open, which a release does not
 allow); docs/datasheet.md, "Release check".
 
@@ -67,9 +72,9 @@ Every figure below names the run that made it and says where it comes from: the 
 layout (the phase interpolator: Magic's netlist of the drawn block, capacitance only), the
 schematic (the other blocks: ngspice on the transistors, estimated wire loads), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 6745b2f
-with an empty HOME (2026-12-21 from 02:34 UTC, SIGNOFF OPEN, 4195 s; its record
-docs/runs/signoff-6745b2f.md; every figure but the flow's as on d43ed06, docs/runs/signoff-d43ed06.md). The lane there ran at the
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of e0837a8
+with an empty HOME (2026-12-21 from 14:58 UTC, SIGNOFF OPEN, 4497 s; its record
+docs/runs/signoff-e0837a8.md). The lane there ran at the
 codes that its logic trained on the model at each corner and sample, on the committed
 parameter file of the corner, which bench blocks of the same run reproduced line for line
 (row model_params_current). The table is the datasheet's ([docs/datasheet.md](docs/datasheet.md),
@@ -81,40 +86,40 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | prbs_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
 | prbs_bits | at least 254 | bits | 272 | 272 | 272 | 272 |  | 272 at typ | lane | met |
 | prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
-| eye_height | at least 80 | mV |  | 383.2 | 468.2 |  |  | 383.23 at slow | lane | met |
+| eye_height | at least 80 | mV |  | 387.4 | 470.6 |  |  | 387.4 at slow | lane | met |
 | eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
 | ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
 | offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.75 | 4.75 at typ sample 7 | sampler: schematic, mismatch | met |
 | trim_range_up | at least 40 | mV | 61.5 | 61.75 | 59.5 | 63.25 |  | 59.5 at slow_cold | sampler | met |
 | trim_range_down | at least 40 | mV | 64 | 64.5 | 62 | 64.5 |  | 62 at slow_cold | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
-| pi_inl | at most 16 | deg | 7.225 | 11.26 | 8.706 | 5.152 |  | 11.263 at slow | blocks (extracted interpolator) | met |
+| pi_inl | at most 16 | deg | 7.262 | 11.28 | 8.733 | 5.164 |  | 11.276 at slow | blocks (extracted interpolator) | met |
 | return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
-| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.375 | 0.8125 |  | 0.375 at slow_cold | blocks: model | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.4062 | 0.8125 |  | 0.40625 at slow_cold | blocks: model | met |
 | model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
-| energy | at most 24 | pJ/bit | 15.86 |  |  |  |  | 15.864 at typ | lane + deser | met |
+| energy | at most 24 | pJ/bit | 15.36 |  |  |  |  | 15.359 at typ | lane + deser | met |
 | deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
 | deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
-| model_agreement | at most 20 | % | 11.35 | 11.71 | 16.86 | 7.563 |  | 16.857 at slow_cold | lane and model | met |
+| model_agreement | at most 20 | % | 11.79 | 12.8 | 17.83 | 7.601 |  | 17.827 at slow_cold | lane and model | met |
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
-| flow_setup_slack | at least 0 | ns | -0.9669 |  |  |  |  | -0.9669 at typ | flow (routed) | open (pending) |
-| flow_hold_slack | at least 0 | ns | 0.0891 |  |  |  |  | 0.0891 at typ | flow (routed) | met |
+| flow_setup_slack | at least 0 | ns | -0.8674 |  |  |  |  | -0.8674 at typ | flow (routed) | open (pending) |
+| flow_hold_slack | at least 0 | ns | 0.079 |  |  |  |  | 0.079 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
-| pi_inl_extracted | at most 16 | deg | 7.357 | 10.73 | 8.587 | 4.206 |  | 10.73 at slow | pi: extracted layout | met |
+| pi_inl_extracted | at most 16 | deg | 7.392 | 10.54 | 8.112 | 4.401 |  | 10.544 at slow | pi: extracted layout | met |
 
 The time base (figures of the lane bench in CI, against the model's prediction):
 
 | figure | typ | slow | slow_cold | fast | typ seed 1 | typ seed 2 |
 |---|---|---|---|---|---|---|
-| trained data code | 11 | 13 | 13 | 7 | 12 | 12 |
-| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.013 | -0.010 | -0.012 | -0.013 | +0.009 | -0.013 |
-| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.101 | +0.010 | +0.036 | +0.137 | +0.142 | +0.128 |
-| margin_error_pct (lane mV, model mV) | 11.4 (226.9, 201.1) | 11.7 (188.7, 166.6) | 16.9 (214.2, 178.1) | 7.6 (274.0, 253.3) | 10.8 (214.9, 191.7) | 6.1 (204.5, 192.0) |
+| trained data code | 10 | 13 | 13 | 7 | 11 | 10 |
+| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.015 | -0.013 | -0.015 | -0.014 | -0.014 | -0.009 |
+| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.083 | +0.010 | +0.044 | +0.137 | +0.106 | +0.066 |
+| margin_error_pct (lane mV, model mV) | 11.8 (235.5, 207.7) | 12.8 (191.0, 166.5) | 17.8 (216.6, 178.0) | 7.6 (273.9, 253.1) | 14.6 (235.5, 201.2) | 7.3 (224.3, 207.9) |
 
-The model's margin is 7 to 17 % under the lane's at the nominal corners, where the row
+The model's margin is 7 to 18 % under the lane's at the nominal corners, where the row
 model_agreement is judged (the samples' figures are printed, not judged). Before the model
 held the front end's large-signal delay (fe_delay_s) it was 18.6 % at typ on the schematic
 (76bc796) and 26.2 % at slow_cold on the extracted interpolator (1386952): note
@@ -124,42 +129,17 @@ trains on the typical corner's nominal parameter file with its own samplers' off
 calibration scan (bench blocks has no mismatch), so the model does not see the sample's own
 interpolator.
 
-Device stress (the lane bench's `device_overstress`, the count of devices over a kit limit at
-any time of its clocked run, operating point included, obrix-meas stress; the clocked run's
-deck has en high from its start, so the power-down state and the start-up are not in it):
-32 at typ, slow and slow_cold, 76 at fast, 33 in each of the two mismatch samples (CI). The
-worst are the demultiplexers' reset switches (sg13_hv_nmos, drain to bulk up to 2.64 V at
-fast against the kit card's 1.6 V, docs/notes/cml_demux4-reset-power-down.md). A redesign of
-the demultiplexers' reset sinks and tails is not in the committed cells (signoff/pending,
-device_stress).
-
-### Modes
-
-The CTLE's boost code is the register CTRL.boost, which the chip team sets for the channel's
-loss (the logic has no adaptation); the lane runs code 7, the reset value (the top code, for
-the channel's 15 dB at 8 GHz: benches/lane/run.sh), and the lane bench is its transistor
-check (docs/runs/signoff-f27e4e8.md). The loop's bandwidth is the register GAINS: the reset
-value 0xa372, which bench blocks and so the jitter-tolerance row use, and 0xa472, the
-narrower tracking loop of docs/notes/cdr-loop-design.md (a tracking step of 0.25 code in
-place of 0.5). [docs/runs/modes.md](docs/runs/modes.md), generated by `make modes` (the model
-on the committed parameter files at every corner), tabulates the sampling margin and the
-horizontal margin at each boost code 0..7, the jitter tolerance and lock time at both GAINS
-values, and the margin scan through OVERRIDE.code_offset (the bathtub, docs/plots/bathtub.png).
-At boost 7 and the reset gains the model gives 190.5, 165.8, 188.8 and 239.2 mV and 0.500,
-0.406, 0.375 and 0.594 UI at typ, slow, slow_cold and fast, and 0.781, 0.656, 0.625 and 0.812
-UIpp of jitter tolerance (0.469, 0.375, 0.344 and 0.500 at 0xa472); the lock time is 46.9 us at
-both, set by the sequencer's fixed counts. These are the model's figures on the parameter
-files committed by d43ed06 (those of CI above), `make modes` on 5a24c94; its error rates are
-estimates with the noise and random jitter that docs/runs/modes.md lists for each corner.
-The model's margin is largest at boost 4 (typ, slow, slow_cold) or 6 (fast), not at 7; the lane has not
-been run on the transistors at those codes. `make hmargin-lane` runs the margin scan on the
-transistor lane at typ (the lane bench at the trained code plus each offset, about 10 to 20
-minutes an offset; too long for CI): its run at ten offsets from -14 to +12 (the lane of 1a8ee5c,
-the interpolator's schematic and the parameter files before fe_delay_s) found no error
-from -11 to +9 and the first errors at +10 (one bit of 176) and -13, against the model's
-1e-12 window of -10 to +6, and a stop of the simulation at -12 in a word-clock converter
-(docs/runs/hmargin-lane-typ.md, the two scans side by side; offsets -9 to -1 and +1 to +7
-were not run).
+Device stress (obrix-meas stress over every device terminal node; limits in docs/blocks.md,
+"Supplies and device limits"): the lane bench counts the devices over a limit in three states,
+the power-down operating point (`device_overstress_powerdown`: en low, dividers in reset,
+clocks still), the start-up (`device_overstress_startup`: en rising and the 80 ns of settling,
+then the clocks starting and the dividers' reset falling) and the compared window
+(`device_overstress_run`), and lists each device over with its figure. In the whole run on
+e0837a8 (docs/runs/signoff-e0837a8.md): 0, 0 and 0 at typ, slow, slow_cold and fast (before
+the demultiplexers' tail cascodes their own decks had 36 limits a corner over in power-down:
+docs/notes/cml_demux4-tail-cascodes.md). At ff and 100 C, no corner of the specification,
+`make stress-hot` on the cells before those cascodes gave 280, 296 and 32
+(docs/runs/stress-hot.md; signoff/pending, stress_hot).
 
 Plots (docs/plots/): the drawn interpolator (`phase_interp_layout.png`, from the GDS by
 `make layout-png`); the channel's loss (`channel_loss.png`, the channel's own ac run); the
@@ -197,9 +177,16 @@ f27e4e8 the lane's power was 243.3 mW at typ (lane_power_mw, over the energy's w
 | lane (sum) | 90.50 | 14.02 | 243.06 | 15.19 |
 | deserialiser (its own bench, in the same run) | | | | 0.65 |
 
-The demultiplexers' dividers are not shared yet: the odd demultiplexer's first divider
-could take the even one's (about 1.9 mA each), its second cannot (its 2 GHz clock needs a
-62.5 ps shift); not built.
+The table is of 2e041b8, before the demultiplexers' tail cascodes and before the odd
+demultiplexers took their 4 GHz clock from the even ones' first divider (their own first
+divider and its clock buffers carry no current since e0837a8: 1.55 to 1.63 mA less a pair in
+the pair deck, benches/cml_demux4/tran_pair.spice, docs/runs/cml_demux4-2026-12-21.md; their
+second dividers stay, since the odd 2 GHz clock needs a 62.5 ps shift that no even output
+gives). The lane at typ, in the whole run on e0837a8: 231.29 mW (lane_power_mw), 15.359 pJ/bit
+with the deserialiser's share; by hand with the tail cascodes but every demultiplexer on its own first divider (and the
+deser8 before its reset retimer), 239.43 mW (`signoff sim signoff/obrix.toml lane --corner typ`,
+a scratch tree of 2026-12-21). `make power-blocks` was not rerun on
+e0837a8: the table's split by block is the older one.
 
 ### Benchmarks
 
@@ -267,11 +254,12 @@ the run's. `make tools` and `make model` build with as many jobs as the
 machine has cores (`JOBS=N` to change it).
 
 `make layout` draws the interpolator (its GDS, through KLayout with the kit's technology) and
-extracts it (the merged netlist that both configurations name, `extracted`); `make test`
-runs it first, and `make layout-png` also writes docs/plots/phase_interp_layout.png from the
+extracts it (the merged netlist that both configurations name, `extracted`); drawing
+(`make layout-gds`, `make layout-png`) needs KLayout and the kit alone, the extraction also
+`signoff` and Magic; `make test` runs it first, and `make layout-png` also writes docs/plots/phase_interp_layout.png from the
 GDS. `make help` lists the other targets: `make lane CORNER=slow`, `make deser`, `make model`,
 `make logic-bench`, `make rtl-lint`, `make rtl-synth`, `make rtl-test`, `make flow`, `make code-scan`,
-`make power-blocks`,
+`make power-blocks`, `make stress-hot` (the lane's three stress counts at ff and 100 C),
 `make modes` and `make plots` (both install matplotlib), `make hmargin-lane`, `make scaffold-lane`. `.ci/run` is what CI runs:
 set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
 `signoff/pending`; it prints its own wall time.
@@ -388,7 +376,7 @@ equations and what it leaves out.
 | path | what |
 |---|---|
 | `cells/` | the leaf blocks, one subcircuit a file |
-| `layout/` | the drawn interpolator: `phase_interp.py` (the top cell) with `pi_core.py` and `pi_dac.py` (its two parts), `merge_parallel.py` (the simulated netlist from Magic's), `extract.toml` (`make layout`'s extraction) |
+| `layout/` | the drawn interpolator: `phase_interp.py` (the top cell) with `pi_core.py` and `pi_dac.py` (its two parts) and `pi_common.py` (their one drawing helper), `merge_parallel.py` (the simulated netlist from Magic's), `iso_wells.py` (the isolation boxes read from the GDS: their junctions and their tie to vcc), `extract.toml` (`make layout`'s extraction) |
 | `levels/` | `lane.spice` (pads to the twenty converter outputs), `deser.spice` (16 deser8) |
 | `benches/` | the signoff benches (`lane/`, `blocks/`, `sampler/`, `deser/`, `logic/`), each block's own design decks, the bench parts (`parts/`) |
 | `rtl/` | the SystemVerilog logic |
@@ -401,3 +389,4 @@ equations and what it leaves out.
 | `docs/` | `blocks.md`, `logic.md`, `model.md`, notes on each design failure (`notes/`), recorded runs (`runs/`), plots |
 
 No package named by the specification was missing; nothing was replaced.
+

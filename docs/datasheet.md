@@ -177,16 +177,12 @@ README ("Plots").
 
 ## Results: every row at every corner
 
-The whole run of `.ci/run` on a clean clone of efa90c4 (2026-12-21, 09:18 UTC, 3323 s) was red:
-typ sample 1's clocked run stopped at 10.67 ns, so prbs_errors_mismatch had no value there;
-every other row was met, with the figures of docs/runs/signoff-efa90c4.md (among them
-device_overstress 0 at every corner, the flow's setup slack -0.8674 ns, bench pi's inl_deg
-from its cheaper loads). The table below stays the last green run's:
-
-The whole `signoff run` of `.ci/run` on a clean clone of 6745b2f (2026-12-21, from 02:34 UTC;
-SIGNOFF OPEN for signoff/obrix.toml, SIGNOFF PASS for signoff/phase_interp.toml; its record
-docs/runs/signoff-6745b2f.md). Every figure but the flow's equals that of the run on d43ed06
-(docs/runs/signoff-d43ed06.md), the commit before the logic's timing changes. The table is copied from that run's report (each row's limit,
+The whole `signoff run` of `.ci/run` on a clean clone of e0837a8 (2026-12-21, from 14:58 UTC,
+4497 s; SIGNOFF OPEN for signoff/obrix.toml, SIGNOFF PASS for signoff/phase_interp.toml; its
+record docs/runs/signoff-e0837a8.md, with the lane's figures at every corner and sample and
+the CPU seconds of every bench). Before it, the whole run on efa90c4 was red (typ sample 1's
+clocked run stopped at 10.67 ns at a 5 ps step cap: docs/runs/signoff-efa90c4.md); on e0837a8
+it ran to its end at the bench's fixed 4 ps. The table is copied from that run's report (each row's limit,
 its figures at each corner and sample, and signoff's worst figure and where; the margin of a
 row is the distance of that worst figure from its limit). Sources: "lane", "blocks", "deser"
 and "sampler" are ngspice on the transistors, with the phase interpolator's extracted netlist
@@ -206,36 +202,37 @@ corner.
 | prbs_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
 | prbs_bits | at least 254 | bits | 272 | 272 | 272 | 272 |  | 272 at typ | lane | met |
 | prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
-| eye_height | at least 80 | mV |  | 383.2 | 468.2 |  |  | 383.23 at slow | lane | met |
+| eye_height | at least 80 | mV |  | 387.4 | 470.6 |  |  | 387.4 at slow | lane | met |
 | eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
 | ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
 | offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.75 | 4.75 at typ sample 7 | sampler: schematic, mismatch | met |
 | trim_range_up | at least 40 | mV | 61.5 | 61.75 | 59.5 | 63.25 |  | 59.5 at slow_cold | sampler | met |
 | trim_range_down | at least 40 | mV | 64 | 64.5 | 62 | 64.5 |  | 62 at slow_cold | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
-| pi_inl | at most 16 | deg | 7.225 | 11.26 | 8.706 | 5.152 |  | 11.263 at slow | blocks (extracted interpolator) | met |
+| pi_inl | at most 16 | deg | 7.262 | 11.28 | 8.733 | 5.164 |  | 11.276 at slow | blocks (extracted interpolator) | met |
 | return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
-| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.375 | 0.8125 |  | 0.375 at slow_cold | blocks: model | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.4062 | 0.8125 |  | 0.40625 at slow_cold | blocks: model | met |
 | model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
-| energy | at most 24 | pJ/bit | 15.86 |  |  |  |  | 15.864 at typ | lane + deser | met |
+| energy | at most 24 | pJ/bit | 15.36 |  |  |  |  | 15.359 at typ | lane + deser | met |
 | deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
 | deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
-| model_agreement | at most 20 | % | 11.35 | 11.71 | 16.86 | 7.563 |  | 16.857 at slow_cold | lane and model | met |
+| model_agreement | at most 20 | % | 11.79 | 12.8 | 17.83 | 7.601 |  | 17.827 at slow_cold | lane and model | met |
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
-| flow_setup_slack | at least 0 | ns | -0.9669 |  |  |  |  | -0.9669 at typ | flow (routed) | open (pending) |
-| flow_hold_slack | at least 0 | ns | 0.0891 |  |  |  |  | 0.0891 at typ | flow (routed) | met |
+| flow_setup_slack | at least 0 | ns | -0.8674 |  |  |  |  | -0.8674 at typ | flow (routed) | open (pending) |
+| flow_hold_slack | at least 0 | ns | 0.079 |  |  |  |  | 0.079 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
-| pi_inl_extracted | at most 16 | deg | 7.357 | 10.73 | 8.587 | 4.206 |  | 10.73 at slow | pi: extracted layout | met |
+| pi_inl_extracted | at most 16 | deg | 7.392 | 10.54 | 8.112 | 4.401 |  | 10.544 at slow | pi: extracted layout | met |
 
 Stretch rows (no limit; same run): lock time 46.9 us at every corner (model); horizontal
-margin 0.5, 0.4375, 0.406 and 0.5625 UI at typ, slow, slow_cold and fast (model); noise at the
-samplers 1.99, 1.59, 1.79 and 2.40 mV rms; the routed logic's core 443236 um2; the drawn
-interpolator 25957 um2. The lane's power at typ 243.3 mW (lane_power_mw); devices over a kit
-limit in the lane's clocked run (device_overstress, no row judges it): 32 at typ, slow and
-slow_cold, 76 at fast, 33 in each mismatch sample.
+margin (model) from 0.40625 to 0.5625 UI over the four corners; noise at the
+samplers 1.99, 1.59, 1.79 and 2.40 mV rms (model_noise); the routed logic's core 443236
+um2; the drawn interpolator 21103 um2. The lane's power at typ 231.29 mW (lane_power_mw);
+devices over a limit (no row judges them) in the power-down state, the start-up and the
+compared window (device_overstress_powerdown, _startup, _run): 0, 0 and 0 at every corner and
+in both mismatch samples.
 
 ## What was not run, and what is not met
 
@@ -279,3 +276,4 @@ slow_cold, 76 at fast, 33 in each mismatch sample.
   which the release bars do not let stand open (the row has no out_of_reach: only a grant from
   outside the project can give it one). Every figure of that run equals the whole run's on the
   same commit (its spec/values.csv, line for line).
+
