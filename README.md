@@ -156,37 +156,34 @@ above, not counted errors; a run of 272 transistor bits proves no low error rate
 
 ### Power per block
 
-At typ, settled, on the schematic (ngspice on the transistors of `cells/` with the estimated
-wire loads of `levels/lane.spice`): `make power-blocks` on 2e041b8 (docs/runs/power-blocks.md),
-the lane bench on a copy of the lane level with a 0 V source at every block's vcc and vdd pin,
-data clock code 18, trims 32, over the bench's energy window (6 ns after the demultiplexers'
-currents settled): 243.06 mW in all, the blocks' sum equal to the supplies' total. In CI on
-f27e4e8 the lane's power was 243.3 mW at typ (lane_power_mw, over the energy's window).
+At typ, settled, on the schematic (ngspice on the transistors of `cells/`, the interpolator's
+schematic included, with the estimated wire loads of `levels/lane.spice`): `make power-blocks`
+on the cells of e0837a8 (2026-12-21, docs/runs/power-blocks.md), the lane bench on a copy of
+the lane level with a 0 V source at every block's vcc and vdd pin, data clock code 18, trims
+32, over the bench's energy window (6 ns after the demultiplexers' currents settled): 231.26 mW
+in all, the blocks' sum equal to the supplies' total. In CI on e0837a8 the lane's power was
+231.29 mW at typ (lane_power_mw, the extracted interpolator, the trained codes).
 
 | block | vcc mA | vdd mA | mW | pJ/bit at 16 Gb/s |
 |---|---|---|---|---|
-| cml_demux4 x4 | 28.46 | 0 | 71.15 | 4.45 |
-| cml_sampler x4 | 21.32 | 0 | 53.29 | 3.33 |
-| clk_buf x4 | 16.32 | 0 | 40.80 | 2.55 |
-| cml2cmos x16 (data) | 10.66 | 6.34 | 34.25 | 2.14 |
-| ctle | 7.48 | 0 | 18.70 | 1.17 |
+| cml_demux4 x4 | 23.72 | 0 | 59.30 | 3.71 |
+| cml_sampler x4 | 21.32 | 0 | 53.30 | 3.33 |
+| clk_buf x4 | 16.33 | 0 | 40.82 | 2.55 |
+| cml2cmos x16 (data) | 10.66 | 6.35 | 34.27 | 2.14 |
+| ctle | 7.48 | 0 | 18.71 | 1.17 |
 | cml2cmos x4 (word clocks) | 2.66 | 2.85 | 10.07 | 0.63 |
-| phase_interp x2 | 3.42 | 0 | 8.56 | 0.53 |
+| phase_interp x2 | 3.42 | 0 | 8.56 | 0.54 |
 | bias | 0 | 4.83 | 5.79 | 0.36 |
 | rx_term | 0.17 | 0 | 0.43 | 0.03 |
-| lane (sum) | 90.50 | 14.02 | 243.06 | 15.19 |
-| deserialiser (its own bench, in the same run) | | | | 0.65 |
+| lane (sum) | 85.77 | 14.02 | 231.26 | 14.45 |
+| deserialiser (its own bench, in the same run) | | | | 0.90 |
 
-The table is of 2e041b8, before the demultiplexers' tail cascodes and before the odd
-demultiplexers took their 4 GHz clock from the even ones' first divider (their own first
-divider and its clock buffers carry no current since e0837a8: 1.55 to 1.63 mA less a pair in
-the pair deck, benches/cml_demux4/tran_pair.spice, docs/runs/cml_demux4-2026-12-21.md; their
-second dividers stay, since the odd 2 GHz clock needs a 62.5 ps shift that no even output
-gives). The lane at typ, in the whole run on e0837a8: 231.29 mW (lane_power_mw), 15.359 pJ/bit
-with the deserialiser's share; by hand with the tail cascodes but every demultiplexer on its own first divider (and the
-deser8 before its reset retimer), 239.43 mW (`signoff sim signoff/obrix.toml lane --corner typ`,
-a scratch tree of 2026-12-21). `make power-blocks` was not rerun on
-e0837a8: the table's split by block is the older one.
+The demultiplexers took 71.15 mW on 2e041b8; now 59.30 mW: the odd demultiplexers take their
+4 GHz clock from the even ones' first divider, whose own first divider and clock buffers carry
+no current (the shr pin), less the new tail cascodes' keep-alives (their second dividers stay,
+since the odd 2 GHz clock needs a 62.5 ps shift that no even output gives). The deserialiser's
+share rose from 0.65 to 0.90 pJ/bit with its reset retimer and input inverters
+(docs/runs/deser-retimer.md).
 
 ### Benchmarks
 

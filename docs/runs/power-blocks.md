@@ -53,3 +53,36 @@ Cost: 1,145 CPU s for the lane's two ngspice runs (settle 122.8 s, clocked run 1
 machine shared with about twenty other simulations (load average 19 to 23 on 8 cores); the
 deserialiser bench ran beside the settle run for about 4 minutes of wall time (its CPU time
 is not recorded by the bench).
+
+## Run on the cells of e0837a8 (2026-12-21, 14:58 to about 16:10 UTC)
+
+`bash benches/lane/power_blocks.sh build/power-blocks` (what `make power-blocks` runs) on the
+working tree of main as committed in e0837a8 (the demultiplexers' tail cascodes and shared first
+divider, the converters' header, the deser8 with its reset retimer), at nice 19 beside a whole
+CI run. The lane bench ran to its end (its figures file complete: 0 of 272 bits wrong,
+device_overstress 0 in all three states, lane_power_mw 231.26, bench_cpu_s 1402.0); then the
+bench's shell stopped with "benches/lane/run.sh: line 770: unexpected EOF while looking for
+matching `"'": that file had been edited during the run (a comment, in 1ebf6ac), and bash
+reads the lines after a script's main function only when it returns. So the script's last step,
+`power_blocks.py summarise`, was run by hand on that run's own waveforms and figures, with the
+script's arguments (vcc 2.5, vdd 1.2, the bench's energy_from_s and energy_to_s, its
+deser_energy_pj_per_bit):
+
+| block | vcc mA | vdd mA | mW | pJ/bit at 16 Gb/s |
+|---|---|---|---|---|
+| cml_demux4 x4 | 23.722 | 0.000 | 59.30 | 3.707 |
+| cml_sampler x4 | 21.321 | 0.000 | 53.30 | 3.331 |
+| clk_buf x4 | 16.327 | 0.000 | 40.82 | 2.551 |
+| cml2cmos x16 (data) | 10.660 | 6.347 | 34.27 | 2.142 |
+| ctle | 7.483 | 0.001 | 18.71 | 1.169 |
+| cml2cmos x4 (word clocks) | 2.664 | 2.845 | 10.07 | 0.630 |
+| phase_interp x2 | 3.424 | 0.000 | 8.56 | 0.535 |
+| bias | 0.000 | 4.827 | 5.79 | 0.362 |
+| rx_term | 0.174 | 0.000 | 0.43 | 0.027 |
+| sum of the blocks | 85.774 | 14.020 | 231.26 | 14.454 |
+| lane supplies (vcc, vdd sources) | 85.774 | 14.020 | 231.26 | 14.454 |
+| deserialiser (its own bench) | | | | 0.903 |
+| lane and deserialiser | | | | 15.357 |
+
+The blocks' sum equals the supplies' total (blocks_minus_supplies_pct 0.0000). Against
+2e041b8 (above): the demultiplexers 71.15 to 59.30 mW, every other block within 0.05 mW.
