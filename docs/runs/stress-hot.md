@@ -30,3 +30,28 @@ Not met: every count above. The demultiplexers' cells of aa07174 hold the buffer
 tails open in power-down at every corner (its header); at 100 C with the fast devices the
 latches' keep-alives and switches and the converters' input pairs go over too, which the four
 corners of the specification do not show.
+
+## Run 2 (2026-12-21, 14:58 to 16:14 UTC, at nice 19 beside a whole CI run)
+
+`bash benches/lane/stress_hot.sh build/stress-hot2` (what `make stress-hot` runs) on the cells
+of e0837a8 (the demultiplexers' tail cascodes and shared first divider, the deser8 with its
+retimer) and the interpolator as extracted at e0837a8 (GDS sha256 a00d4d85...1bfa5994). The
+lane bench ran to its end and printed its figures; then its shell stopped with "benches/lane/
+run.sh: line 770: unexpected EOF while looking for matching `"'" (that file was edited, a
+comment, during the run; bash reads the lines after a script's main function only when it
+returns), so the script exited 2 after the figures below.
+
+Bench figures: 0 of 272 data bits wrong (fixed codes), settled_max_dv_mv 18.6, lane_power_mw
+293.2.
+
+| state | devices over | where |
+|---|---|---|
+| power-down (device_overstress_powerdown) | 80 | in every one of the twenty converters the four NMOS of step 4 (xm1 xm1b xm2 xm2b), Vgb 1.6154 V against the kit card's 1.6 V; no demultiplexer device |
+| start-up (device_overstress_startup) | 88 | the same 80 through the settle run (Vgb up to 1.6162 V), and while the dividers' reset falls the even demultiplexers' divider keep-downs xkdd (Vds up to 1.5016 V) |
+| run (device_overstress_run) | 16 | the even demultiplexers' divider keep-downs xkd and xkdd, Vds up to 1.5019 V |
+| any state (device_overstress) | 96 | |
+
+Not met: every count above. The demultiplexers' tail cascodes took their 200 power-down
+devices to 0 at this corner too; what is left is the converters' input pairs by 15 to 16 mV of
+gate-to-bulk and the dividers' keep-downs by 2 mV of Vds, both only at 100 C with the fast
+devices and supplies.
