@@ -138,8 +138,10 @@ then the clocks starting and the dividers' reset falling) and the compared windo
 e0837a8 (docs/runs/signoff-e0837a8.md): 0, 0 and 0 at typ, slow, slow_cold and fast (before
 the demultiplexers' tail cascodes their own decks had 36 limits a corner over in power-down:
 docs/notes/cml_demux4-tail-cascodes.md). At ff and 100 C, no corner of the specification,
-`make stress-hot` on the cells before those cascodes gave 280, 296 and 32
-(docs/runs/stress-hot.md; signoff/pending, stress_hot).
+`make stress-hot` on the cells of e0837a8 gives 80, 88 and 16 (the converters' input pairs
+16 mV over the card's gate-to-bulk 1.6 V, the even dividers' keep-downs 2 mV over 1.5 V of
+Vds), against 280, 296 and 32 before the cascodes (docs/runs/stress-hot.md; signoff/pending,
+stress_hot).
 
 Plots (docs/plots/): the drawn interpolator (`phase_interp_layout.png`, from the GDS by
 `make layout-png`); the channel's loss (`channel_loss.png`, the channel's own ac run); the
