@@ -135,7 +135,7 @@ the power-down operating point (`device_overstress_powerdown`: en low, dividers 
 clocks still), the start-up (`device_overstress_startup`: en rising and the 80 ns of settling,
 then the clocks starting and the dividers' reset falling) and the compared window
 (`device_overstress_run`), and lists each device over with its figure. In the whole run on
-e0837a8 (docs/runs/signoff-e0837a8.md): 0, 0 and 0 at typ, slow, slow_cold and fast (before
+e0837a8 (docs/runs/signoff-e0837a8.md): 0, 0 and 0 at every corner and sample (before
 the demultiplexers' tail cascodes their own decks had 36 limits a corner over in power-down:
 docs/notes/cml_demux4-tail-cascodes.md). At ff and 100 C, no corner of the specification,
 `make stress-hot` on the cells of e0837a8 gives 80, 88 and 16 (the converters' input pairs
