@@ -80,19 +80,42 @@ layout-check:    ## check what drawing the interpolator needs: KLayout and the k
 	@test -d $(KIT_KLAYOUT)/python/sg13g2_pycell_lib || { echo "layout-check: no PCell library of the IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT) ($(KIT_KLAYOUT)/python/sg13g2_pycell_lib)" >&2; exit 1; }
 	@test -f $(KIT_PR_GDS) || { echo "layout-check: no device cells of the IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT) ($(KIT_PR_GDS))" >&2; exit 1; }
 
-layout-gds: layout-check  ## draw the phase interpolator: build/gds/phase_interp.gds
+# `layout-gds` and `layout` always draw and extract again (the fault pi_layout_iq_swapped of
+# signoff/phase_interp.toml builds its patched copy with `make layout-gds`); the targets that
+# read the drawn block while a signoff run may be reading the same files (`make test`) name
+# the files instead, which make rebuilds only when a source is newer, so nothing that a
+# running signoff run reads is rewritten under it.
+LAYOUT_GDS := $(BUILD)/gds/phase_interp.gds
+LAYOUT_NET := $(BUILD)/extracted/phase_interp.merged.spice
+LAYOUT_SRC := layout/phase_interp.py layout/pi_core.py layout/pi_dac.py layout/pi_common.py
+EXTRACT_SRC := layout/extract.toml layout/merge_parallel.py layout/iso_wells.py \
+               cells/phase_interp.spice signoff/phase_interp.limits.toml
+define draw_layout
 	$(KLAYOUT) -r layout/phase_interp.py
-
-layout: layout-gds  ## draw the phase interpolator and extract it: build/extracted/phase_interp.merged.spice too
+endef
+define extract_layout
 	@for t in signoff magic; do command -v $$t >/dev/null || { echo "layout: $$t is not on PATH (signoff extract runs Magic)" >&2; exit 1; }; done
 	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { echo "layout: $(PYTHON) can't import klayout.db (layout/merge_parallel.py reads the GDS)" >&2; exit 1; }
 	signoff extract layout/extract.toml phase_interp
 	$(PYTHON) layout/merge_parallel.py build/extracted/phase_interp.spice build/extracted/phase_interp.merged.spice --gds build/gds/phase_interp.gds
+endef
+
+layout-gds: layout-check  ## draw the phase interpolator: build/gds/phase_interp.gds
+	$(draw_layout)
+
+layout: layout-gds  ## draw the phase interpolator and extract it: build/extracted/phase_interp.merged.spice too
+	$(extract_layout)
+
+$(LAYOUT_GDS): $(LAYOUT_SRC) | layout-check
+	$(draw_layout)
+
+$(LAYOUT_NET): $(LAYOUT_GDS) $(EXTRACT_SRC)
+	$(extract_layout)
 
 layout-png: layout-check  ## draw it and write its picture docs/plots/phase_interp_layout.png (commit it)
 	$(KLAYOUT) -rd png=docs/plots/phase_interp_layout.png -r layout/phase_interp.py
 
-test: tools model layout  ## the project's own tests (measurements, channel); last line 'N passed, N failed'
+test: tools model $(LAYOUT_NET)  ## the project's own tests (measurements, channel); last line 'N passed, N failed'
 	@bash tests/run.sh $(BUILD)
 
 lane: tools model layout  ## the whole transistor lane at CORNER, trained on the model (no mismatch samples): bits, errors, eye, energy

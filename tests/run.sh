@@ -33,6 +33,7 @@ suites=(
   "flow figures|/usr/bin/python3 tests/flow/test_flow_figures.py"
   "signoff commands refuse OBRIX_ variables|bash benches/common/test_no_env.sh"
   "signoff CPU table|/usr/bin/python3 benches/common/test_cpu_table.py"
+  "CI process count|bash tools/ci/test_proc_count.sh"
   "lane scripts|p=0; f=0; for t in benches/lane/test_*.sh; do if bash \"\$t\"; then p=\$((p + 1)); else f=\$((f + 1)); fi; done; echo \"\$p passed, \$f failed\"; [ \$f = 0 ]"
 )
 passed=0 failed=0
