@@ -19,6 +19,7 @@ suites=(
   "cml_demux4 clock_delay|/usr/bin/python3 benches/cml_demux4/clock_delay.py --selftest && echo '1 passed, 0 failed' || { echo '0 passed, 1 failed'; exit 1; }"
   "sampler|/usr/bin/python3 tests/sampler/test_sampler.py"
   "sampler trim steps|bash tests/sampler/test_trim_steps.sh"
+  "ngspice log checks (deser, sampler)|bash tests/ngspice_log/test_ng_log.sh"
   "logic|make -s rtl-test BUILD=$build"
   "model|make -s -C model test BUILD=$build"
   "blocks|bash tests/blocks/run.sh"

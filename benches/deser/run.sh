@@ -68,6 +68,7 @@
 # Exits non-zero when ngspice fails, a figure can't be read, or a count is not as planned.
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../common/no_env.sh"; no_obrix_env deser   # (benches/common/no_env.sh)
+source "$(dirname "${BASH_SOURCE[0]}")/../common/ng_log.sh"   # ng_log_check (benches/common/ng_log.sh)
 
 # The whole script is one function, read before it runs, so that an edit of this file
 # during a run can't change what the running bench does.
@@ -189,10 +190,15 @@ main() {
   ( cd "$dir" && PDK=ihp-sg13g2 ngspice -b deser_bench.spice > run.log 2>&1 )
   rc=$?
   set -e
-  [ $rc -eq 0 ] || fail "ngspice exited with $rc (see $dir/run.log)"
-  if grep -qiE 'timestep too small|simulation\(s\) aborted|singular matrix|^error|fatal' "$dir/run.log"; then
-    fail "ngspice reported an error (see $dir/run.log)"
+  # ngspice's error and stop lines, and a transient-op fallback, are printed as they stand
+  # (benches/common/ng_log.sh), whatever its exit code; under KLU a singular matrix too (see
+  # "Operating point")
+  if [ $rc -ne 0 ]; then
+    ng_log_check "$dir/run.log" "deser bench" 'singular matrix' || true
+    fail "ngspice exited with $rc (log $dir/run.log)"
   fi
+  ng_log_check "$dir/run.log" "deser bench" 'singular matrix' \
+    || fail "ngspice exited 0 with the lines above in its log (log $dir/run.log)"
   for f in out1 out2 out3 out4; do [ -s "$dir/$f.dat" ] || fail "no waveform file $f.dat written"; done
   paste -d ' ' "$dir/out1.dat" "$dir/out2.dat" "$dir/out3.dat" "$dir/out4.dat" > "$dir/out.dat"
 

@@ -156,6 +156,7 @@
 #     the same mean if the memory is symmetric.)
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../common/no_env.sh"; no_obrix_env sampler   # (benches/common/no_env.sh)
+source "$(dirname "${BASH_SOURCE[0]}")/../common/ng_log.sh"   # ng_log_check (benches/common/ng_log.sh)
 
 main() {
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -486,7 +487,14 @@ sampler_ng() {
   PDK=ihp-sg13g2 ngspice -b "$1.spice" < /dev/null > "$1.log" 2>&1
   rc=$?
   set -e
-  [ $rc -eq 0 ] || { echo "sampler: ngspice exited $rc on $1.spice (see $dir/$1.log)" >&2; return 1; }
+  # ngspice's error and stop lines, and a transient-op fallback, are printed as they stand
+  # (benches/common/ng_log.sh), whatever its exit code
+  if [ $rc -ne 0 ]; then
+    ng_log_check "$dir/$1.log" sampler || true
+    echo "sampler: ngspice exited $rc on $1.spice (log $dir/$1.log)" >&2; return 1
+  fi
+  ng_log_check "$dir/$1.log" sampler \
+    || { echo "sampler: ngspice exited 0 on $1.spice with the lines above in its log (log $dir/$1.log)" >&2; return 1; }
 }
 sampler_ng sampler
 # one state session after the other (one ngspice process, as every bench of the lane)
