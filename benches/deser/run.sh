@@ -37,6 +37,31 @@
 # Solver: KLU (.option klu), as the lane's and the blocks' decks: the same waveforms and
 #   energy as the default sparse solver at a third less CPU time (docs/runs/deser.md, "KLU");
 #   the time is then nine tenths device evaluation.
+# Tolerance: reltol=3e-3 (ngspice's default 1e-3). Where the time goes (4 words at typ,
+#   `rusage all`, schematic, 2026-12-21; docs/runs/deser.md, "Where the CPU goes"): the
+#   devices' load is nine tenths of the transient, 42 ms a Newton iteration (the 5600 PSP
+#   MOSFETs of the sixteen cells), about 5 iterations a time point; the operating point 205
+#   iterations, reading and expanding the netlist 24 s. With the default reltol the
+#   truncation error sets the steps (150 of 1351 time points rejected); with 3e-3 the
+#   breakpoints and the 40 ps cap set them (1 rejected of 1076) and the transient takes a
+#   fifth fewer iterations (4998 against 6253). Against the default (4 words, and the
+#   whole bench through signoff at typ, same record): the same words and 0 bits wrong, the
+#   energy within the bench's tolerance of 1 % (+0.54 % on 4 words, +0.53 % on 16: 0.9139
+#   against 0.9091 pJ/bit), ckw's falling crossings (the read instants) 1.9 to 5.1 ps later,
+#   against the cell's 199 ps or more of set-up and hold at every corner
+#   (cells/deser8.spice, "Output register"); 826.5 CPU s against 1020.8. Slow, slow_cold
+#   and fast were not run with it. Not kept: reltol=1e-2 (3 % fewer iterations
+#   than 3e-3, the same energy), a 100 ps cap (with 3e-3: 2 % more iterations, 39 points
+#   rejected, energy -0.66 %; with 1e-3: no fewer points), B sources' pwl(time) with a
+#   200 ps cap (a fifth less CPU, but the read instants 6.7 to 12.5 ps later and the
+#   energy -1.3 %).
+# Saved vectors: ckw, the 128 outputs and vvdd's current alone (.save), what the bench
+#   reads: no CPU time that the runs could see (313.6 against 310.3 s on 4 words at about
+#   the same iterations), a third less memory (461 MB against 642 on 4 words; the whole
+#   bench held about 1 GB).
+# Processes: one ngspice process, this deck's one run (no two ngspice processes of this
+#   bench at once); signoff runs the corners side by side. benches/lane/run.sh runs this
+#   script on 4 words beside its own deck at typ.
 # Time step: capped at 40 ps (.tran's fourth field); the print step stays 20 ps, so the
 #   written waveforms keep their 20 ps grid and the read instants are found as before. Every
 #   corner of the sources' linear edges (each clock edge's start and end, where the data
@@ -53,6 +78,13 @@
 #   instants 1.3 ps later at slow_cold); slow and fast were not run with the 40 ps cap.
 # Loads: the level's own wire estimates, plus the logic's input, estimated at 2 fF on each
 #   data/edge output and 5 fF on ckw.
+# Coverage (docs/runs/deser.md, "The stimulus"): the 2048 bits of the row deser_bits are 16
+#   words of the sixteen cells, 128 bits at each input; every word position of every output
+#   changes both ways over them, and each input's bits hold all four bit pairs, but only 66
+#   to 98 of the 128 7-bit patterns. A PRBS7 period at each input (127 bits, one period in
+#   the 128 compared) would hold every 7-bit pattern but all-zeros: the better stimulus,
+#   not made here (it changes the words and the energy that the lane takes from this
+#   script, and needs its own runs at every corner).
 # Check: at each falling edge of the level's ckw (the middle of the word for every group)
 #   the 128 outputs are read (threshold vdd/2; a level within 10% of vdd of the threshold
 #   counts as an error) and compared with the bits sent: output data(8k+i) of word m must
@@ -159,8 +191,10 @@ main() {
     echo "* the logic's inputs (estimates): 2 fF on each output, 5 fF on ckw"
     for n in $(seq 0 63); do echo "cldata$n data$n 0 2f"; echo "cledge$n edge$n 0 2f"; done
     echo "clckw ckw 0 5f"
-    echo ".option klu noopiter"
+    echo ".option klu noopiter reltol=3e-3"
     echo ".tran 20p ${tstop}p 0 40p"
+    echo "* what the bench reads: ckw, the 128 outputs and the supply's current"
+    echo ".save v(ckw)$(for n in $(seq 0 63); do printf ' v(data%d)' $n; done)$(for n in $(seq 0 63); do printf ' v(edge%d)' $n; done) i(vvdd)"
     echo ".control"
     echo "run"
     echo "meas tran qvdd integ i(vvdd) from=${e_from}p to=${e_to}p"

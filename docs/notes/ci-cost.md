@@ -297,6 +297,30 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    last-gasp setup repair: `bash flow/run.sh` 1043 s of wall time and 2514 CPU s against
    2154 s and 5423 CPU s, setup slack -0.8674 ns (was -0.9669), hold +0.0790 ns, 0 route
    violations.
+28. The deserialiser bench at reltol=3e-3, saving only what it reads (made;
+   benches/deser/run.sh, "Tolerance" and "Saved vectors"; docs/runs/deser.md, "Where the CPU
+   goes, and reltol 3e-3"). Where its time went (4 words at typ, `rusage all`, 2026-12-21):
+   the devices' load, 42 ms a Newton iteration for the sixteen cells' 5600 PSP MOSFETs,
+   about 280 iterations an ns of simulated time; the operating point 9.7 s and the netlist
+   24 s a run; the waveform files and the print step nothing. With the default reltol the
+   truncation error set the steps (150 of 1351 points rejected); at 3e-3 the breakpoints
+   and the 40 ps cap set them and a fifth of the iterations go. The whole bench through
+   `signoff sim signoff/obrix.toml deser --corner typ --out build/signoff/h-deser-typ-before`
+   (main at bd8c5cf) and `.../h-deser-typ-after` (this change): 0 of 2048 bits wrong both,
+   the same 16 words (every output at a read within 25 uV of the other run, at least 0.5994
+   V from vdd/2), energy 0.9139 against 0.9091 pJ/bit (+0.53 %, the bench's tolerance 1 %),
+   read instants 1.9 to 5.1 ps later, 826.5 against 1020.8 CPU s (19 % less). `.save`:
+   no CPU that the runs could see, a third less memory. Tried, not made: a 100 ps cap (no
+   fewer points at 1e-3, more rejected at 3e-3), reltol=1e-2 (3 % fewer iterations than
+   3e-3), B sources without breakpoints (read instants 12 ps later, energy -1.3 %), and a
+   release of rst one clock period after the start instead of two (2 % of the run; not
+   run). The 2048 bits of the locked row are 66 ns of the sixteen cells; with a fifth off,
+   the four corners of e0837a8 (3762 CPU s) come to about 3050, three times the budget of
+   about 1000, and no setting measured here closes that: what would is fewer device
+   evaluations an ns (a cheaper model or a smaller cell), which is not the bench's to
+   change. Slow, slow_cold and fast not run with the change. A PRBS7 period at each input
+   would be the better stimulus (every 7-bit pattern at every input; the PRBS15 segments
+   hold 66 to 98 of 128): written in the record, not made.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,

@@ -4,6 +4,100 @@ The bench `deser` (benches/deser/run.sh: the sixteen deser8 of levels/deser.spic
 their cml2cmos converters, 16 words of 128 bits at 250 MHz). Schematic figures; none from
 the model.
 
+## Where the CPU goes, and reltol 3e-3 (2026-12-21)
+
+The bench's deck now carries `.option klu noopiter reltol=3e-3` (ngspice's default reltol is
+1e-3) and saves only what the bench reads (`.save` of ckw, the 128 outputs and i(vvdd));
+benches/deser/run.sh, "Tolerance" and "Saved vectors". The cell is the deser8 with its reset
+retimer (main at bd8c5cf). Schematic figures. CPU is the user time of `/usr/bin/time` around
+the command; every run was made alone on its core, with other simulations on the machine
+(load average 4 to 6.5 on 8 cores), so CPU figures differ by up to about a tenth for the same
+work: the Newton iteration counts are the steadier measure.
+
+**Where the time goes** (4 words at typ: `SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D
+bash S --words 4` from the project root, H and N the header and cells of the typ run below,
+S a scratch copy of the bench's script of bd8c5cf that adds `rusage all` after `run` and
+changes the deck's lines of each row; scratch folders). The bench as it was: 310 CPU s;
+reading and expanding the netlist 24.1 s (parsing 8.8, subcircuits and parameters 15.3),
+the operating point 205 Newton iterations and 9.7 s (dynamic gmin stepping), the transient
+285 s: 1201 time points accepted and 150 rejected by the truncation error, 6253 Newton
+iterations (4.6 a point), of which the devices' load 261 s (42 ms an iteration, the 5600 PSP
+MOSFETs of the sixteen cells), factoring 8.5 s, solving 2.8 s, the truncation error 6.4 s.
+Writing the waveforms (four wrdata files on the 20 ps grid, linearized) is under a second.
+The print step (20 ps) is only that grid: the time points are ngspice's own. So the cost is
+the cells' devices times the Newton iterations, about 280 an ns of simulated time with the
+default reltol (230 with 3e-3), and the simulated time is set by the 2048 bits: 16 words of the sixteen
+cells from R(3) (3.25 ns) to the last read (69.45 ns at typ) in a run of 70 ns. Before the
+first compared bit the run spends 2.3 ns up to the release of rst (two clock periods in
+reset, `nrel` = 4) and 1 ns after it; after the last read 0.55 ns (ckw's falling crossings
+at typ lie 0.449 ns after their nominal instants, and the bench looks for them in a 1 ns
+window). A release one period after the start (`nrel` = 1, with the streams' skip moved by
+three bits so that the same bits are compared) would save 1.5 ns, 2 % of the run: not made
+(not run). The tail was kept, for the slower corners' later crossings.
+
+**The candidates, 4 words at typ** (the same commands; "read instants" are ckw's falling
+crossings at vdd/2 as obrix-meas words finds them, each run's minus the first row's, from
+the runs' out.dat by a scratch script; "points" accepted, rejected in brackets):
+
+| deck | points | transient iterations | CPU s | bits wrong | energy, pJ/bit | read instants, ps | largest program size |
+|---|---|---|---|---|---|---|---|
+| as on bd8c5cf (reltol 1e-3, 40 ps cap) | 1201 (150) | 6253 | 310.3 | 0 of 512 | 0.9034 | - | 643 MB |
+| reltol=3e-3 | 1075 (1) | 4998 | 259.6 | 0 | 0.9083 (+0.54 %) | +1.88 to +5.06 | 623 MB |
+| reltol=1e-2 | 1074 (0) | 4840 | 227.4 | 0 | 0.9083 (+0.54 %) | +1.89 to +5.07 | 623 MB |
+| 100 ps cap, `.save` | 1183 (122) | 6142 | 313.6 | 0 | 0.9025 (-0.10 %) | -0.29 to -0.26 | 461 MB |
+| reltol=3e-3, 100 ps cap, `.save` | 978 (39) | 5047 | 251.0 | 0 | 0.8974 (-0.66 %) | +1.68 to +2.17 | 461 MB |
+| B sources' pwl(time) for data and clocks, 200 ps cap | 536 (186) | 4849 | 250.4 | 0 | 0.8918 (-1.28 %) | +6.66 to +12.45 | 544 MB |
+
+In every row the least distance of an output from vdd/2 at a read instant is 0.5994 V (0.5995
+V in the fourth), and no output at a read instant differs from the first row's by more than
+50 uV. With the default reltol the truncation error sets the steps (the 100 ps cap gives
+no fewer points); with 3e-3 the sources' breakpoints and the 40 ps cap set them and the
+rejected points go, a fifth fewer iterations; 1e-2 saves 3 % more and 100 ps with 3e-3
+nothing (more rejected points). B sources set no breakpoints and leave the clocks' edges to
+the truncation error, which then lets the read instants slip by up to 12 ps. Saving only the
+read vectors changes the CPU time by nothing that these runs can see (313.6 against 310.3 s
+at about the same iterations; section "KLU": 297 against 304) and the memory by a third, so
+it is kept for the memory (the whole bench held about 1 GB).
+
+**The whole bench at typ, before and after.** `signoff sim signoff/obrix.toml deser --corner
+typ --out build/signoff/h-deser-typ-before` with the bench of bd8c5cf and `... --out
+build/signoff/h-deser-typ-after` with this one (folders scratch, not kept; a scratch script
+compared their out.dat):
+
+| bench | bits wrong | bits compared | words | energy, pJ/bit | read instants vs before | least distance from vdd/2 | CPU s (signoff sim, user) | bench_cpu_s | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| bd8c5cf | 0 | 2048 | 16 | 0.9091 | - | 0.5994 V | 1020.8 | 1018.9 | 17:00 |
+| this one (reltol=3e-3, `.save`) | 0 | 2048 | 16, the same | 0.9139 (+0.53 %) | +1.88 to +5.06 ps | 0.5994 V | 826.5 | 824.9 | 13:46 |
+
+At every read instant every output of the run after is within 25 uV of the run before, and
+every output of both at least 0.5994 V from vdd/2: the 16 words read are the same bits, and
+obrix-meas words finds 0 of 2048 wrong in both. The energy moves by +0.53 %, within the 1 %
+tolerance that the bench's header states (the 20 ps cap's own step error was 0.4 %: section
+"Step cap"); the read instants by 1.9 to 5.1 ps, against the cell's 199 ps or more of set-up
+and hold to ckwi. CPU 19 % less (826.5 against 1020.8 s), about as the 4-word runs' fifth
+fewer iterations. Both runs' operating points ended in dynamic gmin stepping. Not run with
+the change: slow, slow_cold and fast, and the lane bench (its deserialiser share is this
+script on 4 words at typ, which moved by +0.54 % above). At the same fifth the four corners
+of e0837a8 (3762 CPU s) would take about 3050: the budget of about 1000 is not met. What
+is left is the devices' evaluation, about 230 Newton iterations an ns at about 42 ms each, over
+the 66 ns that 2048 bits of sixteen cells need; no setting tried cuts it further without
+moving the read instants or the energy more (table above).
+
+**The stimulus.** What proves a 1:8 deserialiser is every word position in both phases of
+its word clock (four of a word's eight bits are captured while ckw is high and four while it
+is low) and every transition at each input; the 2048 bits of the locked row deser_bits are
+16 words of the sixteen cells, 128 bits at each input. Each input's 128 compared bits of its
+PRBS15 segment (a scratch count over the runs' sent_*.txt, 2026-12-21) hold all four bit
+pairs (22 to 48 of each), and every word position of every output changes both ways over
+the 16 words; but they hold only 66 to 98 of the 128 7-bit patterns (d0 66, e1 98). A PRBS7
+period at each input would be the better stimulus: 127 bits, so the 128 compared bits of an
+input are one period, and the 134 bits that reach an input up to the last compared one hold
+all 127 patterns but all-zeros (a scratch generator of x^7 + x^6 + 1: 127 in 134 bits, 122
+inside the compared 128), with every word position changing both ways (2 to 5 times each
+way over the 16 words), each stream its own phase of the period. Not made here: it changes
+the words and the energy figure (the lane takes the energy from this script), which the
+check above holds fixed; it would be its own change with its own run at every corner.
+
 ## Step cap (2026-12-20)
 
 The bench's deck now caps the time step at 40 ps (`.tran 20p T 0 40p`; before, `.tran 20p T`,
