@@ -63,7 +63,8 @@
 # The procedure (the mismatch draw is the same throughout: see "Sessions" below):
 #   1. trim search, as docs/logic.md (Sequence, CAL) and as the lane's calibration runs
 #      it: ONE continuous transient from the operating point at code 32 with the input at
-#      zero; 16 clock periods pass; then six steps, each paused and changed in place
+#      zero; 4 clock periods pass (16 until 2026-12-21: below, "Cuts"); then six steps,
+#      each paused and changed in place
 #      (stop when / alter / resume): the trial code (kept bits + this bit, from the top)
 #      is applied at a crossing + 110 ps, the next two decisions are flushed and the
 #      following NDEC = 8 are counted; more ones than zeros means offset plus trim above
@@ -80,10 +81,13 @@
 #   2. the offset vos at the found code, then (the nominal run only; a mismatch sample
 #      stops after the found code, whose offset is the one its row judges) at codes 32, 63
 #      and 0, by bisection of the
-#      input: each step is a fresh 0.62 ns transient from its own operating point with the
-#      input preset at -150 mV (a long run of zeros before the sample) or +150 mV (of
-#      ones); the input steps to the bisected vid at 430..440 ps, 60 ps before the rising
-#      crossing at 500 ps that samples it, and the one decision is read at 610 ps. The
+#      input: each step is a fresh 0.37 ns transient from its own operating point with the
+#      input preset at -150 mV (a long run of zeros before the sample: the operating point
+#      is the DC state at that input, the HBTs' temperatures included) or +150 mV (of
+#      ones); the input steps to the bisected vid at 180..190 ps, 60 ps before the rising
+#      crossing at 250 ps that samples it (one crossing at the preset, at 125 ps, comes
+#      first), and the one decision is read at 360 ps (until 2026-12-21 a 0.62 ns
+#      transient with the step at 430..440 ps and the sample at 500 ps: "Cuts"). The
 #      threshold after zeros and the one after ones are found apart; vos is minus their
 #      mean, the hysteresis half their difference. Ranges: +-32 mV in 8 steps (0.25 mV)
 #      at the found code, +-128 mV in 9 steps (0.5 mV) at 32, 63 and 0. A threshold at the
@@ -93,7 +97,7 @@
 #      (docs/notes/cml_sampler-bench-history.md says why the search and the offsets are
 #      measured these two ways).
 # Sessions. The steps of one bisection (one code, one preset) are one circuit state at
-#   their operating point: their input sources differ only from 430 ps on. Each such
+#   their operating point: their input sources differ only from 180 ps on. Each such
 #   state is solved once, by the search session after its search (sampler.spice: an `op`
 #   at the state's code and preset, written as the ascii raw file stateN.raw; two states
 #   in a mismatch sample, eight in the nominal run), and each state's bisection runs in a
@@ -129,6 +133,21 @@
 #   typ command above 201 with the old script, 136 to 168 in three runs of this one.
 #   What is left is transient time: in a sample the trim search's transient about 10 s,
 #   each state session about 7 (0.8 of them loading the deck, 0.75 a step).
+# Cuts (2026-12-21; docs/notes/ci-cost.md, attempt 29): the search's start from 16 clock
+#   periods to 4 and each bisection step's transient from 0.62 to 0.37 ns, both at the 5 ps
+#   step. Checked against the bench before them (main at bd8c5cf) with `signoff sim
+#   signoff/obrix.toml sampler --corner typ -j 1`, schematic: the nominal run and the 8
+#   samples found the same codes, and every printed figure is the same but the nominal
+#   run's trim_down_mv, 63.75 against 64 mV (its threshold at code 0 after ones one
+#   bisection step, 0.5 mV, apart); the hysteresis (7 to 7.375 mV) is the same in every
+#   run, so it is the operating point's (thermal) state that holds it, not the count of
+#   decisions at the preset. Not kept: a 10 ps step for the search (every run's search
+#   stopped with "Timestep too small" in an npn13G2 of the sampler) and for the
+#   bisections (one sample's bisection stopped so, in the demultiplexer's input stage;
+#   figures one step apart in four runs). The figures and CPU seconds: docs/runs/sampler.md.
+# Processes: one ngspice process at a time. The search session, then each state session
+#   after the one before has ended (no two ngspice processes of this bench at once);
+#   signoff runs the corners and samples side by side.
 # Recipe for the lane bench (each of its four samplers trimmed in its own ngspice
 # session, the samplers in place in levels/lane.spice):
 #   - input short: the lane's `cal` pin at vdd (rx_term shorts the pads) with the bench
@@ -236,19 +255,21 @@ vcc=$(awk 'tolower($1) == ".param" && $2 ~ /^vcc=/ { sub(/^vcc=/, "", $2); print
 vcm=$(awk -v c="$vcc" -v d="$cmdrop" 'BEGIN { printf "%.4f", c - d }')
 
 # The timeline of the one transient: 8 GHz clock, rising crossings at k*T. The deck
-# starts at code 32 with the input at zero and lets KSET crossings pass; then each step
+# starts at code 32 with the input at zero and lets KSET crossings pass (the first step's
+# code applied 110 ps after crossing KSET, its two flushed decisions then let the start
+# settle; 16 crossings until 2026-12-21, with the same codes: "Cuts"); then each step
 # applies its code and input at k*T + 110 ps, lets the crossings k+1 and k+2 pass, and
 # counts the decisions at k+3 .. k+2+NDEC (q read at crossing + 100 ps); the next step
 # starts NDEC+2 crossings later.
 T=125e-12
-KSET=16
+KSET=4
 # The offset steps (one transient each, from its own operating point at the preset
 # input): the input steps from the preset to vid at TSW1..TSW2, 60 ps before the rising
-# crossing at 500 ps that samples it; q is read at TREAD.
-TSW1=0.43e-9
-TSW2=0.44e-9
-TREAD=0.61e-9
-TREAD2=0.62e-9
+# crossing at 250 ps that samples it; q is read at TREAD.
+TSW1=0.18e-9
+TSW2=0.19e-9
+TREAD=0.36e-9
+TREAD2=0.37e-9
 TSTEP2=5p
 NSTEP=6
 tstop=$(awk -v k=$KSET -v n=$NSTEP -v d=$NDEC -v t=$T 'BEGIN { printf "%.6e", (k + n * (d + 2) + 2) * t }')

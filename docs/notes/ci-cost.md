@@ -321,6 +321,21 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    change. Slow, slow_cold and fast not run with the change. A PRBS7 period at each input
    would be the better stimulus (every 7-bit pattern at every input; the PRBS15 segments
    hold 66 to 98 of 128): written in the record, not made.
+29. The sampler bench's search after 4 clock periods instead of 16, and its bisection steps
+   0.37 ns instead of 0.62 (made; benches/sampler/run.sh, "Cuts"; docs/runs/sampler.md, "A
+   shorter search start and shorter bisection steps"). Where a sample's time went (the bench
+   of bd8c5cf at typ): the search session about 9.5 s of 21 (1952 time points at the 5 ps
+   step), each of the two state sessions about 5.5 (8 steps of 0.62 ns). `signoff sim
+   signoff/obrix.toml sampler --corner typ -j 1` before (bd8c5cf) and after: every search
+   step and code of the nine runs the same, 23 of 24 thresholds the same, every printed
+   figure the same but the nominal run's trim_down_mv 63.75 against 64 (one 0.5 mV step);
+   214.8 against 262.7 CPU s (18 % less), nominal 51.4 against 71.7, samples 17.0 to 24.3
+   against 21.1 to 31.1. Tried, not made: a 10 ps step for the search (every run stopped
+   with "Timestep too small" in the sampler's npn13G2 xqmd1 just after a pause) and for the
+   bisections (one sample stopped so in the demultiplexer's input stage; four figures one
+   step apart). The 36 runs of e0837a8 (812 CPU s) would come to about 665 at that share,
+   against the budget of about 400: not met. slow, slow_cold and fast not run with the
+   change.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,

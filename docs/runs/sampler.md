@@ -26,6 +26,69 @@ of it that was then set aside; the demultiplexer cell is again the committed one
 the same half-clocked gains as the hand deck that was run during those edits (below,
 "Regeneration gain").
 
+## A shorter search start and shorter bisection steps (2026-12-21)
+
+The bench's search now starts after 4 clock periods instead of 16, and each bisection step
+is a 0.37 ns transient instead of 0.62 ns (the input steps at 180..190 ps, sampled at the
+crossing at 250 ps, read at 360 ps; before at 430..440, 500 and 610 ps), both still at the 5
+ps step (benches/sampler/run.sh, "Cuts"). Schematic figures; cml_sampler as on main at
+bd8c5cf. CPU is user time (`/usr/bin/time`, and each run's bench_cpu_s), one run at a time,
+other simulations on the machine (load average 4 to 6.5 on 8 cores).
+
+**Where a sample's time went** (the bench of bd8c5cf through signoff, below; each
+session's share from its files' times): the search session about 9.5 s of a sample's 21
+(its transient 78 clock periods at the 5 ps step, 1952 time points and about 7250 Newton
+iterations, then the two states' operating points by gmin stepping, 0.7 s), each of the two
+state sessions about 5.5 s (0.5 s reading and expanding the deck, its operating point from
+the .nodeset, then 8 bisection steps of 0.62 ns at the 5 ps step). The nominal run does the
+same with eight states. So the 5 ps step over the search's 9.75 ns and the 16 or 72 steps of
+0.62 ns are the time.
+
+**The candidates** (scratch copies of the bench's script with the settings of each row, by
+hand on the nine headers and cell files of the typ run of bd8c5cf below, with `rusage all`
+in each session; scratch folders):
+
+| change | nominal run | the 8 samples | CPU s, nominal / samples |
+|---|---|---|---|
+| none (the run below) | - | - | 71.7 / 16.2 to 31.1 |
+| search at a 10 ps step, start after 4 periods | stopped: "Timestep too small" in xs.xqmd1 (an npn13G2 of the sampler) | all 8 stopped the same way, 0.64 to 5.0 ns into the search, each just after a pause (an `alter` of the trim pins and `resume`) | - |
+| bisections at a 10 ps step, 0.37 ns each | trim_up 61 and trim_down 63.5 mV (one step from 61.5 and 64) | sample 3 stopped ("Timestep too small" in xl.xdb.xq2, the demultiplexer's input stage, 259 ps into a step); samples 6 and 7 one bisection step apart (offset 1.875 and 4.625 mV for 2 and 4.75, hysteresis 7 for 7.125); the others the same | 38.1 / 14.7 to 16.0 |
+| start after 4 periods, bisections 0.37 ns, both at 5 ps (kept) | trim_down 63.75 mV for 64, the rest the same | every figure the same | 42.2 / 16.2 to 22.0 |
+
+The kept row's search took 1652 time points and about 6150 Newton iterations a session (1952
+and 7255 before), each state session's 8 steps 712 points and 2507 iterations.
+
+**Before and after through signoff.** `signoff sim signoff/obrix.toml sampler --corner typ
+-j 1 --out build/signoff/h-deser-sampler-typ-before` with the bench of bd8c5cf and `...
+--out build/signoff/h-deser-sampler-typ-after` with this one (folders scratch, not kept):
+
+| run | figures before (bd8c5cf) | after | bench_cpu_s before / after |
+|---|---|---|---|
+| typ (nominal) | offset_after_trim 1.875, trim_up 61.5, trim_down 64, raw_offset 0.25, trim_code 31, offset_at_0 -63.75, offset_at_63 61.75, hysteresis 7, cal_fail 0, weak_decisions 0 | the same but trim_down 63.75 and offset_at_0 -63.5 | 71.7 / 51.4 |
+| typ_sample_1 | offset 0, code 31, hysteresis 7.125 | the same | 21.1 / 24.3 |
+| typ_sample_2 | offset 4.125, code 32, hysteresis 7.25 | the same | 25.4 / 19.3 |
+| typ_sample_3 | offset 2, code 30, hysteresis 7.125 | the same | 22.7 / 17.0 |
+| typ_sample_4 | offset 1.5, code 31, hysteresis 7.375 | the same | 21.9 / 20.5 |
+| typ_sample_5 | offset 0.5, code 32, hysteresis 7.125 | the same | 22.0 / 21.6 |
+| typ_sample_6 | offset 2, code 38, hysteresis 7.125 | the same | 23.9 / 22.7 |
+| typ_sample_7 | offset 4.75, code 24, hysteresis 7.125 | the same | 31.1 / 18.9 |
+| typ_sample_8 | offset 0.125, code 31, hysteresis 7 | the same | 26.5 / 22.5 |
+
+(mV; cal_fail 0 and weak_decisions 0 in every run.) Every search step of the nine runs,
+with its count of ones, is the same, so every code; of the 24 bisected thresholds 23 are
+the same and one, the nominal run's at code 0 after ones, is 55.75 mV against 56.25 (one
+step of its 0.5 mV bisection). The rows: offset_after_trim 4.75 mV (sample 7) both,
+trim_range_up 61.5 mV both, trim_range_down 63.75 against 64 mV. The whole command: 214.8
+against 262.7 CPU s of user time (18 % less; 220.8 and 267.7 s wall), the sum of the
+runs' bench_cpu_s 218.2 against 266.3. At that share the 36 runs of e0837a8 (812 CPU s)
+come to about 665: the budget of about 400 is not met. What is left is the search's 60
+clock periods of six steps (two flushed and NDEC = 8 counted decisions each, as the
+sequencer does) at the 5 ps step that the sampler's npn13G2 needs, and each state's 8
+steps; a shorter search would no longer be the sequencer's, and fewer or coarser
+bisection steps would move the figures. slow, slow_cold and fast were not run with the
+change.
+
+
 ## Rows (the cell as it stands)
 
 | row | limit | worst | where |
