@@ -50,7 +50,7 @@ in each session; scratch folders):
 
 | change | nominal run | the 8 samples | CPU s, nominal / samples |
 |---|---|---|---|
-| none (the run below) | - | - | 71.7 / 16.2 to 31.1 |
+| none (the run below) | - | - | 71.7 / 21.1 to 31.1 |
 | search at a 10 ps step, start after 4 periods | stopped: "Timestep too small" in xs.xqmd1 (an npn13G2 of the sampler) | all 8 stopped the same way, 0.64 to 5.0 ns into the search, each just after a pause (an `alter` of the trim pins and `resume`) | - |
 | bisections at a 10 ps step, 0.37 ns each | trim_up 61 and trim_down 63.5 mV (one step from 61.5 and 64) | sample 3 stopped ("Timestep too small" in xl.xdb.xq2, the demultiplexer's input stage, 259 ps into a step); samples 6 and 7 one bisection step apart (offset 1.875 and 4.625 mV for 2 and 4.75, hysteresis 7 for 7.125); the others the same | 38.1 / 14.7 to 16.0 |
 | start after 4 periods, bisections 0.37 ns, both at 5 ps (kept) | trim_down 63.75 mV for 64, the rest the same | every figure the same | 42.2 / 16.2 to 22.0 |
