@@ -49,8 +49,9 @@
 #   energy within the bench's tolerance of 1 % (+0.54 % on 4 words, +0.53 % on 16: 0.9139
 #   against 0.9091 pJ/bit), ckw's falling crossings (the read instants) 1.9 to 5.1 ps later,
 #   against the cell's 199 ps or more of set-up and hold at every corner
-#   (cells/deser8.spice, "Output register"); 826.5 CPU s against 1020.8. Slow, slow_cold
-#   and fast were not run with it. Not kept: reltol=1e-2 (3 % fewer iterations
+#   (cells/deser8.spice, "Output register"); 826.5 CPU s against 1020.8. At slow_cold
+#   with it: 0 of 2048 wrong, 0.7872 pJ/bit (0.7857 in the cell's record, +0.19 %), 849.6
+#   CPU s. Slow and fast were not run with it. Not kept: reltol=1e-2 (3 % fewer iterations
 #   than 3e-3, the same energy), a 100 ps cap (with 3e-3: 2 % more iterations, 39 points
 #   rejected, energy -0.66 %; with 1e-3: no fewer points), B sources' pwl(time) with a
 #   200 ps cap (a fifth less CPU, but the read instants 6.7 to 12.5 ps later and the

@@ -315,10 +315,12 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    3e-3), B sources without breakpoints (read instants 12 ps later, energy -1.3 %), and a
    release of rst one clock period after the start instead of two (2 % of the run; not
    run). The 2048 bits of the locked row are 66 ns of the sixteen cells; with a fifth off,
-   the four corners of e0837a8 (3762 CPU s) come to about 3050, three times the budget of
-   about 1000, and no setting measured here closes that: what would is fewer device
+   the four corners of e0837a8 (3762 CPU s) come to about 3050, three times the about 1000
+   that is this bench's share of a whole run of about 12,000 CPU s (what CI's 30 minutes on
+   8 cores hold, 14,400, with some margin), and no setting measured here closes that: what would is fewer device
    evaluations an ns (a cheaper model or a smaller cell), which is not the bench's to
-   change. Slow, slow_cold and fast not run with the change. A PRBS7 period at each input
+   change. At slow_cold with the change: 0 of 2048 wrong, 0.7872 pJ/bit (+0.19 % on the cell's
+   record), 849.6 CPU s; slow and fast not run with it. A PRBS7 period at each input
    would be the better stimulus (every 7-bit pattern at every input; the PRBS15 segments
    hold 66 to 98 of 128): written in the record, not made.
 29. The sampler bench's search after 4 clock periods instead of 16, and its bisection steps
@@ -334,7 +336,7 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    with "Timestep too small" in the sampler's npn13G2 xqmd1 just after a pause) and for the
    bisections (one sample stopped so in the demultiplexer's input stage; four figures one
    step apart). The 36 runs of e0837a8 (812 CPU s) would come to about 665 at that share,
-   against the budget of about 400: not met. slow, slow_cold and fast not run with the
+   against its share of about 400 in such a run: not met. slow, slow_cold and fast not run with the
    change.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6

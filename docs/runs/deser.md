@@ -75,13 +75,20 @@ obrix-meas words finds 0 of 2048 wrong in both. The energy moves by +0.53 %, wit
 tolerance that the bench's header states (the 20 ps cap's own step error was 0.4 %: section
 "Step cap"); the read instants by 1.9 to 5.1 ps, against the cell's 199 ps or more of set-up
 and hold to ckwi. CPU 19 % less (826.5 against 1020.8 s), about as the 4-word runs' fifth
-fewer iterations. Both runs' operating points ended in dynamic gmin stepping. Not run with
-the change: slow, slow_cold and fast, and the lane bench (its deserialiser share is this
-script on 4 words at typ, which moved by +0.54 % above). At the same fifth the four corners
-of e0837a8 (3762 CPU s) would take about 3050: the budget of about 1000 is not met. What
-is left is the devices' evaluation, about 230 Newton iterations an ns at about 42 ms each, over
-the 66 ns that 2048 bits of sixteen cells need; no setting tried cuts it further without
-moving the read instants or the energy more (table above).
+fewer iterations. Both runs' operating points ended in dynamic gmin stepping. At slow_cold,
+`signoff sim signoff/obrix.toml deser --corner slow_cold --out
+build/signoff/h-deser-slow_cold-after` with this bench (no run before it on this day): 0 of
+2048 bits wrong, 0.7872 pJ/bit (the cell's record with the default reltol: 0.7857, +0.19 %),
+every output at least 0.5694 V from vdd/2 at every read instant, ckw's falling crossings
+0.585 ns after their nominal instants, 849.6 CPU s of user time (bench_cpu_s 847.7),
+14:09 wall, its operating point by dynamic gmin stepping. Not run with the change: slow and
+fast, and the lane bench (its deserialiser share is this script on 4 words at typ, which
+moved by +0.54 % above). At the same fifth the four corners
+of e0837a8 (3762 CPU s) would take about 3050: its share of about 1000 in a whole run of
+about 12,000 CPU s (what CI's 30 minutes on 8 cores hold, with some margin) is not met. What
+is left is the devices' evaluation, about 230 Newton iterations an ns at about 42 ms each,
+over the 66 ns that 2048 bits of sixteen cells need; no setting tried cuts it further
+without moving the read instants or the energy more (table above).
 
 **The stimulus.** What proves a 1:8 deserialiser is every word position in both phases of
 its word clock (four of a word's eight bits are captured while ckw is high and four while it

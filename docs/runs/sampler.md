@@ -74,19 +74,19 @@ and 7255 before), each state session's 8 steps 712 points and 2507 iterations.
 | typ_sample_7 | offset 4.75, code 24, hysteresis 7.125 | the same | 31.1 / 18.9 |
 | typ_sample_8 | offset 0.125, code 31, hysteresis 7 | the same | 26.5 / 22.5 |
 
-(mV; cal_fail 0 and weak_decisions 0 in every run.) Every search step of the nine runs,
-with its count of ones, is the same, so every code; of the 24 bisected thresholds 23 are
-the same and one, the nominal run's at code 0 after ones, is 55.75 mV against 56.25 (one
-step of its 0.5 mV bisection). The rows: offset_after_trim 4.75 mV (sample 7) both,
-trim_range_up 61.5 mV both, trim_range_down 63.75 against 64 mV. The whole command: 214.8
-against 262.7 CPU s of user time (18 % less; 220.8 and 267.7 s wall), the sum of the
-runs' bench_cpu_s 218.2 against 266.3. At that share the 36 runs of e0837a8 (812 CPU s)
-come to about 665: the budget of about 400 is not met. What is left is the search's 60
-clock periods of six steps (two flushed and NDEC = 8 counted decisions each, as the
-sequencer does) at the 5 ps step that the sampler's npn13G2 needs, and each state's 8
-steps; a shorter search would no longer be the sequencer's, and fewer or coarser
-bisection steps would move the figures. slow, slow_cold and fast were not run with the
-change.
+(mV; cal_fail 0 and weak_decisions 0 in every run.) Every search step of the nine runs, with
+its count of ones, is the same, so every code; of the 24 bisected thresholds 23 are the same
+and one, the nominal run's at code 0 after ones, is 55.75 mV against 56.25 (one step of its
+0.5 mV bisection). The rows: offset_after_trim 4.75 mV (sample 7) both, trim_range_up 61.5
+mV both, trim_range_down 63.75 against 64 mV. The whole command: 214.8 against 262.7 CPU s
+of user time (18 % less; 220.8 and 267.7 s wall), the sum of the runs' bench_cpu_s 218.2
+against 266.3. At that share the 36 runs of e0837a8 (812 CPU s) come to about 665: its share
+of about 400 CPU s in a whole run of about 12,000 (what CI's 30 minutes on 8 cores hold,
+with some margin) is not met. What is left is the search's 60 clock periods of six steps
+(two flushed and NDEC = 8 counted decisions each, as the sequencer does) at the 5 ps step
+that the sampler's npn13G2 needs, and each state's 8 steps; a shorter search would no longer
+be the sequencer's, and fewer or coarser bisection steps would move the figures. slow,
+slow_cold and fast were not run with the change.
 
 
 ## Rows (the cell as it stands)
