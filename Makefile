@@ -2,6 +2,7 @@
 #
 # Variables (override on the command line, e.g. `make lane CORNER=slow`):
 #   CORNER   corner of `make lane` and `make deser` (typ slow slow_cold fast)   default typ
+#   BLOCKS_JOBS corners of bench blocks run at once by `make model-params`        default 1
 #   PDK_ROOT where the IHP SG13G2 kit is installed                               default /opt/pdk
 #   FLOW_HOME where OpenROAD-flow-scripts' flow/ is installed (make flow)          default /opt/orfs/flow
 
@@ -10,6 +11,8 @@ ROOT       := $(abspath .)
 BUILD      := $(ROOT)/build
 PYTHON     := /usr/bin/python3
 CORNER     ?= typ
+# bench blocks' corners at once in `make model-params` (each one ngspice process at a time)
+BLOCKS_JOBS ?= 1
 # the lane runs whose folders `make plots` reads: PLOT_LANE/typ and PLOT_LANE/slow_cold, the
 # lane bench's run folders of a whole signoff run (make plots PLOT_LANE=CLONE/build/signoff/
 # obrix/spec/lane PLOT_COMMIT=C: the commit that the run was made on, written in each title)
@@ -98,8 +101,8 @@ test: tools model layout  ## the project's own tests (measurements, channel); la
 lane: tools model layout  ## the whole transistor lane at CORNER, trained on the model (no mismatch samples): bits, errors, eye, energy
 	signoff sim signoff/obrix.toml lane --corner $(CORNER) --samples 0
 
-model-params: tools model layout  ## bench blocks at every corner (about 25 minutes on 4 cores); writes model/params/CORNER.params, which the lane trains on: commit them
-	bash benches/blocks/make_params.sh
+model-params: tools model layout  ## bench blocks at every corner, BLOCKS_JOBS corners at once (one process each); writes model/params/CORNER.params, which the lane trains on: commit them
+	bash benches/blocks/make_params.sh --jobs $(BLOCKS_JOBS)
 
 deser: tools layout  ## the deserialiser's transistor bench at CORNER
 	signoff sim signoff/obrix.toml deser --corner $(CORNER) --samples 0

@@ -41,12 +41,20 @@
 # method as the lane bench's parts), so a block is loaded by its real neighbours and
 # estimated wires (where a neighbour is left out, the deck's comment says what stands in for
 # it), and the cells come from $SIGNOFF_NETLIST. Bench parts (transmitter, channel, I/Q
-# clocks) are benches/parts/. `--jobs N` ngspice processes run at once (1 to 4, each with
-# one thread; 1 without the argument): signoff runs eight benches and corners at once on this
-# machine, so the bench as signoff runs it (no argument) keeps to one process (a run by hand
-# may ask for more). The
-# cost of each deck is written
-# in WORK/cpu.txt and stated at each function.
+# clocks) are benches/parts/. Every deck runs one at a time: one ngspice process (one thread)
+# at any moment, each measurement's decks in a fixed order, and no argument asks for more
+# (signoff already runs the benches, corners and samples side by side, as many as the machine
+# has cores, so a bench that ran several decks at once would put more processes than cores on
+# it). The cost of each deck is written in WORK/cpu.txt and stated at each function.
+# The interpolator's curve (section 3) is measured as bench pi measures its own: one deck of
+# the 64 codes, each a transient on the lane's sine I/Q clocks from its own operating point
+# found from the deck's start by dynamic gmin stepping, ended after its crossing, the
+# crossings read from before the window that they must lie in. Its four decks before took
+# 1396 of the bench's 1974 CPU s at typ (about half the codes' operating points ended by
+# source stepping, started from the settled state's .nodeset), and read a crossing within a
+# time step after t0 early or passed it over; with one deck of the lane's same instances the
+# bench took 1005 CPU s (docs/runs/blocks.md, "The interpolator's crossings read as bench pi
+# reads them").
 #
 # Operating points: every deck's comes from the power-down state, as the lane bench's does
 # (blocks_settle: an op with the bias block's en low, en rising in an 80 ns transient with
@@ -54,13 +62,12 @@
 # part (front end at boost 7, interpolator, offset), the same at every corner
 # (docs/notes/blocks-power-down-op.md).
 # Order (blocks_main): blocks_fe_ac first (its operating point gives the CTLE's output level
-# that the offset and interpolator decks hold), then blocks_offset, blocks_pi, blocks_pulse
-# and blocks_sat at once, then blocks_noise (it takes the clock's slew from blocks_pi),
-# blocks_params and blocks_model.
+# that the offset and interpolator decks hold), then blocks_offset, blocks_pi, blocks_pulse,
+# blocks_sat, blocks_fe_prbs and blocks_fe_delay, then blocks_noise (it takes the clock's slew
+# from blocks_pi), blocks_params and blocks_model, one after the other.
 # By hand: SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_DIR=D bash benches/blocks/run.sh, with
 # H from `benches/common/kit.sh header CORNER` and N the cells' subcircuits in one file.
 blocks_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-blocks_pool=
 
 # ---------------------------------------------------------------------------------------
 # Shared helpers
@@ -253,15 +260,12 @@ blocks_ivcc_check() {
 }
 
 # blocks_ng WORK NAME: ngspice -b WORK/NAME.cir (log WORK/NAME.log, CPU seconds appended to
-# WORK/cpu.txt). It takes a slot of the bench's pool of ngspice processes when one is open.
+# WORK/cpu.txt), in the foreground: the bench's decks run one at a time.
 # Fails on a non-zero exit or on an error line in the log.
 blocks_ng() {
-  local work=$1 name=$2 rc=0 t0 t1
-  if [ -n "$blocks_pool" ]; then read -r -u 9 tok; fi
-  t0=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat 2>/dev/null || echo 0)
+  local work=$1 name=$2 rc=0
   TIMEFORMAT='%U %S'
   { time (cd "$work" && ngspice -b "$name.cir" > "$name.log" 2>&1) ; } 2> "$work/$name.time" || rc=$?
-  if [ -n "$blocks_pool" ]; then echo t >&9; fi
   awk -v n="$name" '{ printf "%s %.1f\n", n, $1 + $2 }' "$work/$name.time" >> "$work/cpu.txt"
   if [ "$rc" != 0 ] || grep -qiE '^(error|.*fatal)|timestep too small|simulation\(s\) aborted|no such vector' "$work/$name.log"; then
     echo "blocks: ngspice failed on deck $name at ${SIGNOFF_CORNER:-?}; see $work/$name.log" >&2
@@ -302,41 +306,88 @@ BLOCKS_TX_T0=$(awk -v a="$TB_CLK_AFTER_T0" 'BEGIN { printf "%.6g", 0 - a }')
 # its own header (its ac_cin deck, schematic) (docs/notes/blocks-pi-demux-load.md). The
 # edge driver xcbe drives its wire only (its samplers and demultiplexers are left out; they
 # load the edge path, not the data path). The converters, rx_term and the CTLE are left out.
-# Operating point: blocks_settle on the part at codes 0/16 (deck pi_op, pi.nodeset).
-# Each code is a fresh transient from its own operating point (started from pi.nodeset),
-# 2.6 periods long (the clocks start balanced at the deck's 0, benches/parts/clocks.spice),
-# and its delay is
-# (the first rising crossing of ckd_p - ckd_n after 1.5 periods) - (the bench I clock's
-# rising crossing at the lane's pins cki_p - cki_n before it: the first one after 10 ps more
-# than a period before, moved on by a period when it lies a whole period or more before; the
-# bench clock is exactly periodic. Read from exactly a period before, a crossing of the I
-# clock a fraction of a step after that start was missed at 4 ps steps: slow, code 46, a delay
-# of -0.24 ps, with the trapezoid clocks of that day). clk_t0_s is the I
-# crossing of the first code less BLOCKS_TX_T0 (-2 ns: the transmitter's first bit on the
-# deck's axis), reduced to one period; the lane bench's clock_phase_error_ui compares it and
-# the curve with the lane's own data clock. With the sinusoidal clocks (schematic, typ,
-# codes 0, 18 and 51, docs/runs/timebase.md): the phase has settled by the first crossing
-# after 1.5 periods (at a 1 ps step the crossings after 1.5 to 5.5 periods gave the same
-# delay within 0.004, 0.015 and 0.017 ps; at 4 ps those after 0.5 to 5.5 periods within the
-# step's own scatter of 0.06 to 0.08 ps); largest step BLOCKS_PI_TMAX = 4 ps: against 1 ps
-# the delays are 0.39, 0.10 and 0.34 ps longer (1.1 deg at most), a near-common shift that
-# moves clk_t0_s + pi_delay_s by 0.006 UI. The sinusoidal clocks have no corners for the
-# steps to land on: a code's transient took 1.6 CPU s at 4 ps against about 5.6 with the
-# trapezoid clocks, and its operating point (gmin stepping from pi.nodeset) 4.9 CPU s, now
-# three quarters of a code's cost (typ, docs/runs/timebase.md). The transient's length
-# (T0, STOP) and step are kept, so that the figures mean what they meant.
+# Power-down start: blocks_settle on the part at codes 0/16 (deck pi_op: pi.nodeset, its
+# HBT off rule pi.hbt_off and its vcc current pi.ivcc; pi.nodeset is the start of deck
+# noise_ck). Each code is a fresh transient from its own operating point (below),
+# at most 2.6 periods long (the clocks start balanced at the deck's 0,
+# benches/parts/clocks.spice), and its delay is
+# (the first rising crossing of ckd_p - ckd_n after t0 = 1.5 periods) - (the bench I clock's
+# rising crossing at the lane's pins cki_p - cki_n before it). The 64 codes run in one deck,
+# in order, as bench pi runs its curve (benches/phase_interp/phase_interp_tb.spice):
+#  - crossings read as bench pi reads them: ngspice 45's `meas ... when ... td=T` reads a
+#    crossing that lies within about a time step after T early (0.07 to 0.21 ps) and passes
+#    over one in the step that holds T (docs/notes/phase_interp-meas-td.md). So the sampler
+#    clock's crossings are read from t0 - 10 ps (BLOCKS_PI_TDM, more than two 4 ps steps
+#    before t0), one read before t0 passed over; the I clock's crossing is read from
+#    t0 - 1 period - 10 ps (52.5 ps, where the I clock is at its falling half: its rising
+#    crossing near 1 period lies some 70 ps after that start), moved on by a period when
+#    it lies a whole period or more before the sampler clock's (the bench clock is exactly
+#    periodic). The deck before read the sampler clock from t0 itself and the I clock from
+#    10 ps more than a period before the sampler clock's crossing, so a crossing within a
+#    step after either start was read early;
+#  - each code's transient after the first ends BLOCKS_PI_TMG (30 deg) after the crossing
+#    that the code before it predicts (its own crossing one LSB later, reduced to the period
+#    after t0), unless that lies within BLOCKS_PI_TMG of t0 or of 2.6 periods (then 2.6
+#    periods): bench pi's setting tpred, against steps of 2.0 to 11.7 deg a code at the four
+#    corners (its check: every phase the same to the printed digits against every code to
+#    2.6 periods, typ, docs/runs/phase_interp-pi-bench.md, "Cheaper loads"). The swing
+#    (R pisw) is taken over the last whole period of each transient, as bench pi does;
+#  - each code's operating point from the deck's own start, as bench pi finds it: no
+#    .nodeset, straight to dynamic gmin stepping (`.option noopiter`), with the npn13G2 that
+#    the settled state holds below tVcrit started off (blocks_hbt_off's rule on pi.nodeset,
+#    the file pi.hbt_off). From pi.nodeset (the deck before) the operating point of a code
+#    other than the settled ones failed Newton, then at about half the codes dynamic and
+#    true gmin stepping too, and ended by source stepping: 2248 and 2251 iterations, 30.5 and
+#    23.5 CPU s, for codes 17 and 6 at typ, against 288 and 402 iterations, 2.3 and 5.6 CPU s
+#    from the deck's start with the off rule, every node printed the same (vcc current
+#    30.3173 and 30.3438 mA in both, the data samplers' outputs within 4 uV; single-code
+#    decks on the whole run's own files, extracted, docs/runs/blocks.md, "The interpolator's
+#    crossings read as bench pi reads them"). A .nodeset holds its nodes only at the start of
+#    ngspice's iteration, and from a code's neighbour's state the code logic's CMOS nodes
+#    start on the wrong rail (docs/notes/phase_interp-pi-bench-op-starts.md,
+#    docs/notes/ci-cost.md). Every code's operating point must still be the settled state's:
+#    its vcc current (the transient's first point) within 1 % of pi.ivcc (blocks_pi fails
+#    otherwise, and prints the largest difference as pi_op_ivcc_change_pct: the codes move
+#    that current by about 0.1 % at typ);
+# Bench pi's step (2 ps) and its cheaper loads (the second interpolator and the data
+# samplers as their capacitance) are not taken: this bench keeps the lane's own instances,
+# and its step, so that pi_delay_s means what it meant (the model's parameter).
+# Against the four decks before (typ, extracted, 2026-12-21, docs/runs/blocks.md, "The
+# interpolator's crossings read as bench pi reads them"): 479.5 CPU s against 1396.0, the
+# bench 1004.9 against 1973.7; every code's sampler-clock crossing the same to the printed
+# digits but codes 14 (1.1 ps after t0: passed over before, for the next period's) and 15
+# (3.6 ps after t0: read 0.445 ps, 1.28 deg, early before), and the I crossing of codes 48
+# and 49 (4.0 and 1.7 ps after the deck's start before: read 0.028 ps early). The I crossing
+# is now always the first period's (125.415 ps at typ), moved on by a period where the
+# sampler clock's lies a period or more after it; the second period's own lay 0.006 ps
+# earlier (250.409 ps), which the deck before took for codes 0 to 14 and 50 to 63. So those
+# codes' pi_delay_s moved by -0.006 ps and clk_t0_s (code 0's I crossing) by +0.006 ps:
+# clk_t0_s + pi_delay_s is the sampler clock's crossing on the transmitter's axis at every
+# code, where it lay 0.006 ps early at codes 15 to 47 before. INL 7.2887 against 7.2622 deg,
+# DNL and the least and largest step unchanged; the model's trained codes the same.
+# clk_t0_s is the I crossing of the first code less BLOCKS_TX_T0 (-2 ns: the transmitter's
+# first bit on the deck's axis), reduced to one period; the lane bench's clock_phase_error_ui
+# compares it and the curve with the lane's own data clock. With the sinusoidal clocks
+# (schematic, typ, codes 0, 18 and 51, docs/runs/timebase.md): the phase has settled by the
+# first crossing after 1.5 periods (at a 1 ps step the crossings after 1.5 to 5.5 periods
+# gave the same delay within 0.004, 0.015 and 0.017 ps; at 4 ps those after 0.5 to 5.5
+# periods within the step's own scatter of 0.06 to 0.08 ps); largest step BLOCKS_PI_TMAX =
+# 4 ps: against 1 ps the delays are 0.39, 0.10 and 0.34 ps longer (1.1 deg at most), a
+# near-common shift that moves clk_t0_s + pi_delay_s by 0.006 UI (bench pi, extracted, found
+# single codes up to 0.57 ps off at 4 ps: docs/runs/phase_interp-pi-bench.md). The
+# sinusoidal clocks have no corners for the steps to land on: a code's transient took 1.6
+# CPU s at 4 ps against about 5.6 with the trapezoid clocks, and its operating point (gmin
+# stepping from pi.nodeset) 4.9 CPU s (typ, schematic, docs/runs/timebase.md).
 # Not stepped codes in one transient: the interpolator's phase follows a code step over
 # more than 1 ns (code 0 -> 1 moved the phase by 0.3 of its 1.5 ps in 8 periods), so a
 # stepped deck costs more than fresh transients (docs/notes/blocks-pi-code-step.md).
-# The 64 codes run as four decks of 16. Cost at typ (docs/runs/timebase.md, a machine shared
-# with other runs): 109 to 130 CPU s a deck, 485 for the four, and 30 for the settle deck
-# pi_op_pd; the trapezoid clocks cost 155 to 184 CPU s a deck (670 for the four) in the same
-# hour.
 BLOCKS_PI_PER=$TB_PER
-BLOCKS_PI_T0=1.5      # periods before the first measured crossing
-BLOCKS_PI_NX=1        # crossings measured a code
-BLOCKS_PI_STOP=2.6    # periods simulated a code
+BLOCKS_PI_T0=1.5      # periods before the measured crossing
+BLOCKS_PI_NX=1        # crossings measured a code (one: each transient ends after it)
+BLOCKS_PI_STOP=2.6    # periods simulated a code, at most
 BLOCKS_PI_TMAX=4e-12  # largest time step
+BLOCKS_PI_TDM=10e-12  # crossings are read from this long before their window's start
+BLOCKS_PI_TMG=12      # a transient ends a period over this after its predicted crossing
 BLOCKS_PI_DEMUX_CK=31.6f
 
 # blocks_pi_setup WORK: the part (after deck fe_ac), its bench lines and its operating point
@@ -358,19 +409,30 @@ blocks_pi_setup() {
   blocks_settle "$work" pi_op pi
 }
 
-# blocks_pi_deck WORK NAME "CODES": one deck that runs the listed data codes
+# blocks_pi_deck WORK NAME "CODES": one deck that runs the listed data codes, in the order
+# given (each code's transient end is predicted from the code before it)
 blocks_pi_deck() {
   local work=$1 name=$2 codes=$3
+  [ "$BLOCKS_PI_NX" = 1 ] || { echo "blocks: the interpolator deck measures one crossing a code" >&2; return 1; }
   blocks_deck "$work" "$name" part_pi.spice
   {
     cat "$work/pi.body"
-    echo ".include pi.nodeset"
+    echo "* every code's operating point from the deck's start, straight to dynamic gmin stepping"
+    echo ".option noopiter"
+    echo "* npn13G2 started off where the settled state's Vbe is below tVcrit ($(cat "$work/pi.hbt_off.log"))"
+    echo ".control"
+    cat "$work/pi.hbt_off"
+    echo ".endc"
     cat <<EOC
 .control
 set noaskquit
 let per = $BLOCKS_PI_PER
 let t0 = $BLOCKS_PI_T0*per
 let tstop = $BLOCKS_PI_STOP*per
+let tdm = t0 - $BLOCKS_PI_TDM
+let tdi = t0 - per - $BLOCKS_PI_TDM
+let tmg = per/$BLOCKS_PI_TMG
+let tkprev = -1
 let vddv = $(blocks_param vdd)
 foreach c $codes
   let cd = \$c
@@ -383,30 +445,22 @@ foreach c $codes
     let cd = floor(cd/2)
     let ce = floor(ce/2)
   end
-  tran 1p \$&tstop 0 $BLOCKS_PI_TMAX
-  let vck = v(xlane.ckd_p) - v(xlane.ckd_n)
-  let vi = v(cki_p) - v(cki_n)
-  let dck = deriv(vck)
-  let k = 1
-  while k <= $BLOCKS_PI_NX
-    let tck = -1
-    let ti = -1
-    let sl = -1
-    meas tran tck when vck=0 rise=\$&k td=\$&t0
-    meas tran sl find dck when vck=0 rise=\$&k td=\$&t0
-    let tb = tck - per - 10e-12
-    meas tran ti when vi=0 rise=1 td=\$&tb
-    if tck - ti >= per
-      let ti = ti + per
+  let tsc = tstop
+  if tkprev > 0
+    let tpr = tkprev + per/64
+    if tpr >= t0 + per
+      let tpr = tpr - per
     end
-    echo "R pi \$c \$&k \$&tck \$&ti \$&sl"
-    let k = k + 1
+    if tpr > t0 + tmg
+      if tpr + tmg < tstop
+        let tsc = tpr + tmg
+      end
+    end
   end
-  let hi = -1
-  let lo = -1
-  meas tran hi max vck from=\$&t0 to=\$&tstop
-  meas tran lo min vck from=\$&t0 to=\$&tstop
-  echo "R pisw \$c \$&hi \$&lo"
+  tran 1p \$&tsc 0 $BLOCKS_PI_TMAX
+  let iv = i(vvcc)[0]
+  echo "R ivcc \$c \$&iv"
+$(blocks_pi_meas 'v(xlane.ckd_p) - v(xlane.ckd_n)' 'v(cki_p) - v(cki_n)')
   destroy all
 end
 .endc
@@ -415,20 +469,76 @@ EOC
   } >> "$work/$name.cir"
 }
 
-# blocks_pi WORK: the whole curve (after blocks_fe_ac). Writes WORK/pi.fig: pi_monotonic,
-# pi_inl_deg, pi_dnl_deg, clk_t0_s, the 64 delays (as pi_delay_s, for the parameter file) and
-# the sampler clock's slew at its rising crossing (for rj_clk_s_rms).
+# blocks_pi_meas VCK VI: the control lines that read a code's transient (after its tran, with
+# per, t0, tdm, tdi, tsc and the code c set): the sampler clock VCK's first rising crossing
+# after t0, read from tdm with one read before t0 passed over, its slope there, the I clock
+# VI's rising crossing before it, read from tdi; "R pi" and "R pisw" lines for pi_curve.awk;
+# tkprev = the crossing (for the next code's end). tests/blocks/run.sh runs them on known
+# sine waves in a deck of its own.
+blocks_pi_meas() {
+  cat <<EOC
+  let vck = $1
+  let vi = $2
+  let dck = deriv(vck)
+  let ta = -1
+  meas tran ta when vck=0 rise=1 td=\$&tdm
+  let kk = 1
+  if ta >= 0
+    if ta < t0
+      let kk = 2
+    end
+  end
+  let tck = -1
+  let ti = -1
+  let sl = -1
+  meas tran tck when vck=0 rise=\$&kk td=\$&tdm
+  meas tran sl find dck when vck=0 rise=\$&kk td=\$&tdm
+  meas tran ti when vi=0 rise=1 td=\$&tdi
+  if tck - ti >= per
+    let ti = ti + per
+  end
+  echo "R pi \$c $BLOCKS_PI_NX \$&tck \$&ti \$&sl"
+  let tkprev = tck
+  let tw = tsc - per
+  let hi = -1
+  let lo = -1
+  meas tran hi max vck from=\$&tw to=\$&tsc
+  meas tran lo min vck from=\$&tw to=\$&tsc
+  echo "R pisw \$c \$&hi \$&lo"
+EOC
+}
+
+# blocks_pi WORK: the whole curve (after blocks_fe_ac), one deck of the 64 codes. Writes
+# WORK/pi.fig: pi_monotonic, pi_inl_deg, pi_dnl_deg, clk_t0_s, the 64 delays (as pi_delay_s,
+# for the parameter file) and the sampler clock's slew at its rising crossing (for
+# rj_clk_s_rms).
 blocks_pi() {
-  local work=$1 k pids=() lo
+  local work=$1
   blocks_pi_setup "$work" || return 1
-  for k in 0 1 2 3; do
-    lo=$((16 * k))
-    blocks_pi_deck "$work" "pi_$k" "$(seq -s ' ' $lo $((lo + 15)))"
-    blocks_ng "$work" "pi_$k" & pids+=($!)
-  done
-  for k in "${pids[@]}"; do wait "$k" || return 1; done
-  cat "$work"/pi_[0-3].log | awk -v per="$BLOCKS_PI_PER" -v t0="$BLOCKS_TX_T0" -v n=64 \
-    -f "$blocks_root/benches/blocks/pi_curve.awk" > "$work/pi.fig"
+  blocks_pi_deck "$work" pi "$(seq -s ' ' 0 63)"
+  blocks_ng "$work" pi || return 1
+  awk -v per="$BLOCKS_PI_PER" -v t0="$BLOCKS_TX_T0" -v n=64 \
+    -f "$blocks_root/benches/blocks/pi_curve.awk" "$work/pi.log" > "$work/pi.fig" || return 1
+  blocks_pi_ivcc "$work/pi.log" "$work/pi.ivcc" >> "$work/pi.fig"
+}
+
+# blocks_pi_ivcc LOG IVCC: every code's operating point is the settled state: its vcc current
+# (the lines "R ivcc CODE I" of LOG, one for each of the 64 codes) within 1 % of the value in
+# file IVCC (the settle deck's last point). Prints pi_op_ivcc_change_pct, the largest
+# difference; fails with a message on a code outside 1 %, a missing, repeated or garbled line.
+blocks_pi_ivcc() {
+  awk -v a="$(cat "$2" 2>/dev/null)" '
+    function num(x) { return x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
+    $1 == "R" && $2 == "ivcc" {
+      if (NF != 4 || !num($4) || $3 !~ /^[0-9]+$/ || $3 + 0 > 63 || ($3 in got)) { bad = "garbled or repeated line: " $0; exit }
+      got[$3] = 1; n++
+      d = (a - $4) / a; if (d < 0) d = -d
+      if (!(d <= 0.01)) { bad = "code " $3 ": vcc current " $4 " A against " a " A at the end of the settle deck: the operating point is not the settled state"; exit }
+      if (d > dmax) dmax = d }
+    END { if (bad == "" && (a == "" || !num(a) || a + 0 == 0)) bad = "no settled vcc current"
+          if (bad == "" && n != 64) bad = n + 0 " codes with a vcc current, not 64"
+          if (bad != "") { print "blocks: " bad " (" FILENAME ")" > "/dev/stderr"; exit 1 }
+          printf "pi_op_ivcc_change_pct = %.4f\n", 100 * dmax }' "$1"
 }
 
 # ---------------------------------------------------------------------------------------
@@ -505,8 +615,8 @@ blocks_fe_ac() {
   # settle decks of about 15 CPU s each at every corner.
   cp "$work/fe_ac.cir" "$work/fe_c7.cir"
   blocks_settle "$work" fe_c7 fe_b7 || return 1
-  local c i pids=() rc=0
-  # one deck a code, each from boost 7's settled state
+  local c
+  # one deck a code, each from boost 7's settled state, one after the other
   for c in $codes; do
   cp "$work/fe_ac.cir" "$work/fe_ac_b$c.cir"
   {
@@ -540,10 +650,8 @@ blocks_fe_ac() {
     echo ".endc"
     echo ".end"
   } >> "$work/fe_ac_b$c.cir"
-  blocks_ng "$work" "fe_ac_b$c" & pids+=($!)
+  blocks_ng "$work" "fe_ac_b$c" || return 1
   done
-  for i in "${pids[@]}"; do wait "$i" || rc=1; done
-  [ "$rc" = 0 ] || return 1
   for c in $codes; do cat "$work/fe_ac_b$c.log"; done | awk -f "$blocks_root/benches/blocks/fe_ac.awk" > "$work/fe_ac.fig" || return 1
   # each operating point must be the settled state of boost 7: the vcc currents within 1 %
   # (the boost code moves the DC current by 0.0005 % at typ; the largest change over the
@@ -632,12 +740,10 @@ EOC
 blocks_pulse() {
   local work=$1 p1 p2 k
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
-  local pids=()
   for k in 0 1 2 3 4 5 6 7; do
     blocks_pulse_deck "$work" "pulse_c$k" "$k"
-    blocks_ng "$work" "pulse_c$k" & pids+=($!)
+    blocks_ng "$work" "pulse_c$k" || return 1
   done
-  for k in "${pids[@]}"; do wait "$k" || return 1; done
   for k in 0 1 2 3 4 5 6 7; do [ -s "$work/pulse_b$k" ] || { echo "blocks: no waveform pulse_b$k" >&2; return 1; }; done
   awk -v t0="$BLOCKS_PULSE_T0" -v ui="$BLOCKS_UI" -v scale="$BLOCKS_PULSE_SCALE" -v n="$BLOCKS_PULSE_N" \
     -f "$blocks_root/benches/blocks/pulse.awk" "$work"/pulse_b[0-7] > "$work/pulse.fig"
@@ -660,7 +766,7 @@ BLOCKS_PRBS_STOP=12.1e-9
 BLOCKS_PRBS_FROM=3.1e-9
 blocks_fe_prbs() {
   local work=$1 meas=$blocks_root/build/bin/obrix-meas nbits
-  # its own copy of the front-end part (the pulse and curve decks write part_fe.spice at the same time)
+  # its own copy of the front-end part (a deck reads only the part written for it)
   blocks_part "$work/part_fe_prbs.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
   [ -x "$meas" ] || { echo "blocks: $meas is not built (make tools)" >&2; return 1; }
   nbits=$(awk -v t="$BLOCKS_PRBS_STOP" -v u="$BLOCKS_UI" 'BEGIN { printf "%d", t / u + 16 }')
@@ -856,7 +962,7 @@ EOC
 }
 
 blocks_offset() {
-  local work=$1 k pids=() i=0 part
+  local work=$1 k i=0 part
   blocks_part "$work/part_off.spice" "xterm|xctle|xcb[iqde]|xpi[de]|xm(de|do|ee|eo)|xc(de|do|ee|eo)[0-3]|xcw(de|do|ee|eo)" \
     "rhd_p ctl_p blk_dp 88;rhd_n ctl_n blk_dn 88;xckb ckd_p ckd_n cke_p cke_n bench_clocks vcm={vcc-0.19} vsw=0.26 tedge=35p tstart={blk_ckstart};cq1 sde_p vss 15.8f;cq2 sde_n vss 15.8f;cq3 sdo_p vss 15.8f;cq4 sdo_n vss 15.8f;cq5 see_p vss 15.8f;cq6 see_n vss 15.8f;cq7 seo_p vss 15.8f;cq8 seo_n vss 15.8f"
   sed -i '1i .global blk_dp blk_dn' "$work/part_off.spice"
@@ -870,17 +976,16 @@ blocks_offset() {
   local list=($BLOCKS_OFF_CODES) pre
   for ((k = 0; k < ${#list[@]}; k++)); do
     for pre in -0.05 0.05; do
-      ( blocks_offset_deck "$work" "off_${i}_op" "${list[k]}" "$pre" op
-        blocks_ng "$work" "off_${i}_op" || exit 1
-        blocks_settled "$work/off_${i}_op.raw" "$work/off_${i}_pre" \
-          || { echo "blocks: no state from deck off_${i}_op" >&2; exit 1; }
-        blocks_hbt_off "$work" off_op_pd.devices "off_${i}_pre" || exit 1
-        blocks_offset_deck "$work" "off_$i" "${list[k]}" "$pre" search
-        blocks_ng "$work" "off_$i" ) & pids+=($!)
+      blocks_offset_deck "$work" "off_${i}_op" "${list[k]}" "$pre" op
+      blocks_ng "$work" "off_${i}_op" || return 1
+      blocks_settled "$work/off_${i}_op.raw" "$work/off_${i}_pre" \
+        || { echo "blocks: no state from deck off_${i}_op" >&2; return 1; }
+      blocks_hbt_off "$work" off_op_pd.devices "off_${i}_pre" || return 1
+      blocks_offset_deck "$work" "off_$i" "${list[k]}" "$pre" search
+      blocks_ng "$work" "off_$i" || return 1
       i=$((i + 1))
     done
   done
-  for k in "${pids[@]}"; do wait "$k" || return 1; done
   cat "$work"/off_[0-9].log | awk -v codes="$BLOCKS_OFF_CODES" -f "$blocks_root/benches/blocks/offset_fit.awk" > "$work/offset.fig"
 }
 
@@ -911,7 +1016,7 @@ blocks_noise() {
   vdd=$(blocks_param vdd)
   read -r f1 f2 <<< "$BLOCKS_NOISE_FE_BAND"
   blocks_part "$work/part_fe.spice" "$BLOCKS_FE_DROP" "$BLOCKS_FE_HOLD"
-  local c pids=() codes="0 1 2 3 4 5 6 7"
+  local c codes="0 1 2 3 4 5 6 7"
   for c in $codes; do
   blocks_deck "$work" "noise_fe_b$c" part_fe.spice
   {
@@ -942,9 +1047,8 @@ blocks_noise() {
     echo ".endc"
     echo ".end"
   } >> "$work/noise_ck.cir"
-  for c in $codes; do blocks_ng "$work" "noise_fe_b$c" & pids+=($!); done
-  blocks_ng "$work" noise_ck & pids+=($!)
-  for c in "${pids[@]}"; do wait "$c" || return 1; done
+  for c in $codes; do blocks_ng "$work" "noise_fe_b$c" || return 1; done
+  blocks_ng "$work" noise_ck || return 1
   { for c in $codes; do cat "$work/noise_fe_b$c.log"; done; cat "$work/noise_ck.log"; } \
     | awk -v slew="$(blocks_fig "$work/pi.fig" ckd_slew_v_per_s)" \
     -f "$blocks_root/benches/blocks/noise.awk" > "$work/noise.fig"
@@ -1021,40 +1125,31 @@ blocks_model() {
 }
 
 # ---------------------------------------------------------------------------------------
-# The bench: the measurements in order of their dependences, up to --jobs N ngspice
-# processes at once (a pool of tokens on file descriptor 9; blocks_pool, a shell variable that
-# the environment does not set, says that the pool is open).
+# The bench: the measurements in order of their dependences, one deck at a time.
 blocks_main() {
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-  local work=$SIGNOFF_DIR jobs=1 i
-  if [ "${1:-}" = --jobs ]; then jobs=${2:-}; shift 2 || true; fi
-  [ $# -eq 0 ] || blocks_die "unknown argument '$1' (the bench takes --jobs N alone)"
-  [[ "$jobs" =~ ^[1-4]$ ]] || blocks_die "--jobs must be 1 to 4"
+  local work=$SIGNOFF_DIR
+  [ $# -eq 0 ] || blocks_die "unknown argument '$1' (the bench takes none)"
   # the extracted interpolator must come from the GDS that signoff's checks read (its hash card)
   python3 "$blocks_root/benches/common/netlist_gds.py" "$SIGNOFF_NETLIST" "$blocks_root/build/gds/phase_interp.gds" || blocks_die "the netlist's phase_interp is not the extraction of build/gds/phase_interp.gds"
   mkdir -p "$work"
   work=$(cd "$work" && pwd)
   bash "$blocks_root/benches/common/kit.sh" spiceinit "$work"
   : > "$work/cpu.txt"
-  rm -f "$work/pool"; mkfifo "$work/pool"; exec 9<>"$work/pool"; rm -f "$work/pool"
-  for ((i = 0; i < jobs; i++)); do echo t >&9; done
-  blocks_pool=1
-  # fe_ac first (the others take the CTLE's output level from it), then the rest at once
+  # fe_ac first (the others take the CTLE's output level from it), then the rest in turn
   blocks_fe_ac "$work" || blocks_die "deck fe_ac failed"
-  local pids=() names=() rc=0 k
-  blocks_offset "$work" & pids+=($!); names+=(offset)
-  sleep 1
-  blocks_pi "$work" & pids+=($!); names+=(pi)
-  blocks_pulse "$work" & pids+=($!); names+=(pulse)
-  blocks_sat "$work" & pids+=($!); names+=(sat)
-  blocks_fe_prbs "$work" & pids+=($!); names+=(fe_prbs)
-  for k in "${!pids[@]}"; do wait "${pids[$k]}" || { echo "blocks: measurement ${names[$k]} failed" >&2; rc=1; }; done
-  [ "$rc" = 0 ] || exit 1
+  # (called outside a test of their status, so that the shell's errexit holds inside them, as it
+  # did when each ran as a job of its own; each names what failed)
+  blocks_offset "$work"
+  blocks_pi "$work"
+  blocks_pulse "$work"
+  blocks_sat "$work"
+  blocks_fe_prbs "$work"
   blocks_fe_delay "$work" || blocks_die "the front end's large-signal delay (benches/blocks/fe_delay.py) failed"
   blocks_noise "$work" || blocks_die "the noise decks failed"
   # the block figures
   grep -hE '^(ctle_boost_db|ctle_boost_db_b[0-7]|return_loss_db|return_loss_db_b[0-7]|op_ivcc_change_pct) = ' "$work/fe_ac.fig"
-  grep -hE '^(pi_monotonic|pi_inl_deg|pi_dnl_deg|pi_step_min_deg|pi_step_max_deg|pi_delay_min_s|pi_delay_max_s|clk_t0_s|ckd_slew_v_per_s|ckd_swing_min_v) = ' "$work/pi.fig"
+  grep -hE '^(pi_monotonic|pi_inl_deg|pi_dnl_deg|pi_step_min_deg|pi_step_max_deg|pi_delay_min_s|pi_delay_max_s|clk_t0_s|ckd_slew_v_per_s|ckd_swing_min_v|pi_op_ivcc_change_pct) = ' "$work/pi.fig"
   grep -hE '^(pulse_peak_v_b[0-7]|pulse_tail_v_b[0-7]|pulse_dt_s|pulse_t0_s) = ' "$work/pulse.fig"
   grep -hE '^(sat_gain|sat_out_max_v|sat_out_min_v|sat_points) = ' "$work/sat.fig"
   grep -hE '^(fe_delay_s|fe_fit_rms_mv|fe_fit_rms0_mv|fe_fit_points) = ' "$work/fe_delay.fig"

@@ -20,7 +20,7 @@
 # Prints fe_ac.fig's ctle_boost_db_bK, the decks' CPU seconds (boost_steps_cpu_s), then
 # boost_step_db_bK (K = 1..7), boost_step_min_db and one line "boost does not rise from
 # code K-1 to code K (X dB)" for each step that does not rise. Exits 1 when a step does not rise; 2 when a deck fails or a figure is missing.
-# At most two ngspice processes at once. Work folder: build/boost_steps/ (relative to the
+# One ngspice process at a time (bench blocks runs its decks one at a time). Work folder: build/boost_steps/ (relative to the
 # project root that the script is in, so that it stays inside a copy).
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../../benches/common/no_env.sh"; no_obrix_env boost_steps   # (benches/common/no_env.sh)
@@ -35,14 +35,10 @@ work=$(cd "$work" && pwd)
 cat cells/*.spice > "$work/netlist.spice" || die "can't read cells/*.spice"
 bash benches/common/kit.sh header "$corner" > "$work/header.spice" || die "no kit header for $corner"
 bash benches/common/kit.sh spiceinit "$work" || die "can't write $work/.spiceinit"
-# bench blocks' front-end decks at all eight codes, two ngspice processes at once (the bench's
-# pool of tokens on file descriptor 9, as its blocks_main sets it up)
+# bench blocks' front-end decks at all eight codes, one after the other, as the bench runs them
 if ! ( source benches/blocks/run.sh
        export SIGNOFF_HEADER=$work/header.spice SIGNOFF_NETLIST=$work/netlist.spice SIGNOFF_CORNER=$corner
        : > "$work/cpu.txt"
-       rm -f "$work/pool"; mkfifo "$work/pool"; exec 9<>"$work/pool"; rm -f "$work/pool"
-       echo t >&9; echo t >&9
-       blocks_pool=1
        blocks_fe_ac "$work" ) > "$work/fe_ac.out" 2>&1; then
   cat "$work/fe_ac.out" >&2
   die "the front-end decks failed at $corner (see $work)"

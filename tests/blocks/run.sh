@@ -151,6 +151,63 @@ picurve ideal | sed 's/^R pi 9 2 \([^ ]*\) /R pi 9 2 9.9e-10 /' > "$tmp/in"; fai
 picurve ideal | sed 's/^R pi 5 2 \([^ ]*\) \([^ ]*\) .*/R pi 5 2 \1 \2 xyz/' > "$tmp/in"; fails "pi_curve: a garbled field fails" run_pi "$tmp/in"
 fails "pi_curve: an empty log fails" run_pi /dev/null
 
+# ---- the interpolator deck's reading of its crossings (blocks_pi_meas in run.sh), in ngspice
+# on known sine waves: the I clock "vi" crosses rising at k x 125 ps, the sampler clock "vck"
+# at TC + k x 125 ps; the deck's settings as blocks_pi_deck sets them (t0 = 187.5 ps, at most
+# 4 ps a step). The wanted crossing is the first rising one after t0, and the delay is taken
+# against the I crossing before it.
+pimeas() {  # pimeas TC TSC: the R pi and R pisw lines of one "code" (7) on the sine waves
+  local ph d=$tmp/pm
+  mkdir -p "$d"
+  ph=$(awk -v tc="$1" 'BEGIN { p = 360 * (2 - tc / 125e-12); p -= 360 * int(p / 360); if (p < 0) p += 360; printf "%.9f", p }')
+  { echo "* bench blocks' crossing reading on sine waves"
+    echo "vvi ip 0 sin(0 0.15 8e9 0 0 0)"
+    echo "rvi ip 0 1k"
+    echo "vvc cp 0 sin(0 0.3 8e9 0 0 $ph)"
+    echo "rvc cp 0 1k"
+    echo ".control"
+    (source "$b/run.sh"
+     echo "let per = $BLOCKS_PI_PER"
+     echo "let t0 = $BLOCKS_PI_T0*per"
+     echo "let tdm = t0 - $BLOCKS_PI_TDM"
+     echo "let tdi = t0 - per - $BLOCKS_PI_TDM"
+     echo "let tsc = $2"
+     echo "set c = 7"
+     echo "tran 1p \$&tsc 0 $BLOCKS_PI_TMAX"
+     blocks_pi_meas 'v(cp)' 'v(ip)')
+    echo ".endc"
+    echo ".end"; } > "$d/m.cir"
+  (cd "$d" && ngspice -b m.cir 2>&1) | grep -E '^R pi(sw)? '
+}
+# pidelay LINES: the code's delay TCK - TI (ps) and its crossing TCK (ps)
+pidelay() { awk '$2 == "pi" { printf "%.4f %.4f\n", ($5 - $6) * 1e12, $5 * 1e12 }' <<< "$1"; }
+if command -v ngspice > /dev/null; then
+  out=$(pimeas 188.5e-12 325e-12)
+  read -r dl tc <<< "$(pidelay "$out")"
+  near "pi deck: a crossing 1 ps after t0 is read where it is" "$tc" 188.5 0.01
+  near "pi deck: its delay against the I crossing before it (125 ps)" "$dl" 63.5 0.01
+  out=$(pimeas 187.8e-12 325e-12)
+  read -r dl tc <<< "$(pidelay "$out")"
+  near "pi deck: a crossing 0.3 ps after t0 is read where it is" "$tc" 187.8 0.01
+  out=$(pimeas 184.5e-12 325e-12)
+  read -r dl tc <<< "$(pidelay "$out")"
+  near "pi deck: a crossing 3 ps before t0 is passed over for the next one" "$tc" 309.5 0.01
+  near "pi deck: its delay against the I crossing at 250 ps" "$dl" 59.5 0.01
+  out=$(pimeas 178.0e-12 325e-12)
+  read -r dl tc <<< "$(pidelay "$out")"
+  near "pi deck: a crossing just after the reading's start (t0 - 10 ps) is passed over" "$tc" 303 0.01
+  out=$(pimeas 250e-12 262e-12)
+  read -r dl tc <<< "$(pidelay "$out")"
+  near "pi deck: a crossing in the I clock's own period gives a delay of 0" "$dl" 0 0.01
+  near "pi deck: the swing over the last period, 0.6 V peak to peak" \
+    "$(awk '$2 == "pisw" { print $4 - $5 }' <<< "$(pimeas 188.5e-12 325e-12)")" 0.6 0.002
+  near "pi deck: the slope at the crossing, 2 pi 8 GHz x 0.3 V" \
+    "$(awk '$2 == "pi" { print $7 / 1e10 }' <<< "$(pimeas 188.5e-12 325e-12)")" 1.50796 0.03
+  out=$(pimeas 300e-12 290e-12)
+  near "pi deck: a crossing after the transient's end gives no delay (pi_curve.awk then fails)" \
+    "$(awk '$2 == "pi" { print ($5 < 0) ? 1 : 0 }' <<< "$out")" 1 0
+else bad "pi deck: ngspice is not on the path, the crossing reading was not run"; fi
+
 # ---- the time base that bench blocks and the lane bench share (benches/parts/timebase.sh)
 if (source "$b/run.sh"; [ "$BLOCKS_TX_T0" = -2e-09 ] && [ "$BLOCKS_PI_PER" = "$TB_PER" ] && [ "$BLOCKS_UI" = "$TB_UI" ] \
     && [ "$(tb_clocks '{blk_ckstart}')" = 'xclk cki_p cki_n ckq_p ckq_n bench_clocks_sine vcm={vcc-0.3} vsw=0.3 per=125e-12 tstart={blk_ckstart}' ]); then
@@ -337,6 +394,19 @@ echo "R ivcc 0.0200" > "$tmp/l"; fails "ivcc: a swapped sign fails" sb "blocks_i
 printf 'R ivcc -0.02\nR ivcc -0.02\n' > "$tmp/l"; fails "ivcc: a repeated line fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
 : > "$tmp/l"; fails "ivcc: no line fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/iv'"
 echo "R ivcc -0.02" > "$tmp/l"; fails "ivcc: no settled current fails" sb "blocks_ivcc_check '$tmp/l' '$tmp/none'"
+
+# ---- blocks_pi_ivcc (run.sh): every interpolator code's operating point is the settled state
+pilog() { awk -v m="${1:-}" 'BEGIN { for (c = 0; c < 64; c++) { i = -0.0300 - c * 1e-6
+  if (m == "off" && c == 40) i = -0.0296; if (m == "swap" && c == 40) i = 0.0300
+  if (m == "miss" && c == 40) continue; printf "R ivcc %d %.7f\n", c, i; if (m == "twice" && c == 40) printf "R ivcc %d %.7f\n", c, i } }'; }
+echo "-0.0300" > "$tmp/piv"
+pilog > "$tmp/pl"
+near "pi ivcc: the largest difference over the 64 codes" "$(sb "blocks_pi_ivcc '$tmp/pl' '$tmp/piv'" 2>/dev/null | awk '$1 == "pi_op_ivcc_change_pct" { print $3 }')" 0.21 1e-9
+pilog off > "$tmp/pl"; fails "pi ivcc: a code 1.3 % off the settled current fails" sb "blocks_pi_ivcc '$tmp/pl' '$tmp/piv'"
+pilog swap > "$tmp/pl"; fails "pi ivcc: a swapped sign fails" sb "blocks_pi_ivcc '$tmp/pl' '$tmp/piv'"
+pilog miss > "$tmp/pl"; fails "pi ivcc: a missing code fails" sb "blocks_pi_ivcc '$tmp/pl' '$tmp/piv'"
+pilog twice > "$tmp/pl"; fails "pi ivcc: a repeated code fails" sb "blocks_pi_ivcc '$tmp/pl' '$tmp/piv'"
+pilog > "$tmp/pl"; fails "pi ivcc: no settled current fails" sb "blocks_pi_ivcc '$tmp/pl' '$tmp/none'"
 
 # ---- params_current.awk: the committed parameter file against the fresh one
 pc=$b/params_current.awk

@@ -36,5 +36,9 @@ from tdm = t0 - 10 ps (five steps earlier) and passes over one read before t0: t
 still the first rising one after t0, and no crossing that counts lies within a step of the
 measure's start. With it code 13 at slow_cold reads 182.593 deg, the crossing at 188.400 ps,
 and codes 12 and 14 read as before (by hand, the bench's deck with the cheaper loads, codes 12
-to 14). Bench blocks reads its I clock crossing from 10 ps more than a period before for the
-same reason (benches/blocks/run.sh, section 3).
+to 14). Bench blocks read its I clock crossing from 10 ps more than a period before the sampler
+clock's, and the sampler clock's from t0 itself, so it had the same fault; its interpolator
+deck now reads both as bench pi does (the sampler clock from t0 - 10 ps, one read before t0
+passed over; the I clock from some 70 ps before its crossing), with a test of the reading on
+known sine waves (tests/blocks/run.sh) and the runs of docs/runs/blocks.md, "The
+interpolator's crossings read as bench pi reads them".
