@@ -297,6 +297,15 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    last-gasp setup repair: `bash flow/run.sh` 1043 s of wall time and 2514 CPU s against
    2154 s and 5423 CPU s, setup slack -0.8674 ns (was -0.9669), hold +0.0790 ns, 0 route
    violations.
+28. Bench blocks at half its CPU (made; docs/runs/blocks.md, "The interpolator's crossings
+   read as bench pi reads them"): the interpolator's 64 codes in one deck, each operating point
+   from the deck's own start by dynamic gmin stepping (with the settled state's HBT off rule)
+   instead of from the settled state's .nodeset, where about half the codes had ended by source
+   stepping, each transient ended after its predicted crossing, the crossings read as bench pi
+   reads them; every deck of the bench one at a time. At typ: 1004.9 CPU s against 1973.7 (the
+   curve 479.5 against 1396.0), the curve the same but for the four codes that the old reading
+   misread (code 15 by 1.28 degrees) and the I clock's reference (0.006 ps), the trained codes
+   the same.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,

@@ -267,12 +267,163 @@ transients (about 600 CPU s) are now half the bench.
    slow_cold and 3.6 uV at fast (the largest at HBT thermal nodes). In the after run at typ
    the pulses differ from 3 ps pulses from each code's own state by 26 nV at most.
 
+## The interpolator's crossings read as bench pi reads them (2026-12-21)
+
+Bench blocks' interpolator curve measured as bench pi measures its own
+(benches/phase_interp/phase_interp_tb.spice), on the lane's own instances and loads as before
+(benches/blocks/run.sh, section 3), and every deck of the bench one at a time:
+1. One deck `pi` of the 64 codes, in order, in place of four decks of 16 (pi_0 .. pi_3).
+2. Each code's operating point from the deck's own start: no .nodeset, dynamic gmin stepping
+   straight (`.option noopiter`), the npn13G2 started off by the HBT off rule on the settled
+   state (pi.hbt_off). Before, each started from the settled state's pi.nodeset (codes 0/16),
+   failed Newton, and about half the codes then failed dynamic and true gmin stepping too and
+   ended by source stepping (the before run's four logs: 37 lines "Starting source
+   stepping" for the 64 codes). Each code's vcc current (its transient's first point) must lie within
+   1 % of the settled state's (pi_op_ivcc_change_pct, new).
+3. The sampler clock's crossing read from t0 - 10 ps, one read before t0 passed over, and the
+   I clock's from t0 - 1 period - 10 ps (its rising crossing near 1 period then lies some
+   70 ps after that start), moved on by a period where the sampler clock's lies a period or
+   more after it. Before: `meas ... td=t0` and the I clock from 10 ps more than a period before
+   the sampler clock's crossing, the form that ngspice 45 misreads for a crossing within about
+   a step after td (docs/notes/phase_interp-meas-td.md).
+4. Each code's transient after the first ends 30 deg after the crossing that the code before
+   predicts (bench pi's tpred); the swing over the last whole period of each transient.
+5. No ngspice process beside another inside the bench: no `--jobs`, no pool of tokens; each
+   measurement's decks in a fixed order.
+Bench pi's 2 ps step and its cheaper loads (the second interpolator as pi_load and the data
+samplers as their capacitance) were not taken: the deck keeps the lane's instances and its
+4 ps step, so that pi_delay_s means what it meant.
+
+**Runs.** `signoff sim signoff/obrix.toml blocks --corner typ --out build/signoff/h-blocks-typ`
+(the before run with `--out` on a folder of its own): before on a copy of bd8c5cf (main as it
+was; 21:05 to 21:39 UTC, 2004 s of wall time), after on 83a25dd (21:44 to 22:02 UTC, 1039 s).
+The extracted interpolator in both (signoff's copy of build/extracted/phase_interp.merged.spice,
+GDS sha256 a00d4d85...1bfa5994 from `make layout`), the other cells' schematics. The machine ran
+other helpers' simulations beside each (load average about 5 of 8 cores). The number of
+ngspice processes inside each run, sampled every 10 s from its folder: at most 1 in both (the
+bench as signoff ran it before had a pool of one token, so its measurements, each a job of
+its own, waited for it; `--jobs` could ask for up to 4).
+
+| figure | before | after |
+|---|---|---|
+| pi_monotonic | 1 | 1 |
+| pi_inl_deg | 7.2622 | 7.2887 |
+| pi_dnl_deg | 4.1699 | 4.1699 |
+| pi_step_min_deg / max_deg / wrap_step_deg | 2.6266 / 9.7949 / 8.1216 | the same |
+| pi_delay_min_s / max_s (code 0 / 63) | 37.248 / 159.428 ps | 37.242 / 159.422 ps |
+| clk_t0_s | 0.409 ps | 0.415 ps |
+| ckd_slew_v_per_s | 1.834247e10 | 1.833759e10 |
+| ckd_swing_min_v | 0.475029 | 0.474927 |
+| pi_op_ivcc_change_pct | (not measured) | 0.1489 |
+| rj_clk_s_rms | 0.2333 ps | 0.2334 ps |
+| params_changed_lines (against model/params/typ.params of bd8c5cf) | 0 | 3 (pi_delay_s, clk_t0_s, rj_clk_s_rms) |
+| trained codes (model): trims de/do/ee/eo, data, edge, boost | 31 31 31 31, 10, 26, 7 | the same |
+| jtol_1mhz_uipp, model_margin_mv, hmargin_ui, lock_time_us (model) | 0.6875, 207.695, 0.5, 46.9016 | the same |
+| every other block figure (boost, return loss, offsets, noise, pulses, sat, fe_delay) | | the same to the printed digits |
+
+The curve, code by code (the rows R pi of the logs): every sampler-clock crossing the same to
+the printed digits but two:
+- code 14: its crossing lies 1.11 ps after t0 (188.610 ps), in the 4 ps step that holds t0:
+  the deck before passed it over and read the next period's, 313.608 ps; its delay moved by
+  -0.004 ps;
+- code 15: its crossing lies 3.6 ps after t0: the deck before read it 0.445 ps early (190.652
+  against 191.097 ps), its delay +0.445 ps, +1.28 deg: the largest difference of the curve. The
+  steps 14 -> 15 and 15 -> 16 read 7.16 and 7.82 deg now, 5.87 and 9.11 deg before.
+The I clock's crossing: at codes 48 and 49 it lay 4.0 and 1.7 ps after the start of the deck
+before's measure, which read it 0.028 ps early (250.381 against the 250.409 ps of the other
+codes); their delays moved by -0.034 ps. The deck now takes the first period's I crossing,
+125.415 ps, at every code (moved on by a period where needed); the second period's lay 0.006 ps
+earlier (250.409 ps), and the deck before took it at codes 0 to 14 and 50 to 63: their delays
+moved by -0.006 ps (0.017 deg), and clk_t0_s (code 0's I crossing) by +0.006 ps. So
+clk_t0_s + pi_delay_s, the data clock's time on the transmitter's axis that the model and the
+lane bench's clock_phase_error_ui use (benches/parts/timebase.sh's time base, unchanged), is the
+deck's sampler-clock crossing at every code now, where before it lay 0.006 ps early at codes
+15 to 47. In pi_delay_s: the largest difference 0.445 ps (1.28 deg, code 15), mean +0.003 ps.
+
+**Where the time went**, CPU s a deck group (cpu.txt of each run folder; one process at a time
+in both, so the decks that did not change show the machine's scatter):
+
+| decks | before | after |
+|---|---|---|
+| interpolator curve (pi_0 .. pi_3; pi) | 1396.0 (346.9, 381.3, 299.0, 368.8) | 479.5 |
+| interpolator settle deck pi_op_pd | 54.0 | 52.3 |
+| offset settle deck, searches and their op decks | 166.9 | 168.3 |
+| pulse decks pulse_c0..7 | 223.9 | 188.7 |
+| fe_prbs | 79.1 | 62.5 |
+| front-end settle deck, AC decks, sat, noise decks | 53.8 | 53.6 |
+| blocks_cpu_s (all ngspice runs) | 1973.7 | 1004.9 |
+| bench_cpu_s (the bench with its children) | 2002.9 | 1032.4 |
+
+The bench took 51 % of its CPU before; the curve 34 %, about 7.5 CPU s a code (deck read
+about 7 s once).
+
+**The operating point's start**, by hand before the change (one ngspice run a variant, one
+code a deck, on the before run's own part_pi.spice, header, netlist, pi.nodeset and HBT off
+lines, an `op` alone; CPU s of the whole run, of which about 6.7 s read the deck, measured by a
+run with no analysis):
+
+| start | code 17: CPU s, iterations, stepping | code 6 |
+|---|---|---|
+| pi.nodeset, Newton first (the deck before) | 37.2, 2248, dynamic gmin, true gmin, source | 30.1, 2251, the same |
+| pi.nodeset, noopiter | 29.2, 2147, the same | not run |
+| nothing, noopiter (bench pi's start) | 9.9, 517, dynamic gmin | 13.4, 596, dynamic gmin |
+| nothing, Newton first | 13.4, 521, dynamic gmin | not run |
+| nothing but the HBT off rule, noopiter (the deck now) | 9.0, 288, dynamic gmin | 12.3, 402, dynamic gmin |
+
+Every variant gave the same solution at the nodes printed (vcc current 30.3173 mA at code 17,
+30.3438 mA at code 6; the data clock's pins, the interpolator's output, its bias pin; the data
+samplers' outputs 0.300047 V against 0.300051 V from pi.nodeset).
+
+**The parameter files at the four corners.** `make model-params BLOCKS_JOBS=2 JOBS=2` on
+83a25dd (22:03 to 22:53 UTC, two corners at once, typ and slow, then slow_cold and fast; at most
+2 ngspice processes at any 10 s sample): bench blocks through `signoff sim ... --corner C
+--samples 0 -j 1` at each corner (build/model-params/C), model/params/C.params rewritten; at
+typ the file equals the after run's above line for line. Each file differs from the one of
+bd8c5cf in three lines (pi_delay_s, clk_t0_s, rj_clk_s_rms). The old curve's figures are
+pi_curve.awk's on the old file's pi_delay_s (at typ they give the before run's figures):
+
+| corner | pi_inl_deg old / new | pi_dnl_deg old / new | least step, deg, old / new | largest pi_delay_s difference (code) | codes moved by more than 0.01 ps (ps) | clk_t0_s old / new | blocks_cpu_s (the curve) |
+|---|---|---|---|---|---|---|---|
+| typ | 7.2622 / 7.2887 | 4.1699 / 4.1699 | 2.6266 / 2.6266 | +0.445 ps, 1.28 deg (15) | 15 +0.445, 48 and 49 -0.034 | 0.409 / 0.415 ps | 1142.2 (586.4) |
+| slow | 11.2761 / 10.8803 | 6.1657 / 6.1657 | 1.9325 / 1.9325 | +0.170 ps, 0.49 deg (13) | 11 -0.033, 12 -0.034, 13 +0.170, 46 and 47 -0.066 | 0.415 / 0.417 ps | 1353.3 (801.6) |
+| slow_cold | 8.7335 / 8.7442 | 4.9792 / 4.9792 | 2.2752 / 2.2752 | +0.194 ps, 0.56 deg (14) | 13 -0.067, 14 +0.194, 47 -0.029 | 0.406 / 0.410 ps | 1275.4 (648.7) |
+| fast | 5.1639 / 2.6639 | 5.4371 / 2.1020 | 1.2154 / 4.0291 | +1.375 ps, 3.96 deg (17) | 0 to 15 and 53 to 63 -0.011, 16 +0.028, 17 +1.375, 18 +0.135 | 0.409 / 0.420 ps | 1564.2 (933.3) |
+
+The other codes moved by the I clock's reference alone: by 0 where the deck before took the
+first period's I crossing too, else by the second period's crossing against the first's plus a
+period (-0.006 ps at typ, -0.002 at slow, -0.004 at slow_cold, -0.011 at fast). At fast, code 17's crossing lies 2.4 ps after t0
+(189.906 ps), and the deck before read it 1.375 ps early: it set that corner's INL, DNL and least
+step (bench pi found the same code at fast 0.57 ps off at 4 ps steps,
+docs/runs/phase_interp-pi-bench.md). The CPU seconds of this table ran two benches at once
+(typ 1142.2 here against 1004.9 alone, the same decks); in the whole run on e0837a8 the bench
+took 1733.0 (typ), 1234.3 (slow), 1296.5 (slow_cold) and 1232.1 (fast) CPU s
+(docs/runs/signoff-e0837a8.md, a loaded machine). No code's operating point went to source
+stepping at any corner (every code one "Starting dynamic gmin stepping"); pi_op_ivcc_change_pct
+0.1489, 0.4227, 0.1451 and 0.1534 %.
+
+**The lane's training on the old and the new files** (benches/lane/run.sh, "Training, part 1":
+`build/bin/obrix-model run --params model.params` on a copy of each corner's file, one run at a
+time; the old files those of bd8c5cf):
+
+| corner | trims de do ee eo, code_data, code_edge, boost, cal_fail: old | new | model_margin_mv old / new | jtol_1mhz_uipp old / new |
+|---|---|---|---|---|
+| typ | 31 31 31 31, 10, 26, 7, 0 | the same | 207.695 / 207.695 | 0.6875 / 0.6875 |
+| slow | 32 32 32 32, 13, 29, 7, 0 | the same | 166.539 / 165.478 | 0.53125 / 0.5625 |
+| slow_cold | 32 32 32 32, 13, 29, 7, 0 | the same | 177.979 / 178.466 | 0.40625 / 0.40625 |
+| fast | 31 31 31 31, 7, 23, 7, 0 | the same | 253.124 / 253.124 | 0.8125 / 0.84375 |
+
+So the lane trains on the same codes at every corner; the model's margin moved by up to 1.1 mV
+(slow) and its tolerance at 1 MHz by one step of its search at slow and at fast. The time base
+(benches/parts/timebase.sh, the lane's clock start and the decks' transmitter origin) is
+unchanged, and clk_t0_s + pi_delay_s moved only where the curve did (above).
+
 ## Open
 
 - The demultiplexers are plain capacitors in the interpolator and offset decks
   (docs/notes/blocks-pi-demux-load.md).
 - At slow the operating points from the settled state need source stepping (above).
-- The bench costs about 1250 CPU s a corner (typ and slow, the runs above with the pulses at
-  2 ps), half of it the interpolator's 64 operating points and transients.
+- The bench costs about 1000 CPU s at typ (the extracted interpolator, "The interpolator's
+  crossings read as bench pi reads them" above); the interpolator's curve is about half of it,
+  the pulse decks and offset searches most of the rest.
 - The pulse response takes the response to the run of 0s as the operating point's constant
   (docs/model.md's definition would subtract a second transient without the bit).
