@@ -296,7 +296,7 @@ samplers as their capacitance) were not taken: the deck keeps the lane's instanc
 
 **Runs.** `signoff sim signoff/obrix.toml blocks --corner typ --out build/signoff/h-blocks-typ`
 (the before run with `--out` on a folder of its own): before on a copy of bd8c5cf (main as it
-was; 21:05 to 21:39 UTC, 2004 s of wall time), after on 83a25dd (21:44 to 22:02 UTC, 1039 s).
+was; 21:05 to 21:39 UTC, 2007 s of wall time), after on 83a25dd (21:44 to 22:02 UTC, 1039 s).
 The extracted interpolator in both (signoff's copy of build/extracted/phase_interp.merged.spice,
 GDS sha256 a00d4d85...1bfa5994 from `make layout`), the other cells' schematics. The machine ran
 other helpers' simulations beside each (load average about 5 of 8 cores). The number of
