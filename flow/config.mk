@@ -16,6 +16,17 @@ export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
 # (1.08 V, 125 C), hold at the fast one (1.32 V, -40 C). Without CORNERS the platform reads
 # only LIB_FILES (its typical view) ("closing", "Every kit", first item). Written out in
 # full here so that the corners do not follow a change of the platform's defaults.
+#
+# Which Liberty signs off: the ORFS platform's copies named here (sg13g2_stdcell, revision
+# 0.1.3), which every step of the flow reads, so that the repairs after placement, the clock
+# tree and global routing are made against the same file that the final report times, and
+# the rows' figures (setup_slack_ns, hold_slack_ns) are that report's. The kit's own files
+# of the same two conditions ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib, revision
+# 0.1.4) are a later revision, with other pin capacitances among other changes; the flow
+# does not repair against them. So flow/run.sh times the routed design again with both in a
+# session of its own (flow/kit_lib_slack.tcl): the platform's files must give the final
+# report's slacks again (the check that the session times as the report does), and the
+# kit's give setup_slack_kit_lib_ns and hold_slack_kit_lib_ns, which must be met too.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib

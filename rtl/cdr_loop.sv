@@ -2,9 +2,8 @@
 //
 // Fixed point: the loop's phase is a code with FRAC_BITS fraction bits (an integer of
 // 6 + FRAC_BITS bits that wraps modulo 64 codes); its frequency is in the same units per
-// clk_i cycle. With v the vote sum of a word (vote_i, -128..128, early minus late), every
-// running cycle:
-//   saturated vote  u    = clamp(v, -16, +16)
+// clk_i cycle. With u the vote sum of a word saturated at +-16 (vote_i: bbpd saturates the
+// early minus late sum of the word, -128..128), every running cycle:
 //   proportional    p    = (u / 16) * 4 codes / 2^kp          (at most 4 >> kp codes)
 //   integral        f   <= sat(f + (u / 16) * 1 code / 2^ki)  (adds at most 2^-ki codes
 //                                                             per cycle per cycle,
@@ -12,19 +11,19 @@
 //                                                             per cycle: +-488 ppm)
 //   step            s    = clamp(p + f(new), -4, +4) codes
 //   phase           phi <= phi + s   (modulo 64 codes)
-// p and the increment of f are the magnitude |u| shifted right, then given the sign of u
-// (rounded toward zero: a vote sum of either sign below the resolution adds nothing, so
-// rounding never pushes the frequency one way). Saturating the vote sum makes the loop a
-// bang-bang loop whose steps do not depend on the number of transitions of a word: every
-// word with a clear majority (|v| >= 16; a word of a 128-bit PRBS has about 64
-// transitions) moves the phase by the full proportional step and the frequency by the
-// full integral step, and only a word whose votes nearly balance (the clock on the
-// crossing) moves them less. The slew, the dither and the loop's stability are then set by
-// kp and ki alone (the note "CDR loop design: gains, latency and dither" has the analysis
-// and the model's runs that chose the reset gains). The integral path holds what it has
-// learnt when the gains change from the acquisition to the tracking pair. kp and ki come
-// from GAINS: the acquisition pair while track_i is low, the tracking pair while it is
-// high.
+// p and the increment of f are rounded toward zero (a vote sum of either sign below the
+// resolution adds nothing, so rounding never pushes the frequency one way). Saturating the
+// vote sum makes the loop a bang-bang loop whose steps do not depend on the number of
+// transitions of a word: every word with a clear majority (|v| >= 16; a word of a 128-bit
+// PRBS has about 64 transitions) moves the phase by the full proportional step and the
+// frequency by the full integral step, and only a word whose votes nearly balance (the
+// clock on the crossing) moves them less. The slew, the dither and the loop's stability
+// are then set by kp and ki alone (the note "CDR loop design: gains, latency and dither"
+// has the analysis and the model's runs that chose the reset gains). The integral path
+// holds what it has learnt when the gains change from the acquisition to the tracking
+// pair. kp and ki come from GAINS: the acquisition pair while the sequencer's loop_track
+// is low, the tracking pair while it is high; the register block (rtl/regs.sv) holds the
+// selected pair as two one-hot registers, kp_sel_i and ki_sel_i.
 //
 // Output: the data code is floor(phi) + code_offset (modulo 64), code_offset two's
 // complement (OVERRIDE.code_offset). The output register code_data_o moves towards that
@@ -46,13 +45,24 @@
 //
 // Implementation: the cycle above, written as a chain (add, saturate, add, saturate, add,
 // then the output's add, compare and step), is about 12 ns deep at the kit's slow corner.
-// The same function is computed here as parallel candidates and one selection: the step's
-// three possible sums (p + f + increment, p + the upper and p + the lower frequency limit)
-// each added to phi in one multi-operand sum, phi plus either step limit, phi held and 0;
-// for each, its output code; then the saturation flags pick one. The conditional
-// negations are written as an XOR with the sign plus the sign, so that each candidate is
-// one carry-save sum. The registers and their next values are those of the chain, bit for
-// bit (tests/logic/cdr_equiv.sh proves it against the chain with Yosys).
+// The same function is computed here as parallel candidates and one selection, each part
+// one carry-save sum and one carry chain:
+//   - p and the increment of f are the signed vote shifted by the one-hot gain (an AND-OR
+//     of its 16 constant shifts: an arithmetic shift right, which rounds toward minus
+//     infinity) plus one rounding bit, set for a negative vote when the shift drops bits
+//     that are not all 0 (which turns the floor into the rounding toward zero);
+//   - each saturation flag is the sign bit of one sum with its limit folded in (fsum >
+//     FreqMax is FreqMax - f - increment < 0);
+//   - the step's candidates: p + f + increment (f within its limits), p + the upper and
+//     p + the lower frequency limit, either step limit, the phase held, and 0;
+//   - for each, the next phase (phi plus the candidate in one sum), and the difference of
+//     its target and code_data_o, as the top six bits of one sum that also holds
+//     code_offset - code_data_o shifted to the code's place; the next code is then one of
+//     code_data_o - 4 .. code_data_o + 4, picked one-hot by that difference;
+//   - the saturation flags and the controls pick one candidate.
+// The registers and their next values are those of the chain, bit for bit, for every
+// frequency that the chain can hold (|f| <= 2 codes a cycle) and every vote sum that bbpd
+// gives (|u| <= 16): tests/logic/cdr_equiv.sh proves it against the chain with Yosys.
 //
 // Parameters:
 //   FRAC_BITS  fraction bits of phase and frequency, legal 10..20 (default 16). The
@@ -62,9 +72,10 @@
 // Ports:
 //   clk_i, rst_ni   125 MHz clock, asynchronous active-low reset (phase, frequency, codes
 //                   to 0; edge code to 16)
-//   vote_i          signed vote sum of a word, -128..128
-//   clear_i, run_i, hold_i, track_i   see above
-//   kp_acq_i, ki_acq_i, kp_trk_i, ki_trk_i   right shifts from GAINS, 0..15
+//   vote_i          signed vote sum of a word, saturated at +-16 (bbpd's vote_o)
+//   clear_i, run_i, hold_i   see above
+//   kp_sel_i        one-hot proportional right shift: bit k set for kp = k (0..15)
+//   ki_sel_i        one-hot integral right shift: bit k set for ki = k (0..15)
 //   code_offset_i   6-bit two's complement offset added to the data code
 //   code_data_o     data interpolator code
 //   code_edge_o     edge interpolator code, code_data_o + 16 (mod 64)
@@ -73,15 +84,12 @@ module cdr_loop #(
 ) (
   input  logic              clk_i,
   input  logic              rst_ni,
-  input  logic signed [8:0] vote_i,
+  input  logic signed [5:0] vote_i,
   input  logic              clear_i,
   input  logic              run_i,
   input  logic              hold_i,
-  input  logic              track_i,
-  input  logic [3:0]        kp_acq_i,
-  input  logic [3:0]        ki_acq_i,
-  input  logic [3:0]        kp_trk_i,
-  input  logic [3:0]        ki_trk_i,
+  input  logic [15:0]       kp_sel_i,
+  input  logic [15:0]       ki_sel_i,
   input  logic [5:0]        code_offset_i,
   output logic [5:0]        code_data_o,
   output logic [5:0]        code_edge_o
@@ -92,105 +100,134 @@ module cdr_loop #(
   end
 
   localparam int unsigned PW = 6 + FRAC_BITS;   // phase width (wraps modulo 64 codes)
-  localparam int unsigned AW = FRAC_BITS + 5;   // arithmetic width: |p| + |f| <= 6 codes
+  localparam int unsigned AW = FRAC_BITS + 5;   // arithmetic width: |p| + |f| <= 7 codes
+  localparam int unsigned PS = FRAC_BITS - 2;   // u << PS is (u / 16) * 4 codes
+  localparam int unsigned FS = FRAC_BITS - 4;   // u << FS is (u / 16) * 1 code
   localparam logic signed [AW-1:0] StepMax = AW'(4) <<< FRAC_BITS;  // 4 codes
-  localparam logic signed [AW-1:0] StepMin = -StepMax;
   localparam logic signed [AW-1:0] FreqMax = AW'(2) <<< FRAC_BITS;  // 2 codes a cycle
   localparam logic signed [AW-1:0] FreqMin = -FreqMax;
-  localparam logic signed [8:0]    VoteSat = 9'sd16;                // saturation of v
 
   logic [PW-1:0]        phase_q, phase_d;
   logic signed [AW-1:0] freq_q, freq_d;
-  logic [AW-1:0]        umag, pmag, fmag;   // |u| as a code, and its shifted magnitudes
-  logic signed [AW-1:0] px, fx;             // pmag, fmag XOR the sign: -x - 1 when negative
-  logic signed [AW-1:0] fsum, t0, t1, t2;   // f + increment; the three sums of the step
-  logic signed [8:0]    u;
-  logic                 uneg;
-  logic [3:0]           kp, ki;
-  logic                 f_hi, f_lo;         // f + increment beyond the frequency's limits
-  logic                 t0_hi, t0_lo, t1_hi, t2_lo;
-  logic [PW-1:0]        ph0, ph1, ph2, ph_hi, ph_lo;  // phi plus each candidate step
-  logic [5:0]           base;               // code_offset - code_data_o
-  logic [5:0]           cd0, cd1, cd2, cd_hi, cd_lo, cd_hold, cd_clear;
+  logic signed [AW-1:0] ux;                 // the vote, sign-extended
+  logic signed [AW-1:0] psh, fsh;           // u shifted by kp and ki (rounded down)
+  logic                 rp, rf;             // the rounding bits of p and of f's increment
+  logic signed [AW-1:0] fsum;               // f + increment
+  logic                 f_hi, f_lo, t0_hi, t0_lo, t1_hi, t2_lo;
+  logic [PW-1:0]        ph0, ph1, ph2, ph_hi, ph_lo;   // phi plus each candidate step
+  logic [PW-1:0]        base;               // (code_offset - code_data_o) at the code's place
+  logic [5:0]           dl0, dl1, dl2, dl_hi, dl_lo, dl_hold, dl_clear;  // target - code
   logic [5:0]           code_d;
+  logic [8:0]           pick;               // one-hot: bit j for the next code code + j - 4
 
-  assign kp = track_i ? kp_trk_i : kp_acq_i;
-  assign ki = track_i ? ki_trk_i : ki_acq_i;
+  // The vote shifted by a one-hot gain: the AND-OR of its constant shifts, rounded toward
+  // minus infinity; the rounding bit is 1 for a negative vote when the shift drops bits
+  // that are not all 0.
+  function automatic logic signed [AW-1:0] shift_sel(input logic signed [AW-1:0] x,
+                                                     input logic [15:0] sel,
+                                                     input int unsigned up);
+    logic signed [AW-1:0] acc, sh;
+    acc = '0;
+    for (int unsigned k = 0; k < 16; k++) begin
+      // the shift alone in a signed expression (an AND with the unsigned select in the
+      // same expression would make it a logical shift)
+      if (k <= up) sh = x <<< (up - k);
+      else         sh = x >>> (k - up);
+      acc = acc | ({AW{sel[k]}} & sh);
+    end
+    return acc;
+  endfunction
 
-  // The output register's next value for a phase ph: floor(ph) + offset, reached by at most
-  // 4 codes a cycle the short way round (the difference read as -32..31).
-  function automatic logic [5:0] follow(input logic [5:0] ph_code, input logic [5:0] base_i,
-                                        input logic [5:0] code_i);
-    logic [5:0] diff;
-    diff = ph_code + base_i;                  // target - code_data_o, modulo 64
-    if ($signed(diff) > 6'sd4)       return code_i + 6'd4;
-    else if ($signed(diff) < -6'sd4) return code_i - 6'd4;
-    else                             return code_i + diff;
+  function automatic logic round_sel(input logic signed [AW-1:0] x, input logic [15:0] sel,
+                                     input int unsigned up);
+    logic r;
+    r = 1'b0;
+    for (int unsigned k = 0; k < 16; k++) begin
+      if (k > up) r = r | (sel[k] & x[AW-1] & (|(x & ((AW'(1) << (k - up)) - AW'(1)))));
+    end
+    return r;
+  endfunction
+
+  // The sign bit of a sum, and the code (top six bits) of a phase.
+  function automatic logic sign_of(input logic [AW-1:0] x);
+    return 1'(x >> (AW - 1));
+  endfunction
+
+  function automatic logic [5:0] code_of(input logic [PW-1:0] x);
+    return 6'(x >> FRAC_BITS);
+  endfunction
+
+  // A difference of target and code, read as -32..31, as a one-hot pick of -4..+4.
+  function automatic logic [8:0] pick_of(input logic [5:0] d);
+    logic [8:0] o;
+    o[8] = ($signed(d) > 6'sd3);
+    o[0] = ($signed(d) < -6'sd3);
+    for (int j = 1; j < 8; j++) o[j] = (d == 6'(j - 4));
+    return o;
   endfunction
 
   always_comb begin
-    // Saturated vote sum, then its magnitude (0..16) and sign.
-    if (vote_i > VoteSat)       u = VoteSat;
-    else if (vote_i < -VoteSat) u = -VoteSat;
-    else                        u = vote_i;
-    uneg = u[8];
-    umag = AW'(uneg ? 9'(-u) : u);
-    // (|u| / 16) * 4 codes = |u| * 2^(FRAC_BITS-2); (|u| / 16) * 1 code = |u| * 2^(FRAC_BITS-4).
-    pmag = (umag << (FRAC_BITS - 2)) >> kp;
-    fmag = (umag << (FRAC_BITS - 4)) >> ki;
-    // prop = px + uneg and finc = fx + uneg: the signed p and increment.
-    px = $signed(pmag ^ {AW{uneg}});
-    fx = $signed(fmag ^ {AW{uneg}});
-    fsum = freq_q + fx + AW'(uneg);
-    f_hi = fsum > FreqMax;
-    f_lo = fsum < FreqMin;
-    // The step before its saturation, for f + increment within its limits and beyond each.
-    t0 = freq_q + fx + px + AW'({uneg, 1'b0});
-    t1 = FreqMax + px + AW'(uneg);
-    t2 = FreqMin + px + AW'(uneg);
-    t0_hi = t0 > StepMax;
-    t0_lo = t0 < StepMin;
-    t1_hi = t1 > StepMax;   // p + 2 codes is never below -4 codes
-    t2_lo = t2 < StepMin;   // p - 2 codes is never above +4 codes
-    ph0   = phase_q + PW'(freq_q) + PW'(fx) + PW'(px) + PW'({uneg, 1'b0});
-    ph1   = phase_q + PW'(FreqMax) + PW'(px) + PW'(uneg);
-    ph2   = phase_q + PW'(FreqMin) + PW'(px) + PW'(uneg);
-    ph_hi = phase_q + PW'(StepMax);
-    ph_lo = phase_q + PW'(StepMin);
+    ux   = AW'(vote_i);
+    psh  = shift_sel(ux, kp_sel_i, PS);
+    fsh  = shift_sel(ux, ki_sel_i, FS);
+    rp   = round_sel(ux, kp_sel_i, PS);
+    rf   = round_sel(ux, ki_sel_i, FS);
 
-    base     = code_offset_i - code_data_o;
-    cd0      = follow(ph0[PW-1 -: 6], base, code_data_o);
-    cd1      = follow(ph1[PW-1 -: 6], base, code_data_o);
-    cd2      = follow(ph2[PW-1 -: 6], base, code_data_o);
-    cd_hi    = follow(ph_hi[PW-1 -: 6], base, code_data_o);
-    cd_lo    = follow(ph_lo[PW-1 -: 6], base, code_data_o);
-    cd_hold  = follow(phase_q[PW-1 -: 6], base, code_data_o);
-    cd_clear = follow(6'd0, base, code_data_o);
+    // f + increment, and the saturation flags, each the sign of one sum.
+    fsum   = freq_q + fsh + AW'(rf);
+    f_hi  = sign_of(FreqMax - freq_q - fsh - AW'(rf));                  // fsum > FreqMax
+    f_lo  = sign_of(freq_q + fsh + AW'(rf) + FreqMax);                  // fsum < FreqMin
+    t0_hi = sign_of(StepMax - freq_q - fsh - psh - AW'(rf) - AW'(rp));  // p + fsum > 4 codes
+    t0_lo = sign_of(freq_q + fsh + psh + AW'(rf) + AW'(rp) + StepMax);  // p + fsum < -4 codes
+    t1_hi = sign_of((StepMax - FreqMax) - psh - AW'(rp));               // p + 2 codes > 4 codes
+    t2_lo = sign_of(psh + AW'(rp) + (StepMax - FreqMax));               // p - 2 codes < -4 codes
+
+    // The candidates' next phases.
+    ph0   = phase_q + PW'(freq_q) + PW'(fsh) + PW'(psh) + PW'(rf) + PW'(rp);
+    ph1   = phase_q + PW'(FreqMax) + PW'(psh) + PW'(rp);
+    ph2   = phase_q + PW'(FreqMin) + PW'(psh) + PW'(rp);
+    ph_hi = phase_q + PW'(StepMax);
+    ph_lo = phase_q - PW'(StepMax);
+
+    // Each candidate's floor(phase) + offset - code_data_o (modulo 64): the top six bits of
+    // the same sum with the code difference added at the code's place.
+    base     = {code_offset_i, FRAC_BITS'(0)} - {code_data_o, FRAC_BITS'(0)};
+    dl0   = code_of(phase_q + PW'(freq_q) + PW'(fsh) + PW'(psh) + PW'(rf) + PW'(rp) + base);
+    dl1   = code_of(phase_q + PW'(FreqMax) + PW'(psh) + PW'(rp) + base);
+    dl2   = code_of(phase_q + PW'(FreqMin) + PW'(psh) + PW'(rp) + base);
+    dl_hi = code_of(phase_q + PW'(StepMax) + base);
+    dl_lo = code_of(phase_q - PW'(StepMax) + base);
+    dl_hold  = phase_q[PW-1 -: 6] + code_offset_i - code_data_o;
+    dl_clear = code_offset_i - code_data_o;
 
     if (clear_i) begin
       phase_d = '0;
       freq_d  = '0;
-      code_d  = cd_clear;
+      pick    = pick_of(dl_clear);
     end else if (run_i && !hold_i) begin
       if (f_hi) begin
         freq_d = FreqMax;
-        if (t1_hi) begin phase_d = ph_hi; code_d = cd_hi; end
-        else       begin phase_d = ph1;   code_d = cd1;   end
+        if (t1_hi) begin phase_d = ph_hi; pick = pick_of(dl_hi); end
+        else       begin phase_d = ph1;   pick = pick_of(dl1);   end
       end else if (f_lo) begin
         freq_d = FreqMin;
-        if (t2_lo) begin phase_d = ph_lo; code_d = cd_lo; end
-        else       begin phase_d = ph2;   code_d = cd2;   end
+        if (t2_lo) begin phase_d = ph_lo; pick = pick_of(dl_lo); end
+        else       begin phase_d = ph2;   pick = pick_of(dl2);   end
       end else begin
         freq_d = fsum;
-        if (t0_hi)      begin phase_d = ph_hi; code_d = cd_hi; end
-        else if (t0_lo) begin phase_d = ph_lo; code_d = cd_lo; end
-        else            begin phase_d = ph0;   code_d = cd0;   end
+        if (t0_hi)      begin phase_d = ph_hi; pick = pick_of(dl_hi); end
+        else if (t0_lo) begin phase_d = ph_lo; pick = pick_of(dl_lo); end
+        else            begin phase_d = ph0;   pick = pick_of(dl0);   end
       end
     end else begin
       phase_d = phase_q;
       freq_d  = freq_q;
-      code_d  = cd_hold;
+      pick    = pick_of(dl_hold);
     end
+
+    // The next code: one of code_data_o - 4 .. + 4, which depend on the register alone.
+    code_d = '0;
+    for (int j = 0; j < 9; j++) code_d = code_d | ({6{pick[j]}} & 6'(code_data_o + 6'(j) - 6'd4));
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

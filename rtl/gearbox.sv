@@ -25,6 +25,11 @@
 // data_o/edge_o one clk_i cycle after the earlier of its two 250 MHz words appeared on
 // data_i/edge_i.
 //
+// The next word: next_data_o/next_edge_o are the pair that the output register takes at the
+// next edge R ({hi, lo} of the 250 MHz registers). They settle at the falling edge of
+// clk_250_i 2 ns before that edge R, and bbpd reads them to register its pair votes of the
+// word beside data_o/edge_o at the same edge (rtl/bbpd.sv).
+//
 // Reset: rst_ni clears every register at once. Its release reaches the 250 MHz domain's
 // 256 registers through rst_250_nq, a register on the falling edge of clk_250_i that
 // rst_ni clears and that takes a 1 at the falling edge after the release: so the release
@@ -43,6 +48,8 @@
 //   edge_i     64-bit edge word of the same 64 UI (250 MHz domain)
 //   data_o     128-bit data word, registered on clk_i
 //   edge_o     128-bit edge word, registered on clk_i
+//   next_data_o, next_edge_o   the words that data_o and edge_o take at the next edge R
+//              (250 MHz registers, settled 2 ns before it)
 module gearbox (
   input  logic         clk_250_i,
   input  logic         clk_i,
@@ -50,7 +57,9 @@ module gearbox (
   input  logic [63:0]  data_i,
   input  logic [63:0]  edge_i,
   output logic [127:0] data_o,
-  output logic [127:0] edge_o
+  output logic [127:0] edge_o,
+  output logic [127:0] next_data_o,
+  output logic [127:0] next_edge_o
 );
 
   // 250 MHz domain: the newest captured word (hi) and the one before it (lo).
@@ -78,13 +87,15 @@ module gearbox (
   end
 
   // 125 MHz domain: at an edge R the pair captured after the last two edges R and F.
+  assign next_data_o = {data_hi_q, data_lo_q};
+  assign next_edge_o = {edge_hi_q, edge_lo_q};
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       data_o <= 128'd0;
       edge_o <= 128'd0;
     end else begin
-      data_o <= {data_hi_q, data_lo_q};
-      edge_o <= {edge_hi_q, edge_lo_q};
+      data_o <= next_data_o;
+      edge_o <= next_edge_o;
     end
   end
 

@@ -67,18 +67,19 @@ module obrix_ctrl #(
 );
 
   logic [127:0] word_data, word_edge;
+  logic [127:0] next_data, next_edge;   // the words that word_data/word_edge take next
   logic signed [5:0] vote;   // bbpd's vote sum, saturated at +-16
 
   // register fields
   logic       start, prbs31, hold_codes, trim_force;
-  logic [3:0] kp_acq, ki_acq, kp_trk, ki_trk;
+  logic [15:0] kp_sel, ki_sel;   // the one-hot gains of the pair that loop_track selects
   logic [5:0] code_offset, trim_value;
   logic [7:0] cal_step_wait, cal_avg_cycles, acq_cycles_x64, timeout_x256;
 
   // status
   logic [3:0]  state, cal_fail_mask, timeout_state;
   logic        cal_done, timeout;
-  logic        loop_clear, loop_run, loop_track;
+  logic        loop_clear, loop_run, loop_track_d;
   logic        prbs_clr, prbs_en, prbs_synced, prbs_word_ok;
   logic [31:0] prbs_errors, prbs_words;
 
@@ -91,16 +92,18 @@ module obrix_ctrl #(
     .rst_ni,
     .data_i,
     .edge_i,
-    .data_o (word_data),
-    .edge_o (word_edge)
+    .data_o      (word_data),
+    .edge_o      (word_edge),
+    .next_data_o (next_data),
+    .next_edge_o (next_edge)
   );
 
   bbpd u_bbpd (
     .clk_i,
     .rst_ni,
-    .data_i (word_data),
-    .edge_i (word_edge),
-    .vote_o (vote)
+    .next_data_i (next_data),
+    .next_edge_i (next_edge),
+    .vote_o      (vote)
   );
 
   cdr_loop #(
@@ -108,15 +111,12 @@ module obrix_ctrl #(
   ) u_cdr_loop (
     .clk_i,
     .rst_ni,
-    .vote_i        (9'(vote)),
+    .vote_i        (vote),
     .clear_i       (loop_clear),
     .run_i         (loop_run),
     .hold_i        (hold_codes),
-    .track_i       (loop_track),
-    .kp_acq_i      (kp_acq),
-    .ki_acq_i      (ki_acq),
-    .kp_trk_i      (kp_trk),
-    .ki_trk_i      (ki_trk),
+    .kp_sel_i      (kp_sel),
+    .ki_sel_i      (ki_sel),
     .code_offset_i (code_offset),
     .code_data_o,
     .code_edge_o
@@ -147,7 +147,7 @@ module obrix_ctrl #(
     .trim_eo_o,
     .loop_clear_o     (loop_clear),
     .loop_run_o       (loop_run),
-    .loop_track_o     (loop_track),
+    .loop_track_d_o   (loop_track_d),
     .prbs_clr_o       (prbs_clr),
     .prbs_en_o        (prbs_en),
     .lock_o,
@@ -184,10 +184,9 @@ module obrix_ctrl #(
     .prbs31_o         (prbs31),
     .boost_o,
     .hold_codes_o     (hold_codes),
-    .kp_acq_o         (kp_acq),
-    .ki_acq_o         (ki_acq),
-    .kp_trk_o         (kp_trk),
-    .ki_trk_o         (ki_trk),
+    .loop_track_d_i   (loop_track_d),
+    .kp_sel_o         (kp_sel),
+    .ki_sel_o         (ki_sel),
     .code_offset_o    (code_offset),
     .trim_force_o     (trim_force),
     .trim_value_o     (trim_value),

@@ -10,9 +10,17 @@
 // STATUS[16] prbs_sync (the checker is in sync) is a field beyond docs/logic.md's first
 // list, recorded there.
 //
+// The gains reach the loop as two one-hot registers, kp_sel_o and ki_sel_o: bit k set for a
+// right shift of k, of the acquisition pair while the sequencer's loop_track is low and of
+// the tracking pair while it is high. Each is loaded every cycle from the next values of
+// GAINS and of loop_track (loop_track_d_i, the value that loop_track takes at the same
+// edge), so it equals in every cycle the one-hot decode of the pair that loop_track selects
+// from the stored GAINS, and the loop's cycle starts at a register, with no selection of
+// 4-bit gains and no decode in front of its arithmetic (rtl/cdr_loop.sv).
+//
 // Reset values: CTRL start 0, prbs31 0, boost 7, hold_codes 0; GAINS kp_acq 2, ki_acq 7,
 // kp_trk 3, ki_trk 10 (0xa372, from the analysis of the note "CDR loop design: gains,
-// latency and dither"); OVERRIDE code_offset 0, trim_force 0, trim_value 32; TIMEOUT
+// latency and dither"), so kp_sel bit 2 and ki_sel bit 7 (loop_track resets low); OVERRIDE code_offset 0, trim_force 0, trim_value 32; TIMEOUT
 // cal_step_wait 16, cal_avg_cycles 16, acq_cycles_x64 64, timeout_x256 255.
 //
 // Ports:
@@ -33,11 +41,10 @@ module regs (
   output logic        prbs31_o,
   output logic [2:0]  boost_o,
   output logic        hold_codes_o,
-  // GAINS
-  output logic [3:0]  kp_acq_o,
-  output logic [3:0]  ki_acq_o,
-  output logic [3:0]  kp_trk_o,
-  output logic [3:0]  ki_trk_o,
+  // GAINS, as the one-hot shifts of the pair that loop_track selects
+  input  logic        loop_track_d_i,
+  output logic [15:0] kp_sel_o,
+  output logic [15:0] ki_sel_o,
   // OVERRIDE
   output logic [5:0]  code_offset_o,
   output logic        trim_force_o,
@@ -79,16 +86,19 @@ module regs (
   localparam logic [3:0] AddrErrors   = 4'd7;
   localparam logic [3:0] AddrBits     = 4'd8;
 
+  logic [3:0] kp_acq_q, ki_acq_q, kp_trk_q, ki_trk_q;   // GAINS
+  logic [3:0] kp_acq_d, ki_acq_d, kp_trk_d, ki_trk_d;   // their next values
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       start_o          <= 1'b0;
       prbs31_o         <= 1'b0;
       boost_o          <= 3'd7;
       hold_codes_o     <= 1'b0;
-      kp_acq_o         <= 4'd2;
-      ki_acq_o         <= 4'd7;
-      kp_trk_o         <= 4'd3;
-      ki_trk_o         <= 4'd10;
+      kp_acq_q         <= 4'd2;
+      ki_acq_q         <= 4'd7;
+      kp_trk_q         <= 4'd3;
+      ki_trk_q         <= 4'd10;
       code_offset_o    <= 6'd0;
       trim_force_o     <= 1'b0;
       trim_value_o     <= 6'd32;
@@ -105,10 +115,10 @@ module regs (
           hold_codes_o <= reg_wdata_i[5];
         end
         AddrGains: begin
-          kp_acq_o <= reg_wdata_i[3:0];
-          ki_acq_o <= reg_wdata_i[7:4];
-          kp_trk_o <= reg_wdata_i[11:8];
-          ki_trk_o <= reg_wdata_i[15:12];
+          kp_acq_q <= reg_wdata_i[3:0];
+          ki_acq_q <= reg_wdata_i[7:4];
+          kp_trk_q <= reg_wdata_i[11:8];
+          ki_trk_q <= reg_wdata_i[15:12];
         end
         AddrOverride: begin
           code_offset_o <= reg_wdata_i[5:0];
@@ -126,10 +136,35 @@ module regs (
     end
   end
 
+  // The one-hot gains, loaded from the next values of GAINS and of loop_track.
+  always_comb begin
+    if (reg_we_i && reg_addr_i == AddrGains) begin
+      kp_acq_d = reg_wdata_i[3:0];
+      ki_acq_d = reg_wdata_i[7:4];
+      kp_trk_d = reg_wdata_i[11:8];
+      ki_trk_d = reg_wdata_i[15:12];
+    end else begin
+      kp_acq_d = kp_acq_q;
+      ki_acq_d = ki_acq_q;
+      kp_trk_d = kp_trk_q;
+      ki_trk_d = ki_trk_q;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      kp_sel_o <= 16'd1 << 2;
+      ki_sel_o <= 16'd1 << 7;
+    end else begin
+      kp_sel_o <= 16'd1 << (loop_track_d_i ? kp_trk_d : kp_acq_d);
+      ki_sel_o <= 16'd1 << (loop_track_d_i ? ki_trk_d : ki_acq_d);
+    end
+  end
+
   always_comb begin
     unique case (reg_addr_i)
       AddrCtrl:     reg_rdata_o = {26'd0, hold_codes_o, boost_o, prbs31_o, start_o};
-      AddrGains:    reg_rdata_o = {16'd0, ki_trk_o, kp_trk_o, ki_acq_o, kp_acq_o};
+      AddrGains:    reg_rdata_o = {16'd0, ki_trk_q, kp_trk_q, ki_acq_q, kp_acq_q};
       AddrOverride: reg_rdata_o = {19'd0, trim_value_o, trim_force_o, code_offset_o};
       AddrTimeout:  reg_rdata_o = {timeout_x256_o, acq_cycles_x64_o, cal_avg_cycles_o,
                                    cal_step_wait_o};

@@ -55,7 +55,10 @@
 //   state_o            current state (4 bits, 0..7)
 //   cal_o              calibration short, registered, high in CAL
 //   trim_de_o, trim_do_o, trim_ee_o, trim_eo_o   registered sampler trims
-//   loop_clear_o, loop_run_o, loop_track_o        to cdr_loop (registers, decoded from the next state)
+//   loop_clear_o, loop_run_o                      to cdr_loop (registers, decoded from the next state)
+//   loop_track_d_o     the next value of the loop's track control (combinational: high for
+//                      the next cycle in TRACK, CHECK and LOCKED), which the register block
+//                      registers as the one-hot gains of the pair it selects
 //   prbs_clr_o, prbs_en_o                         to prbs_check (from the state register)
 //   lock_o, cal_done_o, cal_fail_o, cal_fail_mask_o, timeout_o, timeout_state_o
 //                      STATUS flags, registered
@@ -84,7 +87,7 @@ module sequencer #(
   output logic [5:0]   trim_eo_o,
   output logic         loop_clear_o,
   output logic         loop_run_o,
-  output logic         loop_track_o,
+  output logic         loop_track_d_o,
   output logic         prbs_clr_o,
   output logic         prbs_en_o,
   output logic         lock_o,
@@ -373,15 +376,16 @@ module sequencer #(
     if (!rst_ni) begin
       loop_clear_o <= 1'b1;
       loop_run_o   <= 1'b0;
-      loop_track_o <= 1'b0;
     end else begin
       loop_clear_o <= (state_d == Reset_e) || (state_d == Cal_e);
       loop_run_o   <= (state_d == Acq_e) || (state_d == Track_e) ||
                       (state_d == Check_e) || (state_d == Locked_e);
-      loop_track_o <= (state_d == Track_e) || (state_d == Check_e) ||
-                      (state_d == Locked_e);
     end
   end
+  // The track control's next value: the register block (rtl/regs.sv) takes the one-hot
+  // gains of the selected pair from it at the same edge, so the gains' selection is not
+  // in the loop's cycle.
+  assign loop_track_d_o = (state_d == Track_e) || (state_d == Check_e) || (state_d == Locked_e);
   assign prbs_clr_o      = (state_q == Reset_e) || (state_q == Cal_e) ||
                            (state_q == Acq_e) || (state_q == Track_e);
   assign prbs_en_o       = (state_q == Check_e) || (state_q == Locked_e);

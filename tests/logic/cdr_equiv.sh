@@ -1,13 +1,20 @@
 #!/usr/bin/env bash
 # cdr_equiv.sh: proves that rtl/cdr_loop.sv (the loop as parallel candidates and one
-# selection) computes the same next values of the same registers as the chain of its
-# header, tests/cases/logic/cdr_loop_chain.sv, at the default FRAC_BITS, for every input
-# and every present value of the registers: Yosys (read_slang) reads both behind
-# tests/cases/logic/cdr_equiv_wrap.sv (reset tied off), turns each register into an input
+# selection), with what the logic puts in front of it, computes the same next values of the
+# same registers as the chain of its header, tests/cases/logic/cdr_loop_chain.sv, at the
+# default FRAC_BITS: Yosys (read_slang) reads both behind tests/cases/logic/cdr_equiv_wrap.sv
+# (reset tied off; the vote sum saturated at +-16 as bbpd gives it, and the selected gains
+# as one-hot shifts as the register block gives them), turns each register into an input
 # (its present value) and an output (its next value) (expose -evert-dff), joins the two by
-# name in a miter and proves with its SAT solver that no input makes them differ. The
-# reset values are not part of the proof (phase and frequency 0, codes 0 and 16 in both
-# files; tests/logic/reset_test.sh checks the outputs after reset). About 100 CPU seconds.
+# name in a miter and proves with its SAT solver that no input makes them differ, for every
+# input and every present value of the registers but the frequency, which is taken within
+# the range that the chain keeps it in, |f| <= 2 codes a cycle (from reset at 0, every next
+# value of the chain's frequency is 0, the held value, FreqMax, FreqMin or an f + increment
+# within them). That range is three proofs, by the frequency's top bits (FRAC_BITS 16,
+# 21 bits): [20:17] = 0000 (0 <= f < 2 codes), [20:17] = 1111 (-2 codes <= f < 0), and
+# f = 2 codes. The reset values are not part of the proof (phase and frequency 0, codes 0
+# and 16 in both files; tests/logic/reset_test.sh checks the outputs after reset). About
+# 550 CPU seconds.
 # Prints "cdr_equiv: proven" and exits 0, or "cdr_equiv: NOT proven (a counterexample)"
 # and exits 1; a missing tool or file, or a Yosys error, exits 2.
 #
@@ -31,20 +38,28 @@ yosys -q -l "$work/equiv.log" -p "
   expose -evert-dff -shared w_gold w_gate
   miter -equiv -flatten w_gold w_gate miter
   hierarchy -top miter
-  sat -prove trigger 0 miter" >/dev/null 2>&1
+  sat -prove trigger 0 -set \\in_u_loop.freq_q.q[20:17] 4'b0000 miter
+  sat -prove trigger 0 -set \\in_u_loop.freq_q.q[20:17] 4'b1111 miter
+  sat -prove trigger 0 -set \\in_u_loop.freq_q.q 21'h020000 miter" >/dev/null 2>&1
 rc=$?
 if [ "$rc" != 0 ]; then
   grep -E 'ERROR' "$work/equiv.log" >&2
   echo "cdr_equiv: yosys failed (exit $rc; log $work/equiv.log)" >&2
   exit 2
 fi
-if grep -q 'SAT proof finished - no model found: SUCCESS' "$work/equiv.log"; then
-  echo "cdr_equiv: proven"
-  exit 0
+# Each of the three ranges must have been set (the frequency's input exists under that
+# name) and proven.
+if [ "$(grep -c 'Import set-constraint: \\in_u_loop.freq_q.q' "$work/equiv.log")" != 3 ]; then
+  echo "cdr_equiv: the log does not show the three ranges of the frequency (log $work/equiv.log)" >&2
+  exit 2
 fi
 if grep -q 'SAT proof finished - model found: FAIL' "$work/equiv.log"; then
   echo "cdr_equiv: NOT proven (a counterexample; log $work/equiv.log)"
   exit 1
 fi
-echo "cdr_equiv: the log has no verdict (log $work/equiv.log)" >&2
+if [ "$(grep -c 'SAT proof finished - no model found: SUCCESS' "$work/equiv.log")" = 3 ]; then
+  echo "cdr_equiv: proven"
+  exit 0
+fi
+echo "cdr_equiv: the log has no verdict for each range (log $work/equiv.log)" >&2
 exit 2

@@ -164,7 +164,7 @@ if head -1 "$here/cdr_equiv_fault.patch" | grep -q '^deliberate test bug' &&
    patch -p1 -s -d "$copy" <"$here/cdr_equiv_fault.patch" >"$copy/patch.log" 2>&1; then
   line=$(bash "$here/cdr_equiv.sh" "$copy/rtl" "$copy/work" 2>"$copy/equiv.err"); rc=$?
   if [ "$rc" = 1 ] && [[ "$line" == "cdr_equiv: NOT proven ("* ]]; then
-    pass "cdr_equiv: a copy whose step lacks one +1 is not proven equal"
+    pass "cdr_equiv: a copy whose rounding bit reads only the lowest dropped bit is not proven equal"
   else
     cat "$copy/equiv.err"; fail "cdr_equiv: the patched copy gave '$line' (exit $rc)"
   fi

@@ -1,6 +1,10 @@
 // tb_bbpd: the Alexander vote sum of hand-made words, early and late with unequal sums so
 // that a swapped sign, a lost boundary pair or a halved sum fails, and its saturation at
-// +-16 (vote_o is the saturated sum; each case names the whole sum too). Icarus (-g2012).
+// +-16 (vote_o is the saturated sum; each case names the whole sum too). The bench drives
+// bbpd as the gearbox does: each word on next_data_i/next_edge_i before the edge at which
+// the gearbox's output register would take it; its vote sum is on vote_o after the edge
+// that follows (the same edge as a vote of the word on the gearbox's data_o). Icarus
+// (-g2012).
 `timescale 1ns/1ps
 module tb_bbpd;
 `include "tb_check.svh"
@@ -10,16 +14,20 @@ module tb_bbpd;
   logic [127:0] d = '0, e = '0;
   logic signed [5:0] vote;
 
-  bbpd dut (.clk_i(clk), .rst_ni(rst_n), .data_i(d), .edge_i(e), .vote_o(vote));
+  bbpd dut (.clk_i(clk), .rst_ni(rst_n), .next_data_i(d), .next_edge_i(e), .vote_o(vote));
 
   always #4 clk = ~clk;
 
-  // Present one word, take it at the next rising edge and compare the vote sum.
+  // Present one word before a rising edge (the edge at which the gearbox's output register
+  // takes it), and compare the vote sum after the edge that follows. The word stays on the
+  // inputs for that second edge; the next word replaces it before the next edge, whose pair
+  // votes are the next word's, and the last bits of the word are the same after either edge.
   task automatic word(input logic [127:0] dw, input logic [127:0] ew, input int expect_sum,
                       input string name);
     int sat;
     d = dw;
     e = ew;
+    @(posedge clk);
     @(posedge clk);
     #1;
     sat = (expect_sum > 16) ? 16 : (expect_sum < -16) ? -16 : expect_sum;

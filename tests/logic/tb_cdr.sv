@@ -1,8 +1,13 @@
 // tb_cdr: cdr_loop never steps more than 4 codes a cycle, wraps modulo 64 both ways, keeps
-// the edge code at data + 16, saturates the vote sum at +-16, has the gains it claims (a
-// factor of 2 fails), rounds a vote sum below its resolution to nothing, has a real
-// integral path (the code keeps moving after the votes stop) whose frequency saturates at
-// +-2 codes a cycle, hold, offset and a one-cycle latency. Icarus (-g2012).
+// the edge code at data + 16, reads the vote sum saturated at +-16 (bbpd's vote_o; the
+// saturation itself is bbpd's, tested in tb_bbpd), has the gains it claims (a factor of 2
+// fails), rounds a vote sum below its resolution to nothing, has a real integral path (the
+// code keeps moving after the votes stop) whose frequency saturates at +-2 codes a cycle,
+// hold, offset and a one-cycle latency. The bench drives what the logic puts in front of
+// the loop: `vote` is a word's vote sum (-128..128), given to the loop saturated at +-16 as
+// bbpd gives it, and the gain pair that `track` selects as the register block's one-hot
+// shifts (rtl/regs.sv registers them from the next values, so that they equal this decode
+// in every cycle). Icarus (-g2012).
 `timescale 1ns/1ps
 module tb_cdr;
 `include "tb_check.svh"
@@ -14,11 +19,17 @@ module tb_cdr;
   logic [3:0] kp_a = 4'd0, ki_a = 4'd15, kp_t = 4'd0, ki_t = 4'd15;
   logic [5:0] offset = 6'd0;
   logic [5:0] code_d, code_e;
+  logic signed [5:0] vote_sat;
+  logic [15:0] kp_sel, ki_sel;
+
+  assign vote_sat = (vote > 9'sd16) ? 6'sd16 : (vote < -9'sd16) ? -6'sd16 : vote[5:0];
+  assign kp_sel = 16'd1 << (track ? kp_t : kp_a);
+  assign ki_sel = 16'd1 << (track ? ki_t : ki_a);
 
   cdr_loop dut (
-    .clk_i(clk), .rst_ni(rst_n), .vote_i(vote), .clear_i(clear), .run_i(run), .hold_i(hold),
-    .track_i(track), .kp_acq_i(kp_a), .ki_acq_i(ki_a), .kp_trk_i(kp_t), .ki_trk_i(ki_t),
-    .code_offset_i(offset), .code_data_o(code_d), .code_edge_o(code_e)
+    .clk_i(clk), .rst_ni(rst_n), .vote_i(vote_sat), .clear_i(clear), .run_i(run),
+    .hold_i(hold), .kp_sel_i(kp_sel), .ki_sel_i(ki_sel), .code_offset_i(offset),
+    .code_data_o(code_d), .code_edge_o(code_e)
   );
 
   always #4 clk = ~clk;

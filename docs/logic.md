@@ -206,15 +206,32 @@ edge j+2 comes about 64 + 50 + 64 + 256 = 434 UI (3.4 cycles) after the word's m
 In the bang-bang analysis (the note "CDR loop design: gains, latency and dither") this is
 a delay of d + 1 cycles from a word to the step that it causes, d about 2.4.
 
-How the cycle is built (no change to what it computes): bbpd saturates the vote sum at +-16
-before its register, so the loop's own saturation of that register changes nothing; the
-loop's controls (clear, run, track) come from registers that the sequencer loads from its
-next state, equal in every cycle to a decode of its state; and rtl/cdr_loop.sv computes
-the cycle as parallel candidates (each possible step added to phi in one carry-save sum,
-with its output code) and one selection by the saturation flags. Written as the chain
-above, the cycle was about 12 ns deep at the slow corner of sg13g2_stdcell, against the
-8 ns period (docs/notes/flow-setup-prbs-check.md); tests/logic/cdr_equiv.sh proves the
-candidates equal to the chain, register for register.
+How the cycle is built (no change to what it computes, nor to the latency):
+- bbpd (rtl/bbpd.sv) votes in two stages. At the edge at which the gearbox's output
+  register takes a word, it registers the word's 128 votes as 64 pair votes (two
+  neighbouring triples each, -2..2 in 3 bits: 192 flip-flops), computed from the gearbox's
+  250 MHz registers (its `next_data_o`/`next_edge_o`, settled at the falling edge of
+  `clk_250_i` 2 ns before that edge) and the previous word's last bits; at the next edge it
+  registers the sum of the 64 pair votes, one sum of 192 terms at weights 1, 2 and 4,
+  saturated at +-16. The vote sum is thus registered at edge j+1, as above.
+- The loop reads that saturated sum and does not saturate it again.
+- The loop's controls come from registers: clear and run from registers that the sequencer
+  loads from its next state, and the gains as two one-hot registers in the register block
+  (rtl/regs.sv, kp_sel and ki_sel: the pair that the track control selects), loaded from
+  the next values of GAINS and of the track control (TRACK, CHECK, LOCKED), so that in
+  every cycle they equal the one-hot decode of the selected stored gains.
+- rtl/cdr_loop.sv computes the cycle as parallel candidates and one selection: the signed
+  vote shifted by the one-hot gain (an AND-OR of constant shifts) plus one rounding bit
+  that turns its rounding toward minus infinity into the rounding toward zero; each
+  saturation flag the sign of one sum with its limit folded in; each candidate step added
+  to phi in one sum, and, in another sum that also holds code_offset - code_data_o at the
+  code's place, the difference of its target and the present code, from which the next
+  code is picked one-hot among code_data_o - 4 .. code_data_o + 4.
+Written as the chain above, the cycle was about 12 ns deep at the slow corner of
+sg13g2_stdcell, against the 8 ns period (docs/notes/flow-setup-prbs-check.md);
+tests/logic/cdr_equiv.sh proves the loop, with bbpd's saturation and the register block's
+one-hot gains in front of it, equal to the chain register for register, for every
+frequency that the chain can hold (|f| <= 2 codes a cycle).
 
 ## PRBS checker
 
@@ -257,7 +274,7 @@ The logic's own checks (Icarus Verilog 13 runs every bench, `iverilog -g2012`):
 - `make rtl-synth`: Yosys with read_slang, `synth -top obrix_ctrl; check -assert; stat`;
   fails on a latch or an error (log build/rtl/synth.log).
 - `make rtl-test`: the unit benches tests/logic/tb_*.sv (gearbox pairing; bbpd vote sums of
-  hand-made words; cdr_loop steps, wrap, the saturated vote sum, gains, rounding toward
+  hand-made words through its two stages; cdr_loop steps, wrap, the saturated vote sum, gains, rounding toward
   zero, integral path and its range, hold, offset, latency;
   prbs_check on obrix-meas PRBS7 and PRBS31 with injected errors, and the exact count of a
   word that drops the sync; the sequence through
@@ -265,8 +282,10 @@ The logic's own checks (Icarus Verilog 13 runs every bench, `iverilog -g2012`):
   reset test (tests/logic/reset_test.sh prints `reset_unknown_outputs = N`, checked at 0
   on rtl/ and above 0 on a copy with tests/logic/reset_fault.patch), the loop's
   equivalence (tests/logic/cdr_equiv.sh: Yosys proves rtl/cdr_loop.sv, which computes its
-  cycle as parallel candidates for timing, equal register for register to the chain of its
-  header, tests/cases/logic/cdr_loop_chain.sv; not proven on a copy with
-  tests/logic/cdr_equiv_fault.patch), and the fault
+  cycle as parallel candidates for timing, behind bbpd's saturation and the one-hot gains,
+  equal register for register to the chain of its header, tests/cases/logic/cdr_loop_chain.sv,
+  for every frequency within +-2 codes a cycle; not proven on a copy with
+  tests/logic/cdr_equiv_fault.patch, whose rounding bit reads only the lowest dropped bit),
+  and the fault
   tests/faults/logic_swapped_vote.patch, which must apply and make the bbpd bench fail.
   Work in build/rtl/test; last line `N passed, N failed`.
