@@ -21,9 +21,10 @@
 // are then set by kp and ki alone (the note "CDR loop design: gains, latency and dither"
 // has the analysis and the model's runs that chose the reset gains). The integral path
 // holds what it has learnt when the gains change from the acquisition to the tracking
-// pair. kp and ki come from GAINS: the acquisition pair while the sequencer's loop_track
+// pair. kp and ki come from GAINS: the acquisition pair while the sequencer's track control
 // is low, the tracking pair while it is high; the register block (rtl/regs.sv) holds the
-// selected pair as two one-hot registers, kp_sel_i and ki_sel_i.
+// selected pair as two one-hot registers, kp_sel_i and ki_sel_i, and as two thermometer
+// registers, kp_ge_i and ki_ge_i.
 //
 // Output: the data code is floor(phi) + code_offset (modulo 64), code_offset two's
 // complement (OVERRIDE.code_offset). The output register code_data_o moves towards that
@@ -49,8 +50,9 @@
 // one carry-save sum and one carry chain:
 //   - p and the increment of f are the signed vote shifted by the one-hot gain (an AND-OR
 //     of its 16 constant shifts: an arithmetic shift right, which rounds toward minus
-//     infinity) plus one rounding bit, set for a negative vote when the shift drops bits
-//     that are not all 0 (which turns the floor into the rounding toward zero);
+//     infinity; the sign's share of each bit from the thermometer form of the gain) plus
+//     one rounding bit, set for a negative vote when the shift drops bits that are not
+//     all 0 (which turns the floor into the rounding toward zero);
 //   - each saturation flag is the sign bit of one sum with its limit folded in (fsum >
 //     FreqMax is FreqMax - f - increment < 0);
 //   - the step's candidates: p + f + increment (f within its limits), p + the upper and
@@ -75,7 +77,9 @@
 //   vote_i          signed vote sum of a word, saturated at +-16 (bbpd's vote_o)
 //   clear_i, run_i, hold_i   see above
 //   kp_sel_i        one-hot proportional right shift: bit k set for kp = k (0..15)
+//   kp_ge_i         the same shift as a thermometer: bit t set for kp >= t (1..15)
 //   ki_sel_i        one-hot integral right shift: bit k set for ki = k (0..15)
+//   ki_ge_i         the same shift as a thermometer: bit t set for ki >= t (1..15)
 //   code_offset_i   6-bit two's complement offset added to the data code
 //   code_data_o     data interpolator code
 //   code_edge_o     edge interpolator code, code_data_o + 16 (mod 64)
@@ -89,7 +93,9 @@ module cdr_loop #(
   input  logic              run_i,
   input  logic              hold_i,
   input  logic [15:0]       kp_sel_i,
+  input  logic [15:1]       kp_ge_i,
   input  logic [15:0]       ki_sel_i,
+  input  logic [15:1]       ki_ge_i,
   input  logic [5:0]        code_offset_i,
   output logic [5:0]        code_data_o,
   output logic [5:0]        code_edge_o
@@ -117,23 +123,31 @@ module cdr_loop #(
   logic [PW-1:0]        ph0, ph1, ph2, ph_hi, ph_lo;   // phi plus each candidate step
   logic [PW-1:0]        base;               // (code_offset - code_data_o) at the code's place
   logic [5:0]           dl0, dl1, dl2, dl_hi, dl_lo, dl_hold, dl_clear;  // target - code
-  logic [5:0]           code_d;
+  logic [5:0]           code_d, edge_d;    // the next codes
   logic [8:0]           pick;               // one-hot: bit j for the next code code + j - 4
 
   // The vote shifted by a one-hot gain: the AND-OR of its constant shifts, rounded toward
   // minus infinity; the rounding bit is 1 for a negative vote when the shift drops bits
   // that are not all 0.
-  function automatic logic signed [AW-1:0] shift_sel(input logic signed [AW-1:0] x,
+  function automatic logic signed [AW-1:0] shift_sel(input logic signed [5:0] v,
                                                      input logic [15:0] sel,
-                                                     input int unsigned up);
-    logic signed [AW-1:0] acc, sh;
-    acc = '0;
-    for (int unsigned k = 0; k < 16; k++) begin
-      // the shift alone in a signed expression (an AND with the unsigned select in the
-      // same expression would make it a logical shift)
-      if (k <= up) sh = x <<< (up - k);
-      else         sh = x >>> (k - up);
-      acc = acc | ({AW{sel[k]}} & sh);
+                                                     input logic [15:1] ge,
+                                                     input int up);
+    // Bit j of v shifted left by up - k is v[j - up + k]: 0 below bit 0, the sign from
+    // bit 5 on. The sign's share, for every k >= 5 + up - j, is the thermometer bit ge
+    // (one register, in place of an OR of those select bits); bits 0..4 of v are picked
+    // by the one-hot select.
+    logic signed [AW-1:0] acc;
+    int t, i;
+    for (int j = 0; j < int'(AW); j++) begin
+      t = 5 + up - j;
+      if (t <= 0)       acc[j] = v[5];
+      else if (t <= 15) acc[j] = v[5] & ge[t];
+      else              acc[j] = 1'b0;
+      for (int k = 0; k < 16; k++) begin
+        i = j - up + k;
+        if (i >= 0 && i <= 4) acc[j] = acc[j] | (sel[k] & v[i]);
+      end
     end
     return acc;
   endfunction
@@ -168,8 +182,8 @@ module cdr_loop #(
 
   always_comb begin
     ux   = AW'(vote_i);
-    psh  = shift_sel(ux, kp_sel_i, PS);
-    fsh  = shift_sel(ux, ki_sel_i, FS);
+    psh  = shift_sel(vote_i, kp_sel_i, kp_ge_i, PS);
+    fsh  = shift_sel(vote_i, ki_sel_i, ki_ge_i, FS);
     rp   = round_sel(ux, kp_sel_i, PS);
     rf   = round_sel(ux, ki_sel_i, FS);
 
@@ -225,9 +239,14 @@ module cdr_loop #(
       pick    = pick_of(dl_hold);
     end
 
-    // The next code: one of code_data_o - 4 .. + 4, which depend on the register alone.
-    code_d = '0;
-    for (int j = 0; j < 9; j++) code_d = code_d | ({6{pick[j]}} & 6'(code_data_o + 6'(j) - 6'd4));
+    // The next code: one of code_data_o - 4 .. + 4, which depend on the register alone;
+    // and the edge code likewise, one of code_data_o + 12 .. + 20.
+    code_d  = '0;
+    edge_d  = '0;
+    for (int j = 0; j < 9; j++) begin
+      code_d = code_d | ({6{pick[j]}} & 6'(code_data_o + 6'(j) - 6'd4));
+      edge_d = edge_d | ({6{pick[j]}} & 6'(code_data_o + 6'(j) + 6'd12));
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -240,7 +259,7 @@ module cdr_loop #(
       phase_q     <= phase_d;
       freq_q      <= freq_d;
       code_data_o <= code_d;
-      code_edge_o <= code_d + 6'd16;
+      code_edge_o <= edge_d;
     end
   end
 

@@ -72,7 +72,8 @@ module obrix_ctrl #(
 
   // register fields
   logic       start, prbs31, hold_codes, trim_force;
-  logic [15:0] kp_sel, ki_sel;   // the one-hot gains of the pair that loop_track selects
+  logic [15:0] kp_sel, ki_sel;   // the one-hot gains of the pair that the track control selects
+  logic [15:1] kp_ge, ki_ge;     // the same as thermometer codes
   logic [5:0] code_offset, trim_value;
   logic [7:0] cal_step_wait, cal_avg_cycles, acq_cycles_x64, timeout_x256;
 
@@ -116,7 +117,9 @@ module obrix_ctrl #(
     .run_i         (loop_run),
     .hold_i        (hold_codes),
     .kp_sel_i      (kp_sel),
+    .kp_ge_i       (kp_ge),
     .ki_sel_i      (ki_sel),
+    .ki_ge_i       (ki_ge),
     .code_offset_i (code_offset),
     .code_data_o,
     .code_edge_o
@@ -186,7 +189,9 @@ module obrix_ctrl #(
     .hold_codes_o     (hold_codes),
     .loop_track_d_i   (loop_track_d),
     .kp_sel_o         (kp_sel),
+    .kp_ge_o          (kp_ge),
     .ki_sel_o         (ki_sel),
+    .ki_ge_o          (ki_ge),
     .code_offset_o    (code_offset),
     .trim_force_o     (trim_force),
     .trim_value_o     (trim_value),

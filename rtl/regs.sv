@@ -10,18 +10,20 @@
 // STATUS[16] prbs_sync (the checker is in sync) is a field beyond docs/logic.md's first
 // list, recorded there.
 //
-// The gains reach the loop as two one-hot registers, kp_sel_o and ki_sel_o: bit k set for a
-// right shift of k, of the acquisition pair while the sequencer's loop_track is low and of
-// the tracking pair while it is high. Each is loaded every cycle from the next values of
-// GAINS and of loop_track (loop_track_d_i, the value that loop_track takes at the same
-// edge), so it equals in every cycle the one-hot decode of the pair that loop_track selects
-// from the stored GAINS, and the loop's cycle starts at a register, with no selection of
-// 4-bit gains and no decode in front of its arithmetic (rtl/cdr_loop.sv).
+// The gains reach the loop as two one-hot registers, kp_sel_o and ki_sel_o (bit k set for a
+// right shift of k), and the same two shifts as thermometer registers, kp_ge_o and ki_ge_o
+// (bit t set for a shift of t or more): the acquisition pair while the loop's track control
+// is low (ACQ), the tracking pair while it is high (TRACK, CHECK, LOCKED). Each is loaded
+// every cycle from the next values of GAINS and of the track control (loop_track_d_i, from
+// the sequencer's next state), so they equal in every cycle the decodes of the pair that
+// the track control selects from the stored GAINS, and the loop's cycle starts at a register, with no selection of 4-bit
+// gains and no decode in front of its arithmetic (rtl/cdr_loop.sv).
 //
 // Reset values: CTRL start 0, prbs31 0, boost 7, hold_codes 0; GAINS kp_acq 2, ki_acq 7,
 // kp_trk 3, ki_trk 10 (0xa372, from the analysis of the note "CDR loop design: gains,
-// latency and dither"), so kp_sel bit 2 and ki_sel bit 7 (loop_track resets low); OVERRIDE code_offset 0, trim_force 0, trim_value 32; TIMEOUT
-// cal_step_wait 16, cal_avg_cycles 16, acq_cycles_x64 64, timeout_x256 255.
+// latency and dither"), so kp_sel bit 2 and ki_sel bit 7, kp_ge bits 1..2 and ki_ge bits
+// 1..7 (the track control is low in reset); OVERRIDE code_offset 0, trim_force 0, trim_value 32;
+// TIMEOUT cal_step_wait 16, cal_avg_cycles 16, acq_cycles_x64 64, timeout_x256 255.
 //
 // Ports:
 //   clk_i, rst_ni        125 MHz clock, asynchronous active-low reset
@@ -41,10 +43,12 @@ module regs (
   output logic        prbs31_o,
   output logic [2:0]  boost_o,
   output logic        hold_codes_o,
-  // GAINS, as the one-hot shifts of the pair that loop_track selects
+  // GAINS, as the shifts of the pair that the track control selects
   input  logic        loop_track_d_i,
   output logic [15:0] kp_sel_o,
+  output logic [15:1] kp_ge_o,
   output logic [15:0] ki_sel_o,
+  output logic [15:1] ki_ge_o,
   // OVERRIDE
   output logic [5:0]  code_offset_o,
   output logic        trim_force_o,
@@ -151,13 +155,26 @@ module regs (
     end
   end
 
+  logic [3:0] kp_d, ki_d;   // the next selected pair
+  assign kp_d = loop_track_d_i ? kp_trk_d : kp_acq_d;
+  assign ki_d = loop_track_d_i ? ki_trk_d : ki_acq_d;
+
+  // The thermometer form of a shift: bit t set for a shift of t or more.
+  function automatic logic [15:1] thermo(input logic [3:0] k);
+    for (int t = 1; t < 16; t++) thermo[t] = (k >= 4'(t));
+  endfunction
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       kp_sel_o <= 16'd1 << 2;
       ki_sel_o <= 16'd1 << 7;
+      kp_ge_o  <= thermo(4'd2);
+      ki_ge_o  <= thermo(4'd7);
     end else begin
-      kp_sel_o <= 16'd1 << (loop_track_d_i ? kp_trk_d : kp_acq_d);
-      ki_sel_o <= 16'd1 << (loop_track_d_i ? ki_trk_d : ki_acq_d);
+      kp_sel_o <= 16'd1 << kp_d;
+      ki_sel_o <= 16'd1 << ki_d;
+      kp_ge_o  <= thermo(kp_d);
+      ki_ge_o  <= thermo(ki_d);
     end
   end
 

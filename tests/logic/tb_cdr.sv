@@ -6,7 +6,7 @@
 // hold, offset and a one-cycle latency. The bench drives what the logic puts in front of
 // the loop: `vote` is a word's vote sum (-128..128), given to the loop saturated at +-16 as
 // bbpd gives it, and the gain pair that `track` selects as the register block's one-hot
-// shifts (rtl/regs.sv registers them from the next values, so that they equal this decode
+// and thermometer shifts (rtl/regs.sv registers them from the next values, so that they equal this decode
 // in every cycle). Icarus (-g2012).
 `timescale 1ns/1ps
 module tb_cdr;
@@ -21,14 +21,21 @@ module tb_cdr;
   logic [5:0] code_d, code_e;
   logic signed [5:0] vote_sat;
   logic [15:0] kp_sel, ki_sel;
+  logic [15:1] kp_ge, ki_ge;
 
   assign vote_sat = (vote > 9'sd16) ? 6'sd16 : (vote < -9'sd16) ? -6'sd16 : vote[5:0];
   assign kp_sel = 16'd1 << (track ? kp_t : kp_a);
   assign ki_sel = 16'd1 << (track ? ki_t : ki_a);
+  always_comb
+    for (int t = 1; t < 16; t++) begin
+      kp_ge[t] = (track ? kp_t : kp_a) >= 4'(t);
+      ki_ge[t] = (track ? ki_t : ki_a) >= 4'(t);
+    end
 
   cdr_loop dut (
     .clk_i(clk), .rst_ni(rst_n), .vote_i(vote_sat), .clear_i(clear), .run_i(run),
-    .hold_i(hold), .kp_sel_i(kp_sel), .ki_sel_i(ki_sel), .code_offset_i(offset),
+    .hold_i(hold), .kp_sel_i(kp_sel), .kp_ge_i(kp_ge), .ki_sel_i(ki_sel), .ki_ge_i(ki_ge),
+    .code_offset_i(offset),
     .code_data_o(code_d), .code_edge_o(code_e)
   );
 

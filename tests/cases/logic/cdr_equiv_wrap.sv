@@ -3,8 +3,8 @@
 // (their present values) and outputs (their next values). w_gold is the chain of
 // tests/cases/logic/cdr_loop_chain.sv, w_gate the loop of rtl/cdr_loop.sv with what the
 // logic puts in front of it: the vote sum saturated at +-16 (bbpd's vote_o), and the gains
-// of the pair that track selects as one-hot shifts (the register block's kp_sel and ki_sel,
-// which it registers from the next values of GAINS and of the track control, so that they
+// of the pair that track selects as one-hot and thermometer shifts (the register block's
+// kp_sel, ki_sel, kp_ge and ki_ge, which it registers from the next values of GAINS and of the track control, so that they
 // equal this decode of the stored values in every cycle). Both take the same inputs.
 module w_gold (
   input  logic              clk_i,
@@ -27,12 +27,18 @@ module w_gate (
 );
   logic signed [5:0] vote_sat;
   logic [15:0]       kp_sel, ki_sel;
+  logic [15:1]       kp_ge, ki_ge;
   always_comb begin
     if (vote_i > 9'sd16)       vote_sat = 6'sd16;
     else if (vote_i < -9'sd16) vote_sat = -6'sd16;
     else                       vote_sat = vote_i[5:0];
     kp_sel = 16'd1 << (track_i ? kp_trk_i : kp_acq_i);
     ki_sel = 16'd1 << (track_i ? ki_trk_i : ki_acq_i);
+    for (int t = 1; t < 16; t++) begin
+      kp_ge[t] = (track_i ? kp_trk_i : kp_acq_i) >= 4'(t);
+      ki_ge[t] = (track_i ? ki_trk_i : ki_acq_i) >= 4'(t);
+    end
   end
-  cdr_loop u_loop (.rst_ni(1'b1), .vote_i(vote_sat), .kp_sel_i(kp_sel), .ki_sel_i(ki_sel), .*);
+  cdr_loop u_loop (.rst_ni(1'b1), .vote_i(vote_sat), .kp_sel_i(kp_sel), .kp_ge_i(kp_ge),
+                    .ki_sel_i(ki_sel), .ki_ge_i(ki_ge), .*);
 endmodule

@@ -216,17 +216,20 @@ How the cycle is built (no change to what it computes, nor to the latency):
   saturated at +-16. The vote sum is thus registered at edge j+1, as above.
 - The loop reads that saturated sum and does not saturate it again.
 - The loop's controls come from registers: clear and run from registers that the sequencer
-  loads from its next state, and the gains as two one-hot registers in the register block
-  (rtl/regs.sv, kp_sel and ki_sel: the pair that the track control selects), loaded from
-  the next values of GAINS and of the track control (TRACK, CHECK, LOCKED), so that in
-  every cycle they equal the one-hot decode of the selected stored gains.
+  loads from its next state, and the gains as one-hot registers (kp_sel, ki_sel) and
+  thermometer registers (kp_ge, ki_ge: bit t set for a shift of t or more) in the register
+  block (rtl/regs.sv), of the pair that the track control selects, loaded from the next
+  values of GAINS and of the track control (TRACK, CHECK, LOCKED), so that in every cycle
+  they equal the decodes of the selected stored gains.
 - rtl/cdr_loop.sv computes the cycle as parallel candidates and one selection: the signed
-  vote shifted by the one-hot gain (an AND-OR of constant shifts) plus one rounding bit
-  that turns its rounding toward minus infinity into the rounding toward zero; each
+  vote shifted by the one-hot gain (an AND-OR of constant shifts, the sign's share of each
+  bit taken from the thermometer register) plus one rounding bit that turns its rounding
+  toward minus infinity into the rounding toward zero; each
   saturation flag the sign of one sum with its limit folded in; each candidate step added
   to phi in one sum, and, in another sum that also holds code_offset - code_data_o at the
   code's place, the difference of its target and the present code, from which the next
-  code is picked one-hot among code_data_o - 4 .. code_data_o + 4.
+  code is picked one-hot among code_data_o - 4 .. code_data_o + 4 (and the edge code
+  among code_data_o + 12 .. + 20).
 Written as the chain above, the cycle was about 12 ns deep at the slow corner of
 sg13g2_stdcell, against the 8 ns period (docs/notes/flow-setup-prbs-check.md);
 tests/logic/cdr_equiv.sh proves the loop, with bbpd's saturation and the register block's
