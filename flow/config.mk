@@ -17,19 +17,26 @@ export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
 # only LIB_FILES (its typical view) ("closing", "Every kit", first item). Written out in
 # full here so that the corners do not follow a change of the platform's defaults.
 #
-# Which Liberty signs off: the ORFS platform's copies named here (sg13g2_stdcell, revision
-# 0.1.3), which every step of the flow reads, so that the repairs after placement, the clock
-# tree and global routing are made against the same file that the final report times, and
-# the rows' figures (setup_slack_ns, hold_slack_ns) are that report's. The kit's own files
-# of the same two conditions ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib, revision
-# 0.1.4) are a later revision, with other pin capacitances among other changes; the flow
-# does not repair against them. So flow/run.sh times the routed design again with both in a
-# session of its own (flow/kit_lib_slack.tcl): the platform's files must give the final
-# report's slacks again (the check that the session times as the report does), and the
-# kit's give setup_slack_kit_lib_ns and hold_slack_kit_lib_ns, which must be met too.
+# Which Liberty signs off: the kit's own sg13g2_stdcell files of these two conditions
+# ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib, revision 0.1.4), not the ORFS platform's
+# copies ($PLATFORM_DIR/lib, revision 0.1.3, the platform's default). The two have the same
+# 84 cells; the kit's is the later revision, with other pin capacitances and changed tables,
+# and it reads the routed logic as slower (commit 02f5943, with the flow repairing against
+# the platform's: +0.0342 ns of setup with the platform's, -0.0096 ns with the kit's;
+# docs/runs/flow-loop-restructure.md, run 2). So the flow repairs against the kit's file
+# after placement, the clock tree and global routing, and the final report, whose figures
+# the rows read, times with it. The platform's files are checked after the flow:
+# flow/run.sh times the routed design again with both in a session of its own
+# (flow/kit_lib_slack.tcl), where the kit's must give the final report's slacks again (the
+# check that the session times as the report does) and the platform's give
+# setup_slack_platform_lib_ns and hold_slack_platform_lib_ns, which must be met too.
+# Synthesis maps at the platform's typical file (LIB_FILES; CORNERS does not reach Yosys).
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SLOW_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+ifeq ($(PDK_ROOT),)
+  $(error flow/config.mk: PDK_ROOT is not set (the kit's folder, for its Liberty files))
+endif
 
 # Repair to a margin above zero at both corners, so that the routed design's extracted
 # wires (which only the final report sees) do not take the last picoseconds: 50 ps of hold

@@ -3,9 +3,9 @@
 # the routed database 6_final.odb, the SDC of the fill step (the one the final report reads,
 # with its 5 % derates), OpenRCX's parasitics 6_final.spef, clocks propagated, two corners
 # slow and fast. flow/run.sh runs it twice after the flow: once with the flow's own files
-# (the ORFS platform's, which must give the final report's slacks again, so that this
-# session is shown to time the design as the final report does), once with the kit's own
-# sg13g2_stdcell files of the same two conditions.
+# (the kit's sg13g2_stdcell files, flow/config.mk, which must give the final report's slacks
+# again, so that this session is shown to time the design as the final report does), once
+# with the ORFS platform's copies of the same two conditions.
 #
 # Environment: RESULTS_DIR (the flow's results folder), SLOW_LIB, FAST_LIB (one Liberty file
 # each), SLACK_TAG (the figures' name part). Prints

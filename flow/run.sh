@@ -8,12 +8,13 @@
 #   route_violations               the detailed router's violation count at its end
 #   core_area_um2                  the core's area
 # and then, from flow/kit_lib_slack.tcl on the routed design (two OpenROAD sessions of about
-# 10 s each): the same design timed with the platform's Liberty again (which must give the
-# final report's slow setup and fast hold slack within 1 ps, else the run fails) and with
-# the kit's own sg13g2_stdcell Liberty of the same conditions ($PDK_ROOT/ihp-sg13g2/libs.ref,
-# a later revision with other pin capacitances; flow/config.mk says which one signs off):
-#   setup_slack_platform_lib_ns, hold_slack_platform_lib_ns
+# 10 s each): the same design timed again with the kit's own sg13g2_stdcell Liberty
+# ($PDK_ROOT/ihp-sg13g2/libs.ref), the files that the flow signs off with (flow/config.mk),
+# which must give the final report's slow setup and fast hold slack within 1 ps, else the
+# run fails; and with the ORFS platform's copies of the same conditions (an earlier revision,
+# other pin capacitances):
 #   setup_slack_kit_lib_ns, hold_slack_kit_lib_ns
+#   setup_slack_platform_lib_ns, hold_slack_platform_lib_ns
 # Exits non-zero when a tool is missing, the flow fails, or a report is missing or can't
 # be read. Runs from anywhere; it is bench `flow` of signoff/obrix.toml (no corners) and
 # `make flow`. The flow's log: build/flow/flow.log (and a copy in $SIGNOFF_DIR if set).
@@ -24,6 +25,7 @@ cd "$root"
 work=$root/build/flow
 : "${FLOW_HOME:?flow: FLOW_HOME is not set (the folder of the ORFS flow)}"
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no ORFS Makefile in FLOW_HOME=$FLOW_HOME" >&2; exit 2; }
+: "${PDK_ROOT:?flow: PDK_ROOT is not set (the folder of the kit, for its Liberty files)}"
 for t in yosys openroad make python3; do
   command -v $t >/dev/null || { echo "flow: $t is not on PATH" >&2; exit 2; }
 done
@@ -48,8 +50,8 @@ fi
 python3 "$root/flow/flow_figures.py" "$work/logs/ihp-sg13g2/obrix_ctrl/base" \
   "$work/reports/ihp-sg13g2/obrix_ctrl/base" || exit 1
 
-# The routed design timed again, with the platform's Liberty (the check) and the kit's.
-: "${PDK_ROOT:?flow: PDK_ROOT is not set (the folder of the kit, for its Liberty files)}"
+# The routed design timed again, with the kit's Liberty (the flow's own: the check) and the
+# platform's.
 results=$work/results/ihp-sg13g2/obrix_ctrl/base
 plat_lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
@@ -62,15 +64,15 @@ relib() {   # relib TAG SLOW_LIB FAST_LIB: the figures of flow/kit_lib_slack.tcl
     || { echo "flow: no setup and hold figure in $work/relib_$1.log" >&2; return 1; }
   cat "$work/relib_$1.fig"
 }
-relib platform_lib "$plat_lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
-  "$plat_lib/sg13g2_stdcell_fast_1p32V_m40C.lib" || exit 1
 relib kit_lib "$kit_lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
   "$kit_lib/sg13g2_stdcell_fast_1p32V_m40C.lib" || exit 1
-# The session with the platform's files must give the final report's slacks again.
+relib platform_lib "$plat_lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
+  "$plat_lib/sg13g2_stdcell_fast_1p32V_m40C.lib" || exit 1
+# The session with the flow's own files (the kit's) must give the final report's slacks again.
 awk -v tol=0.001 '
   FILENAME ~ /corner_slack/ { if ($1 == "setup" && $2 == "slow") s = $3; if ($1 == "hold" && $2 == "fast") h = $3; next }
-  $1 == "setup_slack_platform_lib_ns" { s2 = $3 } $1 == "hold_slack_platform_lib_ns" { h2 = $3 }
+  $1 == "setup_slack_kit_lib_ns" { s2 = $3 } $1 == "hold_slack_kit_lib_ns" { h2 = $3 }
   END { if (s == "" || h == "" || s2 == "" || h2 == "" || s - s2 > tol || s2 - s > tol || h - h2 > tol || h2 - h > tol) {
           printf "flow: the session of flow/kit_lib_slack.tcl does not time the design as the final report (setup %s against %s, hold %s against %s)\n", s2, s, h2, h > "/dev/stderr"; exit 1 } }' \
-  "$work/reports/ihp-sg13g2/obrix_ctrl/base/6_corner_slack.txt" "$work/relib_platform_lib.fig" || exit 1
+  "$work/reports/ihp-sg13g2/obrix_ctrl/base/6_corner_slack.txt" "$work/relib_kit_lib.fig" || exit 1
 source "$root/benches/common/cpu.sh"; bench_cpu_s "$work" || exit 1   # (benches/common/cpu.sh)

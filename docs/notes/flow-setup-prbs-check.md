@@ -24,7 +24,7 @@ the 2 ns to the next falling edge of clk_250_i).
 synthesis and floorplan with the same configuration: -5.86 ns at the floorplan, against
 -4.49 ns with the loop. Not kept.
 
-**Fix, in four recorded attempts** (each a whole `flow/run.sh` or the same ORFS make
+**Fix, in recorded attempts** (each a whole `flow/run.sh` or the same ORFS make
 command from a copy of the tree, 8 cores, other runs beside it; slack after extraction at
 the slow corner, the fast corner +1.07 to +1.18 ns):
 1. The checker as a three-cycle pipeline (mismatches, count, addition and loss decision;
@@ -55,14 +55,48 @@ the slow corner, the fast corner +1.07 to +1.18 ns):
    only the loop's and bbpd's cycles miss in it, where attempt 1 also missed the reset's
    recovery.
 
-Every attempt left the model's results unchanged (`obrix-model run` on
+Attempts 1 to 4 left the model's results unchanged (`obrix-model run` on
 model/params/typ.params and slow_cold.params: the same trims, codes, margins, lock time
 and jitter tolerance as before), so the lane's training is that of the record
 docs/runs/signoff-d43ed06.md.
 
-**Left.** The loop's cycle, about 1 ns over, and bbpd's, 0.6 ns: its vote-to-code path is the sum of the
-saturated vote's shift, one carry-save addition to the phase and the output step. What
-would meet it changes the loop or its timing: a cycle of latency between the vote and the
-code (the loop's dither and tolerance then change, and the model's runs with them), or a
-loop at half the word rate on 256 bits. Not made; the row stays pending with its best
-figure.
+**Left, after attempt 4.** The loop's cycle, about 1 ns over, and bbpd's, 0.6 ns: its
+vote-to-code path is the sum of the saturated vote's shift, one carry-save addition to the
+phase and the output step. A cycle of latency between the vote and the code, or a loop at
+half the word rate, would change the loop's dynamics and the model's runs. Neither is
+needed: attempts 5 and 6 restructure the same function, bit for bit and with the same
+latency.
+
+**Attempt 5** (commit 7911f2b; docs/runs/flow-loop-restructure.md, run 1):
+- rtl/cdr_loop.sv: the signed vote shifted by a one-hot gain (an AND-OR of its constant
+  shifts) plus one rounding bit (no magnitude, no barrel shifter, no sign applied again);
+  each saturation flag the sign bit of one multi-operand sum with its limit folded in, in
+  place of a sum and a second 21-bit compare after it; the code difference
+  (code_offset - code_data_o at the code's place) folded into each candidate's sum, and the
+  next code picked one-hot from code_data_o - 4 .. + 4. The loop reads bbpd's saturated sum
+  without a second clamp.
+- rtl/regs.sv: the selected gains as one-hot registers, loaded from the next values of GAINS
+  and of the track control (the sequencer's next state), so the cycle has no selection of
+  4-bit gains behind the track register.
+- rtl/bbpd.sv: the word's votes as 64 pair votes (-2..2, 3 bits, 192 flip-flops), computed
+  from the gearbox's 250 MHz registers in the 2 ns before the 125 MHz edge and registered
+  at the edge at which the gearbox's output register takes the word; bbpd's cycle then adds
+  192 terms at weights 1, 2 and 4 in place of 256 single votes.
+The proof against the chain (tests/logic/cdr_equiv.sh) holds for every frequency that the
+chain keeps (|f| <= 2 codes a cycle), and a copy with a broken rounding bit is caught;
+obrix-model on the four committed parameter files gives the old logic's output line for
+line (docs/runs/logic-restructure-model.md). Whole `bash flow/run.sh`: setup -0.1263 ns at
+slow (hold +0.1467 ns at fast, 0 route violations, core 474858 um2, 3522 CPU s), setup
+-0.3360 ns with the kit's own Liberty. The only failing endpoints were the loop's codes,
+from the integral gain's one-hot register: 1.9 ns from that register to the adders (the
+sign's share of each shifted bit is an OR of select bits, since synthesis does not know
+the select is one-hot), and 0.23 ns of the edge code's + 16 after the selection.
+
+**Attempt 6** (commit 02f5943): as 5, with the gains also as thermometer registers (bit t
+set for a shift of t or more; the sign's share of each shifted bit is then one register
+bit), and the edge code picked one-hot from code_data_o + 12 .. + 20 beside the data code.
+Proof, benches and model as in 5. RESULT6
+
+Attempts 5 and 6 leave the model's output unchanged at typ, slow, slow_cold and fast
+(docs/runs/logic-restructure-model.md), so the lane's training is that of the last whole
+signoff run.

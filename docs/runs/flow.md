@@ -9,6 +9,11 @@ and clk_250_i at 4 ns; 5 % derate early and late on cells and nets; the routed d
 timing after OpenRCX extraction (the final report of ORFS). The flow is held to 3 cores
 (NUM_CORES = 3).
 
+## 2026-12-21: the restructured loop
+
+Two whole runs on commits 7911f2b and 02f5943, with the routed design timed again with the
+kit's own Liberty: docs/runs/flow-loop-restructure.md.
+
 ## 2026-12-21: the flow's run time
 
 Ten runs on the logic of rtl/ as committed in 6745b2f (unchanged up to the last run), on the

@@ -1,9 +1,10 @@
 # The restructured logic against the previous one: the model's figures at four corners
 
-The logic of commit 7911f2b (the loop's cycle and bbpd restructured for timing: rtl/cdr_loop.sv,
-rtl/bbpd.sv, rtl/gearbox.sv, rtl/regs.sv, rtl/sequencer.sv, rtl/obrix_ctrl.sv) against the
-logic of bd8c5cf (rtl/ and model/ as on main's d0d0c30), each Verilated into the model
-(`make JOBS=1 tools model`, build/bin/obrix-model), 2026-12-21.
+The logic of commits 7911f2b and 02f5943 (the loop's cycle and bbpd restructured for timing:
+rtl/cdr_loop.sv, rtl/bbpd.sv, rtl/gearbox.sv, rtl/regs.sv, rtl/sequencer.sv,
+rtl/obrix_ctrl.sv; 02f5943 adds the gains' thermometer registers and the edge code's own
+pick) against the logic of bd8c5cf (rtl/ and model/ as on main's d0d0c30), each Verilated
+into the model (`make JOBS=1 tools model`, build/bin/obrix-model), 2026-12-21.
 
 ## Commands
 
@@ -15,14 +16,14 @@ run at a time:
     cp model/params/CORNER.params WORK/model.params
     cd WORK && obrix-model run --params model.params > model.txt 2> model.err
 
-with the model of bd8c5cf and then with the model of 7911f2b, for CORNER = typ, slow,
-slow_cold, fast. All eight runs exited 0.
+with the model of bd8c5cf, then with the model of 7911f2b, then with the model of 02f5943,
+for CORNER = typ, slow, slow_cold, fast. All twelve runs exited 0.
 
 ## Result
 
-At every corner the two model.txt files are the same line for line (33 lines each) but for
-`bits_per_cpu_s`, the model's speed, which is a CPU-time figure and differs between any two
-runs; model.err is the same. So jtol_1mhz_uipp, lock_time_us and hmargin_ui are equal bit
+At every corner the three model.txt files are the same line for line (33 lines each) but
+for `bits_per_cpu_s`, the model's speed, which is a CPU-time figure and differs between any
+two runs; model.err is the same. So jtol_1mhz_uipp, lock_time_us and hmargin_ui are equal bit
 for bit, and so are the trims and codes that bench blocks reports and that the lane trains on
 (the lane's training runs this same command on the same file).
 
@@ -36,7 +37,8 @@ The model's figures (the same with either logic):
 | fast | 0.8125 | 46.9016 | 0.5625 | 7 | 23 | 31 | 31 | 31 | 31 | 7 |
 
 CPU seconds of a run (user + system, bash `time`): bd8c5cf 29.7, 27.4, 20.0, 26.5; 7911f2b
-23.4, 20.6, 33.6, 20.9 (typ, slow, slow_cold, fast), on the shared machine.
+23.4, 20.6, 33.6, 20.9 (typ, slow, slow_cold, fast); 02f5943 120 s for the four, on the
+shared machine.
 
 ## The logic bench on 7911f2b
 
