@@ -95,7 +95,23 @@ the select is one-hot), and 0.23 ns of the edge code's + 16 after the selection.
 **Attempt 6** (commit 02f5943): as 5, with the gains also as thermometer registers (bit t
 set for a shift of t or more; the sign's share of each shifted bit is then one register
 bit), and the edge code picked one-hot from code_data_o + 12 .. + 20 beside the data code.
-Proof, benches and model as in 5. RESULT6
+Proof, benches and model as in 5. Whole `bash flow/run.sh`
+(docs/runs/flow-loop-restructure.md, run 2): setup +0.0342 ns at slow, met (hold +0.1307 ns,
+0 route violations, core 492083 um2, 3110 CPU s); with the kit's own Liberty -0.0096 ns, on
+another path: the combinational register read, reg_addr_i to reg_rdata_o between the port
+budgets, 1.24 ns of which are hold-repair delay cells on the address (which the write
+path's hold needs); every loop endpoint was above +0.29 ns there.
+
+**Attempt 7** (commit 92df6ed): the logic of 6; the flow repairs and reports with the kit's
+own sg13g2_stdcell Liberty (revision 0.1.4) at both corners in place of the ORFS platform's
+copies (0.1.3): the later revision, which reads the design as the slower one, is the file
+the rows should bind on, and the repairs must see the file that the final report times with
+(flow/config.mk). flow/run.sh then times the routed design again in a session of its own
+with both: the kit's files repeat the final report's figures, the platform's are the second
+check. Whole `bash flow/run.sh` (run 3): setup +0.0542 ns at slow with the kit's Liberty,
++0.1210 ns with the platform's; hold +0.0995 and +0.1073 ns at fast; 0 route violations; core
+492083 um2; 4161 CPU s. The row flow_setup_slack is met in this run with either Liberty;
+the worst path is now the register read (+0.05 ns), the loop's above it.
 
 Attempts 5 and 6 leave the model's output unchanged at typ, slow, slow_cold and fast
 (docs/runs/logic-restructure-model.md), so the lane's training is that of the last whole

@@ -49,3 +49,7 @@ logic_reset met.
 
 `make rtl-test` on 7911f2b: 98 passed, 0 failed (341 CPU s, most of it the loop's
 equivalence proof, tests/logic/cdr_equiv.sh).
+
+On 92df6ed (the logic of 02f5943): `make rtl-test` 98 passed, 0 failed (335 CPU s);
+`signoff sim signoff/obrix.toml logic --out build/signoff/h-flow-logic`: 12 scenarios,
+scenario_failures 0, reset_unknown_outputs 0, bench_cpu_s 50.1; the three rows met.
