@@ -227,16 +227,16 @@ awk -v e="$E_FROM" -v t="$TSTOP" 'BEGIN { exit !(t - e >= 4e-9) }' \
 NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) / u + 16 }')
 
 # ---- Time step ----
-# TMAX: the largest step ngspice may take while the lane runs, 5 ps, a quarter of the
-# transmitter's 20 ps (0 to 100 %) edges, whose corners are break points that the steps
-# land on; inside and between them ngspice's truncation-error control (reltol 1e-3, the
-# default, kept) takes smaller steps wherever the circuit's own edges need them. At 10 ps
-# the run stopped at typ 0.2 ns after the clocks started ("Timestep too small" in an
-# npn13G2 of a converter, after "The temperature limiting function received NaN"), which
-# the same deck passed at 5 ps. At 7, 8 and 10 ps the clocked run of the whole signoff run
-# on 81672c6 stopped again ("Timestep too small" in xlane.xcweo.xq6, a word-clock converter's
-# npn13G2, after the same NaN) 2.5 to 4.2 ns into the run at typ and fast (docs/notes/
-# ci-cost.md, attempt 10), so 5 ps stays. The bench clocks are sinusoids (no corners, benches/parts/clocks.spice), so their steps too come
+# TMAX: the largest step ngspice may take while the lane runs (its value and its history
+# below), against the transmitter's 20 ps (0 to 100 %) edges, whose corners are break points
+# that the steps land on; inside and between them ngspice's truncation-error control (reltol
+# 1e-3, the default, kept) takes smaller steps wherever the circuit's own edges need them.
+# History: at 10 ps the run stopped at typ 0.2 ns after the clocks started ("Timestep too
+# small" in an npn13G2 of a converter, after "The temperature limiting function received
+# NaN"), which the same deck passed at 5 ps. At 7, 8 and 10 ps the clocked run of the whole
+# signoff run on 81672c6 stopped again ("Timestep too small" in xlane.xcweo.xq6, a word-clock
+# converter's npn13G2, after the same NaN) 2.5 to 4.2 ns into the run at typ and fast
+# (docs/notes/ci-cost.md, attempt 10), and the cap became 5 ps, then 4 ps (below). The bench clocks are sinusoids (no corners, benches/parts/clocks.spice), so their steps too come
 # from the error control. TMAX_SETTLE: 100 ps while the lane settles with the clocks still.
 # At 400 ps the settle runs of the nominal corners took half the CPU time, but the settle
 # runs of both typ mismatch samples stopped ("Timestep too small" at xlane.xsee.xqmd1, 27.9
@@ -345,7 +345,11 @@ deck() {
     rst="{vdd}"; ck=1
   else
     en="{vdd}"
-    rst="pwl(0 {vdd} $T_RST {vdd} $(awk -v t="$T_RST" 'BEGIN { print t + 100e-12 }') 0)"; ck=$T_CLK
+    # the run "cal" starts its clocks, and releases the reset, earlier (T_CLK_CAL; the
+    # calibration scan, below)
+    local tc=$T_CLK tr=$T_RST
+    [ "$mode" = cal ] && { tc=$T_CLK_CAL; tr=$T_RST_CAL; }
+    rst="pwl(0 {vdd} $tr {vdd} $(awk -v t="$tr" 'BEGIN { print t + 100e-12 }') 0)"; ck=$tc
   fi
   cat <<EOF
 * Obrix lane bench, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}, run "$mode": PRBS7 through the channel, pad to CMOS outputs
@@ -487,20 +491,29 @@ fi
 
 # spice DECK LOG: run one deck and check its log; its CPU seconds go to a line of cpu.txt
 TIMEFORMAT='%U %S'
+# NG_ERR: the lines of an ngspice log that show a failed run, as bench blocks and bench pi
+# read them: an error or fatal line, a stopped transient ("Timestep too small", "simulation(s)
+# aborted"); a failure prints every such line as ngspice wrote it (the first 20)
+NG_ERR='^(error|.*fatal)|timestep too small|simulation\(s\) aborted'
 spice() {
   { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt || {
-    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
+    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2; its error lines:" >&2
+    grep -iE "$NG_ERR" "$2" | head -20 >&2 || true
+    echo "lane: the last lines of $2:" >&2; tail -20 "$2" >&2
     waitall; exit 1; }
   spice_checks "$1" "$2"
 }
 # spice_checks DECK LOG: the checks of an ended run's log
 spice_checks() {
-  if grep -qiE '^(error|.*fatal)' "$2"; then echo "lane: ngspice reported an error; see $dir/$2" >&2; waitall; exit 1; fi
+  if grep -qiE "$NG_ERR" "$2"; then
+    echo "lane: ngspice reported an error in $1; see $dir/$2; its error lines:" >&2
+    grep -iE "$NG_ERR" "$2" | head -20 >&2; waitall; exit 1; fi
   # The operating point must be found by Newton's iteration (with ngspice's gmin or source
   # stepping), never by the transient-operating-point fallback, which would start the run
   # from another state.
   if grep -qi 'transient op' "$2"; then
-    echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2" >&2; waitall; exit 1; fi
+    echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2; its lines:" >&2
+    grep -i 'transient op' "$2" | head -20 >&2; waitall; exit 1; fi
 }
 : > cpu.txt
 
@@ -526,9 +539,27 @@ if [ -n "$train" ]; then
   # the sample's. The model then trains again on those curves. The scan reads the samplers'
   # outputs directly; its data clock is the code trained on the nominal file. At a corner
   # without mismatch the four samplers are the nominal one and this run is not needed.
+  # The scan's span: 11.45 ns (15.45 ns before 2026-12-21; at typ sample 1 the run "cal" took
+  # 563 CPU s against 659 with the longer scan, the same flips and trims):
+  #   - its clocks start at T0 (0.2 ns) in place of T_CLK (2.2 ns), the reset falls 0.5 ns
+  #     and the first code ends 1 ns after them, as in the clocked run. Nothing in the run
+  #     "cal" waits for the transmitter: it idles (the input is shorted at the termination),
+  #     no bit is compared with a sent one, and the decisions are read at the end of each
+  #     code's step, two clock periods after its change. The start moves by 16 whole clock
+  #     periods, so every code still changes at the same phase of the sine clocks.
+  #   - codes 12 to 52 in place of 8 to 56: about -43 to +45 mV about the nominal sampler's
+  #     zero (2.19 mV a code at typ, model/params/typ.params), where the flips of the typ
+  #     samples of the whole runs lay between 25 and 45 (docs/notes/ci-cost.md, attempt
+  #     18) and the sampler bench's raw offsets over its samples between -15.8 and +17 mV
+  #     (docs/runs/sampler.md); a flip outside the scan fails the bench (calscan.awk), it
+  #     is never taken for a trim.
+  #   The check, typ sample 1 with the scan of before and this one: docs/notes/ci-cost.md,
+  #   attempt 28.
   if grep -q '_mismatch' "$SIGNOFF_HEADER"; then
-    CAL_LO=8 CAL_HI=56 T_STEP=250e-12
-    T_CAL0=$(awk -v c="$T_CLK" 'BEGIN { printf "%.6g", c + 1e-9 }')
+    CAL_LO=12 CAL_HI=52 T_STEP=250e-12
+    T_CLK_CAL=$T0
+    T_RST_CAL=$(awk -v c="$T_CLK_CAL" 'BEGIN { printf "%.6g", c + 0.5e-9 }')
+    T_CAL0=$(awk -v c="$T_CLK_CAL" 'BEGIN { printf "%.6g", c + 1e-9 }')
     TSTOP_CAL=$(awk -v a="$T_CAL0" -v n=$((CAL_HI - CAL_LO + 1)) -v s="$T_STEP" 'BEGIN { printf "%.6g", a + n * s }')
     cvecs="v(xlane.sde_p) v(xlane.sde_n) v(xlane.sdo_p) v(xlane.sdo_n) v(xlane.see_p) v(xlane.see_n) v(xlane.seo_p) v(xlane.seo_n)"
     CODE_DATA=$(mfig "$model_out" code_data) || { waitall; exit 1; }
@@ -763,5 +794,4 @@ grep -E '^(latency|errors)_[0-9]+ = ' bits.txt | sed 's/^/stream_/'
 source "$root/benches/common/cpu.sh"; bench_cpu_s "$dir" || exit 1   # (benches/common/cpu.sh)
 }
 
-main "$@"
-exit
+main "$@"; exit

@@ -298,6 +298,26 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    2154 s and 5423 CPU s, setup slack -0.8674 ns (was -0.9669), hold +0.0790 ns, 0 route
    violations.
 
+28. The mismatch samples' calibration scan shorter (made; attempt 18, with its check): the
+   run "cal" starts its clocks at 0.2 ns in place of 2.2 ns (the reset 0.5 ns and the first
+   code 1 ns after them, as before: 16 whole clock periods earlier, so every code changes at
+   the same phase of the sine clocks) and scans codes 12 to 52 in place of 8 to 56 (about -43
+   to +45 mV about the nominal zero at 2.19 mV a code; a flip outside fails the bench), 11.45
+   ns in place of 15.45 (benches/lane/run.sh, "Training, part 2"). Schematic, typ sample 1,
+   2026-12-21, under a load of 5 to 7 on 8 cores: `signoff sim signoff/obrix.toml lane
+   --corner typ --samples 2 -j 2` on bd8c5cf with the bench of the commit that made this
+   (sample 2's run stopped by hand for the cores; the nominal typ run does not run the scan):
+   flips de do ee eo 35 39 34 36, trims 34 38 33 35, the run "cal" 563.5 CPU s (its settle
+   run 364.8). The scan of before on the same sample (the bench of bd8c5cf, stopped by a
+   scratch edit after the model's trims, on that run's own header and netlist): flips 35 39
+   34 36 and trims 34 38 33 35, the same; its run "cal" 658.8 CPU s (settle 349.7). So 95
+   CPU s less a sample (14 % of the run "cal", not the 180 estimated). Every figure of that
+   sample 1 run equals the whole run on e0837a8 (longer scan) to the printed digit: 0 of 272
+   bits wrong, eye 521.477977 mV / 0.640625 UI, margin_error_pct 14.5795155, code_data 11,
+   clock_phase_error_ui -0.0140534254, lane_power_mw 229.03123, device_overstress 0;
+   bench_cpu_s 2580.6 under this load (2355.3 on e0837a8; its clocked run 1138.8, its settle
+   run 380.0). Sample 2 was not run with the new scan.
+
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
 11, 15 and 18 tried and not made), the whole `.ci/run` on a clean clone of f27e4e8 with an
