@@ -171,22 +171,21 @@ CODE_EDGE=
 # is 80 ns: the slowest of these that settles (48 ns, slow_cold) and a margin for the
 # samplers' line, the last to settle; the check settle_power_change_pct below shows
 # whether the lane had settled.
-#   DIV_SETTLE   9.5 ns: set with the demultiplexers of before 2026-12-21, whose latches'
-#                tail gate line was empty while rst was high and filled from the ibias line
-#                after the release: the lane's power came within 1 % of its final value about
-#                9.5 ns after the release (typ: 240.8 mW over 10.2 to 12.2 ns on the run's axis
-#                against 243.8 mW at the end; the words right from 2.5 ns after the release
-#                and not at 1.5 ns (3 of 416 bits wrong): docs/runs/lane-window.md). Their
-#                tails are now switched in series and carry their full current within 0.25 ns
-#                of the release (docs/notes/cml_demux4-reset-tail-switch.md); the energy's
-#                window was kept where it was, so that the energy figure keeps its meaning
-#                (a shorter DIV_SETTLE would not shorten the run, whose end is SETTLE + WINDOW).
-#   BITS_AFTER_RST  4.5 ns: the bits are compared from 4.5 ns after the release, 2 ns after the
-#                words came right at typ (docs/runs/lane-window.md), while the demultiplexers'
-#                currents still rise; the energy waits for them (E_FROM). Comparing from
-#                10.5 ns after the release, as the bench did before, cost 6 ns more of the
-#                clocked run (a fifth of it) for the same 272 bits; the earlier window asks more
-#                of the lane (words right before its currents settle), not less.
+#   BITS_AFTER_RST  3.0 ns: the bits are compared from 3.0 ns after the dividers' release.
+#                With the demultiplexers' tails switched in series (their full current within
+#                0.25 ns of the release, docs/notes/cml_demux4-reset-tail-switch.md) the words
+#                at typ came right between 1.0 and 1.5 ns after the release (from 3.7 ns on the
+#                run's axis 2 of 328 data bits wrong, from 4.2 ns 0 of 320), and the lane's power
+#                over 2 ns windows from 0.5 ns after the release on lay within 0.4 % of its last
+#                2 ns (docs/runs/lane-window.md, "After the series tail switch"). 3.0 ns leaves
+#                twice the time the words took at typ; a corner whose words come right later
+#                shows its wrong bits in the bench's count. 4.5 ns (2 ns after the words came
+#                right with the demultiplexers before 2026-12-21, whose tails refilled for
+#                about 9.5 ns) made the clocked run 1.5 ns longer for the same 272 bits.
+#   The energy is measured over the compared window itself (E_FROM = SETTLE): with the power
+#                flat from 0.5 ns after the release, the window of before (10.5 ns after the
+#                release to the end, set by the tails' refill) gave the same energy per bit
+#                within 0.02 % on the same waveforms (the record above).
 # In the run "run" (its own time base, 0 = the end of the settle run):
 #   T0      0.2 ns (TB_T0): the transmitter's first bit; the channel delays it by 2.02 ns.
 #   T_CLK   T0 + TB_CLK_AFTER_T0 (2 ns, 16 clock periods): the bench clocks start as the data
@@ -199,28 +198,27 @@ CODE_EDGE=
 #           interpolators give full swing (four clock periods).
 #   SETTLE  T_RST + BITS_AFTER_RST: the data and edge bits, the sampling margins and the
 #           clock's phase are compared from here.
-#   E_FROM  T_RST + DIV_SETTLE + 1 ns: the energy (and settle_power_change_pct) from here,
-#           two words after the demultiplexers' currents settled, to the end of the run.
+#   E_FROM  SETTLE: the energy (and settle_power_change_pct) from here to the end of the run,
+#           the compared window.
 #   EYE_FROM  T0 + 4 ns: the eye at the CTLE output is read from one channel delay plus 2 ns
 #           (the channel's and equaliser's memory) after the first bit left.
 source "$root/benches/parts/timebase.sh"
 UI=$TB_UI
 T_EN=0.1e-9
 T_SET=80e-9
-DIV_SETTLE=9.5e-9
-BITS_AFTER_RST=4.5e-9
+BITS_AFTER_RST=3.0e-9
 T0=$TB_T0
 T_CLK=$(awk -v t="$T0" -v a="$TB_CLK_AFTER_T0" 'BEGIN { printf "%.6g", t + a }')
 T_RST=$(awk -v c="$T_CLK" 'BEGIN { printf "%.6g", c + 0.5e-9 }')
 SETTLE=$(awk -v r="$T_RST" -v b="$BITS_AFTER_RST" 'BEGIN { printf "%.6g", r + b }')
-E_FROM=$(awk -v r="$T_RST" -v d="$DIV_SETTLE" 'BEGIN { printf "%.6g", r + d + 1.0e-9 }')
+E_FROM=$SETTLE
 EYE_FROM=$(awk -v t="$T0" 'BEGIN { printf "%.6g", t + 4.0e-9 }')
 # The compared window: 17 ns after SETTLE gives 34 words on each of the eight data
 # streams, 272 bits (the row wants 254 or more). --window shortens it for the code scan
 # and the power breakdown only (signoff passes no argument).
 WINDOW=$ARG_WINDOW
 TSTOP=$(awk -v s="$SETTLE" -v w="$WINDOW" 'BEGIN { printf "%.6g", s + w }')
-# the energy's window (11 ns as signoff runs the bench) must hold at least the 2 ns at its
+# the energy's window (the compared window, 17 ns as signoff runs the bench) must hold at least the 2 ns at its
 # start and the 2 ns at its end that settle_power_change_pct compares
 awk -v e="$E_FROM" -v t="$TSTOP" 'BEGIN { exit !(t - e >= 4e-9) }' \
   || { echo "lane: the energy window from $E_FROM to $TSTOP is shorter than 4 ns" >&2; exit 2; }

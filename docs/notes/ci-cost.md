@@ -318,6 +318,24 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    bench_cpu_s 2580.6 under this load (2355.3 on e0837a8; its clocked run 1138.8, its settle
    run 380.0). Sample 2 was not run with the new scan.
 
+29. The clocked run from 3.0 ns after the dividers' release in place of 4.5 ns, and the energy
+   over the compared window (made; benches/lane/run.sh, "Start-up timing"). With the
+   demultiplexers' tails switched in series the words at typ came right between 1.0 and 1.5 ns
+   after the release and the lane's power was flat within 0.4 % from 0.5 ns after it, where
+   the window of attempt 8 had waited 4.5 ns for the bits and 10.5 ns for the energy
+   (docs/runs/lane-window.md, "After the series tail switch", on the typ run of attempt 28).
+   The run is 22.7 ns in place of 24.2 (SETTLE 5.7 ns, the same 17 ns and 272 bits). Schematic,
+   typ, 2026-12-21, under a load of 5 to 7: `signoff sim signoff/obrix.toml lane --corner typ
+   --samples 0 -j 1` on f48c4c7 with this change, against the typ run of attempt 28 (f48c4c7's
+   bench as it was): 0 of 272 data bits wrong (0 before), edge 0 of 136 (0 of 133), eye
+   517.167387 mV / 0.640625 UI (516.24914 / 0.6484375; its window ends 1.5 ns earlier),
+   margin_error_pct 11.7901443 (the same), lane margin 235.455549 mV (the same),
+   clock_phase_error_ui -0.0149475533 (-0.0148795509), energy_pj_per_bit 15.3615 (15.3593,
+   +0.014 %), device_overstress 0 in every state (0), settle_power_change_pct 0.175 (0.121);
+   clocked run 1469.8 CPU s (1535.4), bench_cpu_s 1699.2 (1815.4): 116 CPU s less, 6.4 %.
+   The other corners were not run; a corner whose words come right later than 3.0 ns after the
+   release shows them as wrong bits.
+
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
 11, 15 and 18 tried and not made), the whole `.ci/run` on a clean clone of f27e4e8 with an
