@@ -248,7 +248,12 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 # xlane.xcweo.xq6 (note "lane: every deck runs once, and the fast clocked run's stop"); that
 # run's own deck at 4 ps, by hand from its folder, ran to its end, 0 of 272 bits wrong. 4 ps was the step of the
 # former second runs, which ended every time (docs/runs/lane-retry-fast.md: 1133 CPU s at fast
-# against about 1000 at 5 ps, a tenth more).
+# against about 1000 at 5 ps, a tenth more). Above it the stop is not the converter's: the
+# device named is the last self-heating npn13G2 in the netlist, wherever the NaN comes from,
+# and at 10 ps on a 4 ns cut of the typ run the NaN needed the self-heating of the samplers
+# and of the demultiplexers or converters; no load or follower change of the converter moved
+# it (note "lane: the clocked run's stop above 4 ps names the last self-heating HBT, not a
+# converter at fault"; docs/notes/ci-cost.md, attempt 30).
 TSTEP=1e-12
 TMAX=4e-12
 # SETTLED_MAX_MV: how far a node of the run "run" may start from the settled state (below,

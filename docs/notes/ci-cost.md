@@ -336,6 +336,20 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    The other corners were not run; a corner whose words come right later than 3.0 ns after the
    release shows them as wrong bits.
 
+30. A larger step cap for the clocked run, after what sets the converter xlane.xcweo apart
+   (measured; not made; note "lane: the clocked run's stop above 4 ps names the last
+   self-heating HBT, not a converter at fault"). On copies of the typ clocked deck of attempt
+   28 cut to 4 ns at 10 ps (157 to 215 CPU s each, against 171 for 3.4 ns at 4 ps): every
+   circuit change tried in the converters (fp/fn 8 fF, c3/c4 15 fF, the second followers'
+   sinks 112 uA), self-heating off in xcweo's Q5/Q6, a reordered netlist and the channel's
+   T lines without break points left the stop at 3.22711 ns; the name followed the last
+   self-heating npn13G2 in the netlist (xcweo.xq6, xcweo.xq4, xceo3.xq6, xseo.xqghn). With
+   every HBT's self-heating off, or that of the samplers, demultiplexers and converters, the
+   copy ran to 4 ns; with the samplers' alone off it stopped at 3.60338 ns. The four word-clock
+   converters have the same drive, swing and edges, one quarter of the 8 GHz period apart.
+   So no circuit change of the converter, and 4 ps stays; the step was therefore not chosen
+   by accuracy at a second value.
+
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
 11, 15 and 18 tried and not made), the whole `.ci/run` on a clean clone of f27e4e8 with an
