@@ -345,7 +345,8 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    T lines without break points left the stop at 3.22711 ns; the name followed the last
    self-heating npn13G2 in the netlist (xcweo.xq6, xcweo.xq4, xceo3.xq6, xseo.xqghn). With
    every HBT's self-heating off, or that of the samplers, demultiplexers and converters, the
-   copy ran to 4 ns; with the samplers' alone off it stopped at 3.60338 ns. The four word-clock
+   copy ran to 4 ns; with the samplers' alone off it stopped at 3.60338 ns; the 3.22711 ns
+   point needed the edge sampler xseo's self-heating. The four word-clock
    converters have the same drive, swing and edges, one quarter of the 8 GHz period apart.
    So no circuit change of the converter, and 4 ps stays; the step was therefore not chosen
    by accuracy at a second value.

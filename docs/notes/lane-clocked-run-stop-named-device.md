@@ -28,6 +28,8 @@ operating point included; the machine had a load of 5 to 7 on 8 cores.
 | selft=0 in the demultiplexers and converters (16 lines) | 10 ps | 3.22711 ns, xlane.xseo.xqghn (a sampler) | 181.0 |
 | selft=0 in the samplers alone (23 lines) | 10 ps | 3.60338 ns, xlane.xcweo.xq6 | 215.1 |
 | selft=0 in the samplers, demultiplexers and converters (39 lines) | 10 ps | ran to 4 ns | 180.5 |
+| selft=0 in the demultiplexers, converters and the two edge samplers (xsee, xseo) | 10 ps | ran to 4 ns | 181.2 |
+| selft=0 in the demultiplexers, converters and xseo | 10 ps | 3.35342 ns, xlane.xsee.xqghn | 233.3 |
 
 **What sets xcweo apart: nothing of its circuit.**
 - Its drive, load and edges are those of the other three word-clock converters. In the 4 ps
@@ -67,7 +69,11 @@ operating point included; the machine had a load of 5 to 7 on 8 cores.
   last self-heating one left); with it off in the samplers alone the stop moved to 3.60338 ns
   and named xcweo.xq6 again; with it off in all three it ran. So at a 10 ps cap there are at
   least two such points in 4 ns, one needing the samplers' self-heating and one the
-  demultiplexers' or converters', and no device of xcweo is one of them by itself.
+  demultiplexers' or converters', and no device of xcweo is one of them by itself. Within
+  the samplers: with the demultiplexers' and converters' self-heating off, the 3.22711 ns
+  point went with the edge samplers' self-heating off, and with xseo's alone off a new point
+  came at 3.35342 ns, named in xsee. Each block turned off uncovers the next such point: a
+  fragility of the self-heating HBTs at this cap, spread over the lane, not one node.
 
 **Fix.** None in the circuit: no load, follower or sink change above moved the stop, and the
 self-heating of the converter's HBTs is left on (turning it off moved only the name). The
@@ -79,9 +85,9 @@ The samplers' self-heating is the physics of their hysteresis, and turning it of
 block would change the devices' model everywhere, which these copies do only to find the
 source; no such copy is a candidate for the bench.
 
-**Left.** Which device's thermal evaluation first gives the NaN at 3.22711 ns (in the samplers)
-and at 3.60338 ns (in the demultiplexers or converters): bisecting further by instance
-(selft=0 on half of a group a copy), about 3 minutes a try at 10 ps on this cut deck, and
-then ngspice's first failing iteration at that point. A cap above 4 ps needs the whole
+**Left.** Which device's thermal evaluation first gives the NaN at 3.22711 ns (in the edge
+sampler xseo) and at 3.35342 ns (xsee) and 3.60338 ns (the demultiplexers or converters):
+bisecting further by device inside a sampler, about 3 minutes a try at 10 ps on this cut
+deck, then ngspice's first failing iteration at that point. A cap above 4 ps needs the whole
 24.2 ns (now 22.7 ns) and the samples, not a 4 ns cut: typ sample 1 stopped at 10.67 ns
 at 5 ps on efa90c4.
