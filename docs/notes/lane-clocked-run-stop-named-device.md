@@ -30,6 +30,8 @@ operating point included; the machine had a load of 5 to 7 on 8 cores.
 | selft=0 in the samplers, demultiplexers and converters (39 lines) | 10 ps | ran to 4 ns | 180.5 |
 | selft=0 in the demultiplexers, converters and the two edge samplers (xsee, xseo) | 10 ps | ran to 4 ns | 181.2 |
 | selft=0 in the demultiplexers, converters and xseo | 10 ps | 3.35342 ns, xlane.xsee.xqghn | 233.3 |
+| as the row before, but in xseo only its 12 latch HBTs (XQMD1 .. XQSC2), to 3.4 ns | 10 ps | 3.05608 ns, node xch.p_c (the channel), no NaN message | 204.9 |
+| as the row before, but in xseo only its other 11 (XQEP .. XQGHN), to 3.4 ns | 10 ps | 2.47711 ns, xlane.xseo.xqsc2 | 165.4 |
 
 **What sets xcweo apart: nothing of its circuit.**
 - Its drive, load and edges are those of the other three word-clock converters. In the 4 ps
@@ -72,8 +74,10 @@ operating point included; the machine had a load of 5 to 7 on 8 cores.
   demultiplexers' or converters', and no device of xcweo is one of them by itself. Within
   the samplers: with the demultiplexers' and converters' self-heating off, the 3.22711 ns
   point went with the edge samplers' self-heating off, and with xseo's alone off a new point
-  came at 3.35342 ns, named in xsee. Each block turned off uncovers the next such point: a
-  fragility of the self-heating HBTs at this cap, spread over the lane, not one node.
+  came at 3.35342 ns, named in xsee; with half of xseo's HBTs off, either half, the run stopped
+  earlier (3.05608 ns at a channel node without the NaN, 2.47711 ns with it). Each change
+  moves the step sequence and uncovers another such point: a fragility of the run at this
+  cap, spread over the lane, not one node.
 
 **Fix.** None in the circuit: no load, follower or sink change above moved the stop, and the
 self-heating of the converter's HBTs is left on (turning it off moved only the name). The
@@ -85,9 +89,9 @@ The samplers' self-heating is the physics of their hysteresis, and turning it of
 block would change the devices' model everywhere, which these copies do only to find the
 source; no such copy is a candidate for the bench.
 
-**Left.** Which device's thermal evaluation first gives the NaN at 3.22711 ns (in the edge
-sampler xseo) and at 3.35342 ns (xsee) and 3.60338 ns (the demultiplexers or converters):
-bisecting further by device inside a sampler, about 3 minutes a try at 10 ps on this cut
-deck, then ngspice's first failing iteration at that point. A cap above 4 ps needs the whole
+**Left.** Why the iteration fails at these points: bisecting by device did not converge (each
+half moved the failure), so the next try is ngspice's own first failing iteration at 3.22711
+ns on the unchanged cut deck (its matrix and the solution's first NaN entry), about 3 minutes
+a try at 10 ps. A cap above 4 ps needs the whole
 24.2 ns (now 22.7 ns) and the samples, not a 4 ns cut: typ sample 1 stopped at 10.67 ns
 at 5 ps on efa90c4.
