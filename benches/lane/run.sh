@@ -543,7 +543,7 @@ if [ -n "$train" ]; then
   # outputs directly; its data clock is the code trained on the nominal file. At a corner
   # without mismatch the four samplers are the nominal one and this run is not needed.
   # The scan's span: 11.45 ns (15.45 ns before 2026-12-21; at typ sample 1 the run "cal" took
-  # 563 CPU s against 659 with the longer scan, the same flips and trims):
+  # 563 and 631 CPU s in two runs against 659 with the longer scan, the same flips and trims):
   #   - its clocks start at T0 (0.2 ns) in place of T_CLK (2.2 ns), the reset falls 0.5 ns
   #     and the first code ends 1 ns after them, as in the clocked run. Nothing in the run
   #     "cal" waits for the transmitter: it idles (the input is shorted at the termination),

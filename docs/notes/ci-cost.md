@@ -314,8 +314,8 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    run of the new scan on the same sample (the bench of 44853e7 by hand on that header and
    netlist, 2026-12-21 from 22:32 UTC) gave the same flips and trims in 630.7 CPU s (settle
    409.2). So 28 to 95 CPU s less a sample under this shifting load (4 to 14 % of the run
-   "cal"; the 180 estimated was not reached): the run's span is 26 % shorter, but its codes'
-   steps, not its idle start, set most of its steps. Every figure of that
+   "cal"; the 180 estimated was not reached), for a span 26 % shorter; where the rest of its
+   CPU goes was not measured. Every figure of that
    sample 1 run equals the whole run on e0837a8 (longer scan) to the printed digit: 0 of 272
    bits wrong, eye 521.477977 mV / 0.640625 UI, margin_error_pct 14.5795155, code_data 11,
    clock_phase_error_ui -0.0140534254, lane_power_mw 229.03123, device_overstress 0;
