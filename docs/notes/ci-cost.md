@@ -337,8 +337,14 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    clock_phase_error_ui -0.0149475533 (-0.0148795509), energy_pj_per_bit 15.3615 (15.3593,
    +0.014 %), device_overstress 0 in every state (0), settle_power_change_pct 0.175 (0.121);
    clocked run 1469.8 CPU s (1535.4), bench_cpu_s 1699.2 (1815.4): 116 CPU s less, 6.4 %.
-   The other corners were not run; a corner whose words come right later than 3.0 ns after the
-   release shows them as wrong bits.
+   Typ sample 1 with both cuts (attempt 28 and this; the bench of 44853e7 run by hand on that
+   sample's signoff header and netlist, one process, 2026-12-21 from 22:32 UTC): 0 of 272
+   data bits and 0 of 136 edge bits wrong, eye 521.634155 mV / 0.640625 UI (521.477977 /
+   0.640625 on e0837a8), margin_error_pct 14.5795155 (the same), lane margin 235.50323 mV (the
+   same), device_overstress 0 in every state, flips and trims as in attempt 28; CPU s: cal
+   settle 409.2, cal 630.7, settle 336.2, clocked run 1010.1 (1138.8 in attempt 28's run),
+   bench_cpu_s 2514.6 (2580.6). The other corners were not run; a corner whose words come
+   right later than 3.0 ns after the release shows them as wrong bits.
 
 30. A larger step cap for the clocked run, after what sets the converter xlane.xcweo apart
    (measured; not made; note "lane: the clocked run's stop above 4 ps names the last
