@@ -171,22 +171,21 @@ CODE_EDGE=
 # is 80 ns: the slowest of these that settles (48 ns, slow_cold) and a margin for the
 # samplers' line, the last to settle; the check settle_power_change_pct below shows
 # whether the lane had settled.
-#   DIV_SETTLE   9.5 ns: set with the demultiplexers of before 2026-12-21, whose latches'
-#                tail gate line was empty while rst was high and filled from the ibias line
-#                after the release: the lane's power came within 1 % of its final value about
-#                9.5 ns after the release (typ: 240.8 mW over 10.2 to 12.2 ns on the run's axis
-#                against 243.8 mW at the end; the words right from 2.5 ns after the release
-#                and not at 1.5 ns (3 of 416 bits wrong): docs/runs/lane-window.md). Their
-#                tails are now switched in series and carry their full current within 0.25 ns
-#                of the release (docs/notes/cml_demux4-reset-tail-switch.md); the energy's
-#                window was kept where it was, so that the energy figure keeps its meaning
-#                (a shorter DIV_SETTLE would not shorten the run, whose end is SETTLE + WINDOW).
-#   BITS_AFTER_RST  4.5 ns: the bits are compared from 4.5 ns after the release, 2 ns after the
-#                words came right at typ (docs/runs/lane-window.md), while the demultiplexers'
-#                currents still rise; the energy waits for them (E_FROM). Comparing from
-#                10.5 ns after the release, as the bench did before, cost 6 ns more of the
-#                clocked run (a fifth of it) for the same 272 bits; the earlier window asks more
-#                of the lane (words right before its currents settle), not less.
+#   BITS_AFTER_RST  3.0 ns: the bits are compared from 3.0 ns after the dividers' release.
+#                With the demultiplexers' tails switched in series (their full current within
+#                0.25 ns of the release, docs/notes/cml_demux4-reset-tail-switch.md) the words
+#                at typ came right between 1.0 and 1.5 ns after the release (from 3.7 ns on the
+#                run's axis 2 of 328 data bits wrong, from 4.2 ns 0 of 320), and the lane's power
+#                over 2 ns windows from 0.5 ns after the release on lay within 0.4 % of its last
+#                2 ns (docs/runs/lane-window.md, "After the series tail switch"). 3.0 ns leaves
+#                twice the time the words took at typ; a corner whose words come right later
+#                shows its wrong bits in the bench's count. 4.5 ns (2 ns after the words came
+#                right with the demultiplexers before 2026-12-21, whose tails refilled for
+#                about 9.5 ns) made the clocked run 1.5 ns longer for the same 272 bits.
+#   The energy is measured over the compared window itself (E_FROM = SETTLE): with the power
+#                flat from 0.5 ns after the release, the window of before (10.5 ns after the
+#                release to the end, set by the tails' refill) gave the same energy per bit
+#                within 0.02 % on the same waveforms (the record above).
 # In the run "run" (its own time base, 0 = the end of the settle run):
 #   T0      0.2 ns (TB_T0): the transmitter's first bit; the channel delays it by 2.02 ns.
 #   T_CLK   T0 + TB_CLK_AFTER_T0 (2 ns, 16 clock periods): the bench clocks start as the data
@@ -199,44 +198,43 @@ CODE_EDGE=
 #           interpolators give full swing (four clock periods).
 #   SETTLE  T_RST + BITS_AFTER_RST: the data and edge bits, the sampling margins and the
 #           clock's phase are compared from here.
-#   E_FROM  T_RST + DIV_SETTLE + 1 ns: the energy (and settle_power_change_pct) from here,
-#           two words after the demultiplexers' currents settled, to the end of the run.
+#   E_FROM  SETTLE: the energy (and settle_power_change_pct) from here to the end of the run,
+#           the compared window.
 #   EYE_FROM  T0 + 4 ns: the eye at the CTLE output is read from one channel delay plus 2 ns
 #           (the channel's and equaliser's memory) after the first bit left.
 source "$root/benches/parts/timebase.sh"
 UI=$TB_UI
 T_EN=0.1e-9
 T_SET=80e-9
-DIV_SETTLE=9.5e-9
-BITS_AFTER_RST=4.5e-9
+BITS_AFTER_RST=3.0e-9
 T0=$TB_T0
 T_CLK=$(awk -v t="$T0" -v a="$TB_CLK_AFTER_T0" 'BEGIN { printf "%.6g", t + a }')
 T_RST=$(awk -v c="$T_CLK" 'BEGIN { printf "%.6g", c + 0.5e-9 }')
 SETTLE=$(awk -v r="$T_RST" -v b="$BITS_AFTER_RST" 'BEGIN { printf "%.6g", r + b }')
-E_FROM=$(awk -v r="$T_RST" -v d="$DIV_SETTLE" 'BEGIN { printf "%.6g", r + d + 1.0e-9 }')
+E_FROM=$SETTLE
 EYE_FROM=$(awk -v t="$T0" 'BEGIN { printf "%.6g", t + 4.0e-9 }')
 # The compared window: 17 ns after SETTLE gives 34 words on each of the eight data
 # streams, 272 bits (the row wants 254 or more). --window shortens it for the code scan
 # and the power breakdown only (signoff passes no argument).
 WINDOW=$ARG_WINDOW
 TSTOP=$(awk -v s="$SETTLE" -v w="$WINDOW" 'BEGIN { printf "%.6g", s + w }')
-# the energy's window (11 ns as signoff runs the bench) must hold at least the 2 ns at its
+# the energy's window (the compared window, 17 ns as signoff runs the bench) must hold at least the 2 ns at its
 # start and the 2 ns at its end that settle_power_change_pct compares
 awk -v e="$E_FROM" -v t="$TSTOP" 'BEGIN { exit !(t - e >= 4e-9) }' \
   || { echo "lane: the energy window from $E_FROM to $TSTOP is shorter than 4 ns" >&2; exit 2; }
 NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) / u + 16 }')
 
 # ---- Time step ----
-# TMAX: the largest step ngspice may take while the lane runs, 5 ps, a quarter of the
-# transmitter's 20 ps (0 to 100 %) edges, whose corners are break points that the steps
-# land on; inside and between them ngspice's truncation-error control (reltol 1e-3, the
-# default, kept) takes smaller steps wherever the circuit's own edges need them. At 10 ps
-# the run stopped at typ 0.2 ns after the clocks started ("Timestep too small" in an
-# npn13G2 of a converter, after "The temperature limiting function received NaN"), which
-# the same deck passed at 5 ps. At 7, 8 and 10 ps the clocked run of the whole signoff run
-# on 81672c6 stopped again ("Timestep too small" in xlane.xcweo.xq6, a word-clock converter's
-# npn13G2, after the same NaN) 2.5 to 4.2 ns into the run at typ and fast (docs/notes/
-# ci-cost.md, attempt 10), so 5 ps stays. The bench clocks are sinusoids (no corners, benches/parts/clocks.spice), so their steps too come
+# TMAX: the largest step ngspice may take while the lane runs (its value and its history
+# below), against the transmitter's 20 ps (0 to 100 %) edges, whose corners are break points
+# that the steps land on; inside and between them ngspice's truncation-error control (reltol
+# 1e-3, the default, kept) takes smaller steps wherever the circuit's own edges need them.
+# History: at 10 ps the run stopped at typ 0.2 ns after the clocks started ("Timestep too
+# small" in an npn13G2 of a converter, after "The temperature limiting function received
+# NaN"), which the same deck passed at 5 ps. At 7, 8 and 10 ps the clocked run of the whole
+# signoff run on 81672c6 stopped again ("Timestep too small" in xlane.xcweo.xq6, a word-clock
+# converter's npn13G2, after the same NaN) 2.5 to 4.2 ns into the run at typ and fast
+# (docs/notes/ci-cost.md, attempt 10), and the cap became 5 ps, then 4 ps (below). The bench clocks are sinusoids (no corners, benches/parts/clocks.spice), so their steps too come
 # from the error control. TMAX_SETTLE: 100 ps while the lane settles with the clocks still.
 # At 400 ps the settle runs of the nominal corners took half the CPU time, but the settle
 # runs of both typ mismatch samples stopped ("Timestep too small" at xlane.xsee.xqmd1, 27.9
@@ -250,7 +248,12 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 # xlane.xcweo.xq6 (note "lane: every deck runs once, and the fast clocked run's stop"); that
 # run's own deck at 4 ps, by hand from its folder, ran to its end, 0 of 272 bits wrong. 4 ps was the step of the
 # former second runs, which ended every time (docs/runs/lane-retry-fast.md: 1133 CPU s at fast
-# against about 1000 at 5 ps, a tenth more).
+# against about 1000 at 5 ps, a tenth more). Above it the stop is not the converter's: the
+# device named is the last self-heating npn13G2 in the netlist, wherever the NaN comes from,
+# and at 10 ps on a 4 ns cut of the typ run the NaN needed the self-heating of the samplers
+# and of the demultiplexers or converters; no load or follower change of the converter moved
+# it (note "lane: the clocked run's stop above 4 ps names the last self-heating HBT, not a
+# converter at fault"; docs/notes/ci-cost.md, attempt 30).
 TSTEP=1e-12
 TMAX=4e-12
 # SETTLED_MAX_MV: how far a node of the run "run" may start from the settled state (below,
@@ -345,7 +348,11 @@ deck() {
     rst="{vdd}"; ck=1
   else
     en="{vdd}"
-    rst="pwl(0 {vdd} $T_RST {vdd} $(awk -v t="$T_RST" 'BEGIN { print t + 100e-12 }') 0)"; ck=$T_CLK
+    # the run "cal" starts its clocks, and releases the reset, earlier (T_CLK_CAL; the
+    # calibration scan, below)
+    local tc=$T_CLK tr=$T_RST
+    [ "$mode" = cal ] && { tc=$T_CLK_CAL; tr=$T_RST_CAL; }
+    rst="pwl(0 {vdd} $tr {vdd} $(awk -v t="$tr" 'BEGIN { print t + 100e-12 }') 0)"; ck=$tc
   fi
   cat <<EOF
 * Obrix lane bench, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}, run "$mode": PRBS7 through the channel, pad to CMOS outputs
@@ -487,20 +494,29 @@ fi
 
 # spice DECK LOG: run one deck and check its log; its CPU seconds go to a line of cpu.txt
 TIMEFORMAT='%U %S'
+# NG_ERR: the lines of an ngspice log that show a failed run, as bench blocks and bench pi
+# read them: an error or fatal line, a stopped transient ("Timestep too small", "simulation(s)
+# aborted"); a failure prints every such line as ngspice wrote it (the first 20)
+NG_ERR='^(error|.*fatal)|timestep too small|simulation\(s\) aborted'
 spice() {
   { time ngspice -b "$1" > "$2" 2>&1; } 2>> cpu.txt || {
-    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2" >&2; tail -20 "$2" >&2
+    echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2; its error lines:" >&2
+    grep -iE "$NG_ERR" "$2" | head -20 >&2 || true
+    echo "lane: the last lines of $2:" >&2; tail -20 "$2" >&2
     waitall; exit 1; }
   spice_checks "$1" "$2"
 }
 # spice_checks DECK LOG: the checks of an ended run's log
 spice_checks() {
-  if grep -qiE '^(error|.*fatal)' "$2"; then echo "lane: ngspice reported an error; see $dir/$2" >&2; waitall; exit 1; fi
+  if grep -qiE "$NG_ERR" "$2"; then
+    echo "lane: ngspice reported an error in $1; see $dir/$2; its error lines:" >&2
+    grep -iE "$NG_ERR" "$2" | head -20 >&2; waitall; exit 1; fi
   # The operating point must be found by Newton's iteration (with ngspice's gmin or source
   # stepping), never by the transient-operating-point fallback, which would start the run
   # from another state.
   if grep -qi 'transient op' "$2"; then
-    echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2" >&2; waitall; exit 1; fi
+    echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2; its lines:" >&2
+    grep -i 'transient op' "$2" | head -20 >&2; waitall; exit 1; fi
 }
 : > cpu.txt
 
@@ -526,9 +542,27 @@ if [ -n "$train" ]; then
   # the sample's. The model then trains again on those curves. The scan reads the samplers'
   # outputs directly; its data clock is the code trained on the nominal file. At a corner
   # without mismatch the four samplers are the nominal one and this run is not needed.
+  # The scan's span: 11.45 ns (15.45 ns before 2026-12-21; at typ sample 1 the run "cal" took
+  # 563 and 631 CPU s in two runs against 659 with the longer scan, the same flips and trims):
+  #   - its clocks start at T0 (0.2 ns) in place of T_CLK (2.2 ns), the reset falls 0.5 ns
+  #     and the first code ends 1 ns after them, as in the clocked run. Nothing in the run
+  #     "cal" waits for the transmitter: it idles (the input is shorted at the termination),
+  #     no bit is compared with a sent one, and the decisions are read at the end of each
+  #     code's step, two clock periods after its change. The start moves by 16 whole clock
+  #     periods, so every code still changes at the same phase of the sine clocks.
+  #   - codes 12 to 52 in place of 8 to 56: about -43 to +45 mV about the nominal sampler's
+  #     zero (2.19 mV a code at typ, model/params/typ.params), where the flips of the typ
+  #     samples of the whole runs lay between 25 and 45 (docs/notes/ci-cost.md, attempt
+  #     18) and the sampler bench's raw offsets over its samples between -15.8 and +17 mV
+  #     (docs/runs/sampler.md); a flip outside the scan fails the bench (calscan.awk), it
+  #     is never taken for a trim.
+  #   The check, typ sample 1 with the scan of before and this one: docs/notes/ci-cost.md,
+  #   attempt 28.
   if grep -q '_mismatch' "$SIGNOFF_HEADER"; then
-    CAL_LO=8 CAL_HI=56 T_STEP=250e-12
-    T_CAL0=$(awk -v c="$T_CLK" 'BEGIN { printf "%.6g", c + 1e-9 }')
+    CAL_LO=12 CAL_HI=52 T_STEP=250e-12
+    T_CLK_CAL=$T0
+    T_RST_CAL=$(awk -v c="$T_CLK_CAL" 'BEGIN { printf "%.6g", c + 0.5e-9 }')
+    T_CAL0=$(awk -v c="$T_CLK_CAL" 'BEGIN { printf "%.6g", c + 1e-9 }')
     TSTOP_CAL=$(awk -v a="$T_CAL0" -v n=$((CAL_HI - CAL_LO + 1)) -v s="$T_STEP" 'BEGIN { printf "%.6g", a + n * s }')
     cvecs="v(xlane.sde_p) v(xlane.sde_n) v(xlane.sdo_p) v(xlane.sdo_n) v(xlane.see_p) v(xlane.see_n) v(xlane.seo_p) v(xlane.seo_n)"
     CODE_DATA=$(mfig "$model_out" code_data) || { waitall; exit 1; }
@@ -763,5 +797,4 @@ grep -E '^(latency|errors)_[0-9]+ = ' bits.txt | sed 's/^/stream_/'
 source "$root/benches/common/cpu.sh"; bench_cpu_s "$dir" || exit 1   # (benches/common/cpu.sh)
 }
 
-main "$@"
-exit
+main "$@"; exit
