@@ -4,7 +4,7 @@
 # Each code is one run of the lane bench, with the same transmitter pattern, over a
 # shorter compared window (--window S, default 11 ns after the bench's settling) to save time;
 # up to --jobs N runs at once (default 8, one ngspice thread each); --no-deser runs no
-# deserialiser bench beside each run (the lane bench's own --no-deser). (At 10 ns, the default before, the lane bench's energy
+# deserialiser bench with each run (the lane bench's own --no-deser). (At 10 ns, the default before, the lane bench's energy
 # window, 13.2 to 17.2 ns, came out 4 ns less a rounding, and the bench refused every run:
 # "the energy window ... is shorter than 4 ns".)
 #   benches/lane/code_scan.sh OUTDIR [--window S] [--jobs N] [--no-deser] [CODE ...]

@@ -11,7 +11,7 @@
 #    scan, benches/lane/code_scan.sh (OUTDIR/lane/): the edge code 16 after the data code, as
 #    the logic sets it; boost 7; every trim 32 (the code scan's trims; the model trains 31 at
 #    typ, one trim step, about 2 mV, from 32); the code scan's compared window (11 ns, 176
-#    bits); no deserialiser bench beside each run (--no-deser: the energy is not the scan's
+#    bits); no deserialiser bench with each run (--no-deser: the energy is not the scan's
 #    figure). --jobs N runs at once (default 3; each run is one ngspice process of 10 to 15
 #    minutes at typ on a shared machine): too long for CI.
 # 3. benches/lane/hmargin_join.py: one row an offset, the model's estimate beside the lane's

@@ -70,7 +70,7 @@
 #   --solver S      klu or sparse for every run (default klu; sparse for that copy, whose 70
 #                   0 V sources slowed KLU's settle run 17 times: over 392 CPU s for its first
 #                   10 ns against 23 s without them, under the sparse solver 37 s)
-#   --no-deser      no deserialiser bench beside the typ run (no energy_pj_per_bit then; the
+#   --no-deser      no deserialiser bench before the typ run (no energy_pj_per_bit then; the
 #                   margin scan's runs, so that each is one process)
 #
 # Codes. The lane runs with the codes that its logic finds on the model ("Training" in
@@ -253,7 +253,7 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 # and at 10 ps on a 4 ns cut of the typ run the NaN needed the self-heating of the samplers
 # and of the demultiplexers or converters; no load or follower change of the converter moved
 # it (note "lane: the clocked run's stop above 4 ps names the last self-heating HBT, not a
-# converter at fault"; docs/notes/ci-cost.md, attempt 30).
+# converter at fault"; docs/notes/ci-cost.md, attempt 33).
 TSTEP=1e-12
 TMAX=4e-12
 # SETTLED_MAX_MV: how far a node of the run "run" may start from the settled state (below,
@@ -424,7 +424,7 @@ settle() {
   { deck settle "$target"; printf '\n.control\nlisting e > settle_%s.devices\n.endc\n.end\n' "$target"; } > "list_$target.cir"
   ngspice -b "list_$target.cir" > "list_$target.log" 2>&1 || true
   awk -v mode=all -f "$root/benches/common/hbt_off.awk" "settle_$target.devices" > "settle_$target.hbt_off" 2> "settle_$target.hbt_off.log" \
-    || { echo "lane: no device list of the settle deck; see $dir/list_$target.log" >&2; cat "settle_$target.hbt_off.log" >&2; waitall; exit 1; }
+    || { echo "lane: no device list of the settle deck; see $dir/list_$target.log" >&2; cat "settle_$target.hbt_off.log" >&2; exit 1; }
   { deck settle "$target"; cat <<EOF
 
 .control
@@ -439,16 +439,16 @@ EOF
   spice "settle_$target.cir" "settle_$target.log"
   # (obrix-meas lastpoint, tools/meas/settled.hpp; tests: tests/meas/test_settled.cpp)
   "$meas" lastpoint --raw "settle_$target.raw" --nodeset "settled_$target.spice" --min 100 > "settled_$target.txt" \
-    || { echo "lane: no settled state from the settle run; see $dir/settle_$target.log" >&2; waitall; exit 1; }
+    || { echo "lane: no settled state from the settle run; see $dir/settle_$target.log" >&2; exit 1; }
   ivcc_settled=$("$meas" lastpoint --raw "settle_$target.raw" --value 'i(vcc)' | awk '$1 == "value" { print $3 }') \
-    && [ -n "$ivcc_settled" ] || { echo "lane: no vcc current in settle_$target.raw" >&2; waitall; exit 1; }
+    && [ -n "$ivcc_settled" ] || { echo "lane: no vcc current in settle_$target.raw" >&2; exit 1; }
   # TARGET's operating point starts from this .nodeset: the HBTs whose settled Vbe is below
   # their tVcrit start off (the rule, mode rule), in a .control section of its own at the end
   # of settled_TARGET.spice, which TARGET's deck includes before its own .control section
   # (ngspice runs a deck's .control sections in order: the flags are set before the analysis).
   awk -v mode=rule -v header="$SIGNOFF_HEADER" -f "$root/benches/common/hbt_off.awk" "settle_$target.devices" \
     "settled_$target.spice" > "settled_$target.hbt_off" 2> "settled_$target.hbt_off.log" \
-    || { echo "lane: no HBT start for the run $target:" >&2; cat "settled_$target.hbt_off.log" >&2; waitall; exit 1; }
+    || { echo "lane: no HBT start for the run $target:" >&2; cat "settled_$target.hbt_off.log" >&2; exit 1; }
   { echo "* npn13G2 started off where the settled Vbe is below tVcrit ($(cat "settled_$target.hbt_off.log"))"
     echo ".control"; cat "settled_$target.hbt_off"; echo ".endc"; } >> "settled_$target.spice"
 }
@@ -462,34 +462,33 @@ vecs+=" v(ee0) v(ee1) v(ee2) v(ee3) v(eo0) v(eo1) v(eo2) v(eo3) v(wee) v(weo)"
 vecs+=" v(xlane.ctl_p) v(xlane.ctl_n) v(xlane.ckd_p) v(xlane.ckd_n) i(vcc) i(vdd)"
 [ -z "$SAVE_EXTRA" ] || vecs+=" $SAVE_EXTRA"
 
-# The deserialiser bench runs beside the lane at typ for its share of the energy (the energy
+# The deserialiser bench runs before the lane at typ for its share of the energy (the energy
 # row is the typical corner's), over 4 words (512 bits) instead of its own 16 to save time;
 # its energy per bit is a steady figure. Not for a mismatch sample: the energy row is the
-# nominal typical run's, and the deserialiser bench draws no mismatch of the lane's.
-deser_pid=
+# nominal typical run's, and the deserialiser bench draws no mismatch of the lane's. It runs
+# to its end before the lane's first deck, and the model's training after it, so that this
+# bench runs one process at a time (signoff runs the benches side by side, one a core).
+deser_ran=
 # --no-deser leaves it out (no energy_pj_per_bit then), for the margin scan at fixed codes
 # only (benches/lane/hmargin_scan.sh, so that its lane runs are one process each); signoff
 # passes no argument.
 if [ "${SIGNOFF_CORNER:-}" = typ ] && [ -n "$ARG_DESER" ] && ! grep -q '_mismatch' "$SIGNOFF_HEADER"; then
   mkdir -p deser
   ( cd "$root"; rc=0; SIGNOFF_DIR=$dir/deser bash benches/deser/run.sh --words 4 > "$dir/deser/figures.txt" \
-      2> "$dir/deser/stderr.txt" || rc=$?; echo $rc > "$dir/deser/rc" ) &
-  deser_pid=$!
+      2> "$dir/deser/stderr.txt" || rc=$?; echo $rc > "$dir/deser/rc" )
+  deser_ran=1
 fi
-waitall() { [ -z "$deser_pid" ] || wait "$deser_pid" || true; [ -z "${model_pid:-}" ] || wait "$model_pid" || true; }
 
 # ---- Training, part 1: the model on this corner's parameter file ----
 # model/params/CORNER.params (the header says how it is made and checked): copied into the
 # run folder as model.params, so that the run keeps what it trained on, then the model, whose
 # logic calibrates the samplers and trains the loop (its codes in model.txt). About 40 CPU s.
 train=1; [ -n "$CODE_DATA" ] && train=
-model_pid=
 if [ -n "$train" ]; then
   params_src=$root/model/params/${SIGNOFF_CORNER:?}.params
-  [ -s "$params_src" ] || { echo "lane: no parameter file $params_src for corner $SIGNOFF_CORNER (make model-params)" >&2; waitall; exit 2; }
+  [ -s "$params_src" ] || { echo "lane: no parameter file $params_src for corner $SIGNOFF_CORNER (make model-params)" >&2; exit 2; }
   cp "$params_src" model.params
-  ( rc=0; "$root/build/bin/obrix-model" run --params model.params > model.txt 2> model.err || rc=$?; echo $rc > model.rc ) &
-  model_pid=$!
+  ( rc=0; "$root/build/bin/obrix-model" run --params model.params > model.txt 2> model.err || rc=$?; echo $rc > model.rc )
 fi
 
 # spice DECK LOG: run one deck and check its log; its CPU seconds go to a line of cpu.txt
@@ -503,20 +502,20 @@ spice() {
     echo "lane: ngspice failed at ${SIGNOFF_CORNER:-?} ($1); see $dir/$2; its error lines:" >&2
     grep -iE "$NG_ERR" "$2" | head -20 >&2 || true
     echo "lane: the last lines of $2:" >&2; tail -20 "$2" >&2
-    waitall; exit 1; }
+    exit 1; }
   spice_checks "$1" "$2"
 }
 # spice_checks DECK LOG: the checks of an ended run's log
 spice_checks() {
   if grep -qiE "$NG_ERR" "$2"; then
     echo "lane: ngspice reported an error in $1; see $dir/$2; its error lines:" >&2
-    grep -iE "$NG_ERR" "$2" | head -20 >&2; waitall; exit 1; fi
+    grep -iE "$NG_ERR" "$2" | head -20 >&2; exit 1; fi
   # The operating point must be found by Newton's iteration (with ngspice's gmin or source
   # stepping), never by the transient-operating-point fallback, which would start the run
   # from another state.
   if grep -qi 'transient op' "$2"; then
     echo "lane: the operating point of $1 was not found (ngspice fell back to the transient operating point); see $dir/$2; its lines:" >&2
-    grep -i 'transient op' "$2" | head -20 >&2; waitall; exit 1; fi
+    grep -i 'transient op' "$2" | head -20 >&2; exit 1; fi
 }
 : > cpu.txt
 
@@ -525,9 +524,8 @@ mfig() { awk -v k="$2" '$1 == k && $2 == "=" { print $3; n++ } END { if (n != 1)
   || { echo "lane: no single '$2' in $1" >&2; return 1; }; }
 ncal=0
 if [ -n "$train" ]; then
-  wait "$model_pid" || true; model_pid=
   [ "$(cat model.rc)" = 0 ] || { echo "lane: the model failed on model.params; see $dir/model.err" >&2
-    tail -20 model.err >&2; waitall; exit 1; }
+    tail -20 model.err >&2; exit 1; }
   model_out=model.txt
   # ---- Training, part 2 (mismatch samples only): the samplers' offsets in this lane ----
   # The parameter file is the nominal corner's (bench blocks draws no mismatch), so its
@@ -557,7 +555,7 @@ if [ -n "$train" ]; then
   #     (docs/runs/sampler.md); a flip outside the scan fails the bench (calscan.awk), it
   #     is never taken for a trim.
   #   The check, typ sample 1 with the scan of before and this one: docs/notes/ci-cost.md,
-  #   attempt 28.
+  #   attempt 31.
   if grep -q '_mismatch' "$SIGNOFF_HEADER"; then
     CAL_LO=12 CAL_HI=52 T_STEP=250e-12
     T_CLK_CAL=$T0
@@ -565,8 +563,8 @@ if [ -n "$train" ]; then
     T_CAL0=$(awk -v c="$T_CLK_CAL" 'BEGIN { printf "%.6g", c + 1e-9 }')
     TSTOP_CAL=$(awk -v a="$T_CAL0" -v n=$((CAL_HI - CAL_LO + 1)) -v s="$T_STEP" 'BEGIN { printf "%.6g", a + n * s }')
     cvecs="v(xlane.sde_p) v(xlane.sde_n) v(xlane.sdo_p) v(xlane.sdo_n) v(xlane.see_p) v(xlane.see_n) v(xlane.seo_p) v(xlane.seo_n)"
-    CODE_DATA=$(mfig "$model_out" code_data) || { waitall; exit 1; }
-    CODE_EDGE=$(mfig "$model_out" code_edge) || { waitall; exit 1; }
+    CODE_DATA=$(mfig "$model_out" code_data) || { exit 1; }
+    CODE_EDGE=$(mfig "$model_out" code_edge) || { exit 1; }
     { deck cal; cat <<EOF
 
 .control
@@ -585,24 +583,24 @@ EOF
     spice cal.cir cal.log; ncal=2
     awk -v mode=flips -v lo=$CAL_LO -v hi=$CAL_HI -v t0="$T_CAL0" -v step="$T_STEP" \
       -f "$root/benches/lane/calscan.awk" cal.txt > cal_flips.txt \
-      || { echo "lane: the calibration scan failed; see $dir/cal.txt" >&2; waitall; exit 1; }
+      || { echo "lane: the calibration scan failed; see $dir/cal.txt" >&2; exit 1; }
     awk -v mode=shift -v flips=cal_flips.txt -f "$root/benches/lane/calscan.awk" model.params > model_cal.params \
-      || { echo "lane: the sample's offset curves could not be written" >&2; waitall; exit 1; }
+      || { echo "lane: the sample's offset curves could not be written" >&2; exit 1; }
     "$root/build/bin/obrix-model" run --params model_cal.params > model_cal.txt 2> model_cal.err \
-      || { echo "lane: the model failed on model_cal.params; see $dir/model_cal.err" >&2; waitall; exit 1; }
+      || { echo "lane: the model failed on model_cal.params; see $dir/model_cal.err" >&2; exit 1; }
     model_out=model_cal.txt
   fi
-  cal_fail=$(mfig "$model_out" cal_fail) || { waitall; exit 1; }
-  [ "$cal_fail" = 0 ] || { echo "lane: the logic's calibration failed on the model ($dir/$model_out)" >&2; waitall; exit 1; }
+  cal_fail=$(mfig "$model_out" cal_fail) || { exit 1; }
+  [ "$cal_fail" = 0 ] || { echo "lane: the logic's calibration failed on the model ($dir/$model_out)" >&2; exit 1; }
   { TRIM_DE=$(mfig "$model_out" trim_de) && TRIM_DO=$(mfig "$model_out" trim_do) &&
     TRIM_EE=$(mfig "$model_out" trim_ee) && TRIM_EO=$(mfig "$model_out" trim_eo) &&
     CODE_DATA=$(mfig "$model_out" code_data) && CODE_EDGE=$(mfig "$model_out" code_edge) &&
     BOOST=$(mfig "$model_out" boost) && model_margin=$(mfig "$model_out" model_margin_mv); } \
-    || { waitall; exit 1; }
+    || { exit 1; }
   for v in "$TRIM_DE" "$TRIM_DO" "$TRIM_EE" "$TRIM_EO" "$CODE_DATA" "$CODE_EDGE"; do
-    [[ "$v" =~ ^[0-9]+$ ]] && (( v < 64 )) || { echo "lane: the model gave a code '$v' outside 0..63" >&2; waitall; exit 1; }
+    [[ "$v" =~ ^[0-9]+$ ]] && (( v < 64 )) || { echo "lane: the model gave a code '$v' outside 0..63" >&2; exit 1; }
   done
-  [[ "$BOOST" =~ ^[0-7]$ ]] || { echo "lane: the model gave a boost code '$BOOST'" >&2; waitall; exit 1; }
+  [[ "$BOOST" =~ ^[0-7]$ ]] || { echo "lane: the model gave a boost code '$BOOST'" >&2; exit 1; }
 else
   TRIM_DE=32 TRIM_DO=32 TRIM_EE=32 TRIM_EO=32
   CODE_EDGE=$(( (CODE_DATA + 16) % 64 ))
@@ -641,9 +639,9 @@ settle run
 { sed '/^\.control/,$d' lane.cir; printf '.control\nlisting e > devices.txt\n.endc\n.end\n'; } > devices.cir
 ngspice -b devices.cir > devices.log 2>&1 || true
 grep -qE '^ *[0-9]+ : [nq]\.' devices.txt 2>/dev/null \
-  || { echo "lane: the netlist listing failed; see $dir/devices.log" >&2; waitall; exit 1; }
+  || { echo "lane: the netlist listing failed; see $dir/devices.log" >&2; exit 1; }
 "$meas" stress --devices devices.txt --save-list stress_save.spice > stress_nodes.txt \
-  || { echo "lane: no device list for the stress check" >&2; waitall; exit 1; }
+  || { echo "lane: no device list for the stress check" >&2; exit 1; }
 { sed '/^\.control/,$d' lane.cir; echo ".include stress_save.spice"; sed -n '/^\.control/,$p' lane.cir; } > lane_s.cir
 mv lane_s.cir lane.cir
 spice lane.cir lane.log
@@ -660,7 +658,7 @@ awk -v a="$ivcc_settled" -v b="$ivcc_run0" 'BEGIN { d = (a - b) / a; if (d < 0) 
 settled_dv=$("$meas" settled --settled settle_run.raw --run stress.raw --max-mv "$SETTLED_MAX_MV" --min-nodes 1000 \
   2> settled_check.txt | awk '$1 == "settled_max_dv_mv" { print $3 }') || true
 [ -n "$settled_dv" ] || { echo "lane: the run did not start from the settled lane (node voltages):" >&2
-  cat settled_check.txt >&2; waitall; exit 1; }
+  cat settled_check.txt >&2; exit 1; }
 
 # stress_check NAME RAW FROM TO: one state's check (every device over a limit listed in
 # stress_NAME_worst.txt with its figure, then the ten nearest to a limit; their names in
@@ -668,7 +666,7 @@ settled_dv=$("$meas" settled --settled settle_run.raw --run stress.raw --max-mv 
 stress_check() {
   "$meas" stress --devices devices.txt --raw "$2" --from "$3" --to "$4" --top 10 --over-list "over_$1.txt" \
     > "stress_$1.txt" 2> "stress_$1_worst.txt" \
-    || { echo "lane: the device-stress check ($1) failed; see $dir/stress_$1_worst.txt" >&2; waitall; exit 1; }
+    || { echo "lane: the device-stress check ($1) failed; see $dir/stress_$1_worst.txt" >&2; exit 1; }
 }
 stress_check powerdown settle_run.raw 0 0
 stress_check startup_settle settle_run.raw 0 "$T_SET"
@@ -707,22 +705,21 @@ if [ -n "$train" ]; then
   pfile=${model_out%.txt}.params
   off() { awk -v k="offset_mv_$1" -v c="$2" '$1 == k && $2 == "=" { print $(c + 3); n++ } END { if (n != 1) exit 1 }' "$pfile" \
     || { echo "lane: no offset_mv_$1 in $pfile" >&2; return 1; }; }
-  off_de=$(off de "$TRIM_DE") && off_do=$(off do "$TRIM_DO") || { waitall; exit 1; }
+  off_de=$(off de "$TRIM_DE") && off_do=$(off do "$TRIM_DO") || { exit 1; }
   "$meas" margin --wave lane.txt --p 'v(xlane.ctl_p)' --n 'v(xlane.ctl_n)' --sent sent.txt \
     --ui "$UI" --t0 "$T0" --from "$SETTLE" --to "$TSTOP" --clock ckd \
     --even-offset-mv "$off_de" --odd-offset-mv "$off_do" --max-latency 64 > margin.txt \
-    || { echo "lane: the margin measurement failed" >&2; waitall; exit 1; }
+    || { echo "lane: the margin measurement failed" >&2; exit 1; }
   # The data clock's phase in this lane against the model's prediction for it at the trained
   # code, clk_t0_s + pi_delay_s[code] on the transmitter's axis (obrix-meas clockphase: the
   # rising crossings of ckd over the compared window, mod 2 UI, the error wrapped to [-1, 1) UI).
   "$meas" clockphase --wave lane.txt --clock ckd --ui "$UI" --t0 "$T0" --from "$SETTLE" --to "$TSTOP" \
     --params "$pfile" --code "$CODE_DATA" > clockphase.txt \
-    || { echo "lane: the clock phase measurement failed" >&2; waitall; exit 1; }
+    || { echo "lane: the clock phase measurement failed" >&2; exit 1; }
 fi
 
 e_deser=
-if [ -n "$deser_pid" ]; then
-  wait $deser_pid || true
+if [ -n "$deser_ran" ]; then
   rc=$(cat deser/rc)
   [ "$rc" = 0 ] || { echo "lane: the deserialiser bench failed ($rc); see $dir/deser" >&2; cat deser/stderr.txt >&2; exit 1; }
   e_deser=$(awk '$1 == "deser_energy_pj_per_bit" && $2 == "=" { print $3; n++ } END { if (n != 1) exit 1 }' deser/figures.txt) \

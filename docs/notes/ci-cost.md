@@ -348,7 +348,7 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    misread (code 15 by 1.28 degrees) and the I clock's reference (0.006 ps), the trained codes
    the same.
 
-28. The mismatch samples' calibration scan shorter (made; attempt 18, with its check): the
+31. The mismatch samples' calibration scan shorter (made; attempt 18, with its check): the
    run "cal" starts its clocks at 0.2 ns in place of 2.2 ns (the reset 0.5 ns and the first
    code 1 ns after them, as before: 16 whole clock periods earlier, so every code changes at
    the same phase of the sine clocks) and scans codes 12 to 52 in place of 8 to 56 (about -43
@@ -372,31 +372,31 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    bench_cpu_s 2580.6 under this load (2355.3 on e0837a8; its clocked run 1138.8, its settle
    run 380.0). Sample 2 was not run with the new scan.
 
-29. The clocked run from 3.0 ns after the dividers' release in place of 4.5 ns, and the energy
+32. The clocked run from 3.0 ns after the dividers' release in place of 4.5 ns, and the energy
    over the compared window (made; benches/lane/run.sh, "Start-up timing"). With the
    demultiplexers' tails switched in series the words at typ came right between 1.0 and 1.5 ns
    after the release and the lane's power was flat within 0.4 % from 0.5 ns after it, where
    the window of attempt 8 had waited 4.5 ns for the bits and 10.5 ns for the energy
-   (docs/runs/lane-window.md, "After the series tail switch", on the typ run of attempt 28).
+   (docs/runs/lane-window.md, "After the series tail switch", on the typ run of attempt 31).
    The run is 22.7 ns in place of 24.2 (SETTLE 5.7 ns, the same 17 ns and 272 bits). Schematic,
    typ, 2026-12-21, under a load of 5 to 7: `signoff sim signoff/obrix.toml lane --corner typ
-   --samples 0 -j 1` on f48c4c7 with this change, against the typ run of attempt 28 (f48c4c7's
+   --samples 0 -j 1` on f48c4c7 with this change, against the typ run of attempt 31 (f48c4c7's
    bench as it was): 0 of 272 data bits wrong (0 before), edge 0 of 136 (0 of 133), eye
    517.167387 mV / 0.640625 UI (516.24914 / 0.6484375; its window ends 1.5 ns earlier),
    margin_error_pct 11.7901443 (the same), lane margin 235.455549 mV (the same),
    clock_phase_error_ui -0.0149475533 (-0.0148795509), energy_pj_per_bit 15.3615 (15.3593,
    +0.014 %), device_overstress 0 in every state (0), settle_power_change_pct 0.175 (0.121);
    clocked run 1469.8 CPU s (1535.4), bench_cpu_s 1699.2 (1815.4): 116 CPU s less, 6.4 %.
-   Typ sample 1 with both cuts (attempt 28 and this; the bench of 44853e7 run by hand on that
+   Typ sample 1 with both cuts (attempt 31 and this; the bench of 44853e7 run by hand on that
    sample's signoff header and netlist, one process, 2026-12-21 from 22:32 UTC): 0 of 272
    data bits and 0 of 136 edge bits wrong, eye 521.634155 mV / 0.640625 UI (521.477977 /
    0.640625 on e0837a8), margin_error_pct 14.5795155 (the same), lane margin 235.50323 mV (the
-   same), device_overstress 0 in every state, flips and trims as in attempt 28; CPU s: cal
-   settle 409.2, cal 630.7, settle 336.2, clocked run 1010.1 (1138.8 in attempt 28's run),
+   same), device_overstress 0 in every state, flips and trims as in attempt 31; CPU s: cal
+   settle 409.2, cal 630.7, settle 336.2, clocked run 1010.1 (1138.8 in attempt 31's run),
    bench_cpu_s 2514.6 (2580.6). The other corners were not run; a corner whose words come
    right later than 3.0 ns after the release shows them as wrong bits.
 
-30. A larger step cap for the clocked run, after what sets the converter xlane.xcweo apart
+33. A larger step cap for the clocked run, after what sets the converter xlane.xcweo apart
    (measured; not made; note "lane: the clocked run's stop above 4 ps names the last
    self-heating HBT, not a converter at fault"). On copies of the typ clocked deck of attempt
    28 cut to 4 ns at 10 ps (157 to 215 CPU s each, against 171 for 3.4 ns at 4 ps): every

@@ -83,7 +83,7 @@ operating point included; the machine had a load of 5 to 7 on 8 cores.
 self-heating of the converter's HBTs is left on (turning it off moved only the name). The
 clocked runs keep the 4 ps cap (benches/lane/run.sh, "Time step"), which ran every corner and
 both samples to the end on e0837a8, and typ, typ sample 1 and the shortened typ run on
-2026-12-21 (docs/notes/ci-cost.md, attempts 28 and 29).
+2026-12-21 (docs/notes/ci-cost.md, attempts 31 and 32).
 
 The samplers' self-heating is the physics of their hysteresis, and turning it off in every
 block would change the devices' model everywhere, which these copies do only to find the
