@@ -12,10 +12,11 @@
 #
 # TOOLS are the programs that take a core each for minutes: ngspice, openroad, yosys (and
 # its abc), klayout, magic, netgen, the logic's simulators (vvp, iverilog) and the model
-# (obrix-model). Threads of one process (openroad's detailed router runs 3) count once: the
+# (obrix-model). OpenROAD and Yosys as installed here are wrappers that start openroad.bin
+# and yosys.bin, whose command names are those (the whole run on 5ccf506 counted neither). Threads of one process (openroad's detailed router runs 3) count once: the
 # count is of processes; the load average shows threads too.
 set -uo pipefail
-TOOLS="ngspice openroad yosys yosys-abc klayout magic netgen vvp iverilog obrix-model"
+TOOLS="ngspice openroad openroad.bin yosys yosys.bin yosys-abc klayout magic netgen vvp iverilog obrix-model"
 
 count() {
   awk -v tools="$TOOLS" 'BEGIN { n = split(tools, t, " "); for (i = 1; i <= n; i++) want[t[i]] = 1 }

@@ -11,6 +11,7 @@ ok "four named tools among others" "$(printf 'bash\nngspice\nngspice\nopenroad\n
 ok "a name that only contains a tool's" "$(printf 'ngspice-wrap\nmy-yosys\nklayout\n' | bash $s count)" 1
 ok "a path in the name" "$(printf '/usr/bin/ngspice\n' | bash $s count)" 1
 ok "none" "$(printf 'bash\n' | bash $s count)" 0
+ok "the installed wrappers' programs" "$(printf 'openroad.bin\nyosys.bin\nopenroad\n' | bash $s count)" 3
 d=$(mktemp -d); trap 'rm -rf "$d"' EXIT
 printf '0 3 1.50 2/300\n10 9 8.25 9/310\n20 5 10.75 6/305\n' > "$d/a.log"
 out=$(bash $s summary "$d/a.log")
