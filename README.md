@@ -22,32 +22,27 @@ measured from the GDS and added, the GDS's hash written in and checked by every 
 reads it: layout/merge_parallel.py, layout/iso_wells.py, benches/common/netlist_gds.py). The lane's
 configuration simulates that extracted netlist in both lane instances, in every bench; the
 other blocks are schematics (transistors, and estimated wire loads where a block's header
-gives them). The model's front end now holds the CTLE's large-signal delay (fe_delay_s, 3.0 to
-4.4 ps over the corners: docs/notes/model-front-end-delay.md), which brought the model's
-sampling margin within 18 % of the lane's at every corner (17.8 % at slow_cold on e0837a8). Every deck of
-every bench runs once, with its settings fixed before it starts: the lane's clocked runs at a
-4 ps step cap under KLU, its settle runs under the sparse solver (with the kit's mismatch
-KLU's power-down operating point fails); a deck that ngspice stops fails its bench
-(docs/notes/lane-runs-once.md). The fast lane's clocked run, which used to stop in the eo
-word-clock converter, runs to its end at 5 ps since the demultiplexers' latch tails are
-switched in series at reset (docs/notes/cml_demux4-reset-tail-switch.md); in the whole run on
-efa90c4 the mismatch sample 1's clocked run still stopped there at 5 ps, which made that run
-red (docs/runs/signoff-efa90c4.md), hence the 4 ps cap, at which it ran to its end on e0837a8.
-The lane reaches its operating point from its power-down state at every corner and with the
-kit's mismatch (docs/notes/hbt-off-rule.md). The figures of the last whole run, green, are in
-[docs/datasheet.md](docs/datasheet.md) ("Results") and its record, docs/runs/signoff-e0837a8.md
-(`.ci/run` on a clean clone of e0837a8: SIGNOFF OPEN obrix, SIGNOFF PASS phase_interp, 4497 s):
-0 of 272 bits wrong at the four corners and in both mismatch samples (typ sample 1, which
-stopped at a 5 ps step cap on efa90c4, runs to its end at the bench's fixed 4 ps), no device
-over a limit in the power-down state, the start-up or the compared window at any corner or
-sample, energy 15.359 pJ/bit at typ, the flow's setup slack -0.8674 ns.
-What is not met stands in `signoff/pending`: the logic's setup slack in the kit's OpenROAD
-flow (missed by 0.87 ns at the slow corner, in the CDR loop's cycle, after four recorded
-attempts from -5.2 ns), CI's 45 minutes, the stress counts at ff and 100 C (no corner of the
-specification), the word-clock converter's duty cycle at slow, and a few of the model's and
-bench blocks' figures. The release checks: SIGNOFF PASS phase_interp (on 29b17b0)
-and SIGNOFF FAIL obrix (on 6745b2f: the flow's setup slack is open, which a release does not
-allow); docs/datasheet.md, "Release check".
+gives them). Every deck of every bench runs once, with its settings fixed before it starts,
+and every bench runs its decks one at a time (the lane's clocked runs at a 4 ps step cap
+under KLU, its settle runs under the sparse solver; a deck that ngspice stops fails its
+bench: docs/notes/lane-runs-once.md).
+
+The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of 5ccf506
+(2026-12-21 from 23:20 UTC, nothing else simulating, 4595 s): **SIGNOFF PASS obrix** (spec 28
+of 28, faults 3 of 3) and **SIGNOFF PASS phase_interp**; its record docs/runs/signoff-5ccf506.md,
+the figures in [docs/datasheet.md](docs/datasheet.md) ("Results"). 0 of 272 bits wrong at the
+four corners and in both mismatch samples, no device over a limit in the power-down state,
+the start-up or the compared window at any corner or sample, energy 15.366 pJ/bit at typ,
+the model's sampling margin within 17.6 % of the lane's (slow_cold), and the routed logic's
+setup slack +0.0542 ns at the slow corner with the kit's Liberty (+0.1210 ns with the
+platform's), since the CDR loop's cycle was restructured with the same behaviour and latency
+(docs/runs/flow-loop-restructure.md; the model's output equal line for line,
+docs/runs/logic-restructure-model.md). CI runs at most 8 tool processes at once on 8 cores.
+What is not met stands in `signoff/pending`: CI's 30 minutes and its benches' 12000 CPU s
+(76.6 minutes and about 32000 CPU s here), the stress counts at ff and 100 C (no corner of the
+specification), the word-clock converter's duty cycle at slow and a few of the model's
+figures. The release check of signoff/obrix.toml was last run on 6745b2f (SIGNOFF FAIL, the
+flow's setup slack then open); docs/datasheet.md, "Release check".
 
 ## Block diagram
 
@@ -72,9 +67,9 @@ Every figure below names the run that made it and says where it comes from: the 
 layout (the phase interpolator: Magic's netlist of the drawn block, capacitance only), the
 schematic (the other blocks: ngspice on the transistors, estimated wire loads), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of e0837a8
-with an empty HOME (2026-12-21 from 14:58 UTC, SIGNOFF OPEN, 4497 s; its record
-docs/runs/signoff-e0837a8.md). The lane there ran at the
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 5ccf506
+with an empty HOME (2026-12-21 from 23:20 UTC, SIGNOFF PASS, 4595 s; its record
+docs/runs/signoff-5ccf506.md). The lane there ran at the
 codes that its logic trained on the model at each corner and sample, on the committed
 parameter file of the corner, which bench blocks of the same run reproduced line for line
 (row model_params_current). The table is the datasheet's ([docs/datasheet.md](docs/datasheet.md),
@@ -86,26 +81,28 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | prbs_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
 | prbs_bits | at least 254 | bits | 272 | 272 | 272 | 272 |  | 272 at typ | lane | met |
 | prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
-| eye_height | at least 80 | mV |  | 387.4 | 470.6 |  |  | 387.4 at slow | lane | met |
+| device_overstress | at most 0 | devices | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
+| device_overstress_mismatch | at most 0 | devices |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
+| eye_height | at least 80 | mV |  | 387.4 | 470.6 |  |  | 387.42 at slow | lane | met |
 | eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
 | ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
 | offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.75 | 4.75 at typ sample 7 | sampler: schematic, mismatch | met |
-| trim_range_up | at least 40 | mV | 61.5 | 61.75 | 59.5 | 63.25 |  | 59.5 at slow_cold | sampler | met |
-| trim_range_down | at least 40 | mV | 64 | 64.5 | 62 | 64.5 |  | 62 at slow_cold | sampler | met |
+| trim_range_up | at least 40 | mV | 61.5 | 61.5 | 60 | 63.25 |  | 60 at slow_cold | sampler | met |
+| trim_range_down | at least 40 | mV | 63.75 | 64 | 61.5 | 64.25 |  | 61.5 at slow_cold | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
-| pi_inl | at most 16 | deg | 7.262 | 11.28 | 8.733 | 5.164 |  | 11.276 at slow | blocks (extracted interpolator) | met |
+| pi_inl | at most 16 | deg | 7.289 | 10.88 | 8.744 | 2.664 |  | 10.88 at slow | blocks (extracted interpolator) | met |
 | return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
-| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.4062 | 0.8125 |  | 0.40625 at slow_cold | blocks: model | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5625 | 0.4062 | 0.8438 |  | 0.40625 at slow_cold | blocks: model | met |
 | model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
-| energy | at most 24 | pJ/bit | 15.36 |  |  |  |  | 15.359 at typ | lane + deser | met |
+| energy | at most 24 | pJ/bit | 15.37 |  |  |  |  | 15.366 at typ | lane + deser | met |
 | deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
 | deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
-| model_agreement | at most 20 | % | 11.79 | 12.8 | 17.83 | 7.601 |  | 17.827 at slow_cold | lane and model | met |
+| model_agreement | at most 20 | % | 11.79 | 13.35 | 17.6 | 7.601 |  | 17.602 at slow_cold | lane and model | met |
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
-| flow_setup_slack | at least 0 | ns | -0.8674 |  |  |  |  | -0.8674 at typ | flow (routed) | open (pending) |
-| flow_hold_slack | at least 0 | ns | 0.079 |  |  |  |  | 0.079 at typ | flow (routed) | met |
+| flow_setup_slack | at least 0 | ns | 0.0542 |  |  |  |  | 0.0542 at typ | flow (routed) | met |
+| flow_hold_slack | at least 0 | ns | 0.0995 |  |  |  |  | 0.0995 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
 | pi_inl_extracted | at most 16 | deg | 7.392 | 10.54 | 8.112 | 4.401 |  | 10.544 at slow | pi: extracted layout | met |
@@ -115,9 +112,9 @@ The time base (figures of the lane bench in CI, against the model's prediction):
 | figure | typ | slow | slow_cold | fast | typ seed 1 | typ seed 2 |
 |---|---|---|---|---|---|---|
 | trained data code | 10 | 13 | 13 | 7 | 11 | 10 |
-| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.015 | -0.013 | -0.015 | -0.014 | -0.014 | -0.009 |
-| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.083 | +0.010 | +0.044 | +0.137 | +0.106 | +0.066 |
-| margin_error_pct (lane mV, model mV) | 11.8 (235.5, 207.7) | 12.8 (191.0, 166.5) | 17.8 (216.6, 178.0) | 7.6 (273.9, 253.1) | 14.6 (235.5, 201.2) | 7.3 (224.3, 207.9) |
+| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.015 | -0.016 | -0.014 | -0.014 | -0.014 | -0.010 |
+| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.079 | +0.011 | +0.044 | +0.136 | +0.106 | +0.062 |
+| margin_error_pct (lane mV, model mV) | 11.8 (235.5, 207.7) | 13.4 (191.0, 165.5) | 17.6 (216.6, 178.5) | 7.6 (273.9, 253.1) | 14.6 (235.5, 201.2) | 7.3 (224.3, 207.9) |
 
 The model's margin is 7 to 18 % under the lane's at the nominal corners, where the row
 model_agreement is judged (the samples' figures are printed, not judged). Before the model
@@ -134,8 +131,9 @@ Device stress (obrix-meas stress over every device terminal node; limits in docs
 the power-down operating point (`device_overstress_powerdown`: en low, dividers in reset,
 clocks still), the start-up (`device_overstress_startup`: en rising and the 80 ns of settling,
 then the clocks starting and the dividers' reset falling) and the compared window
-(`device_overstress_run`), and lists each device over with its figure. In the whole run on
-e0837a8 (docs/runs/signoff-e0837a8.md): 0, 0 and 0 at every corner and sample (before
+(`device_overstress_run`), and lists each device over with its figure; the rows
+device_overstress and device_overstress_mismatch hold their sum to 0. In the whole run on
+5ccf506 (docs/runs/signoff-5ccf506.md): 0, 0 and 0 at every corner and sample (before
 the demultiplexers' tail cascodes their own decks had 36 limits a corner over in power-down:
 docs/notes/cml_demux4-tail-cascodes.md). At ff and 100 C, no corner of the specification,
 `make stress-hot` on the cells of e0837a8 gives 80, 88 and 16 (the converters' input pairs
@@ -195,15 +193,19 @@ share rose from 0.65 to 0.90 pJ/bit with its reset retimer and input inverters
   fast; the clocked run alone (`cpu_s_per_bit_run`) 3.40, 2.42, 2.99 and 3.25 CPU s a bit
   (on a machine loaded by the whole run; 2.45, 2.32, 2.74 and 2.99 on 81672c6). The aim is 1.0: the clocked run alone does not
   meet it. Before: 4.69 (typ, a 2 ps largest step, every waveform kept), then 0.945 at typ
-  in CI on 41bf9a2 (docs/runs/signoff-41bf9a2.md); the clocked run is now 24.2 ns in place
-  of 30.2 (its bits compared from 4.5 ns after the dividers' release: docs/runs/lane-window.md).
-- The whole `.ci/run`: 3323 s on a clean clone of efa90c4 with an empty HOME, a red run (the
+  in CI on 41bf9a2 (docs/runs/signoff-41bf9a2.md); the clocked run is now 22.7 ns in place
+  of 30.2 (its bits compared from 3.0 ns after the dividers' release: docs/runs/lane-window.md).
+  In CI on 5ccf506, on a machine with every core busy: 0.952, 0.884, 1.115 and 1.180 at typ,
+  slow, slow_cold and fast, the clocked run alone 3.68, 3.23, 4.39 and 4.74.
+- The whole `.ci/run`: 4595 s on a clean clone of 5ccf506 with an empty HOME, green, at most
+  8 tool processes at once (docs/runs/signoff-5ccf506.md, with every bench's CPU seconds and
+  when each run started and ended); 4497 s on e0837a8; 3323 s on a clean clone of efa90c4 with an empty HOME, a red run (the
   tests beside the signoff runs; docs/runs/signoff-efa90c4.md, with every bench's CPU
   seconds), 4195 s on a clean clone of 6745b2f with an empty HOME (the flow's
   rows first, so bench flow starts first; docs/runs/signoff-6745b2f.md), 4656 s on d43ed06
   (with the flow and the extracted interpolator; docs/runs/signoff-d43ed06.md), 3078 s on f27e4e8 before
   them (4615 s on 81672c6, 5509 s on 41bf9a2, 8381 s in a loaded run of 49ea9c7); the aim is
-  45 minutes (2700 s), not met: docs/notes/ci-cost.md gives the attempts and where the time
+  30 minutes (1800 s), not met: docs/notes/ci-cost.md gives the attempts and where the time
   goes. On d43ed06 the lane's `cpu_s_per_bit` was 0.716, 0.557, 0.667 and 0.997 at typ, slow,
   slow_cold and fast, its clocked run alone 2.83, 2.11, 2.59 and 3.07 (fast: the stopped try's
   CPU seconds included in the first, the run again at 4 ps in the second).
@@ -281,11 +283,13 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   sample the samplers' offsets are first measured in the lane's own devices, with the input
   shorted and the trims stepped (run "cal", `benches/lane/calscan.awk`). The lane then
   starts from its power-down operating point (en low, dividers in reset), settles 80 ns with
-  the clocks still, and runs 24.2 ns with the clocks and data (the clocks start 2 ns after
+  the clocks still, and runs 22.7 ns with the clocks and data (the clocks start 2 ns after
   the first bit, on the time base that bench `blocks` shares: `benches/parts/timebase.sh`);
-  the bits of the eight data streams are compared from 4.5 ns after the dividers' reset
-  falls (7.2 ns), the eight edge streams where the edge is determined, and the energy from
-  13.2 ns, when the demultiplexers' currents have settled (docs/runs/lane-window.md). It
+  the bits of the eight data streams are compared from 3.0 ns after the dividers' reset
+  falls (5.7 ns), the eight edge streams where the edge is determined, and the energy over
+  the same compared window (docs/runs/lane-window.md, "After the series tail switch"). At
+  typ its 4-word deserialiser run for the energy comes first and the model's training after
+  it, so the bench runs one process at a time. It
   prints the errors and bits, the eye, the energy (typ), `device_overstress`, the sampling
   margin of the transistor lane against the model's (`margin_error_pct`), the data clock's
   phase against the model's prediction (`clock_phase_error_ui`), the trained sampling
@@ -308,7 +312,8 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   (`docs/model.md`) and the model's figures (jitter tolerance, lock time, margin), and
   `params_changed_lines` against the committed `model/params/CORNER.params`. After a change
   of a block of the front end, the clock path or bench `blocks`, `make model-params` (bench
-  `blocks` through `signoff sim` at the four corners at once, about 25 minutes on 4 cores)
+  `blocks` through `signoff sim` at the four corners, BLOCKS_JOBS of them at once, default 1;
+  about 50 minutes with BLOCKS_JOBS=2 on a machine shared with other runs)
   writes the files anew; they are committed with the change.
 - `sampler` (`benches/sampler/run.sh`): one sampler with the kit's mismatch, the sequencer's
   binary search for its trim and the offset left: one ngspice session for the search, then
@@ -336,12 +341,15 @@ set-up, `make test`, `signoff run` on every configuration in `signoff/`, and
   derate early and late on cells and nets, the clock tree held to the fanout of 8. It prints
   the worst setup and hold slack of the two corners in the final timing after extraction, the
   detailed router's violations and the core's area (`flow/flow_figures.py`, tests in
-  `tests/flow/`). In the whole run on 6745b2f (docs/runs/signoff-6745b2f.md): setup
-  -0.9669 ns at slow (+1.099 at fast), missed, in the CDR loop's cycle (four recorded attempts,
-  docs/notes/flow-setup-prbs-check.md); hold +0.089 ns at fast; 0 route violations; core
-  443236 um2 (15348 cells, 205791 um2); 3204 s of wall time in that run on 3 cores. Before the
-  logic's timing changes, `time bash flow/run.sh` on 4e948e9 (docs/runs/flow.md): setup
-  -5.210 ns in prbs_check's one-cycle error count; 2432 s of wall time and 5458 CPU s, 70 % of
+  `tests/flow/`). It signs off with the kit's own Liberty (libs.ref) at both corners and times
+the routed design again with the platform's copies (flow/kit_lib_slack.tcl; flow/config.mk
+says why). In the whole run on 5ccf506 (docs/runs/signoff-5ccf506.md): setup +0.0542 ns at
+slow (+0.1210 with the platform's Liberty), hold +0.0995 ns, 0 route violations, core 492083
+um2, 4718 CPU s; the loop's cycle restructured with the same behaviour and latency (proven
+equal to the chain: tests/logic/cdr_equiv.sh; docs/notes/flow-setup-prbs-check.md, attempts
+5 to 7). Before: -0.9669 ns on 6745b2f, in the CDR loop's cycle, and, before the logic's
+timing changes, `time bash flow/run.sh` on 4e948e9 (docs/runs/flow.md): setup
+-5.210 ns in prbs_check's one-cycle error count; 2432 s of wall time and 5458 CPU s, 70 % of
   it in detailed routing.
 
 Every bench's script says in its header what it prints and how it drives and loads what it

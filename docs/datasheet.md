@@ -153,9 +153,10 @@ The logic's power was not simulated.
   two (phase_interp.area_um2 of `signoff run signoff/phase_interp.toml --only =lvs,=pex` on
   c16b007's layout, 2026-12-21, the layout of layout/phase_interp.py; 25957 um2 before its
   code logic was drawn by hand: docs/runs/phase_interp-layout.md).
-- The routed logic: a core of 443236 um2 (die 492439 um2; 15348 standard cells of
-  205791 um2, fill excluded), bench `flow` in the whole run on 6745b2f
-  (docs/runs/signoff-6745b2f.md). Its setup slack at the slow corner is missed (below).
+- The routed logic: a core of 492083 um2, bench `flow` in the whole run on 5ccf506
+  (docs/runs/signoff-5ccf506.md; the die and the cell count of that run not read); 443236 um2
+  before the loop's cycle was restructured (6745b2f, docs/runs/signoff-6745b2f.md). Its setup
+  slack at the slow corner is met (+0.0542 ns).
 - No other block is drawn: their areas are not known.
 
 ## The channel the figures assume
@@ -177,12 +178,12 @@ README ("Plots").
 
 ## Results: every row at every corner
 
-The whole `signoff run` of `.ci/run` on a clean clone of e0837a8 (2026-12-21, from 14:58 UTC,
-4497 s; SIGNOFF OPEN for signoff/obrix.toml, SIGNOFF PASS for signoff/phase_interp.toml; its
-record docs/runs/signoff-e0837a8.md, with the lane's figures at every corner and sample and
-the CPU seconds of every bench). Before it, the whole run on efa90c4 was red (typ sample 1's
-clocked run stopped at 10.67 ns at a 5 ps step cap: docs/runs/signoff-efa90c4.md); on e0837a8
-it ran to its end at the bench's fixed 4 ps. The table is copied from that run's report (each row's limit,
+The whole `signoff run` of `.ci/run` on a clean clone of 5ccf506 (2026-12-21, from 23:20 UTC,
+4595 s, nothing else simulating; SIGNOFF PASS for signoff/obrix.toml and for
+signoff/phase_interp.toml; its record docs/runs/signoff-5ccf506.md, with the lane's figures at
+every corner and sample, the CPU seconds of every bench and when each run started and ended).
+Before it, the whole run on e0837a8 was SIGNOFF OPEN with the flow's setup slack pending
+(docs/runs/signoff-e0837a8.md). The table is copied from the report of the run on 5ccf506 (each row's limit,
 its figures at each corner and sample, and signoff's worst figure and where; the margin of a
 row is the distance of that worst figure from its limit). Sources: "lane", "blocks", "deser"
 and "sampler" are ngspice on the transistors, with the phase interpolator's extracted netlist
@@ -202,52 +203,53 @@ corner.
 | prbs_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
 | prbs_bits | at least 254 | bits | 272 | 272 | 272 | 272 |  | 272 at typ | lane | met |
 | prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
-| eye_height | at least 80 | mV |  | 387.4 | 470.6 |  |  | 387.4 at slow | lane | met |
+| device_overstress | at most 0 | devices | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
+| device_overstress_mismatch | at most 0 | devices |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
+| eye_height | at least 80 | mV |  | 387.4 | 470.6 |  |  | 387.42 at slow | lane | met |
 | eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
 | ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
 | offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.75 | 4.75 at typ sample 7 | sampler: schematic, mismatch | met |
-| trim_range_up | at least 40 | mV | 61.5 | 61.75 | 59.5 | 63.25 |  | 59.5 at slow_cold | sampler | met |
-| trim_range_down | at least 40 | mV | 64 | 64.5 | 62 | 64.5 |  | 62 at slow_cold | sampler | met |
+| trim_range_up | at least 40 | mV | 61.5 | 61.5 | 60 | 63.25 |  | 60 at slow_cold | sampler | met |
+| trim_range_down | at least 40 | mV | 63.75 | 64 | 61.5 | 64.25 |  | 61.5 at slow_cold | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
-| pi_inl | at most 16 | deg | 7.262 | 11.28 | 8.733 | 5.164 |  | 11.276 at slow | blocks (extracted interpolator) | met |
+| pi_inl | at most 16 | deg | 7.289 | 10.88 | 8.744 | 2.664 |  | 10.88 at slow | blocks (extracted interpolator) | met |
 | return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
-| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5312 | 0.4062 | 0.8125 |  | 0.40625 at slow_cold | blocks: model | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5625 | 0.4062 | 0.8438 |  | 0.40625 at slow_cold | blocks: model | met |
 | model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
-| energy | at most 24 | pJ/bit | 15.36 |  |  |  |  | 15.359 at typ | lane + deser | met |
+| energy | at most 24 | pJ/bit | 15.37 |  |  |  |  | 15.366 at typ | lane + deser | met |
 | deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
 | deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
-| model_agreement | at most 20 | % | 11.79 | 12.8 | 17.83 | 7.601 |  | 17.827 at slow_cold | lane and model | met |
+| model_agreement | at most 20 | % | 11.79 | 13.35 | 17.6 | 7.601 |  | 17.602 at slow_cold | lane and model | met |
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
-| flow_setup_slack | at least 0 | ns | -0.8674 |  |  |  |  | -0.8674 at typ | flow (routed) | open (pending) |
-| flow_hold_slack | at least 0 | ns | 0.079 |  |  |  |  | 0.079 at typ | flow (routed) | met |
+| flow_setup_slack | at least 0 | ns | 0.0542 |  |  |  |  | 0.0542 at typ | flow (routed) | met |
+| flow_hold_slack | at least 0 | ns | 0.0995 |  |  |  |  | 0.0995 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
 | pi_inl_extracted | at most 16 | deg | 7.392 | 10.54 | 8.112 | 4.401 |  | 10.544 at slow | pi: extracted layout | met |
 
 Stretch rows (no limit; same run): lock time 46.9 us at every corner (model); horizontal
-margin (model) from 0.40625 to 0.5625 UI over the four corners; noise at the
-samplers 1.99, 1.59, 1.79 and 2.40 mV rms (model_noise); the routed logic's core 443236
-um2; the drawn interpolator 21103 um2. The lane's power at typ 231.29 mW (lane_power_mw);
-devices over a limit (no row judges them) in the power-down state, the start-up and the
-compared window (device_overstress_powerdown, _startup, _run): 0, 0 and 0 at every corner and
-in both mismatch samples.
+margin (model) 0.5, 0.4375, 0.40625 and 0.5625 UI at typ, slow, slow_cold and fast; noise at
+the samplers 1.99, 1.59, 1.79 and 2.40 mV rms (model_noise); the routed logic's core 492083
+um2; the drawn interpolator 21103 um2. The lane's power at typ 231.33 mW (lane_power_mw);
+devices over a limit in the power-down state, the start-up and the compared window
+(device_overstress_powerdown, _startup, _run, whose sum the rows device_overstress and
+device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismatch samples.
 
 ## What was not run, and what is not met
 
-- **Not met** (signoff/pending holds each with its figure): the logic's setup slack in the
-  kit's OpenROAD flow, -0.97 ns at the slow corner (the worst path the CDR loop's cycle, then
-  the phase detector's at -0.59 ns; four recorded attempts from -5.21 ns,
-  docs/notes/flow-setup-prbs-check.md); devices over a kit limit in the demultiplexers'
-  power-down and start-up (36 limits a corner in their buffer and follower tails; in the lane's
-  clocked run none at any corner on efa90c4, against 32 to 76 in the table's run,
-  docs/notes/cml_demux4-reset-tail-switch.md); the lane's mismatch sample 1, whose clocked run
-  stopped on efa90c4 (docs/notes/lane-runs-once.md);
-  CI's 45 minutes (docs/notes/ci-cost.md); the demultiplexers' dividers are not shared.
+- **Not met** (signoff/pending holds each with its figure): CI's 30 minutes on 8 cores and its
+  benches' 12000 CPU s (4595 s and 32090 CPU s on 5ccf506, docs/notes/ci-cost.md); the
+  lane's stress counts at ff and 100 C, no corner of the specification (make stress-hot,
+  docs/runs/stress-hot.md); the word-clock converter's duty cycle at slow
+  (docs/notes/cml2cmos-wordclk-duty-slow.md); bench blocks' latency figure against the deser8
+  with its retimer. The logic's setup slack, open from -5.21 ns, is met since the loop's
+  cycle was restructured with the same behaviour and latency (+0.0542 ns at slow with the
+  kit's Liberty, docs/notes/flow-setup-prbs-check.md, attempts 5 to 7).
 - **Not run**: no layout of any block but the interpolator (no extracted netlist of the rest,
-  no area); no corner beyond the specification's four (ff at 100 C, where leakage and stress
-  are worst, was not run); mismatch of the lane only in two samples at typ, of the sampler in
+  no area); no corner beyond the specification's four in the whole run (ff at 100 C, where leakage and
+  stress are worst, only in make stress-hot's lane runs); mismatch of the lane only in two samples at typ, of the sampler in
   eight a corner, none in bench blocks (so none in the model's parameter files); no
   transistor run of the lane at a boost code other than 7, at another channel, or with supply
   noise; the logic's power; the power-down state and the start-up in the lane's stress count
@@ -257,9 +259,15 @@ in both mismatch samples.
   corner.
 - **Numerical notes**: every deck of the lane bench runs once, with fixed settings (clocked runs
   at a 4 ps step cap under KLU, settle runs under the sparse solver at every corner and
-  sample); a deck that ngspice stops fails the bench (docs/notes/lane-runs-once.md).
+  sample); a deck that ngspice stops fails the bench (docs/notes/lane-runs-once.md). Every
+  bench runs its decks one at a time. The deserialiser bench runs at reltol 3e-3
+  (docs/runs/deser.md).
 
 ## Release check
+
+`signoff run signoff/obrix.toml --release` has not been run on 5ccf506 or later: the whole run
+on 5ccf506 (SIGNOFF PASS, nothing open in the configuration) is not a release check. The
+last release checks:
 
 - `signoff run signoff/phase_interp.toml --release` on a clean clone of 29b17b0 (2026-12-20,
   19:06 to 19:29 UTC, nothing else running): **SIGNOFF PASS phase_interp** (lock, DRC, LVS,

@@ -399,7 +399,7 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
 33. A larger step cap for the clocked run, after what sets the converter xlane.xcweo apart
    (measured; not made; note "lane: the clocked run's stop above 4 ps names the last
    self-heating HBT, not a converter at fault"). On copies of the typ clocked deck of attempt
-   28 cut to 4 ns at 10 ps (157 to 215 CPU s each, against 171 for 3.4 ns at 4 ps): every
+   31 cut to 4 ns at 10 ps (157 to 215 CPU s each, against 171 for 3.4 ns at 4 ps): every
    circuit change tried in the converters (fp/fn 8 fF, c3/c4 15 fF, the second followers'
    sinks 112 uA), self-heating off in xcweo's Q5/Q6, a reordered netlist and the channel's
    T lines without break points left the stop at 3.22711 ns; the name followed the last
@@ -410,6 +410,20 @@ whole run than 8 cores give in an hour, and the slow corner costs most:
    converters have the same drive, swing and edges, one quarter of the 8 GHz period apart.
    So no circuit change of the converter, and 4 ps stays; the step was therefore not chosen
    by accuracy at a second value.
+
+34. Never more tool processes than cores (made; .ci/run, tools/ci/proc_count.sh). The whole run
+   on 0c62f9b failed by time-out at 7307 s: both configurations started at once, each on all
+   8 cores, `make test` beside them, bench blocks with four decks at once inside one job, the
+   lane's 4-word deserialiser run beside its own decks; the load stood at 11 to 17. Now the
+   lane's configuration runs on 7 cores from the start, `make test` and then the
+   interpolator's configuration on the eighth (`signoff run -j`), every bench runs its decks
+   one at a time, and `make test` names the built interpolator files as prerequisites, so
+   nothing a running signoff run reads is rebuilt under it. The whole run on 5ccf506
+   (docs/runs/signoff-5ccf506.md): green in 4595 s, at most 8 tool processes at once (a sample
+   every 10 s), the load at most 10.2 (bench flow's three OpenROAD threads); the seven slots
+   full to 3480 s, then the deserialiser's four corners to the end. With the cores all busy
+   the benches took more CPU seconds than on e0837a8 (bench pi, unchanged, 1.31 times), so
+   the sum, 32090 CPU s, does not show the cuts of attempts 28 to 32 against that run.
 
 **State.** Not met. With attempts 1 to 9 the whole `.ci/run` on a clean clone of 81672c6
 took 4615 s (docs/runs/signoff-81672c6.md). With attempts 12, 13, 14, 16 and 17 made (10,
