@@ -1173,6 +1173,5 @@ blocks_main() {
 if [[ "${BASH_SOURCE[0]}" == "$0" ]]; then
   set -euo pipefail
   source "$blocks_root/benches/common/no_env.sh"; no_obrix_env blocks   # (benches/common/no_env.sh)
-  blocks_main "$@"
-  exit
+  blocks_main "$@"; exit
 fi

@@ -59,5 +59,4 @@ done
 column -s, -t "$out/scan.csv"
 }
 
-main "$@"
-exit
+main "$@"; exit

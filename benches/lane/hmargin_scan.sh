@@ -49,5 +49,4 @@ bash "$root/benches/lane/code_scan.sh" "$out/lane" --jobs "$jobs" --no-deser $co
   --model-scan "$out/model_scan.csv" --lane-scan "$out/lane/scan.csv" --csv "$out/hmargin.csv" $offsets
 }
 
-main "$@"
-exit
+main "$@"; exit

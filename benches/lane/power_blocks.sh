@@ -92,5 +92,4 @@ awk -v a="$p_sup" -v b="$p_lane" 'BEGIN { d = (a - b) / b; if (d < 0) d = -d; ex
 cat "$out/power_blocks.txt"
 }
 
-main "$@"
-exit
+main "$@"; exit

@@ -212,5 +212,5 @@ pi_main() {
 }
 
 if [ "${BASH_SOURCE[0]}" = "$0" ]; then
-  pi_main "$@"
+  pi_main "$@"; exit
 fi
