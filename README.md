@@ -41,9 +41,8 @@ docs/runs/logic-restructure-model.md). CI runs at most 8 tool processes at once 
 What is not met stands in `signoff/pending`: CI's 30 minutes and its benches' 12000 CPU s
 (76.6 minutes and about 32000 CPU s here), the stress counts at ff and 100 C (no corner of the
 specification), the word-clock converter's duty cycle at slow and a few of the model's
-figures. The last release check of signoff/obrix.toml that ended ran on 6745b2f (SIGNOFF FAIL, the
-flow's setup slack then open); one on 5ccf506 had not ended when this was written;
-docs/datasheet.md, "Release check".
+figures. The release check `signoff run signoff/obrix.toml --release` on 5ccf506: **SIGNOFF PASS
+obrix** (docs/datasheet.md, "Release check").
 
 ## Block diagram
 

@@ -265,10 +265,13 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
 
 ## Release check
 
-`signoff run signoff/obrix.toml --release` on 5ccf506 (the clone of its whole run, after that
-run, from 00:37 UTC on 2026-12-22, nothing else simulating) had not ended when these lines were
-written: no verdict of it is recorded. The whole run on 5ccf506 (SIGNOFF PASS, nothing open in
-the configuration) is not a release check. The last release checks that ended:
+- `signoff run signoff/obrix.toml --release` on 5ccf506 (the clone of its whole run, after that
+  run, 2026-12-22 from 00:37 to 01:49 UTC, nothing else simulating): **SIGNOFF PASS obrix**
+  (lock; spec 28 of 28, flow_setup_slack among them; faults 3 of 3 in 109 s). The release check
+  of signoff/phase_interp.toml was not run again on 5ccf506 (its files have changed since
+  29b17b0 only in the bench pi script's last line; its whole run on 5ccf506 passed).
+
+Earlier release checks:
 
 - `signoff run signoff/phase_interp.toml --release` on a clean clone of 29b17b0 (2026-12-20,
   19:06 to 19:29 UTC, nothing else running): **SIGNOFF PASS phase_interp** (lock, DRC, LVS,
