@@ -268,8 +268,8 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
 - `signoff run signoff/obrix.toml --release` on 5ccf506 (the clone of its whole run, after that
   run, 2026-12-22 from 00:37 to 01:49 UTC, nothing else simulating): **SIGNOFF PASS obrix**
   (lock; spec 28 of 28, flow_setup_slack among them; faults 3 of 3 in 109 s). The release check
-  of signoff/phase_interp.toml was not run again on 5ccf506 (its files have changed since
-  29b17b0 only in the bench pi script's last line; its whole run on 5ccf506 passed).
+  of signoff/phase_interp.toml was not run on 5ccf506 (its last, below, was on 29b17b0, and
+  its layout has changed since; its whole run on 5ccf506 passed, not a release check).
 
 Earlier release checks:
 
