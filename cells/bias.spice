@@ -4,6 +4,12 @@
 *          thirty-five outputs, each sourcing 100 uA from vdd into one block's ibias pin
 *          (a diode-connected sg13_lv_nmos to vss, 0.45 to 0.85 V by the contract)
 *        en   vdd-level CMOS; high turns the outputs on, low turns every output off
+*        rst  vdd-level CMOS, high in reset: the logic's reset of the demultiplexers'
+*             dividers (div_rst_o), which it releases at the instant it raises en
+*        rst_div  vdd-level CMOS out, high in reset: the dividers' reset of the four
+*             demultiplexers, rst held high from en's rise until the outputs and the
+*             blocks' mirror lines have come up ("Divider reset hold", below); it drives
+*             the four cml_demux4 rst inputs (about 0.1 pF each) and their line
 *        vcc  not used inside (kept for the contract); vdd 1.2 V; vss 0 V
 *
 * Principle: I = va/R2, with va a fixed fraction of vdd (an rppd divider) and R2 an rppd.
@@ -48,6 +54,20 @@
 *             and MPD sit at Vgs 0 and each ibias pin carries no current (0.23 nA typ,
 *             3.2 nA slow, bias_dc.spice).  The core keeps running: 0.21 to 0.30 mA from
 *             vdd with en low.  Every gate is driven in both states: no node floats.
+*   reset hold rst_div = rst or not rdy.  A demultiplexer's dividers take their order from
+*             the first edges of the pair's shared first divider, so their reset must stay
+*             high until their tails, their reset sinks and their clock carry current
+*             (cells/cml_demux4.spice, rst); the logic releases rst at the instant it
+*             raises en (rtl/obrix_ctrl.sv), when none of them does.  The timer: MTI, one
+*             5 um finger of an output unit on pb, charges CT from vss; it carries current
+*             only as pb comes down, so the time counts from the outputs' own rise, and it
+*             scales with the output current as the blocks' lines do.  MTR (gate en_b =
+*             not en) holds CT at vss while en is low.  A Schmitt trigger (XSP1..3,
+*             XSN1..3) turns tc's slow ramp into one edge, rdy_b falling; the NOR XRP/XRN
+*             gives rel = not (rst or rdy_b), and three inverters (r1, r2, XOP/XON) drive
+*             rst_div = not rel with a fast edge (the demultiplexers' reset wants one).  en
+*             falling resets the timer and raises rst_div again within half a
+*             nanosecond; rst rising raises it at once.
 *
 * Operating point (schematic; benches/bias/bias_dc.spice, all 35 outputs into w=2u l=1u
 *   diode NMOS at 0.80 V): va = ym = 0.600 V, y = 0.800 V, pc = 0.683 V, pb = 0.683 V,
@@ -71,10 +91,27 @@
 *   zero-current state at any corner.  The enable time is MNS's 1 mA slewing pb's
 *   capacitance (36 output units and MPD, about 50 pF) by 0.5 V, then MPD's 1/gm settling.
 *
+* Divider reset hold (benches/bias/bias_startup.spice, the same run: rst the complement of
+*   en through 100 ohm, 0.44 pF on rst_div for the four demultiplexers' rst and the line;
+*   rst_div's fall through 0.55 V):
+*     after en rises: 42.5 ns typ, 53.3 ns slow, 52.8 ns slow_cold, 33.5 ns fast (the deck's
+*     0.5 ns step; in the lane's clocked runs 42.8, 53.6, 53.2 and 34.0 ns)
+*     rst_div back up after en falls: 0.29, 0.40, 0.38, 0.22 ns
+*   In the lane the blocks' mirror lines (the demultiplexers' ibias and nb1, the clock
+*   buffers', the interpolators') came within 2 mV of their level 32.7 to 34.0 ns (typ),
+*   36.1 to 44.3 ns (slow), 29.3 to 36.2 ns (slow_cold) and 23.4 to 27.4 ns (fast) after en
+*   rose (the lane's deck with en rising and the clocks still, 80 ns, schematic,
+*   2026-12-22; the samplers' line, which the order does not need, 48.6 to 72.3 ns).  CT
+*   (12 um square, about 216 fF) sets the release 6 to 9 ns after the last of those lines
+*   at typ, slow and fast and 17 ns at slow_cold.  With the supplies ramping and en and rst
+*   already at their running levels (as this bench starts; the logic holds rst high until
+*   the supplies are up) rst_div fell during the ramp.
+*
 * Device limits: every node lies between vss and vdd (at most 1.26 V at fast), so no
 *   terminal pair passes 1.5 V; worst margins in the start-up deck (obrix-meas stress over
-*   the whole run): 154 mV at fast (MDUM, Vgd 1.35 V while en rises), 204 mV typ, 248 mV
-*   slow, 277 mV slow_cold.
+*   the whole run, with the reset hold, 2026-12-22): 70 mV at fast (XSN3, Vgs -1.43 V as en
+*   falls and MTR empties CT), 158 mV typ, 225 mV slow, 228 mV slow_cold (XB2P and XB2N, Vgd
+*   at rst_div's release, the output's edge coupled back into r2).
 *
 * Sizes and their reasons
 *   Outputs, MREF, MCP, MCC units: w=80u l=1u as 16 fingers of 5 um (the kit's valid
@@ -87,6 +124,18 @@
 *   MND: w=8u l=2u: Vgs 0.59 to 0.67 V at 100 uA over the corners, so MCP's drain (nbn plus
 *     RCP's 0.15 V) sits near MREF's.  MNE 40u/0.13u and MDUM 4u/0.13u: 11 mV at their
 *     currents, the same in both.  MPU w=4u l=0.13u.
+*   Reset hold: MTI w=5u l=1u (1/16 of an output, 6.3 uA at typ once pb is down); CT cap_cmim
+*     12u x 12u, the release time above; MTR 1u/0.13u; en_b inverter 1u/0.5u; Schmitt
+*     PMOS 2u, NMOS 1u, feedback 1u (l=0.13u); NOR PMOS 4u in series, NMOS 1u; then the
+*     inverters r1 (2u/1u), r2 (8u/4u) and the output XOP 4 x 10u, XON 2 x 10u (l=0.13u,
+*     twice the demultiplexers' own first reset inverter) for 0.44 pF: in the lane at fast
+*     rst_div falls from 1.0 to 0.15 V in 77 ps.  The demultiplexers' steering switches
+*     (gate rst) let go of their mirrors' drains before their tails' series switches (gate
+*     rst_b, one inverter later) conduct, so a slow fall leaves a gap: with the NOR straight
+*     into a 2 x 10u / 10u output rst_div fell in about 200 ps and at the release an even
+*     second divider's slave latch swung to VBC 0.309 V, over its 0.3 V; with r1 and a
+*     6u/3u r2 before that output, 171 ps and 0.280 V; with this chain 0.274 V (the lane at
+*     fast to 35.2 ns, docs/notes/lane-start-divider-order.md).
 *   MTP: w=8u l=1u (ng=2), the output's density at 10 uA.  MTD, MT: w=8u l=2u (ng=2).
 *   M1, M2: w=10u l=1u (ng=2), weak inversion at 5 uA.  M3, M4: w=4u l=1u.
 *   R1, R2, RCP: w=4u (precision; heads 8.75 ohm an end).  RD1, RD2: w=2u.
@@ -101,8 +150,8 @@
 .subckt bias ib_ctle ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pi0 ib_pi1 ib_clk0 ib_clk1
 + ib_clk2 ib_clk3 ib_demux0 ib_demux1 ib_demux2 ib_demux3 ib_conv0 ib_conv1 ib_conv2
 + ib_conv3 ib_conv4 ib_conv5 ib_conv6 ib_conv7 ib_conv8 ib_conv9 ib_conv10 ib_conv11
-+ ib_conv12 ib_conv13 ib_conv14 ib_conv15 ib_conv16 ib_conv17 ib_conv18 ib_conv19 en vcc
-+ vdd vss
++ ib_conv12 ib_conv13 ib_conv14 ib_conv15 ib_conv16 ib_conv17 ib_conv18 ib_conv19 en rst
++ rst_div vcc vdd vss
 
 * ---- core (on whenever vdd is up)
 * divider: va = 0.5*vdd (MDEN, gate at vdd, is the 60 ohm counted in RD2)
@@ -184,6 +233,41 @@ XO_CONV16 ib_conv16 pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p p
 XO_CONV17 ib_conv17 pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 XO_CONV18 ib_conv18 pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 XO_CONV19 ib_conv19 pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+
+* ---- divider reset hold: rst_div = rst or not rdy
+* en_b = not en
+XENP en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XENN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* timer: MTI (one 5 um finger of an output unit, gate pb: 1/16 of an output's current once pb
+* has come down) charges CT from vss; MTR holds CT at vss while en is low
+XMTI tc pb vdd vdd sg13_lv_pmos w=5u l=1u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XCT tc vss cap_cmim w=12u l=12u
+XMTR tc en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Schmitt trigger on tc: rdy_b falls when tc rises through its upper threshold
+XSP1 sp tc vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSP2 rdy_b tc sp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSP3 sp rdy_b vss vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSN2 rdy_b tc sn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSN1 sn tc vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSN3 sn rdy_b vdd vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* rel = not (rst or rdy_b): high once the logic has released rst and the timer has run
+XRP1 rp rst vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRP2 rel rdy_b rp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRN1 rel rst vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRN2 rel rdy_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the output: rst_div = not rel through three inverters tapered by about four (r1, r2, then
+* the output stage, twice the demultiplexers' own first reset inverter for the four of
+* them), so that rst_div falls about as fast as the logic's driver made it
+XB1P r1 rel vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XB1N r1 rel vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XB2P r2 r1 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XB2N r2 r1 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XOP rst_div r2 vdd vdd sg13_lv_pmos w=10u l=0.13u m=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XON rst_div r2 vss vss sg13_lv_nmos w=10u l=0.13u m=2 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+CW_TC tc vss 2f
+CW_REL rel vss 2f
+CW_R1 r1 vss 2f
+CW_R2 r2 vss 5f
 
 * estimated wire capacitance
 CW_PB pb vss 100f

@@ -19,8 +19,12 @@
 *          divider (xm1 xs1), its clock buffers and followers (xcb1 xcb2 xe8 xe4 xe4s) carry
 *          no current, and the block takes c4 from another's c4s (the odd one of the pair,
 *          on the inverted clock); its c4m and c4s then drive nothing
-*   rst    reset, CMOS at vdd, high in reset (the logic's div_rst_o); it must stay high until
-*          ibias has settled and the clock runs. Its load: 77 um of tail steering switches,
+*   rst    reset, CMOS at vdd, high in reset: in the lane the bias block's rst_div, the
+*          logic's div_rst_o held high until the bias has come up (cells/bias.spice,
+*          "Divider reset hold"). It must stay high until ibias has settled and the clock
+*          runs: released earlier, each second divider starts in whatever state it holds
+*          when its current comes, and the two words of a pair are left in either of two
+*          orders, 4 UI apart (docs/notes/lane-start-divider-order.md). Its load: 77 um of tail steering switches,
 *          the first reset inverter's 30 um and the NOR's 11 um, about 0.1 pF (an estimate
 *          from the gate widths)
 *   ibias  100 uA sourced into the port; ends in the diode xmref (the port sits at one NMOS
@@ -78,10 +82,10 @@
 * at every corner (tran_pair.spice, below). The odd one's stage 1 captures 2.6 to 3.6 ps later
 * than its own divider made it capture (c4's crossings after the ck edge, tran_pair.spice
 * against tran_startup.spice on the cell before the cascodes, clock_delay.py; the even one 2.4
-* to 3.8 ps later, of which the cascodes' 1.5 to 2.2 ps), and the order of
-* the two blocks' words is fixed: the odd word's q(j) is the bit received right after the even
-* word's q(j) (check_pair.py: offset +1 at every corner; with two dividers it followed from
-* which half of the clock period the release fell in). xe4s has m=8 (0.4 mA a side) against
+* to 3.8 ps later, of which the cascodes' 1.5 to 2.2 ps), and, released with their currents
+* up, the two blocks' words come in order: the odd word's q(j) is the bit received right after
+* the even word's q(j) (check_pair.py: offset +1 at every corner, one release instant; with
+* two dividers it followed from which half of the clock period the release fell in). xe4s has m=8 (0.4 mA a side) against
 * xe4's 0.3 mA for the wire: with m=6 the odd c4 crossed 2.9 ps after the even one's (typ).
 *
 * Reset (docs/notes/cml_demux4-reset-tail-switch.md; the history in
@@ -91,14 +95,16 @@
 * rst is high: in reset no latch carries current and none can regenerate, also while the bias
 * comes up with the clocks still (as in the lane's settle run), while every mirror keeps its
 * current on the unmoved gate line. A reset sink on each of the four divider latches
-* (cml_demux4_rlatch) pulls its q_n down by one unit of 50 uA through its load (26 mV at xm1
-* xs1, 42 mV at xm2 xs2): m1 = s1 = m2 = s2 = high, one state (in the odd block c4 = the even
+* (cml_demux4_rlatch) pulls its q_n down through its load, by one unit of 50 uA at xm1 xs1
+* (26 mV) and by half a unit at xm2 xs2 (w=0.5u, about 21 mV: below, "Sizes and why"): m1 =
+* s1 = m2 = s2 = high, one state (in the odd block c4 = the even
 * one's s1, high as well); the other latches' outputs sit at vcc. The buffers and followers
 * stay biased. On release rst falls (the steering switches open), rst_b and rst1_b rise one
 * gate later (the tails conduct) and rst_d falls after that (the sinks let go while the tails
 * already hold the state). With shr high rst1_b stays low: xm1 xs1 stay as in reset (on
 * rst_b, rst_b's edge lifted their tail nodes to 1.91 V with no current to take the charge,
-* tran_pair.spice, typ). tran_startup.spice (schematic, 2026-12-21), the dividers' latch
+* tran_pair.spice, typ). tran_startup.spice (schematic, 2026-12-21, whole-unit sinks at xm2
+* xs2: the figures of this sentence were not derived again for the half units), the dividers' latch
 * currents (clock pair collectors) against the start of rst's 50 ps fall, in % of the running
 * value, xm1 / xm2, typ slow slow_cold fast: 0 to 0.10 ns 2/1, 1/1, 2/2, 2/2 %; 0.10 to 0.15 ns
 * 0/0, 0/0, 0/0, 11/27 %; 0.15 to 0.20 ns 56/76, 1/10, 0/6, 104/111 %; 0.20 to 0.25 ns 101/103,
@@ -108,7 +114,8 @@
 * creep back: the gate lines are only just within 1 % at the deck's release, below).
 * The words are right from the first word clock edge whose word holds only bits sent after
 * the release: 1.33 / 1.36 / 1.34 / 1.30 ns after the start of rst's fall (tran_startup.spice),
-* one alignment at every corner (123 from 17 ns in tran_startup.spice, 3 in tran_prbs.spice).
+* one alignment at every corner (123 from 17 ns in tran_startup.spice, 3 in tran_prbs.spice;
+* the same with the half-unit sinks at xm2 xs2, 2026-12-22).
 * The phase to the 8 GHz clock follows from the instant of the release; the deserialiser finds
 * the word alignment as before.
 * Power-down (ibias at zero, rst high, inputs at vcc; pd_op.spice, schematic, 2026-12-21, every
@@ -124,10 +131,13 @@
 * figure inside. Every device of the cell is inside every limit of
 * check_limits.py (docs/blocks.md and the kit's cards) in pd_op.spice, tran_startup.spice,
 * tran_settle.spice and tran_prbs.spice at all four corners and in both roles of
-* tran_pair.spice; least margins over all of them: npn13G2 VBC 0.279 V of
-* 0.3 (the odd block's xs2 in tran_pair.spice at slow_cold), VCE 1.12 V of 1.5, |VBE| 0.92 V
-* of 1.6; sg13_lv Vds and Vdb 1.38 V of 1.5 and 1.6 (a keep-down at fast), Vgs and Vgd 1.35 V
-* of 1.5 (xidp at fast, the edges of rst_d); sg13_hv Vdb 1.46 V of 1.6 (xhc at slow_cold).
+* tran_pair.spice (pd_op.spice and tran_settle.spice on 2026-12-21, the others again on
+* 2026-12-22 with the half-unit sinks at xm2 xs2); least margins over those of 2026-12-22:
+* npn13G2 VBC 0.265 V of 0.3 (the odd block's xa1 in tran_pair.spice at slow_cold), VCE
+* 1.12 V of 1.5, |VBE| 0.92 V of 1.6; sg13_lv Vds and Vdb 1.38 V of 1.5 and 1.6 (a keep-down
+* at fast), Vgs and Vgd 1.35 V of 1.5 (xidp at fast, the edges of rst_d); sg13_hv Vdb 1.46 V
+* of 1.6 (xhc at slow_cold). With the bias block's 122 uA at fast in place of the decks'
+* 100 uA, the release's worst VBC is in "Sizes and why", reset sinks.
 * Before the cascodes (docs/notes/cml_demux4-tail-cascodes.md) the buffers' and followers'
 * tail NMOS saw up to 2.02 V there: 36 limits over at every corner. An npn13G2 cascode with
 * keep-alives had made the lane's power-down operating point fail at typ and fast
@@ -201,7 +211,7 @@
 *          the shared divider: 6.94, 6.67, 6.66, 7.21; with the cascodes alone: 6.66, 6.40,
 *          6.37, 6.92); the pair over 18 to 30 ns (tran_pair.spice): even 7.47 / 7.13 / 7.14 /
 *          7.78 mA, odd 4.24 / 4.06 / 4.05 / 4.43 mA. In reset with the clock running
-*          (tran_startup.spice, 10 to 14.9 ns): 3.57 / 3.06 / 3.27 / 3.95 mA from vcc, the
+*          (tran_startup.spice, 10 to 14.9 ns, 2026-12-22): 3.53 / 3.04 / 3.24 / 3.91 mA from vcc, the
 *          latches' current then flowing from vdd through the steering switches.
 *          The dividers' latch currents running (tran_startup.spice): xm1 xs1 382 / 366 / 364 /
 *          401 uA, xm2 xs2 244 / 231 / 233 / 256 uA (typ / slow / slow_cold / fast)
@@ -237,7 +247,8 @@
 *          (tran_startup.spice, typ / slow / slow_cold / fast, 2026-12-21; the committed cell,
 *          all on ibias, 11.8 ns at typ and 11.4 at slow_cold by the same measure: the gate and
 *          nb1's capacitor add about 0.2 pF) instead of 30 ns or more. The block decks release
-*          rst at 15 ns, just after; the lane releases it after its 80 ns settle run. Its
+*          rst at 15 ns, just after; in the lane the bias block's hold releases it 34.0 to
+*          53.6 ns after en rises (cells/bias.spice). Its
 *          current against Vds is within 2 % of the 2u/1u unit's from 0.3 to 1.3 V (slow_cold,
 *          fast; a scratch deck) and changes about 8 % between 0.3 and 1.0 V. xcib, 294 fF
 *          cap_cmim on ibias, keeps the clock kick-back off the shared gate line
@@ -249,7 +260,14 @@
 *   latch tail switches (cml_demux4_latch): xsw 2.5 um a unit at l=0.13u (xm1 xs1 2 x 10u,
 *          m=6: 2 x 7.5u, m=5: 2 x 6.25u, m=3: 7.5u, m=2: 5u), xsd about 1 um a unit (8u, 6u, 5u,
 *          3u, 2u), keep-alive xka w=0.15u l=10u; the reasons at the subcircuit
-*   reset sinks (cml_demux4_rlatch): one unit each (ms=1); cascode xhc and dummy xhcd
+*   reset sinks (cml_demux4_rlatch): one unit (ms=1, w=1u l=0.5u) at xm1 xs1, half a unit
+*          (w=0.5u l=0.5u) at xm2 xs2. At the release the tail comes on while the sink still
+*          holds, both into q_n's load: with a whole unit at xm2 xs2 and the bias block's
+*          122 uA at fast, the slave xs2's hold pair reached VBC 0.304 V at one of eight release
+*          instants an eighth of the clock period apart (tran_pair.spice at fast with 122 uA
+*          into each ibias, 2026-12-22), and 0.305 V in the lane at fast; with half a unit
+*          0.287 V at worst over the same eight, the order +1 and every word right at four of
+*          them at fast and at slow_cold (85 uA); cascode xhc and dummy xhcd
 *          sg13_hv_nmos w=10u l=0.45u (the kit's least hv length) in isolation boxes (45 fF
 *          each, an estimate), switch xhs and dummy xhsd w=6u l=0.45u, keep-downs w=0.15u
 *          l=10u; the reasons at the subcircuit
@@ -333,8 +351,9 @@ xka et vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98
 *   being its source) is q_n - mid, 1.2 to 1.4 V, and xhs's drain-to-bulk is mid, at most
 *   1.37 V (fast). In reset xhc carries the sink current and mid falls by the difference of
 *   the two Vgs: 0.15 to 0.27 V for 50 uA in w=10u (a scratch deck of 2026-12-21), so xhc's
-*   Vds rises by that much; hence ms=1 (26 mV on 524 ohm, 42 mV on 839 ohm, enough, since
-*   the tails come on while the sink still holds) and the wide cascode, and vb = 0.74 vcc
+*   Vds rises by that much; hence one unit at most (26 mV on 524 ohm at xm1 xs1; half a unit,
+*   wmr=0.5u, about 21 mV on 839 ohm at xm2 xs2: enough, since the tails come on while the
+*   sink still holds) and the wide cascode, and vb = 0.74 vcc
 *   puts mid between the two limits at every corner. xhs is an hv device for its drain at
 *   mid (lv: 1.5 V). xlr: a DC path for sr (1 to 3 uA) when xhs and xmr are both off.
 *   cwell: the isolation well's junction to vcc, an estimate (a box of about 13.6 x 5.1 um
@@ -345,7 +364,7 @@ xka et vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98
 *   the two outputs carry the same junction and overlap capacitance and the same keep-down
 *   current, for the divider's duty cycle.
 .subckt cml_demux4_rlatch d_p d_n c_p c_n q_p q_n nb rst rst_b rst_d vb vcc vdd vss m=5
-+ lr=6.22u cw=3f ms=1 wsw=6.25u msw=2 wsd=5u
++ lr=6.22u cw=3f ms=1 wsw=6.25u msw=2 wsd=5u wmr=1u
 xl d_p d_n c_p c_n q_p q_n nb rst rst_b vcc vdd vss cml_demux4_latch m={m} lr={lr} cw={cw}
 + wsw={wsw} msw={msw} wsd={wsd}
 * reset sink on q_n
@@ -353,7 +372,8 @@ xhc q_n vb mid mid sg13_hv_nmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.68u ps=20.68
 cwell mid vcc 45f
 xkd mid vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xhs mid rst_d sr vss sg13_hv_nmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmr sr nb vss vss sg13_lv_nmos w=1u l=0.5u m={ms} ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr sr nb vss vss sg13_lv_nmos w={wmr} l=0.5u m={ms} ad={wmr*0.34e-6} as={wmr*0.34e-6}
++ pd={2*(wmr+0.34e-6)} ps={2*(wmr+0.34e-6)}
 xlr sr vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 * dummy on q_p
 xhcd q_p vb midd midd sg13_hv_nmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -505,9 +525,9 @@ xb3 b2_p b2_n c4_p c4_n sb_p sb_n ibias rst rst_b vcc vdd vss cml_demux4_latch m
 + lr=6.22u wsw=6.25u msw=2 wsd=5u
 * divider 4 -> 2 GHz: m2 changes after the falling edge of c4; reset state m2 = s2 = high
 xm2 s2_n s2_p c4_n c4_p m2_p m2_n ibias rst rst_b rst_d vb vcc vdd vss cml_demux4_rlatch m=5
-+ lr=6.22u ms=1 wsw=6.25u msw=2 wsd=5u
++ lr=6.22u ms=1 wsw=6.25u msw=2 wsd=5u wmr=0.5u
 xs2 m2_p m2_n c4_p c4_n s2_p s2_n ibias rst rst_b rst_d vb vcc vdd vss cml_demux4_rlatch m=5
-+ lr=6.22u ms=1 wsw=6.25u msw=2 wsd=5u
++ lr=6.22u ms=1 wsw=6.25u msw=2 wsd=5u wmr=0.5u
 xe2 m2_p m2_n e2_p e2_n ibias vcc vdd vss cml_demux4_ef m=4 lt=15.2u cw=20f
 * stage 2 (2 GHz clock) on stream sb (earlier bits) and sa
 xsb1 sb_p sb_n e2_n e2_p sb1_p sb1_n ibias rst rst_b vcc vdd vss cml_demux4_latch m=2

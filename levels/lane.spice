@@ -6,7 +6,8 @@
 *             edge codes) -> two clk_buf drivers -> the samplers and demultiplexers.
 *             The odd sampler of each pair and its demultiplexer take the clock with p
 *             and n swapped, so they capture half a clock period (one UI) later.
-* Bias:       one bias block, one 100 uA output for every ibias port.
+* Bias:       one bias block, one 100 uA output for every ibias port; it also holds the
+*             demultiplexers' divider reset (rst_div) until its outputs have come up.
 *
 * Wire loads: every net between blocks carries an estimated wire capacitance to vss,
 * a plain C named cw_*, from a floorplan estimate of the route length at about
@@ -24,7 +25,8 @@
 *   cki_p cki_n ckq_p ckq_n  the bench's 8 GHz I and Q clocks
 *   cal en                 calibration short, bias enable (CMOS at vdd)
 *   rst                    reset of the demultiplexers' dividers, high in reset (CMOS at vdd,
-*                          the logic's div_rst_o)
+*                          the logic's div_rst_o); the bias block holds the dividers' own
+*                          reset rst_div high until its outputs have come up
 *   boost0..2              CTLE boost code
 *   cd0..5 ce0..5          data and edge interpolator codes
 *   tde0..5 tdo0..5 tee0..5 teo0..5   offset trims: data even, data odd, edge even, edge odd
@@ -89,13 +91,13 @@ cw_seo_n seo_n vss 20f
 * even one's c4s (the first divider's other latch, half a clock period later: the instants
 * at which the odd one's own divider would have changed); its own c4m and c4s drive nothing.
 xmde sde_p sde_n ckd_p ckd_n mde0_p mde0_n mde1_p mde1_n mde2_p mde2_n mde3_p mde3_n mwde_p mwde_n
-+ c4de_p c4de_n c4de_p c4de_n c4dx_p c4dx_n vss rst ib_demux0 vcc vdd vss cml_demux4
++ c4de_p c4de_n c4de_p c4de_n c4dx_p c4dx_n vss rst_div ib_demux0 vcc vdd vss cml_demux4
 xmdo sdo_p sdo_n ckd_n ckd_p mdo0_p mdo0_n mdo1_p mdo1_n mdo2_p mdo2_n mdo3_p mdo3_n mwdo_p mwdo_n
-+ c4dx_p c4dx_n c4mdo_p c4mdo_n c4sdo_p c4sdo_n vdd rst ib_demux1 vcc vdd vss cml_demux4
++ c4dx_p c4dx_n c4mdo_p c4mdo_n c4sdo_p c4sdo_n vdd rst_div ib_demux1 vcc vdd vss cml_demux4
 xmee see_p see_n cke_p cke_n mee0_p mee0_n mee1_p mee1_n mee2_p mee2_n mee3_p mee3_n mwee_p mwee_n
-+ c4ee_p c4ee_n c4ee_p c4ee_n c4ex_p c4ex_n vss rst ib_demux2 vcc vdd vss cml_demux4
++ c4ee_p c4ee_n c4ee_p c4ee_n c4ex_p c4ex_n vss rst_div ib_demux2 vcc vdd vss cml_demux4
 xmeo seo_p seo_n cke_n cke_p meo0_p meo0_n meo1_p meo1_n meo2_p meo2_n meo3_p meo3_n mweo_p mweo_n
-+ c4ex_p c4ex_n c4meo_p c4meo_n c4seo_p c4seo_n vdd rst ib_demux3 vcc vdd vss cml_demux4
++ c4ex_p c4ex_n c4meo_p c4meo_n c4seo_p c4seo_n vdd rst_div ib_demux3 vcc vdd vss cml_demux4
 * the 4 GHz clocks between the demultiplexers: the even one's c4m to its own c4 (the two
 * pins side by side, 20 um: 4 fF a side) and its c4s to the odd one's c4 (the two
 * demultiplexers of a pair side by side, the pins on their facing edges: 100 um, 20 fF a
@@ -108,8 +110,11 @@ cw_c4ee_p c4ee_p vss 4f
 cw_c4ee_n c4ee_n vss 4f
 cw_c4ex_p c4ex_p vss 20f
 cw_c4ex_n c4ex_n vss 20f
-* the reset line from the logic to the four demultiplexers (200 um)
-cw_rst rst vss 40f
+* the dividers' reset: the logic's rst into the bias block (100 um), the bias block's rst_div
+* (rst held high until the bias has come up, cells/bias.spice) to the four demultiplexers
+* (200 um)
+cw_rst rst vss 20f
+cw_rst_div rst_div vss 40f
 cw_mde0_p mde0_p vss 15f
 cw_mde0_n mde0_n vss 15f
 cw_mde1_p mde1_p vss 15f
@@ -177,8 +182,8 @@ xcweo mweo_p mweo_n weo ib_conv19 vcc vdd vss cml2cmos
 xbias ib_ctle ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pi0 ib_pi1 ib_clk0 ib_clk1 ib_clk2
 + ib_clk3 ib_demux0 ib_demux1 ib_demux2 ib_demux3 ib_conv0 ib_conv1 ib_conv2 ib_conv3
 + ib_conv4 ib_conv5 ib_conv6 ib_conv7 ib_conv8 ib_conv9 ib_conv10 ib_conv11 ib_conv12
-+ ib_conv13 ib_conv14 ib_conv15 ib_conv16 ib_conv17 ib_conv18 ib_conv19 en vcc vdd vss
-+ bias
++ ib_conv13 ib_conv14 ib_conv15 ib_conv16 ib_conv17 ib_conv18 ib_conv19 en rst rst_div vcc
++ vdd vss bias
 cw_ib_ctle ib_ctle vss 20f
 cw_ib_samp0 ib_samp0 vss 20f
 cw_ib_samp1 ib_samp1 vss 20f

@@ -6,7 +6,7 @@
 * drives.
 .subckt bias_lane o0 o1 o2 o3 o4 en vcc vdd vss
 xb o0 o1 o2 o3 o4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22
-+ u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 en vcc vdd vss bias
++ u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 en vss rdiv vcc vdd vss bias
 xl5 u5 vss bias_lane_load
 xl6 u6 vss bias_lane_load
 xl7 u7 vss bias_lane_load

@@ -7,7 +7,9 @@
 *   build/bin/obrix-meas stress --devices RUNDIR/devices.txt --raw RUNDIR/stress.raw
 * Figures: the time at which the outputs (ib_ctle and ib_conv19 probed) come within 1 % of
 * their final value after the ramp ends and after en rises, the peak output current
-* (overshoot), the current left 1 us after en falls, and the extremes of pb and y. The
+* (overshoot), the current left 1 us after en falls, the extremes of pb and y, and the
+* divider reset hold: rst_div's fall after the ramp and after en rises (rst, the logic's
+* div_rst_o, is the complement of en), and its rise after en falls. The
 * run also writes devices.txt (ngspice's flattened netlist) and stress.raw (every node
 * over the whole run: supply ramp, en low, en high) for obrix-meas stress.
 * Time step: at most 0.5 ns, so that a settling of a few ns after en is resolved.
@@ -21,12 +23,18 @@ Vvcc vcc 0 PWL(0 0 1u {vcc})
 Vvdd vdd 0 PWL(0 0 1u {vdd})
 Ven ensrc 0 PWL(0 0 1u {vdd} 6u {vdd} 6.00005u 0 8u 0 8.00005u {vdd})
 Ren ensrc en 100
+* rst: the logic's div_rst_o, the complement of en (rtl/obrix_ctrl.sv), through 100 ohm
+Vrst rstsrc 0 PWL(0 0 6u 0 6.00005u {vdd} 8u {vdd} 8.00005u 0)
+Rrst rstsrc rst 100
+* rst_div's load: the four demultiplexers' rst inputs (about 0.1 pF each, cells/cml_demux4.spice)
+* and the lane's 200 um of line (40 fF)
+Crdiv rst_div 0 0.44p
 
 * ---- DUT
 X1 ib_ctle_o ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pi0 ib_pi1 ib_clk0 ib_clk1 ib_clk2
 + ib_clk3 ib_demux0 ib_demux1 ib_demux2 ib_demux3 ib_conv0 ib_conv1 ib_conv2 ib_conv3
 + ib_conv4 ib_conv5 ib_conv6 ib_conv7 ib_conv8 ib_conv9 ib_conv10 ib_conv11 ib_conv12
-+ ib_conv13 ib_conv14 ib_conv15 ib_conv16 ib_conv17 ib_conv18 ib_conv19_o en vcc vdd 0 bias
++ ib_conv13 ib_conv14 ib_conv15 ib_conv16 ib_conv17 ib_conv18 ib_conv19_o en rst rst_div vcc vdd 0 bias
 
 * ---- loads (two probed)
 Vma ib_ctle_o ib_ctle 0
@@ -140,6 +148,16 @@ print ipk ipkb
 meas tran ioff7 find ia at=7u
 meas tran ib_fin1 avg ib from=5u to=6u
 * extremes of the inner nodes over the whole run (all nodes lie between vss and vdd)
+* the divider reset's hold: rst_div's fall through 0.55 V after the ramp ends and after en
+* rises (the release), its rise after en falls (the edge itself is not resolved at this
+* deck's 0.5 ns step: the lane bench's run has it)
+meas tran trdiv_ramp when v(rst_div)=0.55 fall=1
+meas tran trdiv_en when v(rst_div)=0.55 fall=1 td=8u
+meas tran trdiv_off when v(rst_div)=0.55 rise=1 td=6u
+let t_release_from_ramp_end = trdiv_ramp - 1u
+let t_release_from_en = trdiv_en - 8u
+let t_hold_from_en_fall = trdiv_off - 6u
+print t_release_from_ramp_end t_release_from_en t_hold_from_en_fall
 let pbmin = vecmin(v(x1.pb))
 let pbmax = vecmax(v(x1.pb))
 let ymax = vecmax(v(x1.y))

@@ -14,7 +14,7 @@
 *   clocks through capacitors, so each latch then sits half on); eye.spice runs them at
 *   8 GHz from benches/parts/clocks.spice.
 .subckt ctle_bench_bias ibias is0 is1 is2 is3 vcc vdd vss
-xb ibo iso0 iso1 iso2 iso3 ibx0 ibx1 ibx2 ibx3 ibx4 ibx5 ibx6 ibx7 ibx8 ibx9 ibx10 ibx11 ibx12 ibx13 ibx14 ibx15 ibx16 ibx17 ibx18 ibx19 ibx20 ibx21 ibx22 ibx23 ibx24 ibx25 ibx26 ibx27 ibx28 ibx29 vdd vcc vdd vss bias
+xb ibo iso0 iso1 iso2 iso3 ibx0 ibx1 ibx2 ibx3 ibx4 ibx5 ibx6 ibx7 ibx8 ibx9 ibx10 ibx11 ibx12 ibx13 ibx14 ibx15 ibx16 ibx17 ibx18 ibx19 ibx20 ibx21 ibx22 ibx23 ibx24 ibx25 ibx26 ibx27 ibx28 ibx29 vdd vss rdiv vcc vdd vss bias
 vam_ib ibo ibias 0
 cw_ib ibias vss 20f
 vam_is0 iso0 is0 0

@@ -12,15 +12,15 @@
 #    cml_demux4 x4, cml2cmos x16 data and x4 word clocks, bias).
 # 2. The lane bench, benches/lane/run.sh, runs on that copy (its --lane-level) at typ with the
 #    kit header of benches/common/kit.sh and the cells as committed, keeping the sources'
-#    currents (its --save) in its waveforms OUTDIR/lane/lane.txt: its settle run (80 ns, the
-#    clocks still) and its clocked run "run", whose compared window is WINDOW (its --window; default
-#    here 12 ns in place of the bench's 17 ns: the run ends 6 ns after E_FROM, the start of
-#    the bench's energy window, two words after the demultiplexers' currents settled). The
+#    currents (its --save) in its waveforms OUTDIR/lane/lane.txt: its power-down run and its
+#    clocked run "run" (the lane started as the logic starts it), whose compared window is
+#    WINDOW (its --window; default here 12 ns in place of the bench's 17 ns: the run ends
+#    12 ns after E_FROM, the start of the bench's energy window). The
 #    codes are the lane bench's --code-data: data clock CODE (default 18, the code scan's choice
 #    at typ, docs/runs/code-scan-typ.md), edge clock 16 codes later, every trim 32, boost 7; the
 #    model is not run. The solver is ngspice's sparse one (--solver sparse), not the bench's
-#    KLU, which the 70 0 V sources slow down more
-#    than 17 times (the settle run's first 10 ns: over 392 CPU s under KLU, 37 s under the sparse
+#    KLU, which the 70 0 V sources slowed down more than 17 times in the bench's former
+#    80 ns settle run (its first 10 ns: over 392 CPU s under KLU, 37 s under the sparse
 #    solver, 23 s for the lane without the sources under KLU). At typ the bench also runs the
 #    deserialiser bench (benches/deser/run.sh, 4 words) and prints its
 #    deser_energy_pj_per_bit, which is reused here.

@@ -18,9 +18,10 @@
 #                      an edge are equal (the edge sample is determined there)
 #   device_overstress  devices over a device limit in any state (obrix-meas stress names each
 #                      limit's source), each counted once; and by state (below, "Device stress"):
-#                      device_overstress_powerdown (the power-down operating point),
-#                      device_overstress_startup (en rising, the settling, the dividers' reset
-#                      falling) and device_overstress_run (the compared window); every device
+#                      device_overstress_powerdown (the power-down state),
+#                      device_overstress_startup (en rising and rst falling together, the
+#                      clocks and data starting, the currents coming up, the dividers
+#                      starting) and device_overstress_run (the compared window); every device
 #                      over is listed with its figure in stress_worst.txt
 #   margin_error_pct   100 |model - lane| / lane of the data samplers' sampling margin (below;
 #                      obrix-meas margin-error). A lane margin at or below 0 (a wrong
@@ -28,11 +29,11 @@
 #                      margin_error_pct (so its row has no value and fails at that corner),
 #                      says so on stderr and prints the other figures
 #   cpu_s_per_bit      CPU seconds of the lane's ngspice runs per simulated bit time (the bit
-#                      times of all runs' simulated spans, the 80 ns of settling included)
+#                      times of all runs' simulated spans)
 # and a few more figures that no row judges (lane_power_mw, deser_energy_pj_per_bit,
 # energy_from_s and energy_to_s: the energy's window on the run's time base,
-# settled_max_dv_mv: the largest difference of a node voltage between the settled state and
-# the clocked run's start (below, "Start-up timing"), cpu_s_per_bit_run: the clocked run alone over its own span, lane_margin_mv and
+# settled_max_dv_mv: the largest difference of a node voltage between the power-down run's
+# last point and the clocked run's start (below, "Start-up timing"), cpu_s_per_bit_run: the clocked run alone over its own span, lane_margin_mv and
 # model_margin_mv, the trained codes, each stream's latency, and settle_power_change_pct:
 # the lane's power over the first 2 ns of the energy's window against its last 2 ns, which
 # shows whether the lane had settled), and, with trained codes, the time base's checks:
@@ -103,11 +104,11 @@
 # common mode and the transmitter idles at its common mode (so the operating point also
 # charges the channel's AC-coupling capacitors). ngspice finds that state by its own
 # Newton iteration and gmin or source stepping, with no .nodeset and no per-corner setting,
-# every npn13G2 starting off; the runs after it start from the settled state with the HBTs
-# of the rule off (settle(), below; docs/notes/hbt-off-rule.md). Then en
-# rises and the lane settles with the clocks still (run "settle"); from the settled state
-# the clocks start, the data arrive, the reset falls, and the bits are compared (run
-# "run"). The block "Start-up timing" below gives the times and their reasons.
+# every npn13G2 starting off (run "pd"); the clocked run after it starts from that state
+# with the HBTs of the rule off (settle(), below; docs/notes/hbt-off-rule.md). Then, as the
+# logic starts the lane, en rises and rst falls at the same instant, the clocks start and
+# the data arrive, the lane's currents come up, and the bits are compared once it has
+# settled (run "run"). The block "Start-up timing" below gives the times and their reasons.
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../common/no_env.sh"; no_obrix_env lane   # (benches/common/no_env.sh)
 
@@ -152,67 +153,55 @@ TRIM_DE=32 TRIM_DO=32 TRIM_EE=32 TRIM_EO=32
 CODE_EDGE=
 
 # ---- Start-up timing (16 Gb/s: UI 62.5 ps) ----
-# The lane is simulated in two ngspice runs, one start-up split where nothing moves:
-#   run "settle": the power-down operating point (en low, rst high, clocks still at their
-#       common mode, transmitter idle), then en rises at T_EN and the lane settles, with the
-#       clocks still, for T_SET. Nothing in the lane moves faster than the bias block's loop
-#       and the blocks' mirror lines (time constants of nanoseconds), so this run's largest
-#       step is TMAX_SETTLE. Its last time point (every node) is kept.
-#   run "run": the same deck with en high from the start; its operating point is solved
-#       with the settle run's last node voltages as .nodeset, so Newton starts on the
-#       settled lane and converges to it (the bench checks that the two runs' vcc currents
-#       agree to 1 %); then the clocks start, the data arrive and the reset falls, with the
-#       edge-limited TMAX. .nodeset only sets where Newton starts.
-# Measured settling after en rises (docs/notes/lane-power-down-start.md, the runs it names):
-# the bias block's gate line falls from vdd before its outputs conduct, then every block's
-# mirror line charges from its 100 uA; the lane's vcc current came within 1 % of its final
-# value 38 ns after en at typ and 48 ns at slow_cold with the working cells of that day, and
-# much later (over 150 ns) with the committed bias block, whose start-up is slower. T_SET
-# is 80 ns: the slowest of these that settles (48 ns, slow_cold) and a margin for the
-# samplers' line, the last to settle; the check settle_power_change_pct below shows
-# whether the lane had settled.
-#   BITS_AFTER_RST  3.0 ns: the bits are compared from 3.0 ns after the dividers' release.
-#                With the demultiplexers' tails switched in series (their full current within
-#                0.25 ns of the release, docs/notes/cml_demux4-reset-tail-switch.md) the words
-#                at typ came right between 1.0 and 1.5 ns after the release (from 3.7 ns on the
-#                run's axis 2 of 328 data bits wrong, from 4.2 ns 0 of 320), and the lane's power
-#                over 2 ns windows from 0.5 ns after the release on lay within 0.4 % of its last
-#                2 ns (docs/runs/lane-window.md, "After the series tail switch"). 3.0 ns leaves
-#                twice the time the words took at typ; a corner whose words come right later
-#                shows its wrong bits in the bench's count. 4.5 ns (2 ns after the words came
-#                right with the demultiplexers before 2026-12-21, whose tails refilled for
-#                about 9.5 ns) made the clocked run 1.5 ns longer for the same 272 bits.
-#   The energy is measured over the compared window itself (E_FROM = SETTLE): with the power
-#                flat from 0.5 ns after the release, the window of before (10.5 ns after the
-#                release to the end, set by the tails' refill) gave the same energy per bit
-#                within 0.02 % on the same waveforms (the record above).
-# In the run "run" (its own time base, 0 = the end of the settle run):
-#   T0      0.2 ns (TB_T0): the transmitter's first bit; the channel delays it by 2.02 ns.
-#   T_CLK   T0 + TB_CLK_AFTER_T0 (2 ns, 16 clock periods): the bench clocks start as the data
-#           reach the pads, so the I clock's sources cross upwards on multiples of 125 ps from
-#           the first bit; bench blocks measures the interpolators with the same clock source
-#           and the same start relative to the first bit, so that the model's clk_t0_s is this
-#           run's (benches/parts/timebase.sh, both benches' time base); every clock pair
-#           starts balanced at the temperature it runs at.
-#   T_RST   T_CLK + 0.5 ns: the dividers' reset falls when the clock buffers and
-#           interpolators give full swing (four clock periods).
-#   SETTLE  T_RST + BITS_AFTER_RST: the data and edge bits, the sampling margins and the
-#           clock's phase are compared from here.
+# The lane starts as its logic starts it (rtl/obrix_ctrl.sv: afe_en_o = rst_ni, div_rst_o =
+# !rst_ni): from the power-down state, en rises and rst falls at the same instant, and the
+# bench clocks and the transmitter start then too. Two ngspice runs, split where nothing
+# moves:
+#   run "pd": the power-down operating point (en low, rst high, clocks still at their common
+#       mode, transmitter idle), held for T_PD. Its last time point (every node) is kept.
+#   run "run": the same deck with en and rst stepping at T_START; its operating point is
+#       solved with the "pd" run's last node voltages as .nodeset, so Newton starts on the
+#       power-down state and converges to it (the bench checks that the two runs' vcc
+#       currents agree to 1 % and every node within SETTLED_MAX_MV); then the whole start-up
+#       and the compared window, with the edge-limited TMAX. .nodeset only sets where Newton
+#       starts.
+# On the run's axis:
+#   T_START 0.2 ns (TB_T0): en rises and rst falls (100 ps edges, through the logic driver's
+#           100 ohm), the bench clocks start and the transmitter sends its first bit (T0 =
+#           T_START; the channel delays it by 2.02 ns). The I clock's sources then cross
+#           upwards on multiples of 125 ps from the first bit, as in bench blocks, whose
+#           clocks start TB_CLK_AFTER_T0 (16 whole periods) after its first bit: the clock is
+#           exactly periodic from its start, so the model's clk_t0_s is this run's phase
+#           (benches/parts/timebase.sh); every clock pair starts balanced.
+#   SETTLE  T_START + T_WORDS: the data and edge bits, the sampling margins, the eye and the
+#           clock's phase are compared from here to the end (TSTOP = SETTLE + WINDOW).
+#   T_WORDS 57 ns: the bias block holds the demultiplexers' dividers in reset until its
+#           outputs and the blocks' mirror lines have come up, and releases them 34.0 /
+#           53.6 / 53.2 / 42.8 ns after en (fast / slow / slow_cold / typ; cells/bias.spice,
+#           "Divider reset hold"); the words are compared from BITS_AFTER_RST after the
+#           latest of those. The bench reads the release (rst_div's fall through vdd/2,
+#           div_release_s) and fails when it comes later than BITS_AFTER_RST before SETTLE.
+#   BITS_AFTER_RST  3 ns: with the demultiplexers' tails switched in series the words came
+#           right between 1.0 and 1.5 ns after the release (docs/runs/lane-window.md, "After
+#           the series tail switch"); 3 ns leaves twice that.
 #   E_FROM  SETTLE: the energy (and settle_power_change_pct) from here to the end of the run,
 #           the compared window.
-#   EYE_FROM  T0 + 4 ns: the eye at the CTLE output is read from one channel delay plus 2 ns
-#           (the channel's and equaliser's memory) after the first bit left.
 source "$root/benches/parts/timebase.sh"
 UI=$TB_UI
+T_PD=1e-9
+T0=$TB_T0
+T_START=$T0
+T_WORDS=57e-9
+BITS_AFTER_RST=3e-9
+SETTLE=$(awk -v s="$T_START" -v w="$T_WORDS" 'BEGIN { printf "%.6g", s + w }')
+E_FROM=$SETTLE
+EYE_FROM=$SETTLE
+# The calibration run of a mismatch sample (Training, part 2) keeps its own start: its
+# settle run (the power-down operating point, en rising at T_EN with the clocks still, T_SET
+# of settling: the lane's vcc current comes within 1 % of its value 43 to 61 ns after en
+# rises over the corners, docs/runs/lane-logic-start.md, section 2), then its clocked scan.
 T_EN=0.1e-9
 T_SET=80e-9
-BITS_AFTER_RST=3.0e-9
-T0=$TB_T0
-T_CLK=$(awk -v t="$T0" -v a="$TB_CLK_AFTER_T0" 'BEGIN { printf "%.6g", t + a }')
-T_RST=$(awk -v c="$T_CLK" 'BEGIN { printf "%.6g", c + 0.5e-9 }')
-SETTLE=$(awk -v r="$T_RST" -v b="$BITS_AFTER_RST" 'BEGIN { printf "%.6g", r + b }')
-E_FROM=$SETTLE
-EYE_FROM=$(awk -v t="$T0" 'BEGIN { printf "%.6g", t + 4.0e-9 }')
 # The compared window: 17 ns after SETTLE gives 34 words on each of the eight data
 # streams, 272 bits (the row wants 254 or more). --window shortens it for the code scan
 # and the power breakdown only (signoff passes no argument).
@@ -256,17 +245,11 @@ NBITS=$(awk -v t="$TSTOP" -v u="$UI" -v t0="$T0" 'BEGIN { printf "%d", (t - t0) 
 # converter at fault"; docs/notes/ci-cost.md, attempt 33).
 TSTEP=1e-12
 TMAX=4e-12
-# SETTLED_MAX_MV: how far a node of the run "run" may start from the settled state (below,
-# after the run): 100 mV. A CML latch that flipped moves both outputs by its swing (0.2 V and
-# more), a CMOS one by the supply. What else moves, with this bench on a792cfa (2026-12-21,
-# scratch clones, `signoff sim ... lane --corner C --samples 0`): the termination's common
-# mode (xlane.rin_p/n, xterm.cm, xterm.vcas, xterm.n2), which is still settling at the end of
-# the 80 ns settle run and which the run's operating point puts at its DC value: 19.9 mV at
-# typ, 8.3 mV at fast and 46.9 mV at slow; under 0.5 mV for 1687 of the 1962 nodes at typ.
-# (The first bound, 50 mV, set from typ alone, left 3 mV at slow.) On the demultiplexers
-# before their tails were switched in series, their latch tails, which carried no current
-# while the dividers were held in reset, started the run 38 to 203 mV from the settled state
-# at typ (9983b55): that run failed this check.
+# SETTLED_MAX_MV: how far a node of the run "run" may start from the power-down run's last
+# point (below, after the run): 100 mV. Both are the same DC state, solved once under the
+# sparse solver from every HBT off and once under KLU from that solution, so a node that moves
+# by more than a few mV shows another solution: a CML latch that flipped moves both outputs by
+# its swing (0.2 V and more), a CMOS one by the supply.
 SETTLED_MAX_MV=100
 
 # ---- The lane level, the kept vectors and the solver (make power-blocks only; signoff
@@ -340,19 +323,26 @@ codesrc() {
 }
 
 # deck MODE TARGET: the lane deck of one run ("settle", "cal" or "run"; TARGET: the run
-# that a settle run settles for, else the mode itself), without its .control
+# that a settle run starts, else the mode itself), without its .control. The settle run of
+# the run "run" is its power-down run "pd" (en low, rst high, clocks still); that of the run
+# "cal" lets the lane settle with en rising at T_EN and the clocks still.
 deck() {
   local mode=$1 target=${2:-$1} en rst ck
-  if [ "$mode" = settle ]; then
-    en="pwl(0 0 $T_EN 0 $(awk -v t="$T_EN" 'BEGIN { print t + 100e-12 }') {vdd})"
+  local edge_end; edge_end() { awk -v t="$1" 'BEGIN { print t + 100e-12 }'; }
+  if [ "$mode" = settle ] && [ "$target" = run ]; then
+    en=0; rst="{vdd}"; ck=1
+  elif [ "$mode" = settle ]; then
+    en="pwl(0 0 $T_EN 0 $(edge_end "$T_EN") {vdd})"
     rst="{vdd}"; ck=1
+  elif [ "$mode" = run ]; then
+    # the logic's start: en rises and rst falls together at T_START, the clocks start then
+    en="pwl(0 0 $T_START 0 $(edge_end "$T_START") {vdd})"
+    rst="pwl(0 {vdd} $T_START {vdd} $(edge_end "$T_START") 0)"; ck=$T_START
   else
+    # the run "cal" starts from the settled lane (en high): its clocks start at T_CLK_CAL and
+    # its reset falls at T_RST_CAL (the calibration scan, below)
     en="{vdd}"
-    # the run "cal" starts its clocks, and releases the reset, earlier (T_CLK_CAL; the
-    # calibration scan, below)
-    local tc=$T_CLK tr=$T_RST
-    [ "$mode" = cal ] && { tc=$T_CLK_CAL; tr=$T_RST_CAL; }
-    rst="pwl(0 {vdd} $tr {vdd} $(awk -v t="$tr" 'BEGIN { print t + 100e-12 }') 0)"; ck=$tc
+    rst="pwl(0 {vdd} $T_RST_CAL {vdd} $(edge_end "$T_RST_CAL") 0)"; ck=$T_CLK_CAL
   fi
   cat <<EOF
 * Obrix lane bench, corner ${SIGNOFF_CORNER:-?}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}, run "$mode": PRBS7 through the channel, pad to CMOS outputs
@@ -376,15 +366,17 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
 * The logic's two start-up signals (CMOS at vdd, 100 ohm of driver, 100 ps edges). Run
-* "settle": en low through the operating point, rising at $T_EN, rst high. Run "run": en
-* high, rst high through the operating point, falling at $T_RST.
+* "settle" before "run" (power-down): en low, rst high. Run "run": en low and rst high
+* through the operating point, en rising and rst falling together at $T_START. Run "settle"
+* before "cal": en low through the operating point, rising at $T_EN, rst high. Run "cal": en
+* high, rst high through the operating point, falling at ${T_RST_CAL:-}.
 ven en_s 0 $en
 ren en_s en 100
 vrst rst_s 0 $rst
 rrst rst_s rst 100
 
-* Transmitter (idle in the run "settle"), channel, bench clocks (sinusoids, still at their
-* common mode until tstart; in the run "settle" they do not start)
+* Transmitter (idle in the runs "settle" and "cal"), channel, bench clocks (sinusoids, still
+* at their common mode until tstart; in the runs "settle" they do not start)
 xtx txe_p txe_n txo_p txo_n tx
 xch txo_p txo_n pad_p pad_n channel
 $(tb_clocks "$ck")
@@ -413,9 +405,11 @@ EOF
 # kept over the whole run, from its operating point (the power-down state) on, and written in
 # binary to settle_TARGET.raw; its last point becomes the .nodeset of TARGET's deck
 # (settled_TARGET.spice, obrix-meas lastpoint), its vcc current the check of TARGET's start,
-# and the whole file the stress check of the power-down state and of the start-up (below).
+# and the whole file the stress check of the power-down state (below). For the run "run" it
+# is the power-down run "pd", T_PD long; for the run "cal", T_SET of settling.
 settle() {
-  local target=$1
+  local target=$1 span=$T_SET
+  [ "$target" = run ] && span=$T_PD
   # Newton's start (benches/common/hbt_off.awk, its header and docs/notes/hbt-off-rule.md).
   # The power-down operating point has no .nodeset: every npn13G2 starts off (mode all), where
   # ngspice's own start (every HBT at Vbe = tVcrit, 0.86 to 1.14 V) failed every method with the
@@ -430,7 +424,7 @@ settle() {
 .control
 $(cat "settle_$target.hbt_off")
 set filetype=binary
-tran $TMAX_SETTLE $T_SET 0 $TMAX_SETTLE
+tran $TMAX_SETTLE $span 0 $TMAX_SETTLE
 write settle_$target.raw
 .endc
 .end
@@ -459,7 +453,7 @@ EOF
 # (eye, margin), the data clock at the samplers (margin), the two supply currents (energy).
 vecs="v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(wde) v(wdo)"
 vecs+=" v(ee0) v(ee1) v(ee2) v(ee3) v(eo0) v(eo1) v(eo2) v(eo3) v(wee) v(weo)"
-vecs+=" v(xlane.ctl_p) v(xlane.ctl_n) v(xlane.ckd_p) v(xlane.ckd_n) i(vcc) i(vdd)"
+vecs+=" v(xlane.ctl_p) v(xlane.ctl_n) v(xlane.ckd_p) v(xlane.ckd_n) v(xlane.rst_div) i(vcc) i(vdd)"
 [ -z "$SAVE_EXTRA" ] || vecs+=" $SAVE_EXTRA"
 
 # The deserialiser bench runs before the lane at typ for its share of the energy (the energy
@@ -542,12 +536,11 @@ if [ -n "$train" ]; then
   # without mismatch the four samplers are the nominal one and this run is not needed.
   # The scan's span: 11.45 ns (15.45 ns before 2026-12-21; at typ sample 1 the run "cal" took
   # 563 and 631 CPU s in two runs against 659 with the longer scan, the same flips and trims):
-  #   - its clocks start at T0 (0.2 ns) in place of T_CLK (2.2 ns), the reset falls 0.5 ns
-  #     and the first code ends 1 ns after them, as in the clocked run. Nothing in the run
-  #     "cal" waits for the transmitter: it idles (the input is shorted at the termination),
-  #     no bit is compared with a sent one, and the decisions are read at the end of each
-  #     code's step, two clock periods after its change. The start moves by 16 whole clock
-  #     periods, so every code still changes at the same phase of the sine clocks.
+  #   - its clocks start at T0 (0.2 ns), the reset falls 0.5 ns and the first code ends 1 ns
+  #     after them. Nothing in the run "cal" waits for the transmitter: it idles (the input
+  #     is shorted at the termination), no bit is compared with a sent one, and the
+  #     decisions are read at the end of each code's step, two clock periods after its
+  #     change, a whole number of clock periods from the clocks' start.
   #   - codes 12 to 52 in place of 8 to 56: about -43 to +45 mV about the nominal sampler's
   #     zero (2.19 mV a code at typ, model/params/typ.params), where the flips of the typ
   #     samples of the whole runs lay between 25 and 45 (docs/notes/ci-cost.md, attempt
@@ -615,6 +608,7 @@ option numdgt=10
 save $vecs
 tran $TSTEP $TSTOP 0 $TMAX
 write stress.raw
+meas tran div_release when v(xlane.rst_div)=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') fall=1
 linearize $vecs
 let ckd = v(xlane.ckd_p) - v(xlane.ckd_n)
 wrdata lane.txt $vecs ckd
@@ -629,11 +623,11 @@ settle run
 # deck has the same elements, so the same devices and nodes), then a .save of every device
 # terminal node, whose waveforms the run "run" writes to stress.raw. Three states are checked
 # (below, after the run), each device over a limit listed with its figure:
-#   power-down  the settle run's operating point (its first point, t = 0): en low, no current
-#               in any ibias port, rst high, clocks still
-#   start-up    the whole settle run (en rising at T_EN, the lane settling with the clocks
-#               still) and the run "run" up to SETTLE (the clocks starting, the dividers'
-#               reset falling at T_RST and the demultiplexers' currents coming up)
+#   power-down  the power-down run "pd" (en low, no current in any ibias port, rst high,
+#               clocks still, the transmitter idle), from its operating point to its end
+#   start-up    the run "run" up to SETTLE: en rising and rst falling at T_START, the clocks
+#               and the data starting, the bias and every block's currents coming up and the
+#               demultiplexers' dividers starting
 #   run         the run "run" from SETTLE to its end, the compared window
 # device_overstress counts the devices over a limit in any of them, each once.
 { sed '/^\.control/,$d' lane.cir; printf '.control\nlisting e > devices.txt\n.endc\n.end\n'; } > devices.cir
@@ -646,18 +640,26 @@ grep -qE '^ *[0-9]+ : [nq]\.' devices.txt 2>/dev/null \
 mv lane_s.cir lane.cir
 spice lane.cir lane.log
 [ -s lane.txt ] || { echo "lane: ngspice wrote no waveforms" >&2; exit 1; }
-# The run "run" must start where the settle run ended: its vcc current at t = 0 within 1 %.
+# The dividers' release: rst_div's fall through vdd/2 (ngspice's meas in the run's log, read
+# only as its one "div_release = VALUE" line: with none, or with more than one, the bench
+# fails). The words are compared from BITS_AFTER_RST after it at the latest, or the bench
+# fails.
+release=$(awk '$1 == "div_release" && $2 == "=" { print $3; n++ } END { if (n != 1) exit 1 }' lane.log) \
+  || { echo "lane: no single div_release in $dir/lane.log" >&2; exit 1; }
+awk -v r="$release" -v s="$SETTLE" -v b="$BITS_AFTER_RST" 'BEGIN { exit !(r + 0 > 0 && s - r >= b) }' \
+  || { echo "lane: the dividers' release at $release s leaves less than $BITS_AFTER_RST s before the compared window at $SETTLE s" >&2; exit 1; }
+# The run "run" must start where the power-down run ended: its vcc current at t = 0 within 1 %.
 ivcc_run0=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vcc)") c = i; next }
   NR == 2 { print $c; exit }' lane.txt)
 awk -v a="$ivcc_settled" -v b="$ivcc_run0" 'BEGIN { d = (a - b) / a; if (d < 0) d = -d; exit !(d <= 0.01) }' || {
-  echo "lane: the run did not start from the settled lane: vcc current $ivcc_run0 A at its start against $ivcc_settled A at the end of the settle run" >&2; exit 1; }
+  echo "lane: the run did not start from the power-down state: vcc current $ivcc_run0 A at its start against $ivcc_settled A at the end of the power-down run" >&2; exit 1; }
 # and every node voltage that both files hold (every device terminal node of the lane: the
-# stress check's .save list) within SETTLED_MAX_MV of the settled state's last point: a latch
+# stress check's .save list) within SETTLED_MAX_MV of the power-down run's last point: a latch
 # that had flipped (a CML latch swings 0.2 V and more, a CMOS one the supply) or a line left
 # elsewhere would pass a match of the vcc current alone (obrix-meas settled)
 settled_dv=$("$meas" settled --settled settle_run.raw --run stress.raw --max-mv "$SETTLED_MAX_MV" --min-nodes 1000 \
   2> settled_check.txt | awk '$1 == "settled_max_dv_mv" { print $3 }') || true
-[ -n "$settled_dv" ] || { echo "lane: the run did not start from the settled lane (node voltages):" >&2
+[ -n "$settled_dv" ] || { echo "lane: the run did not start from the power-down state (node voltages):" >&2
   cat settled_check.txt >&2; exit 1; }
 
 # stress_check NAME RAW FROM TO: one state's check (every device over a limit listed in
@@ -668,15 +670,12 @@ stress_check() {
     > "stress_$1.txt" 2> "stress_$1_worst.txt" \
     || { echo "lane: the device-stress check ($1) failed; see $dir/stress_$1_worst.txt" >&2; exit 1; }
 }
-stress_check powerdown settle_run.raw 0 0
-stress_check startup_settle settle_run.raw 0 "$T_SET"
-stress_check startup_release stress.raw 0 "$SETTLE"
+stress_check powerdown settle_run.raw 0 "$T_PD"
+stress_check startup stress.raw 0 "$SETTLE"
 stress_check run stress.raw "$SETTLE" "$TSTOP"
 rm -f stress.raw settle_run.raw settle_cal.raw
-sort -u over_startup_settle.txt over_startup_release.txt > over_startup.txt
 sort -u over_powerdown.txt over_startup.txt over_run.txt > over_any.txt
-cat stress_powerdown_worst.txt stress_startup_settle_worst.txt stress_startup_release_worst.txt \
-  stress_run_worst.txt > stress_worst.txt
+cat stress_powerdown_worst.txt stress_startup_worst.txt stress_run_worst.txt > stress_worst.txt
 
 th=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # The data streams, and the edge streams where the two sent bits around an edge are equal
@@ -686,6 +685,20 @@ th=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
   --clock 'v(wdo)' --data 'v(do0),v(do1),v(do2),v(do3)' \
   --edge-clock 'v(wee)' --edge-data 'v(ee0),v(ee1),v(ee2),v(ee3)' \
   --edge-clock 'v(weo)' --edge-data 'v(eo0),v(eo1),v(eo2),v(eo3)' --positions 8 --max-latency 128 > bits.txt
+# The 16 Gb/s streams as the deserialiser joins each sampler pair's two words
+# (levels/deser.spice: d(2j) the even demultiplexer's q(j), d(2j+1) the odd one's), with one
+# latency for the whole joined stream (obrix-meas joined): the data stream, and the edge
+# stream's determined edges. The pair's order (the odd word clock one UI after the even one)
+# holds only for a start that leaves the two words in that order; `bits` above searches each
+# stream's latency on its own and cannot see it.
+"$meas" joined --wave lane.txt --sent sent.txt --ui "$UI" --t0 "$T0" --settle "$SETTLE" \
+  --threshold "$th" --even-clock 'v(wde)' --even-data 'v(de0),v(de1),v(de2),v(de3)' \
+  --odd-clock 'v(wdo)' --odd-data 'v(do0),v(do1),v(do2),v(do3)' --kind data --max-latency 128 > joined_data.txt \
+  || { echo "lane: the joined data stream could not be measured" >&2; exit 1; }
+"$meas" joined --wave lane.txt --sent sent.txt --ui "$UI" --t0 "$T0" --settle "$SETTLE" \
+  --threshold "$th" --even-clock 'v(wee)' --even-data 'v(ee0),v(ee1),v(ee2),v(ee3)' \
+  --odd-clock 'v(weo)' --odd-data 'v(eo0),v(eo1),v(eo2),v(eo3)' --kind edge --max-latency 128 > joined_edge.txt \
+  || { echo "lane: the joined edge stream could not be measured" >&2; exit 1; }
 "$meas" eye --wave lane.txt --p 'v(xlane.ctl_p)' --n 'v(xlane.ctl_n)' --sent sent.txt \
   --ui "$UI" --t0 "$T0" --from "$EYE_FROM" --to "$TSTOP" --max-latency 64 --csv eye.csv > eye.txt
 "$meas" energy --wave lane.txt --from "$E_FROM" --to "$TSTOP" --rate 16e9 \
@@ -732,9 +745,11 @@ errors=$(fig bit_errors bits.txt); bits=$(fig bits bits.txt)
 e_lane=$(fig energy_pj_per_bit energy.txt); p_lane=$(fig power_mw energy.txt)
 p_first=$(fig power_mw energy_first.txt); p_last=$(fig power_mw energy_last.txt)
 edge_errors=$(fig edge_errors bits.txt); edge_bits=$(fig edge_bits bits.txt)
+jd_err=$(fig joined_errors joined_data.txt); jd_bits=$(fig joined_bits joined_data.txt)
+je_err=$(fig joined_errors joined_edge.txt); je_bits=$(fig joined_bits joined_edge.txt)
 overstress=$(wc -l < over_any.txt)
 over_pd=$(fig device_overstress stress_powerdown.txt)
-over_su=$(wc -l < over_startup.txt)
+over_su=$(fig device_overstress stress_startup.txt)
 over_run=$(fig device_overstress stress_run.txt)
 height=$(fig eye_height_mv eye.txt); width=$(fig eye_width_ui eye.txt)
 latency=$(fig eye_latency_ui eye.txt); phase=$(fig eye_phase_ui eye.txt)
@@ -748,11 +763,25 @@ echo "eye_width_ui = $width"
 [ -z "$e_deser" ] || awk -v a="$e_lane" -v b="$e_deser" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", a + b }'
 echo "edge_errors = $edge_errors"
 echo "edge_bits = $edge_bits"
+# the joined streams (the row joined_errors: their wrong data bits and wrong determined edges)
+echo "joined_errors = $((jd_err + je_err))"
+echo "joined_data_errors = $jd_err"
+echo "joined_data_bits = $jd_bits"
+echo "joined_edge_errors = $je_err"
+echo "joined_edge_bits = $je_bits"
+for side in data edge; do
+  for k in joined_latency joined_missing_odd joined_errors_even joined_errors_odd odd_lag_ui; do
+    v=$(fig "$k" "joined_$side.txt"); k=${k#joined_}; echo "joined_${side}_$k = $v"
+  done
+done
 echo "device_overstress = $overstress"
 echo "device_overstress_powerdown = $over_pd"
 echo "device_overstress_startup = $over_su"
 echo "device_overstress_run = $over_run"
 echo "settled_max_dv_mv = $settled_dv"
+# the dividers' release on the run's axis, and after en rose
+echo "div_release_s = $release"
+awk -v r="$release" -v t="$T_START" 'BEGIN { printf "div_release_after_en_s = %.6g\n", r - t }'
 if [ -n "$train" ]; then
   m_lane=$(fig margin_mv margin.txt)
   echo "lane_margin_mv = $m_lane"
@@ -772,10 +801,10 @@ if [ -n "$train" ]; then
   for k in TRIM_DE TRIM_DO TRIM_EE TRIM_EO CODE_DATA CODE_EDGE BOOST; do echo "trained_${k,,} = ${!k}"; done
   grep -E '^flip_(de|do|ee|eo) = ' cal_flips.txt 2>/dev/null | sed 's/^/cal_/' || true
 fi
-# CPU seconds of every ngspice run of the lane (settle, cal where it ran, run) over the bit
-# times of all their simulated spans, as the bench has always counted it (the settle run's
-# 80 ns are bit times simulated with the clocks still, and cheap: its steps are 100 ps)
-awk -v c="$cpu" -v a="$(awk -v t="$T_SET" -v n=$((1 + ncal / 2)) 'BEGIN { print n * t }')" -v k="${TSTOP_CAL:-0}" -v t="$TSTOP" -v ui="$UI" \
+# CPU seconds of every ngspice run of the lane (pd, the settle run and the scan "cal" where
+# they ran, run) over the bit times of all their simulated spans (the settle run's 80 ns are
+# bit times simulated with the clocks still, and cheap: its steps are 100 ps)
+awk -v c="$cpu" -v a="$(awk -v p="$T_PD" -v t="$T_SET" -v n=$((ncal / 2)) 'BEGIN { print p + n * t }')" -v k="${TSTOP_CAL:-0}" -v t="$TSTOP" -v ui="$UI" \
   'BEGIN { printf "cpu_s_per_bit = %.4f\n", c / ((a + k + t) / ui) }'
 # and the clocked run "run" alone over its own span, the figure of a clocked bit
 awk -v c="$(tail -n 1 cpu.txt | awk '{ print $1 + $2 }')" -v t="$TSTOP" -v ui="$UI" 'BEGIN { printf "cpu_s_per_bit_run = %.4f\n", c / (t / ui) }'

@@ -58,7 +58,7 @@ cmp -s "$t/l5.spice" "$root/levels/lane.spice" && bad "test l5: the edit did not
 "$py" "$pb" rewrite "$t/l5.spice" "$t/cells.spice" "$t/o.spice" "$t/o.txt" 2> /dev/null \
   && bad "a vcc pin on the net vdd accepted"
 # the tie pin on vcc (not a CMOS level) fails, and so does another cell's input on vdd
-awk '/^xmdo / { tie = 1 } tie && / vdd rst ib_demux1 / { sub(/ vdd rst ib_demux1 /, " vcc rst ib_demux1 "); tie = 0 } { print }' \
+awk '/^xmdo / { tie = 1 } tie && / vdd rst_div ib_demux1 / { sub(/ vdd rst_div ib_demux1 /, " vcc rst_div ib_demux1 "); tie = 0 } { print }' \
   "$root/levels/lane.spice" > "$t/l6.spice"
 cmp -s "$t/l6.spice" "$root/levels/lane.spice" && bad "test l6: the edit did not apply"
 "$py" "$pb" rewrite "$t/l6.spice" "$t/cells.spice" "$t/o.spice" "$t/o.txt" 2> /dev/null \

@@ -9,7 +9,7 @@
 .subckt sampler_bias is0 id0 en vcc vdd vss
 xb ib_ctle is0 isx1 isx2 isx3 ipx0 ipx1 icx0 icx1 icx2 icx3 id0 idx1 idx2 idx3
 + ivx0 ivx1 ivx2 ivx3 ivx4 ivx5 ivx6 ivx7 ivx8 ivx9 ivx10 ivx11 ivx12 ivx13 ivx14 ivx15
-+ ivx16 ivx17 ivx18 ivx19 en vcc vdd vss bias
++ ivx16 ivx17 ivx18 ivx19 en vss rdiv vcc vdd vss bias
 cw_is0 is0 vss 20f
 cw_id0 id0 vss 20f
 xd0 ib_ctle ib_ctle vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u

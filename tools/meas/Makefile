@@ -23,7 +23,7 @@ CASES    := $(ROOT)/tests/cases/meas
 OBJ      := $(BUILD)/obj/meas
 TOBJ     := $(BUILD)/obj/meas-tests
 
-LIB_SRC  := util.cpp prbs.cpp wave.cpp pwl.cpp bits.cpp eye.cpp energy.cpp stress.cpp settled.cpp words.cpp margin.cpp clockphase.cpp cli.cpp
+LIB_SRC  := util.cpp prbs.cpp wave.cpp pwl.cpp bits.cpp eye.cpp energy.cpp stress.cpp settled.cpp words.cpp joined.cpp margin.cpp clockphase.cpp cli.cpp
 LIB_OBJ  := $(LIB_SRC:%.cpp=$(OBJ)/%.o)
 TEST_SRC := $(notdir $(wildcard $(TESTDIR)/*.cpp))
 TEST_OBJ := $(TEST_SRC:%.cpp=$(TOBJ)/%.o)

@@ -11,6 +11,7 @@
 #include "clockphase.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "joined.hpp"
 #include "margin.hpp"
 #include "prbs.hpp"
 #include "pwl.hpp"
@@ -31,6 +32,9 @@ const char* const usage_text =
     "         --clock NAME --data NAME[,NAME...] [--clock NAME --data ...]\n"
     "         [--edge-clock NAME --edge-data NAME[,NAME...] ...]\n"
     "         [--data-threshold V] [--positions N] [--max-latency K]\n"
+    "  joined --wave FILE --sent FILE --ui T --t0 T --settle T --threshold V\n"
+    "         [--data-threshold V] --even-clock NAME --even-data NAME[,NAME...]\n"
+    "         --odd-clock NAME --odd-data NAME[,NAME...] [--kind data|edge] [--max-latency K]\n"
     "  eye    --wave FILE --p NAME --n NAME --sent FILE --ui T --t0 T --from T --to T\n"
     "         [--max-latency K] [--bins B] [--csv FILE]\n"
     "  energy --wave FILE --from T --to T --rate BITS_PER_S --supply NAME:VOLTS [--supply ...]\n"
@@ -280,6 +284,69 @@ int cmd_bits(const std::vector<std::string>& args, std::ostream& out, std::ostre
     return 0;
 }
 
+// A comma-separated list of column names; an empty name is an error.
+std::vector<std::string> name_list(const std::string& cmd, const std::string& option,
+                                   const std::string& value) {
+    std::vector<std::string> names;
+    std::size_t s = 0;
+    while (true) {
+        const std::size_t e = value.find(',', s);
+        const std::string name = value.substr(s, e == std::string::npos ? e : e - s);
+        if (name.empty()) throw Error(cmd + ": empty name in --" + option + " '" + value + "'");
+        names.push_back(name);
+        if (e == std::string::npos) break;
+        s = e + 1;
+    }
+    return names;
+}
+
+int cmd_joined(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    const Options opts = parse_options(args,
+                                       {"wave", "sent", "ui", "t0", "settle", "threshold",
+                                        "data-threshold", "even-clock", "even-data", "odd-clock",
+                                        "odd-data", "kind", "max-latency"},
+                                       {});
+    const Lookup o{opts, "joined"};
+    JoinedConfig cfg;
+    cfg.ui = o.num("ui");
+    cfg.t0 = o.num("t0");
+    cfg.settle = o.num("settle");
+    cfg.threshold = o.num("threshold");
+    cfg.data_threshold = o.num("data-threshold", cfg.threshold);
+    const long long k = o.integer("max-latency", 128);
+    if (k < 0 || k > 1000000) throw Error("joined: --max-latency must be in 0..1000000");
+    cfg.max_latency = static_cast<int>(k);
+    cfg.kind = parse_joined_kind(o.has("kind") ? o.str("kind") : std::string("data"));
+    cfg.even_clock = o.str("even-clock");
+    cfg.even_data = name_list("joined", "even-data", o.str("even-data"));
+    cfg.odd_clock = o.str("odd-clock");
+    cfg.odd_data = name_list("joined", "odd-data", o.str("odd-data"));
+    const std::string wave_path = o.str("wave");
+    const std::string sent_path = o.str("sent");
+    const Wave wave = read_wave(wave_path);
+    const std::vector<std::uint8_t> sent = read_bits_file(sent_path);
+    const JoinedResult r = measure_joined(wave, sent, cfg);
+    if (r.missing_odd > 0)
+        err << "obrix-meas joined: " << r.missing_odd << " of " << r.words
+            << " words have no rising crossing of " << cfg.odd_clock
+            << " within one word period after their even instant (the first at "
+            << format_number(r.missing_times.front()) << " s): their "
+            << 2 * cfg.even_data.size() << " bits each count as errors\n";
+    if (r.errors > 0 && r.latencies_tried < cfg.max_latency + 1)
+        err << "obrix-meas joined: note: " << r.errors << " errors at latency " << r.latency
+            << "; latencies " << r.latencies_tried << ".." << cfg.max_latency
+            << " were not tried as they map words before the first sent bit\n";
+    figure(out, "joined_errors", static_cast<long long>(r.errors));
+    figure(out, "joined_bits", static_cast<long long>(r.bits));
+    figure(out, "joined_latency", static_cast<long long>(r.latency));
+    figure(out, "joined_words", static_cast<long long>(r.words));
+    figure(out, "joined_missing_odd", static_cast<long long>(r.missing_odd));
+    figure(out, "joined_errors_even", static_cast<long long>(r.errors_even));
+    figure(out, "joined_errors_odd", static_cast<long long>(r.errors_odd));
+    figure(out, "odd_lag_ui", r.odd_lag_ui);
+    return 0;
+}
+
 int cmd_eye(const std::vector<std::string>& args, std::ostream& out) {
     const Options opts = parse_options(
         args, {"wave", "p", "n", "sent", "ui", "t0", "from", "to", "max-latency", "bins", "csv"},
@@ -503,6 +570,7 @@ int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostrea
         if (cmd == "prbs") rc = cmd_prbs(args, buf);
         else if (cmd == "pwl") rc = cmd_pwl(args, buf);
         else if (cmd == "bits") rc = cmd_bits(args, buf, err);
+        else if (cmd == "joined") rc = cmd_joined(args, buf, err);
         else if (cmd == "eye") rc = cmd_eye(args, buf);
         else if (cmd == "energy") rc = cmd_energy(args, buf);
         else if (cmd == "nrz") rc = cmd_nrz(args, buf);

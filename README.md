@@ -24,8 +24,12 @@ configuration simulates that extracted netlist in both lane instances, in every 
 other blocks are schematics (transistors, and estimated wire loads where a block's header
 gives them). Every deck of every bench runs once, with its settings fixed before it starts,
 and every bench runs its decks one at a time (the lane's clocked runs at a 4 ps step cap
-under KLU, its settle runs under the sparse solver; a deck that ngspice stops fails its
-bench: docs/notes/lane-runs-once.md).
+under KLU, its power-down and settle runs under the sparse solver; a deck that ngspice
+stops fails its bench: docs/notes/lane-runs-once.md). The lane bench starts the lane as the
+logic starts it: from the power-down state en rises and the dividers' reset falls together,
+with the clocks and the transmitter running from then on, and the bias block holds the
+demultiplexers' dividers in reset until it has come up (cells/bias.spice, "Divider reset
+hold").
 
 The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of 5ccf506
 (2026-12-21 from 23:20 UTC, nothing else simulating, 4595 s): **SIGNOFF PASS obrix** (spec 28
@@ -128,9 +132,10 @@ interpolator.
 
 Device stress (obrix-meas stress over every device terminal node; limits in docs/blocks.md,
 "Supplies and device limits"): the lane bench counts the devices over a limit in three states,
-the power-down operating point (`device_overstress_powerdown`: en low, dividers in reset,
-clocks still), the start-up (`device_overstress_startup`: en rising and the 80 ns of settling,
-then the clocks starting and the dividers' reset falling) and the compared window
+the power-down state (`device_overstress_powerdown`: en low, dividers in reset, clocks
+still), the start-up (`device_overstress_startup`: en rising and the logic's divider reset
+falling together, the clocks and data starting, the currents coming up and the bias block
+releasing the dividers) and the compared window
 (`device_overstress_run`), and lists each device over with its figure; the rows
 device_overstress and device_overstress_mismatch hold their sum to 0. In the whole run on
 5ccf506 (docs/runs/signoff-5ccf506.md): 0, 0 and 0 at every corner and sample (before

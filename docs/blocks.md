@@ -76,10 +76,20 @@ first, driven by the logic (in benches: tied to `vdd` or `vss`). Outputs of `cml
   The two demultiplexers of a sampler pair share one 8 to 4 GHz divider: the even one's
   (`shr` low), whose second latch changes half a clock period after its first, at the
   instants at which the odd one's own divider would change; the odd one (`shr` high) takes
-  its 4 GHz clock from there. So the order of the two words no longer depends on the
-  instant of the reset's release: the odd one's words follow the even one's by one 16 Gb/s
-  UI, its q(j) the bit received right after the even one's q(j) (benches/cml_demux4,
-  tran_pair.spice and check_pair.py).
+  its 4 GHz clock from there. Released while their tails, reset sinks and clock carry
+  current, the two words come in order: the odd one's words follow the even one's by one
+  16 Gb/s UI, its q(j) the bit received right after the even one's q(j) (benches/cml_demux4,
+  tran_pair.spice and check_pair.py, one release instant). Released before their currents
+  are up, each block's second divider starts in whichever state it holds when its current
+  comes, and the odd words may follow the even ones by 5 UI instead. The logic releases
+  `rst` at the instant it raises `en` (rtl/obrix_ctrl.sv), so the lane does not take it to
+  the demultiplexers directly: the bias block holds their reset `rst_div` high from `en`'s
+  rise until its outputs and the blocks' mirror lines have come up (cells/bias.spice,
+  "Divider reset hold"). Started so, the lane's two pairs are each in order at every corner
+  (bench lane, row joined_errors). Which word of the data pair goes with which word of the
+  edge pair (a whole number of 2 GHz words, set where each pair's first divider starts) is
+  set by nothing in the lane (docs/logic.md, "Open: alignment of the deserialiser's
+  groups").
 - `cml2cmos` is non-inverting (out high when in_p > in_n); data and word clock go through
   the same cell, so their delays match.
 - `deser8` captures `d` at the rising edge of `ck` (the converted 2 GHz word clock) and
@@ -105,7 +115,7 @@ first, driven by the logic (in benches: tied to `vdd` or `vss`). Outputs of `cml
 | `cml_sampler` | `d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n ibias vcc vdd vss` |
 | `phase_interp` | `i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 out_p out_n ibias vcc vdd vss` |
 | `clk_buf` | `in_p in_n out_p out_n ibias vcc vss` |
-| `cml_demux4` | `d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n c4_p c4_n c4m_p c4m_n c4s_p c4s_n shr rst ibias vcc vdd vss` (`rst`: the dividers' reset, CMOS at vdd, high in reset, from the logic's `div_rst_o`; `c4`: the 4 GHz clock its stage 1 and second divider take, at emitter-follower level; `c4m`, `c4s`: its own first divider's two latches through followers; `shr`: static CMOS, low in the even demultiplexer of a pair, whose `c4m` goes back into its own `c4` and whose `c4s` drives the odd one's `c4`, high in the odd one, whose first divider and clock buffers then carry no current) |
+| `cml_demux4` | `d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n ckw_p ckw_n c4_p c4_n c4m_p c4m_n c4s_p c4s_n shr rst ibias vcc vdd vss` (`rst`: the dividers' reset, CMOS at vdd, high in reset, the bias block's `rst_div`: the logic's `div_rst_o` held high until the bias has come up; `c4`: the 4 GHz clock its stage 1 and second divider take, at emitter-follower level; `c4m`, `c4s`: its own first divider's two latches through followers; `shr`: static CMOS, low in the even demultiplexer of a pair, whose `c4m` goes back into its own `c4` and whose `c4s` drives the odd one's `c4`, high in the odd one, whose first divider and clock buffers then carry no current) |
 | `cml2cmos` | `in_p in_n out ibias vcc vdd vss` |
 | `deser8` | `d ck rst q0 q1 q2 q3 q4 q5 q6 q7 ckw vdd vss` |
 | `bias` | see its section below |
@@ -114,10 +124,13 @@ The sections below hold what each block's own subcircuit says of its ports.
 
 ### bias
 
-`ib_ctle ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pi0 ib_pi1 ib_clk0 ib_clk1 ib_clk2 ib_clk3 ib_demux0 ib_demux1 ib_demux2 ib_demux3 ib_conv0 ... ib_conv19 en vcc vdd vss`
+`ib_ctle ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pi0 ib_pi1 ib_clk0 ib_clk1 ib_clk2 ib_clk3 ib_demux0 ib_demux1 ib_demux2 ib_demux3 ib_conv0 ... ib_conv19 en rst rst_div vcc vdd vss`
 (thirty-five outputs, one for each `ibias` port of the lane: one ctle, four samplers, two
 interpolators, four clock buffers, four demultiplexers and twenty converters; `en` high
-turns the generator on).
+turns the generator on). `rst` and `rst_div` are ports that the design needs beyond the
+first cut: `rst` is the logic's reset of the demultiplexers' dividers (`div_rst_o`, high in
+reset) and `rst_div` the reset that the four demultiplexers take, `rst` held high from
+`en`'s rise until the outputs and the blocks' mirror lines have come up.
 
 ## Levels
 

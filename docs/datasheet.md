@@ -23,7 +23,8 @@ two pads to 64 data and 64 edge bits at 250 MHz:
 - four `cml_demux4`: CML 1:4 demultiplexers, each with its 2 GHz word clock.
 - twenty `cml2cmos`: CML to 1.2 V CMOS (sixteen streams and four word clocks).
 - the CMOS deserialiser (16 `deser8`): 1:8 to 250 MHz words.
-- `bias`: one 100 uA output for each of the 35 `ibias` ports, enabled by `en`.
+- `bias`: one 100 uA output for each of the 35 `ibias` ports, enabled by `en`; it holds the
+  demultiplexers' dividers in reset until its outputs have come up.
 - SystemVerilog logic `obrix_ctrl` (rtl/): the sequencer (calibration, acquisition, tracking,
   PRBS check), a digital bang-bang CDR loop driving the two interpolator codes, a PRBS7/31
   checker and the registers, at 125 MHz behind a 2:1 gearbox from the 250 MHz words.
@@ -54,7 +55,7 @@ two pads to 64 data and 64 edge bits at 250 MHz:
 | `cki_p`, `cki_n`, `ckq_p`, `ckq_n` | CML at vcc | in | 8 GHz I and Q clocks (Q a quarter period after I); the benches drive 300 mV peak to peak a side about vcc - 0.3 V through 50 ohm |
 | `cal` | CMOS at vdd | in | calibration short across the pads (logic's `cal_o`) |
 | `en` | CMOS at vdd | in | the bias generator on (logic's `afe_en_o`); low is the power-down state |
-| `rst` | CMOS at vdd | in | the demultiplexers' dividers in reset while high (logic's `div_rst_o`) |
+| `rst` | CMOS at vdd | in | the demultiplexers' dividers in reset while high (logic's `div_rst_o`); the bias block keeps them in reset after `en` rises until it has come up (its `rst_div`, 34.0 to 53.6 ns over the corners in bench lane, cells/bias.spice), so `rst` may fall together with `en`'s rise |
 | `boost0..2` | CMOS at vdd | in | CTLE boost code (logic's `boost_o`) |
 | `cd0..5`, `ce0..5` | CMOS at vdd | in | data and edge interpolator codes (logic's `code_data_o`, `code_edge_o`) |
 | `tde0..5`, `tdo0..5`, `tee0..5`, `teo0..5` | CMOS at vdd | in | the four samplers' trims (logic's `trim_*_o`) |
@@ -88,7 +89,8 @@ Word addresses on the logic's register port (docs/logic.md, "Register map", has 
 
 A rising edge of CTRL.start runs, from RESET (docs/logic.md, "Sequence"):
 
-1. RESET: `en` high, the dividers released; 256 cycles.
+1. RESET: `en` high, the dividers released (the lane's bias block holds them until its
+   outputs have come up, then the word clocks start); 256 cycles.
 2. CAL: `cal` high (the pads shorted); the four trims by binary search from the top bit, six
    steps and a verify, each cal_step_wait + cal_avg_cycles cycles. **The host must be in
    electrical idle from CAL's start to cal_done**: the short is a switch of finite resistance,
@@ -244,7 +246,10 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
   lane's stress counts at ff and 100 C, no corner of the specification (make stress-hot,
   docs/runs/stress-hot.md); the word-clock converter's duty cycle at slow
   (docs/notes/cml2cmos-wordclk-duty-slow.md); bench blocks' latency figure against the deser8
-  with its retimer. The logic's setup slack, open from -5.21 ns, is met since the loop's
+  with its retimer; the data and edge groups' word alignment, which neither the lane nor the
+  logic sets (docs/logic.md, "Open: alignment of the deserialiser's groups"), so the phase
+  detector's pairing of data and edge bits holds only where the start-up happens to give it.
+  The logic's setup slack, open from -5.21 ns, is met since the loop's
   cycle was restructured with the same behaviour and latency (+0.0542 ns at slow with the
   kit's Liberty, docs/notes/flow-setup-prbs-check.md, attempts 5 to 7).
 - **Not run**: no layout of any block but the interpolator (no extracted netlist of the rest,
@@ -252,14 +257,14 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
   stress are worst, only in make stress-hot's lane runs); mismatch of the lane only in two samples at typ, of the sampler in
   eight a corner, none in bench blocks (so none in the model's parameter files); no
   transistor run of the lane at a boost code other than 7, at another channel, or with supply
-  noise; the logic's power; the power-down state and the start-up in the lane's stress count
-  (the blocks' own power-down decks instead); noise in the transistor lane (the model's error
+  noise; the logic's power; noise in the transistor lane (the model's error
   rates are estimates from its margin with Gaussian tails: the noise and jitter it assumes are
   printed with them). A short transistor run proves no error rate: the lane compares 272 bits a
   corner.
 - **Numerical notes**: every deck of the lane bench runs once, with fixed settings (clocked runs
-  at a 4 ps step cap under KLU, settle runs under the sparse solver at every corner and
-  sample); a deck that ngspice stops fails the bench (docs/notes/lane-runs-once.md). Every
+  at a 4 ps step cap under KLU, the power-down runs and the samples' settle runs under the
+  sparse solver at every corner and sample; the lane starts from its power-down state as the
+  logic starts it, en and rst together, the clocks and the transmitter running from then on); a deck that ngspice stops fails the bench (docs/notes/lane-runs-once.md). Every
   bench runs its decks one at a time. The deserialiser bench runs at reltol 3e-3
   (docs/runs/deser.md).
 

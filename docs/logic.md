@@ -20,8 +20,13 @@ the deserialiser is out of reset: levels/deser.spice holds every divider and kee
 low while its `rst` is high, and the bias enable turns on every block's current, the
 clock path's included. A register on these clocks could neither raise `afe_en_o` nor
 release `div_rst_o` after a reset (the clocks would never start), so these two follow
-`rst_ni` directly: `afe_en_o` = `rst_ni`, `div_rst_o` = not `rst_ni`. In the chip the
-clocks are stopped while `rst_ni` is low and start after its release; the caller keeps
+`rst_ni` directly: `afe_en_o` = `rst_ni`, `div_rst_o` = not `rst_ni`. In the lane the bias
+block holds the demultiplexers' dividers in reset after `en` rises until its outputs and
+the blocks' mirror lines have come up (its `rst_div`, cells/bias.spice, "Divider reset
+hold": 34.0 to 53.6 ns after `en` over the corners, in bench lane), so a release of `div_rst_o` together with
+`afe_en_o` leaves each sampler pair's two words in order (docs/blocks.md, "Clocks and
+timing"). In the chip the clocks are stopped while `rst_ni` is low and start after its
+release; the caller keeps
 `rst_ni` low until the supplies are up, and releases it where no 2 GHz group clock of the
 deserialiser has a falling edge in the 50 ps that follow (each deser8 takes the release at
 the next falling edge of its own clock through its reset retimer, one clock period later, at
@@ -265,9 +270,17 @@ levels/deser.spice says that its four groups (data even, data odd, edge even, ed
 may start one 2 GHz period apart, and that the logic aligns the groups' words. This page's
 port list instead has `data_i` and `edge_i` already in received order, and the logic
 relies on it (bbpd pairs neighbouring bits, the PRBS checker reads the bits in order, the
-calibration separates the samplers by bit parity). The logic does not align the groups;
-either the release of `div_rst_o` (the caller's, see Clocks and reset) must keep them
-aligned, or a word-alignment search must be added here and to this contract.
+calibration separates the samplers by bit parity). The logic does not align the groups.
+Within each sampler pair the lane keeps the order (the odd word one UI after the even one:
+the bias block's reset hold, Clocks and reset; bench lane, row joined_errors). Between the
+data pair and the edge pair nothing sets it: each pair's first divider starts at the first
+falling edge of its own clock after the release, and the edge clock runs a quarter period
+after the data clock, so which edge word goes with which data word follows from where the
+release falls. Nor does the release of `div_rst_o` set it, since the caller releases
+`rst_ni` while the lane's clocks are stopped. The phase detector's pairing of data and edge
+bits holds only where the start-up happens to give it; a word-alignment search added here
+and to this contract, or a release of the edge pair's dividers taken from the data pair's,
+would set it.
 
 ## Checks
 

@@ -19,7 +19,7 @@ run it after ngspice, and the C++ model can link the same library.
   then adds its own error line after it). `NGSPICE=...` names the simulator of the
   round-trip test (default `ngspice` on PATH).
 - Library use: `-I tools/meas -L BUILD/lib -lobrix_meas`; headers `prbs.hpp`,
-  `wave.hpp`, `bits.hpp`, `eye.hpp`, `energy.hpp`, `pwl.hpp`, `words.hpp`, `margin.hpp`, `clockphase.hpp`,
+  `wave.hpp`, `bits.hpp`, `joined.hpp`, `eye.hpp`, `energy.hpp`, `pwl.hpp`, `words.hpp`, `margin.hpp`, `clockphase.hpp`,
   `util.hpp`, all in
   namespace `obrix::meas`. Errors are thrown as `obrix::meas::Error`. Each header
   states the definitions it implements; this page repeats them.
@@ -240,6 +240,81 @@ A note on the definition: the slot of step 4 is `round((t_k - t0)/ui - phase)`. 
 the offset as "the median phase plus half a UI" and rounding would put the rounding
 boundary on the typical sample itself; the tool keeps the rounding boundary half a UI
 away from the samples as intended, and with it latency 0 for a sampler without delay.
+
+## joined
+
+```
+obrix-meas joined --wave FILE --sent FILE --ui T --t0 T --settle T --threshold V
+                  [--data-threshold V] --even-clock NAME --even-data NAME[,NAME...]
+                  --odd-clock NAME --odd-data NAME[,NAME...] [--kind data|edge] [--max-latency K]
+```
+
+The full-rate stream as the deserialiser joins it from the two half-rate demultiplexers,
+checked with one latency for the whole joined stream. Each demultiplexer presents an
+N-bit word q0..q(N-1) (q0 the earliest) with a word clock whose rising edge falls
+mid-word; joined bit 2j of a word is the even demultiplexer's q(j) and joined bit 2j + 1
+the odd one's q(j). That order holds only when the odd word clock runs one UI after the
+even one. `bits` finds each stream's latency on its own and so cannot see odd bits that
+land out of place (an odd word clock 5 UI after the even one puts them 4 UI late);
+`joined` counts them as errors. `--even-data` and `--odd-data` must list the same number
+N >= 1 of columns, q0 first; names resolve as in `bits`. `--kind` is `data` (default) or
+`edge`, `--max-latency` defaults to 128, `--data-threshold` to `--threshold`. With
+x = (t - t0)/ui:
+
+1. **Even instants.** The rising crossings of the even clock through `--threshold` at or
+   after `--settle`, times interpolated linearly, as in `bits`. Word m is read at even
+   instant t_e(m). The last instants, whose window t_e(m) + 2N ui runs past the last row
+   of the table, are not words. No even crossing, or no word left, is an error.
+2. **Odd instant.** The first rising crossing of the odd clock through `--threshold`
+   strictly after t_e(m) and no later than t_e(m) + 2N ui (one word period). A word
+   with no such crossing has a missing odd clock: its 2N bits all count as errors (N among
+   the even bits, N among the odd ones), so a missing clock cannot pass; the count of such
+   words goes to stderr and to `joined_missing_odd`. No word with an odd instant at all
+   is an error.
+3. **Decisions.** Each column is interpolated linearly at its instant (the even columns at
+   t_e(m), the odd ones at t_o(m)) and read as 1 above `--data-threshold`. Joined bit
+   i = 0..2N-1 of word m: b(m, 2j) = even column j, b(m, 2j+1) = odd column j.
+4. **Slot.** S_m = floor(x_e(m) - phase + 1/2), with phase the circular median of
+   x_e(m) over the words (as in `bits`).
+5. **Data** (`--kind data`). Joined bit (m, i) is compared with sent bit S_m + i - L.
+   L is searched over 0..K for the fewest mismatches; ties go to the smallest L. The sent
+   bits must reach S_m + 2N - 1 for every word at L = 0, else it is an error (as in
+   `bits`). A latency that puts a word's S_m - L below 0 is not tried; if none is left,
+   that is an error.
+6. **Edge** (`--kind edge`). The columns are the edge samplers' demultiplexer outputs.
+   Joined edge (m, i) lies between sent bits a = S_m + i - L and a + 1: where they are
+   equal the edge is determined and must equal them, where they differ it is never
+   counted. L is searched over 0..K for the fewest wrong determined edges (ties: the
+   smallest L); the sent bits must reach a + 1 for every edge at L = 0. No determined
+   edge at the best latency is an error. The bits of a word with a missing odd clock are
+   compared bits and errors here too.
+
+| figure | meaning |
+|--------|---------|
+| `joined_errors` | mismatches (data) or wrong determined edges (edge) at the best latency, plus 2N for each word with a missing odd clock |
+| `joined_bits` | bits compared: data, 2N a word; edge, the determined edges plus 2N for each word with a missing odd clock |
+| `joined_latency` | L, in UI |
+| `joined_words` | words read |
+| `joined_missing_odd` | words with no odd crossing in their window |
+| `joined_errors_even`, `joined_errors_odd` | the errors among the joined bits at even i and at odd i |
+| `odd_lag_ui` | the median of (t_o - t_e)/ui over the words with an odd instant (the mean of the middle two for an even count): near 1 for a lane in order |
+
+When there are errors and latencies above min(S_m) were left out of 0..K (they would put
+words before the first sent bit), a note says so on stderr.
+
+The split into `joined_errors_even` and `joined_errors_odd` shows which half disagrees at
+the best latency, not which demultiplexer is at fault. With the odd word 4 UI late, the
+even bits fit at one latency and the odd bits at the latency 4 lower; for a PRBS the two
+counts are about equal, and the search takes whichever is smaller. `odd_lag_ui` gives the
+timing of the word clocks themselves.
+
+For the lane (data outputs de0..de3 on wde, do0..do3 on wdo; edge outputs ee0..ee3 on
+wee, eo0..eo3 on weo), the data call takes
+`--even-clock 'v(wde)' --even-data 'v(de0),v(de1),v(de2),v(de3)' --odd-clock 'v(wdo)' --odd-data 'v(do0),v(do1),v(do2),v(do3)'`
+and the edge call
+`--even-clock 'v(wee)' --even-data 'v(ee0),v(ee1),v(ee2),v(ee3)' --odd-clock 'v(weo)' --odd-data 'v(eo0),v(eo1),v(eo2),v(eo3)' --kind edge`.
+As in `bits`, each word is read at the clock crossing itself: a demultiplexer output that
+changes on the same clock edge is a race.
 
 ## eye
 
@@ -551,6 +626,21 @@ of 2, a swapped edge or a swapped sign:
 - energy: a pulsed current with a known mean, a linear current between rows, two
   supplies in both orders, an absorbing supply and a negative voltage refused, a supply
   with no current (over the whole table, or over the window only) refused.
+- joined: two 4-bit demultiplexers (word clocks 8 UI, the odd one 1 UI after the even
+  one) carrying a PRBS7 with latency 13: no error, latency 13, 32 words, odd lag 1 UI; the
+  best latency at the top of the search range (found at K = 13, out of reach at 12); the
+  odd word 5 UI late (odd lag 5 UI), from two first words where the odd and where the even
+  bits' count is the smaller, each count derived from the PRBS in the test (38 odd errors
+  at latency 13, and 29 even errors at latency 9); 7 and 4 planted flips split between
+  the even and the odd bits, also each side alone; the even and odd demultiplexers given
+  in swapped roles and the columns reversed (errors); a latency tie (13 and 13 + 127 on
+  PRBS7) taking the smallest; the odd clock held low for 3 words (3 missing words, 24
+  errors, also in the edge kind); edge words with a known count of wrong determined
+  edges, the undetermined ones inverted without changing the count, and no determined
+  edge; sent bits one short of the window (data and edge); no even crossing, no word
+  left, an odd clock that never crosses, no latency candidate; and through the command
+  line the figures, a missing column, unequal column counts, a missing or garbled file,
+  a bad `--kind`, a bad number.
 - words: a word clock with a missing edge, two streams (4 and 2 columns) with planted
   wrong bits and a level inside the guard, in both orders; a wrong bit offset, the wrong
   clock edge and reversed columns giving errors; sent bits too short; a pasted time
@@ -595,4 +685,11 @@ of bits or of the edges one bit short, the last or the first crossing taken inst
 nearest, and the top latency of the range left out. And for margin-error, clockphase and the
 sampling offset (2026-12-20): falling instead of rising clock crossings, the phase error's
 sign turned, the errors averaged without unwrapping, the share taken of the model's margin
-instead of the lane's, and the sampling offset's sign turned.
+instead of the lane's, and the sampling offset's sign turned. And for joined: ties to the
+largest latency, the even and odd columns swapped in the join, missing-odd-clock words not
+counted (as errors, or in the edge kind as compared bits), undetermined edges counted, the
+sent-bit check of the data or of the edges one bit short, the last windows kept past the
+end of the table, a slot shifted by one, the even and odd error counts swapped, the odd lag's
+sign turned, the top latency of the range left out, the odd window halved or unbounded, an
+inverted even decision, no error on no determined edge, and the odd columns read at the even
+instant.
