@@ -31,22 +31,23 @@ with the clocks and the transmitter running from then on, and the bias block hol
 demultiplexers' dividers in reset until it has come up (cells/bias.spice, "Divider reset
 hold").
 
-The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of 5ccf506
-(2026-12-21 from 23:20 UTC, nothing else simulating, 4595 s): **SIGNOFF PASS obrix** (spec 28
-of 28, faults 3 of 3) and **SIGNOFF PASS phase_interp**; its record docs/runs/signoff-5ccf506.md,
-the figures in [docs/datasheet.md](docs/datasheet.md) ("Results"). 0 of 272 bits wrong at the
-four corners and in both mismatch samples, no device over a limit in the power-down state,
-the start-up or the compared window at any corner or sample, energy 15.366 pJ/bit at typ,
-the model's sampling margin within 17.6 % of the lane's (slow_cold), and the routed logic's
-setup slack +0.0542 ns at the slow corner with the kit's Liberty (+0.1210 ns with the
-platform's), since the CDR loop's cycle was restructured with the same behaviour and latency
-(docs/runs/flow-loop-restructure.md; the model's output equal line for line,
-docs/runs/logic-restructure-model.md). CI runs at most 8 tool processes at once on 8 cores.
+The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of d6713e4
+(2026-12-22 from 16:46 UTC, nothing else simulating, 3927 s): **SIGNOFF PASS obrix** (spec 29
+of 29, faults 3 of 3) and **SIGNOFF PASS phase_interp**; its record docs/runs/signoff-d6713e4.md,
+the figures in [docs/datasheet.md](docs/datasheet.md) ("Results"). The lane started as the logic
+starts it (en and rst together), with the bias block's divider reset hold: 0 of 272 bits wrong
+at the four corners and in both mismatch samples, each sampler pair's two words in order at
+every corner (row joined_errors: 0 wrong in the joined 16 Gb/s data and edge streams), no
+device over a limit in the power-down state, the start-up or the compared window at any
+corner or sample, energy 15.347 pJ/bit at typ, the model's sampling margin within 17.6 % of
+the lane's (slow_cold), and the routed logic's setup slack +0.0542 ns at the slow corner with
+the kit's Liberty (+0.1210 ns with the platform's, docs/runs/flow-loop-restructure.md).
 What is not met stands in `signoff/pending`: CI's 30 minutes and its benches' 12000 CPU s
-(76.6 minutes and about 32000 CPU s here), the stress counts at ff and 100 C (no corner of the
-specification), the word-clock converter's duty cycle at slow and a few of the model's
-figures. The release check `signoff run signoff/obrix.toml --release` on 5ccf506: **SIGNOFF PASS
-obrix** (docs/datasheet.md, "Release check").
+(65.5 minutes and 26900 CPU s here), the data and edge pairs' word alignment (set by nothing),
+the stress counts at ff and 100 C (no corner of the specification), the word-clock
+converter's duty cycle at slow and a few of the model's figures. The release check `signoff
+run signoff/obrix.toml --release` was last run on 5ccf506 (**SIGNOFF PASS obrix**,
+docs/datasheet.md, "Release check"), not on d6713e4.
 
 ## Block diagram
 
@@ -71,9 +72,9 @@ Every figure below names the run that made it and says where it comes from: the 
 layout (the phase interpolator: Magic's netlist of the drawn block, capacitance only), the
 schematic (the other blocks: ngspice on the transistors, estimated wire loads), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 5ccf506
-with an empty HOME (2026-12-21 from 23:20 UTC, SIGNOFF PASS, 4595 s; its record
-docs/runs/signoff-5ccf506.md). The lane there ran at the
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of d6713e4
+with an empty HOME (2026-12-22 from 16:46 UTC, SIGNOFF PASS, 3927 s; its record
+docs/runs/signoff-d6713e4.md). The lane there ran at the
 codes that its logic trained on the model at each corner and sample, on the committed
 parameter file of the corner, which bench blocks of the same run reproduced line for line
 (row model_params_current). The table is the datasheet's ([docs/datasheet.md](docs/datasheet.md),
@@ -87,21 +88,21 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
 | device_overstress | at most 0 | devices | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
 | device_overstress_mismatch | at most 0 | devices |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
-| eye_height | at least 80 | mV |  | 387.4 | 470.6 |  |  | 387.42 at slow | lane | met |
+| eye_height | at least 80 | mV |  | 388.1 | 472.7 |  |  | 388.11 at slow | lane | met |
 | eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
 | ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
-| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.75 | 4.75 at typ sample 7 | sampler: schematic, mismatch | met |
+| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.25 | 4.25 at fast sample 3 | sampler: schematic, mismatch | met |
 | trim_range_up | at least 40 | mV | 61.5 | 61.5 | 60 | 63.25 |  | 60 at slow_cold | sampler | met |
 | trim_range_down | at least 40 | mV | 63.75 | 64 | 61.5 | 64.25 |  | 61.5 at slow_cold | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
-| pi_inl | at most 16 | deg | 7.289 | 10.88 | 8.744 | 2.664 |  | 10.88 at slow | blocks (extracted interpolator) | met |
+| pi_inl | at most 16 | deg | 7.289 | 10.88 | 8.744 | 2.661 |  | 10.88 at slow | blocks (extracted interpolator) | met |
 | return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
 | jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5625 | 0.4062 | 0.8438 |  | 0.40625 at slow_cold | blocks: model | met |
 | model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
-| energy | at most 24 | pJ/bit | 15.37 |  |  |  |  | 15.366 at typ | lane + deser | met |
+| energy | at most 24 | pJ/bit | 15.35 |  |  |  |  | 15.347 at typ | lane + deser | met |
 | deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
 | deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
-| model_agreement | at most 20 | % | 11.79 | 13.35 | 17.6 | 7.601 |  | 17.602 at slow_cold | lane and model | met |
+| model_agreement | at most 20 | % | 11.8 | 13.4 | 17.56 | 7.606 |  | 17.56 at slow_cold | lane and model | met |
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
@@ -110,15 +111,16 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
 | pi_inl_extracted | at most 16 | deg | 7.392 | 10.54 | 8.112 | 4.401 |  | 10.544 at slow | pi: extracted layout | met |
+| joined_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane (the start as the logic makes it) | met |
 
 The time base (figures of the lane bench in CI, against the model's prediction):
 
 | figure | typ | slow | slow_cold | fast | typ seed 1 | typ seed 2 |
 |---|---|---|---|---|---|---|
 | trained data code | 10 | 13 | 13 | 7 | 11 | 10 |
-| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.015 | -0.016 | -0.014 | -0.014 | -0.014 | -0.010 |
-| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.079 | +0.011 | +0.044 | +0.136 | +0.106 | +0.062 |
-| margin_error_pct (lane mV, model mV) | 11.8 (235.5, 207.7) | 13.4 (191.0, 165.5) | 17.6 (216.6, 178.5) | 7.6 (273.9, 253.1) | 14.6 (235.5, 201.2) | 7.3 (224.3, 207.9) |
+| clock_phase_error_ui: the lane's data clock against clk_t0_s + pi_delay_s[code] | -0.015 | -0.016 | -0.014 | -0.014 | -0.015 | -0.004 |
+| sample_offset_ui: the trained sampling instant after the eye's best phase | +0.081 | +0.010 | +0.045 | +0.137 | +0.099 | +0.064 |
+| margin_error_pct (lane mV, model mV) | 11.8 (235.5, 207.7) | 13.4 (191.1, 165.5) | 17.6 (216.5, 178.5) | 7.6 (274.0, 253.1) | 14.7 (235.7, 201.2) | 6.3 (222.0, 207.9) |
 
 The model's margin is 7 to 18 % under the lane's at the nominal corners, where the row
 model_agreement is judged (the samples' figures are printed, not judged). Before the model
@@ -138,7 +140,7 @@ falling together, the clocks and data starting, the currents coming up and the b
 releasing the dividers) and the compared window
 (`device_overstress_run`), and lists each device over with its figure; the rows
 device_overstress and device_overstress_mismatch hold their sum to 0. In the whole run on
-5ccf506 (docs/runs/signoff-5ccf506.md): 0, 0 and 0 at every corner and sample (before
+d6713e4 (docs/runs/signoff-d6713e4.md): 0, 0 and 0 at every corner and sample (before
 the demultiplexers' tail cascodes their own decks had 36 limits a corner over in power-down:
 docs/notes/cml_demux4-tail-cascodes.md). At ff and 100 C, no corner of the specification,
 `make stress-hot` on the cells of e0837a8 gives 80, 88 and 16 (the converters' input pairs
@@ -201,10 +203,14 @@ share rose from 0.65 to 0.90 pJ/bit with its reset retimer and input inverters
   in CI on 41bf9a2 (docs/runs/signoff-41bf9a2.md); the clocked run is now 22.7 ns in place
   of 30.2 (its bits compared from 3.0 ns after the dividers' release: docs/runs/lane-window.md).
   In CI on 5ccf506, on a machine with every core busy: 0.952, 0.884, 1.115 and 1.180 at typ,
-  slow, slow_cold and fast, the clocked run alone 3.68, 3.23, 4.39 and 4.74.
-- The whole `.ci/run`: 4595 s on a clean clone of 5ccf506 with an empty HOME, green, at most
-  8 tool processes at once (docs/runs/signoff-5ccf506.md, with every bench's CPU seconds and
-  when each run started and ended); 4497 s on e0837a8; 3323 s on a clean clone of efa90c4 with an empty HOME, a red run (the
+  slow, slow_cold and fast, the clocked run alone 3.68, 3.23, 4.39 and 4.74. Since the lane
+  starts as the logic starts it (d6713e4) the clocked run is 74.2 ns long, its first 20 ns
+  or so, while the bias comes up, at about a third of the later cost: the clocked run alone
+  2.02, 1.74, 2.29 and 2.55 CPU s a bit in CI on d6713e4.
+- The whole `.ci/run`: 3927 s on a clean clone of d6713e4 with an empty HOME, green, at most
+  9 tool processes at once in one sample 20 s after its start, 8 or fewer in the other 389
+  (docs/runs/signoff-d6713e4.md, with every bench's CPU seconds); 4595 s on 5ccf506 (at most
+  8, docs/runs/signoff-5ccf506.md); 4497 s on e0837a8; 3323 s on a clean clone of efa90c4 with an empty HOME, a red run (the
   tests beside the signoff runs; docs/runs/signoff-efa90c4.md, with every bench's CPU
   seconds), 4195 s on a clean clone of 6745b2f with an empty HOME (the flow's
   rows first, so bench flow starts first; docs/runs/signoff-6745b2f.md), 4656 s on d43ed06

@@ -85,9 +85,14 @@ Two causes, two fixes:
    same eight instants; at four of them at fast (122 uA) and at slow_cold (85 uA) every word
    right and the pair's order +1 (cells/cml_demux4.spice, "Sizes and why").
 
+With both fixes, the whole run on d6713e4 (docs/runs/signoff-d6713e4.md): the release 42.77 /
+53.54 / 53.15 / 33.97 ns after en (typ / slow / slow_cold / fast; 43.42 and 43.32 in the typ
+samples), each pair's odd words 0.96 to 1.19 UI after its even ones, joined_errors 0 and no
+device over a limit in any state at every corner and sample, every other row met.
+
 **Not fixed here.** Which word of the data pair goes with which word of the edge pair: each
 pair's first divider starts at its own clock's first falling edge after the release, and
 the edge clock runs a quarter period after the data clock (docs/logic.md, "Open: alignment
 of the deserialiser's groups"; signoff/pending, word_alignment).
 
-**Runs**: docs/runs/lane-logic-start.md.
+**Runs**: docs/runs/lane-logic-start.md; the whole run docs/runs/signoff-d6713e4.md.
