@@ -133,13 +133,17 @@
 *  pairs, whose bases are one VBE under the input common mode, not under a pair whose
 *  emitters can float to vcc-0.6 V, so no tail sees more than 1.23 V with its current off.
 *
-* Offset after trim with the kit's mismatch, the trim search of docs/logic.md and the trim
-* range: benches/sampler/run.sh (bench `sampler`, schematic, this cell, 2026-12-19; every
-* run in "Sampler bench at the four corners"). Trim range of the nominal run, up / down (the
-* specification's 40 mV each at least): 61.75 / 64.5 mV slow, 61.5 / 64 mV typ,
-* 59.5 / 62 mV slow_cold, 63.25 / 64.5 mV fast. Offset after trim, worst of 8 samples (the
-* specification's 6 mV at most): 3.5 mV slow, 4.75 mV typ, 3.875 mV slow_cold, 4.5 mV
-* fast.
+* Offset after trim with the kit's mismatch, the trim search of docs/logic.md at the logic's
+* pace (each step's code held 24 ns before 64 decisions are counted) and the trim range:
+* benches/sampler/run.sh (bench `sampler`, schematic, this cell, with the bias block's reset
+* hold, 2026-12-22; docs/notes/cml_sampler-search-pace.md). Trim range of the nominal run, up
+* / down (the specification's 40 mV each at least): 61.5 / 64 mV slow, 61.5 / 63.75 mV typ,
+* 60 / 61.5 mV slow_cold, 63.25 / 64.25 mV fast. Offset after trim, worst of 8 samples (the
+* specification's 6 mV at most): 4.125 mV slow, 5.125 mV typ, 4.875 mV slow_cold, 5.625 mV
+* fast. The hysteresis at the found code, 6.25 to 8.5 mV over the corners (7.5 to 8.5 at
+* fast), is above that 6 mV: the search ends within it of the true zero, so a draw whose
+* zero lies inside it can end further than these 32 did (signoff/pending,
+* sampler_hysteresis).
 *
 * Benches run this cell with `option rshunt=1e10` once the bias is on; the operating point
 * at slow_cold does not converge without it (docs/notes/cml_sampler-op-convergence.md).

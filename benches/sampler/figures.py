@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the sampler bench from its ngspice logs.
 
-    figures.py [--found-only] SEARCH_LOG STATE_LOG [STATE_LOG ...]
+    figures.py [--found-only] [--ndec N] SEARCH_LOG STATE_LOG [STATE_LOG ...]
 
 Reads the "SAMPLER ..." lines that benches/sampler/run.sh's decks echo: SEARCH_LOG is the
 search session's (the trim search's six steps, the found code, its count of failed measures
@@ -16,6 +16,9 @@ vos is the input-referred offset: the sampler decides 1 when (d_p - d_n) + vos >
 code the threshold after a run of zeros (pre -0.15) and the one after a run of ones (pre
 +0.15) give vos = -(th_zeros + th_ones) / 2 and the hysteresis (th_zeros - th_ones) / 2.
 trim_up_mv = vos(63) - vos(32); trim_down_mv = |vos(0) - vos(32)|.
+
+--ndec N: the decisions that each search step counts (the bench's NDEC; 8 when not given).
+A step's count of ones outside 0..N is an error.
 
 With --found-only (a mismatch sample's run, whose decks measure the offset at the found code
 alone) only offset_after_trim_mv, trim_code, cal_fail, hysteresis_after_trim_mv,
@@ -202,15 +205,22 @@ def main(argv):
     found_only = bool(args) and args[0] == "--found-only"
     if found_only:
         args = args[1:]
+    ndec = 8
+    if args and args[0] == "--ndec":
+        if len(args) < 2 or not args[1].isdigit() or int(args[1]) < 1:
+            print("figures.py: --ndec needs a count of 1 or more", file=sys.stderr)
+            return 2
+        ndec = int(args[1])
+        args = args[2:]
     if len(args) < 2 or any(a.startswith("--") for a in args):
-        print("usage: figures.py [--found-only] SEARCH_LOG STATE_LOG [STATE_LOG ...]", file=sys.stderr)
+        print("usage: figures.py [--found-only] [--ndec N] SEARCH_LOG STATE_LOG [STATE_LOG ...]", file=sys.stderr)
         return 2
     try:
         logs = []
         for path in args:
             with open(path, errors="replace") as f:
                 logs.append(f.read().splitlines())
-        figures = parse(logs, found_only=found_only)
+        figures = parse(logs, ndec=ndec, found_only=found_only)
     except OSError as e:
         print(f"sampler figures: {e}", file=sys.stderr)
         return 1

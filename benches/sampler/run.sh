@@ -9,6 +9,9 @@
 # mismatch sample: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR
 # and prints on stdout, as "name = number":
 #   offset_after_trim_mv  |vos| at the code that the search found (the row's figure)
+#   offset_after_trim_paced_mv  the same figure, under the name of the project's row
+#                         offset_after_trim_paced: the search runs at the logic's pace
+#                         (below, "The procedure")
 #   (a mismatch sample prints offset_after_trim_mv, trim_code, cal_fail,
 #   hysteresis_after_trim_mv and weak_decisions alone; the nominal run all:)
 #   trim_up_mv            vos(63) - vos(32): what the DAC adds at its top code
@@ -66,9 +69,16 @@
 #      zero; 4 clock periods pass (16 until 2026-12-21: below, "Cuts"); then six steps,
 #      each paused and changed in place
 #      (stop when / alter / resume): the trial code (kept bits + this bit, from the top)
-#      is applied at a crossing + 110 ps, the next two decisions are flushed and the
-#      following NDEC = 8 are counted; more ones than zeros means offset plus trim above
-#      zero, and the bit is cleared; otherwise (a tie included) it is kept. The operating
+#      is applied at a crossing + 110 ps, the next NFLUSH = 192 decisions (24 ns) pass
+#      uncounted and the following NDEC = 64 (8 ns) are counted; more ones than zeros
+#      means offset plus trim above zero, and the bit is cleared; otherwise (a tie
+#      included) it is kept. That is the logic's pace in kind: its step waits
+#      cal_step_wait cycles (16 at reset, 128 ns) before it counts, far longer than the
+#      master latch's thermal time constant (the npn13G2's rth x cth, a few ns), so that
+#      each step's decisions are taken in the thermal state that the step's own decisions
+#      leave (the latch's self-heating memory, docs/notes/cml_sampler-thermal-memory.md,
+#      decides where the search ends; docs/notes/cml_sampler-search-pace.md). Until
+#      2026-12-22 the steps flushed 2 decisions and counted 8 (1.25 ns a step). The operating
 #      point at zero input is that of half-clocked latches and has several solutions;
 #      Newton's iteration (with ngspice's gmin stepping) must find one, else the run fails
 #      (the line "doAnalyses: Too many iterations without convergence" that the log shows
@@ -161,8 +171,8 @@
 #   - decisions: that sampler's q in the lane (xlane.sde_p - xlane.sde_n; sdo, see or seo
 #     for the others), read 100 ps after each rising crossing of its own clock (the odd
 #     samplers take the swapped clock: their crossings are the falling ones of ckd or
-#     cke); the code changes 110 ps after a crossing, two decisions are flushed, NDEC = 8
-#     are counted, six steps from the top bit, one continuous transient after the lane's
+#     cke); the code changes 110 ps after a crossing, NFLUSH decisions pass, NDEC are
+#     counted (this bench's pace), six steps from the top bit, one continuous transient after the lane's
 #     own start (the lane reaches its operating point from its power-down state, so the
 #     search starts once the bias has settled).
 #   - the offset left: with the found code, bisect a DC differential drive at the pads
@@ -179,7 +189,10 @@ source "$(dirname "${BASH_SOURCE[0]}")/../common/ng_log.sh"   # ng_log_check (be
 
 main() {
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-NDEC=8
+# The trim search's pace: each step applies its code, lets NFLUSH clock periods pass and
+# counts the next NDEC decisions (below, "The timeline").
+NDEC=64
+NFLUSH=192
 NBIS=9
 VRANGE=0.128
 # the found code: its offset is small when the trim worked; a narrower range, as finely
@@ -203,6 +216,10 @@ else
   # --deck-only: stop after writing the search deck (a look at it by hand, and the decks of
   # benches/cml_sampler/gain.sh and tests/sampler/trim_steps.sh, which take its circuit)
   if [ "${1:-}" = --deck-only ]; then deck_only=1; shift; fi
+  # --flush N: another pace, NFLUSH = N clock periods before each step's count (a hand
+  # run's check that a longer step changes no code; signoff passes no argument)
+  if [ "${1:-}" = --flush ]; then NFLUSH=${2:?sampler: --flush needs a number}; shift 2
+    [[ "$NFLUSH" =~ ^[0-9]+$ ]] && [ "$NFLUSH" -ge 2 ] || { echo "sampler: --flush is a count of 2 or more" >&2; exit 2; }; fi
   corner=${1:?usage: benches/sampler/run.sh [--deck-only] CORNER RUNDIR [SEED]}
   dir=${2:?usage: benches/sampler/run.sh [--deck-only] CORNER RUNDIR [SEED]}
   seed=${3:-}
@@ -256,11 +273,10 @@ vcm=$(awk -v c="$vcc" -v d="$cmdrop" 'BEGIN { printf "%.4f", c - d }')
 
 # The timeline of the one transient: 8 GHz clock, rising crossings at k*T. The deck
 # starts at code 32 with the input at zero and lets KSET crossings pass (the first step's
-# code applied 110 ps after crossing KSET, its two flushed decisions then let the start
-# settle; 16 crossings until 2026-12-21, with the same codes: "Cuts"); then each step
-# applies its code and input at k*T + 110 ps, lets the crossings k+1 and k+2 pass, and
-# counts the decisions at k+3 .. k+2+NDEC (q read at crossing + 100 ps); the next step
-# starts NDEC+2 crossings later.
+# code applied 110 ps after crossing KSET); then each step applies its code and input at
+# k*T + 110 ps, lets the crossings k+1 .. k+NFLUSH pass, and counts the decisions at
+# k+NFLUSH+1 .. k+NFLUSH+NDEC (q read at crossing + 100 ps); the next step starts
+# NDEC+NFLUSH crossings later.
 T=125e-12
 KSET=4
 # The offset steps (one transient each, from its own operating point at the preset
@@ -272,12 +288,12 @@ TREAD=0.36e-9
 TREAD2=0.37e-9
 TSTEP2=5p
 NSTEP=6
-tstop=$(awk -v k=$KSET -v n=$NSTEP -v d=$NDEC -v t=$T 'BEGIN { printf "%.6e", (k + n * (d + 2) + 2) * t }')
+tstop=$(awk -v k=$KSET -v n=$NSTEP -v d=$NDEC -v f=$NFLUSH -v t=$T 'BEGIN { printf "%.6e", (k + n * (d + f) + 2) * t }')
 count_block="  let qdv = v(q_p) - v(q_n)
   let ones = 0
   let nf = \$nfail
   let wk = \$weak
-  foreach d $(seq -s ' ' 3 $((NDEC + 2)))
+  foreach d $(seq -s ' ' $((NFLUSH + 1)) $((NDEC + NFLUSH)))
     let tk = (\$kidx + \$d) * $T + 100e-12
     let qk = 99
     meas tran qk find qdv at=\$&tk
@@ -294,7 +310,7 @@ count_block="  let qdv = v(q_p) - v(q_n)
   set nfail = \"\$&nf\"
   set weak = \"\$&wk\"
   let zeros = $NDEC - ones
-  let kn = \$kidx + $((NDEC + 2))
+  let kn = \$kidx + $((NDEC + NFLUSH))
   set kidx = \"\$&kn\""
 # Sets the six trim pins to the code held in \$c (LSB first, vdd for a 1), as the
 # logic drives them; used at every place that changes the code.
@@ -305,7 +321,7 @@ code_pins_block="  foreach p 0 1 2 3 4 5
     set c = \"\$&cn\"
   end"
 # Runs the step: pause at the end of its last decision's read, then count.
-run_block="  let te = (\$kidx + $((NDEC + 2))) * $T + 110e-12
+run_block="  let te = (\$kidx + $((NDEC + NFLUSH))) * $T + 110e-12
   delete all
   stop when time > \$&te
   resume"
@@ -545,7 +561,12 @@ while read -r _ _ n _ which _ code _ pre; do
   nstates=$((nstates + 1))
 done < <(grep -E '^SAMPLER state [0-9]+ which -?[0-9]+ code [0-9]+ pre -?[0-9.]+$' sampler.log)
 [ $nstates -gt 0 ] || { echo "sampler: the search session solved no state (see $dir/sampler.log)" >&2; exit 1; }
-python3 "$root/benches/sampler/figures.py" $FOUND_ONLY "${logs[@]}"
+python3 "$root/benches/sampler/figures.py" $FOUND_ONLY --ndec "$NDEC" "${logs[@]}" > figures.txt
+cat figures.txt
+# the same offset under the name of the project's row offset_after_trim_paced
+# (signoff/obrix.toml): the offset at the code that the search at the logic's pace found
+awk '$1 == "offset_after_trim_mv" && $2 == "=" { print "offset_after_trim_paced_mv = " $3; n++ } END { if (n != 1) exit 1 }' figures.txt \
+  || { echo "sampler: no single offset_after_trim_mv in $dir/figures.txt" >&2; exit 1; }
 source "$root/benches/common/cpu.sh"; bench_cpu_s "$dir" || exit 1   # (benches/common/cpu.sh)
 }
 

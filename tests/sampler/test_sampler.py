@@ -198,6 +198,22 @@ def test_cli():
         check("cli fails on a missing log", run.returncode != 0 and run.stdout == "", run.stderr)
         run = subprocess.run([sys.executable, tool, paths[0]], capture_output=True, text=True)
         check("cli fails without state logs", run.returncode != 0 and run.stdout == "", run.stderr)
+        # --ndec: a search of 64 decisions a step is read with --ndec 64, refused without it
+        # (64 ones of 8 decisions) and with --ndec 32 (64 ones of 32)
+        paths64 = []
+        for i, lines in enumerate(log_for(linear(-2.2, 1.8), ndec=64)[0]):
+            paths64.append(os.path.join(d, f"log64_{i}.log"))
+            with open(paths64[-1], "w") as f:
+                f.write("\n".join(lines) + "\n")
+        run = subprocess.run([sys.executable, tool, "--ndec", "64"] + paths64, capture_output=True, text=True)
+        check("cli --ndec 64 reads a search of 64 decisions a step", run.returncode == 0 and
+              "offset_after_trim_mv = " in run.stdout, run.stderr)
+        run = subprocess.run([sys.executable, tool] + paths64, capture_output=True, text=True)
+        check("cli without --ndec refuses 64 ones a step", run.returncode != 0 and run.stdout == "", run.stderr)
+        run = subprocess.run([sys.executable, tool, "--ndec", "32"] + paths64, capture_output=True, text=True)
+        check("cli --ndec 32 refuses 64 ones a step", run.returncode != 0 and run.stdout == "", run.stderr)
+        run = subprocess.run([sys.executable, tool, "--ndec", "x"] + paths64, capture_output=True, text=True)
+        check("cli --ndec with no count fails", run.returncode == 2 and run.stdout == "", run.stderr)
 
 
 def raw_text(values, names=None, points=1):

@@ -250,11 +250,17 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
   (docs/notes/cml2cmos-wordclk-duty-slow.md); bench blocks' latency figure against the deser8
   with its retimer; the data and edge groups' word alignment, which neither the lane nor the
   logic sets (docs/logic.md, "Open: alignment of the deserialiser's groups"), so the phase
-  detector's pairing of data and edge bits holds only where the start-up happens to give it.
+  detector's pairing of data and edge bits holds only where the start-up happens to give it;
+  the samplers' self-heating hysteresis, 6.25 to 8.5 mV at the code that the trim search
+  finds, above the 6 mV of offset_after_trim: the search at the logic's pace ends within it of
+  the true zero, and the bench's 32 samples end within 5.625 mV, but its cause is not removed
+  (docs/notes/cml_sampler-search-pace.md).
   The logic's setup slack, open from -5.21 ns, is met since the loop's
   cycle was restructured with the same behaviour and latency (+0.0542 ns at slow with the
   kit's Liberty, docs/notes/flow-setup-prbs-check.md, attempts 5 to 7).
-- **Not run**: no layout of any block but the interpolator (no extracted netlist of the rest,
+- **Not run**: the interpolator's response to a code step is not measured (a step across a
+  quadrant edge swings its phase far beyond one step before it settles), and the model's
+  jitter tolerance takes the static curve; no layout of any block but the interpolator (no extracted netlist of the rest,
   no area); no corner beyond the specification's four in the whole run (ff at 100 C, where leakage and
   stress are worst, only in make stress-hot's lane runs); mismatch of the lane only in two samples at typ, of the sampler in
   eight a corner, none in bench blocks (so none in the model's parameter files); no
