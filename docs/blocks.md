@@ -64,7 +64,10 @@ first, driven by the logic (in benches: tied to `vdd` or `vss`). Outputs of `cml
 
 - The bench's I and Q clocks are 8 GHz; Q lags I by a quarter period (31.25 ps).
 - `phase_interp`: code 0 gives an output in phase with I, code 16 with Q, 32 with -I,
-  48 with -Q; each code step delays the output by 1/64 of the period (1.95 ps).
+  48 with -Q; each code step delays the output by 1/64 of the period (1.95 ps) once the
+  output has settled; a step across a quadrant edge (15 to 16, 31 to 32, 47 to 48, 63 to 0)
+  swings the output phase far beyond one step before it settles, and the settling is not
+  measured.
   The edge clock's code is the data clock's plus 16 (a quarter period, half a UI).
 - `cml_sampler` captures `d` at the rising edge of `ck` (ck_p - ck_n crossing up) and holds
   that bit on `q` for one clock period, changing a clock-to-q delay after that edge. The

@@ -198,8 +198,12 @@ dither over about 3 to 5 codes (+-2). The design, with the model's runs that cho
 values, is in the note "CDR loop design: gains, latency and dither".
 The data code's target is floor(phi) + OVERRIDE.code_offset (modulo 64); `code_data_o`
 moves towards it by at most 4 codes a cycle, the shorter way round, so a change of the
-offset or a clear never makes the interpolator jump (while the loop runs it follows the
-target exactly). CTRL.hold_codes stops phi and f; the output still follows the offset,
+offset or a clear never makes the code jump (while the loop runs it follows the
+target exactly). The interpolator's own response to a code step is another matter: each
+step delays its output by 1/64 of the period once the output has settled, but a step
+across a quadrant edge (15 to 16, 31 to 32, 47 to 48, 63 to 0) swings the output phase far
+beyond one step before it settles, and the settling is not measured (docs/blocks.md,
+"Clocks and timing"). CTRL.hold_codes stops phi and f; the output still follows the offset,
 so a margin scan holds the loop and moves the offset. In RESET and CAL phi and f are 0.
 
 Latency, in `clk_i` edges: the gearbox presents a word after edge j (it took the later
