@@ -31,19 +31,22 @@ with the clocks and the transmitter running from then on, and the bias block hol
 demultiplexers' dividers in reset until it has come up (cells/bias.spice, "Divider reset
 hold").
 
-The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of d6713e4
-(2026-12-22 from 16:46 UTC, nothing else simulating, 3927 s): **SIGNOFF PASS obrix** (spec 29
-of 29, faults 3 of 3) and **SIGNOFF PASS phase_interp**; its record docs/runs/signoff-d6713e4.md,
-the figures in [docs/datasheet.md](docs/datasheet.md) ("Results"). The lane started as the logic
+The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of 9e91e9f
+(2026-12-22 from 19:21 UTC, nothing else simulating, 4230 s): **SIGNOFF PASS obrix** (spec 30
+of 30, faults 3 of 3) and **SIGNOFF PASS phase_interp**; its record docs/runs/signoff-9e91e9f.md
+(with docs/runs/signoff-d6713e4.md, whose figures it repeats but for the sampler's), the
+figures in [docs/datasheet.md](docs/datasheet.md) ("Results"). The lane started as the logic
 starts it (en and rst together), with the bias block's divider reset hold: 0 of 272 bits wrong
 at the four corners and in both mismatch samples, each sampler pair's two words in order at
 every corner (row joined_errors: 0 wrong in the joined 16 Gb/s data and edge streams), no
 device over a limit in the power-down state, the start-up or the compared window at any
 corner or sample, energy 15.347 pJ/bit at typ, the model's sampling margin within 17.6 % of
-the lane's (slow_cold), and the routed logic's setup slack +0.0542 ns at the slow corner with
+the lane's (slow_cold), every sampler within 5.625 mV after the trim search at the logic's
+pace (32 samples), and the routed logic's setup slack +0.0542 ns at the slow corner with
 the kit's Liberty (+0.1210 ns with the platform's, docs/runs/flow-loop-restructure.md).
 What is not met stands in `signoff/pending`: CI's 30 minutes and its benches' 12000 CPU s
-(65.5 minutes and 26900 CPU s here), the data and edge pairs' word alignment (set by nothing),
+(70.5 minutes and 28000 CPU s here), the data and edge pairs' word alignment (set by nothing),
+the samplers' self-heating hysteresis (6.25 to 8.5 mV, above the 6 mV of the offset rows),
 the stress counts at ff and 100 C (no corner of the specification), the word-clock
 converter's duty cycle at slow and a few of the model's figures. The release check `signoff
 run signoff/obrix.toml --release` was last run on 5ccf506 (**SIGNOFF PASS obrix**,
@@ -72,9 +75,10 @@ Every figure below names the run that made it and says where it comes from: the 
 layout (the phase interpolator: Magic's netlist of the drawn block, capacitance only), the
 schematic (the other blocks: ngspice on the transistors, estimated wire loads), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of d6713e4
-with an empty HOME (2026-12-22 from 16:46 UTC, SIGNOFF PASS, 3927 s; its record
-docs/runs/signoff-d6713e4.md). The lane there ran at the
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 9e91e9f
+with an empty HOME (2026-12-22 from 19:21 UTC, SIGNOFF PASS, 4230 s; its record
+docs/runs/signoff-9e91e9f.md, and docs/runs/signoff-d6713e4.md for the lane's figures, which it
+repeats). The lane there ran at the
 codes that its logic trained on the model at each corner and sample, on the committed
 parameter file of the corner, which bench blocks of the same run reproduced line for line
 (row model_params_current). The table is the datasheet's ([docs/datasheet.md](docs/datasheet.md),
@@ -91,7 +95,8 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | eye_height | at least 80 | mV |  | 388.1 | 472.7 |  |  | 388.11 at slow | lane | met |
 | eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
 | ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
-| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.25 | 4.25 at fast sample 3 | sampler: schematic, mismatch | met |
+| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch | met |
+| offset_after_trim_paced | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch, the search at the logic's pace | met |
 | trim_range_up | at least 40 | mV | 61.5 | 61.5 | 60 | 63.25 |  | 60 at slow_cold | sampler | met |
 | trim_range_down | at least 40 | mV | 63.75 | 64 | 61.5 | 64.25 |  | 61.5 at slow_cold | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
@@ -207,10 +212,11 @@ share rose from 0.65 to 0.90 pJ/bit with its reset retimer and input inverters
   starts as the logic starts it (d6713e4) the clocked run is 74.2 ns long, its first 20 ns
   or so, while the bias comes up, at about a third of the later cost: the clocked run alone
   2.02, 1.74, 2.29 and 2.55 CPU s a bit in CI on d6713e4.
-- The whole `.ci/run`: 3927 s on a clean clone of d6713e4 with an empty HOME, green, at most
-  9 tool processes at once in one sample 20 s after its start, 8 or fewer in the other 389
-  (docs/runs/signoff-d6713e4.md, with every bench's CPU seconds); 4595 s on 5ccf506 (at most
-  8, docs/runs/signoff-5ccf506.md); 4497 s on e0837a8; 3323 s on a clean clone of efa90c4 with an empty HOME, a red run (the
+- The whole `.ci/run`: 4230 s on a clean clone of 9e91e9f with an empty HOME, green, at most
+  9 tool processes at once in two samples 20 and 30 s after its start, 8 or fewer in the other
+  418 (docs/runs/signoff-9e91e9f.md, with every bench's CPU seconds); 3927 s on d6713e4
+  (docs/runs/signoff-d6713e4.md); 4595 s on 5ccf506 (at most 8, docs/runs/signoff-5ccf506.md);
+  4497 s on e0837a8; 3323 s on a clean clone of efa90c4 with an empty HOME, a red run (the
   tests beside the signoff runs; docs/runs/signoff-efa90c4.md, with every bench's CPU
   seconds), 4195 s on a clean clone of 6745b2f with an empty HOME (the flow's
   rows first, so bench flow starts first; docs/runs/signoff-6745b2f.md), 4656 s on d43ed06

@@ -180,13 +180,15 @@ README ("Plots").
 
 ## Results: every row at every corner
 
-The whole `signoff run` of `.ci/run` on a clean clone of d6713e4 (2026-12-22, from 16:46 UTC,
-3927 s, nothing else simulating; SIGNOFF PASS for signoff/obrix.toml and for
-signoff/phase_interp.toml; its record docs/runs/signoff-d6713e4.md, with the lane's figures at
-every corner and sample and the CPU seconds of every bench): the first with the lane started
-as the logic starts it and the bias block's divider reset hold. Before it, the whole run on
+The whole `signoff run` of `.ci/run` on a clean clone of 9e91e9f (2026-12-22, from 19:21 UTC,
+4230 s, nothing else simulating; SIGNOFF PASS for signoff/obrix.toml and for
+signoff/phase_interp.toml; its record docs/runs/signoff-9e91e9f.md, with the sampler's figures
+at the logic's pace and the CPU seconds of every bench). Every other figure equals the whole
+run on d6713e4 (docs/runs/signoff-d6713e4.md, with the lane's figures at every corner and
+sample), the first with the lane started as the logic starts it and the bias block's divider
+reset hold. Before it, the whole run on
 5ccf506 was SIGNOFF PASS on the lane's former start (docs/runs/signoff-5ccf506.md). The table
-is copied from the report of the run on d6713e4 (each row's limit,
+is copied from the report of the run on 9e91e9f (each row's limit,
 its figures at each corner and sample, and signoff's worst figure and where; the margin of a
 row is the distance of that worst figure from its limit). Sources: "lane", "blocks", "deser"
 and "sampler" are ngspice on the transistors, with the phase interpolator's extracted netlist
@@ -211,7 +213,8 @@ corner.
 | eye_height | at least 80 | mV |  | 388.1 | 472.7 |  |  | 388.11 at slow | lane | met |
 | eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
 | ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
-| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 4.25 | 4.25 at fast sample 3 | sampler: schematic, mismatch | met |
+| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch | met |
+| offset_after_trim_paced | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch, the search at the logic's pace | met |
 | trim_range_up | at least 40 | mV | 61.5 | 61.5 | 60 | 63.25 |  | 60 at slow_cold | sampler | met |
 | trim_range_down | at least 40 | mV | 63.75 | 64 | 61.5 | 64.25 |  | 61.5 at slow_cold | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
@@ -244,7 +247,7 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
 ## What was not run, and what is not met
 
 - **Not met** (signoff/pending holds each with its figure): CI's 30 minutes on 8 cores and its
-  benches' 12000 CPU s (3927 s and 26902 CPU s on d6713e4, docs/notes/ci-cost.md); the
+  benches' 12000 CPU s (4230 s and 28011 CPU s on 9e91e9f, docs/notes/ci-cost.md); the
   lane's stress counts at ff and 100 C, no corner of the specification (make stress-hot,
   docs/runs/stress-hot.md); the word-clock converter's duty cycle at slow
   (docs/notes/cml2cmos-wordclk-duty-slow.md); bench blocks' latency figure against the deser8
