@@ -8,12 +8,16 @@
 # A code's offset is the input-referred offset of docs/model.md (the sampler decides 1 when
 # v_in + offset > 0), so the negative of the mean of its two thresholds (the input at which q
 # flips); its hysteresis is half the thresholds' difference.
-# Fit: offset(c) = a + k c, least squares over the measured codes (the DAC steers 2 x (c - 32)
-# unit currents by design: cells/cml_sampler.spice). The curve keeps the measured value at a
-# measured code and takes the fit's elsewhere. Output:
+# Curve: the measured value at a measured code; between two measured codes, the straight
+# line through them; below the lowest and above the highest, the nearest segment extended.
+# The DAC steers 2 x (c - 32) equal unit currents, but into the preamplifier's outputs,
+# whose pair compresses as the DAC's current nears its tail current, so the offset is not a
+# straight line in the code: it rises faster towards codes 0 and 63 than about code 32
+# (cells/cml_sampler.spice, Offset DAC). The least-squares line over the measured codes,
+# offset(c) = a + k c, is printed as a figure of that bend. Output:
 #   offset_mv (64 values, code 0 first), offset_mv_cK and offset_hys_mv_cK for each measured
-#   code, offset_fit_resid_max_mv (the largest |measured - fit| at the measured codes),
-#   offset_fit_a_mv, offset_fit_k_mv (a step's offset), offset_span_mv (code 63 less code 0)
+#   code, offset_fit_resid_max_mv (the largest |measured - line| at the measured codes),
+#   offset_fit_a_mv, offset_fit_k_mv (the line's step), offset_span_mv (code 63 less code 0)
 # Exits non-zero on a missing or extra threshold, a step whose output is not decided (QV = 0:
 # its measure failed), a field that is not a number, fewer than two codes, or an offset that
 # does not rise from code 0 to code 63.
@@ -48,9 +52,14 @@ END {
   if (n < 2 || den == 0) { print "offset_fit.awk: fewer than two distinct codes" > "/dev/stderr"; exit 1 }
   k = (n * sxy - sx * sy) / den; a = (sy - k * sx) / n
   res = 0
+  for (c in want) { e = off[c] - (a + k * c); if (e < 0) e = -e; if (e > res) res = e }
+  # the measured codes in rising order: m[1] < m[2] < ... < m[n]
+  n = 0; for (c = 0; c < 64; c++) if (c in want) m[++n] = c
+  j = 1
   for (c = 0; c < 64; c++) {
-    fit = a + k * c
-    if (c in want) { e = off[c] - fit; if (e < 0) e = -e; if (e > res) res = e; curve[c] = off[c] } else curve[c] = fit
+    while (j < n - 1 && c > m[j + 1]) j++
+    lo = m[j]; hi = m[j + 1]
+    curve[c] = (c in want) ? off[c] : off[lo] + (off[hi] - off[lo]) * (c - lo) / (hi - lo)
   }
   if (!(curve[63] > curve[0])) { print "offset_fit.awk: the offset does not rise from code 0 (" curve[0] ") to code 63 (" curve[63] ")" > "/dev/stderr"; exit 1 }
   line = "offset_mv ="

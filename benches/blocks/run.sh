@@ -863,7 +863,7 @@ EOC
 # search runs after a run of 0s and after a run of 1s. The offset is docs/model.md's (the
 # sampler decides 1 when v_in + offset > 0): the negative of the two thresholds' mean. A
 # higher code must give a higher offset (docs/logic.md, CAL). Operating points: one deck a
-# search (a code and a pre-level, off_0 .. off_5), whose nine steps all have one operating
+# search (a code and a pre-level, off_0 .. off_9), whose nine steps all have one operating
 # point (the input sits at the pre-level from 0 to 0.15 ns; only the PWL's later values
 # change). Deck off_K_op solves it once: the trim code set, the input at the pre-level, an op
 # from off.nodeset, the power-down start (blocks_settle) of deck off_op, the same part with
@@ -874,13 +874,16 @@ EOC
 # dynamic gmin from off.nodeset (typ and slow); every threshold (the R offth lines) and
 # offset.fig equal to the printed digits against the nine ops from off.nodeset, at typ and at
 # slow (bench blocks whole, schematic, 2026-12-20, docs/runs/blocks.md "Cheaper decks").
-# Measured codes: BLOCKS_OFF_CODES, the two ends and the middle; the other 61
-# come from a straight line fitted to them (offset = a + k c, least squares;
-# benches/blocks/offset_fit.awk), since the DAC steers 2 (c - 32) equal units by design. How
-# far that line is from measured codes: the bench prints offset_fit_resid_max_mv (the three
-# measured codes: 0.58 mV at slow), and codes 15, 31, 47 and 56, measured once with this deck
-# at slow, lie within 1.72 mV of the line (code 56; -0.20 to +0.62 mV at the others; one
-# step of the line is 1.94 mV): docs/runs/blocks.md, schematic, 2026-12-19. Largest step
+# Measured codes: BLOCKS_OFF_CODES, the two ends, the middle and the two quarters; the other
+# 59 lie on the straight segments between them (benches/blocks/offset_fit.awk). The DAC
+# steers 2 (c - 32) equal units, but into the preamplifier's outputs, whose pair compresses
+# as the DAC's current nears its tail current: the offset rises faster towards the end codes
+# than about code 32 (cells/cml_sampler.spice, Offset DAC). At typ the five codes gave
+# -69.14, -29.88, +0.20, +29.88 and +66.41 mV (make model-params, schematic, 2026-12-22): the
+# least-squares line through codes 0, 32 and 63 alone (the bench until then) puts code 16 at
+# -34.56 mV and code 48 at +34.30 mV, 4.7 and 4.4 mV off. The bench prints the least-squares line's largest distance from the
+# measured codes (offset_fit_resid_max_mv: 3.70 mV typ, 4.52 slow, 5.36 slow_cold, 3.04 fast
+# in that run) as a figure of that bend. Largest step
 # BLOCKS_OFF_TMAX 2 ps: at 5 ps code 0's threshold after a run of 0s moved by 0.39 mV, one
 # bisection step (69.34 against 68.95 mV, typ, scratch decks offt5 and offt2, not kept) for
 # 13 % less CPU time, so 2 ps is kept. Cost (typ, bench blocks whole before and after the
@@ -888,7 +891,7 @@ EOC
 # decks"): 1.3 to 3.7 CPU s an op deck off_K_op, 36 to 39 a search of nine steps (now mostly
 # its nine 0.37 ns transients), 245 for the six with their ops, against 36 to 62 a search and
 # 315 for the six with nine ops each from off.nodeset; 8 to 11 for the settle deck off_op_pd.
-BLOCKS_OFF_CODES="0 32 63"
+BLOCKS_OFF_CODES="0 16 32 48 63"
 BLOCKS_OFF_STEPS=9
 BLOCKS_OFF_TMAX=2e-12
 
@@ -986,7 +989,9 @@ blocks_offset() {
       i=$((i + 1))
     done
   done
-  cat "$work"/off_[0-9].log | awk -v codes="$BLOCKS_OFF_CODES" -f "$blocks_root/benches/blocks/offset_fit.awk" > "$work/offset.fig"
+  local logs=() j
+  for ((j = 0; j < i; j++)); do logs+=("$work/off_$j.log"); done
+  cat "${logs[@]}" | awk -v codes="$BLOCKS_OFF_CODES" -f "$blocks_root/benches/blocks/offset_fit.awk" > "$work/offset.fig"
 }
 
 # ---------------------------------------------------------------------------------------

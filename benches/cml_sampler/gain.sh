@@ -29,10 +29,15 @@
 #    the slave latches what the master has regenerated in half a period, and the smallest
 #    |v(q_p) - v(q_n)| at the sampler bench's read instants k x 125 + 100 ps, over k = 4
 #    to 23 (the first four periods are the start). A measure that fails fails the run.
+# 3. Preamplifier (deck pre.spice, the joins of deck 1, the input sources at DC): two
+#    operating points, d_p - d_n = +1 mV and -1 mV; pre_gain is the change of the
+#    preamplifier's output v(xs.xp) - v(xs.xn) over the 2 mV, pre_cm_drop the drop of its
+#    output common mode below vcc at zero input (a third operating point, the first).
 # Prints
 #   GAIN corner code32 V(trim5) tm V ts V itail_m A rl_m ohm master_gain G slave_gain G
 #        balance_m V ij_m A ij_q A
 #   REGEN corner min_master_v V min_q_v V
+#   PRE corner pre_gain G pre_cm_drop V
 # (balance_m = v(mp) - v(mn), zero with the joins). Cost: a few CPU seconds for the
 # gain deck, tens for the transient.
 set -euo pipefail
@@ -64,8 +69,8 @@ set noaskquit
 option rshunt=1e10
 op
 let vccv = v(vcc)
-* master: out = mp, fed by XQMD2 (data), XQML2 (regenerative), XQCN (DAC cascode)
-let imp = @q.xs.xqmd2.qnpn13g2[ic] + @q.xs.xqml2.qnpn13g2[ic] + @q.xs.xqcn.qnpn13g2[ic] + v(xs.mp) / 77e3
+* master: out = mp, fed by XQMD2 (data) and XQML2 (regenerative)
+let imp = @q.xs.xqmd2.qnpn13g2[ic] + @q.xs.xqml2.qnpn13g2[ic] + v(xs.mp) / 77e3
 let rlm = (vccv - v(xs.mp)) / imp
 let gmm = (@q.xs.xqml1.qnpn13g2[gm] + @q.xs.xqml2.qnpn13g2[gm]) / 2
 let gm_m = gmm * rlm
@@ -127,6 +132,44 @@ EOF
 grep -q '^VDP sdp 0 DC ' regen.spice && grep -q '^VDN sdn 0 DC ' regen.spice \
   || { echo "gain: the input sources of $dir/sampler.spice are not the ones expected" >&2; exit 2; }
 
+# 3. the preamplifier's gain and output common mode, joined as in 1
+{
+  sed -e "s/^VDP sdp 0 PWL(0 {vcm} 1n {vcm})\$/VDP sdp 0 DC {vcm}/" \
+      -e "s/^VDN sdn 0 PWL(0 {vcm} 1n {vcm})\$/VDN sdn 0 DC {vcm}/" circuit.body
+  echo "vjm xs.mp xs.mn 0"
+  echo "vjq q_p q_n 0"
+  awk -v c="$vcc" 'BEGIN { printf ".nodeset v(xs.mp)=%.4f v(xs.mn)=%.4f v(q_p)=%.4f v(q_n)=%.4f\n", c - 0.12, c - 0.12, c - 0.17, c - 0.17 }'
+  echo ".control"
+  echo "alter vt5 dc = $vdd"
+  awk -v m="$vcm" 'BEGIN { printf "let vcmv = %.6f\n", m }'
+  cat <<'EOF'
+set noaskquit
+option rshunt=1e10
+* every result goes into a variable: a vector belongs to its analysis's plot
+let vhi = vcmv + 0.0005
+let vlo = vcmv - 0.0005
+set vhis = "$&vhi"
+set vlos = "$&vlo"
+op
+let cm0 = v(vcc) - (v(xs.xp) + v(xs.xn)) / 2
+set cms = "$&cm0"
+alter vdp dc = $vhis
+alter vdn dc = $vlos
+op
+let xplus = v(xs.xp) - v(xs.xn)
+set xps = "$&xplus"
+alter vdp dc = $vlos
+alter vdn dc = $vhis
+op
+let g = ($xps - (v(xs.xp) - v(xs.xn))) / 0.002
+echo "PRE pre_gain $&g pre_cm_drop $cms"
+.endc
+.end
+EOF
+} > pre.spice
+grep -q '^VDP sdp 0 DC ' pre.spice && grep -q '^VDN sdn 0 DC ' pre.spice \
+  || { echo "gain: the input sources of $dir/sampler.spice are not the ones expected (pre)" >&2; exit 2; }
+
 PDK=ihp-sg13g2 ngspice -b gain.spice > gain.log 2>&1 || { echo "gain: ngspice failed ($dir/gain.log)" >&2; exit 1; }
 line=$(grep '^GAIN ' gain.log) || { echo "gain: no GAIN line ($dir/gain.log)" >&2; exit 1; }
 # every field a number (a failed operating point prints empty or NaN values), the joins'
@@ -148,3 +191,10 @@ echo "$line" | awk 'function num(x) { return x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]
   NF == 7 && $2 == "min_master_v" && $4 == "min_q_v" && $6 == "failed" && $7 == 0 && num($3) && num($5) && $3 < 9 && $5 < 9 { ok = 1 } END { exit !ok }' \
   || { echo "gain: a measure of the transient failed ($dir/regen.log)" >&2; exit 1; }
 echo "REGEN $corner min_master_v $(echo "$line" | awk '{ print $3 }') min_q_v $(echo "$line" | awk '{ print $5 }')"
+
+PDK=ihp-sg13g2 ngspice -b pre.spice > pre.log 2>&1 || { echo "gain: ngspice failed ($dir/pre.log)" >&2; exit 1; }
+line=$(grep '^PRE ' pre.log) || { echo "gain: no PRE line ($dir/pre.log)" >&2; exit 1; }
+echo "$line" | awk 'function num(x) { return x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
+  NF == 5 && $2 == "pre_gain" && $4 == "pre_cm_drop" && num($3) && num($5) && $3 > 0 && $5 > 0 { ok = 1 } END { exit !ok }' \
+  || { echo "gain: the PRE line is garbled or not positive ($dir/pre.log)" >&2; exit 1; }
+echo "${line/PRE/PRE $corner}"

@@ -22,7 +22,10 @@
 #                         with a majority of ones (offset beyond the trim range), else 0
 #   offset_at_0_mv, offset_at_63_mv   vos at the end codes (signed)
 #   hysteresis_after_trim_mv  half the difference of the thresholds after runs of ones
-#                         and of zeros, at the found code (self-heating memory)
+#                         and of zeros, at the found code (self-heating memory: after
+#                         these long runs at +-150 mV mostly the preamplifier's, which
+#                         the search with its input shorted does not see; the cell's
+#                         header, Offset after trim)
 #   weak_decisions        decisions read with |q_p - q_n| under 50 mV (slow regeneration)
 # where vos is the input-referred offset in the sense of the model's parameter file: the
 # sampler decides 1 when (d_p - d_n) + vos > 0, so vos is minus the input at which the
@@ -77,7 +80,8 @@
 #      master latch's thermal time constant (the npn13G2's rth x cth, a few ns), so that
 #      each step's decisions are taken in the thermal state that the step's own decisions
 #      leave (the latch's self-heating memory, docs/notes/cml_sampler-thermal-memory.md,
-#      decides where the search ends; docs/notes/cml_sampler-search-pace.md). Until
+#      decides where the search ends, within that memory divided by the preamplifier's
+#      gain; docs/notes/cml_sampler-search-pace.md). Until
 #      2026-12-22 the steps flushed 2 decisions and counted 8 (1.25 ns a step). The operating
 #      point at zero input is that of half-clocked latches and has several solutions;
 #      Newton's iteration (with ngspice's gmin stepping) must find one, else the run fails

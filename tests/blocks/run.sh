@@ -301,11 +301,23 @@ near "offset: a linear DAC fits with no residual" "$(fig "$tmp/f" offset_fit_res
 near "offset: a step" "$(fig "$tmp/f" offset_fit_k_mv)" 1.8 1e-6
 awk '/^offset_mv = / { print $3 + 0, $(3 + 45) + 0, NF - 2 }' "$tmp/f" > "$tmp/v"; read -r o0 o45 nn < "$tmp/v"
 near "offset: code 0 of the curve" "$o0" -55.6 1e-3
-near "offset: code 45 (not measured) from the fit" "$o45" 25.4 1e-3
+near "offset: code 45 (not measured) on the segment from code 32 to 48" "$o45" 25.4 1e-3
 near "offset: 64 codes" "$nn" 64 0
 offlog bend > "$tmp/in"; run_off "$tmp/in" > "$tmp/f" 2>&1
 near "offset: 1 mV off the line at code 32 leaves 0.8 mV of residual" "$(fig "$tmp/f" offset_fit_resid_max_mv)" 0.8 1e-3
 near "offset: the measured code keeps its value" "$(fig "$tmp/f" offset_mv_c32)" 3 1e-6
+# codes 24 and 40 lie on the segments through the bent code 32 (3 mV), not on the line:
+# 16 -> -26.8, 48 -> 30.8 mV, so 24 -> -11.9 and 40 -> 16.9 mV
+awk '/^offset_mv = / { print $(3 + 24) + 0, $(3 + 40) + 0 }' "$tmp/f" > "$tmp/v"; read -r o24 o40 < "$tmp/v"
+near "offset: code 24 between the measured codes 16 and 32" "$o24" -11.9 1e-3
+near "offset: code 40 between the measured codes 32 and 48" "$o40" 16.9 1e-3
+# codes 16 32 48 alone: codes 0 and 63 from the end segments extended (a linear DAC: -55.6, 57.8)
+codes3="16 32 48"
+offlog | grep -E "^R off(th|step) (16|32|48) " > "$tmp/in"
+awk -v codes="$codes3" -f "$b/offset_fit.awk" "$tmp/in" > "$tmp/f" 2>&1
+awk '/^offset_mv = / { print $3 + 0, $(3 + 63) + 0 }' "$tmp/f" > "$tmp/v"; read -r o0 o63 < "$tmp/v"
+near "offset: code 0 below the lowest measured code, its segment extended" "$o0" -55.6 1e-3
+near "offset: code 63 above the highest measured code, its segment extended" "$o63" 57.8 1e-3
 offlog neg > "$tmp/in"; fails "offset: a curve falling with the code (swapped sign) fails" run_off "$tmp/in"
 offlog lack > "$tmp/in"; fails "offset: a code with one threshold fails" run_off "$tmp/in"
 offlog nomeas > "$tmp/in"; fails "offset: an undecided step (failed measure) fails" run_off "$tmp/in"

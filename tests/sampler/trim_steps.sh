@@ -15,12 +15,11 @@
 # makes the operating point the balanced one for certain. The differential input d_p - d_n
 # is then swept from -120 to +120 mV in 10 mV steps at each of the 64 codes, and the offset
 # at a code is minus the input at which the current of the master's join crosses zero
-# (tests/sampler/trim_steps.awk): the input that balances the data pair's current against
-# the DAC's in the master, which at DC gets the DAC current through its gating pairs (their
-# bases both at vcks). One corner is enough: what it checks is the DAC's sign and its
+# (tests/sampler/trim_steps.awk): the input at which the preamplifier's pair, whose
+# outputs the DAC's current leaves (the cell's header, Offset DAC), balances the master's
+# data pair. One corner is enough: what it checks is the DAC's sign and its
 # binary weights, which every corner scales alike; a leg of the DAC or of one of its bits
-# swapped reverses that bit's sign at every corner. It does not check the clock gating of
-# the DAC current (a clocked property), which bench sampler's trim search and offsets do.
+# swapped reverses that bit's sign at every corner.
 #
 # Prints the step check's figures (trim_offset_mv = the 64 offsets in mV, trim_step_min_mv,
 # trim_step_min_code), the deck's CPU seconds (trim_steps_cpu_s), and one line "offset does

@@ -3,8 +3,8 @@
 Obrix is the host-side receive lane of a 16 Gb/s NRZ optical-module retimer, delivered as
 IP for IHP's open SG13G2 BiCMOS process. It takes the host's signal from the pads through a
 100 ohm termination with a calibration short, a two-stage CTLE with a 3-bit boost code,
-four half-rate CML samplers with 6-bit offset trims (data and edge: an Alexander phase
-detector), two CML phase interpolators on 8 GHz I/Q clocks, four CML 1:4 demultiplexers and
+four half-rate CML samplers, each behind a preamplifier that takes its 6-bit offset trim
+(data and edge: an Alexander phase detector), two CML phase interpolators on 8 GHz I/Q clocks, four CML 1:4 demultiplexers and
 twenty CML-to-CMOS converters to sixteen 2 Gb/s CMOS streams, and on through a CMOS 1:8
 deserialiser to 64 data and 64 edge bits at 250 MHz. The high-speed path is npn13G2 CML at
 2.5 V; bias, switches and the deserialiser are sg13_lv CMOS at 1.2 V. Every block is a

@@ -15,7 +15,7 @@ two pads to 64 data and 64 edge bits at 250 MHz:
   calibration short across the pads (the `cal` input).
 - `ctle`: two HBT stages with switched emitter degeneration, a 3-bit boost code.
 - four `cml_sampler`: half-rate CML latches (data even, data odd, edge even, edge odd), each
-  with a 6-bit offset trim.
+  behind a preamplifier whose outputs take its 6-bit offset trim.
 - two `phase_interp` (data and edge clocks, 6-bit codes, 64 steps over the 8 GHz period) on
   8 GHz I/Q clocks, each with `clk_buf` stages before and after. The interpolator is drawn
   (KLayout, the kit's cells), DRC-clean, LVS-matched; its extracted netlist is what the lane
@@ -147,6 +147,11 @@ and clocked, `make power-blocks` on 2e041b8 (docs/runs/power-blocks.md): the mea
 | deserialiser (its own bench) | | | | 0.655 |
 | lane and deserialiser | | | | 15.846 |
 
+The samplers' preamplifiers came after this run and it was not repeated: a sampler draws
+6.7 mA from vcc at typ on its own bench (`bash benches/cml_sampler/stress.sh typ DIR`, case
+lane, schematic, 2026-12-22) against 5.3 mA before them, about 14 mW more for the four; the
+results' energy row below is the whole run's, with them.
+
 The logic's power was not simulated.
 
 ## Area
@@ -254,9 +259,10 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
   with its retimer; the data and edge groups' word alignment, which neither the lane nor the
   logic sets (docs/logic.md, "Open: alignment of the deserialiser's groups"), so the phase
   detector's pairing of data and edge bits holds only where the start-up happens to give it;
-  the samplers' self-heating hysteresis, 6.25 to 8.5 mV at the code that the trim search
-  finds, above the 6 mV of offset_after_trim: the search at the logic's pace ends within it of
-  the true zero, and the bench's 32 samples end within 5.625 mV, but its cause is not removed
+  the samplers' preamplifiers' memory of a long saturating run (the sampler bench's
+  hysteresis after +-150 mV, 7.9 to 11.5 mV, most of it theirs), which the trim search with its
+  input shorted does not see, but which in data shifts a sampler's threshold with the
+  pattern's running balance and was not measured in the lane
   (docs/notes/cml_sampler-search-pace.md).
   The logic's setup slack, open from -5.21 ns, is met since the loop's
   cycle was restructured with the same behaviour and latency (+0.0542 ns at slow with the

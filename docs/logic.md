@@ -143,7 +143,7 @@ TRACK_CYCLES 1024, LOCK_WORDS 256.
    resistance behind 10 ohm straps across the pads, not a disconnection: with the host's
    800 mVppd running into the pads it leaves 170 mVppd at the CTLE input at typ (215 at
    slow, 190 at slow_cold, 129 at fast; schematic, benches/rx_term/short.spice, figures in
-   cells/rx_term.spice's header), about a hundred trim steps (a step is about 1.9 mV). The
+   cells/rx_term.spice's header), about a hundred trim steps (a step is 1.6 to 2.4 mV). The
    chip team must hold the host in electrical idle (its common mode only) from the start
    of CAL to cal_done; the lane bench's calibration scan runs so (its transmitter idles).
    The logic cannot tell: a trim search on a running host ends on a meaningless code.

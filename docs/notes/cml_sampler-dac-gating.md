@@ -1,5 +1,9 @@
 # cml_sampler: offset DAC current acting while the master latches
 
+This note is the record of the cell before the preamplifier (2026-12-22), whose DAC fed the
+master's outputs; the DAC now feeds the preamplifier's outputs, continuously, without the
+gating below (cells/cml_sampler.spice, Offset DAC).
+
 **What failed.** The first trim DAC pulled its differential current from the master
 outputs all the time (through cascodes). In the offset binary search (a draft of
 `benches/cml_sampler/offset.spice`, typ, schematic) codes 0 and 63 could not be resolved

@@ -48,7 +48,7 @@ search; hysteresis at the found code, nominal / sample 7, against 8.25 / 8.25 mV
 So about 3.75 mV comes from the regenerative pair's heating, 2.75 mV from the data pair's and
 1.6 mV is electrical (1.6 to 2.1 mV with the larger devices).
 
-**Attempts at the cause** (scratch copies of the cell; not made):
+**Attempts at the cause** (scratch copies of the cell before the fix; not made):
 1. Regenerative pair Nx=8 (rth 0.54 times Nx=4's): at fast 6.875 / 6.625 mV; the whole bench
    (36 runs): fast 6.25 to 7.375, typ 6.75 to 7.625, slow_cold 6.625 to 7.5, but slow 10.6
    to 13 mV (11.25 nominal): at 100 C, where the master's regeneration is weakest, its
@@ -61,12 +61,48 @@ So about 3.75 mV comes from the regenerative pair's heating, 2.75 mV from the da
 3. Both pairs Nx=10: 5.875 / 5.75 mV (the electrical part grows more than the thermal part
    falls); regenerative pair Nx=10 alone: 6.75 / 6.5 mV; data pair Nx=8 alone: 7.0 / 7.0 mV.
 
-A mend that removes the memory at its cause without loading the CTLE or slowing the master
-at slow needs the thermal state of the pairs' two halves kept alike (their layout) or gain
-ahead of the latch (a preamplifier); neither is drawn or simulated here (signoff/pending,
-sampler_hysteresis).
+**Fix** (the fourth attempt, kept): gain ahead of the latch. A preamplifier (one
+degenerated npn13G2 pair with rppd loads, cells/cml_sampler.spice, Preamplifier) now drives
+the master, and the trim DAC's current leaves the preamplifier's outputs instead of the
+master's. With the input shorted its two halves carry equal currents whatever the latch
+decides, so they keep one temperature, and its gain (1.31 at slow to 2.31 at fast,
+benches/cml_sampler/gain.sh) divides the master's memory at the input. With the DAC gone
+from the master, the master's data pair lost its 65 ohm of degeneration, which had only
+served the DAC's linearity, so the master's own tracking gain rose too. The preamplifier's
+loads, tail and resistors, and what failed on the way to them:
+docs/notes/cml_sampler-preamp.md.
+
+| corner | offset after trim, 8 samples (mV), paced, this cell | the cell before (table above) | the bench's hysteresis at the found code (mV), this cell |
+|---|---|---|---|
+| typ | 0 to 2.125 | 0.375 to 5.125 | 9.0 to 9.875 |
+| slow | 0.125 to 2.375 | 0 to 4.125 | 9.0 to 9.75 |
+| slow_cold | 0.125 to 2.0 | 0.125 to 4.875 | 7.875 to 8.75 |
+| fast | 0 to 2.375 | 0.625 to 5.625 | 10.375 to 11.5 |
+
+(`signoff sim signoff/obrix.toml sampler -j 4` on the committed cell, schematic,
+2026-12-22; the kit draws its mismatch device by device, so the cell's new devices make
+these other draws than the table above's.) The same bench by hand with the seeds 9 to 16 at
+each corner (`bash benches/sampler/run.sh CORNER DIR SEED`): 0.25 to 2.375 mV at fast (7
+runs; seed 10 stopped in its search, docs/notes/cml_sampler-preamp.md), 0.25 to 2.25 mV at
+slow, 0.125 to 1.875 mV at typ, 0.375 to 2.75 mV at slow_cold.
+
+The bench's hysteresis grew: it is measured after a long run at +-150 mV (an operating point
+at that input), which saturates the preamplifier and heats one of its halves. At fast,
+sample 2: 11.0 mV as the cell is (the signoff run above); by hand on scratch copies of the
+cell with the same draw (`bash benches/sampler/run.sh fast DIR 2`), 9.125 mV with the
+master's data and regenerative pairs at selft=0 and 2.25 mV with the preamplifier's pair
+at selft=0 (offset after trim 0 and 0.125 mV, against 0.125 mV as the cell is). So most
+of the bench's hysteresis is the preamplifier's memory of a long run of one sign, which the
+search, with its input shorted, does not see; what the search sees is the master's part,
+divided by the preamplifier's gain. In the lane's data that memory is a threshold shift
+that follows the pattern's running balance over the thermal time constant;
+it was not measured there (signoff/pending, sampler_preamp_memory).
 
 **Runs**: the commands above on the cells of fe30f15 with the bench of the commit that
 brings this note (the paced search), by hand on 2026-12-22; the figures are copied from the
 runs' command logs, which were not kept. The scratch cells of the attempts are the cell of
 fe30f15 with only the pairs' Nx or selft changed as named.
+The fix's figures: `signoff sim signoff/obrix.toml sampler -j 4` on the cell of the commit
+that brings the preamplifier, with that commit's bench (unchanged in its procedure), and the
+hand runs named above on it and on scratch copies of it, 2026-12-22; the figures are copied
+from the runs' summaries, which were not kept.

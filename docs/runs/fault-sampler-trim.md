@@ -47,3 +47,20 @@ with "sampler figures: offset at code 63 (pre -0.15): the bisection ended at its
 edge", printing no figure. 58.6 CPU s user, 1.7 system, 60 s of wall time. So
 `fails = "spec:offset_after_trim"` would meet an error of the bench, which signoff does not
 count as a catch, after rerunning its 36 runs.
+
+## The cell with the preamplifier (2026-12-22)
+
+The DAC's cascodes now take their current from the preamplifier's outputs xn and xp
+(cells/cml_sampler.spice, Offset DAC), and the patch swaps those two collectors. The
+command by hand, `bash tests/sampler/trim_steps.sh`, on the working tree of the commit that
+brings the preamplifier (clean) and on a copy of it with the patch applied (`patch -p1`),
+one after the other, 2026-12-22, schematic, typ:
+
+| copy | trim_offset_mv at codes 0, 31, 32, 33, 63 | least step (code) | steps that do not rise | exit | trim_steps_cpu_s |
+|---|---|---|---|---|---|
+| clean | -59.8465 -1.6756 -0.0166 1.6405 57.3954 | 1.6140 (35 to 36) | 0 | 0 | 49.0 |
+| patched | 59.8464 1.6729 0.0166 -1.6432 -57.3993 | -2.3987 (0 to 1) | 63 | 1 | 47.5 |
+
+The steps are no longer equal: about 1.6 mV near code 32 and 2.4 mV at the ends, since the
+preamplifier's pair takes up the DAC's current compressed. signoff's faults check of this
+entry was not run by itself on this cell; the whole run of CI runs it.
