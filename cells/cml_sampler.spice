@@ -18,7 +18,7 @@
 *   into a tail-current ripple (docs/notes/cml_sampler-tail-ripple.md); they need about
 *   0.25 V of drain voltage.
 *  Preamplifier: pair XQPD1/2 (Nx=2, 0.65 mA each at typ) with 5 ohm of emitter
-*   degeneration (XRPE1/2, 40 um wide rppd), 44 ohm base resistors (XRBP/N), rppd loads of
+*   degeneration (XRPE1/2, 40 um wide rppd), 100 ohm base resistors (XRBP/N), rppd loads of
 *   108 ohm from vcc on xp and xn, the master's inputs, and a 1.3 mA tail (XMTP) under an
 *   isolated-NMOS cascode XMCP (its own p-well tied to its source, gate at vdd; the well's
 *   junction an estimate of 45 fF to vcc, half of the CTLE's cascode's for half its
@@ -34,7 +34,7 @@
 *   preamplifier's two halves carry equal currents whatever the latch decides, so they
 *   keep one temperature, and its gain divides the latch's memory at the input.
 *   Its DC gain (d_p - d_n to xp - xn at code 32, benches/cml_sampler/gain.sh, pre_gain):
-*   1.76 typ, 1.31 slow, 1.74 slow_cold, 2.31 fast; its output common mode 117 mV under
+*   1.76 typ, 1.30 slow, 1.74 slow_cold, 2.31 fast; its output common mode 117 mV under
 *   vcc at typ (100 to 134 mV over the corners, pre_cm_drop). The loads are bounded by the
 *   transistor whose base is at the contract's top (d_p at vcc) while its own tail and the
 *   DAC's whole current at code 63 flow in its collector load: VBC 0.283 V at fast
@@ -46,9 +46,10 @@
 *   "timestep too small" in XQPD1 or in the demultiplexer's input stage in 1 run of 18,
 *   and with 100 ohm in the tail in their place in 2 of 53, while with both bench
 *   blocks' interpolator decks at fast lost their operating points
-*   (docs/notes/cml_sampler-preamp.md); the 5 ohm takes 6 to 11 % of the gain. With
-*   them, 1 of 68 sampler-bench runs (the signoff run's 36 and seeds 9 to 16 at each
-*   corner) stopped so: fast, seed 10, in its search.
+*   (docs/notes/cml_sampler-preamp.md); the 5 ohm takes 6 to 11 % of the gain. At 44 ohm
+*   (this cell otherwise) 1 of 68 sampler-bench runs (seeds 1 to 16 and the nominal run)
+*   still stopped so, and one operating point of the interpolator's bench failed; at 100
+*   ohm each of the decks that had stopped ran through, and the sampler bench's 36 runs.
 *  Master: data pair XQMD1/2 (Nx=4) on xp/xn, emitters joined at the clock pair;
 *   regenerative pair XQML1/2 (Nx=4); clock pair XQMC1/2 (Nx=2); loads of rsil, the kit's
 *   silicided poly (7 ohm/sq, +3100 ppm/K in its model card, against +170 ppm/K for rppd):
@@ -118,7 +119,7 @@
 *   (with its 72/77 divider, slave_gain): 2.74 typ, 2.01 slow, 2.88 slow_cold, 3.54 fast.
 *   The same command's clocked transient (constant input 0.3 mV, code 32, clock periods 4
 *   to 23) gives the smallest |mp - mn| at the clock source's falling crossings, where the
-*   slave takes the master's decision: 135 mV typ, 122 mV slow, 105 mV slow_cold, 126 mV
+*   slave takes the master's decision: 135 mV typ, 137 mV slow, 105 mV slow_cold, 126 mV
 *   fast (min_master_v), and the smallest |q_p - q_n| at the read instants above.
 *
 * DC states. Clock held or balanced is the same DC state here: the clock reaches the
@@ -163,13 +164,13 @@
 * pace (each step's code held 24 ns before 64 decisions are counted) and the trim range:
 * benches/sampler/run.sh (bench `sampler`, `signoff sim signoff/obrix.toml sampler -j 4`,
 * schematic, this cell, 2026-12-22; docs/notes/cml_sampler-search-pace.md). Trim range of
-* the nominal run, up / down (the specification's 40 mV each at least): 68 / 71 mV slow,
-* 62.75 / 65.75 mV typ, 66.25 / 70 mV slow_cold, 58 / 60.75 mV fast (the DC curve at typ,
-* tests/sampler/trim_steps.sh: -59.8 mV at code 0 to +57.4 mV at code 63, a step 1.61 mV
+* the nominal run, up / down (the specification's 40 mV each at least): 68.5 / 71 mV slow,
+* 62.75 / 65.75 mV typ, 66.5 / 70.25 mV slow_cold, 58 / 60.75 mV fast (the DC curve at typ,
+* tests/sampler/trim_steps.sh: -59.9 mV at code 0 to +57.5 mV at code 63, a step 1.62 mV
 * about code 35 and up to 2.40 mV at the ends). Offset after trim,
-* worst of 8 samples (the specification's 6 mV at most): 2.375 mV slow, 2.125 mV typ, 2.0 mV
+* worst of 8 samples (the specification's 6 mV at most): 2.25 mV slow, 2.0 mV typ, 2.0 mV
 * slow_cold, 2.375 mV fast. The bench's hysteresis at the found code, after long runs at
-* +-150 mV, is 7.9 to 11.5 mV over the corners: most of it is now the preamplifier's own
+* +-150 mV, is 8.1 to 11.5 mV over the corners: most of it is now the preamplifier's own
 * heating under a saturating input (fast, sample 2: 11.0 mV; 9.125 mV with the master's
 * pairs' self-heating off, 2.25 mV with the preamplifier's off, selft=0 in scratch
 * copies), which a long run of one sign leaves and the search, whose input is shorted,
@@ -179,7 +180,7 @@
 * at slow_cold does not converge without it (docs/notes/cml_sampler-op-convergence.md).
 *
 * Input capacitance (benches/cml_sampler/cin.spice, typ, a decided input of 0.2 V at
-* vcc-0.25 V): d 4.9 and 9.7 fF per pin at 8 GHz (the two sides), ck 5.4 fF per pin.
+* vcc-0.25 V): d 5.3 and 10.0 fF per pin at 8 GHz (the two sides), ck 5.4 fF per pin.
 *
 * Estimated wire loads (schematic estimates for a compact layout) are the C elements at the
 * end; the rppd and rsil models carry their own substrate capacitance; the cap_cmim model
@@ -190,13 +191,13 @@
 XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMTM tm ibias vss vss sg13_lv_nmos w=2u l=0.5u m=16 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMTS ts ibias vss vss sg13_lv_nmos w=2u l=0.5u m=17 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* ---- preamplifier: pair XQPD1/2 (Nx=2) behind 44 ohm base resistors, 5 ohm degeneration,
+* ---- preamplifier: pair XQPD1/2 (Nx=2) behind 100 ohm base resistors, 5 ohm degeneration,
 * 108 ohm rppd loads from vcc, 1.3 mA tail under an isolated-NMOS cascode (gate vdd); the
 * trim DAC's current leaves xn and xp
 XRLPP vcc xp vss rppd w=4u l=1.392u b=0
 XRLPN vcc xn vss rppd w=4u l=1.392u b=0
-XRBP d_p bp vss rppd w=4u l=0.4u b=0
-XRBN d_n bn vss rppd w=4u l=0.4u b=0
+XRBP d_p bp vss rppd w=4u l=1.27u b=0
+XRBN d_n bn vss rppd w=4u l=1.27u b=0
 XQPD1 xn bp ep1 vss npn13G2 Nx=2
 XQPD2 xp bn ep2 vss npn13G2 Nx=2
 XRPE1 ep1 tp vss rppd w=40u l=0.5u b=0

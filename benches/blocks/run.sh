@@ -879,11 +879,11 @@ EOC
 # steers 2 (c - 32) equal units, but into the preamplifier's outputs, whose pair compresses
 # as the DAC's current nears its tail current: the offset rises faster towards the end codes
 # than about code 32 (cells/cml_sampler.spice, Offset DAC). At typ the five codes gave
-# -69.14, -29.88, +0.20, +29.88 and +66.41 mV (make model-params, schematic, 2026-12-22): the
+# -69.14, -29.88, 0.00, +29.88 and +66.41 mV (make model-params, schematic, 2026-12-23): the
 # least-squares line through codes 0, 32 and 63 alone (the bench until then) puts code 16 at
-# -34.56 mV and code 48 at +34.30 mV, 4.7 and 4.4 mV off. The bench prints the least-squares line's largest distance from the
-# measured codes (offset_fit_resid_max_mv: 3.70 mV typ, 4.52 slow, 5.36 slow_cold, 3.04 fast
-# in that run) as a figure of that bend. Largest step
+# -34.62 mV and code 48 at +34.23 mV, 4.7 and 4.3 mV off. The bench prints the least-squares
+# line's largest distance from the measured codes (offset_fit_resid_max_mv: 3.74 mV typ,
+# 4.50 slow, 5.36 slow_cold, 3.04 fast in that run) as a figure of that bend. Largest step
 # BLOCKS_OFF_TMAX 2 ps: at 5 ps code 0's threshold after a run of 0s moved by 0.39 mV, one
 # bisection step (69.34 against 68.95 mV, typ, scratch decks offt5 and offt2, not kept) for
 # 13 % less CPU time, so 2 ps is kept. Cost (typ, bench blocks whole before and after the

@@ -154,7 +154,7 @@ Figures from each block's own bench decks in `benches/BLOCK/`, as their notes in
 | block | input load it presents | supply current at typ |
 |---|---|---|
 | rx_term | about 285 to 300 fF per pad at 8 GHz (pad estimate 154 fF, ESD 46 fF, termination and switch) | 0.17 mA from vcc (cal low) |
-| cml_sampler | d: 4.9 and 9.7 fF per pin at 8 GHz (the two sides of a decided input, at the preamplifier's bases), each driven with the other pin held at its DC level; ck: 5.4 fF per pin (benches/cml_sampler/cin.spice, typ, the cell of 2026-12-22). Not the same measurement as the CTLE's load estimate of about 150 fF a side for four samplers and their wire under differential drive (cells/ctle.spice), which was not measured on this cell | 6.7 mA from vcc at typ, clocked (benches/cml_sampler/stress.sh, case lane) |
+| cml_sampler | d: 5.3 and 10.0 fF per pin at 8 GHz (the two sides of a decided input, at the preamplifier's bases), each driven with the other pin held at its DC level; ck: 5.4 fF per pin (benches/cml_sampler/cin.spice, typ, the cell of 2026-12-22). Not the same measurement as the CTLE's load estimate of about 150 fF a side for four samplers and their wire under differential drive (cells/ctle.spice), which was not measured on this cell | 6.7 mA from vcc at typ, clocked (benches/cml_sampler/stress.sh, case lane) |
 | cml2cmos | about 2 fF per input side (an estimate, not measured on a deck) | 0.656 to 0.657 mA from vcc, 0.723 to 0.725 mA from vdd (2 GHz clock; benches/cml2cmos/clk.spice, typ, schematic, its five input cases, 2026-12-21) |
 | deser8 | ck 1.8 fF, d 4.5 fF: charge over one 60 ps rising edge from an ideal source, over vdd, with the cell running (docs/runs/deser-retimer.md, "Input charge", a scratch deck, typ, schematic, 2026-12-21; 4.8 and 12.3 fF by the same deck for the cell before the reset retimer) | see the deser bench |
 | bias | | 4.77 mA from vdd, its 35 outputs included (benches/bias/bias_dc.spice, typ; 0.25 mA with en low) |

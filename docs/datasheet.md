@@ -260,7 +260,7 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
   logic sets (docs/logic.md, "Open: alignment of the deserialiser's groups"), so the phase
   detector's pairing of data and edge bits holds only where the start-up happens to give it;
   the samplers' preamplifiers' memory of a long saturating run (the sampler bench's
-  hysteresis after +-150 mV, 7.9 to 11.5 mV, most of it theirs), which the trim search with its
+  hysteresis after +-150 mV, 8.1 to 11.5 mV, most of it theirs), which the trim search with its
   input shorted does not see, but which in data shifts a sampler's threshold with the
   pattern's running balance and was not measured in the lane
   (docs/notes/cml_sampler-search-pace.md).

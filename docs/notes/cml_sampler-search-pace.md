@@ -65,7 +65,7 @@ So about 3.75 mV comes from the regenerative pair's heating, 2.75 mV from the da
 degenerated npn13G2 pair with rppd loads, cells/cml_sampler.spice, Preamplifier) now drives
 the master, and the trim DAC's current leaves the preamplifier's outputs instead of the
 master's. With the input shorted its two halves carry equal currents whatever the latch
-decides, so they keep one temperature, and its gain (1.31 at slow to 2.31 at fast,
+decides, so they keep one temperature, and its gain (1.30 at slow to 2.31 at fast,
 benches/cml_sampler/gain.sh) divides the master's memory at the input. With the DAC gone
 from the master, the master's data pair lost its 65 ohm of degeneration, which had only
 served the DAC's linearity, so the master's own tracking gain rose too. The preamplifier's
@@ -74,17 +74,18 @@ docs/notes/cml_sampler-preamp.md.
 
 | corner | offset after trim, 8 samples (mV), paced, this cell | the cell before (table above) | the bench's hysteresis at the found code (mV), this cell |
 |---|---|---|---|
-| typ | 0 to 2.125 | 0.375 to 5.125 | 9.0 to 9.875 |
-| slow | 0.125 to 2.375 | 0 to 4.125 | 9.0 to 9.75 |
-| slow_cold | 0.125 to 2.0 | 0.125 to 4.875 | 7.875 to 8.75 |
-| fast | 0 to 2.375 | 0.625 to 5.625 | 10.375 to 11.5 |
+| typ | 0 to 2.0 | 0.375 to 5.125 | 9.125 to 9.875 |
+| slow | 0.125 to 2.25 | 0 to 4.125 | 9.0 to 9.875 |
+| slow_cold | 0.25 to 2.0 | 0.125 to 4.875 | 8.125 to 8.875 |
+| fast | 0.125 to 2.375 | 0.625 to 5.625 | 10.375 to 11.5 |
 
-(`signoff sim signoff/obrix.toml sampler -j 4` on the committed cell, schematic,
+(`signoff sim signoff/obrix.toml sampler -j 3` on the committed cell, schematic,
 2026-12-22; the kit draws its mismatch device by device, so the cell's new devices make
 these other draws than the table above's.) The same bench by hand with the seeds 9 to 16 at
-each corner (`bash benches/sampler/run.sh CORNER DIR SEED`): 0.25 to 2.375 mV at fast (7
-runs; seed 10 stopped in its search, docs/notes/cml_sampler-preamp.md), 0.25 to 2.25 mV at
-slow, 0.125 to 1.875 mV at typ, 0.375 to 2.75 mV at slow_cold.
+each corner (`bash benches/sampler/run.sh CORNER DIR SEED`) on the cell with 44 ohm base
+resistors in place of its 100 ohm (docs/notes/cml_sampler-preamp.md; not run on the cell as
+committed): 0.25 to 2.375 mV at fast (7 runs; seed 10 stopped in its search), 0.25 to 2.25
+mV at slow, 0.125 to 1.875 mV at typ, 0.375 to 2.75 mV at slow_cold.
 
 The bench's hysteresis grew: it is measured after a long run at +-150 mV (an operating point
 at that input), which saturates the preamplifier and heats one of its halves. At fast,
@@ -102,7 +103,7 @@ it was not measured there (signoff/pending, sampler_preamp_memory).
 brings this note (the paced search), by hand on 2026-12-22; the figures are copied from the
 runs' command logs, which were not kept. The scratch cells of the attempts are the cell of
 fe30f15 with only the pairs' Nx or selft changed as named.
-The fix's figures: `signoff sim signoff/obrix.toml sampler -j 4` on the cell of the commit
+The fix's figures: `signoff sim signoff/obrix.toml sampler -j 3` on the cell of the commit
 that brings the preamplifier, with that commit's bench (unchanged in its procedure), and the
 hand runs named above on it and on scratch copies of it, 2026-12-22; the figures are copied
 from the runs' summaries, which were not kept.

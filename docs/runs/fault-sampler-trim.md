@@ -58,8 +58,8 @@ one after the other, 2026-12-22, schematic, typ:
 
 | copy | trim_offset_mv at codes 0, 31, 32, 33, 63 | least step (code) | steps that do not rise | exit | trim_steps_cpu_s |
 |---|---|---|---|---|---|
-| clean | -59.8465 -1.6756 -0.0166 1.6405 57.3954 | 1.6140 (35 to 36) | 0 | 0 | 49.0 |
-| patched | 59.8464 1.6729 0.0166 -1.6432 -57.3993 | -2.3987 (0 to 1) | 63 | 1 | 47.5 |
+| clean | -59.9123 -1.6778 -0.0166 1.6426 57.4604 | 1.6163 (35 to 36) | 0 | 0 | 46.7 |
+| patched | 59.9122 1.6751 0.0166 -1.6453 -57.4644 | -2.3994 (0 to 1) | 63 | 1 | 47.0 |
 
 The steps are no longer equal: about 1.6 mV near code 32 and 2.4 mV at the ends, since the
 preamplifier's pair takes up the DAC's current compressed. signoff's faults check of this

@@ -32,25 +32,26 @@ cml_sampler with its preamplifier (the cell's header; docs/notes/cml_sampler-sea
 Fix), the bench with the search at the logic's pace, on the working tree of the commit that
 brings the preamplifier:
 
-    signoff sim signoff/obrix.toml sampler -j 4 --out FOLDER
+    signoff sim signoff/obrix.toml sampler -j 3 --out FOLDER
 
-(the 36 runs, four at a time, on a machine running four to six other ngspice processes).
+(the 36 runs, three at a time, on a machine running five to eight other ngspice processes).
 Schematic figures, as signoff printed them:
 
 | corner | trim_up_mv / trim_down_mv (nominal) | offset_after_trim_mv, 8 samples | hysteresis_after_trim_mv, 8 samples | trim_code, 8 samples | bench_cpu_s |
 |---|---|---|---|---|---|
-| typ | 62.75 / 65.75 | 0 to 2.125 | 9.0 to 9.875 | 28 to 35 | 119 to 141 |
-| slow | 68 / 71 | 0.125 to 2.375 | 9.0 to 9.75 | 28 to 38 | 115 to 144 |
-| slow_cold | 66.25 / 70 | 0.125 to 2.0 | 7.875 to 8.75 | 28 to 35 | 118 to 159 |
-| fast | 58 / 60.75 | 0 to 2.375 | 10.375 to 11.5 | 28 to 35 | 120 to 157 |
+| typ | 62.75 / 65.75 | 0 to 2.0 | 9.125 to 9.875 | 28 to 35 | 107 to 127 |
+| slow | 68.5 / 71 | 0.125 to 2.25 | 9.0 to 9.875 | 28 to 38 | 108 to 136 |
+| slow_cold | 66.5 / 70.25 | 0.25 to 2.0 | 8.125 to 8.875 | 28 to 35 | 117 to 145 |
+| fast | 58 / 60.75 | 0.125 to 2.375 | 10.375 to 11.5 | 28 to 35 | 119 to 144 |
 
-Rows: offset_after_trim and offset_after_trim_paced met, 2.375 mV at slow sample 3 (32
+Rows: offset_after_trim and offset_after_trim_paced met, 2.375 mV at fast sample 5 (32
 values from 0 to 2.375); trim_range_up met, 58 mV at fast; trim_range_down met, 60.75 mV
-at fast. weak_decisions 0 in every run but one slow sample's 1. The runs' CPU: about 4500
-s for the 36 (from the per-run figures above), against 4322 in the whole run on 9e91e9f.
-The same bench by hand with the seeds 9 to 16 at each corner: 31 of 32 runs to their end,
-offset after trim 0.125 to 2.75 mV; fast seed 10 stopped in its search with "Timestep too
-small" (docs/notes/cml_sampler-preamp.md).
+at fast. weak_decisions 0 in every run but the slow nominal run's and one slow sample's, 1 each.
+The runs' CPU: about 4300 s for the 36 (from the per-run figures above), against 4322 in the whole run on 9e91e9f.
+The same bench by hand with the seeds 9 to 16 at each corner, on the cell with 44 ohm base
+resistors in place of its 100 ohm (not run on the cell as committed): 31 of 32 runs to their
+end, offset after trim 0.125 to 2.75 mV; fast seed 10 stopped in its search with "Timestep
+too small" (docs/notes/cml_sampler-preamp.md).
 
 ## A shorter search start and shorter bisection steps (2026-12-21)
 
