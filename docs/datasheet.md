@@ -113,8 +113,8 @@ The lock time from reset on the model is the stretch row lock_time (results belo
   sets the code for the channel's loss. The lane runs, and every transistor figure below is
   taken, at boost 7, the top code, for the channel's 15 dB at 8 GHz. The model's margin and
   horizontal margin at each code and corner are in docs/runs/modes.md (`make modes`, model):
-  there the model's margin is largest at a lower code than 7 (5 at typ, 4 at slow, 3 at
-  slow_cold, 6 at fast; `make modes` on 912d3b2); the
+  there the model's margin is largest at a lower code than 7 (4 at typ and slow, 3 at
+  slow_cold, 6 at fast; `make modes` on c7d9301); the
   model's front end at those codes is their pulse response through boost 7's compression curve,
   and no lane run was made at those codes, so this is no transistor finding.
 - **Loop bandwidth** (GAINS). Two settings on the model, docs/runs/modes.md: the reset value
