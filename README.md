@@ -31,22 +31,22 @@ with the clocks and the transmitter running from then on, and the bias block hol
 demultiplexers' dividers in reset until it has come up (cells/bias.spice, "Divider reset
 hold").
 
-The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of 9e91e9f
-(2026-12-22 from 19:21 UTC, nothing else simulating, 4230 s): **SIGNOFF PASS obrix** (spec 30
-of 30, faults 3 of 3) and **SIGNOFF PASS phase_interp**; its record docs/runs/signoff-9e91e9f.md
-(with docs/runs/signoff-d6713e4.md, whose figures it repeats but for the sampler's), the
-figures in [docs/datasheet.md](docs/datasheet.md) ("Results"). The lane started as the logic
+The last whole run is green with both verdicts PASS: `.ci/run` on a clean clone of 976092b
+(2026-12-23 from 02:36 UTC, nothing else simulating, 4626 s): **SIGNOFF PASS obrix** (spec 30
+of 30, faults 3 of 3) and **SIGNOFF PASS phase_interp**; its record docs/runs/signoff-976092b.md,
+the figures in [docs/datasheet.md](docs/datasheet.md) ("Results"). It is the first with the
+samplers' preamplifiers; the run before it, on 0811c4e, was red (docs/runs/signoff-0811c4e.md). The lane started as the logic
 starts it (en and rst together), with the bias block's divider reset hold: 0 of 272 bits wrong
 at the four corners and in both mismatch samples, each sampler pair's two words in order at
 every corner (row joined_errors: 0 wrong in the joined 16 Gb/s data and edge streams), no
 device over a limit in the power-down state, the start-up or the compared window at any
-corner or sample, energy 15.347 pJ/bit at typ, the model's sampling margin within 17.6 % of
-the lane's (slow_cold), every sampler within 5.625 mV after the trim search at the logic's
+corner or sample, energy 16.196 pJ/bit at typ, the model's sampling margin within 11.5 % of
+the lane's (slow_cold), every sampler within 2.375 mV after the trim search at the logic's
 pace (32 samples), and the routed logic's setup slack +0.0542 ns at the slow corner with
 the kit's Liberty (+0.1210 ns with the platform's, docs/runs/flow-loop-restructure.md).
 What is not met stands in `signoff/pending`: CI's 30 minutes and its benches' 12000 CPU s
-(70.5 minutes and 28000 CPU s here), the data and edge pairs' word alignment (set by nothing),
-the samplers' self-heating hysteresis (6.25 to 8.5 mV, above the 6 mV of the offset rows),
+(77.1 minutes and 30200 CPU s here), the data and edge pairs' word alignment (set by nothing),
+the samplers' preamplifiers' memory of a long saturating run (not measured in the lane),
 the stress counts at ff and 100 C (no corner of the specification), the word-clock
 converter's duty cycle at slow and a few of the model's figures. The release check `signoff
 run signoff/obrix.toml --release` was last run on 5ccf506 (**SIGNOFF PASS obrix**,
@@ -75,10 +75,9 @@ Every figure below names the run that made it and says where it comes from: the 
 layout (the phase interpolator: Magic's netlist of the drawn block, capacitance only), the
 schematic (the other blocks: ngspice on the transistors, estimated wire loads), the model
 (`obrix-model` on a parameter file that the block bench wrote at that corner), or the logic.
-"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 9e91e9f
-with an empty HOME (2026-12-22 from 19:21 UTC, SIGNOFF PASS, 4230 s; its record
-docs/runs/signoff-9e91e9f.md, and docs/runs/signoff-d6713e4.md for the lane's figures, which it
-repeats). The lane there ran at the
+"CI" is the whole `signoff run signoff/obrix.toml` of `.ci/run` on a clean clone of 976092b
+with an empty HOME (2026-12-23 from 02:36 UTC, SIGNOFF PASS, 4626 s; its record
+docs/runs/signoff-976092b.md). The lane there ran at the
 codes that its logic trained on the model at each corner and sample, on the committed
 parameter file of the corner, which bench blocks of the same run reproduced line for line
 (row model_params_current). The table is the datasheet's ([docs/datasheet.md](docs/datasheet.md),
@@ -92,22 +91,22 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
 | device_overstress | at most 0 | devices | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
 | device_overstress_mismatch | at most 0 | devices |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
-| eye_height | at least 80 | mV |  | 388.1 | 472.7 |  |  | 388.11 at slow | lane | met |
-| eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
-| ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
-| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch | met |
-| offset_after_trim_paced | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch, the search at the logic's pace | met |
-| trim_range_up | at least 40 | mV | 61.5 | 61.5 | 60 | 63.25 |  | 60 at slow_cold | sampler | met |
-| trim_range_down | at least 40 | mV | 63.75 | 64 | 61.5 | 64.25 |  | 61.5 at slow_cold | sampler | met |
+| eye_height | at least 80 | mV |  | 412.7 | 501.1 |  |  | 412.74 at slow | lane | met |
+| eye_width | at least 0.5 | UI |  | 0.6016 | 0.6016 |  |  | 0.60156 at slow | lane | met |
+| ctle_boost | at least 14 | dB | 18.65 | 16.32 | 18.33 | 19.97 |  | 16.316 at slow | blocks | met |
+| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 2.375 | 2.375 at fast sample 5 | sampler: schematic, mismatch | met |
+| offset_after_trim_paced | at most 6 | mV |  |  |  |  | 32: 0 to 2.375 | 2.375 at fast sample 5 | sampler: schematic, mismatch, the search at the logic's pace | met |
+| trim_range_up | at least 40 | mV | 62.75 | 68.5 | 66.5 | 58 |  | 58 at fast | sampler | met |
+| trim_range_down | at least 40 | mV | 65.75 | 71 | 70.25 | 60.75 |  | 60.75 at fast | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
-| pi_inl | at most 16 | deg | 7.289 | 10.88 | 8.744 | 2.661 |  | 10.88 at slow | blocks (extracted interpolator) | met |
-| return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
-| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5625 | 0.4062 | 0.8438 |  | 0.40625 at slow_cold | blocks: model | met |
-| model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
-| energy | at most 24 | pJ/bit | 15.35 |  |  |  |  | 15.347 at typ | lane + deser | met |
+| pi_inl | at most 16 | deg | 7.285 | 10.86 | 8.737 | 2.672 |  | 10.86 at slow | blocks (extracted interpolator) | met |
+| return_loss | at least 8 | dB | 9.074 | 8.674 | 8.754 | 9.436 |  | 8.6738 at slow | blocks | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.5938 | 0.5312 | 0.4375 | 0.8125 |  | 0.4375 at slow_cold | blocks: model | met |
+| model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01071 | 0.01117 |  | 0.010637 at slow | blocks: model | met |
+| energy | at most 24 | pJ/bit | 16.2 |  |  |  |  | 16.196 at typ | lane + deser | met |
 | deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
 | deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
-| model_agreement | at most 20 | % | 11.8 | 13.4 | 17.56 | 7.606 |  | 17.56 at slow_cold | lane and model | met |
+| model_agreement | at most 20 | % | 2.967 | 6.903 | 11.54 | 2.665 |  | 11.536 at slow_cold | lane and model | met |
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
@@ -115,7 +114,7 @@ parameter file of the corner, which bench blocks of the same run reproduced line
 | flow_hold_slack | at least 0 | ns | 0.0995 |  |  |  |  | 0.0995 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
-| pi_inl_extracted | at most 16 | deg | 7.392 | 10.54 | 8.112 | 4.401 |  | 10.544 at slow | pi: extracted layout | met |
+| pi_inl_extracted | at most 16 | deg | 7.387 | 10.54 | 8.106 | 4.4 |  | 10.54 at slow | pi: extracted layout | met |
 | joined_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane (the start as the logic makes it) | met |
 
 The time base (figures of the lane bench in CI, against the model's prediction):
@@ -190,6 +189,11 @@ in all, the blocks' sum equal to the supplies' total. In CI on e0837a8 the lane'
 | lane (sum) | 85.77 | 14.02 | 231.26 | 14.45 |
 | deserialiser (its own bench, in the same run) | | | | 0.90 |
 
+The samplers' preamplifiers came after this run, which was not repeated: a sampler draws 6.7
+mA from vcc at typ on its own bench (`bash benches/cml_sampler/stress.sh typ DIR`, case lane,
+schematic) against 5.3 mA before, about 14 mW more for the four; in CI on 976092b the lane's
+power was 244.60 mW at typ (lane_power_mw).
+
 The demultiplexers took 71.15 mW on 2e041b8; now 59.30 mW: the odd demultiplexers take their
 4 GHz clock from the even ones' first divider, whose own first divider and clock buffers carry
 no current (the shr pin), less the new tail cascodes' keep-alives (their second dividers stay,
@@ -212,7 +216,9 @@ share rose from 0.65 to 0.90 pJ/bit with its reset retimer and input inverters
   starts as the logic starts it (d6713e4) the clocked run is 74.2 ns long, its first 20 ns
   or so, while the bias comes up, at about a third of the later cost: the clocked run alone
   2.02, 1.74, 2.29 and 2.55 CPU s a bit in CI on d6713e4.
-- The whole `.ci/run`: 4230 s on a clean clone of 9e91e9f with an empty HOME, green, at most
+- The whole `.ci/run`: 4626 s on a clean clone of 976092b with an empty HOME, green, at most
+  9 tool processes at once (docs/runs/signoff-976092b.md, with every bench's CPU seconds, 30212
+  CPU s); 4497 s on 0811c4e, red (docs/runs/signoff-0811c4e.md); 4230 s on 9e91e9f, at most
   9 tool processes at once in two samples 20 and 30 s after its start, 8 or fewer in the other
   418 (docs/runs/signoff-9e91e9f.md, with every bench's CPU seconds); 3927 s on d6713e4
   (docs/runs/signoff-d6713e4.md); 4595 s on 5ccf506 (at most 8, docs/runs/signoff-5ccf506.md);

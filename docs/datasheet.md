@@ -185,15 +185,13 @@ README ("Plots").
 
 ## Results: every row at every corner
 
-The whole `signoff run` of `.ci/run` on a clean clone of 9e91e9f (2026-12-22, from 19:21 UTC,
-4230 s, nothing else simulating; SIGNOFF PASS for signoff/obrix.toml and for
-signoff/phase_interp.toml; its record docs/runs/signoff-9e91e9f.md, with the sampler's figures
-at the logic's pace and the CPU seconds of every bench). Every other figure equals the whole
-run on d6713e4 (docs/runs/signoff-d6713e4.md, with the lane's figures at every corner and
-sample), the first with the lane started as the logic starts it and the bias block's divider
-reset hold. Before it, the whole run on
-5ccf506 was SIGNOFF PASS on the lane's former start (docs/runs/signoff-5ccf506.md). The table
-is copied from the report of the run on 9e91e9f (each row's limit,
+The whole `signoff run` of `.ci/run` on a clean clone of 976092b (2026-12-23, from 02:36 UTC,
+4626 s, nothing else simulating; SIGNOFF PASS for signoff/obrix.toml and for
+signoff/phase_interp.toml; its record docs/runs/signoff-976092b.md, with the lane's figures
+at every corner and sample and the CPU seconds of every bench), the first with the samplers'
+preamplifiers. The run before it, on 0811c4e, was red (docs/runs/signoff-0811c4e.md); the
+last green one before them, on 9e91e9f, is docs/runs/signoff-9e91e9f.md. The table
+is copied from the report and the run folders of the run on 976092b (each row's limit,
 its figures at each corner and sample, and signoff's worst figure and where; the margin of a
 row is the distance of that worst figure from its limit). Sources: "lane", "blocks", "deser"
 and "sampler" are ngspice on the transistors, with the phase interpolator's extracted netlist
@@ -215,22 +213,22 @@ corner.
 | prbs_errors_mismatch | at most 0 | bits |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
 | device_overstress | at most 0 | devices | 0 | 0 | 0 | 0 |  | 0 at typ | lane | met |
 | device_overstress_mismatch | at most 0 | devices |  |  |  |  | 2: 0 to 0 | 0 at typ sample 1 | lane | met |
-| eye_height | at least 80 | mV |  | 388.1 | 472.7 |  |  | 388.11 at slow | lane | met |
-| eye_width | at least 0.5 | UI |  | 0.6016 | 0.5938 |  |  | 0.59375 at slow_cold | lane | met |
-| ctle_boost | at least 14 | dB | 18.11 | 15.57 | 17.66 | 19.86 |  | 15.565 at slow | blocks | met |
-| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch | met |
-| offset_after_trim_paced | at most 6 | mV |  |  |  |  | 32: 0 to 5.625 | 5.625 at fast sample 7 | sampler: schematic, mismatch, the search at the logic's pace | met |
-| trim_range_up | at least 40 | mV | 61.5 | 61.5 | 60 | 63.25 |  | 60 at slow_cold | sampler | met |
-| trim_range_down | at least 40 | mV | 63.75 | 64 | 61.5 | 64.25 |  | 61.5 at slow_cold | sampler | met |
+| eye_height | at least 80 | mV |  | 412.7 | 501.1 |  |  | 412.74 at slow | lane | met |
+| eye_width | at least 0.5 | UI |  | 0.6016 | 0.6016 |  |  | 0.60156 at slow | lane | met |
+| ctle_boost | at least 14 | dB | 18.65 | 16.32 | 18.33 | 19.97 |  | 16.316 at slow | blocks | met |
+| offset_after_trim | at most 6 | mV |  |  |  |  | 32: 0 to 2.375 | 2.375 at fast sample 5 | sampler: schematic, mismatch | met |
+| offset_after_trim_paced | at most 6 | mV |  |  |  |  | 32: 0 to 2.375 | 2.375 at fast sample 5 | sampler: schematic, mismatch, the search at the logic's pace | met |
+| trim_range_up | at least 40 | mV | 62.75 | 68.5 | 66.5 | 58 |  | 58 at fast | sampler | met |
+| trim_range_down | at least 40 | mV | 65.75 | 71 | 70.25 | 60.75 |  | 60.75 at fast | sampler | met |
 | pi_monotonic | at least 1 |  | 1 | 1 | 1 | 1 |  | 1 at typ | blocks (extracted interpolator) | met |
-| pi_inl | at most 16 | deg | 7.289 | 10.88 | 8.744 | 2.661 |  | 10.88 at slow | blocks (extracted interpolator) | met |
-| return_loss | at least 8 | dB | 9.073 | 8.671 | 8.751 | 9.436 |  | 8.6714 at slow | blocks | met |
-| jtol_1mhz | at least 0.3 | UIpp | 0.6875 | 0.5625 | 0.4062 | 0.8438 |  | 0.40625 at slow_cold | blocks: model | met |
-| model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01072 | 0.01118 |  | 0.010637 at slow | blocks: model | met |
-| energy | at most 24 | pJ/bit | 15.35 |  |  |  |  | 15.347 at typ | lane + deser | met |
+| pi_inl | at most 16 | deg | 7.285 | 10.86 | 8.737 | 2.672 |  | 10.86 at slow | blocks (extracted interpolator) | met |
+| return_loss | at least 8 | dB | 9.074 | 8.674 | 8.754 | 9.436 |  | 8.6738 at slow | blocks | met |
+| jtol_1mhz | at least 0.3 | UIpp | 0.5938 | 0.5312 | 0.4375 | 0.8125 |  | 0.4375 at slow_cold | blocks: model | met |
+| model_rj | at least 0.01 | UI | 0.01067 | 0.01064 | 0.01071 | 0.01117 |  | 0.010637 at slow | blocks: model | met |
+| energy | at most 24 | pJ/bit | 16.2 |  |  |  |  | 16.196 at typ | lane + deser | met |
 | deser_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | deser | met |
 | deser_bits | at least 2048 | bits | 2048 | 2048 | 2048 | 2048 |  | 2048 at typ | deser | met |
-| model_agreement | at most 20 | % | 11.8 | 13.4 | 17.56 | 7.606 |  | 17.56 at slow_cold | lane and model | met |
+| model_agreement | at most 20 | % | 2.967 | 6.903 | 11.54 | 2.665 |  | 11.536 at slow_cold | lane and model | met |
 | logic_scenarios | at least 8 |  | 12 |  |  |  |  | 12 at typ | logic | met |
 | logic_failures | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 at typ | logic (Icarus) | met |
@@ -238,13 +236,13 @@ corner.
 | flow_hold_slack | at least 0 | ns | 0.0995 |  |  |  |  | 0.0995 at typ | flow (routed) | met |
 | flow_route_violations | at most 0 |  | 0 |  |  |  |  | 0 at typ | flow (routed) | met |
 | model_params_current | at most 0 | lines | 0 | 0 | 0 | 0 |  | 0 at typ | blocks | met |
-| pi_inl_extracted | at most 16 | deg | 7.392 | 10.54 | 8.112 | 4.401 |  | 10.544 at slow | pi: extracted layout | met |
+| pi_inl_extracted | at most 16 | deg | 7.387 | 10.54 | 8.106 | 4.4 |  | 10.54 at slow | pi: extracted layout | met |
 | joined_errors | at most 0 | bits | 0 | 0 | 0 | 0 |  | 0 at typ | lane (the start as the logic makes it) | met |
 
 Stretch rows (no limit; same run): lock time 46.9 us at every corner (model); horizontal
-margin (model) 0.5, 0.4375, 0.40625 and 0.5625 UI at typ, slow, slow_cold and fast; noise at
-the samplers 1.99, 1.59, 1.79 and 2.40 mV rms (model_noise); the routed logic's core 492083
-um2; the drawn interpolator 21103 um2. The lane's power at typ 231.02 mW (lane_power_mw);
+margin (model) 0.46875, 0.4375, 0.40625 and 0.5625 UI at typ, slow, slow_cold and fast; noise
+at the samplers 2.09, 1.72, 1.91 and 2.45 mV rms (model_noise); the routed logic's core
+492083 um2; the drawn interpolator 21103 um2. The lane's power at typ 244.60 mW (lane_power_mw);
 devices over a limit in the power-down state, the start-up and the compared window
 (device_overstress_powerdown, _startup, _run, whose sum the rows device_overstress and
 device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismatch samples.
@@ -252,7 +250,7 @@ device_overstress_mismatch judge): 0, 0 and 0 at every corner and in both mismat
 ## What was not run, and what is not met
 
 - **Not met** (signoff/pending holds each with its figure): CI's 30 minutes on 8 cores and its
-  benches' 12000 CPU s (4230 s and 28011 CPU s on 9e91e9f, docs/notes/ci-cost.md); the
+  benches' 12000 CPU s (4626 s and 30212 CPU s on 976092b, docs/notes/ci-cost.md); the
   lane's stress counts at ff and 100 C, no corner of the specification (make stress-hot,
   docs/runs/stress-hot.md); the word-clock converter's duty cycle at slow
   (docs/notes/cml2cmos-wordclk-duty-slow.md); bench blocks' latency figure against the deser8
